@@ -1,0 +1,308 @@
+Ring oscillator band table with clock buffers
+
+* supplies, one per block for current readout
+Vring vdd_ring 0 {vdd}
+Vbuf vdd_buf 0 {vdd}
+Vload vdd_load 0 {vdd}
+
+* bias stand-in, 50 uA mirrored onto i_ring
+Ibias vdd_load bias_in 50u
+Rbias vdd_load bias_in 1meg
+Xbias_diode bias_in bias_in 0 0 sg13_lv_nmos w=4u l=1u ng=2
+Xbias_out i_ring bias_in 0 0 sg13_lv_nmos w=4u l=1u ng=2
+
+* code pins through 100 ohm
+Vband0 band0_src 0 0
+Vband1 band1_src 0 0
+Vband2 band2_src 0 0
+Vband3 band3_src 0 0
+Rband0 band0_src band0 100
+Rband1 band1_src band1 100
+Rband2 band2_src band2 100
+Rband3 band3_src band3 100
+Vfine0 fine0_src 0 0
+Vfine1 fine1_src 0 0
+Vfine2 fine2_src 0 0
+Vfine3 fine3_src 0 0
+Vfine4 fine4_src 0 0
+Vfine5 fine5_src 0 0
+Vfine6 fine6_src 0 0
+Rfine0 fine0_src fine0 100
+Rfine1 fine1_src fine1 100
+Rfine2 fine2_src fine2 100
+Rfine3 fine3_src fine3 100
+Rfine4 fine4_src fine4 100
+Rfine5 fine5_src fine5 100
+Rfine6 fine6_src fine6 100
+
+* current step into ctl for the gain readout
+Ictl 0 ctl_src 0
+Rctl ctl_src ctl 10k
+
+* ring and buffers
+Xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band0 band1 band2 band3
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 ctl i_ring vdd_ring 0 ring
+Xbuf0 ph0 ph4 ck0 ck4 vdd_buf 0 clkbuf
+Xbuf1 ph1 ph5 ck1 ck5 vdd_buf 0 clkbuf
+Xbuf2 ph2 ph6 ck2 ck6 vdd_buf 0 clkbuf
+Xbuf3 ph3 ph7 ck3 ck7 vdd_buf 0 clkbuf
+
+* sampler data inputs, held at the CTLE output levels
+Vdata_p data_p_src 0 0.9
+Vdata_n data_n_src 0 0.85
+Rdata_p data_p_src data_p 200
+Rdata_n data_n_src data_n 200
+
+* clock loads: one sampler, flop gates of the demux and the pd, wire
+Xsampler0 data_p data_n ck0 q0 qb0 vdd_load 0 sampler
+Xflop_n0 flop0 ck0 0 0 sg13_lv_nmos w=2u l=0.13u
+Xflop_p0 flop0 ck0 vdd_load vdd_load sg13_lv_pmos w=4u l=0.13u
+Xwire0 ck0 0 cparasitic c=25f
+Xsampler1 data_p data_n ck1 q1 qb1 vdd_load 0 sampler
+Xflop_n1 flop1 ck1 0 0 sg13_lv_nmos w=2u l=0.13u
+Xflop_p1 flop1 ck1 vdd_load vdd_load sg13_lv_pmos w=4u l=0.13u
+Xwire1 ck1 0 cparasitic c=25f
+Xsampler2 data_p data_n ck2 q2 qb2 vdd_load 0 sampler
+Xflop_n2 flop2 ck2 0 0 sg13_lv_nmos w=2u l=0.13u
+Xflop_p2 flop2 ck2 vdd_load vdd_load sg13_lv_pmos w=4u l=0.13u
+Xwire2 ck2 0 cparasitic c=25f
+Xsampler3 data_p data_n ck3 q3 qb3 vdd_load 0 sampler
+Xflop_n3 flop3 ck3 0 0 sg13_lv_nmos w=2u l=0.13u
+Xflop_p3 flop3 ck3 vdd_load vdd_load sg13_lv_pmos w=4u l=0.13u
+Xwire3 ck3 0 cparasitic c=25f
+Xsampler4 data_p data_n ck4 q4 qb4 vdd_load 0 sampler
+Xflop_n4 flop4 ck4 0 0 sg13_lv_nmos w=2u l=0.13u
+Xflop_p4 flop4 ck4 vdd_load vdd_load sg13_lv_pmos w=4u l=0.13u
+Xwire4 ck4 0 cparasitic c=25f
+Xsampler5 data_p data_n ck5 q5 qb5 vdd_load 0 sampler
+Xflop_n5 flop5 ck5 0 0 sg13_lv_nmos w=2u l=0.13u
+Xflop_p5 flop5 ck5 vdd_load vdd_load sg13_lv_pmos w=4u l=0.13u
+Xwire5 ck5 0 cparasitic c=25f
+Xsampler6 data_p data_n ck6 q6 qb6 vdd_load 0 sampler
+Xflop_n6 flop6 ck6 0 0 sg13_lv_nmos w=2u l=0.13u
+Xflop_p6 flop6 ck6 vdd_load vdd_load sg13_lv_pmos w=4u l=0.13u
+Xwire6 ck6 0 cparasitic c=25f
+Xsampler7 data_p data_n ck7 q7 qb7 vdd_load 0 sampler
+Xflop_n7 flop7 ck7 0 0 sg13_lv_nmos w=2u l=0.13u
+Xflop_p7 flop7 ck7 vdd_load vdd_load sg13_lv_pmos w=4u l=0.13u
+Xwire7 ck7 0 cparasitic c=25f
+
+* kick the ring off its metastable point
+Ikick 0 ph0 pulse(0 100u 0 20p 20p 100p 1)
+
+.control
+let vhi = @vring[dc]
+let vmid = vhi/2
+let settle = 3n
+let guess = 180e6
+let failures = 0
+let f_fine0 = vector(16)
+let f_fine127 = vector(16)
+
+let band = 0
+let fine = 0
+let pass = 0
+while pass lt 35
+  if pass lt 32
+    let band = floor(pass/2)
+    let fine = 127*(pass - 2*floor(pass/2))
+  else
+    let band = 8
+    let fine = 64
+  end
+  let bits = band
+  alter vband0 dc = vhi*(bits - 2*floor(bits/2))
+  let bits = floor(bits/2)
+  alter vband1 dc = vhi*(bits - 2*floor(bits/2))
+  let bits = floor(bits/2)
+  alter vband2 dc = vhi*(bits - 2*floor(bits/2))
+  let bits = floor(bits/2)
+  alter vband3 dc = vhi*(bits - 2*floor(bits/2))
+  let bits = fine
+  alter vfine0 dc = vhi*(bits - 2*floor(bits/2))
+  let bits = floor(bits/2)
+  alter vfine1 dc = vhi*(bits - 2*floor(bits/2))
+  let bits = floor(bits/2)
+  alter vfine2 dc = vhi*(bits - 2*floor(bits/2))
+  let bits = floor(bits/2)
+  alter vfine3 dc = vhi*(bits - 2*floor(bits/2))
+  let bits = floor(bits/2)
+  alter vfine4 dc = vhi*(bits - 2*floor(bits/2))
+  let bits = floor(bits/2)
+  alter vfine5 dc = vhi*(bits - 2*floor(bits/2))
+  let bits = floor(bits/2)
+  alter vfine6 dc = vhi*(bits - 2*floor(bits/2))
+  if pass = 33
+    alter ictl dc = 10u
+  end
+  if pass = 34
+    alter ictl dc = -10u
+  end
+  let stop = settle + 2.6/guess
+  if pass lt 32
+    tran 50p $&stop
+  else
+    tran 20p $&stop
+  end
+  let t_first = -1
+  let t_second = -1
+  let t_last = -1
+  meas tran t_first when v(ck0)=$&vmid rise=1 td=$&settle
+  meas tran t_second when v(ck0)=$&vmid rise=2 td=$&settle
+  meas tran t_last when v(ck0)=$&vmid rise=last
+  let ok = (t_first gt 0) & (t_second gt t_first) & (t_last ge t_second)
+  let cycles = floor((t_last - t_first)/(t_second - t_first) + 0.5)
+  let freq = cycles/(t_last - t_first)/1e6
+  if ok = 0
+    let freq = 0
+    echo "measure failed at band $&band fine $&fine"
+  end
+  if pass = 32
+    let period = t_second - t_first
+    let t_early = t_first - period/4
+    let t_fall = -1
+    let t_cross = -1
+    meas tran t_fall when v(ck0)=$&vmid fall=1 td=$&t_first
+    meas tran t_cross when v(ck4)=$&vmid fall=1 td=$&t_early
+    let t_ph1 = -1
+    meas tran t_ph1 when v(ck1)=$&vmid rise=1 td=$&t_early
+    let t_ph2 = -1
+    meas tran t_ph2 when v(ck2)=$&vmid rise=1 td=$&t_early
+    let t_ph3 = -1
+    meas tran t_ph3 when v(ck3)=$&vmid rise=1 td=$&t_early
+    let t_ph4 = -1
+    meas tran t_ph4 when v(ck4)=$&vmid rise=1 td=$&t_early
+    let t_ph5 = -1
+    meas tran t_ph5 when v(ck5)=$&vmid rise=1 td=$&t_early
+    let t_ph6 = -1
+    meas tran t_ph6 when v(ck6)=$&vmid rise=1 td=$&t_early
+    let t_ph7 = -1
+    meas tran t_ph7 when v(ck7)=$&vmid rise=1 td=$&t_early
+    meas tran i_ring_avg avg i(vring) from=$&t_first to=$&t_last
+    meas tran i_buf_avg avg i(vbuf) from=$&t_first to=$&t_last
+    meas tran v_ctl avg v(ctl) from=$&t_first to=$&t_last
+    meas tran ph_high max v(ph0) from=$&t_first to=$&t_last
+    meas tran ph_low min v(ph0) from=$&t_first to=$&t_last
+    let duty = 100*(t_fall - t_first)/period
+    let skew = (t_cross - t_first)/1e-12
+    let phase_error = 0
+    let error = t_ph1 - t_first - 1*period/8
+    let error = abs(error - period*floor(error/period + 0.5))/1e-12
+    if error gt phase_error
+      let phase_error = error
+    end
+    let error = t_ph2 - t_first - 2*period/8
+    let error = abs(error - period*floor(error/period + 0.5))/1e-12
+    if error gt phase_error
+      let phase_error = error
+    end
+    let error = t_ph3 - t_first - 3*period/8
+    let error = abs(error - period*floor(error/period + 0.5))/1e-12
+    if error gt phase_error
+      let phase_error = error
+    end
+    let error = t_ph4 - t_first - 4*period/8
+    let error = abs(error - period*floor(error/period + 0.5))/1e-12
+    if error gt phase_error
+      let phase_error = error
+    end
+    let error = t_ph5 - t_first - 5*period/8
+    let error = abs(error - period*floor(error/period + 0.5))/1e-12
+    if error gt phase_error
+      let phase_error = error
+    end
+    let error = t_ph6 - t_first - 6*period/8
+    let error = abs(error - period*floor(error/period + 0.5))/1e-12
+    if error gt phase_error
+      let phase_error = error
+    end
+    let error = t_ph7 - t_first - 7*period/8
+    let error = abs(error - period*floor(error/period + 0.5))/1e-12
+    if error gt phase_error
+      let phase_error = error
+    end
+    if (t_fall lt t_first) | (t_fall gt t_second) | (abs(skew) gt 200) | (phase_error gt 200)
+      let ok = 0
+    end
+  end
+  setplot const
+  if tran1.ok = 0
+    let failures = failures + 1
+  end
+  if pass lt 32
+    if fine = 0
+      let f_fine0[band] = tran1.freq
+      if tran1.freq gt 0
+        let guess = 0.95e6*tran1.freq
+      end
+    else
+      let f_fine127[band] = tran1.freq
+    end
+  end
+  if pass = 31
+    let guess = 0.95e6*f_fine0[8]
+  end
+  if pass = 32
+    let f_mid = tran1.freq
+    let duty_mid = tran1.duty
+    let skew_mid = tran1.skew
+    let phase_error_mid = tran1.phase_error
+    let i_ring_mid = -tran1.i_ring_avg
+    let i_buf_mid = -tran1.i_buf_avg
+    let v_ctl_mid = tran1.v_ctl
+    let swing_mid = tran1.ph_high - tran1.ph_low
+  end
+  if pass = 33
+    let f_up = tran1.freq
+  end
+  if pass = 34
+    let f_down = tran1.freq
+  end
+  echo "pass $&pass band $&band fine $&fine freq $&tran1.freq MHz"
+  destroy tran1
+  let pass = pass + 1
+end
+
+let overlap = f_fine127[0] - f_fine0[1]
+let band = 1
+while band lt 15
+  let gap = f_fine127[band] - f_fine0[band + 1]
+  if gap lt overlap
+    let overlap = gap
+  end
+  let band = band + 1
+end
+
+let band = 0
+while band lt 16
+  let low = f_fine0[band]
+  let high = f_fine127[band]
+  echo "band $&band fine 0 to 127: $&low to $&high MHz"
+  let band = band + 1
+end
+let f_low_mhz = f_fine0[0]
+let f_high_mhz = f_fine127[15]
+let overlap_min_mhz = overlap
+if failures gt 0
+  let f_low_mhz = 1e4
+  let f_high_mhz = 0
+  let overlap_min_mhz = -1e3
+end
+let ctl_gain_mhz_per_ua = (f_up - f_down)/20
+let i_ring_ma = i_ring_mid*1e3
+let i_clkbuf_ma = i_buf_mid*1e3
+echo "measure_failures = $&failures"
+echo "f_low_mhz = $&f_low_mhz"
+echo "f_high_mhz = $&f_high_mhz"
+echo "overlap_min_mhz = $&overlap_min_mhz"
+echo "f_mid_mhz = $&f_mid"
+echo "i_ring_ma = $&i_ring_ma"
+echo "i_clkbuf_ma = $&i_clkbuf_ma"
+echo "v_ctl = $&v_ctl_mid"
+echo "ctl_gain_mhz_per_ua = $&ctl_gain_mhz_per_ua"
+echo "duty_pct = $&duty_mid"
+echo "clkb_skew_ps = $&skew_mid"
+echo "phase_error_ps = $&phase_error_mid"
+echo "ring_swing = $&swing_mid"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Bench transmitter and lane measurements."""

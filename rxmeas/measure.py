@@ -1,0 +1,208 @@
+"""Lane measurements"""
+
+import numpy as np
+
+from rxmeas.tx import PRBS7_PERIOD, UNIT_INTERVAL, prbs7
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# PRBS check
+
+def prbs_errors(received, minimum=PRBS7_PERIOD, pattern=None):
+    """Errors, bits compared and cyclic offset of the best PRBS7 alignment.
+
+    Received bit i is compared with pattern[(i + offset) % 127]. Polarity is
+    never flipped, so an inverted stream scores about half its bits wrong.
+    """
+    pattern = np.array(prbs7(PRBS7_PERIOD) if pattern is None else pattern)
+    bits = np.asarray(received)
+    if bits.size == 0:
+        raise MeasurementError("no received bits")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise MeasurementError("received bits must be 0 or 1")
+    if bits.size < minimum:
+        raise MeasurementError(f"{bits.size} bits received, {minimum} requested")
+
+    index = np.arange(bits.size)
+    errors = [int(np.count_nonzero(bits != pattern[(index + offset) % pattern.size]))
+              for offset in range(pattern.size)]
+    offset = int(np.argmin(errors))
+    return errors[offset], int(bits.size), offset
+
+
+# windows and threshold crossings
+
+def check_window(time, start, stop):
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s is outside the waveform "
+                               f"({time[0]:.4g} to {time[-1]:.4g} s)")
+
+
+def crossings(time, signal, threshold, direction=1):
+    """Interpolated times where the signal crosses the threshold upward (1) or downward (-1)."""
+    time = np.asarray(time, dtype=float)
+    above = np.asarray(signal, dtype=float) - threshold
+    if direction > 0:
+        index = np.nonzero((above[:-1] < 0) & (above[1:] >= 0))[0]
+    else:
+        index = np.nonzero((above[:-1] >= 0) & (above[1:] < 0))[0]
+    fraction = above[index] / (above[index] - above[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample_bits(time, clock, signals, vdd):
+    """Each digital signal sampled at the rising clock edges, as lists of 0/1."""
+    instants = crossings(time, clock, vdd / 2)
+    return {name: [int(value > vdd / 2) for value in np.interp(instants, time, signal)]
+            for name, signal in signals.items()}
+
+
+# eye at the slicer inputs
+
+def nrz(bits, time, unit_interval):
+    """Transmitted NRZ level (+1 or -1) at each time, bit k starting at k*UI."""
+    index = np.floor(time / unit_interval).astype(int)
+    levels = 2 * np.asarray(bits, dtype=float) - 1
+    inside = (index >= 0) & (index < len(bits))
+    return np.where(inside, levels[np.clip(index, 0, len(bits) - 1)], 0.0)
+
+
+def channel_delay(time, differential, bits, unit_interval=UNIT_INTERVAL,
+                  maximum=40e-9, step=None):
+    """Delay from the sent NRZ to the waveform, at the peak of their cross-correlation."""
+    step = step or unit_interval / 32
+    grid = np.arange(time[0], time[-1], step)
+    received = np.interp(grid, time, differential)
+    received = received - received.mean()
+    sent = nrz(bits, grid, unit_interval)
+    size = 2 * grid.size
+    correlation = np.fft.irfft(np.fft.rfft(received, size) * np.conj(np.fft.rfft(sent, size)),
+                               size)
+    lags = int(maximum / step)
+    return step * int(np.argmax(correlation[:lags]))
+
+
+def eye_openings(time, differential, bits, delay, first, count, unit_interval, phases):
+    """Opening, min(ones) - max(zeros), from half a UI before to half a UI after bit k."""
+    bits = np.asarray(bits[first:first + count])
+    starts = (first + np.arange(count)) * unit_interval + delay
+    offsets = np.arange(-(phases // 2), phases + phases // 2) * unit_interval / phases
+    samples = np.interp(starts[:, None] + offsets[None, :], time, differential)
+    ones, zeros = samples[bits == 1], samples[bits == 0]
+    if len(ones) == 0 or len(zeros) == 0:
+        raise MeasurementError("the window needs both ones and zeros")
+    return ones.min(axis=0) - zeros.max(axis=0)
+
+
+def longest_run(flags):
+    best = run = 0
+    for flag in flags:
+        run = run + 1 if flag else 0
+        best = max(best, run)
+    return best
+
+
+def eye(time, differential, bits, first, count, unit_interval=UNIT_INTERVAL, phases=64):
+    """Eye height (mV), eye width (UI) and correlation delay over bits first .. first+count-1.
+
+    Each bit is classified by its own sent value over two UI around its start
+    plus the delay, so an eye that straddles the fold boundary stays in one piece.
+    """
+    time = np.asarray(time, dtype=float)
+    differential = np.asarray(differential, dtype=float)
+    if first < 0 or first + count > len(bits) or count < 2:
+        raise MeasurementError(f"window of {count} bits from {first} is outside the sent bits")
+    delay = channel_delay(time, differential, bits, unit_interval)
+    check_window(time, (first - 0.5) * unit_interval + delay,
+                 (first + count + 1.5) * unit_interval + delay)
+    openings = eye_openings(time, differential, bits, delay, first, count,
+                            unit_interval, phases)
+    return {
+        "height": 1e3 * max(openings.max(), 0.0),
+        "width": min(longest_run(openings > 0), phases) / phases,
+        "delay": delay,
+    }
+
+
+# supply, pins, clock, votes
+
+def window_mean(time, signal, start, stop):
+    """Time-weighted mean of a waveform over [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    check_window(time, start, stop)
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(grid, time, signal)
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
+    return area / (stop - start)
+
+
+def energy_per_bit(time, supply_current, vdd, start, stop, bit_rate=1 / UNIT_INTERVAL):
+    """Supply energy per bit in pJ."""
+    # ngspice counts current entering the source's + terminal, so a delivering supply reads negative
+    delivered = -window_mean(time, supply_current, start, stop)
+    if delivered <= 0:
+        raise MeasurementError(f"supply delivers {delivered:.4g} A, check the current's sign")
+    return 1e12 * delivered * vdd / bit_rate
+
+
+def mean_differential(time, positive, negative, start, stop):
+    """Mean of v(positive) - v(negative) over the window, in mV."""
+    return 1e3 * window_mean(time, np.asarray(positive) - np.asarray(negative), start, stop)
+
+
+def check_mean_differential(time, positive, negative, start, stop, limit=10.0):
+    """Mean differential pin voltage in mV; raises when it lies outside +/- limit."""
+    mean = mean_differential(time, positive, negative, start, stop)
+    if abs(mean) > limit:
+        raise MeasurementError(f"mean differential pin voltage {mean:.2f} mV is outside "
+                               f"+/-{limit:g} mV")
+    return mean
+
+
+def ring_frequency(time, clock, vdd, start, stop):
+    """Mean frequency from the interpolated rising crossings inside the window."""
+    check_window(np.asarray(time, dtype=float), start, stop)
+    edges = crossings(time, clock, vdd / 2)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 3:
+        raise MeasurementError(f"{len(edges)} rising edges in the window")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def ppm_error(frequency, target):
+    return 1e6 * (frequency - target) / target
+
+
+def high_time(time, signal, threshold, start, stop):
+    """Time the signal spends above the threshold inside the window."""
+    time = np.asarray(time, dtype=float)
+    rising = crossings(time, signal, threshold, 1)
+    falling = crossings(time, signal, threshold, -1)
+    events = sorted([(t, 1) for t in rising] + [(t, -1) for t in falling])
+    level = np.interp(start, time, signal) >= threshold
+    total, since = 0.0, start
+    for instant, kind in events:
+        if instant <= start:
+            continue
+        if instant >= stop:
+            break
+        if level:
+            total += instant - since
+        level, since = kind > 0, instant
+    if level:
+        total += stop - since
+    return total
+
+
+def vote_balance(time, up, down, vdd, period, start, stop):
+    """Up and down votes counted in ring periods, and (up - down)/(up + down)."""
+    check_window(np.asarray(time, dtype=float), start, stop)
+    up_votes = high_time(time, up, vdd / 2, start, stop) / period
+    down_votes = high_time(time, down, vdd / 2, start, stop) / period
+    total = up_votes + down_votes
+    balance = (up_votes - down_votes) / total if total > 0 else 0.0
+    return up_votes, down_votes, balance

@@ -1,0 +1,325 @@
+"""Lane measurement tests"""
+
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rxmeas import measure, tx  # noqa: E402
+from rxmeas.measure import MeasurementError  # noqa: E402
+from rxmeas.wrdata import WrdataError, read_wrdata  # noqa: E402
+
+UI = tx.UNIT_INTERVAL
+
+
+# wrdata reader
+
+def write(folder, text):
+    path = folder / "data.txt"
+    path.write_text(text)
+    return path
+
+
+def test_wrdata_reads_pairs(tmp_path):
+    path = write(tmp_path, " 0.0 1.0 0.0 -1.0\n 1e-9 2.0 1e-9 -2.5\n")
+    scale, values = read_wrdata(path, ["a", "b"])
+    assert list(scale) == [0.0, 1e-9]
+    assert list(values["a"]) == [1.0, 2.0]
+    assert list(values["b"]) == [-1.0, -2.5]
+
+
+@pytest.mark.parametrize("text", [
+    "0 1 0 2\n1e-9 1 1e-9\n",
+    "0 1 0 2\n1e-9 one 1e-9 2\n",
+    "0 1 0 2\n1e-9 nan 1e-9 2\n",
+    "0 1 0 2\n",
+    "0 1 0 2\n1e-9 1 2e-9 2\n",
+])
+def test_wrdata_rejects_bad_files(tmp_path, text):
+    with pytest.raises(WrdataError):
+        read_wrdata(write(tmp_path, text), ["a", "b"])
+
+
+def test_wrdata_rejects_wrong_signal_count(tmp_path):
+    path = write(tmp_path, "0 1 0 2\n1e-9 1 1e-9 2\n")
+    with pytest.raises(WrdataError):
+        read_wrdata(path, ["a", "b", "c"])
+    with pytest.raises(WrdataError):
+        read_wrdata(path, ["a"])
+
+
+def test_wrdata_rejects_missing_file(tmp_path):
+    with pytest.raises(WrdataError):
+        read_wrdata(tmp_path / "absent.txt", ["a"])
+
+
+# transmitter
+
+def test_prbs7_period_and_balance():
+    bits = tx.prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    assert all(bits[shift:shift + 127] != bits[:127] for shift in range(1, 127))
+    assert bits[:8] == [1, 1, 1, 1, 1, 1, 1, 0]
+
+
+def test_tx_levels_and_edges():
+    bits = [1, 0, 0, 1]
+    points = tx.edge_points(bits)
+    times, levels = np.array(points).T
+    middles = np.interp((np.arange(4) + 0.5) * UI, times, levels)
+    assert np.allclose(middles, [0.4, -0.4, -0.4, 0.4])
+    assert points[0] == (0.0, 0.0)
+
+    # 20-80% of the 1 to 0 edge
+    fine = np.linspace(UI, 2 * UI, 100001)
+    wave = np.interp(fine, times, levels)
+    t80 = fine[np.argmax(wave < 0.24)]
+    t20 = fine[np.argmax(wave < -0.24)]
+    assert t20 - t80 == pytest.approx(80e-12, abs=0.1e-12)
+
+
+def test_tx_one_start_and_subckt():
+    assert tx.edge_points([1, 0], start="one")[0] == (0.0, 0.4)
+    text = tx.tx_subckt(10)
+    assert text.startswith(".subckt tx outp outn")
+    assert "100n" not in text and "1e-07" in text and "2e-13" in text
+    with pytest.raises(ValueError):
+        tx.edge_points([1], start="half")
+
+
+# PRBS alignment
+
+def test_prbs_alignment_with_errors():
+    pattern = tx.prbs7(127)
+    received = [pattern[(i + 40) % 127] for i in range(300)]
+    for i in (5, 77, 260):
+        received[i] ^= 1
+    assert measure.prbs_errors(received) == (3, 300, 40)
+
+
+def test_prbs_inverted_stream_is_no_match():
+    received = [1 - bit for bit in tx.prbs7(127)]
+    errors, compared, _ = measure.prbs_errors(received)
+    assert compared == 127 and errors >= 60
+
+
+@pytest.mark.parametrize("received,minimum", [([], 1), ([0, 1, 2] * 50, 127), ([1] * 100, 127)])
+def test_prbs_rejects_bad_input(received, minimum):
+    with pytest.raises(MeasurementError):
+        measure.prbs_errors(received, minimum)
+
+
+# sampling at clock edges
+
+def square(time, period, delay=0.0, edge=50e-12, vdd=1.2):
+    phase = np.mod(time - delay, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - period / 2) / edge, 0, 1)
+    return vdd * (rise - fall)
+
+
+def test_crossing_is_interpolated():
+    time = np.array([0.0, 1e-9, 2e-9])
+    assert measure.crossings(time, [0.0, 0.4, 1.2], 0.6)[0] == pytest.approx(1.25e-9)
+    assert measure.crossings(time, [1.2, 0.8, 0.0], 0.6, -1)[0] == pytest.approx(1.25e-9)
+
+
+def test_sample_bits_on_rising_edges():
+    time = np.linspace(0, 20e-9, 20001)
+    clock = square(time, 5e-9, delay=1e-9)
+    # data changes a quarter period after each rising edge; the falling edges see other bits
+    bits = [1, 0, 1, 1]
+    index = np.clip(np.floor((time - 2.25e-9) / 5e-9).astype(int), 0, 3)
+    data = 1.2 * np.array(bits)[index]
+    data = np.where(time < 2.25e-9, 0.0, data)
+    sampled = measure.sample_bits(time, clock, {"q": data, "qb": 1.2 - data}, 1.2)
+    assert sampled["q"] == [0, 1, 0, 1]
+    assert sampled["qb"] == [1, 0, 1, 0]
+
+
+# eye
+
+def ramped_nrz(time, bits, delay, amplitude, ramp):
+    """NRZ of +/-amplitude whose edges ramp linearly over ramp from each bit start."""
+    levels = amplitude * (2 * np.array(bits, dtype=float) - 1)
+    shifted = time - delay
+    index = np.clip(np.floor(shifted / UI).astype(int), 0, len(bits) - 1)
+    previous = levels[np.clip(index - 1, 0, None)]
+    progress = np.clip((shifted - index * UI) / ramp, 0, 1)
+    return previous + (levels[index] - previous) * progress
+
+
+def test_eye_known_opening():
+    bits = tx.prbs7(200)
+    time = np.arange(0, 200 * UI + 8e-9, 2e-12)
+    ramp = UI / 4
+    wave = ramped_nrz(time, bits, 3.3e-9, 0.2, ramp)
+    result = measure.eye(time, wave, bits, first=20, count=127)
+    assert result["height"] == pytest.approx(400, abs=1)
+    assert result["width"] == 1.0
+    assert result["delay"] == pytest.approx(3.3e-9 + ramp / 2, abs=UI / 16)
+
+
+def test_eye_with_isi_and_swapped_sign():
+    bits = tx.prbs7(200)
+    time = np.arange(0, 200 * UI + 8e-9, 2e-12)
+    main = ramped_nrz(time, bits, 2e-9, 0.2, UI / 4)
+    post = ramped_nrz(time, bits, 2e-9 + UI, 0.05, UI / 4)
+    assert measure.eye(time, main + post, bits, 20, 127)["height"] == pytest.approx(300, abs=1)
+    assert measure.eye(time, main - post, bits, 20, 127)["height"] == pytest.approx(300, abs=1)
+    assert measure.eye(time, -main, bits, 20, 127)["height"] == 0
+
+    # crossings spread over a quarter of the ramp, an eighth of a UI
+    main = ramped_nrz(time, bits, 2e-9, 0.2, UI / 2)
+    post = ramped_nrz(time, bits, 2e-9 + UI, 0.1, UI / 2)
+    result = measure.eye(time, main + post, bits, 20, 127)
+    assert result["height"] == pytest.approx(200, abs=1)
+    assert result["width"] == pytest.approx(0.875, abs=1.5 / 64)
+
+
+@pytest.mark.parametrize("where", ["first", "last"])
+def test_eye_takes_worst_bit_anywhere(where):
+    bits = tx.prbs7(200)
+    time = np.arange(0, 200 * UI + 8e-9, 2e-12)
+    wave = ramped_nrz(time, bits, 3.3e-9, 0.2, UI / 4)
+    ones = [k for k in range(20, 147) if bits[k]]
+    low = ones[0] if where == "first" else ones[-1]
+    zeros = [k for k in range(20, 147) if not bits[k]]
+    high = zeros[-1] if where == "first" else zeros[0]
+    # pull one 'one' down by 50 mV and one 'zero' up by 30 mV, half a UI past each end
+    def inside(k):
+        return (time >= (k - 0.5) * UI + 3.3e-9) & (time < (k + 1.5) * UI + 3.3e-9)
+    wave = wave - 0.05 * inside(low) + 0.03 * inside(high)
+    assert measure.eye(time, wave, bits, 20, 127)["height"] == pytest.approx(320, abs=1)
+
+
+def test_eye_rejects_short_waveform():
+    bits = tx.prbs7(200)
+    time = np.arange(0, 100 * UI, 2e-12)
+    wave = ramped_nrz(time, bits, 1e-9, 0.2, UI / 4)
+    with pytest.raises(MeasurementError):
+        measure.eye(time, wave, bits, first=20, count=127)
+
+
+# supply energy
+
+def test_energy_per_bit_uneven_steps():
+    time = np.concatenate([np.linspace(0, 10e-9, 11), np.linspace(10.001e-9, 20e-9, 1000)])
+    current = np.where(time <= 10e-9, -4e-3, -6e-3)
+    energy = measure.energy_per_bit(time, current, 1.2, 0, 20e-9)
+    assert energy == pytest.approx(5e-3 * 1.2 * UI * 1e12, rel=1e-3)
+    assert energy == pytest.approx(3.75, rel=1e-3)
+
+
+def test_energy_rejects_wrong_sign_and_window():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasurementError):
+        measure.energy_per_bit(time, np.full(11, 5e-3), 1.2, 0, 10e-9)
+    with pytest.raises(MeasurementError):
+        measure.energy_per_bit(time, np.full(11, -5e-3), 1.2, 0, 12e-9)
+
+
+# pin balance
+
+@pytest.mark.parametrize("offset,passes", [(0.005, True), (-0.005, True),
+                                           (0.015, False), (-0.015, False)])
+def test_mean_differential_limit(offset, passes):
+    time = np.linspace(0, 100e-9, 10001)
+    swing = 0.2 * np.sin(2 * np.pi * time / 10e-9)
+    positive, negative = 0.84 + swing + offset, 0.84 - swing
+    assert measure.mean_differential(time, positive, negative, 0, 100e-9) == \
+        pytest.approx(1e3 * offset, abs=0.01)
+    if passes:
+        measure.check_mean_differential(time, positive, negative, 0, 100e-9)
+    else:
+        with pytest.raises(MeasurementError):
+            measure.check_mean_differential(time, positive, negative, 0, 100e-9)
+
+
+def pin_deck(start, bits):
+    """Transmitter, channel and a 100 ohm termination to 0.84 V."""
+    return "\n".join([
+        f"pin balance, {start} start",
+        f".include {ROOT / 'channel' / 'channel.spice'}",
+        tx.tx_subckt(bits, start=start),
+        "xtx txp txn tx",
+        "xchannel txp txn pinp pinn channel",
+        "rtermp pinp vcm 50",
+        "rtermn pinn vcm 50",
+        "vcm vcm 0 0.84",
+        ".control",
+        f"tran 5p {(bits + 1) * UI:g}",
+        "wrdata pins.txt v(pinp) v(pinn)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def run_pins(folder, start):
+    bits = 22 + 127
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "deck.cir").write_text(pin_deck(start, bits))
+    subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, check=True,
+                   capture_output=True, timeout=300)
+    time, pins = read_wrdata(folder / "pins.txt", ["pinp", "pinn"])
+    return time, pins["pinp"], pins["pinn"], 22 * UI, bits * UI
+
+
+def test_pin_balance_normal_start_passes(tmp_path):
+    time, positive, negative, start, stop = run_pins(tmp_path / "zero", "zero")
+    mean = measure.check_mean_differential(time, positive, negative, start, stop)
+    print(f"zero start: mean differential {mean:.2f} mV")
+
+
+def test_pin_balance_one_start_fails(tmp_path):
+    time, positive, negative, start, stop = run_pins(tmp_path / "one", "one")
+    print(f"one start: mean differential "
+          f"{measure.mean_differential(time, positive, negative, start, stop):.2f} mV")
+    with pytest.raises(MeasurementError):
+        measure.check_mean_differential(time, positive, negative, start, stop)
+
+
+# ring frequency
+
+def test_ring_frequency_and_ppm():
+    time = np.sort(np.random.default_rng(7).uniform(0, 300e-9, 200000))
+    for frequency in (400e6, 400.1e6):
+        clock = square(time, 1 / frequency, delay=0.3e-9)
+        measured = measure.ring_frequency(time, clock, 1.2, 10e-9, 290e-9)
+        assert measure.ppm_error(measured, 400e6) == \
+            pytest.approx(measure.ppm_error(frequency, 400e6), abs=20)
+    assert measure.ppm_error(400.1e6, 400e6) == pytest.approx(250)
+    with pytest.raises(MeasurementError):
+        measure.ring_frequency(time, clock, 1.2, 10e-9, 400e-9)
+
+
+# vote balance
+
+def votes(time, starts, period):
+    return 1.2 * sum(((time >= s) & (time < s + period)).astype(float) for s in starts)
+
+
+@pytest.mark.parametrize("up_count,down_count", [(6, 2), (2, 6)])
+def test_vote_balance(up_count, down_count):
+    period = 2.5e-9
+    time = np.arange(0, 100e-9, 1e-12)
+    up = votes(time, [10e-9 + 5 * k * period for k in range(up_count)], period)
+    down = votes(time, [12e-9 + 5 * k * period for k in range(down_count)], period)
+    up_votes, down_votes, balance = measure.vote_balance(time, up, down, 1.2, period,
+                                                         5e-9, 95e-9)
+    assert up_votes == pytest.approx(up_count, abs=0.01)
+    assert down_votes == pytest.approx(down_count, abs=0.01)
+    assert balance == pytest.approx((up_count - down_count) / (up_count + down_count), abs=0.01)
+
+
+def test_vote_balance_without_votes():
+    time = np.linspace(0, 10e-9, 101)
+    zero = np.zeros(101)
+    assert measure.vote_balance(time, zero, zero, 1.2, 2.5e-9, 0, 10e-9) == (0, 0, 0.0)
