@@ -1,22 +1,23 @@
 Demux and phase detector with samplers and clock buffers
 
-* supplies, one per block for its current
+* Supply each block on its own source to measure its current
 Vdd vdd 0 {vdd}
 Vclkbuf vdd_clkbuf 0 {vdd}
 Vsampler vdd_sampler 0 {vdd}
 Vdemux vdd_demux 0 {vdd}
 Vpd vdd_pd 0 {vdd}
 
-* ring phases at 400 MHz, ph_k lagging ph0 by k times 45 degrees
+* Drive the ring phases at 400 MHz, ph_k starting k/8 of a period after ph0
+* Each phase holds its mean until it starts, so the clock buffer couplings store no offset.
 .param ring_cm=0.4 ring_amp=0.4 ring_freq=400meg
-Vph0 ph0_src 0 sin({ring_cm} {ring_amp} {ring_freq} 0 0 0)
-Vph1 ph1_src 0 sin({ring_cm} {ring_amp} {ring_freq} 0 0 -45)
-Vph2 ph2_src 0 sin({ring_cm} {ring_amp} {ring_freq} 0 0 -90)
-Vph3 ph3_src 0 sin({ring_cm} {ring_amp} {ring_freq} 0 0 -135)
-Vph4 ph4_src 0 sin({ring_cm} {ring_amp} {ring_freq} 0 0 -180)
-Vph5 ph5_src 0 sin({ring_cm} {ring_amp} {ring_freq} 0 0 -225)
-Vph6 ph6_src 0 sin({ring_cm} {ring_amp} {ring_freq} 0 0 -270)
-Vph7 ph7_src 0 sin({ring_cm} {ring_amp} {ring_freq} 0 0 -315)
+Vph0 ph0_src 0 sin({ring_cm} {ring_amp} {ring_freq} 0)
+Vph1 ph1_src 0 sin({ring_cm} {ring_amp} {ring_freq} {1/(8*ring_freq)})
+Vph2 ph2_src 0 sin({ring_cm} {ring_amp} {ring_freq} {2/(8*ring_freq)})
+Vph3 ph3_src 0 sin({ring_cm} {ring_amp} {ring_freq} {3/(8*ring_freq)})
+Vph4 ph4_src 0 sin({ring_cm} {ring_amp} {ring_freq} {4/(8*ring_freq)})
+Vph5 ph5_src 0 sin({ring_cm} {ring_amp} {ring_freq} {5/(8*ring_freq)})
+Vph6 ph6_src 0 sin({ring_cm} {ring_amp} {ring_freq} {6/(8*ring_freq)})
+Vph7 ph7_src 0 sin({ring_cm} {ring_amp} {ring_freq} {7/(8*ring_freq)})
 Rph0 ph0_src ph0 500
 Rph1 ph1_src ph1 500
 Rph2 ph2_src ph2 500
@@ -26,7 +27,7 @@ Rph5 ph5_src ph5 500
 Rph6 ph6_src ph6 500
 Rph7 ph7_src ph7 500
 
-* clock buffers and clock wires
+* Buffer the clocks and load them with wire
 Xclkbuf0 ph0 ph4 ck0 ck4 vdd_clkbuf 0 clkbuf
 Xclkbuf1 ph1 ph5 ck1 ck5 vdd_clkbuf 0 clkbuf
 Xclkbuf2 ph2 ph6 ck2 ck6 vdd_clkbuf 0 clkbuf
@@ -40,197 +41,125 @@ Xwire_ck5 ck5 0 cparasitic c=20f
 Xwire_ck6 ck6 0 cparasitic c=20f
 Xwire_ck7 ck7 0 cparasitic c=20f
 
-* differential data, one level per sampling instant
-* Each sampler sees all of +-2, 4, 8, 15, 30, 60, 120, 200 and 300 mV within 18 ring periods,
+* Drive the differential data, one level per sampling instant
+* Each sampler sees all of +-2, 5, 10, 20, 30, 60, 150 and 300 mV within 16 ring periods,
 * in its own shuffled order. Levels are held 262.5 ps around each instant with 50 ps ramps.
 .param data_cm=0.85 data_delay=150p
 Vdata_cm data_cm 0 {data_cm}
 Rdata_p data_p inp 250
 Rdata_n data_n inn 250
 Vdata_p data_p data_cm pwl(
-+ 0.00p -30m 131.25p -30m 181.25p 15m 443.75p 15m 493.75p -7.5m 756.25p -7.5m 806.25p 60m 1068.75p 60m
-+ 1118.75p -30m 1381.25p -30m 1431.25p 150m 1693.75p 150m 1743.75p -7.5m 2006.25p -7.5m 2056.25p -1m 2318.75p -1m
-+ 2368.75p 4m 2631.25p 4m 2681.25p -150m 2943.75p -150m 2993.75p -30m 3256.25p -30m 3306.25p -4m 3568.75p -4m
-+ 3618.75p -60m 3881.25p -60m 3931.25p -1m 4193.75p -1m 4243.75p -15m 4506.25p -15m 4556.25p 100m 4818.75p 100m
-+ 4868.75p -1m 5131.25p -1m 5181.25p -4m 5443.75p -4m 5493.75p -4m 5756.25p -4m 5806.25p 2m 6068.75p 2m
-+ 6118.75p 2m 6381.25p 2m 6431.25p 60m 6693.75p 60m 6743.75p -2m 7006.25p -2m 7056.25p 1m 7318.75p 1m
-+ 7368.75p -100m 7631.25p -100m 7681.25p 30m 7943.75p 30m 7993.75p 100m 8256.25p 100m 8306.25p -7.5m 8568.75p -7.5m
-+ 8618.75p -2m 8881.25p -2m 8931.25p -150m 9193.75p -150m 9243.75p 150m 9506.25p 150m 9556.25p 2m 9818.75p 2m
-+ 9868.75p 100m 10131.25p 100m 10181.25p 100m 10443.75p 100m 10493.75p 60m 10756.25p 60m 10806.25p 150m 11068.75p 150m
-+ 11118.75p 15m 11381.25p 15m 11431.25p 7.5m 11693.75p 7.5m 11743.75p 60m 12006.25p 60m 12056.25p 7.5m 12318.75p 7.5m
-+ 12368.75p 60m 12631.25p 60m 12681.25p -7.5m 12943.75p -7.5m 12993.75p -150m 13256.25p -150m 13306.25p -150m 13568.75p -150m
-+ 13618.75p -150m 13881.25p -150m 13931.25p -4m 14193.75p -4m 14243.75p -60m 14506.25p -60m 14556.25p -100m 14818.75p -100m
-+ 14868.75p -4m 15131.25p -4m 15181.25p 150m 15443.75p 150m 15493.75p 1m 15756.25p 1m 15806.25p 1m 16068.75p 1m
-+ 16118.75p -4m 16381.25p -4m 16431.25p 30m 16693.75p 30m 16743.75p -150m 17006.25p -150m 17056.25p -4m 17318.75p -4m
-+ 17368.75p 7.5m 17631.25p 7.5m 17681.25p 60m 17943.75p 60m 17993.75p 30m 18256.25p 30m 18306.25p -100m 18568.75p -100m
-+ 18618.75p 1m 18881.25p 1m 18931.25p -7.5m 19193.75p -7.5m 19243.75p 15m 19506.25p 15m 19556.25p -2m 19818.75p -2m
-+ 19868.75p -15m 20131.25p -15m 20181.25p 1m 20443.75p 1m 20493.75p -100m 20756.25p -100m 20806.25p 4m 21068.75p 4m
-+ 21118.75p -15m 21381.25p -15m 21431.25p 1m 21693.75p 1m 21743.75p 7.5m 22006.25p 7.5m 22056.25p -7.5m 22318.75p -7.5m
-+ 22368.75p 30m 22631.25p 30m 22681.25p -30m 22943.75p -30m 22993.75p -60m 23256.25p -60m 23306.25p 7.5m 23568.75p 7.5m
-+ 23618.75p 100m 23881.25p 100m 23931.25p -100m 24193.75p -100m 24243.75p -100m 24506.25p -100m 24556.25p -15m 24818.75p -15m
-+ 24868.75p -60m 25131.25p -60m 25181.25p -2m 25443.75p -2m 25493.75p 2m 25756.25p 2m 25806.25p 15m 26068.75p 15m
-+ 26118.75p -7.5m 26381.25p -7.5m 26431.25p -2m 26693.75p -2m 26743.75p 100m 27006.25p 100m 27056.25p -60m 27318.75p -60m
-+ 27368.75p 150m 27631.25p 150m 27681.25p 7.5m 27943.75p 7.5m 27993.75p 4m 28256.25p 4m 28306.25p 30m 28568.75p 30m
-+ 28618.75p 30m 28881.25p 30m 28931.25p 100m 29193.75p 100m 29243.75p 2m 29506.25p 2m 29556.25p -150m 29818.75p -150m
-+ 29868.75p 2m 30131.25p 2m 30181.25p -60m 30443.75p -60m 30493.75p -2m 30756.25p -2m 30806.25p -30m 31068.75p -30m
-+ 31118.75p -100m 31381.25p -100m 31431.25p 15m 31693.75p 15m 31743.75p -1m 32006.25p -1m 32056.25p 15m 32318.75p 15m
-+ 32368.75p 1m 32631.25p 1m 32681.25p -1m 32943.75p -1m 32993.75p -15m 33256.25p -15m 33306.25p -1m 33568.75p -1m
-+ 33618.75p 60m 33881.25p 60m 33931.25p 2m 34193.75p 2m 34243.75p 4m 34506.25p 4m 34556.25p 150m 34818.75p 150m
-+ 34868.75p -150m 35131.25p -150m 35181.25p -100m 35443.75p -100m 35493.75p 150m 35756.25p 150m 35806.25p 100m 36068.75p 100m
-+ 36118.75p 150m 36381.25p 150m 36431.25p -15m 36693.75p -15m 36743.75p 30m 37006.25p 30m 37056.25p 60m 37318.75p 60m
-+ 37368.75p -7.5m 37631.25p -7.5m 37681.25p 2m 37943.75p 2m 37993.75p -1m 38256.25p -1m 38306.25p -2m 38568.75p -2m
-+ 38618.75p 7.5m 38881.25p 7.5m 38931.25p 4m 39193.75p 4m 39243.75p -30m 39506.25p -30m 39556.25p -30m 39818.75p -30m
-+ 39868.75p 15m 40131.25p 15m 40181.25p -15m 40443.75p -15m 40493.75p 7.5m 40756.25p 7.5m 40806.25p -15m 41068.75p -15m
-+ 41118.75p 4m 41381.25p 4m 41431.25p -30m 41693.75p -30m 41743.75p 1m 42006.25p 1m 42056.25p 30m 42318.75p 30m
-+ 42368.75p -2m 42631.25p -2m 42681.25p 4m 42943.75p 4m 42993.75p 15m 43256.25p 15m 43306.25p -60m 43568.75p -60m
-+ 43618.75p -1m 43881.25p -1m 43931.25p -60m 44193.75p -60m 44243.75p -4m 44506.25p -4m 44556.25p 4m 44818.75p 4m
-+ 44868.75p -30m 45131.25p -30m 45181.25p 15m 45443.75p 15m 45493.75p -7.5m 45756.25p -7.5m 45806.25p 60m 46068.75p 60m
-+ 46118.75p -30m 46381.25p -30m 46431.25p 150m 46693.75p 150m 46743.75p -7.5m 47006.25p -7.5m 47056.25p -1m 47318.75p -1m
-+ 47368.75p 4m 47631.25p 4m 47681.25p -150m 47943.75p -150m 47993.75p -30m 48256.25p -30m 48306.25p -4m 48568.75p -4m
-+ 48618.75p -60m 48881.25p -60m 48931.25p -1m 49193.75p -1m 49243.75p -15m 49506.25p -15m 49556.25p 100m 49818.75p 100m
-+ 49868.75p -1m 50131.25p -1m 50181.25p -4m 50443.75p -4m 50493.75p -4m 50756.25p -4m 50806.25p 2m 51068.75p 2m
-+ 51118.75p 2m 51381.25p 2m 51431.25p 60m 51693.75p 60m 51743.75p -2m 52006.25p -2m 52056.25p 1m 52318.75p 1m
-+ 52368.75p -100m 52631.25p -100m 52681.25p 30m 52943.75p 30m 52993.75p 100m 53256.25p 100m 53306.25p -7.5m 53568.75p -7.5m
-+ 53618.75p -2m 53881.25p -2m 53931.25p -150m 54193.75p -150m 54243.75p 150m 54506.25p 150m 54556.25p 2m 54818.75p 2m
-+ 54868.75p 100m 55131.25p 100m 55181.25p 100m 55443.75p 100m 55493.75p 60m 55756.25p 60m 55806.25p 150m 56068.75p 150m
-+ 56118.75p 15m 56381.25p 15m 56431.25p 7.5m 56693.75p 7.5m 56743.75p 60m 57006.25p 60m 57056.25p 7.5m 57318.75p 7.5m
-+ 57368.75p 60m 57631.25p 60m 57681.25p -7.5m 57943.75p -7.5m 57993.75p -150m 58256.25p -150m 58306.25p -150m 58568.75p -150m
-+ 58618.75p -150m 58881.25p -150m 58931.25p -4m 59193.75p -4m 59243.75p -60m 59506.25p -60m 59556.25p -100m 59818.75p -100m
-+ 59868.75p -4m 60131.25p -4m 60181.25p 150m 60443.75p 150m 60493.75p 1m 60756.25p 1m 60806.25p 1m 61068.75p 1m
-+ 61118.75p -4m 61381.25p -4m 61431.25p 30m 61693.75p 30m 61743.75p -150m 62006.25p -150m 62056.25p -4m 62318.75p -4m
-+ 62368.75p 7.5m 62631.25p 7.5m 62681.25p 60m 62943.75p 60m 62993.75p 30m 63256.25p 30m 63306.25p -100m 63568.75p -100m
-+ 63618.75p 1m 63881.25p 1m 63931.25p -7.5m 64193.75p -7.5m 64243.75p 15m 64506.25p 15m 64556.25p -2m 64818.75p -2m
-+ 64868.75p -15m 65131.25p -15m 65181.25p 1m 65443.75p 1m 65493.75p -100m 65756.25p -100m 65806.25p 4m 66068.75p 4m
-+ 66118.75p -15m 66381.25p -15m 66431.25p 1m 66693.75p 1m 66743.75p 7.5m 67006.25p 7.5m 67056.25p -7.5m 67318.75p -7.5m
-+ 67368.75p 30m 67631.25p 30m 67681.25p -30m 67943.75p -30m 67993.75p -60m 68256.25p -60m 68306.25p 7.5m 68568.75p 7.5m
-+ 68618.75p 100m 68881.25p 100m 68931.25p -100m 69193.75p -100m 69243.75p -100m 69506.25p -100m 69556.25p -15m 69818.75p -15m
-+ 69868.75p -60m 70131.25p -60m 70181.25p -2m 70443.75p -2m 70493.75p 2m 70756.25p 2m 70806.25p 15m 71068.75p 15m
-+ 71118.75p -7.5m 71381.25p -7.5m 71431.25p -2m 71693.75p -2m 71743.75p 100m 72006.25p 100m 72056.25p -60m 72318.75p -60m
-+ 72368.75p 150m 72631.25p 150m 72681.25p 7.5m 72943.75p 7.5m 72993.75p 4m 73256.25p 4m 73306.25p 30m 73568.75p 30m
-+ 73618.75p 30m 73881.25p 30m 73931.25p 100m 74193.75p 100m 74243.75p 2m 74506.25p 2m 74556.25p -150m 74818.75p -150m
-+ 74868.75p 2m 75131.25p 2m 75181.25p -60m 75443.75p -60m 75493.75p -2m 75756.25p -2m 75806.25p -30m 76068.75p -30m
-+ 76118.75p -100m 76381.25p -100m 76431.25p 15m 76693.75p 15m 76743.75p -1m 77006.25p -1m 77056.25p 15m 77318.75p 15m
-+ 77368.75p 1m 77631.25p 1m 77681.25p -1m 77943.75p -1m 77993.75p -15m 78256.25p -15m 78306.25p -1m 78568.75p -1m
-+ 78618.75p 60m 78881.25p 60m 78931.25p 2m 79193.75p 2m 79243.75p 4m 79506.25p 4m 79556.25p 150m 79818.75p 150m
-+ 79868.75p -150m 80131.25p -150m 80181.25p -100m 80443.75p -100m 80493.75p 150m 80756.25p 150m 80806.25p 100m 81068.75p 100m
-+ 81118.75p 150m 81381.25p 150m 81431.25p -15m 81693.75p -15m 81743.75p 30m 82006.25p 30m 82056.25p 60m 82318.75p 60m
-+ 82368.75p -7.5m 82631.25p -7.5m 82681.25p 2m 82943.75p 2m 82993.75p -1m 83256.25p -1m 83306.25p -2m 83568.75p -2m
-+ 83618.75p 7.5m 83881.25p 7.5m 83931.25p 4m 84193.75p 4m 84243.75p -30m 84506.25p -30m 84556.25p -30m 84818.75p -30m
-+ 84868.75p 15m 85131.25p 15m 85181.25p -15m 85443.75p -15m 85493.75p 7.5m 85756.25p 7.5m 85806.25p -15m 86068.75p -15m
-+ 86118.75p 4m 86381.25p 4m 86431.25p -30m 86693.75p -30m 86743.75p 1m 87006.25p 1m 87056.25p 30m 87318.75p 30m
-+ 87368.75p -2m 87631.25p -2m 87681.25p 4m 87943.75p 4m 87993.75p 15m 88256.25p 15m 88306.25p -60m 88568.75p -60m
-+ 88618.75p -1m 88881.25p -1m 88931.25p -60m 89193.75p -60m 89243.75p -4m 89506.25p -4m 89556.25p 4m 89818.75p 4m
-+ 89868.75p -30m 90131.25p -30m 90181.25p 15m 90443.75p 15m 90493.75p -7.5m 90756.25p -7.5m 90806.25p 60m 91068.75p 60m
-+ 91118.75p -30m 91381.25p -30m 91431.25p 150m 91693.75p 150m 91743.75p -7.5m 92006.25p -7.5m 92056.25p -1m 92318.75p -1m
-+ 92368.75p 4m 92631.25p 4m 92681.25p -150m 92943.75p -150m 92993.75p -30m 93256.25p -30m 93306.25p -4m 93568.75p -4m
-+ 93618.75p -60m 93881.25p -60m 93931.25p -1m 94193.75p -1m 94243.75p -15m 94506.25p -15m 94556.25p 100m 94818.75p 100m
-+ 94868.75p -1m 95131.25p -1m 95181.25p -4m 95443.75p -4m 95493.75p -4m 95756.25p -4m 95806.25p 2m 96068.75p 2m
-+ 96118.75p 2m 96381.25p 2m 96431.25p 60m 96693.75p 60m 96743.75p -2m 97006.25p -2m 97056.25p 1m 97318.75p 1m
-+ 97368.75p -100m 97631.25p -100m 97681.25p 30m 97943.75p 30m 97993.75p 100m 98256.25p 100m 98306.25p -7.5m 98568.75p -7.5m
-+ 98618.75p -2m 98881.25p -2m 98931.25p -150m 99193.75p -150m 99243.75p 150m 99506.25p 150m 99556.25p 2m 99818.75p 2m
-+ 99868.75p 100m 100131.25p 100m 100181.25p 100m 100443.75p 100m 100493.75p 60m 100756.25p 60m 100806.25p 150m 101068.75p 150m
-+ 101118.75p 15m 101381.25p 15m 101431.25p 7.5m 101693.75p 7.5m 101743.75p 60m 102006.25p 60m 102056.25p 7.5m 102318.75p 7.5m
-+ 102368.75p 60m 102631.25p 60m 102681.25p -7.5m 102943.75p -7.5m 102993.75p -150m 103256.25p -150m 103306.25p -150m 103568.75p -150m
-+ 103618.75p -150m 103881.25p -150m 103931.25p -4m 104193.75p -4m 104243.75p -60m 104506.25p -60m 104556.25p -100m 104818.75p -100m
-+ 104868.75p -4m 105131.25p -4m 105181.25p 150m 105443.75p 150m 105493.75p 1m 105756.25p 1m 105806.25p 1m 106068.75p 1m
-+ 106118.75p -4m 106381.25p -4m 106431.25p 30m 106693.75p 30m 106743.75p -150m 107006.25p -150m 107056.25p -4m 107318.75p -4m
-+ 107368.75p 7.5m 107631.25p 7.5m 107681.25p 60m 107943.75p 60m 107993.75p 30m 108256.25p 30m 108306.25p -100m 108568.75p -100m
-+ 108618.75p 1m 108881.25p 1m 108931.25p -7.5m 109193.75p -7.5m 109243.75p 15m 109506.25p 15m 109556.25p -2m 109818.75p -2m
-+ 109868.75p 0m
++ 0.00p 10m 131.25p 10m 181.25p -15m 443.75p -15m 493.75p -75m 756.25p -75m 806.25p -5m 1068.75p -5m
++ 1118.75p -2.5m 1381.25p -2.5m 1431.25p -75m 1693.75p -75m 1743.75p 75m 2006.25p 75m 2056.25p -1m 2318.75p -1m
++ 2368.75p -75m 2631.25p -75m 2681.25p -2.5m 2943.75p -2.5m 2993.75p 30m 3256.25p 30m 3306.25p 75m 3568.75p 75m
++ 3618.75p 1m 3881.25p 1m 3931.25p -150m 4193.75p -150m 4243.75p -75m 4506.25p -75m 4556.25p -15m 4818.75p -15m
++ 4868.75p 150m 5131.25p 150m 5181.25p 5m 5443.75p 5m 5493.75p -30m 5756.25p -30m 5806.25p -15m 6068.75p -15m
++ 6118.75p -1m 6381.25p -1m 6431.25p 2.5m 6693.75p 2.5m 6743.75p -1m 7006.25p -1m 7056.25p 10m 7318.75p 10m
++ 7368.75p -2.5m 7631.25p -2.5m 7681.25p -5m 7943.75p -5m 7993.75p 150m 8256.25p 150m 8306.25p 5m 8568.75p 5m
++ 8618.75p 75m 8881.25p 75m 8931.25p -5m 9193.75p -5m 9243.75p 10m 9506.25p 10m 9556.25p 15m 9818.75p 15m
++ 9868.75p -30m 10131.25p -30m 10181.25p 15m 10443.75p 15m 10493.75p -2.5m 10756.25p -2.5m 10806.25p -30m 11068.75p -30m
++ 11118.75p -5m 11381.25p -5m 11431.25p 15m 11693.75p 15m 11743.75p 5m 12006.25p 5m 12056.25p 75m 12318.75p 75m
++ 12368.75p -10m 12631.25p -10m 12681.25p 30m 12943.75p 30m 12993.75p -15m 13256.25p -15m 13306.25p 15m 13568.75p 15m
++ 13618.75p 30m 13881.25p 30m 13931.25p -2.5m 14193.75p -2.5m 14243.75p 30m 14506.25p 30m 14556.25p -150m 14818.75p -150m
++ 14868.75p 15m 15131.25p 15m 15181.25p 150m 15443.75p 150m 15493.75p -5m 15756.25p -5m 15806.25p 30m 16068.75p 30m
++ 16118.75p -150m 16381.25p -150m 16431.25p -10m 16693.75p -10m 16743.75p 1m 17006.25p 1m 17056.25p -5m 17318.75p -5m
++ 17368.75p 30m 17631.25p 30m 17681.25p -10m 17943.75p -10m 17993.75p -150m 18256.25p -150m 18306.25p 150m 18568.75p 150m
++ 18618.75p 150m 18881.25p 150m 18931.25p 1m 19193.75p 1m 19243.75p -5m 19506.25p -5m 19556.25p -75m 19818.75p -75m
++ 19868.75p -15m 20131.25p -15m 20181.25p 1m 20443.75p 1m 20493.75p -10m 20756.25p -10m 20806.25p 10m 21068.75p 10m
++ 21118.75p -75m 21381.25p -75m 21431.25p -30m 21693.75p -30m 21743.75p -30m 22006.25p -30m 22056.25p -30m 22318.75p -30m
++ 22368.75p -1m 22631.25p -1m 22681.25p -75m 22943.75p -75m 22993.75p 75m 23256.25p 75m 23306.25p 1m 23568.75p 1m
++ 23618.75p 2.5m 23881.25p 2.5m 23931.25p 150m 24193.75p 150m 24243.75p 15m 24506.25p 15m 24556.25p 2.5m 24818.75p 2.5m
++ 24868.75p 2.5m 25131.25p 2.5m 25181.25p -1m 25443.75p -1m 25493.75p 15m 25756.25p 15m 25806.25p -2.5m 26068.75p -2.5m
++ 26118.75p -30m 26381.25p -30m 26431.25p -15m 26693.75p -15m 26743.75p -10m 27006.25p -10m 27056.25p -2.5m 27318.75p -2.5m
++ 27368.75p 1m 27631.25p 1m 27681.25p -150m 27943.75p -150m 27993.75p 5m 28256.25p 5m 28306.25p -75m 28568.75p -75m
++ 28618.75p 5m 28881.25p 5m 28931.25p 30m 29193.75p 30m 29243.75p 2.5m 29506.25p 2.5m 29556.25p 5m 29818.75p 5m
++ 29868.75p -150m 30131.25p -150m 30181.25p 10m 30443.75p 10m 30493.75p -1m 30756.25p -1m 30806.25p -150m 31068.75p -150m
++ 31118.75p -15m 31381.25p -15m 31431.25p 5m 31693.75p 5m 31743.75p 150m 32006.25p 150m 32056.25p 30m 32318.75p 30m
++ 32368.75p 75m 32631.25p 75m 32681.25p 2.5m 32943.75p 2.5m 32993.75p 1m 33256.25p 1m 33306.25p -1m 33568.75p -1m
++ 33618.75p 10m 33881.25p 10m 33931.25p 75m 34193.75p 75m 34243.75p -15m 34506.25p -15m 34556.25p 150m 34818.75p 150m
++ 34868.75p 5m 35131.25p 5m 35181.25p 75m 35443.75p 75m 35493.75p 10m 35756.25p 10m 35806.25p 2.5m 36068.75p 2.5m
++ 36118.75p 15m 36381.25p 15m 36431.25p -1m 36693.75p -1m 36743.75p -2.5m 37006.25p -2.5m 37056.25p 1m 37318.75p 1m
++ 37368.75p -5m 37631.25p -5m 37681.25p -30m 37943.75p -30m 37993.75p 2.5m 38256.25p 2.5m 38306.25p -10m 38568.75p -10m
++ 38618.75p -10m 38881.25p -10m 38931.25p 10m 39193.75p 10m 39243.75p -150m 39506.25p -150m 39556.25p -10m 39818.75p -10m
++ 39868.75p 10m 40131.25p 10m 40181.25p -15m 40443.75p -15m 40493.75p -75m 40756.25p -75m 40806.25p -5m 41068.75p -5m
++ 41118.75p -2.5m 41381.25p -2.5m 41431.25p -75m 41693.75p -75m 41743.75p 75m 42006.25p 75m 42056.25p -1m 42318.75p -1m
++ 42368.75p -75m 42631.25p -75m 42681.25p -2.5m 42943.75p -2.5m 42993.75p 30m 43256.25p 30m 43306.25p 75m 43568.75p 75m
++ 43618.75p 1m 43881.25p 1m 43931.25p -150m 44193.75p -150m 44243.75p -75m 44506.25p -75m 44556.25p -15m 44818.75p -15m
++ 44868.75p 150m 45131.25p 150m 45181.25p 5m 45443.75p 5m 45493.75p -30m 45756.25p -30m 45806.25p -15m 46068.75p -15m
++ 46118.75p -1m 46381.25p -1m 46431.25p 2.5m 46693.75p 2.5m 46743.75p -1m 47006.25p -1m 47056.25p 10m 47318.75p 10m
++ 47368.75p -2.5m 47631.25p -2.5m 47681.25p -5m 47943.75p -5m 47993.75p 150m 48256.25p 150m 48306.25p 5m 48568.75p 5m
++ 48618.75p 75m 48881.25p 75m 48931.25p -5m 49193.75p -5m 49243.75p 10m 49506.25p 10m 49556.25p 15m 49818.75p 15m
++ 49868.75p -30m 50131.25p -30m 50181.25p 15m 50443.75p 15m 50493.75p -2.5m 50756.25p -2.5m 50806.25p -30m 51068.75p -30m
++ 51118.75p -5m 51381.25p -5m 51431.25p 15m 51693.75p 15m 51743.75p 5m 52006.25p 5m 52056.25p 75m 52318.75p 75m
++ 52368.75p -10m 52631.25p -10m 52681.25p 30m 52943.75p 30m 52993.75p -15m 53256.25p -15m 53306.25p 15m 53568.75p 15m
++ 53618.75p 30m 53881.25p 30m 53931.25p -2.5m 54193.75p -2.5m 54243.75p 30m 54506.25p 30m 54556.25p -150m 54818.75p -150m
++ 54868.75p 15m 55131.25p 15m 55181.25p 150m 55443.75p 150m 55493.75p -5m 55756.25p -5m 55806.25p 30m 56068.75p 30m
++ 56118.75p -150m 56381.25p -150m 56431.25p -10m 56693.75p -10m 56743.75p 1m 57006.25p 1m 57056.25p -5m 57318.75p -5m
++ 57368.75p 30m 57631.25p 30m 57681.25p -10m 57943.75p -10m 57993.75p -150m 58256.25p -150m 58306.25p 150m 58568.75p 150m
++ 58618.75p 150m 58881.25p 150m 58931.25p 1m 59193.75p 1m 59243.75p -5m 59506.25p -5m 59556.25p -75m 59818.75p -75m
++ 59868.75p -15m 60131.25p -15m 60181.25p 1m 60443.75p 1m 60493.75p -10m 60756.25p -10m 60806.25p 10m 61068.75p 10m
++ 61118.75p -75m 61381.25p -75m 61431.25p -30m 61693.75p -30m 61743.75p -30m 62006.25p -30m 62056.25p -30m 62318.75p -30m
++ 62368.75p -1m 62631.25p -1m 62681.25p -75m 62943.75p -75m 62993.75p 75m 63256.25p 75m 63306.25p 1m 63568.75p 1m
++ 63618.75p 2.5m 63881.25p 2.5m 63931.25p 150m 64193.75p 150m 64243.75p 15m 64506.25p 15m 64556.25p 2.5m 64818.75p 2.5m
++ 64868.75p 0m
 + ) td={data_delay}
 Vdata_n data_n data_cm pwl(
-+ 0.00p 30m 131.25p 30m 181.25p -15m 443.75p -15m 493.75p 7.5m 756.25p 7.5m 806.25p -60m 1068.75p -60m
-+ 1118.75p 30m 1381.25p 30m 1431.25p -150m 1693.75p -150m 1743.75p 7.5m 2006.25p 7.5m 2056.25p 1m 2318.75p 1m
-+ 2368.75p -4m 2631.25p -4m 2681.25p 150m 2943.75p 150m 2993.75p 30m 3256.25p 30m 3306.25p 4m 3568.75p 4m
-+ 3618.75p 60m 3881.25p 60m 3931.25p 1m 4193.75p 1m 4243.75p 15m 4506.25p 15m 4556.25p -100m 4818.75p -100m
-+ 4868.75p 1m 5131.25p 1m 5181.25p 4m 5443.75p 4m 5493.75p 4m 5756.25p 4m 5806.25p -2m 6068.75p -2m
-+ 6118.75p -2m 6381.25p -2m 6431.25p -60m 6693.75p -60m 6743.75p 2m 7006.25p 2m 7056.25p -1m 7318.75p -1m
-+ 7368.75p 100m 7631.25p 100m 7681.25p -30m 7943.75p -30m 7993.75p -100m 8256.25p -100m 8306.25p 7.5m 8568.75p 7.5m
-+ 8618.75p 2m 8881.25p 2m 8931.25p 150m 9193.75p 150m 9243.75p -150m 9506.25p -150m 9556.25p -2m 9818.75p -2m
-+ 9868.75p -100m 10131.25p -100m 10181.25p -100m 10443.75p -100m 10493.75p -60m 10756.25p -60m 10806.25p -150m 11068.75p -150m
-+ 11118.75p -15m 11381.25p -15m 11431.25p -7.5m 11693.75p -7.5m 11743.75p -60m 12006.25p -60m 12056.25p -7.5m 12318.75p -7.5m
-+ 12368.75p -60m 12631.25p -60m 12681.25p 7.5m 12943.75p 7.5m 12993.75p 150m 13256.25p 150m 13306.25p 150m 13568.75p 150m
-+ 13618.75p 150m 13881.25p 150m 13931.25p 4m 14193.75p 4m 14243.75p 60m 14506.25p 60m 14556.25p 100m 14818.75p 100m
-+ 14868.75p 4m 15131.25p 4m 15181.25p -150m 15443.75p -150m 15493.75p -1m 15756.25p -1m 15806.25p -1m 16068.75p -1m
-+ 16118.75p 4m 16381.25p 4m 16431.25p -30m 16693.75p -30m 16743.75p 150m 17006.25p 150m 17056.25p 4m 17318.75p 4m
-+ 17368.75p -7.5m 17631.25p -7.5m 17681.25p -60m 17943.75p -60m 17993.75p -30m 18256.25p -30m 18306.25p 100m 18568.75p 100m
-+ 18618.75p -1m 18881.25p -1m 18931.25p 7.5m 19193.75p 7.5m 19243.75p -15m 19506.25p -15m 19556.25p 2m 19818.75p 2m
-+ 19868.75p 15m 20131.25p 15m 20181.25p -1m 20443.75p -1m 20493.75p 100m 20756.25p 100m 20806.25p -4m 21068.75p -4m
-+ 21118.75p 15m 21381.25p 15m 21431.25p -1m 21693.75p -1m 21743.75p -7.5m 22006.25p -7.5m 22056.25p 7.5m 22318.75p 7.5m
-+ 22368.75p -30m 22631.25p -30m 22681.25p 30m 22943.75p 30m 22993.75p 60m 23256.25p 60m 23306.25p -7.5m 23568.75p -7.5m
-+ 23618.75p -100m 23881.25p -100m 23931.25p 100m 24193.75p 100m 24243.75p 100m 24506.25p 100m 24556.25p 15m 24818.75p 15m
-+ 24868.75p 60m 25131.25p 60m 25181.25p 2m 25443.75p 2m 25493.75p -2m 25756.25p -2m 25806.25p -15m 26068.75p -15m
-+ 26118.75p 7.5m 26381.25p 7.5m 26431.25p 2m 26693.75p 2m 26743.75p -100m 27006.25p -100m 27056.25p 60m 27318.75p 60m
-+ 27368.75p -150m 27631.25p -150m 27681.25p -7.5m 27943.75p -7.5m 27993.75p -4m 28256.25p -4m 28306.25p -30m 28568.75p -30m
-+ 28618.75p -30m 28881.25p -30m 28931.25p -100m 29193.75p -100m 29243.75p -2m 29506.25p -2m 29556.25p 150m 29818.75p 150m
-+ 29868.75p -2m 30131.25p -2m 30181.25p 60m 30443.75p 60m 30493.75p 2m 30756.25p 2m 30806.25p 30m 31068.75p 30m
-+ 31118.75p 100m 31381.25p 100m 31431.25p -15m 31693.75p -15m 31743.75p 1m 32006.25p 1m 32056.25p -15m 32318.75p -15m
-+ 32368.75p -1m 32631.25p -1m 32681.25p 1m 32943.75p 1m 32993.75p 15m 33256.25p 15m 33306.25p 1m 33568.75p 1m
-+ 33618.75p -60m 33881.25p -60m 33931.25p -2m 34193.75p -2m 34243.75p -4m 34506.25p -4m 34556.25p -150m 34818.75p -150m
-+ 34868.75p 150m 35131.25p 150m 35181.25p 100m 35443.75p 100m 35493.75p -150m 35756.25p -150m 35806.25p -100m 36068.75p -100m
-+ 36118.75p -150m 36381.25p -150m 36431.25p 15m 36693.75p 15m 36743.75p -30m 37006.25p -30m 37056.25p -60m 37318.75p -60m
-+ 37368.75p 7.5m 37631.25p 7.5m 37681.25p -2m 37943.75p -2m 37993.75p 1m 38256.25p 1m 38306.25p 2m 38568.75p 2m
-+ 38618.75p -7.5m 38881.25p -7.5m 38931.25p -4m 39193.75p -4m 39243.75p 30m 39506.25p 30m 39556.25p 30m 39818.75p 30m
-+ 39868.75p -15m 40131.25p -15m 40181.25p 15m 40443.75p 15m 40493.75p -7.5m 40756.25p -7.5m 40806.25p 15m 41068.75p 15m
-+ 41118.75p -4m 41381.25p -4m 41431.25p 30m 41693.75p 30m 41743.75p -1m 42006.25p -1m 42056.25p -30m 42318.75p -30m
-+ 42368.75p 2m 42631.25p 2m 42681.25p -4m 42943.75p -4m 42993.75p -15m 43256.25p -15m 43306.25p 60m 43568.75p 60m
-+ 43618.75p 1m 43881.25p 1m 43931.25p 60m 44193.75p 60m 44243.75p 4m 44506.25p 4m 44556.25p -4m 44818.75p -4m
-+ 44868.75p 30m 45131.25p 30m 45181.25p -15m 45443.75p -15m 45493.75p 7.5m 45756.25p 7.5m 45806.25p -60m 46068.75p -60m
-+ 46118.75p 30m 46381.25p 30m 46431.25p -150m 46693.75p -150m 46743.75p 7.5m 47006.25p 7.5m 47056.25p 1m 47318.75p 1m
-+ 47368.75p -4m 47631.25p -4m 47681.25p 150m 47943.75p 150m 47993.75p 30m 48256.25p 30m 48306.25p 4m 48568.75p 4m
-+ 48618.75p 60m 48881.25p 60m 48931.25p 1m 49193.75p 1m 49243.75p 15m 49506.25p 15m 49556.25p -100m 49818.75p -100m
-+ 49868.75p 1m 50131.25p 1m 50181.25p 4m 50443.75p 4m 50493.75p 4m 50756.25p 4m 50806.25p -2m 51068.75p -2m
-+ 51118.75p -2m 51381.25p -2m 51431.25p -60m 51693.75p -60m 51743.75p 2m 52006.25p 2m 52056.25p -1m 52318.75p -1m
-+ 52368.75p 100m 52631.25p 100m 52681.25p -30m 52943.75p -30m 52993.75p -100m 53256.25p -100m 53306.25p 7.5m 53568.75p 7.5m
-+ 53618.75p 2m 53881.25p 2m 53931.25p 150m 54193.75p 150m 54243.75p -150m 54506.25p -150m 54556.25p -2m 54818.75p -2m
-+ 54868.75p -100m 55131.25p -100m 55181.25p -100m 55443.75p -100m 55493.75p -60m 55756.25p -60m 55806.25p -150m 56068.75p -150m
-+ 56118.75p -15m 56381.25p -15m 56431.25p -7.5m 56693.75p -7.5m 56743.75p -60m 57006.25p -60m 57056.25p -7.5m 57318.75p -7.5m
-+ 57368.75p -60m 57631.25p -60m 57681.25p 7.5m 57943.75p 7.5m 57993.75p 150m 58256.25p 150m 58306.25p 150m 58568.75p 150m
-+ 58618.75p 150m 58881.25p 150m 58931.25p 4m 59193.75p 4m 59243.75p 60m 59506.25p 60m 59556.25p 100m 59818.75p 100m
-+ 59868.75p 4m 60131.25p 4m 60181.25p -150m 60443.75p -150m 60493.75p -1m 60756.25p -1m 60806.25p -1m 61068.75p -1m
-+ 61118.75p 4m 61381.25p 4m 61431.25p -30m 61693.75p -30m 61743.75p 150m 62006.25p 150m 62056.25p 4m 62318.75p 4m
-+ 62368.75p -7.5m 62631.25p -7.5m 62681.25p -60m 62943.75p -60m 62993.75p -30m 63256.25p -30m 63306.25p 100m 63568.75p 100m
-+ 63618.75p -1m 63881.25p -1m 63931.25p 7.5m 64193.75p 7.5m 64243.75p -15m 64506.25p -15m 64556.25p 2m 64818.75p 2m
-+ 64868.75p 15m 65131.25p 15m 65181.25p -1m 65443.75p -1m 65493.75p 100m 65756.25p 100m 65806.25p -4m 66068.75p -4m
-+ 66118.75p 15m 66381.25p 15m 66431.25p -1m 66693.75p -1m 66743.75p -7.5m 67006.25p -7.5m 67056.25p 7.5m 67318.75p 7.5m
-+ 67368.75p -30m 67631.25p -30m 67681.25p 30m 67943.75p 30m 67993.75p 60m 68256.25p 60m 68306.25p -7.5m 68568.75p -7.5m
-+ 68618.75p -100m 68881.25p -100m 68931.25p 100m 69193.75p 100m 69243.75p 100m 69506.25p 100m 69556.25p 15m 69818.75p 15m
-+ 69868.75p 60m 70131.25p 60m 70181.25p 2m 70443.75p 2m 70493.75p -2m 70756.25p -2m 70806.25p -15m 71068.75p -15m
-+ 71118.75p 7.5m 71381.25p 7.5m 71431.25p 2m 71693.75p 2m 71743.75p -100m 72006.25p -100m 72056.25p 60m 72318.75p 60m
-+ 72368.75p -150m 72631.25p -150m 72681.25p -7.5m 72943.75p -7.5m 72993.75p -4m 73256.25p -4m 73306.25p -30m 73568.75p -30m
-+ 73618.75p -30m 73881.25p -30m 73931.25p -100m 74193.75p -100m 74243.75p -2m 74506.25p -2m 74556.25p 150m 74818.75p 150m
-+ 74868.75p -2m 75131.25p -2m 75181.25p 60m 75443.75p 60m 75493.75p 2m 75756.25p 2m 75806.25p 30m 76068.75p 30m
-+ 76118.75p 100m 76381.25p 100m 76431.25p -15m 76693.75p -15m 76743.75p 1m 77006.25p 1m 77056.25p -15m 77318.75p -15m
-+ 77368.75p -1m 77631.25p -1m 77681.25p 1m 77943.75p 1m 77993.75p 15m 78256.25p 15m 78306.25p 1m 78568.75p 1m
-+ 78618.75p -60m 78881.25p -60m 78931.25p -2m 79193.75p -2m 79243.75p -4m 79506.25p -4m 79556.25p -150m 79818.75p -150m
-+ 79868.75p 150m 80131.25p 150m 80181.25p 100m 80443.75p 100m 80493.75p -150m 80756.25p -150m 80806.25p -100m 81068.75p -100m
-+ 81118.75p -150m 81381.25p -150m 81431.25p 15m 81693.75p 15m 81743.75p -30m 82006.25p -30m 82056.25p -60m 82318.75p -60m
-+ 82368.75p 7.5m 82631.25p 7.5m 82681.25p -2m 82943.75p -2m 82993.75p 1m 83256.25p 1m 83306.25p 2m 83568.75p 2m
-+ 83618.75p -7.5m 83881.25p -7.5m 83931.25p -4m 84193.75p -4m 84243.75p 30m 84506.25p 30m 84556.25p 30m 84818.75p 30m
-+ 84868.75p -15m 85131.25p -15m 85181.25p 15m 85443.75p 15m 85493.75p -7.5m 85756.25p -7.5m 85806.25p 15m 86068.75p 15m
-+ 86118.75p -4m 86381.25p -4m 86431.25p 30m 86693.75p 30m 86743.75p -1m 87006.25p -1m 87056.25p -30m 87318.75p -30m
-+ 87368.75p 2m 87631.25p 2m 87681.25p -4m 87943.75p -4m 87993.75p -15m 88256.25p -15m 88306.25p 60m 88568.75p 60m
-+ 88618.75p 1m 88881.25p 1m 88931.25p 60m 89193.75p 60m 89243.75p 4m 89506.25p 4m 89556.25p -4m 89818.75p -4m
-+ 89868.75p 30m 90131.25p 30m 90181.25p -15m 90443.75p -15m 90493.75p 7.5m 90756.25p 7.5m 90806.25p -60m 91068.75p -60m
-+ 91118.75p 30m 91381.25p 30m 91431.25p -150m 91693.75p -150m 91743.75p 7.5m 92006.25p 7.5m 92056.25p 1m 92318.75p 1m
-+ 92368.75p -4m 92631.25p -4m 92681.25p 150m 92943.75p 150m 92993.75p 30m 93256.25p 30m 93306.25p 4m 93568.75p 4m
-+ 93618.75p 60m 93881.25p 60m 93931.25p 1m 94193.75p 1m 94243.75p 15m 94506.25p 15m 94556.25p -100m 94818.75p -100m
-+ 94868.75p 1m 95131.25p 1m 95181.25p 4m 95443.75p 4m 95493.75p 4m 95756.25p 4m 95806.25p -2m 96068.75p -2m
-+ 96118.75p -2m 96381.25p -2m 96431.25p -60m 96693.75p -60m 96743.75p 2m 97006.25p 2m 97056.25p -1m 97318.75p -1m
-+ 97368.75p 100m 97631.25p 100m 97681.25p -30m 97943.75p -30m 97993.75p -100m 98256.25p -100m 98306.25p 7.5m 98568.75p 7.5m
-+ 98618.75p 2m 98881.25p 2m 98931.25p 150m 99193.75p 150m 99243.75p -150m 99506.25p -150m 99556.25p -2m 99818.75p -2m
-+ 99868.75p -100m 100131.25p -100m 100181.25p -100m 100443.75p -100m 100493.75p -60m 100756.25p -60m 100806.25p -150m 101068.75p -150m
-+ 101118.75p -15m 101381.25p -15m 101431.25p -7.5m 101693.75p -7.5m 101743.75p -60m 102006.25p -60m 102056.25p -7.5m 102318.75p -7.5m
-+ 102368.75p -60m 102631.25p -60m 102681.25p 7.5m 102943.75p 7.5m 102993.75p 150m 103256.25p 150m 103306.25p 150m 103568.75p 150m
-+ 103618.75p 150m 103881.25p 150m 103931.25p 4m 104193.75p 4m 104243.75p 60m 104506.25p 60m 104556.25p 100m 104818.75p 100m
-+ 104868.75p 4m 105131.25p 4m 105181.25p -150m 105443.75p -150m 105493.75p -1m 105756.25p -1m 105806.25p -1m 106068.75p -1m
-+ 106118.75p 4m 106381.25p 4m 106431.25p -30m 106693.75p -30m 106743.75p 150m 107006.25p 150m 107056.25p 4m 107318.75p 4m
-+ 107368.75p -7.5m 107631.25p -7.5m 107681.25p -60m 107943.75p -60m 107993.75p -30m 108256.25p -30m 108306.25p 100m 108568.75p 100m
-+ 108618.75p -1m 108881.25p -1m 108931.25p 7.5m 109193.75p 7.5m 109243.75p -15m 109506.25p -15m 109556.25p 2m 109818.75p 2m
-+ 109868.75p -0m
++ 0.00p -10m 131.25p -10m 181.25p 15m 443.75p 15m 493.75p 75m 756.25p 75m 806.25p 5m 1068.75p 5m
++ 1118.75p 2.5m 1381.25p 2.5m 1431.25p 75m 1693.75p 75m 1743.75p -75m 2006.25p -75m 2056.25p 1m 2318.75p 1m
++ 2368.75p 75m 2631.25p 75m 2681.25p 2.5m 2943.75p 2.5m 2993.75p -30m 3256.25p -30m 3306.25p -75m 3568.75p -75m
++ 3618.75p -1m 3881.25p -1m 3931.25p 150m 4193.75p 150m 4243.75p 75m 4506.25p 75m 4556.25p 15m 4818.75p 15m
++ 4868.75p -150m 5131.25p -150m 5181.25p -5m 5443.75p -5m 5493.75p 30m 5756.25p 30m 5806.25p 15m 6068.75p 15m
++ 6118.75p 1m 6381.25p 1m 6431.25p -2.5m 6693.75p -2.5m 6743.75p 1m 7006.25p 1m 7056.25p -10m 7318.75p -10m
++ 7368.75p 2.5m 7631.25p 2.5m 7681.25p 5m 7943.75p 5m 7993.75p -150m 8256.25p -150m 8306.25p -5m 8568.75p -5m
++ 8618.75p -75m 8881.25p -75m 8931.25p 5m 9193.75p 5m 9243.75p -10m 9506.25p -10m 9556.25p -15m 9818.75p -15m
++ 9868.75p 30m 10131.25p 30m 10181.25p -15m 10443.75p -15m 10493.75p 2.5m 10756.25p 2.5m 10806.25p 30m 11068.75p 30m
++ 11118.75p 5m 11381.25p 5m 11431.25p -15m 11693.75p -15m 11743.75p -5m 12006.25p -5m 12056.25p -75m 12318.75p -75m
++ 12368.75p 10m 12631.25p 10m 12681.25p -30m 12943.75p -30m 12993.75p 15m 13256.25p 15m 13306.25p -15m 13568.75p -15m
++ 13618.75p -30m 13881.25p -30m 13931.25p 2.5m 14193.75p 2.5m 14243.75p -30m 14506.25p -30m 14556.25p 150m 14818.75p 150m
++ 14868.75p -15m 15131.25p -15m 15181.25p -150m 15443.75p -150m 15493.75p 5m 15756.25p 5m 15806.25p -30m 16068.75p -30m
++ 16118.75p 150m 16381.25p 150m 16431.25p 10m 16693.75p 10m 16743.75p -1m 17006.25p -1m 17056.25p 5m 17318.75p 5m
++ 17368.75p -30m 17631.25p -30m 17681.25p 10m 17943.75p 10m 17993.75p 150m 18256.25p 150m 18306.25p -150m 18568.75p -150m
++ 18618.75p -150m 18881.25p -150m 18931.25p -1m 19193.75p -1m 19243.75p 5m 19506.25p 5m 19556.25p 75m 19818.75p 75m
++ 19868.75p 15m 20131.25p 15m 20181.25p -1m 20443.75p -1m 20493.75p 10m 20756.25p 10m 20806.25p -10m 21068.75p -10m
++ 21118.75p 75m 21381.25p 75m 21431.25p 30m 21693.75p 30m 21743.75p 30m 22006.25p 30m 22056.25p 30m 22318.75p 30m
++ 22368.75p 1m 22631.25p 1m 22681.25p 75m 22943.75p 75m 22993.75p -75m 23256.25p -75m 23306.25p -1m 23568.75p -1m
++ 23618.75p -2.5m 23881.25p -2.5m 23931.25p -150m 24193.75p -150m 24243.75p -15m 24506.25p -15m 24556.25p -2.5m 24818.75p -2.5m
++ 24868.75p -2.5m 25131.25p -2.5m 25181.25p 1m 25443.75p 1m 25493.75p -15m 25756.25p -15m 25806.25p 2.5m 26068.75p 2.5m
++ 26118.75p 30m 26381.25p 30m 26431.25p 15m 26693.75p 15m 26743.75p 10m 27006.25p 10m 27056.25p 2.5m 27318.75p 2.5m
++ 27368.75p -1m 27631.25p -1m 27681.25p 150m 27943.75p 150m 27993.75p -5m 28256.25p -5m 28306.25p 75m 28568.75p 75m
++ 28618.75p -5m 28881.25p -5m 28931.25p -30m 29193.75p -30m 29243.75p -2.5m 29506.25p -2.5m 29556.25p -5m 29818.75p -5m
++ 29868.75p 150m 30131.25p 150m 30181.25p -10m 30443.75p -10m 30493.75p 1m 30756.25p 1m 30806.25p 150m 31068.75p 150m
++ 31118.75p 15m 31381.25p 15m 31431.25p -5m 31693.75p -5m 31743.75p -150m 32006.25p -150m 32056.25p -30m 32318.75p -30m
++ 32368.75p -75m 32631.25p -75m 32681.25p -2.5m 32943.75p -2.5m 32993.75p -1m 33256.25p -1m 33306.25p 1m 33568.75p 1m
++ 33618.75p -10m 33881.25p -10m 33931.25p -75m 34193.75p -75m 34243.75p 15m 34506.25p 15m 34556.25p -150m 34818.75p -150m
++ 34868.75p -5m 35131.25p -5m 35181.25p -75m 35443.75p -75m 35493.75p -10m 35756.25p -10m 35806.25p -2.5m 36068.75p -2.5m
++ 36118.75p -15m 36381.25p -15m 36431.25p 1m 36693.75p 1m 36743.75p 2.5m 37006.25p 2.5m 37056.25p -1m 37318.75p -1m
++ 37368.75p 5m 37631.25p 5m 37681.25p 30m 37943.75p 30m 37993.75p -2.5m 38256.25p -2.5m 38306.25p 10m 38568.75p 10m
++ 38618.75p 10m 38881.25p 10m 38931.25p -10m 39193.75p -10m 39243.75p 150m 39506.25p 150m 39556.25p 10m 39818.75p 10m
++ 39868.75p -10m 40131.25p -10m 40181.25p 15m 40443.75p 15m 40493.75p 75m 40756.25p 75m 40806.25p 5m 41068.75p 5m
++ 41118.75p 2.5m 41381.25p 2.5m 41431.25p 75m 41693.75p 75m 41743.75p -75m 42006.25p -75m 42056.25p 1m 42318.75p 1m
++ 42368.75p 75m 42631.25p 75m 42681.25p 2.5m 42943.75p 2.5m 42993.75p -30m 43256.25p -30m 43306.25p -75m 43568.75p -75m
++ 43618.75p -1m 43881.25p -1m 43931.25p 150m 44193.75p 150m 44243.75p 75m 44506.25p 75m 44556.25p 15m 44818.75p 15m
++ 44868.75p -150m 45131.25p -150m 45181.25p -5m 45443.75p -5m 45493.75p 30m 45756.25p 30m 45806.25p 15m 46068.75p 15m
++ 46118.75p 1m 46381.25p 1m 46431.25p -2.5m 46693.75p -2.5m 46743.75p 1m 47006.25p 1m 47056.25p -10m 47318.75p -10m
++ 47368.75p 2.5m 47631.25p 2.5m 47681.25p 5m 47943.75p 5m 47993.75p -150m 48256.25p -150m 48306.25p -5m 48568.75p -5m
++ 48618.75p -75m 48881.25p -75m 48931.25p 5m 49193.75p 5m 49243.75p -10m 49506.25p -10m 49556.25p -15m 49818.75p -15m
++ 49868.75p 30m 50131.25p 30m 50181.25p -15m 50443.75p -15m 50493.75p 2.5m 50756.25p 2.5m 50806.25p 30m 51068.75p 30m
++ 51118.75p 5m 51381.25p 5m 51431.25p -15m 51693.75p -15m 51743.75p -5m 52006.25p -5m 52056.25p -75m 52318.75p -75m
++ 52368.75p 10m 52631.25p 10m 52681.25p -30m 52943.75p -30m 52993.75p 15m 53256.25p 15m 53306.25p -15m 53568.75p -15m
++ 53618.75p -30m 53881.25p -30m 53931.25p 2.5m 54193.75p 2.5m 54243.75p -30m 54506.25p -30m 54556.25p 150m 54818.75p 150m
++ 54868.75p -15m 55131.25p -15m 55181.25p -150m 55443.75p -150m 55493.75p 5m 55756.25p 5m 55806.25p -30m 56068.75p -30m
++ 56118.75p 150m 56381.25p 150m 56431.25p 10m 56693.75p 10m 56743.75p -1m 57006.25p -1m 57056.25p 5m 57318.75p 5m
++ 57368.75p -30m 57631.25p -30m 57681.25p 10m 57943.75p 10m 57993.75p 150m 58256.25p 150m 58306.25p -150m 58568.75p -150m
++ 58618.75p -150m 58881.25p -150m 58931.25p -1m 59193.75p -1m 59243.75p 5m 59506.25p 5m 59556.25p 75m 59818.75p 75m
++ 59868.75p 15m 60131.25p 15m 60181.25p -1m 60443.75p -1m 60493.75p 10m 60756.25p 10m 60806.25p -10m 61068.75p -10m
++ 61118.75p 75m 61381.25p 75m 61431.25p 30m 61693.75p 30m 61743.75p 30m 62006.25p 30m 62056.25p 30m 62318.75p 30m
++ 62368.75p 1m 62631.25p 1m 62681.25p 75m 62943.75p 75m 62993.75p -75m 63256.25p -75m 63306.25p -1m 63568.75p -1m
++ 63618.75p -2.5m 63881.25p -2.5m 63931.25p -150m 64193.75p -150m 64243.75p -15m 64506.25p -15m 64556.25p -2.5m 64818.75p -2.5m
++ 64868.75p -0m
 + ) td={data_delay}
 
-* samplers, data on even phases and edges on odd ones
+* Sample data on even phases and edges on odd ones
 Xsampler_d0 inp inn ck0 d0 d0b vdd_sampler 0 sampler
 Xsampler_e0 inp inn ck1 e0 e0b vdd_sampler 0 sampler
 Xsampler_d1 inp inn ck2 d1 d1b vdd_sampler 0 sampler
@@ -240,7 +169,7 @@ Xsampler_e2 inp inn ck5 e2 e2b vdd_sampler 0 sampler
 Xsampler_d3 inp inn ck6 d3 d3b vdd_sampler 0 sampler
 Xsampler_e3 inp inn ck7 e3 e3b vdd_sampler 0 sampler
 
-* unused sampler outputs carry one gate like the used ones
+* Load the unused sampler outputs like the used ones
 .subckt bench_gate a vdd vss
 Xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -254,12 +183,12 @@ Xload_e2b e2b vdd 0 bench_gate
 Xload_d3b d3b vdd 0 bench_gate
 Xload_e3b e3b vdd 0 bench_gate
 
-* device under test
+* Place the demux
 Xdemux d0 d1 d2 d3 e0 e1 e2 e3 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7
 + rd0 rd1 rd2 rd3 re0 re1 re2 re3 dw0 dw1 dw2 dw3 dw4 dw5 dw6 dw7
 + ew0 ew1 ew2 ew3 ew4 ew5 ew6 ew7 ck200 vdd_demux 0 demux
 
-* phase detector as the load of rd and re, votes off
+* Load rd and re with the phase detector, votes off
 Xpd rd0 rd1 rd2 rd3 re0 re1 re2 re3 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7
 + pd_en i_prop ctl vdd_pd 0 pd
 Rpd_en pd_en 0 100
@@ -267,7 +196,7 @@ Iprop i_prop 0 50u
 Vctl ctl_src 0 0.85
 Rctl ctl_src ctl 1k
 
-* capture flop input and wire on every output
+* Load every output with a capture flop input and wire
 .subckt bench_capture a vdd vss
 Xgate a vdd vss bench_gate
 Xwire a vss cparasitic c=10f
@@ -290,12 +219,12 @@ Xcap_ew6 ew6 vdd 0 bench_capture
 Xcap_ew7 ew7 vdd 0 bench_capture
 Xwire_ck200 ck200 0 cparasitic c=15f
 
-.tran 5p 80n
 
 .control
-run
-
-* common values
+* Centre the data levels on the sampling instants of this corner
+* A short first run measures the clock buffer delay, and the data source is delayed by it plus 30 ps,
+* about where the samplers settle their decision.
+tran 5p 6n 0 25p
 let failures = 0
 let vsup = -1
 meas tran vsup find v(vdd) at=1n
@@ -304,8 +233,31 @@ if vsup lt 0
 end
 let half = vsup/2
 let period = 2.5n
-let start = 20n
-let stop = 76n
+let clock_edge = -1
+meas tran clock_edge when v(ck0)=$&half rise=1 from=3n
+if clock_edge lt 0
+  let failures = failures + 1
+end
+let clock_delay = clock_edge - period*floor(clock_edge/period)
+let centre = clock_delay + 30p
+set early_failures = $&failures
+alterparam data_delay = $&centre
+reset
+
+* Run the pattern and restore the common values in the new plot
+tran 5p 60n 0 25p
+let failures = $early_failures
+let vsup = -1
+meas tran vsup find v(vdd) at=1n
+if vsup lt 0
+  let failures = failures + 1
+end
+let half = vsup/2
+let period = 2.5n
+
+* Set the common values
+let start = 15n
+let stop = 56n
 set data_clocks = ( ck0 ck2 ck4 ck6 )
 set edge_clocks = ( ck1 ck3 ck5 ck7 )
 set data_outputs = ( d0 d1 d2 d3 )
@@ -313,7 +265,7 @@ set edge_outputs = ( e0 e1 e2 e3 )
 set word_data = ( dw0 dw1 dw2 dw3 dw4 dw5 dw6 dw7 )
 set word_edges = ( ew0 ew1 ew2 ew3 ew4 ew5 ew6 ew7 )
 
-* compare every word bit with its own sampler at each rising edge of ck200
+* Compare every word bit with its own sampler at each rising edge of ck200
 * The bit in dw4 was sampled on ck0 three ring periods plus the divider delay before the edge.
 let checked = 0
 let strict = 0
@@ -331,6 +283,7 @@ while n le 40
     break
   end
   let edge_count = edge_count + 1
+  echo "checking the word at ck200 edge $&edge_count"
   let h = 0
   while h le 1
     let search = rise_time - 3.5*period - (1 - h)*period
@@ -339,7 +292,7 @@ while n le 40
     if first lt 0
       let failures = failures + 1
     end
-    let from_time = first - 20p
+    let from_time = first - 100p
     let k = 1
     while k le 4
       let bit = 4*h + k
@@ -360,19 +313,25 @@ while n le 40
           let failures = failures + 1
         end
         let latch_time = sample_time + period/2 - 100p
-        let vin = 1e3
-        let latch = -1
-        let word = -1
-        meas tran vin find v(inp,inn) at=$&sample_time
+        let latch = -10
+        let word = -10
+        let vin_p = -1
+        let vin_n = -1
+        meas tran vin_p find v(inp) at=$&sample_time
+        meas tran vin_n find v(inn) at=$&sample_time
+        if vin_p lt 0
+          let failures = failures + 1
+        end
+        if vin_n lt 0
+          let failures = failures + 1
+        end
+        let vin = vin_p - vin_n
         meas tran latch find v($sampler_net) at=$&latch_time
         meas tran word find v($word_net) at=$&rise_time
-        if vin gt 1e2
+        if latch lt -5
           let failures = failures + 1
         end
-        if latch lt 0
-          let failures = failures + 1
-        end
-        if word lt 0
+        if word lt -5
           let failures = failures + 1
         end
         if abs(vin) gt 25m
@@ -384,7 +343,7 @@ while n le 40
         let got = word gt half
         if got ne expected
           let mismatches = mismatches + 1
-          echo "mismatch at $&rise_time: $word_net is $&got, $sampler_net sampled $&vin V at $&sample_time"
+          echo "mismatch at $&rise_time: $word_net is $&got, $sampler_net saw $&vin V at $&sample_time and held $&latch V"
         end
         let checked = checked + 1
         let kind = kind + 1
@@ -393,10 +352,13 @@ while n le 40
     end
     let h = h + 1
   end
+  if rise_time gt stop - 2*period
+    break
+  end
   let n = n + 1
 end
 
-* latest output change after a falling edge of ck200
+* Find the latest output change after a falling edge of ck200
 let fall_time = -1
 meas tran fall_time when v(ck200)=$&half fall=1 from=$&start
 if fall_time lt 0
@@ -424,25 +386,40 @@ foreach net ew0 ew1 ew2 ew3 ew4 ew5 ew6 ew7
     let ew_delay = latest
   end
 end
+if dw_delay eq 0
+  let failures = failures + 1
+end
+if ew_delay eq 0
+  let failures = failures + 1
+end
 let setup_margin = period - max(dw_delay, ew_delay)
 
-* block currents over whole ck200 cycles
+* Average the block currents over whole ck200 cycles
 let i_demux = 1
 let i_pd = 1
 let i_clkbuf = 1
 let i_sampler = 1
-meas tran i_demux avg i(Vdemux) from=20n to=60n
-meas tran i_pd avg i(Vpd) from=20n to=60n
-meas tran i_clkbuf avg i(Vclkbuf) from=20n to=60n
-meas tran i_sampler avg i(Vsampler) from=20n to=60n
+meas tran i_demux avg i(Vdemux) from=15n to=55n
+meas tran i_pd avg i(Vpd) from=15n to=55n
+meas tran i_clkbuf avg i(Vclkbuf) from=15n to=55n
+meas tran i_sampler avg i(Vsampler) from=15n to=55n
 if i_demux gt 0
   let failures = failures + 1
 end
 if i_pd gt 0
   let failures = failures + 1
 end
+if i_clkbuf gt 0
+  let failures = failures + 1
+end
+if i_sampler gt 0
+  let failures = failures + 1
+end
+if edge_count lt 8
+  let failures = failures + 1
+end
 
-* figures
+* Print the figures
 let dw_delay_ns = dw_delay*1e9
 let ew_delay_ns = ew_delay*1e9
 let setup_margin_ns = setup_margin*1e9

@@ -25,13 +25,13 @@ TOTAL_BITS = 380
 COUNTED_MINIMUM = 127
 
 # ring table runs
-TABLE_SETTLE = 6e-9
-TABLE_STOP = 16e-9
+TABLE_SETTLE = 5e-9
+TABLE_STOP = 12.5e-9
 FINE_MID = 64
 FINE_TOP = 127
 
-# boost code by corner, from the ctle bench against the channel's loss
-BOOST_CODE = {"tt": 5, "ss": 5, "ff": 5}
+# boost code 3 at every corner: the widest eye of the ctle scratch runs on the 14 dB channel
+BOOST_CODE = {"tt": 3, "ss": 3, "ff": 3}
 
 DIGITAL_OUTPUTS = [f"dw{k}" for k in range(8)] + [f"ew{k}" for k in range(8)]
 
@@ -162,7 +162,7 @@ def ring_frequency(env, band, fine, boost):
 
 
 def choose_codes(env, boost):
-    """Band by bisection at mid fine code, then fine by interpolation over the band."""
+    """Band by bisection at mid fine code, then fine on the secant of the nearest codes."""
     table = {}
 
     def frequency(band, fine):
@@ -183,17 +183,22 @@ def choose_codes(env, boost):
     if band < 15 and abs(frequency(band + 1, FINE_MID) - RING_TARGET) < abs(frequency(band, FINE_MID) - RING_TARGET):
         band += 1
 
-    bottom, top = frequency(band, 0), frequency(band, FINE_TOP)
-    if not bottom <= RING_TARGET <= top:
-        raise BenchError(f"band {band} spans {bottom / 1e6:.2f} to {top / 1e6:.2f} MHz, "
-                         f"which misses {RING_TARGET / 1e6:.1f} MHz")
-    fine = round(FINE_TOP * (RING_TARGET - bottom) / (top - bottom))
-
-    # one refinement step on the local slope
-    measured = frequency(band, fine)
-    slope = (top - bottom) / FINE_TOP
-    fine = min(FINE_TOP, max(0, fine + round((RING_TARGET - measured) / slope)))
-    frequency(band, fine)
+    # fine code on the secant through the two nearest measured codes
+    middle = frequency(band, FINE_MID)
+    other = 0 if middle > RING_TARGET else FINE_TOP
+    edge = frequency(band, other)
+    if not min(middle, edge) <= RING_TARGET <= max(middle, edge):
+        raise BenchError(f"band {band} spans {middle / 1e6:.2f} to {edge / 1e6:.2f} MHz "
+                         f"at fine {FINE_MID} and {other}, which misses {RING_TARGET / 1e6:.1f} MHz")
+    for _ in range(2):
+        measured = sorted((abs(f - RING_TARGET), code) for (b, code), f in table.items() if b == band)
+        (_, first), (_, second) = measured[:2]
+        slope = (frequency(band, first) - frequency(band, second)) / (first - second)
+        fine = min(FINE_TOP, max(0, round(first + (RING_TARGET - frequency(band, first)) / slope)))
+        if (band, fine) in table:
+            break
+        frequency(band, fine)
+    fine = min((abs(f - RING_TARGET), code) for (b, code), f in table.items() if b == band)[1]
     return band, fine, table
 
 

@@ -1,17 +1,17 @@
 Ring oscillator band table with clock buffers
 
-* supplies, one per block for current readout
+* Supply each block separately for the current readout
 Vring vdd_ring 0 {vdd}
 Vbuf vdd_buf 0 {vdd}
 Vload vdd_load 0 {vdd}
 
-* bias stand-in, 50 uA mirrored onto i_ring
+* Sink 50 uA from i_ring in place of the bias block
 Ibias vdd_load bias_in 50u
 Rbias vdd_load bias_in 1meg
 Xbias_diode bias_in bias_in 0 0 sg13_lv_nmos w=4u l=1u ng=2
 Xbias_out i_ring bias_in 0 0 sg13_lv_nmos w=4u l=1u ng=2
 
-* code pins through 100 ohm
+* Drive the code pins through 100 ohm
 Vband0 band0_src 0 0
 Vband1 band1_src 0 0
 Vband2 band2_src 0 0
@@ -35,11 +35,11 @@ Rfine4 fine4_src fine4 100
 Rfine5 fine5_src fine5 100
 Rfine6 fine6_src fine6 100
 
-* current step into ctl for the gain readout
+* Step a current into ctl for the gain readout
 Ictl 0 ctl_src 0
 Rctl ctl_src ctl 10k
 
-* ring and buffers
+* Build the clock subcircuit
 Xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band0 band1 band2 band3
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 ctl i_ring vdd_ring 0 ring
 Xbuf0 ph0 ph4 ck0 ck4 vdd_buf 0 clkbuf
@@ -47,13 +47,13 @@ Xbuf1 ph1 ph5 ck1 ck5 vdd_buf 0 clkbuf
 Xbuf2 ph2 ph6 ck2 ck6 vdd_buf 0 clkbuf
 Xbuf3 ph3 ph7 ck3 ck7 vdd_buf 0 clkbuf
 
-* sampler data inputs, held at the CTLE output levels
+* Hold the sampler inputs at CTLE output levels
 Vdata_p data_p_src 0 0.9
 Vdata_n data_n_src 0 0.85
 Rdata_p data_p_src data_p 200
 Rdata_n data_n_src data_n 200
 
-* clock loads: one sampler, flop gates of the demux and the pd, wire
+* Load each clock with a sampler, flop gates and wire
 Xsampler0 data_p data_n ck0 q0 qb0 vdd_load 0 sampler
 Xflop_n0 flop0 ck0 0 0 sg13_lv_nmos w=2u l=0.13u
 Xflop_p0 flop0 ck0 vdd_load vdd_load sg13_lv_pmos w=4u l=0.13u
@@ -87,7 +87,12 @@ Xflop_n7 flop7 ck7 0 0 sg13_lv_nmos w=2u l=0.13u
 Xflop_p7 flop7 ck7 vdd_load vdd_load sg13_lv_pmos w=4u l=0.13u
 Xwire7 ck7 0 cparasitic c=25f
 
-* kick the ring off its metastable point
+* Integrate with gear
+* The trapezoidal rule stalled on a buffer output at ff and -40 C during start-up.
+.options method=gear
+
+* Kick the ring off its metastable point
+* A pulse is used instead of an initial condition, because a forced level would be stored on the buffer coupling capacitors.
 Ikick 0 ph0 pulse(0 100u 0 20p 20p 100p 1)
 
 .control
@@ -99,6 +104,7 @@ let failures = 0
 let f_fine0 = vector(16)
 let f_fine127 = vector(16)
 
+* Run both fine ends of every band, then band 8 at code 64 with 0, +10 and -10 uA into ctl
 let band = 0
 let fine = 0
 let pass = 0
@@ -110,6 +116,7 @@ while pass lt 35
     let band = 8
     let fine = 64
   end
+  * Set the codes
   let bits = band
   alter vband0 dc = vhi*(bits - 2*floor(bits/2))
   let bits = floor(bits/2)
@@ -138,12 +145,14 @@ while pass lt 35
   if pass = 34
     alter ictl dc = -10u
   end
+  * Simulate two to three periods after settling
   let stop = settle + 2.6/guess
   if pass lt 32
     tran 50p $&stop
   else
     tran 20p $&stop
   end
+  * Time the buffered clock
   let t_first = -1
   let t_second = -1
   let t_last = -1
@@ -157,6 +166,7 @@ while pass lt 35
     let freq = 0
     echo "measure failed at band $&band fine $&fine"
   end
+  * Read duty cycle, phase spacing, currents and ctl at the middle code
   if pass = 32
     let period = t_second - t_first
     let t_early = t_first - period/4
@@ -225,6 +235,7 @@ while pass lt 35
       let ok = 0
     end
   end
+  * Keep the results
   setplot const
   if tran1.ok = 0
     let failures = failures + 1
@@ -263,6 +274,7 @@ while pass lt 35
   let pass = pass + 1
 end
 
+* Find the least overlap of adjacent bands
 let overlap = f_fine127[0] - f_fine0[1]
 let band = 1
 while band lt 15
@@ -273,6 +285,24 @@ while band lt 15
   let band = band + 1
 end
 
+* Count each fine range in band steps
+let fine_steps = 100
+let band = 0
+while band lt 16
+  if band lt 15
+    let step = f_fine0[band + 1]/f_fine0[band]
+  else
+    let step = f_fine0[15]/f_fine0[14]
+  end
+  let steps = ln(f_fine127[band]/f_fine0[band])/ln(step)
+  if steps lt fine_steps
+    let fine_steps = steps
+  end
+  let band = band + 1
+end
+let fine_lsb_pct = 100*(exp(ln(f_fine127[8]/f_fine0[8])/127) - 1)
+
+* Report
 let band = 0
 while band lt 16
   let low = f_fine0[band]
@@ -303,6 +333,8 @@ echo "ctl_gain_mhz_per_ua = $&ctl_gain_mhz_per_ua"
 echo "duty_pct = $&duty_mid"
 echo "clkb_skew_ps = $&skew_mid"
 echo "phase_error_ps = $&phase_error_mid"
+echo "fine_range_min_band_steps = $&fine_steps"
+echo "fine_lsb_pct = $&fine_lsb_pct"
 echo "ring_swing = $&swing_mid"
 .endc
 .end

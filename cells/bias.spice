@@ -5,7 +5,7 @@
 * 4 um long devices hold the copies within a few percent across the output compliance range
 XMref ibias ibias vss vss sg13_lv_nmos w=16u l=4u ng=4
 
-* Sink for the ring and the phase detector
+* Sink the ring and phase detector references
 * Their PMOS diodes hold these outputs near vdd-0.6 V, close to the reference's own drain voltage
 XMring i_ring ibias vss vss sg13_lv_nmos w=16u l=4u ng=4
 XMprop i_prop ibias vss vss sg13_lv_nmos w=16u l=4u ng=4

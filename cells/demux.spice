@@ -25,7 +25,7 @@ Xn6 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ half the pmos
 * Invert a clock
 .subckt demux_inv a y vdd vss wp=1.2u wn=0.6u
 Xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 $ width from the instance
-Xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 $ half the pmos
+Xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 $ width from the instance
 .ends demux_inv
 
 .subckt demux d0 d1 d2 d3 e0 e1 e2 e3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
@@ -54,9 +54,9 @@ Xbe3 re3 ph6 be3 be3b vdd vss demux_dff
 
 * Divide ph0 by two
 Xdiv divb ph0 div divb vdd vss demux_dff
-Xckn div ck200n vdd vss demux_inv wp=1.2u wn=0.6u
-Xck ck200n ck200 vdd vss demux_inv wp=4u wn=2u
-Xckf ck200 ckfall vdd vss demux_inv wp=4u wn=2u
+Xckn div ck200n vdd vss demux_inv wp=1.2u wn=0.6u $ one stage of taper
+Xck ck200n ck200 vdd vss demux_inv wp=4u wn=2u $ port, eight hold flops and the next inverter, about 45 fF
+Xckf ck200 ckfall vdd vss demux_inv wp=4u wn=2u $ sixteen launch flops, about 40 fF
 
 * Hold the earlier ring period on the rising edge of ck200
 Xhd0 ad0 ck200 hd0 hd0b vdd vss demux_dff

@@ -4,23 +4,23 @@
 
 * Mirror the bias current onto ctl
 Xref i_ring i_ring vdd vdd sg13_lv_pmos w=5.72u l=0.26u ng=11 $ 22 units share the 50 uA, 2.273 uA a unit
-Xbase ctl i_ring vdd vdd sg13_lv_pmos w=115.7u l=0.26u ng=44 $ 445 units, the base current at fine code 0
+Xbase ctl i_ring vdd vdd sg13_lv_pmos w=117.52u l=0.26u ng=45 $ 452 units, the base current at fine code 0
 
 * Add the fine DAC
 Xdac0 dac0 i_ring vdd vdd sg13_lv_pmos w=0.26u l=0.26u ng=1 $ 1 unit
-Xswitch0 ctl fine_n0 dac0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ drop near 10 mV at full gate drive
+Xswitch0 ctl fine_n0 dac0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ twice the DAC width, so its drop stays small
 Xdac1 dac1 i_ring vdd vdd sg13_lv_pmos w=0.52u l=0.26u ng=1 $ 2 units
-Xswitch1 ctl fine_n1 dac1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drop near 10 mV at full gate drive
+Xswitch1 ctl fine_n1 dac1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the DAC width, so its drop stays small
 Xdac2 dac2 i_ring vdd vdd sg13_lv_pmos w=1.04u l=0.26u ng=1 $ 4 units
-Xswitch2 ctl fine_n2 dac2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drop near 10 mV at full gate drive
+Xswitch2 ctl fine_n2 dac2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the DAC width, so its drop stays small
 Xdac3 dac3 i_ring vdd vdd sg13_lv_pmos w=2.08u l=0.26u ng=2 $ 8 units
-Xswitch3 ctl fine_n3 dac3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ drop near 10 mV at full gate drive
+Xswitch3 ctl fine_n3 dac3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ twice the DAC width, so its drop stays small
 Xdac4 dac4 i_ring vdd vdd sg13_lv_pmos w=4.16u l=0.26u ng=4 $ 16 units
-Xswitch4 ctl fine_n4 dac4 vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ drop near 10 mV at full gate drive
+Xswitch4 ctl fine_n4 dac4 vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ twice the DAC width, so its drop stays small
 Xdac5 dac5 i_ring vdd vdd sg13_lv_pmos w=8.32u l=0.26u ng=8 $ 32 units
-Xswitch5 ctl fine_n5 dac5 vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ drop near 10 mV at full gate drive
+Xswitch5 ctl fine_n5 dac5 vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ twice the DAC width, so its drop stays small
 Xdac6 dac6 i_ring vdd vdd sg13_lv_pmos w=16.64u l=0.26u ng=16 $ 64 units
-Xswitch6 ctl fine_n6 dac6 vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ drop near 10 mV at full gate drive
+Xswitch6 ctl fine_n6 dac6 vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ twice the DAC width, so its drop stays small
 Xfine_n0 fine_n0 fine0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
 Xfine_p0 fine_n0 fine0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xfine_n1 fine_n1 fine1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter

@@ -97,7 +97,7 @@ Transient runs of 200 PRBS7 bits over the channel give the openings below, folde
 | ss | 4 | 726 | 0.891 |
 | ss | 5 | 678 | 0.875 |
 | ss | 6 | 635 | 0.859 |
-| ss | 7 | SS7_HEIGHT | SS7_WIDTH |
+| ss | 7 | 591 | 0.844 |
 | tt | 3 | 709 | 0.891 |
 | tt | 4 | 649 | 0.891 |
 | tt | 5 | 590 | 0.875 |
@@ -109,7 +109,7 @@ Use code 3 at every corner for the 14 dB channel. It sits in the middle of the w
 
 ## Design failures and fixes
 
-The first degeneration string had its bypass switches scaled up with their segments (10, 20 and 40 µm for one, two and four units). A wide switch across a long segment left almost none of it in circuit, while the narrow switch on the one-unit segment left half of it, so the code steps alternated between 0.6 and 2.7 dB. The widths now fall as the segment grows (40, 20 and 10 µm), which leaves the same fraction of each segment in circuit and gives steps of 0.8 to 1.2 dB.
+The first degeneration string had its bypass switches scaled up with their segments (20, 40 and 80 µm for one, two and four units). A wide switch across a long segment left almost none of it in circuit, while the narrow switch on the one-unit segment left half of it, so the code steps alternated between 0.6 and 2.7 dB. The widths now fall as the segment grows (40, 20 and 10 µm), which leaves the same fraction of each segment in circuit and gives steps of 0.8 to 1.7 dB that shrink smoothly toward the top code.
 
 With a 1 pF zero capacitor the top code peaked near 1.9 GHz, gave only 12.1 dB of boost at tt and lost 2.8 dB at DC. The capacitor is now 1.8 pF, one fixed unit was removed from the string, and the loads grew from 320 to 335 Ω. The top code now gives 13.1 dB at ss with a DC gain of −1.2 to +0.4 dB over the corners.
 

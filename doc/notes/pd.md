@@ -19,18 +19,24 @@ Every vote has its own leg with a PMOS source and an NMOS sink of one unit curre
 
 ## Results
 
-Current per vote into ctl, all four votes held active, ctl forced by a source:
+Current per vote into ctl, all four votes held active, ctl forced by a source (schematic):
 
 | Corner | ctl | up | dn |
 |---|---|---|---|
 | tt | 0.70 V | 5.02 uA | −5.07 uA |
 | tt | 0.85 V | 4.94 uA | −5.08 uA |
 | tt | 1.00 V | 4.79 uA | −5.09 uA |
+| ss | 0.70 V | 4.99 uA | −4.92 uA |
+| ss | 0.85 V | 4.90 uA | −4.94 uA |
+| ss | 1.00 V | 4.51 uA | −4.95 uA |
+| ff | 0.70 V | 5.09 uA | −5.28 uA |
+| ff | 0.85 V | 5.00 uA | −5.30 uA |
+| ff | 1.00 V | 4.86 uA | −5.31 uA |
 
-The up current falls at high ctl because the source has only vdd minus ctl across it. At ss (1.14 V) with ctl at 1.0 V it was 4.4 uA before the sink fix below, and the source side was not changed by that fix.
+The up current falls at high ctl because the source has only vdd minus ctl across it. Keep ctl below about 0.9 V at ss if you need up and dn within 5% of each other.
 
-A bench with random first-rank patterns and pd_en high gave all 84 votes as expected, 28 up and 12 dn.
+A run at tt outside the project testbenches, with random first-rank patterns, ideal-edge clocks and pd_en high, gave all 84 votes as expected (28 up, 12 dn). No project testbench runs the phase detector with pd_en high yet. In benches/demux.sp it is only the load of rd and re, and it draws 0.15 mA at ss and 0.17 mA at ff, with 261 transistors.
 
 ## Problems found and fixed
 
-The dn current was 20% larger than the up current (5.9 uA against 4.9 uA at tt). The NMOS sink unit (2 µm by 0.5 µm) ran in weak inversion at 0.32 V gate voltage, where drain-induced barrier lowering made its current rise by about 3 uA per volt of drain voltage. The sink drains sit near 0.6 V while the diode sat at 0.32 V. The PMOS unit that feeds the sink diode also saw a larger drain voltage than the sources. The sink unit is now 1 µm by 4 µm, which raises the diode to 0.57 V and flattens the output current, and the PMOS units are 16 µm by 1 µm. The mismatch is now 3%.
+The dn current was 20% larger than the up current (5.9 uA against 4.9 uA at tt). The NMOS sink unit (2 µm by 0.5 µm) ran in weak inversion at 0.32 V gate voltage, where drain-induced barrier lowering made its current rise by about 3 uA per volt of drain voltage. The sink drains sit near 0.6 V while the diode sat at 0.32 V. The PMOS unit that feeds the sink diode also saw a larger drain voltage than the sources. The sink unit is now 1 µm by 4 µm, which raises the diode to 0.57 V and flattens the output current, and the PMOS units are 16 µm by 1 µm. At tt the mismatch is now 3%.

@@ -1,0 +1,69 @@
+# lubber-retimer receive slice
+
+lubber-retimer is the receive slice of a host-side retimer for a pluggable optical module. It takes 1.6 Gb/s NRZ from the host after 2 m of line-card and backplane stripline (14 dB at 800 MHz), equalizes it with a two-stage CTLE, recovers the clock with a quarter-rate bang-bang CDR on a four-stage ring oscillator at 400 MHz, and hands the data to the retimer's digital core. It is built in IHP SG13G2 1.2 V CMOS as hand-written SPICE subcircuits of the kit's devices.
+
+The edge samplers do every timing job of the slice. Each Alexander vote of the phase detector steers a current straight into the ring, and each vote is retimed by a flip-flop so that it lasts exactly one ring period. The proportional gain therefore does not depend on the data pattern or on the gate delays of a corner. The same edge decisions are meant to feed the digital integral path and the CTLE adaptation, so no eye-monitor sampler is added.
+
+```
+ bench TX ── channel ── rx_pad ── rx_term ── ctle ──┬── 4 data samplers (ck0 ck2 ck4 ck6) ──┬── demux ── dw[7:0], ew[7:0], ck200 ── logic
+ 800 mVppd    14 dB      200 fF    100 Ω    2 stages └── 4 edge samplers (ck1 ck3 ck5 ck7) ──┘    │ rd, re
+                                            boost[2:0] ▲                                         pd ── ctl ──┐
+                                                       └──────────── clkbuf ×4 ◄── ring ◄────────────────────┘
+                                                                                    band[3:0], fine[6:0]
+```
+
+## Status
+
+The analog data path is complete as first-cut transistor netlists and carries PRBS7 through the channel at the typical corner. The logic (sequencer, integral path, adaptation, word demux, PRBS checker, registers), the real-number model, the CTLE layout and the faults are not built yet. Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
+
+## Results
+
+Every figure below comes from the schematic (transistor netlists with estimated wire loads, no extraction) and names the bench that made it. A lane figure comes from one transient of the whole lane, so a zero error count states the bits compared and proves no error rate.
+
+RESULTS_TABLE
+
+## Blocks
+
+| Block | File | Function |
+|---|---|---|
+| rx_pad | cells/rx_pad.spice | ESD diodes and a MIM capacitor that bring each pin to 200 fF, with a short strap to the core |
+| rx_term | cells/rx_term.spice | two 50 Ω rppd arms to a 0.7·vdd common mode decoupled by 2 pF |
+| bias | cells/bias.spice | mirrors of the 50 µA bench current for the CTLE tails, the ring DAC and the proportional current |
+| ctle | cells/ctle.spice | two NMOS stages with rppd loads and switched rppd and MIM source degeneration, boost code 0 to 7 |
+| sampler | cells/sampler.spice | StrongARM latch with an NMOS input pair and a NAND SR latch |
+| ring | cells/ring.spice | four current-fed pseudo-differential stages, 4-bit switched MIM loads, 7-bit current DAC, proportional current at ctl |
+| clkbuf | cells/clkbuf.spice | AC-coupled, self-biased buffer from a ring output pair to rail-to-rail clocks |
+| pd | cells/pd.spice | Alexander votes on the demux's first rank, each retimed to one ring period, steering ±5 µA into ctl |
+| demux | cells/demux.spice | first rank on each sampler's own phase plus four, gathering ranks, divide-by-2 to ck200, dw and ew launched on the falling edge of ck200 |
+
+The lane top `lane/lane.spice` instantiates the blocks, and `lane/wires.spice` adds the estimated wire loads on the kit's parasitic capacitor. Design notes and the design failures met on the way are in `doc/notes/`, and the findings of the design review with the run that covers each are in `doc/design_review.rst`.
+
+## Lane bench
+
+`benches/lane.py lane` is a command bench with every block in its cell list. It reads the corner's model header and the block netlists from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and runs in two steps.
+
+1. It chooses the band and fine codes from a ring table measured on the lane's own netlist (ring, clock buffers, all clock loads and the lane's wire loads), with the phase detector off and the input quiet. The band is found by bisection at fine code 64, the nearer neighbour band is kept, and the fine code is interpolated over the band and corrected once on the local slope.
+2. It runs the whole lane for 380 bits of PRBS7 from the bench transmitter. The phase detector stays off for the first 22 bits, while the channel delay passes and the free-running ring error at the chosen codes is measured. The proportional path then settles for 200 bits, and every bit captured on a rising edge of ck200 after that is compared with the sent PRBS7.
+
+Until the logic and the model exist, the boost code follows a fixed rule: code 3 at every corner. It gave the widest eye at the slicer inputs in CTLE runs on the 14 dB channel at tt, ss and ff (`doc/notes/ctle.md`).
+
+The bench prints errors, bits, eye height and width at the slicer inputs (folded on the transmitted bit clock over 128 bits), energy per bit (mean supply current over the counted bits times vdd, over the bit rate, bias current included), the mean differential pin voltage, the ring error in ppm and the early and late vote counts.
+
+The bench transmitter gives 800 mVppd across 100 Ω from 50 Ω per side with 80 ps edges, a 200 fF pad per pin and 100 nF board coupling. It holds 0 V differential through the operating point and starts the pattern at t = 0, because the couplings would otherwise store the first bit's level for the whole run. The channel is an RLGC ladder per line with skin and dielectric branches, fitted with the delay taken out, then a lossless line for the delay and two connectors (`channel/fit.py`, which writes `channel/channel.spice`).
+
+![Channel loss](doc/channel_loss.png)
+
+## Running
+
+You need the tools of the machine image: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. While anything stands in `signoff/pending`, a clean run ends SIGNOFF OPEN.
+
+The test command is
+
+    make check
+
+which regenerates the channel netlist, runs the project's own tests (`pytest`) and then `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs the Python packages and calls it.
+
+While designing, you run one bench at one corner:
+
+    make bench BENCH=ctle CORNER=ss
+    make lane CORNER=tt
