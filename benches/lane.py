@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rxmeas import measure  # noqa: E402
-from rxmeas.tx import UNIT_INTERVAL, prbs7, tx_subckt  # noqa: E402
+from rxmeas.tx import PRBS7_PERIOD, UNIT_INTERVAL, prbs7, tx_subckt  # noqa: E402
 from rxmeas.wrdata import read_wrdata  # noqa: E402
 
 RING_TARGET = 1 / (4 * UNIT_INTERVAL)
@@ -25,8 +25,8 @@ TOTAL_BITS = 380
 COUNTED_MINIMUM = 127
 
 # ring table runs
-TABLE_SETTLE = 5e-9
-TABLE_STOP = 12.5e-9
+TABLE_SETTLE = 8e-9
+TABLE_STOP = 16e-9
 FINE_MID = 64
 FINE_TOP = 127
 
@@ -202,10 +202,8 @@ def choose_codes(env, boost):
     return band, fine, table
 
 
-def lane_run(env, band, fine, boost):
-    bits = prbs7(TOTAL_BITS)
-    pd_enable_at = QUIET_BITS * UNIT_INTERVAL
-    lines = fixture(env, {"boost": boost, "band": band, "fine": fine}, TOTAL_BITS, pd_enable_at)
+def lane_signals():
+    """Names and ngspice vectors written by the lane run."""
     signals = {
         "rxp": "v(rxp)", "rxn": "v(rxn)",
         "slp": "v(xlane.slp)", "sln": "v(xlane.sln)",
@@ -216,6 +214,14 @@ def lane_run(env, band, fine, boost):
     for k in range(4):
         signals[f"up{k}"] = f"v(xlane.xpd.up{k})"
         signals[f"dn{k}"] = f"v(xlane.xpd.dn{k})"
+    return signals
+
+
+def lane_run(env, band, fine, boost):
+    bits = prbs7(TOTAL_BITS)
+    pd_enable_at = QUIET_BITS * UNIT_INTERVAL
+    lines = fixture(env, {"boost": boost, "band": band, "fine": fine}, TOTAL_BITS, pd_enable_at)
+    signals = lane_signals()
     stop = TOTAL_BITS * UNIT_INTERVAL
     time, values = run_deck(env, "lane", lines, signals, stop, 20e-12)
     return bits, time, values
@@ -245,7 +251,9 @@ def report(env, bits, time, values, band, fine, boost, table):
     eye = measure.eye(time, differential, bits, first, TOTAL_BITS - first - 30)
 
     energy = measure.energy_per_bit(time, values["supply"], vdd, count_start, stop)
-    pin_mean = measure.mean_differential(time, values["rxp"], values["rxn"], count_start, stop)
+    # pin mean over exactly one PRBS7 period, so the pattern's own content cancels
+    pin_mean = measure.mean_differential(time, values["rxp"], values["rxn"], count_start,
+                                         count_start + PRBS7_PERIOD * UNIT_INTERVAL)
 
     # proportional path votes after settling
     up = down = 0.0
