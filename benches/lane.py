@@ -19,10 +19,15 @@ RING_TARGET = 1 / (4 * UNIT_INTERVAL)
 RING_PERIOD = 1 / RING_TARGET
 
 # bit budget of the transient, in UI of the transmitter
-QUIET_BITS = 22
+QUIET_BITS = 30
 SETTLE_BITS = 200
-TOTAL_BITS = 380
+TOTAL_BITS = 388
 COUNTED_MINIMUM = 127
+
+# Slicer voltage below which a decision is not judged. An edge sample sits on a
+# transition that slews about 3 mV/ps, so the phase instants, estimated from ck0
+# alone, are trusted to about 30 ps.
+SLICER_MARGIN = 0.1
 
 # ring table runs
 TABLE_SETTLE = 8e-9
@@ -245,8 +250,15 @@ def report(env, bits, time, values, band, fine, boost, table):
     received = [words[f"dw{k}"][n] for n in range(len(captures)) for k in range(8)]
     errors, compared, offset = measure.prbs_errors(received, minimum=COUNTED_MINIMUM)
 
-    # eye at the slicer inputs over the counted bits
+    # edge and data words against decisions read off the slicer waveform
     differential = values["slp"] - values["sln"]
+    _, slicer = measure.slicer_periods(time, differential, values["ck0"], vdd)
+    periods = measure.demux_periods([{name: words[name][n] for name in DIGITAL_OUTPUTS}
+                                     for n in range(len(captures))])
+    slicer_data, slicer_edges, edges_checked, _ = measure.edge_mismatches(periods, slicer,
+                                                                          SLICER_MARGIN)
+
+    # eye at the slicer inputs over the counted bits
     first = QUIET_BITS + SETTLE_BITS
     eye = measure.eye(time, differential, bits, first, TOTAL_BITS - first - 30)
 
@@ -268,6 +280,9 @@ def report(env, bits, time, values, band, fine, boost, table):
     print(f"errors = {errors}")
     print(f"bits = {compared}")
     print(f"prbs_offset = {offset}")
+    print(f"data_slicer_mismatches = {slicer_data}")
+    print(f"edge_mismatches = {slicer_edges}")
+    print(f"edges_checked = {edges_checked}")
     print(f"eye_height_mv = {eye['height']:.2f}")
     print(f"eye_width_ui = {eye['width']:.4f}")
     print(f"chain_delay_ns = {eye['delay'] * 1e9:.4f}")

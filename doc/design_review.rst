@@ -21,7 +21,7 @@ The plan of the slice was reviewed against the specification before design work,
      - Eight sampler outputs launched 312.5 ps apart cannot all be retimed on one phase at ss, so one lane is captured late or metastable.
      - blocker
      - The demux retimes each sampler output on its own phase plus four (1.25 ns), then gathers the groups onto common phases with hops of at least two phase steps.
-     - Demux bench at ss and ff (``demux.mismatches``), and the lane's PRBS count at tt (``lane.errors``).
+     - Demux bench at ss and ff (``demux.mismatches``), the lane's PRBS count (``lane.errors``), and the lane's check of the edge words against edge decisions read off the slicer waveform (``lane.edge_mismatches``).
    * - DR-3
      - A 256-count window resolves 3906 ppm, so a 1000 ppm test fails a third of the checks at +300 ppm.
      - blocker

@@ -164,13 +164,22 @@ def check_mean_differential(time, positive, negative, start, stop, limit=10.0):
 
 
 def ring_frequency(time, clock, vdd, start, stop):
-    """Mean frequency from the interpolated rising crossings inside the window."""
+    """Mean frequency from the interpolated rising and falling crossings inside the window.
+
+    Rising and falling edges are spanned separately, so the duty cycle does not
+    enter, and a window of just over two periods is enough.
+    """
     check_window(np.asarray(time, dtype=float), start, stop)
-    edges = crossings(time, clock, vdd / 2)
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if len(edges) < 3:
-        raise MeasurementError(f"{len(edges)} rising edges in the window")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+    cycles = span = 0.0
+    for direction in (1, -1):
+        edges = crossings(time, clock, vdd / 2, direction)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if len(edges) < 2:
+            raise MeasurementError(f"{len(edges)} {'rising' if direction > 0 else 'falling'} "
+                                   "edges in the window")
+        cycles += len(edges) - 1
+        span += edges[-1] - edges[0]
+    return cycles / span
 
 
 def ppm_error(frequency, target):
@@ -206,3 +215,63 @@ def vote_balance(time, up, down, vdd, period, start, stop):
     total = up_votes + down_votes
     balance = (up_votes - down_votes) / total if total > 0 else 0.0
     return up_votes, down_votes, balance
+
+
+# demux stream against the slicer waveform
+
+def slicer_periods(time, differential, clock, vdd, phases=8):
+    """Slicer voltage at each of the eight phase instants of every ring period.
+
+    Phase k of a period sits k/8 of the way from one rising clock edge to the
+    next, in time order (data on even phases, edges on odd ones).
+    """
+    edges = crossings(time, clock, vdd / 2)
+    if len(edges) < 2:
+        raise MeasurementError(f"{len(edges)} rising clock edges")
+    fractions = np.arange(phases) / phases
+    instants = edges[:-1, None] + fractions[None, :] * np.diff(edges)[:, None]
+    return edges[:-1], np.interp(instants, time, differential)
+
+
+def demux_periods(words):
+    """Ring periods of sampler decisions from demux words, in time order.
+
+    Each word holds dw0..dw7 and ew0..ew7 of two ring periods; a period reads
+    d0 e0 d1 e1 d2 e2 d3 e3.
+    """
+    periods = []
+    for word in words:
+        for half in (0, 4):
+            period = []
+            for k in range(4):
+                period += [word[f"dw{half + k}"], word[f"ew{half + k}"]]
+            periods.append(period)
+    periods = np.array(periods)
+    if periods.size == 0 or not np.all((periods == 0) | (periods == 1)):
+        raise MeasurementError("demux words must hold 0/1 bits")
+    return periods
+
+
+def edge_mismatches(received, slicer, margin):
+    """Align received periods with slicer periods on data, then count edge mismatches.
+
+    Only decisions whose slicer voltage exceeds the margin in magnitude are
+    compared. Returns data mismatches, edge mismatches, edges compared and the
+    shift in ring periods.
+    """
+    received = np.asarray(received)
+    slicer = np.asarray(slicer)
+    if received.ndim != 2 or slicer.ndim != 2 or received.shape[1] != slicer.shape[1]:
+        raise MeasurementError("received and slicer periods differ in shape")
+    best = None
+    for shift in range(slicer.shape[0] - received.shape[0] + 1):
+        window = slicer[shift:shift + received.shape[0]]
+        valid = np.abs(window) > margin
+        wrong = (window > 0).astype(int) != received
+        data = int(np.count_nonzero(wrong[:, 0::2] & valid[:, 0::2]))
+        if best is None or data < best[0]:
+            edges = int(np.count_nonzero(wrong[:, 1::2] & valid[:, 1::2]))
+            best = (data, edges, int(np.count_nonzero(valid[:, 1::2])), shift)
+    if best is None:
+        raise MeasurementError("fewer slicer periods than received periods")
+    return best

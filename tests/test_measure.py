@@ -298,6 +298,16 @@ def test_ring_frequency_and_ppm():
     assert measure.ppm_error(400.1e6, 400e6) == pytest.approx(250)
     with pytest.raises(MeasurementError):
         measure.ring_frequency(time, clock, 1.2, 10e-9, 400e-9)
+    with pytest.raises(MeasurementError):
+        measure.ring_frequency(time, clock, 1.2, 10e-9, 12e-9)
+
+
+def test_ring_frequency_ignores_duty_cycle():
+    time = np.arange(0, 20e-9, 1e-12)
+    period = 2.5e-9
+    clock = np.where(((time - 0.4e-9) % period) < 0.3 * period, 1.2, 0.0)
+    measured = measure.ring_frequency(time, clock, 1.2, 1e-9, 7.2e-9)
+    assert measured == pytest.approx(400e6, rel=2e-4)
 
 
 # vote balance
@@ -323,3 +333,79 @@ def test_vote_balance_without_votes():
     time = np.linspace(0, 10e-9, 101)
     zero = np.zeros(101)
     assert measure.vote_balance(time, zero, zero, 1.2, 2.5e-9, 0, 10e-9) == (0, 0, 0.0)
+
+
+# demux stream against the slicer
+
+def slot_waveform(levels, period=2.5e-9):
+    """Staircase of eight slots a period, centred on the phases of a 400 MHz clock."""
+    slots = np.asarray(levels, dtype=float).reshape(-1)
+    slot = period / 8
+    time = np.arange(0, slots.size * slot, slot / 20)
+    index = np.minimum(((time + slot / 2) / slot).astype(int), slots.size - 1)
+    clock = np.where((time % period) < period / 2, 1.2, 0.0)
+    return time, slots[index], clock
+
+
+def demux_words(decisions):
+    words = []
+    for first in range(0, len(decisions) - 1, 2):
+        word = {}
+        for half, period in ((0, decisions[first]), (4, decisions[first + 1])):
+            for k in range(4):
+                word[f"dw{half + k}"] = int(period[2 * k])
+                word[f"ew{half + k}"] = int(period[2 * k + 1])
+        words.append(word)
+    return words
+
+
+def slicer_case():
+    generator = np.random.default_rng(7)
+    levels = generator.choice([-0.3, 0.3], size=(16, 8))
+    levels[:, 3] = 0.004        # edges at a crossing are not judged
+    time, differential, clock = slot_waveform(levels)
+    _, values = measure.slicer_periods(time, differential, clock, 1.2)
+    return levels, values
+
+
+def test_slicer_periods_follow_phase_order():
+    levels, values = slicer_case()
+    # the first rising edge starts the second period
+    assert values.shape == (14, 8)
+    assert np.allclose(values, levels[1:15])
+
+
+def test_edge_check_aligns_and_counts():
+    levels, values = slicer_case()
+    received = measure.demux_periods(demux_words((levels[4:12] > 0).astype(int)))
+    assert measure.edge_mismatches(received, values, 0.025) == (0, 0, 8 * 3, 3)
+
+    flipped = received.copy()
+    flipped[2, 5] ^= 1
+    assert measure.edge_mismatches(flipped, values, 0.025)[:2] == (0, 1)
+
+    near_zero = received.copy()
+    near_zero[2, 3] ^= 1
+    assert measure.edge_mismatches(near_zero, values, 0.025)[:2] == (0, 0)
+
+
+def test_edge_check_sees_swapped_data_and_edges():
+    levels, values = slicer_case()
+    decisions = (levels[4:12] > 0).astype(int)
+    swapped = decisions[:, [1, 0, 3, 2, 5, 4, 7, 6]]
+    received = measure.demux_periods(demux_words(swapped))
+    data, edges, _, _ = measure.edge_mismatches(received, values, 0.025)
+    assert data > 0 or edges > 0
+
+
+def test_edge_check_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        measure.demux_periods([{**{f"dw{k}": 0 for k in range(8)}, **{f"ew{k}": 2 for k in range(8)}}])
+    with pytest.raises(MeasurementError):
+        measure.demux_periods([])
+    with pytest.raises(MeasurementError):
+        measure.edge_mismatches(np.zeros((4, 8), dtype=int), np.zeros((3, 8)), 0.025)
+    with pytest.raises(MeasurementError):
+        measure.edge_mismatches(np.zeros((4, 8), dtype=int), np.zeros((6, 7)), 0.025)
+    with pytest.raises(MeasurementError):
+        measure.slicer_periods(np.linspace(0, 1e-9, 10), np.zeros(10), np.zeros(10), 1.2)

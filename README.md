@@ -42,12 +42,12 @@ The lane top `lane/lane.spice` instantiates the blocks, and `lane/wires.spice` a
 
 `benches/lane.py lane` is a command bench with every block in its cell list. It reads the corner's model header and the block netlists from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and runs in two steps.
 
-1. It chooses the band and fine codes from a ring table measured on the lane's own netlist (ring, clock buffers, all clock loads and the lane's wire loads), with the phase detector off and the input quiet. The band is found by bisection at fine code 64, the nearer neighbour band is kept, and the fine code is interpolated over the band and corrected once on the local slope.
-2. It runs the whole lane for 380 bits of PRBS7 from the bench transmitter. The phase detector stays off for the first 22 bits, while the channel delay passes and the free-running ring error at the chosen codes is measured. The proportional path then settles for 200 bits, and every bit captured on a rising edge of ck200 after that is compared with the sent PRBS7.
+1. It chooses the band and fine codes from a ring table measured on the lane's own netlist (ring, clock buffers, all clock loads and the lane's wire loads), with the phase detector off and the input quiet. The band is found by bisection at fine code 64 and the nearer neighbour band is kept. The fine code is then taken on the secant of the two measured codes nearest the target, at most twice, and the measured code nearest 400 MHz is used. Each table run averages the period from 8 ns to 16 ns, after the ring has settled from the operating point.
+2. It runs the whole lane for 388 bits of PRBS7 from the bench transmitter. The phase detector stays off for the first 30 bits (18.75 ns), which cover the channel delay of 13.7 ns, and the free-running ring error at the chosen codes is measured from 8 ns to the end of that window. The proportional path then settles for 200 bits, and every bit captured on a rising edge of ck200 after that is compared with the sent PRBS7. The edge words are checked against edge decisions read off the slicer waveform at the eight phase instants of each ring period, where the slicer voltage lies 100 mV or more from zero.
 
 Until the logic and the model exist, the boost code follows a fixed rule: code 3 at every corner. It gave the widest eye at the slicer inputs in CTLE runs on the 14 dB channel at tt, ss and ff (`doc/notes/ctle.md`).
 
-The bench prints errors, bits, eye height and width at the slicer inputs (folded on the transmitted bit clock over 128 bits), energy per bit (mean supply current over the counted bits times vdd, over the bit rate, bias current included), the mean differential pin voltage, the ring error in ppm and the early and late vote counts.
+The bench prints errors, bits, edge mismatches, eye height and width at the slicer inputs (folded on the transmitted bit clock over 128 bits), energy per bit (mean supply current over the counted bits times vdd, over the bit rate, bias current included), the mean differential pin voltage over one PRBS7 period, the ring error in ppm and the early and late vote counts.
 
 The bench transmitter gives 800 mVppd across 100 Ω from 50 Ω per side with 80 ps edges, a 200 fF pad per pin and 100 nF board coupling. It holds 0 V differential through the operating point and starts the pattern at t = 0, because the couplings would otherwise store the first bit's level for the whole run. The channel is an RLGC ladder per line with skin and dielectric branches, fitted with the delay taken out, then a lossless line for the delay and two connectors (`channel/fit.py`, which writes `channel/channel.spice`).
 
