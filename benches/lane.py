@@ -24,10 +24,8 @@ SETTLE_BITS = 200
 TOTAL_BITS = 388
 COUNTED_MINIMUM = 127
 
-# Slicer voltage below which a decision is not judged. An edge sample sits on a
-# transition that slews about 3 mV/ps, so the phase instants, estimated from ck0
-# alone, are trusted to about 30 ps.
-SLICER_MARGIN = 0.1
+# slicer voltage below which a decision is not judged, beyond the sampler offset
+SLICER_MARGIN = 0.025
 
 # ring table runs
 TABLE_SETTLE = 8e-9
@@ -121,7 +119,26 @@ def quiet_tx():
 
 
 def run_deck(env, name, lines, signals, stop, step):
-    """Write and run one deck; return time and the signals written by wrdata."""
+    """Write and run one deck; return time and the signals written by wrdata.
+
+    A run whose operating point fails is repeated once with a lower shunt
+    resistance on every node, which only eases the Newton start.
+    """
+    for shunt in ("1e12", "1e10"):
+        result, data = run_once(env, name, lines, signals, stop, step, shunt)
+        if "operating point could not be simulated" not in result.stdout:
+            break
+        print(f"{name}: operating point failed with rshunt={shunt}", flush=True)
+    failure = [line for line in result.stdout.splitlines()
+               if line.lower().startswith("error") or "aborted" in line.lower()]
+    if result.returncode != 0 or failure:
+        raise BenchError(f"{name}: ngspice failed: {' | '.join(failure[:5]) or result.returncode}")
+    child = os.times()
+    print(f"{name}: done, {child.children_user:.0f} s of ngspice so far", flush=True)
+    return read_wrdata(data, list(signals))
+
+
+def run_once(env, name, lines, signals, stop, step, shunt):
     folder = env["folder"]
     deck = folder / f"{name}.sp"
     data = folder / f"{name}.dat"
@@ -131,7 +148,9 @@ def run_deck(env, name, lines, signals, stop, step):
         f".tran {step:g} {stop:g}",
         # Relaxed tolerance: every block switches at the ring rate, and the
         # default reltol doubles the run time for no change in the decisions.
-        ".options method=gear maxord=2 reltol=3e-3",
+        # A shunt on every node (1 Tohm, 10 Gohm on the retry) lets the operating
+        # point converge where the latches and the ring's balanced point stall it.
+        f".options method=gear maxord=2 reltol=3e-3 rshunt={shunt}",
         ".control",
         "set wr_vecnames=0",
         "run",
@@ -145,14 +164,7 @@ def run_deck(env, name, lines, signals, stop, step):
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(result.stdout)
-    failure = [line for line in result.stdout.splitlines()
-               if line.lower().startswith("error") or "aborted" in line.lower()]
-    if result.returncode != 0 or failure:
-        raise BenchError(f"{name}: ngspice failed: {' | '.join(failure[:5]) or result.returncode}")
-    child = os.times()
-    print(f"{name}: done, {child.children_user:.0f} s of ngspice so far", flush=True)
-    time, values = read_wrdata(data, list(signals))
-    return time, values
+    return result, data
 
 
 def ring_frequency(env, band, fine, boost):

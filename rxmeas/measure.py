@@ -255,23 +255,29 @@ def demux_periods(words):
 def edge_mismatches(received, slicer, margin):
     """Align received periods with slicer periods on data, then count edge mismatches.
 
-    Only decisions whose slicer voltage exceeds the margin in magnitude are
-    compared. Returns data mismatches, edge mismatches, edges compared and the
-    shift in ring periods.
+    A data decision is judged where its slicer voltage lies beyond the margin.
+    An edge decision is judged only between two equal data bits, where it does
+    not hang on the exact sampling instant, and also only beyond the margin.
+    Returns data mismatches, edge mismatches, edges compared and the shift in
+    ring periods.
     """
     received = np.asarray(received)
     slicer = np.asarray(slicer)
     if received.ndim != 2 or slicer.ndim != 2 or received.shape[1] != slicer.shape[1]:
         raise MeasurementError("received and slicer periods differ in shape")
+    count = received.shape[0]
     best = None
-    for shift in range(slicer.shape[0] - received.shape[0] + 1):
-        window = slicer[shift:shift + received.shape[0]]
-        valid = np.abs(window) > margin
+    for shift in range(slicer.shape[0] - count):
+        window = slicer[shift:shift + count]
         wrong = (window > 0).astype(int) != received
-        data = int(np.count_nonzero(wrong[:, 0::2] & valid[:, 0::2]))
+        data = int(np.count_nonzero(wrong[:, 0::2] & (np.abs(window[:, 0::2]) > margin)))
         if best is None or data < best[0]:
-            edges = int(np.count_nonzero(wrong[:, 1::2] & valid[:, 1::2]))
-            best = (data, edges, int(np.count_nonzero(valid[:, 1::2])), shift)
+            # each edge lies between its own data bit and the next, the last one in the next period
+            bits = slicer[shift:shift + count + 1, 0::2] > 0
+            following = np.concatenate([bits[:-1, 1:], bits[1:, :1]], axis=1)
+            judged = (bits[:-1] == following) & (np.abs(window[:, 1::2]) > margin)
+            edges = int(np.count_nonzero(wrong[:, 1::2] & judged))
+            best = (data, edges, int(np.count_nonzero(judged)), shift)
     if best is None:
-        raise MeasurementError("fewer slicer periods than received periods")
+        raise MeasurementError("the slicer periods do not cover the received periods and one more")
     return best

@@ -360,9 +360,13 @@ def demux_words(decisions):
 
 
 def slicer_case():
+    """Data at +/-0.3 V; an edge equals its neighbours between equal bits, else lies mid-transition."""
     generator = np.random.default_rng(7)
-    levels = generator.choice([-0.3, 0.3], size=(16, 8))
-    levels[:, 3] = 0.004        # edges at a crossing are not judged
+    data = generator.choice([-0.3, 0.3], size=(16, 4))
+    following = np.concatenate([data[:, 1:], np.roll(data[:, :1], -1, axis=0)], axis=1)
+    edges = np.where(data == following, data, generator.choice([-0.15, 0.15], size=(16, 4)))
+    levels = np.empty((16, 8))
+    levels[:, 0::2], levels[:, 1::2] = data, edges
     time, differential, clock = slot_waveform(levels)
     _, values = measure.slicer_periods(time, differential, clock, 1.2)
     return levels, values
@@ -375,18 +379,36 @@ def test_slicer_periods_follow_phase_order():
     assert np.allclose(values, levels[1:15])
 
 
+def test_edge_check_needs_one_period_more():
+    levels, values = slicer_case()
+    received = measure.demux_periods(demux_words((levels[1:15] > 0).astype(int)))
+    with pytest.raises(MeasurementError):
+        measure.edge_mismatches(received, values, 0.025)
+
+
 def test_edge_check_aligns_and_counts():
     levels, values = slicer_case()
-    received = measure.demux_periods(demux_words((levels[4:12] > 0).astype(int)))
-    assert measure.edge_mismatches(received, values, 0.025) == (0, 0, 8 * 3, 3)
+    decisions = (levels[4:12] > 0).astype(int)
+    received = measure.demux_periods(demux_words(decisions))
+    data = levels[4:13, 0::2]
+    following = np.concatenate([data[:-1, 1:], data[1:, :1]], axis=1)
+    steady = int(np.count_nonzero(data[:-1] == following))
+    assert measure.edge_mismatches(received, values, 0.025) == (0, 0, steady, 3)
 
+    # a wrong edge between equal bits is counted, one on a transition is not
+    rows, columns = np.nonzero(data[:-1] == following)
     flipped = received.copy()
-    flipped[2, 5] ^= 1
+    flipped[rows[0], 2 * columns[0] + 1] ^= 1
     assert measure.edge_mismatches(flipped, values, 0.025)[:2] == (0, 1)
+    rows, columns = np.nonzero(data[:-1] != following)
+    transition = received.copy()
+    transition[rows[0], 2 * columns[0] + 1] ^= 1
+    assert measure.edge_mismatches(transition, values, 0.025)[:2] == (0, 0)
 
-    near_zero = received.copy()
-    near_zero[2, 3] ^= 1
-    assert measure.edge_mismatches(near_zero, values, 0.025)[:2] == (0, 0)
+    # a wrong data bit is counted as data
+    wrong_data = received.copy()
+    wrong_data[5, 4] ^= 1
+    assert measure.edge_mismatches(wrong_data, values, 0.025)[0] == 1
 
 
 def test_edge_check_sees_swapped_data_and_edges():
