@@ -18,7 +18,8 @@ from rxmeas.wrdata import read_wrdata  # noqa: E402
 RING_TARGET = 1 / (4 * UNIT_INTERVAL)
 RING_PERIOD = 1 / RING_TARGET
 
-# bit budget of the transient, in UI of the transmitter
+# Bit budget of the transient, in UI of the transmitter. The quiet bits keep
+# pd_en low past the channel delay and past the ring table's window.
 QUIET_BITS = 30
 SETTLE_BITS = 200
 TOTAL_BITS = 388
@@ -249,9 +250,8 @@ def report(env, bits, time, values, band, fine, boost, table):
     count_start = (QUIET_BITS + SETTLE_BITS) * UNIT_INTERVAL
     stop = time[-1]
 
-    # free-running ring error while pd_en is low
-    quiet_stop = QUIET_BITS * UNIT_INTERVAL
-    ring = measure.ring_frequency(time, values["ck0"], vdd, TABLE_SETTLE, quiet_stop)
+    # free-running ring error while pd_en is low, over the ring table's own window
+    ring = measure.ring_frequency(time, values["ck0"], vdd, TABLE_SETTLE, TABLE_STOP)
     ring_error = measure.ppm_error(ring, RING_TARGET)
 
     # demux words captured on rising ck200 after the settling bits

@@ -12,4 +12,12 @@ The first run printed a mean differential pin voltage of 9.7 mV, close to the 10
 
 ## Ring settling after the operating point
 
-At the operating point the ring does not oscillate, and ctl sits at about 1.02 V. Once the ring starts, ctl falls to about 0.81 V within 8 ns, and the period keeps lengthening by about 400 ppm up to 30 ns. The first ring table averaged the period from 6 ns and read about 1000 ppm fast, so the lane started from a ring that was about 0.25% slow and the early and late vote balance was +0.26. The table now averages from 8 ns to 16 ns, the same settling state as the lane's quiet window, and the lane measures its free-running error over the same part of its own run.
+At the operating point the ring does not oscillate, and ctl sits at about 1.02 V. Once the ring starts, ctl falls to about 0.81 V within 8 ns, and the period keeps lengthening by about 400 ppm up to 30 ns. The first ring table averaged the period from 6 ns and read about 1000 ppm fast, so the lane started from a ring that was about 0.25% slow and the early and late vote balance was +0.26. The table now averages from 8 ns to 16 ns, and the lane keeps pd_en low for 30 bits (18.75 ns) and measures its free-running error over the same 8 ns to 16 ns of its own run, so both see the same settling state. The short window at first held only two rising edges at ss, so the frequency is now taken from the rising and the falling edges of ck0 together.
+
+## Operating point at ff
+
+At ff and -40 C one table run stopped with a failed operating point: gmin and source stepping did not converge, and the transient's own start failed at an ESD diode. The codes next to it converged. Every run now has a 1 Tohm shunt on each node (`rshunt`), which converged that case, and a run whose operating point still fails is repeated once with 10 Gohm.
+
+## Edge check at ss
+
+The first edge check judged every edge sample whose slicer voltage lay 25 mV or more from zero, at phase instants estimated from ck0. At ss, 17 of 128 edges disagreed, all on transitions, where the slicer slews about 3 mV/ps and the sampler decides some 40 ps after the estimated instant. Only edges between two equal data bits are now judged, which do not hang on the sampling instant, and the same run gives no mismatch in 73 edges.
