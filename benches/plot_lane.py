@@ -34,7 +34,7 @@ def main(argv):
     eye = measure.eye(time, differential, bits, first, TOTAL_BITS - first - 30)
     print(f"eye {eye['height']:.1f} mV, {eye['width']:.3f} UI", flush=True)
 
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=72)
     for bit in range(first, TOTAL_BITS - 31):
         start = bit * UNIT_INTERVAL + eye["delay"] - UNIT_INTERVAL / 2
         phase = np.linspace(0, 2 * UNIT_INTERVAL, 80)

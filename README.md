@@ -20,7 +20,29 @@ The analog data path is complete as first-cut transistor netlists and carries PR
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads, no extraction) and names the bench that made it. A lane figure comes from one transient of the whole lane, so a zero error count states the bits compared and proves no error rate.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Source and run |
+|---|---|---|---|---|---|
+| PRBS7 errors, counted bits | 0 errors, at least 127 bits | 0 in 160 bits | 0 in 152 bits | 0 in 160 bits | schematic, lane bench |
+| Edge words against the slicer | 0 mismatches | 0 of 78 | 0 of 73 | 0 of 78 | schematic, lane bench |
+| Eye height at the slicer inputs | at least 70 mV at ss, on the extracted CTLE | 719 mV | 769 mV | 627 mV | schematic, lane bench |
+| Eye width at the slicer inputs | at least 0.5 UI at ss, on the extracted CTLE | 0.89 UI | 0.91 UI | 0.91 UI | schematic, lane bench |
+| Lane energy | at most 20 pJ/bit at tt | 4.73 pJ/bit | 4.13 pJ/bit | 5.32 pJ/bit | schematic, lane bench |
+| Mean differential pin voltage | within ±10 mV | 2.7 mV | 2.9 mV | 2.6 mV | schematic, lane bench |
+| Free-running ring error at the lane's codes | within ±1100 ppm | −494 ppm | −410 ppm | −495 ppm | schematic, lane bench |
+| CTLE boost, top code | at least 11 dB at ss, on the extracted CTLE | 14.26 dB | 13.10 dB | 14.07 dB | schematic, ctle bench |
+| Smallest boost step between codes | at least 0.1 dB at ss | 0.99 dB | 0.80 dB | 1.05 dB | schematic, ctle bench |
+| Sampler offset, worst of 30 mismatch samples | at most 20 mV | 12.6 mV (sigma 5.7 mV) | | | schematic, sampler bench, 30 fixed seeds at tt |
+| Lowest ring frequency, both temperature ends | at most 340 MHz | 269.3 MHz | 222.6 MHz | 316.7 MHz | schematic, ring bench at -40 and 105 C |
+| Highest ring frequency, both temperature ends | at least 460 MHz | 573.8 MHz | 490.2 MHz | 645.5 MHz | schematic, ring bench at -40 and 105 C |
+| Least overlap of adjacent bands | at least 0 MHz | 51.3 MHz | 39.9 MHz | 61.1 MHz | schematic, ring bench at -40 and 105 C |
+| Demux bits against their samplers | 0 mismatches | | 0 of 144 | 0 of 144 | schematic, demux bench |
+| dw and ew delay after the falling edge of ck200 | for the logic's input delays | | 0.38 ns | 0.20 ns | schematic, demux bench |
+
+The ring and demux figures give the worse of the two temperature ends, or the worst point, at each corner. The lane figures come from one run of 388 bits a corner: 152 to 160 bits compared at each corner, with the proportional path live and the codes chosen from the lane's own ring table. The eye and boost rows are stated on the extracted CTLE, which is not drawn yet. Their figures above are schematic figures, which `signoff` judges for now, and the drawn and extracted CTLE stands open under `layout` and `DR-12` in `signoff/pending`. The model, the logic and their rows are not built.
+
+The eye below is the slicer input of the tt lane run, folded on the transmitted bit clock over the counted bits (`benches/plot_lane.py`, from the lane bench's run folder).
+
+![Slicer eye at tt](doc/eye_tt.png)
 
 ## Blocks
 
