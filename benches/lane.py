@@ -175,7 +175,7 @@ def ring_frequency(env, band, fine, boost):
     signals = {"ck0": "v(xlane.ck0)"}
     time, values = run_deck(env, f"table_b{band}_f{fine}", lines, signals, TABLE_STOP, 20e-12)
     frequency = measure.ring_frequency(time, values["ck0"], env["vdd"], TABLE_SETTLE, TABLE_STOP)
-    print(f"ring table: band {band} fine {fine} = {frequency / 1e6:.3f} MHz", flush=True)
+    print(f"ring table: band {band}, fine {fine}: {frequency / 1e6:.3f} MHz", flush=True)
     return frequency
 
 

@@ -14,11 +14,11 @@ The edge samplers do every timing job of the slice. Each Alexander vote of the p
 
 ## Status
 
-The analog data path is complete as first-cut transistor netlists and carries PRBS7 through the channel at the typical corner. The logic (sequencer, integral path, adaptation, word demux, PRBS checker, registers), the real-number model, the CTLE layout and the faults are not built yet. Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
+The analog data path is complete as first-cut transistor netlists and carries PRBS7 through the channel at tt, ss and ff, from codes that the lane bench finds on its own ring table. The logic (sequencer, integral path, adaptation, word demux, PRBS checker, registers), the real-number model, the CTLE layout and the faults are not built yet. Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads, no extraction) and names the bench that made it. A lane figure comes from one transient of the whole lane, so a zero error count states the bits compared and proves no error rate.
+Every figure below comes from the schematic (transistor netlists with estimated wire loads, no extraction) and names the bench that made it, in a whole `signoff run signoff/rx.toml`. A lane figure comes from one transient of the whole lane, so a zero error count states the bits compared and proves no error rate.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -58,7 +58,7 @@ The eye below is the slicer input of the tt lane run, folded on the transmitted 
 | pd | cells/pd.spice | Alexander votes on the demux's first rank, each retimed to one ring period, steering ±5 µA into ctl |
 | demux | cells/demux.spice | first rank on each sampler's own phase plus four, gathering ranks, divide-by-2 to ck200, dw and ew launched on the falling edge of ck200 |
 
-The lane top `lane/lane.spice` instantiates the blocks, and `lane/wires.spice` adds the estimated wire loads on the kit's parasitic capacitor. Design notes and the design failures met on the way are in `doc/notes/`, and the findings of the design review with the run that covers each are in `doc/design_review.rst`.
+Every transistor is simulated with its drain and source junctions, which the kit's model wrapper derives from W and the finger count when no area is given. The lane top `lane/lane.spice` instantiates the blocks, and `lane/wires.spice` adds the estimated wire loads on the kit's parasitic capacitor. Design notes and the design failures met on the way are in `doc/notes/`, and the findings of the design review with the run that covers each are in `doc/design_review.rst`.
 
 ## Lane bench
 
