@@ -78,7 +78,7 @@ def fixture(env, codes, bits, pd_enable_at):
         f".include {ROOT / 'lane' / 'wires.spice'}",
         f".include {ROOT / 'lane' / 'lane.spice'}",
         f".include {ROOT / 'channel' / 'channel.spice'}",
-        tx_subckt(bits) if bits else quiet_tx(),
+        tx_subckt(bits),
         "vdd vdd 0 {vdd}",
         "xtx txp txn tx",
         "xch txp txn rxp rxn channel",
@@ -90,10 +90,7 @@ def fixture(env, codes, bits, pd_enable_at):
     lines += code_sources("boost", 3, codes["boost"], vdd)
     lines += code_sources("band", 4, codes["band"], vdd)
     lines += code_sources("fine", 7, codes["fine"], vdd)
-    if pd_enable_at is None:
-        lines.append("vpd_en pd_en_drv 0 0")
-    else:
-        lines.append(f"vpd_en pd_en_drv 0 pwl(0 0 {pd_enable_at:g} 0 {pd_enable_at + 100e-12:g} {vdd:g})")
+    lines.append(f"vpd_en pd_en_drv 0 pwl(0 0 {pd_enable_at:g} 0 {pd_enable_at + 100e-12:g} {vdd:g})")
     lines.append("rpd_en pd_en_drv pd_en 100")
 
     lines += [
@@ -108,15 +105,6 @@ def fixture(env, codes, bits, pd_enable_at):
         lines.append(f"xlp{name} {name}_q {name} vdd vdd sg13_lv_pmos w=1u l=0.13u")
         lines.append(f"xlw{name} {name} 0 cparasitic c=20f")
     return lines
-
-
-def quiet_tx():
-    return "\n".join([
-        ".subckt tx outp outn",
-        "rsourcep outp 0 50",
-        "rsourcen outn 0 50",
-        ".ends tx",
-    ]) + "\n"
 
 
 def run_deck(env, name, lines, signals, stop, step):
@@ -170,8 +158,9 @@ def run_once(env, name, lines, signals, stop, step, shunt):
 
 def ring_frequency(env, band, fine, boost):
     """Free-running ring frequency of the lane's own clocks at one code, pd off."""
+    # the first 16 ns of the lane run itself at this code, with pd_en still low
     codes = {"boost": boost, "band": band, "fine": fine}
-    lines = fixture(env, codes, bits=0, pd_enable_at=None)
+    lines = fixture(env, codes, TOTAL_BITS, pd_enable_at=QUIET_BITS * UNIT_INTERVAL)
     signals = {"ck0": "v(xlane.ck0)"}
     time, values = run_deck(env, f"table_b{band}_f{fine}", lines, signals, TABLE_STOP, 20e-12)
     frequency = measure.ring_frequency(time, values["ck0"], env["vdd"], TABLE_SETTLE, TABLE_STOP)

@@ -64,7 +64,7 @@ Every transistor is simulated with its drain and source junctions, which the kit
 
 `benches/lane.py lane` is a command bench with every block in its cell list. It reads the corner's model header and the block netlists from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and runs in two steps.
 
-1. It chooses the band and fine codes from a ring table measured on the lane's own netlist (ring, clock buffers, all clock loads and the lane's wire loads), with the phase detector off and the input quiet. The band is found by bisection at fine code 64 and the nearer neighbour band is kept. The fine code is then taken on the secant of the two measured codes nearest the target, at most twice, and the measured code nearest 400 MHz is used. Each table run averages the period from 8 ns to 16 ns, after the ring has settled from the operating point.
+1. It chooses the band and fine codes from a ring table measured on the lane's own netlist (ring, clock buffers, all clock loads and the lane's wire loads). Each table run is the first 16 ns of the lane run itself at one code, while the phase detector is still off. The band is found by bisection at fine code 64 and the nearer neighbour band is kept. The fine code is then taken on the secant of the two measured codes nearest the target, at most twice, and the measured code nearest 400 MHz is used. Each table run averages the period from 8 ns to 16 ns, after the ring has settled from the operating point.
 2. It runs the whole lane for 388 bits of PRBS7 from the bench transmitter. The phase detector stays off for the first 30 bits (18.75 ns), which cover the channel delay of 13.7 ns, and the free-running ring error at the chosen codes is measured from 8 ns to 16 ns, the window of the ring table. The proportional path then settles for 200 bits, and every bit captured on a rising edge of ck200 after that is compared with the sent PRBS7. The edge words are checked against decisions read off the slicer waveform at the eight phase instants of each ring period. Only edges between two equal data bits are judged, because an edge on a transition hangs on the exact sampling instant, which the phase detector itself sets.
 
 Until the logic and the model exist, the boost code follows a fixed rule: code 3 at every corner. It gave the widest eye at the slicer inputs in CTLE runs on the 14 dB channel at tt, ss and ff (`doc/notes/ctle.md`).

@@ -21,3 +21,7 @@ At ff and -40 C one table run stopped with a failed operating point: gmin and so
 ## Edge check at ss
 
 The first edge check judged every edge sample whose slicer voltage lay 25 mV or more from zero, at phase instants estimated from ck0. At ss, 17 of 128 edges disagreed, all on transitions, where the slicer slews about 3 mV/ps and the sampler decides some 40 ps after the estimated instant. Only edges between two equal data bits are now judged, which do not hang on the sampling instant, and the same run gives no mismatch in 73 edges.
+
+## Table against the lane's own window
+
+In the first whole sign-off run the lane at ss read a free-running error of -1012 ppm, while its table run at the same code had read -672 ppm. The table runs had a quiet input, and the lane's pattern arrives at the slicers at 14 ns, inside the 8 ns to 16 ns window. Each table run is now the first 16 ns of the lane run at that code, with the same transmitter and pd_en still low, so the two measure the same waveform and the lane's figure is the table's rounding error alone. The same run at ff did not finish within the bench's 30-minute limit under the load of the other benches, so the lane bench now has 60 minutes.
