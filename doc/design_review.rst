@@ -71,4 +71,4 @@ The plan of the slice was reviewed against the specification before design work,
      - The boost and eye rows are met on the schematic CTLE, while the wiring of the drawn CTLE could take them below their limits.
      - major
      - The ctle and lane benches take the CTLE's extracted netlist once it is drawn, and fail without it. Until then the rows stand pending.
-     - Rows ``ctle_boost``, ``ctle_monotonic``, ``eye_height`` and ``eye_width`` stay in ``signoff/pending`` until the CTLE layout is extracted.
+     - Not built yet: the CTLE layout, its configuration of kind analog, and its extracted netlist in the ctle and lane benches. Until then ``ctle_boost``, ``ctle_monotonic``, ``eye_height`` and ``eye_width`` are judged on the schematic, and DR-12 stands in ``signoff/pending``.
