@@ -26,9 +26,9 @@ Every figure below comes from the schematic (transistor netlists with estimated 
 | Edge words against the slicer | 0 mismatches | 0 of 78 | 0 of 73 | 0 of 78 | schematic, lane bench |
 | Eye height at the slicer inputs | at least 70 mV at ss, on the extracted CTLE | 719 mV | 769 mV | 627 mV | schematic, lane bench |
 | Eye width at the slicer inputs | at least 0.5 UI at ss, on the extracted CTLE | 0.89 UI | 0.91 UI | 0.91 UI | schematic, lane bench |
-| Lane energy | at most 20 pJ/bit at tt | 4.73 pJ/bit | 4.13 pJ/bit | 5.32 pJ/bit | schematic, lane bench |
+| Lane energy | at most 20 pJ/bit at tt | 4.73 pJ/bit | 4.12 pJ/bit | 5.32 pJ/bit | schematic, lane bench |
 | Mean differential pin voltage | within ±10 mV | 2.7 mV | 2.9 mV | 2.6 mV | schematic, lane bench |
-| Free-running ring error at the lane's codes | within ±1100 ppm | −494 ppm | −410 ppm | −495 ppm | schematic, lane bench |
+| Free-running ring error at the lane's codes | within ±1100 ppm | −494 ppm | +716 ppm | −495 ppm | schematic, lane bench |
 | CTLE boost, top code | at least 11 dB at ss, on the extracted CTLE | 14.26 dB | 13.10 dB | 14.07 dB | schematic, ctle bench |
 | Smallest boost step between codes | at least 0.1 dB at ss | 0.99 dB | 0.80 dB | 1.05 dB | schematic, ctle bench |
 | Sampler offset, worst of 30 mismatch samples | at most 20 mV | 12.6 mV (sigma 5.7 mV) | | | schematic, sampler bench, 30 fixed seeds at tt |
@@ -38,7 +38,7 @@ Every figure below comes from the schematic (transistor netlists with estimated 
 | Demux bits against their samplers | 0 mismatches | | 0 of 144 | 0 of 144 | schematic, demux bench |
 | dw and ew delay after the falling edge of ck200 | for the logic's input delays | | 0.38 ns | 0.20 ns | schematic, demux bench |
 
-The ring and demux figures give the worse of the two temperature ends, or the worst point, at each corner. The lane figures come from one run of 388 bits a corner: 152 to 160 bits compared at each corner, with the proportional path live and the codes chosen from the lane's own ring table. The eye and boost rows are stated on the extracted CTLE, which is not drawn yet. Their figures above are schematic figures, which `signoff` judges for now, and the drawn and extracted CTLE stands open under `layout` and `DR-12` in `signoff/pending`. The model, the logic and their rows are not built.
+The ring and demux figures give the worse of the two temperature ends, or the worst point, at each corner. The lane figures come from one run of 388 bits a corner: 160 bits compared at tt and ff and 152 at ss, with the proportional path live and the codes chosen from the lane's own ring table (band 9 fine 76 at tt, band 12 fine 64 at ss, band 7 fine 54 at ff). A whole sign-off run takes about 37 minutes on 8 cores, most of it in the three lane runs. The eye and boost rows are stated on the extracted CTLE, which is not drawn yet. Their figures above are schematic figures, which `signoff` judges for now, and the drawn and extracted CTLE stands open under `layout` and `DR-12` in `signoff/pending`. The model, the logic and their rows are not built.
 
 The eye below is the slicer input of the tt lane run, folded on the transmitted bit clock over the counted bits (`benches/plot_lane.py`, from the lane bench's run folder).
 

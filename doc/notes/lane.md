@@ -4,7 +4,7 @@
 
 The first lane transient took 386 CPU seconds for 16 ns with a 2 ps step, about 24 s/ns, against a plan of about 1.6 s/ns. The lane has about 1180 PSP transistors (demux 457, pd 261, ring 102, samplers 200, clock buffers 104), and each Newton iteration costs about 20 ms, nearly all of it in device evaluation. The 2 ps step also bounded the time step, so the run took about 100 points per nanosecond.
 
-The step is now 20 ps, which leaves the step size to the truncation error, and reltol is 3e-3. The lane then costs about 4 s/ns, and a whole run at tt (eight ring-table runs of 16 ns and 380 bits of PRBS7) takes about 26 CPU minutes, against a goal of 10. The figures stayed the same. The remaining lever is the transistor count of the demux and the phase detector, which is about 60% of the lane.
+The step is now 20 ps, which leaves the step size to the truncation error, and reltol is 3e-3. The lane then costs about 4 s/ns, and a whole run at tt (six to eight ring-table runs of 16 ns and 388 bits of PRBS7) takes about 27 CPU minutes, against a goal of 10. A whole sign-off run on 8 cores then takes about 37 minutes, against an aim of 30. The figures stayed the same. The remaining lever is the transistor count of the demux and the phase detector, which is about 60% of the lane.
 
 ## Pin mean over the counted window
 
