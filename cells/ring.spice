@@ -22,67 +22,67 @@ Xswitch5 ctl fine_n5 dac5 vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ twice the DAC wi
 Xdac6 dac6 i_ring vdd vdd sg13_lv_pmos w=16.64u l=0.26u ng=16 $ 64 units
 Xswitch6 ctl fine_n6 dac6 vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ twice the DAC width, so its drop stays small
 Xfine_n0 fine_n0 fine0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
-Xfine_p0 fine_n0 fine0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xfine_p0 fine_n0 fine0 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
 Xfine_n1 fine_n1 fine1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
-Xfine_p1 fine_n1 fine1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xfine_p1 fine_n1 fine1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
 Xfine_n2 fine_n2 fine2 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
-Xfine_p2 fine_n2 fine2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xfine_p2 fine_n2 fine2 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
 Xfine_n3 fine_n3 fine3 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
-Xfine_p3 fine_n3 fine3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xfine_p3 fine_n3 fine3 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
 Xfine_n4 fine_n4 fine4 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
-Xfine_p4 fine_n4 fine4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xfine_p4 fine_n4 fine4 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
 Xfine_n5 fine_n5 fine5 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
-Xfine_p5 fine_n5 fine5 vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xfine_p5 fine_n5 fine5 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
 Xfine_n6 fine_n6 fine6 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
-Xfine_p6 fine_n6 fine6 vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xfine_p6 fine_n6 fine6 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
 
 * Invert the band code
 Xband_n0 band_n0 band0 vss vss sg13_lv_nmos w=1u l=0.13u $ drives the switch gates of one bit
-Xband_p0 band_n0 band0 vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xband_p0 band_n0 band0 vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the nmos for an even trip point
 Xband_n1 band_n1 band1 vss vss sg13_lv_nmos w=1u l=0.13u $ drives the switch gates of one bit
-Xband_p1 band_n1 band1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xband_p1 band_n1 band1 vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the nmos for an even trip point
 Xband_n2 band_n2 band2 vss vss sg13_lv_nmos w=1u l=0.13u $ drives the switch gates of one bit
-Xband_p2 band_n2 band2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xband_p2 band_n2 band2 vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the nmos for an even trip point
 Xband_n3 band_n3 band3 vss vss sg13_lv_nmos w=1u l=0.13u $ drives the switch gates of one bit
-Xband_p3 band_n3 band3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xband_p3 band_n3 band3 vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the nmos for an even trip point
 
 * Delay inverters on the ctl rail
 * Output ph(k) inverts ph(k+3), so ph(k) and ph(k+4) form stage k and ph(k+1) lags ph(k) by an eighth of a period.
 Xdelay_n0 ph0 ph3 vss vss sg13_lv_nmos w=16u l=0.13u $ wide, so ctl stays low enough for the mirror
-Xdelay_p0 ph0 ph3 ctl ctl sg13_lv_pmos w=32u l=0.13u
+Xdelay_p0 ph0 ph3 ctl ctl sg13_lv_pmos w=32u l=0.13u $ twice the nmos for equal rise and fall
 Xdelay_n1 ph1 ph4 vss vss sg13_lv_nmos w=16u l=0.13u $ wide, so ctl stays low enough for the mirror
-Xdelay_p1 ph1 ph4 ctl ctl sg13_lv_pmos w=32u l=0.13u
+Xdelay_p1 ph1 ph4 ctl ctl sg13_lv_pmos w=32u l=0.13u $ twice the nmos for equal rise and fall
 Xdelay_n2 ph2 ph5 vss vss sg13_lv_nmos w=16u l=0.13u $ wide, so ctl stays low enough for the mirror
-Xdelay_p2 ph2 ph5 ctl ctl sg13_lv_pmos w=32u l=0.13u
+Xdelay_p2 ph2 ph5 ctl ctl sg13_lv_pmos w=32u l=0.13u $ twice the nmos for equal rise and fall
 Xdelay_n3 ph3 ph6 vss vss sg13_lv_nmos w=16u l=0.13u $ wide, so ctl stays low enough for the mirror
-Xdelay_p3 ph3 ph6 ctl ctl sg13_lv_pmos w=32u l=0.13u
+Xdelay_p3 ph3 ph6 ctl ctl sg13_lv_pmos w=32u l=0.13u $ twice the nmos for equal rise and fall
 Xdelay_n4 ph4 ph7 vss vss sg13_lv_nmos w=16u l=0.13u $ wide, so ctl stays low enough for the mirror
-Xdelay_p4 ph4 ph7 ctl ctl sg13_lv_pmos w=32u l=0.13u
+Xdelay_p4 ph4 ph7 ctl ctl sg13_lv_pmos w=32u l=0.13u $ twice the nmos for equal rise and fall
 Xdelay_n5 ph5 ph0 vss vss sg13_lv_nmos w=16u l=0.13u $ wide, so ctl stays low enough for the mirror
-Xdelay_p5 ph5 ph0 ctl ctl sg13_lv_pmos w=32u l=0.13u
+Xdelay_p5 ph5 ph0 ctl ctl sg13_lv_pmos w=32u l=0.13u $ twice the nmos for equal rise and fall
 Xdelay_n6 ph6 ph1 vss vss sg13_lv_nmos w=16u l=0.13u $ wide, so ctl stays low enough for the mirror
-Xdelay_p6 ph6 ph1 ctl ctl sg13_lv_pmos w=32u l=0.13u
+Xdelay_p6 ph6 ph1 ctl ctl sg13_lv_pmos w=32u l=0.13u $ twice the nmos for equal rise and fall
 Xdelay_n7 ph7 ph2 vss vss sg13_lv_nmos w=16u l=0.13u $ wide, so ctl stays low enough for the mirror
-Xdelay_p7 ph7 ph2 ctl ctl sg13_lv_pmos w=32u l=0.13u
+Xdelay_p7 ph7 ph2 ctl ctl sg13_lv_pmos w=32u l=0.13u $ twice the nmos for equal rise and fall
 
 * Hold each pair complementary
 * The latches stop the eight inverters from settling into a static pattern, which they could as one even loop.
 Xlatch_n0 ph0 ph4 vss vss sg13_lv_nmos w=5.6u l=0.13u $ 0.35 of the delay inverter
-Xlatch_p0 ph0 ph4 ctl ctl sg13_lv_pmos w=11.2u l=0.13u
+Xlatch_p0 ph0 ph4 ctl ctl sg13_lv_pmos w=11.2u l=0.13u $ twice the latch nmos, like the delay pair
 Xlatch_n1 ph1 ph5 vss vss sg13_lv_nmos w=5.6u l=0.13u $ 0.35 of the delay inverter
-Xlatch_p1 ph1 ph5 ctl ctl sg13_lv_pmos w=11.2u l=0.13u
+Xlatch_p1 ph1 ph5 ctl ctl sg13_lv_pmos w=11.2u l=0.13u $ twice the latch nmos, like the delay pair
 Xlatch_n2 ph2 ph6 vss vss sg13_lv_nmos w=5.6u l=0.13u $ 0.35 of the delay inverter
-Xlatch_p2 ph2 ph6 ctl ctl sg13_lv_pmos w=11.2u l=0.13u
+Xlatch_p2 ph2 ph6 ctl ctl sg13_lv_pmos w=11.2u l=0.13u $ twice the latch nmos, like the delay pair
 Xlatch_n3 ph3 ph7 vss vss sg13_lv_nmos w=5.6u l=0.13u $ 0.35 of the delay inverter
-Xlatch_p3 ph3 ph7 ctl ctl sg13_lv_pmos w=11.2u l=0.13u
+Xlatch_p3 ph3 ph7 ctl ctl sg13_lv_pmos w=11.2u l=0.13u $ twice the latch nmos, like the delay pair
 Xlatch_n4 ph4 ph0 vss vss sg13_lv_nmos w=5.6u l=0.13u $ 0.35 of the delay inverter
-Xlatch_p4 ph4 ph0 ctl ctl sg13_lv_pmos w=11.2u l=0.13u
+Xlatch_p4 ph4 ph0 ctl ctl sg13_lv_pmos w=11.2u l=0.13u $ twice the latch nmos, like the delay pair
 Xlatch_n5 ph5 ph1 vss vss sg13_lv_nmos w=5.6u l=0.13u $ 0.35 of the delay inverter
-Xlatch_p5 ph5 ph1 ctl ctl sg13_lv_pmos w=11.2u l=0.13u
+Xlatch_p5 ph5 ph1 ctl ctl sg13_lv_pmos w=11.2u l=0.13u $ twice the latch nmos, like the delay pair
 Xlatch_n6 ph6 ph2 vss vss sg13_lv_nmos w=5.6u l=0.13u $ 0.35 of the delay inverter
-Xlatch_p6 ph6 ph2 ctl ctl sg13_lv_pmos w=11.2u l=0.13u
+Xlatch_p6 ph6 ph2 ctl ctl sg13_lv_pmos w=11.2u l=0.13u $ twice the latch nmos, like the delay pair
 Xlatch_n7 ph7 ph3 vss vss sg13_lv_nmos w=5.6u l=0.13u $ 0.35 of the delay inverter
-Xlatch_p7 ph7 ph3 ctl ctl sg13_lv_pmos w=11.2u l=0.13u
+Xlatch_p7 ph7 ph3 ctl ctl sg13_lv_pmos w=11.2u l=0.13u $ twice the latch nmos, like the delay pair
 
 * Fixed load
 Xfixed0 ph0 vss cap_cmim w=5u l=5u $ sets the top band with the devices
