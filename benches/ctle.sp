@@ -1,6 +1,14 @@
-CTLE gain and boost over the boost codes
+CTLE gain, boost, tail headroom and compression over the boost codes
 
 .param bit0=0 bit1=0 bit2=0
+.param ramp=0.8
+
+* Context blocks
+* Listed cells replace these copies, and a configuration with the CTLE alone takes them from here.
+.include ../cells/bias.spice
+.include ../cells/rx_pad.spice
+.include ../cells/rx_term.spice
+.include ../cells/sampler.spice
 
 * Power the blocks
 Vdd vdd 0 {vdd}
@@ -13,8 +21,9 @@ Xringdiode i_ring i_ring vdd vdd sg13_lv_pmos w=10u l=1u
 Xpropdiode i_prop i_prop vdd vdd sg13_lv_pmos w=10u l=1u
 
 * Drive 50 ohm a side through the board couplings
-Vtxp txp 0 dc 0 ac 0.5
-Vtxn txn 0 dc 0 ac -0.5
+* The ramp takes the pins from -ramp to +ramp differential for the DC transfer.
+Vtxp txp 0 dc 0 ac 0.5 pwl(0 0 100n {-ramp} 150n {-ramp} 550n {ramp})
+Vtxn txn 0 dc 0 ac -0.5 pwl(0 0 100n {ramp} 150n {ramp} 550n {-ramp})
 Rtxp txp boardp 50
 Rtxn txn boardn 50
 Cboardp boardp padp 100n
@@ -81,6 +90,21 @@ Xloadqb7 qb7 0 cparasitic c=8f
 Xwirep outp 0 cparasitic c=30f
 Xwiren outn 0 cparasitic c=30f
 
+* Replicate one finger of each tail
+* Device names inside the CTLE change once it is extracted, so the saturation voltage is read from these
+* copies, biased at the gate and drain voltages of the tails. Their length and finger width must follow
+* the tails in cells/ctle.spice.
+Vrepg1 repg1 0 0
+Vrepg2 repg2 0 0
+Vrepd1p repd1p 0 0
+Vrepd1n repd1n 0 0
+Vrepd2p repd2p 0 0
+Vrepd2n repd2n 0 0
+Xrep1p repd1p repg1 0 0 sg13_lv_nmos w=1.6u l=0.5u ng=1
+Xrep1n repd1n repg1 0 0 sg13_lv_nmos w=1.6u l=0.5u ng=1
+Xrep2p repd2p repg2 0 0 sg13_lv_nmos w=1.6u l=0.5u ng=1
+Xrep2n repd2n repg2 0 0 sg13_lv_nmos w=1.6u l=0.5u ng=1
+
 .control
 * Check the operating point at the top code
 alterparam bit0=1
@@ -101,7 +125,10 @@ echo "in_cm_v = $&in_cm_v"
 setplot const
 let step_min = 1e3
 let boost_last = -1e3
-let failures = 0
+let margin_min = 1e3
+let boost_failures = 0
+let margin_failures = 0
+let compression_c3 = -1
 foreach code 0 1 2 3 4 5 6 7
   echo "Running boost code $code"
   let b0 = $code - 2*floor($code/2)
@@ -111,9 +138,70 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam bit1=$&b1
   alterparam bit2=$&b2
   reset
-  ac dec 50 1e6 2e10
+
+  * Bias the replicas at the tails' operating point
+  op
+  let vgate1 = v(i_ctle1)
+  let vgate2 = v(i_ctle2)
+  let vtail1p = v(xdut.xstage1.srcp)
+  let vtail1n = v(xdut.xstage1.srcn)
+  let vtail2p = v(xdut.xstage2.srcp)
+  let vtail2n = v(xdut.xstage2.srcn)
+  set op_vgate1 = "$&vgate1"
+  set op_vgate2 = "$&vgate2"
+  set op_vtail1p = "$&vtail1p"
+  set op_vtail1n = "$&vtail1n"
+  set op_vtail2p = "$&vtail2p"
+  set op_vtail2n = "$&vtail2n"
+  alter vrepg1 dc = $op_vgate1
+  alter vrepg2 dc = $op_vgate2
+  alter vrepd1p dc = $op_vtail1p
+  alter vrepd1n dc = $op_vtail1n
+  alter vrepd2p dc = $op_vtail2p
+  alter vrepd2n dc = $op_vtail2n
+  op
+  let vgate1 = $op_vgate1
+  let vgate2 = $op_vgate2
+  let vtail1p = $op_vtail1p
+  let vtail1n = $op_vtail1n
+  let vtail2p = $op_vtail2p
+  let vtail2n = $op_vtail2n
+
+  * Take each tail's headroom above its saturation voltage
+  * A replica away from its tail's bias means the copy did not take, so its margin is not trusted.
+  let vdsat1p = @n.xrep1p.nsg13_lv_nmos[vdss]
+  let vdsat1n = @n.xrep1n.nsg13_lv_nmos[vdss]
+  let vdsat2p = @n.xrep2p.nsg13_lv_nmos[vdss]
+  let vdsat2n = @n.xrep2n.nsg13_lv_nmos[vdss]
+  let copy_error = abs(v(repd1p)-vtail1p) + abs(v(repd1n)-vtail1n) + abs(v(repd2p)-vtail2p) + abs(v(repd2n)-vtail2n) + abs(v(repg1)-vgate1) + abs(v(repg2)-vgate2)
+  let margin1p = (vtail1p - vdsat1p)*1000
+  let margin1n = (vtail1n - vdsat1n)*1000
+  let margin2p = (vtail2p - vdsat2p)*1000
+  let margin2n = (vtail2n - vdsat2n)*1000
+  let margin = margin1p
+  if margin1n lt margin
+    let margin = margin1n
+  end
+  if margin2p lt margin
+    let margin = margin2p
+  end
+  if margin2n lt margin
+    let margin = margin2n
+  end
+  let vdsat_ok = (vdsat1p gt 0) & (vdsat1n gt 0) & (vdsat2p gt 0) & (vdsat2n gt 0)
+  let gate_ok = (vgate1 gt 0) & (vgate2 gt 0)
+  if (copy_error gt 1e-6) | (vdsat_ok eq 0) | (gate_ok eq 0)
+    echo "boost code $code: the tail replicas did not take the tails' bias"
+    let const.margin_failures = const.margin_failures + 1
+  else
+    echo "tail_margin_mv_c$code = $&margin"
+    if margin lt const.margin_min
+      let const.margin_min = margin
+    end
+  end
 
   * Measure gain from the CTLE pins, with sentinels that a failed measure leaves behind
+  ac dec 50 1e6 2e10
   let gain = db(v(outp)-v(outn)) - db(v(ctle_inp)-v(ctle_inn))
   let input_cap = imag(i(vsensep)/v(ctle_inp))/(2*pi*frequency)
   let gain_dc = 1e9
@@ -126,11 +214,11 @@ foreach code 0 1 2 3 4 5 6 7
   meas ac cin_800 find input_cap at=800e6
   let bad = (gain_dc gt 1e8) + (gain_800 lt -1e8) + (freq_peak lt 0) + (cin_800 lt -1)
   if bad gt 0
-    echo "boost code $code: a measure failed"
-    let const.failures = const.failures + 1
+    echo "boost code $code: a gain measure failed"
+    let const.boost_failures = const.boost_failures + 1
   end
 
-  * Report this code
+  * Report the gain of this code
   let boost = gain_800 - gain_dc
   let peak_ghz = freq_peak/1e9
   let cin_ff = cin_800*1e15
@@ -143,16 +231,87 @@ foreach code 0 1 2 3 4 5 6 7
     let const.step_min = rise
   end
   let const.boost_last = boost
+
+  * Drive the pins in common mode at the lane's code
+  if $code eq 3
+    alter @vtxn[acmag] = 0.5
+    ac lin 1 1e6 1e6
+    let cm_gain = abs((v(outp)+v(outn))/(v(ctle_inp)+v(ctle_inn)))
+    echo "cm_gain_c3 = $&cm_gain"
+    alter @vtxn[acmag] = -0.5
+  end
+
+  * Ramp the pins slowly through the DC transfer
+  tran 1n 550n
+  let vin = v(ctle_inp) - v(ctle_inn)
+  let vout = v(outp) - v(outn)
+  let level_top = 0.9*vecmax(vin)
+  if -vecmin(vin) lt vecmax(vin)
+    let level_top = -0.9*vecmin(vin)
+  end
+  if level_top lt 0.3
+    echo "boost code $code: the ramp did not reach the pins"
+  else
+
+    * Take the small-signal slope across zero
+    let out_high = 1e9
+    let out_low = 1e9
+    meas tran out_high find vout when vin=0.005 from=150n
+    meas tran out_low find vout when vin=-0.005 from=150n
+    let slope = (out_high - out_low)/0.01
+
+    * Step the level until the output falls 1 dB short of the slope
+    * Opposite levels are differenced, so the offset and the ramp's own slew drop out.
+    let level = 0
+    let level_1db = -1
+    let shortfall_last = 0
+    while (level lt level_top) & (level_1db lt 0) & (out_high lt 1e8) & (out_low lt 1e8)
+      let level = level + 0.01
+      let at_high = 1e9
+      let at_low = 1e9
+      meas tran at_high find vout when vin=level from=150n
+      meas tran at_low find vout when vin=-level from=150n
+      if (at_high gt 1e8) | (at_low gt 1e8)
+        break
+      end
+      let shortfall = db(slope*2*level/(at_high - at_low))
+      if shortfall ge 1
+        let level_1db = level - 0.01 + 0.01*(1 - shortfall_last)/(shortfall - shortfall_last)
+      end
+      let shortfall_last = shortfall
+    end
+    if level_1db gt 0
+      let compression = 2000*level_1db
+      echo "compression_1db_mvpp_c$code = $&compression"
+      if $code eq 3
+        let const.compression_c3 = compression
+      end
+    else
+      echo "boost code $code: no 1 dB compression below the ramp's top level, or a level measure failed"
+    end
+  end
 end
 
-* Report the top code and the smallest step
+* Report the top code, the smallest step, the least headroom and the lane code's compression
 let boost_top = const.boost_last
 let step_min = const.step_min
-if const.failures eq 0
+let margin_min = const.margin_min
+let compression_c3 = const.compression_c3
+if const.boost_failures eq 0
   echo "boost_db = $&boost_top"
   echo "boost_step_min_db = $&step_min"
 else
   echo "boost_db and boost_step_min_db withheld after failed measures"
+end
+if const.margin_failures eq 0
+  echo "tail_margin_min_mv = $&margin_min"
+else
+  echo "tail_margin_min_mv withheld after failed replicas"
+end
+if compression_c3 gt 0
+  echo "compression_1db_mvpp = $&compression_c3"
+else
+  echo "compression_1db_mvpp withheld, code 3 gave no compression point"
 end
 .endc
 

@@ -15,7 +15,7 @@ XMturn pgate ibias vss vss sg13_lv_nmos w=16u l=4u ng=4 $ same as the reference,
 XMpdiode pgate pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=8 $ low overdrive for the ctle outputs' headroom
 
 * Source the CTLE tail references
-* Low overdrive keeps 50 uA flowing into a 0.7 V diode on a 1.14 V supply
+* The tail diodes sit at 0.37 to 0.40 V over the corners, well inside the compliance of these outputs
 XMctle1 i_ctle1 pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=8 $ same as the pmos diode, 50 uA
 XMctle2 i_ctle2 pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=8 $ same as the pmos diode, 50 uA
 

@@ -3,23 +3,25 @@
 .subckt ctle_stage inp inn outp outn sw0 sw1 sw2 iref vdd vss
 
 * Load the outputs
-* 335 ohm sets the output common mode at 0.82 to 0.95 V over the corners
-Xloadp vdd outp vss rppd w=4u l=4.89u $ 335 ohm sets the output common mode
-Xloadn vdd outn vss rppd w=4u l=4.89u $ 335 ohm sets the output common mode
+* 297 ohm holds the output common mode near 0.84 V at ss, where the second stage's tails need it
+Xloadp vdd outp vss rppd w=4u l=4.3u $ 297 ohm, output common mode for the next tail
+Xloadn vdd outn vss rppd w=4u l=4.3u $ 297 ohm, output common mode for the next tail
 
 * Steer with the input pair
-* Wide devices keep vgs low, so the sources stay above 0.2 V for the tails at ss
-Xinp outn inp srcp vss sg13_lv_nmos w=64u l=0.13u ng=16 $ wide for low vgs, tails stay in saturation at ss
-Xinn outp inn srcn vss sg13_lv_nmos w=64u l=0.13u ng=16 $ wide for low vgs, tails stay in saturation at ss
+* The sources sit one pair vgs below the input common mode, about 0.25 V at ss and 0.36 V at ff
+Xinp outn inp srcp vss sg13_lv_nmos w=64u l=0.13u ng=16 $ wide for low vgs, kept at 64 um for the pin capacitance
+Xinn outp inn srcn vss sg13_lv_nmos w=64u l=0.13u ng=16 $ wide for low vgs, kept at 64 um for the pin capacitance
 
 * Mirror the split tails
-* Each tail has 20 times the diode fingers for 1 mA a side, and runs 5 to 15% below it because its drain sits lower than the diode
-Xdiode iref iref vss vss sg13_lv_nmos w=3.2u l=0.5u ng=2 $ one twentieth of a tail
-Xtailp srcp iref vss vss sg13_lv_nmos w=64u l=0.5u ng=40 $ 20 times the diode, 1 mA a side
-Xtailn srcn iref vss vss sg13_lv_nmos w=64u l=0.5u ng=40 $ 20 times the diode, 1 mA a side
+* The tails are wide for a low saturation voltage (0.18 V at ss), which leaves them about 70 mV of headroom there.
+* They carry 0.91 mA a side at ss and 1.08 mA at ff, because the reference and the drain voltage move with the corner.
+* The 1.6 um finger and 0.5 um length are copied by the replicas in benches/ctle.sp.
+Xdiode iref iref vss vss sg13_lv_nmos w=12.8u l=0.5u ng=8 $ one twentieth of a tail
+Xtailp srcp iref vss vss sg13_lv_nmos w=256u l=0.5u ng=160 $ 20 times the diode, 1 mA a side at low overdrive
+Xtailn srcn iref vss vss sg13_lv_nmos w=256u l=0.5u ng=160 $ 20 times the diode, 1 mA a side at low overdrive
 
 * Bridge the sources with the zero capacitor
-* 1.8 pF puts the zero near 200 MHz at the top code, so the response peaks at 1.0 to 1.4 GHz
+* 1.8 pF puts the zero near 200 MHz at the top code, so the response peaks at 1.1 to 1.5 GHz
 Xcdeg srcp srcn cap_cmim w=34.6u l=34.6u $ 1.8 pF, zero near 200 MHz at the top code
 
 * Bridge the sources with the degeneration resistor

@@ -2,7 +2,7 @@
 .subckt rx_pad pad core vdd vss
 
 * Clamp the pin to both rails
-* The 2 kV pair is the smallest in the kit and adds about 50 fF at 0.84 V
+* The 2 kV pair is the smallest in the kit and adds about 50 fF at the pin bias of 0.9 V
 Xesdp vdd pad vss diodevdd_2kv $ smallest ESD pair of the kit, about 25 fF each
 Xesdn vdd pad vss diodevss_2kv $ smallest ESD pair of the kit, about 25 fF each
 

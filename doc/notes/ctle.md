@@ -2,11 +2,29 @@
 
 ## Design
 
-Each pin enters through `rx_pad`, which holds the kit's 2 kV ESD pair, a MIM capacitor that brings the pin to 200 fF at tt, and a 2.5 Ω strap to the core. `rx_term` terminates each line in a 50 Ω rppd arm to `vcm`. A ten-unit rppd divider holds `vcm` at 0.7·vdd (0.84 V at tt, 0.80 V at ss) with about 30 µA, and 2 pF of MIM decouples it. The pins are AC coupled on the board, so `vcm` also sets the input common mode of the CTLE.
+Each pin enters through `rx_pad`, which holds the kit's 2 kV ESD pair, a MIM capacitor that brings the pin to 200 fF at tt, and a 2.5 Ω strap to the core. `rx_term` terminates each line in a 50 Ω rppd arm to `vcm`. A twelve-unit rppd divider holds `vcm` at 0.75·vdd (0.90 V at tt, 0.855 V at ss) with about 25 µA, and 2 pF of MIM decouples it. The pins are AC coupled on the board, so `vcm` also sets the input common mode of the CTLE.
 
-`bias` takes the 50 µA reference into an NMOS diode. Two NMOS copies sink 50 µA each from the PMOS diodes of the ring and the phase detector. A third copy feeds a PMOS diode, whose two copies source 50 µA each into the tail diodes of the CTLE stages. Every mirror device is long (4 µm NMOS, 2 µm PMOS) and runs at low overdrive, so no cascode is needed within the output compliance of the loads.
+The termination arm is a 1.27 µm long, 8 µm wide rppd. The kit's rppd model adds a contact head of rzspec/w at each end (35 Ω·µm over 8 µm, 4.4 Ω each), so the body carries 41 Ω of the 50 Ω. The model's lhead enters only the parasitic area and perimeter, not the resistance. The head resistance has its own temperature coefficient, so the two heads give 8.75 Ω at 27 °C, 8.1 Ω at 105 °C and 9.3 Ω at −40 °C.
 
-`ctle` is two equal NMOS stages. Each stage has a 335 Ω rppd load per side, split tails of 1 mA per side mirrored 20:1 from its own 50 µA reference, and a degeneration network between the two sources. The network is a 1.8 pF MIM capacitor in parallel with a string of 56 Ω rppd units (one fixed unit and binary segments of one, two and four units). Each segment is bypassed by an NMOS switch, and a set boost bit opens its switch through an inverter inside the cell. The boost code drives both stages. Each switch is sized at about half the resistance of its own segment, so the bypassed segments leave the same fraction of their resistance in the string and the codes stay evenly spaced in resistance. A higher code raises the degeneration, which lowers the DC gain and leaves the gain near 1 GHz almost unchanged.
+`bias` takes the 50 µA reference into an NMOS diode. Two NMOS copies sink 50 µA each from the PMOS diodes of the ring and the phase detector. A third copy feeds a PMOS diode, whose two copies source 50 µA each into the tail diodes of the CTLE stages. Every mirror device is long (4 µm NMOS, 2 µm PMOS) and runs at low overdrive, so no cascode is needed within the output compliance of the loads. The CTLE tail diodes sit at 0.37 to 0.40 V over the three corners.
+
+`ctle` is two equal NMOS stages. Each stage has a 297 Ω rppd load per side, split tails of about 1 mA per side mirrored 20:1 from its own 50 µA reference, and a degeneration network between the two sources. The network is a 1.8 pF MIM capacitor in parallel with a string of 56 Ω rppd units (one fixed unit and binary segments of one, two and four units). Each segment is bypassed by an NMOS switch, and a set boost bit opens its switch through an inverter inside the cell. The boost code drives both stages. Each switch is sized at about half the resistance of its own segment, so the bypassed segments leave the same fraction of their resistance in the string and the codes stay evenly spaced in resistance. A higher code raises the degeneration, which lowers the DC gain and leaves the gain near 1 GHz almost unchanged.
+
+### Tail headroom
+
+Every tail must keep its drain-source voltage at least 50 mV above its saturation voltage (PSP `vdss`) at the operating point of every corner and code. The first stage's sources sit one input-pair vgs below `vcm`, and the second stage's sources one vgs below the first stage's output common mode. Three choices hold the headroom:
+
+- The tails are 256 µm wide in 160 fingers of 1.6 µm at 0.5 µm length, four times the earlier width, with the diode scaled with them, so the mirror ratio stays 20:1. Their saturation voltage is 0.18 V at ss, 0.15 V at tt and 0.12 V at ff.
+- `vcm` is 0.75·vdd in place of 0.7·vdd, which lifts the first stage's sources by about 57 mV at ss.
+- The loads are 297 Ω in place of 335 Ω, which lifts the first stage's output common mode, and so the second stage's sources, by about 35 mV at ss.
+
+Widening the tails alone is not enough, because at 105 °C the tails are near moderate inversion and `vdss` stops falling with width (0.26, 0.21 and 0.19 V for one, two and three times the earlier width). The change cost 1.5 to 2.3 dB of DC gain, mostly through the loads. The boost of every code rose by 1.1 to 1.4 dB at ss, because the tails now carry nearly their full current.
+
+### Compression and limiting
+
+The CTLE is kept as a limiter at the low codes. The output of each stage is limited to the tail current times the load, about ±0.6 V differential at the second stage. With 4 to 6 dB of DC gain at codes 0 and 1, a linear response at the 700 mVppd low-frequency level of the pins would need about 1.2 Vppd at the output, the whole range of the second stage. Widening the range needs either more than 2 mA a stage, or larger loads, which would take back the second stage's tail headroom. The limiting acts mostly on the settled level of long runs, while the samplers decide on the sign, so it costs little eye width. The real-number model carries the measured DC transfer after the linear response of each code, so the limiting is part of the model's eye.
+
+At the lane's code 3 the 1 dB compression point is now above the pins' level at tt, ss and ff (765 to 826 mVppd), because the DC gain fell with the loads. It is 660 mVppd at ss and −40 °C. Codes 0 and 1 compress at the pins' level at every corner, and code 2 does so at tt and ff.
 
 ## Ports
 
@@ -15,7 +33,7 @@ Each pin enters through `rx_pad`, which holds the kit's 2 kV ESD pair, a MIM cap
 | rx_pad | pad | inout | Package pin |
 | rx_pad | core | inout | Pin after the 2.5 Ω strap |
 | rx_term | inp, inn | inout | Termination arms, on the core side of the pads |
-| rx_term | vcm | output | Termination midpoint, 0.7·vdd |
+| rx_term | vcm | output | Termination midpoint, 0.75·vdd |
 | bias | ibias | input | 50 µA reference current into an NMOS diode |
 | bias | i_ctle1, i_ctle2 | output | 50 µA sourced into the CTLE tail diodes |
 | bias | i_ring, i_prop | output | 50 µA sunk from the PMOS diodes of the ring and the phase detector |
@@ -28,93 +46,123 @@ Every cell also has `vdd` and `vss`.
 
 ## Running the testbench
 
-You run the CTLE testbench from the project root:
+You run the CTLE testbench from the project root, in the slice configuration or in the CTLE's own:
 
     signoff sim signoff/rx.toml ctle --corner ss
+    signoff run signoff/ctle.toml
 
-`benches/ctle.sp` drives the pads from 50 Ω sources through the 100 nF board couplings, with `rx_term`, `bias` and the CTLE as in the lane. The outputs carry eight `sampler` instances (four with the clock high and four with it low, as at any instant in the lane), 8 fF on each sampler output and 30 fF of route per output. The testbench sets the operating point at the top code, then runs one .ac sweep per code. Gain is taken from the CTLE pins to its outputs, and boost is the gain at 800 MHz minus the gain at 1 MHz. A measure that fails leaves a sentinel value, and the testbench then withholds `boost_db` and `boost_step_min_db`.
+`benches/ctle.sp` drives the pads from 50 Ω sources through the 100 nF board couplings, with `rx_term`, `bias` and the CTLE as in the lane. The outputs carry eight `sampler` instances (four with the clock high and four with it low, as at any instant in the lane), 8 fF on each sampler output and 30 fF of route per output. The deck includes the files of its context blocks (bias, rx_pad, rx_term, sampler) itself. In `signoff/rx.toml` these are listed cells, and signoff replaces the deck's copies with its own. In `signoff/ctle.toml` only the CTLE is listed, so the copies are simulated.
+
+For each code the testbench runs three analyses:
+
+1. An operating point, then a second one with four replica transistors biased at the gate and drain voltages of the four tails. Each replica is one finger of a tail (1.6 µm by 0.5 µm), and its `vdss` is the tail's saturation voltage. The replicas stand in for the tails because device names inside the CTLE change once it is extracted, while node names still reach the tails' drains. A replica that does not sit at its tail's voltages withholds the margin. If you change the tails' finger width or length, change the replicas with them.
+2. An .ac sweep. Gain is taken from the CTLE pins to its outputs, and boost is the gain at 800 MHz minus the gain at 1 MHz. At code 3 a second sweep drives the pins in common mode.
+3. A transient that ramps the pins from −0.8 V to +0.8 V differential over 400 ns. The small-signal slope is taken across zero, and the input level is stepped by 10 mV until the output difference between opposite levels falls 1 dB short of the slope times the level. Differencing opposite levels removes both the offset and the small output step that the ramp's slew puts through the zero capacitor.
+
+A measure that fails leaves a sentinel value, and the testbench then withholds the figures that rest on it.
 
 | Figure | Meaning |
 |---|---|
 | boost_db | Boost of the top code (code 7), dB |
 | boost_step_min_db | Smallest rise of boost from one code to the next, dB |
+| tail_margin_min_mv | Least drain-source voltage above `vdss` of the four tails, over every code, mV |
+| compression_1db_mvpp | Differential pin level (peak to peak) for 1 dB compression at code 3, mV |
 | boost_db_cN, dc_gain_db_cN | Boost and DC gain of code N, dB |
+| tail_margin_mv_cN | Least tail margin at code N, mV |
+| compression_1db_mvpp_cN | 1 dB compression level of code N, mVpp |
 | peak_ghz_cN | Frequency of the gain peak of code N |
 | input_cap_ff_cN | Capacitance into one CTLE input at 800 MHz, differential drive |
+| cm_gain_c3 | Output common mode over pin common mode at 1 MHz, code 3 |
 | supply_ma | CTLE supply current at the top code |
 | in_cm_v, mid_cm_v, out_cm_v | Common mode at the input, between the stages and at the output |
 
 ## Results
 
-Schematic with estimated wire loads, from `signoff sim` at each corner.
+Schematic with estimated wire loads, from `signoff sim signoff/rx.toml ctle --corner C` at each corner. Compression is the 1 dB input level in mVpp.
 
-| Code | DC gain tt (dB) | Boost tt (dB) | DC gain ss (dB) | Boost ss (dB) | DC gain ff (dB) | Boost ff (dB) |
-|---|---|---|---|---|---|---|
-| 0 | 7.33 | 5.36 | 7.04 | 5.78 | 7.53 | 4.72 |
-| 1 | 5.83 | 6.97 | 5.82 | 7.13 | 5.90 | 6.37 |
-| 2 | 4.48 | 8.46 | 4.70 | 8.36 | 4.44 | 7.92 |
-| 3 | 3.24 | 9.82 | 3.69 | 9.48 | 3.12 | 9.35 |
-| 4 | 2.11 | 11.06 | 2.77 | 10.50 | 1.90 | 10.67 |
-| 5 | 1.07 | 12.21 | 1.91 | 11.44 | 0.79 | 11.89 |
-| 6 | 0.10 | 13.27 | 1.12 | 12.30 | −0.25 | 13.03 |
-| 7 | −0.80 | 14.26 | 0.39 | 13.10 | −1.21 | 14.07 |
+The solver options of `benches/solver.toml` do not move these figures. The earlier sizing read 13.10 dB of top-code boost and a 0.80 dB smallest step at ss with them, as it did with the simulator's defaults.
+
+| Code | DC gain tt (dB) | Boost tt (dB) | Compression tt | DC gain ss (dB) | Boost ss (dB) | Compression ss | DC gain ff (dB) | Boost ff (dB) | Compression ff |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 5.46 | 6.12 | 507 | 4.96 | 6.90 | 554 | 5.78 | 5.38 | 474 |
+| 1 | 4.05 | 7.65 | 601 | 3.71 | 8.28 | 643 | 4.25 | 6.96 | 570 |
+| 2 | 2.77 | 9.06 | 695 | 2.57 | 9.54 | 732 | 2.87 | 8.42 | 665 |
+| 3 | 1.60 | 10.34 | 793 | 1.52 | 10.70 | 826 | 1.63 | 9.76 | 765 |
+| 4 | 0.54 | 11.51 | 906 | 0.55 | 11.76 | 933 | 0.49 | 11.00 | 880 |
+| 5 | −0.45 | 12.59 | 1008 | −0.34 | 12.74 | 1032 | −0.55 | 12.13 | 986 |
+| 6 | −1.36 | 13.59 | 1099 | −1.18 | 13.65 | 1122 | −1.51 | 13.19 | 1081 |
+| 7 | −2.20 | 14.52 | 1194 | −1.95 | 14.49 | 1217 | −2.40 | 14.17 | 1181 |
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Smallest code step (dB) | 0.99 | 0.80 | 1.05 |
-| Gain peak, top code (GHz) | 1.20 | 1.05 | 1.32 |
-| CTLE supply current (mA) | 3.73 | 3.42 | 4.03 |
-| Input common mode (V) | 0.84 | 0.80 | 0.88 |
-| Interstage common mode (V) | 0.89 | 0.83 | 0.96 |
-| Output common mode (V) | 0.88 | 0.82 | 0.95 |
-| CTLE input capacitance per pin at 800 MHz (fF) | 124 | 120 | 125 |
-| Pin capacitance of rx_pad at 0.84 V, 800 MHz (fF) | 200 | 217 | 183 |
-| Termination arm (Ω) | 50.0 | 54.1 | 46.0 |
-| `vcm` divider current (µA) | 31 | 26 | 36 |
+| Smallest code step (dB) | 0.93 | 0.85 | 0.97 |
+| Least tail margin over the codes (mV) | 162 | 69 | 240 |
+| Tail current per side, first and second stage (mA) | 0.98, 0.99 | 0.92, 0.91 | 1.07, 1.08 |
+| Common-mode gain at 1 MHz, code 3 | 0.029 | 0.033 | 0.026 |
+| Gain peak, top code (GHz) | 1.26 | 1.10 | 1.45 |
+| CTLE supply current (mA) | 3.93 | 3.65 | 4.30 |
+| Input common mode (V) | 0.90 | 0.855 | 0.945 |
+| Interstage common mode (V) | 0.91 | 0.84 | 0.98 |
+| Output common mode (V) | 0.91 | 0.84 | 0.97 |
+| CTLE input capacitance per pin at 800 MHz, code 3 (fF) | 119 | 117 | 121 |
+| Pin capacitance of rx_pad at 0.75·vdd, 800 MHz (fF) | 200 | 217 | 183 |
+| Termination arm (Ω) | 50.0 | 54.2 | 46.1 |
+| `vcm` divider current (µA) | 25 | 22 | 30 |
 
-The tails run below 1 mA because their drains sit 0.2 to 0.4 V above ground while the reference diode sits at 0.47 to 0.55 V. The shortfall is largest at ss, where it also keeps the output common mode above 0.8 V.
+At ss the least margin belongs to the second stage (69 mV) and the first stage has 81 mV. The margin does not change with the code, because the degeneration carries no current at the balanced operating point. The tail currents, the pin capacitance, the arm resistance and the divider current were read by hand from the instance parameters and an .ac run of the schematic, with the corner header of the testbench.
 
-Bias output currents with the bench's 50 µA reference, into fixed voltages that span the loads' operating points:
+Bias output currents with the bench's 50 µA reference. The CTLE rows were read in the testbench's operating point, and the other two into fixed voltages:
 
-| Output | Load voltage | tt (µA) | ss (µA) | ff (µA) |
+| Output | Load | tt (µA) | ss (µA) | ff (µA) |
 |---|---|---|---|---|
-| i_ctle1 | 0.5 V | 51.3 | 50.0 | 53.2 |
-| i_ctle2 | 0.7 V | 50.9 | 49.5 | 52.7 |
+| i_ctle1, i_ctle2 | CTLE tail diode, 0.37 to 0.40 V | 51.5 | 50.2 | 53.4 |
 | i_ring | vdd − 0.7 V | 50.2 | 49.3 | 51.3 |
 | i_prop | vdd − 0.5 V | 51.8 | 50.8 | 53.0 |
 
+### Crossed corners
+
+The crossed corners of `benches/crossings.toml` run outside CI with `signoff sim benches/crossings.toml ctle --corner C`.
+
+| Corner | Boost, top code (dB) | Smallest step (dB) | Least tail margin (mV) | Compression, code 3 (mVpp) | DC gain, code 3 (dB) |
+|---|---|---|---|---|---|
+| ss_cold (ss, 1.14 V, −40 °C, slow passives) | 15.67 | 0.96 | 87 | 660 | 2.91 |
+| ff_hot_low (ff, 1.14 V, 105 °C, fast passives) | 12.93 | 0.82 | 160 | 848 | −0.25 |
+| ss_fast_passives (ss, 1.14 V, 105 °C, fast passives) | 12.62 | 0.77 | 84 | 834 | −0.56 |
+| ff_slow_passives (ff, 1.26 V, −40 °C, slow passives) | 16.27 | 1.04 | 214 | 737 | 3.66 |
+
+With the earlier sizing the same testbench read −22 mV of tail margin at ss_cold, −39 mV at ss_fast_passives and 43 mV at ff_hot_low, and 11.69 dB of boost at ss_fast_passives. At ss_cold the first stage is the short one, because the input pair's vgs is largest at −40 °C.
+
 ## Boost code for the 14 dB channel
 
-The 14 dB channel, with pads and termination, loses about 11.5 dB at 800 MHz relative to DC. Measured from the board side of the couplings through the whole front end, code 5 makes the response flat at 800 MHz within 0.2 dB at ss and ff (0.6 dB above flat at tt), and code 3 leaves it 1.8 to 2.4 dB below flat.
+The 14 dB channel, with pads and termination, loses about 11.5 dB at 800 MHz relative to DC. With the earlier sizing (335 Ω loads, 64 µm tails, `vcm` at 0.7·vdd), code 5 made the response flat at 800 MHz within 0.2 dB at ss and ff, measured from the board side of the couplings through the whole front end. Each code now boosts 1.1 to 1.4 dB more at ss, so the flat response lies about one code lower.
 
-Transient runs of 200 PRBS7 bits over the channel give the openings below, folded over 127 bits at the CTLE outputs with the sampler clocks held static. The pins show an eye of about 50 mV and 0.4 UI before the CTLE.
+Transient runs of 200 PRBS7 bits from the bench transmitter over the channel give the openings below, folded over bits 60 to 186 at the CTLE outputs with `rxmeas.measure.eye` and the sampler clocks held static. They are schematic runs of the present sizing, made by hand with the corner header of the testbench. The pins show an eye of about 50 mV and 0.4 UI before the CTLE.
 
 | Corner | Code | Eye height (mV) | Eye width (UI) |
 |---|---|---|---|
-| ss | 1 | 723 | 0.891 |
-| ss | 2 | 782 | 0.906 |
-| ss | 3 | 774 | 0.906 |
-| ss | 4 | 726 | 0.891 |
-| ss | 5 | 678 | 0.875 |
-| ss | 6 | 635 | 0.859 |
-| ss | 7 | 591 | 0.844 |
-| tt | 3 | 709 | 0.891 |
-| tt | 4 | 649 | 0.891 |
-| tt | 5 | 590 | 0.875 |
-| ff | 3 | 622 | 0.906 |
-| ff | 5 | 539 | 0.891 |
-| ff | 7 | 443 | 0.859 |
+| ss | 1 | 667 | 0.906 |
+| ss | 2 | 673 | 0.906 |
+| ss | 3 | 618 | 0.891 |
+| ss | 4 | 584 | 0.875 |
+| ss | 5 | 541 | 0.859 |
+| tt | 2 | 622 | 0.906 |
+| tt | 3 | 583 | 0.906 |
+| tt | 4 | 544 | 0.875 |
+| ff | 2 | 543 | 0.875 |
+| ff | 3 | 534 | 0.906 |
 
-Use code 3 at every corner for the 14 dB channel. It sits in the middle of the widest eyes at ss (codes 2 to 4) and gives the widest eye of the codes run at tt and ff. The eye favours a code below the flat one because the response keeps rising to its peak at 1.0 to 1.4 GHz, where the channel carries little data energy. Note that the eye heights are inflated by limiting. With +3 to +4 dB of DC gain at codes 2 and 3, the second stage swings close to its ±0.67 V limit, so the eye width is the figure to compare, and a linear pulse response of the CTLE is only approximate at these codes. Every code meets 100 mV and 0.6 UI at ss, and code 3 leaves four codes above it for a longer channel.
+Codes 1 to 3 give the widest eyes at ss and code 3 the widest at ff, so code 3 stays the lane's fixed code until the logic adapts it. The eye favours a code below the flat one because the response keeps rising to its peak at 1.1 to 1.5 GHz, where the channel carries little data energy. The eye heights include the limiting of the low codes, so the eye width is the figure to compare. On the same run the earlier sizing gave 757 mV and 0.891 UI at ss and code 3. The height fell with the DC gain, and the width did not change.
 
 ## Design failures and fixes
 
 The first degeneration string had its bypass switches scaled up with their segments (20, 40 and 80 µm for one, two and four units). A wide switch across a long segment left almost none of it in circuit, while the narrow switch on the one-unit segment left half of it, so the code steps alternated between 0.6 and 2.7 dB. The widths now fall as the segment grows (40, 20 and 10 µm), which leaves the same fraction of each segment in circuit and gives steps of 0.8 to 1.7 dB that shrink smoothly toward the top code.
 
-With a 1 pF zero capacitor the top code peaked near 1.9 GHz, gave only 12.1 dB of boost at tt and lost 2.8 dB at DC. The capacitor is now 1.8 pF, one fixed unit was removed from the string, and the loads grew from 320 to 335 Ω. The top code now gives 13.1 dB at ss with a DC gain of −1.2 to +0.4 dB over the corners.
+With a 1 pF zero capacitor the top code peaked near 1.9 GHz, gave only 12.1 dB of boost at tt and lost 2.8 dB at DC. The capacitor is now 1.8 pF and one fixed unit was removed from the string.
 
 The first bias mirror used 12 µm wide PMOS devices, which ran at high overdrive at ss, so the CTLE references were 12% low. The PMOS devices are now 40 µm wide and the NMOS devices 4 µm long, which holds every output within −2% to +7% of 50 µA at all three corners.
 
 The pad strap was first the kit's `Rparasitic`. The signoff netlister accepts `cparasitic` as a wire load but reports `Rparasitic` as an unknown subcircuit, so the strap is a 2.5 Ω silicided poly resistor (`rsil`) until the netlister accepts the kit's wire resistor.
 
 The testbench first kept its running minimum of the code step across a failed measure, so a failed run could still report a passing `boost_step_min_db`. Each measure now starts from a sentinel, and the figures are withheld when any sentinel survives.
+
+The tails of the 64 µm sizing fell out of saturation at ss. With the eight sampler loads at code 3, the first stage's tail sat at 0.218 V against a `vdss` of 0.261 V, carried 0.85 mA in place of 1 mA, and the common-mode gain at 1 MHz was 0.073 against 0.033 now. The sources had been sized on the assumption that they stay above 0.2 V, which holds, but the tails needed 0.26 V. Widening the tails fourfold, raising `vcm` to 0.75·vdd and lowering the loads to 297 Ω gave the headroom described under Tail headroom. Tails three times wider, on their own, reached only 23 mV at ss. With `vcm` raised as well and 310 Ω loads, the second stage still had only 48 mV at ss.

@@ -17,3 +17,16 @@ Removing the precharge of the input pair drains (dm, dp) lowered the latch sensi
 ## Slow decision at ss
 
 The first sizing needed 0.69 ns at ss from the clock edge to q settled for a 20 mV input. Most of it was slow regeneration of om and op around half the supply, and a weak first inverter that drove a large second stage. A wider and shorter input pair (12u/0.2u in place of 4u/0.4u), a shorter cross-coupled PMOS (0.2u in place of 0.3u) and a resized buffer chain bring it to 0.54 ns at ss, and 0.56 ns at 1.0 V common mode. The slower case is q falling, because qb must rise first inside the latch.
+
+## Crossed corners
+
+The sampler testbench was run once at each crossed corner of `benches/crossings.toml` with `signoff sim benches/crossings.toml sampler --corner C --samples 0`, at its own 0.85 V input common mode. Every corner decided the ±64 mV checks and found no undecided step, so no change was needed. The offset is the nominal sample, at the resolution of the search.
+
+| Corner | Clock to q, 20 mV input (ns) | Nominal offset (mV) | Supply current (µA) |
+|---|---|---|---|
+| ss_cold (ss, 1.14 V, −40 °C, slow passives) | 0.526 | 0.06 | 44 |
+| ff_hot_low (ff, 1.14 V, 105 °C, fast passives) | 0.394 | 0.06 | 62 |
+| ss_fast_passives (ss, 1.14 V, 105 °C, fast passives) | 0.532 | 0.06 | 49 |
+| ff_slow_passives (ff, 1.26 V, −40 °C, slow passives) | 0.281 | 0.06 | 57 |
+
+With the solver options of `benches/solver.toml` the decision time at ss reads 0.543 ns (`signoff sim signoff/rx.toml sampler --corner ss --samples 0`), the same 0.54 ns as before. In the lane the CTLE now holds the sampler inputs at 0.84 V (ss) to 0.97 V (ff), close to the 0.85 V of this testbench and below the 1.0 V of the slow-decision check.
