@@ -32,14 +32,14 @@ Xclkbuf0 ph0 ph4 ck0 ck4 vdd_clkbuf 0 clkbuf
 Xclkbuf1 ph1 ph5 ck1 ck5 vdd_clkbuf 0 clkbuf
 Xclkbuf2 ph2 ph6 ck2 ck6 vdd_clkbuf 0 clkbuf
 Xclkbuf3 ph3 ph7 ck3 ck7 vdd_clkbuf 0 clkbuf
-Xwire_ck0 ck0 0 cparasitic c=20f
-Xwire_ck1 ck1 0 cparasitic c=20f
-Xwire_ck2 ck2 0 cparasitic c=20f
-Xwire_ck3 ck3 0 cparasitic c=20f
-Xwire_ck4 ck4 0 cparasitic c=20f
-Xwire_ck5 ck5 0 cparasitic c=20f
-Xwire_ck6 ck6 0 cparasitic c=20f
-Xwire_ck7 ck7 0 cparasitic c=20f
+Xwire_ck0 ck0 0 cparasitic c=22f
+Xwire_ck1 ck1 0 cparasitic c=22f
+Xwire_ck2 ck2 0 cparasitic c=22f
+Xwire_ck3 ck3 0 cparasitic c=22f
+Xwire_ck4 ck4 0 cparasitic c=22f
+Xwire_ck5 ck5 0 cparasitic c=22f
+Xwire_ck6 ck6 0 cparasitic c=22f
+Xwire_ck7 ck7 0 cparasitic c=22f
 
 * Drive the differential data, one level per sampling instant
 * Each sampler sees all of +-2, 5, 10, 20, 30, 60, 150 and 300 mV within 16 ring periods,
@@ -169,6 +169,16 @@ Xsampler_e2 inp inn ck5 e2 e2b vdd_sampler 0 sampler
 Xsampler_d3 inp inn ck6 d3 d3b vdd_sampler 0 sampler
 Xsampler_e3 inp inn ck7 e3 e3b vdd_sampler 0 sampler
 
+* Load the sampler outputs with the lane's wire
+Xwire_d0 d0 0 cparasitic c=6f
+Xwire_d1 d1 0 cparasitic c=6f
+Xwire_d2 d2 0 cparasitic c=6f
+Xwire_d3 d3 0 cparasitic c=6f
+Xwire_e0 e0 0 cparasitic c=6f
+Xwire_e1 e1 0 cparasitic c=6f
+Xwire_e2 e2 0 cparasitic c=6f
+Xwire_e3 e3 0 cparasitic c=6f
+
 * Load the unused sampler outputs like the used ones
 .subckt bench_gate a vdd vss
 Xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -188,13 +198,21 @@ Xdemux d0 d1 d2 d3 e0 e1 e2 e3 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7
 + rd0 rd1 rd2 rd3 re0 re1 re2 re3 dw0 dw1 dw2 dw3 dw4 dw5 dw6 dw7
 + ew0 ew1 ew2 ew3 ew4 ew5 ew6 ew7 ck200 vdd_demux 0 demux
 
-* Load rd and re with the phase detector, votes off
+* Load rd and re with the phase detector, votes off, and the lane's wire
 Xpd rd0 rd1 rd2 rd3 re0 re1 re2 re3 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7
 + pd_en i_prop ctl vdd_pd 0 pd
 Rpd_en pd_en 0 100
 Iprop i_prop 0 50u
 Vctl ctl_src 0 0.85
 Rctl ctl_src ctl 1k
+Xwire_rd0 rd0 0 cparasitic c=9f
+Xwire_rd1 rd1 0 cparasitic c=9f
+Xwire_rd2 rd2 0 cparasitic c=9f
+Xwire_rd3 rd3 0 cparasitic c=9f
+Xwire_re0 re0 0 cparasitic c=9f
+Xwire_re1 re1 0 cparasitic c=9f
+Xwire_re2 re2 0 cparasitic c=9f
+Xwire_re3 re3 0 cparasitic c=9f
 
 * Load every output with a capture flop input and wire
 .subckt bench_capture a vdd vss
@@ -219,6 +237,9 @@ Xcap_ew6 ew6 vdd 0 bench_capture
 Xcap_ew7 ew7 vdd 0 bench_capture
 Xwire_ck200 ck200 0 cparasitic c=15f
 
+* Shunt every node with 1 Tohm
+* Without it neither gmin nor source stepping found the operating point at ss and -40 C.
+.options rshunt=1e12
 
 .control
 * Centre the data levels on the sampling instants of this corner

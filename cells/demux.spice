@@ -55,8 +55,8 @@ Xbe3 re3 ph6 be3 be3b vdd vss demux_dff
 * Divide ph0 by two
 Xdiv divb ph0 div divb vdd vss demux_dff
 Xckn div ck200n vdd vss demux_inv wp=1.2u wn=0.6u $ one stage of taper
-Xck ck200n ck200 vdd vss demux_inv wp=4u wn=2u $ port, eight hold flops and the next inverter, about 45 fF
-Xckf ck200 ckfall vdd vss demux_inv wp=4u wn=2u $ sixteen launch flops, about 40 fF
+Xck ck200n ck200 vdd vss demux_inv wp=4u wn=2u $ port, eight hold flops, the next inverter and 9 fF of wire, about 55 fF
+Xckf ck200 ckfall vdd vss demux_inv wp=4u wn=2u $ sixteen launch flops and 14 fF of wire, about 55 fF
 
 * Hold the earlier ring period on the rising edge of ck200
 Xhd0 ad0 ck200 hd0 hd0b vdd vss demux_dff
@@ -85,4 +85,28 @@ Xew4 ae0 ckfall ew4 ew4b vdd vss demux_dff
 Xew5 ae1 ckfall ew5 ew5b vdd vss demux_dff
 Xew6 be2 ckfall ew6 ew6b vdd vss demux_dff
 Xew7 be3 ckfall ew7 ew7b vdd vss demux_dff
+
+* Estimated wire loads at 0.15 fF/um
+* The floorplan is about 70 um by 45 um: columns of first rank, second rank, divider, hold rank and two launch columns.
+Xwire_div div vss cparasitic c=1.5f $ 10 um, divider to the first inverter
+Xwire_divb divb vss cparasitic c=1.5f $ 10 um, divider feedback
+Xwire_ck200n ck200n vss cparasitic c=1.5f $ 10 um, between the two inverters
+Xwire_ck200 ck200 vss cparasitic c=9f $ 60 um, along the hold column and to the port
+Xwire_ckfall ckfall vss cparasitic c=14f $ 90 um, along both launch columns
+Xwire_ad0 ad0 vss cparasitic c=6f $ 40 um, second rank to hold and launch
+Xwire_ad1 ad1 vss cparasitic c=6f $ 40 um, second rank to hold and launch
+Xwire_ae0 ae0 vss cparasitic c=6f $ 40 um, second rank to hold and launch
+Xwire_ae1 ae1 vss cparasitic c=6f $ 40 um, second rank to hold and launch
+Xwire_bd2 bd2 vss cparasitic c=6f $ 40 um, second rank to hold and launch
+Xwire_bd3 bd3 vss cparasitic c=6f $ 40 um, second rank to hold and launch
+Xwire_be2 be2 vss cparasitic c=6f $ 40 um, second rank to hold and launch
+Xwire_be3 be3 vss cparasitic c=6f $ 40 um, second rank to hold and launch
+Xwire_hd0 hd0 vss cparasitic c=4f $ 25 um, hold to launch
+Xwire_hd1 hd1 vss cparasitic c=4f $ 25 um, hold to launch
+Xwire_hd2 hd2 vss cparasitic c=4f $ 25 um, hold to launch
+Xwire_hd3 hd3 vss cparasitic c=4f $ 25 um, hold to launch
+Xwire_he0 he0 vss cparasitic c=4f $ 25 um, hold to launch
+Xwire_he1 he1 vss cparasitic c=4f $ 25 um, hold to launch
+Xwire_he2 he2 vss cparasitic c=4f $ 25 um, hold to launch
+Xwire_he3 he3 vss cparasitic c=4f $ 25 um, hold to launch
 .ends demux

@@ -127,4 +127,35 @@ Xleg0 up0 up0n dn0 dn0n i_prop nbias ctl dump vdd vss pd_leg
 Xleg1 up1 up1n dn1 dn1n i_prop nbias ctl dump vdd vss pd_leg
 Xleg2 up2 up2n dn2 dn2n i_prop nbias ctl dump vdd vss pd_leg
 Xleg3 up3 up3n dn3 dn3n i_prop nbias ctl dump vdd vss pd_leg
+
+* Estimated wire loads at 0.15 fF/um
+* The floorplan is about 50 um by 40 um: decode beside the clock spine, a column of vote flops, then the legs and the dump capacitor.
+Xwire_late0 late0 vss cparasitic c=1.5f $ 10 um, decode to flop
+Xwire_early0 early0 vss cparasitic c=1.5f $ 10 um, decode to flop
+Xwire_late1 late1 vss cparasitic c=1.5f $ 10 um, decode to flop
+Xwire_early1 early1 vss cparasitic c=1.5f $ 10 um, decode to flop
+Xwire_late2 late2 vss cparasitic c=1.5f $ 10 um, decode to flop
+Xwire_early2 early2 vss cparasitic c=1.5f $ 10 um, decode to flop
+Xwire_late3 late3 vss cparasitic c=1.5f $ 10 um, decode to flop
+Xwire_early3 early3 vss cparasitic c=1.5f $ 10 um, decode to flop
+Xwire_up0 up0 vss cparasitic c=4f $ 25 um, flop column to leg 0
+Xwire_up0n up0n vss cparasitic c=4f $ 25 um, flop column to leg 0
+Xwire_dn0 dn0 vss cparasitic c=4f $ 25 um, flop column to leg 0
+Xwire_dn0n dn0n vss cparasitic c=4f $ 25 um, flop column to leg 0
+Xwire_up1 up1 vss cparasitic c=4f $ 25 um, flop column to leg 1
+Xwire_up1n up1n vss cparasitic c=4f $ 25 um, flop column to leg 1
+Xwire_dn1 dn1 vss cparasitic c=4f $ 25 um, flop column to leg 1
+Xwire_dn1n dn1n vss cparasitic c=4f $ 25 um, flop column to leg 1
+Xwire_up2 up2 vss cparasitic c=4f $ 25 um, flop column to leg 2
+Xwire_up2n up2n vss cparasitic c=4f $ 25 um, flop column to leg 2
+Xwire_dn2 dn2 vss cparasitic c=4f $ 25 um, flop column to leg 2
+Xwire_dn2n dn2n vss cparasitic c=4f $ 25 um, flop column to leg 2
+Xwire_up3 up3 vss cparasitic c=4f $ 25 um, flop column to leg 3
+Xwire_up3n up3n vss cparasitic c=4f $ 25 um, flop column to leg 3
+Xwire_dn3 dn3 vss cparasitic c=4f $ 25 um, flop column to leg 3
+Xwire_dn3n dn3n vss cparasitic c=4f $ 25 um, flop column to leg 3
+Xwire_ph0 ph0 vss cparasitic c=4f $ 25 um, spine across the decode to two flops
+Xwire_ph2 ph2 vss cparasitic c=4f $ 25 um, spine across the decode to two flops
+Xwire_ph4 ph4 vss cparasitic c=4f $ 25 um, spine across the decode to two flops
+Xwire_ph6 ph6 vss cparasitic c=4f $ 25 um, spine across the decode to two flops
 .ends pd

@@ -16,9 +16,25 @@ The first rank also feeds the phase detector. ck200 is ph0 divided by two, buffe
 
 The dynamic nodes of the flops hold a level for at most half a clock period (1.25 ns on the ring phases, 2.5 ns on ck200), which leakage does not upset at 105 °C.
 
+## Wire loads
+
+The cell carries its own estimated wire loads on the kit's cparasitic, at 0.15 fF/um of Metal2 and Metal3 over substrate. They assume a block of about 70 um by 45 um with the flops in columns from the samplers towards the logic: first rank, second rank, the divider with its two inverters, hold rank, and two launch columns of eight. A column of eight flops is about 40 um tall.
+
+| Nets | Route | Length | Load |
+|---|---|---|---|
+| div, divb, ck200n | divider flop and its first inverter | 10 um | 1.5 fF |
+| ck200 | along the hold column and to the port | 60 um | 9 fF |
+| ckfall | along both launch columns | 90 um | 14 fF |
+| ad0, ad1, ae0, ae1, bd2, bd3, be2, be3 | second rank to a hold flop and a launch flop | 40 um | 6 fF |
+| hd0 to hd3, he0 to he3 | hold rank to launch rank | 25 um | 4 fF |
+
+The sampler outputs (d, e), the first rank (rd, re) and the clock phases are lane nets, which `lane/wires.spice` loads, so the cell must not load them again. The route of ck200 from the port to the logic is the testbench's 15 fF.
+
+With these loads ck200 carries about 55 fF and ckfall about 55 fF, both driven by 4 um by 2 um inverters, which still keep dw and ew within 0.42 ns of the falling edge at every corner below.
+
 ## Testbench
 
-benches/demux.sp drives four clkbuf copies from 400 MHz ring-like phases (0 to 0.8 V, 500 Ω), and eight real samplers from a differential data source (250 Ω per side, 0.85 V common mode). The sampler inputs carry one level per sampling instant, and every sampler sees each of ±2, 5, 10, 20, 30, 60, 150 and 300 mV. The phase detector loads rd and re with pd_en low. Each dw and ew output carries a gate and 10 fF of wire, and ck200 carries 15 fF.
+benches/demux.sp drives four clkbuf copies from 400 MHz ring-like phases (0 to 0.8 V, 500 Ω), and eight real samplers from a differential data source (250 Ω per side, 0.85 V common mode). The sampler inputs carry one level per sampling instant, and every sampler sees each of ±2, 5, 10, 20, 30, 60, 150 and 300 mV. The phase detector loads rd and re with pd_en low. The clock phases, the sampler outputs and rd and re carry the lane's wire loads (22 fF, 6 fF and 9 fF). Each dw and ew output carries a gate and 10 fF of wire, and ck200 carries 15 fF. Every node has a 1 TΩ shunt to ground (`rshunt`), and the solver options come from `benches/solver.toml` like those of every other deck.
 
 At every rising edge of ck200 the testbench compares each dw and ew bit with the decision of its own sampler in the same ring period. The expected bit is the sign of the input at the sampler's clock crossing when the input exceeds 25 mV, and the sampler's own latched output otherwise, because offset can flip a smaller input. It prints:
 
@@ -34,15 +50,39 @@ If any measurement fails, the testbench prints an error instead of mismatches.
 
 ## Results
 
-Schematic, 22 ring periods after a 15 ns flush, 9 rising edges of ck200:
+Schematic with the wire loads above, 22 ring periods after a 15 ns flush, 8 or 9 rising edges of ck200. You reproduce a row with `signoff sim signoff/rx.toml demux --corner ss` (or tt, ff).
 
 | Corner | mismatches | bits_checked | bits_strict | dw_delay_ns | setup_margin_ns | demux_current_ma | pd_current_ma |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 144 | 74 | 0.25 | 2.25 | 0.125 | 0.155 |
-| ss | 0 | 144 | 73 | 0.38 | 2.12 | 0.119 | 0.146 |
-| ff | 0 | 144 | 75 | 0.20 | 2.30 | 0.133 | 0.166 |
+| tt | 0 | 144 | 74 | 0.286 | 2.214 | 0.149 | 0.154 |
+| ss | 0 | 144 | 73 | 0.403 | 2.097 | 0.143 | 0.145 |
+| ff | 0 | 144 | 73 | 0.215 | 2.285 | 0.159 | 0.166 |
 
-ew_delay_ns equals dw_delay_ns at both corners, because both groups are launched by the same flops on the same clock. The demux has 457 transistors.
+ew_delay_ns equals dw_delay_ns at every corner, because both groups are launched by the same flops on the same clock. The demux has 457 transistors.
+
+The figures moved as follows at ss and ff. The first row gives the figures recorded with ngspice's default options, before the solver options moved into `benches/solver.toml` (gear, maxord 2, reltol 3e-3). The testbench itself never carried method or tolerance options.
+
+| Step | ss dw_delay_ns | ss setup_margin_ns | ff dw_delay_ns | ff setup_margin_ns | ss, ff demux_current_ma |
+|---|---|---|---|---|---|
+| Default solver options, no inner wire loads | 0.38 | 2.12 | 0.20 | 2.30 | 0.119, 0.133 |
+| Options of `benches/solver.toml` | 0.388 | 2.112 | 0.205 | 2.295 | 0.118, 0.135 |
+| Inner wire loads of the demux and the pd | 0.404 | 2.096 | 0.215 | 2.285 | 0.133, 0.150 |
+| Lane wire loads on the clock phases, d, e, rd and re in the testbench, then the node shunt (final) | 0.403 | 2.097 | 0.215 | 2.285 | 0.143, 0.159 |
+
+Every step kept 0 mismatches in 144 bits, and the node shunt moved no figure. The solver options moved the delays by less than 10 ps, and bits_strict at ff went from 75 to 72 and back to 73, because the data centring follows the measured clock buffer delay. The wire loads add 16 ps at ss and 10 ps at ff, and about 0.02 mA of switching current. At tt, where only the final state was run, dw_delay_ns reads 0.286 against 0.25 before all of these steps.
+
+## Crossed corners
+
+The same testbench was run once at the crossed corners of `benches/crossings.toml` with `signoff sim benches/crossings.toml demux --corner ss_cold` (and the others). No row judges these runs, so the mismatches are read from the printed figures.
+
+| Corner | Process, supply, temperature, passives | mismatches | bits_checked | dw_delay_ns | setup_margin_ns | demux_current_ma |
+|---|---|---|---|---|---|---|
+| ss_cold | ss, 1.14 V, −40 °C, wcs | 0 | 128 | 0.411 | 2.089 | 0.140 |
+| ff_hot_low | ff, 1.14 V, 105 °C, bcs | 0 | 144 | 0.251 | 2.249 | 0.146 |
+| ss_fast_passives | ss, 1.14 V, 105 °C, bcs | 0 | 144 | 0.388 | 2.112 | 0.136 |
+| ff_slow_passives | ff, 1.26 V, −40 °C, wcs | 0 | 144 | 0.231 | 2.269 | 0.167 |
+
+The ss_cold run has 8 rising edges of ck200 in the window instead of 9, because the slower clock buffers shift ck200 against the window. The ff_hot_low, ss_fast_passives and ff_slow_passives runs were made before the node shunt was added, which did not move any figure at ss or ff.
 
 ## Problems found and fixed
 
@@ -51,3 +91,5 @@ The first runs showed sampling instants up to 100 ps away from their nominal spa
 A sampler given −32 mV at ss decided a one, because the next level (+300 mV) arrived within its aperture, about 70 ps after the clock crossing. The clock buffer delay also moves the sampling instants by about 190 ps between ss and ff, more than the flat part of a data level. The testbench now measures the clock buffer delay in a short first run and delays the data so that each level is centred 30 ps after its sampling instant.
 
 At ff the comparison reported ten mismatches, all on d0. The search for each sampler's clock edge started 20 ps before the edge already found on ck0, and at ff that point fell inside the time step holding the crossing, so the search returned the next period. The search now starts 100 ps early, and the ff run has no mismatches. Swapping dw4 and dw5 in the comparison gives 14 mismatches, so the check does see a wrong bit order.
+
+At ss_cold the first run stopped before the transient: dynamic gmin stepping, true gmin stepping and source stepping all failed, and the transient's own start ended with every node at NaN, first reported on the bias node of a clock buffer. Gmin and source stepping fail the same way on the cells and testbench without the inner wire loads, so the loads are not the cause. The clock buffer alone converges at that corner. The testbench now puts a 1 TΩ shunt on every node (`rshunt`, as the lane bench does), with which dynamic gmin stepping finds the operating point. The circuit itself needed no change at any crossed corner.
