@@ -1,0 +1,251 @@
+// CTLE boost adaptation
+`timescale 1ns / 1ps
+
+module ctle_adapt (
+    input  logic       word_clk,
+    input  logic       rst_n,
+    input  logic [1:0] mode,
+    input  logic       clear,
+    input  logic [2:0] start_code,
+    input  logic       override,
+    input  logic [2:0] override_code,
+    input  logic [4:0] run_end,
+    input  logic [4:0] run_end_late,
+    input  logic [4:0] isolated,
+    input  logic [4:0] isolated_late,
+    output logic [2:0] boost,
+    output logic       converged,
+    output logic       beyond,
+    output logic [3:0] decisions
+);
+
+    localparam logic [1:0] HOLD = 2'd0;
+    localparam logic [1:0] LOCKED = 2'd2;
+    localparam logic [11:0] TRACK_QUOTA = 12'd256;
+    localparam logic [11:0] LOCKED_QUOTA = 12'd2048;
+    localparam logic [3:0]  SETTLE_WORDS = 4'd8;
+
+    localparam logic [1:0] NONE = 2'd0;
+    localparam logic [1:0] UP = 2'd1;
+    localparam logic [1:0] DOWN = 2'd2;
+
+    logic [11:0] quota;
+    logic [11:0] run_end_total;
+    logic [11:0] run_end_late_total;
+    logic [11:0] isolated_total;
+    logic [11:0] isolated_late_total;
+    logic        full;
+    logic        flush;
+
+    logic        busy;
+    logic        waiting;
+    logic [3:0]  settle;
+    logic [3:0]  index;
+    logic [23:0] run_end_late_shifted;
+    logic [23:0] run_end_shifted;
+    logic [23:0] isolated_late_shifted;
+    logic [11:0] isolated_multiplier;
+    logic [11:0] run_end_multiplier;
+    logic [23:0] run_end_late_product;
+    logic [23:0] isolated_late_product;
+    logic [23:0] count_product;
+    logic        products_ready;
+    logic        compare_ready;
+    logic        decide;
+
+    logic signed [24:0] difference;
+    logic        [23:0] count_held;
+    logic        up;
+    logic        down;
+    logic [1:0]  direction;
+    logic        at_rail;
+    logic [2:0]  target;
+
+    logic [1:0]  last_step;
+    logic [1:0]  streak;
+    logic        back_valid;
+    logic [2:0]  back_code;
+
+    assign quota = mode == LOCKED ? LOCKED_QUOTA : TRACK_QUOTA;
+    assign flush = clear || mode == HOLD || override;
+
+    // Register the full flag for timing, a class may then take one more word
+    always_ff @(posedge word_clk or negedge rst_n)
+        if (!rst_n)
+            full <= 1'b0;
+        else
+            full <= !flush && !full && run_end_total >= quota && isolated_total >= quota;
+
+    // Fill both classes to their quota, then hand the counts to the multiplier
+    // Counting stops until the decision is applied and the loop has settled on the new
+    // code, so that no window mixes two codes.
+    always_ff @(posedge word_clk or negedge rst_n)
+        if (!rst_n) begin
+            run_end_total         <= '0;
+            run_end_late_total    <= '0;
+            isolated_total        <= '0;
+            isolated_late_total   <= '0;
+            busy                  <= 1'b0;
+            waiting               <= 1'b0;
+            settle                <= '0;
+            products_ready        <= 1'b0;
+            index                 <= '0;
+            run_end_late_shifted  <= '0;
+            run_end_shifted       <= '0;
+            isolated_late_shifted <= '0;
+            isolated_multiplier   <= '0;
+            run_end_multiplier    <= '0;
+            run_end_late_product  <= '0;
+            isolated_late_product <= '0;
+            count_product         <= '0;
+        end else begin
+            products_ready <= 1'b0;
+
+            if (flush) begin
+                run_end_total       <= '0;
+                run_end_late_total  <= '0;
+                isolated_total      <= '0;
+                isolated_late_total <= '0;
+                busy                <= 1'b0;
+                waiting             <= 1'b0;
+                settle              <= SETTLE_WORDS;
+            end else if (full && !waiting) begin
+                run_end_total         <= '0;
+                run_end_late_total    <= '0;
+                isolated_total        <= '0;
+                isolated_late_total   <= '0;
+                busy                  <= 1'b1;
+                waiting               <= 1'b1;
+                index                 <= '0;
+                run_end_late_shifted  <= {12'd0, run_end_late_total};
+                run_end_shifted       <= {12'd0, run_end_total};
+                isolated_late_shifted <= {12'd0, isolated_late_total};
+                isolated_multiplier   <= isolated_total;
+                run_end_multiplier    <= run_end_total;
+                run_end_late_product  <= '0;
+                isolated_late_product <= '0;
+                count_product         <= '0;
+            end else begin
+                if (!waiting && settle == '0) begin
+                    if (run_end_total < quota) begin
+                        run_end_total      <= run_end_total + {7'd0, run_end};
+                        run_end_late_total <= run_end_late_total + {7'd0, run_end_late};
+                    end
+                    if (isolated_total < quota) begin
+                        isolated_total      <= isolated_total + {7'd0, isolated};
+                        isolated_late_total <= isolated_late_total + {7'd0, isolated_late};
+                    end
+                end
+
+                if (settle != '0)
+                    settle <= settle - 4'd1;
+
+                if (decide) begin
+                    waiting <= 1'b0;
+                    settle  <= SETTLE_WORDS;
+                end
+
+                // Shift and add, one multiplier bit a cycle
+                if (busy) begin
+                    if (isolated_multiplier[0]) begin
+                        run_end_late_product <= run_end_late_product + run_end_late_shifted;
+                        count_product        <= count_product + run_end_shifted;
+                    end
+                    if (run_end_multiplier[0])
+                        isolated_late_product <= isolated_late_product + isolated_late_shifted;
+                    run_end_late_shifted  <= run_end_late_shifted << 1;
+                    run_end_shifted       <= run_end_shifted << 1;
+                    isolated_late_shifted <= isolated_late_shifted << 1;
+                    isolated_multiplier   <= isolated_multiplier >> 1;
+                    run_end_multiplier    <= run_end_multiplier >> 1;
+                    index                 <= index + 4'd1;
+                    if (index == 4'd11) begin
+                        busy           <= 1'b0;
+                        products_ready <= 1'b1;
+                    end
+                end
+            end
+        end
+
+    // Compare the late fractions with a margin of 1/16, over two cycles for timing
+    always_ff @(posedge word_clk or negedge rst_n)
+        if (!rst_n) begin
+            compare_ready <= 1'b0;
+            decide        <= 1'b0;
+            difference    <= '0;
+            count_held    <= '0;
+            up            <= 1'b0;
+            down          <= 1'b0;
+        end else begin
+            compare_ready <= products_ready && !flush;
+            decide        <= compare_ready && !flush;
+            if (products_ready) begin
+                difference <= $signed({1'b0, run_end_late_product}) - $signed({1'b0, isolated_late_product});
+                count_held <= count_product;
+            end
+            if (compare_ready) begin
+                up   <= (difference <<< 4) > $signed({5'd0, count_held});
+                down <= -(difference <<< 4) > $signed({5'd0, count_held});
+            end
+        end
+
+    assign direction  = up ? UP : down ? DOWN : NONE;
+    assign at_rail    = (up && boost == 3'd7) || (down && boost == 3'd0);
+    assign target     = up ? boost + 3'd1 : boost - 3'd1;
+
+    // Step the code
+    always_ff @(posedge word_clk or negedge rst_n)
+        if (!rst_n) begin
+            boost      <= 3'd3;
+            converged  <= 1'b0;
+            beyond     <= 1'b0;
+            decisions  <= '0;
+            last_step  <= NONE;
+            streak     <= NONE;
+            back_valid <= 1'b0;
+            back_code  <= '0;
+        end else if (clear) begin
+            boost      <= start_code;
+            converged  <= 1'b0;
+            beyond     <= 1'b0;
+            decisions  <= '0;
+            last_step  <= NONE;
+            streak     <= NONE;
+            back_valid <= 1'b0;
+        end else if (override) begin
+            boost <= override_code;
+        end else if (decide && mode != HOLD) begin
+            if (decisions != 4'd15)
+                decisions <= decisions + 4'd1;
+            if (up && boost == 3'd7)
+                beyond <= 1'b1;
+
+            if (direction == NONE) begin
+                converged <= 1'b1;
+                streak    <= NONE;
+            end else if (!converged) begin
+                if (last_step != NONE && direction != last_step) begin
+                    converged  <= 1'b1;
+                    back_valid <= 1'b1;
+                    back_code  <= target;
+                end else if (at_rail) begin
+                    if (down)
+                        converged <= 1'b1;
+                end else begin
+                    boost     <= target;
+                    last_step <= direction;
+                end
+            end else if (streak == direction) begin
+                if (!at_rail && !(back_valid && target == back_code)) begin
+                    boost      <= target;
+                    last_step  <= direction;
+                    back_valid <= 1'b1;
+                    back_code  <= boost;
+                    streak     <= NONE;
+                end
+            end else begin
+                streak <= direction;
+            end
+        end
+
+endmodule

@@ -1,0 +1,56 @@
+// Integral path of the CDR
+`timescale 1ns / 1ps
+
+module integral_path #(
+    parameter int FRACTION = 10
+) (
+    input  logic       word_clk,
+    input  logic       rst_n,
+    input  logic       run,
+    input  logic [6:0] start_code,
+    input  logic       override,
+    input  logic [6:0] override_code,
+    input  logic [7:0] gain,
+    input  logic [4:0] late_votes,
+    input  logic [4:0] early_votes,
+    output logic [6:0] fine
+);
+
+    localparam int WIDTH = 7 + FRACTION;
+    localparam logic [FRACTION-1:0] HALF = 1 << (FRACTION - 1);
+
+    logic signed [5:0]       net;
+    logic signed [14:0]      step;
+    logic        [WIDTH-1:0] accumulator;
+    logic signed [WIDTH+1:0] sum;
+
+    // Weight the net vote, one register for each step to meet 5 ns
+    always_ff @(posedge word_clk or negedge rst_n)
+        if (!rst_n) begin
+            net  <= '0;
+            step <= '0;
+        end else begin
+            net  <= $signed({1'b0, late_votes}) - $signed({1'b0, early_votes});
+            step <= net * $signed({1'b0, gain});
+        end
+
+    // Accumulate and saturate at both rails
+    assign sum = $signed({2'b00, accumulator}) + step;
+
+    always_ff @(posedge word_clk or negedge rst_n)
+        if (!rst_n)
+            accumulator <= {7'd64, HALF};
+        else if (override)
+            accumulator <= {override_code, HALF};
+        else if (!run)
+            accumulator <= {start_code, HALF};
+        else if (sum < 0)
+            accumulator <= '0;
+        else if (sum > $signed({2'b00, {WIDTH{1'b1}}}))
+            accumulator <= '1;
+        else
+            accumulator <= sum[WIDTH-1:0];
+
+    assign fine = accumulator[WIDTH-1:FRACTION];
+
+endmodule

@@ -1,0 +1,192 @@
+// CTLE adaptation test
+`timescale 1ns / 1ps
+
+module adapt_tb;
+
+    logic        word_clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic [15:0] data_word = '0;
+    logic [15:0] edge_word = '0;
+    logic [1:0]  mode = 2'd0;
+    logic        clear = 1'b0;
+    logic [2:0]  start_code = 3'd0;
+
+    logic [15:0] received;
+    logic [4:0]  late_votes, early_votes;
+    logic [4:0]  run_end, run_end_late, isolated, isolated_late;
+    logic [15:0] transitions, non_transitions, invalid_edges;
+    logic [2:0]  boost;
+    logic        converged;
+    logic        beyond;
+    logic [3:0]  decisions;
+
+    edge_stats statistics (
+        .word_clk(word_clk), .rst_n(rst_n), .data_word(data_word), .edge_word(edge_word),
+        .received(received), .late_votes(late_votes), .early_votes(early_votes),
+        .run_end(run_end), .run_end_late(run_end_late), .isolated(isolated),
+        .isolated_late(isolated_late), .transitions(transitions),
+        .non_transitions(non_transitions), .invalid_edges(invalid_edges)
+    );
+
+    ctle_adapt dut (
+        .word_clk(word_clk), .rst_n(rst_n), .mode(mode), .clear(clear),
+        .start_code(start_code), .override(1'b0), .override_code(3'd0),
+        .run_end(run_end), .run_end_late(run_end_late), .isolated(isolated),
+        .isolated_late(isolated_late), .boost(boost), .converged(converged),
+        .beyond(beyond), .decisions(decisions)
+    );
+
+    always #5 word_clk = ~word_clk;
+
+    // Channel: a transition after a run crosses later than one after a single bit by
+    // 0.1 UI for every code below the optimum, with 0.05 UI of random crossing noise
+    int          optimum_milli = 3500;
+    bit          dead = 1'b0;
+    int unsigned seed = 11;
+    logic [6:0]  shift = 7'h7f;
+    logic        bit_older = 1'b0;
+    logic        pending = 1'b0;
+
+    function automatic logic prbs_bit();
+        logic value;
+        value = shift[5] ^ shift[6];
+        shift = {shift[5:0], value};
+        return value;
+    endfunction
+
+    // Build one word; edge k lies after data k, and edge 15 needs the next word's first bit
+    logic [16:0] bits;
+    logic [15:0] edges;
+    int          skew;
+    logic        earlier;
+    logic        later;
+    logic        prior;
+
+    always @(negedge word_clk)
+        if (rst_n) begin
+            bits[0] = pending;
+            for (int k = 1; k <= 16; k++)
+                bits[k] = dead ? 1'b0 : prbs_bit();
+            for (int k = 0; k < 16; k++) begin
+                earlier = bits[k];
+                later   = bits[k+1];
+                prior   = k == 0 ? bit_older : bits[k-1];
+                skew    = (optimum_milli - 1000 * int'(boost)) / 20;
+                skew    = (prior == earlier ? skew : -skew) + $dist_normal(seed, 0, 50);
+                edges[k] = earlier == later ? earlier : skew > 0 ? earlier : later;
+            end
+            data_word = bits[15:0];
+            edge_word = edges;
+            bit_older = bits[15];
+            pending   = bits[16];
+        end
+
+    int failures = 0;
+    int changes;
+    logic [2:0] history [$];
+
+    task automatic run_case(input string name, input int optimum, input int start,
+                            input int decision_count, input int final_code,
+                            input bit expect_converged, input bit expect_beyond,
+                            input int first_step);
+        logic [2:0] code_after_converged;
+        int         late_changes;
+        logic [3:0] seen;
+        optimum_milli = optimum;
+        start_code    = start[2:0];
+        mode          = 2'd1;
+        clear         = 1'b1;
+        @(posedge word_clk);
+        #1;
+        clear = 1'b0;
+        history.delete();
+        history.push_back(boost);
+        late_changes = 0;
+        code_after_converged = boost;
+        seen = decisions;
+        while (decisions < decision_count[3:0] && decisions != 4'd15) begin
+            @(posedge word_clk);
+            #1;
+            if (decisions != seen) begin
+                seen = decisions;
+                @(posedge word_clk);
+                #1;
+                history.push_back(boost);
+                if (converged && boost != code_after_converged && history.size() > 1)
+                    late_changes++;
+                if (!converged)
+                    code_after_converged = boost;
+            end
+        end
+        $write("adapt_tb: %s, codes", name);
+        foreach (history[i])
+            $write(" %0d", history[i]);
+        $display(", converged %0d, beyond %0d", converged, beyond);
+        if (final_code >= 0 && boost != final_code[2:0]) begin
+            failures++;
+            $display("adapt_tb: miss, %s ends at %0d, expected %0d", name, boost, final_code);
+        end
+        if (converged != expect_converged || beyond != expect_beyond) begin
+            failures++;
+            $display("adapt_tb: miss, %s converged %0d beyond %0d", name, converged, beyond);
+        end
+        if (first_step != 0 && history.size() > 1
+                && int'(history[1]) - int'(history[0]) != first_step) begin
+            failures++;
+            $display("adapt_tb: miss, %s first step %0d, expected %0d",
+                     name, int'(history[1]) - int'(history[0]), first_step);
+        end
+        if (late_changes != 0) begin
+            failures++;
+            $display("adapt_tb: miss, %s changed code %0d times after converging", name, late_changes);
+        end
+    endtask
+
+    initial begin
+        repeat (2) @(posedge word_clk);
+        rst_n = 1'b1;
+        repeat (4) @(posedge word_clk);
+
+        // Under-equalized from code 0: boost rises, then holds after the reversal
+        run_case("optimum 3.5 from code 0", 3500, 0, 15, 4, 1'b1, 1'b0, 1);
+
+        // Over-equalized from code 7: boost falls, then holds
+        run_case("optimum 3.5 from code 7", 3500, 7, 15, 3, 1'b1, 1'b0, -1);
+
+        // Channel beyond reach: the top code still asks for more
+        run_case("optimum 9 from code 0", 9000, 0, 10, 7, 1'b0, 1'b1, 1);
+
+        // Start at the right code: a decision inside the margin converges
+        run_case("optimum 3.0 from code 3", 3000, 3, 3, -1, 1'b1, 1'b0, 0);
+
+        // Locked steps of 4096 transitions keep the code
+        run_case("optimum 3.5 from code 0, then locked", 3500, 0, 6, 4, 1'b1, 1'b0, 1);
+        mode = 2'd2;
+        repeat (2000) @(posedge word_clk);
+        #1;
+        if (boost != 3'd4) begin
+            failures++;
+            $display("adapt_tb: miss, locked adaptation moved the code to %0d", boost);
+        end else
+            $display("adapt_tb: locked adaptation holds code 4 over %0d decisions", decisions - 6);
+
+        // A dead line makes no decision
+        mode = 2'd1;
+        dead = 1'b1;
+        clear = 1'b1;
+        @(posedge word_clk);
+        #1;
+        clear = 1'b0;
+        repeat (500) @(posedge word_clk);
+        #1;
+        if (decisions != 4'd0 || converged) begin
+            failures++;
+            $display("adapt_tb: miss, %0d decisions on a dead line", decisions);
+        end else
+            $display("adapt_tb: dead line, no decision in 500 words");
+
+        $display("adapt_tb: failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,189 @@
+# Logic
+
+The logic of the slice closes the digital half of the CDR and hands the received bits to the retimer core. It is synthesisable SystemVerilog under `rtl/`, one module a file, with `rx_logic` as its top. It runs on three clocks:
+
+| Clock | Source | Runs |
+|---|---|---|
+| ck200 | demux, ring divided by 2 | capture of dw and ew, the word clock divider, the ring cycle counter |
+| word clock | ck200 divided by 2, a register output | votes, integral path, CTLE adaptation, edge statistics, PRBS7, the code flop bank |
+| ref_clk | 100 MHz reference | sequencer, time-out, register block |
+
+Before lock the ring can run in any band, so the ck200 logic must close timing at 2.5 ns and the word clock logic at 5.0 ns. Only the capture flops, the divider and a prescaled counter sit on ck200.
+
+## Ports
+
+| Port | Direction | Width | Clock | Meaning |
+|---|---|---|---|---|
+| rst_n | in | 1 | none | asynchronous reset, active low, released synchronously inside each domain |
+| ref_clk | in | 1 | | 100 MHz reference |
+| ck200 | in | 1 | | ring clock divided by 2 from the demux |
+| dw, ew | in | 8 each | ck200 | data and edge bits, launched by the demux on the falling edge of ck200 |
+| band | out | 4 | word clock | ring band code |
+| fine | out | 7 | word clock | ring fine code |
+| boost | out | 3 | word clock | CTLE boost code |
+| pd_en | out | 1 | word clock | enables the analog proportional path |
+| word_clk | out | 1 | | ck200 divided by 2, 100 MHz when locked |
+| word | out | 16 | word clock | received bits, word[0] the earliest |
+| lock | out | 1 | ref_clk | lock flag |
+| timeout | out | 1 | ref_clk | time-out flag |
+| reg_addr | in | 8 | ref_clk | register address |
+| reg_wdata | in | 16 | ref_clk | write data |
+| reg_write | in | 1 | ref_clk | write strobe, one ref_clk cycle |
+| reg_rdata | out | 16 | ref_clk | read data of reg_addr |
+
+band, fine, boost and pd_en come from one flop bank on the word clock, which takes every code and override from one handshake word, so a code port only ever shows its old or its new value. reg_rdata is a multiplexer of ref_clk flops selected by reg_addr, with no register stage, so you can sample it in the same cycle in which you set reg_addr.
+
+## Registers
+
+Addresses and data are in hexadecimal where marked 0x. A write to a read-only register or to an unused address is ignored, and an unused address reads 0.
+
+| Address | Name | Access | Bits | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x00 | CONTROL | read, write | 0 enable | 1 | runs the sequencer; when cleared, the sequencer idles with pd_en and lock low |
+| | | write | 1 restart | | writing 1 restarts acquisition from the band search, clears the time-out flag and starts the time-out and lock time counters; reads 0 |
+| | | read, write | 2 prbs_enable | 1 | the PRBS7 checker counts errors while set |
+| | | write | 3 prbs_clear | | writing 1 clears PRBS_ERRORS and PRBS_WORDS; reads 0 |
+| | | read, write | 4 pattern | 0 | the word port carries the PRBS7 generator instead of the received bits |
+| 0x01 | STATUS | read | 0 lock, 1 timeout, 2 pd_en, 6:4 state, 8 converged, 9 beyond, 10 prbs_sync, 15:12 decisions | | state codes are in the sequencer table; converged, beyond and decisions describe the adaptation of the current track (see CTLE adaptation) |
+| 0x02 | BOOST_START | read, write | 2:0 | 3 | boost code loaded on every entry to the band search |
+| 0x03 | INTEGRAL_GAIN | read, write | 7:0 | 8 | accumulator step per net vote, in units of 2^-10 of a fine LSB |
+| 0x04 | MIN_TRANSITIONS | read, write | 15:0 | 256 | least number of transitions in a 128-cycle window; check needs four times this over its 512 cycles |
+| 0x05 | OVERRIDE_BAND | read, write | 3:0 value, 15 enable | 0 | band port shows the value while enabled |
+| 0x06 | OVERRIDE_FINE | read, write | 6:0 value, 15 enable | 0 | fine port shows the value while enabled; on release the integral path continues from it |
+| 0x07 | OVERRIDE_BOOST | read, write | 2:0 value, 15 enable | 0 | boost port shows the value while enabled; adaptation steps are ignored, and on release adaptation continues from it |
+| 0x08 | BAND | read | 3:0 | | band port |
+| 0x09 | FINE | read | 6:0 | | fine port |
+| 0x0A | BOOST | read | 2:0 | | boost port |
+| 0x0B | LOCK_TIME | read | 15:0 | 0 | ref_clk cycles (10 ns) from the start of the last acquisition to the rise of lock, saturating at 0xFFFF |
+| 0x0C | PRBS_ERRORS | read | 15:0 | 0 | bit errors counted by the checker, saturating |
+| 0x0D | PRBS_WORDS | read | 15:0 | 0 | words checked while in sync and enabled, saturating |
+| 0x0E | RING_COUNT | read | 15:0 | 0 | ck200 cycles in the last 512 reference cycles of check or locked (1024 on frequency) |
+
+The codes read back through 0x08 to 0x0A and the PRBS counters reach the register block through the status snapshot, so they lag the ports by up to about 20 reference cycles. The override registers hold value and enable in one word, so you set a value and its enable in one write. A reset leaves every override released.
+
+## Word capture
+
+The demux launches dw and ew on the falling edge of ck200, and the capture flops take them on the rising edge, half a period later. In time order one capture is dw0, ew0, dw1, ew1 up to dw7, ew7, where ew7 lies between dw7 and dw0 of the next capture. Two captures in a row form a word, the earlier in word[7:0], and the edge bits form a matching 16-bit edge word.
+
+The word clock is a flop on ck200 that toggles every cycle. The 16-bit word register on ck200 is loaded on the edge where the word clock falls, and the word clock logic samples it on the next rising edge. That leaves a whole ck200 period of setup and of hold across the derived clock. Which two ring periods form a word depends on the start state of the demux and of the divider, and nothing downstream depends on it.
+
+## Sequencer
+
+The sequencer runs on the reference clock and measures the ring by counting ck200 cycles over windows of reference cycles. At 400 MHz the ring gives 2 counts a reference cycle.
+
+| State | Code | pd_en | Action | Window | Budget |
+|---|---|---|---|---|---|
+| idle | 0 | 0 | enable is low | | |
+| band | 1 | 0 | binary search over the 16 bands with fine code 64, then a fifth window on the neighbour band, keeping whichever of the two counts is nearer 256 | 128 cycles against 256 counts (0.4% a count) | 5 windows, 7.7 µs |
+| fine | 2 | 0 | binary search over fine bits 6 to 2 with bits 1 and 0 low, then fine code = result + 2 | 256 cycles against 512 counts (0.2% a count) | 5 windows, 13.8 µs |
+| track | 3 | 1 | the integral path starts from the fine code, and after 0.64 µs of pull-in the CTLE adaptation starts, in steps of 512 counted transitions | ends on convergence but not before 1.28 µs, after 8 decisions, or at 8.32 µs | 1.7 to 8.3 µs |
+| check | 4 | 1 | one window that must pass every lock test below; a failed check is repeated once, a second failure returns to band | 512 cycles against 1024 counts | 5.3 µs, 10.4 µs with the repeat |
+| locked | 5 | 1 | lock high, CTLE adaptation in steps of 4096 counted transitions, the lock tests on every 128-cycle window | running sum of the last four windows | |
+
+Every window starts 16 reference cycles after the new codes have reached the word clock bank. Each adaptation decision takes about 0.9 µs of PRBS7. Lock is therefore reached in about 28.5 µs when the boost code starts converged, about 32 µs after four adaptation steps and about 35 µs after eight decisions. A repeated check adds 5.3 µs, so the slowest lock is about 40 µs against the 50 µs allowed.
+
+Check passes only if all of these hold over its 512 cycles:
+
+| Test | Limit |
+|---|---|
+| ring count N | \|N − 1024\| ≤ 3 (±0.29%) |
+| transitions | at least 4 × MIN_TRANSITIONS |
+| invalid edges (an edge sample that differs from two equal neighbours) | 16 × invalid < non-transitions |
+| fine code | 8 to 119 |
+| adaptation | converged in the current track and the top code not asking for more boost |
+
+In locked, every 128-cycle window is judged on the running sum of the last four ring counts (the same ±3 counts about 1024), on its own transition count against MIN_TRANSITIONS and on its own invalid-edge ratio. Two bad windows in a row return the sequencer to band, and so does a fine code at either rail (0 or 127). The first window of locked already has a full sum, because check counts in four 128-cycle windows too.
+
+The lock flag rises only on a passed check. The time-out counter starts on reset, on a restart, on enable, on a loss of lock and on a time-out. If lock is not reached within 10000 reference cycles (100 µs), the timeout flag is set and the search restarts at band. The flag stays set until lock rises or you restart. A channel that still asks for more boost at the top code never passes check, so it gives a time-out and never a lock.
+
+Every entry to band loads BOOST_START into the boost code and clears the adaptation state, so check only accepts a decision made in the track that preceded it. A line that goes dead after the boost reversal therefore fails check twice over: it has no transitions, and after the return to band it never makes a decision.
+
+## Integral path
+
+The word clock logic takes an Alexander vote at each of the 16 bit boundaries of a word, using the last bits of the previous word for the first boundary. A transition between bits k and k+1 votes late (the clock is late, fine code up) when the edge sample equals bit k+1, and early (fine code down) when it equals bit k. This is the sense of the analog phase detector, where a late vote raises the ring frequency.
+
+The accumulator has 7 integer bits, which drive the fine code, and 10 fractional bits. Each word clock cycle it adds INTEGRAL_GAIN × (late − early) in units of its least bit, and it saturates at both rails. A vote reaches the fine port six word clock cycles after the word register. Up to a gain of 63 the fine code moves by at most one code a word. While pd_en is low it follows the fine code of the search with the fraction at one half, so track starts from the fine search result. While a fine override is enabled it holds the override value, so it continues from that value on release.
+
+The analog proportional step is about 0.35% of frequency for one ring period per active vote, and the fine LSB is about 0.15%. The default gain of 8 moves the frequency by about 12 ppm per net vote.
+
+## CTLE adaptation
+
+The adaptation sorts every transition by the bit before it. A transition that ends a run of two or more equal bits is a run-end transition, and one that follows a single bit is an isolated transition. For each class it counts how often the edge sample equals the earlier bit, that is, how often the crossing lies after the edge sampling instant.
+
+On an under-equalized channel the long runs settle at the rails, so their transitions start further from the threshold and cross later than those after a single bit, which never reached full swing. Boost therefore goes up one code when the run-end transitions cross later than the isolated ones, and down when they cross earlier:
+
+| Fraction of late crossings | Decision |
+|---|---|
+| run-end − isolated > 1/16 | up, under-equalized |
+| isolated − run-end > 1/16 | down, over-equalized |
+| otherwise | inside the margin |
+
+Each class counts until it holds half the step (256 transitions in track, 2048 in locked), and a decision is taken when both are full. Counting then pauses until the decision has been applied and for 8 words more, so that the loop settles on a new code and no window mixes two codes. The fractions are compared exactly, by cross-multiplying the counts, so the few transitions a word adds after a class is full do not bias the result. A pattern that lacks one class, such as a clock pattern, makes no decision.
+
+A decision is applied as follows:
+
+- Before convergence, the code steps up or down by one on every decision outside the margin.
+- A decision against the direction of the last step is a reversal. The code holds where it is, and the adaptation counts as converged.
+- A decision inside the margin also counts as converged, at any code.
+- A down decision at code 0 counts as converged.
+- After convergence, a step needs two decisions of the same sign in a row, and it never goes back to the code on the other side of the last reversal or step. The code therefore cannot dither between the two codes around the optimum.
+- An up decision at code 7 sets beyond, which holds until the next entry to band.
+
+The adaptation holds (no steps, counts cleared) in band, fine and check. While the boost override is enabled its decisions are ignored. STATUS shows converged, beyond and the number of decisions since the last entry to band, which saturates at 15. Check needs converged set and beyond clear.
+
+## PRBS7
+
+Both the generator and the checker use x^7 + x^6 + 1, the bench transmitter's polynomial (bit n equals bit n − 6 xor bit n − 7), and take 16 bits a word with word[0] the earliest. The generator starts from all ones and drives the word port while pattern is set.
+
+While out of sync the checker tests each received word against the bits before it. On the first word that obeys the recurrence and does not end in seven zeros, it loads its own state from the last seven received bits and from then on compares every bit with its own sequence, so one line error counts as one error. Eight words in a row with more than four errors each make it drop sync and seed again. One clean word is enough to seed, so the checker also syncs and counts on a closed eye with an error in every few bits. Errors and words are counted only in sync and while prbs_enable is set.
+
+## Clock crossings
+
+| From | To | Signal | Scheme |
+|---|---|---|---|
+| ck200 | word clock | 16-bit data and edge words | derived clock, the word register is loaded on the edge opposite the word clock's rising edge |
+| ck200 | ref_clk | ring cycle count, 14 bits | Gray-coded counter, two-flop synchroniser, Gray to binary in ref_clk |
+| ref_clk | word clock | codes of the sequencer, overrides, gain, pd_en, adaptation mode, clear and PRBS controls | toggle handshake, all bits captured together |
+| word clock | ref_clk | fine and boost codes, adaptation status, edge statistics, PRBS counters | toggle handshake, free-running snapshot |
+| rst_n | every domain | reset | asynchronous assertion, two-flop synchronised release |
+
+The ring counter is prescaled. A 3-bit counter increments every ck200 cycle, the upper 11 bits increment on a carry that is registered one cycle ahead, and the Gray code is a register of the binary count, so exactly one bit of it changes every ck200 cycle. The reference domain samples it at most one count away from the truth at each end of a window.
+
+The adaptation clear and the PRBS clear cross as toggles inside the handshake word, so the word clock logic acts once on every change, however often the word is resent. The sequencer starts a window only after a handshake launched with its latest codes has been acknowledged.
+
+## Reset
+
+rst_n clears every flop asynchronously. Each domain releases its own reset two of its own clock cycles after rst_n rises. The word clock domain takes its reset from the ck200 domain, because the word clock stands still while the divider is held in reset. In simulation, hold rst_n low for at least four cycles of ref_clk and of ck200 with both clocks running, so that every domain sees its reset asserted.
+
+After reset band is 8, fine is 64, boost is 3, pd_en, lock and timeout are low, and word is 0. The sequencer starts the band search as soon as its reset is released, because enable resets to 1.
+
+## Timing
+
+The flow must know these clocks and exceptions:
+
+| Item | Constraint | Reason |
+|---|---|---|
+| ck200 | 2.5 ns | the ring may run up to 800 MHz before lock |
+| word_clk | generated clock, ck200 divided by 2 (5.0 ns) | the word register on ck200 is loaded on the opposite edge, so a whole ck200 period covers setup |
+| dw, ew | input delays from the demux bench at ss and ff, against the falling edge of ck200 | the demux launches on that edge |
+| upper 11 bits of the ring counter | multicycle path of 8 ck200 cycles | the registered carry enables them once every eight cycles |
+| data of both handshakes | maximum delay of one destination period, data path only | the data is held for at least two destination cycles before it is taken |
+| two-flop synchronisers | false path into the first flop | |
+
+## Verification
+
+`tb/reset_tb.sv` runs rx_logic alone in Icarus with every input at a known value, holds reset, releases it, runs every clock and counts the output bits that are x or z at several instants after release. It prints `reset_unknown_bits = N`. The directed benches in `tb/unit/` cover the sequencer windows, the integral path, the handshake, the PRBS7 checker and the adaptation sign. You run them all, with the reset test and the synthesis check, with `tb/unit/run`. It prints each bench's result and exits non-zero if any bench misses or cannot run.
+
+The results below come from `tb/unit/run` on the RTL alone. acquisition_tb closes the loop around a behavioural ring (6.4% a band, 0.15% a fine code, 0.35% for one ring period per vote, 12 ps rms sampling jitter, no intersymbol interference), so its lock times check the sequencer's windows and not the slice.
+
+| Bench | Cases | Result |
+|---|---|---|
+| handshake_tb | codes whose bits all move, written at 16 clock phases | 128 transfers, the destination never shows a third value |
+| integral_tb | follow, step size, both rails, override and release | first code step after 64 words at gain 8 and one net vote, rails held with no wrap, release continues from the override |
+| prbs_tb | generator against the transmitter's sequence, sync, clean words, single errors, dead line, 1 error in 16 bits, disabled | sync in 2 words, 0 errors in 1000 clean words, 3 of 3 single errors, 89 errors in 100 words at 1 in 16 |
+| adapt_tb | optimum 3.5 from codes 0 and 7, beyond reach, start at the optimum, locked steps, dead line | codes 0 1 2 3 4 then held over 11 decisions, 7 6 5 4 3 then held, 0 to 7 with beyond set and no convergence, converged at code 3 |
+| acquisition_tb | lock at 0, ±300 and ±2000 ppm, band and fine overrides written at 16 phases (63 and 64, 7 and 8) and a release, no lock at ±6000 ppm and with the ring 50% slow, signal loss while locked and in track after convergence | lock in 28.4 µs (band 7.7, fine 13.8, track 1.8, check 5.3 µs), band nearest 400 MHz, 0 PRBS errors over 100 µs locked, every search window within 1 count of the bench's own count, code ports only at the old or the new override, no jump after release, time-outs and no lock where required |
+| reset_tb | every output and every register read at four instants after release | reset_unknown_bits = 0 |
+| yosys | synth -top rx_logic, check -assert, no latch cell | pass |
+
+A copy of the RTL with one register left out of reset reads `reset_unknown_bits = 16`, a copy with the adaptation counting the wrong edge sample fails adapt_tb on 11 checks, and a copy whose check ignores the transition count lets lock rise 5.3 µs after the line is lost in track, which acquisition_tb reports as a miss.
