@@ -1,0 +1,50 @@
+// Ring oscillator as a phase accumulator
+
+`timescale 1ps/1fs
+
+module ring_osc;
+  real scale = 1.0;
+  int seed = 37;
+
+  real table_hz [0:15][0:127];
+  real frequency;
+  bit stalled = 0;
+
+  // Fill the band and fine table, quadratic in fine through the measured codes
+  task setup();
+    int band, fine;
+    real x, f0, f1, f2;
+    for (band = 0; band < 16; band++) begin
+      f0 = params.ring_table_hz[band][0];
+      f1 = params.ring_table_hz[band][1];
+      f2 = params.ring_table_hz[band][2];
+      for (fine = 0; fine < 128; fine++) begin
+        x = fine;
+        table_hz[band][fine] = f0 * (x - 64) * (x - 127) / (64.0 * 127.0) +
+                               f1 * x * (x - 127) / (64.0 * -63.0) +
+                               f2 * x * (x - 64) / (127.0 * 63.0);
+      end
+    end
+  endtask
+
+  function real gaussian();
+    return $dist_normal(seed, 0, 1000000) * 1.0e-6;
+  endfunction
+
+  // Time to the next phase, f = table * correction * scale + step * (late - early)
+  function real next_interval(int band, int fine, int net_votes);
+    real interval;
+    frequency = table_hz[band][fine] * params.ring_correction * scale +
+                params.vote_step_hz * net_votes;
+    if (frequency < 1.0e6) begin
+      // hold the ring at 1 MHz, because a negative period would stop the event loop
+      if (!stalled) $display("ASSERTION ring: frequency %.3g Hz at band %0d fine %0d", frequency, band, fine);
+      stalled = 1;
+      frequency = 1.0e6;
+    end
+    interval = 1.0 / (8.0 * frequency);
+    if (params.ring_period_jitter_rms_s > 0)
+      interval += params.ring_period_jitter_rms_s / $sqrt(8.0) * gaussian();
+    return interval;
+  endfunction
+endmodule

@@ -1,0 +1,212 @@
+# Real-number model
+
+The model carries the analog half of the slice in real numbers around the real logic, so that the logic can train itself in Icarus in seconds where the transistor lane needs hours. `model/slice_model.sv` instantiates `rx_logic` from `rtl/` unchanged and drives its ck200, dw and ew from a model of the transmitter, channel, CTLE, samplers, phase detector, ring and demux. Every number of the analog blocks comes from a plain-text parameter file, which `model/params.py` writes from the block measurements of one corner.
+
+The model steps from one ring phase to the next, never on a fixed time step. Each of the eight phases of a ring period is one event, at which its sampler decides, the first rank and the vote flops move, and the ring computes the time to the next phase. A lock run of 110 µs takes about 25 s of CPU.
+
+## Equations
+
+### Transmitter
+
+The transmitter sends PRBS7 (x^7 + x^6 + 1, seeded with all ones, the order of `rxmeas/tx.py`) as levels a_k = ±1. Bit k starts at
+
+t_k = k · UI / (1 + ppm · 10^-6) + (J_sj / 2) · UI · sin(2π f_sj · k · UI) + σ_tx · n_k
+
+where J_sj is the sinusoidal jitter in UIpp, σ_tx the random jitter and n_k a seeded unit Gaussian. The transmitter starts from 0 V at t = 0 (a_-1 = 0), as the bench transmitter does.
+
+### Channel, pads, termination and CTLE
+
+The path from the transmitter EMF to the slicer inputs is the measured linear pulse response p_c(t) of boost code c, followed by the measured DC transfer F_c of the CTLE:
+
+v(t) = F_c( A · Σ_k (a_k − a_(k−1)) · s_c(t − t_k) ),  with s_c(t) = Σ_(m≥0) p_c(t − m · UI)
+
+s_c is the step response, built from the pulse by `params.py`, and A is the amplitude knob (0 is a lost signal). The amplitude acts on the whole sum at once, not through the channel. F_c is interpolated linearly on its grid and held at its end values beyond it. The step response is taken as settled after the end of the pulse window, so the board coupling's droop (τ about 11 µs) is not modelled.
+
+Transitions within the last ten UI after the channel delay are summed at their own (jittered) times, from a table on the pulse grid. Older transitions are summed once per bit at the bit's start and end and interpolated linearly in between. With no jitter the sum repeats every 127 bits once the first transitions are out of reach, so it is kept on a grid of 64 points a UI per code and bit of the pattern and looked up from then on. The model waveform agrees with a direct convolution of the same pulse within 1 mV.
+
+### Samplers
+
+Sampler p (data on even phases, edges on odd ones) decides at its phase instant t_p:
+
+d_p = [ v(t_p) + σ_n · n > V_os,p ]
+
+with its own offset V_os,p and a seeded unit Gaussian n for the input-referred noise σ_n. A decision is ready t_dec after the clock. A flop that samples it earlier takes the sampler's previous decision.
+
+### Phase detector
+
+The first rank takes each sampler four phase steps after its own clock. The vote of the edge sampled at phase event e compares it with the first-rank data on either side. It is late (+1) when the edge equals the later bit, early (−1) when it equals the earlier bit, and 0 without a transition or while pd_en is low. The vote flop of that edge is clocked at event e + L_vote (9 in `cells/pd.spice`, so votes 0 to 3 are clocked on ph2, ph4, ph6 and ph0), and its leg holds the vote for exactly one ring period until the same flop clocks again.
+
+### Ring
+
+The ring is a phase accumulator. The time from one phase to the next is
+
+Δt = 1 / (8 · f) + (σ_T / √8) · n,  f = f_table(band, fine) · K_corr · K_scale + Δf_vote · Σ_legs vote
+
+f_table is the measured table at fine codes 0, 64 and 127 of every band, with a quadratic in the fine code through the three points. K_corr is the whole-lane correction of the clock-part table, K_scale the testbench's ring scale knob, Δf_vote the measured frequency step of one vote and σ_T the period jitter. Codes are read from the logic's ports at every phase, and a port that is unknown reads band 8, fine 64 and boost 3 while the assertions report it.
+
+### Demux and reference
+
+ck200 toggles at every ph0, ck200_delay after it, so it rises on every other ring period. At each falling edge (ring period P) the demux launches dw0 to dw3 and ew0 to ew3 of period P − L_demux/8 and dw4 to dw7 and ew4 to ew7 of the next period, launch_delay after the edge. With L_demux = 24 this is the hold rank (P − 3) and the second rank (P − 2) of `cells/demux.spice`. The 100 MHz reference starts at its phase knob times 10 ns.
+
+## Parameter file
+
+`model/params.py` writes the file from the measurement JSON of one corner:
+
+    python3 model/params.py build/signoff/rx.sim.model/measurements.json params.txt
+
+Each line holds a name, the number of values and the values, and may end with `#` and the source of the value. Lines that begin with `#` are comments. The first line says that the file is generated and by which command. The model reads the file at time 0 from `+params=FILE`, and every name must appear exactly as often as the table below says, or the model prints an assertion.
+
+| Name | Lines | Meaning | Unit | Source |
+|---|---|---|---|---|
+| unit_interval_s | 1 | nominal UI | s | measurement JSON |
+| step_grid_s | 1 | grid of the near step tables, a whole fraction of the UI | s | params.py |
+| step_start_s_CH | 3 | time of the first near table point after a transition (channel delay less one UI) | s | params.py |
+| near_bits_CH | 3 | bits covered by the near table (older transitions use the far table) | | params.py |
+| step_near_CH_cN | 24 | step response of code N from step_start on the grid | V | ctle .ac run per code |
+| step_far_CH_cN | 24 | step response at whole UI from near_bits UI to the end of the pulse window | V | ctle .ac run per code |
+| transfer_first_v, transfer_grid_v | 1 each | uniform grid of the linear prediction | V | params.py |
+| transfer_v_cN | 8 | CTLE output against the linear prediction | V | ctle DC transfer run per code |
+| sampler_offset_v | 1 | offset of each of the eight samplers, phase 0 first | V | sampler mismatch run |
+| sampler_noise_v_rms | 1 | input-referred noise | V rms | sampler .noise run |
+| sampler_decision_time_s | 1 | clock to settled output for 20 mV | s | sampler run |
+| ring_band_B | 16 | frequency at fine 0, 64 and 127 | Hz | clock-part table |
+| ring_correction | 1 | whole lane over clock part | | quiet lane run, 1 in the model bench |
+| ring_period_jitter_rms_s | 1 | random jitter of one ring period | s rms | stated, see below |
+| tx_random_jitter_rms_s | 1 | random jitter of each transmitted edge | s rms | stated, see below |
+| vote_step_hz | 1 | ring frequency change of one active vote | Hz | pd and ring run |
+| vote_latency_phases | 1 | phase steps from an edge sample to its vote flop | | cells/pd.spice |
+| demux_latency_phases | 1 | phase steps from the dw0 sample to the ck200 fall that launches it | | cells/demux.spice |
+| ck200_delay_s | 1 | ph0 to the ck200 edge | s | demux run |
+| launch_delay_s | 1 | ck200 fall to dw and ew | s | demux run |
+
+CH is one of 14db, 18db and 28db, N is the boost code 0 to 7 and B the band 0 to 15. The committed `model/params/tt.txt` is generated from `model/params/tt.json`, the measurements of the model bench's tt run.
+
+## Measurement JSON
+
+The model bench writes one JSON object a corner. `params.py` rejects a file with a missing, mistyped or implausible field.
+
+| Field | Meaning |
+|---|---|
+| corner, vdd, temp | corner name, supply (V) and temperature (°C) |
+| unit_interval_s | 625e-12 |
+| pulse.channel_CH.step_s | time step of the pulse samples, at most UI/4 |
+| pulse.channel_CH.codes | eight pulse responses, sample 0 at t = 0. Each is the slicer-input differential response to one UI of +0.8 V differential EMF (the level a_k = +1) with the transmitter's edges, from 0 V, through board coupling, channel, pads, termination and the CTLE with its eight sampler loads, from the linear (.ac) response. The window must reach the end of the response, or end where it has died out |
+| dc_transfer.codes | eight objects with linear_v (small-signal prediction, G0 times the input) and output_v (CTLE output), both rising, spanning both signs |
+| sampler.noise_v_rms, noise_source | input-referred noise and the run it comes from |
+| sampler.decision_time_s | clock to output for 20 mV |
+| sampler.offsets_v, offset_sigma_v, offset_source | eight offsets (phase 0 first), their sigma and the run they come from |
+| ring.fine_codes | [0, 64, 127] |
+| ring.frequency_hz | 16 rows of three frequencies, rising with the fine code |
+| ring.correction | whole lane over clock part |
+| ring.vote_step_hz | frequency step of one vote, negative if the pd steers the wrong way |
+| ring.vote_latency_phases | 9 |
+| ring.source | the run of the table |
+| jitter.ring_period_rms_s, jitter.transmitter_rms_s, jitter.source | stated random jitter of the ring period and of the transmitter, and why |
+| demux.latency_phases | 24 |
+| demux.ck200_delay_s, demux.launch_delay_s | ph0 to ck200, and ck200 fall to dw and ew |
+
+## Noise and jitter
+
+A rate from the model is an estimate with exactly the noise and jitter below, and a run that counts no error proves only the bits it counts.
+
+| Source | Value in the model | Origin |
+|---|---|---|
+| sampler input noise | sampler_noise_v_rms, one Gaussian draw a decision | sampler .noise run |
+| sampler offset | sampler_offset_v, fixed per sampler | sampler mismatch run |
+| ring period jitter | ring_period_jitter_rms_s, one draw a phase step, so it accumulates as a random walk | stated in the JSON. ngspice transients have no device noise, so nothing in the project measures it |
+| transmitter random jitter | tx_random_jitter_rms_s, one draw an edge | stated in the JSON. The bench transmitter's edges are ideal |
+| sinusoidal jitter | knob only, 0 unless the testbench sets it | |
+| supply and substrate noise, crosstalk, coupling droop | not modelled | |
+
+Every random draw comes from `$dist_normal` with its own seed, set from the `+seed` plusarg, so a run repeats exactly.
+
+## Running
+
+`model/simulate.py` compiles and runs the model for the benches:
+
+```python
+import simulate
+vvp = simulate.compile("build/model")
+results = simulate.run(vvp, "model/params/tt.txt", {"ppm": 300, "boost_start": 0, "channel": "14db"})
+```
+
+`compile(folder, top="run_top", extra_sources=())` compiles `model/*.sv`, `rtl/*.sv` and any extra sources with iverilog -g2012 and returns the vvp path. `run(vvp, params_file, plusargs)` runs one case and returns the results as a dictionary. It raises on a non-zero exit, an `ASSERTION` line, a line that is not `name = value`, a missing result or a non-zero assertion count.
+
+You can also run a case by hand:
+
+    iverilog -g2012 -s run_top -o build/model/run_top.vvp model/*.sv rtl/*.sv
+    vvp -n build/model/run_top.vvp +params=model/params/tt.txt +ppm=300 +boost_start=0
+
+### Lock runs
+
+`model/run_top.sv` releases reset after 50 ns and four reference cycles, writes BOOST_START and then CONTROL with enable, restart and prbs_enable, and measures from that write. It stops at stop_us, or after_lock_us after lock rises.
+
+| Plusarg | Default | Meaning |
+|---|---|---|
+| params | | parameter file |
+| mode | lock | lock or wave |
+| ppm | 0 | data rate offset against the reference |
+| boost_start | 3 | BOOST_START register |
+| channel | 14db | 14db, 18db or 28db |
+| ref_phase | 0 | reference start phase, in reference periods |
+| stop_us | 110 | end of the run |
+| after_lock_us | 10 | run time after lock |
+| amplitude | 1 | transmitter amplitude scale, 0 for a lost signal |
+| ring_scale | 1 | ring frequency scale |
+| sj_uipp, sj_mhz | 0, 1 | sinusoidal jitter |
+| seed | 1 | seed of every random draw |
+| integral_gain | register default | INTEGRAL_GAIN register, written before the restart |
+
+| Result | Meaning |
+|---|---|
+| locked | 1 if lock rose |
+| lock_time_us | restart write to the rise of lock, printed only when locked |
+| lock_time_register_us | LOCK_TIME register times 10 ns, printed only when locked |
+| timeout_raised | 1 if the time-out flag rose |
+| false_lock | 1 if lock rose and PRBS errors followed |
+| lock_drops | falls of lock after its first rise |
+| band, boost, fine | code ports at the end |
+| fine_average | mean of the fine port over every word clock from 1 µs after lock to the end, or over the last 10 µs without lock. It is missing, and the run fails in simulate.py, when that stretch is empty |
+| prbs_errors, prbs_bits | errors and bits of the word port after lock, against a PRBS7 seeded from its first seven bits |
+| state, converged, beyond, decisions | STATUS fields at the end |
+| phase_mean_ui, phase_rms_ui | circular mean and spread of the data sampling instants against the sent bits, from 1 µs after lock, printed only when locked |
+| late_votes, early_votes | analog votes over the run |
+| simulated_us | end time |
+| assertion_failures | assertions that fired |
+
+### Waveform runs
+
+With `+mode=wave +bits=FILE +wave=FILE +code=N +channel=CH` the model writes the slicer-input voltage for the bits in FILE (one 0 or 1 a line, from t = 0) on 32 points a UI, as lines of time (s) and voltage (V), with no CDR and no logic. It prints points and bits. You fold it with `rxmeas.measure.eye` on the same bits to compare the model's eye with the transistor lane's.
+
+### Knobs
+
+A testbench can also set these variables hierarchically at time 0, before the model reads its parameters at 1 fs:
+
+| Variable | Meaning |
+|---|---|
+| line.ppm, line.channel (0, 1, 2), line.sj_amplitude_ui, line.sj_frequency_hz | transmitter and channel, fixed for the run |
+| line.amplitude | transmitter amplitude, may change at any time |
+| line.random_jitter_rms_s | overrides tx_random_jitter_rms_s when not negative |
+| ring.scale | ring frequency scale, may change at any time |
+| reference.phase | reference start phase |
+| line.seed, samplers.seed, ring.seed | seeds |
+| demux.divider_start | start state of the ck200 divider |
+| params_file | parameter file, in place of +params |
+
+## Assertions
+
+`model/slice_checks.sv` prints a line beginning `ASSERTION` and counts it when any of these fail, from four reference cycles after reset release:
+
+- band, fine, boost, pd_en, lock, timeout, word_clk and reg_rdata are known at every reference clock, and word at every word clock
+- the codes stay within band 0 to 15, fine 0 to 127 and boost 0 to 7
+- the sequencer state read from STATUS (bits 6:4) is defined and moves only idle or any state to band, band to fine, fine to track, track to check and check to locked, or to idle. The state is followed while the register bus rests on STATUS, which `model/register_bus.sv` does between accesses.
+
+The parameter reader and the line model also report a missing or damaged parameter file and impossible knobs as assertions.
+
+## Link budget
+
+`model/link_budget.py` computes the worst-case eye of each channel and boost code from the same JSON:
+
+    python3 model/link_budget.py measurements.json
+
+At each of 64 phases of the UI around the pulse peak, the lowest one is the main cursor less the sum of the other cursors' magnitudes, and the eye height is F_c of it less F_c of its negative. The eye width is the longest run of open phases. The voltage margin is half the height less the worst sampler offset and 7.03 times the noise (10^-12 per side), and the timing margin is the width less 0.22 UIpp of bang-bang dither. A pulse that peaks negative is an error, because its sign is swapped.
