@@ -87,10 +87,6 @@ Xflop_n7 flop7 ck7 0 0 sg13_lv_nmos w=2u l=0.13u
 Xflop_p7 flop7 ck7 vdd_load vdd_load sg13_lv_pmos w=4u l=0.13u
 Xwire7 ck7 0 cparasitic c=25f
 
-* Integrate with gear
-* The trapezoidal rule stalled on a buffer output at ff and -40 C during start-up.
-.options method=gear
-
 * Kick the ring off its metastable point
 * A pulse is used instead of an initial condition, because a forced level would be stored on the buffer coupling capacitors.
 Ikick 0 ph0 pulse(0 100u 0 20p 20p 100p 1)
@@ -98,7 +94,8 @@ Ikick 0 ph0 pulse(0 100u 0 20p 20p 100p 1)
 .control
 let vhi = @vring[dc]
 let vmid = vhi/2
-let settle = 3n
+* Skip the start-up, whose first periods run up to 1.2% fast
+let settle = 6n
 let guess = 180e6
 let failures = 0
 let f_fine0 = vector(16)
@@ -146,9 +143,11 @@ while pass lt 35
     alter ictl dc = -10u
   end
   * Simulate two to three periods after settling
+  * The band points step at 40 ps, because gear at 50 ps stopped with a time step too small
+  * at ff, 105 C and slow passives.
   let stop = settle + 2.6/guess
   if pass lt 32
-    tran 50p $&stop
+    tran 40p $&stop
   else
     tran 20p $&stop
   end
@@ -235,6 +234,23 @@ while pass lt 35
       let ok = 0
     end
   end
+  * Read the open bottom plates at the top band
+  if pass = 31
+    meas tran plate0 min v(xring.bottom0_0) from=$&t_first to=$&t_last
+    meas tran plate1 min v(xring.bottom0_1) from=$&t_first to=$&t_last
+    meas tran plate2 min v(xring.bottom0_2) from=$&t_first to=$&t_last
+    meas tran plate3 min v(xring.bottom0_3) from=$&t_first to=$&t_last
+    let plate_low = plate0
+    if plate1 lt plate_low
+      let plate_low = plate1
+    end
+    if plate2 lt plate_low
+      let plate_low = plate2
+    end
+    if plate3 lt plate_low
+      let plate_low = plate3
+    end
+  end
   * Keep the results
   setplot const
   if tran1.ok = 0
@@ -244,14 +260,18 @@ while pass lt 35
     if fine = 0
       let f_fine0[band] = tran1.freq
       if tran1.freq gt 0
-        let guess = 0.95e6*tran1.freq
+        let guess = 1.1e6*tran1.freq
       end
     else
       let f_fine127[band] = tran1.freq
+      if f_fine0[band] gt 0
+        let guess = 0.95e6*f_fine0[band]
+      end
     end
   end
   if pass = 31
     let guess = 0.95e6*f_fine0[8]
+    let plate_low_v = tran1.plate_low
   end
   if pass = 32
     let f_mid = tran1.freq
@@ -286,21 +306,31 @@ while band lt 15
 end
 
 * Count each fine range in band steps
-let fine_steps = 100
-let band = 0
-while band lt 16
-  if band lt 15
-    let step = f_fine0[band + 1]/f_fine0[band]
-  else
-    let step = f_fine0[15]/f_fine0[14]
+* A failed point or a band step that does not rise leaves -1, which fails the row.
+let fine_steps = -1
+let fine_lsb_pct = -1
+if failures = 0
+  let fine_steps = 100
+  let band = 0
+  while band lt 16
+    if band lt 15
+      let step = f_fine0[band + 1]/f_fine0[band]
+    else
+      let step = f_fine0[15]/f_fine0[14]
+    end
+    let fine_ratio = f_fine127[band]/f_fine0[band]
+    if (step gt 1) & (fine_ratio gt 1)
+      let steps = ln(fine_ratio)/ln(step)
+    else
+      let steps = -1
+    end
+    if steps lt fine_steps
+      let fine_steps = steps
+    end
+    let band = band + 1
   end
-  let steps = ln(f_fine127[band]/f_fine0[band])/ln(step)
-  if steps lt fine_steps
-    let fine_steps = steps
-  end
-  let band = band + 1
+  let fine_lsb_pct = 100*(exp(ln(f_fine127[8]/f_fine0[8])/127) - 1)
 end
-let fine_lsb_pct = 100*(exp(ln(f_fine127[8]/f_fine0[8])/127) - 1)
 
 * Report
 let band = 0
@@ -336,5 +366,6 @@ echo "phase_error_ps = $&phase_error_mid"
 echo "fine_range_min_band_steps = $&fine_steps"
 echo "fine_lsb_pct = $&fine_lsb_pct"
 echo "ring_swing = $&swing_mid"
+echo "plate_low_v = $&plate_low_v"
 .endc
 .end

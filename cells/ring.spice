@@ -95,68 +95,102 @@ Xfixed6 ph6 vss cap_cmim w=5u l=5u $ sets the top band with the devices
 Xfixed7 ph7 vss cap_cmim w=5u l=5u $ sets the top band with the devices
 
 * Switched band loads, a set bit removes its load
+* A set bit also holds its open bottom plates near vdd through a weak PMOS. Without that path the
+* switch junction forward-biases on the low swing and the plate level drifts for microseconds.
 Xload0_0 ph0 bottom0_0 cap_cmim w=3.3u l=3.3u $ 1 unit
 Xswitch0_0 bottom0_0 band_n0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xload0_1 ph0 bottom0_1 cap_cmim w=4.667u l=4.667u $ 2 units
+Xhold0_0 bottom0_0 band_n0 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload0_1 ph0 bottom0_1 cap_cmim w=4.608u l=4.608u $ 1.95 units, short of binary because the hold adds to a set bit
 Xswitch0_1 bottom0_1 band_n1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xload0_2 ph0 bottom0_2 cap_cmim w=6.6u l=6.6u $ 4 units
+Xhold0_1 bottom0_1 band_n1 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload0_2 ph0 bottom0_2 cap_cmim w=6.433u l=6.433u $ 3.8 units, short of binary because the hold adds to a set bit
 Xswitch0_2 bottom0_2 band_n2 vss vss sg13_lv_nmos w=12u l=0.13u ng=2 $ on-resistance far below the stage delay
-Xload0_3 ph0 bottom0_3 cap_cmim w=9.334u l=9.334u $ 8 units
+Xhold0_2 bottom0_2 band_n2 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload0_3 ph0 bottom0_3 cap_cmim w=9.127u l=9.127u $ 7.65 units, short of binary because the hold adds to a set bit
 Xswitch0_3 bottom0_3 band_n3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 $ on-resistance far below the stage delay
+Xhold0_3 bottom0_3 band_n3 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
 Xload1_0 ph1 bottom1_0 cap_cmim w=3.3u l=3.3u $ 1 unit
 Xswitch1_0 bottom1_0 band_n0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xload1_1 ph1 bottom1_1 cap_cmim w=4.667u l=4.667u $ 2 units
+Xhold1_0 bottom1_0 band_n0 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload1_1 ph1 bottom1_1 cap_cmim w=4.608u l=4.608u $ 1.95 units, short of binary because the hold adds to a set bit
 Xswitch1_1 bottom1_1 band_n1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xload1_2 ph1 bottom1_2 cap_cmim w=6.6u l=6.6u $ 4 units
+Xhold1_1 bottom1_1 band_n1 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload1_2 ph1 bottom1_2 cap_cmim w=6.433u l=6.433u $ 3.8 units, short of binary because the hold adds to a set bit
 Xswitch1_2 bottom1_2 band_n2 vss vss sg13_lv_nmos w=12u l=0.13u ng=2 $ on-resistance far below the stage delay
-Xload1_3 ph1 bottom1_3 cap_cmim w=9.334u l=9.334u $ 8 units
+Xhold1_2 bottom1_2 band_n2 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload1_3 ph1 bottom1_3 cap_cmim w=9.127u l=9.127u $ 7.65 units, short of binary because the hold adds to a set bit
 Xswitch1_3 bottom1_3 band_n3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 $ on-resistance far below the stage delay
+Xhold1_3 bottom1_3 band_n3 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
 Xload2_0 ph2 bottom2_0 cap_cmim w=3.3u l=3.3u $ 1 unit
 Xswitch2_0 bottom2_0 band_n0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xload2_1 ph2 bottom2_1 cap_cmim w=4.667u l=4.667u $ 2 units
+Xhold2_0 bottom2_0 band_n0 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload2_1 ph2 bottom2_1 cap_cmim w=4.608u l=4.608u $ 1.95 units, short of binary because the hold adds to a set bit
 Xswitch2_1 bottom2_1 band_n1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xload2_2 ph2 bottom2_2 cap_cmim w=6.6u l=6.6u $ 4 units
+Xhold2_1 bottom2_1 band_n1 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload2_2 ph2 bottom2_2 cap_cmim w=6.433u l=6.433u $ 3.8 units, short of binary because the hold adds to a set bit
 Xswitch2_2 bottom2_2 band_n2 vss vss sg13_lv_nmos w=12u l=0.13u ng=2 $ on-resistance far below the stage delay
-Xload2_3 ph2 bottom2_3 cap_cmim w=9.334u l=9.334u $ 8 units
+Xhold2_2 bottom2_2 band_n2 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload2_3 ph2 bottom2_3 cap_cmim w=9.127u l=9.127u $ 7.65 units, short of binary because the hold adds to a set bit
 Xswitch2_3 bottom2_3 band_n3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 $ on-resistance far below the stage delay
+Xhold2_3 bottom2_3 band_n3 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
 Xload3_0 ph3 bottom3_0 cap_cmim w=3.3u l=3.3u $ 1 unit
 Xswitch3_0 bottom3_0 band_n0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xload3_1 ph3 bottom3_1 cap_cmim w=4.667u l=4.667u $ 2 units
+Xhold3_0 bottom3_0 band_n0 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload3_1 ph3 bottom3_1 cap_cmim w=4.608u l=4.608u $ 1.95 units, short of binary because the hold adds to a set bit
 Xswitch3_1 bottom3_1 band_n1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xload3_2 ph3 bottom3_2 cap_cmim w=6.6u l=6.6u $ 4 units
+Xhold3_1 bottom3_1 band_n1 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload3_2 ph3 bottom3_2 cap_cmim w=6.433u l=6.433u $ 3.8 units, short of binary because the hold adds to a set bit
 Xswitch3_2 bottom3_2 band_n2 vss vss sg13_lv_nmos w=12u l=0.13u ng=2 $ on-resistance far below the stage delay
-Xload3_3 ph3 bottom3_3 cap_cmim w=9.334u l=9.334u $ 8 units
+Xhold3_2 bottom3_2 band_n2 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload3_3 ph3 bottom3_3 cap_cmim w=9.127u l=9.127u $ 7.65 units, short of binary because the hold adds to a set bit
 Xswitch3_3 bottom3_3 band_n3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 $ on-resistance far below the stage delay
+Xhold3_3 bottom3_3 band_n3 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
 Xload4_0 ph4 bottom4_0 cap_cmim w=3.3u l=3.3u $ 1 unit
 Xswitch4_0 bottom4_0 band_n0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xload4_1 ph4 bottom4_1 cap_cmim w=4.667u l=4.667u $ 2 units
+Xhold4_0 bottom4_0 band_n0 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload4_1 ph4 bottom4_1 cap_cmim w=4.608u l=4.608u $ 1.95 units, short of binary because the hold adds to a set bit
 Xswitch4_1 bottom4_1 band_n1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xload4_2 ph4 bottom4_2 cap_cmim w=6.6u l=6.6u $ 4 units
+Xhold4_1 bottom4_1 band_n1 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload4_2 ph4 bottom4_2 cap_cmim w=6.433u l=6.433u $ 3.8 units, short of binary because the hold adds to a set bit
 Xswitch4_2 bottom4_2 band_n2 vss vss sg13_lv_nmos w=12u l=0.13u ng=2 $ on-resistance far below the stage delay
-Xload4_3 ph4 bottom4_3 cap_cmim w=9.334u l=9.334u $ 8 units
+Xhold4_2 bottom4_2 band_n2 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload4_3 ph4 bottom4_3 cap_cmim w=9.127u l=9.127u $ 7.65 units, short of binary because the hold adds to a set bit
 Xswitch4_3 bottom4_3 band_n3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 $ on-resistance far below the stage delay
+Xhold4_3 bottom4_3 band_n3 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
 Xload5_0 ph5 bottom5_0 cap_cmim w=3.3u l=3.3u $ 1 unit
 Xswitch5_0 bottom5_0 band_n0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xload5_1 ph5 bottom5_1 cap_cmim w=4.667u l=4.667u $ 2 units
+Xhold5_0 bottom5_0 band_n0 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload5_1 ph5 bottom5_1 cap_cmim w=4.608u l=4.608u $ 1.95 units, short of binary because the hold adds to a set bit
 Xswitch5_1 bottom5_1 band_n1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xload5_2 ph5 bottom5_2 cap_cmim w=6.6u l=6.6u $ 4 units
+Xhold5_1 bottom5_1 band_n1 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload5_2 ph5 bottom5_2 cap_cmim w=6.433u l=6.433u $ 3.8 units, short of binary because the hold adds to a set bit
 Xswitch5_2 bottom5_2 band_n2 vss vss sg13_lv_nmos w=12u l=0.13u ng=2 $ on-resistance far below the stage delay
-Xload5_3 ph5 bottom5_3 cap_cmim w=9.334u l=9.334u $ 8 units
+Xhold5_2 bottom5_2 band_n2 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload5_3 ph5 bottom5_3 cap_cmim w=9.127u l=9.127u $ 7.65 units, short of binary because the hold adds to a set bit
 Xswitch5_3 bottom5_3 band_n3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 $ on-resistance far below the stage delay
+Xhold5_3 bottom5_3 band_n3 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
 Xload6_0 ph6 bottom6_0 cap_cmim w=3.3u l=3.3u $ 1 unit
 Xswitch6_0 bottom6_0 band_n0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xload6_1 ph6 bottom6_1 cap_cmim w=4.667u l=4.667u $ 2 units
+Xhold6_0 bottom6_0 band_n0 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload6_1 ph6 bottom6_1 cap_cmim w=4.608u l=4.608u $ 1.95 units, short of binary because the hold adds to a set bit
 Xswitch6_1 bottom6_1 band_n1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xload6_2 ph6 bottom6_2 cap_cmim w=6.6u l=6.6u $ 4 units
+Xhold6_1 bottom6_1 band_n1 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload6_2 ph6 bottom6_2 cap_cmim w=6.433u l=6.433u $ 3.8 units, short of binary because the hold adds to a set bit
 Xswitch6_2 bottom6_2 band_n2 vss vss sg13_lv_nmos w=12u l=0.13u ng=2 $ on-resistance far below the stage delay
-Xload6_3 ph6 bottom6_3 cap_cmim w=9.334u l=9.334u $ 8 units
+Xhold6_2 bottom6_2 band_n2 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload6_3 ph6 bottom6_3 cap_cmim w=9.127u l=9.127u $ 7.65 units, short of binary because the hold adds to a set bit
 Xswitch6_3 bottom6_3 band_n3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 $ on-resistance far below the stage delay
+Xhold6_3 bottom6_3 band_n3 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
 Xload7_0 ph7 bottom7_0 cap_cmim w=3.3u l=3.3u $ 1 unit
 Xswitch7_0 bottom7_0 band_n0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xload7_1 ph7 bottom7_1 cap_cmim w=4.667u l=4.667u $ 2 units
+Xhold7_0 bottom7_0 band_n0 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload7_1 ph7 bottom7_1 cap_cmim w=4.608u l=4.608u $ 1.95 units, short of binary because the hold adds to a set bit
 Xswitch7_1 bottom7_1 band_n1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xload7_2 ph7 bottom7_2 cap_cmim w=6.6u l=6.6u $ 4 units
+Xhold7_1 bottom7_1 band_n1 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload7_2 ph7 bottom7_2 cap_cmim w=6.433u l=6.433u $ 3.8 units, short of binary because the hold adds to a set bit
 Xswitch7_2 bottom7_2 band_n2 vss vss sg13_lv_nmos w=12u l=0.13u ng=2 $ on-resistance far below the stage delay
-Xload7_3 ph7 bottom7_3 cap_cmim w=9.334u l=9.334u $ 8 units
+Xhold7_2 bottom7_2 band_n2 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+Xload7_3 ph7 bottom7_3 cap_cmim w=9.127u l=9.127u $ 7.65 units, short of binary because the hold adds to a set bit
 Xswitch7_3 bottom7_3 band_n3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 $ on-resistance far below the stage delay
+Xhold7_3 bottom7_3 band_n3 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
 .ends ring
