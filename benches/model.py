@@ -1,0 +1,1163 @@
+#!/usr/bin/env python3
+"""Model bench"""
+
+import json
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rxmeas import measure  # noqa: E402
+from rxmeas.ngspice import BenchError, code_sources, run_deck  # noqa: E402
+from rxmeas.tx import (COUPLING_CAPACITANCE, EDGE_20_80, PAD_CAPACITANCE,  # noqa: E402
+                       SOURCE_RESISTANCE, SWING_PER_SIDE, UNIT_INTERVAL, edge_points,
+                       prbs7, pwl_text)
+from rxmeas.wrdata import read_wrdata  # noqa: E402
+
+RING_TARGET = 1 / (4 * UNIT_INTERVAL)
+
+# Quiet window of the ring table and of the lane's quiet run. The period
+# still lengthens by about 400 ppm up to 30 ns after the start, so both
+# measure from 20 ns to the end of the 50 quiet bits.
+QUIET_BITS = 50
+RING_WINDOW_START = 20e-9
+RING_WINDOW_STOP = 31e-9
+RING_STOP = QUIET_BITS * UNIT_INTERVAL
+RING_STEP = 20e-12
+VOTE_WINDOW = (8e-9, 16e-9)
+
+CHANNELS = {"channel_14db": "channel", "channel_18db": "channel_18db",
+            "channel_28db": "channel_28db"}
+BOOST_CODES = range(8)
+FINE_CODES = (0, 64, 127)
+BANDS = range(16)
+
+# pulse response grid: 80 ns of response at UI/32
+PULSE_STEP = UNIT_INTERVAL / 32
+PULSE_POINTS = 4096
+PULSE_EMF = 2 * SWING_PER_SIDE
+EDGE_DURATION = EDGE_20_80 / 0.6
+LOW_FREQUENCY = 1e6
+
+# sampler offsets from the sampler bench's 30 locked mismatch samples at tt
+OFFSET_SIGMA = 5.7e-3
+OFFSET_SEED = 7
+OFFSET_SOURCE = ("drawn from a normal distribution of sigma 5.7 mV (sampler bench, "
+                 "30 mismatch samples at tt, worst 12.6 mV) with numpy seed 7")
+
+MEASUREMENT_FILE = "measurements.json"
+
+
+class ModelBenchError(BenchError):
+    pass
+
+
+# ngspice runs
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_control(env, name, lines):
+    """Run a deck that has its own .control section; return the log text."""
+    folder = env["folder"]
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(result.stdout)
+    check_log(name, result.stdout, result.returncode)
+    return result.stdout
+
+
+def deck_head(env, title):
+    return [
+        title,
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT / 'lane' / 'wires.spice'}",
+        "vdd vdd 0 {vdd}",
+    ]
+
+
+def wire_loads(instance, nets):
+    """Instance of lane_wires with the given ports connected and every other one grounded."""
+    text = (ROOT / "lane" / "wires.spice").read_text()
+    match = re.search(r"^\.subckt\s+lane_wires\s+(.*?)(?=^[^+])", text, re.S | re.M | re.I)
+    if not match:
+        raise ModelBenchError("lane/wires.spice holds no lane_wires subcircuit")
+    ports = match.group(1).replace("+", " ").split()
+    unknown = set(nets) - set(ports)
+    if unknown:
+        raise ModelBenchError(f"lane_wires has no port {' '.join(sorted(unknown))}")
+    return f"{instance} " + " ".join(nets.get(port, "0") for port in ports) + " lane_wires"
+
+
+def bits_of(value, width):
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def alter_code(name, width, value, vdd):
+    """Control lines that set a code written by code_sources."""
+    return [f"alter v{name}{bit} dc = {vdd * level:g}"
+            for bit, level in enumerate(bits_of(value, width))]
+
+
+# front end: transmitter, channel, pads, termination, ctle, sampler loads
+
+def front_end(tag, channel, emf, boost_prefix):
+    """Front end of the lane from the transmitter EMF to the slicer inputs slp_TAG, sln_TAG.
+
+    The eight samplers load the CTLE as in the ctle bench, four held in
+    evaluate and four in reset.
+    """
+    t = tag
+    lines = [
+        f"rsourcep_{t} {emf[0]} padp_{t} {SOURCE_RESISTANCE:g}",
+        f"rsourcen_{t} {emf[1]} padn_{t} {SOURCE_RESISTANCE:g}",
+        f"cpadp_{t} padp_{t} 0 {PAD_CAPACITANCE:g}",
+        f"cpadn_{t} padn_{t} 0 {PAD_CAPACITANCE:g}",
+        f"ccouplep_{t} padp_{t} boardp_{t} {COUPLING_CAPACITANCE:g}",
+        f"ccouplen_{t} padn_{t} boardn_{t} {COUPLING_CAPACITANCE:g}",
+        f"xch_{t} boardp_{t} boardn_{t} rxp_{t} rxn_{t} {channel}",
+    ]
+    lines += receiver(t, f"rxp_{t}", f"rxn_{t}", boost_prefix)
+    return lines
+
+
+def receiver(t, pinp, pinn, boost_prefix):
+    """Pads, termination, bias, CTLE, sampler loads and wire loads behind the pins."""
+    lines = [
+        f"xpadp_{t} {pinp} inp_{t} vdd 0 rx_pad",
+        f"xpadn_{t} {pinn} inn_{t} vdd 0 rx_pad",
+        f"xterm_{t} inp_{t} inn_{t} vcm_{t} vdd 0 rx_term",
+        f"ibias_{t} vdd ibias_{t} 50u",
+        f"rbias_{t} vdd ibias_{t} 1meg",
+        f"xbias_{t} ibias_{t} i_ctle1_{t} i_ctle2_{t} i_ring_{t} i_prop_{t} vdd 0 bias",
+        f"xringdiode_{t} i_ring_{t} i_ring_{t} vdd vdd sg13_lv_pmos w=10u l=1u",
+        f"xpropdiode_{t} i_prop_{t} i_prop_{t} vdd vdd sg13_lv_pmos w=10u l=1u",
+    ]
+    for bit in range(3):
+        lines.append(f"rboost{bit}_{t} {boost_prefix}{bit} boost{bit}_{t} 100")
+    lines.append(f"xctle_{t} inp_{t} inn_{t} slp_{t} sln_{t} boost0_{t} boost1_{t} boost2_{t} "
+                 f"i_ctle1_{t} i_ctle2_{t} vdd 0 ctle")
+    lines.append(wire_loads(f"xwire_{t}", {name: f"{name}_{t}" for name in
+                                             ("inp", "inn", "slp", "sln")}))
+    for k in range(8):
+        clock = "clkhigh" if k % 2 == 0 else "clklow"
+        lines += [
+            f"xs{k}_{t} slp_{t} sln_{t} {clock} q{k}_{t} qb{k}_{t} vdd 0 sampler",
+            f"xlq{k}_{t} q{k}_{t} 0 cparasitic c=8f",
+            f"xlqb{k}_{t} qb{k}_{t} 0 cparasitic c=8f",
+        ]
+    return lines
+
+
+def held_clocks():
+    return [
+        "vclkhigh clkhigh_src 0 {vdd}",
+        "vclklow clklow_src 0 0",
+        "rclkhigh clkhigh_src clkhigh 50",
+        "rclklow clklow_src clklow 50",
+    ]
+
+
+def boost_sources(vdd, value=0):
+    lines = []
+    for bit, level in enumerate(bits_of(value, 3)):
+        lines.append(f"vboost{bit} boostsrc{bit} 0 {vdd * level:g}")
+    return lines
+
+
+# pulse responses
+
+def frequency_grid(step=PULSE_STEP, points=PULSE_POINTS):
+    spacing = 1 / (step * points)
+    return spacing, points // 2
+
+
+def transmitter_pulse_spectrum(frequency, amplitude=PULSE_EMF, unit_interval=UNIT_INTERVAL,
+                               edge=EDGE_DURATION):
+    """Spectrum of one UI of EMF with linear edges, starting to rise at t = 0."""
+    frequency = np.asarray(frequency, dtype=float)
+    return (amplitude * unit_interval * np.sinc(frequency * unit_interval)
+            * np.sinc(frequency * edge) * np.exp(-1j * np.pi * frequency * (unit_interval + edge)))
+
+
+def pulse_from_response(response, spacing, points, **pulse):
+    """Time response to the transmitter pulse from H at k*spacing, k = 0 .. len-1.
+
+    Bins above the measured ones are taken as zero, and the result is sampled
+    at 1/(points*spacing), sample 0 at t = 0.
+    """
+    response = np.asarray(response, dtype=complex)
+    if response.ndim != 1 or response.size < 2:
+        raise ModelBenchError("frequency response needs at least two points")
+    if not np.all(np.isfinite(response)):
+        raise ModelBenchError("frequency response holds a value that is not finite")
+    if response.size > points // 2 + 1:
+        raise ModelBenchError(f"{response.size} frequency points for {points} time samples")
+    spectrum = np.zeros(points // 2 + 1, dtype=complex)
+    frequency = spacing * np.arange(response.size)
+    spectrum[:response.size] = response * transmitter_pulse_spectrum(frequency, **pulse)
+    step = 1 / (points * spacing)
+    return np.fft.irfft(spectrum, n=points) / step
+
+
+def measure_pulses(env):
+    """Slicer-input pulse response of every channel and boost code, from .ac."""
+    vdd = env["vdd"]
+    spacing, count = frequency_grid()
+    lines = deck_head(env, "front end response for the model")
+    lines.append(f".include {ROOT / 'channel' / 'channel.spice'}")
+    lines += ["vtxp emfp 0 dc 0 ac 0.5", "vtxn emfn 0 dc 0 ac -0.5"]
+    lines += held_clocks() + boost_sources(vdd)
+    for name, subckt in CHANNELS.items():
+        lines += front_end(name, subckt, ("emfp", "emfn"), "boostsrc")
+
+    data = env["folder"] / "pulse_c{code}.dat"
+    low = env["folder"] / "pulse_low_c{code}.dat"
+    vectors = []
+    for name in CHANNELS:
+        vectors += [f"re_{name}", f"im_{name}"]
+    lines += [f".save " + " ".join(f"v(slp_{name}) v(sln_{name})" for name in CHANNELS),
+              ".control", "set wr_vecnames=0"]
+    for code in BOOST_CODES:
+        lines += alter_code("boost", 3, code, vdd)
+        lines.append(f"ac lin {count} {spacing:g} {count * spacing:g}")
+        for name in CHANNELS:
+            lines += [f"let re_{name} = real(v(slp_{name}) - v(sln_{name}))",
+                      f"let im_{name} = imag(v(slp_{name}) - v(sln_{name}))"]
+        lines += [f"wrdata {str(data).format(code=code)} " + " ".join(vectors), "destroy all"]
+        lines.append(f"ac lin 1 {LOW_FREQUENCY:g} {LOW_FREQUENCY:g}")
+        for name in CHANNELS:
+            lines += [f"let re_{name} = real(v(slp_{name}) - v(sln_{name}))",
+                      f"let im_{name} = imag(v(slp_{name}) - v(sln_{name}))"]
+        lines += [f"wrdata {str(low).format(code=code)} " + " ".join(vectors),
+                  f"echo pulse code {code} done", "destroy all"]
+    lines += [".endc", ".end"]
+    run_control(env, "pulse", lines)
+
+    pulses = {name: {"step_s": PULSE_STEP, "codes": []} for name in CHANNELS}
+    gains = {name: [] for name in CHANNELS}
+    for code in BOOST_CODES:
+        scale, values = read_wrdata(str(data).format(code=code), vectors, minimum_rows=count)
+        expected = spacing * np.arange(1, count + 1)
+        if scale.size != count or np.max(np.abs(scale - expected)) > 1e-6 * spacing * count:
+            raise ModelBenchError(f"pulse code {code}: frequency grid differs from the request")
+        _, level = read_wrdata(str(low).format(code=code), vectors, minimum_rows=1)
+        for name in CHANNELS:
+            response = values[f"re_{name}"] + 1j * values[f"im_{name}"]
+            # The couplings' corner lies near 30 kHz, so the response's flat
+            # low-frequency level stands in at DC. A zero there would spread
+            # the pulse's area over the whole window as a false baseline.
+            flat = complex(level[f"re_{name}"][0], level[f"im_{name}"][0])
+            response = np.concatenate([[abs(flat) * np.sign(flat.real)], response])
+            pulse = pulse_from_response(response, spacing, PULSE_POINTS)
+            pulses[name]["codes"].append([float(value) for value in pulse])
+            gains[name].append(response)
+    return pulses, gains
+
+
+# ctle dc transfer
+
+def measure_dc_transfer(env, span=1.2, step=0.01):
+    """CTLE output differential against G0 times its input, from a DC sweep of the EMF."""
+    vdd = env["vdd"]
+    lines = deck_head(env, "ctle dc transfer for the model")
+    lines += [
+        "vcommon common 0 dc 0",
+        "vdiff emfp common dc 0",
+        # the negative side mirrors the swept side about the common mode
+        "ediff emfn common emfp common -1",
+        f"rsourcep emfp inp_pins {SOURCE_RESISTANCE:g}",
+        f"rsourcen emfn inn_pins {SOURCE_RESISTANCE:g}",
+    ]
+    lines += held_clocks() + boost_sources(vdd)
+    lines += receiver("dc", "inp_pins", "inn_pins", "boostsrc")
+    data = env["folder"] / "dc_c{code}.dat"
+    lines += [".save v(inp_dc) v(inn_dc) v(slp_dc) v(sln_dc) v(vcm_dc)",
+              ".control", "set wr_vecnames=0"]
+    # hold the source common mode at the termination's own level
+    lines += ["alter rsourcep 1e12", "alter rsourcen 1e12",
+              "op", "let common_level = v(vcm_dc)", 'set common = "$&common_level"',
+              "let output_level = (v(slp_dc) + v(sln_dc))/2",
+              "echo dc output common mode $&output_level",
+              "destroy all", "alter vcommon dc = $common", "echo dc common mode $common",
+              f"alter rsourcep {SOURCE_RESISTANCE:g}", f"alter rsourcen {SOURCE_RESISTANCE:g}"]
+    for code in BOOST_CODES:
+        lines += alter_code("boost", 3, code, vdd)
+        lines += [f"dc vdiff {-span:g} {span:g} {step:g}",
+                  "let vin = v(inp_dc) - v(inn_dc)",
+                  "let vout = v(slp_dc) - v(sln_dc)",
+                  f"wrdata {str(data).format(code=code)} vin vout",
+                  f"echo dc code {code} done", "destroy all"]
+    lines += [".endc", ".end"]
+    log = run_control(env, "dc_transfer", lines)
+    match = re.search(r"^dc output common mode (\S+)", log, re.M)
+    if not match:
+        raise ModelBenchError("dc transfer: no output common mode in the log")
+
+    codes = []
+    points = int(round(2 * span / step)) + 1
+    for code in BOOST_CODES:
+        _, values = read_wrdata(str(data).format(code=code), ["vin", "vout"], minimum_rows=points)
+        codes.append(dc_curve(values["vin"], values["vout"]))
+    return {"codes": codes}, float(match.group(1))
+
+
+def linear_swing(pulses):
+    """Largest linear slicer voltage any bit pattern can reach, over channels and codes."""
+    largest = 0.0
+    for entry in pulses.values():
+        per_ui = int(round(UNIT_INTERVAL / entry["step_s"]))
+        for pulse in entry["codes"]:
+            pulse = np.abs(np.asarray(pulse))
+            largest = max(largest, max(pulse[phase::per_ui].sum() for phase in range(per_ui)))
+    return float(largest)
+
+
+def transfer_reach(dc):
+    """Linear prediction that the DC transfer covers on both sides at every code."""
+    return float(min(min(-curve["linear_v"][0], curve["linear_v"][-1]) for curve in dc["codes"]))
+
+
+def dc_curve(vin, vout, small=0.012):
+    """Linear prediction G0*vin and the output, with G0 fitted where |vin| < small."""
+    vin, vout = np.asarray(vin, dtype=float), np.asarray(vout, dtype=float)
+    if vin.size != vout.size or vin.size < 5:
+        raise ModelBenchError("dc transfer needs at least five points of input and output")
+    if not np.all(np.diff(vin) > 0):
+        raise ModelBenchError("dc transfer input is not monotonic")
+    near = np.abs(vin) < small
+    if np.count_nonzero(near) < 3:
+        raise ModelBenchError("dc transfer has fewer than three points about zero")
+    gain, offset = np.polyfit(vin[near], vout[near], 1)
+    if gain <= 0:
+        raise ModelBenchError(f"dc transfer gain {gain:.4g} is not positive")
+    output = vout - offset
+    if not np.all(np.diff(output) > 0):
+        raise ModelBenchError("dc transfer output is not monotonic")
+    return {"linear_v": [float(v) for v in gain * vin], "output_v": [float(v) for v in output],
+            "gain": float(gain)}
+
+
+# sampler noise and decision time
+
+NOISE_START = 1e6
+NOISE_STOP = 25e9
+NOISE_CODE = 3
+
+
+def measure_noise(env):
+    """Differential noise at the slicer inputs, integrated from 1 MHz to 25 GHz.
+
+    It holds the channel, termination, pad and CTLE noise with the eight
+    sampler loads. The sampler's own noise can't be read this way, because
+    at clk high its latch rests resolved and its pair passes about 1% of the
+    input to its drains, so no static operating point stands for integration.
+    """
+    vdd = env["vdd"]
+    lines = deck_head(env, "slicer noise for the model")
+    lines.append(f".include {ROOT / 'channel' / 'channel.spice'}")
+    lines += ["vtxp emfp 0 dc 0 ac 0.5", "vtxn emfn 0 dc 0 ac -0.5"]
+    lines += held_clocks() + boost_sources(vdd, NOISE_CODE)
+    lines += front_end("nz", "channel", ("emfp", "emfn"), "boostsrc")
+    data = env["folder"] / "noise_density.dat"
+    lines += [
+        ".control", "set wr_vecnames=0",
+        f"noise v(slp_nz,sln_nz) vtxp dec 20 {NOISE_START:g} {1.1 * NOISE_STOP:g}",
+        "setplot noise2", "let total = onoise_total", 'set total = "$&total"',
+        "setplot noise1", "let density = onoise_spectrum",
+        f"wrdata {data} density",
+        "echo noise total $total",
+        ".endc", ".end",
+    ]
+    log = run_control(env, "noise", lines)
+    frequency, values = read_wrdata(data, ["density"], minimum_rows=50)
+    if frequency[0] > 1.01 * NOISE_START or frequency[-1] < 0.99 * NOISE_STOP:
+        raise ModelBenchError("noise: the sweep does not cover the band")
+    total = integrated_noise(frequency, values["density"])
+    match = re.search(r"noise total (\S+)", log)
+    if not match or abs(float(match.group(1)) - total) > 0.05 * total:
+        raise ModelBenchError("noise: integrated slicer noise disagrees with ngspice's own total")
+    return total
+
+
+def integrated_noise(frequency, density):
+    """RMS of a noise density in V/sqrt(Hz) over its frequency points."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency.size != density.size or np.any(np.diff(frequency) <= 0):
+        raise ModelBenchError("noise density needs rising frequency points")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise ModelBenchError("noise density is negative or not finite")
+    return float(np.sqrt(np.trapezoid(density ** 2, frequency)))
+
+
+# clock part of the lane: ring, clock buffers, bias, pd and every clock load
+
+PHASES = range(8)
+SAMPLER_PHASE = {"d0": 0, "e0": 1, "d1": 2, "e1": 3, "d2": 4, "e2": 5, "d3": 6, "e3": 7}
+# demux flops clocked by each phase: first rank, gathering ranks and the divider
+DEMUX_FLOPS = {0: 2, 1: 1, 2: 5, 3: 1, 4: 1, 5: 1, 6: 5, 7: 1}
+
+
+def flop_gates(name, clock, count):
+    """Clock gates of count flops: 1.2 um of PMOS and 0.9 um of NMOS each."""
+    return [f"x{name}n g{name} {clock} 0 0 sg13_lv_nmos w=0.9u l=0.13u m={count}",
+            f"x{name}p g{name} {clock} vdd vdd sg13_lv_pmos w=1.2u l=0.13u m={count}"]
+
+
+def sampler_gates(name, clock):
+    """Clock gates of one sampler: its 3 um tail switch and four 0.6 um precharge devices."""
+    return [f"x{name}n g{name} {clock} 0 0 sg13_lv_nmos w=3u l=0.13u",
+            f"x{name}p g{name} {clock} vdd vdd sg13_lv_pmos w=0.6u l=0.13u m=4"]
+
+
+def clock_part(vdd, codes, pd_enable, votes=None, with_pd=False, samplers=True, tag=""):
+    """One clock part of the lane with static codes; every net and source name starts with tag.
+
+    With with_pd the pd is placed with its first-rank inputs held through
+    100 ohm (votes None for quiet inputs, "late" or "early" for every leg
+    voting that way). Without it, its flops' clock gates stand in, and
+    without samplers their clock gates stand in too.
+    """
+    t = tag
+    lines = [f"i{t}bias vdd {t}ibias 50u", f"r{t}bias vdd {t}ibias 1meg",
+             f"x{t}bias {t}ibias {t}i_ctle1 {t}i_ctle2 {t}i_ring {t}i_prop vdd 0 bias",
+             # the CTLE tails stand in as diodes of their mirror size
+             f"x{t}ctle1diode {t}i_ctle1 {t}i_ctle1 0 0 sg13_lv_nmos w=16u l=4u ng=4",
+             f"x{t}ctle2diode {t}i_ctle2 {t}i_ctle2 0 0 sg13_lv_nmos w=16u l=4u ng=4"]
+    lines += code_sources(f"{t}band", 4, codes["band"], vdd)
+    lines += code_sources(f"{t}fine", 7, codes["fine"], vdd)
+    lines += [f"v{t}pd_en {t}pd_en_drv 0 {vdd * pd_enable:g}",
+              f"r{t}pd_en {t}pd_en_drv {t}pd_en 100"]
+    band = " ".join(f"{t}band{k}" for k in range(4))
+    fine = " ".join(f"{t}fine{k}" for k in range(7))
+    phases = " ".join(f"{t}r{k}" for k in PHASES)
+    lines.append(f"x{t}ring {phases} {band} {fine} {t}ctl {t}i_ring vdd 0 ring")
+    for k in range(4):
+        lines.append(f"x{t}buf{k} {t}r{k} {t}r{k + 4} {t}ck{k} {t}ck{k + 4} vdd 0 clkbuf")
+
+    # pd on static first-rank levels, or the gates of its flops alone
+    levels = first_rank_levels(votes)
+    if with_pd:
+        for name, level in levels.items():
+            lines += [f"v{t}{name} {t}{name}_drv 0 {vdd * level:g}",
+                      f"r{t}{name} {t}{name}_drv {t}{name} 100"]
+        clocks = " ".join(f"{t}ck{k}" for k in PHASES)
+        inputs = " ".join(f"{t}{name}" for name in levels)
+        lines.append(f"x{t}pd {inputs} {clocks} {t}pd_en {t}i_prop {t}ctl vdd 0 pd")
+    else:
+        lines.append(f"x{t}propdiode {t}i_prop {t}i_prop vdd vdd sg13_lv_pmos w=16u l=1u ng=4 m=10")
+        for phase in (0, 2, 4, 6):
+            lines += flop_gates(f"{t}pd{phase}", f"{t}ck{phase}", 2)
+
+    # samplers on their phases, data held at a decided CTLE output level
+    if samplers:
+        lines += [f"v{t}data_p {t}data_p_src 0 0.9", f"v{t}data_n {t}data_n_src 0 0.85",
+                  f"r{t}data_p {t}data_p_src {t}data_p 200",
+                  f"r{t}data_n {t}data_n_src {t}data_n 200"]
+        for name, phase in SAMPLER_PHASE.items():
+            lines.append(f"x{t}s{name} {t}data_p {t}data_n {t}ck{phase} {t}{name} {t}{name}b "
+                         "vdd 0 sampler")
+    else:
+        for name, phase in SAMPLER_PHASE.items():
+            lines += sampler_gates(f"{t}s{name}", f"{t}ck{phase}")
+
+    # demux flops as clock gate loads
+    for phase, count in DEMUX_FLOPS.items():
+        lines += flop_gates(f"{t}dmx{phase}", f"{t}ck{phase}", count)
+
+    nets = [f"r{k}" for k in PHASES] + [f"ck{k}" for k in PHASES] + list(SAMPLER_PHASE) + ["ctl"]
+    if with_pd:
+        nets += list(levels)
+    lines.append(wire_loads(f"x{t}wire", {name: f"{t}{name}" for name in nets}))
+    return lines
+
+
+def first_rank_levels(votes):
+    """First-rank data and edge levels that give every leg the same vote.
+
+    A late vote needs ew_k equal to dw_(k+1) and unequal to dw_k, so data
+    bits alternate 1 0 1 0 and each edge bit copies the following data bit.
+    Quiet inputs hold every bit high, so no leg sees a transition.
+    """
+    data = [1, 0, 1, 0]
+    if votes is None:
+        data = edges = [1, 1, 1, 1]
+    elif votes == "late":
+        edges = [data[(k + 1) % 4] for k in range(4)]
+    elif votes == "early":
+        edges = list(data)
+    else:
+        raise ModelBenchError(f"unknown vote pattern {votes!r}")
+    levels = {f"rd{k}": data[k] for k in range(4)}
+    levels.update({f"re{k}": edges[k] for k in range(4)})
+    return levels
+
+
+# ring table
+
+def ring_points_deck(env, name, points, pd_enable=0, votes=None, with_pd=False):
+    """Deck that runs each (band, fine) point from its own operating point and writes its ck0."""
+    vdd = env["vdd"]
+    first = points[0]
+    lines = deck_head(env, "ring points on the clock part of the lane")
+    # The samplers' clock gates stand in for the samplers, which cost 60% of
+    # each point and move the ring by about 50 ppm, less than the whole-lane
+    # correction already carries.
+    lines += clock_part(vdd, {"band": first[0], "fine": first[1]}, pd_enable, votes, with_pd,
+                        samplers=False)
+    # same node shunt as the lane's runs, which moves the ring by about 100 ppm
+    lines += [".options rshunt=1e12", ".save v(ck0)", ".control", "set wr_vecnames=0"]
+    files = []
+    for band, fine in points:
+        data = env["folder"] / f"{name}_b{band}_f{fine}.dat"
+        files.append(data)
+        lines += alter_code("band", 4, band, vdd) + alter_code("fine", 7, fine, vdd)
+        lines += [f"tran {RING_STEP:g} {RING_STOP:g}",
+                  f"wrdata {data} v(ck0)",
+                  f"echo ring point band {band} fine {fine} done", "destroy all"]
+    lines += [".endc", ".end"]
+    return lines, files
+
+
+def ring_point_frequency(env, data):
+    time, values = read_wrdata(data, ["ck0"], minimum_rows=100)
+    return measure.ring_frequency(time, values["ck0"], env["vdd"], RING_WINDOW_START,
+                                  RING_WINDOW_STOP)
+
+
+def run_parallel(env, decks):
+    """Run (name, lines) decks two at a time; return their logs in order."""
+    logs = [None] * len(decks)
+    running = []
+    pending = list(enumerate(decks))
+    while pending or running:
+        while pending and len(running) < 2:
+            index, (name, lines) = pending.pop(0)
+            deck = env["folder"] / f"{name}.sp"
+            deck.write_text("\n".join(lines) + "\n")
+            process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=env["folder"],
+                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            running.append((index, name, process))
+        index, name, process = running.pop(0)
+        output, _ = process.communicate()
+        (env["folder"] / f"{name}.log").write_text(output)
+        check_log(name, output, process.returncode)
+        logs[index] = output
+    return logs
+
+
+def check_log(name, text, returncode):
+    failure = [line for line in text.splitlines()
+               if line.lower().startswith("error") or "aborted" in line.lower()
+               or "no such vector" in line.lower() or "timestep too small" in line.lower()]
+    if returncode != 0 or failure:
+        raise ModelBenchError(f"{name}: ngspice failed: {' | '.join(failure[:5]) or returncode}")
+
+
+def measure_ring_table(env):
+    """Frequency at every band and fine codes 0, 64 and 127, each from its own operating point."""
+    points = [(band, fine) for band in BANDS for fine in FINE_CODES]
+    halves = [points[0::2], points[1::2]]
+    decks, files = [], []
+    for index, half in enumerate(halves):
+        lines, names = ring_points_deck(env, f"ring{index}", half)
+        decks.append((f"ring_table{index}", lines))
+        files += list(zip(half, names))
+    run_parallel(env, decks)
+    measured = {point: ring_point_frequency(env, data) for point, data in files}
+    return [[measured[band, fine] for fine in FINE_CODES] for band in BANDS]
+
+
+def table_frequency(table, band, fine, fine_codes=FINE_CODES):
+    """Frequency at a band and fine code, linear between the measured fine codes."""
+    if not 0 <= band < len(table):
+        raise ModelBenchError(f"band {band} is outside the table")
+    row = np.asarray(table[band], dtype=float)
+    if row.size != len(fine_codes) or not np.all(np.isfinite(row)) or np.any(row <= 0):
+        raise ModelBenchError(f"band {band} of the ring table is damaged")
+    if not fine_codes[0] <= fine <= fine_codes[-1]:
+        raise ModelBenchError(f"fine code {fine} is outside {fine_codes[0]} to {fine_codes[-1]}")
+    return float(np.interp(fine, fine_codes, row))
+
+
+def locking_code(table, target=RING_TARGET):
+    """Band and fine code the logic would settle on: the band whose interpolated code for the
+    target lies nearest mid-scale."""
+    best = None
+    for band, row in enumerate(table):
+        fine_grid = np.arange(FINE_CODES[0], FINE_CODES[-1] + 1)
+        frequency = np.array([table_frequency(table, band, fine) for fine in fine_grid])
+        fine = int(fine_grid[np.argmin(np.abs(frequency - target))])
+        if abs(frequency[fine - FINE_CODES[0]] - target) > 0.005 * target:
+            continue
+        if best is None or abs(fine - 64) < abs(best[1] - 64):
+            best = (band, fine)
+    if best is None:
+        raise ModelBenchError(f"no band of the ring table reaches {target / 1e6:.1f} MHz")
+    return best
+
+
+# vote step and demux timing on the clock part with the pd and the demux
+
+def vote_deck(env, codes, votes):
+    """Clock part with the real pd (pd_en high, static first-rank levels) and the real demux.
+
+    The demux hangs on the samplers, whose data input toggles slowly so
+    that dw and ew change, and its own first-rank outputs go to wire loads
+    only.
+    """
+    vdd = env["vdd"]
+    lines = deck_head(env, f"vote step, all {votes}")
+    part = clock_part(vdd, codes, 1, votes, with_pd=True)
+    # Take out the demux gate stand-ins and the held sampler data.
+    part = [line for line in part if not line.startswith(("xdmx", "vdata_p", "vdata_n"))]
+    lines += part
+    # Toggle the slicer data every 6.3 ns, unrelated to the ring period.
+    lines.append("vdata_p data_p_src 0 pulse(0.85 0.9 1n 80p 80p 6.2n 12.6n)")
+    lines.append("vdata_n data_n_src 0 pulse(0.9 0.85 1n 80p 80p 6.2n 12.6n)")
+    outputs = [f"dw{k}" for k in range(8)] + [f"ew{k}" for k in range(8)]
+    first = " ".join(f"dmx_{name}" for name in first_rank_levels(None))
+    clocks = " ".join(f"ck{k}" for k in PHASES)
+    samplers = " ".join(SAMPLER_PHASE)
+    lines.append(f"xdmx {samplers} {clocks} {first} {' '.join(outputs)} ck200 vdd 0 demux")
+    for name in first_rank_levels(None):
+        lines.append(f"xcdmx_{name} dmx_{name} 0 cparasitic c=9f")
+    # logic input flops as loads, as in the lane bench
+    for name in outputs + ["ck200"]:
+        lines += [f"xln{name} {name}_q {name} 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+                  f"xlp{name} {name}_q {name} vdd vdd sg13_lv_pmos w=1u l=0.13u",
+                  f"xlw{name} {name} 0 cparasitic c=20f"]
+    return lines, outputs
+
+
+def measure_vote_step(env, codes):
+    """Ring frequency step of one vote, and the demux's ck200 and launch delays.
+
+    Both runs start alike, so the slow settling after the start cancels in
+    their difference and a window of 8 to 16 ns is enough.
+    """
+    vdd = env["vdd"]
+    decks, outputs = [], None
+    for votes in ("late", "early"):
+        lines, outputs = vote_deck(env, codes, votes)
+        signals = ["v(ck0)", "v(ck200)", "v(xpd.up0)", "v(xpd.dn0)"] + [f"v({n})" for n in outputs]
+        data = env["folder"] / f"vote_{votes}.dat"
+        lines += [".options rshunt=1e12", ".save " + " ".join(signals), ".control",
+                  "set wr_vecnames=0", f"tran {RING_STEP:g} {VOTE_WINDOW[1]:g}",
+                  f"wrdata {data} " + " ".join(signals), ".endc", ".end"]
+        decks.append((f"vote_{votes}", lines))
+    run_parallel(env, decks)
+
+    names = ["ck0", "ck200", "up0", "dn0"] + outputs
+    frequency, timing = {}, None
+    for votes in ("late", "early"):
+        time, values = read_wrdata(env["folder"] / f"vote_{votes}.dat", names, minimum_rows=100)
+        window = (time >= VOTE_WINDOW[0]) & (time <= VOTE_WINDOW[1])
+        up, down = values["up0"][window].mean() / vdd, values["dn0"][window].mean() / vdd
+        expected = (1, 0) if votes == "late" else (0, 1)
+        if round(up) != expected[0] or round(down) != expected[1]:
+            raise ModelBenchError(f"vote step: leg 0 reads up {up:.2f}, down {down:.2f} "
+                                  f"of vdd with every leg voting {votes}")
+        frequency[votes] = measure.ring_frequency(time, values["ck0"], vdd, *VOTE_WINDOW)
+        if timing is None:
+            timing = demux_delays(time, values, outputs, vdd)
+    # four legs each vote for the whole window, late against early
+    step = (frequency["late"] - frequency["early"]) / 8
+    return step, frequency, timing
+
+
+def demux_delays(time, values, outputs, vdd, start=5e-9):
+    """Mean ph0-to-ck200 delay and the longest ck200-fall-to-output delay."""
+    ck0 = measure.crossings(time, values["ck0"], vdd / 2, 1)
+    ck200 = np.concatenate([measure.crossings(time, values["ck200"], vdd / 2, 1),
+                            measure.crossings(time, values["ck200"], vdd / 2, -1)])
+    ck0, ck200 = ck0[ck0 > start], np.sort(ck200[ck200 > start])
+    if ck0.size < 2 or ck200.size < 2:
+        raise ModelBenchError("demux timing: too few clock edges")
+    delays = []
+    for edge in ck200:
+        before = ck0[ck0 <= edge]
+        if before.size:
+            delays.append(edge - before[-1])
+    falls = measure.crossings(time, values["ck200"], vdd / 2, -1)
+    falls = falls[falls > start]
+    launches = []
+    for name in outputs:
+        for direction in (1, -1):
+            for edge in measure.crossings(time, values[name], vdd / 2, direction):
+                before = falls[falls <= edge]
+                if edge > start and before.size:
+                    launches.append(edge - before[-1])
+    if not delays or len(launches) < 4:
+        raise ModelBenchError(f"demux timing: {len(launches)} launches seen")
+    return {"ck200_delay_s": float(np.mean(delays)), "launch_delay_s": float(np.max(launches)),
+            "launches": len(launches)}
+
+
+# sampler decision time
+
+DECISION_INPUT = 0.02
+
+
+def measure_decision_time(env, common_mode):
+    """Clock to settled output of one sampler for +-20 mV that alternates every clock cycle."""
+    vdd = env["vdd"]
+    period = 1 / RING_TARGET
+    half = DECISION_INPUT / 2
+    lines = deck_head(env, "sampler decision time for the model")
+    lines += [
+        f"vck ck_src 0 pulse(0 {vdd:g} 1.2n 50p 50p {period / 2 - 50e-12:g} {period:g})",
+        "xci1 ck_mid ck_src 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+        "xci2 ck_mid ck_src vdd vdd sg13_lv_pmos w=1u l=0.13u",
+        "xco1 clk ck_mid 0 0 sg13_lv_nmos w=2u l=0.13u ng=2",
+        "xco2 clk ck_mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2",
+        # the inputs change while the sampler resets, 0.6 ns before each rising clock
+        f"vinp inp_src 0 pulse({common_mode - half:g} {common_mode + half:g} "
+        f"{0.6e-9 + period:g} 80p 80p {period - 80e-12:g} {2 * period:g})",
+        f"vinn inn_src 0 pulse({common_mode + half:g} {common_mode - half:g} "
+        f"{0.6e-9 + period:g} 80p 80p {period - 80e-12:g} {2 * period:g})",
+        "rsp inp_src inp 250", "rsn inn_src inn 250",
+        "xdut inp inn clk q qb vdd 0 sampler",
+        "xlq1 ql q 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+        "xlq2 ql q vdd vdd sg13_lv_pmos w=1u l=0.13u",
+        "xlb1 qbl qb 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+        "xlb2 qbl qb vdd vdd sg13_lv_pmos w=1u l=0.13u",
+        "xwq q 0 cparasitic c=5f", "xwqb qb 0 cparasitic c=5f",
+    ]
+    stop = 1.2e-9 + 8 * period
+    time, values = run_deck(env, "decision", lines, {"clk": "v(clk)", "q": "v(q)"}, stop, 5e-12)
+    return decision_time(time, values["clk"], values["q"], vdd, start=1.2e-9 + 2 * period)
+
+
+def decision_time(time, clock, output, vdd, start):
+    """Longest delay from a rising clock to the output's 90% (rise) or 10% (fall) after start."""
+    edges = measure.crossings(time, clock, vdd / 2, 1)
+    edges = edges[edges >= start]
+    rises = measure.crossings(time, output, 0.9 * vdd, 1)
+    falls = measure.crossings(time, output, 0.1 * vdd, -1)
+    delays = []
+    for k, edge in enumerate(edges[:-1]):
+        following = np.concatenate([rises[(rises > edge) & (rises < edges[k + 1])],
+                                    falls[(falls > edge) & (falls < edges[k + 1])]])
+        if following.size != 1:
+            raise ModelBenchError(f"decision time: the clock edge at {edge * 1e9:.3f} ns "
+                                  f"gives {following.size} output transitions")
+        delays.append(following[0] - edge)
+    if len(delays) < 2:
+        raise ModelBenchError("decision time: fewer than two decisions")
+    return float(max(delays))
+
+
+# transient check of the pulse responses
+
+CHECK_BITS = 40
+CHECK_CODE = 3
+CHECK_SMALL = 0.125
+
+
+def superpose(pulse, levels, step, unit_interval=UNIT_INTERVAL):
+    """Sum of a_k * p(t - k*UI) on the pulse grid, for levels a_k from t = 0."""
+    per_ui = unit_interval / step
+    if abs(per_ui - round(per_ui)) > 1e-6:
+        raise ModelBenchError("the pulse step must divide the unit interval")
+    per_ui = int(round(per_ui))
+    pulse = np.asarray(pulse, dtype=float)
+    total = np.zeros(pulse.size)
+    for k, level in enumerate(levels):
+        shift = k * per_ui
+        if shift >= pulse.size:
+            break
+        total[shift:] += level * pulse[:pulse.size - shift]
+    return total
+
+
+def transfer(curve, linear):
+    """CTLE output for a linear prediction, held at the end values beyond the curve."""
+    return np.interp(linear, curve["linear_v"], curve["output_v"])
+
+
+def check_pulse(env, pulses, dc):
+    """Transient of the 14 dB front end at one code against the pulse superposition.
+
+    A small copy (1/8 of the swing) checks the linear response alone; the
+    full swing checks it followed by the DC transfer, as the model uses it.
+    """
+    vdd = env["vdd"]
+    bits = prbs7(CHECK_BITS)
+    points = edge_points(bits)
+    lines = deck_head(env, "front end transient against the pulse response")
+    lines.append(f".include {ROOT / 'channel' / 'channel.spice'}")
+    lines += held_clocks() + boost_sources(vdd, CHECK_CODE)
+    for tag, scale in (("full", 1.0), ("small", CHECK_SMALL)):
+        lines += [f"vemfp_{tag} emfp_{tag} 0 pwl(", pwl_text(points, scale) + ")",
+                  f"vemfn_{tag} emfn_{tag} 0 pwl(", pwl_text(points, -scale) + ")"]
+        lines += front_end(tag, "channel", (f"emfp_{tag}", f"emfn_{tag}"), "boostsrc")
+    signals = {f"{side}_{tag}": f"v({side}_{tag})" for side in ("slp", "sln")
+               for tag in ("full", "small")}
+    pulse = np.asarray(pulses["channel_14db"]["codes"][CHECK_CODE])
+    arrival = PULSE_STEP * np.argmax(pulse > 0.1 * pulse.max())
+    stop = arrival + (CHECK_BITS + 2) * UNIT_INTERVAL
+    time, values = run_deck(env, "pulse_check", lines, signals, stop, PULSE_STEP)
+
+    # Skip the first three bits, because the transmitter's first edge leaves
+    # 0 V in half the edge time, which a pulse superposition can't follow.
+    delay = arrival + 3 * UNIT_INTERVAL
+    stop = arrival + CHECK_BITS * UNIT_INTERVAL
+    # the transmitter holds its last level after the pattern
+    levels = [1.0 if bit else -1.0 for bit in bits]
+    levels += [levels[-1]] * 8
+    grid = np.arange(len(pulse)) * PULSE_STEP
+    inside = (grid >= delay) & (grid <= stop)
+    linear = superpose(pulse, levels, PULSE_STEP)[inside]
+    peak = np.max(np.abs(linear))
+    small = np.interp(grid[inside], time, values["slp_small"] - values["sln_small"]) / CHECK_SMALL
+    full = np.interp(grid[inside], time, values["slp_full"] - values["sln_full"])
+    modelled = transfer(dc["codes"][CHECK_CODE], linear)
+    peak = np.max(np.abs(modelled))
+
+    # sampling instants at the pulse's own peak phase
+    per_ui = round(UNIT_INTERVAL / PULSE_STEP)
+    centres = np.arange((np.argmax(pulse) - np.argmax(inside)) % per_ui, linear.size, per_ui)
+    return {
+        "small_max_pct": 100 * float(np.max(np.abs(small - linear)) / np.max(np.abs(linear))),
+        "full_max_pct": 100 * float(np.max(np.abs(full - modelled)) / peak),
+        "full_rms_pct": 100 * float(np.sqrt(np.mean((full - modelled) ** 2)) / peak),
+        "full_centre_mv": 1e3 * float(np.max(np.abs(full - modelled)[centres])),
+    }
+
+
+# latencies from the netlists' clocking
+
+def next_event(after, phase):
+    """First ring phase event later than after that falls on the given phase."""
+    event = after + 1
+    while event % 8 != phase:
+        event += 1
+    return event
+
+
+def latencies(netlist_text, lane_text):
+    """Vote latency (edge sample to its vote flop) and demux latency (dw0 sample to its launch).
+
+    Read from the sampler clocks of the lane top, the first-rank and
+    gathering flops of the demux and the vote flops of the pd.
+    """
+    sampler = {name: int(phase) for phase, name in
+               re.findall(r"^x\w+\s+slp\s+sln\s+ck(\d)\s+([de]\d)\b", lane_text, re.M | re.I)}
+    first = {name: int(phase) for name, phase in
+             re.findall(r"^X\w+\s+([de]\d)\s+ph(\d)\s+r[de]\d\b", netlist_text, re.M | re.I)}
+    gather = {name: int(phase) for name, phase in
+              re.findall(r"^X\w+\s+(r[de]\d)\s+ph(\d)\s+\w+\s+\w+\s+vdd\s+vss\s+demux_dff",
+                         netlist_text, re.M | re.I)}
+    vote = {int(k): int(phase) for k, phase in
+            re.findall(r"^X\w+\s+late(\d)\s+ph(\d)\s+\w+\s+\w+\s+vdd\s+vss\s+pd_dff",
+                       netlist_text, re.M | re.I)}
+    following = {int(k): int(data) for k, data in
+                 re.findall(r"^Xy(\d)\s+re\d\s+re\dn\s+rd(\d)\s", netlist_text, re.M | re.I)}
+    needed = [f"{kind}{k}" for kind in "de" for k in range(4)]
+    if (any(name not in sampler or name not in first for name in needed)
+            or sorted(vote) != [0, 1, 2, 3] or sorted(following) != [0, 1, 2, 3]
+            or "rd0" not in gather):
+        raise ModelBenchError("latency: the netlists' clocking could not be read")
+
+    vote_latencies = set()
+    for k in range(4):
+        edge = sampler[f"e{k}"]
+        before = sampler[f"d{k}"] - (8 if sampler[f"d{k}"] > edge else 0)
+        after = next_event(edge, sampler[f"d{following[k]}"])
+        ready = max(next_event(before, first[f"d{k}"]), next_event(edge, first[f"e{k}"]),
+                    next_event(after, first[f"d{following[k]}"]))
+        vote_latencies.add(next_event(ready, vote[k]) - edge)
+    if len(vote_latencies) != 1:
+        raise ModelBenchError(f"latency: the votes differ ({sorted(vote_latencies)} phases)")
+
+    # dw0 goes through the first rank, the gathering rank and the hold rank on
+    # the rise of ck200 (a ph0), and leaves on the next fall
+    sample = sampler["d0"]
+    ready = next_event(next_event(sample, first["d0"]), gather["rd0"])
+    demux = next_event(ready, 0) + 8 - sample
+    return vote_latencies.pop(), demux
+
+
+# measurement file
+
+RING_JITTER = 1e-12
+JITTER_SOURCE = ("stated, not measured: ngspice transients carry no device noise, so the ring "
+                 "period jitter is taken as 1 ps rms, and the bench transmitter's edges are ideal")
+
+
+def rounded(values):
+    return [float(f"{value:.7g}") for value in values]
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def measure_blocks(env):
+    """Measure every block figure the model needs at the bench's corner, and write the JSON."""
+    vdd, folder = env["vdd"], env["folder"]
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"model bench at {env['corner']}, {vdd:g} V, {env['temp']:g} C", flush=True)
+    cost = {}
+
+    def timed(part, function, *arguments):
+        before = cpu_seconds()
+        result = function(*arguments)
+        cost[part] = cpu_seconds() - before
+        print(f"{part}: {cost[part]:.1f} CPU s", flush=True)
+        return result
+
+    # front end
+    pulses, responses = timed("pulse", measure_pulses, env)
+    dc, common_mode = timed("dc_transfer", measure_dc_transfer, env)
+    check = timed("pulse_check", check_pulse, env, pulses, dc)
+    swing, reach = linear_swing(pulses), transfer_reach(dc)
+    if reach < swing:
+        raise ModelBenchError(f"the DC transfer reaches {reach:.3f} V of linear prediction at "
+                              f"every code, but the pulses sum to {swing:.3f} V")
+
+    # sampler
+    noise = timed("noise", measure_noise, env)
+    decision = timed("decision", measure_decision_time, env, common_mode)
+    offsets = np.random.default_rng(OFFSET_SEED).normal(0.0, OFFSET_SIGMA, 8)
+
+    # ring and pd
+    table = timed("ring_table", measure_ring_table, env)
+    band, fine = locking_code(table)
+    step, voted, demux = timed("vote_step", measure_vote_step, env, {"band": band, "fine": fine})
+    vote_latency, demux_latency = latencies(pathlib.Path(env["netlist"]).read_text(),
+                                            (ROOT / "lane" / "lane.spice").read_text())
+
+    measurements = {
+        "corner": env["corner"], "vdd": vdd, "temp": env["temp"],
+        "unit_interval_s": UNIT_INTERVAL,
+        "pulse": {name: {"step_s": entry["step_s"], "codes": [rounded(c) for c in entry["codes"]]}
+                  for name, entry in pulses.items()},
+        "dc_transfer": {"codes": [{"linear_v": rounded(c["linear_v"]),
+                                   "output_v": rounded(c["output_v"])} for c in dc["codes"]]},
+        "sampler": {
+            "noise_v_rms": noise,
+            "noise_source": (f"model bench .noise run: differential noise at the slicer inputs, "
+                             f"14 dB channel, boost code {NOISE_CODE}, integrated from 1 MHz to "
+                             "25 GHz; the sampler's own latch noise is not included"),
+            "decision_time_s": decision,
+            "offset_sigma_v": OFFSET_SIGMA,
+            "offsets_v": [float(v) for v in offsets],
+            "offset_source": OFFSET_SOURCE,
+        },
+        "ring": {
+            "fine_codes": list(FINE_CODES),
+            "frequency_hz": [[float(f) for f in row] for row in table],
+            "correction": 1.0,
+            "vote_step_hz": float(step),
+            "vote_latency_phases": vote_latency,
+            "window_s": [RING_WINDOW_START, RING_WINDOW_STOP],
+            "source": (f"model bench clock part (ring, clock buffers, bias, the clock gates of "
+                       f"the samplers and flops, lane wire loads), each point from its operating "
+                       f"point, ck0 from "
+                       f"{RING_WINDOW_START * 1e9:g} to {RING_WINDOW_STOP * 1e9:g} ns"),
+        },
+        "jitter": {"ring_period_rms_s": RING_JITTER, "transmitter_rms_s": 0.0,
+                   "source": JITTER_SOURCE},
+        "demux": {"latency_phases": demux_latency, "ck200_delay_s": demux["ck200_delay_s"],
+                  "launch_delay_s": demux["launch_delay_s"]},
+    }
+    (folder / MEASUREMENT_FILE).write_text(json.dumps(measurements))
+
+    # figures
+    for code in (0, 3, 7):
+        curve = dc["codes"][code]
+        level = PULSE_EMF * abs(responses["channel_14db"][code][0])
+        compression = 20 * np.log10(transfer(curve, level) / level)
+        report(f"ctle_compression_db_c{code}", compression)
+        report(f"ctle_gain_c{code}", curve["gain"])
+    report("pulse_peak_mv_c3", 1e3 * max(pulses["channel_14db"]["codes"][3]))
+    report("linear_swing_mv", 1e3 * swing)
+    report("transfer_reach_mv", 1e3 * reach)
+    report("pulse_check_linear_max_pct", check["small_max_pct"])
+    report("pulse_check_full_max_pct", check["full_max_pct"])
+    report("pulse_check_full_rms_pct", check["full_rms_pct"])
+    report("pulse_check_centre_mv", check["full_centre_mv"])
+    report("noise_mv_rms", 1e3 * noise)
+    report("decision_time_ps", 1e12 * decision)
+    report("offset_worst_mv", 1e3 * np.max(np.abs(offsets)))
+    report("ring_table_points", len(BANDS) * len(FINE_CODES))
+    report("ring_low_mhz", table[0][0] / 1e6)
+    report("ring_high_mhz", table[-1][-1] / 1e6)
+    report("vote_band", band)
+    report("vote_fine", fine)
+    report("vote_table_mhz", table_frequency(table, band, fine) / 1e6)
+    report("vote_step_mhz", step / 1e6)
+    report("vote_late_mhz", voted["late"] / 1e6)
+    report("vote_early_mhz", voted["early"] / 1e6)
+    report("vote_latency_phases", vote_latency)
+    report("demux_latency_phases", demux_latency)
+    report("ck200_delay_ps", 1e12 * demux["ck200_delay_s"])
+    report("launch_delay_ps", 1e12 * demux["launch_delay_s"])
+    for part, seconds in cost.items():
+        report(f"cpu_s_{part}", seconds)
+    report("cpu_s_blocks", sum(cost.values()))
+    return measurements
+
+
+# model runs
+
+LOCK_PPM = (300.0, -300.0)
+FAR_STARTS = (0, 3, 7)
+SEED = 1
+_compiled = {}
+
+
+def model_tools():
+    sys.path.insert(0, str(ROOT / "model"))
+    import params
+    import simulate
+    return params, simulate
+
+
+def parameter_file(env, measurements, name):
+    """Write the measurements and their parameter file into the bench folder."""
+    params, _ = model_tools()
+    source = env["folder"] / f"{name}.json"
+    target = env["folder"] / f"{name}.txt"
+    source.write_text(json.dumps(measurements))
+    params.generate(source, target)
+    return target
+
+
+def compiled(env):
+    """The model compiled once into the bench folder."""
+    folder = env["folder"] / "model"
+    if folder not in _compiled:
+        _, simulate = model_tools()
+        print("compiling the model", flush=True)
+        _compiled[folder] = simulate.compile(folder)
+    return _compiled[folder]
+
+
+def run_cases(env, parameters, cases):
+    """Run model cases (dicts of plusargs) two at a time; results in order."""
+    _, simulate = model_tools()
+    vvp = compiled(env)
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(simulate.run, vvp, parameters, dict(case, seed=SEED))
+                   for case in cases]
+        return [future.result() for future in futures]
+
+
+def lock_time(result, stop_us):
+    """Lock time of a run, or its stop time when it never locked."""
+    if result["locked"] == 1:
+        return float(result["lock_time_us"])
+    return float(result.get("simulated_us", stop_us))
+
+
+def train(env, measurements, ppm=0.0, boost_start=3):
+    """Codes that the logic finds on the model at the given offset and start code."""
+    parameters = parameter_file(env, measurements, "train_params")
+    result = run_cases(env, parameters, [{"ppm": ppm, "boost_start": boost_start,
+                                          "channel": "14db", "after_lock_us": 10}])[0]
+    if result["locked"] != 1:
+        raise ModelBenchError(f"training at {ppm:g} ppm from boost {boost_start} never locked")
+    return {"band": int(result["band"]), "fine": int(round(result["fine_average"])),
+            "fine_average": float(result["fine_average"]), "boost": int(result["boost"]),
+            "lock_time_us": float(result["lock_time_us"])}
+
+
+def model_eye(env, measurements, codes, bits, first, count):
+    """Eye of the model's slicer waveform on exactly these bits at the trained boost code."""
+    parameters = parameter_file(env, measurements, "eye_params")
+    bits_file = env["folder"] / "eye_bits.txt"
+    wave_file = env["folder"] / "eye_wave.txt"
+    bits_file.write_text("".join(f"{int(bit)}\n" for bit in bits))
+    if wave_file.exists():
+        wave_file.unlink()
+    result = run_cases(env, parameters, [{"mode": "wave", "bits": bits_file, "wave": wave_file,
+                                          "code": int(codes["boost"]), "channel": "14db"}])[0]
+    if result["bits"] != len(bits):
+        raise ModelBenchError(f"model wave holds {result['bits']} bits, {len(bits)} sent")
+    time, voltage = read_wave(wave_file)
+    eye = measure.eye(time, voltage, list(bits), first, count)
+    return {"height_mv": float(eye["height"]), "width_ui": float(eye["width"])}
+
+
+def read_wave(path):
+    rows = []
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 2:
+            raise ModelBenchError(f"{path}:{number}: {len(fields)} columns, expected 2")
+        try:
+            rows.append([float(fields[0]), float(fields[1])])
+        except ValueError:
+            raise ModelBenchError(f"{path}:{number}: not a number") from None
+    table = np.array(rows)
+    if table.shape[0] < 2 or not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise ModelBenchError(f"{path}: no rising time column of finite values")
+    return table[:, 0], table[:, 1]
+
+
+def main_model(env):
+    measurements = measure_blocks(env)
+    parameters = parameter_file(env, measurements, "model_params")
+    before = cpu_seconds()
+
+    # lock from every boost start code on the 14 dB channel
+    cases = [{"ppm": ppm, "boost_start": code, "channel": "14db", "after_lock_us": 2}
+             for ppm in LOCK_PPM for code in BOOST_CODES]
+    results = run_cases(env, parameters, cases)
+    times = []
+    for case, result in zip(cases, results):
+        time = lock_time(result, 110.0)
+        times.append(time)
+        state = "locked" if result["locked"] == 1 else "never locked, stop time taken"
+        print(f"lock at {case['ppm']:+g} ppm from boost {case['boost_start']}: {time:.2f} us, "
+              f"{state}, band {result['band']} fine {result['fine']} boost {result['boost']}",
+              flush=True)
+    never = sum(result["locked"] != 1 for result in results)
+    if never:
+        print(f"{never} runs never locked; lock_time_us holds their stop time", flush=True)
+
+    # a channel beyond reach, and the 18 dB channel's errors after lock
+    far = [{"ppm": 0.0, "boost_start": code, "channel": "28db"} for code in FAR_STARTS]
+    far_results = run_cases(env, parameters, far + [{"ppm": 0.0, "channel": "18db"}])
+    long = far_results.pop()
+    for case, result in zip(far, far_results):
+        print(f"28 dB from boost {case['boost_start']}: locked {result['locked']}, "
+              f"timeout {result['timeout_raised']}, boost {result['boost']}", flush=True)
+    false_locks = sum(result["locked"] == 1 for result in far_results)
+    timeout = int(all(result["timeout_raised"] == 1 for result in far_results))
+
+    # codes at 0 ppm, where a missed lock is reported rather than raised
+    trained = run_cases(env, parameters, [{"ppm": 0.0, "boost_start": 3, "channel": "14db",
+                                           "after_lock_us": 10}])[0]
+    model_cpu = cpu_seconds() - before
+    if trained["locked"] == 1:
+        print(f"codes at 0 ppm: band {trained['band']}, fine {round(trained['fine_average'])} "
+              f"(average {trained['fine_average']:.2f}), boost {trained['boost']}, "
+              f"lock {trained['lock_time_us']:.2f} us", flush=True)
+    else:
+        print("codes at 0 ppm: never locked", flush=True)
+    if long["locked"] == 1:
+        report("errors_18db", long["prbs_errors"])
+        report("bits_18db", long["prbs_bits"])
+    else:
+        print("18 dB channel: never locked, so errors_18db is not printed", flush=True)
+    report("lock_time_us", max(times))
+    report("false_locks", false_locks)
+    report("timeout_raised", timeout)
+    report("cpu_s_model", model_cpu)

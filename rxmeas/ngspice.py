@@ -1,0 +1,101 @@
+"""Transient runs for the command benches"""
+
+import os
+import pathlib
+import subprocess
+
+from rxmeas.wrdata import read_wrdata
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    """Corner, header and netlist that signoff hands a command bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"missing environment: {' '.join(missing)}")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "folder": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
+    }
+
+
+def code_sources(name, width, value, vdd, step=None, edge=100e-12):
+    """Code bits as the logic's outputs, each a level behind 100 ohm.
+
+    With step = (time, new_value) every bit that changes ramps to its new
+    level over one edge time from that instant, as a flop bank would.
+    """
+    lines = []
+    for bit in range(width):
+        level = vdd if (value >> bit) & 1 else 0.0
+        if step is None:
+            lines.append(f"v{name}{bit} {name}{bit}_drv 0 {level:g}")
+        else:
+            at, after = step
+            final = vdd if (after >> bit) & 1 else 0.0
+            lines.append(f"v{name}{bit} {name}{bit}_drv 0 "
+                         f"pwl(0 {level:g} {at:g} {level:g} {at + edge:g} {final:g})")
+        lines.append(f"r{name}{bit} {name}{bit}_drv {name}{bit} 100")
+    return lines
+
+
+def run_deck(env, name, lines, signals, stop, step):
+    """Write and run one transient deck; return time and the signals written by wrdata.
+
+    The solver options come from the corner header, and signoff's .spiceinit
+    (SPICE_USERINIT_DIR) sets one thread. A run whose operating point
+    fails is repeated once with a lower shunt resistance on every node, which
+    only eases the Newton start.
+    """
+    before = os.times()
+    for shunt in ("1e12", "1e10"):
+        result, data = run_once(env, name, lines, signals, stop, step, shunt)
+        if "operating point could not be simulated" not in result.stdout:
+            break
+        print(f"{name}: operating point failed with rshunt={shunt}", flush=True)
+    failure = [line for line in result.stdout.splitlines()
+               if line.lower().startswith("error") or "aborted" in line.lower()]
+    if result.returncode != 0 or failure:
+        raise BenchError(f"{name}: ngspice failed: {' | '.join(failure[:5]) or result.returncode}")
+    after = os.times()
+    spent = (after.children_user + after.children_system
+             - before.children_user - before.children_system)
+    print(f"{name}: done in {spent:.0f} CPU s, {after.children_user + after.children_system:.0f} s "
+          "of ngspice so far", flush=True)
+    return read_wrdata(data, list(signals))
+
+
+def run_once(env, name, lines, signals, stop, step, shunt):
+    folder = env["folder"]
+    deck = folder / f"{name}.sp"
+    data = folder / f"{name}.dat"
+    log = folder / f"{name}.log"
+    vectors = " ".join(signals.values())
+    lines = lines + [
+        f".tran {step:g} {stop:g}",
+        # A shunt on every node (1 Tohm, 10 Gohm on the retry) lets the operating
+        # point converge where the latches and the ring's balanced point stall it.
+        f".options rshunt={shunt}",
+        f".save {vectors}",
+        ".control",
+        "set wr_vecnames=0",
+        "run",
+        f"wrdata {data} {vectors}",
+        ".endc",
+        ".end",
+    ]
+    deck.write_text("\n".join(lines) + "\n")
+    if data.exists():
+        data.unlink()
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(result.stdout)
+    return result, data

@@ -1,0 +1,144 @@
+# Model bench
+
+The model bench measures every analog figure that the real-number model needs at one corner, writes them as a measurement JSON, turns that into the model's parameter file and then trains the logic on the model. Every figure comes from an ngspice run of the slice's own subcircuits through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the model at ss is the model of the ss netlist. The lane bench calls the same measurement and training functions before it simulates the transistor lane.
+
+You run it one corner at a time with
+
+    signoff sim signoff/rx.toml model --corner tt
+
+which calls `benches/slice.py model` and so `main_model` in `benches/model.py`. The run folder `build/signoff/rx.sim.model/spec/model/CORNER/` keeps every deck, log and data file, `measurements.json`, the parameter file `model_params.txt` and the compiled model.
+
+## Block measurements
+
+| Part | Circuit | Run | Result in the JSON |
+|---|---|---|---|
+| Pulse responses | bench transmitter (50 Ω a side, 200 fF pad, 100 nF coupling), each channel, rx_pad, rx_term, bias, ctle, eight samplers (four in evaluate, four in reset) and the lane's wire loads on inp, inn, slp and sln | one deck with all three channels, `.ac` per boost code from 12.5 MHz to 25.6 GHz in 12.5 MHz steps, and one point at 1 MHz | `pulse`: slicer-input response to one UI of 0.8 V differential EMF with 80 ps (20 to 80%) edges, 4096 samples at UI/32 |
+| DC transfer | the same receiver, driven from 50 Ω a side at the termination's own common mode | `.dc` of each side's EMF over ±1.2 V (±2.4 V differential) in 10 mV steps, per code | `dc_transfer`: output against G0 times the CTLE input, G0 fitted within ±12 mV |
+| Pulse check | 14 dB front end at code 3, twice: full swing and 1/8 swing | 40 bits of PRBS7, transient | printed only |
+| Noise | 14 dB front end at code 3 | `.noise` at slp−sln, 1 MHz to 25 GHz | `sampler.noise_v_rms` |
+| Decision time | one sampler, 250 Ω source at the CTLE output common mode, clock through two inverters | ±20 mV that alternates every 2.5 ns clock cycle | `sampler.decision_time_s`, clock at vdd/2 to q at 90% (rise) or 10% (fall), the longer |
+| Offsets | none | drawn | `sampler.offsets_v`: eight draws of sigma 5.7 mV with numpy seed 7 |
+| Ring table | clock part of the lane: ring, four clock buffers, bias from the 50 µA bench current, codes through 100 Ω, the lane's wire loads, and the clock gates of the samplers, pd flops and demux flops on their phases | 16 bands at fine codes 0, 64 and 127, each from its own operating point to 31.25 ns, in two decks that run side by side | `ring.frequency_hz`, from ck0 between 20 ns and 31 ns |
+| Vote step | clock part with the real pd (pd_en high) and the real demux on real samplers | two runs to 16 ns with the first-rank inputs of the pd held through 100 Ω so that every leg votes late, or every leg votes early | `ring.vote_step_hz` = (f_late − f_early)/8, between 8 ns and 16 ns |
+| Demux timing | the same two runs, with the slicer data toggled every 6.3 ns | from the first run | `demux.ck200_delay_s` (ph0 to either ck200 edge, mean) and `demux.launch_delay_s` (ck200 fall to any dw or ew edge, longest) |
+| Latencies | `lane/lane.spice` and the corner's netlist | read from the flops' clock pins | `ring.vote_latency_phases`, `demux.latency_phases` |
+
+The DC sweep must cover every linear slicer voltage the model can reach. The bench sums the magnitudes of each pulse's cursors at its worst phase (`linear_swing_mv`) and stops with an error when the linear prediction that the DC transfer covers at every code (`transfer_reach_mv`) is smaller, because the model holds the transfer at its end values and would clip the waveform without a warning.
+
+The quiet window of 20 ns to 31 ns is exported as `RING_WINDOW_START` and `RING_WINDOW_STOP`, and the lane bench measures its quiet whole-lane run in the same window before it sets `ring.correction`. The model bench itself writes a correction of 1.
+
+Two of the JSON's figures are stated rather than measured. ngspice transients carry no device noise, so the ring period jitter is stated as 1 ps rms and the bench transmitter's random jitter as 0, and `jitter.source` says so. The sampler noise is the front end's noise at the slicer inputs only. A `.noise` run can't see the StrongARM while it integrates, because at clk high its latch rests resolved and its pair passes about 1% of the input to its drains.
+
+The vote latency follows an edge sample through its first-rank flop and the first-rank flops of the data bits on either side to the vote flop that is clocked next (9 phases for every leg). The demux latency follows dw0 through its first rank, the gathering rank and the hold rank on the next rising ck200 to the following fall (24 phases). Both are structural and need no simulation.
+
+The vote step is measured at the code the logic would settle on, the band whose interpolated code for 400 MHz lies nearest mid-scale. At the measured point nearest 400 MHz (band 12, fine 0 at tt) the step read 1.84 MHz, against 1.50 MHz at band 9, fine 77, because the ring's gain from ctl current depends on the band.
+
+## Model runs
+
+After the measurements, the bench writes `model_params.txt` with `model/params.py`, compiles the model and the logic once into the run folder, and runs these cases with seed 1, two at a time:
+
+| Case | Runs | Figure |
+|---|---|---|
+| 14 dB channel at +300 and −300 ppm from every boost start code 0 to 7 | 16 | `lock_time_us`, the worst. A run that never locks counts with its stop time (110 µs), and a line says so |
+| 28 dB channel at 0 ppm from boost 0, 3 and 7 | 3 | `false_locks`, the runs in which lock rose, and `timeout_raised`, 1 only if every run raised the time-out flag |
+| 18 dB channel at 0 ppm from boost 3 | 1 | `errors_18db` and `bits_18db` after lock, printed only when the run locks |
+| 14 dB channel at 0 ppm from boost 3 | 1 | the codes found, printed as a line |
+
+A model assertion, a crash, a line the wrapper can't parse or a missing result stops the bench with a non-zero exit.
+
+`train(env, measurements, ppm, boost_start)` runs the 0 ppm case on the measurements it is given and returns the band, the boost, the time-averaged fine code and that code rounded. `model_eye(env, measurements, codes, bits, first, count)` writes the model's slicer waveform for exactly those bits at the trained boost code and folds it with `rxmeas.measure.eye`. The lane bench uses both.
+
+## Figures
+
+Every figure is printed as `name = value` and reaches signoff as `model.NAME`.
+
+| Figure | Meaning |
+|---|---|
+| lock_time_us, false_locks, timeout_raised, errors_18db | the rows above |
+| ctle_gain_cN, ctle_compression_db_cN | G0 of code N from the CTLE inputs, and the DC transfer's compression at the full swing's low-frequency level behind the 14 dB channel (N = 0, 3, 7) |
+| pulse_peak_mv_c3 | peak of the 14 dB pulse response at code 3 |
+| linear_swing_mv, transfer_reach_mv | largest linear slicer voltage of any pattern, and the range the DC transfer covers at every code |
+| pulse_check_linear_max_pct | largest difference of the 1/8-swing transient from the pulse superposition, in % of its peak |
+| pulse_check_full_max_pct, pulse_check_full_rms_pct, pulse_check_centre_mv | full-swing transient against the superposition followed by the DC transfer: largest and rms difference, and the largest difference at the pulse's peak phase |
+| noise_mv_rms, decision_time_ps, offset_worst_mv | sampler figures |
+| ring_table_points, ring_low_mhz, ring_high_mhz | table size, band 0 at fine 0 and band 15 at fine 127 |
+| vote_band, vote_fine, vote_table_mhz, vote_step_mhz, vote_late_mhz, vote_early_mhz | the vote step and its runs |
+| vote_latency_phases, demux_latency_phases, ck200_delay_ps, launch_delay_ps | pd and demux timing |
+| cpu_s_PART, cpu_s_blocks, cpu_s_model | CPU seconds of each part |
+
+## Results
+
+All figures are schematic figures (transistor netlists with estimated wire loads) from `signoff sim signoff/rx.toml model --corner CORNER`, and the lock figures are model figures on those measurements.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_time_us (limit 50) | 33.83 | 31.12 | 32.94 |
+| false_locks (limit 0) | 0 | 0 | 0 |
+| timeout_raised (at least 1) | 1 | 1 | 1 |
+| errors_18db, in bits_18db | 0 in 16057 | 0 in 16041 | 0 in 16057 |
+| codes at 0 ppm (band, fine, boost) | 9, 72, 1 | 12, 63, 0 | 6, 71, 2 |
+| ctle_gain_c3 | 1.213 | 1.200 | 1.217 |
+| ctle_compression_db_c0, c3 | −1.52, −0.38 | −1.40, −0.39 | −1.57, −0.37 |
+| pulse_peak_mv_c3 | 369.4 | 402.0 | 333.7 |
+| linear_swing_mv, transfer_reach_mv | 622.8, 914.4 | 610.6, 972.0 | 622.4, 862.6 |
+| pulse_check_linear_max_pct | 2.06 | 1.83 | 2.23 |
+| pulse_check_full_max_pct, rms | 9.53, 2.56 | 9.12, 2.63 | 9.76, 2.31 |
+| pulse_check_centre_mv | 18.3 | 19.6 | 15.7 |
+| noise_mv_rms | 0.674 | 0.741 | 0.604 |
+| decision_time_ps | 378.5 | 540.8 | 275.1 |
+| ring_low_mhz, ring_high_mhz | 259.94, 567.61 | 225.85, 510.39 | 296.75, 619.47 |
+| vote code (band, fine), vote_table_mhz | 9, 72, 400.22 | 12, 63, 400.11 | 6, 71, 399.76 |
+| vote_step_mhz | 1.519 | 1.505 | 1.603 |
+| ck200_delay_ps, launch_delay_ps | 305.1, 323.9 | 436.4, 460.6 | 218.1, 225.8 |
+
+The full-swing check shows the limit of a linear response followed by a static transfer. Near the bit centres the model lies within 18 mV of the transistor front end (about 4% of the swing), but at the transitions it differs by up to 9.5% of the peak, because the CTLE's compression at the data edges is not the compression of a DC level.
+
+## Cost
+
+CPU seconds a corner, measured while the machine was shared with other runs (load averages of 4 to 11 on 8 cores), which makes a run up to about 1.5 times slower than on an idle machine. The two table decks and the model runs go two at a time, so a corner takes about 8 to 12 minutes of wall time.
+
+| Part | tt | ss | ff |
+|---|---|---|---|
+| pulse responses | 23 | 25 | 20 |
+| DC transfer | 6 | 13 | 7 |
+| pulse check | 15 | 25 | 17 |
+| noise | 1 | 1 | 1 |
+| decision time | 2 | 3 | 2 |
+| ring table, 48 points | 328 | 447 | 388 |
+| vote step and demux timing | 52 | 73 | 68 |
+| block measurements | 426 | 588 | 502 |
+| model: 21 runs (lock, time-out, 18 dB and 0 ppm) | 135 | 172 | 133 |
+| whole bench | 561 (9.4 minutes) | 761 (12.7 minutes) | 636 (10.6 minutes) |
+
+The ring table dominates. Each point must start from its own operating point and run to 31.25 ns, because the period still lengthens by about 400 ppm over the first 30 ns and the lane measures the same window.
+
+## Circuit fault
+
+`tests/faults/pd_legs_crossed.patch` crosses up and dn inside `pd_leg`, so that every leg steers its source into ctl on an early vote. In a copy of the project with the patch applied, the model bench at tt measures:
+
+| Figure | Clean | With the fault |
+|---|---|---|
+| vote_step_mhz | 1.519 | −1.512 |
+| lock_time_us (limit 50) | 33.83 | 110.04, no run locked |
+| false_locks, timeout_raised | 0, 1 | 0, 1 |
+| errors_18db | 0 | not printed, no lock |
+
+Each leg now pushes the ring away from the data, so none of the 16 lock runs locks and each one counts with its stop time. The fault is caught by the lock_time row through the measured vote step alone, because the ring table does not contain the pd. The faulted bench took 1056 CPU s at tt, 412 s of it in model runs that never lock and run to their stop time.
+
+## Failures and fixes
+
+The first pulse responses carried a baseline of about −6 mV over the whole 80 ns window. The board couplings block DC, and a zero at the DC bin of the inverse FFT spreads the pulse's whole area over the window. The coupling corner lies near 30 kHz, far below the 12.5 MHz grid, so the bench now takes the response's magnitude at 1 MHz for the DC bin, and the tail at the end of the window fell from 6 mV to below 0.3 mV.
+
+The first DC sweep held the source's common mode at 0 V, and the 50 Ω source pulled the termination's common mode from 0.84 V to 5 mV. The bench now opens the source resistors for an operating point, reads the termination's common mode and sets the source's common mode to it before the sweep.
+
+A `.noise` run of a sampler in evaluate reads its resolved latch, where the pair passes 1.1% of the slicer voltage to its drains (4.6% with the clock held at vdd/2), and gave an input-referred figure of 4 to 27 mV that describes no real decision. The sampler noise is therefore the front end's noise at the slicer only, and the source line in the JSON says that the latch noise is left out.
+
+Four ring points as four instances in one deck cost 100 CPU s against 64 s as four runs, and moved the frequency by 80 ppm, because every instance then takes the time steps of all of them. The points now run one at a time from a `.control` loop that alters the code sources.
+
+A point run from a `.control` loop read 100 ppm below the same point run through `rxmeas.ngspice.run_deck`, whose decks carry a node shunt of 1 TΩ. The table decks now carry the same shunt, which leaves 29 ppm between the two.
+
+With real samplers on every phase, the 48 points took 1109 CPU s at tt on the loaded machine, 60% of it in the samplers. The clock gates of each sampler (its 3 µm tail switch and four 0.6 µm precharge devices) now stand in for it. The table then moved by 43 ppm at band 0 and 14 ppm at band 15 and took 456 CPU s under the same load. The remaining difference to the whole lane is carried by the lane bench's correction.
+
+The first transient check read 5.1% of the peak at 1/8 swing, all of it at the first arriving bit. The bench transmitter's first edge leaves 0 V and takes half the edge time, which a superposition of whole pulses can't follow. The check now starts three bits after the first arrival and reads 2.1%.
+
+The training case at 0 ppm first raised an error when it did not lock, so a faulted run would have printed no lock time and the fault would have counted as a crash. A case that does not lock is now a result: the lock time of a run that never locks is its stop time, and the 0 ppm codes line says that it never locked. Only `train`, which the lane bench needs for its codes, still stops on a missed lock.
