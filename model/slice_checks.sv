@@ -36,9 +36,12 @@ module slice_checks (
     else if (released < SETTLE_CYCLES) released <= released + 1;
 
   // Check the ports for unknown values
+  // Each port is tested on its own, because Icarus 13 can report a concatenation
+  // of input ports as unknown while every part is known.
   always @(posedge ref_clk)
     if (rst_n && released >= SETTLE_CYCLES) begin
-      if ($isunknown({band, fine, boost, pd_en, lock, timeout}))
+      if ($isunknown(band) || $isunknown(fine) || $isunknown(boost) ||
+          $isunknown(pd_en) || $isunknown(lock) || $isunknown(timeout))
         fail($sformatf("unknown code or flag: band %b fine %b boost %b pd_en %b lock %b timeout %b",
                        band, fine, boost, pd_en, lock, timeout));
       if ($isunknown(word_clk)) fail("word_clk is unknown");
@@ -51,7 +54,7 @@ module slice_checks (
 
   // Check the codes against their ranges
   always @(band or fine or boost)
-    if (rst_n && released >= SETTLE_CYCLES && !$isunknown({band, fine, boost}) &&
+    if (rst_n && released >= SETTLE_CYCLES && !$isunknown(band) && !$isunknown(fine) && !$isunknown(boost) &&
         (band > 15 || fine > 127 || boost > 7))
       fail($sformatf("code out of range: band %0d fine %0d boost %0d", band, fine, boost));
 
