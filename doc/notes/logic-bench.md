@@ -1,0 +1,116 @@
+# Logic bench
+
+The logic bench runs the receive logic inside the real-number slice model and checks it against the rules of the design review. `tb/logic_tb.sv` instantiates `slice_model`, which contains `rx_logic` unchanged, and drives the model's register bus (`register_bus`). The model closes the analog loops around the logic (samplers, proportional path, ring and demux), so the sequencer, the integral path, the CTLE adaptation and the PRBS7 checker run as they will on the chip, from the reference clock and the ck200, dw and ew that the model makes. The model reads its parameters from `model/params/tt.txt`, which `model/params.py` generates from the measurements of the model bench's tt run.
+
+## Running the bench
+
+Run every case with
+
+    python3 benches/logic.py
+
+or through signoff with `signoff sim signoff/rx.toml logic`. The bench compiles `rtl/*.sv`, `model/*.sv` and `tb/logic_tb.sv` with `iverilog -g2012`, runs the reset test `tb/reset_tb.sv`, and then runs each case as its own simulation:
+
+    vvp -n logic_tb.vvp +params=model/params/tt.txt +case=lock_plus300
+
+It works in `$SIGNOFF_DIR` when signoff sets it, and in a new temporary folder otherwise, and leaves one log a case there (`case_NAME.log`). You can give another parameter file with `--params FILE`, run a few cases with `--case NAME` (repeated), and run cases side by side with `--jobs N`. CI runs them one after another on one core.
+
+The bench prints one line a case as it finishes, then these lines:
+
+| Line | Meaning |
+|---|---|
+| `case NAME: pass` or `case NAME: FAIL (reason)` | verdict of one case |
+| `miss = NAME` | a case that failed, once for each |
+| `failures = N` | failed checks over all cases, including the model's own assertions |
+| `cases = N` | cases run |
+| `reset_unknown_bits = N` | output bits of `rx_logic` that are x or z after reset, from `tb/reset_tb.sv` |
+
+In a case log every failed check is a line that begins with `FAIL`, and every assertion of the model a line that begins with `ASSERTION`. Both count in `failures`. A failed case stays in the count and is listed as a miss. The bench exits with an error, and prints no figures, on a compile error, a simulation that exits with a non-zero status (a `$fatal`, such as a parameter file that is missing or does not load), a case log without exactly one verdict for its own case, a log that stops before its last line (`end of case NAME`), a verdict that disagrees with the log's `FAIL` lines, or a reset log without exactly one count. `tests/test_logic_bench.py` tests this parsing.
+
+## Conditions common to the cases
+
+Every case holds `rst_n` low for 50 ns, waits four reference cycles, writes `BOOST_START` and then `CONTROL` = 0x000F (enable, restart, PRBS enable and PRBS clear). Times are taken from that write. The transmitter sends PRBS7 over the 14 dB channel at 0 ppm, with the model's fixed seeds and the reference starting at phase 0, unless the case says otherwise.
+
+| Check | Rule |
+|---|---|
+| Lock | the lock port rises within 50 µs of the restart, and the time-out never rises on the way |
+| Lock time register | `LOCK_TIME` is within 0.1 µs of the rise seen on the port |
+| Error-free bits | the testbench seeds its own PRBS7 checker from the first seven bits of the word port after lock and compares every later bit. Both its count and the logic's `PRBS_ERRORS`, cleared at lock, must read 0, `PRBS_WORDS` must show the checker in sync, and lock must hold until the count is reached |
+| Refusal | a case that must not lock is decided when the sequencer goes from check back to band (a check failed twice) or when the time-out rises, whichever comes first, within 110 µs. Lock must not rise before then |
+| Unknown values | every output port is tested for x and z on every reference cycle after reset, and the word port on every word clock while it is counted |
+
+The sequencer state, the converged flag and the decision count are read from `STATUS`, which the register bus addresses whenever it is idle.
+
+A dead line is made by setting the transmitter amplitude to 0 and moving every sampler threshold 20 mV down, so that every sampler decides 1. That is the dead line of DR-10, whose CTLE settles at its own offset and gives no transition, no vote and no invalid edge. A line at exactly 0 V would instead give the fixed pattern of the eight sampler offsets, which has transitions and invalid edges, and which check refuses for its invalid edges alone.
+
+## Cases
+
+| Case | Review item | Set-up | Pass rule |
+|---|---|---|---|
+| lock_plus300, lock_minus300 | DR-3 | +300 or −300 ppm, boost start 3 | lock, lock time register, 16384 bits error-free |
+| reacquire | | lock, 4096 bits, then a restart by register | lock falls within 1 µs of the restart and the band search starts within 1 µs, lock again within 50 µs, 4096 bits error-free |
+| channel_28db | DR-1 | 28 dB channel, boost start 0 | the time-out rises within 105 µs, lock never rises |
+| ring_slow | | ring scale set so that the top of the table is 360 MHz (0.9 × 400 MHz) | the time-out rises within 105 µs, lock never rises |
+| boost_zero | DR-1 | boost start 0 | lock, 4096 bits error-free |
+| boost_converged | DR-11 | lock from boost 3, then a restart from the code held at lock | lock again, 4096 bits error-free |
+| loss_locked | DR-10 | lock, 4096 bits, then a dead line | lock falls within 5 µs, then refusal |
+| loss_track | DR-10 | boost start 0; the line dies as soon as `STATUS` shows a converged adaptation in track or check | refusal |
+| dead_reacquire | DR-10 | lock, a dead line, then a restart by register | lock falls within 1 µs, then refusal |
+| overrides | DR-7 | sequencer idle (`CONTROL` = 0x0004), ring scaled to about 373 MHz at band 7 fine 63, so the word clock walks across the reference; band 7 and 8, fine 63 and 64, boost 3 and 4 written in turn | each field is written at each of 16 word clock phases in both directions; on every change of a code port every port shows the old or the new value; the port shows the new value within 64 reference cycles |
+| offset_plus2000_phaseK, offset_minus2000_phaseK | DR-3 | ±2000 ppm, reference start phase K/16 | lock, 8192 bits error-free |
+| offset_plus6000_phaseK, offset_minus6000_phaseK | DR-3 | ±6000 ppm, reference start phase K/16 | refusal |
+| fine_rail | DR-4 | lock, 4096 bits, then the ring table is moved toward the nearer rail by 0.1% every 0.25 µs, and by 0.01% every 0.5 µs for the last four codes | the fine code reaches 0 or 127 with lock held, lock falls within 2 µs of that and the band search starts within 1 µs more |
+| adapt_zero, adapt_seven | DR-9 | boost start 0 or 7 | lock, five locked decisions within 40 µs, the boost code turns back at most once, and it holds over the last two decisions |
+
+The write phase of the overrides case is measured, not assumed. The testbench times the reference edge that takes each write against the last rising edge of the word clock and picks the next write for a phase not yet covered. Note that in a zero-delay simulation a bit-by-bit crossing would show only the old or the new value as well, so the case checks the values and the latency of the handshake at every phase, not the structure of the synchroniser.
+
+The four offsets start from four reference phases each (K = 0, 4, 8, 12 for +2000 ppm, 1, 5, 9, 13 for −2000 ppm, 2, 6, 10, 14 for +6000 ppm and 3, 7, 11, 15 for −6000 ppm), so that together they start from every one of the 16 phases once. At 2000 ppm the phase between ck200 and the reference turns once every 2.5 µs, so every window of check already meets many relative phases, and a run at each phase of each offset would take four times as long for little more.
+
+## Run time
+
+The 30 runs simulate about 1.4 ms in all. The unreachable cases run to their time-out (101 µs each), and the others stop as soon as their rule is decided. A full run takes about 200 s of CPU on one core, and the reset test less than a second.
+
+## Results
+
+Model, with the committed `model/params/tt.txt`, `python3 benches/logic.py --jobs 2`:
+
+| Case | Result | Figures |
+|---|---|---|
+| lock_plus300 | pass | lock at 30.32 µs (band 9, fine 72, boost 1), 16393 bits without error |
+| lock_minus300 | pass | lock at 30.32 µs, 16393 bits without error |
+| reacquire | pass | lock again 30.32 µs after the restart |
+| channel_28db | pass | time-out at 100.02 µs, no lock |
+| ring_slow | pass | ring scale 0.634, time-out at 100.02 µs, no lock |
+| boost_zero | pass | lock at 30.32 µs at boost 2 |
+| boost_converged | pass | converged code 1, lock again at 28.48 µs |
+| loss_locked | pass | lock falls 3.46 µs after the cut, check refused by 77.0 µs |
+| loss_track | pass | line cut in track at 25.10 µs, check refused by 35.4 µs |
+| dead_reacquire | pass | check refused 9.9 µs after the restart |
+| overrides | FAIL, listed miss | one model assertion, see below |
+| fine_rail | pass | fine code 127 at 65.57 µs, band search 0.09 µs later |
+| adapt_zero | pass | boost 0, 1, 2, then held |
+| adapt_seven | pass | boost 7 down to 1 in track, then held |
+| offset_plus2000 (4 phases) | pass | lock at 30.23 to 30.32 µs, 8201 bits without error, ring count 1026 to 1027 |
+| offset_minus2000 (4 phases) | pass | lock at 30.25 to 30.30 µs, 8201 bits without error, ring count 1022 |
+| offset_plus6000 (4 phases) | pass | check refused by 35.4 µs, ring count 1030 |
+| offset_minus6000 (4 phases) | pass | check refused by 35.5 µs, ring count 1018 |
+
+The bench printed `failures = 1`, `cases = 30` and `reset_unknown_bits = 0`.
+
+## Failures found
+
+The overrides case fails on an assertion of the model, not of the logic. `model/slice_checks.sv` tests `$isunknown` of a concatenation of its input ports (band, fine, boost, pd_en, lock and timeout), and in Icarus 13 that expression can read 1 while every part is known. The assertion prints known values (`band 0111 fine 0111111 boost 011 pd_en 0 lock 0 timeout 0`). The testbench's own test of every port, one port at a time, finds no unknown value in the same run, and with the model's test split into one `$isunknown` a port the case passes. The case stays a listed miss until the model makes that change.
+
+The first fine_rail case could not tell whether the rail test worked. It moved the ring table by a steady 0.1% every 0.25 µs, and by the time the fine code reached the rail a lock window had already gone bad, so with the rail test removed from the logic lock still fell at the same moment, on two bad windows. The case now takes the last four codes at 0.01% every 0.5 µs, so the loop reaches the rail in lock and only the rail test can drop it.
+
+## Planted fault
+
+`tests/faults/logic_check_transitions.patch` removes the minimum transition count from the check of `rtl/sequencer.sv`, a slip that leaves check with the other lock tests only. Applied to a copy of the project, it makes loss_track fail. The line is cut at 25.10 µs and lock rises on the dead line at 30.43 µs, which is the failing case of the review. The full bench then reports `failures = 2` with `miss = loss_track` and `miss = overrides`, against `failures = 1` on the clean copy, which passes loss_track. loss_locked and dead_reacquire still pass with the fault, because after a return to band a dead line never makes an adaptation decision, so check refuses it on the adaptation test as well.
+
+Other slips were tried on copies in the same way, with the committed parameters, and each was caught:
+
+| Slip | Case that fails |
+|---|---|
+| frequency window of check widened to \|N − 1024\| ≤ 30 | offset_plus6000_phase2 and offset_minus6000_phase3 lock at 30.35 µs |
+| Alexander vote sense swapped in the integral path | lock_plus300 and boost_zero have no lock within 50 µs |
+| fine code rail removed from the locked tests | fine_rail holds lock at the rail for 2 µs |
+| two-decision rule of the adaptation removed | adapt_seven steps from boost 1 to 2 on one decision, in the last two locked decisions |
