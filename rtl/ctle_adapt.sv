@@ -220,9 +220,12 @@ module ctle_adapt (
             if (up && boost == 3'd7)
                 beyond <= 1'b1;
 
+            // Take no marginal decision at the top code as convergence, because a
+            // channel beyond reach can read inside the margin there with its eye shut.
             if (direction == NONE) begin
-                converged <= 1'b1;
-                streak    <= NONE;
+                if (boost != 3'd7)
+                    converged <= 1'b1;
+                streak <= NONE;
             end else if (!converged) begin
                 if (last_step != NONE && direction != last_step) begin
                     converged  <= 1'b1;

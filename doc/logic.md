@@ -124,7 +124,7 @@ A decision is applied as follows:
 
 - Before convergence, the code steps up or down by one on every decision outside the margin.
 - A decision against the direction of the last step is a reversal. The code holds where it is, and the adaptation counts as converged.
-- A decision inside the margin also counts as converged, at any code.
+- A decision inside the margin also counts as converged, at any code below the top. At code 7 it does not, because a channel beyond reach can read inside the margin there while its eye is shut (a 28 dB run at +300 ppm from code 7 read 0.059 against the 1/16 margin and locked with 235 errors in 16000 bits). A channel that needs exactly code 7 therefore locks only after a reversal there.
 - A down decision at code 0 counts as converged.
 - After convergence, a step needs two decisions of the same sign in a row, and it never goes back to the code on the other side of the last reversal or step. The code therefore cannot dither between the two codes around the optimum.
 - An up decision at code 7 sets beyond, which holds until the next entry to band.
