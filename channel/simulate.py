@@ -142,15 +142,23 @@ def cursors(time, pulse, post=3):
     return pulse[peak], peak_time, np.interp(later, time, pulse)
 
 
-def compare_pulses(time, simulated, predicted, amplitude_tolerance=0.02,
-                   time_tolerance=10e-12):
-    """True when peak, peak time and three post-cursors agree.
+def pulse_difference(time, simulated, predicted, start=0.0, stop=PULSE_STOP):
+    """Largest difference of two pulse responses over the window, as a fraction of the peak."""
+    time = np.asarray(time, dtype=float)
+    simulated = np.asarray(simulated, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if time.size < 2 or simulated.shape != time.shape or predicted.shape != time.shape:
+        raise ValueError("pulses must be sampled on the same time points")
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise ValueError(f"pulse covers {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns, "
+                         f"not {start * 1e9:g} to {stop * 1e9:g} ns")
+    inside = (time >= start) & (time <= stop)
+    peak = simulated[inside].max()
+    if not np.isfinite(peak) or peak <= 0:
+        raise ValueError("the simulated pulse has no positive peak")
+    return float(np.abs(simulated[inside] - predicted[inside]).max() / peak)
 
-    Amplitudes are compared within a fraction of the simulated peak.
-    """
-    peak_s, when_s, post_s = cursors(time, simulated)
-    peak_p, when_p, post_p = cursors(time, predicted)
-    limit = amplitude_tolerance * peak_s
-    return (abs(peak_s - peak_p) <= limit
-            and abs(when_s - when_p) <= time_tolerance
-            and bool(np.all(np.abs(post_s - post_p) <= limit)))
+
+def compare_pulses(time, simulated, predicted, tolerance=0.02):
+    """True when the pulses agree within a fraction of the simulated peak at every point."""
+    return pulse_difference(time, simulated, predicted) <= tolerance

@@ -86,7 +86,11 @@ def channel_delay(time, differential, bits, unit_interval=UNIT_INTERVAL,
 
 
 def eye_openings(time, differential, bits, delay, first, count, unit_interval, phases):
-    """Opening, min(ones) - max(zeros), from half a UI before to half a UI after bit k."""
+    """Opening about 0 V at each phase, from half a UI before to half a UI after bit k.
+
+    At each phase the opening is twice the distance from 0 V to the nearest
+    trace, ones above and zeros below; a trace on the wrong side makes it negative.
+    """
     bits = np.asarray(bits[first:first + count])
     starts = (first + np.arange(count)) * unit_interval + delay
     offsets = np.arange(-(phases // 2), phases + phases // 2) * unit_interval / phases
@@ -94,7 +98,7 @@ def eye_openings(time, differential, bits, delay, first, count, unit_interval, p
     ones, zeros = samples[bits == 1], samples[bits == 0]
     if len(ones) == 0 or len(zeros) == 0:
         raise MeasurementError("the window needs both ones and zeros")
-    return ones.min(axis=0) - zeros.max(axis=0)
+    return 2 * np.minimum(ones.min(axis=0), -zeros.max(axis=0))
 
 
 def longest_run(flags):
@@ -105,17 +109,20 @@ def longest_run(flags):
     return best
 
 
-def eye(time, differential, bits, first, count, unit_interval=UNIT_INTERVAL, phases=64):
-    """Eye height (mV), eye width (UI) and correlation delay over bits first .. first+count-1.
+def eye(time, differential, bits, first, count, unit_interval=UNIT_INTERVAL, phases=64,
+        delay=None):
+    """Eye height (mV) and width (UI) about 0 V, and the delay, over bits first .. first+count-1.
 
     Each bit is classified by its own sent value over two UI around its start
     plus the delay, so an eye that straddles the fold boundary stays in one piece.
+    The delay is the correlation delay unless given.
     """
     time = np.asarray(time, dtype=float)
     differential = np.asarray(differential, dtype=float)
     if first < 0 or first + count > len(bits) or count < 2:
         raise MeasurementError(f"window of {count} bits from {first} is outside the sent bits")
-    delay = channel_delay(time, differential, bits, unit_interval)
+    if delay is None:
+        delay = channel_delay(time, differential, bits, unit_interval)
     check_window(time, (first - 0.5) * unit_interval + delay,
                  (first + count + 1.5) * unit_interval + delay)
     openings = eye_openings(time, differential, bits, delay, first, count,
@@ -125,6 +132,34 @@ def eye(time, differential, bits, first, count, unit_interval=UNIT_INTERVAL, pha
         "width": min(longest_run(openings > 0), phases) / phases,
         "delay": delay,
     }
+
+
+def fold_start(stretch, delay, count, unit_interval=UNIT_INTERVAL):
+    """First sent bit of an eye fold of count bits whose traces lie inside the stretch.
+
+    The stretch is a (start, stop) pair of times at the slicer, and each trace
+    spans half a UI before its bit to one and a half after it.
+    """
+    start, stop = stretch
+    if not stop > start:
+        raise MeasurementError(f"stretch from {start:.4g} s to {stop:.4g} s is empty")
+    first = int(np.ceil((start - delay) / unit_interval + 0.5 - 1e-9))
+    end = (first + count + 1.5) * unit_interval + delay
+    if end > stop:
+        raise MeasurementError(f"a fold of {count} bits from bit {first} ends at "
+                               f"{end * 1e9:.3f} ns, after the stretch ({stop * 1e9:.3f} ns)")
+    return first
+
+
+def data_margin(values, expected):
+    """Least slicer voltage (mV) on the side of the sent bit, negative for a wrong decision."""
+    values = np.asarray(values, dtype=float)
+    expected = np.asarray(expected)
+    if values.size == 0 or values.shape != expected.shape:
+        raise MeasurementError(f"{values.size} slicer values against {expected.size} sent bits")
+    if not np.all(np.isfinite(values)) or not np.all((expected == 0) | (expected == 1)):
+        raise MeasurementError("slicer values must be finite and sent bits 0 or 1")
+    return 1e3 * float(np.min(values * (2 * expected - 1)))
 
 
 # supply, pins, clock, votes
@@ -152,15 +187,6 @@ def energy_per_bit(time, supply_current, vdd, start, stop, bit_rate=1 / UNIT_INT
 def mean_differential(time, positive, negative, start, stop):
     """Mean of v(positive) - v(negative) over the window, in mV."""
     return 1e3 * window_mean(time, np.asarray(positive) - np.asarray(negative), start, stop)
-
-
-def check_mean_differential(time, positive, negative, start, stop, limit=10.0):
-    """Mean differential pin voltage in mV; raises when it lies outside +/- limit."""
-    mean = mean_differential(time, positive, negative, start, stop)
-    if abs(mean) > limit:
-        raise MeasurementError(f"mean differential pin voltage {mean:.2f} mV is outside "
-                               f"+/-{limit:g} mV")
-    return mean
 
 
 def ring_frequency(time, clock, vdd, start, stop):
@@ -219,18 +245,72 @@ def vote_balance(time, up, down, vdd, period, start, stop):
 
 # demux stream against the slicer waveform
 
-def slicer_periods(time, differential, clock, vdd, phases=8):
-    """Slicer voltage at each of the eight phase instants of every ring period.
+def phase_instants(edges, phases=8):
+    """The eight phase instants of every ring period between rising clock edges.
 
-    Phase k of a period sits k/8 of the way from one rising clock edge to the
-    next, in time order (data on even phases, edges on odd ones).
+    Phase k of a period sits k/8 of the way from one rising edge to the next,
+    in time order (data on even phases, edges on odd ones).
     """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or len(edges) < 2 or not np.all(np.diff(edges) > 0):
+        raise MeasurementError(f"{edges.size} clock edges, at least two rising in time needed")
+    fractions = np.arange(phases) / phases
+    return edges[:-1, None] + fractions[None, :] * np.diff(edges)[:, None]
+
+
+def slicer_periods(time, differential, clock, vdd, phases=8):
+    """Slicer voltage at each of the eight phase instants of every ring period."""
     edges = crossings(time, clock, vdd / 2)
     if len(edges) < 2:
         raise MeasurementError(f"{len(edges)} rising clock edges")
-    fractions = np.arange(phases) / phases
-    instants = edges[:-1, None] + fractions[None, :] * np.diff(edges)[:, None]
-    return edges[:-1], np.interp(instants, time, differential)
+    return edges[:-1], np.interp(phase_instants(edges, phases), time, differential)
+
+
+# recovered phase
+
+def sampling_phase(instants, delay, unit_interval=UNIT_INTERVAL):
+    """Phase in UI of each sampling instant from the centre of its bit, unwrapped in order.
+
+    Bit k is centred at (k + 1/2) UI plus the delay. The first phase lies in
+    [-0.5, 0.5), and later ones continue it, so a slip reads as more than half a UI.
+    """
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or instants.size == 0 or not np.all(np.isfinite(instants)):
+        raise MeasurementError("sampling instants must be a finite, non-empty sequence")
+    phase = (instants - delay) / unit_interval - 0.5
+    phase = phase - np.floor(phase + 0.5)
+    return unwrap_phase(phase)
+
+
+def unwrap_phase(phase):
+    """Phase in UI with steps of more than half a UI folded back by whole UI."""
+    phase = np.asarray(phase, dtype=float)
+    steps = np.diff(phase)
+    steps = steps - np.round(steps)
+    return np.concatenate([phase[:1], phase[0] + np.cumsum(steps)])
+
+
+def phase_drift(phase, span=32):
+    """Mean phase of the last span samples minus that of the first span, in UI."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or phase.size < span or span < 1 or not np.all(np.isfinite(phase)):
+        raise MeasurementError(f"{phase.size} phase samples, at least {span} needed")
+    phase = unwrap_phase(phase)
+    return float(phase[-span:].mean() - phase[:span].mean())
+
+
+def bits_to_lock(phase, span, tolerance=0.1):
+    """Samples before the phase stays within tolerance of the mean of its last span samples."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or phase.size < span or span < 1 or not np.all(np.isfinite(phase)):
+        raise MeasurementError(f"{phase.size} phase samples, at least {span} needed")
+    phase = unwrap_phase(phase)
+    outside = np.nonzero(np.abs(phase - phase[-span:].mean()) > tolerance)[0]
+    if outside.size == 0:
+        return 0
+    if outside[-1] == phase.size - 1:
+        raise MeasurementError("the last phase sample lies outside the tolerance, no lock")
+    return int(outside[-1] + 1)
 
 
 def demux_periods(words):
@@ -280,4 +360,6 @@ def edge_mismatches(received, slicer, margin):
             best = (data, edges, int(np.count_nonzero(judged)), shift)
     if best is None:
         raise MeasurementError("the slicer periods do not cover the received periods and one more")
+    if best[2] == 0:
+        raise MeasurementError("no edge was judged")
     return best

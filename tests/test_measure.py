@@ -184,7 +184,9 @@ def test_eye_with_isi_and_swapped_sign():
 
 
 @pytest.mark.parametrize("where", ["first", "last"])
-def test_eye_takes_worst_bit_anywhere(where):
+@pytest.mark.parametrize("one_drop,zero_rise,height", [(0.05, 0.03, 300), (0.03, 0.05, 300),
+                                                       (0.02, 0.0, 360)])
+def test_eye_takes_worst_bit_anywhere(where, one_drop, zero_rise, height):
     bits = tx.prbs7(200)
     time = np.arange(0, 200 * UI + 8e-9, 2e-12)
     wave = ramped_nrz(time, bits, 3.3e-9, 0.2, UI / 4)
@@ -192,11 +194,41 @@ def test_eye_takes_worst_bit_anywhere(where):
     low = ones[0] if where == "first" else ones[-1]
     zeros = [k for k in range(20, 147) if not bits[k]]
     high = zeros[-1] if where == "first" else zeros[0]
-    # pull one 'one' down by 50 mV and one 'zero' up by 30 mV, half a UI past each end
+
+    # move one 'one' down and one 'zero' up, half a UI past each end
     def inside(k):
         return (time >= (k - 0.5) * UI + 3.3e-9) & (time < (k + 1.5) * UI + 3.3e-9)
-    wave = wave - 0.05 * inside(low) + 0.03 * inside(high)
-    assert measure.eye(time, wave, bits, 20, 127)["height"] == pytest.approx(320, abs=1)
+    wave = wave - one_drop * inside(low) + zero_rise * inside(high)
+    assert measure.eye(time, wave, bits, 20, 127)["height"] == pytest.approx(height, abs=1)
+
+
+# With a 50 mV offset the zero crossings of rising and falling ramps sit a
+# quarter of the ramp apart (0.0625 UI), which narrows the eye by as much.
+@pytest.mark.parametrize("offset,height,width", [(0.25, 0, 0), (-0.25, 0, 0),
+                                                 (0.05, 300, 0.9375), (-0.05, 300, 0.9375)])
+def test_eye_is_taken_about_zero(offset, height, width):
+    bits = tx.prbs7(200)
+    time = np.arange(0, 200 * UI + 8e-9, 2e-12)
+    wave = ramped_nrz(time, bits, 3.3e-9, 0.2, UI / 4) + offset
+    result = measure.eye(time, wave, bits, 20, 127)
+    print(f"eye offset by {1e3 * offset:+.0f} mV: {result['height']:.1f} mV, "
+          f"{result['width']:.3f} UI")
+    assert result["height"] == pytest.approx(height, abs=1)
+    assert result["width"] == pytest.approx(width, abs=1 / 64)
+
+
+def test_eye_accepts_given_delay():
+    bits = tx.prbs7(200)
+    time = np.arange(0, 200 * UI + 8e-9, 2e-12)
+    wave = ramped_nrz(time, bits, 3.3e-9, 0.2, UI / 4)
+    centred = measure.eye(time, wave, bits, 20, 127, delay=3.3e-9 + UI / 8)
+    assert centred["height"] == pytest.approx(400, abs=1)
+    assert centred["delay"] == 3.3e-9 + UI / 8
+
+    # the fold spans two UI, so only a delay two UI off loses every bit's own centre
+    assert measure.eye(time, wave, bits, 20, 127, delay=3.3e-9 + UI)["height"] == \
+        pytest.approx(400, abs=1)
+    assert measure.eye(time, wave, bits, 20, 127, delay=3.3e-9 + 2 * UI)["height"] == 0
 
 
 def test_eye_rejects_short_waveform():
@@ -227,19 +259,17 @@ def test_energy_rejects_wrong_sign_and_window():
 
 # pin balance
 
-@pytest.mark.parametrize("offset,passes", [(0.005, True), (-0.005, True),
-                                           (0.015, False), (-0.015, False)])
-def test_mean_differential_limit(offset, passes):
+@pytest.mark.parametrize("offset", [0.005, -0.015])
+def test_mean_differential(offset):
     time = np.linspace(0, 100e-9, 10001)
     swing = 0.2 * np.sin(2 * np.pi * time / 10e-9)
     positive, negative = 0.84 + swing + offset, 0.84 - swing
     assert measure.mean_differential(time, positive, negative, 0, 100e-9) == \
         pytest.approx(1e3 * offset, abs=0.01)
-    if passes:
-        measure.check_mean_differential(time, positive, negative, 0, 100e-9)
-    else:
-        with pytest.raises(MeasurementError):
-            measure.check_mean_differential(time, positive, negative, 0, 100e-9)
+    assert measure.mean_differential(time, negative, positive, 0, 100e-9) == \
+        pytest.approx(-1e3 * offset, abs=0.01)
+    with pytest.raises(MeasurementError):
+        measure.mean_differential(time, positive, negative, 0, 120e-9)
 
 
 def pin_deck(start, bits):
@@ -272,18 +302,18 @@ def run_pins(folder, start):
     return time, pins["pinp"], pins["pinn"], 22 * UI, bits * UI
 
 
-def test_pin_balance_normal_start_passes(tmp_path):
+def test_pin_balance_normal_start_is_small(tmp_path):
     time, positive, negative, start, stop = run_pins(tmp_path / "zero", "zero")
-    mean = measure.check_mean_differential(time, positive, negative, start, stop)
+    mean = measure.mean_differential(time, positive, negative, start, stop)
     print(f"zero start: mean differential {mean:.2f} mV")
+    assert abs(mean) < 10
 
 
-def test_pin_balance_one_start_fails(tmp_path):
+def test_pin_balance_one_start_is_large(tmp_path):
     time, positive, negative, start, stop = run_pins(tmp_path / "one", "one")
-    print(f"one start: mean differential "
-          f"{measure.mean_differential(time, positive, negative, start, stop):.2f} mV")
-    with pytest.raises(MeasurementError):
-        measure.check_mean_differential(time, positive, negative, start, stop)
+    mean = measure.mean_differential(time, positive, negative, start, stop)
+    print(f"one start: mean differential {mean:.2f} mV")
+    assert abs(mean) > 10
 
 
 # ring frequency
@@ -431,3 +461,137 @@ def test_edge_check_rejects_bad_input():
         measure.edge_mismatches(np.zeros((4, 8), dtype=int), np.zeros((6, 7)), 0.025)
     with pytest.raises(MeasurementError):
         measure.slicer_periods(np.linspace(0, 1e-9, 10), np.zeros(10), np.zeros(10), 1.2)
+
+
+def test_edge_check_fails_with_no_edge_judged():
+    levels, values = slicer_case()
+    received = measure.demux_periods(demux_words((levels[4:12] > 0).astype(int)))
+    # every edge on a transition: none is judged
+    values = values.copy()
+    values[:, 0::2] = np.where(np.arange(4) % 2 == 0, 0.3, -0.3)[None, :]
+    received[:, 0::2] = (values[3:11, 0::2] > 0).astype(int)
+    with pytest.raises(MeasurementError, match="no edge"):
+        measure.edge_mismatches(received, values, 0.025)
+
+
+# margin at the data instants
+
+@pytest.mark.parametrize("values,expected,margin", [
+    ([0.3, -0.2, 0.1], [1, 0, 1], 100.0),
+    ([0.1, -0.2, 0.3], [1, 0, 1], 100.0),
+    ([-0.05, -0.2, 0.3], [0, 0, 1], 50.0),
+    ([0.3, -0.2, -0.04], [1, 0, 1], -40.0),
+    ([0.3, 0.02, 0.3], [1, 0, 1], -20.0),
+])
+def test_data_margin(values, expected, margin):
+    assert measure.data_margin(values, expected) == pytest.approx(margin)
+
+
+@pytest.mark.parametrize("values,expected", [
+    ([], []), ([0.1, 0.2], [1]), ([0.1, 0.2], [1, 2]), ([0.1, np.nan], [1, 1]),
+])
+def test_data_margin_rejects_bad_input(values, expected):
+    with pytest.raises(MeasurementError):
+        measure.data_margin(values, expected)
+
+
+# recovered phase
+
+def test_phase_instants_in_time_order():
+    edges = np.array([0.0, 2.5e-9, 5.1e-9])
+    instants = measure.phase_instants(edges)
+    assert instants.shape == (2, 8)
+    assert instants[0, 2] == pytest.approx(0.625e-9)
+    assert instants[1, 4] == pytest.approx(2.5e-9 + 1.3e-9)
+    with pytest.raises(MeasurementError):
+        measure.phase_instants([1e-9])
+    with pytest.raises(MeasurementError):
+        measure.phase_instants([2e-9, 1e-9, 3e-9])
+
+
+def test_sampling_phase_known_answer():
+    delay = 3.1e-9
+    # centred, a tenth of a UI late, a quarter early
+    instants = delay + (np.array([10, 11, 12]) + 0.5 + np.array([0.0, 0.1, -0.25])) * UI
+    assert np.allclose(measure.sampling_phase(instants, delay), [0.0, 0.1, -0.25])
+    assert measure.sampling_phase(instants[1:2], delay)[0] == pytest.approx(0.1)
+
+
+def test_sampling_phase_wraps_across_half_ui():
+    delay = 2e-9
+    # the phase walks from +0.4 UI to +0.6 UI, which a wrapped phase shows as -0.4
+    phase = np.linspace(0.4, 0.6, 21)
+    instants = delay + (np.arange(21) + 0.5 + phase) * UI
+    measured = measure.sampling_phase(instants, delay)
+    assert np.allclose(measured, phase)
+    assert measure.phase_drift(measured, 5) == pytest.approx(0.16)
+
+    # walking the other way from -0.4 UI
+    instants = delay + (np.arange(21) + 0.5 - phase) * UI
+    assert measure.phase_drift(measure.sampling_phase(instants, delay), 5) == \
+        pytest.approx(-0.16)
+
+
+@pytest.mark.parametrize("ppm", [3000, -3000])
+def test_phase_drift_sign_follows_the_clock(ppm):
+    # a sampling clock fast by ppm arrives earlier every bit
+    count = 128
+    period = UI / (1 + 1e-6 * ppm)
+    instants = 1e-9 + 0.5 * UI + np.arange(count) * period
+    drift = measure.phase_drift(measure.sampling_phase(instants, 1e-9), 32)
+    expected = -1e-6 * ppm * (count - 32)
+    assert drift == pytest.approx(expected, rel=0.01)
+    print(f"{ppm:+d} ppm over {count} bits: drift {drift:+.4f} UI")
+
+
+def test_phase_drift_of_wrapped_samples():
+    # a constant phase sitting on the wrap point reads no drift
+    wrapped = np.where(np.arange(64) % 2 == 0, 0.49, -0.49)
+    assert measure.phase_drift(wrapped, 32) == pytest.approx(0.0, abs=0.02)
+
+
+def test_phase_drift_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        measure.phase_drift(np.zeros(20), 32)
+    with pytest.raises(MeasurementError):
+        measure.phase_drift(np.array([0.0] * 40 + [np.nan]), 32)
+    with pytest.raises(MeasurementError):
+        measure.sampling_phase([], 0.0)
+
+
+def test_bits_to_lock_known_answer():
+    # an exponential pull-in from 0.5 UI with a small dither
+    count = 300
+    phase = 0.5 * np.exp(-np.arange(count) / 20) + 0.03 * (-1) ** np.arange(count)
+    locked = measure.bits_to_lock(phase, 32, 0.1)
+    # 0.5 exp(-n/20) + 0.03 < 0.1 from n = 39 on, with the final mean near 0
+    assert 37 <= locked <= 41
+    assert measure.bits_to_lock(-phase, 32, 0.1) == locked
+    assert measure.bits_to_lock(np.full(64, 0.2), 32, 0.1) == 0
+
+
+def test_bits_to_lock_rejects_no_lock():
+    # a steady drift never stays within the tolerance
+    with pytest.raises(MeasurementError):
+        measure.bits_to_lock(0.01 * np.arange(100), 32, 0.1)
+    with pytest.raises(MeasurementError):
+        measure.bits_to_lock(np.zeros(10), 32, 0.1)
+
+
+# eye fold inside the counted stretch
+
+def test_fold_start_known_answer():
+    delay = 14e-9
+    # the stretch opens 0.2 UI into bit 170 at the slicer; bit 171 starts a whole trace
+    start = delay + 170.2 * UI
+    assert measure.fold_start((start, start + 200 * UI), delay, 127) == 171
+    assert measure.fold_start((delay + 169.5 * UI, delay + 300 * UI), delay, 127) == 170
+    # the last trace ends 1.5 UI after its bit starts
+    assert measure.fold_start((delay + 169.5 * UI, delay + 298.5 * UI), delay, 127) == 170
+
+
+@pytest.mark.parametrize("stretch", [(20e-9 + 169.5 * UI, 20e-9 + 298.4 * UI),
+                                     (100e-9, 100e-9), (100e-9, 90e-9)])
+def test_fold_start_rejects_short_stretch(stretch):
+    with pytest.raises(MeasurementError):
+        measure.fold_start(stretch, 20e-9, 127)

@@ -1,27 +1,127 @@
 # Lane bench
 
-## Run time of the transistor lane
+The lane bench simulates the whole transistor lane (`lane/lane.spice` with every block of `cells/` and the wire loads of `lane/wires.spice`) at the codes that the logic finds on the real-number model at the same corner. The bench transmitter sends PRBS7 through the 14 dB channel, and the proportional path of the lane must pull the ring in and hold it while the bits are counted. You run it one corner at a time with
 
-The first lane transient took 386 CPU seconds for 16 ns with a 2 ps step, about 24 s/ns, against a plan of about 1.6 s/ns. The lane has about 1180 PSP transistors (demux 457, pd 261, ring 102, samplers 200, clock buffers 104), and each Newton iteration costs about 20 ms, nearly all of it in device evaluation. The 2 ps step also bounded the time step, so the run took about 100 points per nanosecond.
+    signoff sim signoff/rx.toml lane --corner tt
 
-The step is now 20 ps, which leaves the step size to the truncation error, and reltol is 3e-3. The lane then costs about 4 s/ns, and a whole run at tt (six to eight ring-table runs of 16 ns and 388 bits of PRBS7) takes about 27 CPU minutes, against a goal of 10. A whole sign-off run on 8 cores then takes about 37 minutes, against an aim of 30. The figures stayed the same. The remaining lever is the transistor count of the demux and the phase detector, which is about 60% of the lane.
+which calls `benches/slice.py lane` and so `main_lane` in `benches/lane.py`. The run leaves its decks, logs and waveforms in `build/signoff/rx.sim.lane/`, and `benches/plot_lane.py RUN_FOLDER CORNER EYE.png [PULL_IN.png]` plots the eye and the pull-in from the lane run there.
 
-## Pin mean over the counted window
+## Sequence
 
-The first run printed a mean differential pin voltage of 9.7 mV, close to the 10 mV bound. The window held 158 bits, not a whole PRBS7 period, so the pattern's own imbalance of ones and zeros set the mean, not the charge on the couplings. The mean is now taken over exactly 127 bits, where the pattern contributes one bit in 127 (about 3 to 5 mV at the pins).
+1. `model.measure_blocks` measures the blocks at the corner, the ring table among them, on the clock part of the lane (ring, clock buffers, bias and the lane's wire loads).
+2. A quiet run of the whole lane, with pd_en low for 50 bits, is made at the table code nearest 400 MHz. The ratio of its ring frequency to the table's at that code corrects the table (`ring_correction_ppm`). Both frequencies are taken from 20 ns to 31 ns, after the ring has settled from its start.
+3. `model.train` runs the logic on the model at 0 ppm from boost code 3, with the corrected table.
+4. The lane runs from the trained band and boost codes and the rounded time-averaged fine code. pd_en rises at 31.25 ns, and at the same instant the fine code steps by two codes (about 0.3%) through the same 100 Ω code drivers with a 100 ps edge. The step goes in the direction of the rounding of the averaged code, which is away from the code that the corrected table puts at 400 MHz.
+5. The model's eye is taken on exactly the bits of the lane's eye fold, and both are compared.
 
-## Ring settling after the operating point
+The ring table window must be the same in `benches/model.py` and `benches/lane.py`, and the bench stops with an error when they differ.
 
-At the operating point the ring does not oscillate, and ctl sits at about 1.02 V. Once the ring starts, ctl falls to about 0.81 V within 8 ns, and the period keeps lengthening by about 400 ppm up to 30 ns. The first ring table averaged the period from 6 ns and read about 1000 ppm fast, so the lane started from a ring that was about 0.25% slow and the early and late vote balance was +0.26. The table now averages from 8 ns to 16 ns, and the lane keeps pd_en low for 30 bits (18.75 ns) and measures its free-running error over the same 8 ns to 16 ns of its own run, so both see the same settling state. The short window at first held only two rising edges at ss, so the frequency is now taken from the rising and the falling edges of ck0 together.
+## Bit budget
 
-## Operating point at ff
+| Stretch | Bits | Time |
+|---|---|---|
+| Quiet, pd_en low, ring error measured from 20 ns to 31 ns | 50 | 0 to 31.25 ns |
+| Settling with the proportional path live | 150 | 31.25 to 125 ns |
+| Counted, demux words captured on rising ck200 | at least 128 | 125 to 215 ns |
+| Sent in all | 344 | 215 ns |
 
-At ff and -40 C one table run stopped with a failed operating point: gmin and source stepping did not converge, and the transient's own start failed at an ESD diode. The codes next to it converged. Every run now has a 1 Tohm shunt on each node (`rshunt`), which converged that case, and a run whose operating point still fails is repeated once with 10 Gohm.
+The eye is folded over 127 bits (one PRBS7 period), from the first sent bit whose trace lies inside the counted stretch at the slicer. The bench fails when the fold would run past the counted stretch. The channel delay is about 14 ns (22 bits), and the demux latency places the counted stretch at the slicer about 10 ns ahead of the first counted word.
 
-## Edge check at ss
+## Figures
 
-The first edge check judged every edge sample whose slicer voltage lay 25 mV or more from zero, at phase instants estimated from ck0. At ss, 17 of 128 edges disagreed, all on transitions, where the slicer slews about 3 mV/ps and the sampler decides some 40 ps after the estimated instant. Only edges between two equal data bits are now judged, which do not hang on the sampling instant, and the same run gives no mismatch in 73 edges.
+| Figure | Meaning |
+|---|---|
+| errors, bits, prbs_offset | demux data bits after the settling bits against the sent PRBS7 at the best cyclic alignment |
+| data_slicer_mismatches | dw bits that differ from the slicer waveform at their phase instant, judged beyond 25 mV |
+| edge_mismatches, edges_checked | ew bits between two equal data bits that differ from the slicer waveform, and the number judged. No edge judged is an error |
+| eye_height_mv, eye_width_ui | eye about 0 V over the fold: twice the distance from 0 V to the nearest trace on its own side, at the best phase, and the phases where that is positive |
+| data_margin_mv | least slicer voltage at the data instants of ck0, ck2, ck4 and ck6 over the counted bits, on the side of the sent bit (negative for a wrong decision) |
+| energy_pj_per_bit | mean supply current over the counted bits times vdd, over the bit rate, bias current included |
+| pin_mean_mv | mean differential pin voltage over exactly one PRBS7 period from the start of counting |
+| ring_mhz, ring_error_ppm | free-running ring of the lane run at its own codes, pd_en low, 20 ns to 31 ns |
+| ring_correction_ppm | quiet run against the clock-part table at the same code |
+| phase_drift_ui | mean recovered phase of the last 32 counted bits minus that of the first 32 |
+| bits_to_lock | bits from pd_en until the recovered phase stays within 0.1 UI of its mean over the counted bits. A phase that ends outside is an error (no lock) |
+| votes_up, votes_down, vote_balance | proportional votes over the counted stretch, in ring periods |
+| band_code, fine_code, fine_step_code, boost_code | codes of the lane run, fine_step_code after pd_en |
+| model_eye_height_mv, eye_height_error_pct | the model's eye on the same bits, and its difference from the lane's in percent of the lane's |
 
-## Table against the lane's own window
+The recovered phase of a data instant is its time, less the channel delay (`measure.channel_delay` at the slicer), from the centre of its bit in UI. The data instants are the ck0 rising edges and the three instants between each pair at quarter periods. A phase is unwrapped along the run, so a cycle slip reads as more than half a UI. A ring that runs fast makes the phase fall.
 
-In the first whole sign-off run the lane at ss read a free-running error of -1012 ppm, while its table run at the same code had read -672 ppm. The table runs had a quiet input, and the lane's pattern arrives at the slicers at 14 ns, inside the 8 ns to 16 ns window. Each table run is now the first 16 ns of the lane run at that code, with the same transmitter and pd_en still low, so the two measure the same waveform and the lane's figure is the table's rounding error alone. The same run at ff did not finish within the bench's 30-minute limit under the load of the other benches, so the lane bench now has 60 minutes.
+## Results
+
+Each column comes from one `signoff sim signoff/rx.toml lane --corner C` run of the schematic (transistor netlists with estimated wire loads, no extraction), run one corner at a time. The ff run was made before bits_to_lock was taken against the mean over the counted bits, so its bits_to_lock comes from the same waveforms through `benches/plot_lane.py`. A zero error count states the bits compared and proves no error rate.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Codes: band, fine (average), fine after pd_en, boost | 9, 71 (71.27), 69, 1 | 12, 63 (62.91), 65, 0 | 6, 71 (71.43), 69, 2 |
+| Quiet run: band, fine, table, lane | 7, 127, 398.082 MHz, 398.250 MHz | 12, 64, 400.734 MHz, 400.676 MHz | 3, 127, 396.475 MHz, 396.381 MHz |
+| ring_correction_ppm | +423.5 | −146.7 | −237.5 |
+| ring_mhz, ring_error_ppm | 399.588, −1029.8 | 400.091, +227.1 | 399.907, −231.5 |
+| errors in bits | 0 in 144 | 0 in 144 | 0 in 144 |
+| data and edge mismatches, edges checked | 0, 0, 69 | 0, 0, 69 | 0, 0, 70 |
+| eye_height_mv, eye_width_ui | 557.3, 0.859 | 591.2, 0.844 | 519.1, 0.891 |
+| data_margin_mv | 267.5 | 216.1 | 256.7 |
+| model_eye_height_mv, eye_height_error_pct | 586.1, 5.17 | 620.4, 4.95 | 544.5, 4.89 |
+| phase_drift_ui | −0.006 | −0.044 | +0.010 |
+| bits_to_lock | 29 | 30 | 14 |
+| vote_balance | +0.488 | −0.421 | +0.459 |
+| energy_pj_per_bit | 4.896 | 4.325 | 5.577 |
+| pin_mean_mv | 2.722 | 2.863 | 2.583 |
+| CPU s: blocks, quiet run, training, lane | 416, 52, 6, 346 | 435, 60, 8, 542 | 438, 81, 6, 404 |
+| CPU s in all | 821 | 1046 | 929 |
+
+The lane transient of 215 ns costs 1.6 to 2.5 CPU seconds a simulated nanosecond, and the ring table of the model bench is most of the block time. The CPU times were taken while other benches shared the machine, and the same tt run took 1281 CPU seconds in all under a heavier load.
+
+The ring error at tt (−1030 ppm) is close to the ±1100 ppm row. About −400 ppm of it is the rounding of the averaged code (71.27 to 71, at about 0.15% a code), and the rest is the table between its measured fine codes (0, 64 and 127) and the correction, which was taken at band 7, fine 127, two bands away from the lane's code.
+
+![Slicer eye at tt](../eye_tt.png)
+
+## The proportional path
+
+Without the fine step, the codes leave the ring so close to 400 MHz that a lane with a dead proportional path would still pass its counted bits. The step of two fine codes at pd_en and the phase drift row (at most 0.1 UI) make the counted bits depend on the proportional path. A closed loop reads a drift of about 0 ± 0.05 UI.
+
+The lane was run at tt with i_prop cut, outside CI, from a scratch copy of `lane/lane.spice` in which the pd's i_prop port and the bias block's i_prop output are tied to vdd, so no vote reaches ctl. The first run used band 9, fine 76 stepped to 78 and boost 3 on the cells of that time, and the second the trained codes of the tt column above (band 9, fine 71 stepped to 69, boost 1).
+
+| Lane at tt | phase_drift_ui | errors in 144 bits | data_margin_mv | ring_error_ppm |
+|---|---|---|---|---|
+| band 9, fine 76 to 78, as built | −0.005 | 0 | 338 | −692 |
+| band 9, fine 76 to 78, i_prop cut | −0.294 | 2 | −118 | −1095 |
+| band 9, fine 71 to 69, as built | −0.006 | 0 | 268 | −1030 |
+| band 9, fine 71 to 69, i_prop cut | +0.455 | 0 | 107 | −748 |
+
+Both open loops fail the phase drift row, as they must, and bits_to_lock reports no lock. Note that the second open loop still counts no error in 144 bits, so the error count alone would not have caught it. The cut also moves the free-running ring by 280 to 400 ppm at the same codes, so the i_prop bias reaches the ring even while pd_en is low. The clock-part table has no pd, and the correction from the quiet run of the whole lane covers this.
+
+`doc/pull_in_tt.png` shows the pull-in of the tt lane run: the ring frequency from the periods of ck0, the net votes (up legs minus down legs) and the recovered phase, shifted by whole UI so that the locked phase reads near 0. The closed loop settles into a limit cycle of about ±0.05 UI with a period of about 25 ns, which is why the lock criterion is taken against the mean over the counted bits and not over a shorter span.
+
+![Pull-in at tt](../pull_in_tt.png)
+
+## Design failures met
+
+### Run time of the transistor lane
+
+The first lane transient took 386 CPU seconds for 16 ns with a 2 ps step, because the .tran step also bounds the time step. The lane has about 1180 PSP transistors (demux 457, pd 261, ring 102, samplers 200, clock buffers 104), and each Newton iteration costs about 20 ms, nearly all of it in device evaluation. The .tran step is now 20 ps, which leaves the time step to the truncation error, and the solver options come from `benches/solver.toml` through the corner header. Only the vectors that are written are saved.
+
+### Pin mean over the counted window
+
+The first run printed a mean differential pin voltage of 9.7 mV. The window held 158 bits, not a whole PRBS7 period, so the pattern's own imbalance of ones and zeros set the mean, not the charge on the couplings. The mean is now taken over exactly 127 bits. The limit of ±10 mV is judged by signoff.
+
+### Ring settling after the operating point
+
+At the operating point the ring does not oscillate, and ctl sits at about 1.02 V. Once the ring starts, ctl falls to about 0.81 V within 8 ns, and the period keeps lengthening by about 400 ppm up to 30 ns. The first table averaged the period from 6 ns and read about 1000 ppm fast, and a window from 8 ns to 16 ns still lay in the settling. The free-running error is now taken from 20 ns to 31 ns, after 50 quiet bits, where the period moves by less than 100 ppm. The window holds only about four periods, so the frequency is taken from the rising and the falling edges of ck0 together.
+
+### Ring table against the whole lane
+
+A ring table taken on the whole lane at each code cost 30 to 42% of the bench, and the lane's error against it was only the table's rounding. The table is now measured on the clock part alone by the model bench. On the cells of that time it read −309 ppm against the whole lane at tt (band 9, fine 76), so one quiet run of the whole lane corrects it at each corner (results above).
+
+### Operating point at ff
+
+At ff and −40 °C one run stopped with a failed operating point: gmin and source stepping did not converge, and the transient's own start failed at an ESD diode. Every run now has a 1 TΩ shunt on each node (`rshunt`), and a run whose operating point still fails is repeated once with 10 GΩ.
+
+### Edge check at ss
+
+The first edge check judged every edge sample whose slicer voltage lay 25 mV or more from zero. At ss, 17 of 128 edges disagreed, all on transitions, where the slicer slews about 3 mV/ps and the sampler decides some 40 ps after the estimated instant. Only edges between two equal data bits are now judged, which do not hang on the sampling instant.
+
+### Eye taken at the best phase of the transmitted clock
+
+The eye height was the opening between the lowest one and the highest zero, wherever it lay. An eye offset far enough from 0 V still read open, although every sampler decided one way. The height is now twice the distance from 0 V to the nearest trace, and an eye of ±200 mV offset by +250 mV reads no opening (`tests/test_measure.py`).
