@@ -1,17 +1,31 @@
 # lubber-retimer receive slice
 
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := signoff/rx.toml signoff/ctle.toml
 CORNER ?= tt
+RTL := $(sort $(wildcard rtl/*.sv))
+MODEL := $(sort $(wildcard model/*.sv))
 
-.PHONY: all build channel plots test signoff check lane bench clean
+.PHONY: all build channel plots test signoff check lane model logic bench crossing clean
 
 all: build
 
-# generate what the benches read
-build: channel
+# compile and synthesise the logic, compile the model around it
+build: build/rtl/rx_logic.vvp build/rtl/synth.log build/model/slice_model.vvp
 
+build/rtl/rx_logic.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ -s rx_logic $(RTL)
+
+build/rtl/synth.log: $(RTL)
+	@mkdir -p $(@D)
+	yosys -q -l $@ -p "read_slang $(RTL); synth -top rx_logic; check -assert; stat"
+
+build/model/slice_model.vvp: $(RTL) $(MODEL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s run_top $(RTL) $(MODEL)
+
+# regenerate the committed channel netlist from its fit
 channel:
 	$(PYTHON) channel/fit.py
 
@@ -34,11 +48,21 @@ signoff: build
 check: test signoff
 
 # one bench at one corner while designing
-bench: build
+bench:
 	signoff sim signoff/rx.toml $(BENCH) --corner $(CORNER)
 
-lane: build
+lane:
 	signoff sim signoff/rx.toml lane --corner $(CORNER)
+
+model:
+	signoff sim signoff/rx.toml model --corner $(CORNER)
+
+logic:
+	signoff sim signoff/rx.toml logic --corner tt
+
+# one block bench at a crossed corner, outside CI
+crossing:
+	signoff sim benches/crossings.toml $(BENCH) --corner $(CORNER)
 
 clean:
 	rm -rf build

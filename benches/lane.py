@@ -3,72 +3,54 @@
 
 import os
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from rxmeas import measure  # noqa: E402
+from rxmeas.ngspice import BenchError, code_sources, run_deck  # noqa: E402
 from rxmeas.tx import PRBS7_PERIOD, UNIT_INTERVAL, prbs7, tx_subckt  # noqa: E402
-from rxmeas.wrdata import read_wrdata  # noqa: E402
 
 RING_TARGET = 1 / (4 * UNIT_INTERVAL)
 RING_PERIOD = 1 / RING_TARGET
+LANE_TOP = ROOT / "lane" / "lane.spice"
+TIME_STEP = 20e-12
 
-# Bit budget of the transient, in UI of the transmitter. The quiet bits keep
-# pd_en low past the channel delay and past the ring table's window.
-QUIET_BITS = 30
-SETTLE_BITS = 200
-TOTAL_BITS = 388
-COUNTED_MINIMUM = 127
+# Bit budget in UI of the transmitter. pd_en rises after the quiet bits, and
+# counting starts after the settling bits. The total leaves room for a whole
+# PRBS7 period of the eye inside the counted stretch behind the channel delay.
+QUIET_BITS = 50
+SETTLE_BITS = 150
+TOTAL_BITS = 344
+COUNTED_MINIMUM = 128
+EYE_BITS = PRBS7_PERIOD
+
+# The ring has settled from its start by 20 ns (the period moves less than
+# 100 ppm after it). The clock-part table in model.py uses the same window.
+RING_WINDOW = (20e-9, 31e-9)
+
+# training's start code, also used by the quiet run
+BOOST_START = 3
+
+# fine step at pd_en, about 0.3 %
+FINE_STEP = 2
+FINE_TOP = 127
+
+# recovered phase
+PHASE_SPAN = 32
+LOCK_TOLERANCE = 0.1
 
 # slicer voltage below which a decision is not judged, beyond the sampler offset
 SLICER_MARGIN = 0.025
 
-# ring table runs
-TABLE_SETTLE = 8e-9
-TABLE_STOP = 16e-9
-FINE_MID = 64
-FINE_TOP = 127
-
-# boost code 3 at every corner: the widest eye of the ctle scratch runs on the 14 dB channel
-BOOST_CODE = {"tt": 3, "ss": 3, "ff": 3}
-
 DIGITAL_OUTPUTS = [f"dw{k}" for k in range(8)] + [f"ew{k}" for k in range(8)]
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"missing environment: {' '.join(missing)}")
-    return {
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "folder": pathlib.Path(os.environ["SIGNOFF_DIR"]),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "corner": os.environ["SIGNOFF_CORNER"],
-    }
-
-
-def code_sources(name, width, value, vdd):
-    """Static code bits as the logic's outputs, each a level behind 100 ohm."""
-    lines = []
-    for bit in range(width):
-        level = vdd if (value >> bit) & 1 else 0.0
-        lines.append(f"v{name}{bit} {name}{bit}_drv 0 {level:g}")
-        lines.append(f"r{name}{bit} {name}{bit}_drv {name}{bit} 100")
-    return lines
-
-
-def fixture(env, codes, bits, pd_enable_at):
+def fixture(env, codes, bits, pd_enable_at, fine_step=None):
     """Bench around the lane: transmitter, channel, supply, bias, codes and logic loads."""
     vdd = env["vdd"]
     lines = [
@@ -76,7 +58,7 @@ def fixture(env, codes, bits, pd_enable_at):
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {ROOT / 'lane' / 'wires.spice'}",
-        f".include {ROOT / 'lane' / 'lane.spice'}",
+        f".include {LANE_TOP}",
         f".include {ROOT / 'channel' / 'channel.spice'}",
         tx_subckt(bits),
         "vdd vdd 0 {vdd}",
@@ -87,9 +69,11 @@ def fixture(env, codes, bits, pd_enable_at):
     # bench bias current, from the supply through a mirror's output resistance
     lines += ["ibias vdd ibias 50u", "rbias vdd ibias 1meg"]
 
+    # codes and pd_en from the logic's flops, the fine code stepping with pd_en
+    step = None if fine_step is None else (pd_enable_at, fine_step)
     lines += code_sources("boost", 3, codes["boost"], vdd)
     lines += code_sources("band", 4, codes["band"], vdd)
-    lines += code_sources("fine", 7, codes["fine"], vdd)
+    lines += code_sources("fine", 7, codes["fine"], vdd, step=step)
     lines.append(f"vpd_en pd_en_drv 0 pwl(0 0 {pd_enable_at:g} 0 {pd_enable_at + 100e-12:g} {vdd:g})")
     lines.append("rpd_en pd_en_drv pd_en 100")
 
@@ -107,106 +91,70 @@ def fixture(env, codes, bits, pd_enable_at):
     return lines
 
 
-def run_deck(env, name, lines, signals, stop, step):
-    """Write and run one deck; return time and the signals written by wrdata.
-
-    A run whose operating point fails is repeated once with a lower shunt
-    resistance on every node, which only eases the Newton start.
-    """
-    for shunt in ("1e12", "1e10"):
-        result, data = run_once(env, name, lines, signals, stop, step, shunt)
-        if "operating point could not be simulated" not in result.stdout:
-            break
-        print(f"{name}: operating point failed with rshunt={shunt}", flush=True)
-    failure = [line for line in result.stdout.splitlines()
-               if line.lower().startswith("error") or "aborted" in line.lower()]
-    if result.returncode != 0 or failure:
-        raise BenchError(f"{name}: ngspice failed: {' | '.join(failure[:5]) or result.returncode}")
-    child = os.times()
-    print(f"{name}: done, {child.children_user:.0f} s of ngspice so far", flush=True)
-    return read_wrdata(data, list(signals))
+def cpu_seconds():
+    times = os.times()
+    return times.children_user + times.children_system
 
 
-def run_once(env, name, lines, signals, stop, step, shunt):
-    folder = env["folder"]
-    deck = folder / f"{name}.sp"
-    data = folder / f"{name}.dat"
-    log = folder / f"{name}.log"
-    vectors = " ".join(signals.values())
-    lines = lines + [
-        f".tran {step:g} {stop:g}",
-        # Relaxed tolerance: every block switches at the ring rate, and the
-        # default reltol doubles the run time for no change in the decisions.
-        # A shunt on every node (1 Tohm, 10 Gohm on the retry) lets the operating
-        # point converge where the latches and the ring's balanced point stall it.
-        f".options method=gear maxord=2 reltol=3e-3 rshunt={shunt}",
-        ".control",
-        "set wr_vecnames=0",
-        "run",
-        f"wrdata {data} {vectors}",
-        ".endc",
-        ".end",
-    ]
-    deck.write_text("\n".join(lines) + "\n")
-    if data.exists():
-        data.unlink()
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(result.stdout)
-    return result, data
+# ring correction
+
+def table_code_frequency(ring, band, fine):
+    """Clock-part table frequency at one code, quadratic in the fine code as the model reads it."""
+    table = np.asarray(ring["frequency_hz"], dtype=float)
+    codes = np.asarray(ring["fine_codes"], dtype=float)
+    if table.ndim != 2 or table.shape != (16, 3) or codes.shape != (3,):
+        raise BenchError(f"ring table of shape {table.shape} is not 16 bands by 3 fine codes")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise BenchError("the ring table holds a value that is not a positive frequency")
+    if not 0 <= band < 16 or not codes[0] <= fine <= codes[-1]:
+        raise BenchError(f"band {band}, fine {fine} is outside the ring table")
+    return float(np.polyval(np.polyfit(codes, table[band], 2), fine))
 
 
-def ring_frequency(env, band, fine, boost):
-    """Free-running ring frequency of the lane's own clocks at one code, pd off."""
-    # the first 16 ns of the lane run itself at this code, with pd_en still low
+def quiet_run(env, band, fine, boost):
+    """Whole lane with pd_en low over the quiet bits; ring frequency in the window."""
     codes = {"boost": boost, "band": band, "fine": fine}
-    lines = fixture(env, codes, TOTAL_BITS, pd_enable_at=QUIET_BITS * UNIT_INTERVAL)
+    lines = fixture(env, codes, QUIET_BITS, pd_enable_at=2 * QUIET_BITS * UNIT_INTERVAL)
     signals = {"ck0": "v(xlane.ck0)"}
-    time, values = run_deck(env, f"table_b{band}_f{fine}", lines, signals, TABLE_STOP, 20e-12)
-    frequency = measure.ring_frequency(time, values["ck0"], env["vdd"], TABLE_SETTLE, TABLE_STOP)
-    print(f"ring table: band {band}, fine {fine}: {frequency / 1e6:.3f} MHz", flush=True)
-    return frequency
+    time, values = run_deck(env, "quiet", lines, signals, QUIET_BITS * UNIT_INTERVAL, TIME_STEP)
+    return measure.ring_frequency(time, values["ck0"], env["vdd"], *RING_WINDOW)
 
 
-def choose_codes(env, boost):
-    """Band by bisection at mid fine code, then fine on the secant of the nearest codes."""
-    table = {}
+def correct_ring(env, measurements, codes):
+    """Scale the clock-part table by one quiet whole-lane run at the given codes."""
+    band, fine, boost = codes["band"], codes["fine"], codes["boost"]
+    table_frequency = table_code_frequency(measurements["ring"], band, fine)
+    lane_frequency = quiet_run(env, band, fine, boost)
+    correction = lane_frequency / table_frequency
+    measurements["ring"]["correction"] = correction
+    print(f"quiet_band = {band}")
+    print(f"quiet_fine = {fine}")
+    print(f"quiet_table_mhz = {table_frequency / 1e6:.4f}")
+    print(f"quiet_lane_mhz = {lane_frequency / 1e6:.4f}")
+    print(f"ring_correction_ppm = {1e6 * (correction - 1):.1f}", flush=True)
+    return correction
 
-    def frequency(band, fine):
-        if (band, fine) not in table:
-            table[band, fine] = ring_frequency(env, band, fine, boost)
-        return table[band, fine]
 
-    low, high = 0, 15
-    while low < high:
-        middle = (low + high + 1) // 2
-        if frequency(middle, FINE_MID) <= RING_TARGET:
-            low = middle
-        else:
-            high = middle - 1
-    band = low
+# lane run
 
-    # neighbour whose mid code lies nearer the target
-    if band < 15 and abs(frequency(band + 1, FINE_MID) - RING_TARGET) < abs(frequency(band, FINE_MID) - RING_TARGET):
-        band += 1
+def lane_codes(trained):
+    """Band and boost as trained, the rounded time-averaged fine code, and its step.
 
-    # fine code on the secant through the two nearest measured codes
-    middle = frequency(band, FINE_MID)
-    other = 0 if middle > RING_TARGET else FINE_TOP
-    edge = frequency(band, other)
-    if not min(middle, edge) <= RING_TARGET <= max(middle, edge):
-        raise BenchError(f"band {band} spans {middle / 1e6:.2f} to {edge / 1e6:.2f} MHz "
-                         f"at fine {FINE_MID} and {other}, which misses {RING_TARGET / 1e6:.1f} MHz")
-    for _ in range(2):
-        measured = sorted((abs(f - RING_TARGET), code) for (b, code), f in table.items() if b == band)
-        (_, first), (_, second) = measured[:2]
-        slope = (frequency(band, first) - frequency(band, second)) / (first - second)
-        fine = min(FINE_TOP, max(0, round(first + (RING_TARGET - frequency(band, first)) / slope)))
-        if (band, fine) in table:
-            break
-        frequency(band, fine)
-    fine = min((abs(f - RING_TARGET), code) for (b, code), f in table.items() if b == band)[1]
-    return band, fine, table
+    The step continues the rounding of the averaged code, so it moves away from
+    the code that the corrected table puts at 400 MHz.
+    """
+    for key in ("band", "boost", "fine_average"):
+        if key not in trained:
+            raise BenchError(f"training gave no {key}")
+    average = float(trained["fine_average"])
+    fine = int(round(average))
+    if not 0 <= fine <= FINE_TOP:
+        raise BenchError(f"time-averaged fine code {average:.2f} is outside 0 to {FINE_TOP}")
+    step = FINE_STEP if fine >= average else -FINE_STEP
+    if not 0 <= fine + step <= FINE_TOP:
+        step = -step
+    return {"band": int(trained["band"]), "fine": fine, "boost": int(trained["boost"]),
+            "fine_step": fine + step}
 
 
 def lane_signals():
@@ -224,24 +172,47 @@ def lane_signals():
     return signals
 
 
-def lane_run(env, band, fine, boost):
+def lane_run(env, codes, name="lane"):
+    lines = fixture(env, codes, TOTAL_BITS, QUIET_BITS * UNIT_INTERVAL,
+                    fine_step=codes["fine_step"])
+    return run_deck(env, name, lines, lane_signals(), TOTAL_BITS * UNIT_INTERVAL, TIME_STEP)
+
+
+# figures
+
+FORMATS = {
+    "eye_height_mv": ".2f", "eye_width_ui": ".4f", "chain_delay_ns": ".4f",
+    "data_margin_mv": ".2f", "energy_pj_per_bit": ".3f", "pin_mean_mv": ".3f",
+    "ring_mhz": ".4f", "ring_error_ppm": ".1f", "phase_drift_ui": ".4f",
+    "votes_up": ".1f", "votes_down": ".1f", "vote_balance": ".4f",
+    "model_eye_height_mv": ".2f", "eye_height_error_pct": ".2f",
+}
+
+
+class Figures(dict):
+    """Figures in print order, each printed as it is set when shown."""
+
+    def __init__(self, show=False):
+        super().__init__()
+        self.show = show
+
+    def __setitem__(self, name, value):
+        super().__setitem__(name, value)
+        if self.show:
+            print(f"{name} = {value:{FORMATS.get(name, '')}}", flush=True)
+
+
+def lane_figures(env, time, values, show=False):
+    """Every lane figure from one run, printed as it is measured when shown.
+
+    A measurement that fails raises after the figures before it were printed.
+    """
+    vdd = env["vdd"]
     bits = prbs7(TOTAL_BITS)
     pd_enable_at = QUIET_BITS * UNIT_INTERVAL
-    lines = fixture(env, {"boost": boost, "band": band, "fine": fine}, TOTAL_BITS, pd_enable_at)
-    signals = lane_signals()
-    stop = TOTAL_BITS * UNIT_INTERVAL
-    time, values = run_deck(env, "lane", lines, signals, stop, 20e-12)
-    return bits, time, values
-
-
-def report(env, bits, time, values, band, fine, boost, table):
-    vdd = env["vdd"]
     count_start = (QUIET_BITS + SETTLE_BITS) * UNIT_INTERVAL
     stop = time[-1]
-
-    # free-running ring error while pd_en is low, over the ring table's own window
-    ring = measure.ring_frequency(time, values["ck0"], vdd, TABLE_SETTLE, TABLE_STOP)
-    ring_error = measure.ppm_error(ring, RING_TARGET)
+    figures = Figures(show)
 
     # demux words captured on rising ck200 after the settling bits
     captures = measure.crossings(time, values["ck200"], vdd / 2)
@@ -250,23 +221,61 @@ def report(env, bits, time, values, band, fine, boost, table):
              for name in DIGITAL_OUTPUTS}
     received = [words[f"dw{k}"][n] for n in range(len(captures)) for k in range(8)]
     errors, compared, offset = measure.prbs_errors(received, minimum=COUNTED_MINIMUM)
+    figures["errors"] = errors
+    figures["bits"] = compared
+    figures["prbs_offset"] = offset
 
     # edge and data words against decisions read off the slicer waveform
     differential = values["slp"] - values["sln"]
-    _, slicer = measure.slicer_periods(time, differential, values["ck0"], vdd)
+    clock_edges, slicer = measure.slicer_periods(time, differential, values["ck0"], vdd)
     periods = measure.demux_periods([{name: words[name][n] for name in DIGITAL_OUTPUTS}
                                      for n in range(len(captures))])
-    slicer_data, slicer_edges, edges_checked, _ = measure.edge_mismatches(periods, slicer,
-                                                                          SLICER_MARGIN)
+    data_mismatches, edge_mismatches, edges_checked, shift = measure.edge_mismatches(
+        periods, slicer, SLICER_MARGIN)
+    figures["data_slicer_mismatches"] = data_mismatches
+    figures["edge_mismatches"] = edge_mismatches
+    figures["edges_checked"] = edges_checked
 
-    # eye at the slicer inputs over the counted bits
-    first = QUIET_BITS + SETTLE_BITS
-    eye = measure.eye(time, differential, bits, first, TOTAL_BITS - first - 30)
+    # eye about the slicer threshold, one PRBS7 period inside the counted stretch
+    counted = slice(shift, shift + len(periods))
+    stretch = (clock_edges[shift], clock_edges[shift + len(periods)])
+    delay = measure.channel_delay(time, differential, bits)
+    first = measure.fold_start(stretch, delay, EYE_BITS)
+    eye = measure.eye(time, differential, bits, first, EYE_BITS, delay=delay)
+    figures["eye_height_mv"] = eye["height"]
+    figures["eye_width_ui"] = eye["width"]
+    figures["eye_first_bit"] = first
+    figures["chain_delay_ns"] = 1e9 * delay
+
+    # margin at the data samplers' own instants
+    pattern = prbs7(PRBS7_PERIOD)
+    data_values = slicer[counted, 0::2].reshape(-1)
+    expected = [pattern[(k + offset) % PRBS7_PERIOD] for k in range(data_values.size)]
+    figures["data_margin_mv"] = measure.data_margin(data_values, expected)
 
     energy = measure.energy_per_bit(time, values["supply"], vdd, count_start, stop)
+    figures["energy_pj_per_bit"] = energy
+
     # pin mean over exactly one PRBS7 period, so the pattern's own content cancels
-    pin_mean = measure.mean_differential(time, values["rxp"], values["rxn"], count_start,
-                                         count_start + PRBS7_PERIOD * UNIT_INTERVAL)
+    figures["pin_mean_mv"] = measure.mean_differential(
+        time, values["rxp"], values["rxn"], count_start,
+        count_start + PRBS7_PERIOD * UNIT_INTERVAL)
+
+    # free-running ring at the lane's codes while pd_en is low
+    ring = measure.ring_frequency(time, values["ck0"], vdd, *RING_WINDOW)
+    figures["ring_mhz"] = ring / 1e6
+    figures["ring_error_ppm"] = measure.ppm_error(ring, RING_TARGET)
+
+    # recovered phase of the data instants against the delayed bit clock
+    instants = measure.phase_instants(clock_edges)[:, 0::2]
+    counted_phase = measure.sampling_phase(instants[counted].reshape(-1), delay)
+    figures["phase_drift_ui"] = measure.phase_drift(counted_phase, PHASE_SPAN)
+    after_enable = (clock_edges[:-1] >= pd_enable_at) & (np.arange(len(clock_edges) - 1)
+                                                         < shift + len(periods))
+    pull_in = measure.sampling_phase(instants[after_enable].reshape(-1), delay)
+
+    # the counted bits end the pull-in sequence and span several dither cycles
+    figures["bits_to_lock"] = measure.bits_to_lock(pull_in, counted_phase.size, LOCK_TOLERANCE)
 
     # proportional path votes after settling
     up = down = 0.0
@@ -275,44 +284,55 @@ def report(env, bits, time, values, band, fine, boost, table):
                                      RING_PERIOD, count_start, stop)
         up += votes[0]
         down += votes[1]
-    balance = (up - down) / (up + down) if up + down > 0 else 0.0
-
-    print(f"codes: band {band}, fine {fine}, boost {boost}; {len(table)} ring table runs")
-    print(f"errors = {errors}")
-    print(f"bits = {compared}")
-    print(f"prbs_offset = {offset}")
-    print(f"data_slicer_mismatches = {slicer_data}")
-    print(f"edge_mismatches = {slicer_edges}")
-    print(f"edges_checked = {edges_checked}")
-    print(f"eye_height_mv = {eye['height']:.2f}")
-    print(f"eye_width_ui = {eye['width']:.4f}")
-    print(f"chain_delay_ns = {eye['delay'] * 1e9:.4f}")
-    print(f"energy_pj_per_bit = {energy:.3f}")
-    print(f"pin_mean_mv = {pin_mean:.3f}")
-    print(f"ring_mhz = {ring / 1e6:.4f}")
-    print(f"ring_error_ppm = {ring_error:.1f}")
-    print(f"votes_up = {up:.1f}")
-    print(f"votes_down = {down:.1f}")
-    print(f"vote_balance = {balance:.4f}")
-    print(f"band_code = {band}")
-    print(f"fine_code = {fine}")
-    print(f"boost_code = {boost}")
+    figures["votes_up"] = up
+    figures["votes_down"] = down
+    figures["vote_balance"] = (up - down) / (up + down) if up + down > 0 else 0.0
+    return figures
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] != "lane":
-        raise BenchError("usage: lane.py lane")
-    env = environment()
-    boost = BOOST_CODE[env["corner"]]
-    print(f"lane bench at {env['corner']}, {env['vdd']} V", flush=True)
-    band, fine, table = choose_codes(env, boost)
-    bits, time, values = lane_run(env, band, fine, boost)
-    report(env, bits, time, values, band, fine, boost, table)
+def main_lane(env):
+    import model
 
+    print(f"lane bench at {env['corner']}, {env['vdd']} V, {env['temp']} C", flush=True)
+    start = cpu_seconds()
 
-if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except Exception as error:  # a bench that can't finish must fail
-        print(f"lane bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    # check the table's window against the lane's
+    table_window = (getattr(model, "RING_WINDOW_START", None),
+                    getattr(model, "RING_WINDOW_STOP", None))
+    if table_window != RING_WINDOW:
+        raise BenchError(f"the ring table's window {table_window} differs from the lane's "
+                         f"{RING_WINDOW}")
+
+    # blocks, ring correction and training at 0 ppm
+    measurements = model.measure_blocks(env)
+    blocks = cpu_seconds()
+    # Take the quiet run at the codes of a first training on the clock-part table,
+    # because the whole lane's offset from that table differs from band to band.
+    first = lane_codes(model.train(env, measurements, ppm=0.0, boost_start=BOOST_START))
+    print(f"first training: band {first['band']}, fine {first['fine']}, boost {first['boost']}",
+          flush=True)
+    correct_ring(env, measurements, first)
+    quiet = cpu_seconds()
+    trained = model.train(env, measurements, ppm=0.0, boost_start=BOOST_START)
+    training = cpu_seconds()
+    codes = lane_codes(trained)
+    print(f"lane codes: band {codes['band']}, fine {codes['fine']} "
+          f"(average {float(trained['fine_average']):.2f}), stepped to {codes['fine_step']} "
+          f"at pd_en, boost {codes['boost']}", flush=True)
+
+    # transistor lane and the model's eye on the same bits
+    time, values = lane_run(env, codes)
+    lane = cpu_seconds()
+    for name in ("band", "fine", "fine_step", "boost"):
+        print(f"{name}_code = {codes[name]}", flush=True)
+    figures = lane_figures(env, time, values, show=True)
+    model_eye = model.model_eye(env, measurements, trained, prbs7(TOTAL_BITS),
+                                figures["eye_first_bit"], EYE_BITS)
+    figures["model_eye_height_mv"] = model_eye["height_mv"]
+    if figures["eye_height_mv"] <= 0:
+        raise BenchError("the lane's eye is closed, so the model's eye has nothing to match")
+    figures["eye_height_error_pct"] = (100 * abs(model_eye["height_mv"] - figures["eye_height_mv"])
+                                       / figures["eye_height_mv"])
+    print(f"CPU time: blocks {blocks - start:.0f} s, quiet run {quiet - blocks:.0f} s, "
+          f"training {training - quiet:.0f} s, lane {lane - training:.0f} s, "
+          f"total {cpu_seconds() - start:.0f} s", flush=True)

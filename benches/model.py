@@ -1059,6 +1059,9 @@ def run_cases(env, parameters, cases):
         return [future.result() for future in futures]
 
 
+LOCK_STOP_US = 60.0
+
+
 def lock_time(result, stop_us):
     """Lock time of a run, or its stop time when it never locked."""
     if result["locked"] == 1:
@@ -1117,12 +1120,13 @@ def main_model(env):
     before = cpu_seconds()
 
     # lock from every boost start code on the 14 dB channel
-    cases = [{"ppm": ppm, "boost_start": code, "channel": "14db", "after_lock_us": 2}
-             for ppm in LOCK_PPM for code in BOOST_CODES]
+    # A run that has not locked by LOCK_STOP_US already fails the 50 us row, so it stops there.
+    cases = [{"ppm": ppm, "boost_start": code, "channel": "14db", "after_lock_us": 2,
+              "stop_us": LOCK_STOP_US} for ppm in LOCK_PPM for code in BOOST_CODES]
     results = run_cases(env, parameters, cases)
     times = []
     for case, result in zip(cases, results):
-        time = lock_time(result, 110.0)
+        time = lock_time(result, LOCK_STOP_US)
         times.append(time)
         state = "locked" if result["locked"] == 1 else "never locked, stop time taken"
         print(f"lock at {case['ppm']:+g} ppm from boost {case['boost_start']}: {time:.2f} us, "
