@@ -19,7 +19,39 @@ The analog lane is complete as transistor netlists, and the logic trains it on a
 
 A figure from the schematic comes from transistor netlists with estimated wire loads and no extraction. A model figure is an estimate of the real-number model with the noise and jitter of its parameter file (`doc/model.md`). A lane figure comes from one transient of the whole lane, so a zero error count states the bits compared and proves no error rate.
 
-RESULTS_TABLE
+Every figure below comes from one whole CI run of `make check` (`signoff run signoff/rx.toml`) on this tree, except the CTLE boost, step and compression at tt and ff, which are not rows at those corners and come from `signoff sim signoff/rx.toml ctle --corner tt` and `--corner ff`. The ring and demux figures give the worse of the two temperature ends, or the worst point, at each corner.
+
+| Row | Limit | tt | ss | ff | Source and run |
+|---|---|---|---|---|---|
+| PRBS7 errors, counted bits | 0 errors, at least 127 bits | 0 in 144 bits | 0 in 144 bits | 0 in 144 bits | schematic, lane bench |
+| Codes found by the logic on the model (band, fine, boost) | | 9, 72, 1 | 12, 63, 0 | 6, 71, 2 | model, lane bench's training at 0 ppm |
+| Fine code after pd_en (two-code step) | | 74 | 65 | 69 | schematic, lane bench |
+| Recovered phase drift over the counted bits | within ±0.1 UI (project row) | +0.003 UI | −0.044 UI | +0.010 UI | schematic, lane bench |
+| Free-running ring error at the lane's codes | within ±1100 ppm | +631 ppm | +227 ppm | −232 ppm | schematic, lane bench |
+| Edge words against the slicer | 0 mismatches | 0 of 69 | 0 of 69 | 0 of 70 | schematic, lane bench |
+| Eye height at the slicer inputs | at least 70 mV at ss, on the extracted CTLE | 568 mV | 591 mV | 519 mV | schematic, lane bench |
+| Eye width at the slicer inputs | at least 0.5 UI at ss, on the extracted CTLE | 0.875 UI | 0.844 UI | 0.891 UI | schematic, lane bench |
+| Model eye height against the lane's | within 20% | 3.2% | 5.0% | 4.9% | model and schematic, lane bench |
+| Data margin at the data samplers' own instants | | 277 mV | 216 mV | 257 mV | schematic, lane bench |
+| Lane energy | at most 20 pJ/bit at tt | 4.90 pJ/bit | 4.33 pJ/bit | 5.58 pJ/bit | schematic, lane bench |
+| Mean differential pin voltage | within ±10 mV | 2.7 mV | 2.9 mV | 2.6 mV | schematic, lane bench |
+| Lock time, every boost start code at ±300 ppm | at most 50 µs | 33.8 µs | 31.1 µs | 32.9 µs | model, model bench |
+| False locks and time-out on the 28 dB channel | 0 false locks, time-out raised | 0, raised | 0, raised | 0, raised | model, model bench (boost start 0, 3 and 7) |
+| Errors over the 18 dB channel (stretch) | 0 | 0 in 16057 bits | 0 in 16041 bits | 0 in 16057 bits | model estimate, model bench |
+| Vote step of the proportional path | | 1.52 MHz | 1.51 MHz | 1.60 MHz | schematic (pd and clock part), model bench |
+| CTLE boost, top code | at least 11 dB at ss, on the extracted CTLE | 14.52 dB | 14.49 dB | 14.17 dB | schematic, ctle bench |
+| Smallest boost step between codes | at least 0.1 dB at ss | 0.93 dB | 0.85 dB | 0.97 dB | schematic, ctle bench |
+| Least CTLE tail margin above V_DSsat | at least 50 mV (project row) | 162 mV | 69 mV | 240 mV | schematic, ctle bench |
+| CTLE 1 dB compression at code 3 | | 793 mVpp | 826 mVpp | 765 mVpp | schematic, ctle bench |
+| Sampler offset, worst of 30 mismatch samples | at most 20 mV | 12.7 mV (sigma 5.7 mV) | | | schematic, sampler bench, 30 fixed seeds at tt |
+| Lowest ring frequency, both temperature ends | at most 340 MHz | 275.4 MHz | 226.6 MHz | 323.3 MHz | schematic, ring bench at −40 and 105 °C |
+| Highest ring frequency, both temperature ends | at least 460 MHz | 566.7 MHz | 485.6 MHz | 636.0 MHz | schematic, ring bench at −40 and 105 °C |
+| Least overlap of adjacent bands | at least 0 MHz | 52.5 MHz | 41.9 MHz | 62.6 MHz | schematic, ring bench at −40 and 105 °C |
+| Least fine range of a band | at least 3 band steps (project row) | 3.79 | 3.49 | 4.17 | schematic, ring bench at −40 and 105 °C |
+| Demux bits against their samplers | 0 mismatches | | 0 of 144 | 0 of 144 | schematic, demux bench |
+| dw and ew delay after the falling edge of ck200 | for the logic's input delays | | 0.40 ns | 0.22 ns | schematic, demux bench |
+| Logic bench failed checks, cases | 0 failures, at least 4 cases | 0 of 30 cases | | | model with the RTL, logic bench (parameters of tt) |
+| Output bits unknown after reset | 0 | 0 | | | RTL in Icarus, logic bench's reset test |
 
 The lane at each corner runs 344 bits: 50 quiet bits with pd_en low, in which the free-running ring error is measured from 20 to 31 ns, 150 settling bits and 144 counted bits. The eye is folded over one PRBS7 period inside the counted bits. The eye height and width rows are stated on the extracted CTLE, which is not drawn yet. Their figures above are schematic figures, which `signoff` judges for now, and the drawn CTLE stands open under `layout` and `DR-12` in `signoff/pending`.
 
@@ -69,7 +101,7 @@ The test command is
 
     make check
 
-which compiles and synthesises the logic, compiles the model, runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes) and then `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`.
+which compiles and synthesises the logic, compiles the model, runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes) and then `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone took 41 minutes 49 seconds on 8 cores (240 CPU minutes), against an aim of 30 minutes. The lane bench is the longest path at about 26 CPU minutes a corner under that load, about half of it in the block measurements that it repeats from the model bench, and the two planted faults add 14.5 minutes after the rest, because the pd fault reruns the model bench at every corner.
 
 While designing, you run one bench at one corner, or a block bench at one of the crossed corners of `benches/crossings.toml` (`doc/notes/corners.md`):
 

@@ -9,9 +9,9 @@ which calls `benches/slice.py lane` and so `main_lane` in `benches/lane.py`. The
 ## Sequence
 
 1. `model.measure_blocks` measures the blocks at the corner, the ring table among them, on the clock part of the lane (ring, clock buffers, bias and the lane's wire loads).
-2. A quiet run of the whole lane, with pd_en low for 50 bits, is made at the table code nearest 400 MHz. The ratio of its ring frequency to the table's at that code corrects the table (`ring_correction_ppm`). Both frequencies are taken from 20 ns to 31 ns, after the ring has settled from its start.
-3. `model.train` runs the logic on the model at 0 ppm from boost code 3, with the corrected table.
-4. The lane runs from the trained band and boost codes and the rounded time-averaged fine code. pd_en rises at 31.25 ns, and at the same instant the fine code steps by two codes (about 0.3%) through the same 100 Ω code drivers with a 100 ps edge. The step goes in the direction of the rounding of the averaged code, which is away from the code that the corrected table puts at 400 MHz.
+2. `model.train` runs the logic on the model at 0 ppm from boost code 3 on the clock-part table.
+3. A quiet run of the whole lane, with pd_en low for 50 bits, is made at the codes of that first training. The ratio of its ring frequency to the table's at those codes corrects the table (`ring_correction_ppm`). Both frequencies are taken from 20 ns to 31 ns, after the ring has settled from its start. The table is read at a code as the model reads it, quadratic in the fine code through the measured codes 0, 64 and 127.
+4. `model.train` runs again on the corrected table, and the lane runs from its band and boost codes and the rounded time-averaged fine code. pd_en rises at 31.25 ns, and at the same instant the fine code steps by two codes (about 0.3%) through the same 100 Ω code drivers with a 100 ps edge. The step goes in the direction of the rounding of the averaged code, which is away from the code that the corrected table puts at 400 MHz.
 5. The model's eye is taken on exactly the bits of the lane's eye fold, and both are compared.
 
 The ring table window must be the same in `benches/model.py` and `benches/lane.py`, and the bench stops with an error when they differ.
@@ -50,30 +50,30 @@ The recovered phase of a data instant is its time, less the channel delay (`meas
 
 ## Results
 
-Each column comes from one `signoff sim signoff/rx.toml lane --corner C` run of the schematic (transistor netlists with estimated wire loads, no extraction), run one corner at a time. The ff run was made before bits_to_lock was taken against the mean over the counted bits, so its bits_to_lock comes from the same waveforms through `benches/plot_lane.py`. A zero error count states the bits compared and proves no error rate.
+Each column comes from the lane bench of one whole CI run (`make check`, `signoff run signoff/rx.toml`) on a clean clone, on the schematic (transistor netlists with estimated wire loads, no extraction), with the three corners and the other benches sharing 8 cores. A zero error count states the bits compared and proves no error rate.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Codes: band, fine (average), fine after pd_en, boost | 9, 71 (71.27), 69, 1 | 12, 63 (62.91), 65, 0 | 6, 71 (71.43), 69, 2 |
-| Quiet run: band, fine, table, lane | 7, 127, 398.082 MHz, 398.250 MHz | 12, 64, 400.734 MHz, 400.676 MHz | 3, 127, 396.475 MHz, 396.381 MHz |
-| ring_correction_ppm | +423.5 | −146.7 | −237.5 |
-| ring_mhz, ring_error_ppm | 399.588, −1029.8 | 400.091, +227.1 | 399.907, −231.5 |
+| Codes: band, fine, fine after pd_en, boost | 9, 72, 74, 1 | 12, 63, 65, 0 | 6, 71, 69, 2 |
+| Quiet run at the first training's band and fine | 9, 72 | 12, 63 | 6, 71 |
+| ring_correction_ppm | −141.3 | −98.5 | +180.1 |
+| ring_error_ppm | +631.0 | +227.1 | −231.5 |
 | errors in bits | 0 in 144 | 0 in 144 | 0 in 144 |
-| data and edge mismatches, edges checked | 0, 0, 69 | 0, 0, 69 | 0, 0, 70 |
-| eye_height_mv, eye_width_ui | 557.3, 0.859 | 591.2, 0.844 | 519.1, 0.891 |
-| data_margin_mv | 267.5 | 216.1 | 256.7 |
-| model_eye_height_mv, eye_height_error_pct | 586.1, 5.17 | 620.4, 4.95 | 544.5, 4.89 |
-| phase_drift_ui | −0.006 | −0.044 | +0.010 |
-| bits_to_lock | 29 | 30 | 14 |
-| vote_balance | +0.488 | −0.421 | +0.459 |
-| energy_pj_per_bit | 4.896 | 4.325 | 5.577 |
+| edge mismatches, edges checked | 0, 69 | 0, 69 | 0, 70 |
+| eye_height_mv, eye_width_ui | 568.2, 0.875 | 591.2, 0.844 | 519.1, 0.891 |
+| data_margin_mv | 277.1 | 216.1 | 256.7 |
+| model_eye_height_mv, eye_height_error_pct | 586.1, 3.15 | 620.4, 4.95 | 544.5, 4.89 |
+| phase_drift_ui | +0.003 | −0.044 | +0.010 |
+| bits_to_lock | 45 | 30 | 14 |
+| vote_balance | −0.419 | −0.421 | +0.459 |
+| energy_pj_per_bit | 4.898 | 4.325 | 5.577 |
 | pin_mean_mv | 2.722 | 2.863 | 2.583 |
-| CPU s: blocks, quiet run, training, lane | 416, 52, 6, 346 | 435, 60, 8, 542 | 438, 81, 6, 404 |
-| CPU s in all | 821 | 1046 | 929 |
+| CPU s: blocks, quiet run, training, lane | 756, 99, 10, 656 | 751, 137, 10, 706 | 782, 129, 10, 701 |
+| CPU s in all | 1522 | 1606 | 1622 |
 
-The lane transient of 215 ns costs 1.6 to 2.5 CPU seconds a simulated nanosecond, and the ring table of the model bench is most of the block time. The CPU times were taken while other benches shared the machine, and the same tt run took 1281 CPU seconds in all under a heavier load.
+The lane transient of 215 ns costs 3 to 3.3 CPU seconds a simulated nanosecond under that load, and about half of the bench is the block measurement, which the lane bench repeats from the model bench because benches share no results. On a quieter machine the same bench took 821 to 1046 CPU seconds a corner.
 
-The ring error at tt (−1030 ppm) is close to the ±1100 ppm row. About −400 ppm of it is the rounding of the averaged code (71.27 to 71, at about 0.15% a code), and the rest is the table between its measured fine codes (0, 64 and 127) and the correction, which was taken at band 7, fine 127, two bands away from the lane's code.
+The residual ring error is the rounding of the averaged fine code (71.63 to 72 at tt, about 0.15% a code). When the quiet run was made at the table code nearest 400 MHz instead, that code lay at the end of the fine range and two bands from the lane's code at tt (band 7, fine 127), and the correction carried over so poorly that the tt error read −1030 ppm against the ±1100 ppm row. The whole lane's offset from the clock-part table differs from band to band by some 400 ppm (at ff, −238 ppm at band 3 and +180 ppm at band 6), so the quiet run is now made at the first training's codes.
 
 ![Slicer eye at tt](../eye_tt.png)
 
@@ -81,7 +81,7 @@ The ring error at tt (−1030 ppm) is close to the ±1100 ppm row. About −400 
 
 Without the fine step, the codes leave the ring so close to 400 MHz that a lane with a dead proportional path would still pass its counted bits. The step of two fine codes at pd_en and the phase drift row (at most 0.1 UI) make the counted bits depend on the proportional path. A closed loop reads a drift of about 0 ± 0.05 UI.
 
-The lane was run at tt with i_prop cut, outside CI, from a scratch copy of `lane/lane.spice` in which the pd's i_prop port and the bias block's i_prop output are tied to vdd, so no vote reaches ctl. The first run used band 9, fine 76 stepped to 78 and boost 3 on the cells of that time, and the second the trained codes of the tt column above (band 9, fine 71 stepped to 69, boost 1).
+The lane was run at tt with i_prop cut, outside CI, from a scratch copy of `lane/lane.spice` in which the pd's i_prop port and the bias block's i_prop output are tied to vdd, so no vote reaches ctl. The first run used band 9, fine 76 stepped to 78 and boost 3 on the cells of that time, and the second the codes that the lane bench trained at tt while its quiet run still used the table code nearest 400 MHz (band 9, fine 71 stepped to 69, boost 1).
 
 | Lane at tt | phase_drift_ui | errors in 144 bits | data_margin_mv | ring_error_ppm |
 |---|---|---|---|---|
