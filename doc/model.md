@@ -111,8 +111,8 @@ A rate from the model is an estimate with exactly the noise and jitter below, an
 
 | Source | Value in the model | Origin |
 |---|---|---|
-| sampler input noise | sampler_noise_v_rms, one Gaussian draw a decision | sampler .noise run |
-| sampler offset | sampler_offset_v, fixed per sampler | sampler mismatch run |
+| sampler input noise | sampler_noise_v_rms, one Gaussian draw a decision | the front end's noise at the slicer inputs from a .noise run at code 3, 1 MHz to 25 GHz. The sampler's own noise is not included, because a .noise run cannot represent the latch while it integrates |
+| sampler offset | sampler_offset_v, fixed per sampler | eight draws with a fixed seed from the 5.7 mV sigma of the sampler bench's 30 mismatch samples at tt |
 | ring period jitter | ring_period_jitter_rms_s, one draw a phase step, so it accumulates as a random walk | stated in the JSON. ngspice transients have no device noise, so nothing in the project measures it |
 | transmitter random jitter | tx_random_jitter_rms_s, one draw an edge | stated in the JSON. The bench transmitter's edges are ideal |
 | sinusoidal jitter | knob only, 0 unless the testbench sets it | |
