@@ -85,7 +85,7 @@ Model, with the committed `model/params/tt.txt`, `python3 benches/logic.py --job
 | loss_locked | pass | lock falls 3.46 µs after the cut, check refused by 77.0 µs |
 | loss_track | pass | line cut in track at 25.10 µs, check refused by 35.4 µs |
 | dead_reacquire | pass | check refused 9.9 µs after the restart |
-| overrides | FAIL, listed miss | one model assertion, see below |
+| overrides | pass | every code port showed only its old or new value at all 16 phases in both directions |
 | fine_rail | pass | fine code 127 at 65.57 µs, band search 0.09 µs later |
 | adapt_zero | pass | boost 0, 1, 2, then held |
 | adapt_seven | pass | boost 7 down to 1 in track, then held |
@@ -94,11 +94,11 @@ Model, with the committed `model/params/tt.txt`, `python3 benches/logic.py --job
 | offset_plus6000 (4 phases) | pass | check refused by 35.4 µs, ring count 1030 |
 | offset_minus6000 (4 phases) | pass | check refused by 35.5 µs, ring count 1018 |
 
-The bench printed `failures = 1`, `cases = 30` and `reset_unknown_bits = 0`.
+The first run printed `failures = 1`, `cases = 30` and `reset_unknown_bits = 0`, with overrides the one miss (below). After the model's fix the logic bench of the whole CI run (`make check`) printed `failures = 0`, `cases = 30` and `reset_unknown_bits = 0`.
 
 ## Failures found
 
-The overrides case fails on an assertion of the model, not of the logic. `model/slice_checks.sv` tests `$isunknown` of a concatenation of its input ports (band, fine, boost, pd_en, lock and timeout), and in Icarus 13 that expression can read 1 while every part is known. The assertion prints known values (`band 0111 fine 0111111 boost 011 pd_en 0 lock 0 timeout 0`). The testbench's own test of every port, one port at a time, finds no unknown value in the same run, and with the model's test split into one `$isunknown` a port the case passes. The case stays a listed miss until the model makes that change.
+The overrides case fails on an assertion of the model, not of the logic. `model/slice_checks.sv` tests `$isunknown` of a concatenation of its input ports (band, fine, boost, pd_en, lock and timeout), and in Icarus 13 that expression can read 1 while every part is known. The assertion prints known values (`band 0111 fine 0111111 boost 011 pd_en 0 lock 0 timeout 0`). The testbench's own test of every port, one port at a time, finds no unknown value in the same run, and with the model's test split into one `$isunknown` a port the case passes. The model now tests each port on its own, and the case passes.
 
 The first fine_rail case could not tell whether the rail test worked. It moved the ring table by a steady 0.1% every 0.25 µs, and by the time the fine code reached the rail a lock window had already gone bad, so with the rail test removed from the logic lock still fell at the same moment, on two bad windows. The case now takes the last four codes at 0.01% every 0.5 µs, so the loop reaches the rail in lock and only the rail test can drop it.
 
