@@ -8,7 +8,7 @@ On an early parameter file, a 28 dB run at +300 ppm from boost code 7 locked at 
 
 ## Adaptation windows that mixed two codes
 
-The first adaptation went on counting while a new boost code crossed to the word clock bank and the loop settled on it, so a window could hold transitions of two codes. On the 28 dB channel this asked for more boost at the top code after the code had already stepped, and on a good channel it delayed convergence. Counting now pauses after every decision until the new code is applied, and for 8 words more. Each decision takes about 0.9 µs of PRBS7, so the track state allows up to 8.32 µs.
+The first adaptation went on counting while a new boost code crossed to the word clock bank and the loop settled on it, so a window could hold transitions of two codes, and such windows falsely asked for more boost at the top code. Counting now pauses after every decision until the new code is applied, and for 8 words more. Each decision takes about 0.9 µs of PRBS7, so the track state allows up to 8.32 µs.
 
 ## Reference clock that starts after reset
 
