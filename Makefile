@@ -6,7 +6,7 @@ CORNER ?= tt
 RTL := $(sort $(wildcard rtl/*.sv))
 MODEL := $(sort $(wildcard model/*.sv))
 
-.PHONY: all build channel plots test signoff check lane model logic bench crossing clean
+.PHONY: all build channel plots test signoff check lane model logic bench crossing sweeps clean
 
 all: build
 
@@ -63,6 +63,10 @@ logic:
 # one block bench at a crossed corner, outside CI
 crossing:
 	signoff sim benches/crossings.toml $(BENCH) --corner $(CORNER)
+
+# long model runs at tt, outside CI
+sweeps:
+	$(PYTHON) model/sweeps.py
 
 clean:
 	rm -rf build

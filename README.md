@@ -103,11 +103,12 @@ The test command is
 
 which compiles and synthesises the logic, compiles the model, runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes) and then `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone took 41 minutes 49 seconds on 8 cores (240 CPU minutes), against an aim of 30 minutes. The lane bench is the longest path at about 26 CPU minutes a corner under that load, about half of it in the block measurements that it repeats from the model bench, and the two planted faults add 14.5 minutes after the rest, because the pd fault reruns the model bench at every corner.
 
-While designing, you run one bench at one corner, or a block bench at one of the crossed corners of `benches/crossings.toml` (`doc/notes/corners.md`):
+While designing, you run one bench at one corner, or a block bench at one of the crossed corners of `benches/crossings.toml` (`doc/notes/corners.md`). `make sweeps` runs the long model checks at tt outside CI: 1 ms in lock at ±300 ppm, 16 reference phases and the ring table moved across two band steps (`doc/notes/model-sweeps.md`).
 
     make bench BENCH=ctle CORNER=ss
     make model CORNER=tt
     make lane CORNER=tt
     make logic
     make crossing BENCH=ring CORNER=ff_hot_low
+    make sweeps
     sh tb/unit/run
