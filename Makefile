@@ -36,14 +36,20 @@ plots:
 test: build
 	$(PYTHON) -m pytest -q tests
 
-# sign-off of every configuration
+# sign-off of every configuration, side by side; each log is printed whole when all end
 signoff: build
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
-	@echo "== pending"
-	@cat signoff/pending
+	    cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	echo "== pending"; cat signoff/pending; \
+	exit $$status
 
 check: test signoff
 
@@ -64,9 +70,9 @@ logic:
 crossing:
 	signoff sim benches/crossings.toml $(BENCH) --corner $(CORNER)
 
-# long model runs at tt, outside CI
+# long model runs at tt, ss and ff, outside CI
 sweeps:
-	$(PYTHON) model/sweeps.py
+	$(PYTHON) model/sweeps.py --jobs 4
 
 clean:
 	rm -rf build

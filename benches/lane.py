@@ -304,7 +304,7 @@ def main_lane(env):
                          f"{RING_WINDOW}")
 
     # blocks, ring correction and training at 0 ppm
-    measurements = model.measure_blocks(env)
+    measurements = model.shared_blocks(env)
     blocks = cpu_seconds()
     # Take the quiet run at the codes of a first training on the clock-part table,
     # because the whole lane's offset from that table differs from band to band.

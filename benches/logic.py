@@ -168,7 +168,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Self-checking logic bench around the model")
     parser.add_argument("--params", default=str(PARAMS), help="model parameter file")
     parser.add_argument("--case", action="append", choices=CASES, help="run only these cases")
-    parser.add_argument("--jobs", type=int, default=1, help="cases run side by side")
+    parser.add_argument("--jobs", type=int, default=4, help="cases run side by side")
     options = parser.parse_args(argv)
 
     # find the run folder and the parameters

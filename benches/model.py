@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 """Model bench"""
 
+import fcntl
+import hashlib
 import json
 import pathlib
 import re
 import resource
-import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -14,7 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rxmeas import measure  # noqa: E402
-from rxmeas.ngspice import BenchError, code_sources, run_deck  # noqa: E402
+from rxmeas.ngspice import BenchError, code_sources, ngspice, run_deck, spent  # noqa: E402
 from rxmeas.tx import (COUPLING_CAPACITANCE, EDGE_20_80, PAD_CAPACITANCE,  # noqa: E402
                        SOURCE_RESISTANCE, SWING_PER_SIDE, UNIT_INTERVAL, edge_points,
                        prbs7, pwl_text)
@@ -71,11 +73,11 @@ def run_control(env, name, lines):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(result.stdout)
-    check_log(name, result.stdout, result.returncode)
-    return result.stdout
+    output, returncode, cpu = ngspice(deck, folder)
+    log.write_text(output)
+    check_log(name, output, returncode)
+    print(f"{name}: done in {cpu:.0f} CPU s", flush=True)
+    return output
 
 
 def deck_head(env, title):
@@ -538,24 +540,10 @@ def ring_point_frequency(env, data):
 
 
 def run_parallel(env, decks):
-    """Run (name, lines) decks two at a time; return their logs in order."""
-    logs = [None] * len(decks)
-    running = []
-    pending = list(enumerate(decks))
-    while pending or running:
-        while pending and len(running) < 2:
-            index, (name, lines) = pending.pop(0)
-            deck = env["folder"] / f"{name}.sp"
-            deck.write_text("\n".join(lines) + "\n")
-            process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=env["folder"],
-                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-            running.append((index, name, process))
-        index, name, process = running.pop(0)
-        output, _ = process.communicate()
-        (env["folder"] / f"{name}.log").write_text(output)
-        check_log(name, output, process.returncode)
-        logs[index] = output
-    return logs
+    """Run (name, lines) decks side by side in the bench's slots; return their logs in order."""
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        futures = [pool.submit(run_control, env, name, lines) for name, lines in decks]
+        return [future.result() for future in futures]
 
 
 def check_log(name, text, returncode):
@@ -566,18 +554,72 @@ def check_log(name, text, returncode):
         raise ModelBenchError(f"{name}: ngspice failed: {' | '.join(failure[:5]) or returncode}")
 
 
+RING_DECKS = 8
+# The fine curve's shape, each fine code's frequency over that of code 64, is
+# the same in every band to within 0.04 % (all 48 points at tt, model-bench.md),
+# so the ends of the fine range are measured at four bands only.
+MID_FINE = 64
+SHAPE_BANDS = (0, 5, 10, 15)
+
+
+def ring_points():
+    """(band, fine) points of the table: every band at mid-scale, and the ends of the fine
+    range at the shape bands."""
+    points = [(band, MID_FINE) for band in BANDS]
+    points += [(band, fine) for band in SHAPE_BANDS for fine in FINE_CODES if fine != MID_FINE]
+    return points
+
+
+def ring_table_decks(env):
+    """Decks of the ring table, each a share of the points, and the data file of every point."""
+    points = ring_points()
+    decks, files = [], []
+    for index in range(RING_DECKS):
+        share = points[index::RING_DECKS]
+        lines, names = ring_points_deck(env, f"ring{index}", share)
+        decks.append((f"ring_table{index}", lines))
+        files += list(zip(share, names))
+    return decks, files
+
+
+def table_from_points(measured):
+    """Frequency at every band and fine codes 0, 64 and 127 from the measured points.
+
+    A band's mid-scale point is its own; its fine ends are that point times
+    the shape (end over mid-scale) interpolated in the band between the
+    shape bands, or the band's own shape where it is one of them.
+    """
+    missing = set(ring_points()) - set(measured)
+    if missing:
+        raise ModelBenchError(f"ring table: {len(missing)} points missing, "
+                              f"first {sorted(missing)[0]}")
+    for point, frequency in measured.items():
+        if not np.isfinite(frequency) or frequency <= 0:
+            raise ModelBenchError(f"ring table: point {point} reads {frequency}")
+    table = []
+    for band in BANDS:
+        middle = measured[band, MID_FINE]
+        row = []
+        for fine in FINE_CODES:
+            if fine == MID_FINE:
+                row.append(middle)
+                continue
+            shape = [measured[b, fine] / measured[b, MID_FINE] for b in SHAPE_BANDS]
+            row.append(middle * float(np.interp(band, SHAPE_BANDS, shape)))
+        table.append(row)
+    return table
+
+
+def ring_table_from(env, files):
+    """Ring table at every band and fine codes 0, 64 and 127 from the points' data files."""
+    return table_from_points({point: ring_point_frequency(env, data) for point, data in files})
+
+
 def measure_ring_table(env):
     """Frequency at every band and fine codes 0, 64 and 127, each from its own operating point."""
-    points = [(band, fine) for band in BANDS for fine in FINE_CODES]
-    halves = [points[0::2], points[1::2]]
-    decks, files = [], []
-    for index, half in enumerate(halves):
-        lines, names = ring_points_deck(env, f"ring{index}", half)
-        decks.append((f"ring_table{index}", lines))
-        files += list(zip(half, names))
+    decks, files = ring_table_decks(env)
     run_parallel(env, decks)
-    measured = {point: ring_point_frequency(env, data) for point, data in files}
-    return [[measured[band, fine] for fine in FINE_CODES] for band in BANDS]
+    return ring_table_from(env, files)
 
 
 def table_frequency(table, band, fine, fine_codes=FINE_CODES):
@@ -642,13 +684,8 @@ def vote_deck(env, codes, votes):
     return lines, outputs
 
 
-def measure_vote_step(env, codes):
-    """Ring frequency step of one vote, and the demux's ck200 and launch delays.
-
-    Both runs start alike, so the slow settling after the start cancels in
-    their difference and a window of 8 to 16 ns is enough.
-    """
-    vdd = env["vdd"]
+def vote_decks(env, codes):
+    """The two vote decks, every leg late and every leg early, and the demux outputs."""
     decks, outputs = [], None
     for votes in ("late", "early"):
         lines, outputs = vote_deck(env, codes, votes)
@@ -658,8 +695,16 @@ def measure_vote_step(env, codes):
                   "set wr_vecnames=0", f"tran {RING_STEP:g} {VOTE_WINDOW[1]:g}",
                   f"wrdata {data} " + " ".join(signals), ".endc", ".end"]
         decks.append((f"vote_{votes}", lines))
-    run_parallel(env, decks)
+    return decks, outputs
 
+
+def vote_step_from(env, outputs):
+    """Ring frequency step of one vote, and the demux's ck200 and launch delays, from the runs.
+
+    Both runs start alike, so the slow settling after the start cancels in
+    their difference and a window of 8 to 16 ns is enough.
+    """
+    vdd = env["vdd"]
     names = ["ck0", "ck200", "up0", "dn0"] + outputs
     frequency, timing = {}, None
     for votes in ("late", "early"):
@@ -676,6 +721,13 @@ def measure_vote_step(env, codes):
     # four legs each vote for the whole window, late against early
     step = (frequency["late"] - frequency["early"]) / 8
     return step, frequency, timing
+
+
+def measure_vote_step(env, codes):
+    """Ring frequency step of one vote, and the demux's ck200 and launch delays."""
+    decks, outputs = vote_decks(env, codes)
+    run_parallel(env, decks)
+    return vote_step_from(env, outputs)
 
 
 def demux_delays(time, values, outputs, vdd, start=5e-9):
@@ -907,37 +959,48 @@ def report(name, value):
 
 
 def measure_blocks(env):
-    """Measure every block figure the model needs at the bench's corner, and write the JSON."""
+    """Measure every block figure the model needs at the bench's corner.
+
+    The decks run side by side in the bench's slots: the ring table, the
+    front end and the sampler first, then the pulse check, the decision
+    time and the vote step as their inputs arrive. Returns the measurements
+    and the figures to print.
+    """
     vdd, folder = env["vdd"], env["folder"]
     folder.mkdir(parents=True, exist_ok=True)
     print(f"model bench at {env['corner']}, {vdd:g} V, {env['temp']:g} C", flush=True)
-    cost = {}
+    before = spent()
 
-    def timed(part, function, *arguments):
-        before = cpu_seconds()
-        result = function(*arguments)
-        cost[part] = cpu_seconds() - before
-        print(f"{part}: {cost[part]:.1f} CPU s", flush=True)
-        return result
+    with ThreadPoolExecutor(max_workers=2 * RING_DECKS) as pool:
+        ring_decks, ring_files = ring_table_decks(env)
+        ring_runs = [pool.submit(run_control, env, name, lines) for name, lines in ring_decks]
+        pulse_run = pool.submit(measure_pulses, env)
+        dc_run = pool.submit(measure_dc_transfer, env)
+        noise_run = pool.submit(measure_noise, env)
 
-    # front end
-    pulses, responses = timed("pulse", measure_pulses, env)
-    dc, common_mode = timed("dc_transfer", measure_dc_transfer, env)
-    check = timed("pulse_check", check_pulse, env, pulses, dc)
+        # sampler decision time at the CTLE's output common mode
+        dc, common_mode = dc_run.result()
+        decision_run = pool.submit(measure_decision_time, env, common_mode)
+        # pulse responses against a transient of the front end
+        pulses, responses = pulse_run.result()
+        check_run = pool.submit(check_pulse, env, pulses, dc)
+        # vote step at the code where the table puts the ring nearest 400 MHz
+        for run in ring_runs:
+            run.result()
+        table = ring_table_from(env, ring_files)
+        band, fine = locking_code(table)
+        decks, outputs = vote_decks(env, {"band": band, "fine": fine})
+        vote_runs = [pool.submit(run_control, env, name, lines) for name, lines in decks]
+        for run in vote_runs:
+            run.result()
+        step, voted, demux = vote_step_from(env, outputs)
+        noise, decision, check = noise_run.result(), decision_run.result(), check_run.result()
+
     swing, reach = linear_swing(pulses), transfer_reach(dc)
     if reach < swing:
         raise ModelBenchError(f"the DC transfer reaches {reach:.3f} V of linear prediction at "
                               f"every code, but the pulses sum to {swing:.3f} V")
-
-    # sampler
-    noise = timed("noise", measure_noise, env)
-    decision = timed("decision", measure_decision_time, env, common_mode)
     offsets = np.random.default_rng(OFFSET_SEED).normal(0.0, OFFSET_SIGMA, 8)
-
-    # ring and pd
-    table = timed("ring_table", measure_ring_table, env)
-    band, fine = locking_code(table)
-    step, voted, demux = timed("vote_step", measure_vote_step, env, {"band": band, "fine": fine})
     vote_latency, demux_latency = latencies(pathlib.Path(env["netlist"]).read_text(),
                                             (ROOT / "lane" / "lane.spice").read_text())
 
@@ -968,7 +1031,10 @@ def measure_blocks(env):
             "source": (f"model bench clock part (ring, clock buffers, bias, the clock gates of "
                        f"the samplers and flops, lane wire loads), each point from its operating "
                        f"point, ck0 from "
-                       f"{RING_WINDOW_START * 1e9:g} to {RING_WINDOW_STOP * 1e9:g} ns"),
+                       f"{RING_WINDOW_START * 1e9:g} to {RING_WINDOW_STOP * 1e9:g} ns; every band "
+                       f"at fine {MID_FINE}, fine {FINE_CODES[0]} and {FINE_CODES[-1]} at bands "
+                       f"{', '.join(str(b) for b in SHAPE_BANDS)} and scaled by their "
+                       f"interpolated shape in between"),
         },
         "jitter": {"ring_period_rms_s": RING_JITTER, "transmitter_rms_s": 0.0,
                    "source": JITTER_SOURCE},
@@ -977,39 +1043,98 @@ def measure_blocks(env):
     }
     (folder / MEASUREMENT_FILE).write_text(json.dumps(measurements))
 
-    # figures
+    figures = []
     for code in (0, 3, 7):
         curve = dc["codes"][code]
         level = PULSE_EMF * abs(responses["channel_14db"][code][0])
         compression = 20 * np.log10(transfer(curve, level) / level)
-        report(f"ctle_compression_db_c{code}", compression)
-        report(f"ctle_gain_c{code}", curve["gain"])
-    report("pulse_peak_mv_c3", 1e3 * max(pulses["channel_14db"]["codes"][3]))
-    report("linear_swing_mv", 1e3 * swing)
-    report("transfer_reach_mv", 1e3 * reach)
-    report("pulse_check_linear_max_pct", check["small_max_pct"])
-    report("pulse_check_full_max_pct", check["full_max_pct"])
-    report("pulse_check_full_rms_pct", check["full_rms_pct"])
-    report("pulse_check_centre_mv", check["full_centre_mv"])
-    report("noise_mv_rms", 1e3 * noise)
-    report("decision_time_ps", 1e12 * decision)
-    report("offset_worst_mv", 1e3 * np.max(np.abs(offsets)))
-    report("ring_table_points", len(BANDS) * len(FINE_CODES))
-    report("ring_low_mhz", table[0][0] / 1e6)
-    report("ring_high_mhz", table[-1][-1] / 1e6)
-    report("vote_band", band)
-    report("vote_fine", fine)
-    report("vote_table_mhz", table_frequency(table, band, fine) / 1e6)
-    report("vote_step_mhz", step / 1e6)
-    report("vote_late_mhz", voted["late"] / 1e6)
-    report("vote_early_mhz", voted["early"] / 1e6)
-    report("vote_latency_phases", vote_latency)
-    report("demux_latency_phases", demux_latency)
-    report("ck200_delay_ps", 1e12 * demux["ck200_delay_s"])
-    report("launch_delay_ps", 1e12 * demux["launch_delay_s"])
-    for part, seconds in cost.items():
-        report(f"cpu_s_{part}", seconds)
-    report("cpu_s_blocks", sum(cost.values()))
+        figures.append((f"ctle_compression_db_c{code}", compression))
+        figures.append((f"ctle_gain_c{code}", curve["gain"]))
+    figures += [
+        ("pulse_peak_mv_c3", 1e3 * max(pulses["channel_14db"]["codes"][3])),
+        ("linear_swing_mv", 1e3 * swing),
+        ("transfer_reach_mv", 1e3 * reach),
+        ("pulse_check_linear_max_pct", check["small_max_pct"]),
+        ("pulse_check_full_max_pct", check["full_max_pct"]),
+        ("pulse_check_full_rms_pct", check["full_rms_pct"]),
+        ("pulse_check_centre_mv", check["full_centre_mv"]),
+        ("noise_mv_rms", 1e3 * noise),
+        ("decision_time_ps", 1e12 * decision),
+        ("offset_worst_mv", 1e3 * np.max(np.abs(offsets))),
+        ("ring_table_points", len(ring_points())),
+        ("ring_low_mhz", table[0][0] / 1e6),
+        ("ring_high_mhz", table[-1][-1] / 1e6),
+        ("vote_band", band),
+        ("vote_fine", fine),
+        ("vote_table_mhz", table_frequency(table, band, fine) / 1e6),
+        ("vote_step_mhz", step / 1e6),
+        ("vote_late_mhz", voted["late"] / 1e6),
+        ("vote_early_mhz", voted["early"] / 1e6),
+        ("vote_latency_phases", vote_latency),
+        ("demux_latency_phases", demux_latency),
+        ("ck200_delay_ps", 1e12 * demux["ck200_delay_s"]),
+        ("launch_delay_ps", 1e12 * demux["launch_delay_s"]),
+    ]
+    for part, prefix in (("pulse", "pulse"), ("dc_transfer", "dc_transfer"),
+                         ("pulse_check", "pulse_check"), ("noise", "noise"),
+                         ("decision", "decision"), ("ring_table", "ring_table"),
+                         ("vote_step", "vote_")):
+        figures.append((f"cpu_s_{part}", spent(prefix)))
+    figures.append(("cpu_s_blocks", spent() - before))
+    return measurements, figures
+
+
+# block measurements shared by the model and lane benches of one run
+
+BLOCK_SOURCES = ("benches", "rxmeas", "lane", "channel")
+
+
+def blocks_key(env, root=ROOT):
+    """Digest of all that the block measurement reads: the corner header, the cells' netlist
+    and every file under the bench, measurement, lane and channel folders."""
+    digest = hashlib.sha256()
+    for label, path in (("header", env["header"]), ("netlist", env["netlist"])):
+        digest.update(label.encode() + b"\0" + pathlib.Path(path).read_bytes() + b"\0")
+    for folder in BLOCK_SOURCES:
+        for path in sorted((root / folder).rglob("*")):
+            if path.is_file() and "__pycache__" not in path.parts:
+                digest.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes()
+                              + b"\0")
+    digest.update(f"{env['corner']} {env['vdd']!r} {env['temp']!r}".encode())
+    return digest.hexdigest()[:20]
+
+
+def shared_blocks(env, measure=None):
+    """Block measurements at this corner, made once for the model and lane benches of a run.
+
+    They lie beside the bench folders of the run, under a digest of every
+    input (blocks_key), so a bench reads only what it would measure itself.
+    The first bench to arrive measures while it holds the digest's lock; the
+    other waits and reads its measurements and figures. A measurement that
+    fails leaves nothing behind, so the waiting bench then measures itself.
+    """
+    measure = measure or measure_blocks
+    store = env["folder"].parent.parent / "blocks"
+    store.mkdir(parents=True, exist_ok=True)
+    key = blocks_key(env)
+    entry = store / key
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (entry / "done").exists():
+            made = (entry / "done").read_text().strip()
+            print(f"block measurements read from {entry}, made by the {made} bench of this run "
+                  "on the same header, netlist and sources", flush=True)
+            measurements = json.loads((entry / MEASUREMENT_FILE).read_text())
+            figures = json.loads((entry / "figures.json").read_text())
+            (env["folder"] / MEASUREMENT_FILE).write_text(json.dumps(measurements))
+        else:
+            measurements, figures = measure(env)
+            entry.mkdir(exist_ok=True)
+            (entry / MEASUREMENT_FILE).write_text(json.dumps(measurements))
+            (entry / "figures.json").write_text(json.dumps(figures))
+            (entry / "done").write_text(env["folder"].parent.name + "\n")
+    for name, value in figures:
+        report(name, value)
     return measurements
 
 
@@ -1018,6 +1143,7 @@ def measure_blocks(env):
 LOCK_PPM = (300.0, -300.0)
 FAR_STARTS = (0, 3, 7)
 SEED = 1
+MODEL_WORKERS = 4
 _compiled = {}
 
 
@@ -1049,11 +1175,10 @@ def compiled(env):
 
 
 def run_cases(env, parameters, cases):
-    """Run model cases (dicts of plusargs) two at a time; results in order."""
+    """Run model cases (dicts of plusargs) side by side; results in order."""
     _, simulate = model_tools()
     vvp = compiled(env)
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=MODEL_WORKERS) as pool:
         futures = [pool.submit(simulate.run, vvp, parameters, dict(case, seed=SEED))
                    for case in cases]
         return [future.result() for future in futures]
@@ -1115,15 +1240,23 @@ def read_wave(path):
 
 
 def main_model(env):
-    measurements = measure_blocks(env)
+    measurements = shared_blocks(env)
     parameters = parameter_file(env, measurements, "model_params")
     before = cpu_seconds()
 
-    # lock from every boost start code on the 14 dB channel
-    # A run that has not locked by LOCK_STOP_US already fails the 50 us row, so it stops there.
+    # All cases go side by side: lock from every boost start code on the 14 dB
+    # channel, a channel beyond reach, the 18 dB channel's errors after lock and
+    # the codes at 0 ppm. A run that has not locked by LOCK_STOP_US already
+    # fails the 50 us row, so it stops there.
     cases = [{"ppm": ppm, "boost_start": code, "channel": "14db", "after_lock_us": 2,
               "stop_us": LOCK_STOP_US} for ppm in LOCK_PPM for code in BOOST_CODES]
-    results = run_cases(env, parameters, cases)
+    far = [{"ppm": 0.0, "boost_start": code, "channel": "28db"} for code in FAR_STARTS]
+    long_case = {"ppm": 0.0, "channel": "18db"}
+    train_case = {"ppm": 0.0, "boost_start": 3, "channel": "14db", "after_lock_us": 10}
+    every = run_cases(env, parameters, [long_case] + far + cases + [train_case])
+    long, far_results, results, trained = (every[0], every[1:1 + len(far)],
+                                           every[1 + len(far):-1], every[-1])
+
     times = []
     for case, result in zip(cases, results):
         time = lock_time(result, LOCK_STOP_US)
@@ -1135,20 +1268,11 @@ def main_model(env):
     never = sum(result["locked"] != 1 for result in results)
     if never:
         print(f"{never} runs never locked; lock_time_us holds their stop time", flush=True)
-
-    # a channel beyond reach, and the 18 dB channel's errors after lock
-    far = [{"ppm": 0.0, "boost_start": code, "channel": "28db"} for code in FAR_STARTS]
-    far_results = run_cases(env, parameters, far + [{"ppm": 0.0, "channel": "18db"}])
-    long = far_results.pop()
     for case, result in zip(far, far_results):
         print(f"28 dB from boost {case['boost_start']}: locked {result['locked']}, "
               f"timeout {result['timeout_raised']}, boost {result['boost']}", flush=True)
     false_locks = sum(result["locked"] == 1 for result in far_results)
     timeout = int(all(result["timeout_raised"] == 1 for result in far_results))
-
-    # codes at 0 ppm, where a missed lock is reported rather than raised
-    trained = run_cases(env, parameters, [{"ppm": 0.0, "boost_start": 3, "channel": "14db",
-                                           "after_lock_us": 10}])[0]
     model_cpu = cpu_seconds() - before
     if trained["locked"] == 1:
         print(f"codes at 0 ppm: band {trained['band']}, fine {round(trained['fine_average'])} "

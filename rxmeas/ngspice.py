@@ -3,12 +3,47 @@
 import os
 import pathlib
 import subprocess
+import threading
 
 from rxmeas.wrdata import read_wrdata
+
+# ngspice runs that one bench keeps going at once; its threads wait for a slot
+WORKERS = 4
+_slots = threading.BoundedSemaphore(WORKERS)
+
+# CPU seconds of every deck this process has run, by the deck's name
+_spent = {}
+_spent_lock = threading.Lock()
+
+
+def spent(prefix=""):
+    """CPU seconds of the decks whose names start with prefix."""
+    with _spent_lock:
+        return sum(seconds for name, seconds in _spent.items() if name.startswith(prefix))
 
 
 class BenchError(RuntimeError):
     pass
+
+
+def ngspice(deck, folder):
+    """Run one deck in batch mode in a free slot; return its output, exit code and CPU seconds.
+
+    The CPU time is the run's own, read when it is reaped, so it holds
+    while other threads of the bench run decks beside it.
+    """
+    with _slots:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        output = process.stdout.read()
+        process.stdout.close()
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    name = pathlib.Path(deck).stem
+    with _spent_lock:
+        _spent[name] = _spent.get(name, 0.0) + cpu
+    return output, process.returncode, cpu
 
 
 def environment():
@@ -55,21 +90,18 @@ def run_deck(env, name, lines, signals, stop, step):
     fails is repeated once with a lower shunt resistance on every node, which
     only eases the Newton start.
     """
-    before = os.times()
+    spent = 0.0
     for shunt in ("1e12", "1e10"):
-        result, data = run_once(env, name, lines, signals, stop, step, shunt)
-        if "operating point could not be simulated" not in result.stdout:
+        (output, returncode, cpu), data = run_once(env, name, lines, signals, stop, step, shunt)
+        spent += cpu
+        if "operating point could not be simulated" not in output:
             break
         print(f"{name}: operating point failed with rshunt={shunt}", flush=True)
-    failure = [line for line in result.stdout.splitlines()
+    failure = [line for line in output.splitlines()
                if line.lower().startswith("error") or "aborted" in line.lower()]
-    if result.returncode != 0 or failure:
-        raise BenchError(f"{name}: ngspice failed: {' | '.join(failure[:5]) or result.returncode}")
-    after = os.times()
-    spent = (after.children_user + after.children_system
-             - before.children_user - before.children_system)
-    print(f"{name}: done in {spent:.0f} CPU s, {after.children_user + after.children_system:.0f} s "
-          "of ngspice so far", flush=True)
+    if returncode != 0 or failure:
+        raise BenchError(f"{name}: ngspice failed: {' | '.join(failure[:5]) or returncode}")
+    print(f"{name}: done in {spent:.0f} CPU s", flush=True)
     return read_wrdata(data, list(signals))
 
 
@@ -95,7 +127,6 @@ def run_once(env, name, lines, signals, stop, step, shunt):
     deck.write_text("\n".join(lines) + "\n")
     if data.exists():
         data.unlink()
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(result.stdout)
+    result = ngspice(deck, folder)
+    log.write_text(result[0])
     return result, data

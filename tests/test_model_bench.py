@@ -281,3 +281,118 @@ def test_linear_swing_sums_cursors_at_the_worst_phase():
 def test_transfer_reach_takes_the_narrowest_side():
     dc = {"codes": [{"linear_v": [-0.9, 0.0, 0.7]}, {"linear_v": [-0.5, 0.0, 1.2]}]}
     assert model.transfer_reach(dc) == pytest.approx(0.5)
+
+
+# block measurements shared by the model and lane benches
+
+def bench_env(tmp_path, bench, netlist="* cells\n", header="* tt\n"):
+    (tmp_path / "netlist.spice").write_text(netlist)
+    (tmp_path / "header.spice").write_text(header)
+    folder = tmp_path / "spec" / bench / "tt"
+    folder.mkdir(parents=True, exist_ok=True)
+    return {"header": str(tmp_path / "header.spice"), "netlist": str(tmp_path / "netlist.spice"),
+            "folder": folder, "corner": "tt", "vdd": 1.2, "temp": 27.0}
+
+
+def counting_measure(calls, value):
+    def measure(env):
+        calls.append(env["folder"].parent.name)
+        return {"ring": {"vote_step_hz": value}}, [["vote_step_mhz", value / 1e6]]
+    return measure
+
+
+def test_blocks_key_follows_header_netlist_and_corner(tmp_path):
+    env = bench_env(tmp_path, "model")
+    key = model.blocks_key(env)
+    assert model.blocks_key(dict(env, folder=tmp_path / "spec" / "lane" / "tt")) == key
+    bench_env(tmp_path, "model", netlist="* cells \n")
+    assert model.blocks_key(env) != key
+    bench_env(tmp_path, "model", header="* ss\n")
+    assert model.blocks_key(env) != key
+    bench_env(tmp_path, "model")
+    assert model.blocks_key(env) == key
+    assert model.blocks_key(dict(env, temp=-40.0)) != key
+
+
+def test_shared_blocks_measure_once_and_replay_the_figures(tmp_path, capsys):
+    calls = []
+    first = model.shared_blocks(bench_env(tmp_path, "lane"), counting_measure(calls, 1.5e6))
+    printed = capsys.readouterr().out
+    second = model.shared_blocks(bench_env(tmp_path, "model"), counting_measure(calls, -9e6))
+    replayed = capsys.readouterr().out
+    assert calls == ["lane"]
+    assert first == second == {"ring": {"vote_step_hz": 1.5e6}}
+    assert "vote_step_mhz = 1.5" in printed and "vote_step_mhz = 1.5" in replayed
+    assert "made by the lane bench" in replayed
+    assert (tmp_path / "spec" / "model" / "tt" / model.MEASUREMENT_FILE).exists()
+
+
+def test_shared_blocks_measure_again_for_another_netlist(tmp_path):
+    calls = []
+    model.shared_blocks(bench_env(tmp_path, "lane"), counting_measure(calls, 1.5e6))
+    faulted = model.shared_blocks(bench_env(tmp_path, "model", netlist="* crossed legs\n"),
+                                  counting_measure(calls, -1.5e6))
+    assert calls == ["lane", "model"]
+    assert faulted["ring"]["vote_step_hz"] == -1.5e6
+
+
+def test_shared_blocks_leave_nothing_after_a_failure(tmp_path):
+    def failing(env):
+        raise ModelBenchError("ngspice failed")
+    with pytest.raises(ModelBenchError):
+        model.shared_blocks(bench_env(tmp_path, "lane"), failing)
+    calls = []
+    model.shared_blocks(bench_env(tmp_path, "model"), counting_measure(calls, 1.5e6))
+    assert calls == ["model"]
+
+
+def test_ngspice_runs_count_their_own_cpu(tmp_path):
+    from rxmeas import ngspice
+    deck = tmp_path / "cpu_probe_rc.sp"
+    deck.write_text("rc\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n"
+                    ".tran 10p 2u\n.control\nrun\n.endc\n.end\n")
+    output, returncode, cpu = ngspice.ngspice(deck, tmp_path)
+    assert returncode == 0 and "error" not in output.lower()
+    assert cpu > 0 and ngspice.spent("cpu_probe_rc") == pytest.approx(cpu)
+    output, returncode, _ = ngspice.ngspice(tmp_path / "absent.sp", tmp_path)
+    assert returncode != 0 or "no such file" in output.lower() or "can't" in output.lower()
+
+
+# ring table from the mid-scale points and the shape bands
+
+def synthetic_point(band, fine, tilt=0.0):
+    """A band's frequency times a fine shape whose end ratios move linearly with the band."""
+    middle = 290e6 * 1.027 ** band
+    shape = {0: 0.895 + tilt * band, 64: 1.0, 127: 1.099 - tilt * band}[fine]
+    return middle * shape
+
+
+@pytest.mark.parametrize("tilt", [0.0, 2e-4, -3e-4])
+def test_table_from_points_rebuilds_a_table_whose_shape_moves_linearly(tilt):
+    points = model.ring_points()
+    assert len(points) == len(set(points)) == 24
+    assert sum(fine == model.MID_FINE for _, fine in points) == 16
+    table = model.table_from_points({p: synthetic_point(*p, tilt) for p in points})
+    for band in model.BANDS:
+        for index, fine in enumerate(model.FINE_CODES):
+            assert table[band][index] == pytest.approx(synthetic_point(band, fine, tilt), rel=1e-12)
+
+
+def test_table_from_points_keeps_fine_ends_in_order():
+    # fine 0 below mid-scale and 127 above it in every band, so a swapped end shows
+    points = model.ring_points()
+    table = model.table_from_points({p: synthetic_point(*p) for p in points})
+    assert all(row[0] < row[1] < row[2] for row in table)
+    swapped = {p: synthetic_point(p[0], {0: 127, 127: 0}.get(p[1], p[1])) for p in points}
+    assert all(row[0] > row[1] > row[2] for row in model.table_from_points(swapped))
+
+
+@pytest.mark.parametrize("damage", ["missing", "zero", "nan"])
+def test_table_from_points_fails_on_damaged_points(damage):
+    measured = {p: synthetic_point(*p) for p in model.ring_points()}
+    if damage == "missing":
+        del measured[5, 127]
+    else:
+        measured[7, 64] = 0.0 if damage == "zero" else float("nan")
+    with pytest.raises(ModelBenchError):
+        model.table_from_points(measured)

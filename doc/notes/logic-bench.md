@@ -12,7 +12,7 @@ or through signoff with `signoff sim signoff/rx.toml logic`. The bench compiles 
 
     vvp -n logic_tb.vvp +params=model/params/tt.txt +case=lock_plus300
 
-It works in `$SIGNOFF_DIR` when signoff sets it, and in a new temporary folder otherwise, and leaves one log a case there (`case_NAME.log`). You can give another parameter file with `--params FILE`, run a few cases with `--case NAME` (repeated), and run cases side by side with `--jobs N`. CI runs them one after another on one core.
+It works in `$SIGNOFF_DIR` when signoff sets it, and in a new temporary folder otherwise, and leaves one log a case there (`case_NAME.log`). You can give another parameter file with `--params FILE`, run a few cases with `--case NAME` (repeated), and run cases side by side with `--jobs N`. By default four cases run side by side.
 
 The bench prints one line a case as it finishes, then these lines:
 
@@ -71,28 +71,28 @@ The 30 runs simulate about 1.4 ms in all. The unreachable cases run to their tim
 
 ## Results
 
-Model, with the committed `model/params/tt.txt`, `python3 benches/logic.py --jobs 2`:
+Model, with the committed `model/params/tt.txt` (generated from the model bench at tt with the 24-point ring table), from `signoff sim signoff/rx.toml logic --corner tt`:
 
 | Case | Result | Figures |
 |---|---|---|
-| lock_plus300 | pass | lock at 30.32 µs (band 9, fine 72, boost 1), 16393 bits without error |
+| lock_plus300 | pass | lock at 30.32 µs (band 9, fine 71, boost 1), 16393 bits without error |
 | lock_minus300 | pass | lock at 30.32 µs, 16393 bits without error |
 | reacquire | pass | lock again 30.32 µs after the restart |
 | channel_28db | pass | time-out at 100.02 µs, no lock |
 | ring_slow | pass | ring scale 0.634, time-out at 100.02 µs, no lock |
-| boost_zero | pass | lock at 30.32 µs at boost 2 |
-| boost_converged | pass | converged code 1, lock again at 28.48 µs |
-| loss_locked | pass | lock falls 3.46 µs after the cut, check refused by 77.0 µs |
-| loss_track | pass | line cut in track at 25.10 µs, check refused by 35.4 µs |
+| boost_zero | pass | lock at 29.41 µs at boost 1 |
+| boost_converged | pass | converged code 1, lock again at 29.38 µs |
+| loss_locked | pass | lock falls 3.46 µs after the cut, check refused by 77.02 µs |
+| loss_track | pass | line cut in track at 24.20 µs, check refused by 34.53 µs |
 | dead_reacquire | pass | check refused 9.9 µs after the restart |
 | overrides | pass | every code port showed only its old or new value at all 16 phases in both directions |
-| fine_rail | pass | fine code 127 at 65.57 µs, band search 0.09 µs later |
+| fine_rail | pass | fine code 127 at 65.58 µs, band search 0.08 µs later |
 | adapt_zero | pass | boost 0, 1, 2, then held |
 | adapt_seven | pass | boost 7 down to 1 in track, then held |
 | offset_plus2000 (4 phases) | pass | lock at 30.23 to 30.32 µs, 8201 bits without error, ring count 1026 to 1027 |
 | offset_minus2000 (4 phases) | pass | lock at 30.25 to 30.30 µs, 8201 bits without error, ring count 1022 |
-| offset_plus6000 (4 phases) | pass | check refused by 35.4 µs, ring count 1030 |
-| offset_minus6000 (4 phases) | pass | check refused by 35.5 µs, ring count 1018 |
+| offset_plus6000 (4 phases) | pass | check refused by 35.35 to 35.41 µs, ring count 1030 |
+| offset_minus6000 (4 phases) | pass | check refused by 35.38 to 35.45 µs, ring count 1018 |
 
 The first run printed `failures = 1`, `cases = 30` and `reset_unknown_bits = 0`, with overrides the one miss (below). After the model's fix the logic bench of the whole CI run (`make check`) printed `failures = 0`, `cases = 30` and `reset_unknown_bits = 0`.
 

@@ -1,6 +1,6 @@
 # Model bench
 
-The model bench measures every analog figure that the real-number model needs at one corner, writes them as a measurement JSON, turns that into the model's parameter file and then trains the logic on the model. Every figure comes from an ngspice run of the slice's own subcircuits through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the model at ss is the model of the ss netlist. The lane bench calls the same measurement and training functions before it simulates the transistor lane.
+The model bench measures every analog figure that the real-number model needs at one corner, writes them as a measurement JSON, turns that into the model's parameter file and then trains the logic on the model. Every figure comes from an ngspice run of the slice's own subcircuits through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the model at ss is the model of the ss netlist. The lane bench takes the same block measurements and training functions before it simulates the transistor lane.
 
 You run it one corner at a time with
 
@@ -18,7 +18,7 @@ which calls `benches/slice.py model` and so `main_model` in `benches/model.py`. 
 | Noise | 14 dB front end at code 3 | `.noise` at slp−sln, 1 MHz to 25 GHz | `sampler.noise_v_rms` |
 | Decision time | one sampler, 250 Ω source at the CTLE output common mode, clock through two inverters | ±20 mV that alternates every 2.5 ns clock cycle | `sampler.decision_time_s`, clock at vdd/2 to q at 90% (rise) or 10% (fall), the longer |
 | Offsets | none | drawn | `sampler.offsets_v`: eight draws of sigma 5.7 mV with numpy seed 7 |
-| Ring table | clock part of the lane: ring, four clock buffers, bias from the 50 µA bench current, codes through 100 Ω, the lane's wire loads, and the clock gates of the samplers, pd flops and demux flops on their phases | 16 bands at fine codes 0, 64 and 127, each from its own operating point to 31.25 ns, in two decks that run side by side | `ring.frequency_hz`, from ck0 between 20 ns and 31 ns |
+| Ring table | clock part of the lane: ring, four clock buffers, bias from the 50 µA bench current, codes through 100 Ω, the lane's wire loads, and the clock gates of the samplers, pd flops and demux flops on their phases | 24 points, each from its own operating point to 31.25 ns: every band at fine code 64, and fine codes 0 and 127 at bands 0, 5, 10 and 15 | `ring.frequency_hz` at fine codes 0, 64 and 127 in every band, from ck0 between 20 ns and 31 ns |
 | Vote step | clock part with the real pd (pd_en high) and the real demux on real samplers | two runs to 16 ns with the first-rank inputs of the pd held through 100 Ω so that every leg votes late, or every leg votes early | `ring.vote_step_hz` = (f_late − f_early)/8, between 8 ns and 16 ns |
 | Demux timing | the same two runs, with the slicer data toggled every 6.3 ns | from the first run | `demux.ck200_delay_s` (ph0 to either ck200 edge, mean) and `demux.launch_delay_s` (ck200 fall to any dw or ew edge, longest) |
 | Latencies | `lane/lane.spice` and the corner's netlist | read from the flops' clock pins | `ring.vote_latency_phases`, `demux.latency_phases` |
@@ -35,11 +35,11 @@ The vote step is measured at the code the logic would settle on, the band whose 
 
 ## Model runs
 
-After the measurements, the bench writes `model_params.txt` with `model/params.py`, compiles the model and the logic once into the run folder, and runs these cases with seed 1, two at a time:
+After the measurements, the bench writes `model_params.txt` with `model/params.py`, compiles the model and the logic once into the run folder, and runs these cases with seed 1, all 21 side by side, four at a time:
 
 | Case | Runs | Figure |
 |---|---|---|
-| 14 dB channel at +300 and −300 ppm from every boost start code 0 to 7 | 16 | `lock_time_us`, the worst. A run that never locks counts with its stop time (110 µs), and a line says so |
+| 14 dB channel at +300 and −300 ppm from every boost start code 0 to 7 | 16 | `lock_time_us`, the worst. A run that never locks counts with its stop time (60 µs), and a line says so |
 | 28 dB channel at 0 ppm from boost 0, 3 and 7 | 3 | `false_locks`, the runs in which lock rose, and `timeout_raised`, 1 only if every run raised the time-out flag |
 | 18 dB channel at 0 ppm from boost 3 | 1 | `errors_18db` and `bits_18db` after lock, printed only when the run locks |
 | 14 dB channel at 0 ppm from boost 3 | 1 | the codes found, printed as a line |
@@ -93,24 +93,32 @@ All figures are schematic figures (transistor netlists with estimated wire loads
 
 The full-swing check shows the limit of a linear response followed by a static transfer. Near the bit centres the model lies within 18 mV of the transistor front end (about 4% of the swing), but at the transitions it differs by up to 9.5% of the peak, because the CTLE's compression at the data edges is not the compression of a DC level.
 
-## Cost
+## Ring table
 
-CPU seconds a corner, measured while the machine was shared with other runs (load averages of 4 to 11 on 8 cores), which makes a run up to about 1.5 times slower than on an idle machine. The two table decks and the model runs go two at a time, so a corner takes about 8 to 12 minutes of wall time.
+The fine DAC scales the ring current, so the shape of a band's fine curve (its frequency at fine codes 0 and 127 over that at 64) hardly depends on the band. All 48 points (16 bands at codes 0, 64 and 127), each run as its own deck at tt, gave end ratios of 0.89483 to 0.89557 and 1.09866 to 1.09928, a spread of at most 0.08% with no trend over the bands. The bench therefore measures every band at code 64 and the two ends at bands 0, 5, 10 and 15 only. The ends of any other band are its own code-64 frequency times the ratios interpolated between those bands. Against the 48 measured points at tt the table built this way lies within 335 ppm at the ends of the fine range and exactly on the code-64 points. Near the locking codes (53 to 78) the difference is below about 80 ppm, and the lane's quiet run corrects the table at the code it uses. `ring.source` in the JSON and the parameter file state which points were measured.
+
+## Shared block measurements and cost
+
+The decks run side by side, at most four ngspice runs at a time for one bench (`WORKERS` in `rxmeas/ngspice.py`), each with one thread. The ring table is split into eight decks of three points. The front end's four decks start beside them, the pulse check and the decision time start when the pulses and the DC transfer are in, and the two vote decks start when the table has given the code nearest 400 MHz. Each run's CPU time is read from its own process when it ends, so the `cpu_s_*` figures hold while runs overlap.
+
+The model bench and the lane bench need the same block measurements at a corner. The first of the two to start measures them while it holds a lock, and writes the measurement JSON and its figures to `blocks/KEY/` beside the bench folders of that sign-off run (`build/signoff/rx/spec/blocks/`). The other one waits for the lock and reads them, and says so in its log. KEY is a digest of the corner header, the netlist signoff hands the bench, the corner's supply and temperature and every file under `benches/`, `rxmeas/`, `lane/` and `channel/`, so a bench reads only what it would have measured itself. A planted fault changes the netlist and so measures afresh, and a measurement that fails leaves nothing behind.
+
+CPU seconds a corner from `signoff sim signoff/rx.toml model` at tt, and at ss and ff run side by side (schematic):
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| pulse responses | 23 | 25 | 20 |
-| DC transfer | 6 | 13 | 7 |
-| pulse check | 15 | 25 | 17 |
+| pulse responses | 82 | 56 | 64 |
+| DC transfer | 12 | 11 | 10 |
+| pulse check | 31 | 26 | 26 |
 | noise | 1 | 1 | 1 |
-| decision time | 2 | 3 | 2 |
-| ring table, 48 points | 328 | 447 | 388 |
-| vote step and demux timing | 52 | 73 | 68 |
-| block measurements | 426 | 588 | 502 |
-| model: 21 runs (lock, time-out, 18 dB and 0 ppm) | 135 | 172 | 133 |
-| whole bench | 561 (9.4 minutes) | 761 (12.7 minutes) | 636 (10.6 minutes) |
+| decision time | 3 | 3 | 3 |
+| ring table, 24 points | 362 | 322 | 343 |
+| vote step and demux timing | 110 | 108 | 112 |
+| block measurements | 571 | 501 | 532 |
+| model: 21 runs (lock, time-out, 18 dB and 0 ppm) | 277 | 278 | 275 |
+| wall time | 4 min 44 s | 4 min 49 s | 5 min 5 s |
 
-The ring table dominates. Each point must start from its own operating point and run to 31.25 ns, because the period still lengthens by about 400 ppm over the first 30 ns and the lane measures the same window.
+The 48-point table of the earlier bench cost 328 to 447 CPU s a corner with its decks under a heavier load, and all 48 points as single decks at tt cost 811 CPU s, against 402 s for the 24 points of the present table.
 
 ## Circuit fault
 
