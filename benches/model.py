@@ -1090,11 +1090,14 @@ BLOCK_SOURCES = ("benches", "rxmeas", "lane", "channel")
 
 
 def blocks_key(env, root=ROOT):
-    """Digest of all that the block measurement reads: the corner header, the cells' netlist
-    and every file under the bench, measurement, lane and channel folders."""
+    """Digest of all that the block measurement reads: the corner header and the cells' netlist
+    without their comments, and every file under the bench, measurement, lane and channel folders."""
     digest = hashlib.sha256()
+    # Leave out comment lines, because signoff names the bench in the netlist's first one.
     for label, path in (("header", env["header"]), ("netlist", env["netlist"])):
-        digest.update(label.encode() + b"\0" + pathlib.Path(path).read_bytes() + b"\0")
+        lines = [line for line in pathlib.Path(path).read_text().splitlines()
+                 if not line.lstrip().startswith("*")]
+        digest.update(label.encode() + b"\0" + "\n".join(lines).encode() + b"\0")
     for folder in BLOCK_SOURCES:
         for path in sorted((root / folder).rglob("*")):
             if path.is_file() and "__pycache__" not in path.parts:

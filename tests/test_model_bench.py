@@ -285,8 +285,8 @@ def test_transfer_reach_takes_the_narrowest_side():
 
 # block measurements shared by the model and lane benches
 
-def bench_env(tmp_path, bench, netlist="* cells\n", header="* tt\n"):
-    (tmp_path / "netlist.spice").write_text(netlist)
+def bench_env(tmp_path, bench, netlist="xring ph0 ph4 ring\n", header=".temp 27\n"):
+    (tmp_path / "netlist.spice").write_text(f"* The cells of bench {bench}\n" + netlist)
     (tmp_path / "header.spice").write_text(header)
     folder = tmp_path / "spec" / bench / "tt"
     folder.mkdir(parents=True, exist_ok=True)
@@ -305,13 +305,14 @@ def test_blocks_key_follows_header_netlist_and_corner(tmp_path):
     env = bench_env(tmp_path, "model")
     key = model.blocks_key(env)
     assert model.blocks_key(dict(env, folder=tmp_path / "spec" / "lane" / "tt")) == key
-    bench_env(tmp_path, "model", netlist="* cells \n")
+    bench_env(tmp_path, "model", netlist="xring ph0 ph4 ring \n")
     assert model.blocks_key(env) != key
-    bench_env(tmp_path, "model", header="* ss\n")
+    bench_env(tmp_path, "model", header=".temp -40\n")
     assert model.blocks_key(env) != key
-    bench_env(tmp_path, "model")
-    assert model.blocks_key(env) == key
     assert model.blocks_key(dict(env, temp=-40.0)) != key
+    # the netlist's first comment names the bench, and comments are left out
+    bench_env(tmp_path, "lane", netlist="* held plates\nxring ph0 ph4 ring\n")
+    assert model.blocks_key(env) == key
 
 
 def test_shared_blocks_measure_once_and_replay_the_figures(tmp_path, capsys):
@@ -330,7 +331,7 @@ def test_shared_blocks_measure_once_and_replay_the_figures(tmp_path, capsys):
 def test_shared_blocks_measure_again_for_another_netlist(tmp_path):
     calls = []
     model.shared_blocks(bench_env(tmp_path, "lane"), counting_measure(calls, 1.5e6))
-    faulted = model.shared_blocks(bench_env(tmp_path, "model", netlist="* crossed legs\n"),
+    faulted = model.shared_blocks(bench_env(tmp_path, "model", netlist="xpd up dn pd\n"),
                                   counting_measure(calls, -1.5e6))
     assert calls == ["lane", "model"]
     assert faulted["ring"]["vote_step_hz"] == -1.5e6
