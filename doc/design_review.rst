@@ -26,12 +26,12 @@ The plan of the slice was reviewed against the specification before design work,
      - A 256-count window resolves 3906 ppm, so a 1000 ppm test fails a third of the checks at +300 ppm.
      - blocker
      - Check counts one 512-cycle window and accepts a count within 3 of 1024. A failed check is repeated once.
-     - Logic bench cases at +300 and -300 ppm, and at +2000, -2000, +6000 and -6000 ppm from 16 reference phases, and the model bench's ``lock_time`` row at +300 and -300 ppm. The 1 ms locked run at +300 and -300 ppm and the lock from 16 reference phases at both offsets run on the tt model outside CI (``make sweeps``, ``doc/notes/model-sweeps.md``).
+     - Logic bench cases at +300 and -300 ppm, and at +2000, -2000, +6000 and -6000 ppm from 16 reference phases, and the model bench's ``lock_time`` row at +300 and -300 ppm. The 1 ms locked run at +300 and -300 ppm and the lock from 16 reference phases at both offsets run on the tt, ss and ff models outside CI (``make sweeps``, ``doc/notes/model-sweeps.md``).
    * - DR-4
      - The fine code can end the search on a rail, and temperature drift then drops lock.
      - blocker
      - The fine range spans at least three band steps, a fifth band window keeps the nearer band, and check needs the fine code within 8 to 119.
-     - Ring bench rows ``ring_overlap`` and ``ring_fine_range`` at both temperature ends, and the logic bench case ``fine_rail``. The model's lock-time sweep with the table moved across two band steps runs on the tt model outside CI (``make sweeps``). The sweep at ss and ff and the table ramp between its temperature ends are not built, so DR-4 stands in ``signoff/pending``.
+     - Ring bench rows ``ring_overlap`` and ``ring_fine_range`` at both temperature ends, and the logic bench case ``fine_rail``. The model's lock-time sweep with the table moved across two band steps, and a 200 µs ramp of the table between its -40 °C and 105 °C points after lock in both directions, run on the tt, ss and ff models outside CI (``make sweeps``, ``doc/notes/model-sweeps.md``). Every run passed. The temperature ends move the table by 1.4 to 2.1 band steps, more than the one band step assumed here, and the hot-to-cold ramps end at fine code 108 to 110, within 3 codes of the window.
    * - DR-5
      - A ring table measured without the lane's clock loads is 1 to 4% off, beyond the proportional path's pull-in, so the phase slips through the counted bits.
      - blocker

@@ -10,6 +10,10 @@ module ring_osc;
   real frequency;
   bit stalled = 0;
 
+  // share of a move toward another table, as its ratios to this one at fine 0, 64 and 127
+  real ramp_fraction = 0.0;
+  real ramp_ratio [0:2] = '{1.0, 1.0, 1.0};
+
   // Fill the band and fine table, quadratic in fine through the measured codes
   task setup();
     int band, fine;
@@ -27,14 +31,23 @@ module ring_osc;
     end
   endtask
 
+  function real ramp_factor(int fine);
+    real x, ratio;
+    x = fine;
+    ratio = ramp_ratio[0] * (x - 64) * (x - 127) / (64.0 * 127.0) +
+            ramp_ratio[1] * x * (x - 127) / (64.0 * -63.0) +
+            ramp_ratio[2] * x * (x - 64) / (127.0 * 63.0);
+    return 1.0 + ramp_fraction * (ratio - 1.0);
+  endfunction
+
   function real gaussian();
     return $dist_normal(seed, 0, 1000000) * 1.0e-6;
   endfunction
 
-  // Time to the next phase, f = table * correction * scale + step * (late - early)
+  // Time to the next phase, f = table * correction * scale * ramp + step * (late - early)
   function real next_interval(int band, int fine, int net_votes);
     real interval;
-    frequency = table_hz[band][fine] * params.ring_correction * scale +
+    frequency = table_hz[band][fine] * params.ring_correction * scale * ramp_factor(fine) +
                 params.vote_step_hz * net_votes;
     if (frequency < 1.0e6) begin
       // hold the ring at 1 MHz, because a negative period would stop the event loop

@@ -36,6 +36,11 @@ module run_top;
   real after_lock_us = 10.0;
   real amplitude = 1.0;
   real ring_scale = 1.0;
+  real ramp_low = 1.0;
+  real ramp_mid = 1.0;
+  real ramp_high = 1.0;
+  real ramp_us = 0.0;
+  bit ramp = 0;
   real sj_uipp = 0.0;
   real sj_mhz = 1.0;
   int seed = 1;
@@ -43,6 +48,7 @@ module run_top;
 
   // results
   real start_time = -1.0;
+  real ramp_start = -1.0;
   real lock_time = -1.0;
   bit timeout_raised = 0;
   int lock_drops = 0;
@@ -77,6 +83,13 @@ module run_top;
     void'($value$plusargs("after_lock_us=%f", after_lock_us));
     void'($value$plusargs("amplitude=%f", amplitude));
     void'($value$plusargs("ring_scale=%f", ring_scale));
+    ramp = $value$plusargs("ramp_mid=%f", ramp_mid);
+    if (ramp != $value$plusargs("ramp_low=%f", ramp_low) ||
+        ramp != $value$plusargs("ramp_high=%f", ramp_high) ||
+        ramp != $value$plusargs("ramp_us=%f", ramp_us))
+      $display("ASSERTION run_top: a ramp needs +ramp_low, +ramp_mid, +ramp_high and +ramp_us");
+    else if (ramp && ramp_us <= 0.0)
+      $display("ASSERTION run_top: ramp_us must be positive");
     void'($value$plusargs("sj_uipp=%f", sj_uipp));
     void'($value$plusargs("sj_mhz=%f", sj_mhz));
     void'($value$plusargs("seed=%d", seed));
@@ -149,6 +162,21 @@ module run_top;
 
   always @(negedge lock)
     if (lock_time >= 0) lock_drops++;
+
+  // Ramp the ring table toward the end ratios from the first rise of lock
+  initial begin
+    #0.01;
+    if (ramp && ramp_us > 0.0) begin
+      dut.ring.ramp_ratio = '{ramp_low, ramp_mid, ramp_high};
+      wait (lock_time >= 0);
+      ramp_start = $realtime;
+      while ($realtime < ramp_start + ramp_us * 1.0e6) begin
+        dut.ring.ramp_fraction = ($realtime - ramp_start) / (ramp_us * 1.0e6);
+        #1000;
+      end
+      dut.ring.ramp_fraction = 1.0;
+    end
+  end
 
   always @(posedge timeout)
     if (start_time >= 0) timeout_raised = 1;
@@ -223,6 +251,7 @@ module run_top;
     $display("late_votes = %0d", dut.pd.late_count);
     $display("early_votes = %0d", dut.pd.early_count);
     $display("simulated_us = %.3f", $realtime * 1.0e-6);
+    if (ramp) $display("ramp_fraction_end = %.6f", dut.ring.ramp_fraction);
     report_checks();
     $finish;
   end

@@ -153,6 +153,7 @@ You can also run a case by hand:
 | after_lock_us | 10 | run time after lock |
 | amplitude | 1 | transmitter amplitude scale, 0 for a lost signal |
 | ring_scale | 1 | ring frequency scale |
+| ramp_low, ramp_mid, ramp_high, ramp_us | none | from the first rise of lock, move the table over ramp_us toward its product with these ratios, given at fine codes 0, 64 and 127 and quadratic in between. All four or none |
 | sj_uipp, sj_mhz | 0, 1 | sinusoidal jitter |
 | seed | 1 | seed of every random draw |
 | integral_gain | register default | INTEGRAL_GAIN register, written before the restart |
@@ -172,6 +173,7 @@ You can also run a case by hand:
 | phase_mean_ui, phase_rms_ui | circular mean and spread of the data sampling instants against the sent bits, from 1 µs after lock, printed only when locked |
 | late_votes, early_votes | analog votes over the run |
 | simulated_us | end time |
+| ramp_fraction_end | share of the ramp reached at the end, printed only with a ramp |
 | assertion_failures | assertions that fired |
 
 ### Waveform runs
