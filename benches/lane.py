@@ -44,6 +44,9 @@ FINE_TOP = 127
 PHASE_SPAN = 32
 LOCK_TOLERANCE = 0.1
 
+# niceness of the lane bench and its runs
+PRIORITY = -5
+
 # slicer voltage below which a decision is not judged, beyond the sampler offset
 SLICER_MARGIN = 0.025
 
@@ -296,6 +299,13 @@ def main_lane(env):
     print(f"lane bench at {env['corner']}, {env['vdd']} V, {env['temp']} C", flush=True)
     start = cpu_seconds()
 
+    # The lane's chain of runs is the longest path of a sign-off run, so the bench and
+    # its ngspice runs ask for a higher priority. Without the right to it they run as they are.
+    try:
+        os.nice(PRIORITY)
+    except OSError as error:
+        print(f"lane bench at normal priority: {error}", flush=True)
+
     # check the table's window against the lane's
     table_window = (getattr(model, "RING_WINDOW_START", None),
                     getattr(model, "RING_WINDOW_STOP", None))
@@ -304,7 +314,7 @@ def main_lane(env):
                          f"{RING_WINDOW}")
 
     # blocks, ring correction and training at 0 ppm
-    measurements = model.shared_blocks(env)
+    measurements = model.measure_blocks(env)
     blocks = cpu_seconds()
     # Take the quiet run at the codes of a first training on the clock-part table,
     # because the whole lane's offset from that table differs from band to band.

@@ -958,22 +958,15 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def measure_blocks(env):
-    """Measure every block figure the model needs at the bench's corner.
+FRONT_CELLS = ("rx_pad", "rx_term", "bias", "ctle", "sampler")
+RING_CELLS = ("ring", "clkbuf", "bias")
+VOTE_CELLS = ("ring", "clkbuf", "bias", "pd", "demux", "sampler")
+STORE = ROOT / "build" / "blocks"
 
-    The decks run side by side in the bench's slots: the ring table, the
-    front end and the sampler first, then the pulse check, the decision
-    time and the vote step as their inputs arrive. Returns the measurements
-    and the figures to print.
-    """
-    vdd, folder = env["vdd"], env["folder"]
-    folder.mkdir(parents=True, exist_ok=True)
-    print(f"model bench at {env['corner']}, {vdd:g} V, {env['temp']:g} C", flush=True)
-    before = spent()
 
-    with ThreadPoolExecutor(max_workers=2 * RING_DECKS) as pool:
-        ring_decks, ring_files = ring_table_decks(env)
-        ring_runs = [pool.submit(run_control, env, name, lines) for name, lines in ring_decks]
+def measure_front(env):
+    """Pulse responses, DC transfer, slicer noise, decision time and the pulse check."""
+    with ThreadPoolExecutor(max_workers=4) as pool:
         pulse_run = pool.submit(measure_pulses, env)
         dc_run = pool.submit(measure_dc_transfer, env)
         noise_run = pool.submit(measure_noise, env)
@@ -981,20 +974,57 @@ def measure_blocks(env):
         # sampler decision time at the CTLE's output common mode
         dc, common_mode = dc_run.result()
         decision_run = pool.submit(measure_decision_time, env, common_mode)
+
         # pulse responses against a transient of the front end
         pulses, responses = pulse_run.result()
         check_run = pool.submit(check_pulse, env, pulses, dc)
-        # vote step at the code where the table puts the ring nearest 400 MHz
-        for run in ring_runs:
-            run.result()
-        table = ring_table_from(env, ring_files)
+        return {"pulses": pulses, "dc": dc, "common_mode": common_mode,
+                "low_level_14db": [float(abs(response[0]))
+                                   for response in responses["channel_14db"]],
+                "noise": noise_run.result(), "decision": decision_run.result(),
+                "check": check_run.result()}
+
+
+def measure_ring(env):
+    """Ring table on the clock part of the lane."""
+    decks, files = ring_table_decks(env)
+    run_parallel(env, decks)
+    return {"table": ring_table_from(env, files)}
+
+
+def measure_vote(env, band, fine):
+    """Vote step and demux timing at one code."""
+    decks, outputs = vote_decks(env, {"band": band, "fine": fine})
+    run_parallel(env, decks)
+    step, voted, demux = vote_step_from(env, outputs)
+    return {"step": step, "voted": voted, "demux": demux}
+
+
+def measure_blocks(env, store=STORE):
+    """Measure every block figure the model needs at the bench's corner, print the figures
+    and write the JSON.
+
+    The front end, the ring table and the vote step are three parts, each kept in the
+    store under a digest of what it simulates (part_key), so a part is measured once
+    for every bench that needs it. The front end and the ring table run side by side,
+    and the vote step follows at the code nearest 400 MHz.
+    """
+    vdd, folder = env["vdd"], env["folder"]
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"model bench at {env['corner']}, {vdd:g} V, {env['temp']:g} C", flush=True)
+    before = spent()
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ring_run = pool.submit(stored, env, store, "ring", RING_CELLS, {}, measure_ring)
+        front_run = pool.submit(stored, env, store, "front", FRONT_CELLS, {}, measure_front)
+        table = ring_run.result()["table"]
         band, fine = locking_code(table)
-        decks, outputs = vote_decks(env, {"band": band, "fine": fine})
-        vote_runs = [pool.submit(run_control, env, name, lines) for name, lines in decks]
-        for run in vote_runs:
-            run.result()
-        step, voted, demux = vote_step_from(env, outputs)
-        noise, decision, check = noise_run.result(), decision_run.result(), check_run.result()
+        vote = stored(env, store, "vote", VOTE_CELLS, {"band": band, "fine": fine},
+                      measure_vote, band, fine)
+        front = front_run.result()
+    pulses, dc, check = front["pulses"], front["dc"], front["check"]
+    noise, decision = front["noise"], front["decision"]
+    step, voted, demux = vote["step"], vote["voted"], vote["demux"]
 
     swing, reach = linear_swing(pulses), transfer_reach(dc)
     if reach < swing:
@@ -1046,7 +1076,7 @@ def measure_blocks(env):
     figures = []
     for code in (0, 3, 7):
         curve = dc["codes"][code]
-        level = PULSE_EMF * abs(responses["channel_14db"][code][0])
+        level = PULSE_EMF * front["low_level_14db"][code]
         compression = 20 * np.log10(transfer(curve, level) / level)
         figures.append((f"ctle_compression_db_c{code}", compression))
         figures.append((f"ctle_gain_c{code}", curve["gain"]))
@@ -1081,23 +1111,80 @@ def measure_blocks(env):
                          ("vote_step", "vote_")):
         figures.append((f"cpu_s_{part}", spent(prefix)))
     figures.append(("cpu_s_blocks", spent() - before))
-    return measurements, figures
+    for name, value in figures:
+        report(name, value)
+    return measurements
 
 
-# block measurements shared by the model and lane benches of one run
+# parts of the block measurement kept in the store
 
 BLOCK_SOURCES = ("benches", "rxmeas", "lane", "channel")
 
 
-def blocks_key(env, root=ROOT):
-    """Digest of all that the block measurement reads: the corner header and the cells' netlist
-    without their comments, and every file under the bench, measurement, lane and channel folders."""
+def subcircuits(text):
+    """Subcircuit bodies of a netlist by lower-case name, without comments, lines joined."""
+    lines = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    bodies, name = {}, None
+    for line in lines:
+        keyword = line.split()[0].lower()
+        if keyword == ".subckt":
+            name = line.split()[1].lower()
+            bodies[name] = [line]
+        elif name is not None:
+            bodies[name].append(line)
+            if keyword == ".ends":
+                name = None
+    return {name: "\n".join(body) for name, body in bodies.items()}
+
+
+def used_subcircuits(bodies, names):
+    """The named subcircuits and every subcircuit they place, sorted."""
+    pending, found = [name.lower() for name in names], set()
+    while pending:
+        name = pending.pop()
+        if name in found:
+            continue
+        if name not in bodies:
+            raise ModelBenchError(f"the netlist has no subcircuit {name}")
+        found.add(name)
+        for line in bodies[name].splitlines()[1:]:
+            if line[0].lower() == "x":
+                words = [word for word in line.split() if "=" not in word]
+                if words[-1].lower() in bodies:
+                    pending.append(words[-1].lower())
+    return sorted(found)
+
+
+def part_key(env, part, cells, extra, root=ROOT):
+    """Digest of all that one part simulates: the corner header without comments, the kit
+    model files it names (name, size and time), the part's subcircuits and those they place,
+    every file under the bench, measurement, lane and channel folders, and the corner."""
     digest = hashlib.sha256()
-    # Leave out comment lines, because signoff names the bench in the netlist's first one.
-    for label, path in (("header", env["header"]), ("netlist", env["netlist"])):
-        lines = [line for line in pathlib.Path(path).read_text().splitlines()
-                 if not line.lstrip().startswith("*")]
-        digest.update(label.encode() + b"\0" + "\n".join(lines).encode() + b"\0")
+    digest.update(f"{part} {json.dumps(extra, sort_keys=True)}\0".encode())
+    header = [line for line in pathlib.Path(env["header"]).read_text().splitlines()
+              if line.strip() and not line.lstrip().startswith("*")]
+    digest.update("\n".join(header).encode() + b"\0")
+    folders = set()
+    for line in header:
+        words = line.split()
+        if words[0].lower() in (".lib", ".include") and len(words) > 1:
+            folders.add(pathlib.Path(words[1]).parent)
+    for folder in sorted(folders):
+        for path in sorted(folder.iterdir()):
+            if path.is_file():
+                status = path.stat()
+                digest.update(f"{path} {status.st_size} {status.st_mtime_ns}\0".encode())
+    bodies = subcircuits(pathlib.Path(env["netlist"]).read_text())
+    for name in used_subcircuits(bodies, cells):
+        digest.update(bodies[name].encode() + b"\0")
     for folder in BLOCK_SOURCES:
         for path in sorted((root / folder).rglob("*")):
             if path.is_file() and "__pycache__" not in path.parts:
@@ -1107,38 +1194,28 @@ def blocks_key(env, root=ROOT):
     return digest.hexdigest()[:20]
 
 
-def shared_blocks(env, measure=None):
-    """Block measurements at this corner, made once for the model and lane benches of a run.
+def stored(env, store, part, cells, extra, measure, *arguments):
+    """One part's results from the store, or measured and stored while its lock is held.
 
-    They lie beside the bench folders of the run, under a digest of every
-    input (blocks_key), so a bench reads only what it would measure itself.
-    The first bench to arrive measures while it holds the digest's lock; the
-    other waits and reads its measurements and figures. A measurement that
-    fails leaves nothing behind, so the waiting bench then measures itself.
+    A bench that arrives while another measures the same part waits for the lock and
+    reads the result. A measurement that fails stores nothing, so the next bench
+    measures afresh.
     """
-    measure = measure or measure_blocks
-    store = env["folder"].parent.parent / "blocks"
+    key = part_key(env, part, cells, extra)
+    store = pathlib.Path(store)
     store.mkdir(parents=True, exist_ok=True)
-    key = blocks_key(env)
-    entry = store / key
-    with open(store / f"{key}.lock", "w") as lock:
+    entry = store / f"{part}-{key}.json"
+    with open(store / f"{part}-{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        if (entry / "done").exists():
-            made = (entry / "done").read_text().strip()
-            print(f"block measurements read from {entry}, made by the {made} bench of this run "
-                  "on the same header, netlist and sources", flush=True)
-            measurements = json.loads((entry / MEASUREMENT_FILE).read_text())
-            figures = json.loads((entry / "figures.json").read_text())
-            (env["folder"] / MEASUREMENT_FILE).write_text(json.dumps(measurements))
-        else:
-            measurements, figures = measure(env)
-            entry.mkdir(exist_ok=True)
-            (entry / MEASUREMENT_FILE).write_text(json.dumps(measurements))
-            (entry / "figures.json").write_text(json.dumps(figures))
-            (entry / "done").write_text(env["folder"].parent.name + "\n")
-    for name, value in figures:
-        report(name, value)
-    return measurements
+        if entry.exists():
+            print(f"{part}: read from {entry}, measured before on the same subcircuits, "
+                  "header and sources", flush=True)
+            return json.loads(entry.read_text())
+        result = json.loads(json.dumps(measure(env, *arguments)))
+        partial = entry.with_name(entry.name + ".partial")
+        partial.write_text(json.dumps(result))
+        partial.replace(entry)
+        return result
 
 
 # model runs
@@ -1243,7 +1320,7 @@ def read_wave(path):
 
 
 def main_model(env):
-    measurements = shared_blocks(env)
+    measurements = measure_blocks(env)
     parameters = parameter_file(env, measurements, "model_params")
     before = cpu_seconds()
 

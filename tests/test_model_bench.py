@@ -283,10 +283,44 @@ def test_transfer_reach_takes_the_narrowest_side():
     assert model.transfer_reach(dc) == pytest.approx(0.5)
 
 
-# block measurements shared by the model and lane benches
+# parts of the block measurement kept in the store
 
-def bench_env(tmp_path, bench, netlist="xring ph0 ph4 ring\n", header=".temp 27\n"):
-    (tmp_path / "netlist.spice").write_text(f"* The cells of bench {bench}\n" + netlist)
+NETLIST = """* The cells of bench lane
+.subckt ring ph0 ph4 ctl vdd vss
+xstage0 ph0 ph4 ctl vdd vss ring_stage w=2u
+xn0 ph0 ph4 vss vss sg13_lv_nmos w=16u l=0.13u
+.ends ring
+* delay stage
+.subckt ring_stage a y ctl vdd vss w=1u
+xn y a vss vss sg13_lv_nmos w={w} l=0.13u
++ ng=2
+.ends ring_stage
+.subckt pd up dn ctl vdd vss
+xleg up dn ctl vdd vss pd_leg
+.ends pd
+.subckt pd_leg up dn ctl vdd vss
+xp ctl up vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends pd_leg
+"""
+
+
+def test_subcircuits_join_lines_and_drop_comments():
+    bodies = model.subcircuits(NETLIST)
+    assert sorted(bodies) == ["pd", "pd_leg", "ring", "ring_stage"]
+    assert "ng=2" in bodies["ring_stage"].splitlines()[1]
+    assert all("*" not in body for body in bodies.values())
+
+
+def test_used_subcircuits_follow_every_level():
+    bodies = model.subcircuits(NETLIST)
+    assert model.used_subcircuits(bodies, ["ring"]) == ["ring", "ring_stage"]
+    assert model.used_subcircuits(bodies, ["PD"]) == ["pd", "pd_leg"]
+    with pytest.raises(ModelBenchError):
+        model.used_subcircuits(bodies, ["ring", "demux"])
+
+
+def bench_env(tmp_path, bench, netlist=NETLIST, header=".temp 27\n"):
+    (tmp_path / "netlist.spice").write_text(netlist.replace("bench lane", f"bench {bench}"))
     (tmp_path / "header.spice").write_text(header)
     folder = tmp_path / "spec" / bench / "tt"
     folder.mkdir(parents=True, exist_ok=True)
@@ -294,57 +328,64 @@ def bench_env(tmp_path, bench, netlist="xring ph0 ph4 ring\n", header=".temp 27\
             "folder": folder, "corner": "tt", "vdd": 1.2, "temp": 27.0}
 
 
+def test_part_key_follows_only_the_part_s_subcircuits(tmp_path):
+    env = bench_env(tmp_path, "lane")
+    ring, pd = model.part_key(env, "ring", ["ring"], {}), model.part_key(env, "vote", ["pd"], {})
+    # the bench's name in the netlist's first comment changes nothing
+    env = bench_env(tmp_path, "model")
+    assert model.part_key(env, "ring", ["ring"], {}) == ring
+    # crossed legs in the pd move the vote key, not the ring key
+    bench_env(tmp_path, "model", NETLIST.replace("xp ctl up", "xp ctl dn"))
+    assert model.part_key(env, "ring", ["ring"], {}) == ring
+    assert model.part_key(env, "vote", ["pd"], {}) != pd
+    # a stage size, the header, the corner and the code all move it
+    bench_env(tmp_path, "model", NETLIST.replace("w=2u", "w=3u"))
+    assert model.part_key(env, "ring", ["ring"], {}) != ring
+    bench_env(tmp_path, "model", header=".temp -40\n")
+    assert model.part_key(env, "ring", ["ring"], {}) != ring
+    bench_env(tmp_path, "model")
+    assert model.part_key(dict(env, temp=-40.0), "ring", ["ring"], {}) != ring
+    assert model.part_key(env, "ring", ["ring"], {"band": 9}) != ring
+
+
 def counting_measure(calls, value):
-    def measure(env):
-        calls.append(env["folder"].parent.name)
-        return {"ring": {"vote_step_hz": value}}, [["vote_step_mhz", value / 1e6]]
+    def measure(env, *arguments):
+        calls.append((env["folder"].parent.name,) + arguments)
+        return {"step": value}
     return measure
 
 
-def test_blocks_key_follows_header_netlist_and_corner(tmp_path):
-    env = bench_env(tmp_path, "model")
-    key = model.blocks_key(env)
-    assert model.blocks_key(dict(env, folder=tmp_path / "spec" / "lane" / "tt")) == key
-    bench_env(tmp_path, "model", netlist="xring ph0 ph4 ring \n")
-    assert model.blocks_key(env) != key
-    bench_env(tmp_path, "model", header=".temp -40\n")
-    assert model.blocks_key(env) != key
-    assert model.blocks_key(dict(env, temp=-40.0)) != key
-    # the netlist's first comment names the bench, and comments are left out
-    bench_env(tmp_path, "lane", netlist="* held plates\nxring ph0 ph4 ring\n")
-    assert model.blocks_key(env) == key
+def test_stored_part_is_measured_once_and_read_by_the_next_bench(tmp_path, capsys):
+    calls, store = [], tmp_path / "store"
+    first = model.stored(bench_env(tmp_path, "lane"), store, "vote", ["pd"], {"band": 9},
+                         counting_measure(calls, 1.5e6), 9, 72)
+    second = model.stored(bench_env(tmp_path, "model"), store, "vote", ["pd"], {"band": 9},
+                          counting_measure(calls, -9e6), 9, 72)
+    assert calls == [("lane", 9, 72)]
+    assert first == second == {"step": 1.5e6}
+    assert "vote: read from" in capsys.readouterr().out
 
 
-def test_shared_blocks_measure_once_and_replay_the_figures(tmp_path, capsys):
-    calls = []
-    first = model.shared_blocks(bench_env(tmp_path, "lane"), counting_measure(calls, 1.5e6))
-    printed = capsys.readouterr().out
-    second = model.shared_blocks(bench_env(tmp_path, "model"), counting_measure(calls, -9e6))
-    replayed = capsys.readouterr().out
-    assert calls == ["lane"]
-    assert first == second == {"ring": {"vote_step_hz": 1.5e6}}
-    assert "vote_step_mhz = 1.5" in printed and "vote_step_mhz = 1.5" in replayed
-    assert "made by the lane bench" in replayed
-    assert (tmp_path / "spec" / "model" / "tt" / model.MEASUREMENT_FILE).exists()
+def test_stored_part_is_measured_again_for_a_faulted_pd(tmp_path):
+    calls, store = [], tmp_path / "store"
+    model.stored(bench_env(tmp_path, "lane"), store, "vote", ["pd"], {}, counting_measure(calls, 1.5e6))
+    faulted = model.stored(bench_env(tmp_path, "model", NETLIST.replace("xp ctl up", "xp ctl dn")),
+                           store, "vote", ["pd"], {}, counting_measure(calls, -1.5e6))
+    assert [call[0] for call in calls] == ["lane", "model"]
+    assert faulted == {"step": -1.5e6}
 
 
-def test_shared_blocks_measure_again_for_another_netlist(tmp_path):
-    calls = []
-    model.shared_blocks(bench_env(tmp_path, "lane"), counting_measure(calls, 1.5e6))
-    faulted = model.shared_blocks(bench_env(tmp_path, "model", netlist="xpd up dn pd\n"),
-                                  counting_measure(calls, -1.5e6))
-    assert calls == ["lane", "model"]
-    assert faulted["ring"]["vote_step_hz"] == -1.5e6
-
-
-def test_shared_blocks_leave_nothing_after_a_failure(tmp_path):
+def test_stored_part_leaves_nothing_after_a_failure(tmp_path):
     def failing(env):
         raise ModelBenchError("ngspice failed")
+    store = tmp_path / "store"
     with pytest.raises(ModelBenchError):
-        model.shared_blocks(bench_env(tmp_path, "lane"), failing)
+        model.stored(bench_env(tmp_path, "lane"), store, "ring", ["ring"], {}, failing)
+    assert not list(store.glob("*.json"))
     calls = []
-    model.shared_blocks(bench_env(tmp_path, "model"), counting_measure(calls, 1.5e6))
-    assert calls == ["model"]
+    model.stored(bench_env(tmp_path, "model"), store, "ring", ["ring"], {},
+                 counting_measure(calls, 1.5e6))
+    assert len(calls) == 1
 
 
 def test_ngspice_runs_count_their_own_cpu(tmp_path):

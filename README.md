@@ -85,7 +85,7 @@ One script, `benches/slice.py`, serves two command benches with every block in t
 
 As `model` (`benches/model.py`), it measures the blocks: the pulse response from the transmitter to the slicer inputs for every boost code over the 14, 18 and 28 dB channels, the CTLE's DC transfer, the noise at the slicer inputs, the sampler's decision time, the ring table on the clock part of the lane (every band at fine code 64, and fine codes 0 and 127 at four bands, whose shape the other bands take), and the frequency step of one vote on the pd and the ring. The decks run four at a time. It writes the model's parameter file with `model/params.py` and runs the model in Icarus with the real logic. It locks from every boost start code at +300 and −300 ppm (`lock_time_us` is the worst) and runs the 28 dB channel from boost codes 0, 3 and 7 (`false_locks`, `timeout_raised`).
 
-As `lane` (`benches/lane.py`), it takes the same block measurements, which the first of the two benches to start at a corner makes and the other reads, trains the model at 0 ppm, runs the whole lane quietly at the trained codes to correct the clock-part ring table, trains again on the corrected table and runs the transistor lane from the band, the boost and the integral path's time-averaged fine code. At pd_en the fine code steps two codes further from the corrected table's 400 MHz code, so the counted bits depend on the proportional path. The bench compares the received words with the sent PRBS7, checks the edge words against decisions read off the slicer waveform, and folds the eye at the slicer inputs about 0 V. It prints the recovered phase drift over the counted bits, the free-running ring error, the energy per bit, the mean differential pin voltage and the model's eye on the same bits (`eye_height_error_pct`).
+As `lane` (`benches/lane.py`), it takes the same block measurements, which the first bench to need them at a corner makes and keeps in `build/blocks/` under a digest of what they simulate, trains the model at 0 ppm, runs the whole lane quietly at the trained codes to correct the clock-part ring table, trains again on the corrected table and runs the transistor lane from the band, the boost and the integral path's time-averaged fine code. At pd_en the fine code steps two codes further from the corrected table's 400 MHz code, so the counted bits depend on the proportional path. The bench compares the received words with the sent PRBS7, checks the edge words against decisions read off the slicer waveform, and folds the eye at the slicer inputs about 0 V. It prints the recovered phase drift over the counted bits, the free-running ring error, the energy per bit, the mean differential pin voltage and the model's eye on the same bits (`eye_height_error_pct`).
 
 The bench transmitter gives 800 mVppd across 100 Ω from 50 Ω per side with 80 ps edges, a 200 fF pad per pin and 100 nF board coupling. It holds 0 V differential through the operating point and starts the pattern at t = 0, because the couplings would otherwise store the first bit's level for the whole run. The channel is an RLGC ladder per line with skin and dielectric branches, fitted with the delay taken out, then a lossless line for the delay and two connectors (`channel/fit.py`, which writes `channel/channel.spice`).
 

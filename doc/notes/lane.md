@@ -8,7 +8,7 @@ which calls `benches/slice.py lane` and so `main_lane` in `benches/lane.py`. The
 
 ## Sequence
 
-1. `model.shared_blocks` measures the blocks at the corner, the ring table among them, on the clock part of the lane (ring, clock buffers, bias and the lane's wire loads). When the model bench of the same sign-off run has already started on the same netlist and sources, the lane bench waits for it and reads its measurements instead (`model-bench.md`).
+1. `model.measure_blocks` measures the blocks at the corner, the ring table among them, on the clock part of the lane (ring, clock buffers, bias and the lane's wire loads). A part that another bench has already measured on the same subcircuits and sources is read from `build/blocks/` instead (`model-bench.md`). The lane bench asks for a niceness of −5 for itself and its runs, because its chain of runs is the longest path of a sign-off run.
 2. `model.train` runs the logic on the model at 0 ppm from boost code 3 on the clock-part table.
 3. A quiet run of the whole lane, with pd_en low for 50 bits, is made at the codes of that first training. The ratio of its ring frequency to the table's at those codes corrects the table (`ring_correction_ppm`). Both frequencies are taken from 20 ns to 31 ns, after the ring has settled from its start. The table is read at a code as the model reads it, quadratic in the fine code through the measured codes 0, 64 and 127.
 4. `model.train` runs again on the corrected table, and the lane runs from its band and boost codes and the rounded time-averaged fine code. pd_en rises at 31.25 ns, and at the same instant the fine code steps by two codes (about 0.3%) through the same 100 Ω code drivers with a 100 ps edge. The step goes in the direction of the rounding of the averaged code, which is away from the code that the corrected table puts at 400 MHz.
