@@ -101,7 +101,7 @@ The test command is
 
     make check
 
-which compiles and synthesises the logic, compiles the model, runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes) and then `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone took 41 minutes 49 seconds on 8 cores (240 CPU minutes), against an aim of 30 minutes. The lane bench is the longest path at about 26 CPU minutes a corner under that load, about half of it in the block measurements that it repeats from the model bench, and the two planted faults add 14.5 minutes after the rest, because the pd fault reruns the model bench at every corner.
+which compiles and synthesises the logic, compiles the model, runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes) and then `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone, with ../shared beside it and an empty HOME, took 44 minutes 5 seconds on 8 cores, against an aim of 30 minutes. The sign-off of the rows took 33 minutes and the two planted faults 10.5 minutes after it. The lane bench is the longest path: its block measurements took about 7.5 minutes, its quiet run about 2.5 and its transient of 344 bits 18 to 19 minutes (1035 to 1205 CPU s), against 12 minutes (737 CPU s) at tt when only two model benches ran beside it, because in CI it runs beside the ring, demux, logic and model runs.
 
 While designing, you run one bench at one corner, or a block bench at one of the crossed corners of `benches/crossings.toml` (`doc/notes/corners.md`). `make sweeps` runs the long model checks at tt, ss and ff outside CI: 1 ms in lock at ±300 ppm, 16 reference phases, the ring table moved across two band steps, and a ramp of the table between its −40 °C and 105 °C points after lock (`doc/notes/model-sweeps.md`).
 

@@ -71,7 +71,7 @@ Each column comes from the lane bench of one whole CI run (`make check`, `signof
 | CPU s: blocks, quiet run, training, lane | 756, 99, 10, 656 | 751, 137, 10, 706 | 782, 129, 10, 701 |
 | CPU s in all | 1522 | 1606 | 1622 |
 
-The lane transient of 215 ns costs 3 to 3.3 CPU seconds a simulated nanosecond under that load, and about half of the bench was the block measurement, which the lane bench then repeated from the model bench. On a quieter machine the same bench took 821 to 1046 CPU seconds a corner. The lane and model benches now share one block measurement a corner (`model-bench.md`).
+The lane transient of 215 ns costs 3 to 3.3 CPU seconds a simulated nanosecond under that load, and about half of the bench was the block measurement, which the lane bench then repeated from the model bench. On a quieter machine the same bench took 821 to 1046 CPU seconds a corner. The lane and model benches now share one block measurement a corner (`model-bench.md`). In the whole CI run of the README, the lane bench at tt, ss and ff spent 849 to 884 CPU s on the block measurements, 157 to 202 s on the quiet run and 1035 to 1205 s on the lane transient, which ran for 18 to 19 minutes beside the ring, demux, logic and model runs. The same transient at tt took 737 CPU s and 12 minutes with only two model benches beside it.
 
 The residual ring error is the rounding of the averaged fine code (71.63 to 72 at tt, about 0.15% a code). When the quiet run was made at the table code nearest 400 MHz instead, that code lay at the end of the fine range and two bands from the lane's code at tt (band 7, fine 127), and the correction carried over so poorly that the tt error read −1030 ppm against the ±1100 ppm row. The whole lane's offset from the clock-part table differs from band to band by some 400 ppm (at ff, −238 ppm at band 3 and +180 ppm at band 6), so the quiet run is now made at the first training's codes.
 

@@ -104,7 +104,7 @@ The first fine_rail case could not tell whether the rail test worked. It moved t
 
 ## Planted fault
 
-`tests/faults/logic_check_transitions.patch` removes the minimum transition count from the check of `rtl/sequencer.sv`, a slip that leaves check with the other lock tests only. Applied to a copy of the project, it makes loss_track fail. The line is cut at 25.10 µs and lock rises on the dead line at 30.43 µs, which is the failing case of the review. The full bench then reports `failures = 2` with `miss = loss_track` and `miss = overrides`, against `failures = 1` on the clean copy, which passes loss_track. loss_locked and dead_reacquire still pass with the fault, because after a return to band a dead line never makes an adaptation decision, so check refuses it on the adaptation test as well.
+`tests/faults/logic_check_transitions.patch` removes the minimum transition count from the check of `rtl/sequencer.sv`, a slip that leaves check with the other lock tests only. In the fault run of the whole CI run (`make check`, the tree of the README), it made loss_track fail: the line is cut at 24.20 µs, and lock rises on the dead line at 29.53 µs, which is the failing case of the review. The bench then reported `failures = 1` with `miss = loss_track`, against `failures = 0` on the clean tree. loss_locked and dead_reacquire still pass with the fault, because after a return to band a dead line never makes an adaptation decision, so check refuses it on the adaptation test as well.
 
 Other slips were tried on copies in the same way, with the committed parameters, and each was caught:
 

@@ -122,16 +122,16 @@ The 48-point table of the earlier bench cost 328 to 447 CPU s a corner with its 
 
 ## Circuit fault
 
-`tests/faults/pd_legs_crossed.patch` crosses up and dn inside `pd_leg`, so that every leg steers its source into ctl on an early vote. In a copy of the project with the patch applied, the model bench at tt measures:
+`tests/faults/pd_legs_crossed.patch` crosses up and dn inside `pd_leg`, so that every leg steers its source into ctl on an early vote. In a copy of the project with the patch applied and the clean run's `build/blocks/`, `signoff sim signoff/rx.toml model --corner tt` read the front end and the ring table from the store, measured the vote step afresh and printed:
 
 | Figure | Clean | With the fault |
 |---|---|---|
 | vote_step_mhz | 1.519 | −1.512 |
-| lock_time_us (limit 50) | 33.83 | 110.04, no run locked |
+| lock_time_us (limit 50) | 33.83 | 60.04, no run locked |
 | false_locks, timeout_raised | 0, 1 | 0, 1 |
 | errors_18db | 0 | not printed, no lock |
 
-Each leg now pushes the ring away from the data, so none of the 16 lock runs locks and each one counts with its stop time. The fault is caught by the lock_time row through the measured vote step alone, because the ring table does not contain the pd. The faulted bench took 1056 CPU s at tt, 412 s of it in model runs that never lock and run to their stop time.
+In the fault run of the whole CI run the faulted model bench printed vote steps of −1.512, −1.507 and −1.609 MHz and lock_time_us = 60.035 at tt, ss and ff, with the front end and the ring table read from the store. Each leg now pushes the ring away from the data, so none of the 16 lock runs locks and each one counts with its stop time of 60 µs. The fault is caught by the lock_time row through the measured vote step alone, because the ring table does not contain the pd. The faulted bench spent 170 CPU s on the vote step and the rest of its time in model runs that never lock and run to their stop time.
 
 ## Failures and fixes
 
