@@ -96,6 +96,22 @@ Both open loops fail the phase drift row, as they must, and bits_to_lock reports
 
 ![Pull-in at tt](../pull_in_tt.png)
 
+## Trapezoidal steps
+
+To see whether the trapezoidal rule would shorten the sign-off run, the lane bench at tt was run outside CI in two scratch copies whose `benches/solver.toml` held `method=trap reltol=3e-3`: one with the 20 ps steps of the tree, one with 40 ps steps for the lane (`TIME_STEP`) and the ring table (`RING_STEP`). The two ran side by side, together with the ring bench at ff (trapezoidal, its own steps) and the model bench at ff and −40 °C with 40 ps steps (schematic). No run stopped. The gear figures are those of the whole CI run in the README.
+
+| Lane at tt | gear, 20 ps | trap, 20 ps | trap, 40 ps |
+|---|---|---|---|
+| errors in 144 bits | 0 | 0 | 0 |
+| eye_height_mv | 568.2 | 549.7 | 551.6 |
+| data_margin_mv | 277.1 | 246.7 | 220.1 |
+| eye_height_error_pct | 3.15 | 6.63 | 6.25 |
+| phase_drift_ui | +0.003 | −0.022 | −0.060 |
+| ring_error_ppm | +631 | +543 | +373 |
+| CPU s: ring table, lane transient | 621, 1035 to 1205 in CI; 362, 737 beside two model benches | 553, 879 | 358, 618 |
+
+With 40 ps steps the trapezoidal rule cut the ring table and the lane transient by about 35% and 30% against the trapezoidal rule at 20 ps run beside it. Against gear's 737 CPU s, measured beside two model benches, the 40 ps transient took 16% less under a load at least as heavy. In CI the load alone moved the gear transient between 737 and 1205 CPU s. Both trapezoidal runs lowered the eye by 17 to 19 mV and the data margin by 30 to 57 mV, and doubled the difference to the model's eye. The ring bench at ff gave 324.0 MHz, 636.2 MHz, 62.6 MHz and 4.07 band steps against 323.3, 636.0, 62.6 and 4.17 with gear, and the model bench at ff gave a lock time of 32.93 µs against 32.94 µs and a vote step of 1.651 MHz against 1.603 MHz. Gear stays for every deck, because the saving is small against the shift in the lane's margins, and a change of method would also have to be run again at the crossed corners.
+
 ## Design failures met
 
 ### Run time of the transistor lane
