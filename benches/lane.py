@@ -44,9 +44,6 @@ FINE_TOP = 127
 PHASE_SPAN = 32
 LOCK_TOLERANCE = 0.1
 
-# niceness of the lane bench and its runs
-PRIORITY = -5
-
 # slicer voltage below which a decision is not judged, beyond the sampler offset
 SLICER_MARGIN = 0.025
 
@@ -298,13 +295,6 @@ def main_lane(env):
 
     print(f"lane bench at {env['corner']}, {env['vdd']} V, {env['temp']} C", flush=True)
     start = cpu_seconds()
-
-    # The lane's chain of runs is the longest path of a sign-off run, so the bench and
-    # its ngspice runs ask for a higher priority. Without the right to it they run as they are.
-    try:
-        os.nice(PRIORITY)
-    except OSError as error:
-        print(f"lane bench at normal priority: {error}", flush=True)
 
     # check the table's window against the lane's
     table_window = (getattr(model, "RING_WINDOW_START", None),

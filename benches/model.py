@@ -556,7 +556,7 @@ def check_log(name, text, returncode):
 
 RING_DECKS = 8
 # The fine curve's shape, each fine code's frequency over that of code 64, is
-# the same in every band to within 0.04 % (all 48 points at tt, model-bench.md),
+# the same in every band to within 0.08 % (all 48 points at tt, model-bench.md),
 # so the ends of the fine range are measured at four bands only.
 MID_FINE = 64
 SHAPE_BANDS = (0, 5, 10, 15)
@@ -613,13 +613,6 @@ def table_from_points(measured):
 def ring_table_from(env, files):
     """Ring table at every band and fine codes 0, 64 and 127 from the points' data files."""
     return table_from_points({point: ring_point_frequency(env, data) for point, data in files})
-
-
-def measure_ring_table(env):
-    """Frequency at every band and fine codes 0, 64 and 127, each from its own operating point."""
-    decks, files = ring_table_decks(env)
-    run_parallel(env, decks)
-    return ring_table_from(env, files)
 
 
 def table_frequency(table, band, fine, fine_codes=FINE_CODES):
@@ -721,13 +714,6 @@ def vote_step_from(env, outputs):
     # four legs each vote for the whole window, late against early
     step = (frequency["late"] - frequency["early"]) / 8
     return step, frequency, timing
-
-
-def measure_vote_step(env, codes):
-    """Ring frequency step of one vote, and the demux's ck200 and launch delays."""
-    decks, outputs = vote_decks(env, codes)
-    run_parallel(env, decks)
-    return vote_step_from(env, outputs)
 
 
 def demux_delays(time, values, outputs, vdd, start=5e-9):
@@ -1105,11 +1091,11 @@ def measure_blocks(env, store=STORE):
         ("ck200_delay_ps", 1e12 * demux["ck200_delay_s"]),
         ("launch_delay_ps", 1e12 * demux["launch_delay_s"]),
     ]
-    for part, prefix in (("pulse", "pulse"), ("dc_transfer", "dc_transfer"),
-                         ("pulse_check", "pulse_check"), ("noise", "noise"),
-                         ("decision", "decision"), ("ring_table", "ring_table"),
-                         ("vote_step", "vote_")):
-        figures.append((f"cpu_s_{part}", spent(prefix)))
+    for part, decks in (("pulse", "pulse"), ("dc_transfer", "dc_transfer"),
+                        ("pulse_check", "pulse_check"), ("noise", "noise"),
+                        ("decision", "decision"), ("ring_table", r"ring_table\d+"),
+                        ("vote_step", "vote_(late|early)")):
+        figures.append((f"cpu_s_{part}", spent(decks)))
     figures.append(("cpu_s_blocks", spent() - before))
     for name, value in figures:
         report(name, value)

@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 import threading
 
@@ -16,10 +17,10 @@ _spent = {}
 _spent_lock = threading.Lock()
 
 
-def spent(prefix=""):
-    """CPU seconds of the decks whose names start with prefix."""
+def spent(pattern=".*"):
+    """CPU seconds of the decks whose whole names match the pattern."""
     with _spent_lock:
-        return sum(seconds for name, seconds in _spent.items() if name.startswith(prefix))
+        return sum(seconds for name, seconds in _spent.items() if re.fullmatch(pattern, name))
 
 
 class BenchError(RuntimeError):
@@ -90,10 +91,10 @@ def run_deck(env, name, lines, signals, stop, step):
     fails is repeated once with a lower shunt resistance on every node, which
     only eases the Newton start.
     """
-    spent = 0.0
+    cost = 0.0
     for shunt in ("1e12", "1e10"):
         (output, returncode, cpu), data = run_once(env, name, lines, signals, stop, step, shunt)
-        spent += cpu
+        cost += cpu
         if "operating point could not be simulated" not in output:
             break
         print(f"{name}: operating point failed with rshunt={shunt}", flush=True)
@@ -101,7 +102,7 @@ def run_deck(env, name, lines, signals, stop, step):
                if line.lower().startswith("error") or "aborted" in line.lower()]
     if returncode != 0 or failure:
         raise BenchError(f"{name}: ngspice failed: {' | '.join(failure[:5]) or returncode}")
-    print(f"{name}: done in {spent:.0f} CPU s", flush=True)
+    print(f"{name}: done in {cost:.0f} CPU s", flush=True)
     return read_wrdata(data, list(signals))
 
 

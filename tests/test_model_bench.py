@@ -396,6 +396,9 @@ def test_ngspice_runs_count_their_own_cpu(tmp_path):
     output, returncode, cpu = ngspice.ngspice(deck, tmp_path)
     assert returncode == 0 and "error" not in output.lower()
     assert cpu > 0 and ngspice.spent("cpu_probe_rc") == pytest.approx(cpu)
+    # a deck whose name only starts alike is not counted, as pulse is not pulse_check
+    assert ngspice.spent("cpu_probe") == 0
+    assert ngspice.spent() >= cpu
     output, returncode, _ = ngspice.ngspice(tmp_path / "absent.sp", tmp_path)
     assert returncode != 0 or "no such file" in output.lower() or "can't" in output.lower()
 

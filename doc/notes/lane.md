@@ -8,7 +8,7 @@ which calls `benches/slice.py lane` and so `main_lane` in `benches/lane.py`. The
 
 ## Sequence
 
-1. `model.measure_blocks` measures the blocks at the corner, the ring table among them, on the clock part of the lane (ring, clock buffers, bias and the lane's wire loads). A part that another bench has already measured on the same subcircuits and sources is read from `build/blocks/` instead (`model-bench.md`). The lane bench asks for a niceness of −5 for itself and its runs, because its chain of runs is the longest path of a sign-off run.
+1. `model.measure_blocks` measures the blocks at the corner, the ring table among them, on the clock part of the lane (ring, clock buffers, bias and the lane's wire loads). A part that another bench has already measured on the same subcircuits and sources is read from `build/blocks/` instead (`model-bench.md`).
 2. `model.train` runs the logic on the model at 0 ppm from boost code 3 on the clock-part table.
 3. A quiet run of the whole lane, with pd_en low for 50 bits, is made at the codes of that first training. The ratio of its ring frequency to the table's at those codes corrects the table (`ring_correction_ppm`). Both frequencies are taken from 20 ns to 31 ns, after the ring has settled from its start. The table is read at a code as the model reads it, quadratic in the fine code through the measured codes 0, 64 and 127.
 4. `model.train` runs again on the corrected table, and the lane runs from its band and boost codes and the rounded time-averaged fine code. pd_en rises at 31.25 ns, and at the same instant the fine code steps by two codes (about 0.3%) through the same 100 Ω code drivers with a 100 ps edge. The step goes in the direction of the rounding of the averaged code, which is away from the code that the corrected table puts at 400 MHz.
@@ -71,7 +71,7 @@ Each column comes from the lane bench of one whole CI run (`make check`, `signof
 | CPU s: blocks, quiet run, training, lane | 756, 99, 10, 656 | 751, 137, 10, 706 | 782, 129, 10, 701 |
 | CPU s in all | 1522 | 1606 | 1622 |
 
-The lane transient of 215 ns costs 3 to 3.3 CPU seconds a simulated nanosecond under that load, and about half of the bench was the block measurement, which the lane bench then repeated from the model bench. On a quieter machine the same bench took 821 to 1046 CPU seconds a corner. The lane and model benches now share one block measurement a corner (`model-bench.md`). In the whole CI run of the README, the lane bench at tt, ss and ff spent 849 to 884 CPU s on the block measurements, 157 to 202 s on the quiet run and 1035 to 1205 s on the lane transient, which ran for 18 to 19 minutes beside the ring, demux, logic and model runs. The same transient at tt took 737 CPU s and 12 minutes with only two model benches beside it.
+The lane transient of 215 ns costs 3 to 3.3 CPU seconds a simulated nanosecond under that load, and about half of the bench was the block measurement, which the lane bench then repeated from the model bench. On a quieter machine the same bench took 821 to 1046 CPU seconds a corner. The lane and model benches now share one block measurement a corner (`model-bench.md`). In the whole CI run of the README, the lane bench at tt, ss and ff spent 849 to 884 CPU s on the block measurements, 157 to 202 s on the quiet run and 1035 to 1205 s on the lane transient, which ran for 18 to 19 minutes beside the ring, demux, logic and model runs, although the bench then asked for a niceness of −5 for itself and its runs. Priority did not shorten it, because the runs beside it slow it down on the shared cores, so the bench no longer asks for it. The same transient at tt took 737 CPU s and 12 minutes with only two model benches beside it.
 
 The residual ring error is the rounding of the averaged fine code (71.63 to 72 at tt, about 0.15% a code). When the quiet run was made at the table code nearest 400 MHz instead, that code lay at the end of the fine range and two bands from the lane's code at tt (band 7, fine 127), and the correction carried over so poorly that the tt error read −1030 ppm against the ±1100 ppm row. The whole lane's offset from the clock-part table differs from band to band by some 400 ppm (at ff, −238 ppm at band 3 and +180 ppm at band 6), so the quiet run is now made at the first training's codes.
 
