@@ -135,6 +135,10 @@ In the fault run of the whole CI run the faulted model bench printed vote steps 
 
 ## Failures and fixes
 
+The first shared block measurement was keyed on the whole netlist that signoff hands a bench. Its first line is a comment that names the bench, so in a whole CI run the model and lane benches at each corner got different keys and each measured the blocks again. Comments are now left out of the key, and the key covers only the subcircuits that a part simulates, so the faulted pd also leaves the front end and the ring table alike.
+
+The first CPU figures summed the decks whose names began with a part's name, so `cpu_s_pulse` also held the pulse check. Each figure now sums the decks whose whole names match.
+
 The first pulse responses carried a baseline of about −6 mV over the whole 80 ns window. The board couplings block DC, and a zero at the DC bin of the inverse FFT spreads the pulse's whole area over the window. The coupling corner lies near 30 kHz, far below the 12.5 MHz grid, so the bench now takes the response's magnitude at 1 MHz for the DC bin, and the tail at the end of the window fell from 6 mV to below 0.3 mV.
 
 The first DC sweep held the source's common mode at 0 V, and the 50 Ω source pulled the termination's common mode from 0.84 V to 5 mV. The bench now opens the source resistors for an operating point, reads the termination's common mode and sets the source's common mode to it before the sweep.
