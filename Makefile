@@ -6,12 +6,12 @@ CORNER ?= tt
 RTL := $(sort $(wildcard rtl/*.sv))
 MODEL := $(sort $(wildcard model/*.sv))
 
-.PHONY: all build channel plots test signoff check lane model logic bench crossing sweeps clean
+.PHONY: all build sim channel plots test signoff check lane model logic bench crossing sweeps clean
 
 all: build
 
-# compile and synthesise the logic, compile the model around it
-build: build/rtl/rx_logic.vvp build/rtl/synth.log build/model/slice_model.vvp
+# compile and synthesise the logic, compile the model around it in Icarus and Verilator
+build: build/rtl/rx_logic.vvp build/rtl/synth.log build/model/slice_model.vvp sim
 
 build/rtl/rx_logic.vvp: $(RTL)
 	@mkdir -p $(@D)
@@ -24,6 +24,10 @@ build/rtl/synth.log: $(RTL)
 build/model/slice_model.vvp: $(RTL) $(MODEL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s run_top $(RTL) $(MODEL)
+
+# the Verilator binaries of the model and the logic bench, kept under a digest of their sources
+sim:
+	$(PYTHON) model/simulate.py
 
 # regenerate the committed channel netlist from its fit
 channel:

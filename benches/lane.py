@@ -4,6 +4,7 @@
 import os
 import pathlib
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -12,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from rxmeas import measure  # noqa: E402
-from rxmeas.ngspice import BenchError, code_sources, run_deck  # noqa: E402
+from rxmeas.ngspice import BenchError, code_sources, run_deck, spent  # noqa: E402
 from rxmeas.tx import PRBS7_PERIOD, UNIT_INTERVAL, prbs7, tx_subckt  # noqa: E402
 
 RING_TARGET = 1 / (4 * UNIT_INTERVAL)
@@ -311,17 +312,25 @@ def main_lane(env):
     first = lane_codes(model.train(env, measurements, ppm=0.0, boost_start=BOOST_START))
     print(f"first training: band {first['band']}, fine {first['fine']}, boost {first['boost']}",
           flush=True)
-    correct_ring(env, measurements, first)
-    quiet = cpu_seconds()
-    trained = model.train(env, measurements, ppm=0.0, boost_start=BOOST_START)
-    training = cpu_seconds()
-    codes = lane_codes(trained)
-    print(f"lane codes: band {codes['band']}, fine {codes['fine']} "
-          f"(average {float(trained['fine_average']):.2f}), stepped to {codes['fine_step']} "
-          f"at pd_en, boost {codes['boost']}", flush=True)
 
-    # transistor lane and the model's eye on the same bits
-    time, values = lane_run(env, codes)
+    # The lane starts at the first training's codes beside the quiet run. The
+    # corrected table then trains the model again: the lane run stands when that
+    # training gives the same codes, and the lane runs again at its codes when not.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        early = pool.submit(lane_run, env, first)
+        correct_ring(env, measurements, first)
+        trained = model.train(env, measurements, ppm=0.0, boost_start=BOOST_START)
+        codes = lane_codes(trained)
+        print(f"lane codes: band {codes['band']}, fine {codes['fine']} "
+              f"(average {float(trained['fine_average']):.2f}), stepped to {codes['fine_step']} "
+              f"at pd_en, boost {codes['boost']}", flush=True)
+        time, values = early.result()
+    if codes == first:
+        print("the corrected table trains to the first training's codes, so the lane run "
+              "at them stands", flush=True)
+    else:
+        print("the corrected table moved the codes, so the lane runs again at them", flush=True)
+        time, values = lane_run(env, codes, name="lane_again")
     lane = cpu_seconds()
     for name in ("band", "fine", "fine_step", "boost"):
         print(f"{name}_code = {codes[name]}", flush=True)
@@ -333,6 +342,6 @@ def main_lane(env):
         raise BenchError("the lane's eye is closed, so the model's eye has nothing to match")
     figures["eye_height_error_pct"] = (100 * abs(model_eye["height_mv"] - figures["eye_height_mv"])
                                        / figures["eye_height_mv"])
-    print(f"CPU time: blocks {blocks - start:.0f} s, quiet run {quiet - blocks:.0f} s, "
-          f"training {training - quiet:.0f} s, lane {lane - training:.0f} s, "
-          f"total {cpu_seconds() - start:.0f} s", flush=True)
+    print(f"CPU time: blocks {blocks - start:.0f} s, quiet run {spent('quiet'):.0f} s, "
+          f"lane {spent('lane|lane_again'):.0f} s, quiet run, training and lane "
+          f"{lane - blocks:.0f} s, total {cpu_seconds() - start:.0f} s", flush=True)

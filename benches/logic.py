@@ -1,7 +1,14 @@
 #!/usr/bin/env python3
-"""Logic bench"""
+"""Logic bench
+
+Every case runs in a two-state Verilator binary of the logic, the model and the
+testbench, whose flops and variables start from random values of a fixed seed.
+One lock case also runs in Icarus, whose four-state simulation is the one that
+sees an unknown value, and the reset test runs in Icarus alone.
+"""
 
 import argparse
+import importlib.util
 import os
 import pathlib
 import re
@@ -39,6 +46,9 @@ OFFSET_CASES = [f"offset_{offset}_phase{phase}"
                 for index, offset in enumerate(OFFSETS)
                 for phase in range(index, PHASES, len(OFFSETS))]
 CASES = BASE_CASES + OFFSET_CASES
+# the case that also runs in four states, and the name its result is given
+FOUR_STATE_CASE = "lock_plus300"
+FOUR_STATE_NAME = f"icarus_{FOUR_STATE_CASE}"
 
 CASE_LINE = re.compile(r"case (\w+): (pass|FAIL \((.+)\))")
 RESET_LINE = re.compile(r"reset_unknown_bits = (\d+)")
@@ -134,6 +144,14 @@ def compile_bench(folder, top, sources, output):
         raise BenchError(f"{top}: compile failed: {result.stdout.strip()[-2000:]}")
 
 
+def model_simulate():
+    """model/simulate.py, loaded by its path (channel/ has a simulate module too)."""
+    spec = importlib.util.spec_from_file_location("model_simulate", ROOT / "model" / "simulate.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def sources(*names):
     """RTL, then the named files; a model file name brings every model file."""
     paths = sorted((ROOT / "rtl").glob("*.sv"))
@@ -153,14 +171,16 @@ def sources(*names):
     return paths
 
 
-def run_case(folder, params, name):
-    result = run(["vvp", "-n", "logic_tb.vvp", f"+params={params}", f"+case={name}"],
-                 folder, f"case_{name}.log")
+def run_case(folder, command, params, name, label=None):
+    """One case; label names the log and the result when it differs from the case."""
+    label = label or name
+    result = run([*command, f"+params={params}", f"+case={name}"], folder, f"case_{label}.log")
     if result.returncode != 0:
-        raise BenchError(f"{name}: vvp exit {result.returncode}: {result.stdout.strip()[-500:]}")
+        raise BenchError(f"{label}: exit {result.returncode}: {result.stdout.strip()[-500:]}")
     outcome = parse_case(result.stdout, name)
+    outcome["name"] = label
     state = "pass" if outcome["passed"] else "FAIL"
-    print(f"{name}: {state}, {outcome['failures']} failed checks", flush=True)
+    print(f"{label}: {state}, {outcome['failures']} failed checks", flush=True)
     return outcome
 
 
@@ -182,11 +202,16 @@ def main(argv):
     folder.mkdir(parents=True, exist_ok=True)
     print(f"logic bench in {folder}, parameters {params}", flush=True)
 
-    # compile the testbenches
+    # compile the testbenches: logic_tb in Verilator and Icarus, reset_tb in Icarus
+    simulate = model_simulate()
+    try:
+        binary = simulate.compile("logic_tb", [ROOT / "tb" / "logic_tb.sv"], [ROOT / "tb"])
+    except simulate.ModelError as error:
+        raise BenchError(str(error)) from None
     compile_bench(folder, "logic_tb", sources("model", "tb/logic_tb.sv"),
                   "logic_tb.vvp")
     compile_bench(folder, "reset_tb", sources("tb/reset_tb.sv"), "reset_tb.vvp")
-    print("compiled logic_tb and reset_tb", flush=True)
+    print(f"compiled logic_tb ({binary}) and, in Icarus, logic_tb and reset_tb", flush=True)
 
     # run the reset test
     result = run(["vvp", "-n", "reset_tb.vvp"], folder, "reset.log")
@@ -195,10 +220,14 @@ def main(argv):
     reset_bits = parse_reset(result.stdout)
     print(f"reset test: {reset_bits} unknown output bits", flush=True)
 
-    # run every case, one simulation each
+    # run every case, one simulation each, and the four-state case beside them
     names = options.case or CASES
+    two_state = [str(binary), *simulate.RUN_FLAGS]
     with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
-        results = list(pool.map(lambda name: run_case(folder, params, name), names))
+        four_state = pool.submit(run_case, folder, ["vvp", "-n", "logic_tb.vvp"], params,
+                                 FOUR_STATE_CASE, FOUR_STATE_NAME)
+        results = list(pool.map(lambda name: run_case(folder, two_state, params, name), names))
+        results.append(four_state.result())
 
     for line in summary(results, reset_bits):
         print(line)

@@ -1230,22 +1230,21 @@ def parameter_file(env, measurements, name):
     return target
 
 
-def compiled(env):
-    """The model compiled once into the bench folder."""
-    folder = env["folder"] / "model"
-    if folder not in _compiled:
+def compiled():
+    """The model's binary, compiled once for its sources (model/simulate.py)."""
+    if "model" not in _compiled:
         _, simulate = model_tools()
-        print("compiling the model", flush=True)
-        _compiled[folder] = simulate.compile(folder)
-    return _compiled[folder]
+        _compiled["model"] = simulate.compile()
+        print(f"model binary {_compiled['model']}", flush=True)
+    return _compiled["model"]
 
 
 def run_cases(env, parameters, cases):
     """Run model cases (dicts of plusargs) side by side; results in order."""
     _, simulate = model_tools()
-    vvp = compiled(env)
+    binary = compiled()
     with ThreadPoolExecutor(max_workers=MODEL_WORKERS) as pool:
-        futures = [pool.submit(simulate.run, vvp, parameters, dict(case, seed=SEED))
+        futures = [pool.submit(simulate.run, binary, parameters, dict(case, seed=SEED))
                    for case in cases]
         return [future.result() for future in futures]
 

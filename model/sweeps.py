@@ -129,22 +129,22 @@ def judge_lock(result, limit=LOCK_LIMIT_US, window=FINE_WINDOW):
     return reasons
 
 
-def run_case(vvp, params, case):
+def run_case(binary, params, case):
     """One model run; a model error becomes a failed result, so the other runs go on."""
     try:
-        return simulate.run(vvp, params, case)
+        return simulate.run(binary, params, case)
     except simulate.ModelError as error:
         return {"model_error": "model error: " + str(error).splitlines()[0]}
 
 
-def run_ramp(vvp, start, end, case):
+def run_ramp(binary, start, end, case):
     """Lock on the start table, then move the locked band toward the end table's, code by code."""
-    first = run_case(vvp, start, {**case, "after_lock_us": 5, "stop_us": 60})
+    first = run_case(binary, start, {**case, "after_lock_us": 5, "stop_us": 60})
     if judge_lock(first):
         return {"model_error": "no clean lock on the start table: " + ", ".join(judge_lock(first))}
     start_table, end_table = read_table(start), read_table(end)
     low, middle, high = end_ratios(start_table, end_table, first["band"])
-    result = run_case(vvp, start, {**case, "ramp_low": f"{low:.6f}", "ramp_mid": f"{middle:.6f}",
+    result = run_case(binary, start, {**case, "ramp_low": f"{low:.6f}", "ramp_mid": f"{middle:.6f}",
                                    "ramp_high": f"{high:.6f}", "ramp_us": RAMP_US,
                                    "after_lock_us": RAMP_US + AFTER_RAMP_US,
                                    "stop_us": 60 + RAMP_US + AFTER_RAMP_US})
@@ -238,7 +238,6 @@ def main(argv=None):
                         help="folder of the parameter files")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--groups", default=",".join(GROUPS))
-    parser.add_argument("--build", default=str(ROOT / "build" / "sweeps"))
     parser.add_argument("--jobs", type=int, default=4)
     options = parser.parse_args(argv)
     corners = options.corners.split(",")
@@ -262,15 +261,15 @@ def main(argv=None):
     work.sort(key=lambda item: GROUPS.index(item[0]))
 
     # run the long groups first, so the pool stays full at the end
-    vvp = simulate.compile(options.build)
+    binary = simulate.compile()
     print(f"{len(work)} runs, {options.jobs} at a time", flush=True)
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         futures = []
         for group, corner, case, job in work:
             if group == "ramp":
-                futures.append(pool.submit(run_ramp, vvp, *job))
+                futures.append(pool.submit(run_ramp, binary, *job))
             else:
-                futures.append(pool.submit(run_case, vvp, *job))
+                futures.append(pool.submit(run_case, binary, *job))
         results = {}
         failures = 0
         for (group, corner, case, job), future in zip(work, futures):

@@ -226,7 +226,7 @@ def test_model_rejects_a_missing_file(tmp_path, reader):
 
 def test_results_parse():
     results = simulate.parse("locked = 1\nlock_time_us = 29.5\nassertion_failures = 0\n"
-                             "run_top.sv:217: $finish called at 5000 (1fs)\n",
+                             "- model/run_top.sv:217: Verilog $finish\n",
                              ("locked", "lock_time_us"))
     assert results == {"locked": 1, "lock_time_us": 29.5, "assertion_failures": 0}
 
@@ -238,6 +238,8 @@ def test_results_parse():
     "locked = 1\nlocked = 1\n",
     "lock_time_us = 30\n",
     "locked = 1\nassertion_failures = 2\n",
+    "locked = 1\nrun_top.sv:217: $finish called at 5000 (1fs)\n",
+    "locked = 1\n%Error: model/run_top.sv:90: Verilog $stop\n",
 ])
 def test_bad_results_fail(text):
     with pytest.raises(ModelError):
@@ -247,7 +249,7 @@ def test_bad_results_fail(text):
 @pytest.fixture(scope="module")
 def model(tmp_path_factory):
     print("compiling the model with the logic")
-    return simulate.compile(tmp_path_factory.mktemp("model"))
+    return simulate.compile()
 
 
 def test_waveform_of_a_clean_tap(tmp_path, model):
