@@ -47,42 +47,48 @@ Xbuf1 ph1 ph5 ck1 ck5 vdd_buf 0 clkbuf
 Xbuf2 ph2 ph6 ck2 ck6 vdd_buf 0 clkbuf
 Xbuf3 ph3 ph7 ck3 ck7 vdd_buf 0 clkbuf
 
-* Hold the sampler inputs at CTLE output levels
-Vdata_p data_p_src 0 0.9
-Vdata_n data_n_src 0 0.85
-Rdata_p data_p_src data_p 200
-Rdata_n data_n_src data_n 200
-
-* Load each clock with a sampler, flop gates and wire
-Xsampler0 data_p data_n ck0 q0 qb0 vdd_load 0 sampler
+* Load each clock with a sampler's clock devices, flop gates and wire.
+* The sampler's clock pin drives its 3 um tail switch and four 0.6 um precharge
+* devices, and these stand in for the whole sampler: with whole samplers on held
+* inputs the bench took 419 CPU s at tt and -40 C against 222 s, and every figure
+* moved by at most 0.13% (f_high_mhz) and 0.2 ps (doc/notes/ring.md).
+Xsclk_n0 sclk0 ck0 0 0 sg13_lv_nmos w=3u l=0.13u
+Xsclk_p0 sclk0 ck0 vdd_load vdd_load sg13_lv_pmos w=0.6u l=0.13u m=4
 Xflop_n0 flop0 ck0 0 0 sg13_lv_nmos w=2u l=0.13u
 Xflop_p0 flop0 ck0 vdd_load vdd_load sg13_lv_pmos w=4u l=0.13u
 Xwire0 ck0 0 cparasitic c=25f
-Xsampler1 data_p data_n ck1 q1 qb1 vdd_load 0 sampler
+Xsclk_n1 sclk1 ck1 0 0 sg13_lv_nmos w=3u l=0.13u
+Xsclk_p1 sclk1 ck1 vdd_load vdd_load sg13_lv_pmos w=0.6u l=0.13u m=4
 Xflop_n1 flop1 ck1 0 0 sg13_lv_nmos w=2u l=0.13u
 Xflop_p1 flop1 ck1 vdd_load vdd_load sg13_lv_pmos w=4u l=0.13u
 Xwire1 ck1 0 cparasitic c=25f
-Xsampler2 data_p data_n ck2 q2 qb2 vdd_load 0 sampler
+Xsclk_n2 sclk2 ck2 0 0 sg13_lv_nmos w=3u l=0.13u
+Xsclk_p2 sclk2 ck2 vdd_load vdd_load sg13_lv_pmos w=0.6u l=0.13u m=4
 Xflop_n2 flop2 ck2 0 0 sg13_lv_nmos w=2u l=0.13u
 Xflop_p2 flop2 ck2 vdd_load vdd_load sg13_lv_pmos w=4u l=0.13u
 Xwire2 ck2 0 cparasitic c=25f
-Xsampler3 data_p data_n ck3 q3 qb3 vdd_load 0 sampler
+Xsclk_n3 sclk3 ck3 0 0 sg13_lv_nmos w=3u l=0.13u
+Xsclk_p3 sclk3 ck3 vdd_load vdd_load sg13_lv_pmos w=0.6u l=0.13u m=4
 Xflop_n3 flop3 ck3 0 0 sg13_lv_nmos w=2u l=0.13u
 Xflop_p3 flop3 ck3 vdd_load vdd_load sg13_lv_pmos w=4u l=0.13u
 Xwire3 ck3 0 cparasitic c=25f
-Xsampler4 data_p data_n ck4 q4 qb4 vdd_load 0 sampler
+Xsclk_n4 sclk4 ck4 0 0 sg13_lv_nmos w=3u l=0.13u
+Xsclk_p4 sclk4 ck4 vdd_load vdd_load sg13_lv_pmos w=0.6u l=0.13u m=4
 Xflop_n4 flop4 ck4 0 0 sg13_lv_nmos w=2u l=0.13u
 Xflop_p4 flop4 ck4 vdd_load vdd_load sg13_lv_pmos w=4u l=0.13u
 Xwire4 ck4 0 cparasitic c=25f
-Xsampler5 data_p data_n ck5 q5 qb5 vdd_load 0 sampler
+Xsclk_n5 sclk5 ck5 0 0 sg13_lv_nmos w=3u l=0.13u
+Xsclk_p5 sclk5 ck5 vdd_load vdd_load sg13_lv_pmos w=0.6u l=0.13u m=4
 Xflop_n5 flop5 ck5 0 0 sg13_lv_nmos w=2u l=0.13u
 Xflop_p5 flop5 ck5 vdd_load vdd_load sg13_lv_pmos w=4u l=0.13u
 Xwire5 ck5 0 cparasitic c=25f
-Xsampler6 data_p data_n ck6 q6 qb6 vdd_load 0 sampler
+Xsclk_n6 sclk6 ck6 0 0 sg13_lv_nmos w=3u l=0.13u
+Xsclk_p6 sclk6 ck6 vdd_load vdd_load sg13_lv_pmos w=0.6u l=0.13u m=4
 Xflop_n6 flop6 ck6 0 0 sg13_lv_nmos w=2u l=0.13u
 Xflop_p6 flop6 ck6 vdd_load vdd_load sg13_lv_pmos w=4u l=0.13u
 Xwire6 ck6 0 cparasitic c=25f
-Xsampler7 data_p data_n ck7 q7 qb7 vdd_load 0 sampler
+Xsclk_n7 sclk7 ck7 0 0 sg13_lv_nmos w=3u l=0.13u
+Xsclk_p7 sclk7 ck7 vdd_load vdd_load sg13_lv_pmos w=0.6u l=0.13u m=4
 Xflop_n7 flop7 ck7 0 0 sg13_lv_nmos w=2u l=0.13u
 Xflop_p7 flop7 ck7 vdd_load vdd_load sg13_lv_pmos w=4u l=0.13u
 Xwire7 ck7 0 cparasitic c=25f

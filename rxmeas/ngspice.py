@@ -8,8 +8,11 @@ import threading
 
 from rxmeas.wrdata import read_wrdata
 
-# ngspice runs that one bench keeps going at once; its threads wait for a slot
-WORKERS = 4
+# ngspice runs that one bench keeps going at once; its threads wait for a slot.
+# Eight lets the ring table's eight decks start together, so the lane's block
+# measurement, the head of the longest chain of a sign-off run, takes a larger
+# share of a loaded machine.
+WORKERS = 8
 _slots = threading.BoundedSemaphore(WORKERS)
 
 # CPU seconds of every deck this process has run, by the deck's name

@@ -83,7 +83,7 @@ Every transistor is simulated with its drain and source junctions, which the kit
 
 One script, `benches/slice.py`, serves two command benches with every block in their cell lists. Both read the corner's model header and the block netlists from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so every figure is simulated at the corner from the netlists signoff hands them.
 
-As `model` (`benches/model.py`), it measures the blocks: the pulse response from the transmitter to the slicer inputs for every boost code over the 14, 18 and 28 dB channels, the CTLE's DC transfer, the noise at the slicer inputs, the sampler's decision time, the ring table on the clock part of the lane (every band at fine code 64, and fine codes 0 and 127 at four bands, whose shape the other bands take), and the frequency step of one vote on the pd and the ring. The decks run four at a time. It writes the model's parameter file with `model/params.py` and runs the model in Icarus with the real logic. It locks from every boost start code at +300 and −300 ppm (`lock_time_us` is the worst) and runs the 28 dB channel from boost codes 0, 3 and 7 (`false_locks`, `timeout_raised`).
+As `model` (`benches/model.py`), it measures the blocks: the pulse response from the transmitter to the slicer inputs for every boost code over the 14, 18 and 28 dB channels, the CTLE's DC transfer, the noise at the slicer inputs, the sampler's decision time, the ring table on the clock part of the lane (every band at fine code 64, and fine codes 0 and 127 at four bands, whose shape the other bands take), and the frequency step of one vote on the pd and the ring. The decks run up to eight at a time. It writes the model's parameter file with `model/params.py` and runs the model with the real logic in Verilator (`model/simulate.py`, `doc/model.md`). It locks from every boost start code at +300 and −300 ppm (`lock_time_us` is the worst) and runs the 28 dB channel from boost codes 0, 3 and 7 (`false_locks`, `timeout_raised`).
 
 As `lane` (`benches/lane.py`), it takes the same block measurements, which the first bench to need them at a corner makes and keeps in `build/blocks/` under a digest of what they simulate, trains the model at 0 ppm, runs the whole lane quietly at the trained codes to correct the clock-part ring table, trains again on the corrected table and runs the transistor lane from the band, the boost and the integral path's time-averaged fine code. At pd_en the fine code steps two codes further from the corrected table's 400 MHz code, so the counted bits depend on the proportional path. The bench compares the received words with the sent PRBS7, checks the edge words against decisions read off the slicer waveform, and folds the eye at the slicer inputs about 0 V. It prints the recovered phase drift over the counted bits, the free-running ring error, the energy per bit, the mean differential pin voltage and the model's eye on the same bits (`eye_height_error_pct`).
 
@@ -91,11 +91,11 @@ The bench transmitter gives 800 mVppd across 100 Ω from 50 Ω per side with 80 
 
 ![Channel loss](doc/channel_loss.png)
 
-The logic bench (`benches/logic.py`) closes the logic's loops around the model with the parameter file `model/params/tt.txt`, which `model/params.py` generated from the model bench's tt measurements. It runs 30 cases (lock at ±300 ppm, re-acquisition, a channel beyond reach and a ring that can't reach 400 MHz, boost starting at 0 and at the converged code, signal loss, overrides at 16 clock phases, ±2000 and ±6000 ppm from 16 reference phases, the fine code at a rail, adaptation from codes 0 and 7) and the Icarus reset test (`doc/notes/logic-bench.md`).
+The logic bench (`benches/logic.py`) closes the logic's loops around the model with the parameter file `model/params/tt.txt`, which `model/params.py` generated from the model bench's tt measurements. It runs 30 cases (lock at ±300 ppm, re-acquisition, a channel beyond reach and a ring that can't reach 400 MHz, boost starting at 0 and at the converged code, signal loss, overrides at 16 clock phases, ±2000 and ±6000 ppm from 16 reference phases, the fine code at a rail, adaptation from codes 0 and 7) in Verilator, the lock case at +300 ppm once more in Icarus, whose four states its tests for unknown values need, and the Icarus reset test (`doc/notes/logic-bench.md`).
 
 ## Running
 
-You need the tools of the machine image: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Yosys with its built-in slang front end, Python 3 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. While anything stands in `signoff/pending`, a clean run ends SIGNOFF OPEN.
+You need the tools of the machine image: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Verilator 5 with a C++ compiler, Yosys with its built-in slang front end, Python 3 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. While anything stands in `signoff/pending`, a clean run ends SIGNOFF OPEN.
 
 The test command is
 

@@ -1,6 +1,6 @@
 # Real-number model
 
-The model carries the analog half of the slice in real numbers around the real logic, so that the logic can train itself in Icarus in seconds where the transistor lane needs hours. `model/slice_model.sv` instantiates `rx_logic` from `rtl/` unchanged and drives its ck200, dw and ew from a model of the transmitter, channel, CTLE, samplers, phase detector, ring and demux. Every number of the analog blocks comes from a plain-text parameter file, which `model/params.py` writes from the block measurements of one corner.
+The model carries the analog half of the slice in real numbers around the real logic, so that the logic can train itself in a fraction of a second a run where the transistor lane needs minutes a few hundred bits. `model/slice_model.sv` instantiates `rx_logic` from `rtl/` unchanged and drives its ck200, dw and ew from a model of the transmitter, channel, CTLE, samplers, phase detector, ring and demux. Every number of the analog blocks comes from a plain-text parameter file, which `model/params.py` writes from the block measurements of one corner.
 
 The model steps from one ring phase to the next, never on a fixed time step. Each of the eight phases of a ring period is one event, at which its sampler decides, the first rank and the vote flops move, and the ring computes the time to the next phase. A lock run of 110 µs takes about 25 s of CPU.
 
@@ -126,16 +126,20 @@ Every random draw comes from `$dist_normal` with its own seed, set from the `+se
 
 ```python
 import simulate
-vvp = simulate.compile("build/model")
-results = simulate.run(vvp, "model/params/tt.txt", {"ppm": 300, "boost_start": 0, "channel": "14db"})
+binary = simulate.compile()
+results = simulate.run(binary, "model/params/tt.txt", {"ppm": 300, "boost_start": 0, "channel": "14db"})
 ```
 
-`compile(folder, top="run_top", extra_sources=())` compiles `model/*.sv`, `rtl/*.sv` and any extra sources with iverilog -g2012 and returns the vvp path. `run(vvp, params_file, plusargs)` runs one case and returns the results as a dictionary. It raises on a non-zero exit, an `ASSERTION` line, a line that is not `name = value`, a missing result or a non-zero assertion count.
+`compile(top="run_top", extra_sources=(), include=())` compiles `model/*.sv`, `rtl/*.sv` and any extra sources with Verilator (`--binary --timing`) and returns the binary's path. The binary is kept in `build/sim/TOP-DIGEST/`, where the digest covers the top, the flags, the Verilator and C++ compiler versions and every source's name and content. A bench on the same sources takes the binary that is there, a changed source compiles a new one, and a lock file lets one process compile while the others wait. `make build` compiles the model's top and the logic bench's top (`python3 model/simulate.py`). `run(binary, params_file, plusargs)` runs one case and returns the results as a dictionary. It raises on a binary that can't run, a non-zero exit, an `ASSERTION` line, a line that is not `name = value`, a missing result or a non-zero assertion count. `tests/test_simulate.py` tests the key, the store and the failures.
+
+Verilator simulates two states. Every flop and variable starts from a random value of a fixed seed (`+verilator+rand+reset+2 +verilator+seed+11`), not from zero, so a run repeats exactly and a logic that needs its reset to start would show it. An x or z can't appear, so the model's and the testbench's tests for unknown values can't fail in Verilator; the logic bench runs one lock case in Icarus as well, whose four states those tests see, and the reset test runs in Icarus alone.
+
+Icarus and Verilator gave the same figures on the tt parameter file within the spread of the reference phase. All 21 cases of the model bench, with their plusargs and seed, were run in both on the same sources: lock times agreed within 0.03 µs in 20 cases and by 0.88 µs in one (−300 ppm from boost 1, which Icarus locked one window earlier), the worst lock time was 33.825 µs in Icarus and 33.855 µs in Verilator, band, locked, time-out, false lock and PRBS errors were equal in every case, the trained boost code was equal in all but that case (1 against 2), and the fine code at the end differed by one code in 8 cases. A case took about 0.2 CPU s in Verilator against 13 to 25 CPU s in Icarus.
 
 You can also run a case by hand:
 
-    iverilog -g2012 -s run_top -o build/model/run_top.vvp model/*.sv rtl/*.sv
-    vvp -n build/model/run_top.vvp +params=model/params/tt.txt +ppm=300 +boost_start=0
+    python3 model/simulate.py
+    build/sim/run_top-*/Vrun_top +params=model/params/tt.txt +ppm=300 +boost_start=0
 
 ### Lock runs
 

@@ -8,9 +8,11 @@ Run every case with
 
     python3 benches/logic.py
 
-or through signoff with `signoff sim signoff/rx.toml logic`. The bench compiles `rtl/*.sv`, `model/*.sv` and `tb/logic_tb.sv` with `iverilog -g2012`, runs the reset test `tb/reset_tb.sv`, and then runs each case as its own simulation:
+or through signoff with `signoff sim signoff/rx.toml logic`. The bench compiles `rtl/*.sv`, `model/*.sv` and `tb/logic_tb.sv` with Verilator through `model/simulate.py` (the binary is kept in `build/sim/` under a digest of its sources, so `make build` has usually made it), and the same sources and the reset test `tb/reset_tb.sv` with `iverilog -g2012`. It runs the reset test, and then each case as its own simulation of the Verilator binary, whose flops and variables start from random values of a fixed seed:
 
-    vvp -n logic_tb.vvp +params=model/params/tt.txt +case=lock_plus300
+    build/sim/logic_tb-*/Vlogic_tb +verilator+quiet +verilator+rand+reset+2 +verilator+seed+11 +params=model/params/tt.txt +case=lock_plus300
+
+Verilator simulates two states, so the bench's tests for x and z can't fail there. The lock case `lock_plus300` therefore also runs in Icarus, in four states, beside the others (`vvp -n logic_tb.vvp +params=... +case=lock_plus300`), and its result is listed as the case `icarus_lock_plus300`; the reset test is Icarus alone.
 
 It works in `$SIGNOFF_DIR` when signoff sets it, and in a new temporary folder otherwise, and leaves one log a case there (`case_NAME.log`). You can give another parameter file with `--params FILE`, run a few cases with `--case NAME` (repeated), and run cases side by side with `--jobs N`. By default four cases run side by side.
 

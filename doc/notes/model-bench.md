@@ -35,7 +35,7 @@ The vote step is measured at the code the logic would settle on, the band whose 
 
 ## Model runs
 
-After the measurements, the bench writes `model_params.txt` with `model/params.py`, compiles the model and the logic once into the run folder, and runs these cases with seed 1, all 21 side by side, four at a time:
+After the measurements, the bench writes `model_params.txt` with `model/params.py`, takes the model's Verilator binary (`model/simulate.py`, compiled once for its sources in `build/sim/`), and runs these cases with seed 1, all 21 side by side, four at a time:
 
 | Case | Runs | Figure |
 |---|---|---|
@@ -99,7 +99,7 @@ The fine DAC scales the ring current, so the shape of a band's fine curve (its f
 
 ## Shared block measurements and cost
 
-The decks run side by side, at most four ngspice runs at a time for one bench (`WORKERS` in `rxmeas/ngspice.py`), each with one thread. The ring table is split into eight decks of three points. The front end's four decks start beside them, the pulse check and the decision time start when the pulses and the DC transfer are in, and the two vote decks start when the table has given the code nearest 400 MHz. Each run's CPU time is read from its own process when it ends, so the `cpu_s_*` figures hold while runs overlap.
+The decks run side by side, at most eight ngspice runs at a time for one bench (`WORKERS` in `rxmeas/ngspice.py`; four until the sign-off run's time was cut, see below), each with one thread. The ring table is split into eight decks of three points. The front end's four decks start beside them, the pulse check and the decision time start when the pulses and the DC transfer are in, and the two vote decks start when the table has given the code nearest 400 MHz. Each run's CPU time is read from its own process when it ends, so the `cpu_s_*` figures hold while runs overlap.
 
 The block measurement has three parts, and each is kept in `build/blocks/` once it is made: the front end (pulses, DC transfer, noise, decision time and pulse check), the ring table, and the vote step with the demux timing. A part's file is named by a digest of all that the part simulates: the corner header without comments, the kit's model files that the header names (by name, size and time), the part's subcircuits and every subcircuit they place, every file under `benches/`, `rxmeas/`, `lane/` and `channel/`, the corner's supply and temperature, and for the vote step its code. The model and lane benches at a corner therefore measure each part once. The first bench to need a part measures it while it holds the part's lock, and the other waits and reads it, and its log says so. The pd fault changes only the pd, so the faulted model bench reads the front end and the ring table of the clean run from its copy of the build and measures the vote step afresh. A measurement that fails leaves nothing behind, and `make clean` empties the store.
 

@@ -14,7 +14,7 @@ Each clock buffer couples ph(k) and ph(k+4) through MIM capacitors onto two inve
 
 ## Testbench
 
-`benches/ring.sp` runs the ring, the four buffers, one sampler per clock and stand-ins for the flop and wire loads. It measures every band at fine codes 0 and 127, each in a transient of 6 ns settling and two to three periods of buffered clock, and then band 8 at fine code 64 with 0 and ±10 µA into `ctl`. You run it with
+`benches/ring.sp` runs the ring, the four buffers, the clock devices of one sampler per clock (its tail switch and four precharge devices, see Bench cost below) and stand-ins for the flop and wire loads. It measures every band at fine codes 0 and 127, each in a transient of 6 ns settling and two to three periods of buffered clock, and then band 8 at fine code 64 with 0 and ±10 µA into `ctl`. You run it with
 
     signoff sim signoff/rx.toml ring --corner tt
 
@@ -34,6 +34,25 @@ which covers −40 and 105 °C at that corner. The deck carries no solver option
 A measure that fails sets f_low_mhz to 10000, f_high_mhz to 0, overlap_min_mhz to −1000 and fine_range_min_band_steps to −1, so that all four rows fail together. A band step that does not rise also sets the fine range to −1.
 
 Each temperature point takes about 2.6 CPU minutes of ngspice at tt and 2.9 at ff, from the runs below (5.2 and 5.8 CPU minutes for both points). On a busy machine the tt point at −40 °C took 4.2 CPU minutes with 50 ps band steps, against 3.1 minutes for the earlier bench with 3 ns of settling and no hold devices, run beside it.
+
+## Bench cost
+
+The bench first loaded every clock with a whole sampler on held inputs. It cost 419 CPU s at tt and −40 °C (`signoff sim signoff/rx.toml ring --corner tt --at temp=-40` on an idle machine), about 42 CPU minutes for the six temperature points of a sign-off run, where they ran beside the lane's block measurement. The samplers' clock devices (the 3 µm tail switch and the four 0.6 µm precharge devices that the clock pin drives) now stand in for them, as in the model bench's ring table. The same deck with the stand-ins, run in ngspice at tt and −40 °C, took 222 CPU s and read:
+
+| Figure | Whole samplers | Clock devices | Difference |
+|---|---|---|---|
+| f_low_mhz | 256.242 | 256.251 | +35 ppm |
+| f_high_mhz | 566.732 | 565.997 | −0.13% |
+| overlap_min_mhz | 52.909 | 52.793 | −0.12 MHz |
+| fine_range_min_band_steps | 3.794 | 3.817 | +0.023 |
+| f_mid_mhz | 378.099 | 378.118 | +50 ppm |
+| ctl_gain_mhz_per_ua | 0.28347 | 0.28262 | −0.3% |
+| duty_pct | 50.152 | 50.143 | −0.01 |
+| clkb_skew_ps | −3.91 | −4.07 | −0.16 ps |
+| phase_error_ps | 4.23 | 4.37 | +0.14 ps |
+| fine_lsb_pct | 0.16518 | 0.16548 | +0.2% |
+
+The largest move, 0.13% at the top of band 15, is the kickback of a deciding sampler into its clock at the highest frequency, and it is far inside every row's margin. The lane bench's quiet run still measures the ring with whole samplers, pd and demux at each corner's own temperature.
 
 ## Results
 
