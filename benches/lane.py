@@ -4,7 +4,6 @@
 import os
 import pathlib
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -92,6 +91,21 @@ def fixture(env, codes, bits, pd_enable_at, fine_step=None):
     return lines
 
 
+# The lane bench heads the longest chain of a sign-off run: its block
+# measurement at three corners, beside the block benches, oversubscribes the
+# machine, and its transient waits for it. It asks for this niceness, which
+# its ngspice runs inherit; without the permission it runs at its own.
+NICENESS = -10
+
+
+def ask_priority():
+    try:
+        niceness = os.nice(NICENESS - os.nice(0))
+        print(f"lane bench at niceness {niceness}", flush=True)
+    except PermissionError as error:
+        print(f"lane bench at niceness {os.nice(0)}, {NICENESS} refused: {error}", flush=True)
+
+
 def cpu_seconds():
     times = os.times()
     return times.children_user + times.children_system
@@ -112,20 +126,17 @@ def table_code_frequency(ring, band, fine):
     return float(np.polyval(np.polyfit(codes, table[band], 2), fine))
 
 
-def quiet_run(env, band, fine, boost):
-    """Whole lane with pd_en low over the quiet bits; ring frequency in the window."""
-    codes = {"boost": boost, "band": band, "fine": fine}
-    lines = fixture(env, codes, QUIET_BITS, pd_enable_at=2 * QUIET_BITS * UNIT_INTERVAL)
-    signals = {"ck0": "v(xlane.ck0)"}
-    time, values = run_deck(env, "quiet", lines, signals, QUIET_BITS * UNIT_INTERVAL, TIME_STEP)
+def quiet_frequency(env, time, values):
+    """Ring frequency of a lane run in the window before pd_en, from its ck0."""
+    if RING_WINDOW[1] > QUIET_BITS * UNIT_INTERVAL:
+        raise BenchError("the ring window ends after pd_en")
     return measure.ring_frequency(time, values["ck0"], env["vdd"], *RING_WINDOW)
 
 
-def correct_ring(env, measurements, codes):
-    """Scale the clock-part table by one quiet whole-lane run at the given codes."""
-    band, fine, boost = codes["band"], codes["fine"], codes["boost"]
+def correct_ring(env, measurements, codes, lane_frequency):
+    """Scale the clock-part table to the whole lane's quiet ring at the given codes."""
+    band, fine = codes["band"], codes["fine"]
     table_frequency = table_code_frequency(measurements["ring"], band, fine)
-    lane_frequency = quiet_run(env, band, fine, boost)
     correction = lane_frequency / table_frequency
     measurements["ring"]["correction"] = correction
     print(f"quiet_band = {band}")
@@ -295,6 +306,7 @@ def main_lane(env):
     import model
 
     print(f"lane bench at {env['corner']}, {env['vdd']} V, {env['temp']} C", flush=True)
+    ask_priority()
     start = cpu_seconds()
 
     # check the table's window against the lane's
@@ -307,24 +319,23 @@ def main_lane(env):
     # blocks, ring correction and training at 0 ppm
     measurements = model.measure_blocks(env)
     blocks = cpu_seconds()
-    # Take the quiet run at the codes of a first training on the clock-part table,
-    # because the whole lane's offset from that table differs from band to band.
+    # The lane runs at the codes of a first training on the clock-part table. Its
+    # first bits, with pd_en low, are the quiet run of the whole lane at those
+    # codes: the ratio of their ring frequency to the table's at the same codes
+    # corrects the table, because the whole lane's offset from the table differs
+    # from band to band. The corrected table then trains the model again. The
+    # lane run stands when that training gives the same codes, and the lane runs
+    # again at its codes when not, with the correction of the first codes.
     first = lane_codes(model.train(env, measurements, ppm=0.0, boost_start=BOOST_START))
     print(f"first training: band {first['band']}, fine {first['fine']}, boost {first['boost']}",
           flush=True)
-
-    # The lane starts at the first training's codes beside the quiet run. The
-    # corrected table then trains the model again: the lane run stands when that
-    # training gives the same codes, and the lane runs again at its codes when not.
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        early = pool.submit(lane_run, env, first)
-        correct_ring(env, measurements, first)
-        trained = model.train(env, measurements, ppm=0.0, boost_start=BOOST_START)
-        codes = lane_codes(trained)
-        print(f"lane codes: band {codes['band']}, fine {codes['fine']} "
-              f"(average {float(trained['fine_average']):.2f}), stepped to {codes['fine_step']} "
-              f"at pd_en, boost {codes['boost']}", flush=True)
-        time, values = early.result()
+    time, values = lane_run(env, first)
+    correct_ring(env, measurements, first, quiet_frequency(env, time, values))
+    trained = model.train(env, measurements, ppm=0.0, boost_start=BOOST_START)
+    codes = lane_codes(trained)
+    print(f"lane codes: band {codes['band']}, fine {codes['fine']} "
+          f"(average {float(trained['fine_average']):.2f}), stepped to {codes['fine_step']} "
+          f"at pd_en, boost {codes['boost']}", flush=True)
     if codes == first:
         print("the corrected table trains to the first training's codes, so the lane run "
               "at them stands", flush=True)
@@ -342,6 +353,6 @@ def main_lane(env):
         raise BenchError("the lane's eye is closed, so the model's eye has nothing to match")
     figures["eye_height_error_pct"] = (100 * abs(model_eye["height_mv"] - figures["eye_height_mv"])
                                        / figures["eye_height_mv"])
-    print(f"CPU time: blocks {blocks - start:.0f} s, quiet run {spent('quiet'):.0f} s, "
-          f"lane {spent('lane|lane_again'):.0f} s, quiet run, training and lane "
-          f"{lane - blocks:.0f} s, total {cpu_seconds() - start:.0f} s", flush=True)
+    print(f"CPU time: blocks {blocks - start:.0f} s, lane {spent('lane|lane_again'):.0f} s, "
+          f"training and lane {lane - blocks:.0f} s, total {cpu_seconds() - start:.0f} s",
+          flush=True)

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
+from rxmeas.measure import MeasurementError  # noqa: E402
 from rxmeas.ngspice import BenchError  # noqa: E402
 
 
@@ -50,3 +51,30 @@ def test_table_frequency_refuses_a_damaged_table():
         lane.table_code_frequency(ring(rows), 5, 64)
     with pytest.raises(BenchError):
         lane.table_code_frequency({"fine_codes": [0, 64, 127], "frequency_hz": rows[:15]}, 2, 64)
+
+
+# ring frequency of the lane's quiet bits
+
+def clock(frequency, after=None, stop=40e-9, vdd=1.2):
+    # a square-ish clock of the given frequency, at another frequency after pd_en
+    time = np.arange(0.0, stop, 2e-12)
+    phase = 2 * np.pi * frequency * time
+    if after is not None:
+        enable = lane.QUIET_BITS * lane.UNIT_INTERVAL
+        phase = np.where(time < enable, phase, 2 * np.pi * (frequency * enable
+                                                             + after * (time - enable)))
+    return time, {"ck0": vdd / 2 * (1 + np.tanh(4 * np.sin(phase)))}
+
+
+def test_quiet_frequency_reads_the_window_before_pd_en():
+    env = {"vdd": 1.2}
+    time, values = clock(400.2e6, after=430e6)
+    assert lane.quiet_frequency(env, time, values) == pytest.approx(400.2e6, rel=2e-4)
+    time, values = clock(200e6)
+    assert lane.quiet_frequency(env, time, values) == pytest.approx(200e6, rel=2e-4)
+
+
+def test_quiet_frequency_refuses_a_run_without_its_window():
+    time, values = clock(400e6, stop=15e-9)
+    with pytest.raises(MeasurementError, match="outside the waveform"):
+        lane.quiet_frequency({"vdd": 1.2}, time, values)

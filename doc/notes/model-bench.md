@@ -135,6 +135,8 @@ In the fault run of the whole CI run the faulted model bench printed vote steps 
 
 ## Failures and fixes
 
+The model's first Verilator build ran, but no lock case locked: the band search ended at band 15 and fine code 112 with the ring counted too slow. The demux model delayed ck200, dw and ew with intra-assignment delays (`ck200 <= #d divider`) inside a task that the ring's loop calls. Icarus schedules such an assignment and goes on; Verilator 5.046 holds the calling process for the delay, so the ring's loop lost 0.3 ns at every eighth phase and twice 0.6 ns at every sixteenth, and ran about a third slow (373 ps a phase against the 242 ps asked at band 15). A four-line test module showed the same in isolation. Each delayed output now has a process of its own, which waits for an event from the task, then for its delay, and makes the assignment; an output changes at most once a ring period, far longer than its delay, and an assertion says so if it ever does not. Icarus gives the same figures as before on the new model (lock at 30.32 µs in the logic bench's lock case).
+
 The first shared block measurement was keyed on the whole netlist that signoff hands a bench. Its first line is a comment that names the bench, so in a whole CI run the model and lane benches at each corner got different keys and each measured the blocks again. Comments are now left out of the key, and the key covers only the subcircuits that a part simulates, so the faulted pd also leaves the front end and the ring table alike.
 
 The first CPU figures summed the decks whose names began with a part's name, so `cpu_s_pulse` also held the pulse check. Each figure now sums the decks whose whole names match.
