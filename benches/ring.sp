@@ -50,8 +50,9 @@ Xbuf3 ph3 ph7 ck3 ck7 vdd_buf 0 clkbuf
 * Load each clock with a sampler's clock devices, flop gates and wire.
 * The sampler's clock pin drives its 3 um tail switch and four 0.6 um precharge
 * devices, and these stand in for the whole sampler: with whole samplers on held
-* inputs the bench took 419 CPU s at tt and -40 C against 222 s, and every figure
-* moved by at most 0.13% (f_high_mhz) and 0.2 ps (doc/notes/ring.md).
+* inputs the bench took 419 CPU s at tt and -40 C against 222 s, and over the six
+* temperature points the rows moved by at most 0.34% (f_high_mhz at ff and -40 C)
+* and 0.11 band steps (doc/notes/ring.md).
 Xsclk_n0 sclk0 ck0 0 0 sg13_lv_nmos w=3u l=0.13u
 Xsclk_p0 sclk0 ck0 vdd_load vdd_load sg13_lv_pmos w=0.6u l=0.13u m=4
 Xflop_n0 flop0 ck0 0 0 sg13_lv_nmos w=2u l=0.13u

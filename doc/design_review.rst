@@ -105,7 +105,7 @@ The plan of the slice was reviewed against the specification before design work,
    * - DR-19
      - The lane's ring error compared the table with itself in the ring's start-up window, where the period still lengthens by about 400 ppm.
      - major
-     - The codes come from a model training run at 0 ppm. The clock-part ring table is corrected by one quiet run of the whole lane at a single code, and both are measured in the same window after the ring has settled.
+     - The codes come from a model training run at 0 ppm. The clock-part ring table is corrected by one quiet run of the whole lane at a single code (the lane run's own first 50 bits, with pd_en low, at the first training's codes), and both are measured in the same window after the ring has settled.
      - Lane ``lane.ring_error_ppm`` (row ``ring_error``) and ``lane.ring_correction_ppm`` at every corner.
    * - DR-20
      - The pd and the demux are 62% of the lane's cost and the whole-lane ring table 30 to 42% of each lane bench, so a lane bench took about 27 CPU minutes a corner.

@@ -72,6 +72,8 @@ module rx_logic (
     logic        search_pd_en;
     logic [1:0]  adapt_mode;
     logic        clear_toggle;
+    logic        clear_send;
+    logic        prbs_clear_send;
     logic [2:0]  state;
     logic [15:0] lock_time;
     logic [15:0] ring_sum;
@@ -138,11 +140,21 @@ module rx_logic (
     logic [15:0] prbs_errors;
     logic [15:0] prbs_words;
 
-    // Reference to word clock, codes and controls
-    assign control_send = {search_band, search_fine, search_pd_en, adapt_mode, clear_toggle,
+    // Reference to word clock, codes and controls; each clear crosses in a word of its own
+    toggle_event clear_event (
+        .clk(ref_clk), .rst_n(ref_rst_n), .event_toggle(clear_toggle),
+        .bus_settled(control_settled), .send_toggle(clear_send)
+    );
+
+    toggle_event prbs_clear_event (
+        .clk(ref_clk), .rst_n(ref_rst_n), .event_toggle(prbs_clear_toggle),
+        .bus_settled(control_settled), .send_toggle(prbs_clear_send)
+    );
+
+    assign control_send = {search_band, search_fine, search_pd_en, adapt_mode, clear_send,
                            boost_start, gain, override_band_enable, override_band,
                            override_fine_enable, override_fine, override_boost_enable,
-                           override_boost, prbs_enable, prbs_clear_toggle, pattern};
+                           override_boost, prbs_enable, prbs_clear_send, pattern};
 
     toggle_handshake #(
         .WIDTH(CONTROL_WIDTH), .RESET_VALUE(CONTROL_RESET), .ON_CHANGE(1'b1)

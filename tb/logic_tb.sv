@@ -260,11 +260,17 @@ module logic_tb;
 
   task automatic restart(int boost_code);
     bit dropped;
+    real stop;
     bus.write(BOOST_START, boost_code);
     bus.write(CONTROL, RESTART);
     start_time = $realtime;
     wait_unlock(1.0, dropped);
     if (!dropped) fail("lock held 1 us after a restart");
+    // the restart loads the boost start code, long before adaptation may move it
+    stop = start_time + 1.0 * US;
+    while (boost !== boost_code[2:0] && $realtime < stop) @(posedge ref_clk);
+    if (boost !== boost_code[2:0])
+      fail($sformatf("boost %0d 1 us after a restart from boost start %0d", boost, boost_code));
     mark();
   endtask
 

@@ -35,7 +35,7 @@ Every figure below comes from one whole CI run of `make check` (`signoff run sig
 | Data margin at the data samplers' own instants | | 277 mV | 216 mV | 257 mV | schematic, lane bench |
 | Lane energy | at most 20 pJ/bit at tt | 4.90 pJ/bit | 4.33 pJ/bit | 5.58 pJ/bit | schematic, lane bench |
 | Mean differential pin voltage | within ±10 mV | 2.7 mV | 2.9 mV | 2.6 mV | schematic, lane bench |
-| Lock time, every boost start code at ±300 ppm | at most 50 µs | 33.8 µs | 31.1 µs | 32.9 µs | model, model bench |
+| Lock time, every boost start code at ±300 ppm | at most 50 µs | 33.9 µs | 31.1 µs | 32.9 µs | model, model bench |
 | False locks and time-out on the 28 dB channel | 0 false locks, time-out raised | 0, raised | 0, raised | 0, raised | model, model bench (boost start 0, 3 and 7) |
 | Errors over the 18 dB channel (stretch) | 0 | 0 in 16057 bits | 0 in 16041 bits | 0 in 16057 bits | model estimate, model bench |
 | Vote step of the proportional path | | 1.52 MHz | 1.51 MHz | 1.60 MHz | schematic (pd and clock part), model bench |
@@ -44,13 +44,13 @@ Every figure below comes from one whole CI run of `make check` (`signoff run sig
 | Least CTLE tail margin above V_DSsat | at least 50 mV (project row) | 162 mV | 69 mV | 240 mV | schematic, ctle bench |
 | CTLE 1 dB compression at code 3 | | 793 mVpp | 826 mVpp | 765 mVpp | schematic, ctle bench |
 | Sampler offset, worst of 30 mismatch samples | at most 20 mV | 12.7 mV (sigma 5.7 mV) | | | schematic, sampler bench, 30 fixed seeds at tt |
-| Lowest ring frequency, both temperature ends | at most 340 MHz | 275.4 MHz | 226.6 MHz | 323.3 MHz | schematic, ring bench at −40 and 105 °C |
-| Highest ring frequency, both temperature ends | at least 460 MHz | 566.7 MHz | 485.6 MHz | 636.0 MHz | schematic, ring bench at −40 and 105 °C |
-| Least overlap of adjacent bands | at least 0 MHz | 52.5 MHz | 41.9 MHz | 62.6 MHz | schematic, ring bench at −40 and 105 °C |
-| Least fine range of a band | at least 3 band steps (project row) | 3.79 | 3.49 | 4.17 | schematic, ring bench at −40 and 105 °C |
+| Lowest ring frequency, both temperature ends | at most 340 MHz | 275.3 MHz | 226.6 MHz | 323.4 MHz | schematic, ring bench at −40 and 105 °C (samplers' clock devices as loads) |
+| Highest ring frequency, both temperature ends | at least 460 MHz | 566.0 MHz | 485.6 MHz | 638.2 MHz | schematic, ring bench at −40 and 105 °C |
+| Least overlap of adjacent bands | at least 0 MHz | 52.6 MHz | 41.9 MHz | 62.4 MHz | schematic, ring bench at −40 and 105 °C |
+| Least fine range of a band | at least 3 band steps (project row) | 3.82 | 3.49 | 4.06 | schematic, ring bench at −40 and 105 °C |
 | Demux bits against their samplers | 0 mismatches | | 0 of 144 | 0 of 144 | schematic, demux bench |
 | dw and ew delay after the falling edge of ck200 | for the logic's input delays | | 0.40 ns | 0.22 ns | schematic, demux bench |
-| Logic bench failed checks, cases | 0 failures, at least 4 cases | 0 of 30 cases | | | model with the RTL, logic bench (parameters of tt) |
+| Logic bench failed checks, cases | 0 failures, at least 4 cases | 0 in 31 cases | | | model with the RTL, logic bench (parameters of tt; 30 cases in Verilator, one in Icarus) |
 | Output bits unknown after reset | 0 | 0 | | | RTL in Icarus, logic bench's reset test |
 
 The lane at each corner runs 344 bits: 50 quiet bits with pd_en low, in which the free-running ring error is measured from 20 to 31 ns, 150 settling bits and 144 counted bits. The eye is folded over one PRBS7 period inside the counted bits. The eye height and width rows are stated on the extracted CTLE, which is not drawn yet. Their figures above are schematic figures, which `signoff` judges for now, and the drawn CTLE stands open under `layout` and `DR-12` in `signoff/pending`.
@@ -101,7 +101,7 @@ The test command is
 
     make check
 
-which compiles and synthesises the logic, compiles the model, runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes) and then `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone, with ../shared beside it and an empty HOME, took 44 minutes 5 seconds on 8 cores, against an aim of 30 minutes. The sign-off of the rows took 33 minutes and the two planted faults 10.5 minutes after it. The lane bench is the longest path: its block measurements took about 7.5 minutes, its quiet run about 2.5 and its transient of 344 bits 18 to 19 minutes (1035 to 1205 CPU s), against 12 minutes (737 CPU s) at tt when only two model benches ran beside it, because in CI it runs beside the ring, demux, logic and model runs.
+which compiles and synthesises the logic, compiles the model, runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes) and then `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone, with ../shared beside it and an empty HOME, took 25 minutes 38 seconds on 8 cores (exit 0), against an aim of 30 minutes: 23 minutes for the sign-off of the rows, 1.6 minutes for the two planted faults and under a minute for the build and the tests. The lane bench is the longest path: its block measurement took 4.2 minutes and its transient of 344 bits 17 to 19 minutes (992 to 1120 CPU s), against 12 minutes (737 CPU s) at tt with little beside it, because the ring, demux and other block benches share the cores with it. The time came down from 44 minutes by running the model and the logic bench in Verilator, loading the ring bench's clocks with the samplers' clock devices, taking the quiet run from the lane run's own first bits, and a higher priority for the lane bench (`doc/notes/lane.md`).
 
 While designing, you run one bench at one corner, or a block bench at one of the crossed corners of `benches/crossings.toml` (`doc/notes/corners.md`). `make sweeps` runs the long model checks at tt, ss and ff outside CI: 1 ms in lock at ±300 ppm, 16 reference phases, the ring table moved across two band steps, and a ramp of the table between its −40 °C and 105 °C points after lock (`doc/notes/model-sweeps.md`).
 

@@ -10,8 +10,8 @@ which calls `benches/slice.py lane` and so `main_lane` in `benches/lane.py`. The
 
 1. `model.measure_blocks` measures the blocks at the corner, the ring table among them, on the clock part of the lane (ring, clock buffers, bias and the lane's wire loads). A part that another bench has already measured on the same subcircuits and sources is read from `build/blocks/` instead (`model-bench.md`).
 2. `model.train` runs the logic on the model at 0 ppm from boost code 3 on the clock-part table.
-3. A quiet run of the whole lane, with pd_en low for 50 bits, is made at the codes of that first training. The ratio of its ring frequency to the table's at those codes corrects the table (`ring_correction_ppm`). Both frequencies are taken from 20 ns to 31 ns, after the ring has settled from its start. The table is read at a code as the model reads it, quadratic in the fine code through the measured codes 0, 64 and 127.
-4. `model.train` runs again on the corrected table, and the lane runs from its band and boost codes and the rounded time-averaged fine code. pd_en rises at 31.25 ns, and at the same instant the fine code steps by two codes (about 0.3%) through the same 100 Ω code drivers with a 100 ps edge. The step goes in the direction of the rounding of the averaged code, which is away from the code that the corrected table puts at 400 MHz.
+3. The lane runs from that first training's band and boost codes and its rounded time-averaged fine code. pd_en rises at 31.25 ns, and at the same instant the fine code steps by two codes (about 0.3%) through the same 100 Ω code drivers with a 100 ps edge. The step goes in the direction of the rounding of the averaged code, which is away from the code that the table puts at 400 MHz.
+4. The lane's first 50 bits, with pd_en low, are the quiet run of the whole lane at those codes. The ratio of their ring frequency to the table's at the same codes corrects the table (`ring_correction_ppm`). Both frequencies are taken from 20 ns to 31 ns, after the ring has settled from its start. The table is read at a code as the model reads it, quadratic in the fine code through the measured codes 0, 64 and 127. `model.train` then runs again on the corrected table. When it gives the same codes, as it did at every corner in every recorded run, the lane run stands; when it does not, the lane runs again at the new codes with the correction of the first (the log says which).
 5. The model's eye is taken on exactly the bits of the lane's eye fold, and both are compared.
 
 The ring table window must be the same in `benches/model.py` and `benches/lane.py`, and the bench stops with an error when they differ.
@@ -39,7 +39,7 @@ The eye is folded over 127 bits (one PRBS7 period), from the first sent bit whos
 | energy_pj_per_bit | mean supply current over the counted bits times vdd, over the bit rate, bias current included |
 | pin_mean_mv | mean differential pin voltage over exactly one PRBS7 period from the start of counting |
 | ring_mhz, ring_error_ppm | free-running ring of the lane run at its own codes, pd_en low, 20 ns to 31 ns |
-| ring_correction_ppm | quiet run against the clock-part table at the same code |
+| ring_correction_ppm | the lane's quiet bits against the clock-part table at the same code |
 | phase_drift_ui | mean recovered phase of the last 32 counted bits minus that of the first 32 |
 | bits_to_lock | bits from pd_en until the recovered phase stays within 0.1 UI of its mean over the counted bits. A phase that ends outside is an error (no lock) |
 | votes_up, votes_down, vote_balance | proportional votes over the counted stretch, in ring periods |
@@ -55,8 +55,8 @@ Each column comes from the lane bench of one whole CI run (`make check`, `signof
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Codes: band, fine, fine after pd_en, boost | 9, 72, 74, 1 | 12, 63, 65, 0 | 6, 71, 69, 2 |
-| Quiet run at the first training's band and fine | 9, 72 | 12, 63 | 6, 71 |
-| ring_correction_ppm | −141.3 | −98.5 | +180.1 |
+| Quiet bits at the first training's band and fine | 9, 72 | 12, 63 | 6, 71 |
+| ring_correction_ppm | −140.2 | −97.0 | +189.0 |
 | ring_error_ppm | +631.0 | +227.1 | −231.5 |
 | errors in bits | 0 in 144 | 0 in 144 | 0 in 144 |
 | edge mismatches, edges checked | 0, 69 | 0, 69 | 0, 70 |
@@ -68,12 +68,21 @@ Each column comes from the lane bench of one whole CI run (`make check`, `signof
 | vote_balance | −0.419 | −0.421 | +0.459 |
 | energy_pj_per_bit | 4.898 | 4.325 | 5.577 |
 | pin_mean_mv | 2.722 | 2.863 | 2.583 |
-| CPU s: blocks, quiet run, training, lane | 756, 99, 10, 656 | 751, 137, 10, 706 | 782, 129, 10, 701 |
-| CPU s in all | 1522 | 1606 | 1622 |
+| CPU s: blocks, lane transient | 602, 992 | 584, 1117 | 618, 1120 |
+| CPU s in all | 1595 | 1701 | 1739 |
 
-The lane transient of 215 ns costs 3 to 3.3 CPU seconds a simulated nanosecond under that load, and about half of the bench was the block measurement, which the lane bench then repeated from the model bench. On a quieter machine the same bench took 821 to 1046 CPU seconds a corner. The lane and model benches now share one block measurement a corner (`model-bench.md`). In the whole CI run of the README, the lane bench at tt, ss and ff spent 849 to 884 CPU s on the block measurements, 157 to 202 s on the quiet run and 1035 to 1205 s on the lane transient, which ran for 18 to 19 minutes beside the ring, demux, logic and model runs, although the bench then asked for a niceness of −5 for itself and its runs. Priority did not shorten it, because the runs beside it slow it down on the shared cores, so the bench no longer asks for it. The same transient at tt took 737 CPU s and 12 minutes with only two model benches beside it.
+The lane transient of 215 ns costs 4.6 to 5.2 CPU seconds a simulated nanosecond in a sign-off run, against 3.4 (737 CPU s) at tt with only two model benches beside it: each ngspice run has a vCPU to itself when it asks, but runs slower while the ring, demux and other block benches share the cores.
 
-The residual ring error is the rounding of the averaged fine code (71.63 to 72 at tt, about 0.15% a code). When the quiet run was made at the table code nearest 400 MHz instead, that code lay at the end of the fine range and two bands from the lane's code at tt (band 7, fine 127), and the correction carried over so poorly that the tt error read −1030 ppm against the ±1100 ppm row. The whole lane's offset from the clock-part table differs from band to band by some 400 ppm (at ff, −238 ppm at band 3 and +180 ppm at band 6), so the quiet run is now made at the first training's codes.
+How the lane bench's time in the sign-off run came down, from whole CI runs on a clean clone (each time the wall time of the bench at tt, ss and ff, from its start to its figures):
+
+| CI run | Blocks | Quiet run | Lane transient | Lane bench | Whole CI |
+|---|---|---|---|---|---|
+| Shared blocks, decks four at a time, Icarus model and logic | 7.5 min | 2.5 min | 18 to 19 min | 29.5 to 33 min | 44 min 5 s |
+| Verilator model and logic, lane beside the quiet run | about 9 min | beside the lane | about 13.5 to 15 min | about 23.5 to 25 min | 27 min 50 s |
+| and ring bench on the samplers' clock devices, decks eight at a time | 7.7 min | beside the lane | 15 to 17 min | 23 to 25.5 min | 28 min 1 s |
+| and the lane's own quiet bits, priority for the lane bench | 4.2 min | none | 17 to 19 min | 21 to 23 min | 25 min 38 s |
+
+The block measurement of the three corners runs while the machine is oversubscribed (24 decks of the lane benches beside the sampler, ring and CTLE benches), so it shortened from 7.7 to 4.2 minutes once the lane bench asked for a niceness of −10 (`NICENESS` in `benches/lane.py`), which its ngspice runs inherit. The transient does not gain from it: the runs beside it slow it on the shared cores whatever its priority, and the work that priority holds back during the block measurement runs beside the transient instead. An earlier run that asked for −5 during the transient alone did not shorten it either. The bench prints the niceness it runs at, and runs on at its own when it may not raise it. Removing the separate quiet run took 133 to 204 CPU s a corner off the machine; its figures were the lane run's own to four decimals in every run (`quiet_lane_mhz` equal to `ring_mhz`: 400.2524, 400.0909 and 399.9074 MHz at tt, ss and ff).
 
 ![Slicer eye at tt](../eye_tt.png)
 

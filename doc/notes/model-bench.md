@@ -115,8 +115,10 @@ CPU seconds a corner from `signoff sim signoff/rx.toml model` at tt, and at ss a
 | ring table, 24 points | 362 | 322 | 343 |
 | vote step and demux timing | 110 | 108 | 112 |
 | block measurements | 571 | 501 | 532 |
-| model: 21 runs (lock, time-out, 18 dB and 0 ppm) | 277 | 278 | 275 |
+| model: 21 runs (lock, time-out, 18 dB and 0 ppm), Icarus | 277 | 278 | 275 |
 | wall time | 4 min 44 s | 4 min 49 s | 5 min 5 s |
+
+The 21 model runs now run in Verilator: 6.0, 6.2 and 5.9 CPU s at tt, ss and ff in the whole CI run of the README (`cpu_s_model`), where the model bench read every block part from the store that the lane bench had filled.
 
 The 48-point table of the earlier bench cost 328 to 447 CPU s a corner with its decks under a heavier load, and all 48 points as single decks at tt cost 811 CPU s, against 402 s for the 24 points of the present table.
 
@@ -131,7 +133,7 @@ The 48-point table of the earlier bench cost 328 to 447 CPU s a corner with its 
 | false_locks, timeout_raised | 0, 1 | 0, 1 |
 | errors_18db | 0 | not printed, no lock |
 
-In the fault run of the whole CI run the faulted model bench printed vote steps of −1.512, −1.507 and −1.609 MHz and lock_time_us = 60.035 at tt, ss and ff, with the front end and the ring table read from the store. Each leg now pushes the ring away from the data, so none of the 16 lock runs locks and each one counts with its stop time of 60 µs. The fault is caught by the lock_time row through the measured vote step alone, because the ring table does not contain the pd. The faulted bench spent 170 CPU s on the vote step and the rest of its time in model runs that never lock and run to their stop time.
+In the fault run of the whole CI run the faulted model bench printed vote steps of −1.512, −1.507 and −1.609 MHz and lock_time_us = 60.035 at tt, ss and ff, with the front end and the ring table read from the store. Each leg now pushes the ring away from the data, so none of the 16 lock runs locks and each one counts with its stop time of 60 µs. The fault is caught by the lock_time row through the measured vote step alone, because the ring table does not contain the pd. The faulted bench spent 153 to 166 CPU s on the vote step and 8 to 9.4 CPU s in the Verilator model runs, which never lock and run to their stop time (the two faults took 98 s of the sign-off run).
 
 ## Failures and fixes
 

@@ -52,26 +52,36 @@ The bench first loaded every clock with a whole sampler on held inputs. It cost 
 | phase_error_ps | 4.23 | 4.37 | +0.14 ps |
 | fine_lsb_pct | 0.16518 | 0.16548 | +0.2% |
 
-The largest move, 0.13% at the top of band 15, is the kickback of a deciding sampler into its clock at the highest frequency, and it is far inside every row's margin. The lane bench's quiet run still measures the ring with whole samplers, pd and demux at each corner's own temperature.
+The largest move, 0.13% at the top of band 15, is the kickback of a deciding sampler into its clock at the highest frequency. Over the six temperature points of the whole CI run below, against the same points with whole samplers from `signoff sim signoff/rx.toml ring` on the same cells (the results table this note gave before), f_high_mhz moved by at most 0.34% (636.0 to 638.2 MHz at ff and −40 °C), f_low_mhz by at most 0.07%, the least overlap by at most 0.2 MHz, and the fine range by at most 0.11 band steps (4.17 to 4.06 at ff and 105 °C). Every move is far inside its row's margin.
+
+| Corner | Temperature | f_low_mhz | f_high_mhz | overlap_min_mhz | Fine range in band steps |
+|---|---|---|---|---|---|
+| tt | −40 °C | 256.2 → 256.3 | 566.7 → 566.0 | 52.9 → 52.8 | 3.79 → 3.82 |
+| tt | 105 °C | 275.4 → 275.3 | 601.0 → 600.8 | 52.5 → 52.6 | 3.83 → 3.83 |
+| ss | −40 °C | 208.6 → 208.6 | 485.6 → 485.6 | 42.0 → 42.0 | 3.63 → 3.62 |
+| ss | 105 °C | 226.6 → 226.6 | 518.8 → 518.9 | 41.9 → 41.9 | 3.49 → 3.49 |
+| ff | −40 °C | 301.5 → 301.3 | 636.0 → 638.2 | 63.7 → 63.7 | 4.18 → 4.11 |
+| ff | 105 °C | 323.3 → 323.4 | 669.5 → 669.8 | 62.6 → 62.4 | 4.17 → 4.06 |
+ The lane bench's quiet bits still measure the ring with whole samplers, pd and demux at each corner's own temperature.
 
 ## Results
 
-Every point below is on the schematic, with the sampler loads, from `signoff sim signoff/rx.toml ring --corner C` with the cells and bench as they stand. Band 8 at fine code 64 gives the middle figures.
+Every point below is on the schematic, with the samplers' clock devices as loads, from the ring bench of the whole CI run of the README (`signoff run signoff/rx.toml`, the same decks as `signoff sim signoff/rx.toml ring --corner C --at temp=T`). Band 8 at fine code 64 gives the middle figures.
 
 | Corner | Temperature | f_low_mhz | f_high_mhz | overlap_min_mhz | Fine range in band steps | f_mid_mhz | v_ctl | ctl_gain_mhz_per_ua | i_ring_ma | i_clkbuf_ma | duty_pct | plate_low_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | −40 °C | 256.2 | 566.7 | 52.9 | 3.79 | 378.1 | 0.823 V | 0.283 | 1.14 | 0.40 | 50.2 | 0.75 V |
-| tt | 105 °C | 275.4 | 601.0 | 52.5 | 3.83 | 403.9 | 0.771 V | 0.281 | 1.15 | 0.45 | 50.1 | 0.80 V |
-| ss | −40 °C | 208.6 | 485.6 | 42.0 | 3.63 | 313.0 | 0.876 V | 0.256 | 1.05 | 0.30 | 50.2 | 0.66 V |
-| ss | 105 °C | 226.6 | 518.8 | 41.9 | 3.49 | 337.9 | 0.835 V | 0.252 | 1.07 | 0.33 | 50.1 | 0.71 V |
-| ff | −40 °C | 301.5 | 636.0 | 63.7 | 4.18 | 436.9 | 0.764 V | 0.312 | 1.19 | 0.53 | 50.1 | 0.85 V |
-| ff | 105 °C | 323.3 | 669.5 | 62.6 | 4.17 | 465.3 | 0.704 V | 0.308 | 1.19 | 0.62 | 50.0 | 0.88 V |
+| tt | −40 °C | 256.3 | 566.0 | 52.8 | 3.82 | 378.1 | 0.823 V | 0.283 | 1.14 | 0.40 | 50.1 | 0.75 V |
+| tt | 105 °C | 275.3 | 600.8 | 52.6 | 3.83 | 403.8 | 0.771 V | 0.280 | 1.15 | 0.45 | 50.1 | 0.80 V |
+| ss | −40 °C | 208.6 | 485.6 | 42.0 | 3.62 | 313.0 | 0.876 V | 0.256 | 1.05 | 0.30 | 50.2 | 0.66 V |
+| ss | 105 °C | 226.6 | 518.9 | 41.9 | 3.49 | 337.9 | 0.835 V | 0.253 | 1.07 | 0.34 | 50.1 | 0.71 V |
+| ff | −40 °C | 301.3 | 638.2 | 63.7 | 4.11 | 436.9 | 0.764 V | 0.313 | 1.19 | 0.54 | 50.0 | 0.85 V |
+| ff | 105 °C | 323.4 | 669.8 | 62.4 | 4.06 | 465.3 | 0.704 V | 0.306 | 1.19 | 0.62 | 50.0 | 0.88 V |
 
 The rows `ring_low`, `ring_high` and `ring_overlap` and the fine range of at least 3 band steps hold at both temperature ends of every corner.
 
 ## Crossed corners
 
-The crossed corners of `benches/crossings.toml` are run outside CI with `signoff sim benches/crossings.toml ring --corner C`, again at −40 and 105 °C. The figures below are on the schematic. `ss_cold` builds the same decks as ss at both temperature ends and gives the same figures.
+The crossed corners of `benches/crossings.toml` are run outside CI with `signoff sim benches/crossings.toml ring --corner C`, again at −40 and 105 °C. The figures below are on the schematic, from the bench with whole samplers, before the clock devices stood in for them; they were not run again. `ss_cold` builds the same decks as ss at both temperature ends and gives the same figures.
 
 | Corner | Temperature | f_low_mhz | f_high_mhz | overlap_min_mhz | Fine range in band steps | plate_low_v |
 |---|---|---|---|---|---|---|
