@@ -137,3 +137,8 @@ The plan of the slice was reviewed against the specification before design work,
      - major
      - None yet. Holding the plate at a lower level needs a divider or another rail, and a thick-oxide switch adds capacitance and resistance to every band load. The stress has not been checked against the kit's device ratings.
      - Not covered: ``DR-25`` stands in ``signoff/pending``. The ring bench prints ``ring.plate_low_v``, the open plate's lowest level.
+   * - DR-26
+     - After reset the sequencer starts an acquisition at once (enable resets high) and toggles its clear. A restart written about 50 ns later toggles the clear back before the control bus has sent a word, so the bus, which sends a word only when its data differs from the last word sent, carries no change of the clear. The word side sees no clear: the CTLE adaptation keeps boost code 3 and ignores ``BOOST_START``, and the integral path is not cleared. Seen when the model and the logic bench moved to Verilator, whose two-state start let the ring run from band 0 before reset and so shifted the word clock's first edges: cases ``boost_zero``, ``adapt_zero``, ``adapt_seven``, ``channel_28db`` and ``loss_track`` started from boost 3. The bench's checks passed them, because none looked at the code the adaptation started from.
+     - major
+     - Each clear crosses the bus in a word of its own (``rtl/toggle_event.sv``): the toggle that is sent flips only while the bus is settled, and events that come while it is busy wait and cross as one clear, which loads the start code written last.
+     - The logic bench checks after every restart that the boost port shows the start code within 1 µs, long before adaptation may move it; with the old logic the five cases above fail in Verilator. The unit bench ``tb/unit/event_tb.sv`` sends two events 1 to 12 cycles apart while a code change is crossing, at 8 clock phases, and needs a clear on the word side for every pair (31 of 96 pairs lost with the toggle sent as it was).

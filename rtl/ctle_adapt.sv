@@ -53,6 +53,14 @@ module ctle_adapt (
     logic        compare_ready;
     logic        decide;
 
+    // Random data and PRBS7 end as many runs on a single bit as on two or more, so
+    // isolated transitions come about as often as run-end ones. An eye shut by too
+    // little boost loses its single bits first: when the run ends fill their quota
+    // before the isolated transitions reach half of theirs, the window asks for more
+    // boost, whatever its late fractions read.
+    logic        isolated_scarce;
+    logic        scarce_held;
+
     logic signed [24:0] difference;
     logic        [23:0] count_held;
     logic        up;
@@ -89,6 +97,8 @@ module ctle_adapt (
             waiting               <= 1'b0;
             settle                <= '0;
             products_ready        <= 1'b0;
+            isolated_scarce       <= 1'b0;
+            scarce_held           <= 1'b0;
             index                 <= '0;
             run_end_late_shifted  <= '0;
             run_end_shifted       <= '0;
@@ -106,6 +116,7 @@ module ctle_adapt (
                 run_end_late_total  <= '0;
                 isolated_total      <= '0;
                 isolated_late_total <= '0;
+                isolated_scarce     <= 1'b0;
                 busy                <= 1'b0;
                 waiting             <= 1'b0;
                 settle              <= SETTLE_WORDS;
@@ -114,6 +125,8 @@ module ctle_adapt (
                 run_end_late_total    <= '0;
                 isolated_total        <= '0;
                 isolated_late_total   <= '0;
+                isolated_scarce       <= 1'b0;
+                scarce_held           <= isolated_scarce;
                 busy                  <= 1'b1;
                 waiting               <= 1'b1;
                 index                 <= '0;
@@ -130,6 +143,9 @@ module ctle_adapt (
                     if (run_end_total < quota) begin
                         run_end_total      <= run_end_total + {7'd0, run_end};
                         run_end_late_total <= run_end_late_total + {7'd0, run_end_late};
+                        if (run_end_total + {7'd0, run_end} >= quota
+                                && isolated_total + {7'd0, isolated} < {1'b0, quota[11:1]})
+                            isolated_scarce <= 1'b1;
                     end
                     if (isolated_total < quota) begin
                         isolated_total      <= isolated_total + {7'd0, isolated};
@@ -184,8 +200,8 @@ module ctle_adapt (
                 count_held <= count_product;
             end
             if (compare_ready) begin
-                up   <= (difference <<< 4) > $signed({5'd0, count_held});
-                down <= -(difference <<< 4) > $signed({5'd0, count_held});
+                up   <= scarce_held || (difference <<< 4) > $signed({5'd0, count_held});
+                down <= !scarce_held && -(difference <<< 4) > $signed({5'd0, count_held});
             end
         end
 

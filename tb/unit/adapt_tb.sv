@@ -42,6 +42,9 @@ module adapt_tb;
     // 0.1 UI for every code below the optimum, with 0.05 UI of random crossing noise
     int          optimum_milli = 3500;
     bit          dead = 1'b0;
+    // A shut eye: three in four single bits are decided as their neighbours, and
+    // every crossing falls on either side of the edge sample at random
+    bit          shut = 1'b0;
     int unsigned seed = 11;
     logic [6:0]  shift = 7'h7f;
     logic        bit_older = 1'b0;
@@ -67,12 +70,18 @@ module adapt_tb;
             bits[0] = pending;
             for (int k = 1; k <= 16; k++)
                 bits[k] = dead ? 1'b0 : prbs_bit();
+            if (shut)
+                for (int k = 1; k < 16; k++)
+                    if (bits[k-1] == bits[k+1] && bits[k] != bits[k-1] && $dist_uniform(seed, 0, 3) != 0)
+                        bits[k] = bits[k-1];
             for (int k = 0; k < 16; k++) begin
                 earlier = bits[k];
                 later   = bits[k+1];
                 prior   = k == 0 ? bit_older : bits[k-1];
                 skew    = (optimum_milli - 1000 * int'(boost)) / 20;
                 skew    = (prior == earlier ? skew : -skew) + $dist_normal(seed, 0, 50);
+                if (shut)
+                    skew = $dist_uniform(seed, 0, 1) == 1 ? 1 : -1;
                 edges[k] = earlier == later ? earlier : skew > 0 ? earlier : later;
             end
             data_word = bits[15:0];
@@ -155,6 +164,12 @@ module adapt_tb;
 
         // Channel beyond reach: the top code still asks for more
         run_case("optimum 9 from code 0", 9000, 0, 10, 7, 1'b0, 1'b1, 1);
+
+        // A shut eye reads inside the margin on its late fractions, but has lost most
+        // single bits, so it asks for more boost up to the top code and never converges
+        shut = 1'b1;
+        run_case("shut eye from code 0", 3500, 0, 9, 7, 1'b0, 1'b1, 1);
+        shut = 1'b0;
 
         // Start at the right code: a decision inside the margin converges
         run_case("optimum 3.0 from code 3", 3000, 3, 3, -1, 1'b1, 1'b0, 0);

@@ -149,7 +149,7 @@ While out of sync the checker tests each received word against the bits before i
 
 The ring counter is prescaled. A 3-bit counter increments every ck200 cycle, the upper 11 bits increment on a carry that is registered one cycle ahead, and the Gray code is a register of the binary count, so exactly one bit of it changes every ck200 cycle. The reference domain samples it at most one count away from the truth at each end of a window.
 
-The adaptation clear and the PRBS clear cross as toggles inside the handshake word, so the word clock logic acts once on every change, however often the word is resent. The sequencer starts a window only after a handshake launched with its latest codes has been acknowledged.
+The adaptation clear and the PRBS clear cross as toggles inside the handshake word, so the word clock logic acts once on every change, however often the word is resent. The handshake sends a word only when its data differs from the last word sent, so two flips of a toggle before a word leaves would cancel. Each toggle therefore passes through `rtl/toggle_event.sv`, which flips the toggle that is sent only while the bus is settled: every clear crosses in a word of its own, and events that come while the bus is busy wait and cross as one clear (DR-26). The sequencer starts a window only after a handshake launched with its latest codes has been acknowledged.
 
 ## Reset
 
@@ -172,17 +172,18 @@ The flow must know these clocks and exceptions:
 
 ## Verification
 
-`tb/reset_tb.sv` runs rx_logic alone in Icarus with every input at a known value, holds reset, releases it, runs every clock and counts the output bits that are x or z at several instants after release. It prints `reset_unknown_bits = N`. The directed benches in `tb/unit/` cover the sequencer windows, the integral path, the handshake, the PRBS7 checker and the adaptation sign. You run them all, with the reset test and the synthesis check, with `tb/unit/run`. It prints each bench's result and exits non-zero if any bench misses or cannot run.
+`tb/reset_tb.sv` runs rx_logic alone in Icarus with every input at a known value, holds reset, releases it, runs every clock and counts the output bits that are x or z at several instants after release. It prints `reset_unknown_bits = N`. The directed benches in `tb/unit/` cover the sequencer windows, the integral path, the handshake, the clear events over it, the PRBS7 checker and the adaptation sign. You run them all, with the reset test and the synthesis check, with `tb/unit/run`. It prints each bench's result and exits non-zero if any bench misses or cannot run.
 
 The results below come from `tb/unit/run` on the RTL alone. acquisition_tb closes the loop around a behavioural ring (6.4% a band, 0.15% a fine code, 0.35% for one ring period per vote, 12 ps rms sampling jitter, no intersymbol interference), so its lock times check the sequencer's windows and not the slice.
 
 | Bench | Cases | Result |
 |---|---|---|
 | handshake_tb | codes whose bits all move, written at 16 clock phases | 128 transfers, the destination never shows a third value |
+| event_tb | a code change, then two clear events 1 to 12 cycles apart while it crosses, at 8 clock phases | a clear on the word side for each of the 96 pairs (161 clears); with the toggle sent as it is, 31 pairs are lost |
 | integral_tb | follow, step size, both rails, override and release | first code step after 64 words at gain 8 and one net vote, rails held with no wrap, release continues from the override |
 | prbs_tb | generator against the transmitter's sequence, sync, clean words, single errors, dead line, 1 error in 16 bits, disabled | sync in 2 words, 0 errors in 1000 clean words, 3 of 3 single errors, 89 errors in 100 words at 1 in 16 |
 | adapt_tb | optimum 3.5 from codes 0 and 7, beyond reach, start at the optimum, locked steps, dead line | codes 0 1 2 3 4 then held over 11 decisions, 7 6 5 4 3 then held, 0 to 7 with beyond set and no convergence, converged at code 3 |
-| acquisition_tb | lock at 0, ±300 and ±2000 ppm, band and fine overrides written at 16 phases (63 and 64, 7 and 8) and a release, no lock at ±6000 ppm and with the ring 50% slow, signal loss while locked and in track after convergence | lock in 28.4 µs (band 7.7, fine 13.8, track 1.8, check 5.3 µs), band nearest 400 MHz, 0 PRBS errors over 100 µs locked, every search window within 1 count of the bench's own count, code ports only at the old or the new override, no jump after release, time-outs and no lock where required |
+| acquisition_tb | lock at 0, ±300 and ±2000 ppm, band and fine overrides written at 16 phases (63 and 64, 7 and 8) and a release, no lock at ±6000 ppm and with the ring 50% slow, signal loss while locked and in track after convergence | lock in 28.5 µs (band 7.7, fine 13.8, track 1.9, check 5.3 µs), band nearest 400 MHz, 0 PRBS errors over 100 µs locked, every search window within 1 count of the bench's own count, code ports only at the old or the new override, no jump after release, time-outs and no lock where required |
 | reset_tb | every output and every register read at four instants after release | reset_unknown_bits = 0 |
 | yosys | synth -top rx_logic, check -assert, no latch cell | pass |
 

@@ -36,6 +36,7 @@ Every case holds `rst_n` low for 50 ns, waits four reference cycles, writes `BOO
 |---|---|
 | Lock | the lock port rises within 50 µs of the restart, and the time-out never rises on the way |
 | Lock time register | `LOCK_TIME` is within 0.1 µs of the rise seen on the port |
+| Boost start | after every restart the boost port shows the code written to `BOOST_START` within 1 µs, long before adaptation may move it |
 | Error-free bits | the testbench seeds its own PRBS7 checker from the first seven bits of the word port after lock and compares every later bit. Both its count and the logic's `PRBS_ERRORS`, cleared at lock, must read 0, `PRBS_WORDS` must show the checker in sync, and lock must hold until the count is reached |
 | Refusal | a case that must not lock is decided when the sequencer goes from check back to band (a check failed twice) or when the time-out rises, whichever comes first, within 110 µs. Lock must not rise before then |
 | Unknown values | every output port is tested for x and z on every reference cycle after reset, and the word port on every word clock while it is counted |
@@ -69,7 +70,7 @@ The four offsets start from four reference phases each (K = 0, 4, 8, 12 for +200
 
 ## Run time
 
-The 30 runs simulate about 1.4 ms in all. The unreachable cases run to their time-out (101 µs each), and the others stop as soon as their rule is decided. A full run takes about 200 s of CPU on one core, and the reset test less than a second.
+The 30 runs simulate about 1.4 ms in all. The unreachable cases run to their time-out (101 µs each), and the others stop as soon as their rule is decided. In Icarus they took about 200 s of CPU on one core; in Verilator the 30 cases take about 5 CPU s and the one Icarus case about 25 s, besides a Verilator build of about 40 CPU s that `make build` has usually made already. The reset test takes less than a second.
 
 ## Results
 
@@ -103,6 +104,8 @@ The first run printed `failures = 1`, `cases = 30` and `reset_unknown_bits = 0`,
 The overrides case fails on an assertion of the model, not of the logic. `model/slice_checks.sv` tests `$isunknown` of a concatenation of its input ports (band, fine, boost, pd_en, lock and timeout), and in Icarus 13 that expression can read 1 while every part is known. The assertion prints known values (`band 0111 fine 0111111 boost 011 pd_en 0 lock 0 timeout 0`). The testbench's own test of every port, one port at a time, finds no unknown value in the same run, and with the model's test split into one `$isunknown` a port the case passes. The model now tests each port on its own, and the case passes.
 
 The first fine_rail case could not tell whether the rail test worked. It moved the ring table by a steady 0.1% every 0.25 µs, and by the time the fine code reached the rail a lock window had already gone bad, so with the rail test removed from the logic lock still fell at the same moment, on two bad windows. The case now takes the last four codes at 0.01% every 0.5 µs, so the loop reaches the rail in lock and only the rail test can drop it.
+
+The lost clear of DR-26 came to light when the bench moved to Verilator. Verilator starts from two states, so the model's ring ran from band 0 rather than from the band 8 that stands in for an unknown code, until reset set the code; the word clock's first edges came later, and the restart that the testbench writes about 50 ns after the sequencer's own start toggled the clear back before the control bus had sent a word. The cases still passed, because no check looked at the boost code that the adaptation started from: adapt_zero and adapt_seven read a trail of 3, 2, 1 as a start from 0 or 7 with a single turn. The restart now checks the start code on the boost port, and with it boost_zero, adapt_zero, adapt_seven, channel_28db and loss_track failed in Verilator with `boost 3 1 us after a restart from boost start 0` (or 7), while the Icarus run of lock_plus300 passed. With each clear crossing in a word of its own (`rtl/toggle_event.sv`) every case passes in both simulators.
 
 ## Planted fault
 
