@@ -31,7 +31,7 @@ The plan of the slice was reviewed against the specification before design work,
      - The fine code can end the search on a rail, and temperature drift then drops lock.
      - blocker
      - The fine range spans at least three band steps, a fifth band window keeps the nearer band, and check needs the fine code within 8 to 119.
-     - Ring bench rows ``ring_overlap`` and ``ring_fine_range`` at both temperature ends, and the logic bench case ``fine_rail``. The model's lock-time sweep with the table moved across two band steps, and a 200 µs ramp of the table between its -40 °C and 105 °C points after lock in both directions, run on the tt, ss and ff models outside CI (``make sweeps``, ``doc/notes/model-sweeps.md``). Every run passed. The temperature ends move the table by 1.4 to 2.1 band steps, more than the one band step assumed here, and the hot-to-cold ramps end at fine code 108 to 110, within 3 codes of the window.
+     - Ring bench rows ``ring_overlap`` and ``ring_fine_range`` at both temperature ends, and the logic bench case ``fine_rail``. The model's lock-time sweep with the table moved across two band steps, and a 200 µs ramp of the table between its -40 °C and 105 °C points after lock in both directions, run on the tt, ss and ff models outside CI (``make sweeps``, ``doc/notes/model-sweeps.md``). Every run passed. The temperature ends move the table by 1.4 to 2.1 band steps, more than the one band step assumed here, and the hot-to-cold ramps end at fine code 107 to 110, within 4 codes of the window.
    * - DR-5
      - A ring table measured without the lane's clock loads is 1 to 4% off, beyond the proportional path's pull-in, so the phase slips through the counted bits.
      - blocker
@@ -142,3 +142,8 @@ The plan of the slice was reviewed against the specification before design work,
      - major
      - Each clear crosses the bus in a word of its own (``rtl/toggle_event.sv``): the toggle that is sent flips only while the bus is settled, and events that come while it is busy wait and cross as one clear, which loads the start code written last.
      - The logic bench checks after every restart that the boost port shows the start code within 1 µs, long before adaptation may move it; with the old logic the five cases above fail in Verilator. The unit bench ``tb/unit/event_tb.sv`` sends two events 1 to 12 cycles apart while a code change is crossing, at 8 clock phases, and needs a clear on the word side for every pair (31 of 96 pairs lost with the toggle sent as it was).
+   * - DR-27
+     - Once the restart loaded ``BOOST_START`` (DR-26), the model bench at ss locked on the 28 dB channel from boost code 0: the first adaptation decision at code 0 read inside the 1/16 margin (late fractions 6.0% apart), counted as convergence, and check passed with 7864 PRBS errors after lock (``no_false_lock`` 1 and ``timeout_raised`` 0 at ss). A shut eye gives no usable late fractions, and the guard against a marginal read held only at the top code.
+     - blocker
+     - A shut eye loses its single bits first. Random data and PRBS7 end as many runs on a single bit as on two or more, so the adaptation now asks for more boost whenever the run-end transitions fill their quota before the isolated ones reach half of theirs (at ss on 28 dB at code 0: 93 isolated against 256 run ends; on 14 dB at code 0: 259 against 258). The shut eye then climbs to the top code, sets beyond and times out.
+     - Model bench rows ``no_false_lock`` and ``timeout_raised`` at tt, ss and ff. The unit bench ``tb/unit/adapt_tb.sv`` case ``shut eye from code 0`` (three in four single bits lost, crossings at random): codes 0 to 7, beyond set, no convergence; the adaptation without the rule converged at code 0 on the first decision. Every 14 dB lock case of the model bench gave the same lock time and codes with and without the rule at tt, ss and ff.

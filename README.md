@@ -35,9 +35,9 @@ Every figure below comes from one whole CI run of `make check` (`signoff run sig
 | Data margin at the data samplers' own instants | | 277 mV | 216 mV | 257 mV | schematic, lane bench |
 | Lane energy | at most 20 pJ/bit at tt | 4.90 pJ/bit | 4.33 pJ/bit | 5.58 pJ/bit | schematic, lane bench |
 | Mean differential pin voltage | within ±10 mV | 2.7 mV | 2.9 mV | 2.6 mV | schematic, lane bench |
-| Lock time, every boost start code at ±300 ppm | at most 50 µs | 33.9 µs | 31.1 µs | 32.9 µs | model, model bench |
+| Lock time, every boost start code at ±300 ppm | at most 50 µs | 33.9 µs | 34.7 µs | 32.9 µs | model, model bench |
 | False locks and time-out on the 28 dB channel | 0 false locks, time-out raised | 0, raised | 0, raised | 0, raised | model, model bench (boost start 0, 3 and 7) |
-| Errors over the 18 dB channel (stretch) | 0 | 0 in 16057 bits | 0 in 16041 bits | 0 in 16057 bits | model estimate, model bench |
+| Errors over the 18 dB channel (stretch) | 0 | 0 in 16057 bits | 0 in 16041 bits | 0 in 16041 bits | model estimate, model bench |
 | Vote step of the proportional path | | 1.52 MHz | 1.51 MHz | 1.60 MHz | schematic (pd and clock part), model bench |
 | CTLE boost, top code | at least 11 dB at ss, on the extracted CTLE | 14.52 dB | 14.49 dB | 14.17 dB | schematic, ctle bench |
 | Smallest boost step between codes | at least 0.1 dB at ss | 0.93 dB | 0.85 dB | 0.97 dB | schematic, ctle bench |
@@ -101,7 +101,7 @@ The test command is
 
     make check
 
-which compiles and synthesises the logic, compiles the model, runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes) and then `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone, with ../shared beside it and an empty HOME, took 25 minutes 38 seconds on 8 cores (exit 0), against an aim of 30 minutes: 23 minutes for the sign-off of the rows, 1.6 minutes for the two planted faults and under a minute for the build and the tests. The lane bench is the longest path: its block measurement took 4.2 minutes and its transient of 344 bits 17 to 19 minutes (992 to 1120 CPU s), against 12 minutes (737 CPU s) at tt with little beside it, because the ring, demux and other block benches share the cores with it. The time came down from 44 minutes by running the model and the logic bench in Verilator, loading the ring bench's clocks with the samplers' clock devices, taking the quiet run from the lane run's own first bits, and a higher priority for the lane bench (`doc/notes/lane.md`).
+which compiles and synthesises the logic, compiles the model, runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes) and then `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone, with ../shared beside it and an empty HOME, took 25 minutes 21 seconds on 8 cores (exit 0), against an aim of 30 minutes: 22.6 minutes for the sign-off of the rows, 1.6 minutes for the two planted faults and under a minute for the build and the tests. The lane bench is the longest path: its block measurement took 5.3 minutes and its transient of 344 bits 14 to 16.6 minutes (835 to 992 CPU s), against 12 minutes (737 CPU s) at tt with little beside it, because the ring, demux and other block benches share the cores with it. The time came down from 44 minutes by running the model and the logic bench in Verilator, loading the ring bench's clocks with the samplers' clock devices, taking the quiet run from the lane run's own first bits, and a higher priority for the lane bench (`doc/notes/lane.md`).
 
 While designing, you run one bench at one corner, or a block bench at one of the crossed corners of `benches/crossings.toml` (`doc/notes/corners.md`). `make sweeps` runs the long model checks at tt, ss and ff outside CI: 1 ms in lock at ±300 ppm, 16 reference phases, the ring table moved across two band steps, and a ramp of the table between its −40 °C and 105 °C points after lock (`doc/notes/model-sweeps.md`).
 

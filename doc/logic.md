@@ -129,6 +129,8 @@ A decision is applied as follows:
 - After convergence, a step needs two decisions of the same sign in a row, and it never goes back to the code on the other side of the last reversal or step. The code therefore cannot dither between the two codes around the optimum.
 - An up decision at code 7 sets beyond, which holds until the next entry to band.
 
+Random data and PRBS7 end as many runs on a single bit as on two or more, so the two classes fill at about the same rate on an open eye. An eye shut by too little boost loses its single bits first. When the run-end class fills its quota before the isolated class has reached half of its own, the window asks for more boost whatever its late fractions read (DR-27). A channel beyond reach then climbs to the top code and sets beyond, instead of converging on a late fraction that a shut eye reads inside the margin. The rule assumes data with single bits about as often as random data; a line code with few of them would need another threshold.
+
 The adaptation holds (no steps, counts cleared) in band, fine and check. While the boost override is enabled its decisions are ignored. STATUS shows converged, beyond and the number of decisions since the last entry to band, which saturates at 15. Check needs converged set and beyond clear.
 
 ## PRBS7
@@ -182,7 +184,7 @@ The results below come from `tb/unit/run` on the RTL alone. acquisition_tb close
 | event_tb | a code change, then two clear events 1 to 12 cycles apart while it crosses, at 8 clock phases | a clear on the word side for each of the 96 pairs (161 clears); with the toggle sent as it is, 31 pairs are lost |
 | integral_tb | follow, step size, both rails, override and release | first code step after 64 words at gain 8 and one net vote, rails held with no wrap, release continues from the override |
 | prbs_tb | generator against the transmitter's sequence, sync, clean words, single errors, dead line, 1 error in 16 bits, disabled | sync in 2 words, 0 errors in 1000 clean words, 3 of 3 single errors, 89 errors in 100 words at 1 in 16 |
-| adapt_tb | optimum 3.5 from codes 0 and 7, beyond reach, start at the optimum, locked steps, dead line | codes 0 1 2 3 4 then held over 11 decisions, 7 6 5 4 3 then held, 0 to 7 with beyond set and no convergence, converged at code 3 |
+| adapt_tb | optimum 3.5 from codes 0 and 7, beyond reach, a shut eye from code 0, start at the optimum, locked steps, dead line | codes 0 1 2 3 4 then held over 11 decisions, 7 6 5 4 3 then held, 0 to 7 with beyond set and no convergence, the shut eye 0 to 7 with beyond set and no convergence, converged at code 3 |
 | acquisition_tb | lock at 0, ±300 and ±2000 ppm, band and fine overrides written at 16 phases (63 and 64, 7 and 8) and a release, no lock at ±6000 ppm and with the ring 50% slow, signal loss while locked and in track after convergence | lock in 28.5 µs (band 7.7, fine 13.8, track 1.9, check 5.3 µs), band nearest 400 MHz, 0 PRBS errors over 100 µs locked, every search window within 1 count of the bench's own count, code ports only at the old or the new override, no jump after release, time-outs and no lock where required |
 | reset_tb | every output and every register read at four instants after release | reset_unknown_bits = 0 |
 | yosys | synth -top rx_logic, check -assert, no latch cell | pass |

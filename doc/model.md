@@ -134,7 +134,7 @@ results = simulate.run(binary, "model/params/tt.txt", {"ppm": 300, "boost_start"
 
 Verilator simulates two states. Every flop and variable starts from a random value of a fixed seed (`+verilator+rand+reset+2 +verilator+seed+11`), not from zero, so a run repeats exactly and a logic that needs its reset to start would show it. An x or z can't appear, so the model's and the testbench's tests for unknown values can't fail in Verilator; the logic bench runs one lock case in Icarus as well, whose four states those tests see, and the reset test runs in Icarus alone.
 
-Icarus and Verilator gave the same figures on the tt parameter file within the spread of the reference phase. All 21 cases of the model bench, with their plusargs and seed, were run in both on the same sources: lock times agreed within 0.03 µs in 20 cases and by 0.88 µs in one (−300 ppm from boost 1, which Icarus locked one window earlier), the worst lock time was 33.825 µs in Icarus and 33.855 µs in Verilator, band, locked, time-out, false lock and PRBS errors were equal in every case, the trained boost code was equal in all but that case (1 against 2), and the fine code at the end differed by one code in 8 cases. A case took about 0.2 CPU s in Verilator against 13 to 25 CPU s in Icarus.
+Icarus and Verilator gave the same figures on the tt parameter file within the spread of the reference phase. All 21 cases of the model bench, with their plusargs and seed, were run in both on the same sources (before the logic fixes of DR-26 and DR-27): lock times agreed within 0.03 µs in 20 cases and by 0.88 µs in one (−300 ppm from boost 1, which Icarus locked one window earlier), the worst lock time was 33.825 µs in Icarus and 33.855 µs in Verilator, band, locked, time-out, false lock and PRBS errors were equal in every case, the trained boost code was equal in all but that case (1 against 2), and the fine code at the end differed by one code in 8 cases. A case took about 0.2 CPU s in Verilator against 13 to 25 CPU s in Icarus.
 
 You can also run a case by hand:
 

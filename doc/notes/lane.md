@@ -50,7 +50,7 @@ The recovered phase of a data instant is its time, less the channel delay (`meas
 
 ## Results
 
-Each column comes from the lane bench of one whole CI run (`make check`, `signoff run signoff/rx.toml`) on a clean clone, on the schematic (transistor netlists with estimated wire loads, no extraction), with the three corners and the other benches sharing 8 cores. A zero error count states the bits compared and proves no error rate.
+Each column comes from the lane bench of the whole CI run of the README (`make check`, `signoff run signoff/rx.toml`) on a clean clone, on the schematic (transistor netlists with estimated wire loads, no extraction), with the three corners and the other benches sharing 8 cores. A zero error count states the bits compared and proves no error rate.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -68,10 +68,10 @@ Each column comes from the lane bench of one whole CI run (`make check`, `signof
 | vote_balance | −0.419 | −0.421 | +0.459 |
 | energy_pj_per_bit | 4.898 | 4.325 | 5.577 |
 | pin_mean_mv | 2.722 | 2.863 | 2.583 |
-| CPU s: blocks, lane transient | 602, 992 | 584, 1117 | 618, 1120 |
-| CPU s in all | 1595 | 1701 | 1739 |
+| CPU s: blocks, lane transient | 808, 835 | 764, 947 | 821, 992 |
+| CPU s in all | 1643 | 1711 | 1814 |
 
-The lane transient of 215 ns costs 4.6 to 5.2 CPU seconds a simulated nanosecond in a sign-off run, against 3.4 (737 CPU s) at tt with only two model benches beside it: each ngspice run has a vCPU to itself when it asks, but runs slower while the ring, demux and other block benches share the cores.
+The lane transient of 215 ns costs 3.9 to 4.6 CPU seconds a simulated nanosecond in a sign-off run (4.6 to 5.2 in the run before), against 3.4 (737 CPU s) at tt with only two model benches beside it: each ngspice run has a vCPU to itself when it asks, but runs slower while the ring, demux and other block benches share the cores.
 
 How the lane bench's time in the sign-off run came down, from whole CI runs on a clean clone (each time the wall time of the bench at tt, ss and ff, from its start to its figures):
 
@@ -81,8 +81,9 @@ How the lane bench's time in the sign-off run came down, from whole CI runs on a
 | Verilator model and logic, lane beside the quiet run | about 9 min | beside the lane | about 13.5 to 15 min | about 23.5 to 25 min | 27 min 50 s |
 | and ring bench on the samplers' clock devices, decks eight at a time | 7.7 min | beside the lane | 15 to 17 min | 23 to 25.5 min | 28 min 1 s |
 | and the lane's own quiet bits, priority for the lane bench | 4.2 min | none | 17 to 19 min | 21 to 23 min | 25 min 38 s |
+| the same bench, with the logic's two fixes of DR-26 and DR-27 (the tree of the README) | 5.3 min | none | 14 to 16.6 min | 19.3 to 22.5 min | 25 min 21 s |
 
-The block measurement of the three corners runs while the machine is oversubscribed (24 decks of the lane benches beside the sampler, ring and CTLE benches), so it shortened from 7.7 to 4.2 minutes once the lane bench asked for a niceness of −10 (`NICENESS` in `benches/lane.py`), which its ngspice runs inherit. The transient does not gain from it: the runs beside it slow it on the shared cores whatever its priority, and the work that priority holds back during the block measurement runs beside the transient instead. An earlier run that asked for −5 during the transient alone did not shorten it either. The bench prints the niceness it runs at, and runs on at its own when it may not raise it. Removing the separate quiet run took 133 to 204 CPU s a corner off the machine; its figures were the lane run's own to four decimals in every run (`quiet_lane_mhz` equal to `ring_mhz`: 400.2524, 400.0909 and 399.9074 MHz at tt, ss and ff).
+The block measurement of the three corners runs while the machine is oversubscribed (24 decks of the lane benches beside the sampler, ring and CTLE benches), so it shortened from 7.7 to 4.2 minutes (5.3 in the run of the README) once the lane bench asked for a niceness of −10 (`NICENESS` in `benches/lane.py`), which its ngspice runs inherit. The transient does not gain from it: the runs beside it slow it on the shared cores whatever its priority, and the work that priority holds back during the block measurement runs beside the transient instead. An earlier run that asked for −5 during the transient alone did not shorten it either. The bench prints the niceness it runs at, and runs on at its own when it may not raise it. Removing the separate quiet run took 133 to 204 CPU s a corner off the machine; its figures were the lane run's own to four decimals in every run (`quiet_lane_mhz` equal to `ring_mhz`: 400.2524, 400.0909 and 399.9074 MHz at tt, ss and ff).
 
 ![Slicer eye at tt](../eye_tt.png)
 

@@ -74,30 +74,31 @@ The 30 runs simulate about 1.4 ms in all. The unreachable cases run to their tim
 
 ## Results
 
-Model, with the committed `model/params/tt.txt` (generated from the model bench at tt with the 24-point ring table), from `signoff sim signoff/rx.toml logic --corner tt`:
+Model with the RTL, on the committed `model/params/tt.txt` (generated from the model bench at tt with the 24-point ring table), from the logic bench of the whole CI run of the README (30 cases in Verilator, lock_plus300 again in Icarus):
 
 | Case | Result | Figures |
 |---|---|---|
-| lock_plus300 | pass | lock at 30.32 µs (band 9, fine 71, boost 1), 16393 bits without error |
-| lock_minus300 | pass | lock at 30.32 µs, 16393 bits without error |
+| lock_plus300 | pass | lock at 30.25 µs (band 9, fine 72, boost 1), 16393 bits without error |
+| icarus_lock_plus300 | pass | in Icarus: lock at 30.34 µs, 16393 bits without error, no unknown value on any port |
+| lock_minus300 | pass | lock at 30.27 µs, 16393 bits without error |
 | reacquire | pass | lock again 30.32 µs after the restart |
-| channel_28db | pass | time-out at 100.02 µs, no lock |
+| channel_28db | pass | time-out at 100.02 µs from boost 0, no lock |
 | ring_slow | pass | ring scale 0.634, time-out at 100.02 µs, no lock |
-| boost_zero | pass | lock at 29.41 µs at boost 1 |
-| boost_converged | pass | converged code 1, lock again at 29.38 µs |
-| loss_locked | pass | lock falls 3.46 µs after the cut, check refused by 77.02 µs |
-| loss_track | pass | line cut in track at 24.20 µs, check refused by 34.53 µs |
-| dead_reacquire | pass | check refused 9.9 µs after the restart |
+| boost_zero | pass | boost 0 after the restart, lock at 29.43 µs at boost 1 |
+| boost_converged | pass | converged code 1, lock again at 28.57 µs |
+| loss_locked | pass | lock falls 3.45 µs after the cut, check refused by 77.03 µs |
+| loss_track | pass | line cut in track at 24.22 µs, check refused by 34.55 µs |
+| dead_reacquire | pass | check refused 10.0 µs after the restart |
 | overrides | pass | every code port showed only its old or new value at all 16 phases in both directions |
-| fine_rail | pass | fine code 127 at 65.58 µs, band search 0.08 µs later |
-| adapt_zero | pass | boost 0, 1, 2, then held |
-| adapt_seven | pass | boost 7 down to 1 in track, then held |
-| offset_plus2000 (4 phases) | pass | lock at 30.23 to 30.32 µs, 8201 bits without error, ring count 1026 to 1027 |
+| fine_rail | pass | fine code 127 at 65.63 µs, band search 0.45 µs later |
+| adapt_zero | pass | boost 0 at the restart, 1 at 23.14 µs, then held |
+| adapt_seven | pass | boost 7 at the restart, down to 1 by 27.59 µs in track, then held; lock at 33.88 µs |
+| offset_plus2000 (4 phases) | pass | lock at 30.25 to 30.30 µs, 8201 bits without error, ring count 1026 |
 | offset_minus2000 (4 phases) | pass | lock at 30.25 to 30.30 µs, 8201 bits without error, ring count 1022 |
-| offset_plus6000 (4 phases) | pass | check refused by 35.35 to 35.41 µs, ring count 1030 |
-| offset_minus6000 (4 phases) | pass | check refused by 35.38 to 35.45 µs, ring count 1018 |
+| offset_plus6000 (4 phases) | pass | check refused by 35.38 to 35.41 µs, ring count 1030 to 1031 |
+| offset_minus6000 (4 phases) | pass | check refused by 35.44 to 35.45 µs, ring count 1018 |
 
-The first run printed `failures = 1`, `cases = 30` and `reset_unknown_bits = 0`, with overrides the one miss (below). After the model's fix the logic bench of the whole CI run (`make check`) printed `failures = 0`, `cases = 30` and `reset_unknown_bits = 0`.
+The bench printed `failures = 0`, `cases = 31` and `reset_unknown_bits = 0`. Before the move to Verilator and the two logic fixes, the Icarus bench printed the same verdicts in 30 cases. Its lock times lay within 0.1 µs of these, except the second lock of boost_converged (29.38 against 28.57 µs), and the fine codes within one code.
 
 ## Failures found
 
@@ -106,6 +107,8 @@ The overrides case fails on an assertion of the model, not of the logic. `model/
 The first fine_rail case could not tell whether the rail test worked. It moved the ring table by a steady 0.1% every 0.25 µs, and by the time the fine code reached the rail a lock window had already gone bad, so with the rail test removed from the logic lock still fell at the same moment, on two bad windows. The case now takes the last four codes at 0.01% every 0.5 µs, so the loop reaches the rail in lock and only the rail test can drop it.
 
 The lost clear of DR-26 came to light when the bench moved to Verilator. Verilator starts from two states, so the model's ring ran from band 0 rather than from the band 8 that stands in for an unknown code, until reset set the code; the word clock's first edges came later, and the restart that the testbench writes about 50 ns after the sequencer's own start toggled the clear back before the control bus had sent a word. The cases still passed, because no check looked at the boost code that the adaptation started from: adapt_zero and adapt_seven read a trail of 3, 2, 1 as a start from 0 or 7 with a single turn. The restart now checks the start code on the boost port, and with it boost_zero, adapt_zero, adapt_seven, channel_28db and loss_track failed in Verilator with `boost 3 1 us after a restart from boost start 0` (or 7), while the Icarus run of lock_plus300 passed. With each clear crossing in a word of its own (`rtl/toggle_event.sv`) every case passes in both simulators.
+
+With the start codes loaded, the model bench at ss then locked on the 28 dB channel from boost code 0 (DR-27): one marginal adaptation decision at code 0 counted as convergence on a shut eye. The logic bench's channel_28db case runs at tt from boost 0 and timed out as it should, so it did not show this; the model bench's rows did. The adaptation now asks for more boost when the isolated transitions fall behind the run-end ones, and the 28 dB runs from codes 0, 3 and 7 time out at every corner.
 
 ## Planted fault
 
