@@ -4,14 +4,14 @@ PYTHON ?= python3
 CONFIGS := signoff/rx.toml signoff/ctle.toml
 CORNER ?= tt
 RTL := $(sort $(wildcard rtl/*.sv))
-MODEL := $(sort $(wildcard model/*.sv))
 
 .PHONY: all build sim channel plots test signoff check lane model logic bench crossing sweeps clean
 
 all: build
 
-# compile and synthesise the logic, compile the model around it in Icarus and Verilator
-build: build/rtl/rx_logic.vvp build/rtl/synth.log build/model/slice_model.vvp sim
+# compile and synthesise the logic, compile the model around it in Verilator
+# (the logic bench compiles the model in Icarus for its four-state case)
+build: build/rtl/rx_logic.vvp build/rtl/synth.log sim
 
 build/rtl/rx_logic.vvp: $(RTL)
 	@mkdir -p $(@D)
@@ -20,10 +20,6 @@ build/rtl/rx_logic.vvp: $(RTL)
 build/rtl/synth.log: $(RTL)
 	@mkdir -p $(@D)
 	yosys -q -l $@ -p "read_slang $(RTL); synth -top rx_logic; check -assert; stat"
-
-build/model/slice_model.vvp: $(RTL) $(MODEL)
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ -s run_top $(RTL) $(MODEL)
 
 # the Verilator binaries of the model and the logic bench, kept under a digest of their sources
 sim:
