@@ -107,6 +107,9 @@ let guess = 180e6
 let failures = 0
 let f_fine0 = vector(16)
 let f_fine127 = vector(16)
+let plates_measured = 0
+let plate_worst = 1e3
+let plate_margin_mv = -1e3
 
 * Run both fine ends of every band, then band 8 at code 64 with 0, +10 and -10 uA into ctl
 let band = 0
@@ -241,21 +244,26 @@ while pass lt 35
       let ok = 0
     end
   end
-  * Read the open bottom plates at the top band
-  if pass = 31
-    meas tran plate0 min v(xring.bottom0_0) from=$&t_first to=$&t_last
-    meas tran plate1 min v(xring.bottom0_1) from=$&t_first to=$&t_last
-    meas tran plate2 min v(xring.bottom0_2) from=$&t_first to=$&t_last
-    meas tran plate3 min v(xring.bottom0_3) from=$&t_first to=$&t_last
-    let plate_low = plate0
-    if plate1 lt plate_low
-      let plate_low = plate1
-    end
-    if plate2 lt plate_low
-      let plate_low = plate2
-    end
-    if plate3 lt plate_low
-      let plate_low = plate3
+  * Read every band plate against both rails
+  * A plate is counted only in a timed window and when both measures replaced their failing starts.
+  let pass_plates = 0
+  let pass_plate_worst = 1e3
+  if ok = 1
+    foreach plate xring.bottom0_0 xring.bottom0_1 xring.bottom0_2 xring.bottom0_3 xring.bottom1_0 xring.bottom1_1 xring.bottom1_2 xring.bottom1_3 xring.bottom2_0 xring.bottom2_1 xring.bottom2_2 xring.bottom2_3 xring.bottom3_0 xring.bottom3_1 xring.bottom3_2 xring.bottom3_3 xring.bottom4_0 xring.bottom4_1 xring.bottom4_2 xring.bottom4_3 xring.bottom5_0 xring.bottom5_1 xring.bottom5_2 xring.bottom5_3 xring.bottom6_0 xring.bottom6_1 xring.bottom6_2 xring.bottom6_3 xring.bottom7_0 xring.bottom7_1 xring.bottom7_2 xring.bottom7_3
+      let plate_min = 1e3
+      let plate_max = -1e3
+      meas tran plate_min min v($plate) from=$&t_first to=$&t_last
+      meas tran plate_max max v($plate) from=$&t_first to=$&t_last
+      if (plate_min lt 1e2) & (plate_max gt -1e2)
+        let pass_plates = pass_plates + 1
+        let distance = plate_min
+        if (vhi - plate_max) lt distance
+          let distance = vhi - plate_max
+        end
+        if distance lt pass_plate_worst
+          let pass_plate_worst = distance
+        end
+      end
     end
   end
   * Keep the results
@@ -278,7 +286,10 @@ while pass lt 35
   end
   if pass = 31
     let guess = 0.95e6*f_fine0[8]
-    let plate_low_v = tran1.plate_low
+  end
+  let plates_measured = plates_measured + tran1.pass_plates
+  if tran1.pass_plate_worst lt plate_worst
+    let plate_worst = tran1.pass_plate_worst
   end
   if pass = 32
     let f_mid = tran1.freq
@@ -373,6 +384,14 @@ echo "phase_error_ps = $&phase_error_mid"
 echo "fine_range_min_band_steps = $&fine_steps"
 echo "fine_lsb_pct = $&fine_lsb_pct"
 echo "ring_swing = $&swing_mid"
-echo "plate_low_v = $&plate_low_v"
+
+* Print the plate margin only when all 32 plates of all 35 passes were read
+let plate_failures = 35*32 - plates_measured
+if plate_failures = 0
+  let plate_margin_mv = 1e3*plate_worst
+  echo "plate_margin_mv = $&plate_margin_mv"
+else
+  echo "plate_failures = $&plate_failures"
+end
 .endc
 .end

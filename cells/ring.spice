@@ -37,14 +37,24 @@ Xfine_n6 fine_n6 fine6 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverte
 Xfine_p6 fine_n6 fine6 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
 
 * Invert the band code
-Xband_n0 band_n0 band0 vss vss sg13_lv_nmos w=1u l=0.13u $ drives the switch gates of one bit
-Xband_p0 band_n0 band0 vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the nmos for an even trip point
-Xband_n1 band_n1 band1 vss vss sg13_lv_nmos w=1u l=0.13u $ drives the switch gates of one bit
-Xband_p1 band_n1 band1 vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the nmos for an even trip point
-Xband_n2 band_n2 band2 vss vss sg13_lv_nmos w=1u l=0.13u $ drives the switch gates of one bit
-Xband_p2 band_n2 band2 vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the nmos for an even trip point
-Xband_n3 band_n3 band3 vss vss sg13_lv_nmos w=1u l=0.13u $ drives the switch gates of one bit
-Xband_p3 band_n3 band3 vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the nmos for an even trip point
+Xband_n0 band_n0 band0 vss vss sg13_lv_nmos w=4u l=0.13u $ wide, so the ripple of the joined plates barely moves the switch gates
+Xband_p0 band_n0 band0 vdd vdd sg13_lv_pmos w=8u l=0.13u $ twice the nmos for an even trip point
+Xband_n1 band_n1 band1 vss vss sg13_lv_nmos w=4u l=0.13u $ wide, so the ripple of the joined plates barely moves the switch gates
+Xband_p1 band_n1 band1 vdd vdd sg13_lv_pmos w=8u l=0.13u $ twice the nmos for an even trip point
+Xband_n2 band_n2 band2 vss vss sg13_lv_nmos w=4u l=0.13u $ wide, so the ripple of the joined plates barely moves the switch gates
+Xband_p2 band_n2 band2 vdd vdd sg13_lv_pmos w=8u l=0.13u $ twice the nmos for an even trip point
+Xband_n3 band_n3 band3 vss vss sg13_lv_nmos w=4u l=0.13u $ wide, so the ripple of the joined plates barely moves the switch gates
+Xband_p3 band_n3 band3 vdd vdd sg13_lv_pmos w=8u l=0.13u $ twice the nmos for an even trip point
+
+* Drive the hold gates from ctl
+Xgate_n0 gate_n0 band0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
+Xgate_p0 gate_n0 band0 ctl ctl sg13_lv_pmos w=1u l=0.13u $ high level of ctl, so an off hold sees little more than ctl
+Xgate_n1 gate_n1 band1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
+Xgate_p1 gate_n1 band1 ctl ctl sg13_lv_pmos w=1u l=0.13u $ high level of ctl, so an off hold sees little more than ctl
+Xgate_n2 gate_n2 band2 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
+Xgate_p2 gate_n2 band2 ctl ctl sg13_lv_pmos w=1u l=0.13u $ high level of ctl, so an off hold sees little more than ctl
+Xgate_n3 gate_n3 band3 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
+Xgate_p3 gate_n3 band3 ctl ctl sg13_lv_pmos w=1u l=0.13u $ high level of ctl, so an off hold sees little more than ctl
 
 * Delay inverters on the ctl rail
 * Output ph(k) inverts ph(k+3), so ph(k) and ph(k+4) form stage k and ph(k+1) lags ph(k) by an eighth of a period.
@@ -84,6 +94,10 @@ Xlatch_p6 ph6 ph2 ctl ctl sg13_lv_pmos w=11.2u l=0.13u $ twice the latch nmos, l
 Xlatch_n7 ph7 ph3 vss vss sg13_lv_nmos w=5.6u l=0.13u $ 0.35 of the delay inverter
 Xlatch_p7 ph7 ph3 ctl ctl sg13_lv_pmos w=11.2u l=0.13u $ twice the latch nmos, like the delay pair
 
+* Set the level of the joined band plates
+Xmid_source mid i_ring vdd vdd sg13_lv_pmos w=2.08u l=0.26u ng=2 $ 8 units, so the joined plates settle within tens of ns
+Xmid_diode mid mid vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 0.27 to 0.43 V over the corners, low enough for the switch drive
+
 * Fixed load
 Xfixed0 ph0 vss cap_cmim w=5u l=5u $ sets the top band with the devices
 Xfixed1 ph1 vss cap_cmim w=5u l=5u $ sets the top band with the devices
@@ -95,102 +109,105 @@ Xfixed6 ph6 vss cap_cmim w=5u l=5u $ sets the top band with the devices
 Xfixed7 ph7 vss cap_cmim w=5u l=5u $ sets the top band with the devices
 
 * Switched band loads, a set bit removes its load
-* A set bit also holds its open bottom plates near vdd through a weak PMOS. Without that path the
-* switch junction forward-biases on the low swing and the plate level drifts for microseconds.
-Xload0_0 ph0 bottom0_0 cap_cmim w=3.3u l=3.3u $ 1 unit
-Xswitch0_0 bottom0_0 band_n0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xhold0_0 bottom0_0 band_n0 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload0_1 ph0 bottom0_1 cap_cmim w=4.608u l=4.608u $ 1.95 units, short of binary because the hold adds to a set bit
-Xswitch0_1 bottom0_1 band_n1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xhold0_1 bottom0_1 band_n1 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload0_2 ph0 bottom0_2 cap_cmim w=6.433u l=6.433u $ 3.8 units, short of binary because the hold adds to a set bit
-Xswitch0_2 bottom0_2 band_n2 vss vss sg13_lv_nmos w=12u l=0.13u ng=2 $ on-resistance far below the stage delay
-Xhold0_2 bottom0_2 band_n2 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload0_3 ph0 bottom0_3 cap_cmim w=9.127u l=9.127u $ 7.65 units, short of binary because the hold adds to a set bit
-Xswitch0_3 bottom0_3 band_n3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 $ on-resistance far below the stage delay
-Xhold0_3 bottom0_3 band_n3 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload1_0 ph1 bottom1_0 cap_cmim w=3.3u l=3.3u $ 1 unit
-Xswitch1_0 bottom1_0 band_n0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xhold1_0 bottom1_0 band_n0 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload1_1 ph1 bottom1_1 cap_cmim w=4.608u l=4.608u $ 1.95 units, short of binary because the hold adds to a set bit
-Xswitch1_1 bottom1_1 band_n1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xhold1_1 bottom1_1 band_n1 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload1_2 ph1 bottom1_2 cap_cmim w=6.433u l=6.433u $ 3.8 units, short of binary because the hold adds to a set bit
-Xswitch1_2 bottom1_2 band_n2 vss vss sg13_lv_nmos w=12u l=0.13u ng=2 $ on-resistance far below the stage delay
-Xhold1_2 bottom1_2 band_n2 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload1_3 ph1 bottom1_3 cap_cmim w=9.127u l=9.127u $ 7.65 units, short of binary because the hold adds to a set bit
-Xswitch1_3 bottom1_3 band_n3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 $ on-resistance far below the stage delay
-Xhold1_3 bottom1_3 band_n3 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload2_0 ph2 bottom2_0 cap_cmim w=3.3u l=3.3u $ 1 unit
-Xswitch2_0 bottom2_0 band_n0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xhold2_0 bottom2_0 band_n0 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload2_1 ph2 bottom2_1 cap_cmim w=4.608u l=4.608u $ 1.95 units, short of binary because the hold adds to a set bit
-Xswitch2_1 bottom2_1 band_n1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xhold2_1 bottom2_1 band_n1 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload2_2 ph2 bottom2_2 cap_cmim w=6.433u l=6.433u $ 3.8 units, short of binary because the hold adds to a set bit
-Xswitch2_2 bottom2_2 band_n2 vss vss sg13_lv_nmos w=12u l=0.13u ng=2 $ on-resistance far below the stage delay
-Xhold2_2 bottom2_2 band_n2 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload2_3 ph2 bottom2_3 cap_cmim w=9.127u l=9.127u $ 7.65 units, short of binary because the hold adds to a set bit
-Xswitch2_3 bottom2_3 band_n3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 $ on-resistance far below the stage delay
-Xhold2_3 bottom2_3 band_n3 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload3_0 ph3 bottom3_0 cap_cmim w=3.3u l=3.3u $ 1 unit
-Xswitch3_0 bottom3_0 band_n0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xhold3_0 bottom3_0 band_n0 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload3_1 ph3 bottom3_1 cap_cmim w=4.608u l=4.608u $ 1.95 units, short of binary because the hold adds to a set bit
-Xswitch3_1 bottom3_1 band_n1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xhold3_1 bottom3_1 band_n1 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload3_2 ph3 bottom3_2 cap_cmim w=6.433u l=6.433u $ 3.8 units, short of binary because the hold adds to a set bit
-Xswitch3_2 bottom3_2 band_n2 vss vss sg13_lv_nmos w=12u l=0.13u ng=2 $ on-resistance far below the stage delay
-Xhold3_2 bottom3_2 band_n2 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload3_3 ph3 bottom3_3 cap_cmim w=9.127u l=9.127u $ 7.65 units, short of binary because the hold adds to a set bit
-Xswitch3_3 bottom3_3 band_n3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 $ on-resistance far below the stage delay
-Xhold3_3 bottom3_3 band_n3 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload4_0 ph4 bottom4_0 cap_cmim w=3.3u l=3.3u $ 1 unit
-Xswitch4_0 bottom4_0 band_n0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xhold4_0 bottom4_0 band_n0 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload4_1 ph4 bottom4_1 cap_cmim w=4.608u l=4.608u $ 1.95 units, short of binary because the hold adds to a set bit
-Xswitch4_1 bottom4_1 band_n1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xhold4_1 bottom4_1 band_n1 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload4_2 ph4 bottom4_2 cap_cmim w=6.433u l=6.433u $ 3.8 units, short of binary because the hold adds to a set bit
-Xswitch4_2 bottom4_2 band_n2 vss vss sg13_lv_nmos w=12u l=0.13u ng=2 $ on-resistance far below the stage delay
-Xhold4_2 bottom4_2 band_n2 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload4_3 ph4 bottom4_3 cap_cmim w=9.127u l=9.127u $ 7.65 units, short of binary because the hold adds to a set bit
-Xswitch4_3 bottom4_3 band_n3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 $ on-resistance far below the stage delay
-Xhold4_3 bottom4_3 band_n3 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload5_0 ph5 bottom5_0 cap_cmim w=3.3u l=3.3u $ 1 unit
-Xswitch5_0 bottom5_0 band_n0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xhold5_0 bottom5_0 band_n0 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload5_1 ph5 bottom5_1 cap_cmim w=4.608u l=4.608u $ 1.95 units, short of binary because the hold adds to a set bit
-Xswitch5_1 bottom5_1 band_n1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xhold5_1 bottom5_1 band_n1 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload5_2 ph5 bottom5_2 cap_cmim w=6.433u l=6.433u $ 3.8 units, short of binary because the hold adds to a set bit
-Xswitch5_2 bottom5_2 band_n2 vss vss sg13_lv_nmos w=12u l=0.13u ng=2 $ on-resistance far below the stage delay
-Xhold5_2 bottom5_2 band_n2 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload5_3 ph5 bottom5_3 cap_cmim w=9.127u l=9.127u $ 7.65 units, short of binary because the hold adds to a set bit
-Xswitch5_3 bottom5_3 band_n3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 $ on-resistance far below the stage delay
-Xhold5_3 bottom5_3 band_n3 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload6_0 ph6 bottom6_0 cap_cmim w=3.3u l=3.3u $ 1 unit
-Xswitch6_0 bottom6_0 band_n0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xhold6_0 bottom6_0 band_n0 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload6_1 ph6 bottom6_1 cap_cmim w=4.608u l=4.608u $ 1.95 units, short of binary because the hold adds to a set bit
-Xswitch6_1 bottom6_1 band_n1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xhold6_1 bottom6_1 band_n1 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload6_2 ph6 bottom6_2 cap_cmim w=6.433u l=6.433u $ 3.8 units, short of binary because the hold adds to a set bit
-Xswitch6_2 bottom6_2 band_n2 vss vss sg13_lv_nmos w=12u l=0.13u ng=2 $ on-resistance far below the stage delay
-Xhold6_2 bottom6_2 band_n2 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload6_3 ph6 bottom6_3 cap_cmim w=9.127u l=9.127u $ 7.65 units, short of binary because the hold adds to a set bit
-Xswitch6_3 bottom6_3 band_n3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 $ on-resistance far below the stage delay
-Xhold6_3 bottom6_3 band_n3 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload7_0 ph7 bottom7_0 cap_cmim w=3.3u l=3.3u $ 1 unit
-Xswitch7_0 bottom7_0 band_n0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xhold7_0 bottom7_0 band_n0 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload7_1 ph7 bottom7_1 cap_cmim w=4.608u l=4.608u $ 1.95 units, short of binary because the hold adds to a set bit
-Xswitch7_1 bottom7_1 band_n1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ on-resistance far below the stage delay
-Xhold7_1 bottom7_1 band_n1 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload7_2 ph7 bottom7_2 cap_cmim w=6.433u l=6.433u $ 3.8 units, short of binary because the hold adds to a set bit
-Xswitch7_2 bottom7_2 band_n2 vss vss sg13_lv_nmos w=12u l=0.13u ng=2 $ on-resistance far below the stage delay
-Xhold7_2 bottom7_2 band_n2 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
-Xload7_3 ph7 bottom7_3 cap_cmim w=9.127u l=9.127u $ 7.65 units, short of binary because the hold adds to a set bit
-Xswitch7_3 bottom7_3 band_n3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 $ on-resistance far below the stage delay
-Xhold7_3 bottom7_3 band_n3 vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 $ weak, so its loss barely slows the ring, strong enough to settle the plate in a few ns
+* Each bit joins the bottom plates of a stage's two outputs through one switch. The outputs move in
+* opposite directions, so the joined plates stay near mid-swing, where a weak tie to mid holds them,
+* while a plate switched to vss dips below it on every edge. A set bit opens the switch and turns on
+* a weak PMOS from each open plate to its own output, so the open plate follows the output inside the
+* rails. An off hold has its gate and its well on ctl, so none of its pairs sees much more than ctl.
+Xload0_0 ph0 bottom0_0 cap_cmim w=3.152u l=3.152u $ 1 unit, binary
+Xload4_0 ph4 bottom4_0 cap_cmim w=3.152u l=3.152u $ 1 unit, binary
+Xswitch0_0 bottom0_0 band_n0 bottom4_0 vss sg13_lv_nmos w=3u l=0.13u ng=1 $ on-resistance far below the stage delay with the plates at mid-swing
+Xtie0_0 bottom0_0 band_n0 mid vss sg13_lv_nmos w=0.15u l=1u ng=1 $ weak, so the swing of the joined plates loses little into mid
+Xhold0_0 bottom0_0 gate_n0 ph0 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xhold4_0 bottom4_0 gate_n0 ph4 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xload0_1 ph0 bottom0_1 cap_cmim w=4.458u l=4.458u $ 2 units, binary
+Xload4_1 ph4 bottom4_1 cap_cmim w=4.458u l=4.458u $ 2 units, binary
+Xswitch0_1 bottom0_1 band_n1 bottom4_1 vss sg13_lv_nmos w=6u l=0.13u ng=1 $ on-resistance far below the stage delay with the plates at mid-swing
+Xtie0_1 bottom0_1 band_n1 mid vss sg13_lv_nmos w=0.15u l=1u ng=1 $ weak, so the swing of the joined plates loses little into mid
+Xhold0_1 bottom0_1 gate_n1 ph0 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xhold4_1 bottom4_1 gate_n1 ph4 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xload0_2 ph0 bottom0_2 cap_cmim w=6.304u l=6.304u $ 4 units, binary
+Xload4_2 ph4 bottom4_2 cap_cmim w=6.304u l=6.304u $ 4 units, binary
+Xswitch0_2 bottom0_2 band_n2 bottom4_2 vss sg13_lv_nmos w=12u l=0.13u ng=2 $ on-resistance far below the stage delay with the plates at mid-swing
+Xtie0_2 bottom0_2 band_n2 mid vss sg13_lv_nmos w=0.15u l=1u ng=1 $ weak, so the swing of the joined plates loses little into mid
+Xhold0_2 bottom0_2 gate_n2 ph0 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xhold4_2 bottom4_2 gate_n2 ph4 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xload0_3 ph0 bottom0_3 cap_cmim w=8.915u l=8.915u $ 8 units, binary
+Xload4_3 ph4 bottom4_3 cap_cmim w=8.915u l=8.915u $ 8 units, binary
+Xswitch0_3 bottom0_3 band_n3 bottom4_3 vss sg13_lv_nmos w=24u l=0.13u ng=4 $ on-resistance far below the stage delay with the plates at mid-swing
+Xtie0_3 bottom0_3 band_n3 mid vss sg13_lv_nmos w=0.15u l=1u ng=1 $ weak, so the swing of the joined plates loses little into mid
+Xhold0_3 bottom0_3 gate_n3 ph0 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xhold4_3 bottom4_3 gate_n3 ph4 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xload1_0 ph1 bottom1_0 cap_cmim w=3.152u l=3.152u $ 1 unit, binary
+Xload5_0 ph5 bottom5_0 cap_cmim w=3.152u l=3.152u $ 1 unit, binary
+Xswitch1_0 bottom1_0 band_n0 bottom5_0 vss sg13_lv_nmos w=3u l=0.13u ng=1 $ on-resistance far below the stage delay with the plates at mid-swing
+Xtie1_0 bottom1_0 band_n0 mid vss sg13_lv_nmos w=0.15u l=1u ng=1 $ weak, so the swing of the joined plates loses little into mid
+Xhold1_0 bottom1_0 gate_n0 ph1 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xhold5_0 bottom5_0 gate_n0 ph5 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xload1_1 ph1 bottom1_1 cap_cmim w=4.458u l=4.458u $ 2 units, binary
+Xload5_1 ph5 bottom5_1 cap_cmim w=4.458u l=4.458u $ 2 units, binary
+Xswitch1_1 bottom1_1 band_n1 bottom5_1 vss sg13_lv_nmos w=6u l=0.13u ng=1 $ on-resistance far below the stage delay with the plates at mid-swing
+Xtie1_1 bottom1_1 band_n1 mid vss sg13_lv_nmos w=0.15u l=1u ng=1 $ weak, so the swing of the joined plates loses little into mid
+Xhold1_1 bottom1_1 gate_n1 ph1 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xhold5_1 bottom5_1 gate_n1 ph5 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xload1_2 ph1 bottom1_2 cap_cmim w=6.304u l=6.304u $ 4 units, binary
+Xload5_2 ph5 bottom5_2 cap_cmim w=6.304u l=6.304u $ 4 units, binary
+Xswitch1_2 bottom1_2 band_n2 bottom5_2 vss sg13_lv_nmos w=12u l=0.13u ng=2 $ on-resistance far below the stage delay with the plates at mid-swing
+Xtie1_2 bottom1_2 band_n2 mid vss sg13_lv_nmos w=0.15u l=1u ng=1 $ weak, so the swing of the joined plates loses little into mid
+Xhold1_2 bottom1_2 gate_n2 ph1 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xhold5_2 bottom5_2 gate_n2 ph5 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xload1_3 ph1 bottom1_3 cap_cmim w=8.915u l=8.915u $ 8 units, binary
+Xload5_3 ph5 bottom5_3 cap_cmim w=8.915u l=8.915u $ 8 units, binary
+Xswitch1_3 bottom1_3 band_n3 bottom5_3 vss sg13_lv_nmos w=24u l=0.13u ng=4 $ on-resistance far below the stage delay with the plates at mid-swing
+Xtie1_3 bottom1_3 band_n3 mid vss sg13_lv_nmos w=0.15u l=1u ng=1 $ weak, so the swing of the joined plates loses little into mid
+Xhold1_3 bottom1_3 gate_n3 ph1 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xhold5_3 bottom5_3 gate_n3 ph5 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xload2_0 ph2 bottom2_0 cap_cmim w=3.152u l=3.152u $ 1 unit, binary
+Xload6_0 ph6 bottom6_0 cap_cmim w=3.152u l=3.152u $ 1 unit, binary
+Xswitch2_0 bottom2_0 band_n0 bottom6_0 vss sg13_lv_nmos w=3u l=0.13u ng=1 $ on-resistance far below the stage delay with the plates at mid-swing
+Xtie2_0 bottom2_0 band_n0 mid vss sg13_lv_nmos w=0.15u l=1u ng=1 $ weak, so the swing of the joined plates loses little into mid
+Xhold2_0 bottom2_0 gate_n0 ph2 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xhold6_0 bottom6_0 gate_n0 ph6 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xload2_1 ph2 bottom2_1 cap_cmim w=4.458u l=4.458u $ 2 units, binary
+Xload6_1 ph6 bottom6_1 cap_cmim w=4.458u l=4.458u $ 2 units, binary
+Xswitch2_1 bottom2_1 band_n1 bottom6_1 vss sg13_lv_nmos w=6u l=0.13u ng=1 $ on-resistance far below the stage delay with the plates at mid-swing
+Xtie2_1 bottom2_1 band_n1 mid vss sg13_lv_nmos w=0.15u l=1u ng=1 $ weak, so the swing of the joined plates loses little into mid
+Xhold2_1 bottom2_1 gate_n1 ph2 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xhold6_1 bottom6_1 gate_n1 ph6 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xload2_2 ph2 bottom2_2 cap_cmim w=6.304u l=6.304u $ 4 units, binary
+Xload6_2 ph6 bottom6_2 cap_cmim w=6.304u l=6.304u $ 4 units, binary
+Xswitch2_2 bottom2_2 band_n2 bottom6_2 vss sg13_lv_nmos w=12u l=0.13u ng=2 $ on-resistance far below the stage delay with the plates at mid-swing
+Xtie2_2 bottom2_2 band_n2 mid vss sg13_lv_nmos w=0.15u l=1u ng=1 $ weak, so the swing of the joined plates loses little into mid
+Xhold2_2 bottom2_2 gate_n2 ph2 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xhold6_2 bottom6_2 gate_n2 ph6 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xload2_3 ph2 bottom2_3 cap_cmim w=8.915u l=8.915u $ 8 units, binary
+Xload6_3 ph6 bottom6_3 cap_cmim w=8.915u l=8.915u $ 8 units, binary
+Xswitch2_3 bottom2_3 band_n3 bottom6_3 vss sg13_lv_nmos w=24u l=0.13u ng=4 $ on-resistance far below the stage delay with the plates at mid-swing
+Xtie2_3 bottom2_3 band_n3 mid vss sg13_lv_nmos w=0.15u l=1u ng=1 $ weak, so the swing of the joined plates loses little into mid
+Xhold2_3 bottom2_3 gate_n3 ph2 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xhold6_3 bottom6_3 gate_n3 ph6 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xload3_0 ph3 bottom3_0 cap_cmim w=3.152u l=3.152u $ 1 unit, binary
+Xload7_0 ph7 bottom7_0 cap_cmim w=3.152u l=3.152u $ 1 unit, binary
+Xswitch3_0 bottom3_0 band_n0 bottom7_0 vss sg13_lv_nmos w=3u l=0.13u ng=1 $ on-resistance far below the stage delay with the plates at mid-swing
+Xtie3_0 bottom3_0 band_n0 mid vss sg13_lv_nmos w=0.15u l=1u ng=1 $ weak, so the swing of the joined plates loses little into mid
+Xhold3_0 bottom3_0 gate_n0 ph3 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xhold7_0 bottom7_0 gate_n0 ph7 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xload3_1 ph3 bottom3_1 cap_cmim w=4.458u l=4.458u $ 2 units, binary
+Xload7_1 ph7 bottom7_1 cap_cmim w=4.458u l=4.458u $ 2 units, binary
+Xswitch3_1 bottom3_1 band_n1 bottom7_1 vss sg13_lv_nmos w=6u l=0.13u ng=1 $ on-resistance far below the stage delay with the plates at mid-swing
+Xtie3_1 bottom3_1 band_n1 mid vss sg13_lv_nmos w=0.15u l=1u ng=1 $ weak, so the swing of the joined plates loses little into mid
+Xhold3_1 bottom3_1 gate_n1 ph3 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xhold7_1 bottom7_1 gate_n1 ph7 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xload3_2 ph3 bottom3_2 cap_cmim w=6.304u l=6.304u $ 4 units, binary
+Xload7_2 ph7 bottom7_2 cap_cmim w=6.304u l=6.304u $ 4 units, binary
+Xswitch3_2 bottom3_2 band_n2 bottom7_2 vss sg13_lv_nmos w=12u l=0.13u ng=2 $ on-resistance far below the stage delay with the plates at mid-swing
+Xtie3_2 bottom3_2 band_n2 mid vss sg13_lv_nmos w=0.15u l=1u ng=1 $ weak, so the swing of the joined plates loses little into mid
+Xhold3_2 bottom3_2 gate_n2 ph3 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xhold7_2 bottom7_2 gate_n2 ph7 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xload3_3 ph3 bottom3_3 cap_cmim w=8.915u l=8.915u $ 8 units, binary
+Xload7_3 ph7 bottom7_3 cap_cmim w=8.915u l=8.915u $ 8 units, binary
+Xswitch3_3 bottom3_3 band_n3 bottom7_3 vss sg13_lv_nmos w=24u l=0.13u ng=4 $ on-resistance far below the stage delay with the plates at mid-swing
+Xtie3_3 bottom3_3 band_n3 mid vss sg13_lv_nmos w=0.15u l=1u ng=1 $ weak, so the swing of the joined plates loses little into mid
+Xhold3_3 bottom3_3 gate_n3 ph3 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
+Xhold7_3 bottom7_3 gate_n3 ph7 ctl sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, yet strong enough to lift an open plate to the top of the swing
 .ends ring

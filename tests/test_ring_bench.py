@@ -1,0 +1,177 @@
+"""Ring bench plate margin on a stand-in ring"""
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "ring.sp"
+VDD = 1.2
+PASSES = 35
+PLATES = [(stage, bit) for stage in range(8) for bit in range(4)]
+
+CORNER_LIBRARIES = [
+    ("cornerMOSlv.lib", "mos_tt"),
+    ("cornerMOShv.lib", "mos_tt"),
+    ("cornerRES.lib", "res_typ"),
+    ("cornerCAP.lib", "cap_typ"),
+    ("cornerHBT.lib", "hbt_typ"),
+    ("cornerDIO.lib", "dio_tt"),
+]
+OSDI_MODELS = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+
+# Code selectors, 1 at exactly one code and 0 elsewhere
+BAND_PINS = [f"v(band{bit})/v(vdd)" for bit in range(4)]
+FINE_PINS = [f"v(fine{bit})/v(vdd)" for bit in range(7)]
+TOP_CODE = "*".join(BAND_PINS + FINE_PINS)
+BOTTOM_CODE = "*".join(f"(1-{pin})" for pin in BAND_PINS + FINE_PINS)
+MIDDLE_CODE = "*".join([BAND_PINS[3], *(f"(1-{pin})" for pin in BAND_PINS[:3]), FINE_PINS[6],
+                        *(f"(1-{pin})" for pin in FINE_PINS[:6])])
+
+
+def kit_folder():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set, so the kit's models can't be found"
+    folder = pathlib.Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    assert (folder / "models" / "cornerMOSlv.lib").is_file(), f"no SG13G2 models under {folder}"
+    return folder
+
+
+def header(kit):
+    """Typical-corner header, as signoff writes it for a bench run."""
+    options = tomllib.loads((ROOT / "benches" / "solver.toml").read_text())["spice"]["options"]
+    lines = ["* plain ngspice run at tt, 1.2 V, 27 C"]
+    lines += [f".lib {kit / 'models' / name} {section}" for name, section in CORNER_LIBRARIES]
+    lines += [f".include {kit / 'models' / 'sg13g2_bondpad.lib'}",
+              f".option seed=1 {options}",
+              ".temp 27",
+              f".param vdd={VDD}"]
+    return lines
+
+
+def stand_in(plates, clocked=True):
+    """A ring of ideal 400 MHz phases whose plates follow the given expressions."""
+    lines = [".subckt ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band0 band1 band2 band3",
+             "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 ctl i_ring vdd vss"]
+    for stage in range(8):
+        delay = stage * 312.5
+        lines.append(f"Vph{stage} ph{stage} vss pulse(0 {VDD} {delay}p 100p 100p 1.15n 2.5n)")
+    for (stage, bit), level in plates.items():
+        lines.append(f"Bplate{stage}_{bit} bottom{stage}_{bit} vss V = {level}")
+    lines += ["Rctl ctl vss 1k", "Rbias i_ring vdd 10k", ".ends ring", "",
+              ".subckt clkbuf inp inn clk clkb vdd vss"]
+    if clocked:
+        lines += ["Rclk inp clk 10", "Rclkb inn clkb 10"]
+    else:
+        lines += ["Rclk clk vss 10", "Rclkb clkb vss 10"]
+    lines.append(".ends clkbuf")
+    return "\n".join(lines) + "\n"
+
+
+def plates_with(*changes):
+    """Plates that swing 0.3 to 0.7 V with their phase, with a term added to some."""
+    plates = {(stage, bit): f"0.3+0.4*v(ph{stage})/v(vdd)" for stage, bit in PLATES}
+    for (stage, bit), term in changes:
+        plates[(stage, bit)] += f"+({term})"
+    return plates
+
+
+def run_bench(folder, cells_text):
+    """Run benches/ring.sp at tt on the stand-in cells, return ngspice's exit code and output."""
+    kit = kit_folder()
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on the path"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(cells_text)
+
+    # Load the kit's compiled models, one thread a run
+    spiceinit = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    spiceinit += [f"osdi {kit / 'osdi' / name}" for name in OSDI_MODELS]
+    (folder / ".spiceinit").write_text("\n".join(spiceinit) + "\n")
+
+    # Put the header and the stand-in under the bench's title line
+    title, body = BENCH.read_text().split("\n", 1)
+    deck = [title] + header(kit) + [f".include {folder / 'cells.spice'}", body]
+    (folder / "ring.sp").write_text("\n".join(deck))
+
+    print(f"running the ring bench in {folder}", flush=True)
+    result = subprocess.run([ngspice, "-b", "ring.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=900)
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    print(f"ngspice ended with {result.returncode} in {folder}", flush=True)
+    return result.returncode, output
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return values
+
+
+VARIANTS = {
+    # 45 mV above vss at the top code on a late plate, 80 mV under vdd at band 0 on an early one
+    "low_late": stand_in(plates_with(((5, 2), f"-0.255*{TOP_CODE}"),
+                                     ((2, 3), f"{VDD - 0.08 - 0.7}*{BOTTOM_CODE}"))),
+    # The same distances on the other rail and the other plate
+    "high_early": stand_in(plates_with(((2, 3), f"{VDD - 0.045 - 0.7}*{BOTTOM_CODE}"),
+                                       ((5, 2), f"-0.22*{TOP_CODE}"))),
+    # 30 mV below vss, at band 8 and fine code 64 only
+    "below_rail": stand_in(plates_with(((7, 0), f"-0.33*{MIDDLE_CODE}"))),
+    "missing": stand_in({plate: level for plate, level in plates_with().items() if plate != (7, 3)}),
+    "untimed": stand_in(plates_with(), clocked=False),
+}
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ring_bench")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(run_bench, folder / name, text) for name, text in VARIANTS.items()}
+        return {name: job.result() for name, job in jobs.items()}
+
+
+@pytest.mark.parametrize("name", ["low_late", "high_early"])
+def test_margin_takes_the_nearer_rail_of_the_worst_plate(runs, name):
+    code, output = runs[name]
+    values = figures(output)
+    print(f"{name}: plate_margin_mv = {values.get('plate_margin_mv')}")
+    assert code == 0, output[-2000:]
+    assert "plate_failures" not in values
+    assert values["plate_margin_mv"] == pytest.approx(45.0, abs=0.5)
+
+
+def test_margin_goes_negative_below_the_rail(runs):
+    code, output = runs["below_rail"]
+    values = figures(output)
+    print(f"below_rail: plate_margin_mv = {values.get('plate_margin_mv')}")
+    assert code == 0, output[-2000:]
+    assert values["plate_margin_mv"] == pytest.approx(-30.0, abs=0.5)
+
+
+def test_missing_plate_withholds_the_margin(runs):
+    _, output = runs["missing"]
+    values = figures(output)
+    print(f"missing: plate_failures = {values.get('plate_failures')}")
+    assert "plate_margin_mv" not in values
+    assert values["plate_failures"] == PASSES
+
+
+def test_untimed_runs_withhold_the_margin(runs):
+    _, output = runs["untimed"]
+    values = figures(output)
+    print(f"untimed: plate_failures = {values.get('plate_failures')}")
+    assert "plate_margin_mv" not in values
+    assert values["plate_failures"] == PASSES * len(PLATES)

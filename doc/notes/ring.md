@@ -6,15 +6,15 @@ The ring is four pseudo-differential stages of CMOS inverters whose PMOS sources
 
 The rail is fed by current only. A PMOS diode at `i_ring` carries the 50 µA that the bias block sinks, and wide mirror devices of the same unit copy it onto `ctl`: 452 units as the fixed base and a 7-bit binary DAC of 1 to 64 units behind PMOS switches. The ring settles at the rail voltage that passes this current, so the frequency rises with the fine code and with any current that the phase detector pushes into `ctl`.
 
-The band code switches MIM loads on every output, and a set bit removes its load by opening the NMOS switch under the bottom plate. The same bit turns on a weak PMOS (0.15 µm by 3 µm) from each of its open plates to vdd. The open plate then follows the ring swing between about 0.65 V and 1.6 V, so the switch junction stays reverse-biased. Because the hold device adds a small load of its own to every set bit, the plates are 1, 1.95, 3.8 and 7.65 units of 3.3 µm square instead of a binary set, which keeps the band steps even. Over the corners, the fine range of every band is between 3.5 and 9 of its own band steps.
+The band code switches MIM loads on every output, and a set bit removes its load. The loads are binary, 1, 2, 4 and 8 units of 3.152 µm square. Each bit has one NMOS switch per stage, which joins the bottom plates of the loads on ph(k) and ph(k+4). Because the two outputs move in opposite directions, the joined plates carry only a common-mode ripple, and each output sees its whole load. A weak NMOS (0.15 µm by 1 µm) ties each joined pair to `mid`, a diode level of 0.27 to 0.43 V over the corners that an 8-unit mirror from `i_ring` feeds, and the joined plates swing by about ±0.2 V around it. A set bit turns its switch off and turns on a weak PMOS (0.15 µm by 1 µm) from each open plate to its own output, so the open plate follows that output from a few tens of mV above vss to the top of the swing. The hold gates are driven by inverters on `ctl`, and the hold wells sit on `ctl`, so an off hold sees little more than ctl across any pair. Over the corners, the fine range of every band is between 3.3 and 8.2 of its own band steps.
 
-Note that the open plate rises about 0.36 V above vdd at the peak of its swing. The off switch and the hold device then see up to 1.5 V between drain and gate at ss and about 1.6 V at ff, which the layout review must check against the device ratings.
+Every band plate stays between the rails at every code that the bench runs, at both temperature ends of every corner (plate_margin_mv in the results below). The least margins, 15 mV at tt and 23 mV at ff, both at 105 °C and band 11, are read in passes where open plates are still settling from the operating point. At tt, 105 °C, band 11 and fine code 127 the open plates of bit 3 read 15.2 mV above vss from 8 ns to 18 ns and 38.3 mV from 35 ns to 60 ns (a 60 ns run of the bench circuit in ngspice, schematic). Note that the outputs themselves dip 16 to 22 mV below vss at the start of each rising edge, through the gate-drain capacitance of the delay inverters, and that the ripple of the joined plates moves the switch gates by up to 12 mV beyond the rails. No junction conducts at these levels. A check of every terminal pair of every ring device (ngspice on the bench circuit, schematic, from 10 ns to 30 ns) at ff and −40 °C (bands 0, 8 and 15), ff and 105 °C (band 12), ss and −40 °C (band 0) and ss and 105 °C (band 11) read at most 1.269 V at ff with its 1.26 V supply and 1.152 V at ss with 1.14 V, both on a band inverter output, well under the 1.6 V of the lv model card. The bench starts every code from its operating point, so the path of the plates through a band change while the ring runs was not simulated.
 
 Each clock buffer couples ph(k) and ph(k+4) through MIM capacitors onto two inverter chains. A diode-connected replica of the first inverter holds both coupled nodes at the trip point through long, weakly conducting transistors, so the crossings sit at the middle of the ring swing whatever the corner. A weak cross-coupled pair after the first stage pulls the two chains together, and the last stage drives the clock loads rail to rail.
 
 ## Testbench
 
-`benches/ring.sp` runs the ring, the four buffers, the clock devices of one sampler per clock (its tail switch and four precharge devices, see Bench cost below) and stand-ins for the flop and wire loads. It measures every band at fine codes 0 and 127, each in a transient of 6 ns settling and two to three periods of buffered clock, and then band 8 at fine code 64 with 0 and ±10 µA into `ctl`. You run it with
+`benches/ring.sp` runs the ring, the four buffers, the clock devices of one sampler per clock (its tail switch and four precharge devices, see Bench cost below) and stand-ins for the flop and wire loads. It measures every band at fine codes 0 and 127, each in a transient of 6 ns settling and two to three periods of buffered clock, and then band 8 at fine code 64 with 0 and ±10 µA into `ctl`. In the measuring window of every pass it also reads the lowest and highest level of all 32 band plates. You run it with
 
     signoff sim signoff/rx.toml ring --corner tt
 
@@ -29,13 +29,17 @@ which covers −40 and 105 °C at that corner. The deck carries no solver option
 | f_mid_mhz, v_ctl, i_ring_ma, i_clkbuf_ma | band 8, fine code 64 |
 | ctl_gain_mhz_per_ua | frequency change per µA pushed into ctl, from ±10 µA |
 | duty_pct, clkb_skew_ps, phase_error_ps | ck0 duty cycle, ck4 falling edge against ck0 rising edge, worst phase spacing error of ck1 to ck7 |
-| plate_low_v | lowest level of the four open bottom plates on ph0 at band 15, fine code 127 |
+| plate_margin_mv | least distance of any band plate from the nearer rail, min(V, vdd − V), over the windows of all 35 passes |
 
 A measure that fails sets f_low_mhz to 10000, f_high_mhz to 0, overlap_min_mhz to −1000 and fine_range_min_band_steps to −1, so that all four rows fail together. A band step that does not rise also sets the fine range to −1.
 
-Each temperature point takes about 2.6 CPU minutes of ngspice at tt and 2.9 at ff, from the runs below (5.2 and 5.8 CPU minutes for both points). On a busy machine the tt point at −40 °C took 4.2 CPU minutes with 50 ps band steps, against 3.1 minutes for the earlier bench with 3 ns of settling and no hold devices, run beside it.
+A plate is counted only in a pass whose clock was timed and only when both of its measures succeeded. Unless all 32 plates of all 35 passes were counted, the bench prints plate_failures, the number that were not, in place of plate_margin_mv, so the row `ring_plate_margin` fails for want of its figure. `tests/test_ring_bench.py` runs the bench on a stand-in ring whose plates have known levels: 45 mV from vss on one plate at band 15 and fine code 127 and 80 mV from vdd on another at band 0, the same distances on the opposite rails and plates, a plate 30 mV below vss at band 8, a missing plate, and a clock that never toggles.
+
+Each temperature point takes about 3 to 4.5 CPU minutes of ngspice on a busy machine. `signoff sim signoff/rx.toml ring --corner ss` and `--corner ff` each took 3 minutes for their two points side by side, and `--corner tt` took 4.4 minutes beside a third ngspice run.
 
 ## Bench cost
+
+The figures of this section were taken on the ring as it was before its band loads were rebuilt (see Design failures and fixes), and they were not run again.
 
 The bench first loaded every clock with a whole sampler on held inputs. It cost 419 CPU s at tt and −40 °C (`signoff sim signoff/rx.toml ring --corner tt --at temp=-40` on an idle machine), about 42 CPU minutes for the six temperature points of a sign-off run, where they ran beside the lane's block measurement. The samplers' clock devices (the 3 µm tail switch and the four 0.6 µm precharge devices that the clock pin drives) now stand in for them, as in the model bench's ring table. The same deck with the stand-ins, run in ngspice at tt and −40 °C, took 222 CPU s and read:
 
@@ -66,22 +70,22 @@ The largest move, 0.13% at the top of band 15, is the kickback of a deciding sam
 
 ## Results
 
-Every point below is on the schematic, with the samplers' clock devices as loads, from the ring bench of the whole CI run of the README (`signoff run signoff/rx.toml`, the same decks as `signoff sim signoff/rx.toml ring --corner C --at temp=T`). Band 8 at fine code 64 gives the middle figures.
+Every point below is on the schematic, with the samplers' clock devices as loads, from `signoff sim signoff/rx.toml ring --corner tt`, then `--corner ss` and `--corner ff`, each of which runs both temperature ends. Band 8 at fine code 64 gives the middle figures.
 
-| Corner | Temperature | f_low_mhz | f_high_mhz | overlap_min_mhz | Fine range in band steps | f_mid_mhz | v_ctl | ctl_gain_mhz_per_ua | i_ring_ma | i_clkbuf_ma | duty_pct | plate_low_v |
+| Corner | Temperature | f_low_mhz | f_high_mhz | overlap_min_mhz | Fine range in band steps | plate_margin_mv | f_mid_mhz | v_ctl | ctl_gain_mhz_per_ua | i_ring_ma | i_clkbuf_ma | duty_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | −40 °C | 256.3 | 566.0 | 52.8 | 3.82 | 378.1 | 0.823 V | 0.283 | 1.14 | 0.40 | 50.1 | 0.75 V |
-| tt | 105 °C | 275.3 | 600.8 | 52.6 | 3.83 | 403.8 | 0.771 V | 0.280 | 1.15 | 0.45 | 50.1 | 0.80 V |
-| ss | −40 °C | 208.6 | 485.6 | 42.0 | 3.62 | 313.0 | 0.876 V | 0.256 | 1.05 | 0.30 | 50.2 | 0.66 V |
-| ss | 105 °C | 226.6 | 518.9 | 41.9 | 3.49 | 337.9 | 0.835 V | 0.253 | 1.07 | 0.34 | 50.1 | 0.71 V |
-| ff | −40 °C | 301.3 | 638.2 | 63.7 | 4.11 | 436.9 | 0.764 V | 0.313 | 1.19 | 0.54 | 50.0 | 0.85 V |
-| ff | 105 °C | 323.4 | 669.8 | 62.4 | 4.06 | 465.3 | 0.704 V | 0.306 | 1.19 | 0.62 | 50.0 | 0.88 V |
+| tt | −40 °C | 245.2 | 566.0 | 52.2 | 3.84 | 42.8 | 370.7 | 0.819 V | 0.285 | 1.16 | 0.40 | 50.2 |
+| tt | 105 °C | 269.0 | 597.7 | 53.3 | 3.77 | 15.2 | 399.7 | 0.769 V | 0.282 | 1.17 | 0.45 | 50.1 |
+| ss | −40 °C | 195.4 | 486.5 | 41.5 | 3.39 | 39.1 | 304.1 | 0.870 V | 0.255 | 1.07 | 0.30 | 50.4 |
+| ss | 105 °C | 217.6 | 516.5 | 42.2 | 3.36 | 33.2 | 331.7 | 0.831 V | 0.254 | 1.09 | 0.33 | 50.1 |
+| ff | −40 °C | 292.3 | 637.7 | 63.8 | 4.29 | 45.4 | 430.8 | 0.761 V | 0.304 | 1.21 | 0.53 | 50.1 |
+| ff | 105 °C | 319.8 | 664.8 | 63.7 | 4.12 | 22.7 | 462.9 | 0.703 V | 0.316 | 1.20 | 0.63 | 50.0 |
 
-The rows `ring_low`, `ring_high` and `ring_overlap` and the fine range of at least 3 band steps hold at both temperature ends of every corner.
+The rows `ring_low`, `ring_high`, `ring_overlap`, `ring_fine_range` and `ring_plate_margin` hold at both temperature ends of every corner. The table reaches 5% below 340 MHz (323 MHz) and 5% above 460 MHz (483 MHz) at every point, and the bands are monotonic with overlap. The bench reads its points a few periods after 6 ns, while the plates are still settling. In runs of the bench circuit at ss and −40 °C (ngspice, schematic), the top band read 485.8 MHz from 8 ns and 485.4 MHz from 75 ns to 100 ns, and band 0 read 195.4 MHz from 8 ns and 194.1 MHz from 275 ns to 300 ns.
 
 ## Crossed corners
 
-The crossed corners of `benches/crossings.toml` are run outside CI with `signoff sim benches/crossings.toml ring --corner C`, again at −40 and 105 °C. The figures below are on the schematic, from the bench with whole samplers, before the clock devices stood in for them; they were not run again. `ss_cold` builds the same decks as ss at both temperature ends and gives the same figures.
+The crossed corners of `benches/crossings.toml` are run outside CI with `signoff sim benches/crossings.toml ring --corner C`, again at −40 and 105 °C. The figures below are on the schematic, from the bench with whole samplers, before the clock devices stood in for them; they were not run again, and they were taken on the ring as it was before its band loads were rebuilt. Its plate_low_v column is the lowest level of the open plates of ph0 at band 15 and fine code 127, which that ring held near vdd. `ss_cold` builds the same decks as ss at both temperature ends and gives the same figures.
 
 | Corner | Temperature | f_low_mhz | f_high_mhz | overlap_min_mhz | Fine range in band steps | plate_low_v |
 |---|---|---|---|---|---|---|
@@ -98,7 +102,7 @@ Every crossed corner meets the ring rows and a fine range of 3 band steps. At `f
 
 ## Integration method
 
-Every deck integrates with the options of `benches/solver.toml` (gear, maxord 2, reltol 3e-3). An early trapezoidal run of this bench stopped with a time step too small on a buffer output during start-up at ff and −40 °C, and gear was chosen for that reason. Trapezoidal steps with a 40 ps maximum were tried again at ff and −40 °C on the present ring, in copies of the decks (schematic).
+Every deck integrates with the options of `benches/solver.toml` (gear, maxord 2, reltol 3e-3). An early trapezoidal run of this bench stopped with a time step too small on a buffer output during start-up at ff and −40 °C, and gear was chosen for that reason. Trapezoidal steps with a 40 ps maximum were tried again at ff and −40 °C on the ring as it was before its band loads were rebuilt, in copies of the decks (schematic).
 
 | Deck | Method and step | Points | Stopped | CPU time | Newton iterations | Frequency against the reference |
 |---|---|---|---|---|---|---|
@@ -134,3 +138,28 @@ The first hold devices were 1 µm long. Their loss slowed the ring by a fixed am
 The bench first measured from 3 ns after the kick. The first periods run up to 1.2% fast while `ctl` settles, so the top band read 0.4% to 0.55% above its settled frequency at ss. The bench now settles for 6 ns. With 50 ps steps the top band at ss then read within 0.07% of a 100 ns run at the same step (485.4 against 485.8 MHz at −40 °C, 518.4 against 518.1 MHz at 105 °C).
 
 At `ff_slow_passives` and 105 °C, the point at band 12, fine code 0 stopped with a time step too small on `i_ring` at 2.85 ns, while gear stepped at 50 ps. The same point runs at 40 ps or 20 ps, with reltol 1e-3 or with the trapezoidal rule, and lands within 0.5% on each. The band points now step at 40 ps, and the bench runs at every corner.
+
+With a band bit set, the hold device kept the open plate near vdd, and the ring swing coupled through the MIM lifted the plate about 0.36 V above vdd. At ff, 1.26 V, −40 °C, band 15 and fine code 127 the open plates peaked at 1.583 V, 17 mV under the 1.6 V that the lv model card gives for every terminal pair, and the off switch and the hold device saw this on every cycle. SWSOA is 0 in the card, so ngspice gives no warning. Taking the hold's source from its own output instead of vdd keeps an open plate inside the rails (0.039 V to 0.76 V in that case), and the top band there fell from 638.2 to 629.0 MHz. A plate switched to vss, however, is pulled below vss through its switch on every edge. With the plate measure of the present bench, a copy of the decks read plate_margin_mv of −17.8 mV at ff and −26.2 mV at ss with that change, and −310.6 mV at ff with the old ring, all at −40 °C (ngspice, schematic). Each bit now joins the bottom plates of a stage's two outputs, as the Design section describes. The top band moved as follows, before from the whole CI run that this note gave earlier (`signoff run signoff/rx.toml`) and after from the results above, both on the schematic.
+
+| Corner | Temperature | f_high_mhz before | f_high_mhz after |
+|---|---|---|---|
+| tt | −40 °C | 566.0 | 566.0 |
+| tt | 105 °C | 600.8 | 597.7 |
+| ss | −40 °C | 485.6 | 486.5 |
+| ss | 105 °C | 518.9 | 516.5 |
+| ff | −40 °C | 638.2 | 637.7 |
+| ff | 105 °C | 669.8 | 664.8 |
+
+Band 0 is now 1.1% to 6.3% lower (208.6 to 195.4 MHz at ss and −40 °C, 323.4 to 319.8 MHz at ff and 105 °C), because a joined pair loads its outputs a little more than a plate switched to vss.
+
+With the open-plate holds left on while their bit was clear, the holds charged the joined plates toward the top of the swing, to 0.69 V at ss and −40 °C, where the switch has little gate drive left. Band 0 then rose from 193.5 to 225.1 MHz over 500 ns (ngspice, schematic). The holds are now off while their bit is clear, and a weak tie to `mid` sets the level of every joined pair.
+
+`mid` was first fed with one mirror unit (2.3 µA). After the start the joined plates sit about 0.1 V below `mid`, and one unit took about 300 ns to bring them up, while band 0 at ss and −40 °C fell by 0.5%. Stronger ties (0.3 µm by 0.5 µm and 1 µm by 0.5 µm) settled no faster and raised band 0 by 1.6% and 5%. With 8 units the joined plates settle within about 60 ns.
+
+With the holds 3 µm long, the open plates of bit 3 at ss, 105 °C, band 8 and fine code 127 sat only 13.5 mV above vss, because the weak hold could not lift the top of the plate to the top of the swing. At 1 µm the least margin there is about 33 mV. The stronger hold also lets an open plate follow its output more closely, which raised the top band at ss by 2%, and the fixed load went back from 4.66 µm to 5 µm square to take that back.
+
+The hold gates were first driven by band_n, which sits at vdd while the bit is clear. Because the outputs dip about 20 mV below vss on every rising edge, an off hold then saw up to vdd + 20 mV between gate and source. The hold gates now come from inverters on `ctl`.
+
+The ripple of the joined plates couples into the switch gates. With the band inverters at 1 µm and 2 µm, band_n rose 19 mV above vdd at ff, −40 °C and band 0. The inverters are now four times as wide, which leaves 9 mV there and 12 mV at ss, −40 °C and band 0.
+
+With binary loads, bits 1 to 3 weigh 2.04, 4.23 and 8.64 times bit 0 at ss, so the top band, whose step is bit 0, sets the least fine range there. Adding 0.08 units to every load gave binary steps at ss but a fine range of 3.13 band steps at ss and 105 °C, against 3.36 with binary loads, so the binary loads were kept.
