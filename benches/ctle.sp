@@ -49,7 +49,8 @@ Rboost1 code1 boost1 100
 Rboost2 code2 boost2 100
 
 * Equalize
-Xdut ctle_inp ctle_inn outp outn boost0 boost1 boost2 i_ctle1 i_ctle2 vdd_ctle 0 ctle
+Xdut ctle_inp ctle_inn outp outn boost0 boost1 boost2 i_ctle1 i_ctle2
++ midp midn tail1p tail1n tail2p tail2n vdd_ctle 0 ctle
 
 * Hold the sampler clocks as at one instant
 * Four samplers are in evaluate and four in reset at any time in the lane, so the load is taken half and half.
@@ -92,8 +93,8 @@ Xwiren outn 0 cparasitic c=30f
 
 * Replicate one finger of each tail
 * Device names inside the CTLE change once it is extracted, so the saturation voltage is read from these
-* copies, biased at the gate and drain voltages of the tails. Their length and finger width must follow
-* the tails in cells/ctle.spice.
+* copies, biased at the gate voltages and the tail-drain pins. Their length and finger width must follow
+* the tails in cells/ctle.spice. Each tail has 160 fingers, so the four replicas carry 1/160 of the CTLE supply.
 Vrepg1 repg1 0 0
 Vrepg2 repg2 0 0
 Vrepd1p repd1p 0 0
@@ -114,7 +115,7 @@ reset
 op
 let supply_ma = -i(vctle)*1000
 let out_cm_v = (v(outp)+v(outn))/2
-let mid_cm_v = (v(xdut.midp)+v(xdut.midn))/2
+let mid_cm_v = (v(midp)+v(midn))/2
 let in_cm_v = (v(ctle_inp)+v(ctle_inn))/2
 echo "supply_ma = $&supply_ma"
 echo "out_cm_v = $&out_cm_v"
@@ -122,12 +123,13 @@ echo "mid_cm_v = $&mid_cm_v"
 echo "in_cm_v = $&in_cm_v"
 
 * Sweep the boost codes
+* Every worst case starts from a failing value and is printed only once all eight codes were judged.
 setplot const
-let step_min = 1e3
+let boost_judged = 0
+let margin_judged = 0
+let step_min = -1e3
 let boost_last = -1e3
-let margin_min = 1e3
-let boost_failures = 0
-let margin_failures = 0
+let margin_min = -1e3
 let compression_c3 = -1
 foreach code 0 1 2 3 4 5 6 7
   echo "Running boost code $code"
@@ -139,41 +141,62 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam bit2=$&b2
   reset
 
-  * Bias the replicas at the tails' operating point
+  * Read the tails' bias at the CTLE pins
+  * Each value is set to a failing one first, because a probe that does not exist leaves a vector as it was.
+  destroy all
   op
+  let vgate1 = -1
+  let vgate2 = -1
+  let vtail1p = -1
+  let vtail1n = -1
+  let vtail2p = -1
+  let vtail2n = -1
+  let supply = -1
   let vgate1 = v(i_ctle1)
   let vgate2 = v(i_ctle2)
-  let vtail1p = v(xdut.xstage1.srcp)
-  let vtail1n = v(xdut.xstage1.srcn)
-  let vtail2p = v(xdut.xstage2.srcp)
-  let vtail2n = v(xdut.xstage2.srcn)
+  let vtail1p = v(tail1p)
+  let vtail1n = v(tail1n)
+  let vtail2p = v(tail2p)
+  let vtail2n = v(tail2n)
+  let supply = -i(vctle)
   set op_vgate1 = "$&vgate1"
   set op_vgate2 = "$&vgate2"
   set op_vtail1p = "$&vtail1p"
   set op_vtail1n = "$&vtail1n"
   set op_vtail2p = "$&vtail2p"
   set op_vtail2n = "$&vtail2n"
+  set op_supply = "$&supply"
+
+  * Bias the replicas there
   alter vrepg1 dc = $op_vgate1
   alter vrepg2 dc = $op_vgate2
   alter vrepd1p dc = $op_vtail1p
   alter vrepd1n dc = $op_vtail1n
   alter vrepd2p dc = $op_vtail2p
   alter vrepd2n dc = $op_vtail2n
+  destroy all
   op
+  let copy_error = 1e3
+  let replica_current = -1
+  let vdsat1p = -1
+  let vdsat1n = -1
+  let vdsat2p = -1
+  let vdsat2n = -1
   let vgate1 = $op_vgate1
   let vgate2 = $op_vgate2
   let vtail1p = $op_vtail1p
   let vtail1n = $op_vtail1n
   let vtail2p = $op_vtail2p
   let vtail2n = $op_vtail2n
-
-  * Take each tail's headroom above its saturation voltage
-  * A replica away from its tail's bias means the copy did not take, so its margin is not trusted.
+  let supply = $op_supply
+  let copy_error = abs(v(repd1p)-vtail1p) + abs(v(repd1n)-vtail1n) + abs(v(repd2p)-vtail2p) + abs(v(repd2n)-vtail2n) + abs(v(repg1)-vgate1) + abs(v(repg2)-vgate2)
+  let replica_current = -(i(vrepd1p) + i(vrepd1n) + i(vrepd2p) + i(vrepd2n))*160
   let vdsat1p = @n.xrep1p.nsg13_lv_nmos[vdss]
   let vdsat1n = @n.xrep1n.nsg13_lv_nmos[vdss]
   let vdsat2p = @n.xrep2p.nsg13_lv_nmos[vdss]
   let vdsat2n = @n.xrep2n.nsg13_lv_nmos[vdss]
-  let copy_error = abs(v(repd1p)-vtail1p) + abs(v(repd1n)-vtail1n) + abs(v(repd2p)-vtail2p) + abs(v(repd2n)-vtail2n) + abs(v(repg1)-vgate1) + abs(v(repg2)-vgate2)
+
+  * Take each tail's headroom above its saturation voltage
   let margin1p = (vtail1p - vdsat1p)*1000
   let margin1n = (vtail1n - vdsat1n)*1000
   let margin2p = (vtail2p - vdsat2p)*1000
@@ -188,17 +211,37 @@ foreach code 0 1 2 3 4 5 6 7
   if margin2n lt margin
     let margin = margin2n
   end
+
+  * Judge the probes before the margin
+  * A pin that is not its tail's drain puts a replica at another bias, so the replicas no longer carry
+  * the supply current. They agree within 1e-5 at every corner, and tails 0.1 um longer than the
+  * replicas already differ by 2%.
+  let current_error = abs(replica_current/supply - 1)
+  echo "replica_current_error_c$code = $&current_error"
   let vdsat_ok = (vdsat1p gt 0) & (vdsat1n gt 0) & (vdsat2p gt 0) & (vdsat2n gt 0)
-  let gate_ok = (vgate1 gt 0) & (vgate2 gt 0)
-  if (copy_error gt 1e-6) | (vdsat_ok eq 0) | (gate_ok eq 0)
-    echo "boost code $code: the tail replicas did not take the tails' bias"
-    let const.margin_failures = const.margin_failures + 1
+  let bias_ok = (vgate1 gt 0) & (vgate2 gt 0) & (supply gt 0) & (replica_current gt 0)
+  let judged = 0
+  if (copy_error gt 1e-6) | (vdsat_ok eq 0) | (bias_ok eq 0)
+    echo "boost code $code: the tail replicas did not take the bias of the tail pins"
   else
-    echo "tail_margin_mv_c$code = $&margin"
-    if margin lt const.margin_min
-      let const.margin_min = margin
+    if current_error gt 1e-3
+      echo "boost code $code: the replicas carry $&replica_current A for a supply of $&supply A, so a tail pin is not its drain"
+    else
+      let judged = 1
     end
   end
+
+  * Stop the sweep on a failed probe
+  * The netlist is then not the CTLE that the bench was written for, so no figure is printed.
+  if judged eq 0
+    echo "boost code $code: tail probes failed, the sweep stops"
+    break
+  end
+  echo "tail_margin_mv_c$code = $&margin"
+  if (const.margin_judged eq 0) | (margin lt const.margin_min)
+    let const.margin_min = margin
+  end
+  let const.margin_judged = const.margin_judged + 1
 
   * Measure gain from the CTLE pins, with sentinels that a failed measure leaves behind
   ac dec 50 1e6 2e10
@@ -215,7 +258,6 @@ foreach code 0 1 2 3 4 5 6 7
   let bad = (gain_dc gt 1e8) + (gain_800 lt -1e8) + (freq_peak lt 0) + (cin_800 lt -1)
   if bad gt 0
     echo "boost code $code: a gain measure failed"
-    let const.boost_failures = const.boost_failures + 1
   end
 
   * Report the gain of this code
@@ -226,11 +268,16 @@ foreach code 0 1 2 3 4 5 6 7
   echo "boost_db_c$code = $&boost"
   echo "peak_ghz_c$code = $&peak_ghz"
   echo "input_cap_ff_c$code = $&cin_ff"
-  let rise = boost - const.boost_last
-  if rise lt const.step_min
-    let const.step_min = rise
+  if bad eq 0
+    let rise = boost - const.boost_last
+    if $code gt 0
+      if (const.boost_judged eq 1) | (rise lt const.step_min)
+        let const.step_min = rise
+      end
+    end
+    let const.boost_last = boost
+    let const.boost_judged = const.boost_judged + 1
   end
-  let const.boost_last = boost
 
   * Drive the pins in common mode at the lane's code
   if $code eq 3
@@ -297,16 +344,18 @@ let boost_top = const.boost_last
 let step_min = const.step_min
 let margin_min = const.margin_min
 let compression_c3 = const.compression_c3
-if const.boost_failures eq 0
+let boost_judged = const.boost_judged
+let margin_judged = const.margin_judged
+if boost_judged eq 8
   echo "boost_db = $&boost_top"
   echo "boost_step_min_db = $&step_min"
 else
-  echo "boost_db and boost_step_min_db withheld after failed measures"
+  echo "boost_db and boost_step_min_db withheld, $&boost_judged of 8 codes judged"
 end
-if const.margin_failures eq 0
+if margin_judged eq 8
   echo "tail_margin_min_mv = $&margin_min"
 else
-  echo "tail_margin_min_mv withheld after failed replicas"
+  echo "tail_margin_min_mv withheld, $&margin_judged of 8 codes judged"
 end
 if compression_c3 gt 0
   echo "compression_1db_mvpp = $&compression_c3"

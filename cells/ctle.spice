@@ -1,6 +1,6 @@
 * Two-stage CTLE
 
-.subckt ctle_stage inp inn outp outn sw0 sw1 sw2 iref vdd vss
+.subckt ctle_stage inp inn outp outn srcp srcn sw0 sw1 sw2 iref vdd vss
 
 * Load the outputs
 * 297 ohm holds the output common mode near 0.84 V at ss, where the second stage's tails need it
@@ -15,14 +15,18 @@ Xinn outp inn srcn vss sg13_lv_nmos w=64u l=0.13u ng=16 $ wide for low vgs, kept
 * Mirror the split tails
 * The tails are wide for a low saturation voltage (0.18 V at ss), which leaves them about 70 mV of headroom there.
 * They carry 0.91 mA a side at ss and 1.08 mA at ff, because the reference and the drain voltage move with the corner.
-* The 1.6 um finger and 0.5 um length are copied by the replicas in benches/ctle.sp.
+* The 1.6 um finger, 0.5 um length and 160 fingers are copied by the replicas in benches/ctle.sp,
+* which stops when the replicas' current differs from the CTLE supply.
 Xdiode iref iref vss vss sg13_lv_nmos w=12.8u l=0.5u ng=8 $ one twentieth of a tail
 Xtailp srcp iref vss vss sg13_lv_nmos w=256u l=0.5u ng=160 $ 20 times the diode, 1 mA a side at low overdrive
 Xtailn srcn iref vss vss sg13_lv_nmos w=256u l=0.5u ng=160 $ 20 times the diode, 1 mA a side at low overdrive
 
 * Bridge the sources with the zero capacitor
-* 1.8 pF puts the zero near 200 MHz at the top code, so the response peaks at 1.1 to 1.5 GHz
-Xcdeg srcp srcn cap_cmim w=34.6u l=34.6u $ 1.8 pF, zero near 200 MHz at the top code
+* 1.8 pF puts the zero near 200 MHz at the top code, so the response peaks at 1.1 to 1.5 GHz.
+* It is split into two halves with opposite plates on each source, so that both sources carry
+* the same bottom-plate capacitance once drawn.
+Xcdegp srcp srcn cap_cmim w=24.45u l=24.45u $ 0.9 pF with its fringe, half the zero capacitor
+Xcdegn srcn srcp cap_cmim w=24.45u l=24.45u $ 0.9 pF with its fringe, half the zero capacitor
 
 * Bridge the sources with the degeneration resistor
 * Every segment is a series string of one 56 ohm unit, so the binary weights hold despite the head resistance
@@ -43,7 +47,8 @@ Xsw2 seg2 sw2 srcn vss sg13_lv_nmos w=10u l=0.13u ng=2 $ about half of its four-
 
 .ends ctle_stage
 
-.subckt ctle inp inn outp outn boost0 boost1 boost2 i_ctle1 i_ctle2 vdd vss
+.subckt ctle inp inn outp outn boost0 boost1 boost2 i_ctle1 i_ctle2
++ midp midn tail1p tail1n tail2p tail2n vdd vss
 
 * Invert the boost code
 * A set bit opens its bypass switch and adds its segment
@@ -55,8 +60,10 @@ Xinv2p sw2 boost2 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos, static cod
 Xinv2n sw2 boost2 vss vss sg13_lv_nmos w=0.5u l=0.13u $ small, the switch gates are static
 
 * Cascade two equal stages
-Xstage1 inp inn midp midn sw0 sw1 sw2 i_ctle1 vdd vss ctle_stage
-Xstage2 midp midn outp outn sw0 sw1 sw2 i_ctle2 vdd vss ctle_stage
+* The interstage nets and the tail drains are pins, so that a testbench can still reach them
+* once the extraction has renamed every inner instance and net. Leave them open in the lane.
+Xstage1 inp inn midp midn tail1p tail1n sw0 sw1 sw2 i_ctle1 vdd vss ctle_stage
+Xstage2 midp midn outp outn tail2p tail2n sw0 sw1 sw2 i_ctle2 vdd vss ctle_stage
 
 * Load the interstage route
 Xwirep midp vss cparasitic c=10f $ interstage route, about 60 um

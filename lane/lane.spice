@@ -15,7 +15,8 @@ xterm inp inn vcm vdd vss rx_term
 xbias ibias i_ctle1 i_ctle2 i_ring i_prop vdd vss bias
 
 * equalizer
-xctle inp inn slp sln boost0 boost1 boost2 i_ctle1 i_ctle2 vdd vss ctle
+xctle inp inn slp sln boost0 boost1 boost2 i_ctle1 i_ctle2
++ midp midn tail1p tail1n tail2p tail2n vdd vss ctle
 
 * data samplers on ck0 ck2 ck4 ck6
 xsd0 slp sln ck0 d0 d0b vdd vss sampler

@@ -1,0 +1,174 @@
+"""CTLE bench probes on a renamed netlist"""
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "ctle.sp"
+CONTEXT_CELLS = ("bias", "rx_pad", "rx_term", "sampler")
+CODES = range(8)
+
+CORNER_LIBRARIES = [
+    ("cornerMOSlv.lib", "mos_tt"),
+    ("cornerMOShv.lib", "mos_tt"),
+    ("cornerRES.lib", "res_typ"),
+    ("cornerCAP.lib", "cap_typ"),
+    ("cornerHBT.lib", "hbt_typ"),
+    ("cornerDIO.lib", "dio_tt"),
+]
+OSDI_MODELS = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+
+# Stand-ins for the names that an extraction gives the stage instances
+RENAMED_STAGES = {"Xstage1": "Xextracted_17", "Xstage2": "Xextracted_42"}
+
+
+def kit_folder():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set, so the kit's models can't be found"
+    folder = pathlib.Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    assert (folder / "models" / "cornerMOSlv.lib").is_file(), f"no SG13G2 models under {folder}"
+    return folder
+
+
+def header(kit):
+    """Typical-corner header, as signoff writes it for a bench run."""
+    options = tomllib.loads((ROOT / "benches" / "solver.toml").read_text())["spice"]["options"]
+    lines = ["* plain ngspice run at tt, 1.2 V, 27 C"]
+    lines += [f".lib {kit / 'models' / name} {section}" for name, section in CORNER_LIBRARIES]
+    lines += [f".include {kit / 'models' / 'sg13g2_bondpad.lib'}",
+              f".option seed=1 {options}",
+              ".temp 27",
+              ".param vdd=1.2"]
+    return lines
+
+
+def rename_stages(text):
+    for old, new in RENAMED_STAGES.items():
+        text, count = re.subn(rf"^{old}\b", new, text, flags=re.M)
+        assert count == 1, f"cells/ctle.spice places {old} {count} times"
+    return text
+
+
+def cut_tail_pins(text):
+    """Wire the stages' sources to inner nets, leaving the tail-drain pins open."""
+    for stage in RENAMED_STAGES.values():
+        pattern = rf"^({stage}(?:\s+\S+){{4}})\s+(tail\dp)\s+(tail\dn)\b"
+        text, count = re.subn(pattern, r"\1 \2_inner \3_inner", text, flags=re.M)
+        assert count == 1, f"{stage} does not take the tail pins after its four signal nets"
+    return text
+
+
+def lengthen_tails(text):
+    """Lengthen the tails and their diode without changing the bench's replicas."""
+    text, count = re.subn(r"^(X(?:tailp|tailn|diode)\s.*\sl=)0\.5u\b", r"\g<1>0.6u", text, flags=re.M)
+    assert count == 3, f"cells/ctle.spice has {count} tail and diode lines at 0.5 um"
+    return text
+
+
+def run_bench(folder, ctle_text):
+    """Run benches/ctle.sp at tt with the given CTLE netlist, return ngspice's output."""
+    kit = kit_folder()
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on the path"
+
+    # Lay out the run folder as the deck expects
+    cells = folder / "cells"
+    run = folder / "run"
+    cells.mkdir(parents=True)
+    run.mkdir()
+    for cell in CONTEXT_CELLS:
+        shutil.copy(ROOT / "cells" / f"{cell}.spice", cells)
+    (cells / "ctle.spice").write_text(ctle_text)
+
+    # Load the kit's compiled models, one thread a run
+    spiceinit = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    spiceinit += [f"osdi {kit / 'osdi' / name}" for name in OSDI_MODELS]
+    (run / ".spiceinit").write_text("\n".join(spiceinit) + "\n")
+
+    # Put the header and the CTLE under the bench's title line
+    title, body = BENCH.read_text().split("\n", 1)
+    deck = [title] + header(kit) + [f".include {cells / 'ctle.spice'}", body]
+    (run / "ctle.sp").write_text("\n".join(deck))
+
+    print(f"running the ctle bench in {run}", flush=True)
+    result = subprocess.run([ngspice, "-b", "ctle.sp"], cwd=run, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (run / "run.log").write_text(output)
+    print(f"ngspice ended with {result.returncode} in {run}", flush=True)
+    return result.returncode, output
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return values
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    original = (ROOT / "cells" / "ctle.spice").read_text()
+    renamed = rename_stages(original)
+    variants = {"original": original, "renamed": renamed, "unlabelled": cut_tail_pins(renamed),
+                "lengthened": lengthen_tails(renamed)}
+    folder = tmp_path_factory.mktemp("ctle_bench")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(run_bench, folder / name, text) for name, text in variants.items()}
+        return {name: job.result() for name, job in jobs.items()}
+
+
+def test_original_judges_every_code(runs):
+    code, output = runs["original"]
+    values = figures(output)
+    assert code == 0, output[-2000:]
+    for step in CODES:
+        assert f"tail_margin_mv_c{step}" in values, f"code {step} was not judged"
+    worst = min(values[f"tail_margin_mv_c{step}"] for step in CODES)
+    print(f"original: tail_margin_min_mv = {values.get('tail_margin_min_mv')}")
+    assert values["tail_margin_min_mv"] == pytest.approx(worst, abs=1e-6)
+    assert 0 < values["tail_margin_min_mv"] < 1000
+    assert "boost_db" in values and "boost_step_min_db" in values
+
+
+def test_renamed_stages_give_the_same_margin(runs):
+    _, reference = runs["original"]
+    code, output = runs["renamed"]
+    values, expected = figures(output), figures(reference)
+    assert code == 0, output[-2000:]
+    for step in CODES:
+        assert f"tail_margin_mv_c{step}" in values, f"code {step} was not judged after renaming"
+    print(f"renamed: tail_margin_min_mv = {values.get('tail_margin_min_mv')}")
+    assert values["tail_margin_min_mv"] == pytest.approx(expected["tail_margin_min_mv"], abs=1e-3)
+    assert values["boost_db"] == pytest.approx(expected["boost_db"], abs=1e-3)
+
+
+def test_open_tail_pins_withhold_the_margin(runs):
+    code, output = runs["unlabelled"]
+    values = figures(output)
+    judged = [step for step in CODES if f"tail_margin_mv_c{step}" in values]
+    print(f"unlabelled: ngspice ended with {code}, codes judged {judged}")
+    assert "tail_margin_min_mv" not in values
+    assert not judged
+
+
+def test_replicas_that_differ_from_the_tails_withhold_the_margin(runs):
+    code, output = runs["lengthened"]
+    values = figures(output)
+    judged = [step for step in CODES if f"tail_margin_mv_c{step}" in values]
+    print(f"lengthened: ngspice ended with {code}, codes judged {judged}, "
+          f"replica current error {values.get('replica_current_error_c0')}")
+    assert values["replica_current_error_c0"] > 0.01
+    assert "tail_margin_min_mv" not in values
+    assert not judged

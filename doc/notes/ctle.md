@@ -8,11 +8,11 @@ The termination arm is a 1.27 µm long, 8 µm wide rppd. The kit's rppd model ad
 
 `bias` takes the 50 µA reference into an NMOS diode. Two NMOS copies sink 50 µA each from the PMOS diodes of the ring and the phase detector. A third copy feeds a PMOS diode, whose two copies source 50 µA each into the tail diodes of the CTLE stages. Every mirror device is long (4 µm NMOS, 2 µm PMOS) and runs at low overdrive, so no cascode is needed within the output compliance of the loads. The CTLE tail diodes sit at 0.37 to 0.40 V over the three corners.
 
-`ctle` is two equal NMOS stages. Each stage has a 297 Ω rppd load per side, split tails of about 1 mA per side mirrored 20:1 from its own 50 µA reference, and a degeneration network between the two sources. The network is a 1.8 pF MIM capacitor in parallel with a string of 56 Ω rppd units (one fixed unit and binary segments of one, two and four units). Each segment is bypassed by an NMOS switch, and a set boost bit opens its switch through an inverter inside the cell. The boost code drives both stages. Each switch is sized at about half the resistance of its own segment, so the bypassed segments leave the same fraction of their resistance in the string and the codes stay evenly spaced in resistance. A higher code raises the degeneration, which lowers the DC gain and leaves the gain near 1 GHz almost unchanged.
+`ctle` is two equal NMOS stages. Each stage has a 297 Ω rppd load per side, split tails of about 1 mA per side mirrored 20:1 from its own 50 µA reference, and a degeneration network between the two sources. The network is 1.8 pF of MIM capacitance in parallel with a string of 56 Ω rppd units (one fixed unit and binary segments of one, two and four units). The capacitance is split into two 0.9 pF halves connected in opposite directions, so each source carries one bottom plate and the two sources will see the same plate capacitance to the substrate once the cell is drawn. Each segment is bypassed by an NMOS switch, and a set boost bit opens its switch through an inverter inside the cell. The boost code drives both stages. Each switch is sized at about half the resistance of its own segment, so the bypassed segments leave the same fraction of their resistance in the string and the codes stay evenly spaced in resistance. A higher code raises the degeneration, which lowers the DC gain and leaves the gain near 1 GHz almost unchanged.
 
 ### Tail headroom
 
-Every tail must keep its drain-source voltage at least 50 mV above its saturation voltage (PSP `vdss`) at the operating point of every corner and code. The first stage's sources sit one input-pair vgs below `vcm`, and the second stage's sources one vgs below the first stage's output common mode. Three choices hold the headroom:
+Every tail must keep its drain-source voltage at least 50 mV above its saturation voltage (PSP `vdss`) at the operating point of every corner and code, at −40 °C and 105 °C as well as at the corner's own temperature. The first stage's sources sit one input-pair vgs below `vcm`, and the second stage's sources one vgs below the first stage's output common mode. Three choices hold the headroom:
 
 - The tails are 256 µm wide in 160 fingers of 1.6 µm at 0.5 µm length, four times the earlier width, with the diode scaled with them, so the mirror ratio stays 20:1. Their saturation voltage is 0.18 V at ss, 0.15 V at tt and 0.12 V at ff.
 - `vcm` is 0.75·vdd in place of 0.7·vdd, which lifts the first stage's sources by about 57 mV at ss.
@@ -41,8 +41,10 @@ At the lane's code 3 the 1 dB compression point is now above the pins' level at 
 | ctle | outp, outn | output | Equalized outputs to the eight sampler inputs |
 | ctle | boost0, boost1, boost2 | input | Boost code, CMOS levels, boost0 is the LSB |
 | ctle | i_ctle1, i_ctle2 | input | Tail references of the first and second stage |
+| ctle | midp, midn | output | Interstage nets, for the testbench's probes only |
+| ctle | tail1p, tail1n, tail2p, tail2n | output | Tail drains (sources of the input pairs) of the first and second stage, for the testbench's probes only |
 
-Every cell also has `vdd` and `vss`.
+Every cell also has `vdd` and `vss`. The probe pins carry no load in the lane, where each is left on a net of its own. They must be drawn as labelled pins of the top cell, because the extraction renames every inner instance and net, and the testbench reaches only pins.
 
 ## Running the testbench
 
@@ -55,11 +57,13 @@ You run the CTLE testbench from the project root, in the slice configuration or 
 
 For each code the testbench runs three analyses:
 
-1. An operating point, then a second one with four replica transistors biased at the gate and drain voltages of the four tails. Each replica is one finger of a tail (1.6 µm by 0.5 µm), and its `vdss` is the tail's saturation voltage. The replicas stand in for the tails because device names inside the CTLE change once it is extracted, while node names still reach the tails' drains. A replica that does not sit at its tail's voltages withholds the margin. If you change the tails' finger width or length, change the replicas with them.
+1. An operating point, then a second one with four replica transistors biased at the tail references and at the tail-drain pins. Each replica is one finger of a tail (1.6 µm by 0.5 µm), and its `vdss` is the tail's saturation voltage. The replicas stand in for the tails because the extraction renames the devices inside the CTLE. Four replicas times 160 fingers must carry the CTLE supply current within 0.1% (they agree within 1e-5 at every corner), which shows that each pin reaches its tail's drain. A replica that misses its bias or the supply current stops the sweep, and the testbench then prints no boost, step, margin or compression figure. If you change the tails' finger width or length, change the replicas with them. Tails 0.1 µm longer than the replicas already miss the current by 2%.
 2. An .ac sweep. Gain is taken from the CTLE pins to its outputs, and boost is the gain at 800 MHz minus the gain at 1 MHz. At code 3 a second sweep drives the pins in common mode.
 3. A transient that ramps the pins from −0.8 V to +0.8 V differential over 400 ns. The small-signal slope is taken across zero, and the input level is stepped by 10 mV until the output difference between opposite levels falls 1 dB short of the slope times the level. Differencing opposite levels removes both the offset and the small output step that the ramp's slew puts through the zero capacitor.
 
-A measure that fails leaves a sentinel value, and the testbench then withholds the figures that rest on it.
+A measure that fails leaves a sentinel value, and the testbench then withholds the figures that rest on it. Each worst case starts from a failing value and is printed only when all eight codes were judged.
+
+`tests/test_ctle_bench.py` runs the testbench with plain ngspice at tt on copies of `cells/ctle.spice`. A copy with renamed stage instances must print the same tail margin and boost as the cell itself, and copies whose tail pins are left open, or whose tails are longer than the replicas, must print no tail margin. The test takes about 40 s with two ngspice runs at a time.
 
 | Figure | Meaning |
 |---|---|
@@ -70,6 +74,7 @@ A measure that fails leaves a sentinel value, and the testbench then withholds t
 | boost_db_cN, dc_gain_db_cN | Boost and DC gain of code N, dB |
 | tail_margin_mv_cN | Least tail margin at code N, mV |
 | compression_1db_mvpp_cN | 1 dB compression level of code N, mVpp |
+| replica_current_error_cN | Relative difference between 160 times the replicas' current and the CTLE supply current at code N |
 | peak_ghz_cN | Frequency of the gain peak of code N |
 | input_cap_ff_cN | Capacitance into one CTLE input at 800 MHz, differential drive |
 | cm_gain_c3 | Output common mode over pin common mode at 1 MHz, code 3 |
@@ -78,20 +83,20 @@ A measure that fails leaves a sentinel value, and the testbench then withholds t
 
 ## Results
 
-Schematic with estimated wire loads, from `signoff sim signoff/rx.toml ctle --corner C` at each corner. Compression is the 1 dB input level in mVpp.
+Schematic with estimated wire loads, from `signoff sim signoff/rx.toml ctle --corner C` at each corner, with the split zero capacitor. Compression is the 1 dB input level in mVpp. Against the single 34.6 µm capacitor, the split moved the boost of every code by at most 0.002 dB and the smallest step by at most 0.001 dB, and it moved the DC gain, the tail margin and the compression by less than the last digit of the table. The halves are 24.45 µm squares, a little under half the area each, because their extra perimeter adds fringe capacitance.
 
 The solver options of `benches/solver.toml` do not move these figures. The earlier sizing read 13.10 dB of top-code boost and a 0.80 dB smallest step at ss with them, as it did with the simulator's defaults.
 
 | Code | DC gain tt (dB) | Boost tt (dB) | Compression tt | DC gain ss (dB) | Boost ss (dB) | Compression ss | DC gain ff (dB) | Boost ff (dB) | Compression ff |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 5.46 | 6.12 | 507 | 4.96 | 6.90 | 554 | 5.78 | 5.38 | 474 |
+| 0 | 5.46 | 6.12 | 507 | 4.96 | 6.89 | 554 | 5.78 | 5.38 | 474 |
 | 1 | 4.05 | 7.65 | 601 | 3.71 | 8.28 | 643 | 4.25 | 6.96 | 570 |
 | 2 | 2.77 | 9.06 | 695 | 2.57 | 9.54 | 732 | 2.87 | 8.42 | 665 |
-| 3 | 1.60 | 10.34 | 793 | 1.52 | 10.70 | 826 | 1.63 | 9.76 | 765 |
+| 3 | 1.60 | 10.34 | 793 | 1.52 | 10.70 | 826 | 1.63 | 9.77 | 765 |
 | 4 | 0.54 | 11.51 | 906 | 0.55 | 11.76 | 933 | 0.49 | 11.00 | 880 |
-| 5 | −0.45 | 12.59 | 1008 | −0.34 | 12.74 | 1032 | −0.55 | 12.13 | 986 |
-| 6 | −1.36 | 13.59 | 1099 | −1.18 | 13.65 | 1122 | −1.51 | 13.19 | 1081 |
-| 7 | −2.20 | 14.52 | 1194 | −1.95 | 14.49 | 1217 | −2.40 | 14.17 | 1181 |
+| 5 | −0.45 | 12.59 | 1008 | −0.34 | 12.74 | 1032 | −0.55 | 12.14 | 986 |
+| 6 | −1.36 | 13.59 | 1099 | −1.18 | 13.65 | 1122 | −1.51 | 13.20 | 1081 |
+| 7 | −2.20 | 14.52 | 1194 | −1.95 | 14.50 | 1217 | −2.40 | 14.17 | 1181 |
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -119,6 +124,21 @@ Bias output currents with the bench's 50 µA reference. The CTLE rows were read 
 | i_ring | vdd − 0.7 V | 50.2 | 49.3 | 51.3 |
 | i_prop | vdd − 0.5 V | 51.8 | 50.8 | 53.0 |
 
+### Temperature ends
+
+The rows `ctle_boost_ends` and `ctle_monotonic_ends` hold the boost and the smallest step at ss at −40 °C and 105 °C, and `ctle_tail_margin_ends` holds the tail margin at both temperatures at every corner. `signoff sim signoff/rx.toml ctle --corner C` runs both temperatures by itself, and at tt and ff it also prints the boost and step, which no row judges there. Schematic figures with the split zero capacitor:
+
+| Corner | Temperature (°C) | Boost, top code (dB) | Smallest step (dB) | Least tail margin (mV) | Compression, code 3 (mVpp) | DC gain, code 3 (dB) |
+|---|---|---|---|---|---|---|
+| tt | −40 | 14.94 | 0.97 | 160 | 722 | 2.16 |
+| tt | 105 | 13.91 | 0.86 | 155 | 875 | 0.70 |
+| ss | −40 | 15.67 | 0.96 | 87 | 660 | 2.91 |
+| ss | 105 | 14.50 | 0.85 | 69 | 826 | 1.52 |
+| ff | −40 | 14.17 | 0.97 | 240 | 765 | 1.63 |
+| ff | 105 | 13.17 | 0.86 | 241 | 879 | 0.06 |
+
+At every corner the boost and the smallest step are lowest at 105 °C. At ss the lowest boost is 14.50 dB at 105 °C, which leaves 3.50 dB above the 11 dB row. The lowest over every corner and both temperatures is 13.17 dB at ff and 105 °C, 2.17 dB above it. The crossed corner ss_fast_passives below stays the lowest boost that the testbench has read, 12.62 dB, 1.62 dB above the row.
+
 ### Crossed corners
 
 The crossed corners of `benches/crossings.toml` run outside CI with `signoff sim benches/crossings.toml ctle --corner C`.
@@ -129,6 +149,8 @@ The crossed corners of `benches/crossings.toml` run outside CI with `signoff sim
 | ff_hot_low (ff, 1.14 V, 105 °C, fast passives) | 12.93 | 0.82 | 160 | 848 | −0.25 |
 | ss_fast_passives (ss, 1.14 V, 105 °C, fast passives) | 12.62 | 0.77 | 84 | 834 | −0.56 |
 | ff_slow_passives (ff, 1.26 V, −40 °C, slow passives) | 16.27 | 1.04 | 214 | 737 | 3.66 |
+
+The ss_fast_passives row was run again with the split zero capacitor (`make crossing BENCH=ctle CORNER=ss_fast_passives`) and read the same figures. The other three rows come from the single capacitor.
 
 With the earlier sizing the same testbench read −22 mV of tail margin at ss_cold, −39 mV at ss_fast_passives and 43 mV at ff_hot_low, and 11.69 dB of boost at ss_fast_passives. At ss_cold the first stage is the short one, because the input pair's vgs is largest at −40 °C.
 
@@ -166,3 +188,7 @@ The pad strap was first the kit's `Rparasitic`. The signoff netlister accepts `c
 The testbench first kept its running minimum of the code step across a failed measure, so a failed run could still report a passing `boost_step_min_db`. Each measure now starts from a sentinel, and the figures are withheld when any sentinel survives.
 
 The tails of the 64 µm sizing fell out of saturation at ss. With the eight sampler loads at code 3, the first stage's tail sat at 0.218 V against a `vdss` of 0.261 V, carried 0.85 mA in place of 1 mA, and the common-mode gain at 1 MHz was 0.073 against 0.033 now. The sources had been sized on the assumption that they stay above 0.2 V, which holds, but the tails needed 0.26 V. Widening the tails fourfold, raising `vcm` to 0.75·vdd and lowering the loads to 297 Ω gave the headroom described under Tail headroom. Tails three times wider, on their own, reached only 23 mV at ss. With `vcm` raised as well and 310 Ω loads, the second stage still had only 48 mV at ss.
+
+The testbench read the tail drains inside the stage instances (`v(xdut.xstage1.srcp)` and the like). With the stage instances renamed, as an extracted netlist renames them, every probe failed and no code was judged, yet the testbench printed its starting value of 1000 mV, which passed the 50 mV row (plain ngspice at tt on a copy with renamed stages). The tail drains and the interstage nets are now pins of the `ctle` cell, the testbench probes them at its own level, each worst case starts from a failing value, and a figure is printed only when all eight codes were judged. `tests/test_ctle_bench.py` runs the testbench on copies with renamed stages.
+
+A pin that an extraction leaves open is dropped by ngspice, so its node does not exist, and a `let` that reads it fails and keeps the vector's earlier value. Every probed value is now set to a failing one before it is read, and the replicas must carry the CTLE supply current, which a pin at any other node upsets. The same check stops the testbench when the tails are resized without their replicas.
