@@ -23,6 +23,7 @@ module integral_path #(
     logic signed [14:0]      step;
     logic        [WIDTH-1:0] accumulator;
     logic signed [WIDTH+1:0] sum;
+    logic                    running;
 
     // Weight the net vote, one register for each step to meet 5 ns
     always_ff @(posedge word_clk or negedge rst_n)
@@ -34,15 +35,24 @@ module integral_path #(
             step <= net * $signed({1'b0, gain});
         end
 
+    // Delay run by one word
+    always_ff @(posedge word_clk or negedge rst_n)
+        if (!rst_n)
+            running <= 1'b0;
+        else
+            running <= run;
+
     // Accumulate and saturate at both rails
     assign sum = $signed({2'b00, accumulator}) + step;
 
+    // Load the start code on the word in which run rises as well, because the search result
+    // and run can arrive in the same control word.
     always_ff @(posedge word_clk or negedge rst_n)
         if (!rst_n)
             accumulator <= {7'd64, HALF};
         else if (override)
             accumulator <= {override_code, HALF};
-        else if (!run)
+        else if (!run || !running)
             accumulator <= {start_code, HALF};
         else if (sum < 0)
             accumulator <= '0;

@@ -94,11 +94,13 @@ module logic_tb;
   string forbid_reason;
   int check_rejects = 0;
   int band_entries = 0;
+  int track_starts = 0;
 
   always @(posedge lock) begin
     lock_rises++;
     if (lock_rise_time < 0) lock_rise_time = $realtime;
     if (forbid_lock) fail({"lock rose ", forbid_reason});
+    if (track_starts == 0) fail("lock rose with no track start checked");
   end
 
   always @(negedge lock)
@@ -248,6 +250,25 @@ module logic_tb;
     if (follow_rail && rail_time < 0 && (fine === 7'd0 || fine === 7'd127)) begin
       rail_time = $realtime;
       rail_code = fine;
+    end
+
+  // Compare the first fine code of each track with the search result. The fine port follows
+  // the integral path through the code bank, so it shows the start code one word after pd_en
+  // rises. The sequencer holds its result until the next band search, so reading it then is
+  // free of races.
+  always @(posedge pd_en)
+    if (rst_n) begin
+      int result;
+      result = dut.logic_top.control.fine;
+      @(posedge word_clk);
+      @(negedge word_clk);
+      track_starts++;
+      if (fine !== result[6:0])
+        fail($sformatf("track start %0d: fine %0d at the first word, search result %0d",
+                       track_starts, fine, result));
+      else
+        $display("%s: track start %0d from the search result, fine %0d", case_name,
+                 track_starts, fine);
     end
 
   // Release reset and start an acquisition from a boost code
@@ -757,6 +778,7 @@ module logic_tb;
 
     // fold in the model's own assertions, which print their own lines
     model_failures = dut.checks.failures + dut.params.errors;
+    $display("%s: %0d track starts checked", case_name, track_starts);
     $display("%s: %.2f us simulated", case_name, $realtime / US);
     if (failures + model_failures == 0) $display("case %s: pass", case_name);
     else $display("case %s: FAIL (%0d failed checks, %0d model assertions)", case_name,

@@ -11,7 +11,7 @@ logic = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(logic)
 
 GOOD = """\
-params: model/params/tt.txt
+params: tests/cases/model_params/tt.txt
 lock at 33.20 us
 prbs: 40000 bits after lock, 0 errors
 case lock_plus300: pass
@@ -76,9 +76,25 @@ def test_broken_logs_raise(text):
 
 # reset test
 
+RESET = """\
+reset_tb: reset held for 40 reference cycles
+reset_tb: first clock edge in reset at 2550 ps
+reset_tb: during reset, 16 unknown bits so far
+reset_tb: reset released at 400000 ps
+reset_tb: 4 reference cycles after release, 16 unknown bits so far
+reset_tb: about 630 reference cycles after release, 16 unknown bits so far
+reset_tb: unknown port bits 0000000000000000111111111111111100 (band fine boost pd_en word_clk word lock timeout)
+reset_unknown_bits = 16
+"""
+
+
 def test_reset_count():
     assert logic.parse_reset("reset released\nreset_unknown_bits = 0\n") == 0
     assert logic.parse_reset("reset_unknown_bits = 17\n") == 17
+
+
+def test_reset_count_keeps_bits_seen_in_reset():
+    assert logic.parse_reset(RESET) == 16
 
 
 @pytest.mark.parametrize("text", [
@@ -86,8 +102,15 @@ def test_reset_count():
     "reset_unknown_bits = \n",
     "reset_unknown_bits = x\n",
     "reset_unknown_bits = -1\n",
+    "reset_unknown_bits = 0x10\n",
+    "reset_unknown_bits = 16 bits\n",
+    "reset_unknown_bits=0\n",
     "reset_unknown_bits = 0\nreset_unknown_bits = 0\n",
     "reset_unknown_bits = 0\nFATAL: reset_tb.sv:5: stop\n",
+    RESET.replace("reset_unknown_bits = 16\n", ""),                       # no count
+    RESET.replace("reset_unknown_bits = 16", "reset_unknown_bits = 1 6"),  # garbled count
+    RESET.replace("reset_unknown_bits = 16\n",
+                  "FATAL: tb/reset_tb.sv:140: reset_tb: no clock edge seen in reset\n"),
 ])
 def test_broken_reset_logs_raise(text):
     with pytest.raises(logic.BenchError):

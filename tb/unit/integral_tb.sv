@@ -106,6 +106,23 @@ module integral_tb;
         run_cycles(60);
         expect_code("steps up from the override", 78);
 
+        // Stop on the last trial code of a search
+        late_votes = 5'd0;
+        run = 1'b0;
+        start_code = 7'd44;
+        repeat (3) @(posedge word_clk);
+        #1;
+        expect_code("follows the last trial", 44);
+
+        // Cross the result and run in one word, as the control word carries them
+        start_code = 7'd46;
+        run = 1'b1;
+        @(posedge word_clk);
+        #1;
+        expect_code("result and run in one word", 46);
+        run_cycles(30);
+        expect_code("track holds the result with no vote", 46);
+
         $display("integral_tb: failures = %0d", failures);
         $finish;
     end

@@ -102,7 +102,7 @@ Every entry to band loads BOOST_START into the boost code and clears the adaptat
 
 The word clock logic takes an Alexander vote at each of the 16 bit boundaries of a word, using the last bits of the previous word for the first boundary. A transition between bits k and k+1 votes late (the clock is late, fine code up) when the edge sample equals bit k+1, and early (fine code down) when it equals bit k. This is the sense of the analog phase detector, where a late vote raises the ring frequency.
 
-The accumulator has 7 integer bits, which drive the fine code, and 10 fractional bits. Each word clock cycle it adds INTEGRAL_GAIN × (late − early) in units of its least bit, and it saturates at both rails. A vote reaches the fine port six word clock cycles after the word register. Up to a gain of 63 the fine code moves by at most one code a word. While pd_en is low it follows the fine code of the search with the fraction at one half, so track starts from the fine search result. While a fine override is enabled it holds the override value, so it continues from that value on release.
+The accumulator has 7 integer bits, which drive the fine code, and 10 fractional bits. Each word clock cycle it adds INTEGRAL_GAIN × (late − early) in units of its least bit, and it saturates at both rails. A vote reaches the fine port six word clock cycles after the word register. Up to a gain of 63 the fine code moves by at most one code a word. While pd_en is low, and on the word in which it rises, the accumulator loads the fine code of the search with the fraction at one half. The sequencer sends its fine result and pd_en in the same control word, and the load on that word makes track start from the result rather than from the last trial code. The fine port shows the start code one word after the pd_en port rises. While a fine override is enabled it holds the override value, so it continues from that value on release.
 
 The analog proportional step is about 0.35% of frequency for one ring period per active vote, and the fine LSB is about 0.15%. The default gain of 8 moves the frequency by about 12 ppm per net vote.
 
@@ -174,7 +174,7 @@ The flow must know these clocks and exceptions:
 
 ## Verification
 
-`tb/reset_tb.sv` runs rx_logic alone in Icarus with every input at a known value, holds reset, releases it, runs every clock and counts the output bits that are x or z at several instants after release. It prints `reset_unknown_bits = N`. The directed benches in `tb/unit/` cover the sequencer windows, the integral path, the handshake, the clear events over it, the PRBS7 checker and the adaptation sign. You run them all, with the reset test and the synthesis check, with `tb/unit/run`. It prints each bench's result and exits non-zero if any bench misses or cannot run.
+`tb/reset_tb.sv` runs rx_logic alone in Icarus with every input at a known value. It asserts rst_n with a falling edge 1 ns in, before the first clock edge, holds it for 40 reference cycles and runs both clocks for about 630 reference cycles after release. From the first clock edge in reset on, it checks every output port on every edge of ref_clk and ck200, and it reads every register in turn, one address a reference cycle. A bit that is x or z at any of these instants counts once, whether it was seen in reset or after release. It prints `reset_unknown_bits = N`. The directed benches in `tb/unit/` cover the sequencer windows, the integral path, the handshake, the clear events over it, the PRBS7 checker and the adaptation sign. You run them all, with the reset test and the synthesis check, with `tb/unit/run`. It prints each bench's result and exits non-zero if any bench misses or cannot run.
 
 The results below come from `tb/unit/run` on the RTL alone. acquisition_tb closes the loop around a behavioural ring (6.4% a band, 0.15% a fine code, 0.35% for one ring period per vote, 12 ps rms sampling jitter, no intersymbol interference), so its lock times check the sequencer's windows and not the slice.
 
@@ -182,11 +182,11 @@ The results below come from `tb/unit/run` on the RTL alone. acquisition_tb close
 |---|---|---|
 | handshake_tb | codes whose bits all move, written at 16 clock phases | 128 transfers, the destination never shows a third value |
 | event_tb | a code change, then two clear events 1 to 12 cycles apart while it crosses, at 8 clock phases | a clear on the word side for each of the 96 pairs (161 clears); with the toggle sent as it is, 31 pairs are lost |
-| integral_tb | follow, step size, both rails, override and release | first code step after 64 words at gain 8 and one net vote, rails held with no wrap, release continues from the override |
+| integral_tb | follow, step size, both rails, override and release, search result and run in one word | first code step after 64 words at gain 8 and one net vote, rails held with no wrap, release continues from the override, the result (46) loaded on the word run rises instead of the last trial (44) |
 | prbs_tb | generator against the transmitter's sequence, sync, clean words, single errors, dead line, 1 error in 16 bits, disabled | sync in 2 words, 0 errors in 1000 clean words, 3 of 3 single errors, 89 errors in 100 words at 1 in 16 |
 | adapt_tb | optimum 3.5 from codes 0 and 7, beyond reach, a shut eye from code 0, start at the optimum, locked steps, dead line | codes 0 1 2 3 4 then held over 11 decisions, 7 6 5 4 3 then held, 0 to 7 with beyond set and no convergence, the shut eye 0 to 7 with beyond set and no convergence, converged at code 3 |
 | acquisition_tb | lock at 0, ±300 and ±2000 ppm, band and fine overrides written at 16 phases (63 and 64, 7 and 8) and a release, no lock at ±6000 ppm and with the ring 50% slow, signal loss while locked and in track after convergence | lock in 28.5 µs (band 7.7, fine 13.8, track 1.9, check 5.3 µs), band nearest 400 MHz, 0 PRBS errors over 100 µs locked, every search window within 1 count of the bench's own count, code ports only at the old or the new override, no jump after release, time-outs and no lock where required |
-| reset_tb | every output and every register read at four instants after release | reset_unknown_bits = 0 |
+| reset_tb | every output on every edge of both clocks and every register read in turn, from the first clock edge in reset to about 630 reference cycles after release | reset_unknown_bits = 0 |
 | yosys | synth -top rx_logic, check -assert, no latch cell | pass |
 
-A copy of the RTL with one register left out of reset reads `reset_unknown_bits = 16`, a copy with the adaptation counting the wrong edge sample fails adapt_tb on 11 checks, and a copy whose check ignores the transition count lets lock rise 5.3 µs after the line is lost in track, which acquisition_tb reports as a miss.
+A copy of the RTL with the word register left out of reset (`tests/faults/logic_word_reset.patch`) reads `reset_unknown_bits = 16`. These are the bits of the word port, which stay unknown from reset until the word clock runs after release. A copy with the adaptation counting the wrong edge sample fails adapt_tb on 11 checks, and a copy whose check ignores the transition count lets lock rise 5.3 µs after the line is lost in track, which acquisition_tb reports as a miss.

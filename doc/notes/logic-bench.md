@@ -24,7 +24,7 @@ The bench prints one line a case as it finishes, then these lines:
 | `miss = NAME` | a case that failed, once for each |
 | `failures = N` | failed checks over all cases, including the model's own assertions |
 | `cases = N` | cases run |
-| `reset_unknown_bits = N` | output bits of `rx_logic` that are x or z after reset, from `tb/reset_tb.sv` |
+| `reset_unknown_bits = N` | output bits of `rx_logic` that are x or z at any clock edge from the first one in reset on, from `tb/reset_tb.sv` |
 
 In a case log every failed check is a line that begins with `FAIL`, and every assertion of the model a line that begins with `ASSERTION`. Both count in `failures`. A failed case stays in the count and is listed as a miss. The bench exits with an error, and prints no figures, on a compile error, a simulation that exits with a non-zero status (a `$fatal`, such as a parameter file that is missing or does not load), a case log without exactly one verdict for its own case, a log that stops before its last line (`end of case NAME`), a verdict that disagrees with the log's `FAIL` lines, or a reset log without exactly one count. `tests/test_logic_bench.py` tests this parsing.
 
@@ -35,6 +35,7 @@ Every case holds `rst_n` low for 50 ns, waits four reference cycles, writes `BOO
 | Check | Rule |
 |---|---|
 | Lock | the lock port rises within 50 µs of the restart, and the time-out never rises on the way |
+| Track start | half a word after the first word clock edge that follows each rise of the pd_en port, the fine port equals the fine result held by the sequencer. Lock must not rise before one track start has been checked |
 | Lock time register | `LOCK_TIME` is within 0.1 µs of the rise seen on the port |
 | Boost start | after every restart the boost port shows the code written to `BOOST_START` within 1 µs, long before adaptation may move it |
 | Error-free bits | the testbench seeds its own PRBS7 checker from the first seven bits of the word port after lock and compares every later bit. Both its count and the logic's `PRBS_ERRORS`, cleared at lock, must read 0, `PRBS_WORDS` must show the checker in sync, and lock must hold until the count is reached |
@@ -100,6 +101,8 @@ Model with the RTL, on the committed `model/params/tt.txt` (generated from the m
 
 The bench printed `failures = 0`, `cases = 31` and `reset_unknown_bits = 0`. Before the move to Verilator and the two logic fixes, the Icarus bench printed the same verdicts in 30 cases. Its lock times lay within 0.1 µs of these, except the second lock of boost_converged (29.38 against 28.57 µs), and the fine codes within one code.
 
+The table comes from a run before the track start check and the fix of the integral path's start (`doc/notes/logic.md`). With both, `signoff sim signoff/rx.toml logic --corner tt` checked 37 track starts in 30 cases, each at the search result, and printed the same three lines. Its lock, refusal and time-out times lie within 0.05 µs of the table, and its fine codes at lock within one code.
+
 ## Failures found
 
 The overrides case fails on an assertion of the model, not of the logic. `model/slice_checks.sv` tests `$isunknown` of a concatenation of its input ports (band, fine, boost, pd_en, lock and timeout), and in Icarus 13 that expression can read 1 while every part is known. The assertion prints known values (`band 0111 fine 0111111 boost 011 pd_en 0 lock 0 timeout 0`). The testbench's own test of every port, one port at a time, finds no unknown value in the same run, and with the model's test split into one `$isunknown` a port the case passes. The model now tests each port on its own, and the case passes.
@@ -113,6 +116,8 @@ With the start codes loaded, the model bench at ss then locked on the 28 dB chan
 ## Planted fault
 
 `tests/faults/logic_check_transitions.patch` removes the minimum transition count from the check of `rtl/sequencer.sv`, a slip that leaves check with the other lock tests only. In the fault run of the whole CI run (`make check`, the tree of the README), it made loss_track fail: the line is cut at 24.20 µs, and lock rises on the dead line at 29.53 µs, which is the failing case of the review. The bench then reported `failures = 1` with `miss = loss_track`, against `failures = 0` on the clean tree. loss_locked and dead_reacquire still pass with the fault, because after a return to band a dead line never makes an adaptation decision, so check refuses it on the adaptation test as well.
+
+`tests/faults/logic_word_reset.patch` takes the word register of `rtl/rx_logic.sv` out of reset. On a copy of the tree with the patch, `signoff sim signoff/rx.toml logic --corner tt` printed `reset_unknown_bits = 16` and missed the row `logic_reset`, against 0 on the clean tree. Every case of the bench still passed with it, so the reset test is the only check that sees this slip.
 
 Other slips were tried on copies in the same way, with the committed parameters, and each was caught:
 
