@@ -24,8 +24,8 @@ TIME_STEP = 20e-12
 # counting starts after the settling bits. The total leaves room for a whole
 # PRBS7 period of the eye inside the counted stretch behind the channel delay.
 QUIET_BITS = 50
-SETTLE_BITS = 150
-TOTAL_BITS = 344
+SETTLE_BITS = 100
+TOTAL_BITS = 294
 COUNTED_MINIMUM = 128
 EYE_BITS = PRBS7_PERIOD
 
@@ -319,40 +319,32 @@ def main_lane(env):
     # blocks, ring correction and training at 0 ppm
     measurements = model.measure_blocks(env)
     blocks = cpu_seconds()
-    # The lane runs at the codes of a first training on the clock-part table. Its
+    # The lane runs once, at the codes of a training on the clock-part table. Its
     # first bits, with pd_en low, are the quiet run of the whole lane at those
     # codes: the ratio of their ring frequency to the table's at the same codes
-    # corrects the table, because the whole lane's offset from the table differs
-    # from band to band. The corrected table then trains the model again. The
-    # lane run stands when that training gives the same codes, and the lane runs
-    # again at its codes when not, with the correction of the first codes.
-    first = lane_codes(model.train(env, measurements, ppm=0.0, boost_start=BOOST_START))
-    print(f"first training: band {first['band']}, fine {first['fine']}, boost {first['boost']}",
-          flush=True)
-    time, values = lane_run(env, first)
-    correct_ring(env, measurements, first, quiet_frequency(env, time, values))
-    trained = model.train(env, measurements, ppm=0.0, boost_start=BOOST_START)
-    codes = lane_codes(trained)
-    print(f"lane codes: band {codes['band']}, fine {codes['fine']} "
-          f"(average {float(trained['fine_average']):.2f}), stepped to {codes['fine_step']} "
-          f"at pd_en, boost {codes['boost']}", flush=True)
-    if codes == first:
-        print("the corrected table trains to the first training's codes, so the lane run "
-              "at them stands", flush=True)
-    else:
-        print("the corrected table moved the codes, so the lane runs again at them", flush=True)
-        time, values = lane_run(env, codes, name="lane_again")
+    # corrects the table, and the model trains once more on the corrected table.
+    # That second training is printed against the lane's codes and not run again
+    # on transistors, because one lane transient is the longest run of sign-off.
+    codes = lane_codes(model.train(env, measurements, ppm=0.0, boost_start=BOOST_START))
+    print(f"lane codes: band {codes['band']}, fine {codes['fine']}, stepped to "
+          f"{codes['fine_step']} at pd_en, boost {codes['boost']}", flush=True)
+    time, values = lane_run(env, codes)
+    correct_ring(env, measurements, codes, quiet_frequency(env, time, values))
+    corrected = lane_codes(model.train(env, measurements, ppm=0.0, boost_start=BOOST_START))
+    print(f"corrected table trains to band {corrected['band']}, fine {corrected['fine']}, "
+          f"boost {corrected['boost']}", flush=True)
+    print(f"corrected_codes_differ = {int(corrected != codes)}", flush=True)
     lane = cpu_seconds()
     for name in ("band", "fine", "fine_step", "boost"):
         print(f"{name}_code = {codes[name]}", flush=True)
     figures = lane_figures(env, time, values, show=True)
-    model_eye = model.model_eye(env, measurements, trained, prbs7(TOTAL_BITS),
+    model_eye = model.model_eye(env, measurements, codes, prbs7(TOTAL_BITS),
                                 figures["eye_first_bit"], EYE_BITS)
     figures["model_eye_height_mv"] = model_eye["height_mv"]
     if figures["eye_height_mv"] <= 0:
         raise BenchError("the lane's eye is closed, so the model's eye has nothing to match")
     figures["eye_height_error_pct"] = (100 * abs(model_eye["height_mv"] - figures["eye_height_mv"])
                                        / figures["eye_height_mv"])
-    print(f"CPU time: blocks {blocks - start:.0f} s, lane {spent('lane|lane_again'):.0f} s, "
+    print(f"CPU time: blocks {blocks - start:.0f} s, lane {spent('lane'):.0f} s, "
           f"training and lane {lane - blocks:.0f} s, total {cpu_seconds() - start:.0f} s",
           flush=True)

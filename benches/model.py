@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Model bench"""
 
-import fcntl
-import hashlib
 import json
 import pathlib
 import re
@@ -40,9 +38,14 @@ BOOST_CODES = range(8)
 FINE_CODES = (0, 64, 127)
 BANDS = range(16)
 
-# pulse response grid: 80 ns of response at UI/32
+# pulse response grid: 160 ns at UI/32, which holds the 28 dB channel's delay and tail
 PULSE_STEP = UNIT_INTERVAL / 32
-PULSE_POINTS = 4096
+PULSE_POINTS = 8192
+# The .ac sweep stops at 12.8 GHz, half the grid's Nyquist frequency, because
+# the front end passes less than 1e-18 of its 800 MHz gain above it.
+PULSE_TOP = 12.8e9
+PULSE_DATA = "pulse_c{code}.dat"
+PULSE_LOW_DATA = "pulse_low_c{code}.dat"
 PULSE_EMF = 2 * SWING_PER_SIDE
 EDGE_DURATION = EDGE_20_80 / 0.6
 LOW_FREQUENCY = 1e6
@@ -150,7 +153,8 @@ def receiver(t, pinp, pinn, boost_prefix):
     for bit in range(3):
         lines.append(f"rboost{bit}_{t} {boost_prefix}{bit} boost{bit}_{t} 100")
     lines.append(f"xctle_{t} inp_{t} inn_{t} slp_{t} sln_{t} boost0_{t} boost1_{t} boost2_{t} "
-                 f"i_ctle1_{t} i_ctle2_{t} vdd 0 ctle")
+                 f"i_ctle1_{t} i_ctle2_{t} midp_{t} midn_{t} tail1p_{t} tail1n_{t} tail2p_{t} tail2n_{t} "
+                 f"vdd 0 ctle")
     lines.append(wire_loads(f"xwire_{t}", {name: f"{name}_{t}" for name in
                                              ("inp", "inn", "slp", "sln")}))
     for k in range(8):
@@ -181,9 +185,10 @@ def boost_sources(vdd, value=0):
 
 # pulse responses
 
-def frequency_grid(step=PULSE_STEP, points=PULSE_POINTS):
+def frequency_grid(step=PULSE_STEP, points=PULSE_POINTS, top=PULSE_TOP):
+    """Spacing of the window's frequency bins and how many of them the .ac sweep takes."""
     spacing = 1 / (step * points)
-    return spacing, points // 2
+    return spacing, min(points // 2, int(round(top / spacing)))
 
 
 def transmitter_pulse_spectrum(frequency, amplitude=PULSE_EMF, unit_interval=UNIT_INTERVAL,
@@ -214,9 +219,16 @@ def pulse_from_response(response, spacing, points, **pulse):
     return np.fft.irfft(spectrum, n=points) / step
 
 
+def response_vectors(channels):
+    vectors = []
+    for name in channels:
+        vectors += [f"re_{name}", f"im_{name}"]
+    return vectors
+
+
 def measure_pulses(env):
     """Slicer-input pulse response of every channel and boost code, from .ac."""
-    vdd = env["vdd"]
+    vdd, folder = env["vdd"], env["folder"]
     spacing, count = frequency_grid()
     lines = deck_head(env, "front end response for the model")
     lines.append(f".include {ROOT / 'channel' / 'channel.spice'}")
@@ -225,38 +237,54 @@ def measure_pulses(env):
     for name, subckt in CHANNELS.items():
         lines += front_end(name, subckt, ("emfp", "emfn"), "boostsrc")
 
-    data = env["folder"] / "pulse_c{code}.dat"
-    low = env["folder"] / "pulse_low_c{code}.dat"
-    vectors = []
-    for name in CHANNELS:
-        vectors += [f"re_{name}", f"im_{name}"]
+    vectors = response_vectors(CHANNELS)
     lines += [f".save " + " ".join(f"v(slp_{name}) v(sln_{name})" for name in CHANNELS),
               ".control", "set wr_vecnames=0"]
     for code in BOOST_CODES:
         lines += alter_code("boost", 3, code, vdd)
-        lines.append(f"ac lin {count} {spacing:g} {count * spacing:g}")
-        for name in CHANNELS:
-            lines += [f"let re_{name} = real(v(slp_{name}) - v(sln_{name}))",
-                      f"let im_{name} = imag(v(slp_{name}) - v(sln_{name}))"]
-        lines += [f"wrdata {str(data).format(code=code)} " + " ".join(vectors), "destroy all"]
-        lines.append(f"ac lin 1 {LOW_FREQUENCY:g} {LOW_FREQUENCY:g}")
-        for name in CHANNELS:
-            lines += [f"let re_{name} = real(v(slp_{name}) - v(sln_{name}))",
-                      f"let im_{name} = imag(v(slp_{name}) - v(sln_{name}))"]
-        lines += [f"wrdata {str(low).format(code=code)} " + " ".join(vectors),
-                  f"echo pulse code {code} done", "destroy all"]
+        for sweep, data in ((f"ac lin {count} {spacing:g} {count * spacing:g}", PULSE_DATA),
+                            (f"ac lin 1 {LOW_FREQUENCY:g} {LOW_FREQUENCY:g}", PULSE_LOW_DATA)):
+            lines.append(sweep)
+            for name in CHANNELS:
+                lines += [f"let re_{name} = real(v(slp_{name}) - v(sln_{name}))",
+                          f"let im_{name} = imag(v(slp_{name}) - v(sln_{name}))"]
+            lines += [f"wrdata {folder / data.format(code=code)} " + " ".join(vectors),
+                      "destroy all"]
+        lines.append(f"echo pulse code {code} done")
     lines += [".endc", ".end"]
     run_control(env, "pulse", lines)
 
-    pulses = {name: {"step_s": PULSE_STEP, "codes": []} for name in CHANNELS}
-    gains = {name: [] for name in CHANNELS}
+    pulses, gains = read_pulses(folder)
+    delays = channel_delays((ROOT / "channel" / "channel.spice").read_text())
+    settling = check_settling(pulses, delays)
+    report("pulse_tail_max_pct", 100 * settling["tail"])
+    report("pulse_lead_max_pct", 100 * settling["lead"])
+    for name, edges in settling["edges"].items():
+        report(f"pulse_edge_ns_{name.removeprefix('channel_')}", 1e9 * min(edges))
+    return pulses, gains
+
+
+def read_pulses(folder, channels=tuple(CHANNELS)):
+    """Pulses and frequency responses of every channel and code from the .ac data files."""
+    spacing, count = frequency_grid()
+    vectors = response_vectors(channels)
+    pulses = {name: {"step_s": PULSE_STEP, "codes": []} for name in channels}
+    gains = {name: [] for name in channels}
     for code in BOOST_CODES:
-        scale, values = read_wrdata(str(data).format(code=code), vectors, minimum_rows=count)
+        try:
+            scale, values = read_wrdata(folder / PULSE_DATA.format(code=code), vectors,
+                                        minimum_rows=count)
+            low, level = read_wrdata(folder / PULSE_LOW_DATA.format(code=code), vectors,
+                                     minimum_rows=1)
+        except ValueError as error:
+            raise ModelBenchError(f"pulse code {code}: {error}") from None
         expected = spacing * np.arange(1, count + 1)
         if scale.size != count or np.max(np.abs(scale - expected)) > 1e-6 * spacing * count:
             raise ModelBenchError(f"pulse code {code}: frequency grid differs from the request")
-        _, level = read_wrdata(str(low).format(code=code), vectors, minimum_rows=1)
-        for name in CHANNELS:
+        if low.size != 1 or abs(low[0] - LOW_FREQUENCY) > 1e-6 * LOW_FREQUENCY:
+            raise ModelBenchError(f"pulse code {code}: the low-frequency point is not "
+                                  f"{LOW_FREQUENCY:g} Hz alone")
+        for name in channels:
             response = values[f"re_{name}"] + 1j * values[f"im_{name}"]
             # The couplings' corner lies near 30 kHz, so the response's flat
             # low-frequency level stands in at DC. A zero there would spread
@@ -267,6 +295,126 @@ def measure_pulses(env):
             pulses[name]["codes"].append([float(value) for value in pulse])
             gains[name].append(response)
     return pulses, gains
+
+
+# Settling of the pulse window, each against its own pulse's peak. At tt the
+# 28 dB pulse wrapped in an 80 ns window read 0.16 to 0.19% over the last
+# 10 ns and stepped by 1.0 to 1.9% ahead of the line's delay. In the 160 ns
+# window every pulse reads below 0.004% and 0.19%.
+PULSE_TAIL_SPAN = 10e-9  # the window's last 16 UI must be quiet
+PULSE_TAIL_LIMIT = 2e-4  # largest |pulse| there, under a wrapped tail by a factor of 7
+PULSE_EDGE_LEVEL = 0.1  # the leading edge is the last rise through 10% of the peak
+PULSE_LEAD_LIMIT = 5e-3  # largest |step| ahead of the line's delay, half a wrapped tail's
+
+
+def channel_delays(text, channels=CHANNELS):
+    """Delay of the lossless line in each channel subcircuit, by the bench's channel name.
+
+    The fitted ladder, the connectors and the front end only add to it, so
+    no response can reach the slicer inputs earlier.
+    """
+    bodies, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1].lower()
+            bodies[name] = []
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name is not None:
+            bodies[name].append(words)
+    delays = {}
+    for channel, subckt in channels.items():
+        placed = {words[-1].lower() for words in bodies.get(subckt.lower(), [])
+                  if words[0][0].lower() == "x"}
+        found = set()
+        for line_name in placed:
+            for words in bodies.get(line_name, []):
+                values = [word[3:] for word in words if word.lower().startswith("td=")]
+                if words[0][0].lower() == "t" and len(values) == 1:
+                    try:
+                        found.add(float(values[0]))
+                    except ValueError:
+                        raise ModelBenchError(f"line {line_name}: delay {values[0]!r} is not "
+                                              "a plain number") from None
+        if len(found) != 1:
+            raise ModelBenchError(f"channel {subckt}: {len(found)} line delays found, one expected")
+        delays[channel] = found.pop()
+    return delays
+
+
+def step_of(pulse, per_ui):
+    """Step response on the pulse grid, the sum of the pulse at every whole UI before t."""
+    pulse = np.asarray(pulse, dtype=float)
+    rows = -(-pulse.size // per_ui)
+    padded = np.zeros(rows * per_ui)
+    padded[:pulse.size] = pulse
+    return np.cumsum(padded.reshape(rows, per_ui), axis=0).ravel()[:pulse.size]
+
+
+def pulse_settling(pulse, delay, step=PULSE_STEP, unit_interval=UNIT_INTERVAL):
+    """Tail over the window's last PULSE_TAIL_SPAN and the step ahead of the channel's delay,
+    both over the peak, and the time of the leading edge."""
+    pulse = np.asarray(pulse, dtype=float)
+    per_ui = round(unit_interval / step)
+    tail_points = int(round(PULSE_TAIL_SPAN / step))
+    if pulse.ndim != 1 or pulse.size < 2 * tail_points or not np.all(np.isfinite(pulse)):
+        raise ModelBenchError(f"a pulse of {pulse.size} samples is too short or not finite")
+    quiet = (pulse.size - tail_points) * step
+    if not unit_interval <= delay < quiet:
+        raise ModelBenchError(f"a channel delay of {delay * 1e9:.3f} ns leaves nothing to judge "
+                              f"in a window whose quiet end starts at {quiet * 1e9:.1f} ns")
+    peak_index = int(np.argmax(pulse))
+    peak = pulse[peak_index]
+    if peak <= 0 or peak < np.max(np.abs(pulse)):
+        raise ModelBenchError("the pulse does not peak positive")
+
+    # walk back from the peak to the last sample under the edge level
+    edge = peak_index
+    while edge > 0 and pulse[edge] >= PULSE_EDGE_LEVEL * peak:
+        edge -= 1
+    ahead = int(np.ceil(delay / step - 1e-9))
+    return {"tail": float(np.max(np.abs(pulse[-tail_points:])) / peak),
+            "lead": float(np.max(np.abs(step_of(pulse, per_ui)[:ahead])) / peak),
+            "edge_s": edge * step}
+
+
+def check_settling(pulses, delays, code_count=len(BOOST_CODES)):
+    """Judge the settling of every channel and code; the worst tail and lead, and the edges.
+
+    Every failure is listed in one error, and no worst figure is given
+    unless every pulse of every channel in delays was judged.
+    """
+    missing = [name for name in delays if name not in pulses]
+    if missing:
+        raise ModelBenchError(f"pulse settling: no pulses of {' '.join(missing)}")
+    failures, tails, leads, edges = [], [], [], {}
+    for name, delay in delays.items():
+        entry = pulses[name]
+        if len(entry["codes"]) != code_count:
+            raise ModelBenchError(f"pulse settling: {name} holds {len(entry['codes'])} codes, "
+                                  f"{code_count} expected")
+        edges[name] = []
+        for code, pulse in enumerate(entry["codes"]):
+            settling = pulse_settling(pulse, delay, entry["step_s"])
+            tails.append(settling["tail"])
+            leads.append(settling["lead"])
+            edges[name].append(settling["edge_s"])
+            where = f"{name} code {code}"
+            if settling["tail"] > PULSE_TAIL_LIMIT:
+                failures.append(f"{where} has not died out, {100 * settling['tail']:.3f}% of its "
+                                f"peak in the last {PULSE_TAIL_SPAN * 1e9:g} ns")
+            if settling["lead"] > PULSE_LEAD_LIMIT:
+                failures.append(f"{where} steps by {100 * settling['lead']:.3f}% of its peak "
+                                f"before the channel's delay of {delay * 1e9:.2f} ns")
+            if settling["edge_s"] < delay:
+                failures.append(f"{where} rises at {settling['edge_s'] * 1e9:.2f} ns, ahead of "
+                                f"the channel's delay of {delay * 1e9:.2f} ns")
+    if failures:
+        raise ModelBenchError("pulse window: " + "; ".join(failures))
+    return {"tail": max(tails), "lead": max(leads), "edges": edges}
 
 
 # ctle dc transfer
@@ -702,6 +850,7 @@ def vote_step_from(env, outputs):
     frequency, timing = {}, None
     for votes in ("late", "early"):
         time, values = read_wrdata(env["folder"] / f"vote_{votes}.dat", names, minimum_rows=100)
+        measure.check_window(time, *VOTE_WINDOW)
         window = (time >= VOTE_WINDOW[0]) & (time <= VOTE_WINDOW[1])
         up, down = values["up0"][window].mean() / vdd, values["dn0"][window].mean() / vdd
         expected = (1, 0) if votes == "late" else (0, 1)
@@ -718,6 +867,10 @@ def vote_step_from(env, outputs):
 
 def demux_delays(time, values, outputs, vdd, start=5e-9):
     """Mean ph0-to-ck200 delay and the longest ck200-fall-to-output delay."""
+    for name in ["ck0", "ck200"] + list(outputs):
+        if np.shape(values[name]) != np.shape(time) or not np.all(np.isfinite(values[name])):
+            raise ModelBenchError(f"demux timing: {name} is not a finite waveform "
+                                  "on the time axis")
     ck0 = measure.crossings(time, values["ck0"], vdd / 2, 1)
     ck200 = np.concatenate([measure.crossings(time, values["ck200"], vdd / 2, 1),
                             measure.crossings(time, values["ck200"], vdd / 2, -1)])
@@ -781,6 +934,10 @@ def measure_decision_time(env, common_mode):
 
 def decision_time(time, clock, output, vdd, start):
     """Longest delay from a rising clock to the output's 90% (rise) or 10% (fall) after start."""
+    for name, wave in (("clock", clock), ("output", output)):
+        if np.shape(wave) != np.shape(time) or not np.all(np.isfinite(wave)):
+            raise ModelBenchError(f"decision time: the {name} is not a finite waveform "
+                                  "on the time axis")
     edges = measure.crossings(time, clock, vdd / 2, 1)
     edges = edges[edges >= start]
     rises = measure.crossings(time, output, 0.9 * vdd, 1)
@@ -826,8 +983,8 @@ def transfer(curve, linear):
     return np.interp(linear, curve["linear_v"], curve["output_v"])
 
 
-def check_pulse(env, pulses, dc):
-    """Transient of the 14 dB front end at one code against the pulse superposition.
+def check_pulse(env, pulses, dc, channel="channel_14db", name="pulse_check"):
+    """Transient of one channel's front end at one code against the pulse superposition.
 
     A small copy (1/8 of the swing) checks the linear response alone; the
     full swing checks it followed by the DC transfer, as the model uses it.
@@ -841,13 +998,13 @@ def check_pulse(env, pulses, dc):
     for tag, scale in (("full", 1.0), ("small", CHECK_SMALL)):
         lines += [f"vemfp_{tag} emfp_{tag} 0 pwl(", pwl_text(points, scale) + ")",
                   f"vemfn_{tag} emfn_{tag} 0 pwl(", pwl_text(points, -scale) + ")"]
-        lines += front_end(tag, "channel", (f"emfp_{tag}", f"emfn_{tag}"), "boostsrc")
+        lines += front_end(tag, CHANNELS[channel], (f"emfp_{tag}", f"emfn_{tag}"), "boostsrc")
     signals = {f"{side}_{tag}": f"v({side}_{tag})" for side in ("slp", "sln")
                for tag in ("full", "small")}
-    pulse = np.asarray(pulses["channel_14db"]["codes"][CHECK_CODE])
+    pulse = np.asarray(pulses[channel]["codes"][CHECK_CODE])
     arrival = PULSE_STEP * np.argmax(pulse > 0.1 * pulse.max())
     stop = arrival + (CHECK_BITS + 2) * UNIT_INTERVAL
-    time, values = run_deck(env, "pulse_check", lines, signals, stop, PULSE_STEP)
+    time, values = run_deck(env, name, lines, signals, stop, PULSE_STEP)
 
     # Skip the first three bits, because the transmitter's first edge leaves
     # 0 V in half the edge time, which a pulse superposition can't follow.
@@ -859,7 +1016,6 @@ def check_pulse(env, pulses, dc):
     grid = np.arange(len(pulse)) * PULSE_STEP
     inside = (grid >= delay) & (grid <= stop)
     linear = superpose(pulse, levels, PULSE_STEP)[inside]
-    peak = np.max(np.abs(linear))
     small = np.interp(grid[inside], time, values["slp_small"] - values["sln_small"]) / CHECK_SMALL
     full = np.interp(grid[inside], time, values["slp_full"] - values["sln_full"])
     modelled = transfer(dc["codes"][CHECK_CODE], linear)
@@ -944,10 +1100,6 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-FRONT_CELLS = ("rx_pad", "rx_term", "bias", "ctle", "sampler")
-RING_CELLS = ("ring", "clkbuf", "bias")
-VOTE_CELLS = ("ring", "clkbuf", "bias", "pd", "demux", "sampler")
-STORE = ROOT / "build" / "blocks"
 
 
 def measure_front(env):
@@ -986,14 +1138,12 @@ def measure_vote(env, band, fine):
     return {"step": step, "voted": voted, "demux": demux}
 
 
-def measure_blocks(env, store=STORE):
-    """Measure every block figure the model needs at the bench's corner, print the figures
-    and write the JSON.
+def measure_blocks(env):
+    """Measure every block figure the model needs at the bench's corner, in the bench's own
+    run folder, print the figures and write the JSON.
 
-    The front end, the ring table and the vote step are three parts, each kept in the
-    store under a digest of what it simulates (part_key), so a part is measured once
-    for every bench that needs it. The front end and the ring table run side by side,
-    and the vote step follows at the code nearest 400 MHz.
+    The front end and the ring table run side by side, and the vote step follows at
+    the code nearest 400 MHz.
     """
     vdd, folder = env["vdd"], env["folder"]
     folder.mkdir(parents=True, exist_ok=True)
@@ -1001,12 +1151,11 @@ def measure_blocks(env, store=STORE):
     before = spent()
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        ring_run = pool.submit(stored, env, store, "ring", RING_CELLS, {}, measure_ring)
-        front_run = pool.submit(stored, env, store, "front", FRONT_CELLS, {}, measure_front)
+        ring_run = pool.submit(measure_ring, env)
+        front_run = pool.submit(measure_front, env)
         table = ring_run.result()["table"]
         band, fine = locking_code(table)
-        vote = stored(env, store, "vote", VOTE_CELLS, {"band": band, "fine": fine},
-                      measure_vote, band, fine)
+        vote = measure_vote(env, band, fine)
         front = front_run.result()
     pulses, dc, check = front["pulses"], front["dc"], front["check"]
     noise, decision = front["noise"], front["decision"]
@@ -1100,108 +1249,6 @@ def measure_blocks(env, store=STORE):
     for name, value in figures:
         report(name, value)
     return measurements
-
-
-# parts of the block measurement kept in the store
-
-BLOCK_SOURCES = ("benches", "rxmeas", "lane", "channel")
-
-
-def subcircuits(text):
-    """Subcircuit bodies of a netlist by lower-case name, without comments, lines joined."""
-    lines = []
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    bodies, name = {}, None
-    for line in lines:
-        keyword = line.split()[0].lower()
-        if keyword == ".subckt":
-            name = line.split()[1].lower()
-            bodies[name] = [line]
-        elif name is not None:
-            bodies[name].append(line)
-            if keyword == ".ends":
-                name = None
-    return {name: "\n".join(body) for name, body in bodies.items()}
-
-
-def used_subcircuits(bodies, names):
-    """The named subcircuits and every subcircuit they place, sorted."""
-    pending, found = [name.lower() for name in names], set()
-    while pending:
-        name = pending.pop()
-        if name in found:
-            continue
-        if name not in bodies:
-            raise ModelBenchError(f"the netlist has no subcircuit {name}")
-        found.add(name)
-        for line in bodies[name].splitlines()[1:]:
-            if line[0].lower() == "x":
-                words = [word for word in line.split() if "=" not in word]
-                if words[-1].lower() in bodies:
-                    pending.append(words[-1].lower())
-    return sorted(found)
-
-
-def part_key(env, part, cells, extra, root=ROOT):
-    """Digest of all that one part simulates: the corner header without comments, the kit
-    model files it names (name, size and time), the part's subcircuits and those they place,
-    every file under the bench, measurement, lane and channel folders, and the corner."""
-    digest = hashlib.sha256()
-    digest.update(f"{part} {json.dumps(extra, sort_keys=True)}\0".encode())
-    header = [line for line in pathlib.Path(env["header"]).read_text().splitlines()
-              if line.strip() and not line.lstrip().startswith("*")]
-    digest.update("\n".join(header).encode() + b"\0")
-    folders = set()
-    for line in header:
-        words = line.split()
-        if words[0].lower() in (".lib", ".include") and len(words) > 1:
-            folders.add(pathlib.Path(words[1]).parent)
-    for folder in sorted(folders):
-        for path in sorted(folder.iterdir()):
-            if path.is_file():
-                status = path.stat()
-                digest.update(f"{path} {status.st_size} {status.st_mtime_ns}\0".encode())
-    bodies = subcircuits(pathlib.Path(env["netlist"]).read_text())
-    for name in used_subcircuits(bodies, cells):
-        digest.update(bodies[name].encode() + b"\0")
-    for folder in BLOCK_SOURCES:
-        for path in sorted((root / folder).rglob("*")):
-            if path.is_file() and "__pycache__" not in path.parts:
-                digest.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes()
-                              + b"\0")
-    digest.update(f"{env['corner']} {env['vdd']!r} {env['temp']!r}".encode())
-    return digest.hexdigest()[:20]
-
-
-def stored(env, store, part, cells, extra, measure, *arguments):
-    """One part's results from the store, or measured and stored while its lock is held.
-
-    A bench that arrives while another measures the same part waits for the lock and
-    reads the result. A measurement that fails stores nothing, so the next bench
-    measures afresh.
-    """
-    key = part_key(env, part, cells, extra)
-    store = pathlib.Path(store)
-    store.mkdir(parents=True, exist_ok=True)
-    entry = store / f"{part}-{key}.json"
-    with open(store / f"{part}-{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if entry.exists():
-            print(f"{part}: read from {entry}, measured before on the same subcircuits, "
-                  "header and sources", flush=True)
-            return json.loads(entry.read_text())
-        result = json.loads(json.dumps(measure(env, *arguments)))
-        partial = entry.with_name(entry.name + ".partial")
-        partial.write_text(json.dumps(result))
-        partial.replace(entry)
-        return result
 
 
 # model runs

@@ -110,8 +110,9 @@ let offset = (lo + hi)/2
 
 * Time a 20 mV decision in both directions
 * Cycles 1 and 2 see -20 mV, cycle 3 sees +20 mV and cycle 4 -20 mV again.
-let t_rise = -1
-let t_fall = -1
+* Both times start at 1 s, because a failed measure keeps its old value and must not pass.
+let t_rise = 1
+let t_fall = 1
 let i_dut = 0
 let q_clk = 0
 alter vinp dc = vcm
@@ -132,17 +133,22 @@ meas tran q_clk integ i(vckm) from=5.9n to=6.6n
 let tq = max(t_rise, t_fall)
 let iavg = -i_dut
 let cclk = q_clk/vsup
+set trs = "$&t_rise"
+set tfs = "$&t_fall"
 set tqs = "$&tq"
 set is = "$&iavg"
 set cs = "$&cclk"
 setplot const
 destroy all
+let trise = $trs
+let tfall = $tfs
 let tq = $tqs
 let iavg = $is
 let cclk = $cs
 
-if tq <= 0 or tq > 1.25e-9
-  echo sampler: error: no decision within half a period for 20 mV
+* Judge each direction on its own
+if trise <= 0 or trise > 1.25e-9 or tfall <= 0 or tfall > 1.25e-9
+  echo sampler: error: no decision within half a period for 20 mV in both directions
   let bad = 1
 end
 
@@ -162,12 +168,16 @@ if bad = 0
   let offset_mv = abs(offset)*1000
   let offset_signed_mv = offset*1000
   let t_q_ns = tq*1e9
+  let t_q_rise_ns = trise*1e9
+  let t_q_fall_ns = tfall*1e9
   let i_avg_ua = iavg*1e6
   let c_clk_ff = cclk*1e15
   let c_in_ff = cin*1e15
   echo offset_mv = $&offset_mv
   echo offset_signed_mv = $&offset_signed_mv
   echo t_q_ns = $&t_q_ns
+  echo t_q_rise_ns = $&t_q_rise_ns
+  echo t_q_fall_ns = $&t_q_fall_ns
   echo undecided_steps = $&undecided
   echo i_avg_ua = $&i_avg_ua
   echo c_clk_ff = $&c_clk_ff

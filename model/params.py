@@ -14,6 +14,8 @@ CODES = 8
 NEAR_UNIT_INTERVALS = 10
 NEAR_MAX = 4096
 FAR_MAX = 512
+# bits of transmit history that model/line_model.sv keeps
+HISTORY = 512
 TRANSFER_POINTS = 129
 RING_FINE_CODES = [0, 64, 127]
 BANDS = 16
@@ -118,6 +120,10 @@ def channel_tables(name, entry, unit_interval):
     far = steps[:, np.arange(near_bits, far_last + 1) * per_ui]
     if near.shape[1] > NEAR_MAX or far.shape[1] > FAR_MAX:
         raise ParameterError(f"pulse.{name} tables exceed the model's sizes")
+    # The line model's history holds the near and far bits and the two it sends ahead.
+    if near_bits + far.shape[1] + 2 > HISTORY:
+        raise ParameterError(f"pulse.{name} window of {window * 1e9:.1f} ns reaches past the "
+                             f"model's {HISTORY} bits of history")
     return {"grid": grid, "start": start, "near_bits": near_bits, "near": near, "far": far}
 
 

@@ -66,20 +66,20 @@ Each line holds a name, the number of values and the values, and may end with `#
 | step_far_CH_cN | 24 | step response at whole UI from near_bits UI to the end of the pulse window | V | ctle .ac run per code |
 | transfer_first_v, transfer_grid_v | 1 each | uniform grid of the linear prediction | V | params.py |
 | transfer_v_cN | 8 | CTLE output against the linear prediction | V | ctle DC transfer run per code |
-| sampler_offset_v | 1 | offset of each of the eight samplers, phase 0 first | V | sampler mismatch run |
-| sampler_noise_v_rms | 1 | input-referred noise | V rms | sampler .noise run |
-| sampler_decision_time_s | 1 | clock to settled output for 20 mV | s | sampler run |
+| sampler_offset_v | 1 | offset of each of the eight samplers, phase 0 first | V | stated: eight draws with seed 7 from a sigma of 5.7 mV, the same in every parameter file, not simulated at the corner |
+| sampler_noise_v_rms | 1 | input-referred noise | V rms | the front end's .noise run at the slicer inputs (code 3), without the latch's own noise |
+| sampler_decision_time_s | 1 | clock to settled output for 20 mV | s | sampler transient at the corner |
 | ring_band_B | 16 | frequency at fine 0, 64 and 127 | Hz | clock-part table |
 | ring_correction | 1 | whole lane over clock part | | quiet lane run, 1 in the model bench |
 | ring_period_jitter_rms_s | 1 | random jitter of one ring period | s rms | stated, see below |
 | tx_random_jitter_rms_s | 1 | random jitter of each transmitted edge | s rms | stated, see below |
 | vote_step_hz | 1 | ring frequency change of one active vote | Hz | pd and ring run |
-| vote_latency_phases | 1 | phase steps from an edge sample to its vote flop | | cells/pd.spice |
-| demux_latency_phases | 1 | phase steps from the dw0 sample to the ck200 fall that launches it | | cells/demux.spice |
+| vote_latency_phases | 1 | phase steps from an edge sample to its vote flop | | read from the text of cells/pd.spice and lane/lane.spice, not simulated |
+| demux_latency_phases | 1 | phase steps from the dw0 sample to the ck200 fall that launches it | | read from the text of cells/demux.spice, not simulated |
 | ck200_delay_s | 1 | ph0 to the ck200 edge | s | demux run |
 | launch_delay_s | 1 | ck200 fall to dw and ew | s | demux run |
 
-CH is one of 14db, 18db and 28db, N is the boost code 0 to 7 and B the band 0 to 15. The committed `model/params/tt.txt` is generated from `model/params/tt.json`, the measurements of the model bench's tt run.
+CH is one of 14db, 18db and 28db, N is the boost code 0 to 7 and B the band 0 to 15. The logic bench and `make sweeps` run on parameter files kept as test inputs in `tests/cases/model_params/`. Each was written by `model/params.py` in the run folder of one model bench and stamped by `model/case_params.py` with that run's command and a digest of the cells, lane netlists, channel, bench scripts, solver options and corner definitions it was measured from. `tests/test_case_params.py` fails when any of those files changes, and `make case-params` runs the seven model benches again and writes the files anew.
 
 ## Measurement JSON
 
@@ -90,7 +90,7 @@ The model bench writes one JSON object a corner. `params.py` rejects a file with
 | corner, vdd, temp | corner name, supply (V) and temperature (°C) |
 | unit_interval_s | 625e-12 |
 | pulse.channel_CH.step_s | time step of the pulse samples, at most UI/4 |
-| pulse.channel_CH.codes | eight pulse responses, sample 0 at t = 0. Each is the slicer-input differential response to one UI of +0.8 V differential EMF (the level a_k = +1) with the transmitter's edges, from 0 V, through board coupling, channel, pads, termination and the CTLE with its eight sampler loads, from the linear (.ac) response. The window must reach the end of the response, or end where it has died out |
+| pulse.channel_CH.codes | eight pulse responses, sample 0 at t = 0. Each is the slicer-input differential response to one UI of +0.8 V differential EMF (the level a_k = +1) with the transmitter's edges, from 0 V, through board coupling, channel, pads, termination and the CTLE with its eight sampler loads, from the linear (.ac) response. The window must hold the whole response, quiet ahead of the channel delay and died out at its end, and the model bench stops when it does not (`doc/notes/model-bench.md`, Pulse window). `params.py` stops when the near and far tables would not fit the line model's 512 bits of history |
 | dc_transfer.codes | eight objects with linear_v (small-signal prediction, G0 times the input) and output_v (CTLE output), both rising, spanning both signs |
 | sampler.noise_v_rms, noise_source | input-referred noise and the run it comes from |
 | sampler.decision_time_s | clock to output for 20 mV |
@@ -112,11 +112,13 @@ A rate from the model is an estimate with exactly the noise and jitter below, an
 | Source | Value in the model | Origin |
 |---|---|---|
 | sampler input noise | sampler_noise_v_rms, one Gaussian draw a decision | the front end's noise at the slicer inputs from a .noise run at code 3, 1 MHz to 25 GHz. The sampler's own noise is not included, because a .noise run cannot represent the latch while it integrates |
-| sampler offset | sampler_offset_v, fixed per sampler | eight draws with a fixed seed from the 5.7 mV sigma of the sampler bench's 30 mismatch samples at tt |
+| sampler offset | sampler_offset_v, fixed per sampler | stated, not simulated at the corner: eight draws with seed 7 from the 5.7 mV sigma of the sampler bench's 30 mismatch samples at tt, the same in every parameter file |
 | ring period jitter | ring_period_jitter_rms_s, one draw a phase step, so it accumulates as a random walk | stated in the JSON. ngspice transients have no device noise, so nothing in the project measures it |
 | transmitter random jitter | tx_random_jitter_rms_s, one draw an edge | stated in the JSON. The bench transmitter's edges are ideal |
 | sinusoidal jitter | knob only, 0 unless the testbench sets it | |
 | supply and substrate noise, crosstalk, coupling droop | not modelled | |
+
+Three kinds of parameter are not simulated at the corner. The sampler offsets are drawn from a stated sigma, the vote and demux latencies are read from the netlists' text, and the ring jitter is stated. The offsets and latencies are to be measured at each corner, the offsets from fixed mismatch seeds and the latencies from a transient, together with the jitter-tolerance runs. Until then they stand in `signoff/pending` under `model-sources`.
 
 Every random draw comes from `$dist_normal` with its own seed, set from the `+seed` plusarg, so a run repeats exactly.
 
@@ -127,7 +129,7 @@ Every random draw comes from `$dist_normal` with its own seed, set from the `+se
 ```python
 import simulate
 binary = simulate.compile()
-results = simulate.run(binary, "model/params/tt.txt", {"ppm": 300, "boost_start": 0, "channel": "14db"})
+results = simulate.run(binary, "tests/cases/model_params/tt.txt", {"ppm": 300, "boost_start": 0, "channel": "14db"})
 ```
 
 `compile(top="run_top", extra_sources=(), include=())` compiles `model/*.sv`, `rtl/*.sv` and any extra sources with Verilator (`--binary --timing`) and returns the binary's path. The binary is kept in `build/sim/TOP-DIGEST/`, where the digest covers the top, the flags, the Verilator and C++ compiler versions and every source's name and content. A bench on the same sources takes the binary that is there, a changed source compiles a new one, and a lock file lets one process compile while the others wait. `make build` compiles the model's top and the logic bench's top (`python3 model/simulate.py`). `run(binary, params_file, plusargs)` runs one case and returns the results as a dictionary. It raises on a binary that can't run, a non-zero exit, an `ASSERTION` line, a line that is not `name = value`, a missing result or a non-zero assertion count. `tests/test_simulate.py` tests the key, the store and the failures.
@@ -139,7 +141,7 @@ Icarus and Verilator gave the same figures on the tt parameter file within the s
 You can also run a case by hand:
 
     python3 model/simulate.py
-    build/sim/run_top-*/Vrun_top +params=model/params/tt.txt +ppm=300 +boost_start=0
+    build/sim/run_top-*/Vrun_top +params=tests/cases/model_params/tt.txt +ppm=300 +boost_start=0
 
 ### Lock runs
 

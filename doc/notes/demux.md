@@ -71,6 +71,19 @@ The figures moved as follows at ss and ff. The first row gives the figures recor
 
 Every step kept 0 mismatches in 144 bits, and the node shunt moved no figure. The solver options moved the delays by less than 10 ps, and bits_strict at ff went from 75 to 72 and back to 73, because the data centring follows the measured clock buffer delay. The wire loads add 16 ps at ss and 10 ps at ff, and about 0.02 mA of switching current. At tt, where only the final state was run, dw_delay_ns reads 0.286 against 0.25 before all of these steps.
 
+## Both temperature ends
+
+The row demux_mismatches judges ss at 105 °C and ff at −40 °C, the temperatures of those corners. The row demux_mismatches_ends holds the same limit of 0 mismatches at ss and ff, each at −40 °C and at 105 °C. You repeat it with `signoff sim signoff/rx.toml demux --corner ss` (or ff), which runs both temperatures of the row by itself besides the corner's own run.
+
+| Corner | Temperature | mismatches | bits_checked | bits_strict | ck200_edges | dw_delay_ns | setup_margin_ns | demux_current_ma |
+|---|---|---|---|---|---|---|---|---|
+| ss | −40 °C | 0 | 128 | 65 | 8 | 0.411 | 2.089 | 0.140 |
+| ss | 105 °C | 0 | 144 | 73 | 9 | 0.403 | 2.097 | 0.143 |
+| ff | −40 °C | 0 | 144 | 73 | 9 | 0.215 | 2.285 | 0.159 |
+| ff | 105 °C | 0 | 144 | 75 | 9 | 0.213 | 2.287 | 0.163 |
+
+These are schematic figures. ss at −40 °C checks 128 bits instead of 144, for the same reason as ss_cold below: its slower clock buffers put 8 rising edges of ck200 in the window. Because the corner's own temperature is one of the row's two ends, the runs at ss 105 °C and ff −40 °C repeat the corner's run and give the same figures.
+
 ## Crossed corners
 
 The same testbench was run once at the crossed corners of `benches/crossings.toml` with `signoff sim benches/crossings.toml demux --corner ss_cold` (and the others). No row judges these runs, so the mismatches are read from the printed figures.

@@ -8,10 +8,10 @@ which calls `benches/slice.py lane` and so `main_lane` in `benches/lane.py`. The
 
 ## Sequence
 
-1. `model.measure_blocks` measures the blocks at the corner, the ring table among them, on the clock part of the lane (ring, clock buffers, bias and the lane's wire loads). A part that another bench has already measured on the same subcircuits and sources is read from `build/blocks/` instead (`model-bench.md`).
+1. `model.measure_blocks` measures the blocks at the corner in the bench's own run folder, the ring table among them, on the clock part of the lane (ring, clock buffers, bias and the lane's wire loads).
 2. `model.train` runs the logic on the model at 0 ppm from boost code 3 on the clock-part table.
-3. The lane runs from that first training's band and boost codes and its rounded time-averaged fine code. pd_en rises at 31.25 ns, and at the same instant the fine code steps by two codes (about 0.3%) through the same 100 Ω code drivers with a 100 ps edge. The step goes in the direction of the rounding of the averaged code, which is away from the code that the table puts at 400 MHz.
-4. The lane's first 50 bits, with pd_en low, are the quiet run of the whole lane at those codes. The ratio of their ring frequency to the table's at the same codes corrects the table (`ring_correction_ppm`). Both frequencies are taken from 20 ns to 31 ns, after the ring has settled from its start. The table is read at a code as the model reads it, quadratic in the fine code through the measured codes 0, 64 and 127. `model.train` then runs again on the corrected table. When it gives the same codes, as it did at every corner in every recorded run, the lane run stands; when it does not, the lane runs again at the new codes with the correction of the first (the log says which).
+3. The lane runs once, from that training's band and boost codes and its rounded time-averaged fine code. pd_en rises at 31.25 ns, and at the same instant the fine code steps by two codes (about 0.3%) through the same 100 Ω code drivers with a 100 ps edge. The step goes in the direction of the rounding of the averaged code, which is away from the code that the table puts at 400 MHz.
+4. The lane's first 50 bits, with pd_en low, are the quiet run of the whole lane at those codes. The ratio of their ring frequency to the table's at the same codes corrects the table (`ring_correction_ppm`). Both frequencies are taken from 20 ns to 31 ns, after the ring has settled from its start. The table is read at a code as the model reads it, quadratic in the fine code through the measured codes 0, 64 and 127. `model.train` then runs again on the corrected table, and `corrected_codes_differ` says whether it found other codes. The lane is not run again at them, because its transient is the longest run of the sign-off. In every recorded run before this change the corrected table trained to the same codes.
 5. The model's eye is taken on exactly the bits of the lane's eye fold, and both are compared.
 
 The ring table window must be the same in `benches/model.py` and `benches/lane.py`, and the bench stops with an error when they differ.
@@ -21,9 +21,11 @@ The ring table window must be the same in `benches/model.py` and `benches/lane.p
 | Stretch | Bits | Time |
 |---|---|---|
 | Quiet, pd_en low, ring error measured from 20 ns to 31 ns | 50 | 0 to 31.25 ns |
-| Settling with the proportional path live | 150 | 31.25 to 125 ns |
-| Counted, demux words captured on rising ck200 | at least 128 | 125 to 215 ns |
-| Sent in all | 344 | 215 ns |
+| Settling with the proportional path live | 100 | 31.25 to 93.75 ns |
+| Counted, demux words captured on rising ck200 | at least 128 | 93.75 to 183.75 ns |
+| Sent in all | 294 | 183.75 ns |
+
+The settling stretch was 150 bits until the whole CI run of the earlier tree measured `bits_to_lock` of 45, 30 and 14 bits at tt, ss and ff. 100 bits leave more than twice the slowest pull-in, and the phase drift row fails a run that has not settled by the counted bits.
 
 The eye is folded over 127 bits (one PRBS7 period), from the first sent bit whose trace lies inside the counted stretch at the slicer. The bench fails when the fold would run past the counted stretch. The channel delay is about 14 ns (22 bits), and the demux latency places the counted stretch at the slicer about 10 ns ahead of the first counted word.
 

@@ -12,7 +12,7 @@ which calls `benches/slice.py model` and so `main_model` in `benches/model.py`. 
 
 | Part | Circuit | Run | Result in the JSON |
 |---|---|---|---|
-| Pulse responses | bench transmitter (50 Ω a side, 200 fF pad, 100 nF coupling), each channel, rx_pad, rx_term, bias, ctle, eight samplers (four in evaluate, four in reset) and the lane's wire loads on inp, inn, slp and sln | one deck with all three channels, `.ac` per boost code from 12.5 MHz to 25.6 GHz in 12.5 MHz steps, and one point at 1 MHz | `pulse`: slicer-input response to one UI of 0.8 V differential EMF with 80 ps (20 to 80%) edges, 4096 samples at UI/32 |
+| Pulse responses | bench transmitter (50 Ω a side, 200 fF pad, 100 nF coupling), each channel, rx_pad, rx_term, bias, ctle, eight samplers (four in evaluate, four in reset) and the lane's wire loads on inp, inn, slp and sln | one deck with all three channels, `.ac` per boost code from 6.25 MHz to 12.8 GHz in 6.25 MHz steps, and one point at 1 MHz | `pulse`: slicer-input response to one UI of 0.8 V differential EMF with 80 ps (20 to 80%) edges, 8192 samples at UI/32 (160 ns) |
 | DC transfer | the same receiver, driven from 50 Ω a side at the termination's own common mode | `.dc` of each side's EMF over ±1.2 V (±2.4 V differential) in 10 mV steps, per code | `dc_transfer`: output against G0 times the CTLE input, G0 fitted within ±12 mV |
 | Pulse check | 14 dB front end at code 3, twice: full swing and 1/8 swing | 40 bits of PRBS7, transient | printed only |
 | Noise | 14 dB front end at code 3 | `.noise` at slp−sln, 1 MHz to 25 GHz | `sampler.noise_v_rms` |
@@ -57,6 +57,7 @@ Every figure is printed as `name = value` and reaches signoff as `model.NAME`.
 | lock_time_us, false_locks, timeout_raised, errors_18db | the rows above |
 | ctle_gain_cN, ctle_compression_db_cN | G0 of code N from the CTLE inputs, and the DC transfer's compression at the full swing's low-frequency level behind the 14 dB channel (N = 0, 3, 7) |
 | pulse_peak_mv_c3 | peak of the 14 dB pulse response at code 3 |
+| pulse_tail_max_pct, pulse_lead_max_pct, pulse_edge_ns_CH | settling of the pulse window, worst over every channel and code, and each channel's earliest leading edge (see Pulse window) |
 | linear_swing_mv, transfer_reach_mv | largest linear slicer voltage of any pattern, and the range the DC transfer covers at every code |
 | pulse_check_linear_max_pct | largest difference of the 1/8-swing transient from the pulse superposition, in % of its peak |
 | pulse_check_full_max_pct, pulse_check_full_rms_pct, pulse_check_centre_mv | full-swing transient against the superposition followed by the DC transfer: largest and rms difference, and the largest difference at the pulse's peak phase |
@@ -93,15 +94,66 @@ All figures are schematic figures (transistor netlists with estimated wire loads
 
 The full-swing check shows the limit of a linear response followed by a static transfer. Near the bit centres the model lies within 18 mV of the transistor front end (about 4% of the swing), but at the transitions it differs by up to 9.5% of the peak, because the CTLE's compression at the data edges is not the compression of a DC level.
 
+## Pulse window
+
+The pulses are computed on 8192 samples at UI/32, a window of 160 ns that holds the 28 dB channel's delay and its tail. The `.ac` sweep takes 2048 points a code in 6.25 MHz steps up to 12.8 GHz, and one point at 1 MHz for the DC bin. The bins above 12.8 GHz are set to zero, because the front end passes less than 1e-18 of its 800 MHz gain there, and dropping them changed no pulse by as much as 1 µV at tt. The sweep therefore has as many points as the earlier 80 ns window had up to 25.6 GHz.
+
+Before the bench writes the measurements, it judges the window of every channel and boost code against that pulse's own peak, and it stops with an error that lists every pulse that fails:
+
+| Criterion | Limit | Constants in `benches/model.py` |
+|---|---|---|
+| Largest pulse magnitude over the window's last 10 ns | 0.02% of the peak | PULSE_TAIL_SPAN, PULSE_TAIL_LIMIT |
+| Largest step response ahead of the channel's line delay | 0.5% of the peak | PULSE_LEAD_LIMIT |
+| Leading edge, the last rise through 10% of the peak | not ahead of the line delay | PULSE_EDGE_LEVEL |
+
+The line delay is the delay of the lossless line in each channel subcircuit of `channel/channel.spice` (12.68, 16.31 and 25.36 ns). The fitted ladder, the connectors and the front end only add to it, so no part of a true response comes earlier. The bench prints the worst tail and lead as `pulse_tail_max_pct` and `pulse_lead_max_pct`, and the earliest edge of each channel as `pulse_edge_ns_14db`, `pulse_edge_ns_18db` and `pulse_edge_ns_28db`.
+
+The figures below are schematic figures from one run of the pulse deck a corner, outside CI. A scratch script called `measure_pulses` with the corner's model header (the lines that signoff puts ahead of the cells) and the cells of the working tree. The last column comes from one `.ac` run at tt at 3.125 MHz steps, whose every fourth bin gives the former 80 ns window.
+
+| Figure | tt | ss | ff | 80 ns window, tt |
+|---|---|---|---|---|
+| pulse_tail_max_pct | 0.0034 | 0.0027 | 0.0047 | 0.187 |
+| pulse_lead_max_pct | 0.184 | 0.132 | 0.239 | 1.905 |
+| pulse_edge_ns_28db | 27.34 | 27.36 | 27.32 | 27.34 |
+| 28 dB step start in the parameter file | 26.35 ns | 26.37 ns | 26.31 ns | 0 ns |
+| 28 dB near and far table points | 380, 203 | 379, 203 | 382, 203 | 353, 118 |
+| CPU s of the pulse deck | 43 | 34 | 36 | |
+
+In the 80 ns window all eight 28 dB pulses failed both the tail and the lead criterion, and the 14 and 18 dB pulses passed. The longer window gives the 14 and 18 dB channels far tables of 225 and 219 points. `params.py` stops when the near bits and the far table would not fit the line model's 512 bits of history, which a 320 ns window (514 bits) would not.
+
+### Transient check on the 28 dB channel
+
+This check was run once, at tt, outside CI, on the schematic. The front end was built by `front_end` with the `channel_28db` subcircuit at boost code 3, from the tt header and the working tree's cells, and ran in ngspice as two decks, each with a full-swing copy and a 1/8-swing copy side by side:
+
+- one UI of 0.8 V differential EMF from 0 V with the transmitter's edges, 100 ns at a 19.5 ps step, compared with the measured pulse itself;
+- `check_pulse(env, pulses, dc, "channel_28db", "pulse_check_28db")`, the bench's 40-bit PRBS7 check on that channel, compared with the superposition of the measured pulse.
+
+| Figure | 160 ns pulse | 80 ns pulse |
+|---|---|---|
+| Single pulse, transient peak | 143.55 mV full swing, 144.81 mV at 1/8 swing (scaled), both at 28.086 ns | same |
+| Single pulse, measured peak | 144.78 mV at 28.086 ns | 144.78 mV at 28.086 ns |
+| Single pulse, 10% edge of the transient and of the pulse | 27.344 ns, 27.363 ns | 27.344 ns, 27.363 ns |
+| Single pulse, largest difference from 3 ns to one UI before the edge | 0.006 mV | 0.148 mV |
+| Single pulse, largest difference from there to the end, 1/8 swing | 1.07 mV (0.74% of the peak) | 1.07 mV |
+| Single pulse, largest difference from there to the end, full swing | 1.94 mV (1.34%) | 1.94 mV |
+| PRBS at 1/8 swing, largest difference ahead of the first arrival | 0.041 mV | 1.16 mV |
+| PRBS at 1/8 swing, largest difference from three bits after the arrival | 2.91 mV (0.98% of 297 mV) | 3.74 mV (1.26%) |
+
+On the 28 dB channel `check_pulse` gave small_max_pct 0.98, full_max_pct 4.42, full_rms_pct 0.90 and full_centre_mv 6.64. The same run gave 2.06, 9.53, 2.56 and 18.3 on the 14 dB channel, the tt figures of the table above. The wrapped pulse shows most where many bits add up. Its wrapped tail, at most 0.15 mV in a single pulse, summed to 1.16 mV over the PRBS bits ahead of the arrival, against 0.04 mV for the 160 ns pulse.
+
+The comparisons start at 3 ns, because every front-end transient shows a differential glitch of 1.1 to 2 mV at about 1.3 ns, with or without a transmitter pulse. The four samplers held in evaluate start from their balanced operating point, resolve at that time, and kick back onto the slicer inputs. The glitch is gone when those samplers are taken out of the deck. `check_pulse` starts three bits after the first arrival, long after it.
+
+The 28 dB rows of the model bench were not rerun. As a model estimate, the 28 dB tables of the tt pulses above were put in place of those in the committed tt parameter file, with every other parameter as committed. At 0 ppm from boost codes 0, 3 and 7 the model did not lock and raised the time-out in each run, as it did on the committed file. The committed parameter files still hold the 80 ns tables and were not regenerated.
+
 ## Ring table
 
 The fine DAC scales the ring current, so the shape of a band's fine curve (its frequency at fine codes 0 and 127 over that at 64) hardly depends on the band. All 48 points (16 bands at codes 0, 64 and 127), each run as its own deck at tt, gave end ratios of 0.89483 to 0.89557 and 1.09866 to 1.09928, a spread of at most 0.08% with no trend over the bands. The bench therefore measures every band at code 64 and the two ends at bands 0, 5, 10 and 15 only. The ends of any other band are its own code-64 frequency times the ratios interpolated between those bands. Against the 48 measured points at tt the table built this way lies within 335 ppm at the ends of the fine range and exactly on the code-64 points. Near the locking codes (53 to 78) the difference is below about 80 ppm, and the lane's quiet run corrects the table at the code it uses. `ring.source` in the JSON and the parameter file state which points were measured.
 
-## Shared block measurements and cost
+## Block measurements and cost
 
 The decks run side by side, at most eight ngspice runs at a time for one bench (`WORKERS` in `rxmeas/ngspice.py`; four until the sign-off run's time was cut, see below), each with one thread. The ring table is split into eight decks of three points. The front end's four decks start beside them, the pulse check and the decision time start when the pulses and the DC transfer are in, and the two vote decks start when the table has given the code nearest 400 MHz. Each run's CPU time is read from its own process when it ends, so the `cpu_s_*` figures hold while runs overlap.
 
-The block measurement has three parts, and each is kept in `build/blocks/` once it is made: the front end (pulses, DC transfer, noise, decision time and pulse check), the ring table, and the vote step with the demux timing. A part's file is named by a digest of all that the part simulates: the corner header without comments, the kit's model files that the header names (by name, size and time), the part's subcircuits and every subcircuit they place, every file under `benches/`, `rxmeas/`, `lane/` and `channel/`, the corner's supply and temperature, and for the vote step its code. The model and lane benches at a corner therefore measure each part once. The first bench to need a part measures it while it holds the part's lock, and the other waits and reads it, and its log says so. The pd fault changes only the pd, so the faulted model bench reads the front end and the ring table of the clean run from its copy of the build and measures the vote step afresh. A measurement that fails leaves nothing behind, and `make clean` empties the store.
+Every model bench and every lane bench measures all of its blocks in its own run folder, from the netlists that signoff hands it, and reads nothing that another bench or an earlier run wrote. An earlier version kept the front end, the ring table and the vote step in `build/blocks/` under a digest, so that the model and lane benches at a corner measured each part once. The pd fault's model bench then read the clean run's front end and ring table, and the digest took the kit's model files by size and time only, so the store was removed. The cost of measuring twice is won back in the sign-off run by judging the pd fault on a lock-time row at tt alone, by one lane transient a corner, and by 100 settling bits instead of 150 (`lane.md`).
 
 CPU seconds a corner from `signoff sim signoff/rx.toml model` at tt, and at ss and ff run side by side (schematic):
 
@@ -118,7 +170,9 @@ CPU seconds a corner from `signoff sim signoff/rx.toml model` at tt, and at ss a
 | model: 21 runs (lock, time-out, 18 dB and 0 ppm), Icarus | 277 | 278 | 275 |
 | wall time | 4 min 44 s | 4 min 49 s | 5 min 5 s |
 
-The 21 model runs now run in Verilator: 6.0, 6.2 and 5.9 CPU s at tt, ss and ff in the whole CI run of the README (`cpu_s_model`), where the model bench read every block part from the store that the lane bench had filled.
+The 21 model runs now run in Verilator: 6.0, 6.2 and 5.9 CPU s at tt, ss and ff (`cpu_s_model`) in the whole CI run of the earlier tree, in which the model bench still read its block parts from the store.
+
+The pulse deck of the 160 ns window has as many `.ac` points as that of the 80 ns window and took 43, 34 and 36 CPU s at tt, ss and ff, in runs of the pulse deck alone (see Pulse window).
 
 The 48-point table of the earlier bench cost 328 to 447 CPU s a corner with its decks under a heavier load, and all 48 points as single decks at tt cost 811 CPU s, against 402 s for the 24 points of the present table.
 
@@ -143,7 +197,9 @@ The first shared block measurement was keyed on the whole netlist that signoff h
 
 The first CPU figures summed the decks whose names began with a part's name, so `cpu_s_pulse` also held the pulse check. Each figure now sums the decks whose whole names match.
 
-The first pulse responses carried a baseline of about −6 mV over the whole 80 ns window. The board couplings block DC, and a zero at the DC bin of the inverse FFT spreads the pulse's whole area over the window. The coupling corner lies near 30 kHz, far below the 12.5 MHz grid, so the bench now takes the response's magnitude at 1 MHz for the DC bin, and the tail at the end of the window fell from 6 mV to below 0.3 mV.
+The first pulse responses carried a baseline of about −6 mV over the whole 80 ns window. The board couplings block DC, and a zero at the DC bin of the inverse FFT spreads the pulse's whole area over the window. The coupling corner lies near 30 kHz, far below the first bin of the grid, so the bench now takes the response's magnitude at 1 MHz for the DC bin, and the tail at the end of the window fell from 6 mV to below 0.3 mV.
+
+The pulse window was first 80 ns (4096 samples at UI/32), shorter than the 28 dB channel's pulse, whose delay alone is 27.3 ns. Its tail wrapped to t = 0, the step response moved from the first sample, and every parameter file put the 28 dB step start at 0 to 1.25 ns instead of about 26.3 ns. At tt the wrapped pulses stepped by 1.0 to 1.9% of their peak ahead of the line delay. The window is now 160 ns, the `.ac` sweep stops at 12.8 GHz so that the deck costs no more, and the bench judges every pulse's settling before it writes the measurements (see Pulse window).
 
 The first DC sweep held the source's common mode at 0 V, and the 50 Ω source pulled the termination's common mode from 0.84 V to 5 mV. The bench now opens the source resistors for an operating point, reads the termination's common mode and sets the source's common mode to it before the sweep.
 

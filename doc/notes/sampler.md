@@ -30,3 +30,24 @@ The sampler testbench was run once at each crossed corner of `benches/crossings.
 | ff_slow_passives (ff, 1.26 V, −40 °C, slow passives) | 0.281 | 0.06 | 57 |
 
 With the solver options of `benches/solver.toml` the decision time at ss reads 0.543 ns (`signoff sim signoff/rx.toml sampler --corner ss --samples 0`), the same 0.54 ns as before. In the lane the CTLE now holds the sampler inputs at 0.84 V (ss) to 0.97 V (ff), close to the 0.85 V of this testbench and below the 1.0 V of the slow-decision check.
+
+## Decision time at both temperature ends
+
+The row sampler_decision_time holds the sampler to the architecture's 0.6 ns for a 20 mV input at every corner, at −40 °C and at 105 °C. The testbench times q rising to 90% of the supply after the third clock edge and q falling to 10% after the fourth, and prints the slower of the two as t_q_ns, with t_q_rise_ns and t_q_fall_ns beside it. The row has no samples key, so it is judged on the nominal run of each corner and temperature, without mismatch. You repeat a row of the table with `signoff sim signoff/rx.toml sampler --corner ss --samples 0` (or tt, ff), which runs both temperatures of the row by itself.
+
+| Corner | Temperature | t_q_rise_ns | t_q_fall_ns | t_q_ns | Supply current (µA) |
+|---|---|---|---|---|---|
+| tt | −40 °C | 0.317 | 0.373 | 0.373 | 50 |
+| tt | 105 °C | 0.333 | 0.394 | 0.394 | 58 |
+| ss | −40 °C | 0.447 | 0.526 | 0.526 | 44 |
+| ss | 105 °C | 0.465 | 0.543 | 0.543 | 49 |
+| ff | −40 °C | 0.233 | 0.276 | 0.276 | 57 |
+| ff | 105 °C | 0.248 | 0.333 | 0.333 | 69 |
+
+These are schematic figures. The worst case is ss at 105 °C, 57 ps inside the limit, and q falling is the slower direction at every point.
+
+A run with the mismatch samples, `signoff sim signoff/rx.toml sampler --corner tt`, judges sampler_offset on its 30 samples at 27 °C and sampler_decision_time on the two nominal runs alone. The samples print t_q_ns from 0.367 to 0.412 ns, which no row judges.
+
+## Decision time that passed on one direction
+
+Both times used to start at −1 before their measures, and the check only looked at the larger one. A measure that finds no crossing keeps its old value, so a rise that never reached 90% left t_q_ns equal to the fall time, and the figure passed. This was shown on a copy of the tt deck at −40 °C whose rise target was set to 2 V: it printed t_q_ns = 0.373. Both times now start at 1 s, and each direction must decide within half a clock period before any figure is printed. The same broken copy of the new deck prints its error and no t_q_ns.
