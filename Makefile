@@ -5,7 +5,7 @@ CONFIGS := signoff/rx.toml signoff/ctle.toml
 CORNER ?= tt
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all build sim channel plots test signoff check lane model logic bench crossing sweeps clean
+.PHONY: all build sim channel plots test signoff check lane model logic bench crossing sweeps case-params clean
 
 all: build
 
@@ -51,7 +51,9 @@ signoff: build
 	echo "== pending"; cat signoff/pending; \
 	exit $$status
 
-check: test signoff
+# the tests run beside the sign-off, which starts with the longest benches
+check: build
+	$(MAKE) --no-print-directory -j2 test signoff
 
 # one bench at one corner while designing
 bench:
@@ -73,6 +75,11 @@ crossing:
 # long model runs at tt, ss and ff, outside CI
 sweeps:
 	$(PYTHON) model/sweeps.py --jobs 4
+
+# the model parameter files of the logic bench and the sweeps, from seven model
+# benches on the cells of the tree, outside CI
+case-params:
+	$(PYTHON) model/case_params.py --jobs 4
 
 clean:
 	rm -rf build

@@ -19,7 +19,7 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-PARAMS = ROOT / "model" / "params" / "tt.txt"
+PARAMS = ROOT / "tests" / "cases" / "model_params" / "tt.txt"
 
 BASE_CASES = [
     "lock_plus300",

@@ -31,7 +31,7 @@ The plan of the slice was reviewed against the specification before design work,
      - The fine code can end the search on a rail, and temperature drift then drops lock.
      - blocker
      - The fine range spans at least three band steps, a fifth band window keeps the nearer band, and check needs the fine code within 8 to 119.
-     - Ring bench rows ``ring_overlap`` and ``ring_fine_range`` at both temperature ends, and the logic bench case ``fine_rail``. The model's lock-time sweep with the table moved across two band steps, and a 200 µs ramp of the table between its -40 °C and 105 °C points after lock in both directions, run on the tt, ss and ff models outside CI (``make sweeps``, ``doc/notes/model-sweeps.md``). Every run passed. The temperature ends move the table by 1.4 to 2.1 band steps, more than the one band step assumed here, and the hot-to-cold ramps end at fine code 107 to 110, within 4 codes of the window.
+     - Ring bench rows ``ring_overlap`` and ``ring_fine_range`` at both temperature ends, and the logic bench case ``fine_rail``. The model's lock-time sweep with the table moved across two band steps, and a 200 µs ramp of the table between its -40 °C and 105 °C points after lock in both directions, run on the tt, ss and ff models outside CI (``make sweeps``, ``doc/notes/model-sweeps.md``). On the ring before its plates were held inside the rails every run passed, and the hot-to-cold ramps ended at fine code 107 to 110. On the present ring the `make sweeps` run on the regenerated parameter files misses four hot-to-cold ramps at tt and ss, which end at fine code 116 to 120 with lock held and no error (``doc/notes/model-sweeps.md``), so ``DR-4`` stands in ``signoff/pending`` again.
    * - DR-5
      - A ring table measured without the lane's clock loads is 1 to 4% off, beyond the proportional path's pull-in, so the phase slips through the counted bits.
      - blocker
@@ -133,10 +133,10 @@ The plan of the slice was reviewed against the specification before design work,
      - Trapezoidal steps were tried on the ring bench and on clock-part table points at ff and -40 C before any adoption, and the solver options of every deck are kept in one file, ``benches/solver.toml``.
      - The trial recorded in ``doc/notes/ring.md``.
    * - DR-25
-     - With a band bit set, the hold device keeps the open plate of a switched ring MIM near vdd, and the ring swing coupled through the MIM lifts the plate about 0.36 V above vdd. The off NMOS switch and the hold PMOS then see about 1.5 V drain-to-gate at ss and 1.6 V at ff, above the 1.2 V nominal of the thin-oxide devices.
+     - With a band bit set, the hold device kept the open plate of a switched ring MIM near vdd, and the ring swing coupled through the MIM lifted the plate about 0.36 V above vdd. At ff, 1.26 V, −40 °C, band 15, fine 127 the plates peaked at 1.583 V, 17 mV under the 1.6 V that the lv model card gives for VGS, VGD, VDS, VDB and VSB (SWSOA is 0, so no simulation flags it), and the off switch and the hold saw it every cycle. Sourcing the hold from its own phase node keeps the open plates inside, but plates switched to vss then dip 18 to 26 mV below vss on every edge.
      - major
-     - None yet. Holding the plate at a lower level needs a divider or another rail, and a thick-oxide switch adds capacitance and resistance to every band load. The stress has not been checked against the kit's device ratings.
-     - Not covered: ``DR-25`` stands in ``signoff/pending``. The ring bench prints ``ring.plate_low_v``, the open plate's lowest level.
+     - Each band bit's switch joins the bottom plates of a stage's two opposite outputs, so the joined plates sit near mid-swing, and a weak tie holds them at a node ``mid`` (a diode at 0.27 to 0.43 V from an 8-unit mirror of i_ring). A set bit opens the switch and turns on a weak PMOS (0.15/1 µm, well and gate on ``ctl``) from each open plate to its own output. The band loads are binary again (1, 2, 4 and 8 units) and the band inverters are four times wider. Every plate stays 15 to 45 mV or more inside the rails, and the top band is within −0.7% to +0.2% of before. The phase outputs still dip 16 to 22 mV below vss on each rising edge, as they did before, and the band inverters' outputs go up to 12 mV past the rails. The worst terminal pair of any ring device read 1.269 V at ff and 1.152 V at ss on scratch decks, against the 1.6 V rating.
+     - Ring bench ``ring.plate_margin_mv`` over all 32 plates in every pass (project row ``ring_plate_margin``, at least 0 mV, at −40 and 105 °C of tt, ss and ff), and ``tests/test_ring_bench.py``. The phase outputs' and band inverters' excursions are not printed by a bench yet (``ring-rails`` in ``signoff/pending``).
    * - DR-26
      - After reset the sequencer starts an acquisition at once (enable resets high) and toggles its clear. A restart written about 50 ns later toggles the clear back before the control bus has sent a word, so the bus, which sends a word only when its data differs from the last word sent, carries no change of the clear. The word side sees no clear: the CTLE adaptation keeps boost code 3 and ignores ``BOOST_START``, and the integral path is not cleared. Seen when the model and the logic bench moved to Verilator, whose two-state start let the ring run from band 0 before reset and so shifted the word clock's first edges: cases ``boost_zero``, ``adapt_zero``, ``adapt_seven``, ``channel_28db`` and ``loss_track`` started from boost 3. The bench's checks passed them, because none looked at the code the adaptation started from.
      - major
@@ -147,3 +147,98 @@ The plan of the slice was reviewed against the specification before design work,
      - blocker
      - A shut eye loses its single bits first. Random data and PRBS7 end as many runs on a single bit as on two or more, so the adaptation now asks for more boost whenever the run-end transitions fill their quota before the isolated ones reach half of theirs (at ss on 28 dB at code 0: 93 isolated against 256 run ends; on 14 dB at code 0: 259 against 258). The shut eye then climbs to the top code, sets beyond and times out.
      - Model bench rows ``no_false_lock`` and ``timeout_raised`` at tt, ss and ff. The unit bench ``tb/unit/adapt_tb.sv`` case ``shut eye from code 0`` (three in four single bits lost, crossings at random): codes 0 to 7, beyond set, no convergence; the adaptation without the rule converged at code 0 on the first decision. Every 14 dB lock case of the model bench gave the same lock time and codes with and without the rule at tt, ss and ff.
+   * - DR-28
+     - The ctle bench read the tail drains as ``v(xdut.xstage1.srcp)`` and the like. In a deck whose stage instances are renamed, as an extraction renames them, no code was judged, and the bench still printed its starting value ``tail_margin_min_mv = 1000``, which passes the 50 mV row (plain ngspice at tt).
+     - major
+     - The tail drains and the interstage nets are pins of the ctle top cell (``tail1p tail1n tail2p tail2n midp midn``), and the bench probes only those. Each probe starts from a failing value, the tail replicas must carry the CTLE's supply current within 0.1%, a failed probe stops the sweep, and every worst case is printed only when all eight codes were judged. The degeneration MIM is split into two cross-connected halves, so both sources will carry the same bottom-plate capacitance once drawn (boost moved by at most 0.002 dB).
+     - ``tests/test_ctle_bench.py``: renamed stages give the same 162.294 mV at tt, and renamed stages with the tail pins open, or tails 0.1 µm longer than their replicas, print no margin. The ctle bench's ``ctle.tail_margin_min_mv`` (project row ``ctle_tail_margin``) at tt, ss and ff.
+   * - DR-29
+     - The fine search ends with its result and pd_en in the same control word. The integral path loaded its start code only while run was low, so track started from the last trial code. The logic bench at tt showed 38 of 38 track starts 2 codes off the search result, and a rejected last trial can leave track up to 4 codes (0.6%) away, beyond the 0.5% that the proportional path holds.
+     - major
+     - The integral path also loads the start code on the word in which run rises (``rtl/integral_path.sv``).
+     - ``tb/unit/integral_tb.sv`` case with the result and run in one word (fine 44 against 46 on the old logic), and the logic bench's check that the fine code one word after pd_en rises equals the search result, in every case that enters track (row ``logic_bench``, 37 track starts).
+   * - DR-30
+     - With the word register taken out of reset, the reset test printed 16 unknown bits during reset and still ended with ``reset_unknown_bits = 0``.
+     - major
+     - The reset test asserts reset with an edge and counts every unknown output bit from the first clock edge in reset on, on every edge of both clocks, with the registers read in turn. It stops when no clock edge came during reset.
+     - Row ``logic_reset`` (``tb/reset_tb.sv`` in Icarus) and the planted fault ``logic_word_reset``, which reads 16 bits. ``tests/test_logic_bench.py`` holds the parsing of the reset line to a clean count.
+   * - DR-31
+     - In the stock flow the word-clock divider flop drives the word-clock flops, the word_clk port, 32 enable muxes and its own input. A port buffer on that net makes CTS skip the clock (CTS-0105), and about 728 flops stay on one unbuffered net (WNS −22.5 ns after CTS).
+     - blocker for the flow
+     - A kit buffer after the divider carries the generated clock, a second one drives the port, the word enable comes from a second toggle flop, and both buffers are kept through the flow.
+     - Not built: comes with the flow. ``DR-31`` stands in ``signoff/pending``.
+   * - DR-32
+     - The planned timing exceptions put a false path into every synchroniser's first stage, which removes the bound a crossing must keep (the Gray bus needs its bit skew under one ck200 period), a multicycle of 8 on the counter's upper bits, whose carry and Gray paths are single-cycle, and none on the ck200 to word-clock capture, which STA then holds to a zero-cycle hold.
+     - major
+     - Bounded ``set_max_delay -ignore_clock_latency`` with ``set_false_path -hold`` on every crossing, no multicycle on the counter, and a proven multicycle hold on the data and edge words.
+     - Not built: comes with the flow. ``DR-32`` stands in ``signoff/pending``.
+   * - DR-33
+     - The model bench kept its block measurements in ``build/blocks`` under a digest, and the model and lane benches read each other's. In a CI run the model bench read every part that the lane bench stored, and the pd fault's run read the clean run's front end and ring table. The digest took the kit's model files by size and time only.
+     - major
+     - No store. Every model and lane bench measures all of its blocks in its own run folder. The time is won back by judging the pd fault on the project row ``lock_time_tt`` (one model bench at tt instead of three), by one lane transient a corner (the corrected table's codes are printed, not run again), and by 100 settling bits instead of 150, against 45 bits to lock at most in the run before.
+     - The whole CI run of the README, with no file under ``build/blocks``. The CPU time of each bench and the critical path are in ``doc/notes/lane.md``.
+   * - DR-34
+     - The eight sampler offsets are drawn from a typed-in tt sigma with a fixed seed and are the same in every parameter file, the vote and demux latencies are read from the netlist's text, and the ring jitter is a stated 1 ps. ``doc/model.md`` named a sampler mismatch run and a sampler .noise run that do not exist.
+     - major
+     - ``doc/model.md`` names the source of every parameter as it is: offsets drawn from a stated sigma, noise from the front end's .noise run without the latch, latencies read from the netlists, jitter stated. The offsets and latencies are to be simulated at the corner with the jitter-tolerance work.
+     - Not covered yet: ``model-sources`` stands in ``signoff/pending``.
+   * - DR-35
+     - In a copy, the vote step changed to (early − late)/4 and min taken for max in the demux launch delay and the decision time, and all 141 tests of the model bench, measure and lane files still passed. A NaN sample or a vote file cut before its window gave a number or a plain ``ValueError``.
+     - major
+     - Known-answer tests with unequal values in both orders, and missing and garbled inputs. The vote step checks its window, and the demux and decision measurements reject a waveform that is not finite or not as long as its time axis.
+     - ``tests/test_measurements.py``: each of the three mutations fails at least two of its tests.
+   * - DR-36
+     - The sampler bench started both decision times at −1 and checked only the larger, so a failed rise measure printed the fall time alone (0.373 ns at tt and −40 °C in a scratch copy with the rise made unreachable).
+     - major
+     - Both times start at a failing value, each direction must decide within half a period, and both are printed before the worse is judged.
+     - Sampler bench ``sampler.t_q_ns`` (project row ``sampler_decision_time``, at most 0.6 ns at −40 and 105 °C of every corner).
+   * - DR-37
+     - The 80 ns pulse grid is shorter than the 28 dB channel's pulse (delay 27.3 ns plus its tail), so the tail wrapped to t = 0. Every parameter file put the 28 dB step start at 0 to 1.25 ns, and at tt the step moved by 1.0 to 1.9% of its peak before the line delay. The no_false_lock and timeout_raised rows were judged on that waveform.
+     - major
+     - A 160 ns grid (8192 points at UI/32) with the .ac run up to 12.8 GHz, at the same cost. The model bench stops when any channel or code has not died out over the window's last 10 ns (0.02% of its peak), moves before the line delay (0.5%) or reaches its 10% edge before the line delay. ``model/params.py`` refuses tables longer than the model's 512-bit history.
+     - ``tests/test_pulse_grid.py``, the pulse part of every model and lane bench (``pulse_tail_max_pct``, ``pulse_lead_max_pct``, ``pulse_edge_ns_*``), and the 28 dB transient of the front end at tt against the new tables, run once outside CI (``doc/notes/model-bench.md``).
+   * - DR-38
+     - Block benches reached one temperature a corner, only the ring bench both ends, and a crossed corner gave 12.62 dB of boost against 14.49 dB at ss.
+     - minor
+     - Project rows at −40 and 105 °C with the specification's limits: ``ctle_boost_ends`` and ``ctle_monotonic_ends`` at ss, ``ctle_tail_margin_ends`` at every corner, ``demux_mismatches_ends`` at ss and ff, and ``sampler_decision_time`` at every corner.
+     - The ctle, demux and sampler benches at both temperature ends in every CI run. The least boost judged is 14.50 dB at ss and 105 °C. The crossing ss_fast_passives still gives 12.62 dB (``doc/notes/ctle.md``).
+   * - DR-39
+     - The input common mode settles with a time constant of about 1.8 ms after power-up (8.8 kΩ of divider into 200 nF of board coupling), which no bench sees.
+     - minor
+     - None in the slice. Every bench holds the transmitter at 0 V through the operating point, so the couplings start charged. The time from power-up to the first acquisition must allow for it, and the datasheet will say so.
+     - Not covered by a bench.
+   * - DR-40
+     - The logic bench and ``make sweeps`` ran on committed parameter files that nothing tied to the netlists of the run, one of them still holding the aliased 28 dB pulse.
+     - major
+     - The seven parameter files are test inputs in ``tests/cases/model_params/``. Each names the model bench run that made it and carries a digest of the cells, lane netlists, channel, bench scripts, solver options and corner definitions it was measured from. ``make case-params`` makes them anew.
+     - ``tests/test_case_params.py`` fails when any of those files changes. The files were regenerated after the ring, CTLE and pulse-grid changes, and ``make sweeps`` was run on them (``doc/notes/model-sweeps.md``).
+   * - DR-41
+     - The half-swing eye on the front end scales linearly with the swing (322 mV at ss from 610 mV), so the lane's margin does not rest on the CTLE's limiting.
+     - none
+     - No change needed.
+     - Lane eye figures at every corner, and ``ctle.compression`` figures in the ctle bench.
+   * - DR-42
+     - A CTLE circuit fault cannot be caught once the CTLE is drawn, because its rows then simulate the extraction of a layout that the patch does not touch.
+     - major
+     - The second circuit fault will be aimed at a row of a block that stays schematic.
+     - Not built: ``fault-circuit`` stands in ``signoff/pending``.
+   * - DR-43
+     - Jitter runs under the pd fault never lock, and a bench that stops on a missed lock would crash, and a crash is no catch.
+     - major
+     - A jitter run that never locks will be a result with a failing figure.
+     - Not built: comes with the jitter-tolerance work (``stretch-rows`` in ``signoff/pending``).
+   * - DR-44
+     - Flow slack from one session with both corners loaded mixes a forwarded clock's latency between the corners.
+     - major
+     - The flow bench will time the routed database one corner a session.
+     - Not built: comes with the flow (``flow`` in ``signoff/pending``).
+   * - DR-45
+     - No piece of work built a CTLE mismatch run, nor a source label for every lane figure once the CTLE is extracted.
+     - minor
+     - Both come with the CTLE layout: a DC deck of the input-referred offset over 30 fixed mismatch seeds on the extracted netlist, and the README marking every figure that comes through the extracted CTLE.
+     - Not built: ``layout`` stands in ``signoff/pending``.
+   * - DR-46
+     - With the pulse grid long enough for the 28 dB channel (DR-37), the model bench at ss locks on the 28 dB channel from boost codes 3 and 7 (at codes 7 and 6) with no PRBS error, because the model's eye on it is open at codes 6 and 7 (131 mV at ss, 61 to 132 mV at every parameter file). At tt and −40 °C the same bench locks from boost 0 and 7, and on the parameter file of the ring's last trim but one its lock from boost 0 was followed by 1865 errors in 16057 bits: the ring ran 0.27% fast at track start, the loop slipped through track on the shut eye, both transition classes averaged towards one half, and the single adaptation decision at code 0 read 51% against 56% late, inside the 1/16 margin. Check then passed with a ring count of 1025. On the aliased 80 ns pulse both cases timed out.
+     - blocker
+     - None yet. The channel beyond reach must be one whose eye is shut at every code at every corner (the length sweep reaches 42 dB), and the adaptation and check must refuse a decision made while the loop slips. A check that counts 1024 transitions a class in check and refuses a call for more boost by over 1/4 timed out the tt case at −40 °C but still locked falsely in 2 of 60 runs over five seeds, so it was not adopted.
+     - Model bench rows ``no_false_lock`` and ``timeout_raised`` at tt, ss and ff, missed at ss; both stand in ``signoff/pending``.

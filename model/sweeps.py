@@ -234,7 +234,7 @@ def plan(corner, files):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--params", default=str(ROOT / "model" / "params"),
+    parser.add_argument("--params", default=str(ROOT / "tests" / "cases" / "model_params"),
                         help="folder of the parameter files")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--groups", default=",".join(GROUPS))

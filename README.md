@@ -13,7 +13,7 @@ The edge samplers do every timing job of the slice. Each Alexander vote of the p
 
 ## Status
 
-The analog lane is complete as transistor netlists, and the logic trains it on a real-number model whose parameters come from block simulations at the same corner. At tt, ss and ff the transistor lane starts from the band, fine and boost codes that the logic found on that corner's model, steps the fine code two codes away once the proportional path is enabled, and carries PRBS7 through the channel with no error. The OpenROAD flow of the logic, the drawn CTLE, two of the four planted faults, the datasheet and two stretch rows are not built yet. Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
+The analog lane is complete as transistor netlists, and the logic trains it on a real-number model whose parameters come from block simulations at the same corner. At tt, ss and ff the transistor lane starts from the band, fine and boost codes that the logic found on that corner's model, steps the fine code two codes away once the proportional path is enabled, and carries PRBS7 through the channel with no error. The OpenROAD flow of the logic, the drawn CTLE, the second circuit fault and the layout fault, the datasheet and two stretch rows are not built yet. Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
@@ -53,7 +53,7 @@ Every figure below comes from one whole CI run of `make check` (`signoff run sig
 | Logic bench failed checks, cases | 0 failures, at least 4 cases | 0 in 31 cases | | | model with the RTL, logic bench (parameters of tt; 30 cases in Verilator, one in Icarus) |
 | Output bits unknown after reset | 0 | 0 | | | RTL in Icarus, logic bench's reset test |
 
-The lane at each corner runs 344 bits: 50 quiet bits with pd_en low, in which the free-running ring error is measured from 20 to 31 ns, 150 settling bits and 144 counted bits. The eye is folded over one PRBS7 period inside the counted bits. The eye height and width rows are stated on the extracted CTLE, which is not drawn yet. Their figures above are schematic figures, which `signoff` judges for now, and the drawn CTLE stands open under `layout` and `DR-12` in `signoff/pending`.
+The lane at each corner runs 294 bits: 50 quiet bits with pd_en low, in which the free-running ring error is measured from 20 to 31 ns, 100 settling bits and 144 counted bits. The eye is folded over one PRBS7 period inside the counted bits. The eye height and width rows are stated on the extracted CTLE, which is not drawn yet. Their figures above are schematic figures, which `signoff` judges for now, and the drawn CTLE stands open under `layout` and `DR-12` in `signoff/pending`.
 
 The eye below is the slicer input of the tt lane run, folded on the transmitted bit clock over the counted bits, with the slicer threshold at 0 V (`benches/plot_lane.py`). The pull-in plot shows the same run from pd_en: ring frequency, net votes and recovered phase.
 
@@ -85,13 +85,13 @@ One script, `benches/slice.py`, serves two command benches with every block in t
 
 As `model` (`benches/model.py`), it measures the blocks: the pulse response from the transmitter to the slicer inputs for every boost code over the 14, 18 and 28 dB channels, the CTLE's DC transfer, the noise at the slicer inputs, the sampler's decision time, the ring table on the clock part of the lane (every band at fine code 64, and fine codes 0 and 127 at four bands, whose shape the other bands take), and the frequency step of one vote on the pd and the ring. The decks run up to eight at a time. It writes the model's parameter file with `model/params.py` and runs the model with the real logic in Verilator (`model/simulate.py`, `doc/model.md`). It locks from every boost start code at +300 and −300 ppm (`lock_time_us` is the worst) and runs the 28 dB channel from boost codes 0, 3 and 7 (`false_locks`, `timeout_raised`).
 
-As `lane` (`benches/lane.py`), it takes the same block measurements, which the first bench to need them at a corner makes and keeps in `build/blocks/` under a digest of what they simulate, trains the model at 0 ppm, runs the whole lane quietly at the trained codes to correct the clock-part ring table, trains again on the corrected table and runs the transistor lane from the band, the boost and the integral path's time-averaged fine code. At pd_en the fine code steps two codes further from the corrected table's 400 MHz code, so the counted bits depend on the proportional path. The bench compares the received words with the sent PRBS7, checks the edge words against decisions read off the slicer waveform, and folds the eye at the slicer inputs about 0 V. It prints the recovered phase drift over the counted bits, the free-running ring error, the energy per bit, the mean differential pin voltage and the model's eye on the same bits (`eye_height_error_pct`).
+As `lane` (`benches/lane.py`), it takes the same block measurements in its own run folder, trains the model at 0 ppm and runs the transistor lane once, from the band, the boost and the integral path's time-averaged fine code. At pd_en the fine code steps two codes further from the table's 400 MHz code, so the counted bits depend on the proportional path. The lane's first 50 bits, with pd_en low, correct the clock-part ring table, and the model trains again on the corrected table, whose codes are printed but not run again on transistors. No bench reads a result that another bench or an earlier run wrote. The bench compares the received words with the sent PRBS7, checks the edge words against decisions read off the slicer waveform, and folds the eye at the slicer inputs about 0 V. It prints the recovered phase drift over the counted bits, the free-running ring error, the energy per bit, the mean differential pin voltage and the model's eye on the same bits (`eye_height_error_pct`).
 
 The bench transmitter gives 800 mVppd across 100 Ω from 50 Ω per side with 80 ps edges, a 200 fF pad per pin and 100 nF board coupling. It holds 0 V differential through the operating point and starts the pattern at t = 0, because the couplings would otherwise store the first bit's level for the whole run. The channel is an RLGC ladder per line with skin and dielectric branches, fitted with the delay taken out, then a lossless line for the delay and two connectors (`channel/fit.py`, which writes `channel/channel.spice`).
 
 ![Channel loss](doc/channel_loss.png)
 
-The logic bench (`benches/logic.py`) closes the logic's loops around the model with the parameter file `model/params/tt.txt`, which `model/params.py` generated from the model bench's tt measurements. It runs 30 cases (lock at ±300 ppm, re-acquisition, a channel beyond reach and a ring that can't reach 400 MHz, boost starting at 0 and at the converged code, signal loss, overrides at 16 clock phases, ±2000 and ±6000 ppm from 16 reference phases, the fine code at a rail, adaptation from codes 0 and 7) in Verilator, the lock case at +300 ppm once more in Icarus, whose four states its tests for unknown values need, and the Icarus reset test (`doc/notes/logic-bench.md`).
+The logic bench (`benches/logic.py`) closes the logic's loops around the model with the parameter file `tests/cases/model_params/tt.txt`, a test input that a model bench at tt made. Its header names that run and a digest of the cells, decks and bench scripts it was measured from, and `tests/test_case_params.py` fails when any of them changes (`make case-params` makes it and the six files of `make sweeps` anew). It runs 30 cases (lock at ±300 ppm, re-acquisition, a channel beyond reach and a ring that can't reach 400 MHz, boost starting at 0 and at the converged code, signal loss, overrides at 16 clock phases, ±2000 and ±6000 ppm from 16 reference phases, the fine code at a rail, adaptation from codes 0 and 7) in Verilator, the lock case at +300 ppm once more in Icarus, whose four states its tests for unknown values need, and the Icarus reset test (`doc/notes/logic-bench.md`).
 
 ## Running
 
@@ -103,7 +103,7 @@ The test command is
 
 which compiles and synthesises the logic, compiles the model, runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes) and then `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone, with ../shared beside it and an empty HOME, took 25 minutes 21 seconds on 8 cores (exit 0), against an aim of 30 minutes: 22.6 minutes for the sign-off of the rows, 1.6 minutes for the two planted faults and under a minute for the build and the tests. The lane bench is the longest path: its block measurement took 5.3 minutes and its transient of 344 bits 14 to 16.6 minutes (835 to 992 CPU s), against 12 minutes (737 CPU s) at tt with little beside it, because the ring, demux and other block benches share the cores with it. The time came down from 44 minutes by running the model and the logic bench in Verilator, loading the ring bench's clocks with the samplers' clock devices, taking the quiet run from the lane run's own first bits, and a higher priority for the lane bench (`doc/notes/lane.md`).
 
-While designing, you run one bench at one corner, or a block bench at one of the crossed corners of `benches/crossings.toml` (`doc/notes/corners.md`). `make sweeps` runs the long model checks at tt, ss and ff outside CI: 1 ms in lock at ±300 ppm, 16 reference phases, the ring table moved across two band steps, and a ramp of the table between its −40 °C and 105 °C points after lock (`doc/notes/model-sweeps.md`).
+While designing, you run one bench at one corner, or a block bench at one of the crossed corners of `benches/crossings.toml` (`doc/notes/corners.md`). `make sweeps` runs the long model checks at tt, ss and ff outside CI: 1 ms in lock at ±300 ppm, 16 reference phases, the ring table moved across two band steps, and a ramp of the table between its −40 °C and 105 °C points after lock (`doc/notes/model-sweeps.md`). `make case-params` runs the model bench at the seven corner and temperature points of the logic bench and the sweeps and writes their parameter files into `tests/cases/model_params/`, which you must do after any change to the cells, the lane netlists or the model bench.
 
     make bench BENCH=ctle CORNER=ss
     make model CORNER=tt
@@ -111,4 +111,5 @@ While designing, you run one bench at one corner, or a block bench at one of the
     make logic
     make crossing BENCH=ring CORNER=ff_hot_low
     make sweeps
+    make case-params
     sh tb/unit/run

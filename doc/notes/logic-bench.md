@@ -1,6 +1,6 @@
 # Logic bench
 
-The logic bench runs the receive logic inside the real-number slice model and checks it against the rules of the design review. `tb/logic_tb.sv` instantiates `slice_model`, which contains `rx_logic` unchanged, and drives the model's register bus (`register_bus`). The model closes the analog loops around the logic (samplers, proportional path, ring and demux), so the sequencer, the integral path, the CTLE adaptation and the PRBS7 checker run as they will on the chip, from the reference clock and the ck200, dw and ew that the model makes. The model reads its parameters from `model/params/tt.txt`, which `model/params.py` generates from the measurements of the model bench's tt run.
+The logic bench runs the receive logic inside the real-number slice model and checks it against the rules of the design review. `tb/logic_tb.sv` instantiates `slice_model`, which contains `rx_logic` unchanged, and drives the model's register bus (`register_bus`). The model closes the analog loops around the logic (samplers, proportional path, ring and demux), so the sequencer, the integral path, the CTLE adaptation and the PRBS7 checker run as they will on the chip, from the reference clock and the ck200, dw and ew that the model makes. The model reads its parameters from `tests/cases/model_params/tt.txt`, a test input that `model/params.py` wrote in the run folder of a model bench at tt, stamped with that run and the digest of the sources it was measured from (`make case-params`).
 
 ## Running the bench
 
@@ -10,7 +10,7 @@ Run every case with
 
 or through signoff with `signoff sim signoff/rx.toml logic`. The bench compiles `rtl/*.sv`, `model/*.sv` and `tb/logic_tb.sv` with Verilator through `model/simulate.py` (the binary is kept in `build/sim/` under a digest of its sources, so `make build` has usually made it), and the same sources and the reset test `tb/reset_tb.sv` with `iverilog -g2012`. It runs the reset test, and then each case as its own simulation of the Verilator binary, whose flops and variables start from random values of a fixed seed:
 
-    build/sim/logic_tb-*/Vlogic_tb +verilator+quiet +verilator+rand+reset+2 +verilator+seed+11 +params=model/params/tt.txt +case=lock_plus300
+    build/sim/logic_tb-*/Vlogic_tb +verilator+quiet +verilator+rand+reset+2 +verilator+seed+11 +params=tests/cases/model_params/tt.txt +case=lock_plus300
 
 Verilator simulates two states, so the bench's tests for x and z can't fail there. The lock case `lock_plus300` therefore also runs in Icarus, in four states, beside the others (`vvp -n logic_tb.vvp +params=... +case=lock_plus300`), and its result is listed as the case `icarus_lock_plus300`; the reset test is Icarus alone.
 
@@ -75,7 +75,7 @@ The 30 runs simulate about 1.4 ms in all. The unreachable cases run to their tim
 
 ## Results
 
-Model with the RTL, on the committed `model/params/tt.txt` (generated from the model bench at tt with the 24-point ring table), from the logic bench of the whole CI run of the README (30 cases in Verilator, lock_plus300 again in Icarus):
+Model with the RTL, from the logic bench of the whole CI run of the earlier tree, before the track-start fix and on that tree's parameter file (`model/params/tt.txt`, since moved to `tests/cases/model_params/` and regenerated), 30 cases in Verilator and lock_plus300 again in Icarus:
 
 | Case | Result | Figures |
 |---|---|---|

@@ -19,22 +19,15 @@ A run passes when lock rises within 50 µs of the restart, no PRBS error and no 
 
 | File | Corner | Use |
 |---|---|---|
-| `model/params/tt.txt` | tt, 1.2 V, 27 °C | held, phase, shift |
-| `model/params/tt_m40.txt` | tt, 1.2 V, −40 °C | ramp, cold end |
-| `model/params/tt_105.txt` | tt, 1.2 V, 105 °C | ramp, hot end |
-| `model/params/ss.txt` | ss, 1.14 V, 105 °C | held, phase, shift and the ramp's hot end |
-| `model/params/ss_m40.txt` | ss, 1.14 V, −40 °C | ramp, cold end |
-| `model/params/ff.txt` | ff, 1.26 V, −40 °C | held, phase, shift and the ramp's cold end |
-| `model/params/ff_105.txt` | ff, 1.26 V, 105 °C | ramp, hot end |
+| `tests/cases/model_params/tt.txt` | tt, 1.2 V, 27 °C | held, phase, shift |
+| `tests/cases/model_params/tt_m40.txt` | tt, 1.2 V, −40 °C | ramp, cold end |
+| `tests/cases/model_params/tt_105.txt` | tt, 1.2 V, 105 °C | ramp, hot end |
+| `tests/cases/model_params/ss.txt` | ss, 1.14 V, 105 °C | held, phase, shift and the ramp's hot end |
+| `tests/cases/model_params/ss_m40.txt` | ss, 1.14 V, −40 °C | ramp, cold end |
+| `tests/cases/model_params/ff.txt` | ff, 1.26 V, −40 °C | held, phase, shift and the ramp's cold end |
+| `tests/cases/model_params/ff_105.txt` | ff, 1.26 V, 105 °C | ramp, hot end |
 
-The four temperature-end files are the `model_params.txt` that the model bench wrote in its run folder, copied unchanged with their first line. They were made one at a time with these commands, each in about 5 minutes:
-
-    signoff sim signoff/rx.toml model --corner tt --at temp=-40 -j 4 --out build/dr4/tt_m40
-    signoff sim signoff/rx.toml model --corner tt --at temp=105 -j 4 --out build/dr4/tt_105
-    signoff sim signoff/rx.toml model --corner ss --at temp=-40 -j 4 --out build/dr4/ss_m40
-    signoff sim signoff/rx.toml model --corner ff --at temp=105 -j 4 --out build/dr4/ff_105
-
-The files are under `build/dr4/NAME/spec/model/CORNER_temp_T/model_params.txt`.
+Every file is the `model_params.txt` that a model bench wrote in its run folder, with its first two lines, then the run that made it and the digest of the sources it was measured from (`model/case_params.py`). `make case-params` runs the seven model benches side by side, each in `build/case_params/NAME/`, and writes the files, and `tests/test_case_params.py` fails once any of those sources changes.
 
 ## Temperature ramp
 
@@ -44,6 +37,8 @@ For each ramp run, `sweeps.py` first runs the same case for 5 µs after lock on 
 
 The hot tables are compressed across the fine range (at tt the hot table is 7.1 to 7.4% faster at code 0 and 5.8 to 6.2% faster at code 127), and across bands the hot over cold ratio at fine code 64 varies by about 0.3%. The tables hold measured points at fine code 64 in every band and at codes 0 and 127 in four bands, whose shape the other bands take (`doc/notes/model-bench.md`), so the shape across the fine range comes from those four bands.
 
+The figures below come from the parameter files of the ring before its plates were held inside the rails.
+
 | Corner | Band step near 400 MHz in the shift group's file | Hot over cold frequency, every band and code | Temperature move in band steps |
 |---|---|---|---|
 | tt | 4.08% | 1.058 to 1.074 | about 1.6 |
@@ -52,41 +47,35 @@ The hot tables are compressed across the fine range (at tt the hot table is 7.1 
 
 ## Results
 
-Model with the real logic, on the seven parameter files above. Every figure is a model estimate with the noise and jitter of the parameter files: 1 ps rms ring period jitter (stated, not measured), ideal transmitter edges and the sampler noise of the model bench's `.noise` run (`doc/model.md`). All groups come from one `make sweeps` run in Verilator on the tree of the README (with the logic fixes of DR-26 and DR-27), 312 runs in 33 s wall time with four jobs (127 CPU s). The same sweep in Icarus, before those fixes, took 33 min 20 s for the held, phase and shift groups and 13 min 24 s for the ramp group, and gave the same verdicts, with lock times within 0.1 µs of these except the longest shift run at ff (29.43 µs then, 30.25 µs now).
+Model with the real logic, on the seven parameter files above, made by `make case-params` on the ring with its plates held inside the rails, the split CTLE MIM and the 160 ns pulse grid. Every figure is a model estimate with the noise and jitter of the parameter files: 1 ps rms ring period jitter (stated, not measured), ideal transmitter edges and the sampler noise of the model bench's `.noise` run (`doc/model.md`). All groups come from one `make sweeps` run in Verilator, 312 runs in 23 s wall time with four jobs. It ended with 4 misses.
 
 | Group | Corner | Runs | Misses | Lock (µs) | Fine code at the end | Errors in bits |
 |---|---|---|---|---|---|---|
-| held | tt | 2 | 0 | 30.30 | 71 to 72 | 0 in 3,200,098 |
-| held | ss | 2 | 0 | 31.09 | 63 | 0 in 3,200,098 |
-| held | ff | 2 | 0 | 29.39 | 71 | 0 in 3,200,098 |
-| ramp | tt | 4 | 0 | 30.27 to 30.29 | 20 to 108 | 0 in 1,600,196 |
-| ramp | ss | 4 | 0 | 31.09 to 31.18 | 32 to 109 | 0 in 1,600,196 |
-| ramp | ff | 4 | 0 | 29.36 to 29.39 | 32 to 110 | 0 in 1,600,196 |
-| phase | tt | 32 | 0 | 30.29 to 30.32 | 71 to 72 | 0 in 257,824 |
-| phase | ss | 32 | 0 | 31.07 to 31.18 | 62 to 63 | 0 in 257,920 |
-| phase | ff | 32 | 0 | 29.34 to 29.39 | 71 to 72 | 0 in 257,776 |
-| shift | tt | 66 | 0 | 30.23 to 30.36 | 53 to 76 | 0 in 531,170 |
-| shift | ss | 66 | 0 | 31.09 to 31.23 | 48 to 81 | 0 in 531,074 |
-| shift | ff | 66 | 0 | 29.34 to 30.25 | 54 to 74 | 0 in 531,186 |
+| held | tt | 2 | 0 | 30.27 | 54 | 0 in 3,200,098 |
+| held | ss | 2 | 0 | 31.12 | 68 to 69 | 0 in 3,200,082 |
+| held | ff | 2 | 0 | 29.41 to 29.43 | 61 | 0 in 3,200,098 |
+| ramp | tt | 4 | 2 | 30.25 | 26 to 120 | 0 in 1,600,196 |
+| ramp | ss | 4 | 2 | 31.12 to 31.18 | 36 to 117 | 0 in 1,600,196 |
+| ramp | ff | 4 | 0 | 29.41 to 29.43 | 17 to 101 | 0 in 1,600,196 |
+| phase | tt | 32 | 0 | 30.23 to 30.30 | 54 to 55 | 0 in 257,872 |
+| phase | ss | 32 | 0 | 31.09 to 31.14 | 68 to 69 | 0 in 257,648 |
+| phase | ff | 32 | 0 | 29.41 to 29.45 | 60 to 61 | 0 in 257,728 |
+| shift | tt | 66 | 0 | 30.25 to 30.34 | 52 to 78 | 0 in 531,186 |
+| shift | ss | 66 | 0 | 31.07 to 31.21 | 47 to 84 | 0 in 531,298 |
+| shift | ff | 66 | 0 | 29.34 to 29.45 | 52 to 80 | 0 in 531,170 |
 
 Every ramp run locked, held lock through the ramp with no lock drop and no PRBS error in about 400,000 bits, and stayed in the band it locked in.
 
-| Corner | ppm | From, to | Band, fine at lock | Fine at the end | Result |
-|---|---|---|---|---|---|
-| tt | +300 | tt_m40, tt_105 | 10, 60 | 21 | pass |
-| tt | −300 | tt_m40, tt_105 | 10, 60 | 20 | pass |
-| tt | +300 | tt_105, tt_m40 | 8, 68 | 108 | pass |
-| tt | −300 | tt_105, tt_m40 | 8, 67 | 107 | pass |
-| ss | +300 | ss_m40, ss | 13, 78 | 32 | pass |
-| ss | −300 | ss_m40, ss | 13, 77 | 32 | pass |
-| ss | +300 | ss, ss_m40 | 12, 63 | 109 | pass |
-| ss | −300 | ss, ss_m40 | 12, 62 | 109 | pass |
-| ff | +300 | ff, ff_105 | 6, 72 | 33 | pass |
-| ff | −300 | ff, ff_105 | 6, 71 | 32 | pass |
-| ff | +300 | ff_105, ff | 4, 70 | 110 | pass |
-| ff | −300 | ff_105, ff | 4, 69 | 109 | pass |
+| Corner | ppm | From, to | Band, fine at lock | End scale | Fine at the end | Result |
+|---|---|---|---|---|---|---|
+| tt | ±300 | tt_m40, tt_105 | 10, 68 | 1.070 | 26 | pass |
+| tt | ±300 | tt_105, tt_m40 | 8, 74 to 75 | 0.932 | 120 | miss, outside 16 to 111 |
+| ss | ±300 | ss_m40, ss | 13, 81 | 1.072 | 36 to 37 | pass |
+| ss | ±300 | ss, ss_m40 | 12, 68 to 69 | 0.930 | 116 to 117 | miss, outside 16 to 111 |
+| ff | ±300 | ff, ff_105 | 7, 61 | 1.075 | 17 | pass |
+| ff | ±300 | ff_105, ff | 5, 55 | 0.926 | 101 | pass |
 
-The hot-to-cold runs end at 107 to 110, within 1 to 4 codes of the window's upper edge. The temperature ends move the ring table by 1.4 to 2.1 band steps, more than the one band step that the design review assumed, so a lock near the middle of the fine range at 105 °C leaves little room at −40 °C. The cold-to-hot runs end at 20 to 33, with more room below.
+The four hot-to-cold ramps at tt and ss end at fine code 116 to 120, past the window's upper edge of 111 and, at tt, past the 119 that check allows, with lock still held. On the ring before its plates were held inside the rails the same ramps ended at 107 to 110. The temperature ends move the table by about 7% (end scale 0.926 to 0.932 and 1.070 to 1.075), which is more than the fine range left above a code locked near mid-scale at 105 °C. These four misses stand as `DR-4` in `signoff/pending`.
 
 ## Failures
 
