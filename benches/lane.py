@@ -133,6 +133,14 @@ def quiet_frequency(env, time, values):
     return measure.ring_frequency(time, values["ck0"], env["vdd"], *RING_WINDOW)
 
 
+def quiet_run(env, codes):
+    """Whole lane over the quiet bits only, pd_en low throughout; its ring frequency."""
+    lines = fixture(env, codes, QUIET_BITS, pd_enable_at=2 * QUIET_BITS * UNIT_INTERVAL)
+    time, values = run_deck(env, "quiet", lines, {"ck0": "v(xlane.ck0)"},
+                            QUIET_BITS * UNIT_INTERVAL, TIME_STEP)
+    return quiet_frequency(env, time, values)
+
+
 def correct_ring(env, measurements, codes, lane_frequency):
     """Scale the clock-part table to the whole lane's quiet ring at the given codes."""
     band, fine = codes["band"], codes["fine"]
@@ -319,21 +327,21 @@ def main_lane(env):
     # blocks, ring correction and training at 0 ppm
     measurements = model.measure_blocks(env)
     blocks = cpu_seconds()
-    # The lane runs once, at the codes of a training on the clock-part table. Its
-    # first bits, with pd_en low, are the quiet run of the whole lane at those
-    # codes: the ratio of their ring frequency to the table's at the same codes
-    # corrects the table, and the model trains once more on the corrected table.
-    # That second training is printed against the lane's codes and not run again
-    # on transistors, because one lane transient is the longest run of sign-off.
-    codes = lane_codes(model.train(env, measurements, ppm=0.0, boost_start=BOOST_START))
-    print(f"lane codes: band {codes['band']}, fine {codes['fine']}, stepped to "
-          f"{codes['fine_step']} at pd_en, boost {codes['boost']}", flush=True)
+    # A quiet run of the whole lane at the codes of a first training corrects the
+    # clock-part table, because the whole lane's offset from the table differs
+    # from band to band and the pd's bias reaches the ring even with pd_en low.
+    # The model trains again on the corrected table, and the lane runs once at
+    # those codes. Its own quiet bits give the free-running error at them.
+    first = lane_codes(model.train(env, measurements, ppm=0.0, boost_start=BOOST_START))
+    print(f"first training: band {first['band']}, fine {first['fine']}, boost {first['boost']}",
+          flush=True)
+    correct_ring(env, measurements, first, quiet_run(env, first))
+    trained = model.train(env, measurements, ppm=0.0, boost_start=BOOST_START)
+    codes = lane_codes(trained)
+    print(f"lane codes: band {codes['band']}, fine {codes['fine']} "
+          f"(average {float(trained['fine_average']):.2f}), stepped to {codes['fine_step']} "
+          f"at pd_en, boost {codes['boost']}", flush=True)
     time, values = lane_run(env, codes)
-    correct_ring(env, measurements, codes, quiet_frequency(env, time, values))
-    corrected = lane_codes(model.train(env, measurements, ppm=0.0, boost_start=BOOST_START))
-    print(f"corrected table trains to band {corrected['band']}, fine {corrected['fine']}, "
-          f"boost {corrected['boost']}", flush=True)
-    print(f"corrected_codes_differ = {int(corrected != codes)}", flush=True)
     lane = cpu_seconds()
     for name in ("band", "fine", "fine_step", "boost"):
         print(f"{name}_code = {codes[name]}", flush=True)
@@ -345,6 +353,7 @@ def main_lane(env):
         raise BenchError("the lane's eye is closed, so the model's eye has nothing to match")
     figures["eye_height_error_pct"] = (100 * abs(model_eye["height_mv"] - figures["eye_height_mv"])
                                        / figures["eye_height_mv"])
-    print(f"CPU time: blocks {blocks - start:.0f} s, lane {spent('lane'):.0f} s, "
+    print(f"CPU time: blocks {blocks - start:.0f} s, quiet {spent('quiet'):.0f} s, "
+          f"lane {spent('lane'):.0f} s, "
           f"training and lane {lane - blocks:.0f} s, total {cpu_seconds() - start:.0f} s",
           flush=True)

@@ -200,7 +200,7 @@ The plan of the slice was reviewed against the specification before design work,
    * - DR-38
      - Block benches reached one temperature a corner, only the ring bench both ends, and a crossed corner gave 12.62 dB of boost against 14.49 dB at ss.
      - minor
-     - Project rows at −40 and 105 °C with the specification's limits: ``ctle_boost_ends`` and ``ctle_monotonic_ends`` at ss, ``ctle_tail_margin_ends`` at every corner, ``demux_mismatches_ends`` at ss and ff, and ``sampler_decision_time`` at every corner.
+     - Project rows at each corner's other temperature end with the specification's limits: ``ctle_boost_cold`` and ``ctle_monotonic_cold`` at ss and −40 °C, the tail margin at tt at −40 and 105 °C, at ss at −40 °C and at ff at 105 °C (``ctle_tail_margin_ends``, ``_cold``, ``_hot``), ``demux_mismatches_cold`` at ss and −40 °C and ``demux_mismatches_hot`` at ff and 105 °C, and ``sampler_decision_time`` at −40 and 105 °C of every corner.
      - The ctle, demux and sampler benches at both temperature ends in every CI run. The least boost judged is 14.50 dB at ss and 105 °C. The crossing ss_fast_passives still gives 12.62 dB (``doc/notes/ctle.md``).
    * - DR-39
      - The input common mode settles with a time constant of about 1.8 ms after power-up (8.8 kΩ of divider into 200 nF of board coupling), which no bench sees.

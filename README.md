@@ -13,7 +13,7 @@ The edge samplers do every timing job of the slice. Each Alexander vote of the p
 
 ## Status
 
-The analog lane is complete as transistor netlists, and the logic trains it on a real-number model whose parameters come from block simulations at the same corner. At tt, ss and ff the transistor lane starts from the band, fine and boost codes that the logic found on that corner's model, steps the fine code two codes away once the proportional path is enabled, and carries PRBS7 through the channel with no error. The OpenROAD flow of the logic, the drawn CTLE, the second circuit fault and the layout fault, the datasheet and two stretch rows are not built yet. Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
+The analog lane is complete as transistor netlists, and the logic trains it on a real-number model whose parameters come from block simulations at the same corner. At tt, ss and ff the transistor lane starts from the band, fine and boost codes that the logic found on that corner's model, steps the fine code two codes away once the proportional path is enabled, and carries PRBS7 through the channel with no error. The OpenROAD flow of the logic, the drawn CTLE, the second circuit fault and the layout fault, the datasheet and two stretch rows are not built yet. Two rows of the model are not met. Since the pulse grid covers the whole 28 dB channel, the model's eye on it opens at the top boost codes at ss, so the model locks on the channel that is meant to be beyond reach, and at tt and −40 °C a loop that slips through track locks on it with errors (`no_false_lock` and `timeout_raised`, DR-46). The long temperature ramps of `make sweeps` also end outside the fine window at tt and ss (DR-4). Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Results
 

@@ -126,7 +126,7 @@ Bias output currents with the bench's 50 µA reference. The CTLE rows were read 
 
 ### Temperature ends
 
-The rows `ctle_boost_ends` and `ctle_monotonic_ends` hold the boost and the smallest step at ss at −40 °C and 105 °C, and `ctle_tail_margin_ends` holds the tail margin at both temperatures at every corner. `signoff sim signoff/rx.toml ctle --corner C` runs both temperatures by itself, and at tt and ff it also prints the boost and step, which no row judges there. Schematic figures with the split zero capacitor:
+The rows `ctle_boost_cold` and `ctle_monotonic_cold` hold the boost and the smallest step at ss at −40 °C, the other end of its 105 °C, and the tail margin is held at tt at −40 °C and 105 °C (`ctle_tail_margin_ends`), at ss at −40 °C (`ctle_tail_margin_cold`) and at ff at 105 °C (`ctle_tail_margin_hot`). `signoff sim signoff/rx.toml ctle --corner C` runs the rows' temperatures by itself, and at tt and ff it also prints the boost and step, which no row judges there. Schematic figures with the split zero capacitor:
 
 | Corner | Temperature (°C) | Boost, top code (dB) | Smallest step (dB) | Least tail margin (mV) | Compression, code 3 (mVpp) | DC gain, code 3 (dB) |
 |---|---|---|---|---|---|---|

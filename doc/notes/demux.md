@@ -73,7 +73,7 @@ Every step kept 0 mismatches in 144 bits, and the node shunt moved no figure. Th
 
 ## Both temperature ends
 
-The row demux_mismatches judges ss at 105 °C and ff at −40 °C, the temperatures of those corners. The row demux_mismatches_ends holds the same limit of 0 mismatches at ss and ff, each at −40 °C and at 105 °C. You repeat it with `signoff sim signoff/rx.toml demux --corner ss` (or ff), which runs both temperatures of the row by itself besides the corner's own run.
+The row demux_mismatches judges ss at 105 °C and ff at −40 °C, the temperatures of those corners. The rows demux_mismatches_cold and demux_mismatches_hot hold the same limit of 0 mismatches at each corner's other temperature end, ss at −40 °C and ff at 105 °C. You repeat them with `signoff sim signoff/rx.toml demux --corner ss` (or ff), which runs the other end by itself besides the corner's own run.
 
 | Corner | Temperature | mismatches | bits_checked | bits_strict | ck200_edges | dw_delay_ns | setup_margin_ns | demux_current_ma |
 |---|---|---|---|---|---|---|---|---|
