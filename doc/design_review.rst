@@ -242,3 +242,8 @@ The plan of the slice was reviewed against the specification before design work,
      - blocker
      - None yet. The channel beyond reach must be one whose eye is shut at every code at every corner (the length sweep reaches 42 dB), and the adaptation and check must refuse a decision made while the loop slips. A check that counts 1024 transitions a class in check and refuses a call for more boost by over 1/4 timed out the tt case at −40 °C but still locked falsely in 2 of 60 runs over five seeds, so it was not adopted.
      - Model bench rows ``no_false_lock`` and ``timeout_raised`` at tt, ss and ff, missed at ss; both stand in ``signoff/pending``.
+   * - DR-47
+     - On the ring with its band plates held inside the rails, the lane at tt trains to band 10. Its quiet run at fine 55 read +1290.3 ppm, and the lane at fine 54, the code that the corrected table gives, read −1130.6 ppm. One fine code there moves the whole lane's ring by 0.24%, so no code of the band lies within the ±1100 ppm of the ``ring_error`` row. The ring bench's mean fine LSB is 0.16 to 0.17%, and the step at this code is half as large again.
+     - major
+     - None yet. The fine DAC needs a finer step near the locking codes (a smaller LSB with the range kept at three band steps, or a better-matched binary DAC), and the model table should carry the step at the locking code. The proportional path still pulls the lane in (phase drift +0.029 UI, 0 errors in 144 bits at tt).
+     - Lane ``lane.ring_error_ppm`` (row ``ring_error``), missed at tt and standing in ``signoff/pending``.
