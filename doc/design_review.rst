@@ -175,7 +175,7 @@ The plan of the slice was reviewed against the specification before design work,
    * - DR-33
      - The model bench kept its block measurements in ``build/blocks`` under a digest, and the model and lane benches read each other's. In a CI run the model bench read every part that the lane bench stored, and the pd fault's run read the clean run's front end and ring table. The digest took the kit's model files by size and time only.
      - major
-     - No store. Every model and lane bench measures all of its blocks in its own run folder. The time is won back by judging the pd fault on the project row ``lock_time_tt`` (one model bench at tt instead of three), by one lane transient a corner (the corrected table's codes are printed, not run again), and by 100 settling bits instead of 150, against 45 bits to lock at most in the run before.
+     - No store. Every model and lane bench measures all of its blocks in its own run folder. The time is won back by judging the pd fault on the project row ``lock_time_tt`` (one model bench at tt instead of three), by one lane transient a corner after a quiet run of 50 bits, and by 100 settling bits instead of 150, against 45 bits to lock at most in the run before. A lane run only at the first training's codes, with the corrected codes printed, missed ``ring_error`` at tt by 190 ppm in one CI run, so the quiet run stays.
      - The whole CI run of the README, with no file under ``build/blocks``. The CPU time of each bench and the critical path are in ``doc/notes/lane.md``.
    * - DR-34
      - The eight sampler offsets are drawn from a typed-in tt sigma with a fixed seed and are the same in every parameter file, the vote and demux latencies are read from the netlist's text, and the ring jitter is a stated 1 ps. ``doc/model.md`` named a sampler mismatch run and a sampler .noise run that do not exist.

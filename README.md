@@ -19,39 +19,43 @@ The analog lane is complete as transistor netlists, and the logic trains it on a
 
 A figure from the schematic comes from transistor netlists with estimated wire loads and no extraction. A model figure is an estimate of the real-number model with the noise and jitter of its parameter file (`doc/model.md`). A lane figure comes from one transient of the whole lane, so a zero error count states the bits compared and proves no error rate.
 
-Every figure below comes from one whole CI run of `make check` (`signoff run signoff/rx.toml`) on this tree, except the CTLE boost, step and compression at tt and ff, which are not rows at those corners and come from `signoff sim signoff/rx.toml ctle --corner tt` and `--corner ff`. The ring and demux figures give the worse of the two temperature ends, or the worst point, at each corner.
+Every figure below comes from one whole CI run of `make check` (`signoff run signoff/rx.toml`) on a clean clone of this tree's code, in which the three rows marked as missed failed, with ring_error not yet in `signoff/pending`. The ring and demux figures give the worse of the two temperature ends, or the worst point, at each corner, and the CTLE rows at the other temperature end are given below the table.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
 | PRBS7 errors, counted bits | 0 errors, at least 127 bits | 0 in 144 bits | 0 in 144 bits | 0 in 144 bits | schematic, lane bench |
-| Codes found by the logic on the model (band, fine, boost) | | 9, 72, 1 | 12, 63, 0 | 6, 71, 2 | model, lane bench's training at 0 ppm |
-| Fine code after pd_en (two-code step) | | 74 | 65 | 69 | schematic, lane bench |
-| Recovered phase drift over the counted bits | within ±0.1 UI (project row) | +0.003 UI | −0.044 UI | +0.010 UI | schematic, lane bench |
-| Free-running ring error at the lane's codes | within ±1100 ppm | +631 ppm | +227 ppm | −232 ppm | schematic, lane bench |
-| Edge words against the slicer | 0 mismatches | 0 of 69 | 0 of 69 | 0 of 70 | schematic, lane bench |
-| Eye height at the slicer inputs | at least 70 mV at ss, on the extracted CTLE | 568 mV | 591 mV | 519 mV | schematic, lane bench |
-| Eye width at the slicer inputs | at least 0.5 UI at ss, on the extracted CTLE | 0.875 UI | 0.844 UI | 0.891 UI | schematic, lane bench |
-| Model eye height against the lane's | within 20% | 3.2% | 5.0% | 4.9% | model and schematic, lane bench |
-| Data margin at the data samplers' own instants | | 277 mV | 216 mV | 257 mV | schematic, lane bench |
-| Lane energy | at most 20 pJ/bit at tt | 4.90 pJ/bit | 4.33 pJ/bit | 5.58 pJ/bit | schematic, lane bench |
+| Codes found by the logic on the corrected model (band, fine, boost) | | 10, 54, 1 | 12, 68, 0 | 7, 61, 2 | model, lane bench's training at 0 ppm |
+| Fine code after pd_en (two-code step) | | 52 | 66 | 63 | schematic, lane bench |
+| Recovered phase drift over the counted bits | within ±0.1 UI (project row) | +0.029 UI | −0.035 UI | −0.016 UI | schematic, lane bench |
+| Free-running ring error at the lane's codes | within ±1100 ppm (project row) | −1131 ppm, missed | −499 ppm | +518 ppm | schematic, lane bench |
+| Edge words against the slicer | 0 mismatches | 0 of 71 | 0 of 71 | 0 of 71 | schematic, lane bench |
+| Eye height at the slicer inputs | at least 70 mV at ss, on the extracted CTLE | 563 mV | 585 mV | 527 mV | schematic, lane bench |
+| Eye width at the slicer inputs | at least 0.5 UI at ss, on the extracted CTLE | 0.859 UI | 0.844 UI | 0.891 UI | schematic, lane bench |
+| Model eye height against the lane's | within 20% | 4.2% | 6.0% | 3.4% | model and schematic, lane bench |
+| Data margin at the data samplers' own instants | | 268 mV | 277 mV | 260 mV | schematic, lane bench |
+| Lane energy | at most 20 pJ/bit at tt | 4.89 pJ/bit | 4.34 pJ/bit | 5.59 pJ/bit | schematic, lane bench |
 | Mean differential pin voltage | within ±10 mV | 2.7 mV | 2.9 mV | 2.6 mV | schematic, lane bench |
-| Lock time, every boost start code at ±300 ppm | at most 50 µs | 33.9 µs | 34.7 µs | 32.9 µs | model, model bench |
-| False locks and time-out on the 28 dB channel | 0 false locks, time-out raised | 0, raised | 0, raised | 0, raised | model, model bench (boost start 0, 3 and 7) |
-| Errors over the 18 dB channel (stretch) | 0 | 0 in 16057 bits | 0 in 16041 bits | 0 in 16041 bits | model estimate, model bench |
-| Vote step of the proportional path | | 1.52 MHz | 1.51 MHz | 1.60 MHz | schematic (pd and clock part), model bench |
-| CTLE boost, top code | at least 11 dB at ss, on the extracted CTLE | 14.52 dB | 14.49 dB | 14.17 dB | schematic, ctle bench |
+| Lock time, every boost start code at ±300 ppm | at most 50 µs | 33.8 µs | 34.8 µs | 32.9 µs | model, model bench |
+| False locks and time-out on the 28 dB channel | 0 false locks, time-out raised | 0, raised | 2, not raised, missed | 0, raised | model, model bench (boost start 0, 3 and 7) |
+| Errors over the 18 dB channel (stretch) | 0 | 0 in 16057 bits | 0 in 16057 bits | 0 in 16041 bits | model estimate, model bench |
+| Vote step of the proportional path | | 1.63 MHz | 1.47 MHz | 1.69 MHz | schematic (pd and clock part), model bench |
+| CTLE boost, top code | at least 11 dB at ss, on the extracted CTLE | 14.52 dB | 14.50 dB | 14.17 dB | schematic, ctle bench |
 | Smallest boost step between codes | at least 0.1 dB at ss | 0.93 dB | 0.85 dB | 0.97 dB | schematic, ctle bench |
 | Least CTLE tail margin above V_DSsat | at least 50 mV (project row) | 162 mV | 69 mV | 240 mV | schematic, ctle bench |
 | CTLE 1 dB compression at code 3 | | 793 mVpp | 826 mVpp | 765 mVpp | schematic, ctle bench |
-| Sampler offset, worst of 30 mismatch samples | at most 20 mV | 12.7 mV (sigma 5.7 mV) | | | schematic, sampler bench, 30 fixed seeds at tt |
-| Lowest ring frequency, both temperature ends | at most 340 MHz | 275.3 MHz | 226.6 MHz | 323.4 MHz | schematic, ring bench at −40 and 105 °C (samplers' clock devices as loads) |
-| Highest ring frequency, both temperature ends | at least 460 MHz | 566.0 MHz | 485.6 MHz | 638.2 MHz | schematic, ring bench at −40 and 105 °C |
-| Least overlap of adjacent bands | at least 0 MHz | 52.6 MHz | 41.9 MHz | 62.4 MHz | schematic, ring bench at −40 and 105 °C |
-| Least fine range of a band | at least 3 band steps (project row) | 3.82 | 3.49 | 4.06 | schematic, ring bench at −40 and 105 °C |
-| Demux bits against their samplers | 0 mismatches | | 0 of 144 | 0 of 144 | schematic, demux bench |
-| dw and ew delay after the falling edge of ck200 | for the logic's input delays | | 0.40 ns | 0.22 ns | schematic, demux bench |
+| Sampler offset, worst of 30 mismatch samples | at most 20 mV | 12.7 mV | | | schematic, sampler bench, 30 fixed seeds at tt |
+| Sampler decision time for 20 mV, both temperature ends | at most 0.6 ns (project row) | 0.394 ns | 0.543 ns | 0.333 ns | schematic, sampler bench at −40 and 105 °C |
+| Lowest ring frequency, both temperature ends | at most 340 MHz | 269.0 MHz | 217.6 MHz | 319.8 MHz | schematic, ring bench at −40 and 105 °C (samplers' clock devices as loads) |
+| Highest ring frequency, both temperature ends | at least 460 MHz | 566.0 MHz | 486.5 MHz | 637.7 MHz | schematic, ring bench at −40 and 105 °C |
+| Least overlap of adjacent bands | at least 0 MHz | 52.2 MHz | 41.5 MHz | 63.7 MHz | schematic, ring bench at −40 and 105 °C |
+| Least fine range of a band | at least 3 band steps (project row) | 3.77 | 3.36 | 4.12 | schematic, ring bench at −40 and 105 °C |
+| Least distance of a band plate from the rails | at least 0 mV (project row) | 15.2 mV | 33.2 mV | 22.7 mV | schematic, ring bench at −40 and 105 °C |
+| Demux bits against their samplers, both temperature ends | 0 mismatches | | 0 of 128 and 144 | 0 of 144 and 144 | schematic, demux bench |
+| dw and ew delay after the falling edge of ck200 | for the logic's input delays | | 0.41 ns | 0.22 ns | schematic, demux bench |
 | Logic bench failed checks, cases | 0 failures, at least 4 cases | 0 in 31 cases | | | model with the RTL, logic bench (parameters of tt; 30 cases in Verilator, one in Icarus) |
-| Output bits unknown after reset | 0 | 0 | | | RTL in Icarus, logic bench's reset test |
+| Output bits unknown from the first clock edge in reset | 0 | 0 | | | RTL in Icarus, logic bench's reset test |
+
+At the other temperature end the CTLE gives 15.67 dB of boost, a smallest step of 0.96 dB and a tail margin of 87 mV at ss and −40 °C, tail margins of 160 and 155 mV at tt and −40 and 105 °C, and 241 mV at ff and 105 °C (schematic, ctle bench in the same run). The three planted faults were caught in 169 s: `pd_legs_crossed` by `lock_time_tt` (60.035 µs), `logic_check_transitions` by `logic_bench` (1 failed check) and `logic_word_reset` by `logic_reset` (16 bits).
 
 The lane at each corner runs 294 bits: 50 quiet bits with pd_en low, in which the free-running ring error is measured from 20 to 31 ns, 100 settling bits and 144 counted bits. The eye is folded over one PRBS7 period inside the counted bits. The eye height and width rows are stated on the extracted CTLE, which is not drawn yet. Their figures above are schematic figures, which `signoff` judges for now, and the drawn CTLE stands open under `layout` and `DR-12` in `signoff/pending`.
 
@@ -85,7 +89,7 @@ One script, `benches/slice.py`, serves two command benches with every block in t
 
 As `model` (`benches/model.py`), it measures the blocks: the pulse response from the transmitter to the slicer inputs for every boost code over the 14, 18 and 28 dB channels, the CTLE's DC transfer, the noise at the slicer inputs, the sampler's decision time, the ring table on the clock part of the lane (every band at fine code 64, and fine codes 0 and 127 at four bands, whose shape the other bands take), and the frequency step of one vote on the pd and the ring. The decks run up to eight at a time. It writes the model's parameter file with `model/params.py` and runs the model with the real logic in Verilator (`model/simulate.py`, `doc/model.md`). It locks from every boost start code at +300 and −300 ppm (`lock_time_us` is the worst) and runs the 28 dB channel from boost codes 0, 3 and 7 (`false_locks`, `timeout_raised`).
 
-As `lane` (`benches/lane.py`), it takes the same block measurements in its own run folder, trains the model at 0 ppm and runs the transistor lane once, from the band, the boost and the integral path's time-averaged fine code. At pd_en the fine code steps two codes further from the table's 400 MHz code, so the counted bits depend on the proportional path. The lane's first 50 bits, with pd_en low, correct the clock-part ring table, and the model trains again on the corrected table, whose codes are printed but not run again on transistors. No bench reads a result that another bench or an earlier run wrote. The bench compares the received words with the sent PRBS7, checks the edge words against decisions read off the slicer waveform, and folds the eye at the slicer inputs about 0 V. It prints the recovered phase drift over the counted bits, the free-running ring error, the energy per bit, the mean differential pin voltage and the model's eye on the same bits (`eye_height_error_pct`).
+As `lane` (`benches/lane.py`), it takes the same block measurements in its own run folder, trains the model at 0 ppm, runs the whole lane quietly for 50 bits at the trained codes to correct the clock-part ring table, trains again on the corrected table and runs the transistor lane once, from the band, the boost and the integral path's time-averaged fine code. At pd_en the fine code steps two codes further from the corrected table's 400 MHz code, so the counted bits depend on the proportional path. No bench reads a result that another bench or an earlier run wrote. The bench compares the received words with the sent PRBS7, checks the edge words against decisions read off the slicer waveform, and folds the eye at the slicer inputs about 0 V. It prints the recovered phase drift over the counted bits, the free-running ring error, the energy per bit, the mean differential pin voltage and the model's eye on the same bits (`eye_height_error_pct`).
 
 The bench transmitter gives 800 mVppd across 100 Ω from 50 Ω per side with 80 ps edges, a 200 fF pad per pin and 100 nF board coupling. It holds 0 V differential through the operating point and starts the pattern at t = 0, because the couplings would otherwise store the first bit's level for the whole run. The channel is an RLGC ladder per line with skin and dielectric branches, fitted with the delay taken out, then a lossless line for the delay and two connectors (`channel/fit.py`, which writes `channel/channel.spice`).
 
@@ -101,7 +105,7 @@ The test command is
 
     make check
 
-which compiles and synthesises the logic, compiles the model, runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes) and then `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone, with ../shared beside it and an empty HOME, took 25 minutes 21 seconds on 8 cores (exit 0), against an aim of 30 minutes: 22.6 minutes for the sign-off of the rows, 1.6 minutes for the two planted faults and under a minute for the build and the tests. The lane bench is the longest path: its block measurement took 5.3 minutes and its transient of 344 bits 14 to 16.6 minutes (835 to 992 CPU s), against 12 minutes (737 CPU s) at tt with little beside it, because the ring, demux and other block benches share the cores with it. The time came down from 44 minutes by running the model and the logic bench in Verilator, loading the ring bench's clocks with the samplers' clock devices, taking the quiet run from the lane run's own first bits, and a higher priority for the lane bench (`doc/notes/lane.md`).
+which compiles and synthesises the logic, compiles the model, and runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes, or when a model parameter file of `tests/cases/model_params/` was measured from other sources) beside `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone, with ../shared beside it and an empty HOME, took 25 minutes 54 seconds on 8 cores (exit 0, both configurations SIGNOFF OPEN), against an aim of 30 minutes: 22.2 minutes for the sign-off of the rows, 3.2 minutes for the three planted faults and about a minute for the build, with the tests beside the sign-off. The lane bench at ff is the longest path, at 21.2 minutes for its blocks, its quiet run and its transient (`doc/notes/lane.md` has each bench's cost).
 
 While designing, you run one bench at one corner, or a block bench at one of the crossed corners of `benches/crossings.toml` (`doc/notes/corners.md`). `make sweeps` runs the long model checks at tt, ss and ff outside CI: 1 ms in lock at ±300 ppm, 16 reference phases, the ring table moved across two band steps, and a ramp of the table between its −40 °C and 105 °C points after lock (`doc/notes/model-sweeps.md`). `make case-params` runs the model bench at the seven corner and temperature points of the logic bench and the sweeps and writes their parameter files into `tests/cases/model_params/`, which you must do after any change to the cells, the lane netlists or the model bench.
 

@@ -10,8 +10,8 @@ which calls `benches/slice.py lane` and so `main_lane` in `benches/lane.py`. The
 
 1. `model.measure_blocks` measures the blocks at the corner in the bench's own run folder, the ring table among them, on the clock part of the lane (ring, clock buffers, bias and the lane's wire loads).
 2. `model.train` runs the logic on the model at 0 ppm from boost code 3 on the clock-part table.
-3. The lane runs once, from that training's band and boost codes and its rounded time-averaged fine code. pd_en rises at 31.25 ns, and at the same instant the fine code steps by two codes (about 0.3%) through the same 100 Ω code drivers with a 100 ps edge. The step goes in the direction of the rounding of the averaged code, which is away from the code that the table puts at 400 MHz.
-4. The lane's first 50 bits, with pd_en low, are the quiet run of the whole lane at those codes. The ratio of their ring frequency to the table's at the same codes corrects the table (`ring_correction_ppm`). Both frequencies are taken from 20 ns to 31 ns, after the ring has settled from its start. The table is read at a code as the model reads it, quadratic in the fine code through the measured codes 0, 64 and 127. `model.train` then runs again on the corrected table, and `corrected_codes_differ` says whether it found other codes. The lane is not run again at them, because its transient is the longest run of the sign-off. In every recorded run before this change the corrected table trained to the same codes.
+3. A quiet run of the whole lane at that training's codes (the 50 quiet bits alone, pd_en low) corrects the table. The ratio of its ring frequency to the table's at the same codes is `ring_correction_ppm`. Both frequencies are taken from 20 ns to 31 ns, after the ring has settled from its start. The table is read at a code as the model reads it, quadratic in the fine code through the measured codes 0, 64 and 127. `model.train` then runs again on the corrected table.
+4. The lane runs once, from the corrected training's band and boost codes and its rounded time-averaged fine code. pd_en rises at 31.25 ns, and at the same instant the fine code steps by two codes (about 0.3%) through the same 100 Ω code drivers with a 100 ps edge. The step goes in the direction of the rounding of the averaged code, which is away from the code that the table puts at 400 MHz. The lane's own first 50 bits give the free-running ring error at its codes.
 5. The model's eye is taken on exactly the bits of the lane's eye fold, and both are compared.
 
 The ring table window must be the same in `benches/model.py` and `benches/lane.py`, and the bench stops with an error when they differ.
@@ -52,28 +52,47 @@ The recovered phase of a data instant is its time, less the channel delay (`meas
 
 ## Results
 
-Each column comes from the lane bench of the whole CI run of the README (`make check`, `signoff run signoff/rx.toml`) on a clean clone, on the schematic (transistor netlists with estimated wire loads, no extraction), with the three corners and the other benches sharing 8 cores. A zero error count states the bits compared and proves no error rate.
+Each column comes from the lane bench of one whole CI run on a clean clone of this tree's code (`make check`, `signoff run signoff/rx.toml`), on the schematic (transistor netlists with estimated wire loads, no extraction), with the three corners and the other benches sharing 8 cores. A zero error count states the bits compared and proves no error rate.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Codes: band, fine, fine after pd_en, boost | 9, 72, 74, 1 | 12, 63, 65, 0 | 6, 71, 69, 2 |
-| Quiet bits at the first training's band and fine | 9, 72 | 12, 63 | 6, 71 |
-| ring_correction_ppm | −140.2 | −97.0 | +189.0 |
-| ring_error_ppm | +631.0 | +227.1 | −231.5 |
+| First training: band, fine, boost | 10, 55, 1 | 12, 68, 0 | 7, 61, 2 |
+| quiet_lane_mhz at those codes, ring_correction_ppm | 400.5161, +545.3 | 399.8005, −176.2 | 400.2071, +251.1 |
+| Codes: band, fine, fine after pd_en, boost | 10, 54, 52, 1 | 12, 68, 66, 0 | 7, 61, 63, 2 |
+| ring_error_ppm | −1130.6 | −498.8 | +517.7 |
 | errors in bits | 0 in 144 | 0 in 144 | 0 in 144 |
-| edge mismatches, edges checked | 0, 69 | 0, 69 | 0, 70 |
-| eye_height_mv, eye_width_ui | 568.2, 0.875 | 591.2, 0.844 | 519.1, 0.891 |
-| data_margin_mv | 277.1 | 216.1 | 256.7 |
-| model_eye_height_mv, eye_height_error_pct | 586.1, 3.15 | 620.4, 4.95 | 544.5, 4.89 |
-| phase_drift_ui | +0.003 | −0.044 | +0.010 |
-| bits_to_lock | 45 | 30 | 14 |
-| vote_balance | −0.419 | −0.421 | +0.459 |
-| energy_pj_per_bit | 4.898 | 4.325 | 5.577 |
-| pin_mean_mv | 2.722 | 2.863 | 2.583 |
-| CPU s: blocks, lane transient | 808, 835 | 764, 947 | 821, 992 |
-| CPU s in all | 1643 | 1711 | 1814 |
+| edge mismatches, edges checked | 0, 71 | 0, 71 | 0, 71 |
+| eye_height_mv, eye_width_ui | 562.6, 0.859 | 585.4, 0.844 | 526.8, 0.891 |
+| data_margin_mv | 267.6 | 277.4 | 259.8 |
+| model_eye_height_mv, eye_height_error_pct | 586.1, 4.16 | 620.3, 5.97 | 544.6, 3.37 |
+| phase_drift_ui | +0.029 | −0.035 | −0.016 |
+| bits_to_lock | 0 | 12 | 66 |
+| vote_balance | +0.575 | +0.549 | −0.493 |
+| energy_pj_per_bit | 4.887 | 4.344 | 5.585 |
+| pin_mean_mv | 2.729 | 2.870 | 2.589 |
+| CPU s: blocks, quiet run, lane transient | 709, 120, 670 | 686, 146, 670 | 734, 159, 788 |
+| CPU s in all | 1500 | 1502 | 1681 |
 
-The lane transient of 215 ns costs 3.9 to 4.6 CPU seconds a simulated nanosecond in a sign-off run (4.6 to 5.2 in the run before), against 3.4 (737 CPU s) at tt with only two model benches beside it: each ngspice run has a vCPU to itself when it asks, but runs slower while the ring, demux and other block benches share the cores.
+At tt the quiet run at fine 55 read +1290 ppm and the lane at fine 54, the code of the corrected table, read −1131 ppm, so one fine code there moves the whole lane's ring by 0.24% and the ring_error row is missed by 31 ppm (DR-47 in `doc/design_review.rst`, `signoff/pending`). The proportional path still pulls the lane in, with the phase inside 0.1 UI of its mean from pd_en on. In the CI run before the quiet run was restored, the lane ran at the first training's codes and read +1290.3 ppm at tt, with `corrected_codes_differ = 1`.
+
+The lane transient of 184 ns costs 3.6 to 4.3 CPU seconds a simulated nanosecond in a sign-off run (3.9 to 4.6 for the 215 ns transient of the earlier tree), against 3.4 at tt with only two model benches beside it: each ngspice run has a vCPU to itself when it asks, but runs slower while the ring, demux and other block benches share the cores.
+
+## Cost of the sign-off run
+
+The whole CI run on a clean clone of this tree (`.ci/run`, 8 cores, exit 0) took 1554 s. `make check` runs pytest beside the sign-off (396 tests in 7.3 minutes under that load). The table gives each bench's own CPU figures where it prints them, and otherwise the time from the first file of a run to its last, which is wall time under the load of the run.
+
+| Bench | Runs | CPU s, or wall time | Start to end in the rx sign-off |
+|---|---|---|---|
+| lane | tt, ss, ff | blocks 620, 598, 635; quiet run 123, 148, 151; transient 709, 716, 848; in all 1453, 1462, 1634 CPU s | 0 to 18.3, 18.8 and 21.2 min |
+| model | tt, ss, ff | blocks 739, 713, 760 CPU s; model runs 3.6 to 4.9 CPU s | 8.8 to 18.1 min |
+| ring | both temperature ends of tt, ss, ff | 3.6 to 9.4 min wall a run, 31.9 min summed | 5.1 to 18.2 min |
+| demux | ss, ff and their other ends | 3.9 to 7.3 min wall a run, 20.0 min summed | 12.0 to 22.2 min |
+| sampler | 30 mismatch samples at tt and six temperature-end runs | 21.9 min summed | 0 to 18.7 min |
+| ctle | 7 runs | 0.6 to 4.8 min wall a run, 9.4 min summed | 0 to 20.2 min |
+| logic | tt | 1.3 min wall | 10.8 to 12.0 min |
+| faults | pd fault (one model bench at tt, 728 CPU s of blocks) and two logic faults | 193 s wall | after the rest |
+
+The critical path is the lane bench at ff: its blocks, the quiet run and a transient of 848 CPU s, which ended 21.2 minutes into the sign-off, before the faults phase of 3.2 minutes. The rx sign-off's rows took 1331 s in all. Against the earlier tree (25 min 21 s, with shared block measurements), every model bench now measures its own blocks (about 12 CPU minutes a corner more), and the time was won back by the pd fault on one model bench at tt instead of three, 100 settling bits instead of 150 and one lane transient a corner.
 
 How the lane bench's time in the sign-off run came down, from whole CI runs on a clean clone (each time the wall time of the bench at tt, ss and ff, from its start to its figures):
 

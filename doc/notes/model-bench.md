@@ -153,7 +153,7 @@ The fine DAC scales the ring current, so the shape of a band's fine curve (its f
 
 The decks run side by side, at most eight ngspice runs at a time for one bench (`WORKERS` in `rxmeas/ngspice.py`; four until the sign-off run's time was cut, see below), each with one thread. The ring table is split into eight decks of three points. The front end's four decks start beside them, the pulse check and the decision time start when the pulses and the DC transfer are in, and the two vote decks start when the table has given the code nearest 400 MHz. Each run's CPU time is read from its own process when it ends, so the `cpu_s_*` figures hold while runs overlap.
 
-Every model bench and every lane bench measures all of its blocks in its own run folder, from the netlists that signoff hands it, and reads nothing that another bench or an earlier run wrote. An earlier version kept the front end, the ring table and the vote step in `build/blocks/` under a digest, so that the model and lane benches at a corner measured each part once. The pd fault's model bench then read the clean run's front end and ring table, and the digest took the kit's model files by size and time only, so the store was removed. The cost of measuring twice is won back in the sign-off run by judging the pd fault on a lock-time row at tt alone, by one lane transient a corner, and by 100 settling bits instead of 150 (`lane.md`).
+Every model bench and every lane bench measures all of its blocks in its own run folder, from the netlists that signoff hands it, and reads nothing that another bench or an earlier run wrote. An earlier version kept the front end, the ring table and the vote step in `build/blocks/` under a digest, so that the model and lane benches at a corner measured each part once. The pd fault's model bench then read the clean run's front end and ring table, and the digest took the kit's model files by size and time only, so the store was removed. The cost of measuring twice is won back in the sign-off run by judging the pd fault on a lock-time row at tt alone, by one lane transient a corner after a short quiet run, and by 100 settling bits instead of 150 (`lane.md`).
 
 CPU seconds a corner from `signoff sim signoff/rx.toml model` at tt, and at ss and ff run side by side (schematic):
 
@@ -178,16 +178,13 @@ The 48-point table of the earlier bench cost 328 to 447 CPU s a corner with its 
 
 ## Circuit fault
 
-`tests/faults/pd_legs_crossed.patch` crosses up and dn inside `pd_leg`, so that every leg steers its source into ctl on an early vote. In a copy of the project with the patch applied and the clean run's `build/blocks/`, `signoff sim signoff/rx.toml model --corner tt` read the front end and the ring table from the store, measured the vote step afresh and printed:
+`tests/faults/pd_legs_crossed.patch` crosses up and dn inside `pd_leg`, so that every leg steers its source into ctl on an early vote. The fault is judged on the project row `lock_time_tt`, which holds `model.lock_time_us` to 50 µs at tt alone, so the fault costs one whole model bench. In the fault phase of the whole CI run of the README the faulted model bench at tt measured all of its blocks afresh (615 CPU s) and printed a vote step of −1.607 MHz and lock_time_us = 60.035. Each leg now pushes the ring away from the data, so none of the 16 lock runs locks and each one counts with its stop time of 60 µs. The fault is caught through the measured vote step alone, because the ring table does not contain the pd. The three faults took 169 s of the sign-off run.
 
-| Figure | Clean | With the fault |
+| Figure at tt | Clean | With the fault |
 |---|---|---|
-| vote_step_mhz | 1.519 | −1.512 |
+| vote_step_mhz | 1.633 | −1.607 |
 | lock_time_us (limit 50) | 33.83 | 60.04, no run locked |
 | false_locks, timeout_raised | 0, 1 | 0, 1 |
-| errors_18db | 0 | not printed, no lock |
-
-In the fault run of the whole CI run the faulted model bench printed vote steps of −1.512, −1.507 and −1.609 MHz and lock_time_us = 60.035 at tt, ss and ff, with the front end and the ring table read from the store. Each leg now pushes the ring away from the data, so none of the 16 lock runs locks and each one counts with its stop time of 60 µs. The fault is caught by the lock_time row through the measured vote step alone, because the ring table does not contain the pd. The faulted bench spent 153 to 166 CPU s on the vote step and 8 to 9.4 CPU s in the Verilator model runs, which never lock and run to their stop time (the two faults took 98 s of the sign-off run).
 
 ## Failures and fixes
 
