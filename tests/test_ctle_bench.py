@@ -1,52 +1,21 @@
 """CTLE bench probes on a renamed netlist"""
 
-import os
 import pathlib
 import re
 import shutil
-import subprocess
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
+
+import plain_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "ctle.sp"
 CONTEXT_CELLS = ("bias", "rx_pad", "rx_term", "sampler")
 CODES = range(8)
 
-CORNER_LIBRARIES = [
-    ("cornerMOSlv.lib", "mos_tt"),
-    ("cornerMOShv.lib", "mos_tt"),
-    ("cornerRES.lib", "res_typ"),
-    ("cornerCAP.lib", "cap_typ"),
-    ("cornerHBT.lib", "hbt_typ"),
-    ("cornerDIO.lib", "dio_tt"),
-]
-OSDI_MODELS = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
-
 # Stand-ins for the names that an extraction gives the stage instances
 RENAMED_STAGES = {"Xstage1": "Xextracted_17", "Xstage2": "Xextracted_42"}
-
-
-def kit_folder():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set, so the kit's models can't be found"
-    folder = pathlib.Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    assert (folder / "models" / "cornerMOSlv.lib").is_file(), f"no SG13G2 models under {folder}"
-    return folder
-
-
-def header(kit):
-    """Typical-corner header, as signoff writes it for a bench run."""
-    options = tomllib.loads((ROOT / "benches" / "solver.toml").read_text())["spice"]["options"]
-    lines = ["* plain ngspice run at tt, 1.2 V, 27 C"]
-    lines += [f".lib {kit / 'models' / name} {section}" for name, section in CORNER_LIBRARIES]
-    lines += [f".include {kit / 'models' / 'sg13g2_bondpad.lib'}",
-              f".option seed=1 {options}",
-              ".temp 27",
-              ".param vdd=1.2"]
-    return lines
 
 
 def rename_stages(text):
@@ -74,11 +43,6 @@ def lengthen_tails(text):
 
 def run_bench(folder, ctle_text):
     """Run benches/ctle.sp at tt with the given CTLE netlist, return ngspice's output."""
-    kit = kit_folder()
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the path"
-
-    # Lay out the run folder as the deck expects
     cells = folder / "cells"
     run = folder / "run"
     cells.mkdir(parents=True)
@@ -86,23 +50,7 @@ def run_bench(folder, ctle_text):
     for cell in CONTEXT_CELLS:
         shutil.copy(ROOT / "cells" / f"{cell}.spice", cells)
     (cells / "ctle.spice").write_text(ctle_text)
-
-    # Load the kit's compiled models, one thread a run
-    spiceinit = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    spiceinit += [f"osdi {kit / 'osdi' / name}" for name in OSDI_MODELS]
-    (run / ".spiceinit").write_text("\n".join(spiceinit) + "\n")
-
-    # Put the header and the CTLE under the bench's title line
-    title, body = BENCH.read_text().split("\n", 1)
-    deck = [title] + header(kit) + [f".include {cells / 'ctle.spice'}", body]
-    (run / "ctle.sp").write_text("\n".join(deck))
-
-    print(f"running the ctle bench in {run}", flush=True)
-    result = subprocess.run([ngspice, "-b", "ctle.sp"], cwd=run, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (run / "run.log").write_text(output)
-    print(f"ngspice ended with {result.returncode} in {run}", flush=True)
-    return result.returncode, output
+    return plain_ngspice.run_bench(BENCH, run, cells / "ctle.spice")
 
 
 def figures(output):

@@ -1,30 +1,18 @@
 """Ring bench plate margin on a stand-in ring"""
 
-import os
 import pathlib
 import re
-import shutil
-import subprocess
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+import plain_ngspice
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "ring.sp"
-VDD = 1.2
+VDD = plain_ngspice.VDD
 PASSES = 35
 PLATES = [(stage, bit) for stage in range(8) for bit in range(4)]
-
-CORNER_LIBRARIES = [
-    ("cornerMOSlv.lib", "mos_tt"),
-    ("cornerMOShv.lib", "mos_tt"),
-    ("cornerRES.lib", "res_typ"),
-    ("cornerCAP.lib", "cap_typ"),
-    ("cornerHBT.lib", "hbt_typ"),
-    ("cornerDIO.lib", "dio_tt"),
-]
-OSDI_MODELS = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 # Code selectors, 1 at exactly one code and 0 elsewhere
 BAND_PINS = [f"v(band{bit})/v(vdd)" for bit in range(4)]
@@ -33,26 +21,6 @@ TOP_CODE = "*".join(BAND_PINS + FINE_PINS)
 BOTTOM_CODE = "*".join(f"(1-{pin})" for pin in BAND_PINS + FINE_PINS)
 MIDDLE_CODE = "*".join([BAND_PINS[3], *(f"(1-{pin})" for pin in BAND_PINS[:3]), FINE_PINS[6],
                         *(f"(1-{pin})" for pin in FINE_PINS[:6])])
-
-
-def kit_folder():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set, so the kit's models can't be found"
-    folder = pathlib.Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    assert (folder / "models" / "cornerMOSlv.lib").is_file(), f"no SG13G2 models under {folder}"
-    return folder
-
-
-def header(kit):
-    """Typical-corner header, as signoff writes it for a bench run."""
-    options = tomllib.loads((ROOT / "benches" / "solver.toml").read_text())["spice"]["options"]
-    lines = ["* plain ngspice run at tt, 1.2 V, 27 C"]
-    lines += [f".lib {kit / 'models' / name} {section}" for name, section in CORNER_LIBRARIES]
-    lines += [f".include {kit / 'models' / 'sg13g2_bondpad.lib'}",
-              f".option seed=1 {options}",
-              ".temp 27",
-              f".param vdd={VDD}"]
-    return lines
 
 
 def stand_in(plates, clocked=True):
@@ -84,29 +52,9 @@ def plates_with(*changes):
 
 def run_bench(folder, cells_text):
     """Run benches/ring.sp at tt on the stand-in cells, return ngspice's exit code and output."""
-    kit = kit_folder()
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the path"
     folder.mkdir(parents=True)
     (folder / "cells.spice").write_text(cells_text)
-
-    # Load the kit's compiled models, one thread a run
-    spiceinit = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    spiceinit += [f"osdi {kit / 'osdi' / name}" for name in OSDI_MODELS]
-    (folder / ".spiceinit").write_text("\n".join(spiceinit) + "\n")
-
-    # Put the header and the stand-in under the bench's title line
-    title, body = BENCH.read_text().split("\n", 1)
-    deck = [title] + header(kit) + [f".include {folder / 'cells.spice'}", body]
-    (folder / "ring.sp").write_text("\n".join(deck))
-
-    print(f"running the ring bench in {folder}", flush=True)
-    result = subprocess.run([ngspice, "-b", "ring.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=900)
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-    print(f"ngspice ended with {result.returncode} in {folder}", flush=True)
-    return result.returncode, output
+    return plain_ngspice.run_bench(BENCH, folder, folder / "cells.spice")
 
 
 def figures(output):

@@ -19,7 +19,7 @@ The analog lane is complete as transistor netlists, and the logic trains it on a
 
 A figure from the schematic comes from transistor netlists with estimated wire loads and no extraction. A model figure is an estimate of the real-number model with the noise and jitter of its parameter file (`doc/model.md`). A lane figure comes from one transient of the whole lane, so a zero error count states the bits compared and proves no error rate.
 
-Every figure below comes from one whole CI run of `make check` (`signoff run signoff/rx.toml`) on a clean clone of this tree's code, in which the three rows marked as missed failed, with ring_error not yet in `signoff/pending`. The ring and demux figures give the worse of the two temperature ends, or the worst point, at each corner, and the CTLE rows at the other temperature end are given below the table.
+Every figure below comes from the whole CI run of `make check` (`signoff run signoff/rx.toml`) on a clean clone of this tree (exit 0, SIGNOFF OPEN), in which the rows marked as missed fail and stand in `signoff/pending`. The ring and demux figures give the worse of the two temperature ends, or the worst point, at each corner, and the CTLE rows at the other temperature end are given below the table.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
