@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 import tomllib
@@ -63,3 +64,16 @@ def run_bench(bench, folder, cells_file):
     (folder / "run.log").write_text(output)
     print(f"ngspice ended with {result.returncode} in {folder}", flush=True)
     return result.returncode, output
+
+
+def figures(output):
+    """Every line of the form name = number, by name."""
+    values = {}
+    for line in output.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return values

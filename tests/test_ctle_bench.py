@@ -53,18 +53,6 @@ def run_bench(folder, ctle_text):
     return plain_ngspice.run_bench(BENCH, run, cells / "ctle.spice")
 
 
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return values
-
-
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     original = (ROOT / "cells" / "ctle.spice").read_text()
@@ -79,7 +67,7 @@ def runs(tmp_path_factory):
 
 def test_original_judges_every_code(runs):
     code, output = runs["original"]
-    values = figures(output)
+    values = plain_ngspice.figures(output)
     assert code == 0, output[-2000:]
     for step in CODES:
         assert f"tail_margin_mv_c{step}" in values, f"code {step} was not judged"
@@ -93,7 +81,7 @@ def test_original_judges_every_code(runs):
 def test_renamed_stages_give_the_same_margin(runs):
     _, reference = runs["original"]
     code, output = runs["renamed"]
-    values, expected = figures(output), figures(reference)
+    values, expected = plain_ngspice.figures(output), plain_ngspice.figures(reference)
     assert code == 0, output[-2000:]
     for step in CODES:
         assert f"tail_margin_mv_c{step}" in values, f"code {step} was not judged after renaming"
@@ -104,7 +92,7 @@ def test_renamed_stages_give_the_same_margin(runs):
 
 def test_open_tail_pins_withhold_the_margin(runs):
     code, output = runs["unlabelled"]
-    values = figures(output)
+    values = plain_ngspice.figures(output)
     judged = [step for step in CODES if f"tail_margin_mv_c{step}" in values]
     print(f"unlabelled: ngspice ended with {code}, codes judged {judged}")
     assert "tail_margin_min_mv" not in values
@@ -113,7 +101,7 @@ def test_open_tail_pins_withhold_the_margin(runs):
 
 def test_replicas_that_differ_from_the_tails_withhold_the_margin(runs):
     code, output = runs["lengthened"]
-    values = figures(output)
+    values = plain_ngspice.figures(output)
     judged = [step for step in CODES if f"tail_margin_mv_c{step}" in values]
     print(f"lengthened: ngspice ended with {code}, codes judged {judged}, "
           f"replica current error {values.get('replica_current_error_c0')}")

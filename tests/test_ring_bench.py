@@ -1,7 +1,6 @@
 """Ring bench plate margin on a stand-in ring"""
 
 import pathlib
-import re
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -57,18 +56,6 @@ def run_bench(folder, cells_text):
     return plain_ngspice.run_bench(BENCH, folder, folder / "cells.spice")
 
 
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return values
-
-
 VARIANTS = {
     # 45 mV above vss at the top code on a late plate, 80 mV under vdd at band 0 on an early one
     "low_late": stand_in(plates_with(((5, 2), f"-0.255*{TOP_CODE}"),
@@ -94,7 +81,7 @@ def runs(tmp_path_factory):
 @pytest.mark.parametrize("name", ["low_late", "high_early"])
 def test_margin_takes_the_nearer_rail_of_the_worst_plate(runs, name):
     code, output = runs[name]
-    values = figures(output)
+    values = plain_ngspice.figures(output)
     print(f"{name}: plate_margin_mv = {values.get('plate_margin_mv')}")
     assert code == 0, output[-2000:]
     assert "plate_failures" not in values
@@ -103,7 +90,7 @@ def test_margin_takes_the_nearer_rail_of_the_worst_plate(runs, name):
 
 def test_margin_goes_negative_below_the_rail(runs):
     code, output = runs["below_rail"]
-    values = figures(output)
+    values = plain_ngspice.figures(output)
     print(f"below_rail: plate_margin_mv = {values.get('plate_margin_mv')}")
     assert code == 0, output[-2000:]
     assert values["plate_margin_mv"] == pytest.approx(-30.0, abs=0.5)
@@ -111,7 +98,7 @@ def test_margin_goes_negative_below_the_rail(runs):
 
 def test_missing_plate_withholds_the_margin(runs):
     _, output = runs["missing"]
-    values = figures(output)
+    values = plain_ngspice.figures(output)
     print(f"missing: plate_failures = {values.get('plate_failures')}")
     assert "plate_margin_mv" not in values
     assert values["plate_failures"] == PASSES
@@ -119,7 +106,7 @@ def test_missing_plate_withholds_the_margin(runs):
 
 def test_untimed_runs_withhold_the_margin(runs):
     _, output = runs["untimed"]
-    values = figures(output)
+    values = plain_ngspice.figures(output)
     print(f"untimed: plate_failures = {values.get('plate_failures')}")
     assert "plate_margin_mv" not in values
     assert values["plate_failures"] == PASSES * len(PLATES)
