@@ -10,10 +10,12 @@ These are the places where the first-cut blocks differ from the block table and 
 | fine LSB | about 0.06% | about 0.15% | The binary band loads give a 6.4% step at the top band, so the fine range had to grow to about 24% to span three band steps at every corner (`ring.md`). |
 | proportional step | 1 MHz a vote | about 1.4 MHz a vote at tt | The pd sources 5 µA a vote, and the ring's gain is 0.28 MHz/µA at tt. A unit of 3.5 µA (`m = 14` on the pd's reference diode) would give 1 MHz. The larger step doubles as pull-in range while the lane has no integral path. |
 | samplers | 0.3 mA | about 0.42 mA | The input pair is sized for the offset limit first (`sampler.md`). |
-| lane run time | about 1 CPU second a bit, 10 minutes a corner | about 14 CPU minutes a corner, of which the transient of 344 bits is about 12 | The lane has about 1180 PSP transistors. The lane and model benches share one block measurement a corner (`lane.md`, `model-bench.md`). |
+| lane run time | about 1 CPU second a bit, 10 minutes a corner | about 24 to 27 CPU minutes a corner: blocks 10, quiet run 2 to 2.5, transient of 294 bits 12 to 14 | The lane has about 1180 PSP transistors, and every bench measures its own blocks (`lane.md`, `model-bench.md`). |
 | termination common mode | 0.7·vdd | 0.75·vdd | The CTLE tails left saturation at ss with the input pair's sources at 0.22 V. Wider tails alone stalled at 105 °C, so the common mode was raised with a twelve-unit divider and the loads lowered to 297 Ω (`ctle.md`). |
-| band-capacitor bottom plates | floating when the switch is off | held towards vdd by a weak PMOS | A floating plate forward-biased the switch junction on the negative swing. The held plate now swings above vdd, which stands open as DR-25 (`ring.md`). |
+| band-capacitor bottom plates | floating when the switch is off | joined across opposite outputs by the band switch, tied weakly to a mid-level node, and held to their own output by a weak PMOS when the bit is set | A floating plate forward-biased the switch junction, a plate held towards vdd swung 0.36 V above it (DR-25), and a plate held from its own output dipped below vss when switched. Every plate now stays inside the rails (`ring.md`). |
 | ring table for the model | measured on the lane's clock subcircuit | every band at fine code 64, and codes 0 and 127 at four bands whose shape the others take, with gate stand-ins for the sampler clock pins | Real samplers made the table cost 1109 CPU s at tt and moved it by only 14 to 53 ppm. The lane's quiet run corrects the table at the trained codes (`model-bench.md`, `lane.md`). |
 | sampler noise in the model | input-referred noise of the sampler | the front end's noise at the slicer inputs from .noise | A .noise run cannot represent the sampler while it integrates, so its own noise is left out and the parameter file says so (`model-bench.md`). |
 | adaptation at the top code | a decision inside the margin counts as converged at any code | not at code 7 | A 28 dB channel read inside the margin at code 7 with its eye shut and was granted lock (`doc/logic.md`). |
-| lane bit budget | 22 quiet, 200 settling, 127 or more counted bits | 50 quiet, 150 settling, 144 counted bits | The ring is still settling up to 30 ns after start, so its free-running error is measured from 20 to 31 ns (`lane.md`). |
+| lane bit budget | 22 quiet, 200 settling, 127 or more counted bits | 50 quiet, 100 settling, 144 counted bits | The ring is still settling up to 30 ns after start, so its free-running error is measured from 20 to 31 ns, and the slowest pull-in measured was 66 bits (`lane.md`). |
+| model pulse grid | long enough for the channel | 160 ns, .ac to 12.8 GHz | The 80 ns grid aliased the 28 dB channel's tail to t = 0 (DR-37, `model-bench.md`). |
+| ctle pins | inputs, outputs, codes, bias, supplies | also the tail drains and the interstage nets | The bench must probe nets that survive extraction (DR-28, `ctle.md`). |
