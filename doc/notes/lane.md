@@ -172,3 +172,8 @@ The first edge check judged every edge sample whose slicer voltage lay 25 mV or 
 ### Eye taken at the best phase of the transmitted clock
 
 The eye height was the opening between the lowest one and the highest zero, wherever it lay. An eye offset far enough from 0 V still read open, although every sampler decided one way. The height is now twice the distance from 0 V to the nearest trace, and an eye of ±200 mV offset by +250 mV reads no opening (`tests/test_measure.py`).
+
+### One transient at the first training's codes
+
+To keep the lane to one transient, the bench once ran the lane at the codes of a training on the uncorrected clock-part table and only printed the codes of the corrected table. At tt the whole lane ran 545 ppm faster than the table at band 10, fine 55, and the lane read +1290.3 ppm against the ±1100 ppm of `ring_error`, while the corrected table trained to fine 54. A quiet run of the whole lane over the 50 quiet bits now corrects the table before the single transient, for about 120 to 160 CPU s a corner. At fine 54 the lane reads −1130.6 ppm, because one fine code moves the ring by 0.24% there (DR-47).
+

@@ -211,3 +211,8 @@ With real samplers on every phase, the 48 points took 1109 CPU s at tt on the lo
 The first transient check read 5.1% of the peak at 1/8 swing, all of it at the first arriving bit. The bench transmitter's first edge leaves 0 V and takes half the edge time, which a superposition of whole pulses can't follow. The check now starts three bits after the first arrival and reads 2.1%.
 
 The training case at 0 ppm first raised an error when it did not lock, so a faulted run would have printed no lock time and the fault would have counted as a crash. A case that does not lock is now a result: the lock time of a run that never locks is its stop time, and the 0 ppm codes line says that it never locked. Only `train`, which the lane bench needs for its codes, still stops on a missed lock.
+
+### The 28 dB channel within reach
+
+Once the pulse grid covered the whole 28 dB channel, the model's eye on it opened at boost codes 6 and 7 (61 to 132 mV over the seven parameter files), where the aliased tail had shut it. The model bench at ss then locked on 28 dB from boost 3 and 7 with no error, so `no_false_lock` and `timeout_raised` fail there, and at tt and −40 °C a loop that slipped through track locked from boost 0 and was followed by errors. The cause is the channel and the check, not the measurement: the case beyond reach must use a channel that is shut at every code at every corner, and check must refuse an adaptation decision made while the loop slips. Neither is built yet, so both rows stand in `signoff/pending` (DR-46).
+
