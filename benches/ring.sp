@@ -27,6 +27,7 @@ Vfine3 fine3_src 0 0
 Vfine4 fine4_src 0 0
 Vfine5 fine5_src 0 0
 Vfine6 fine6_src 0 0
+Vfine7 fine7_src 0 0
 Rfine0 fine0_src fine0 100
 Rfine1 fine1_src fine1 100
 Rfine2 fine2_src fine2 100
@@ -34,6 +35,7 @@ Rfine3 fine3_src fine3 100
 Rfine4 fine4_src fine4 100
 Rfine5 fine5_src fine5 100
 Rfine6 fine6_src fine6 100
+Rfine7 fine7_src fine7 100
 
 * Step a current into ctl for the gain readout
 Ictl 0 ctl_src 0
@@ -41,7 +43,7 @@ Rctl ctl_src ctl 10k
 
 * Build the clock subcircuit
 Xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band0 band1 band2 band3
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 ctl i_ring vdd_ring 0 ring
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 ctl i_ring vdd_ring 0 ring
 Xbuf0 ph0 ph4 ck0 ck4 vdd_buf 0 clkbuf
 Xbuf1 ph1 ph5 ck1 ck5 vdd_buf 0 clkbuf
 Xbuf2 ph2 ph6 ck2 ck6 vdd_buf 0 clkbuf
@@ -104,24 +106,37 @@ let vmid = vhi/2
 * Skip the start-up, whose first periods run up to 1.2% fast
 let settle = 6n
 let guess = 180e6
+let passes = 45
 let failures = 0
 let f_fine0 = vector(16)
-let f_fine127 = vector(16)
+let f_fine255 = vector(16)
+compose step_low values 0 63 127 191 254
+let f_step_low = 0*vector(5)
+let f_step_high = 0*vector(5)
+let step_runs = 0*vector(5)
+let fine_step_max_pct = 100
+let fine_step_min_pct = -100
 let plates_measured = 0
 let plate_worst = 1e3
 let plate_margin_mv = -1e3
 
-* Run both fine ends of every band, then band 8 at code 64 with 0, +10 and -10 uA into ctl
+* Run both fine ends of every band, band 8 at code 128 with 0, +10 and -10 uA into ctl,
+* then both codes of each one-code step of band 8
 let band = 0
 let fine = 0
+let pair = 0
 let pass = 0
-while pass lt 35
+while pass lt passes
   if pass lt 32
     let band = floor(pass/2)
-    let fine = 127*(pass - 2*floor(pass/2))
+    let fine = 255*(pass - 2*floor(pass/2))
   else
     let band = 8
-    let fine = 64
+    let fine = 128
+  end
+  if pass ge 35
+    let pair = floor((pass - 35)/2)
+    let fine = step_low[pair] + pass - 35 - 2*pair
   end
   * Set the codes
   let bits = band
@@ -146,20 +161,31 @@ while pass lt 35
   alter vfine5 dc = vhi*(bits - 2*floor(bits/2))
   let bits = floor(bits/2)
   alter vfine6 dc = vhi*(bits - 2*floor(bits/2))
+  let bits = floor(bits/2)
+  alter vfine7 dc = vhi*(bits - 2*floor(bits/2))
   if pass = 33
     alter ictl dc = 10u
   end
   if pass = 34
     alter ictl dc = -10u
   end
-  * Simulate two to three periods after settling
+  if pass = 35
+    alter ictl dc = 0
+  end
+  * Simulate two to three periods after settling, six for a one-code step
   * The band points step at 40 ps, because gear at 50 ps stopped with a time step too small
-  * at ff, 105 C and slow passives.
+  * at ff, 105 C and slow passives. A one-code step is a thousandth of the frequency. Read over
+  * five periods at 20 ps it differed from the settled ring's by up to 0.009%, at 10 ps by 0.0015%.
   let stop = settle + 2.6/guess
   if pass lt 32
     tran 40p $&stop
-  else
+  end
+  if (pass ge 32) & (pass lt 35)
     tran 20p $&stop
+  end
+  if pass ge 35
+    let stop = settle + 6.5/guess
+    tran 10p $&stop
   end
   * Time the buffered clock
   let t_first = -1
@@ -171,6 +197,17 @@ while pass lt 35
   let ok = (t_first gt 0) & (t_second gt t_first) & (t_last ge t_second)
   let cycles = floor((t_last - t_first)/(t_second - t_first) + 0.5)
   let freq = cycles/(t_last - t_first)/1e6
+  * Read a one-code step over exactly five periods
+  * The frequency still falls by a few tenths of a percent across the window, and a period
+  * count that differed by one between the two codes of a pair moved their step by 0.03%.
+  if pass ge 35
+    let t_sixth = -1
+    meas tran t_sixth when v(ck0)=$&vmid rise=6 td=$&settle
+    if (t_sixth le t_second) | (t_second le t_first)
+      let ok = 0
+    end
+    let freq = 5/(t_sixth - t_first)/1e6
+  end
   if ok = 0
     let freq = 0
     echo "measure failed at band $&band fine $&fine"
@@ -278,7 +315,7 @@ while pass lt 35
         let guess = 1.1e6*tran1.freq
       end
     else
-      let f_fine127[band] = tran1.freq
+      let f_fine255[band] = tran1.freq
       if f_fine0[band] gt 0
         let guess = 0.95e6*f_fine0[band]
       end
@@ -307,16 +344,24 @@ while pass lt 35
   if pass = 34
     let f_down = tran1.freq
   end
+  if pass ge 35
+    if fine = step_low[pair]
+      let f_step_low[pair] = tran1.freq
+    else
+      let f_step_high[pair] = tran1.freq
+    end
+    let step_runs[pair] = step_runs[pair] + 1
+  end
   echo "pass $&pass band $&band fine $&fine freq $&tran1.freq MHz"
   destroy tran1
   let pass = pass + 1
 end
 
 * Find the least overlap of adjacent bands
-let overlap = f_fine127[0] - f_fine0[1]
+let overlap = f_fine255[0] - f_fine0[1]
 let band = 1
 while band lt 15
-  let gap = f_fine127[band] - f_fine0[band + 1]
+  let gap = f_fine255[band] - f_fine0[band + 1]
   if gap lt overlap
     let overlap = gap
   end
@@ -336,7 +381,7 @@ if failures = 0
     else
       let step = f_fine0[15]/f_fine0[14]
     end
-    let fine_ratio = f_fine127[band]/f_fine0[band]
+    let fine_ratio = f_fine255[band]/f_fine0[band]
     if (step gt 1) & (fine_ratio gt 1)
       let steps = ln(fine_ratio)/ln(step)
     else
@@ -347,19 +392,19 @@ if failures = 0
     end
     let band = band + 1
   end
-  let fine_lsb_pct = 100*(exp(ln(f_fine127[8]/f_fine0[8])/127) - 1)
+  let fine_lsb_pct = 100*(exp(ln(f_fine255[8]/f_fine0[8])/255) - 1)
 end
 
 * Report
 let band = 0
 while band lt 16
   let low = f_fine0[band]
-  let high = f_fine127[band]
-  echo "band $&band fine 0 to 127: $&low to $&high MHz"
+  let high = f_fine255[band]
+  echo "band $&band fine 0 to 255: $&low to $&high MHz"
   let band = band + 1
 end
 let f_low_mhz = f_fine0[0]
-let f_high_mhz = f_fine127[15]
+let f_high_mhz = f_fine255[15]
 let overlap_min_mhz = overlap
 if failures gt 0
   let f_low_mhz = 1e4
@@ -385,8 +430,53 @@ echo "fine_range_min_band_steps = $&fine_steps"
 echo "fine_lsb_pct = $&fine_lsb_pct"
 echo "ring_swing = $&swing_mid"
 
-* Print the plate margin only when all 32 plates of all 35 passes were read
-let plate_failures = 35*32 - plates_measured
+* Judge the one-code steps of band 8
+* A step whose frequency does not rise, or that lost a measure, makes the largest step 100%.
+let steps_judged = 0
+let steps_falling = 0
+let step_largest = -1e3
+let step_smallest = 1e3
+let pair = 0
+while pair lt 5
+  if step_runs[pair] = 2
+    let steps_judged = steps_judged + 1
+  end
+  let low = step_low[pair]
+  let high = low + 1
+  if (f_step_low[pair] gt 0) & (f_step_high[pair] gt 0)
+    let step = 100*(f_step_high[pair]/f_step_low[pair] - 1)
+  else
+    let step = -100
+  end
+  if step le 0
+    let steps_falling = steps_falling + 1
+  end
+  if step gt step_largest
+    let step_largest = step
+  end
+  if step lt step_smallest
+    let step_smallest = step
+  end
+  echo "fine step $&low to $&high of band 8: $&step %"
+  let pair = pair + 1
+end
+if steps_falling gt 0
+  let step_largest = 100
+end
+
+* Print the steps only when both codes of all five pairs were run
+if steps_judged = 5
+  let fine_step_max_pct = step_largest
+  let fine_step_min_pct = step_smallest
+  echo "fine_step_max_pct = $&fine_step_max_pct"
+  echo "fine_step_min_pct = $&fine_step_min_pct"
+else
+  let step_failures = 5 - steps_judged
+  echo "step_failures = $&step_failures"
+end
+
+* Print the plate margin only when all 32 plates of all passes were read
+let plate_failures = passes*32 - plates_measured
 if plate_failures = 0
   let plate_margin_mv = 1e3*plate_worst
   echo "plate_margin_mv = $&plate_margin_mv"

@@ -1,26 +1,30 @@
 * Ring oscillator
 .subckt ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band0 band1 band2 band3
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 ctl i_ring vdd vss
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 ctl i_ring vdd vss
 
 * Mirror the bias current onto ctl
-Xref i_ring i_ring vdd vdd sg13_lv_pmos w=5.72u l=0.26u ng=11 $ 22 units share the 50 uA, 2.273 uA a unit
-Xbase ctl i_ring vdd vdd sg13_lv_pmos w=117.52u l=0.26u ng=45 $ 452 units, the base current at fine code 0
+* The reference, the base and every DAC bit are made of one finger, 0.52 um by 0.26 um, so their ratios hold
+* at every corner and temperature. A narrower finger would carry less than its share (narrow-width effect).
+Xref i_ring i_ring vdd vdd sg13_lv_pmos w=18.2u l=0.26u ng=35 $ 35 fingers share the 50 uA, 1.43 uA a finger and an LSB
+Xbase ctl i_ring vdd vdd sg13_lv_pmos w=321.88u l=0.26u ng=619 $ 619 fingers at fine code 0, so the 255 DAC fingers add 41%
 
 * Add the fine DAC
-Xdac0 dac0 i_ring vdd vdd sg13_lv_pmos w=0.26u l=0.26u ng=1 $ 1 unit
-Xswitch0 ctl fine_n0 dac0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ twice the DAC width, so its drop stays small
-Xdac1 dac1 i_ring vdd vdd sg13_lv_pmos w=0.52u l=0.26u ng=1 $ 2 units
-Xswitch1 ctl fine_n1 dac1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the DAC width, so its drop stays small
-Xdac2 dac2 i_ring vdd vdd sg13_lv_pmos w=1.04u l=0.26u ng=1 $ 4 units
-Xswitch2 ctl fine_n2 dac2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the DAC width, so its drop stays small
-Xdac3 dac3 i_ring vdd vdd sg13_lv_pmos w=2.08u l=0.26u ng=2 $ 8 units
-Xswitch3 ctl fine_n3 dac3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ twice the DAC width, so its drop stays small
-Xdac4 dac4 i_ring vdd vdd sg13_lv_pmos w=4.16u l=0.26u ng=4 $ 16 units
-Xswitch4 ctl fine_n4 dac4 vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ twice the DAC width, so its drop stays small
-Xdac5 dac5 i_ring vdd vdd sg13_lv_pmos w=8.32u l=0.26u ng=8 $ 32 units
-Xswitch5 ctl fine_n5 dac5 vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ twice the DAC width, so its drop stays small
-Xdac6 dac6 i_ring vdd vdd sg13_lv_pmos w=16.64u l=0.26u ng=16 $ 64 units
-Xswitch6 ctl fine_n6 dac6 vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ twice the DAC width, so its drop stays small
+Xdac0 dac0 i_ring vdd vdd sg13_lv_pmos w=0.52u l=0.26u ng=1 $ 1 finger, one finger an LSB
+Xswitch0 ctl fine_n0 dac0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ one 0.5 um finger for each DAC finger, so its drop stays small
+Xdac1 dac1 i_ring vdd vdd sg13_lv_pmos w=1.04u l=0.26u ng=2 $ 2 fingers, one finger an LSB
+Xswitch1 ctl fine_n1 dac1 vdd sg13_lv_pmos w=1u l=0.13u ng=2 $ one 0.5 um finger for each DAC finger, so its drop stays small
+Xdac2 dac2 i_ring vdd vdd sg13_lv_pmos w=2.08u l=0.26u ng=4 $ 4 fingers, one finger an LSB
+Xswitch2 ctl fine_n2 dac2 vdd sg13_lv_pmos w=2u l=0.13u ng=4 $ one 0.5 um finger for each DAC finger, so its drop stays small
+Xdac3 dac3 i_ring vdd vdd sg13_lv_pmos w=4.16u l=0.26u ng=8 $ 8 fingers, one finger an LSB
+Xswitch3 ctl fine_n3 dac3 vdd sg13_lv_pmos w=4u l=0.13u ng=8 $ one 0.5 um finger for each DAC finger, so its drop stays small
+Xdac4 dac4 i_ring vdd vdd sg13_lv_pmos w=8.32u l=0.26u ng=16 $ 16 fingers, one finger an LSB
+Xswitch4 ctl fine_n4 dac4 vdd sg13_lv_pmos w=8u l=0.13u ng=16 $ one 0.5 um finger for each DAC finger, so its drop stays small
+Xdac5 dac5 i_ring vdd vdd sg13_lv_pmos w=16.64u l=0.26u ng=32 $ 32 fingers, one finger an LSB
+Xswitch5 ctl fine_n5 dac5 vdd sg13_lv_pmos w=16u l=0.13u ng=32 $ one 0.5 um finger for each DAC finger, so its drop stays small
+Xdac6 dac6 i_ring vdd vdd sg13_lv_pmos w=33.28u l=0.26u ng=64 $ 64 fingers, one finger an LSB
+Xswitch6 ctl fine_n6 dac6 vdd sg13_lv_pmos w=32u l=0.13u ng=64 $ one 0.5 um finger for each DAC finger, so its drop stays small
+Xdac7 dac7 i_ring vdd vdd sg13_lv_pmos w=66.56u l=0.26u ng=128 $ 128 fingers, one finger an LSB
+Xswitch7 ctl fine_n7 dac7 vdd sg13_lv_pmos w=64u l=0.13u ng=128 $ one 0.5 um finger for each DAC finger, so its drop stays small
 Xfine_n0 fine_n0 fine0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
 Xfine_p0 fine_n0 fine0 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
 Xfine_n1 fine_n1 fine1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
@@ -35,6 +39,8 @@ Xfine_n5 fine_n5 fine5 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverte
 Xfine_p5 fine_n5 fine5 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
 Xfine_n6 fine_n6 fine6 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
 Xfine_p6 fine_n6 fine6 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
+Xfine_n7 fine_n7 fine7 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
+Xfine_p7 fine_n7 fine7 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
 
 * Invert the band code
 Xband_n0 band_n0 band0 vss vss sg13_lv_nmos w=4u l=0.13u $ wide, so the ripple of the joined plates barely moves the switch gates
@@ -95,7 +101,7 @@ Xlatch_n7 ph7 ph3 vss vss sg13_lv_nmos w=5.6u l=0.13u $ 0.35 of the delay invert
 Xlatch_p7 ph7 ph3 ctl ctl sg13_lv_pmos w=11.2u l=0.13u $ twice the latch nmos, like the delay pair
 
 * Set the level of the joined band plates
-Xmid_source mid i_ring vdd vdd sg13_lv_pmos w=2.08u l=0.26u ng=2 $ 8 units, so the joined plates settle within tens of ns
+Xmid_source mid i_ring vdd vdd sg13_lv_pmos w=6.76u l=0.26u ng=13 $ 13 fingers (18.6 uA), so the joined plates settle within tens of ns
 Xmid_diode mid mid vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 0.27 to 0.43 V over the corners, low enough for the switch drive
 
 * Fixed load

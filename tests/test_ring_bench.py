@@ -1,5 +1,6 @@
-"""Ring bench plate margin on a stand-in ring"""
+"""Ring bench plate margin and fine steps on a stand-in ring"""
 
+import math
 import pathlib
 from concurrent.futures import ThreadPoolExecutor
 
@@ -10,25 +11,42 @@ import plain_ngspice
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "ring.sp"
 VDD = plain_ngspice.VDD
-PASSES = 35
+PASSES = 45
 PLATES = [(stage, bit) for stage in range(8) for bit in range(4)]
 
 # Code selectors, 1 at exactly one code and 0 elsewhere
 BAND_PINS = [f"v(band{bit})/v(vdd)" for bit in range(4)]
-FINE_PINS = [f"v(fine{bit})/v(vdd)" for bit in range(7)]
+FINE_PINS = [f"v(fine{bit})/v(vdd)" for bit in range(8)]
 TOP_CODE = "*".join(BAND_PINS + FINE_PINS)
 BOTTOM_CODE = "*".join(f"(1-{pin})" for pin in BAND_PINS + FINE_PINS)
-MIDDLE_CODE = "*".join([BAND_PINS[3], *(f"(1-{pin})" for pin in BAND_PINS[:3]), FINE_PINS[6],
-                        *(f"(1-{pin})" for pin in FINE_PINS[:6])])
+MIDDLE_CODE = "*".join([BAND_PINS[3], *(f"(1-{pin})" for pin in BAND_PINS[:3]), FINE_PINS[7],
+                        *(f"(1-{pin})" for pin in FINE_PINS[:7])])
+
+# Fine code as a number, and the lower code of each step pair that the bench reads at band 8
+FINE_CODE = "(" + "+".join(f"{2**bit}*{pin}" for bit, pin in enumerate(FINE_PINS)) + ")"
+STEP_PAIRS = [0, 63, 127, 191, 254]
 
 
-def stand_in(plates, clocked=True):
-    """A ring of ideal 400 MHz phases whose plates follow the given expressions."""
+def frequency(code, jumps=()):
+    """Stand-in frequency in Hz at a fine code, 0.1% of 400 MHz a code plus a jump from each given code on."""
+    return 400e6 * (1 + 0.001 * code + sum(size for at, size in jumps if code >= at))
+
+
+def stand_in(plates, clocked=True, jumps=(), stop=None):
+    """A ring of ideal phases at the fine code's frequency whose plates follow the given expressions."""
     lines = [".subckt ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band0 band1 band2 band3",
-             "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 ctl i_ring vdd vss"]
+             "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 ctl i_ring vdd vss"]
+
+    # Frequency in Hz, zero at the stopped code
+    jump_terms = "".join(f"+({size})*u({FINE_CODE}-{at - 0.5})" for at, size in jumps)
+    hertz = f"400e6*(1+0.001*{FINE_CODE}{jump_terms})"
+    if stop is not None:
+        hertz += f"*(1-u({FINE_CODE}-{stop - 0.5})*u({stop + 0.5}-{FINE_CODE}))"
+
+    # Clipped sines cross mid-rail where the sine crosses zero, and a stopped ring holds ph0 at vss
     for stage in range(8):
-        delay = stage * 312.5
-        lines.append(f"Vph{stage} ph{stage} vss pulse(0 {VDD} {delay}p 100p 100p 1.15n 2.5n)")
+        phase = f"2*{math.pi}*({hertz}*time-{stage}/8)-{math.pi / 2}"
+        lines.append(f"Bph{stage} ph{stage} vss V = {VDD}*max(0, min(1, 0.5+2*sin({phase})))")
     for (stage, bit), level in plates.items():
         lines.append(f"Bplate{stage}_{bit} bottom{stage}_{bit} vss V = {level}")
     lines += ["Rctl ctl vss 1k", "Rbias i_ring vdd 10k", ".ends ring", "",
@@ -63,11 +81,25 @@ VARIANTS = {
     # The same distances on the other rail and the other plate
     "high_early": stand_in(plates_with(((2, 3), f"{VDD - 0.045 - 0.7}*{BOTTOM_CODE}"),
                                        ((5, 2), f"-0.22*{TOP_CODE}"))),
-    # 30 mV below vss, at band 8 and fine code 64 only
+    # 30 mV below vss, at band 8 and fine code 128 only
     "below_rail": stand_in(plates_with(((7, 0), f"-0.33*{MIDDLE_CODE}"))),
     "missing": stand_in({plate: level for plate, level in plates_with().items() if plate != (7, 3)}),
     "untimed": stand_in(plates_with(), clocked=False),
 }
+
+# Fine steps with one step larger than the rest, first and then last, a falling step and a stopped code
+STEPS = {
+    "first_largest": {"jumps": ((1, 0.0008), (255, -0.0004))},
+    "last_largest": {"jumps": ((1, -0.0004), (255, 0.0008))},
+    "falling": {"jumps": ((128, -0.0015),)},
+    "stopped": {"stop": 64},
+}
+VARIANTS.update({name: stand_in(plates_with(), **shape) for name, shape in STEPS.items()})
+
+
+def expected_steps(jumps):
+    """Each step of the bench's pairs in percent of the lower code's frequency."""
+    return [100 * (frequency(low + 1, jumps) / frequency(low, jumps) - 1) for low in STEP_PAIRS]
 
 
 @pytest.fixture(scope="module")
@@ -110,3 +142,47 @@ def test_untimed_runs_withhold_the_margin(runs):
     print(f"untimed: plate_failures = {values.get('plate_failures')}")
     assert "plate_margin_mv" not in values
     assert values["plate_failures"] == PASSES * len(PLATES)
+
+
+@pytest.mark.parametrize("name", ["first_largest", "last_largest"])
+def test_steps_take_the_largest_and_smallest_pair(runs, name):
+    code, output = runs[name]
+    values = plain_ngspice.figures(output)
+    steps = expected_steps(**STEPS[name])
+    print(f"{name}: expected steps {['%.4f' % step for step in steps]}, "
+          f"read max {values.get('fine_step_max_pct')} min {values.get('fine_step_min_pct')}")
+    assert code == 0, output[-2000:]
+    assert values["measure_failures"] == 0
+    assert values["fine_step_max_pct"] == pytest.approx(max(steps), abs=0.002)
+    assert values["fine_step_min_pct"] == pytest.approx(min(steps), abs=0.002)
+
+
+def test_mean_lsb_spans_the_whole_code(runs):
+    _, output = runs["first_largest"]
+    values = plain_ngspice.figures(output)
+    jumps = STEPS["first_largest"]["jumps"]
+    lsb = 100 * ((frequency(255, jumps) / frequency(0, jumps)) ** (1 / 255) - 1)
+    print(f"first_largest: expected fine_lsb_pct {lsb:.5f}, read {values.get('fine_lsb_pct')}")
+    assert values["fine_lsb_pct"] == pytest.approx(lsb, abs=0.0005)
+
+
+def test_falling_step_fails_the_largest_step(runs):
+    code, output = runs["falling"]
+    values = plain_ngspice.figures(output)
+    falling = min(expected_steps(**STEPS["falling"]))
+    print(f"falling: expected min {falling:.4f}, read max {values.get('fine_step_max_pct')} "
+          f"min {values.get('fine_step_min_pct')}")
+    assert code == 0, output[-2000:]
+    assert falling < 0
+    assert values["fine_step_max_pct"] == 100
+    assert values["fine_step_min_pct"] == pytest.approx(falling, abs=0.002)
+
+
+def test_stopped_code_fails_its_pair(runs):
+    _, output = runs["stopped"]
+    values = plain_ngspice.figures(output)
+    print(f"stopped: measure_failures {values.get('measure_failures')}, "
+          f"max {values.get('fine_step_max_pct')} min {values.get('fine_step_min_pct')}")
+    assert values["measure_failures"] == 1
+    assert values["fine_step_max_pct"] == 100
+    assert values["fine_step_min_pct"] == -100
