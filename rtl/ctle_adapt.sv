@@ -13,6 +13,8 @@ module ctle_adapt (
     input  logic [4:0] run_end_late,
     input  logic [4:0] isolated,
     input  logic [4:0] isolated_late,
+    input  logic [4:0] invalid_count,
+    input  logic [4:0] non_transition_count,
     output logic [2:0] boost,
     output logic       converged,
     output logic       beyond,
@@ -24,6 +26,7 @@ module ctle_adapt (
     localparam logic [11:0] TRACK_QUOTA = 12'd256;
     localparam logic [11:0] LOCKED_QUOTA = 12'd2048;
     localparam logic [3:0]  SETTLE_WORDS = 4'd8;
+    localparam logic [15:0] HOLD_BLOCK = 16'd1024;
 
     localparam logic [1:0] NONE = 2'd0;
     localparam logic [1:0] UP = 2'd1;
@@ -61,6 +64,27 @@ module ctle_adapt (
     logic        isolated_scarce;
     logic        scarce_held;
 
+    // The same data changes value at half of its bit boundaries. Behind an eye that a
+    // long channel has shut, the slicer follows the slow average of the line and changes
+    // at about one boundary in five, with both classes still balanced. A window with
+    // fewer transitions than half its non-transitions therefore asks for more boost too.
+    logic [15:0] transition_total;
+    logic        transitions_sparse;
+    logic        sparse_held;
+
+    // A loop that slips sweeps its data samplers across the crossings, so the edge sample
+    // between two equal decisions often differs from both. On the model every track window
+    // whose phase walked over 1.5 UI read at least 1 invalid edge in 80 non-transitions,
+    // and no window on the 14 and 18 dB channels read one, so a window with 1 in 256 or
+    // more is taken as a slip. The vote balance does not separate the two, because
+    // pull-in biases it as much as a slip does.
+    logic [15:0] invalid_total;
+    logic [15:0] non_transition_total;
+    logic        slipping;
+    logic        slip_held;
+    logic        slip_previous;
+    logic        block_done;
+
     logic signed [24:0] difference;
     logic        [23:0] count_held;
     logic        up;
@@ -76,6 +100,41 @@ module ctle_adapt (
 
     assign quota = mode == LOCKED ? LOCKED_QUOTA : TRACK_QUOTA;
     assign flush = clear || mode == HOLD || override;
+
+    assign slipping   = invalid_total != '0 && {invalid_total, 8'd0} >= {8'd0, non_transition_total};
+    assign transitions_sparse = {transition_total, 1'b0} < {1'b0, non_transition_total};
+    assign block_done = flush && non_transition_total >= HOLD_BLOCK;
+
+    // Count invalid edges and transitions over each window, and in blocks in hold
+    // Counting in hold goes on through check, so that a slip after convergence still
+    // withdraws it before check ends. The totals stop together at half scale, which
+    // keeps their ratio.
+    always_ff @(posedge word_clk or negedge rst_n)
+        if (!rst_n) begin
+            invalid_total        <= '0;
+            non_transition_total <= '0;
+            transition_total     <= '0;
+            slip_held            <= 1'b0;
+            slip_previous        <= 1'b0;
+            sparse_held          <= 1'b0;
+        end else if (clear || block_done || (!flush && ((full && !waiting) || settle != '0))) begin
+            invalid_total        <= '0;
+            non_transition_total <= '0;
+            transition_total     <= '0;
+            if (clear) begin
+                slip_held     <= 1'b0;
+                slip_previous <= 1'b0;
+                sparse_held   <= 1'b0;
+            end else if (!flush && full && !waiting) begin
+                slip_held     <= slipping;
+                slip_previous <= slip_held;
+                sparse_held   <= transitions_sparse;
+            end
+        end else if ((flush || !waiting) && !non_transition_total[15]) begin
+            invalid_total        <= invalid_total + {11'd0, invalid_count};
+            non_transition_total <= non_transition_total + {11'd0, non_transition_count};
+            transition_total     <= transition_total + {11'd0, run_end} + {11'd0, isolated};
+        end
 
     // Register the full flag for timing, a class may then take one more word
     always_ff @(posedge word_clk or negedge rst_n)
@@ -200,8 +259,8 @@ module ctle_adapt (
                 count_held <= count_product;
             end
             if (compare_ready) begin
-                up   <= scarce_held || (difference <<< 4) > $signed({5'd0, count_held});
-                down <= !scarce_held && -(difference <<< 4) > $signed({5'd0, count_held});
+                up   <= scarce_held || sparse_held || (difference <<< 4) > $signed({5'd0, count_held});
+                down <= !scarce_held && !sparse_held && -(difference <<< 4) > $signed({5'd0, count_held});
             end
         end
 
@@ -230,6 +289,20 @@ module ctle_adapt (
             back_valid <= 1'b0;
         end else if (override) begin
             boost <= override_code;
+
+        // Withdraw convergence on a slip while adaptation holds
+        end else if (block_done && slipping) begin
+            converged <= 1'b0;
+
+        // Refuse a decision from a slipping window or from the window after it
+        // Once a slip ends, the integral path still pulls the fine code back, and while it
+        // does the proportional path holds the phase off the crossing, which biases both
+        // late fractions to one side.
+        end else if (decide && mode != HOLD && (slip_held || slip_previous)) begin
+            if (mode != LOCKED)
+                converged <= 1'b0;
+
+        // Apply the decision
         end else if (decide && mode != HOLD) begin
             if (decisions != 4'd15)
                 decisions <= decisions + 4'd1;

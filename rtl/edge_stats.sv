@@ -13,6 +13,8 @@ module edge_stats (
     output logic [4:0]  run_end_late,
     output logic [4:0]  isolated,
     output logic [4:0]  isolated_late,
+    output logic [4:0]  invalid_count,
+    output logic [4:0]  non_transition_count,
     output logic [15:0] transitions,
     output logic [15:0] non_transitions,
     output logic [15:0] invalid_edges
@@ -32,8 +34,6 @@ module edge_stats (
     logic [15:0] is_invalid;
 
     logic [4:0] transition_count;
-    logic [4:0] non_transition_count;
-    logic [4:0] invalid_count;
 
     // Register the word and keep the tail of the previous one
     always_ff @(posedge word_clk or negedge rst_n)

@@ -8,7 +8,7 @@ module rx_logic (
     input  logic [7:0]  dw,
     input  logic [7:0]  ew,
     output logic [3:0]  band,
-    output logic [6:0]  fine,
+    output logic [7:0]  fine,
     output logic [2:0]  boost,
     output logic        pd_en,
     output logic        word_clk,
@@ -21,10 +21,10 @@ module rx_logic (
     output logic [15:0] reg_rdata
 );
 
-    localparam int CONTROL_WIDTH = 46;
-    localparam int STATUS_WIDTH = 102;
+    localparam int CONTROL_WIDTH = 48;
+    localparam int STATUS_WIDTH = 103;
     localparam logic [CONTROL_WIDTH-1:0] CONTROL_RESET =
-        {4'd8, 7'd64, 1'b0, 2'd0, 1'b0, 3'd3, 8'd8, 1'b0, 4'd0, 1'b0, 7'd0, 1'b0, 3'd0,
+        {4'd8, 8'd128, 1'b0, 2'd0, 1'b0, 3'd3, 8'd8, 1'b0, 4'd0, 1'b0, 8'd0, 1'b0, 3'd0,
          1'b1, 1'b0, 1'b0};
 
     // Domain resets
@@ -63,12 +63,12 @@ module rx_logic (
     logic        override_band_enable;
     logic [3:0]  override_band;
     logic        override_fine_enable;
-    logic [6:0]  override_fine;
+    logic [7:0]  override_fine;
     logic        override_boost_enable;
     logic [2:0]  override_boost;
 
     logic [3:0]  search_band;
-    logic [6:0]  search_fine;
+    logic [7:0]  search_fine;
     logic        search_pd_en;
     logic [1:0]  adapt_mode;
     logic        clear_toggle;
@@ -89,7 +89,7 @@ module rx_logic (
     logic [15:0] status_errors;
     logic [15:0] status_words;
     logic [3:0]  status_band;
-    logic [6:0]  status_fine;
+    logic [7:0]  status_fine;
     logic [2:0]  status_boost;
     logic        status_pd_en;
     logic        status_converged;
@@ -102,7 +102,7 @@ module rx_logic (
     logic [STATUS_WIDTH-1:0]  status_send;
 
     logic [3:0]  word_band;
-    logic [6:0]  word_fine;
+    logic [7:0]  word_fine;
     logic        word_pd_en;
     logic [1:0]  word_adapt_mode;
     logic        word_clear_toggle;
@@ -111,7 +111,7 @@ module rx_logic (
     logic        word_override_band_enable;
     logic [3:0]  word_override_band;
     logic        word_override_fine_enable;
-    logic [6:0]  word_override_fine;
+    logic [7:0]  word_override_fine;
     logic        word_override_boost_enable;
     logic [2:0]  word_override_boost;
     logic        word_prbs_enable;
@@ -127,10 +127,12 @@ module rx_logic (
     logic [4:0]  run_end_late;
     logic [4:0]  isolated;
     logic [4:0]  isolated_late;
+    logic [4:0]  invalid_count;
+    logic [4:0]  non_transition_count;
     logic [15:0] transitions;
     logic [15:0] non_transitions;
     logic [15:0] invalid_edges;
-    logic [6:0]  integral_fine;
+    logic [7:0]  integral_fine;
     logic [2:0]  adapt_boost;
     logic        converged;
     logic        beyond;
@@ -191,7 +193,8 @@ module rx_logic (
         .word_clk(word_clk), .rst_n(word_rst_n), .data_word(data_word), .edge_word(edge_word),
         .received(received), .late_votes(late_votes), .early_votes(early_votes),
         .run_end(run_end), .run_end_late(run_end_late), .isolated(isolated),
-        .isolated_late(isolated_late), .transitions(transitions),
+        .isolated_late(isolated_late), .invalid_count(invalid_count),
+        .non_transition_count(non_transition_count), .transitions(transitions),
         .non_transitions(non_transitions), .invalid_edges(invalid_edges)
     );
 
@@ -206,7 +209,8 @@ module rx_logic (
         .word_clk(word_clk), .rst_n(word_rst_n), .mode(word_adapt_mode), .clear(clear),
         .start_code(word_boost_start), .override(word_override_boost_enable),
         .override_code(word_override_boost), .run_end(run_end), .run_end_late(run_end_late),
-        .isolated(isolated), .isolated_late(isolated_late), .boost(adapt_boost),
+        .isolated(isolated), .isolated_late(isolated_late), .invalid_count(invalid_count),
+        .non_transition_count(non_transition_count), .boost(adapt_boost),
         .converged(converged), .beyond(beyond), .decisions(decisions)
     );
 

@@ -18,12 +18,12 @@ module sequencer #(
     input  logic [15:0] transitions,
     input  logic [15:0] non_transitions,
     input  logic [15:0] invalid_edges,
-    input  logic [6:0]  fine_code,
+    input  logic [7:0]  fine_code,
     input  logic        converged,
     input  logic        beyond,
     input  logic [3:0]  decisions,
     output logic [3:0]  band,
-    output logic [6:0]  fine,
+    output logic [7:0]  fine,
     output logic        pd_en,
     output logic [1:0]  adapt_mode,
     output logic        clear_toggle,
@@ -49,6 +49,12 @@ module sequencer #(
     localparam logic [13:0] FINE_TARGET = 14'd512;
     localparam logic [13:0] LOCK_LOW = 14'd1021;
     localparam logic [13:0] LOCK_HIGH = 14'd1027;
+
+    localparam logic [7:0] FINE_MID = 8'd128;
+    localparam logic [7:0] FINE_TOP = 8'd255;
+    localparam logic [7:0] CHECK_FINE_LOW = 8'd16;
+    localparam logic [7:0] CHECK_FINE_HIGH = 8'd239;
+    localparam logic [2:0] FINE_LAST_STEP = 3'd5;
 
     logic [2:0]  step;
     logic        settling;
@@ -95,8 +101,8 @@ module sequencer #(
     logic [3:0]  band_kept;
     logic [13:0] tested_distance;
     logic [13:0] neighbour_distance;
-    logic [6:0]  fine_mask;
-    logic [6:0]  fine_kept;
+    logic [7:0]  fine_mask;
+    logic [7:0]  fine_kept;
 
     // Window arithmetic
     assign window_length = state == FINE ? 9'd255 : 9'd127;
@@ -113,12 +119,12 @@ module sequencer #(
 
     // Lock tests
     assign frequency_good = ring_four >= LOCK_LOW && ring_four <= LOCK_HIGH;
-    assign fine_at_rail   = fine_code == 7'd0 || fine_code == 7'd127;
+    assign fine_at_rail   = fine_code == 8'd0 || fine_code == FINE_TOP;
 
     assign check_pass = frequency_good
         && {2'b00, check_transitions} >= {min_transitions, 2'b00}
         && {check_invalid, 4'd0} < {4'd0, check_non_transitions}
-        && fine_code >= 7'd8 && fine_code <= 7'd119
+        && fine_code >= CHECK_FINE_LOW && fine_code <= CHECK_FINE_HIGH
         && converged && !beyond;
 
     assign window_bad = !frequency_good
@@ -128,7 +134,7 @@ module sequencer #(
     // Binary search steps
     assign band_mask = 4'b1000 >> step;
     assign band_kept = window_ring > BAND_TARGET ? band & ~band_mask : band;
-    assign fine_mask = 7'b1000000 >> step;
+    assign fine_mask = 8'b10000000 >> step;
     assign fine_kept = window_ring > FINE_TARGET ? fine & ~fine_mask : fine;
 
     assign tested_distance    = tested_count > BAND_TARGET ? tested_count - BAND_TARGET
@@ -146,7 +152,7 @@ module sequencer #(
         if (!rst_n) begin
             state                    <= IDLE;
             band                     <= 4'd8;
-            fine                     <= 7'd64;
+            fine                     <= FINE_MID;
             pd_en                    <= 1'b0;
             adapt_mode               <= ADAPT_HOLD;
             clear_toggle             <= 1'b0;
@@ -253,7 +259,7 @@ module sequencer #(
                         if (step == 3'd4 || (step == 3'd3 && band_kept == band && band == 4'd15)) begin
                             state <= FINE;
                             step  <= '0;
-                            fine  <= 7'd64;
+                            fine  <= FINE_MID;
                         end
                     end
 
@@ -265,10 +271,12 @@ module sequencer #(
                         step         <= step + 3'd1;
 
                         // Keep or clear the trial bit, and after bit 2 start track
-                        if (step < 3'd4)
+                        // Bits 1 and 0 lie inside one ring count of the window, so the
+                        // search sets the middle of what they span and leaves them to track.
+                        if (step != FINE_LAST_STEP)
                             fine <= fine_kept | (fine_mask >> 1);
                         else begin
-                            fine       <= fine_kept | 7'd2;
+                            fine       <= fine_kept | 8'd2;
                             state      <= TRACK;
                             pd_en      <= 1'b1;
                             adapt_mode <= ADAPT_HOLD;
@@ -333,7 +341,7 @@ module sequencer #(
                     || timed_out || acquire) begin
                 state        <= BAND;
                 band         <= 4'd8;
-                fine         <= 7'd64;
+                fine         <= FINE_MID;
                 pd_en        <= 1'b0;
                 adapt_mode   <= ADAPT_HOLD;
                 clear_toggle <= ~clear_toggle;

@@ -10,16 +10,16 @@ module word_control (
     input  logic       override_band_enable,
     input  logic [3:0] override_band,
     input  logic       pd_en_search,
-    input  logic [6:0] fine_code,
+    input  logic [7:0] fine_code,
     input  logic       override_fine_enable,
-    input  logic [6:0] override_fine,
+    input  logic [7:0] override_fine,
     input  logic [2:0] boost_code,
     input  logic       override_boost_enable,
     input  logic [2:0] override_boost,
     output logic       clear,
     output logic       prbs_clear,
     output logic [3:0] band,
-    output logic [6:0] fine,
+    output logic [7:0] fine,
     output logic [2:0] boost,
     output logic       pd_en
 );
@@ -44,7 +44,7 @@ module word_control (
     always_ff @(posedge word_clk or negedge rst_n)
         if (!rst_n) begin
             band  <= 4'd8;
-            fine  <= 7'd64;
+            fine  <= 8'd128;
             boost <= 3'd3;
             pd_en <= 1'b0;
         end else begin

@@ -46,7 +46,7 @@ module logic_tb;
   logic ref_clk, ck200, word_clk, lock, timeout, pd_en;
   logic [15:0] word;
   logic [3:0] band;
-  logic [6:0] fine;
+  logic [7:0] fine;
   logic [2:0] boost;
 
   slice_model dut (.*);
@@ -172,7 +172,7 @@ module logic_tb;
   // Watch the code ports on every change
   bit watch_codes = 0;
   logic [3:0] band_allowed [0:1];
-  logic [6:0] fine_allowed [0:1];
+  logic [7:0] fine_allowed [0:1];
   logic [2:0] boost_allowed [0:1];
   int code_changes = 0;
 
@@ -247,7 +247,7 @@ module logic_tb;
   bit follow_rail = 0;
 
   always @(fine)
-    if (follow_rail && rail_time < 0 && (fine === 7'd0 || fine === 7'd127)) begin
+    if (follow_rail && rail_time < 0 && (fine === 8'd0 || fine === 8'd255)) begin
       rail_time = $realtime;
       rail_code = fine;
     end
@@ -263,7 +263,7 @@ module logic_tb;
       @(posedge word_clk);
       @(negedge word_clk);
       track_starts++;
-      if (fine !== result[6:0])
+      if (fine !== result[7:0])
         fail($sformatf("track start %0d: fine %0d at the first word, search result %0d",
                        track_starts, fine, result));
       else
@@ -522,7 +522,7 @@ module logic_tb;
     bit [PHASE_BINS-1:0] covered [0:1];
     int writes, value, direction, bin, wait_cycles;
     real predicted;
-    logic [6:0] shown;
+    logic [7:0] shown;
     covered[0] = 0;
     covered[1] = 0;
     writes = 0;
@@ -580,29 +580,29 @@ module logic_tb;
     bus.write(CONTROL, IDLE);
 
     // run the ring near 373 MHz so the word clock walks across the reference
-    dut.ring.scale = 372.7e6 / (dut.ring.table_hz[7][63] * dut.params.ring_correction);
+    dut.ring.scale = 372.7e6 / (dut.ring.table_hz[7][127] * dut.params.ring_correction);
     bus.write(OVERRIDE_BAND, OVERRIDE | 7);
-    bus.write(OVERRIDE_FINE, OVERRIDE | 63);
+    bus.write(OVERRIDE_FINE, OVERRIDE | 127);
     bus.write(OVERRIDE_BOOST, OVERRIDE | 3);
     wait_cycles = 0;
-    while (!(band === 7 && fine === 63 && boost === 3) && wait_cycles < 64) begin
+    while (!(band === 7 && fine === 127 && boost === 3) && wait_cycles < 64) begin
       @(posedge ref_clk);
       wait_cycles++;
     end
-    if (!(band === 7 && fine === 63 && boost === 3)) begin
+    if (!(band === 7 && fine === 127 && boost === 3)) begin
       fail($sformatf("overrides not shown: band %0d fine %0d boost %0d", band, fine, boost));
       return;
     end
     band_allowed[0] = 7;
     band_allowed[1] = 7;
-    fine_allowed[0] = 63;
-    fine_allowed[1] = 63;
+    fine_allowed[0] = 127;
+    fine_allowed[1] = 127;
     boost_allowed[0] = 3;
     boost_allowed[1] = 3;
     code_changes = 0;
     watch_codes = 1;
     sweep_override(OVERRIDE_BAND, 0, 7, 8);
-    sweep_override(OVERRIDE_FINE, 1, 63, 64);
+    sweep_override(OVERRIDE_FINE, 1, 127, 128);
     sweep_override(OVERRIDE_BOOST, 2, 3, 4);
     watch_codes = 0;
     $display("%s: %0d code changes watched", case_name, code_changes);
@@ -639,7 +639,7 @@ module logic_tb;
     if (!locked) return;
     count_bits(SHORT_BITS, clean);
     forbid_timeout = 0;
-    upward = fine >= 64;
+    upward = fine >= 128;
     follow_rail = 1;
     mark();
     stop = $realtime + 80.0 * US;
@@ -648,7 +648,7 @@ module logic_tb;
     // codes, so the rail is reached with the loop still in lock and only the rail test
     // can drop it.
     while (rail_time < 0 && lock === 1'b1 && $realtime < stop) begin
-      distance = upward ? 127 - fine : fine;
+      distance = upward ? 255 - fine : fine;
       step = distance > 4 ? 0.001 : 0.0001;
       dut.ring.scale = dut.ring.scale * (upward ? 1.0 - step : 1.0 + step);
       repeat (distance > 4 ? 25 : 50) @(posedge ref_clk);
@@ -739,7 +739,7 @@ module logic_tb;
     real top;
     top = 0.0;
     for (int b = 0; b < 16; b++)
-      for (int f = 0; f < 128; f++)
+      for (int f = 0; f < 256; f++)
         if (dut.ring.table_hz[b][f] > top) top = dut.ring.table_hz[b][f];
     dut.ring.scale = 0.9 * 400.0e6 / (top * dut.params.ring_correction);
     $display("%s: ring scale %.4f, top of table %.1f MHz", case_name, dut.ring.scale,

@@ -83,7 +83,7 @@ reset_tb: during reset, 16 unknown bits so far
 reset_tb: reset released at 400000 ps
 reset_tb: 4 reference cycles after release, 16 unknown bits so far
 reset_tb: about 630 reference cycles after release, 16 unknown bits so far
-reset_tb: unknown port bits 0000000000000000111111111111111100 (band fine boost pd_en word_clk word lock timeout)
+reset_tb: unknown port bits 00000000000000000111111111111111100 (band fine boost pd_en word_clk word lock timeout)
 reset_unknown_bits = 16
 """
 

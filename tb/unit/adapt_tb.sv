@@ -14,6 +14,7 @@ module adapt_tb;
     logic [15:0] received;
     logic [4:0]  late_votes, early_votes;
     logic [4:0]  run_end, run_end_late, isolated, isolated_late;
+    logic [4:0]  invalid_count, non_transition_count;
     logic [15:0] transitions, non_transitions, invalid_edges;
     logic [2:0]  boost;
     logic        converged;
@@ -24,7 +25,8 @@ module adapt_tb;
         .word_clk(word_clk), .rst_n(rst_n), .data_word(data_word), .edge_word(edge_word),
         .received(received), .late_votes(late_votes), .early_votes(early_votes),
         .run_end(run_end), .run_end_late(run_end_late), .isolated(isolated),
-        .isolated_late(isolated_late), .transitions(transitions),
+        .isolated_late(isolated_late), .invalid_count(invalid_count),
+        .non_transition_count(non_transition_count), .transitions(transitions),
         .non_transitions(non_transitions), .invalid_edges(invalid_edges)
     );
 
@@ -32,7 +34,8 @@ module adapt_tb;
         .word_clk(word_clk), .rst_n(rst_n), .mode(mode), .clear(clear),
         .start_code(start_code), .override(1'b0), .override_code(3'd0),
         .run_end(run_end), .run_end_late(run_end_late), .isolated(isolated),
-        .isolated_late(isolated_late), .boost(boost), .converged(converged),
+        .isolated_late(isolated_late), .invalid_count(invalid_count),
+        .non_transition_count(non_transition_count), .boost(boost), .converged(converged),
         .beyond(beyond), .decisions(decisions)
     );
 
@@ -42,9 +45,20 @@ module adapt_tb;
     // 0.1 UI for every code below the optimum, with 0.05 UI of random crossing noise
     int          optimum_milli = 3500;
     bit          dead = 1'b0;
-    // A shut eye: three in four single bits are decided as their neighbours, and
-    // every crossing falls on either side of the edge sample at random
+    // A shut eye that has lost its single bits: one run in five is a single bit and the
+    // rest 2 or 3 bits long, so transitions stay dense but few of them are isolated
     bit          shut = 1'b0;
+    // A slipping loop: every crossing falls on either side of the edge sample at random,
+    // and one edge sample in invalid_period between two equal bits differs from both
+    bit          slip = 1'b0;
+    int          invalid_period = 0;
+    // The far channel's shut eye: half the runs are single bits and the rest 2 to 16
+    // bits long, so one boundary in five is a transition and both classes stay balanced.
+    // In both shut eyes every crossing falls on either side of the edge sample at random.
+    bit          far = 1'b0;
+    logic        run_value = 1'b0;
+    int          run_left = 0;
+    int          steady_seen = 0;
     int unsigned seed = 11;
     logic [6:0]  shift = 7'h7f;
     logic        bit_older = 1'b0;
@@ -55,6 +69,16 @@ module adapt_tb;
         value = shift[5] ^ shift[6];
         shift = {shift[5:0], value};
         return value;
+    endfunction
+
+    // Draw bits from runs with a given share of single bits, in tenths
+    function automatic logic run_bit(input int single_tenths, input int longest);
+        if (run_left == 0) begin
+            run_value = !run_value;
+            run_left  = $dist_uniform(seed, 0, 9) < single_tenths ? 1 : $dist_uniform(seed, 2, longest);
+        end
+        run_left--;
+        return run_value;
     endfunction
 
     // Build one word; edge k lies after data k, and edge 15 needs the next word's first bit
@@ -69,20 +93,21 @@ module adapt_tb;
         if (rst_n) begin
             bits[0] = pending;
             for (int k = 1; k <= 16; k++)
-                bits[k] = dead ? 1'b0 : prbs_bit();
-            if (shut)
-                for (int k = 1; k < 16; k++)
-                    if (bits[k-1] == bits[k+1] && bits[k] != bits[k-1] && $dist_uniform(seed, 0, 3) != 0)
-                        bits[k] = bits[k-1];
+                bits[k] = dead ? 1'b0 : far ? run_bit(5, 16) : shut ? run_bit(2, 3) : prbs_bit();
             for (int k = 0; k < 16; k++) begin
                 earlier = bits[k];
                 later   = bits[k+1];
                 prior   = k == 0 ? bit_older : bits[k-1];
                 skew    = (optimum_milli - 1000 * int'(boost)) / 20;
                 skew    = (prior == earlier ? skew : -skew) + $dist_normal(seed, 0, 50);
-                if (shut)
+                if (shut || slip || far)
                     skew = $dist_uniform(seed, 0, 1) == 1 ? 1 : -1;
                 edges[k] = earlier == later ? earlier : skew > 0 ? earlier : later;
+                if (earlier == later && invalid_period > 0) begin
+                    steady_seen++;
+                    if (steady_seen % invalid_period == 0)
+                        edges[k] = !earlier;
+                end
             end
             data_word = bits[15:0];
             edge_word = edges;
@@ -151,6 +176,30 @@ module adapt_tb;
         end
     endtask
 
+    task automatic start_case(input int optimum, input int start, input logic [1:0] start_mode);
+        optimum_milli = optimum;
+        start_code    = start[2:0];
+        mode          = start_mode;
+        clear         = 1'b1;
+        @(posedge word_clk);
+        #1;
+        clear = 1'b0;
+    endtask
+
+    // Words until the decision count reaches a value, or the limit
+    task automatic wait_decisions(input int count, input int limit, output int words);
+        words = 0;
+        while (decisions < count[3:0] && words < limit) begin
+            @(posedge word_clk);
+            #1;
+            words++;
+        end
+    endtask
+
+    int window_words;
+    int after_slip_words;
+    int spent;
+
     initial begin
         repeat (2) @(posedge word_clk);
         rst_n = 1'b1;
@@ -171,6 +220,12 @@ module adapt_tb;
         run_case("shut eye from code 0", 3500, 0, 9, 7, 1'b0, 1'b1, 1);
         shut = 1'b0;
 
+        // The far channel's shut eye keeps its single bits and reads inside the margin
+        // with no invalid edge, but its transitions are sparse, so it climbs to the top
+        far = 1'b1;
+        run_case("sparse shut eye from code 0", 3500, 0, 9, 7, 1'b0, 1'b1, 1);
+        far = 1'b0;
+
         // Start at the right code: a decision inside the margin converges
         run_case("optimum 3.0 from code 3", 3000, 3, 3, -1, 1'b1, 1'b0, 0);
 
@@ -184,6 +239,81 @@ module adapt_tb;
             $display("adapt_tb: miss, locked adaptation moved the code to %0d", boost);
         end else
             $display("adapt_tb: locked adaptation holds code 4 over %0d decisions", decisions - 6);
+
+        // Length of one clean track window, for the slip cases
+        start_case(3500, 0, 2'd1);
+        wait_decisions(1, 1000, window_words);
+        $display("adapt_tb: first decision of a clean track after %0d words", window_words);
+
+        // A slipping loop reads inside the margin at any code, but makes no decision
+        slip           = 1'b1;
+        invalid_period = 40;
+        start_case(3500, 0, 2'd1);
+        repeat (8 * window_words) @(posedge word_clk);
+        #1;
+        $display("adapt_tb: slipping loop at code 0, %0d decisions in %0d words, converged %0d, code %0d",
+                 decisions, 8 * window_words, converged, boost);
+        if (decisions != 4'd0 || converged || boost != 3'd0) begin
+            failures++;
+            $display("adapt_tb: miss, a slipping loop made decisions");
+        end
+
+        // Once the slip ends, the next window is refused as well, then boost rises
+        slip           = 1'b0;
+        invalid_period = 0;
+        wait_decisions(1, 1000, after_slip_words);
+        $display("adapt_tb: first decision %0d words after the slip ended", after_slip_words);
+        if (2 * after_slip_words < 3 * window_words) begin
+            failures++;
+            $display("adapt_tb: miss, the window after the slip was not refused");
+        end
+        wait_decisions(5, 2000, spent);
+        if (boost != 3'd4 || !converged || beyond) begin
+            failures++;
+            $display("adapt_tb: miss, after the slip the code ends at %0d, converged %0d", boost, converged);
+        end else
+            $display("adapt_tb: after the slip, converged at code 4");
+
+        // Locked windows with invalid edges at 1.4 times below and above one in 256
+        invalid_period = 362;
+        start_case(3500, 0, 2'd2);
+        wait_decisions(2, 2500, spent);
+        $display("adapt_tb: locked, one invalid edge in 362, %0d decisions, code %0d", decisions, boost);
+        if (decisions != 4'd2 || boost != 3'd2) begin
+            failures++;
+            $display("adapt_tb: miss, decisions refused at one invalid edge in 362");
+        end
+        invalid_period = 181;
+        start_case(3500, 0, 2'd2);
+        repeat (2500) @(posedge word_clk);
+        #1;
+        $display("adapt_tb: locked, one invalid edge in 181, %0d decisions, code %0d", decisions, boost);
+        if (decisions != 4'd0 || boost != 3'd0) begin
+            failures++;
+            $display("adapt_tb: miss, decisions taken at one invalid edge in 181");
+        end
+        invalid_period = 0;
+
+        // A slip while adaptation holds, as in check, withdraws convergence
+        run_case("optimum 3.5 from code 0, then hold", 3500, 0, 5, 4, 1'b1, 1'b0, 1);
+        mode = 2'd0;
+        repeat (400) @(posedge word_clk);
+        #1;
+        if (!converged) begin
+            failures++;
+            $display("adapt_tb: miss, convergence withdrawn in hold with no slip");
+        end
+        slip           = 1'b1;
+        invalid_period = 40;
+        repeat (400) @(posedge word_clk);
+        #1;
+        $display("adapt_tb: slip in hold, converged %0d", converged);
+        if (converged) begin
+            failures++;
+            $display("adapt_tb: miss, a slip in hold kept convergence");
+        end
+        slip           = 1'b0;
+        invalid_period = 0;
 
         // A dead line makes no decision
         mode = 2'd1;

@@ -6,13 +6,13 @@ module integral_tb;
     logic       word_clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       run = 1'b0;
-    logic [6:0] start_code = 7'd100;
+    logic [7:0] start_code = 8'd200;
     logic       override = 1'b0;
-    logic [6:0] override_code = 7'd0;
+    logic [7:0] override_code = 8'd0;
     logic [7:0] gain = 8'd8;
     logic [4:0] late_votes = '0;
     logic [4:0] early_votes = '0;
-    logic [6:0] fine;
+    logic [7:0] fine;
 
     integral_path dut (
         .word_clk(word_clk), .rst_n(rst_n), .run(run), .start_code(start_code),
@@ -24,10 +24,10 @@ module integral_tb;
 
     int failures = 0;
     int cycles;
-    logic [6:0] last;
+    logic [7:0] last;
 
     task automatic expect_code(input string what, input int expected);
-        if (fine !== expected[6:0]) begin
+        if (fine !== expected[7:0]) begin
             failures++;
             $display("integral_tb: miss, %s: fine %0d, expected %0d", what, fine, expected);
         end else
@@ -52,33 +52,33 @@ module integral_tb;
         rst_n = 1'b1;
         repeat (3) @(posedge word_clk);
         #1;
-        expect_code("follows the search while stopped", 100);
+        expect_code("follows the search while stopped", 200);
 
-        // Check the step: gain 8 and one net late vote a word move one code in 128 words
+        // Check the step: gain 8 and one net late vote a word move one code in 64 words
         run = 1'b1;
         late_votes = 5'd1;
         repeat (2) @(posedge word_clk);
         #1;
         cycles = 0;
         last = fine;
-        while (fine == 7'd100 && cycles < 1000) begin
+        while (fine == 8'd200 && cycles < 1000) begin
             @(posedge word_clk);
             #1;
             cycles++;
         end
-        if (cycles < 60 || cycles > 66) begin
+        if (cycles < 30 || cycles > 34) begin
             failures++;
-            $display("integral_tb: miss, first code step after %0d words, expected about 64", cycles);
+            $display("integral_tb: miss, first code step after %0d words, expected about 32", cycles);
         end else
             $display("integral_tb: first code step after %0d words (half a code from the start)", cycles);
 
         // Drive into the upper rail and hold, at the largest gain that moves under a code a word
         late_votes = 5'd16;
-        gain = 8'd63;
+        gain = 8'd31;
         run_cycles(200);
-        expect_code("upper rail", 127);
+        expect_code("upper rail", 255);
         run_cycles(50);
-        expect_code("upper rail held", 127);
+        expect_code("upper rail held", 255);
 
         // Turn round and drive into the lower rail
         late_votes = 5'd0;
@@ -90,38 +90,38 @@ module integral_tb;
 
         // Override holds the code, release continues from it
         early_votes = 5'd0;
-        override_code = 7'd77;
+        override_code = 8'd177;
         override = 1'b1;
         repeat (3) @(posedge word_clk);
         #1;
-        expect_code("override", 77);
+        expect_code("override", 177);
         late_votes = 5'd1;
         gain = 8'd8;
         override = 1'b0;
         @(posedge word_clk);
         #1;
-        expect_code("override released", 77);
-        run_cycles(40);
-        expect_code("continues from the override", 77);
-        run_cycles(60);
-        expect_code("steps up from the override", 78);
+        expect_code("override released", 177);
+        run_cycles(20);
+        expect_code("continues from the override", 177);
+        run_cycles(30);
+        expect_code("steps up from the override", 178);
 
         // Stop on the last trial code of a search
         late_votes = 5'd0;
         run = 1'b0;
-        start_code = 7'd44;
+        start_code = 8'd147;
         repeat (3) @(posedge word_clk);
         #1;
-        expect_code("follows the last trial", 44);
+        expect_code("follows the last trial", 147);
 
         // Cross the result and run in one word, as the control word carries them
-        start_code = 7'd46;
+        start_code = 8'd146;
         run = 1'b1;
         @(posedge word_clk);
         #1;
-        expect_code("result and run in one word", 46);
+        expect_code("result and run in one word", 146);
         run_cycles(30);
-        expect_code("track holds the result with no vote", 46);
+        expect_code("track holds the result with no vote", 146);
 
         $display("integral_tb: failures = %0d", failures);
         $finish;

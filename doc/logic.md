@@ -19,7 +19,7 @@ Before lock the ring can run in any band, so the ck200 logic must close timing a
 | ck200 | in | 1 | | ring clock divided by 2 from the demux |
 | dw, ew | in | 8 each | ck200 | data and edge bits, launched by the demux on the falling edge of ck200 |
 | band | out | 4 | word clock | ring band code |
-| fine | out | 7 | word clock | ring fine code |
+| fine | out | 8 | word clock | ring fine code |
 | boost | out | 3 | word clock | CTLE boost code |
 | pd_en | out | 1 | word clock | enables the analog proportional path |
 | word_clk | out | 1 | | ck200 divided by 2, 100 MHz when locked |
@@ -46,13 +46,13 @@ Addresses and data are in hexadecimal where marked 0x. A write to a read-only re
 | | | read, write | 4 pattern | 0 | the word port carries the PRBS7 generator instead of the received bits |
 | 0x01 | STATUS | read | 0 lock, 1 timeout, 2 pd_en, 6:4 state, 8 converged, 9 beyond, 10 prbs_sync, 15:12 decisions | | state codes are in the sequencer table; converged, beyond and decisions describe the adaptation of the current track (see CTLE adaptation) |
 | 0x02 | BOOST_START | read, write | 2:0 | 3 | boost code loaded on every entry to the band search |
-| 0x03 | INTEGRAL_GAIN | read, write | 7:0 | 8 | accumulator step per net vote, in units of 2^-10 of a fine LSB |
+| 0x03 | INTEGRAL_GAIN | read, write | 7:0 | 8 | accumulator step per net vote, in units of 2^-9 of a fine LSB |
 | 0x04 | MIN_TRANSITIONS | read, write | 15:0 | 256 | least number of transitions in a 128-cycle window; check needs four times this over its 512 cycles |
 | 0x05 | OVERRIDE_BAND | read, write | 3:0 value, 15 enable | 0 | band port shows the value while enabled |
-| 0x06 | OVERRIDE_FINE | read, write | 6:0 value, 15 enable | 0 | fine port shows the value while enabled; on release the integral path continues from it |
+| 0x06 | OVERRIDE_FINE | read, write | 7:0 value, 15 enable | 0 | fine port shows the value while enabled; on release the integral path continues from it |
 | 0x07 | OVERRIDE_BOOST | read, write | 2:0 value, 15 enable | 0 | boost port shows the value while enabled; adaptation steps are ignored, and on release adaptation continues from it |
 | 0x08 | BAND | read | 3:0 | | band port |
-| 0x09 | FINE | read | 6:0 | | fine port |
+| 0x09 | FINE | read | 7:0 | | fine port |
 | 0x0A | BOOST | read | 2:0 | | boost port |
 | 0x0B | LOCK_TIME | read | 15:0 | 0 | ref_clk cycles (10 ns) from the start of the last acquisition to the rise of lock, saturating at 0xFFFF |
 | 0x0C | PRBS_ERRORS | read | 15:0 | 0 | bit errors counted by the checker, saturating |
@@ -74,13 +74,13 @@ The sequencer runs on the reference clock and measures the ring by counting ck20
 | State | Code | pd_en | Action | Window | Budget |
 |---|---|---|---|---|---|
 | idle | 0 | 0 | enable is low | | |
-| band | 1 | 0 | binary search over the 16 bands with fine code 64, then a fifth window on the neighbour band, keeping whichever of the two counts is nearer 256 | 128 cycles against 256 counts (0.4% a count) | 5 windows, 7.7 µs |
-| fine | 2 | 0 | binary search over fine bits 6 to 2 with bits 1 and 0 low, then fine code = result + 2 | 256 cycles against 512 counts (0.2% a count) | 5 windows, 13.8 µs |
+| band | 1 | 0 | binary search over the 16 bands with fine code 128, then a fifth window on the neighbour band, keeping whichever of the two counts is nearer 256 | 128 cycles against 256 counts (0.4% a count) | 5 windows, 7.7 µs |
+| fine | 2 | 0 | binary search over fine bits 7 to 2 from code 128, one window a bit, then bits 1 and 0 set to 10, because their steps lie inside one count | 256 cycles against 512 counts (0.2% a count) | 6 windows, 16.6 µs |
 | track | 3 | 1 | the integral path starts from the fine code, and after 0.64 µs of pull-in the CTLE adaptation starts, in steps of 512 counted transitions | ends on convergence but not before 1.28 µs, after 8 decisions, or at 8.32 µs | 1.7 to 8.3 µs |
 | check | 4 | 1 | one window that must pass every lock test below; a failed check is repeated once, a second failure returns to band | 512 cycles against 1024 counts | 5.3 µs, 10.4 µs with the repeat |
 | locked | 5 | 1 | lock high, CTLE adaptation in steps of 4096 counted transitions, the lock tests on every 128-cycle window | running sum of the last four windows | |
 
-Every window starts 16 reference cycles after the new codes have reached the word clock bank. Each adaptation decision takes about 0.9 µs of PRBS7. Lock is therefore reached in about 28.5 µs when the boost code starts converged, about 32 µs after four adaptation steps and about 35 µs after eight decisions. A repeated check adds 5.3 µs, so the slowest lock is about 40 µs against the 50 µs allowed.
+Every window starts 16 reference cycles after the new codes have reached the word clock bank. Each adaptation decision takes about 0.9 µs of PRBS7. Lock is therefore reached in about 31.3 µs when the boost code starts converged, about 35 µs after four adaptation steps and about 38 µs after eight decisions. A repeated check adds 5.3 µs, so the slowest lock is about 43 µs against the 50 µs allowed.
 
 Check passes only if all of these hold over its 512 cycles:
 
@@ -89,10 +89,10 @@ Check passes only if all of these hold over its 512 cycles:
 | ring count N | \|N − 1024\| ≤ 3 (±0.29%) |
 | transitions | at least 4 × MIN_TRANSITIONS |
 | invalid edges (an edge sample that differs from two equal neighbours) | 16 × invalid < non-transitions |
-| fine code | 8 to 119 |
+| fine code | 16 to 239 |
 | adaptation | converged in the current track and the top code not asking for more boost |
 
-In locked, every 128-cycle window is judged on the running sum of the last four ring counts (the same ±3 counts about 1024), on its own transition count against MIN_TRANSITIONS and on its own invalid-edge ratio. Two bad windows in a row return the sequencer to band, and so does a fine code at either rail (0 or 127). The first window of locked already has a full sum, because check counts in four 128-cycle windows too.
+In locked, every 128-cycle window is judged on the running sum of the last four ring counts (the same ±3 counts about 1024), on its own transition count against MIN_TRANSITIONS and on its own invalid-edge ratio. Two bad windows in a row return the sequencer to band, and so does a fine code at either rail (0 or 255). The first window of locked already has a full sum, because check counts in four 128-cycle windows too.
 
 The lock flag rises only on a passed check. The time-out counter starts on reset, on a restart, on enable, on a loss of lock and on a time-out. If lock is not reached within 10000 reference cycles (100 µs), the timeout flag is set and the search restarts at band. The flag stays set until lock rises or you restart. A channel that still asks for more boost at the top code never passes check, so it gives a time-out and never a lock.
 
@@ -102,9 +102,9 @@ Every entry to band loads BOOST_START into the boost code and clears the adaptat
 
 The word clock logic takes an Alexander vote at each of the 16 bit boundaries of a word, using the last bits of the previous word for the first boundary. A transition between bits k and k+1 votes late (the clock is late, fine code up) when the edge sample equals bit k+1, and early (fine code down) when it equals bit k. This is the sense of the analog phase detector, where a late vote raises the ring frequency.
 
-The accumulator has 7 integer bits, which drive the fine code, and 10 fractional bits. Each word clock cycle it adds INTEGRAL_GAIN × (late − early) in units of its least bit, and it saturates at both rails. A vote reaches the fine port six word clock cycles after the word register. Up to a gain of 63 the fine code moves by at most one code a word. While pd_en is low, and on the word in which it rises, the accumulator loads the fine code of the search with the fraction at one half. The sequencer sends its fine result and pd_en in the same control word, and the load on that word makes track start from the result rather than from the last trial code. The fine port shows the start code one word after the pd_en port rises. While a fine override is enabled it holds the override value, so it continues from that value on release.
+The accumulator has 8 integer bits, which drive the fine code, and 9 fractional bits. Each word clock cycle it adds INTEGRAL_GAIN × (late − early) in units of its least bit, and it saturates at both rails. A vote reaches the fine port six word clock cycles after the word register. Up to a gain of 31 the fine code moves by at most one code a word. While pd_en is low, and on the word in which it rises, the accumulator loads the fine code of the search with the fraction at one half. The sequencer sends its fine result and pd_en in the same control word, and the load on that word makes track start from the result rather than from the last trial code. The fine port shows the start code one word after the pd_en port rises. While a fine override is enabled it holds the override value, so it continues from that value on release.
 
-The analog proportional step is about 0.35% of frequency for one ring period per active vote, and the fine LSB is about 0.15%. The default gain of 8 moves the frequency by about 12 ppm per net vote.
+The analog proportional step is about 0.35% of frequency for one ring period per active vote, and the fine LSB of the 8-bit DAC is about 0.10 to 0.11%. The default gain of 8 moves the frequency by about 16 ppm per net vote.
 
 ## CTLE adaptation
 
@@ -131,7 +131,35 @@ A decision is applied as follows:
 
 Random data and PRBS7 end as many runs on a single bit as on two or more, so the two classes fill at about the same rate on an open eye. An eye shut by too little boost loses its single bits first. When the run-end class fills its quota before the isolated class has reached half of its own, the window asks for more boost whatever its late fractions read (DR-27). A channel beyond reach then climbs to the top code and sets beyond, instead of converging on a late fraction that a shut eye reads inside the margin. The rule assumes data with single bits about as often as random data; a line code with few of them would need another threshold.
 
-The adaptation holds (no steps, counts cleared) in band, fine and check. While the boost override is enabled its decisions are ignored. STATUS shows converged, beyond and the number of decisions since the last entry to band, which saturates at 15. Check needs converged set and beyond clear.
+A channel far beyond reach can shut the eye without starving the isolated class. Behind the 42 dB channel at code 0 the slicer follows the slow average of the line, so its output changes at only about one bit boundary in five, and half of those changes still follow a single bit. Such a window reads inside the margin with no invalid edge, and it used to count as converged at code 0. Random data, PRBS7 and scrambled traffic change value at half of their bit boundaries, so the adaptation also counts the transitions of each window. A window with fewer transitions than half its non-transitions (under one boundary in three) asks for more boost whatever its late fractions read. The far channel then climbs to the top code and sets beyond. Like the rule above, this assumes data with about as many transitions as random data.
+
+The table gives the decision windows of an instrumented copy of the model, on the tt parameter file for the 14 dB channel from every boost code at +300 and −300 ppm (seed 1), on the tt, tt_m40 and ss_m40 files for the 28 dB channel from codes 0, 3 and 7 at +300 and −300 ppm, and on the tt file for the 42 dB channel from code 0 at 0, +300 and −300 ppm with seeds 1 to 3. Transition density is the share of bit boundaries with a transition. The phase walk is the span of the sampling phase over the window.
+
+| Decision windows (model) | Windows | Transition density | Isolated share of transitions | Invalid edges per non-transition | Phase walk (UI) | Late fraction, run-end − isolated |
+|---|---|---|---|---|---|---|
+| 14 dB, codes 0 to 2 | 68 | 0.498 to 0.508 | 0.496 to 0.505 | none | 0.10 to 0.23 | −0.75 to 0.52 |
+| 28 dB, codes 5 to 7 | 225 | 0.497 to 0.508 | 0.496 to 0.505 | none | 0.10 to 0.22 | −0.44 to 0.51 |
+| 28 dB, code 0, no slip | 18 | 0.319 to 0.335 | 0.497 to 0.503 | none | 0.18 to 0.29 | 0.61 to 0.76 |
+| 42 dB, codes 0 and 1, no slip | 7 | 0.202 to 0.205 | 0.499 to 0.505 | none | 0.18 to 0.41 | −0.02 to 0.10 |
+| 42 dB, code 0, slipping | 24 | 0.183 to 0.188 | 0.498 to 0.505 | 1 in 143 to 1 in 100 | 14.8 to 27.7 | −0.10 to 0.03 |
+
+The vote balance stayed under 10% on every window without a slip, so it does not separate these cases either. The 28 dB windows at code 0 that fall under the threshold already ask for more boost on their late fractions, so the rule changes no decision there.
+
+A decision is only as good as the lock it was taken under. While the loop slips, the sampling phase sweeps through the whole bit, both late fractions tend to one half, and a window reads inside the margin whatever the boost. The adaptation therefore also counts the invalid edges (an edge sample that differs from two equal neighbours) and the non-transitions of each window. A slipping loop sweeps its data samplers across the crossings and reads many invalid edges, while a locked loop reads one only when a decision is wrong. A window with at least one invalid edge in 256 non-transitions is taken as a slip (DR-46). Its decision is refused, and so is the decision of the next window. After a slip the integral path still has to pull the fine code back, and until it has, the proportional path holds the phase off the crossing, which biases both late fractions. A refused decision does not step the code and is not counted in decisions, and in track it withdraws convergence. While the adaptation holds, as it does in check, the two counts run on in blocks of 1024 non-transitions. A block that shows a slip withdraws convergence, so check fails on a loop that starts to slip after its adaptation has converged.
+
+The threshold comes from model runs on the seven parameter files in `tests/cases/model_params`, with the 28 dB channel from boost codes 0, 3 and 7 at seeds 1 to 5, the 14 dB channel from every code at seeds 1 to 3 and the 18 dB channel from codes 0, 3 and 7 at seed 1, each at +300 and −300 ppm. They ran on a copy of the model that also logged the sampling phase against the sent bits.
+
+| Decision windows (model) | Windows | Invalid edges per non-transition | Vote balance, magnitude |
+|---|---|---|---|
+| 14 dB channel | 1640 | none | up to 15% |
+| 18 dB channel | 212 | none | up to 11% |
+| 28 dB channel, boost 1 to 7 | 2480 | none | up to 14% |
+| 28 dB channel, boost 0, phase span under 0.4 UI | 138 | at most 1 in 320 | up to 22% |
+| 28 dB channel, boost 0, phase walk over 1.5 UI | 18 | at least 1 in 80 | 1% to 25% |
+
+The vote balance does not separate a slip from a lock, because the pull-in at the start of track biases it as strongly as a slip does. The few locked windows that read invalid edges are at boost 0 on the 28 dB channel, where the eye is shut and a refused decision only delays the climb to a higher code.
+
+The adaptation holds (no steps, class counts cleared) in band, fine and check. While the boost override is enabled its decisions are ignored. STATUS shows converged, beyond and the number of decisions since the last entry to band, which saturates at 15. Check needs converged set and beyond clear.
 
 ## PRBS7
 
@@ -157,7 +185,7 @@ The adaptation clear and the PRBS clear cross as toggles inside the handshake wo
 
 rst_n clears every flop asynchronously. Each domain releases its own reset two of its own clock cycles after rst_n rises. The word clock domain takes its reset from the ck200 domain, because the word clock stands still while the divider is held in reset. In simulation, hold rst_n low for at least four cycles of ref_clk and of ck200 with both clocks running, so that every domain sees its reset asserted.
 
-After reset band is 8, fine is 64, boost is 3, pd_en, lock and timeout are low, and word is 0. The sequencer starts the band search as soon as its reset is released, because enable resets to 1.
+After reset band is 8, fine is 128, boost is 3, pd_en, lock and timeout are low, and word is 0. The sequencer starts the band search as soon as its reset is released, because enable resets to 1.
 
 ## Timing
 
@@ -176,17 +204,17 @@ The flow must know these clocks and exceptions:
 
 `tb/reset_tb.sv` runs rx_logic alone in Icarus with every input at a known value. It asserts rst_n with a falling edge 1 ns in, before the first clock edge, holds it for 40 reference cycles and runs both clocks for about 630 reference cycles after release. From the first clock edge in reset on, it checks every output port on every edge of ref_clk and ck200, and it reads every register in turn, one address a reference cycle. A bit that is x or z at any of these instants counts once, whether it was seen in reset or after release. It prints `reset_unknown_bits = N`. The directed benches in `tb/unit/` cover the sequencer windows, the integral path, the handshake, the clear events over it, the PRBS7 checker and the adaptation sign. You run them all, with the reset test and the synthesis check, with `tb/unit/run`. It prints each bench's result and exits non-zero if any bench misses or cannot run.
 
-The results below come from `tb/unit/run` on the RTL alone. acquisition_tb closes the loop around a behavioural ring (6.4% a band, 0.15% a fine code, 0.35% for one ring period per vote, 12 ps rms sampling jitter, no intersymbol interference), so its lock times check the sequencer's windows and not the slice.
+The results below come from `tb/unit/run` on the RTL alone. acquisition_tb closes the loop around a behavioural ring (6.4% a band, 0.11% a fine code, 0.35% for one ring period per vote, 12 ps rms sampling jitter, no intersymbol interference), so its lock times check the sequencer's windows and not the slice.
 
 | Bench | Cases | Result |
 |---|---|---|
 | handshake_tb | codes whose bits all move, written at 16 clock phases | 128 transfers, the destination never shows a third value |
 | event_tb | a code change, then two clear events 1 to 12 cycles apart while it crosses, at 8 clock phases | a clear on the word side for each of the 96 pairs (161 clears); with the toggle sent as it is, 31 pairs are lost |
-| integral_tb | follow, step size, both rails, override and release, search result and run in one word | first code step after 64 words at gain 8 and one net vote, rails held with no wrap, release continues from the override, the result (46) loaded on the word run rises instead of the last trial (44) |
+| integral_tb | follow, step size, both rails, override and release, search result and run in one word | first code step after 32 words at gain 8 and one net vote, rails 0 and 255 held with no wrap at gain 31, release continues from the override, the result (146) loaded on the word run rises instead of the last trial (147) |
 | prbs_tb | generator against the transmitter's sequence, sync, clean words, single errors, dead line, 1 error in 16 bits, disabled | sync in 2 words, 0 errors in 1000 clean words, 3 of 3 single errors, 89 errors in 100 words at 1 in 16 |
-| adapt_tb | optimum 3.5 from codes 0 and 7, beyond reach, a shut eye from code 0, start at the optimum, locked steps, dead line | codes 0 1 2 3 4 then held over 11 decisions, 7 6 5 4 3 then held, 0 to 7 with beyond set and no convergence, the shut eye 0 to 7 with beyond set and no convergence, converged at code 3 |
-| acquisition_tb | lock at 0, ±300 and ±2000 ppm, band and fine overrides written at 16 phases (63 and 64, 7 and 8) and a release, no lock at ±6000 ppm and with the ring 50% slow, signal loss while locked and in track after convergence | lock in 28.5 µs (band 7.7, fine 13.8, track 1.9, check 5.3 µs), band nearest 400 MHz, 0 PRBS errors over 100 µs locked, every search window within 1 count of the bench's own count, code ports only at the old or the new override, no jump after release, time-outs and no lock where required |
+| adapt_tb | optimum 3.5 from codes 0 and 7, beyond reach, a shut eye with few single bits and a sparse shut eye (one boundary in five) from code 0, start at the optimum, locked steps, a slipping loop at code 0 and its end, locked windows with one invalid edge in 362 and in 181 non-transitions, a slip while adaptation holds, dead line | codes 0 1 2 3 4 then held over 11 decisions, 7 6 5 4 3 then held, 0 to 7 with beyond set and no convergence, each shut eye 0 to 7 with beyond set and no convergence, converged at code 3, no decision in 712 words of slip, the first decision 178 words (two windows) after it and convergence at code 4, 2 decisions at 1 in 362 and none at 1 in 181, convergence withdrawn by the slip in hold |
+| acquisition_tb | lock at 0, ±300 and ±2000 ppm, band and fine overrides written at 16 phases (127 and 128, 7 and 8) with OVERRIDE_FINE and FINE read back, and a release, no lock at ±6000 ppm and with the ring 50% slow, signal loss while locked and in track after convergence | lock in 31.3 µs (band 7.7, fine 16.6, track 1.8, check 5.3 µs), band nearest 400 MHz, 0 PRBS errors over 100 µs locked, every search window within 1 count of the bench's own count, code ports only at the old or the new override, all 8 fine bits read back, no jump after release, time-outs and no lock where required |
 | reset_tb | every output on every edge of both clocks and every register read in turn, from the first clock edge in reset to about 630 reference cycles after release | reset_unknown_bits = 0 |
 | yosys | synth -top rx_logic, check -assert, no latch cell | pass |
 
-A copy of the RTL with the word register left out of reset (`tests/faults/logic_word_reset.patch`) reads `reset_unknown_bits = 16`. These are the bits of the word port, which stay unknown from reset until the word clock runs after release. A copy with the adaptation counting the wrong edge sample fails adapt_tb on 11 checks, and a copy whose check ignores the transition count lets lock rise 5.3 µs after the line is lost in track, which acquisition_tb reports as a miss.
+A copy of the RTL with the word register left out of reset (`tests/faults/logic_word_reset.patch`) reads `reset_unknown_bits = 16`. These are the bits of the word port, which stay unknown from reset until the word clock runs after release. A copy with the adaptation counting the wrong edge sample fails adapt_tb on 15 checks. A copy without the sparse-transition rule fails it on 3, and so does a copy without the scarce-isolated rule. A copy of the adaptation without the slip rule, with only its two invalid-edge inputs added, fails it on 5, and copies with the slip threshold at 1 in 128 or 1 in 512, without the refusal of the window after a slip or without the withdrawal in hold each fail it on 1. A copy whose check ignores the transition count lets lock rise 5.3 µs after the line is lost in track, which acquisition_tb reports as a miss. A copy whose FINE register drops bit 7 of the code fails acquisition_tb on the 8 read-backs at code 128.

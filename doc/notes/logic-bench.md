@@ -59,10 +59,10 @@ A dead line is made by setting the transmitter amplitude to 0 and moving every s
 | loss_locked | DR-10 | lock, 4096 bits, then a dead line | lock falls within 5 µs, then refusal |
 | loss_track | DR-10 | boost start 0; the line dies as soon as `STATUS` shows a converged adaptation in track or check | refusal |
 | dead_reacquire | DR-10 | lock, a dead line, then a restart by register | lock falls within 1 µs, then refusal |
-| overrides | DR-7 | sequencer idle (`CONTROL` = 0x0004), ring scaled to about 373 MHz at band 7 fine 63, so the word clock walks across the reference; band 7 and 8, fine 63 and 64, boost 3 and 4 written in turn | each field is written at each of 16 word clock phases in both directions; on every change of a code port every port shows the old or the new value; the port shows the new value within 64 reference cycles |
+| overrides | DR-7 | sequencer idle (`CONTROL` = 0x0004), ring scaled to about 373 MHz at band 7 fine 127, so the word clock walks across the reference; band 7 and 8, fine 127 and 128, boost 3 and 4 written in turn | each field is written at each of 16 word clock phases in both directions; on every change of a code port every port shows the old or the new value; the port shows the new value within 64 reference cycles |
 | offset_plus2000_phaseK, offset_minus2000_phaseK | DR-3 | ±2000 ppm, reference start phase K/16 | lock, 8192 bits error-free |
 | offset_plus6000_phaseK, offset_minus6000_phaseK | DR-3 | ±6000 ppm, reference start phase K/16 | refusal |
-| fine_rail | DR-4 | lock, 4096 bits, then the ring table is moved toward the nearer rail by 0.1% every 0.25 µs, and by 0.01% every 0.5 µs for the last four codes | the fine code reaches 0 or 127 with lock held, lock falls within 2 µs of that and the band search starts within 1 µs more |
+| fine_rail | DR-4 | lock, 4096 bits, then the ring table is moved toward the nearer rail by 0.1% every 0.25 µs, and by 0.01% every 0.5 µs for the last four codes | the fine code reaches 0 or 255 with lock held, lock falls within 2 µs of that and the band search starts within 1 µs more |
 | adapt_zero, adapt_seven | DR-9 | boost start 0 or 7 | lock, five locked decisions within 40 µs, the boost code turns back at most once, and it holds over the last two decisions |
 
 The write phase of the overrides case is measured, not assumed. The testbench times the reference edge that takes each write against the last rising edge of the word clock and picks the next write for a phase not yet covered. Note that in a zero-delay simulation a bit-by-bit crossing would show only the old or the new value as well, so the case checks the values and the latency of the handshake at every phase, not the structure of the synchroniser.
@@ -102,6 +102,20 @@ Model with the RTL, from the logic bench of the whole CI run of the earlier tree
 The bench printed `failures = 0`, `cases = 31` and `reset_unknown_bits = 0`. Before the move to Verilator and the two logic fixes, the Icarus bench printed the same verdicts in 30 cases. Its lock times lay within 0.1 µs of these, except the second lock of boost_converged (29.38 against 28.57 µs), and the fine codes within one code.
 
 The table comes from a run before the track start check and the fix of the integral path's start (`doc/notes/logic.md`). With both, `signoff sim signoff/rx.toml logic --corner tt` checked 37 track starts in 30 cases, each at the search result, and printed the same three lines. Its lock, refusal and time-out times lie within 0.05 µs of the table, and its fine codes at lock within one code.
+
+The table and the run above used the 7-bit fine code. The fine code now has 8 bits and the fine search 8 windows, and the parameter file still holds a ring table measured at fine codes 0, 64 and 127. The bench was therefore run on a scratch copy of the tree, with the ring model reading each band's three frequencies at fine codes 0, 128 and 255 and the model files that read the committed parameter file, as `python3 benches/logic.py --params COPY` on a copy of `tests/cases/model_params/tt.txt` (model with the RTL). The ring then keeps its measured range at twice the resolution. The bench printed `failures = 0`, `cases = 31` and `reset_unknown_bits = 0`, and checked 36 track starts, each at the search result.
+
+| Case | Result on the 8-bit scratch copy |
+|---|---|
+| lock_plus300, lock_minus300 | lock at 38.58 µs (band 10, fine 110 and 109, boost 1) |
+| adapt_seven | lock at 42.12 µs, boost 7 down to 1 by 35.85 µs |
+| loss_track | line cut at 32.47 µs, check refused by 42.80 µs |
+| fine_rail | fine code 0 at 69.83 µs, band search 0.10 µs later |
+| offset_plus2000, offset_minus2000 | lock at 38.52 to 38.59 µs, ring counts 1026 and 1021 to 1022 |
+| offset_plus6000, offset_minus6000 | check refused by 43.63 to 43.70 µs, ring counts 1030 to 1031 and 1018 |
+| channel_28db, ring_slow | time-out at 100.02 µs, no lock |
+
+With `tests/faults/logic_check_transitions.patch` applied to the same scratch copy, loss_track failed with `lock rose on a dead line (at 37.790 µs)`, while loss_locked and dead_reacquire passed.
 
 ## Failures found
 

@@ -6,6 +6,45 @@ The logic itself is described in `doc/logic.md`. These are the failures met whil
 
 On an early parameter file, a 28 dB run at +300 ppm from boost code 7 locked at 28.3 µs and then counted 235 PRBS errors in 16000 bits, and a second seed did the same (2 false locks in 20 runs). At code 7 the run-end and isolated late-crossing fractions differed by 0.059, just inside the 1/16 margin, and a decision inside the margin counted as converged at any code. That cleared the way for check on a channel whose eye was shut. A decision inside the margin now counts as converged only below the top code. At code 7 the adaptation converges only on a reversal, so a channel that needs exactly the top code is refused rather than risked. The same runs then timed out with no lock, on that parameter file and on the measured tt one.
 
+## False lock at boost 0 after a slip through track
+
+On the 28 dB channel at tt and −40 °C, runs from boost code 0 locked at code 0 and then counted 1836 to 7902 PRBS errors in about 16000 bits. In each of them the fine search left the ring about 0.3% fast, and on the shut eye at code 0 the loop slipped through track, by 6 to 12 UI over the first adaptation window. Both late fractions then read close to one half, the window decided down or inside the margin at code 0, and either counts as converged there. During check the loop pulled in and held its phase, so the ring count (1025 of 1024) and the invalid-edge ratio of check passed. The model's eye at code 0 is shut, so the lock carried errors.
+
+An instrumented copy of the model logged the sampling phase and the statistics the logic already had. The invalid edges separated the two cases, and the vote balance did not (`doc/logic.md`, CTLE adaptation). A window with one invalid edge in 256 non-transitions or more is now taken as a slip and its decision is refused. With that rule alone, one run in 630 (seeds 6 to 20, +300 ppm, boost start 0, seed 16) still locked falsely. Its slipping window was refused, but the next window read no invalid edge while the integral path pulled the fine code back from 70 to 68 with a vote balance of −26%, and that window read inside the margin at code 0. The window after a slip is now refused as well, and a slip while adaptation holds withdraws convergence, so check cannot pass on it.
+
+The table counts the model runs of the 28 dB channel from boost codes 0, 3 and 7 at +300 and −300 ppm, with the Verilator build of `model/simulate.py` on each parameter file in `tests/cases/model_params`. Locks after the change end at code 5, 6 or 7 with no error.
+
+| Parameter file | Runs | Locks before | False locks before | Locks after | False locks after | Time-outs after |
+|---|---|---|---|---|---|---|
+| tt | 120 | 0 | 0 | 0 | 0 | 120 |
+| tt_m40 | 120 | 57 | 35 | 22 | 0 | 98 |
+| tt_105 | 120 | 0 | 0 | 0 | 0 | 120 |
+| ss | 120 | 80 | 0 | 80 | 0 | 40 |
+| ss_m40 | 120 | 120 | 0 | 120 | 0 | 0 |
+| ff | 120 | 5 | 5 | 0 | 0 | 120 |
+| ff_105 | 120 | 0 | 0 | 0 | 0 | 120 |
+
+Each row holds seeds 1 to 20. On the 14 dB channel every run from each boost code at ±300 ppm (seed 1) still locks with no error, and the slowest lock at each parameter file is unchanged (34.76 µs at ss). `python3 model/sweeps.py --jobs 2` ends with the same four misses as before, the hot-to-cold ramps at tt and ss that end outside fine codes 16 to 111.
+
+## False lock on the 42 dB channel at boost 0
+
+On the tt parameter file, 42 dB runs from boost code 0 locked at code 0 (once at code 1) in 6 of 9 runs at 0, +300 and −300 ppm with seeds 1 to 3, each after a single adaptation decision, and then counted 4239 to 8476 PRBS errors in about 16000 bits. The model's linear eye on that channel is shut at every code, so the model bench rows no_false_lock and timeout_raised failed. After the first time-out the loop held its phase within 0.4 UI, no edge was invalid, and the isolated class filled as fast as the run-end class, so neither the slip rule nor the scarce-isolated rule fired. The late fractions differed by less than 1/16, which counted as converged at code 0. What did set the window apart was its transition density. The slicer output changed at about one boundary in five, against one in two for PRBS7 behind an open eye (`doc/logic.md`, CTLE adaptation).
+
+The adaptation now counts the transitions of each window beside its non-transitions, and a window with fewer transitions than half its non-transitions asks for more boost. The far channel then climbs to code 7, sets beyond and times out. The new unit case "sparse shut eye from code 0" in `tb/unit/adapt_tb.sv` feeds such a window and ends converged at code 0 on the earlier logic. The older "shut eye" case now keeps its transitions dense while losing its single bits, so that it still covers the scarce-isolated rule alone.
+
+The table counts the model runs with the Verilator build of `model/simulate.py`, for the 42 dB channel from codes 0, 3 and 7 at 0, +300 and −300 ppm with seeds 1 to 5, and for the 28 dB channel from the same codes at +300 and −300 ppm with seeds 1 to 5. The ff file was not run because it was being made again at the time.
+
+| Parameter file | 42 dB runs | 42 dB false locks before | 42 dB locks after | 28 dB runs | 28 dB locks before and after | 28 dB false locks after |
+|---|---|---|---|---|---|---|
+| tt | 45 | 7 | 0 | 30 | 0 | 0 |
+| tt_m40 | 45 | 2 | 0 | 30 | 2 | 0 |
+| tt_105 | 45 | 1 | 0 | 30 | 0 | 0 |
+| ss | 45 | 12 | 0 | 30 | 20 | 0 |
+| ss_m40 | 45 | 14 | 0 | 30 | 30 | 0 |
+| ff_105 | 45 | 15 | 0 | 30 | 0 | 0 |
+
+Every 42 dB run after the change raised the time-out. The 14 dB channel from every code at +300 and −300 ppm (seed 1) locked on every file with no error, at the same codes and lock times as before (31.23 to 37.52 µs). From code 3 at 0 ppm it still trains to code 1 at tt, tt_m40 and tt_105, to code 0 at ss and ss_m40 and to code 2 at ff_105.
+
 ## Adaptation windows that mixed two codes
 
 The first adaptation went on counting while a new boost code crossed to the word clock bank and the loop settled on it, so a window could hold transitions of two codes, and such windows falsely asked for more boost at the top code. Counting now pauses after every decision until the new code is applied, and for 8 words more. Each decision takes about 0.9 µs of PRBS7, so the track state allows up to 8.32 µs.
