@@ -283,6 +283,7 @@ def channel_text():
                   0.05, 3.0, TARGET_LOSS_DB)
     nominal = design(scale, LENGTH)
     double = design(scale, 2 * LENGTH)
+    triple = design(scale, 3 * LENGTH)
     stretch_length = solve(lambda x: loss_db(TARGET_FREQUENCY, design(scale, x)),
                            LENGTH, 2 * LENGTH, STRETCH_LOSS_DB)
     stretch = design(scale, stretch_length)
@@ -295,7 +296,7 @@ def channel_text():
         "of the same line solved as a distributed line",
     ]
     for label, values in (("channel", nominal), ("channel_28db", double),
-                          ("channel_18db", stretch)):
+                          ("channel_18db", stretch), ("channel_42db", triple)):
         loss = loss_db(TARGET_FREQUENCY, values)
         delay = values["line_delay"] + values["ladder_delay"]
         header.append(f"* {label}: {values['length']:.4f} m, SDD21 -{loss:.3f} dB at 800 MHz,"
@@ -303,11 +304,12 @@ def channel_text():
 
     body = []
     for label, values in (("line_2m", nominal), ("line_4m", double),
-                          ("line_stretch", stretch)):
+                          ("line_stretch", stretch), ("line_6m", triple)):
         body += [""] + line_netlist(label, values)
     body += [""] + differential_netlist("channel", "line_2m")
     body += [""] + differential_netlist("channel_28db", "line_4m")
     body += [""] + differential_netlist("channel_18db", "line_stretch")
+    body += [""] + differential_netlist("channel_42db", "line_6m")
     return "\n".join(header + body) + "\n", scale, nominal
 
 

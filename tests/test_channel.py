@@ -74,7 +74,8 @@ def test_sdd21_at_800_mhz(nominal):
 
 
 @pytest.mark.parametrize("subckt,target,tolerance", [("channel_18db", 18.0, 0.2),
-                                                     ("channel_28db", 28.0, 0.5)])
+                                                     ("channel_28db", 28.0, 0.5),
+                                                     ("channel_42db", 42.0, 0.5)])
 def test_long_channels(tmp_path, subckt, target, tolerance):
     freq, response = simulate.channel_ac(subckt, tmp_path)
     loss = loss_at(freq, response, 800e6)
