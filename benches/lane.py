@@ -37,8 +37,8 @@ RING_WINDOW = (20e-9, 31e-9)
 BOOST_START = 3
 
 # fine step at pd_en, about 0.3 %
-FINE_STEP = 2
-FINE_TOP = 127
+FINE_STEP = 3
+FINE_TOP = 255
 
 # recovered phase
 PHASE_SPAN = 32
@@ -73,13 +73,13 @@ def fixture(env, codes, bits, pd_enable_at, fine_step=None):
     step = None if fine_step is None else (pd_enable_at, fine_step)
     lines += code_sources("boost", 3, codes["boost"], vdd)
     lines += code_sources("band", 4, codes["band"], vdd)
-    lines += code_sources("fine", 7, codes["fine"], vdd, step=step)
+    lines += code_sources("fine", 8, codes["fine"], vdd, step=step)
     lines.append(f"vpd_en pd_en_drv 0 pwl(0 0 {pd_enable_at:g} 0 {pd_enable_at + 100e-12:g} {vdd:g})")
     lines.append("rpd_en pd_en_drv pd_en 100")
 
     lines += [
         "xlane rxp rxn ibias boost0 boost1 boost2 band0 band1 band2 band3",
-        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 pd_en",
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 pd_en",
         "+ " + " ".join(DIGITAL_OUTPUTS) + " ck200 vdd 0 lane",
     ]
 

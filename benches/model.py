@@ -35,7 +35,7 @@ VOTE_WINDOW = (8e-9, 16e-9)
 CHANNELS = {"channel_14db": "channel", "channel_18db": "channel_18db",
             "channel_28db": "channel_28db"}
 BOOST_CODES = range(8)
-FINE_CODES = (0, 64, 127)
+FINE_CODES = (0, 128, 255)
 BANDS = range(16)
 
 # pulse response grid: 160 ns at UI/32, which holds the 28 dB channel's delay and tail
@@ -587,11 +587,11 @@ def clock_part(vdd, codes, pd_enable, votes=None, with_pd=False, samplers=True, 
              f"x{t}ctle1diode {t}i_ctle1 {t}i_ctle1 0 0 sg13_lv_nmos w=16u l=4u ng=4",
              f"x{t}ctle2diode {t}i_ctle2 {t}i_ctle2 0 0 sg13_lv_nmos w=16u l=4u ng=4"]
     lines += code_sources(f"{t}band", 4, codes["band"], vdd)
-    lines += code_sources(f"{t}fine", 7, codes["fine"], vdd)
+    lines += code_sources(f"{t}fine", 8, codes["fine"], vdd)
     lines += [f"v{t}pd_en {t}pd_en_drv 0 {vdd * pd_enable:g}",
               f"r{t}pd_en {t}pd_en_drv {t}pd_en 100"]
     band = " ".join(f"{t}band{k}" for k in range(4))
-    fine = " ".join(f"{t}fine{k}" for k in range(7))
+    fine = " ".join(f"{t}fine{k}" for k in range(8))
     phases = " ".join(f"{t}r{k}" for k in PHASES)
     lines.append(f"x{t}ring {phases} {band} {fine} {t}ctl {t}i_ring vdd 0 ring")
     for k in range(4):
@@ -673,7 +673,7 @@ def ring_points_deck(env, name, points, pd_enable=0, votes=None, with_pd=False):
     for band, fine in points:
         data = env["folder"] / f"{name}_b{band}_f{fine}.dat"
         files.append(data)
-        lines += alter_code("band", 4, band, vdd) + alter_code("fine", 7, fine, vdd)
+        lines += alter_code("band", 4, band, vdd) + alter_code("fine", 8, fine, vdd)
         lines += [f"tran {RING_STEP:g} {RING_STOP:g}",
                   f"wrdata {data} v(ck0)",
                   f"echo ring point band {band} fine {fine} done", "destroy all"]
@@ -703,10 +703,10 @@ def check_log(name, text, returncode):
 
 
 RING_DECKS = 8
-# The fine curve's shape, each fine code's frequency over that of code 64, is
+# The fine curve's shape, each fine code's frequency over that of code 128, is
 # the same in every band to within 0.08 % (all 48 points at tt, model-bench.md),
 # so the ends of the fine range are measured at four bands only.
-MID_FINE = 64
+MID_FINE = 128
 SHAPE_BANDS = (0, 5, 10, 15)
 
 
@@ -731,7 +731,7 @@ def ring_table_decks(env):
 
 
 def table_from_points(measured):
-    """Frequency at every band and fine codes 0, 64 and 127 from the measured points.
+    """Frequency at every band and fine codes 0, 128 and 255 from the measured points.
 
     A band's mid-scale point is its own; its fine ends are that point times
     the shape (end over mid-scale) interpolated in the band between the
@@ -759,7 +759,7 @@ def table_from_points(measured):
 
 
 def ring_table_from(env, files):
-    """Ring table at every band and fine codes 0, 64 and 127 from the points' data files."""
+    """Ring table at every band and fine codes 0, 128 and 255 from the points' data files."""
     return table_from_points({point: ring_point_frequency(env, data) for point, data in files})
 
 
@@ -785,7 +785,7 @@ def locking_code(table, target=RING_TARGET):
         fine = int(fine_grid[np.argmin(np.abs(frequency - target))])
         if abs(frequency[fine - FINE_CODES[0]] - target) > 0.005 * target:
             continue
-        if best is None or abs(fine - 64) < abs(best[1] - 64):
+        if best is None or abs(fine - MID_FINE) < abs(best[1] - MID_FINE):
             best = (band, fine)
     if best is None:
         raise ModelBenchError(f"no band of the ring table reaches {target / 1e6:.1f} MHz")
@@ -1255,6 +1255,11 @@ def measure_blocks(env):
 
 LOCK_PPM = (300.0, -300.0)
 FAR_STARTS = (0, 3, 7)
+# The 28 dB channel is the case beyond reach. Its eye opens at boost codes 6
+# and 7 in the model at some corners, so a lock there with no error is counted
+# apart from a lock followed by errors, which is a false lock at any corner.
+FAR_CHANNEL = "28db"
+EDGE_CHANNEL = "28db"
 SEED = 1
 MODEL_WORKERS = 4
 _compiled = {}
@@ -1357,17 +1362,21 @@ def main_model(env):
     before = cpu_seconds()
 
     # All cases go side by side: lock from every boost start code on the 14 dB
-    # channel, a channel beyond reach, the 18 dB channel's errors after lock and
-    # the codes at 0 ppm. A run that has not locked by LOCK_STOP_US already
-    # fails the 50 us row, so it stops there.
+    # channel, the channel beyond reach, the 28 dB channel at the edge of reach,
+    # the 18 dB channel's errors after lock and the codes at 0 ppm. A run that
+    # has not locked by LOCK_STOP_US already fails the 50 us row, so it stops there.
     cases = [{"ppm": ppm, "boost_start": code, "channel": "14db", "after_lock_us": 2,
               "stop_us": LOCK_STOP_US} for ppm in LOCK_PPM for code in BOOST_CODES]
-    far = [{"ppm": 0.0, "boost_start": code, "channel": "28db"} for code in FAR_STARTS]
+    far = [{"ppm": 0.0, "boost_start": code, "channel": FAR_CHANNEL} for code in FAR_STARTS]
+    edge = [{"ppm": ppm, "boost_start": code, "channel": EDGE_CHANNEL}
+            for ppm in LOCK_PPM for code in FAR_STARTS]
     long_case = {"ppm": 0.0, "channel": "18db"}
     train_case = {"ppm": 0.0, "boost_start": 3, "channel": "14db", "after_lock_us": 10}
-    every = run_cases(env, parameters, [long_case] + far + cases + [train_case])
-    long, far_results, results, trained = (every[0], every[1:1 + len(far)],
-                                           every[1 + len(far):-1], every[-1])
+    every = run_cases(env, parameters, [long_case] + far + edge + cases + [train_case])
+    long, every = every[0], every[1:]
+    far_results, every = every[:len(far)], every[len(far):]
+    edge_results, every = every[:len(edge)], every[len(edge):]
+    results, trained = every[:-1], every[-1]
 
     times = []
     for case, result in zip(cases, results):
@@ -1381,10 +1390,16 @@ def main_model(env):
     if never:
         print(f"{never} runs never locked; lock_time_us holds their stop time", flush=True)
     for case, result in zip(far, far_results):
-        print(f"28 dB from boost {case['boost_start']}: locked {result['locked']}, "
+        print(f"{FAR_CHANNEL} from boost {case['boost_start']}: locked {result['locked']}, "
               f"timeout {result['timeout_raised']}, boost {result['boost']}", flush=True)
+    for case, result in zip(edge, edge_results):
+        print(f"{EDGE_CHANNEL} at {case['ppm']:+g} ppm from boost {case['boost_start']}: "
+              f"locked {result['locked']}, timeout {result['timeout_raised']}, "
+              f"boost {result['boost']}, errors after lock {result['prbs_errors']} "
+              f"in {result['prbs_bits']} bits", flush=True)
     false_locks = sum(result["locked"] == 1 for result in far_results)
     timeout = int(all(result["timeout_raised"] == 1 for result in far_results))
+    edge_false_locks = sum(result["false_lock"] == 1 for result in edge_results)
     model_cpu = cpu_seconds() - before
     if trained["locked"] == 1:
         print(f"codes at 0 ppm: band {trained['band']}, fine {round(trained['fine_average'])} "
@@ -1400,4 +1415,5 @@ def main_model(env):
     report("lock_time_us", max(times))
     report("false_locks", false_locks)
     report("timeout_raised", timeout)
+    report("edge_false_locks", edge_false_locks)
     report("cpu_s_model", model_cpu)

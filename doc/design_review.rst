@@ -16,7 +16,7 @@ The plan of the slice was reviewed against the specification before design work,
      - On the 28 dB channel at ss the loop settles with many wrong decisions, yet invalid edges stay below 1/16 of non-transitions, so lock rises and no time-out follows.
      - blocker
      - CTLE adaptation runs in track with short steps. Check also needs the adaptation statistic to have reversed at a code below the top. A channel that still asks for more boost at the top code gets a time-out, never a lock.
-     - Model bench rows ``no_false_lock`` and ``timeout_raised`` at tt, ss and ff (28 dB channel from boost codes 0, 3 and 7), and the logic bench cases ``channel_28db`` and ``boost_zero``. The length sweep from 14 to 42 dB is not built yet.
+     - Model bench rows ``no_false_lock`` and ``timeout_raised`` at tt, ss and ff (28 dB channel from boost codes 0, 3 and 7) and ``edge_false_locks`` (the same codes at +300 and −300 ppm), the ``reach`` group of ``make sweeps`` on all seven parameter files, and the logic bench cases ``channel_28db`` and ``boost_zero``. The length sweep from 14 to 42 dB is not built yet.
    * - DR-2
      - Eight sampler outputs launched 312.5 ps apart cannot all be retimed on one phase at ss, so one lane is captured late or metastable.
      - blocker
@@ -240,10 +240,20 @@ The plan of the slice was reviewed against the specification before design work,
    * - DR-46
      - With the pulse grid long enough for the 28 dB channel (DR-37), the model bench at ss locks on the 28 dB channel from boost codes 3 and 7 (at codes 7 and 6) with no PRBS error, because the model's eye on it is open at codes 6 and 7 (131 mV at ss, 61 to 132 mV at every parameter file). At tt and −40 °C the same bench locks from boost 0 and 7, and on the parameter file of the ring's last trim but one its lock from boost 0 was followed by 1865 errors in 16057 bits: the ring ran 0.27% fast at track start, the loop slipped through track on the shut eye, both transition classes averaged towards one half, and the single adaptation decision at code 0 read 51% against 56% late, inside the 1/16 margin. Check then passed with a ring count of 1025. On the aliased 80 ns pulse both cases timed out.
      - blocker
-     - None yet. The channel beyond reach must be one whose eye is shut at every code at every corner (the length sweep reaches 42 dB), and the adaptation and check must refuse a decision made while the loop slips. A check that counts 1024 transitions a class in check and refuses a call for more boost by over 1/4 timed out the tt case at −40 °C but still locked falsely in 2 of 60 runs over five seeds, so it was not adopted.
-     - Model bench rows ``no_false_lock`` and ``timeout_raised`` at tt, ss and ff, missed at ss; both stand in ``signoff/pending``.
+     - Partly fixed, after two attempts. The adaptation counts invalid edges against non-transitions in every window. One in 256 or more marks a slip, and the decision of that window and of the next is refused and withdraws convergence in track. While the adaptation holds through check, blocks of 1024 non-transitions are judged the same way. On the model, windows that slipped by more than 1.5 UI read at least 1 in 80 and windows on an open eye read none, and on the parameter files of the ring before its 8-bit DAC the false locks on the 28 dB channel (lock followed by errors) fell from 40 to 0 in 840 runs over seven files and seeds 1 to 20. Project row ``edge_false_locks`` holds that figure on the model bench. A first candidate (1024 transitions a class in check, a call for more boost by over 1/4 refused) timed out the tt case at −40 °C but still locked falsely in 2 of 60 runs, so it was not adopted. A 42 dB channel was tried as the case beyond reach. Its pulse does not settle in the model's window at ff (0.53% ahead of the line delay in 160 ns, 0.61% in 320 ns, against 0.5%, ``model-bench.md``), and on the tt parameter file it locked from boost 0 at code 0 after a single adaptation decision on its shut eye, with 4239 to 8476 errors in 16,000 bits in 6 of 9 seeded runs, so it was not kept. The 28 dB channel stays the case beyond reach, and the model locks on it with no error where its eye opens at ss.
+     - Model bench rows ``no_false_lock`` and ``timeout_raised`` at tt, ss and ff, missed at ss, both standing in ``signoff/pending``, ``edge_false_locks`` at tt, ss and ff, the ``reach`` group of ``make sweeps``, and the slip cases of ``tb/unit/adapt_tb.sv``.
    * - DR-47
      - On the ring with its band plates held inside the rails, the lane at tt trains to band 10. Its quiet run at fine 55 read +1290.3 ppm, and the lane at fine 54, the code that the corrected table gives, read −1130.6 ppm. One fine code there moves the whole lane's ring by 0.24%, so no code of the band lies within the ±1100 ppm of the ``ring_error`` row. The ring bench's mean fine LSB is 0.16 to 0.17%, and the step at this code is half as large again.
      - major
-     - None yet. The fine DAC needs a finer step near the locking codes (a smaller LSB with the range kept at three band steps, or a better-matched binary DAC), and the model table should carry the step at the locking code. The proportional path still pulls the lane in (phase drift +0.029 UI, 0 errors in 144 bits at tt).
-     - Lane ``lane.ring_error_ppm`` (row ``ring_error``), missed at tt and standing in ``signoff/pending``.
+     - An 8-bit fine DAC in which the reference (35), the base (619) and bit k (2^k) are all the same 0.52 µm by 0.26 µm finger, so the binary weights are ratios of identical devices. Bit 0 had been one 0.26 µm finger against 0.52 µm reference fingers and 2.61 µm base fingers. The mean LSB at band 8 is now 0.104 to 0.116% and the largest of five one-code steps across the range 0.127 to 0.144% over the corners and both temperature ends (ring bench, schematic). The extra bit keeps the fine range at 4.6 to 5.8 band steps, for the temperature move of DR-4. A first trial of a half-weight bit 0 as a series stack of two fingers was not kept (``ring.md``).
+     - Ring bench row ``ring_fine_step`` (``ring.fine_step_max_pct`` at most 0.16% at −40 and 105 °C of every corner) with its known-answer tests in ``tests/test_ring_bench.py``, and the lane row ``ring_error`` at every corner in the whole CI run.
+   * - DR-48
+     - With the 8-bit fine code, a fine search that resolves every bit spends two more 2.56 µs windows on bits 1 and 0, whose steps (about 0.2% and 0.1%) lie inside one ring count of the window (0.2%). The slowest lock budgeted in ``doc/logic.md`` then comes to about 48.6 µs against the 50 µs row.
+     - minor
+     - The search resolves bits 7 to 2 and sets the middle of what bits 1 and 0 span, as the 7-bit search did with its bits 1 and 0, and leaves the rest to the integral path. On a scratch tt parameter file the logic bench started track from the same code and locked 5.5 µs sooner than with eight steps.
+     - The logic bench (every track start at the search result) and ``acquisition_tb`` lock times. ``acquisition_tb`` now also reads back ``OVERRIDE_FINE`` and ``FINE``, and a copy whose ``FINE`` register drops bit 7 fails it on 8 read-backs.
+   * - DR-49
+     - Behind an eye shut by a long channel the slicer follows the slow average of the line. On the 42 dB channel from boost code 0, the model (tt parameter file of the 8-bit ring, seeds 1 to 3) locked at code 0 or 1 in 6 of 9 runs after a single decision inside the margin, with 4239 to 8476 errors in about 16,000 bits. Its window read no invalid edge and an isolated share of 0.50, so neither the slip rule nor the scarce-isolated rule fired, but only 0.20 of its bit boundaries carried a transition.
+     - major
+     - The adaptation counts the transitions of each window. Random data, PRBS7 and scrambled traffic change value at half of their bit boundaries, so a window with fewer transitions than half its non-transitions (under one boundary in three) asks for more boost. Every 14 dB window at codes 0 to 2 and every 28 dB window at codes 5 to 7 read 0.497 to 0.508. On six parameter files, 42 dB runs from codes 0, 3 and 7 at 0 and ±300 ppm with seeds 1 to 5 went from 51 false locks in 270 to none, each now reaching code 7 and timing out, and the 14 and 28 dB runs ended at the same codes and lock times as before (``doc/notes/logic.md``).
+     - ``tb/unit/adapt_tb.sv`` case "sparse shut eye from code 0", which ends converged at code 0 on the RTL without the rule. The 42 dB runs are not in CI, because the 42 dB channel is not in the model bench (DR-46).

@@ -17,40 +17,40 @@ from rxmeas.ngspice import BenchError  # noqa: E402
 
 def ring(rows=None):
     # quadratic rows f = a + b*fine + c*fine^2, a different curve in every band
-    fine = np.array([0.0, 64.0, 127.0])
-    rows = rows if rows is not None else [300e6 + 5e6 * band + 1.2e6 * fine - 2e3 * fine ** 2
+    fine = np.array([0.0, 128.0, 255.0])
+    rows = rows if rows is not None else [300e6 + 5e6 * band + 0.6e6 * fine - 500 * fine ** 2
                                           for band in range(16)]
-    return {"fine_codes": [0, 64, 127], "frequency_hz": [list(row) for row in rows]}
+    return {"fine_codes": [0, 128, 255], "frequency_hz": [list(row) for row in rows]}
 
 
-@pytest.mark.parametrize("band,fine", [(0, 0), (9, 71), (15, 127), (3, 33)])
+@pytest.mark.parametrize("band,fine", [(0, 0), (9, 142), (15, 255), (3, 66)])
 def test_table_frequency_follows_the_quadratic(band, fine):
     print(f"checking band {band}, fine {fine}")
-    expected = 300e6 + 5e6 * band + 1.2e6 * fine - 2e3 * fine ** 2
+    expected = 300e6 + 5e6 * band + 0.6e6 * fine - 500 * fine ** 2
     assert lane.table_code_frequency(ring(), band, fine) == pytest.approx(expected, rel=1e-9)
 
 
 def test_table_frequency_is_not_linear_between_points():
-    # a linear read at fine 32 would miss the curvature by 2e3 * 32 * 32 Hz
-    linear = np.interp(32, [0, 64, 127], ring()["frequency_hz"][4])
-    quadratic = lane.table_code_frequency(ring(), 4, 32)
+    # a linear read at fine 64 would miss the curvature by 500 * 64 * 64 Hz
+    linear = np.interp(64, [0, 128, 255], ring()["frequency_hz"][4])
+    quadratic = lane.table_code_frequency(ring(), 4, 64)
     assert abs(quadratic - linear) > 1e6
 
 
 def test_table_frequency_refuses_outside_codes():
     with pytest.raises(BenchError):
-        lane.table_code_frequency(ring(), 16, 64)
+        lane.table_code_frequency(ring(), 16, 128)
     with pytest.raises(BenchError):
-        lane.table_code_frequency(ring(), 3, 128)
+        lane.table_code_frequency(ring(), 3, 256)
 
 
 def test_table_frequency_refuses_a_damaged_table():
     rows = ring()["frequency_hz"]
     rows[5][1] = float("nan")
     with pytest.raises(BenchError):
-        lane.table_code_frequency(ring(rows), 5, 64)
+        lane.table_code_frequency(ring(rows), 5, 128)
     with pytest.raises(BenchError):
-        lane.table_code_frequency({"fine_codes": [0, 64, 127], "frequency_hz": rows[:15]}, 2, 64)
+        lane.table_code_frequency({"fine_codes": [0, 128, 255], "frequency_hz": rows[:15]}, 2, 128)
 
 
 # ring frequency of the lane's quiet bits

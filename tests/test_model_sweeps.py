@@ -57,7 +57,7 @@ def test_missing_or_garbled_band_is_refused(tmp_path):
         sweeps.read_table(path)
 
 
-GOOD = {"locked": 1, "lock_time_us": 33.0, "prbs_errors": 0, "lock_drops": 0, "fine": 70}
+GOOD = {"locked": 1, "lock_time_us": 33.0, "prbs_errors": 0, "lock_drops": 0, "fine": 140}
 
 
 @pytest.mark.parametrize("change,reason", [
@@ -65,8 +65,8 @@ GOOD = {"locked": 1, "lock_time_us": 33.0, "prbs_errors": 0, "lock_drops": 0, "f
     ({"lock_time_us": 50.5}, "lock at 50.50 us"),
     ({"prbs_errors": 3}, "3 errors after lock"),
     ({"lock_drops": 1}, "1 lock drops"),
-    ({"fine": 15}, "fine code 15 outside 16 to 111"),
-    ({"fine": 112}, "fine code 112 outside 16 to 111"),
+    ({"fine": 31}, "fine code 31 outside 32 to 223"),
+    ({"fine": 224}, "fine code 224 outside 32 to 223"),
 ])
 def test_judge_lock_names_each_failure(change, reason):
     assert sweeps.judge_lock(dict(GOOD, **change)) == [reason]
@@ -74,8 +74,8 @@ def test_judge_lock_names_each_failure(change, reason):
 
 def test_judge_lock_passes_a_good_run_at_the_window_edges():
     assert sweeps.judge_lock(GOOD) == []
-    assert sweeps.judge_lock(dict(GOOD, fine=16, lock_time_us=50.0)) == []
-    assert sweeps.judge_lock(dict(GOOD, fine=111)) == []
+    assert sweeps.judge_lock(dict(GOOD, fine=32, lock_time_us=50.0)) == []
+    assert sweeps.judge_lock(dict(GOOD, fine=223)) == []
 
 
 def parameter_file(tmp_path, name, corner, temp, rows=None):
@@ -89,14 +89,14 @@ def parameter_file(tmp_path, name, corner, temp, rows=None):
 
 
 def test_table_frequency_passes_through_the_measured_codes():
-    print("interpolating a band through codes 0, 64 and 127")
+    print("interpolating a band through codes 0, 128 and 255")
     table = np.array(geometric_rows())
-    for column, fine in enumerate((0, 64, 127)):
+    for column, fine in enumerate((0, 128, 255)):
         assert sweeps.table_frequency(table, 9, fine) == pytest.approx(table[9, column], rel=1e-12)
-    middle = sweeps.table_frequency(table, 9, 32)
+    middle = sweeps.table_frequency(table, 9, 64)
     assert table[9, 0] < middle < table[9, 1]
     with pytest.raises(sweeps.SweepError):
-        sweeps.table_frequency(table, 9, 128)
+        sweeps.table_frequency(table, 9, 256)
 
 
 def test_end_scale_is_end_over_start():
@@ -113,8 +113,8 @@ def test_end_scale_uses_the_locked_band_and_code():
     hot = cold.copy()
     hot[4] = cold[4] * [0.90, 0.92, 0.94]
     assert sweeps.end_scale(cold, hot, 4, 0) == pytest.approx(0.90, rel=1e-12)
-    assert sweeps.end_scale(cold, hot, 4, 127) == pytest.approx(0.94, rel=1e-12)
-    assert sweeps.end_scale(cold, hot, 5, 64) == pytest.approx(1.0, rel=1e-12)
+    assert sweeps.end_scale(cold, hot, 4, 255) == pytest.approx(0.94, rel=1e-12)
+    assert sweeps.end_scale(cold, hot, 5, 128) == pytest.approx(1.0, rel=1e-12)
     assert sweeps.ratio_range(cold, hot) == pytest.approx((0.90, 1.0))
 
 
@@ -173,7 +173,10 @@ def test_plan_holds_every_group_at_a_corner(tmp_path):
     write_corner(tmp_path)
     step, cases = sweeps.plan("ss", sweeps.corner_files(tmp_path, "ss"))
     counts = {group: sum(case[0] == group for case in cases) for group in sweeps.GROUPS}
-    assert counts == {"held": 2, "ramp": 4, "phase": 32, "shift": 66}
+    assert counts == {"held": 2, "ramp": 4, "phase": 32, "shift": 66, "reach": 36}
+    reach = [case for group, case, job in cases if group == "reach"]
+    assert {case["params"] for case in reach} == {"ss", "ss_m40"}
+    assert {case["channel"] for case in reach} == {"28db"}
     ramps = [case for group, case, job in cases if group == "ramp"]
     assert {(case["from"], case["to"]) for case in ramps} == {("ss_m40", "ss"), ("ss", "ss_m40")}
 
@@ -205,7 +208,7 @@ def test_ramp_ratios_come_from_the_locked_band(tmp_path, monkeypatch):
 
     def fake_run(vvp, params, case):
         calls.append(case)
-        result = dict(GOOD, band=7, fine=64)
+        result = dict(GOOD, band=7, fine=128)
         if "ramp_mid" in case:
             result["ramp_fraction_end"] = 1.0
         return result
@@ -227,5 +230,34 @@ def test_ramp_fails_without_a_clean_start_or_a_finished_ramp(tmp_path, monkeypat
     monkeypatch.setattr(sweeps, "run_case", lambda vvp, params, case: dict(GOOD, locked=0))
     assert "no clean lock" in sweeps.judge_lock(sweeps.run_ramp("model.vvp", cold, hot, {}))[0]
     monkeypatch.setattr(sweeps, "run_case", lambda vvp, params, case:
-                        dict(GOOD, band=7, fine=64, ramp_fraction_end=0.99))
+                        dict(GOOD, band=7, fine=128, ramp_fraction_end=0.99))
     assert "of its way" in sweeps.judge_lock(sweeps.run_ramp("model.vvp", cold, hot, {}))[0]
+
+
+
+REACHED = {"locked": 1, "timeout_raised": 0, "false_lock": 0, "prbs_errors": 0}
+TIMED_OUT = {"locked": 0, "timeout_raised": 1, "false_lock": 0, "prbs_errors": 0}
+
+
+def test_reach_passes_a_clean_lock_and_a_time_out():
+    print("judging a clean lock and a time-out on the long channel")
+    assert sweeps.judge_reach(REACHED) == []
+    assert sweeps.judge_reach(TIMED_OUT) == []
+
+
+@pytest.mark.parametrize("result,reason", [
+    (dict(REACHED, false_lock=1, prbs_errors=1836), "lock followed by 1836 errors"),
+    (dict(TIMED_OUT, timeout_raised=0), "neither lock nor time-out"),
+])
+def test_reach_names_each_failure(result, reason):
+    assert sweeps.judge_reach(result) == [reason]
+
+
+def test_reach_refuses_a_result_without_its_flags():
+    print("refusing a reach run with a missing flag")
+    for name in ("locked", "timeout_raised", "false_lock"):
+        broken = dict(TIMED_OUT)
+        del broken[name]
+        with pytest.raises(sweeps.SweepError):
+            sweeps.judge_reach(broken)
+    assert sweeps.judge_reach({"model_error": "model error: x"}) == ["model error: x"]

@@ -7,13 +7,13 @@ The edge samplers do every timing job of the slice. Each Alexander vote of the p
 ```
  bench TX ── channel ── rx_pad ── rx_term ── ctle ──┬── 4 data samplers (ck0 ck2 ck4 ck6) ──┬── demux ── dw[7:0], ew[7:0], ck200 ── rx_logic ── word[15:0], word_clk
  800 mVppd    14 dB      200 fF    100 Ω    2 stages └── 4 edge samplers (ck1 ck3 ck5 ck7) ──┘    │ rd, re                            lock, timeout, registers
-                                            boost[2:0] ▲                                         pd ── ctl ──┐                      │ band[3:0], fine[6:0], boost[2:0], pd_en
+                                            boost[2:0] ▲                                         pd ── ctl ──┐                      │ band[3:0], fine[7:0], boost[2:0], pd_en
                                                        └──────────── clkbuf ×4 ◄── ring ◄────────────────────┴──────────────────────┘
 ```
 
 ## Status
 
-The analog lane is complete as transistor netlists, and the logic trains it on a real-number model whose parameters come from block simulations at the same corner. At tt, ss and ff the transistor lane starts from the band, fine and boost codes that the logic found on that corner's model, steps the fine code two codes away once the proportional path is enabled, and carries PRBS7 through the channel with no error. The OpenROAD flow of the logic, the drawn CTLE, the second circuit fault and the layout fault, the datasheet and two stretch rows are not built yet. Two rows of the model are not met. Since the pulse grid covers the whole 28 dB channel, the model's eye on it opens at the top boost codes at ss, so the model locks on the channel that is meant to be beyond reach, and at tt and −40 °C a loop that slips through track locks on it with errors (`no_false_lock` and `timeout_raised`, DR-46). The long temperature ramps of `make sweeps` also end outside the fine window at tt and ss (DR-4). Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
+The analog lane is complete as transistor netlists, and the logic trains it on a real-number model whose parameters come from block simulations at the same corner. At tt, ss and ff the transistor lane starts from the band, fine and boost codes that the logic found on that corner's model, steps the fine code three codes away once the proportional path is enabled, and carries PRBS7 through the channel with no error. The OpenROAD flow of the logic, the drawn CTLE, the second circuit fault and the layout fault, the datasheet and two stretch rows are not built yet. Two rows of the model are not met. Since the pulse grid covers the whole 28 dB channel, the model's eye on it opens at the top boost codes at ss, so the model locks on the channel that is meant to be beyond reach, and at tt and −40 °C a loop that slips through track locks on it with errors (`no_false_lock` and `timeout_raised`, DR-46). The long temperature ramps of `make sweeps` also end outside the fine window at tt and ss (DR-4). Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
@@ -74,7 +74,7 @@ The eye below is the slicer input of the tt lane run, folded on the transmitted 
 | bias | cells/bias.spice | mirrors of the 50 µA bench current for the CTLE tails, the ring DAC and the proportional current |
 | ctle | cells/ctle.spice | two NMOS stages with rppd loads and switched rppd and MIM source degeneration, boost code 0 to 7 |
 | sampler | cells/sampler.spice | StrongARM latch with an NMOS input pair and a NAND SR latch |
-| ring | cells/ring.spice | four current-fed pseudo-differential stages, 4-bit switched MIM loads with held bottom plates, 7-bit current DAC, proportional current at ctl |
+| ring | cells/ring.spice | four current-fed pseudo-differential stages, 4-bit switched MIM loads with held bottom plates, 8-bit current DAC of identical fingers, proportional current at ctl |
 | clkbuf | cells/clkbuf.spice | AC-coupled, self-biased buffer from a ring output pair to rail-to-rail clocks |
 | pd | cells/pd.spice | Alexander votes on the demux's first rank, each retimed to one ring period, steering ±5 µA into ctl |
 | demux | cells/demux.spice | first rank on each sampler's own phase plus four, gathering ranks, divide-by-2 to ck200, dw and ew launched on the falling edge of ck200 |
@@ -87,7 +87,7 @@ Every transistor is simulated with its drain and source junctions, which the kit
 
 One script, `benches/slice.py`, serves two command benches with every block in their cell lists. Both read the corner's model header and the block netlists from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so every figure is simulated at the corner from the netlists signoff hands them.
 
-As `model` (`benches/model.py`), it measures the blocks: the pulse response from the transmitter to the slicer inputs for every boost code over the 14, 18 and 28 dB channels, the CTLE's DC transfer, the noise at the slicer inputs, the sampler's decision time, the ring table on the clock part of the lane (every band at fine code 64, and fine codes 0 and 127 at four bands, whose shape the other bands take), and the frequency step of one vote on the pd and the ring. The decks run up to eight at a time. It writes the model's parameter file with `model/params.py` and runs the model with the real logic in Verilator (`model/simulate.py`, `doc/model.md`). It locks from every boost start code at +300 and −300 ppm (`lock_time_us` is the worst) and runs the 28 dB channel from boost codes 0, 3 and 7 (`false_locks`, `timeout_raised`).
+As `model` (`benches/model.py`), it measures the blocks: the pulse response from the transmitter to the slicer inputs for every boost code over the 14, 18 and 28 dB channels, the CTLE's DC transfer, the noise at the slicer inputs, the sampler's decision time, the ring table on the clock part of the lane (every band at fine code 128, and fine codes 0 and 255 at four bands, whose shape the other bands take), and the frequency step of one vote on the pd and the ring. The decks run up to eight at a time. It writes the model's parameter file with `model/params.py` and runs the model with the real logic in Verilator (`model/simulate.py`, `doc/model.md`). It locks from every boost start code at +300 and −300 ppm (`lock_time_us` is the worst) runs the 28 dB channel from boost codes 0, 3 and 7 at 0 ppm (`false_locks`, `timeout_raised`) and at +300 and −300 ppm (`edge_false_locks`, the runs in which lock rose and an error followed).
 
 As `lane` (`benches/lane.py`), it takes the same block measurements in its own run folder, trains the model at 0 ppm, runs the whole lane quietly for 50 bits at the trained codes to correct the clock-part ring table, trains again on the corrected table and runs the transistor lane once, from the band, the boost and the integral path's time-averaged fine code. At pd_en the fine code steps two codes further from the corrected table's 400 MHz code, so the counted bits depend on the proportional path. No bench reads a result that another bench or an earlier run wrote. The bench compares the received words with the sent PRBS7, checks the edge words against decisions read off the slicer waveform, and folds the eye at the slicer inputs about 0 V. It prints the recovered phase drift over the counted bits, the free-running ring error, the energy per bit, the mean differential pin voltage and the model's eye on the same bits (`eye_height_error_pct`).
 

@@ -13,6 +13,9 @@ The delay is taken out of the ladder. The ladder keeps the whole series loss and
 | channel | 2.000 m | −14.00 dB | 13.67 ns | 17 |
 | channel_18db | 2.573 m | −18.00 dB | 17.59 ns | 22 |
 | channel_28db | 4.000 m | −27.97 dB | 27.34 ns | 34 |
+| channel_42db | 6.000 m | −41.94 dB | 41.02 ns | 50 |
+
+The 42 dB channel is the far end of the channel length sweep, which the model bench does not run yet. On pulses of the model bench's front end at tt (schematic, a scratch run of its `.ac` deck with the four channels), the worst-case linear eye (main cursor less the sum of every other cursor's magnitude, at the best phase) reads −187 to +34 mV over codes 0 to 7 on the 28 dB channel and −298 to −80 mV on the 42 dB channel. The 42 dB channel was tried as the model bench's channel beyond reach and not kept, because its pulse does not settle in the model's window (`model-bench.md`).
 
 The numbers come from the ngspice .ac run in `tests/test_channel.py`, which also checks the transient pulse response (one UI of 625 ps, 80 ps edges) against an inverse FFT of the same netlist's S21. Peak, peak time and the first three post-cursors must agree within 2% of the peak and 10 ps. Against the same per-meter line solved as a distributed line, the netlist is 0.2 dB lossier at 800 MHz and 1.2 dB lossier at 1.6 GHz, and its pulse response is within 1.6% of the peak. `doc/channel_loss.png` is drawn by `channel/plot.py` from the .ac runs.
 

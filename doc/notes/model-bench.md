@@ -35,12 +35,13 @@ The vote step is measured at the code the logic would settle on, the band whose 
 
 ## Model runs
 
-After the measurements, the bench writes `model_params.txt` with `model/params.py`, takes the model's Verilator binary (`model/simulate.py`, compiled once for its sources in `build/sim/`), and runs these cases with seed 1, all 21 side by side, four at a time:
+After the measurements, the bench writes `model_params.txt` with `model/params.py`, takes the model's Verilator binary (`model/simulate.py`, compiled once for its sources in `build/sim/`), and runs these cases with seed 1, all 27 side by side, four at a time:
 
 | Case | Runs | Figure |
 |---|---|---|
 | 14 dB channel at +300 and −300 ppm from every boost start code 0 to 7 | 16 | `lock_time_us`, the worst. A run that never locks counts with its stop time (60 µs), and a line says so |
 | 28 dB channel at 0 ppm from boost 0, 3 and 7 | 3 | `false_locks`, the runs in which lock rose, and `timeout_raised`, 1 only if every run raised the time-out flag |
+| 28 dB channel at +300 and −300 ppm from boost 0, 3 and 7 | 6 | `edge_false_locks`, the runs in which lock rose and a PRBS error followed in the 10 µs after it. A lock with no error and a time-out both pass this figure |
 | 18 dB channel at 0 ppm from boost 3 | 1 | `errors_18db` and `bits_18db` after lock, printed only when the run locks |
 | 14 dB channel at 0 ppm from boost 3 | 1 | the codes found, printed as a line |
 
@@ -119,6 +120,8 @@ The figures below are schematic figures from one run of the pulse deck a corner,
 | 28 dB near and far table points | 380, 203 | 379, 203 | 382, 203 | 353, 118 |
 | CPU s of the pulse deck | 43 | 34 | 36 | |
 
+A 42 dB channel (6 m) was tried as the case beyond reach and not kept. With it in the 160 ns window, the same scratch script at tt (schematic, 111 CPU s for the deck beside three other ngspice runs) read pulse_tail_max_pct 0.0073, pulse_lead_max_pct 0.250 and pulse_edge_ns_42db 41.07, inside both limits. The model bench at ff in `make case-params` then stopped on the window: the 42 dB pulses at codes 0 and 1 stepped by 0.526% and 0.501% of their peak ahead of the line delay, over the 0.5% limit. In a 320 ns window (16384 samples, 1024 bits of history) the same bench at ff read 0.608%, 0.578% and 0.546% at codes 0 to 2. The samples ahead of the arrival and over the window's last 10 ns both held a flat level of 8e-5 to 9e-5 of the peak, the slow tail of the 6 m line that has not died out even in 320 ns, and the step sums it over the 61 UI ahead of the delay. The 42 dB pulse is the smallest of all, so the same tail weighs most against its peak. A window long enough would cost several times the pulse deck at every corner, so the 28 dB channel stays the case beyond reach (DR-46).
+
 In the 80 ns window all eight 28 dB pulses failed both the tail and the lead criterion, and the 14 and 18 dB pulses passed. The longer window gives the 14 and 18 dB channels far tables of 225 and 219 points. `params.py` stops when the near bits and the far table would not fit the line model's 512 bits of history, which a 320 ns window (514 bits) would not.
 
 ### Transient check on the 28 dB channel
@@ -172,7 +175,7 @@ CPU seconds a corner from `signoff sim signoff/rx.toml model` at tt, and at ss a
 
 The 21 model runs now run in Verilator: 6.0, 6.2 and 5.9 CPU s at tt, ss and ff (`cpu_s_model`) in the whole CI run of the earlier tree, in which the model bench still read its block parts from the store.
 
-The pulse deck of the 160 ns window has as many `.ac` points as that of the 80 ns window and took 43, 34 and 36 CPU s at tt, ss and ff, in runs of the pulse deck alone (see Pulse window).
+The pulse deck of the 160 ns window had as many `.ac` points as that of the 80 ns window and took 43, 34 and 36 CPU s at tt, ss and ff, in runs of the pulse deck alone (see Pulse window). 
 
 The 48-point table of the earlier bench cost 328 to 447 CPU s a corner with its decks under a heavier load, and all 48 points as single decks at tt cost 811 CPU s, against 402 s for the 24 points of the present table.
 
@@ -196,7 +199,7 @@ The first CPU figures summed the decks whose names began with a part's name, so 
 
 The first pulse responses carried a baseline of about −6 mV over the whole 80 ns window. The board couplings block DC, and a zero at the DC bin of the inverse FFT spreads the pulse's whole area over the window. The coupling corner lies near 30 kHz, far below the first bin of the grid, so the bench now takes the response's magnitude at 1 MHz for the DC bin, and the tail at the end of the window fell from 6 mV to below 0.3 mV.
 
-The pulse window was first 80 ns (4096 samples at UI/32), shorter than the 28 dB channel's pulse, whose delay alone is 27.3 ns. Its tail wrapped to t = 0, the step response moved from the first sample, and every parameter file put the 28 dB step start at 0 to 1.25 ns instead of about 26.3 ns. At tt the wrapped pulses stepped by 1.0 to 1.9% of their peak ahead of the line delay. The window is now 160 ns, the `.ac` sweep stops at 12.8 GHz so that the deck costs no more, and the bench judges every pulse's settling before it writes the measurements (see Pulse window).
+The pulse window was first 80 ns (4096 samples at UI/32), shorter than the 28 dB channel's pulse, whose delay alone is 27.3 ns. Its tail wrapped to t = 0, the step response moved from the first sample, and every parameter file put the 28 dB step start at 0 to 1.25 ns instead of about 26.3 ns. At tt the wrapped pulses stepped by 1.0 to 1.9% of their peak ahead of the line delay. The window became 160 ns, with the `.ac` sweep stopped at 12.8 GHz so that the deck cost no more, and the bench judges every pulse's settling before it writes the measurements (see Pulse window).
 
 The first DC sweep held the source's common mode at 0 V, and the 50 Ω source pulled the termination's common mode from 0.84 V to 5 mV. The bench now opens the source resistors for an operating point, reads the termination's common mode and sets the source's common mode to it before the sweep.
 
