@@ -30,8 +30,8 @@ The plan of the slice was reviewed against the specification before design work,
    * - DR-4
      - The fine code can end the search on a rail, and temperature drift then drops lock.
      - blocker
-     - The fine range spans at least three band steps, a fifth band window keeps the nearer band, and check needs the fine code within 8 to 119.
-     - Ring bench rows ``ring_overlap`` and ``ring_fine_range`` at both temperature ends, and the logic bench case ``fine_rail``. The model's lock-time sweep with the table moved across two band steps, and a 200 µs ramp of the table between its -40 °C and 105 °C points after lock in both directions, run on the tt, ss and ff models outside CI (``make sweeps``, ``doc/notes/model-sweeps.md``). On the ring before its plates were held inside the rails every run passed, and the hot-to-cold ramps ended at fine code 107 to 110. On the present ring the `make sweeps` run on the regenerated parameter files misses four hot-to-cold ramps at tt and ss, which end at fine code 116 to 120 with lock held and no error (``doc/notes/model-sweeps.md``), so ``DR-4`` stands in ``signoff/pending`` again.
+     - The fine range spans at least three band steps, a fifth band window keeps the nearer band, and check needs the fine code within 16 to 239 of the 8-bit code.
+     - Ring bench rows ``ring_overlap`` and ``ring_fine_range`` at both temperature ends, and the logic bench case ``fine_rail``. The model's lock-time sweep with the table moved across two band steps, and a 200 µs ramp of the table between its -40 °C and 105 °C points after lock in both directions, run on the tt, ss and ff models outside CI (``make sweeps``, ``doc/notes/model-sweeps.md``). On the ring before its plates were held inside the rails every run passed, and the hot-to-cold ramps ended at fine code 107 to 110. On the ring with its plates held inside the rails and the 7-bit DAC, four hot-to-cold ramps at tt and ss ended at fine code 116 to 120. The 8-bit DAC (DR-47) raised the range to 4.6 to 5.8 band steps, but with base and reference mirrors of the same finger the ring's temperature move grew from about 7% to 9 to 10%, and in the `make sweeps` run on its parameter files 8 of 438 runs miss: ramps at tt (both ways), ss and ff (hot to cold) end at fine code 29 to 30 or 230 to 236, outside 32 to 223, with lock held and no error (``doc/notes/model-sweeps.md``). ``DR-4`` stands in ``signoff/pending``. A ring whose frequency moves less over temperature (a mirror ratio that moves against it) or a band step taken while tracking are the next fixes to try.
    * - DR-5
      - A ring table measured without the lane's clock loads is 1 to 4% off, beyond the proportional path's pull-in, so the phase slips through the counted bits.
      - blocker

@@ -13,7 +13,7 @@ The edge samplers do every timing job of the slice. Each Alexander vote of the p
 
 ## Status
 
-The analog lane is complete as transistor netlists, and the logic trains it on a real-number model whose parameters come from block simulations at the same corner. At tt, ss and ff the transistor lane starts from the band, fine and boost codes that the logic found on that corner's model, steps the fine code three codes away once the proportional path is enabled, and carries PRBS7 through the channel with no error. The OpenROAD flow of the logic, the drawn CTLE, the second circuit fault and the layout fault, the datasheet and two stretch rows are not built yet. Two rows of the model are not met. Since the pulse grid covers the whole 28 dB channel, the model's eye on it opens at the top boost codes at ss, so the model locks on the channel that is meant to be beyond reach, and at tt and −40 °C a loop that slips through track locks on it with errors (`no_false_lock` and `timeout_raised`, DR-46). The long temperature ramps of `make sweeps` also end outside the fine window at tt and ss (DR-4). Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
+The analog lane is complete as transistor netlists, and the logic trains it on a real-number model whose parameters come from block simulations at the same corner. At tt, ss and ff the transistor lane starts from the band, fine and boost codes that the logic found on that corner's model, steps the fine code three codes away once the proportional path is enabled, and carries PRBS7 through the channel with no error. The OpenROAD flow of the logic, the drawn CTLE, the second circuit fault and the layout fault, the datasheet and two stretch rows are not built yet. Two rows of the model are not met. The model's eye on the 28 dB channel, the case beyond reach, opens at boost codes 5 to 7 at ss, so the model locks on it there with no error (`no_false_lock` and `timeout_raised`, DR-46). No lock on it is followed by an error at any corner (`edge_false_locks`), because the adaptation refuses decisions made while the loop slips or while the data carry too few transitions. The long temperature ramps of `make sweeps` end outside the fine window at tt, ss and ff, with lock held and no error, because the ring moves by 9 to 10% between −40 and 105 °C (DR-4). Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
@@ -24,38 +24,40 @@ Every figure below comes from the whole CI run of `make check` (`signoff run sig
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
 | PRBS7 errors, counted bits | 0 errors, at least 127 bits | 0 in 144 bits | 0 in 144 bits | 0 in 144 bits | schematic, lane bench |
-| Codes found by the logic on the corrected model (band, fine, boost) | | 10, 54, 1 | 12, 68, 0 | 7, 61, 2 | model, lane bench's training at 0 ppm |
-| Fine code after pd_en (two-code step) | | 52 | 66 | 63 | schematic, lane bench |
-| Recovered phase drift over the counted bits | within ±0.1 UI (project row) | +0.029 UI | −0.035 UI | −0.016 UI | schematic, lane bench |
-| Free-running ring error at the lane's codes | within ±1100 ppm (project row) | −1131 ppm, missed | −499 ppm | +518 ppm | schematic, lane bench |
-| Edge words against the slicer | 0 mismatches | 0 of 71 | 0 of 71 | 0 of 71 | schematic, lane bench |
-| Eye height at the slicer inputs | at least 70 mV at ss, on the extracted CTLE | 563 mV | 585 mV | 527 mV | schematic, lane bench |
-| Eye width at the slicer inputs | at least 0.5 UI at ss, on the extracted CTLE | 0.859 UI | 0.844 UI | 0.891 UI | schematic, lane bench |
-| Model eye height against the lane's | within 20% | 4.2% | 6.0% | 3.4% | model and schematic, lane bench |
-| Data margin at the data samplers' own instants | | 268 mV | 277 mV | 260 mV | schematic, lane bench |
-| Lane energy | at most 20 pJ/bit at tt | 4.89 pJ/bit | 4.34 pJ/bit | 5.59 pJ/bit | schematic, lane bench |
+| Codes found by the logic on the corrected model (band, fine, boost) | | 10, 115, 1 | 12, 133, 0 | 6, 134, 2 | model, lane bench's training at 0 ppm |
+| Fine code after pd_en (three-code step) | | 112 | 130 | 131 | schematic, lane bench |
+| Recovered phase drift over the counted bits | within ±0.1 UI (project row) | +0.017 UI | +0.047 UI | +0.021 UI | schematic, lane bench |
+| Free-running ring error at the lane's codes | within ±1100 ppm (project row) | −18.5 ppm | −207.9 ppm | −27.3 ppm | schematic, lane bench |
+| Edge words against the slicer | 0 mismatches | 0 of 69 | 0 of 71 | 0 of 70 | schematic, lane bench |
+| Eye height at the slicer inputs | at least 70 mV at ss, on the extracted CTLE | 562 mV | 592 mV | 514 mV | schematic, lane bench |
+| Eye width at the slicer inputs | at least 0.5 UI at ss, on the extracted CTLE | 0.875 UI | 0.844 UI | 0.891 UI | schematic, lane bench |
+| Model eye height against the lane's | within 20% | 4.3% | 4.7% | 6.0% | model and schematic, lane bench |
+| Data margin at the data samplers' own instants | | 278 mV | 281 mV | 249 mV | schematic, lane bench |
+| Lane energy | at most 20 pJ/bit at tt | 4.89 pJ/bit | 4.34 pJ/bit | 5.61 pJ/bit | schematic, lane bench |
 | Mean differential pin voltage | within ±10 mV | 2.7 mV | 2.9 mV | 2.6 mV | schematic, lane bench |
-| Lock time, every boost start code at ±300 ppm | at most 50 µs | 33.8 µs | 34.8 µs | 32.9 µs | model, model bench |
-| False locks and time-out on the 28 dB channel | 0 false locks, time-out raised | 0, raised | 2, not raised, missed | 0, raised | model, model bench (boost start 0, 3 and 7) |
-| Errors over the 18 dB channel (stretch) | 0 | 0 in 16057 bits | 0 in 16057 bits | 0 in 16041 bits | model estimate, model bench |
-| Vote step of the proportional path | | 1.63 MHz | 1.47 MHz | 1.69 MHz | schematic (pd and clock part), model bench |
+| Lock time, every boost start code at ±300 ppm | at most 50 µs | 36.6 µs | 37.5 µs | 35.7 µs | model, model bench |
+| Locks and time-out on the 28 dB channel at 0 ppm | 0 locks, time-out raised | 0, raised | 2, not raised, missed | 0, raised | model, model bench (boost start 0, 3 and 7) |
+| Locks followed by errors on the 28 dB channel at ±300 ppm | 0 (project row) | 0 of 0 locks | 0 of 4 locks | 0 of 0 locks | model, model bench (boost start 0, 3 and 7) |
+| Errors over the 18 dB channel (stretch) | 0 | 0 in 16041 bits | 0 in 16041 bits | 0 in 16057 bits | model estimate, model bench |
+| Vote step of the proportional path | | 1.63 MHz | 1.52 MHz | 1.57 MHz | schematic (pd and clock part), model bench |
 | CTLE boost, top code | at least 11 dB at ss, on the extracted CTLE | 14.52 dB | 14.50 dB | 14.17 dB | schematic, ctle bench |
 | Smallest boost step between codes | at least 0.1 dB at ss | 0.93 dB | 0.85 dB | 0.97 dB | schematic, ctle bench |
 | Least CTLE tail margin above V_DSsat | at least 50 mV (project row) | 162 mV | 69 mV | 240 mV | schematic, ctle bench |
 | CTLE 1 dB compression at code 3 | | 793 mVpp | 826 mVpp | 765 mVpp | schematic, ctle bench |
 | Sampler offset, worst of 30 mismatch samples | at most 20 mV | 12.7 mV | | | schematic, sampler bench, 30 fixed seeds at tt |
 | Sampler decision time for 20 mV, both temperature ends | at most 0.6 ns (project row) | 0.394 ns | 0.543 ns | 0.333 ns | schematic, sampler bench at −40 and 105 °C |
-| Lowest ring frequency, both temperature ends | at most 340 MHz | 269.0 MHz | 217.6 MHz | 319.8 MHz | schematic, ring bench at −40 and 105 °C (samplers' clock devices as loads) |
-| Highest ring frequency, both temperature ends | at least 460 MHz | 566.0 MHz | 486.5 MHz | 637.7 MHz | schematic, ring bench at −40 and 105 °C |
-| Least overlap of adjacent bands | at least 0 MHz | 52.2 MHz | 41.5 MHz | 63.7 MHz | schematic, ring bench at −40 and 105 °C |
-| Least fine range of a band | at least 3 band steps (project row) | 3.77 | 3.36 | 4.12 | schematic, ring bench at −40 and 105 °C |
-| Least distance of a band plate from the rails | at least 0 mV (project row) | 15.2 mV | 33.2 mV | 22.7 mV | schematic, ring bench at −40 and 105 °C |
+| Lowest ring frequency, both temperature ends | at most 340 MHz | 262.5 MHz | 209.9 MHz | 322.4 MHz | schematic, ring bench at −40 and 105 °C (samplers' clock devices as loads) |
+| Highest ring frequency, both temperature ends | at least 460 MHz | 579.3 MHz | 493.2 MHz | 674.7 MHz | schematic, ring bench at −40 and 105 °C |
+| Least overlap of adjacent bands | at least 0 MHz | 73.0 MHz | 59.4 MHz | 91.0 MHz | schematic, ring bench at −40 and 105 °C |
+| Least fine range of a band | at least 3 band steps (project row) | 4.84 | 4.64 | 5.59 | schematic, ring bench at −40 and 105 °C |
+| Largest one-code fine step of band 8 | at most 0.16% (project row) | 0.139% | 0.144% | 0.138% | schematic, ring bench at −40 and 105 °C |
+| Least distance of a band plate from the rails | at least 0 mV (project row) | 17.0 mV | 33.4 mV | 36.8 mV | schematic, ring bench at −40 and 105 °C |
 | Demux bits against their samplers, both temperature ends | 0 mismatches | | 0 of 128 and 144 | 0 of 144 and 144 | schematic, demux bench |
 | dw and ew delay after the falling edge of ck200 | for the logic's input delays | | 0.41 ns | 0.22 ns | schematic, demux bench |
 | Logic bench failed checks, cases | 0 failures, at least 4 cases | 0 in 31 cases | | | model with the RTL, logic bench (parameters of tt; 30 cases in Verilator, one in Icarus) |
 | Output bits unknown from the first clock edge in reset | 0 | 0 | | | RTL in Icarus, logic bench's reset test |
 
-At the other temperature end the CTLE gives 15.67 dB of boost, a smallest step of 0.96 dB and a tail margin of 87 mV at ss and −40 °C, tail margins of 160 and 155 mV at tt and −40 and 105 °C, and 241 mV at ff and 105 °C (schematic, ctle bench in the same run). The three planted faults were caught in 169 s: `pd_legs_crossed` by `lock_time_tt` (60.035 µs), `logic_check_transitions` by `logic_bench` (1 failed check) and `logic_word_reset` by `logic_reset` (16 bits).
+At the other temperature end the CTLE gives 15.67 dB of boost, a smallest step of 0.96 dB and a tail margin of 87 mV at ss and −40 °C, tail margins of 160 and 155 mV at tt and −40 and 105 °C, and 241 mV at ff and 105 °C (schematic, ctle bench in the same run). The three planted faults were caught in 198 s: `pd_legs_crossed` by `lock_time_tt` (60.035 µs), `logic_check_transitions` by `logic_bench` (1 failed check) and `logic_word_reset` by `logic_reset` (16 bits).
 
 The lane at each corner runs 294 bits: 50 quiet bits with pd_en low, in which the free-running ring error is measured from 20 to 31 ns, 100 settling bits and 144 counted bits. The eye is folded over one PRBS7 period inside the counted bits. The eye height and width rows are stated on the extracted CTLE, which is not drawn yet. Their figures above are schematic figures, which `signoff` judges for now, and the drawn CTLE stands open under `layout` and `DR-12` in `signoff/pending`.
 
@@ -105,9 +107,9 @@ The test command is
 
     make check
 
-which compiles and synthesises the logic, compiles the model, and runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes, or when a model parameter file of `tests/cases/model_params/` was measured from other sources) beside `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone, with ../shared beside it and an empty HOME, took 25 minutes 54 seconds on 8 cores (exit 0, both configurations SIGNOFF OPEN), against an aim of 30 minutes: 22.2 minutes for the sign-off of the rows, 3.2 minutes for the three planted faults and about a minute for the build, with the tests beside the sign-off. The lane bench at ff is the longest path, at 21.2 minutes for its blocks, its quiet run and its transient (`doc/notes/lane.md` has each bench's cost).
+which compiles and synthesises the logic, compiles the model, and runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes, or when a model parameter file of `tests/cases/model_params/` was measured from other sources) beside `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone, with ../shared beside it and an empty HOME, took 37 minutes 42 seconds on 8 cores (exit 0, both configurations SIGNOFF OPEN), which misses the aim of 30 minutes: 33.6 minutes for the sign-off of the rows and 3.3 minutes for the three planted faults, with the tests (18 minutes beside the sign-off) and the build before it. The run before the 8-bit fine DAC took 26.7 minutes. The ring bench now reads five one-code steps at a 10 ps time step and takes about 10 minutes a corner for its two temperature points, and the model benches started only after the lane benches had finished (`doc/notes/lane.md` has each bench's cost).
 
-While designing, you run one bench at one corner, or a block bench at one of the crossed corners of `benches/crossings.toml` (`doc/notes/corners.md`). `make sweeps` runs the long model checks at tt, ss and ff outside CI: 1 ms in lock at ±300 ppm, 16 reference phases, the ring table moved across two band steps, and a ramp of the table between its −40 °C and 105 °C points after lock (`doc/notes/model-sweeps.md`). `make case-params` runs the model bench at the seven corner and temperature points of the logic bench and the sweeps and writes their parameter files into `tests/cases/model_params/`, which you must do after any change to the cells, the lane netlists or the model bench.
+While designing, you run one bench at one corner, or a block bench at one of the crossed corners of `benches/crossings.toml` (`doc/notes/corners.md`). `make sweeps` runs the long model checks at tt, ss and ff outside CI: 1 ms in lock at ±300 ppm, 16 reference phases, the ring table moved across two band steps, a ramp of the table between its −40 °C and 105 °C points after lock, and the 28 dB channel from boost codes 0, 3 and 7 at ±300 ppm with three seeds on all seven parameter files (`doc/notes/model-sweeps.md`). `make case-params` runs the model bench at the seven corner and temperature points of the logic bench and the sweeps and writes their parameter files into `tests/cases/model_params/`, which you must do after any change to the cells, the lane netlists or the model bench.
 
     make bench BENCH=ctle CORNER=ss
     make model CORNER=tt

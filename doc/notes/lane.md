@@ -79,7 +79,7 @@ The lane transient of 184 ns costs 3.6 to 4.3 CPU seconds a simulated nanosecond
 
 ## Cost of the sign-off run
 
-The whole CI run on a clean clone of this tree (`.ci/run`, 8 cores, exit 0) took 1554 s. `make check` runs pytest beside the sign-off (396 tests in 7.3 minutes under that load). The table gives each bench's own CPU figures where it prints them, and otherwise the time from the first file of a run to its last, which is wall time under the load of the run.
+The figures of this section come from a whole CI run before the 8-bit fine DAC. That run, on a clean clone (`.ci/run`, 8 cores, exit 0), took 1554 s. The run of the present tree took 2262 s, with lane CPU figures of 1863, 1824 and 2166 s at tt, ss and ff (blocks 927, 897 and 943, quiet run 136, 149 and 262, transient 801, 777 and 961), ring benches of about 10 minutes a corner, and the three model benches started only after the lanes. `make check` runs pytest beside the sign-off (396 tests in 7.3 minutes under that load). The table gives each bench's own CPU figures where it prints them, and otherwise the time from the first file of a run to its last, which is wall time under the load of the run.
 
 | Bench | Runs | CPU s, or wall time | Start to end in the rx sign-off |
 |---|---|---|---|
@@ -175,5 +175,5 @@ The eye height was the opening between the lowest one and the highest zero, wher
 
 ### One transient at the first training's codes
 
-To keep the lane to one transient, the bench once ran the lane at the codes of a training on the uncorrected clock-part table and only printed the codes of the corrected table. At tt the whole lane ran 545 ppm faster than the table at band 10, fine 55, and the lane read +1290.3 ppm against the ±1100 ppm of `ring_error`, while the corrected table trained to fine 54. A quiet run of the whole lane over the 50 quiet bits now corrects the table before the single transient, for about 120 to 160 CPU s a corner. At fine 54 the lane reads −1130.6 ppm, because one fine code moves the ring by 0.24% there (DR-47).
+To keep the lane to one transient, the bench once ran the lane at the codes of a training on the uncorrected clock-part table and only printed the codes of the corrected table. At tt the whole lane ran 545 ppm faster than the table at band 10, fine 55, and the lane read +1290.3 ppm against the ±1100 ppm of `ring_error`, while the corrected table trained to fine 54. A quiet run of the whole lane over the 50 quiet bits now corrects the table before the single transient, for about 120 to 160 CPU s a corner. At fine 54 the lane read −1130.6 ppm, because one fine code moved the ring by 0.24% there (DR-47). With the 8-bit fine DAC of identical fingers the whole CI run read −18.5, −207.9 and −27.3 ppm at tt, ss and ff (fine 115, 133 and 134).
 

@@ -103,19 +103,21 @@ The bench printed `failures = 0`, `cases = 31` and `reset_unknown_bits = 0`. Bef
 
 The table comes from a run before the track start check and the fix of the integral path's start (`doc/notes/logic.md`). With both, `signoff sim signoff/rx.toml logic --corner tt` checked 37 track starts in 30 cases, each at the search result, and printed the same three lines. Its lock, refusal and time-out times lie within 0.05 µs of the table, and its fine codes at lock within one code.
 
-The table and the run above used the 7-bit fine code. The fine code now has 8 bits and the fine search 8 windows, and the parameter file still holds a ring table measured at fine codes 0, 64 and 127. The bench was therefore run on a scratch copy of the tree, with the ring model reading each band's three frequencies at fine codes 0, 128 and 255 and the model files that read the committed parameter file, as `python3 benches/logic.py --params COPY` on a copy of `tests/cases/model_params/tt.txt` (model with the RTL). The ring then keeps its measured range at twice the resolution. The bench printed `failures = 0`, `cases = 31` and `reset_unknown_bits = 0`, and checked 36 track starts, each at the search result.
+The table and the run above used the 7-bit fine code. With the 8-bit fine code, the six-window fine search, the slip and sparse rules of the adaptation and the parameter file regenerated on the 8-bit ring, `signoff sim signoff/rx.toml logic --corner tt` printed `failures = 0`, `cases = 31` and `reset_unknown_bits = 0`, and checked 37 track starts, each at the search result (model with the RTL).
 
-| Case | Result on the 8-bit scratch copy |
+| Case | Result on the 8-bit ring |
 |---|---|
-| lock_plus300, lock_minus300 | lock at 38.58 µs (band 10, fine 110 and 109, boost 1) |
-| adapt_seven | lock at 42.12 µs, boost 7 down to 1 by 35.85 µs |
-| loss_track | line cut at 32.47 µs, check refused by 42.80 µs |
-| fine_rail | fine code 0 at 69.83 µs, band search 0.10 µs later |
-| offset_plus2000, offset_minus2000 | lock at 38.52 to 38.59 µs, ring counts 1026 and 1021 to 1022 |
-| offset_plus6000, offset_minus6000 | check refused by 43.63 to 43.70 µs, ring counts 1030 to 1031 and 1018 |
-| channel_28db, ring_slow | time-out at 100.02 µs, no lock |
+| lock_plus300, lock_minus300 | lock at 32.98 to 33.06 µs (band 10, fine 115 and 116, boost 1) |
+| adapt_zero, boost_zero | lock at 32.20 µs at boost 1 |
+| adapt_seven | lock at 36.65 µs at boost 1 |
+| boost_converged | lock at 33.01 µs, then again at 31.28 µs |
+| loss_locked | lock falls 3.46 µs after the cut, back to band by 82.48 µs |
+| loss_track | check refused, back to band by 37.33 µs |
+| fine_rail | fine code 0 at 85.41 µs with the ring scaled by 1.149 |
+| offset_minus2000 | lock at 32.98 to 33.03 µs, ring count 1022 |
+| channel_28db | time-out at 100.02 µs, no lock |
 
-With `tests/faults/logic_check_transitions.patch` applied to the same scratch copy, loss_track failed with `lock rose on a dead line (at 37.790 µs)`, while loss_locked and dead_reacquire passed.
+In the fault run of the whole CI run on the 8-bit RTL, `tests/faults/logic_check_transitions.patch` made loss_track fail with `lock rose on a dead line (at 32.310 µs)`, and the bench reported `miss = loss_track`.
 
 ## Failures found
 

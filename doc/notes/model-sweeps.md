@@ -38,45 +38,50 @@ For each ramp run, `sweeps.py` first runs the same case for 5 µs after lock on 
 
 The hot tables are compressed across the fine range (at tt the hot table is 7.1 to 7.4% faster at code 0 and 5.8 to 6.2% faster at code 127), and across bands the hot over cold ratio at fine code 64 varies by about 0.3%. The tables hold measured points at fine code 64 in every band and at codes 0 and 127 in four bands, whose shape the other bands take (`doc/notes/model-bench.md`), so the shape across the fine range comes from those four bands.
 
-The figures below come from the parameter files of the ring before its plates were held inside the rails.
+The figures below come from the parameter files of the ring with the 8-bit fine DAC. The earlier ring, with its base mirror in 2.61 µm fingers against 0.52 µm reference fingers, moved by 5.7 to 8.3% over the same span.
 
 | Corner | Band step near 400 MHz in the shift group's file | Hot over cold frequency, every band and code | Temperature move in band steps |
 |---|---|---|---|
-| tt | 4.08% | 1.058 to 1.074 | about 1.6 |
-| ss | 5.39% | 1.067 to 1.083 | about 1.4 |
-| ff | 2.99% | 1.057 to 1.074 | about 2.1 |
+| tt | 4.31% | 1.079 to 1.130 | about 2.3 |
+| ss | 5.11% | 1.094 to 1.150 | about 2.1 |
+| ff | 3.29% | 1.067 to 1.119 | about 3.0 |
 
 ## Results
 
-Model with the real logic, on the seven parameter files above, made by `make case-params` on the ring with its plates held inside the rails, the split CTLE MIM and the 160 ns pulse grid. Every figure is a model estimate with the noise and jitter of the parameter files: 1 ps rms ring period jitter (stated, not measured), ideal transmitter edges and the sampler noise of the model bench's `.noise` run (`doc/model.md`). All groups come from one `make sweeps` run in Verilator, 312 runs in 23 s wall time with four jobs. It ended with 4 misses.
+Model with the real logic, on the seven parameter files above, made by `make case-params` on the ring with the 8-bit fine DAC and the 160 ns pulse grid. Every figure is a model estimate with the noise and jitter of the parameter files: 1 ps rms ring period jitter (stated, not measured), ideal transmitter edges and the sampler noise of the model bench's `.noise` run (`doc/model.md`). All groups come from one `make sweeps` run in Verilator, 438 runs in 57 s wall time with four jobs. It ended with 8 misses.
 
 | Group | Corner | Runs | Misses | Lock (µs) | Fine code at the end | Errors in bits |
 |---|---|---|---|---|---|---|
-| held | tt | 2 | 0 | 30.27 | 54 | 0 in 3,200,098 |
-| held | ss | 2 | 0 | 31.12 | 68 to 69 | 0 in 3,200,082 |
-| held | ff | 2 | 0 | 29.41 to 29.43 | 61 | 0 in 3,200,098 |
-| ramp | tt | 4 | 2 | 30.25 | 26 to 120 | 0 in 1,600,196 |
-| ramp | ss | 4 | 2 | 31.12 to 31.18 | 36 to 117 | 0 in 1,600,196 |
-| ramp | ff | 4 | 0 | 29.41 to 29.43 | 17 to 101 | 0 in 1,600,196 |
-| phase | tt | 32 | 0 | 30.23 to 30.30 | 54 to 55 | 0 in 257,872 |
-| phase | ss | 32 | 0 | 31.09 to 31.14 | 68 to 69 | 0 in 257,648 |
-| phase | ff | 32 | 0 | 29.41 to 29.45 | 60 to 61 | 0 in 257,728 |
-| shift | tt | 66 | 0 | 30.25 to 30.34 | 52 to 78 | 0 in 531,186 |
-| shift | ss | 66 | 0 | 31.07 to 31.21 | 47 to 84 | 0 in 531,298 |
-| shift | ff | 66 | 0 | 29.34 to 29.45 | 52 to 80 | 0 in 531,170 |
+| held | tt | 2 | 0 | 33.02 | 114 to 115 | 0 in 3,200,098 |
+| held | ss | 2 | 0 | 33.87 to 33.91 | 133 to 134 | 0 in 3,200,098 |
+| held | ff | 2 | 0 | 32.15 | 134 | 0 in 3,200,098 |
+| ramp | tt | 4 | 4 | 33.02 to 33.05 | 29 to 230 | 0 in 1,600,196 |
+| ramp | ss | 4 | 2 | 33.87 to 33.91 | 39 to 236 | 0 in 1,600,196 |
+| ramp | ff | 4 | 2 | 32.15 to 32.17 | 49 to 232 | 0 in 1,600,196 |
+| phase | tt | 32 | 0 | 33.02 to 33.08 | 114 to 116 | 0 in 257,984 |
+| phase | ss | 32 | 0 | 33.85 to 33.91 | 132 to 134 | 0 in 258,000 |
+| phase | ff | 32 | 0 | 32.10 to 32.16 | 133 to 134 | 0 in 257,808 |
+| shift | tt | 66 | 0 | 32.99 to 33.12 | 110 to 147 | 0 in 531,266 |
+| shift | ss | 66 | 0 | 33.85 to 33.97 | 104 to 158 | 0 in 531,282 |
+| shift | ff | 66 | 0 | 32.09 to 32.23 | 113 to 145 | 0 in 531,234 |
+| reach | tt | 54 | 0 | 76.70 to 80.23 | 112 | 0 in 32,082 |
+| reach | ss | 36 | 0 | 32.15 to 37.41 | 129 to 134 | 0 in 481,550 |
+| reach | ff | 36 | 0 | none | none | none |
 
 Every ramp run locked, held lock through the ramp with no lock drop and no PRBS error in about 400,000 bits, and stayed in the band it locked in.
 
 | Corner | ppm | From, to | Band, fine at lock | End scale | Fine at the end | Result |
 |---|---|---|---|---|---|---|
-| tt | ±300 | tt_m40, tt_105 | 10, 68 | 1.070 | 26 | pass |
-| tt | ±300 | tt_105, tt_m40 | 8, 74 to 75 | 0.932 | 120 | miss, outside 16 to 111 |
-| ss | ±300 | ss_m40, ss | 13, 81 | 1.072 | 36 to 37 | pass |
-| ss | ±300 | ss, ss_m40 | 12, 68 to 69 | 0.930 | 116 to 117 | miss, outside 16 to 111 |
-| ff | ±300 | ff, ff_105 | 7, 61 | 1.075 | 17 | pass |
-| ff | ±300 | ff_105, ff | 5, 55 | 0.926 | 101 | pass |
+| tt | ±300 | tt_m40, tt_105 | 11, 111 to 112 | 1.099 | 29 to 30 | miss, outside 32 to 223 |
+| tt | ±300 | tt_105, tt_m40 | 8, 136 | 0.907 | 230 | miss, outside 32 to 223 |
+| ss | ±300 | ss_m40, ss | 14, 129 to 131 | 1.106 | 39 to 40 | pass |
+| ss | ±300 | ss, ss_m40 | 12, 133 to 134 | 0.900 | 235 to 236 | miss, outside 32 to 223 |
+| ff | ±300 | ff, ff_105 | 6, 133 to 134 | 1.096 | 49 to 50 | pass |
+| ff | ±300 | ff_105, ff | 3, 139 | 0.909 | 231 to 232 | miss, outside 32 to 223 |
 
-The four hot-to-cold ramps at tt and ss end at fine code 116 to 120, past the window's upper edge of 111 and, at tt, past the 119 that check allows, with lock still held. On the ring before its plates were held inside the rails the same ramps ended at 107 to 110. The temperature ends move the table by about 7% (end scale 0.926 to 0.932 and 1.070 to 1.075), which is more than the fine range left above a code locked near mid-scale at 105 °C. These four misses stand as `DR-4` in `signoff/pending`.
+The 8-bit DAC keeps the step under 0.16% and spans 4.6 to 5.8 band steps, but the ring's temperature move grew from about 7% to 9 to 10%, because the base and the reference are now made of the same finger and no longer part of the move cancels in their ratio. A code locked within a few codes of mid-scale then reaches 29 to 30 or 230 to 236 at the other temperature end, past the window of 32 to 223, though lock holds. These eight misses stand as `DR-4` in `signoff/pending`.
+
+In the reach group, 94 of the 126 runs on the 28 dB channel time out and 32 lock with no error: two on tt_m40, 18 on ss_m40 and 12 on ss. No run locks with an error.
 
 ## Failures
 
