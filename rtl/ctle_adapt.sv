@@ -64,10 +64,11 @@ module ctle_adapt (
     logic        isolated_scarce;
     logic        scarce_held;
 
-    // The same data changes value at half of its bit boundaries. Behind an eye that a
-    // long channel has shut, the slicer follows the slow average of the line and changes
-    // at about one boundary in five, with both classes still balanced. A window with
-    // fewer transitions than half its non-transitions therefore asks for more boost too.
+    // Random data, PRBS7 and scrambled traffic change value at half of their bit boundaries.
+    // Behind an eye that a long channel has shut, the slicer follows the slow average of the
+    // line and changes at about one boundary in five, with both classes still balanced. A
+    // window with fewer transitions than half its non-transitions therefore asks for more
+    // boost too.
     logic [15:0] transition_total;
     logic        transitions_sparse;
     logic        sparse_held;

@@ -193,3 +193,5 @@ The first ring with one-finger units kept the base at 2.61 µm fingers. Over the
 
 The step passes first ran at 20 ps over 2.6 periods, as the middle passes do, and counted as many whole periods as the window held. At ff and 105 °C the step from 63 to 64 read −0.002%, against 0.107% from 30 ns to 60 ns. The frequency was still falling, and the two codes of a pair were read over different numbers of periods, which moved a step by 0.03% at tt and 105 °C. Gear at 20 ps also scattered single periods by about 0.02%. The step passes now step at 10 ps and read exactly five periods.
 
+
+With the base, the reference and every DAC bit made of the same finger, the ring's frequency moves more over temperature at a fixed bias current. The parameter files of `make case-params` give hot over cold ratios of 1.079 to 1.130 at tt, 1.094 to 1.150 at ss and 1.067 to 1.119 at ff over every band and code, against 1.058 to 1.083 on the ring with 2.61 µm base fingers. That base's ratio to the reference fingers moved between 4.41 and 5.10 (above), and it may have taken part of the move out, but its temperature dependence was not measured apart. The model's temperature ramps then end outside the fine window (DR-4, `model-sweeps.md`). This is not fixed yet. A mirror ratio that falls with temperature by design, or a band step taken while tracking, are the fixes to try.
