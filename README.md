@@ -57,7 +57,7 @@ Every figure below comes from the whole CI run of `make check` (`signoff run sig
 | Logic bench failed checks, cases | 0 failures, at least 4 cases | 0 in 31 cases | | | model with the RTL, logic bench (parameters of tt; 30 cases in Verilator, one in Icarus) |
 | Output bits unknown from the first clock edge in reset | 0 | 0 | | | RTL in Icarus, logic bench's reset test |
 
-At the other temperature end the CTLE gives 15.67 dB of boost, a smallest step of 0.96 dB and a tail margin of 87 mV at ss and −40 °C, tail margins of 160 and 155 mV at tt and −40 and 105 °C, and 241 mV at ff and 105 °C (schematic, ctle bench in the same run). The three planted faults were caught in 198 s: `pd_legs_crossed` by `lock_time_tt` (60.035 µs), `logic_check_transitions` by `logic_bench` (1 failed check) and `logic_word_reset` by `logic_reset` (16 bits).
+At the other temperature end the CTLE gives 15.67 dB of boost, a smallest step of 0.96 dB and a tail margin of 87 mV at ss and −40 °C, tail margins of 160 and 155 mV at tt and −40 and 105 °C, and 241 mV at ff and 105 °C (schematic, ctle bench in the same run). The three planted faults were caught in 248 s: `pd_legs_crossed` by `lock_time_tt` (60.035 µs), `logic_check_transitions` by `logic_bench` (1 failed check) and `logic_word_reset` by `logic_reset` (16 bits).
 
 The lane at each corner runs 294 bits: 50 quiet bits with pd_en low, in which the free-running ring error is measured from 20 to 31 ns, 100 settling bits and 144 counted bits. The eye is folded over one PRBS7 period inside the counted bits. The eye height and width rows are stated on the extracted CTLE, which is not drawn yet. Their figures above are schematic figures, which `signoff` judges for now, and the drawn CTLE stands open under `layout` and `DR-12` in `signoff/pending`.
 
@@ -107,7 +107,7 @@ The test command is
 
     make check
 
-which compiles and synthesises the logic, compiles the model, and runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes, or when a model parameter file of `tests/cases/model_params/` was measured from other sources) beside `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone, with ../shared beside it and an empty HOME, took 37 minutes 42 seconds on 8 cores (exit 0, both configurations SIGNOFF OPEN), which misses the aim of 30 minutes: 33.6 minutes for the sign-off of the rows and 3.3 minutes for the three planted faults, with the tests (18 minutes beside the sign-off) and the build before it. The run before the 8-bit fine DAC took 26.7 minutes. The ring bench now reads five one-code steps at a 10 ps time step and takes about 10 minutes a corner for its two temperature points, and the model benches started only after the lane benches had finished (`doc/notes/lane.md` has each bench's cost).
+which compiles and synthesises the logic, compiles the model, and runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes, or when a model parameter file of `tests/cases/model_params/` was measured from other sources) beside `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone, with ../shared beside it and an empty HOME, took 36 minutes 22 seconds on 8 cores (exit 0, both configurations SIGNOFF OPEN), which misses the aim of 30 minutes: 31.7 minutes for the sign-off of the rows and 4.1 minutes for the three planted faults, with the tests (16 minutes beside the sign-off) and the build before it. The run before it, on the same sources but for comments, took 37 minutes 42 seconds and gave the same figures. The run before the 8-bit fine DAC took 26.7 minutes. The ring bench now reads five one-code steps at a 10 ps time step and takes about 10 minutes a corner for its two temperature points, and the model benches started only after the lane benches had finished (`doc/notes/lane.md` has each bench's cost).
 
 While designing, you run one bench at one corner, or a block bench at one of the crossed corners of `benches/crossings.toml` (`doc/notes/corners.md`). `make sweeps` runs the long model checks at tt, ss and ff outside CI: 1 ms in lock at ±300 ppm, 16 reference phases, the ring table moved across two band steps, a ramp of the table between its −40 °C and 105 °C points after lock, and the 28 dB channel from boost codes 0, 3 and 7 at ±300 ppm with three seeds on all seven parameter files (`doc/notes/model-sweeps.md`). `make case-params` runs the model bench at the seven corner and temperature points of the logic bench and the sweeps and writes their parameter files into `tests/cases/model_params/`, which you must do after any change to the cells, the lane netlists or the model bench.
 
