@@ -5,13 +5,13 @@ CONFIGS := signoff/rx.toml signoff/ctle.toml
 CORNER ?= tt
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all build sim channel plots test signoff check lane model logic bench crossing sweeps case-params clean
+.PHONY: all build gds layout layout-plot sim channel plots test signoff check lane model logic bench crossing sweeps case-params clean
 
 all: build
 
 # compile and synthesise the logic, compile the model around it in Verilator
 # (the logic bench compiles the model in Icarus for its four-state case)
-build: build/rtl/rx_logic.vvp build/rtl/synth.log sim
+build: build/rtl/rx_logic.vvp build/rtl/synth.log sim layout
 
 build/rtl/rx_logic.vvp: $(RTL)
 	@mkdir -p $(@D)
@@ -20,6 +20,21 @@ build/rtl/rx_logic.vvp: $(RTL)
 build/rtl/synth.log: $(RTL)
 	@mkdir -p $(@D)
 	yosys -q -l $@ -p "read_slang $(RTL); synth -top rx_logic; check -assert; stat"
+
+# draw the CTLE with the kit's PCells into build/gds/ctle.gds, extract it and
+# merge its parallel transistors into the netlist that the rx benches simulate
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+
+gds:
+	$(KLAYOUT) layout/ctle.py
+
+layout: gds
+	signoff extract signoff/ctle.toml ctle
+	$(PYTHON) layout/merge_fingers.py build/extracted/ctle.spice build/extracted/ctle_merged.spice
+
+# the committed picture of the drawn CTLE
+layout-plot: layout
+	$(KLAYOUT) layout/plot.py
 
 # the Verilator binaries of the model and the logic bench, kept under a digest of their sources
 sim:
@@ -31,6 +46,7 @@ channel:
 
 plots:
 	$(PYTHON) channel/plot.py
+	$(PYTHON) benches/plot_ctle.py
 
 # project tests
 test: build

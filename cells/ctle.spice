@@ -3,17 +3,18 @@
 .subckt ctle_stage inp inn outp outn srcp srcn sw0 sw1 sw2 iref vdd vss
 
 * Load the outputs
-* 297 ohm holds the output common mode near 0.84 V at ss, where the second stage's tails need it
-Xloadp vdd outp vss rppd w=4u l=4.3u $ 297 ohm, output common mode for the next tail
-Xloadn vdd outn vss rppd w=4u l=4.3u $ 297 ohm, output common mode for the next tail
+* 297 ohm holds the output common mode near 0.84 V at ss, where the second stage's tails need it.
+* The 8 um width quarters the loads' mismatch, which the low-gain codes refer to the input.
+Xloadp vdd outp vss rppd w=8u l=8.86u $ 297 ohm, output common mode for the next tail
+Xloadn vdd outn vss rppd w=8u l=8.86u $ 297 ohm, output common mode for the next tail
 
 * Steer with the input pair
 * The sources sit one pair vgs below the input common mode, about 0.25 V at ss and 0.36 V at ff
-Xinp outn inp srcp vss sg13_lv_nmos w=64u l=0.13u ng=16 $ wide for low vgs, kept at 64 um for the pin capacitance
-Xinn outp inn srcn vss sg13_lv_nmos w=64u l=0.13u ng=16 $ wide for low vgs, kept at 64 um for the pin capacitance
+Xinp outn inp srcp vss sg13_lv_nmos w=96u l=0.13u ng=24 $ wide for low vgs, and 96 um for the offset row
+Xinn outp inn srcn vss sg13_lv_nmos w=96u l=0.13u ng=24 $ wide for low vgs, and 96 um for the offset row
 
 * Mirror the split tails
-* The tails are wide for a low saturation voltage (0.18 V at ss), which leaves them about 70 mV of headroom there.
+* The tails are wide for a low saturation voltage (0.18 V at ss), which leaves them about 90 mV of headroom there.
 * They carry 0.91 mA a side at ss and 1.08 mA at ff, because the reference and the drain voltage move with the corner.
 * The 1.6 um finger, 0.5 um length and 160 fingers are copied by the replicas in benches/ctle.sp,
 * which stops when the replicas' current differs from the CTLE supply.
@@ -65,8 +66,7 @@ Xinv2n sw2 boost2 vss vss sg13_lv_nmos w=0.5u l=0.13u $ small, the switch gates 
 Xstage1 inp inn midp midn tail1p tail1n sw0 sw1 sw2 i_ctle1 vdd vss ctle_stage
 Xstage2 midp midn outp outn tail2p tail2n sw0 sw1 sw2 i_ctle2 vdd vss ctle_stage
 
-* Load the interstage route
-Xwirep midp vss cparasitic c=10f $ interstage route, about 60 um
-Xwiren midn vss cparasitic c=10f $ interstage route, about 60 um
+* The interstage route is drawn in layout/ctle.py, so its capacitance now comes from the extraction
+* and the estimated 10 fF loads on midp and midn are gone.
 
 .ends ctle
