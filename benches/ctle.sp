@@ -255,6 +255,8 @@ foreach code 0 1 2 3 4 5 6 7
   meas ac gain_800 find gain at=800e6
   meas ac freq_peak max_at gain
   meas ac cin_800 find input_cap at=800e6
+  set gain_file = ctle_gain_c{$code}.dat
+  wrdata $gain_file gain
   let bad = (gain_dc gt 1e8) + (gain_800 lt -1e8) + (freq_peak lt 0) + (cin_800 lt -1)
   if bad gt 0
     echo "boost code $code: a gain measure failed"

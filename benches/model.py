@@ -1255,11 +1255,10 @@ def measure_blocks(env):
 
 LOCK_PPM = (300.0, -300.0)
 FAR_STARTS = (0, 3, 7)
-# The 28 dB channel is the case beyond reach. Its eye opens at boost codes 6
-# and 7 in the model at some corners, so a lock there with no error is counted
+# The 28 dB channel is the case beyond reach. Its eye opens at boost codes 5
+# to 7 in the model at some corners, so a lock there with no error is counted
 # apart from a lock followed by errors, which is a false lock at any corner.
 FAR_CHANNEL = "28db"
-EDGE_CHANNEL = "28db"
 SEED = 1
 MODEL_WORKERS = 4
 _compiled = {}
@@ -1368,7 +1367,7 @@ def main_model(env):
     cases = [{"ppm": ppm, "boost_start": code, "channel": "14db", "after_lock_us": 2,
               "stop_us": LOCK_STOP_US} for ppm in LOCK_PPM for code in BOOST_CODES]
     far = [{"ppm": 0.0, "boost_start": code, "channel": FAR_CHANNEL} for code in FAR_STARTS]
-    edge = [{"ppm": ppm, "boost_start": code, "channel": EDGE_CHANNEL}
+    edge = [{"ppm": ppm, "boost_start": code, "channel": FAR_CHANNEL}
             for ppm in LOCK_PPM for code in FAR_STARTS]
     long_case = {"ppm": 0.0, "channel": "18db"}
     train_case = {"ppm": 0.0, "boost_start": 3, "channel": "14db", "after_lock_us": 10}
@@ -1393,7 +1392,7 @@ def main_model(env):
         print(f"{FAR_CHANNEL} from boost {case['boost_start']}: locked {result['locked']}, "
               f"timeout {result['timeout_raised']}, boost {result['boost']}", flush=True)
     for case, result in zip(edge, edge_results):
-        print(f"{EDGE_CHANNEL} at {case['ppm']:+g} ppm from boost {case['boost_start']}: "
+        print(f"{FAR_CHANNEL} at {case['ppm']:+g} ppm from boost {case['boost_start']}: "
               f"locked {result['locked']}, timeout {result['timeout_raised']}, "
               f"boost {result['boost']}, errors after lock {result['prbs_errors']} "
               f"in {result['prbs_bits']} bits", flush=True)

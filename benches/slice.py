@@ -8,6 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+from rxmeas.drawn import require_extracted  # noqa: E402
 from rxmeas.ngspice import BenchError, environment  # noqa: E402
 
 
@@ -15,6 +16,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in ("model", "lane"):
         raise BenchError("usage: slice.py model|lane")
     env = environment()
+    require_extracted(env)
 
     # measure the blocks and train the model, then go on to the lane
     if argv[1] == "model":

@@ -25,10 +25,10 @@ FILES = {
 }
 
 # what the model bench measures the parameters from
-SOURCES = ("cells/*.spice", "lane/*.spice", "channel/channel.spice", "benches/model.py",
-           "benches/slice.py", "benches/solver.toml", "rxmeas/*.py", "model/params.py",
-           "signoff/rx.limits.toml")
-ORIGIN = "schematic"
+SOURCES = ("cells/*.spice", "layout/ctle.py", "layout/merge_fingers.py", "lane/*.spice",
+           "channel/channel.spice", "benches/model.py", "benches/slice.py", "benches/solver.toml",
+           "rxmeas/*.py", "model/params.py", "signoff/rx.limits.toml")
+ORIGIN = "schematic, with the CTLE extracted from its layout"
 
 RUN_LINE = "# Test input of the logic bench and make sweeps, from the run: "
 DIGEST_LINE = re.compile(r"^# Sources sha256 ([0-9a-f]{64}): (.+)$")

@@ -74,7 +74,8 @@ def test_stamp_is_read_back(tmp_path):
     path.write_text(case_params.stamp(GENERATED + "unit_interval_s 1 6.25e-10\n", "tt", "a" * 64))
     stamped = case_params.read_stamp(path)
     assert stamped["digest"] == "a" * 64
-    assert stamped["run"] == "signoff sim signoff/rx.toml model --corner tt (schematic)"
+    assert stamped["run"] == ("signoff sim signoff/rx.toml model --corner tt "
+                              "(schematic, with the CTLE extracted from its layout)")
     lines = path.read_text().splitlines()
     assert lines[1] == "# corner tt, 1.2 V, 27 C" and lines[4] == "unit_interval_s 1 6.25e-10"
     assert "--at temp=-40" in case_params.command("ss_m40")
