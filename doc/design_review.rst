@@ -31,7 +31,7 @@ The plan of the slice was reviewed against the specification before design work,
      - The fine code can end the search on a rail, and temperature drift then drops lock.
      - blocker
      - The fine range spans at least three band steps, a fifth band window keeps the nearer band, and check needs the fine code within 16 to 239 of the 8-bit code.
-     - Ring bench rows ``ring_overlap`` and ``ring_fine_range`` at both temperature ends, and the logic bench case ``fine_rail``. The model's lock-time sweep with the table moved across two band steps, and a 200 µs ramp of the table between its -40 °C and 105 °C points after lock in both directions, run on the tt, ss and ff models outside CI (``make sweeps``, ``doc/notes/model-sweeps.md``). On the ring before its plates were held inside the rails every run passed, and the hot-to-cold ramps ended at fine code 107 to 110. On the ring with its plates held inside the rails and the 7-bit DAC, four hot-to-cold ramps at tt and ss ended at fine code 116 to 120. The 8-bit DAC (DR-47) raised the range to 4.6 to 5.8 band steps, but with base and reference mirrors of the same finger the ring's temperature move grew from about 7% to 9 to 10%, and in the `make sweeps` run on its parameter files 8 of 438 runs miss: ramps at tt (both ways), ss and ff (hot to cold) end at fine code 29 to 30 or 230 to 236, outside 32 to 223, with lock held and no error (``doc/notes/model-sweeps.md``). ``DR-4`` stands in ``signoff/pending``. A ring whose frequency moves less over temperature (a mirror ratio that moves against it) or a band step taken while tracking are the next fixes to try.
+     - Ring bench rows ``ring_overlap`` and ``ring_fine_range`` at both temperature ends, and the logic bench case ``fine_rail``. The model's lock-time sweep with the table moved across two band steps, and a 200 µs ramp of the table between its -40 °C and 105 °C points after lock in both directions, run on the tt, ss and ff models outside CI (``make sweeps``, ``doc/notes/model-sweeps.md``). On the ring before its plates were held inside the rails every run passed, and the hot-to-cold ramps ended at fine code 107 to 110. On the ring with its plates held inside the rails and the 7-bit DAC, four hot-to-cold ramps at tt and ss ended at fine code 116 to 120. The 8-bit DAC (DR-47) raised the range to 4.6 to 5.8 band steps, but with base and reference mirrors of the same finger the ring's temperature move grew from about 7% to 9 to 10%, and in the `make sweeps` run on its parameter files 8 of 438 runs miss: ramps at tt (both ways), ss and ff (hot to cold) end at fine code 29 to 30 or 230 to 236, outside 32 to 223, with lock held and no error. The run on the files remade with the drawn CTLE gave the same 8 misses (``doc/notes/model-sweeps.md``). ``DR-4`` stands in ``signoff/pending``. A ring whose frequency moves less over temperature (a mirror ratio that moves against it) or a band step taken while tracking are the next fixes to try.
    * - DR-5
      - A ring table measured without the lane's clock loads is 1 to 4% off, beyond the proportional path's pull-in, so the phase slips through the counted bits.
      - blocker
@@ -70,8 +70,8 @@ The plan of the slice was reviewed against the specification before design work,
    * - DR-12
      - The boost and eye rows are met on the schematic CTLE, while the wiring of the drawn CTLE could take them below their limits.
      - major
-     - The ctle and lane benches take the CTLE's extracted netlist once it is drawn, and fail without it. Until then the rows stand pending.
-     - Not built yet: the CTLE layout and its extracted netlist in the ctle, model and lane benches. Its configuration of kind analog, ``signoff/ctle.toml``, runs the schematic with ``layout`` empty. Until then ``ctle_boost``, ``ctle_monotonic``, ``eye_height`` and ``eye_width`` are judged on the schematic, and DR-12 stands in ``signoff/pending``.
+     - The CTLE is drawn (``layout/ctle.py``, ``doc/notes/ctle_layout.md``) and has its layout key in ``signoff/ctle.toml`` and ``signoff/rx.toml``. The ctle bench, the model's parameter runs and the lane simulate its extraction, and each of them fails on a schematic CTLE: the slice benches and the post of the CTLE decks check that the ``ctle`` subcircuit they were handed calls no ``ctle_stage`` and carries parasitic capacitance, and print the netlist they simulated (``rxmeas/drawn.py``).
+     - ``signoff run signoff/ctle.toml`` (drc, lvs, pex and ``ctle_boost_extracted`` at ss), the rows ``ctle_boost``, ``ctle_monotonic``, ``eye_height`` and ``eye_width`` of ``signoff/rx.toml`` on the extraction in the whole CI run, and ``tests/test_drawn.py`` (a schematic CTLE fails both checks).
    * - DR-13
      - At ss, code 3, with the eight sampler loads, the stage 1 tail of the CTLE sits at a V_DS of 0.218 V against a V_DSsat of 0.261 V. It carries 0.85 mA instead of 1 mA, and the common-mode gain at 1 MHz doubles from 0.15 to 0.30.
      - major
@@ -241,7 +241,7 @@ The plan of the slice was reviewed against the specification before design work,
      - With the pulse grid long enough for the 28 dB channel (DR-37), the model bench at ss locks on the 28 dB channel from boost codes 3 and 7 (at codes 7 and 6) with no PRBS error, because the model's eye on it is open at codes 6 and 7 (131 mV at ss, 61 to 132 mV at every parameter file). At tt and −40 °C the same bench locks from boost 0 and 7, and on the parameter file of the ring's last trim but one its lock from boost 0 was followed by 1865 errors in 16057 bits: the ring ran 0.27% fast at track start, the loop slipped through track on the shut eye, both transition classes averaged towards one half, and the single adaptation decision at code 0 read 51% against 56% late, inside the 1/16 margin. Check then passed with a ring count of 1025. On the aliased 80 ns pulse both cases timed out.
      - blocker
      - Partly fixed, after two attempts. The adaptation counts invalid edges against non-transitions in every window. One in 256 or more marks a slip, and the decision of that window and of the next is refused and withdraws convergence in track. While the adaptation holds through check, blocks of 1024 non-transitions are judged the same way. On the model, windows that slipped by more than 1.5 UI read at least 1 in 80 and windows on an open eye read none, and on the parameter files of the ring before its 8-bit DAC the false locks on the 28 dB channel (lock followed by errors) fell from 40 to 0 in 840 runs over seven files and seeds 1 to 20. Project row ``edge_false_locks`` holds that figure on the model bench. A first candidate (1024 transitions a class in check, a call for more boost by over 1/4 refused) timed out the tt case at −40 °C but still locked falsely in 2 of 60 runs, so it was not adopted. A 42 dB channel was tried as the case beyond reach. Its pulse does not settle in the model's window at ff (0.53% ahead of the line delay in 160 ns, 0.61% in 320 ns, against 0.5%, ``model-bench.md``), and on the tt parameter file it locked from boost 0 at code 0 after a single adaptation decision on its shut eye, with 4239 to 8476 errors in 16,000 bits in 6 of 9 seeded runs, so it was not kept. The 28 dB channel stays the case beyond reach, and the model locks on it with no error where its eye opens at ss.
-     - Model bench rows ``no_false_lock`` and ``timeout_raised`` at tt, ss and ff, missed at ss, both standing in ``signoff/pending``, ``edge_false_locks`` at tt, ss and ff, the ``reach`` group of ``make sweeps``, and the slip cases of ``tb/unit/adapt_tb.sv``.
+     - Model bench rows ``no_false_lock`` and ``timeout_raised`` at tt, ss and ff, missed at ss and, since the drawn CTLE's 96 µm input pairs (DR-51), at tt as well, both standing in ``signoff/pending``, ``edge_false_locks`` at tt, ss and ff, the ``reach`` group of ``make sweeps``, and the slip cases of ``tb/unit/adapt_tb.sv``.
    * - DR-47
      - On the ring with its band plates held inside the rails, the lane at tt trains to band 10. Its quiet run at fine 55 read +1290.3 ppm, and the lane at fine 54, the code that the corrected table gives, read −1130.6 ppm. One fine code there moves the whole lane's ring by 0.24%, so no code of the band lies within the ±1100 ppm of the ``ring_error`` row. The ring bench's mean fine LSB is 0.16 to 0.17%, and the step at this code is half as large again.
      - major
@@ -257,3 +257,48 @@ The plan of the slice was reviewed against the specification before design work,
      - major
      - The adaptation counts the transitions of each window. Random data, PRBS7 and scrambled traffic change value at half of their bit boundaries, so a window with fewer transitions than half its non-transitions (under one boundary in three) asks for more boost. Every 14 dB window at codes 0 to 2 and every 28 dB window at codes 5 to 7 read 0.497 to 0.508. On six parameter files, 42 dB runs from codes 0, 3 and 7 at 0 and ±300 ppm with seeds 1 to 5 went from 51 false locks in 270 to none, each now reaching code 7 and timing out, and the 14 and 28 dB runs ended at the same codes and lock times as before (``doc/notes/logic.md``).
      - ``tb/unit/adapt_tb.sv`` case "sparse shut eye from code 0", which ends converged at code 0 on the RTL without the rule. The 42 dB runs are not in CI, because the 42 dB channel is not in the model bench (DR-46).
+   * - DR-50
+     - Magic extracts one device a finger, and the lane ran its CTLE 18 times slower in a 40 ns transient (168 s against 9 s). Merging the fingers of a device into one instance with ``ng`` fingers lost a third of the input pair's gate capacitance (51.2 fF against 75.1 fF for 16 fingers at tt), because the kit's model divides the gate fringe capacitance by ``ng`` on an extracted device (``pre_layout=0``). On the merged netlist the CTLE's input capacitance at ss read 99 fF in place of 143 fF and its boost 14.70 dB in place of 14.41 dB.
+     - major
+     - ``layout/merge_fingers.py`` merges the transistors that share their nets, width, length and fingers into one device with the multiplicity ``m`` and the mean of their junction areas, and ``signoff/rx.toml`` takes that netlist as the CTLE's extraction. The CTLE offset is judged in ``signoff/ctle.toml`` on the extraction's own fingers, because the kit draws the width and length mismatch once an instance.
+     - ``tests/test_merge_fingers.py``, whose gate-capacitance case (16 fingers, flat against merged, within 0.2%) fails on the merge into ``ng``, and the ctle bench at ss, which gave the same figures to six digits on the flat and the merged netlist.
+   * - DR-51
+     - The drawn CTLE with 64 µm input pairs and 4 µm loads had an input-referred offset of up to 21.5 mV at code 7 over 30 mismatch samples at tt (the schematic gave 9.2 mV), against the 10 mV project row. With one group of devices mismatched at a time, the pairs gave a sigma of 2.9 mV, the tails 1.9 mV and the loads 2.0 mV at code 7, where both stages have a gain below one and the second stage's offset is referred to the input enlarged.
+     - major
+     - Input pairs of 96 µm (24 fingers) and loads of 8 µm by 8.86 µm, which quarters the loads' mismatch and raises the DC gain by 0.56 dB. The input capacitance at code 3 rose from 146 to 216 fF (ss, extracted).
+     - Project row ``ctle_offset`` in ``signoff/ctle.toml`` (``benches/ctle_offset.sp``, 30 fixed seeds at tt on the extraction's own fingers, at most 10 mV at codes 0, 3 and 7), with its known-answer tests in ``tests/test_ctle_offset.py``. The drawn CTLE gives 9.78 mV, met with little margin.
+   * - DR-52
+     - With the differential buses of the drawn CTLE 0.4 µm apart and every jumper running to the farthest bus, midp and midn were coupled by 15.5 fF and inp and inn by 6.5 fF.
+     - minor
+     - The buses stand 1.2 µm apart and each jumper stops at its own bus (8.0 and 3.3 fF at that time).
+     - ``make layout`` and the ctle bench on the extraction.
+   * - DR-53
+     - The inn bus lay next to the source buses and its gate jumpers ran 1.9 µm longer beside the source jumpers than those of inp, so inn carried 28% more wiring capacitance than inp.
+     - minor
+     - The source buses moved 0.8 µm away from the input buses, and the gate jumpers of both inputs start at the lower bus. The inputs now differ by 5.5% and every p/n pair by at most 5.5%.
+     - ``layout/symmetry.py`` on the extraction, run by ``tests/test_ctle_layout.py`` (every p/n pair within 10% of its mean), with known-answer tests of the count in both orders.
+   * - DR-54
+     - The output buses carry the load current to drains spread along the pair's row, and midp and outp were taken at the far end of theirs while midn and outn were taken beside their loads. With the vdd strap fed at one end, the drawn wiring gave midp − midn of about −0.9 mV and outp − outn of about −1.4 mV, about 2.6 mV at the input at code 7, which a capacitance-only extraction can't show.
+     - major
+     - Each output is taken by a riser that carries no current, on its own load's terminal pad, mirrored for p and n, and each stage's vdd strap is fed at its axis from a TopMetal1 bar, so no current of one stage passes between the loads of another. The hand estimate left is under 0.03 mV.
+     - The hand estimate from the drawn geometry in ``doc/notes/ctle_layout.md``, and ``make layout`` with drc and lvs in ``signoff run signoff/ctle.toml``. No simulation covers IR drop.
+   * - DR-55
+     - Each bypass switch reached the string through one or two Via2 cuts, about 13 to 25 Ω in series with on-resistances of 28, 56 and 112 Ω, so the weight of bit 0 fell by about a fifth.
+     - minor
+     - Jumpers and taps 0.8 µm wide, with at least 4 cuts at the string and 10 at the switch.
+     - drc and lvs of ``signoff/ctle.toml`` and the ctle bench's smallest step on the extraction. No test counts the cuts.
+   * - DR-56
+     - The input pair row of the drawn CTLE began and ended on an inp unit with nothing beside it, a systematic difference between the halves that the mismatch model does not hold.
+     - minor
+     - A dummy unit with every terminal on vss at each end of both rows. The pairs and the tails are common-centroid rows (D A B B A A B B A A B B A D, and eight tail rows alternating AB and BA with the diode in the middle), and the strings and MIM halves are mirrored about each stage's axis.
+     - lvs of ``signoff/ctle.toml``, which drops the dummies, and ``ctle_offset``. The centroids were computed from the script's placement, by reading.
+   * - DR-57
+     - A capacitance-only extraction shows no IR drop, and the tail margin of 91 mV at ss could be eaten by the drop in the tail, source and supply wiring.
+     - minor
+     - Wide straps, trunks and cut arrays. By hand from the drawn widths and the kit's sheet and cut resistances, the worst tail loses 10.6 mV at ff and 9.0 mV at ss, against 91.3 mV of margin at ss.
+     - The hand estimate in ``doc/notes/ctle_layout.md``. It is not simulated.
+   * - DR-58
+     - The layout fault's build first ran ``make layout``, whose extraction step refused the mismatched layout, so the faults check counted a build failure and no catch.
+     - minor
+     - The fault is built with ``make gds``, which only draws, and lvs judges the patched GDS.
+     - ``ctle_layout_open_segment`` in the faults check of ``signoff/ctle.toml``, caught by ``lvs:ctle``.

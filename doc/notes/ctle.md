@@ -8,7 +8,7 @@ The termination arm is a 1.27 µm long, 8 µm wide rppd. The kit's rppd model ad
 
 `bias` takes the 50 µA reference into an NMOS diode. Two NMOS copies sink 50 µA each from the PMOS diodes of the ring and the phase detector. A third copy feeds a PMOS diode, whose two copies source 50 µA each into the tail diodes of the CTLE stages. Every mirror device is long (4 µm NMOS, 2 µm PMOS) and runs at low overdrive, so no cascode is needed within the output compliance of the loads. The CTLE tail diodes sit at 0.37 to 0.40 V over the three corners.
 
-`ctle` is two equal NMOS stages. Each stage has a 297 Ω rppd load per side, split tails of about 1 mA per side mirrored 20:1 from its own 50 µA reference, and a degeneration network between the two sources. The network is 1.8 pF of MIM capacitance in parallel with a string of 56 Ω rppd units (one fixed unit and binary segments of one, two and four units). The capacitance is split into two 0.9 pF halves connected in opposite directions, so each source carries one bottom plate and the two sources will see the same plate capacitance to the substrate once the cell is drawn. Each segment is bypassed by an NMOS switch, and a set boost bit opens its switch through an inverter inside the cell. The boost code drives both stages. Each switch is sized at about half the resistance of its own segment, so the bypassed segments leave the same fraction of their resistance in the string and the codes stay evenly spaced in resistance. A higher code raises the degeneration, which lowers the DC gain and leaves the gain near 1 GHz almost unchanged.
+`ctle` is two equal NMOS stages. Each stage has a 96 µm input pair, a 297 Ω rppd load per side (8 µm wide), split tails of about 1 mA per side mirrored 20:1 from its own 50 µA reference, and a degeneration network between the two sources. The network is 1.8 pF of MIM capacitance in parallel with a string of 56 Ω rppd units (one fixed unit and binary segments of one, two and four units). The capacitance is split into two 0.9 pF halves connected in opposite directions, so each source carries one bottom plate and the two sources will see the same plate capacitance to the substrate once the cell is drawn. Each segment is bypassed by an NMOS switch, and a set boost bit opens its switch through an inverter inside the cell. The boost code drives both stages. Each switch is sized at about half the resistance of its own segment, so the bypassed segments leave the same fraction of their resistance in the string and the codes stay evenly spaced in resistance. A higher code raises the degeneration, which lowers the DC gain and leaves the gain near 1 GHz almost unchanged.
 
 ### Tail headroom
 
@@ -83,6 +83,8 @@ A measure that fails leaves a sentinel value, and the testbench then withholds t
 
 ## Results
 
+The tables of this section and of Temperature ends and Crossed corners were taken on the schematic before the CTLE was drawn, with 64 µm input pairs and 4 µm loads. The drawn CTLE is described under Drawn CTLE below, and `doc/notes/ctle_layout.md` describes its layout.
+
 Schematic with estimated wire loads, from `signoff sim signoff/rx.toml ctle --corner C` at each corner, with the split zero capacitor. Compression is the 1 dB input level in mVpp. Against the single 34.6 µm capacitor, the split moved the boost of every code by at most 0.002 dB and the smallest step by at most 0.001 dB, and it moved the DC gain, the tail margin and the compression by less than the last digit of the table. The halves are 24.45 µm squares, a little under half the area each, because their extra perimeter adds fringe capacitance.
 
 The solver options of `benches/solver.toml` do not move these figures. The earlier sizing read 13.10 dB of top-code boost and a 0.80 dB smallest step at ss with them, as it did with the simulator's defaults.
@@ -138,6 +140,30 @@ The rows `ctle_boost_cold` and `ctle_monotonic_cold` hold the boost and the smal
 | ff | 105 | 13.17 | 0.86 | 241 | 879 | 0.06 |
 
 At every corner the boost and the smallest step are lowest at 105 °C. At ss the lowest boost is 14.50 dB at 105 °C, which leaves 3.50 dB above the 11 dB row. The lowest over every corner and both temperatures is 13.17 dB at ff and 105 °C, 2.17 dB above it. The crossed corner ss_fast_passives below stays the lowest boost that the testbench has read, 12.62 dB, 1.62 dB above the row.
+
+### Drawn CTLE
+
+The CTLE is drawn (`layout/ctle.py`), and every row of the ctle bench is now judged on its extraction. `signoff/ctle.toml` simulates Magic's extraction with one device a finger, and `signoff/rx.toml` simulates the same extraction with its parallel transistors merged (`layout/merge_fingers.py`), which gives the same figures to six digits and runs three times faster. The ctle bench, the model bench and the lane bench each check that the CTLE they were handed is the extraction and print the netlist they simulated, so a run on the schematic CTLE fails.
+
+Drawing the CTLE first raised its input-referred offset beyond the 10 mV of the `ctle_offset` row (21.5 mV at code 7 over 30 mismatch samples at tt, against 9.2 mV on the schematic). With one group of devices mismatched at a time, the pairs gave a sigma of 2.9 mV at code 7, the tails 1.9 mV and the loads 2.0 mV. At the top codes both stages have a gain below one, so the second stage's offset reaches the input enlarged. The input pairs are now 96 µm wide and the loads 8 µm by 8.86 µm, which quarters the loads' mismatch and adds 0.56 dB of DC gain. `signoff sim signoff/ctle.toml ctle_offset --corner tt` gives 9.78 mV, with sigmas of 2.01, 2.55 and 3.42 mV at codes 0, 3 and 7. The bench refers the output at the operating point to the pins through the gain at 1 MHz, because the pins are AC-coupled. The row is judged on the extraction's own fingers, because the kit draws each instance's width and length mismatch once, so a merged device would carry one length error for all its fingers.
+
+The extraction against the schematic of the same sizes, at ss and both of its temperature ends, from `signoff sim signoff/rx.toml ctle --corner ss --at temp=T`, with `--schematic` for the schematic:
+
+| Figure | Extracted, 105 °C | Schematic, 105 °C | Extracted, −40 °C | Schematic, −40 °C |
+|---|---|---|---|---|
+| Boost at codes 0 to 7 (dB) | 6.89, 8.26, 9.52, 10.67, 11.72, 12.70, 13.61, 14.45 | 7.31, 8.69, 9.94, 11.10, 12.15, 13.13, 14.04, 14.89 | 6.64, 8.35, 9.89, 11.27, 12.52, 13.66, 14.71, 15.67 | 7.07, 8.78, 10.31, 11.70, 12.95, 14.09, 15.14, 16.11 |
+| Smallest step (dB) | 0.844 | 0.851 | 0.962 | 0.970 |
+| DC gain at codes 0, 3 and 7 (dB) | 5.52, 2.09, −1.39 | 5.52, 2.09, −1.39 | 7.70, 3.50, −0.52 | 7.70, 3.50, −0.52 |
+| 1 dB compression, code 3 (mVpp) | 839 | 839 | 666 | 666 |
+| Least tail margin (mV) | 91.3 | 91.3 | 110.8 | 110.8 |
+| Gain peak, top code (GHz) | 0.91 | 1.05 | 0.91 | 1.05 |
+| Input capacitance at 800 MHz, code 3 (fF) | 216 | 173 | 230 | 188 |
+
+The extraction adds capacitance and no resistance. Its 1219 fF of wiring loads the sources, the interstage nets and the outputs (160 to 165 fF on each source, 57 to 58 fF on each interstage net against the 10 fF estimate of the schematic, and 35 fF on each output), so the peak moves from 1.05 to 0.91 GHz and the boost at 800 MHz falls by 0.42 to 0.44 dB at every code. The DC gain, the compression and the tail margin do not move, because the operating point does not depend on capacitance. The lowest boost at ss is 14.45 dB at 105 °C, 3.45 dB above the 11 dB row, and the smallest step is 0.84 dB against 0.1 dB. The extraction adds 43 fF of input capacitance at code 3, and the wider pair had already raised the schematic's from 117 to 173 fF.
+
+A capacitance-only extraction shows no IR drop. By hand from the drawn widths and the kit's sheet and cut resistances (`doc/notes/ctle_layout.md`), the worst tail loses 9.0 mV of headroom at ss and 10.6 mV at ff, which leaves about 82 mV of the 91.3 mV margin at ss against the 50 mV row. The outputs are taken where no current flows and each stage's supply is fed at its axis, so the drawn wiring adds under 0.03 mV of systematic offset.
+
+The crossed corners below were not run on the drawn CTLE.
 
 ### Crossed corners
 

@@ -48,40 +48,40 @@ The figures below come from the parameter files of the ring with the 8-bit fine 
 
 ## Results
 
-Model with the real logic, on the seven parameter files above, made by `make case-params` on the ring with the 8-bit fine DAC and the 160 ns pulse grid. Every figure is a model estimate with the noise and jitter of the parameter files: 1 ps rms ring period jitter (stated, not measured), ideal transmitter edges and the sampler noise of the model bench's `.noise` run (`doc/model.md`). All groups come from one `make sweeps` run in Verilator, 438 runs in 57 s wall time with four jobs. It ended with 8 misses.
+Model with the real logic, on the seven parameter files above, made by `make case-params` on the ring with the 8-bit fine DAC, the 160 ns pulse grid and the drawn CTLE's extraction (96 µm input pairs). Every figure is a model estimate with the noise and jitter of the parameter files: 1 ps rms ring period jitter (stated, not measured), ideal transmitter edges and the sampler noise of the model bench's `.noise` run (`doc/model.md`). All groups come from one `make sweeps` run in Verilator, 438 runs in 42 s wall time with four jobs. It ended with 8 misses.
 
 | Group | Corner | Runs | Misses | Lock (µs) | Fine code at the end | Errors in bits |
 |---|---|---|---|---|---|---|
-| held | tt | 2 | 0 | 33.02 | 114 to 115 | 0 in 3,200,098 |
-| held | ss | 2 | 0 | 33.87 to 33.91 | 133 to 134 | 0 in 3,200,098 |
-| held | ff | 2 | 0 | 32.15 | 134 | 0 in 3,200,098 |
-| ramp | tt | 4 | 4 | 33.02 to 33.05 | 29 to 230 | 0 in 1,600,196 |
-| ramp | ss | 4 | 2 | 33.87 to 33.91 | 39 to 236 | 0 in 1,600,196 |
-| ramp | ff | 4 | 2 | 32.15 to 32.17 | 49 to 232 | 0 in 1,600,196 |
-| phase | tt | 32 | 0 | 33.02 to 33.08 | 114 to 116 | 0 in 257,984 |
-| phase | ss | 32 | 0 | 33.85 to 33.91 | 132 to 134 | 0 in 258,000 |
-| phase | ff | 32 | 0 | 32.10 to 32.16 | 133 to 134 | 0 in 257,808 |
-| shift | tt | 66 | 0 | 32.99 to 33.12 | 110 to 147 | 0 in 531,266 |
-| shift | ss | 66 | 0 | 33.85 to 33.97 | 104 to 158 | 0 in 531,282 |
-| shift | ff | 66 | 0 | 32.09 to 32.23 | 113 to 145 | 0 in 531,234 |
-| reach | tt | 54 | 0 | 76.70 to 80.23 | 112 | 0 in 32,082 |
-| reach | ss | 36 | 0 | 32.15 to 37.41 | 129 to 134 | 0 in 481,550 |
+| held | tt | 2 | 0 | 33.92 | 115 | 0 in 3,200,098 |
+| held | ss | 2 | 0 | 33.87 to 33.88 | 133 to 134 | 0 in 3,200,098 |
+| held | ff | 2 | 0 | 32.99 | 134 | 0 in 3,200,098 |
+| ramp | tt | 4 | 4 | 33.92 to 33.95 | 29 to 230 | 0 in 1,600,196 |
+| ramp | ss | 4 | 2 | 33.87 to 33.88 | 39 to 236 | 0 in 1,600,196 |
+| ramp | ff | 4 | 2 | 32.99 to 33.02 | 50 to 231 | 0 in 1,600,196 |
+| phase | tt | 32 | 0 | 33.05 to 33.97 | 114 to 116 | 0 in 257,984 |
+| phase | ss | 32 | 0 | 33.85 to 33.91 | 133 to 134 | 0 in 258,016 |
+| phase | ff | 32 | 0 | 32.99 to 33.05 | 133 to 135 | 0 in 257,792 |
+| shift | tt | 66 | 0 | 33.06 to 34.02 | 110 to 147 | 0 in 531,186 |
+| shift | ss | 66 | 0 | 33.85 to 33.97 | 104 to 158 | 0 in 531,298 |
+| shift | ff | 66 | 0 | 32.98 to 33.12 | 114 to 144 | 0 in 531,266 |
+| reach | tt | 54 | 0 | 32.12 to 37.53 | 111 to 116 | 0 in 465,365 |
+| reach | ss | 36 | 0 | 32.15 to 37.13 | 130 to 134 | 0 in 577,892 |
 | reach | ff | 36 | 0 | none | none | none |
 
 Every ramp run locked, held lock through the ramp with no lock drop and no PRBS error in about 400,000 bits, and stayed in the band it locked in.
 
 | Corner | ppm | From, to | Band, fine at lock | End scale | Fine at the end | Result |
 |---|---|---|---|---|---|---|
-| tt | ±300 | tt_m40, tt_105 | 11, 111 to 112 | 1.099 | 29 to 30 | miss, outside 32 to 223 |
+| tt | ±300 | tt_m40, tt_105 | 11, 112 | 1.099 | 29 to 30 | miss, outside 32 to 223 |
 | tt | ±300 | tt_105, tt_m40 | 8, 136 | 0.907 | 230 | miss, outside 32 to 223 |
 | ss | ±300 | ss_m40, ss | 14, 129 to 131 | 1.106 | 39 to 40 | pass |
-| ss | ±300 | ss, ss_m40 | 12, 133 to 134 | 0.900 | 235 to 236 | miss, outside 32 to 223 |
-| ff | ±300 | ff, ff_105 | 6, 133 to 134 | 1.096 | 49 to 50 | pass |
-| ff | ±300 | ff_105, ff | 3, 139 | 0.909 | 231 to 232 | miss, outside 32 to 223 |
+| ss | ±300 | ss, ss_m40 | 12, 133 to 134 | 0.900 | 236 | miss, outside 32 to 223 |
+| ff | ±300 | ff, ff_105 | 6, 134 | 1.095 | 50 | pass |
+| ff | ±300 | ff_105, ff | 3, 139 | 0.909 | 231 | miss, outside 32 to 223 |
 
 The 8-bit DAC keeps the step under 0.16% and spans 4.6 to 5.8 band steps, but the ring's temperature move grew from about 7% to 9 to 10%, because the base and the reference are now made of the same finger and no longer part of the move cancels in their ratio. A code locked within a few codes of mid-scale then reaches 29 to 30 or 230 to 236 at the other temperature end, past the window of 32 to 223, though lock holds. These eight misses stand as `DR-4` in `signoff/pending`.
 
-In the reach group, 94 of the 126 runs on the 28 dB channel time out and 32 lock with no error: two on tt_m40, 18 on ss_m40 and 12 on ss. No run locks with an error.
+In the reach group, 61 of the 126 runs on the 28 dB channel time out and 65 lock with no error: 12 on tt, 17 on tt_m40, 18 on ss and 18 on ss_m40. No run locks with an error. With the drawn CTLE's wider input pair the 28 dB eye opens at boost codes 6 and 7 at tt as well, where the earlier files locked only on tt_m40.
 
 ## Failures
 
