@@ -77,3 +77,15 @@ def figures(output):
             except ValueError:
                 pass
     return values
+
+
+def run_bench_on_ctle(bench, folder, ctle_text, context=("bias", "rx_pad", "rx_term", "sampler")):
+    """Run a CTLE bench deck at tt on the given CTLE netlist and the tree's context cells."""
+    cells = folder / "cells"
+    run = folder / "run"
+    cells.mkdir(parents=True)
+    run.mkdir()
+    for cell in context:
+        shutil.copy(ROOT / "cells" / f"{cell}.spice", cells)
+    (cells / "ctle.spice").write_text(ctle_text)
+    return run_bench(bench, run, cells / "ctle.spice")

@@ -2,7 +2,6 @@
 
 import pathlib
 import re
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -43,14 +42,7 @@ def lengthen_tails(text):
 
 def run_bench(folder, ctle_text):
     """Run benches/ctle.sp at tt with the given CTLE netlist, return ngspice's output."""
-    cells = folder / "cells"
-    run = folder / "run"
-    cells.mkdir(parents=True)
-    run.mkdir()
-    for cell in CONTEXT_CELLS:
-        shutil.copy(ROOT / "cells" / f"{cell}.spice", cells)
-    (cells / "ctle.spice").write_text(ctle_text)
-    return plain_ngspice.run_bench(BENCH, run, cells / "ctle.spice")
+    return plain_ngspice.run_bench_on_ctle(BENCH, folder, ctle_text, CONTEXT_CELLS)
 
 
 @pytest.fixture(scope="module")

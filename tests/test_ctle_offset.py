@@ -1,7 +1,6 @@
 """CTLE offset bench on stand-ins with known offsets"""
 
 import pathlib
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -10,7 +9,6 @@ import plain_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "ctle_offset.sp"
-CONTEXT_CELLS = ("bias", "rx_pad", "rx_term", "sampler")
 
 
 def stand_in(gain, offsets_mv, out_dc=0.8):
@@ -44,22 +42,11 @@ CASES = {
 }
 
 
-def run_case(folder, text):
-    cells = folder / "cells"
-    run = folder / "run"
-    cells.mkdir(parents=True)
-    run.mkdir()
-    for cell in CONTEXT_CELLS:
-        shutil.copy(ROOT / "cells" / f"{cell}.spice", cells)
-    (cells / "ctle.spice").write_text(text)
-    return plain_ngspice.run_bench(BENCH, run, cells / "ctle.spice")
-
-
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ctle_offset")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(run_case, folder / name, text) for name, text in CASES.items()}
+        jobs = {name: pool.submit(plain_ngspice.run_bench_on_ctle, BENCH, folder / name, text) for name, text in CASES.items()}
         return {name: plain_ngspice.figures(job.result()[1]) for name, job in jobs.items()}
 
 
