@@ -13,37 +13,39 @@ The edge samplers do every timing job of the slice. Each Alexander vote of the p
 
 ## Status
 
-The analog lane is complete as transistor netlists, and the logic trains it on a real-number model whose parameters come from block simulations at the same corner. At tt, ss and ff the transistor lane starts from the band, fine and boost codes that the logic found on that corner's model, steps the fine code three codes away once the proportional path is enabled, and carries PRBS7 through the channel with no error. The OpenROAD flow of the logic, the drawn CTLE, the second circuit fault and the layout fault, the datasheet and two stretch rows are not built yet. Two rows of the model are not met. The model's eye on the 28 dB channel, the case beyond reach, opens at boost codes 5 to 7 at ss, so the model locks on it there with no error (`no_false_lock` and `timeout_raised`, DR-46). No lock on it is followed by an error at any corner (`edge_false_locks`), because the adaptation refuses decisions made while the loop slips or while the data carry too few transitions. The long temperature ramps of `make sweeps` end outside the fine window at tt, ss and ff, with lock held and no error, because the ring moves by 9 to 10% between −40 and 105 °C (DR-4). Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
+The analog lane is complete as transistor netlists, and the logic trains it on a real-number model whose parameters come from block simulations at the same corner. At tt, ss and ff the transistor lane starts from the band, fine and boost codes that the logic found on that corner's model, steps the fine code three codes away once the proportional path is enabled, and carries PRBS7 through the channel with no error. The CTLE is drawn with the kit's PCells, is DRC and LVS clean, and every bench simulates its extraction. The OpenROAD flow of the logic, the second circuit fault, the datasheet and two stretch rows are not built yet. Two rows of the model are not met. The model's eye on the 28 dB channel, the case beyond reach, opens at boost codes 6 and 7 at tt and ss with the drawn CTLE, so the model locks on it there with no error (`no_false_lock` and `timeout_raised`, DR-46). No lock on it is followed by an error at any corner (`edge_false_locks`), because the adaptation refuses decisions made while the loop slips or while the data carry too few transitions. The long temperature ramps of `make sweeps` end outside the fine window at tt, ss and ff, with lock held and no error, because the ring moves by 9 to 10% between −40 and 105 °C (DR-4). Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-A figure from the schematic comes from transistor netlists with estimated wire loads and no extraction. A model figure is an estimate of the real-number model with the noise and jitter of its parameter file (`doc/model.md`). A lane figure comes from one transient of the whole lane, so a zero error count states the bits compared and proves no error rate.
+A figure from the schematic comes from transistor netlists with estimated wire loads and no extraction. Every CTLE figure and every lane and model figure comes through the CTLE's extraction (capacitance only, from `layout/ctle.py`) with the other blocks as schematics, and the table says so. A model figure is an estimate of the real-number model with the noise and jitter of its parameter file (`doc/model.md`). A lane figure comes from one transient of the whole lane, so a zero error count states the bits compared and proves no error rate.
 
-Every figure below comes from the whole CI run of `make check` (`signoff run signoff/rx.toml`) on a clean clone of this tree (exit 0, SIGNOFF OPEN), in which the rows marked as missed fail and stand in `signoff/pending`. The ring and demux figures give the worse of the two temperature ends, or the worst point, at each corner, and the CTLE rows at the other temperature end are given below the table.
+Every figure below comes from the whole CI run of `make check` (`signoff run signoff/rx.toml` and `signoff run signoff/ctle.toml`) on a clean clone of this tree (exit 0, rx SIGNOFF OPEN, ctle SIGNOFF PASS), in which the rows marked as missed fail and stand in `signoff/pending`. The ring and demux figures give the worse of the two temperature ends, or the worst point, at each corner, and the CTLE rows at the other temperature end are given below the table.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors, counted bits | 0 errors, at least 127 bits | 0 in 144 bits | 0 in 144 bits | 0 in 144 bits | schematic, lane bench |
-| Codes found by the logic on the corrected model (band, fine, boost) | | 10, 115, 1 | 12, 133, 0 | 6, 134, 2 | model, lane bench's training at 0 ppm |
-| Fine code after pd_en (three-code step) | | 112 | 130 | 131 | schematic, lane bench |
-| Recovered phase drift over the counted bits | within ±0.1 UI (project row) | +0.017 UI | +0.047 UI | +0.021 UI | schematic, lane bench |
-| Free-running ring error at the lane's codes | within ±1100 ppm (project row) | −18.5 ppm | −207.9 ppm | −27.3 ppm | schematic, lane bench |
-| Edge words against the slicer | 0 mismatches | 0 of 69 | 0 of 71 | 0 of 70 | schematic, lane bench |
-| Eye height at the slicer inputs | at least 70 mV at ss, on the extracted CTLE | 562 mV | 592 mV | 514 mV | schematic, lane bench |
-| Eye width at the slicer inputs | at least 0.5 UI at ss, on the extracted CTLE | 0.875 UI | 0.844 UI | 0.891 UI | schematic, lane bench |
-| Model eye height against the lane's | within 20% | 4.3% | 4.7% | 6.0% | model and schematic, lane bench |
-| Data margin at the data samplers' own instants | | 278 mV | 281 mV | 249 mV | schematic, lane bench |
-| Lane energy | at most 20 pJ/bit at tt | 4.89 pJ/bit | 4.34 pJ/bit | 5.61 pJ/bit | schematic, lane bench |
-| Mean differential pin voltage | within ±10 mV | 2.7 mV | 2.9 mV | 2.6 mV | schematic, lane bench |
-| Lock time, every boost start code at ±300 ppm | at most 50 µs | 36.6 µs | 37.5 µs | 35.7 µs | model, model bench |
-| Locks and time-out on the 28 dB channel at 0 ppm | 0 locks, time-out raised | 0, raised | 2, not raised, missed | 0, raised | model, model bench (boost start 0, 3 and 7) |
-| Locks followed by errors on the 28 dB channel at ±300 ppm | 0 (project row) | 0 of 0 locks | 0 of 4 locks | 0 of 0 locks | model, model bench (boost start 0, 3 and 7) |
-| Errors over the 18 dB channel (stretch) | 0 | 0 in 16041 bits | 0 in 16041 bits | 0 in 16057 bits | model estimate, model bench |
+| PRBS7 errors, counted bits | 0 errors, at least 127 bits | 0 in 144 bits | 0 in 144 bits | 0 in 144 bits | schematic with the extracted CTLE, lane bench |
+| Codes found by the logic on the corrected model (band, fine, boost) | | 10, 115, 0 | 12, 133, 0 | 6, 134, 1 | model, lane bench's training at 0 ppm |
+| Fine code after pd_en (three-code step) | | 112 | 130 | 137 | schematic with the extracted CTLE, lane bench |
+| Recovered phase drift over the counted bits | within ±0.1 UI (project row) | +0.021 UI | +0.025 UI | +0.015 UI | schematic with the extracted CTLE, lane bench |
+| Free-running ring error at the lane's codes | within ±1100 ppm (project row) | −5.2 ppm | −216.5 ppm | +359.4 ppm | schematic with the extracted CTLE, lane bench |
+| Edge words against the slicer | 0 mismatches | 0 of 71 | 0 of 71 | 0 of 70 | schematic with the extracted CTLE, lane bench |
+| Eye height at the slicer inputs | at least 70 mV at ss, on the extracted CTLE | 559 mV | 661 mV | 540 mV | schematic with the extracted CTLE, lane bench |
+| Eye width at the slicer inputs | at least 0.5 UI at ss, on the extracted CTLE | 0.813 UI | 0.875 UI | 0.844 UI | schematic with the extracted CTLE, lane bench |
+| Model eye height against the lane's | within 20% | 5.6% | 4.8% | 2.8% | model and schematic with the extracted CTLE, lane bench |
+| Data margin at the data samplers' own instants | | 263 mV | 296 mV | 218 mV | schematic with the extracted CTLE, lane bench |
+| Lane energy | at most 20 pJ/bit at tt | 4.95 pJ/bit | 4.39 pJ/bit | 5.68 pJ/bit | schematic with the extracted CTLE, lane bench |
+| Mean differential pin voltage | within ±10 mV | 2.7 mV | 2.9 mV | 2.6 mV | schematic with the extracted CTLE, lane bench |
+| Lock time, every boost start code at ±300 ppm | at most 50 µs | 37.5 µs | 37.5 µs | 36.5 µs | model from the extracted CTLE, model bench |
+| Locks and time-out on the 28 dB channel at 0 ppm | 0 locks, time-out raised | 2, not raised, missed | 3, not raised, missed | 0, raised | model from the extracted CTLE, model bench (boost start 0, 3 and 7) |
+| Locks followed by errors on the 28 dB channel at ±300 ppm | 0 (project row) | 0 of 4 locks | 0 of 6 locks | 0 of 0 locks | model from the extracted CTLE, model bench (boost start 0, 3 and 7) |
+| Errors over the 18 dB channel (stretch) | 0 | 0 in 16041 bits | 0 in 16041 bits | 0 in 16057 bits | model estimate from the extracted CTLE, model bench |
 | Vote step of the proportional path | | 1.63 MHz | 1.52 MHz | 1.57 MHz | schematic (pd and clock part), model bench |
-| CTLE boost, top code | at least 11 dB at ss, on the extracted CTLE | 14.52 dB | 14.50 dB | 14.17 dB | schematic, ctle bench |
-| Smallest boost step between codes | at least 0.1 dB at ss | 0.93 dB | 0.85 dB | 0.97 dB | schematic, ctle bench |
-| Least CTLE tail margin above V_DSsat | at least 50 mV (project row) | 162 mV | 69 mV | 240 mV | schematic, ctle bench |
-| CTLE 1 dB compression at code 3 | | 793 mVpp | 826 mVpp | 765 mVpp | schematic, ctle bench |
+| CTLE boost, top code | at least 11 dB at ss, on the extracted CTLE | 14.58 dB | 14.45 dB | 14.44 dB | extracted CTLE, ctle bench (ss also in `signoff/ctle.toml`) |
+| Smallest boost step between codes | at least 0.1 dB at ss | 0.92 dB | 0.84 dB | 0.97 dB | extracted CTLE, ctle bench |
+| Least CTLE tail margin above V_DSsat | at least 50 mV (project row) | 190 mV | 91 mV | 267 mV | extracted CTLE, ctle bench (no IR drop, `doc/notes/ctle_layout.md`) |
+| CTLE 1 dB compression at code 3 | | 822 mVpp | 839 mVpp | 786 mVpp | extracted CTLE, ctle bench |
+| CTLE input-referred offset, worst of 30 mismatch samples at codes 0, 3 and 7 | at most 10 mV (project row) | 9.78 mV | | | extracted CTLE (one device a finger), ctle_offset bench in `signoff/ctle.toml`, 30 fixed seeds at tt |
+| CTLE DRC, LVS and extraction | 0 errors, match | 0 errors, match, 1219 fF of wiring | | | `signoff run signoff/ctle.toml` |
 | Sampler offset, worst of 30 mismatch samples | at most 20 mV | 12.7 mV | | | schematic, sampler bench, 30 fixed seeds at tt |
 | Sampler decision time for 20 mV, both temperature ends | at most 0.6 ns (project row) | 0.394 ns | 0.543 ns | 0.333 ns | schematic, sampler bench at −40 and 105 °C |
 | Lowest ring frequency, both temperature ends | at most 340 MHz | 262.5 MHz | 209.9 MHz | 322.4 MHz | schematic, ring bench at −40 and 105 °C (samplers' clock devices as loads) |
@@ -57,15 +59,23 @@ Every figure below comes from the whole CI run of `make check` (`signoff run sig
 | Logic bench failed checks, cases | 0 failures, at least 4 cases | 0 in 31 cases | | | model with the RTL, logic bench (parameters of tt; 30 cases in Verilator, one in Icarus) |
 | Output bits unknown from the first clock edge in reset | 0 | 0 | | | RTL in Icarus, logic bench's reset test |
 
-At the other temperature end the CTLE gives 15.67 dB of boost, a smallest step of 0.96 dB and a tail margin of 87 mV at ss and −40 °C, tail margins of 160 and 155 mV at tt and −40 and 105 °C, and 241 mV at ff and 105 °C (schematic, ctle bench in the same run). The three planted faults were caught in 248 s: `pd_legs_crossed` by `lock_time_tt` (60.035 µs), `logic_check_transitions` by `logic_bench` (1 failed check) and `logic_word_reset` by `logic_reset` (16 bits).
+At the other temperature end the extracted CTLE gives 15.67 dB of boost, a smallest step of 0.96 dB and a tail margin of 111 mV at ss and −40 °C, tail margins of 186 and 180 mV at tt and −40 and 105 °C, and 273 mV at ff and 105 °C (ctle bench in the same run). `signoff run signoff/ctle.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, `ctle_boost_extracted` at 14.45 dB at ss and `ctle_offset` at 9.78 mV. The four planted faults were caught: `pd_legs_crossed` by `lock_time_tt` (60.035 µs), `logic_check_transitions` by `logic_bench` (1 failed check) and `logic_word_reset` by `logic_reset` (16 bits) in 239 s, and `ctle_layout_open_segment` by LVS in 21 s.
 
-The lane at each corner runs 294 bits: 50 quiet bits with pd_en low, in which the free-running ring error is measured from 20 to 31 ns, 100 settling bits and 144 counted bits. The eye is folded over one PRBS7 period inside the counted bits. The eye height and width rows are stated on the extracted CTLE, which is not drawn yet. Their figures above are schematic figures, which `signoff` judges for now, and the drawn CTLE stands open under `layout` and `DR-12` in `signoff/pending`.
+The lane at each corner runs 294 bits: 50 quiet bits with pd_en low, in which the free-running ring error is measured from 20 to 31 ns, 100 settling bits and 144 counted bits. The eye is folded over one PRBS7 period inside the counted bits. The eye height and width rows are stated on the extracted CTLE, and their figures above come from the lane with the CTLE's extraction in place of its schematic. The lane bench prints the netlist it simulated (`ctle: extracted netlist in ..., 24 transistors, 252 parasitic capacitors, 1219 fF`).
 
 The eye below is the slicer input of the tt lane run, folded on the transmitted bit clock over the counted bits, with the slicer threshold at 0 V (`benches/plot_lane.py`). The pull-in plot shows the same run from pd_en: ring frequency, net votes and recovered phase.
 
 ![Slicer eye at tt](doc/eye_tt.png)
 
 ![Pull-in at tt](doc/pull_in_tt.png)
+
+## Drawn CTLE
+
+The CTLE is the one drawn block. `layout/ctle.py` places the kit's PCells and draws the wiring, and `make layout` writes `build/gds/ctle.gds`, extracts it with `signoff extract` and merges its parallel transistors into `build/extracted/ctle_merged.spice` (`layout/merge_fingers.py`). `signoff/ctle.toml` judges DRC, LVS and the extraction and simulates Magic's extraction, one device a finger, for the boost row and the CTLE offset over 30 mismatch seeds. `signoff/rx.toml` simulates the merged netlist, which gives the same figures and runs three times faster, in the ctle, model and lane benches, and each of them fails on a schematic CTLE. The cell is 125.35 µm by 120.2 µm with 1219 fF of wiring capacitance. The layout and its hand estimates of IR drop are in `doc/notes/ctle_layout.md`, and the extraction against the schematic in `doc/notes/ctle.md`.
+
+![CTLE layout](doc/ctle_layout.png)
+
+![CTLE response at ss, extracted](doc/ctle_response.png)
 
 ## Blocks
 
@@ -74,7 +84,7 @@ The eye below is the slicer input of the tt lane run, folded on the transmitted 
 | rx_pad | cells/rx_pad.spice | ESD diodes and a MIM capacitor that bring each pin to 200 fF, with a short strap to the core |
 | rx_term | cells/rx_term.spice | two 50 Ω rppd arms to a 0.75·vdd common mode decoupled by 2 pF |
 | bias | cells/bias.spice | mirrors of the 50 µA bench current for the CTLE tails, the ring DAC and the proportional current |
-| ctle | cells/ctle.spice | two NMOS stages with rppd loads and switched rppd and MIM source degeneration, boost code 0 to 7 |
+| ctle | cells/ctle.spice, layout/ctle.py | two NMOS stages with rppd loads and switched rppd and MIM source degeneration, boost code 0 to 7, drawn (`doc/notes/ctle_layout.md`) |
 | sampler | cells/sampler.spice | StrongARM latch with an NMOS input pair and a NAND SR latch |
 | ring | cells/ring.spice | four current-fed pseudo-differential stages, 4-bit switched MIM loads with held bottom plates, 8-bit current DAC of identical fingers, proportional current at ctl |
 | clkbuf | cells/clkbuf.spice | AC-coupled, self-biased buffer from a ring output pair to rail-to-rail clocks |
@@ -83,7 +93,7 @@ The eye below is the slicer input of the tt lane run, folded on the transmitted 
 | rx_logic | rtl/*.sv | word capture, ring cycle counter, sequencer, integral path, CTLE adaptation, PRBS7 generator and checker, registers (`doc/logic.md`) |
 | model | model/*.sv | real-number model of the analog slice around rx_logic, its parameter generator and link budget (`doc/model.md`) |
 
-Every transistor is simulated with its drain and source junctions, which the kit's model wrapper derives from W and the finger count when no area is given. The lane top `lane/lane.spice` instantiates the blocks, and `lane/wires.spice` adds the estimated wire loads on the kit's parasitic capacitor. The demux, the pd and the CTLE carry their inner wire loads themselves. Design notes and the design failures met on the way are in `doc/notes/`, and the findings of the design review with the run that covers each are in `doc/design_review.rst`.
+Every transistor is simulated with its drain and source junctions, which the kit's model wrapper derives from W and the finger count when no area is given. The lane top `lane/lane.spice` instantiates the blocks, and `lane/wires.spice` adds the estimated wire loads on the kit's parasitic capacitor. The demux and the pd carry their inner wire loads themselves. The CTLE is drawn, and its extraction takes the place of its schematic in every bench. Design notes and the design failures met on the way are in `doc/notes/`, and the findings of the design review with the run that covers each are in `doc/design_review.rst`.
 
 ## Model and lane benches
 
@@ -101,16 +111,17 @@ The logic bench (`benches/logic.py`) closes the logic's loops around the model w
 
 ## Running
 
-You need the tools of the machine image: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Verilator 5 with a C++ compiler, Yosys with its built-in slang front end, Python 3 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. While anything stands in `signoff/pending`, a clean run ends SIGNOFF OPEN.
+You need the tools of the machine image: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Verilator 5 with a C++ compiler, Yosys with its built-in slang front end, KLayout 0.30 with the kit's PCells, Magic and Netgen, Python 3 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. While anything stands in `signoff/pending`, a clean run ends SIGNOFF OPEN.
 
 The test command is
 
     make check
 
-which compiles and synthesises the logic, compiles the model, and runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes, or when a model parameter file of `tests/cases/model_params/` was measured from other sources) beside `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone, with ../shared beside it and an empty HOME, took 36 minutes 22 seconds on 8 cores (exit 0, both configurations SIGNOFF OPEN), which misses the aim of 30 minutes: 31.7 minutes for the sign-off of the rows and 4.1 minutes for the three planted faults, with the tests (16 minutes beside the sign-off) and the build before it. The run before it, on the same sources but for comments, took 37 minutes 42 seconds and gave the same figures. The run before the 8-bit fine DAC took 26.7 minutes. The ring bench now reads five one-code steps at a 10 ps time step and takes about 10 minutes a corner for its two temperature points, and the model benches started only after the lane benches had finished (`doc/notes/lane.md` has each bench's cost).
+which compiles and synthesises the logic, compiles the model, and runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes, or when a model parameter file of `tests/cases/model_params/` was measured from other sources) beside `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone, with ../shared beside it and an empty HOME, took 38 minutes 40 seconds on 8 cores (exit 0, rx SIGNOFF OPEN and ctle SIGNOFF PASS), which misses the aim of 30 minutes. The rx sign-off took 33.6 minutes for its rows and 4.0 minutes for the three planted faults, with the tests (19.2 minutes beside the sign-off) and the build before it. The ctle configuration ran beside it: DRC 326 s, LVS 9 s, the extraction 8 s, its two rows 790 s (the offset over 30 mismatch samples on the extraction's own fingers, and the boost at ss) and the layout fault 21 s, all under the load of the rx benches. The drawn CTLE added 2.3 minutes to the run before it (36 minutes 22 seconds). The lane benches simulate the CTLE with its fingers merged, without which the CTLE alone ran 18 times slower (DR-50). The ring bench reads five one-code steps at a 10 ps time step and takes about 10 minutes a corner for its two temperature points, and the model benches start only after the lane benches have finished (`doc/notes/lane.md` has each bench's cost).
 
 While designing, you run one bench at one corner, or a block bench at one of the crossed corners of `benches/crossings.toml` (`doc/notes/corners.md`). `make sweeps` runs the long model checks at tt, ss and ff outside CI: 1 ms in lock at ±300 ppm, 16 reference phases, the ring table moved across two band steps, a ramp of the table between its −40 °C and 105 °C points after lock, and the 28 dB channel from boost codes 0, 3 and 7 at ±300 ppm with three seeds on all seven parameter files (`doc/notes/model-sweeps.md`). `make case-params` runs the model bench at the seven corner and temperature points of the logic bench and the sweeps and writes their parameter files into `tests/cases/model_params/`, which you must do after any change to the cells, the lane netlists or the model bench.
 
+    make layout
     make bench BENCH=ctle CORNER=ss
     make model CORNER=tt
     make lane CORNER=tt

@@ -62,12 +62,12 @@ Each line holds a name, the number of values and the values, and may end with `#
 | step_grid_s | 1 | grid of the near step tables, a whole fraction of the UI | s | params.py |
 | step_start_s_CH | 3 | time of the first near table point after a transition (channel delay less one UI) | s | params.py |
 | near_bits_CH | 3 | bits covered by the near table (older transitions use the far table) | | params.py |
-| step_near_CH_cN | 24 | step response of code N from step_start on the grid | V | ctle .ac run per code |
-| step_far_CH_cN | 24 | step response at whole UI from near_bits UI to the end of the pulse window | V | ctle .ac run per code |
+| step_near_CH_cN | 24 | step response of code N from step_start on the grid | V | front-end .ac run per code, on the CTLE's extraction |
+| step_far_CH_cN | 24 | step response at whole UI from near_bits UI to the end of the pulse window | V | front-end .ac run per code, on the CTLE's extraction |
 | transfer_first_v, transfer_grid_v | 1 each | uniform grid of the linear prediction | V | params.py |
-| transfer_v_cN | 8 | CTLE output against the linear prediction | V | ctle DC transfer run per code |
+| transfer_v_cN | 8 | CTLE output against the linear prediction | V | CTLE DC transfer run per code, on the CTLE's extraction |
 | sampler_offset_v | 1 | offset of each of the eight samplers, phase 0 first | V | stated: eight draws with seed 7 from a sigma of 5.7 mV, the same in every parameter file, not simulated at the corner |
-| sampler_noise_v_rms | 1 | input-referred noise | V rms | the front end's .noise run at the slicer inputs (code 3), without the latch's own noise |
+| sampler_noise_v_rms | 1 | input-referred noise | V rms | the front end's .noise run at the slicer inputs (code 3), on the CTLE's extraction, without the latch's own noise |
 | sampler_decision_time_s | 1 | clock to settled output for 20 mV | s | sampler transient at the corner |
 | ring_band_B | 16 | frequency at fine 0, 128 and 255 | Hz | clock-part table |
 | ring_correction | 1 | whole lane over clock part | | quiet lane run, 1 in the model bench |

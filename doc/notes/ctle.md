@@ -163,7 +163,7 @@ The extraction adds capacitance and no resistance. Its 1219 fF of wiring loads t
 
 A capacitance-only extraction shows no IR drop. By hand from the drawn widths and the kit's sheet and cut resistances (`doc/notes/ctle_layout.md`), the worst tail loses 9.0 mV of headroom at ss and 10.6 mV at ff, which leaves about 82 mV of the 91.3 mV margin at ss against the 50 mV row. The outputs are taken where no current flows and each stage's supply is fed at its axis, so the drawn wiring adds under 0.03 mV of systematic offset.
 
-The crossed corners below were not run on the drawn CTLE.
+The lane and the benches keep the estimated 9 fF route from the termination to each CTLE pin, because the termination is not drawn and that route lies outside the cell. The crossed corners below were not run on the drawn CTLE.
 
 ### Crossed corners
 
