@@ -117,7 +117,7 @@ The test command is
 
     make check
 
-which compiles and synthesises the logic, compiles the model, and runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes, or when a model parameter file of `tests/cases/model_params/` was measured from other sources) beside `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone, with ../shared beside it and an empty HOME, took 38 minutes 40 seconds on 8 cores (exit 0, rx SIGNOFF OPEN and ctle SIGNOFF PASS), which misses the aim of 30 minutes. The rx sign-off took 33.6 minutes for its rows and 4.0 minutes for the three planted faults, with the tests (19.2 minutes beside the sign-off) and the build before it. The ctle configuration ran beside it: DRC 326 s, LVS 9 s, the extraction 8 s, its two rows 790 s (the offset over 30 mismatch samples on the extraction's own fingers, and the boost at ss) and the layout fault 21 s, all under the load of the rx benches. The drawn CTLE added 2.3 minutes to the run before it (36 minutes 22 seconds). The lane benches simulate the CTLE with its fingers merged, without which the CTLE alone ran 18 times slower (DR-50). The ring bench reads five one-code steps at a 10 ps time step and takes about 10 minutes a corner for its two temperature points, and the model benches start only after the lane benches have finished (`doc/notes/lane.md` has each bench's cost).
+which compiles and synthesises the logic, compiles the model, and runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes, or when a model parameter file of `tests/cases/model_params/` was measured from other sources) beside `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone, with ../shared beside it and an empty HOME, took 40 minutes 7 seconds on 8 cores (exit 0, rx SIGNOFF OPEN and ctle SIGNOFF PASS), which misses the aim of 30 minutes. The rx sign-off took 34.9 minutes for its rows and 4.3 minutes for the three planted faults, with the tests (20.1 minutes beside the sign-off) and the build before it. The ctle configuration ran beside it: DRC 305 s, LVS 64 s, the extraction 49 s, its two rows 811 s (the offset over 30 mismatch samples on the extraction's own fingers, and the boost at ss) and the layout fault 20 s, all under the load of the rx benches. The run before it, on the same sources but for a test helper, took 38 minutes 40 seconds and gave the same figures, and the last run before the CTLE was drawn took 36 minutes 22 seconds. The lane benches simulate the CTLE with its fingers merged, without which the CTLE alone ran 18 times slower (DR-50). The ring bench reads five one-code steps at a 10 ps time step and takes about 10 minutes a corner for its two temperature points, and the model benches start only after the lane benches have finished (`doc/notes/lane.md` has each bench's cost).
 
 While designing, you run one bench at one corner, or a block bench at one of the crossed corners of `benches/crossings.toml` (`doc/notes/corners.md`). `make sweeps` runs the long model checks at tt, ss and ff outside CI: 1 ms in lock at ±300 ppm, 16 reference phases, the ring table moved across two band steps, a ramp of the table between its −40 °C and 105 °C points after lock, and the 28 dB channel from boost codes 0, 3 and 7 at ±300 ppm with three seeds on all seven parameter files (`doc/notes/model-sweeps.md`). `make case-params` runs the model bench at the seven corner and temperature points of the logic bench and the sweeps and writes their parameter files into `tests/cases/model_params/`, which you must do after any change to the cells, the lane netlists or the model bench.
 
