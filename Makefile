@@ -33,7 +33,7 @@ layout: gds
 	$(PYTHON) layout/merge_fingers.py build/extracted/ctle.spice build/extracted/ctle_merged.spice
 
 # the committed picture of the drawn CTLE
-layout-plot: layout
+layout-plot: gds
 	$(KLAYOUT) layout/plot.py
 
 # the Verilator binaries of the model and the logic bench, kept under a digest of their sources
@@ -44,7 +44,7 @@ sim:
 channel:
 	$(PYTHON) channel/fit.py
 
-plots:
+plots: gds
 	$(PYTHON) channel/plot.py
 	$(PYTHON) benches/plot_ctle.py
 

@@ -197,6 +197,18 @@ The switch jumpers were 0.4 µm wide and the string taps at the ends of the stri
 
 The row A B B A A B B A A B B A ended on an inp unit at each end with nothing beside it. The outer units then saw other neighbours than the inner ones, which gives the two halves a systematic difference that the mismatch model does not hold. A dummy unit with every terminal on vss now stands at each end of the row in both stages, inside the stage's width.
 
+### Inputs loaded unequally
+
+The inn bus first lay 0.4 µm from the srcp bus, and the gate jumpers of inn started at the lower bus and ran 1.9 µm further beside the source jumpers than those of inp. The extraction gave inn 28% more wiring capacitance than inp, mostly to the source nets. The source buses now stand 1.2 µm below the input buses, and the gate jumpers of both inputs start at the lower input bus, which brought the difference to 5.5%. `tests/test_ctle_layout.py` holds every p/n pair within 10%.
+
+### Fingers merged into one device
+
+Magic extracts one device a finger, 862 in all, and a 40 ns transient of the CTLE alone took 168 s against 9 s on the schematic. The first merge summed each group's fingers into one device with `ng` fingers, which took a third of the input pair's gate capacitance away (51.2 fF against 75.1 fF for 16 fingers at tt), because the kit's model divides the gate fringe capacitance by `ng` when `pre_layout=0`. The ctle bench then read 99 fF of input capacitance at ss in place of 143 fF and 0.3 dB more boost. `layout/merge_fingers.py` now keeps each finger's width and fingers and sets the multiplicity `m`, and the ctle bench reads the same figures on the merged and the per-finger netlist to six digits. A test in `tests/test_merge_fingers.py` compares the gate capacitance of both.
+
+### Extraction waiting for its own output
+
+With the merged netlist set as the CTLE's `extracted` netlist in `signoff/ctle.toml`, `signoff extract` refused to run until that file existed, and that file is made from the extraction. Only `signoff/rx.toml` names the merged netlist, and `signoff/ctle.toml` simulates Magic's extraction, which also keeps the mismatch of each finger for the offset row.
+
 ## Not done
 
 The layout has no density fill and no antenna check, and it was extracted for capacitance only. The IR drop is estimated by hand and was not simulated. The extraction of this drawing was simulated with the ctle bench at ss and 105 °C and with the ctle_offset bench at tt and 27 °C only.
