@@ -33,7 +33,7 @@ RING_STEP = 20e-12
 VOTE_WINDOW = (8e-9, 16e-9)
 
 CHANNELS = {"channel_14db": "channel", "channel_18db": "channel_18db",
-            "channel_28db": "channel_28db"}
+            "channel_28db": "channel_28db", "channel_42db": "channel_42db"}
 BOOST_CODES = range(8)
 FINE_CODES = (0, 128, 255)
 BANDS = range(16)

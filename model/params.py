@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-CHANNELS = ("14db", "18db", "28db")
+CHANNELS = ("14db", "18db", "28db", "42db")
 CODES = 8
 NEAR_UNIT_INTERVALS = 10
 NEAR_MAX = 4096

@@ -67,6 +67,7 @@ module run_top;
     if (name == "14db") return 0;
     if (name == "18db") return 1;
     if (name == "28db") return 2;
+    if (name == "42db") return 3;
     $display("ASSERTION run_top: unknown channel %s", name);
     return 0;
   endfunction

@@ -3,7 +3,7 @@
 `timescale 1ps/1fs
 
 module slice_params;
-  localparam int CHANNELS = 3;
+  localparam int CHANNELS = 4;
   localparam int CODES = 8;
   localparam int NEAR_MAX = 4096;
   localparam int FAR_MAX = 512;
@@ -51,7 +51,7 @@ module slice_params;
     "sampler_offset_v", "sampler_noise_v_rms", "sampler_decision_time_s", "ring_band",
     "ring_correction", "ring_period_jitter_rms_s", "vote_step_hz", "vote_latency_phases",
     "demux_latency_phases", "ck200_delay_s", "launch_delay_s"};
-  int expected [0:NAMES-1] = '{1, 1, 3, 3, 24, 24, 1, 1, 1, 8, 1, 1, 1, 16, 1, 1, 1, 1, 1, 1, 1};
+  int expected [0:NAMES-1] = '{1, 1, 4, 4, 32, 32, 1, 1, 1, 8, 1, 1, 1, 16, 1, 1, 1, 1, 1, 1, 1};
   int seen [0:NAMES-1];
 
   real values [0:NEAR_MAX-1];
@@ -61,6 +61,7 @@ module slice_params;
     if (name == "14db") return 0;
     if (name == "18db") return 1;
     if (name == "28db") return 2;
+    if (name == "42db") return 3;
     return -1;
   endfunction
 
