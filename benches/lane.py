@@ -40,6 +40,10 @@ BOOST_START = 3
 FINE_STEP = 3
 FINE_TOP = 255
 
+# The lane and its model comparison read the 14 dB channel alone, and the
+# pulse check is a figure of the model bench.
+LANE_CHANNELS = ("channel_14db",)
+
 # recovered phase
 PHASE_SPAN = 32
 LOCK_TOLERANCE = 0.1
@@ -325,7 +329,7 @@ def main_lane(env):
                          f"{RING_WINDOW}")
 
     # blocks, ring correction and training at 0 ppm
-    measurements = model.measure_blocks(env)
+    measurements = model.measure_blocks(env, channels=LANE_CHANNELS, check=False)
     blocks = cpu_seconds()
     # A quiet run of the whole lane at the codes of a first training corrects the
     # clock-part table, because the whole lane's offset from the table differs

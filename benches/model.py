@@ -226,26 +226,26 @@ def response_vectors(channels):
     return vectors
 
 
-def measure_pulses(env):
-    """Slicer-input pulse response of every channel and boost code, from .ac."""
+def measure_pulses(env, channels=tuple(CHANNELS)):
+    """Slicer-input pulse response of the given channels at every boost code, from .ac."""
     vdd, folder = env["vdd"], env["folder"]
     spacing, count = frequency_grid()
     lines = deck_head(env, "front end response for the model")
     lines.append(f".include {ROOT / 'channel' / 'channel.spice'}")
     lines += ["vtxp emfp 0 dc 0 ac 0.5", "vtxn emfn 0 dc 0 ac -0.5"]
     lines += held_clocks() + boost_sources(vdd)
-    for name, subckt in CHANNELS.items():
-        lines += front_end(name, subckt, ("emfp", "emfn"), "boostsrc")
+    for name in channels:
+        lines += front_end(name, CHANNELS[name], ("emfp", "emfn"), "boostsrc")
 
-    vectors = response_vectors(CHANNELS)
-    lines += [f".save " + " ".join(f"v(slp_{name}) v(sln_{name})" for name in CHANNELS),
+    vectors = response_vectors(channels)
+    lines += [f".save " + " ".join(f"v(slp_{name}) v(sln_{name})" for name in channels),
               ".control", "set wr_vecnames=0"]
     for code in BOOST_CODES:
         lines += alter_code("boost", 3, code, vdd)
         for sweep, data in ((f"ac lin {count} {spacing:g} {count * spacing:g}", PULSE_DATA),
                             (f"ac lin 1 {LOW_FREQUENCY:g} {LOW_FREQUENCY:g}", PULSE_LOW_DATA)):
             lines.append(sweep)
-            for name in CHANNELS:
+            for name in channels:
                 lines += [f"let re_{name} = real(v(slp_{name}) - v(sln_{name}))",
                           f"let im_{name} = imag(v(slp_{name}) - v(sln_{name}))"]
             lines += [f"wrdata {folder / data.format(code=code)} " + " ".join(vectors),
@@ -254,10 +254,12 @@ def measure_pulses(env):
     lines += [".endc", ".end"]
     run_control(env, "pulse", lines)
 
-    pulses, gains = read_pulses(folder)
-    delays = channel_delays((ROOT / "channel" / "channel.spice").read_text())
+    pulses, gains = read_pulses(folder, channels)
+    delays = channel_delays((ROOT / "channel" / "channel.spice").read_text(),
+                            {name: CHANNELS[name] for name in channels})
     settling = check_settling(pulses, delays)
     report("pulse_tail_max_pct", 100 * settling["tail"])
+    report("pulse_level_max_pct", 100 * settling["level"])
     report("pulse_lead_max_pct", 100 * settling["lead"])
     for name, edges in settling["edges"].items():
         report(f"pulse_edge_ns_{name.removeprefix('channel_')}", 1e9 * min(edges))
@@ -305,7 +307,6 @@ PULSE_TAIL_SPAN = 10e-9  # the window's last 16 UI must be quiet
 PULSE_TAIL_LIMIT = 2e-4  # largest |pulse| there, under a wrapped tail by a factor of 7
 PULSE_EDGE_LEVEL = 0.1  # the leading edge is the last rise through 10% of the peak
 PULSE_LEAD_LIMIT = 5e-3  # largest |step| ahead of the line's delay, half a wrapped tail's
-
 
 def channel_delays(text, channels=CHANNELS):
     """Delay of the lossless line in each channel subcircuit, by the bench's channel name.
@@ -355,8 +356,8 @@ def step_of(pulse, per_ui):
 
 
 def pulse_settling(pulse, delay, step=PULSE_STEP, unit_interval=UNIT_INTERVAL):
-    """Tail over the window's last PULSE_TAIL_SPAN and the step ahead of the channel's delay,
-    both over the peak, and the time of the leading edge."""
+    """Tail over the window's last PULSE_TAIL_SPAN, flat level and step ahead of the channel's
+    delay, each over the peak, and the time of the leading edge."""
     pulse = np.asarray(pulse, dtype=float)
     per_ui = round(unit_interval / step)
     tail_points = int(round(PULSE_TAIL_SPAN / step))
@@ -375,14 +376,23 @@ def pulse_settling(pulse, delay, step=PULSE_STEP, unit_interval=UNIT_INTERVAL):
     edge = peak_index
     while edge > 0 and pulse[edge] >= PULSE_EDGE_LEVEL * peak:
         edge -= 1
+
+    # A tail longer than the window wraps to t = 0 as a nearly flat level of
+    # either sign. It is judged a sample at a time like the tail, and only
+    # what departs from it counts as a step ahead of the arrival. The median
+    # leaves a precursor over less than half of that stretch out of the level.
     ahead = int(np.ceil(delay / step - 1e-9))
+    level = float(np.median(pulse[:ahead]))
+    lead = step_of(pulse[:ahead] - level, per_ui)
     return {"tail": float(np.max(np.abs(pulse[-tail_points:])) / peak),
-            "lead": float(np.max(np.abs(step_of(pulse, per_ui)[:ahead])) / peak),
+            "level": level / peak,
+            "lead": float(np.max(np.abs(lead)) / peak),
             "edge_s": edge * step}
 
 
 def check_settling(pulses, delays, code_count=len(BOOST_CODES)):
-    """Judge the settling of every channel and code; the worst tail and lead, and the edges.
+    """Judge the settling of every channel and code; the worst tail, level and lead, and the
+    edges.
 
     Every failure is listed in one error, and no worst figure is given
     unless every pulse of every channel in delays was judged.
@@ -390,7 +400,7 @@ def check_settling(pulses, delays, code_count=len(BOOST_CODES)):
     missing = [name for name in delays if name not in pulses]
     if missing:
         raise ModelBenchError(f"pulse settling: no pulses of {' '.join(missing)}")
-    failures, tails, leads, edges = [], [], [], {}
+    failures, tails, levels, leads, edges = [], [], [], [], {}
     for name, delay in delays.items():
         entry = pulses[name]
         if len(entry["codes"]) != code_count:
@@ -400,12 +410,17 @@ def check_settling(pulses, delays, code_count=len(BOOST_CODES)):
         for code, pulse in enumerate(entry["codes"]):
             settling = pulse_settling(pulse, delay, entry["step_s"])
             tails.append(settling["tail"])
+            levels.append(abs(settling["level"]))
             leads.append(settling["lead"])
             edges[name].append(settling["edge_s"])
             where = f"{name} code {code}"
             if settling["tail"] > PULSE_TAIL_LIMIT:
                 failures.append(f"{where} has not died out, {100 * settling['tail']:.3f}% of its "
                                 f"peak in the last {PULSE_TAIL_SPAN * 1e9:g} ns")
+            if abs(settling["level"]) > PULSE_TAIL_LIMIT:
+                failures.append(f"{where} steps by a flat {100 * settling['level']:+.4f}% of its "
+                                f"peak a sample before the channel's delay of "
+                                f"{delay * 1e9:.2f} ns")
             if settling["lead"] > PULSE_LEAD_LIMIT:
                 failures.append(f"{where} steps by {100 * settling['lead']:.3f}% of its peak "
                                 f"before the channel's delay of {delay * 1e9:.2f} ns")
@@ -414,7 +429,38 @@ def check_settling(pulses, delays, code_count=len(BOOST_CODES)):
                                 f"the channel's delay of {delay * 1e9:.2f} ns")
     if failures:
         raise ModelBenchError("pulse window: " + "; ".join(failures))
-    return {"tail": max(tails), "lead": max(leads), "edges": edges}
+    return {"tail": max(tails), "level": max(levels), "lead": max(leads), "edges": edges}
+
+
+def linear_eye(pulse, per_ui):
+    """Worst-case eye height of a linear channel, at its best sampling phase.
+
+    Twice the main cursor less the magnitudes of every other cursor, which
+    is the opening left by the worst bit pattern. Below zero it is shut.
+    """
+    pulse = np.asarray(pulse, dtype=float)
+    if pulse.ndim != 1 or pulse.size < 2 * per_ui or not np.all(np.isfinite(pulse)):
+        raise ModelBenchError("a linear eye needs a finite pulse of at least two UI")
+    best = None
+    for phase in range(per_ui):
+        cursors = pulse[phase::per_ui]
+        main = int(np.argmax(cursors))
+        opening = 2 * (cursors[main] - (np.sum(np.abs(cursors)) - abs(cursors[main])))
+        best = opening if best is None else max(best, opening)
+    return float(best)
+
+
+def reach_eyes(name, entry):
+    """Linear worst-case eye of one channel at the top code, and its best code and eye."""
+    per_ui = round(UNIT_INTERVAL / entry["step_s"])
+    eyes = [linear_eye(pulse, per_ui) for pulse in entry["codes"]]
+    if len(eyes) != len(BOOST_CODES):
+        raise ModelBenchError(f"channel {name}: {len(eyes)} codes for a linear eye")
+    best = int(np.argmax(eyes))
+    top = BOOST_CODES[-1]
+    return [(f"linear_eye_mv_{name}_c{top}", 1e3 * eyes[top]),
+            (f"linear_eye_best_mv_{name}", 1e3 * eyes[best]),
+            (f"linear_eye_best_code_{name}", best)]
 
 
 # ctle dc transfer
@@ -1102,10 +1148,15 @@ def report(name, value):
 
 
 
-def measure_front(env):
-    """Pulse responses, DC transfer, slicer noise, decision time and the pulse check."""
+def measure_front(env, channels=tuple(CHANNELS), check=True):
+    """Pulse responses, DC transfer, slicer noise, decision time and, with check, the pulse
+    check."""
+    unknown = [name for name in channels if name not in CHANNELS]
+    if "channel_14db" not in channels or unknown:
+        raise ModelBenchError(f"the front end needs the 14 dB channel and known channels, "
+                              f"not {' '.join(channels)}")
     with ThreadPoolExecutor(max_workers=4) as pool:
-        pulse_run = pool.submit(measure_pulses, env)
+        pulse_run = pool.submit(measure_pulses, env, tuple(channels))
         dc_run = pool.submit(measure_dc_transfer, env)
         noise_run = pool.submit(measure_noise, env)
 
@@ -1115,12 +1166,12 @@ def measure_front(env):
 
         # pulse responses against a transient of the front end
         pulses, responses = pulse_run.result()
-        check_run = pool.submit(check_pulse, env, pulses, dc)
+        check_run = pool.submit(check_pulse, env, pulses, dc) if check else None
         return {"pulses": pulses, "dc": dc, "common_mode": common_mode,
                 "low_level_14db": [float(abs(response[0]))
                                    for response in responses["channel_14db"]],
                 "noise": noise_run.result(), "decision": decision_run.result(),
-                "check": check_run.result()}
+                "check": check_run.result() if check else None}
 
 
 def measure_ring(env):
@@ -1138,12 +1189,13 @@ def measure_vote(env, band, fine):
     return {"step": step, "voted": voted, "demux": demux}
 
 
-def measure_blocks(env):
+def measure_blocks(env, channels=tuple(CHANNELS), check=True):
     """Measure every block figure the model needs at the bench's corner, in the bench's own
     run folder, print the figures and write the JSON.
 
     The front end and the ring table run side by side, and the vote step follows at
-    the code nearest 400 MHz.
+    the code nearest 400 MHz. Only the given channels' pulses are measured, and
+    the pulse check runs only with check.
     """
     vdd, folder = env["vdd"], env["folder"]
     folder.mkdir(parents=True, exist_ok=True)
@@ -1152,7 +1204,7 @@ def measure_blocks(env):
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         ring_run = pool.submit(measure_ring, env)
-        front_run = pool.submit(measure_front, env)
+        front_run = pool.submit(measure_front, env, channels, check)
         table = ring_run.result()["table"]
         band, fine = locking_code(table)
         vote = measure_vote(env, band, fine)
@@ -1172,6 +1224,7 @@ def measure_blocks(env):
     measurements = {
         "corner": env["corner"], "vdd": vdd, "temp": env["temp"],
         "unit_interval_s": UNIT_INTERVAL,
+        "channels": [name.removeprefix("channel_") for name in channels],
         "pulse": {name: {"step_s": entry["step_s"], "codes": [rounded(c) for c in entry["codes"]]}
                   for name, entry in pulses.items()},
         "dc_transfer": {"codes": [{"linear_v": rounded(c["linear_v"]),
@@ -1219,10 +1272,15 @@ def measure_blocks(env):
         ("pulse_peak_mv_c3", 1e3 * max(pulses["channel_14db"]["codes"][3])),
         ("linear_swing_mv", 1e3 * swing),
         ("transfer_reach_mv", 1e3 * reach),
-        ("pulse_check_linear_max_pct", check["small_max_pct"]),
-        ("pulse_check_full_max_pct", check["full_max_pct"]),
-        ("pulse_check_full_rms_pct", check["full_rms_pct"]),
-        ("pulse_check_centre_mv", check["full_centre_mv"]),
+    ]
+    if check is not None:
+        figures += [
+            ("pulse_check_linear_max_pct", check["small_max_pct"]),
+            ("pulse_check_full_max_pct", check["full_max_pct"]),
+            ("pulse_check_full_rms_pct", check["full_rms_pct"]),
+            ("pulse_check_centre_mv", check["full_centre_mv"]),
+        ]
+    figures += [
         ("noise_mv_rms", 1e3 * noise),
         ("decision_time_ps", 1e12 * decision),
         ("offset_worst_mv", 1e3 * np.max(np.abs(offsets))),
@@ -1240,10 +1298,15 @@ def measure_blocks(env):
         ("ck200_delay_ps", 1e12 * demux["ck200_delay_s"]),
         ("launch_delay_ps", 1e12 * demux["launch_delay_s"]),
     ]
-    for part, decks in (("pulse", "pulse"), ("dc_transfer", "dc_transfer"),
-                        ("pulse_check", "pulse_check"), ("noise", "noise"),
-                        ("decision", "decision"), ("ring_table", r"ring_table\d+"),
-                        ("vote_step", "vote_(late|early)")):
+    for name in (BEYOND_REACH_CHANNEL, EDGE_OF_REACH_CHANNEL):
+        if f"channel_{name}" in pulses:
+            figures += reach_eyes(name, pulses[f"channel_{name}"])
+    parts = [("pulse", "pulse"), ("dc_transfer", "dc_transfer"), ("noise", "noise"),
+             ("decision", "decision"), ("ring_table", r"ring_table\d+"),
+             ("vote_step", "vote_(late|early)")]
+    if check is not None:
+        parts.insert(2, ("pulse_check", "pulse_check"))
+    for part, decks in parts:
         figures.append((f"cpu_s_{part}", spent(decks)))
     figures.append(("cpu_s_blocks", spent() - before))
     for name, value in figures:
@@ -1254,11 +1317,12 @@ def measure_blocks(env):
 # model runs
 
 LOCK_PPM = (300.0, -300.0)
-FAR_STARTS = (0, 3, 7)
-# The 28 dB channel is the case beyond reach. Its eye opens at boost codes 5
-# to 7 in the model at some corners, so a lock there with no error is counted
-# apart from a lock followed by errors, which is a false lock at any corner.
-FAR_CHANNEL = "28db"
+REACH_STARTS = (0, 3, 7)
+# The 42 dB channel is shut at every code, so no run on it may lock. The
+# 28 dB channel opens at the top codes at some corners, so a lock on it is
+# right unless errors follow it.
+BEYOND_REACH_CHANNEL = "42db"
+EDGE_OF_REACH_CHANNEL = "28db"
 SEED = 1
 MODEL_WORKERS = 4
 _compiled = {}
@@ -1290,9 +1354,27 @@ def compiled():
     return _compiled["model"]
 
 
+MEASURED_LINE = "# channels measured "
+
+
+def measured_channels(parameters):
+    """Channels whose tables a parameter file holds as measured; every one without the line."""
+    params, _ = model_tools()
+    for line in pathlib.Path(parameters).read_text().splitlines():
+        if line.startswith(MEASURED_LINE):
+            return line[len(MEASURED_LINE):].split(";")[0].split()
+    return list(params.CHANNELS)
+
+
 def run_cases(env, parameters, cases):
     """Run model cases (dicts of plusargs) side by side; results in order."""
     _, simulate = model_tools()
+
+    # refuse a channel whose lines only repeat another's
+    measured = measured_channels(parameters)
+    unmeasured = sorted({case.get("channel", "14db") for case in cases} - set(measured))
+    if unmeasured:
+        raise ModelBenchError(f"{parameters} holds no measured tables of {' '.join(unmeasured)}")
     binary = compiled()
     with ThreadPoolExecutor(max_workers=MODEL_WORKERS) as pool:
         futures = [pool.submit(simulate.run, binary, parameters, dict(case, seed=SEED))
@@ -1361,19 +1443,20 @@ def main_model(env):
     before = cpu_seconds()
 
     # All cases go side by side: lock from every boost start code on the 14 dB
-    # channel, the channel beyond reach, the 28 dB channel at the edge of reach,
-    # the 18 dB channel's errors after lock and the codes at 0 ppm. A run that
-    # has not locked by LOCK_STOP_US already fails the 50 us row, so it stops there.
+    # channel, the channel beyond reach, the channel at the edge of reach, the
+    # 18 dB channel's errors after lock and the codes at 0 ppm. A run that has
+    # not locked by LOCK_STOP_US already fails the 50 us row, so it stops there.
     cases = [{"ppm": ppm, "boost_start": code, "channel": "14db", "after_lock_us": 2,
               "stop_us": LOCK_STOP_US} for ppm in LOCK_PPM for code in BOOST_CODES]
-    far = [{"ppm": 0.0, "boost_start": code, "channel": FAR_CHANNEL} for code in FAR_STARTS]
-    edge = [{"ppm": ppm, "boost_start": code, "channel": FAR_CHANNEL}
-            for ppm in LOCK_PPM for code in FAR_STARTS]
+    beyond = [{"ppm": 0.0, "boost_start": code, "channel": BEYOND_REACH_CHANNEL}
+              for code in REACH_STARTS]
+    edge = [{"ppm": ppm, "boost_start": code, "channel": EDGE_OF_REACH_CHANNEL}
+            for ppm in LOCK_PPM for code in REACH_STARTS]
     long_case = {"ppm": 0.0, "channel": "18db"}
     train_case = {"ppm": 0.0, "boost_start": 3, "channel": "14db", "after_lock_us": 10}
-    every = run_cases(env, parameters, [long_case] + far + edge + cases + [train_case])
+    every = run_cases(env, parameters, [long_case] + beyond + edge + cases + [train_case])
     long, every = every[0], every[1:]
-    far_results, every = every[:len(far)], every[len(far):]
+    beyond_results, every = every[:len(beyond)], every[len(beyond):]
     edge_results, every = every[:len(edge)], every[len(edge):]
     results, trained = every[:-1], every[-1]
 
@@ -1388,16 +1471,17 @@ def main_model(env):
     never = sum(result["locked"] != 1 for result in results)
     if never:
         print(f"{never} runs never locked; lock_time_us holds their stop time", flush=True)
-    for case, result in zip(far, far_results):
-        print(f"{FAR_CHANNEL} from boost {case['boost_start']}: locked {result['locked']}, "
-              f"timeout {result['timeout_raised']}, boost {result['boost']}", flush=True)
+    for case, result in zip(beyond, beyond_results):
+        print(f"{BEYOND_REACH_CHANNEL} at 0 ppm from boost {case['boost_start']}: "
+              f"locked {result['locked']}, timeout {result['timeout_raised']}, "
+              f"boost {result['boost']}", flush=True)
     for case, result in zip(edge, edge_results):
-        print(f"{FAR_CHANNEL} at {case['ppm']:+g} ppm from boost {case['boost_start']}: "
+        print(f"{EDGE_OF_REACH_CHANNEL} at {case['ppm']:+g} ppm from boost {case['boost_start']}: "
               f"locked {result['locked']}, timeout {result['timeout_raised']}, "
               f"boost {result['boost']}, errors after lock {result['prbs_errors']} "
               f"in {result['prbs_bits']} bits", flush=True)
-    false_locks = sum(result["locked"] == 1 for result in far_results)
-    timeout = int(all(result["timeout_raised"] == 1 for result in far_results))
+    false_locks = sum(result["locked"] == 1 for result in beyond_results)
+    timeout = int(all(result["timeout_raised"] == 1 for result in beyond_results))
     edge_false_locks = sum(result["false_lock"] == 1 for result in edge_results)
     model_cpu = cpu_seconds() - before
     if trained["locked"] == 1:

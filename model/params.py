@@ -161,6 +161,19 @@ def ring_table(data):
     return rows
 
 
+def measured_channels(data):
+    """Channels whose pulses the measurements hold, in the model's order; every one without a
+    channel list."""
+    if "channels" not in data:
+        return list(CHANNELS)
+    listed = data["channels"]
+    if (not isinstance(listed, list) or CHANNELS[0] not in listed
+            or any(name not in CHANNELS for name in listed) or len(set(listed)) != len(listed)):
+        raise ParameterError(f"channels must list {CHANNELS[0]} and others of "
+                             f"{', '.join(CHANNELS)}, not {listed!r}")
+    return [name for name in CHANNELS if name in listed]
+
+
 # file text
 
 def number(value):
@@ -209,9 +222,14 @@ def parameter_text(data, origin):
     ]
 
     # channel, pads, termination and CTLE
+    measured = measured_channels(data)
+    if measured != list(CHANNELS):
+        lines.append(f"# channels measured {' '.join(measured)}; the lines of "
+                     f"{', '.join(c for c in CHANNELS if c not in measured)} repeat the "
+                     f"{measured[0]} tables so that the model loads, and no run may select them")
     grid = None
     tables = {}
-    for channel in CHANNELS:
+    for channel in measured:
         tables[channel] = channel_tables(f"channel_{channel}", field(data, f"pulse.channel_{channel}", dict),
                                          unit_interval)
         if grid is not None and abs(tables[channel]["grid"] - grid) > 1e-18:
@@ -219,7 +237,7 @@ def parameter_text(data, origin):
         grid = tables[channel]["grid"]
     lines.append(line("step_grid_s", grid))
     for channel in CHANNELS:
-        table = tables[channel]
+        table = tables.get(channel, tables[measured[0]])
         lines.append(line(f"step_start_s_{channel}", table["start"]))
         lines.append(line(f"near_bits_{channel}", table["near_bits"]))
         for code in range(CODES):

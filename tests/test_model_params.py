@@ -34,7 +34,10 @@ SMALL = ROOT / "tests" / "cases" / "model_measurements_small.json"
 
 
 def small():
-    return copy.deepcopy(json.loads(SMALL.read_text()))
+    """The small measurements, with the 42 dB channel given the 28 dB pulses."""
+    data = copy.deepcopy(json.loads(SMALL.read_text()))
+    data["pulse"].setdefault("channel_42db", copy.deepcopy(data["pulse"]["channel_28db"]))
+    return data
 
 
 def generate(tmp_path, data):
@@ -191,7 +194,7 @@ def read_back(reader, path):
 
 
 def test_model_reads_the_generated_file(tmp_path, reader):
-    params.generate(SMALL, tmp_path / "params.txt")
+    generate(tmp_path, small())
     output = read_back(reader, tmp_path / "params.txt")
     print(output)
     assert "ASSERTION" not in output
@@ -209,7 +212,7 @@ def test_model_reads_the_generated_file(tmp_path, reader):
     lambda text: "\n".join(text.splitlines()[:40]),
 ])
 def test_model_rejects_a_damaged_file(tmp_path, reader, damage):
-    params.generate(SMALL, tmp_path / "params.txt")
+    generate(tmp_path, small())
     damaged = tmp_path / "damaged.txt"
     damaged.write_text(damage((tmp_path / "params.txt").read_text()))
     output = read_back(reader, damaged)
@@ -253,7 +256,7 @@ def model(tmp_path_factory):
 
 
 def test_waveform_of_a_clean_tap(tmp_path, model):
-    params.generate(SMALL, tmp_path / "params.txt")
+    generate(tmp_path, small())
     bits = tx.prbs7(300)
     (tmp_path / "bits.txt").write_text("".join(f"{b}\n" for b in bits))
     results = simulate.run(model, tmp_path / "params.txt",
@@ -327,3 +330,56 @@ def test_port_assertions(checks, plan, caught):
     print(output)
     assert ("ASSERTION" in output) == caught
     assert ("failures = 0" in output) != caught
+
+
+# measurements of some channels only
+
+def test_channels_measured_are_written_and_the_rest_repeat_the_first(tmp_path):
+    data = small()
+    data["channels"] = ["14db"]
+    for name in ("channel_18db", "channel_28db", "channel_42db"):
+        del data["pulse"][name]
+    lines = generate(tmp_path, data)
+    comment = [line for line in lines if line.startswith("# channels measured ")]
+    print(comment)
+    assert comment == ["# channels measured 14db; the lines of 18db, 28db, 42db repeat the "
+                       "14db tables so that the model loads, and no run may select them"]
+    for channel in ("18db", "28db", "42db"):
+        for code in (0, 7):
+            assert values(named(lines, f"step_near_{channel}_c{code}")) == \
+                values(named(lines, f"step_near_14db_c{code}"))
+        assert values(named(lines, f"step_start_s_{channel}")) == \
+            values(named(lines, "step_start_s_14db"))
+
+
+def test_every_channel_listed_writes_no_comment(tmp_path):
+    data = small()
+    data["channels"] = ["42db", "28db", "18db", "14db"]
+    lines = generate(tmp_path, data)
+    assert not [line for line in lines if line.startswith("# channels measured")]
+    assert values(named(lines, "step_far_28db_c7")) == [0.8] * 4
+
+
+@pytest.mark.parametrize("listed", [["18db"], ["14db", "60db"], ["14db", "14db"], "14db", []])
+def test_bad_channel_list_fails(tmp_path, listed):
+    data = small()
+    data["channels"] = listed
+    with pytest.raises(ParameterError, match="channels must list"):
+        generate(tmp_path, data)
+
+
+def test_listed_channel_without_pulses_fails(tmp_path):
+    data = small()
+    data["channels"] = ["14db", "28db"]
+    del data["pulse"]["channel_28db"]
+    with pytest.raises(ParameterError, match="pulse.channel_28db"):
+        generate(tmp_path, data)
+
+
+def test_model_reads_a_file_of_one_channel(tmp_path, reader):
+    data = small()
+    data["channels"] = ["14db"]
+    generate(tmp_path, data)
+    output = read_back(reader, tmp_path / "params.txt")
+    print(output)
+    assert "ASSERTION" not in output and "errors = 0" in output

@@ -95,7 +95,18 @@ def test_grid_holds_the_longest_channel():
     assert window == pytest.approx(160e-9)
     assert spacing == pytest.approx(6.25e6)
     assert count * spacing == pytest.approx(model.PULSE_TOP)
-    assert window > 5 * max(LINE_DELAYS.values())
+    assert window > 5 * LINE_DELAYS["channel_28db"]
+
+
+def test_grid_holds_the_channel_beyond_reach():
+    # The 42 dB tail outlasts the window and wraps as a flat level, which the
+    # settling check judges a sample at a time.
+    window = model.PULSE_POINTS * STEP
+    quiet = window - model.PULSE_TAIL_SPAN
+    print(f"42 dB line delay {LINE_DELAYS['channel_42db'] * 1e9:.2f} ns, quiet end from "
+          f"{quiet * 1e9:.1f} ns")
+    assert window > 4 * LINE_DELAYS["channel_42db"]
+    assert quiet - LINE_DELAYS["channel_42db"] > 100e-9
 
 
 @pytest.mark.parametrize("tau", [0.3e-9, 10e-9])
@@ -200,7 +211,7 @@ def test_every_channel_and_code_is_judged(bad_name, bad_code, order):
 @pytest.mark.parametrize("order", ["listed", "reversed"])
 def test_worst_tail_and_lead_over_unequal_channels(order):
     sizes = {"channel_14db": (2e-5, 1e-3), "channel_18db": (6e-5, 3e-3),
-             "channel_28db": (4e-5, 2e-3)}
+             "channel_28db": (4e-5, 2e-3), "channel_42db": (3e-5, 1.5e-3)}
 
     def change(name, code, pulse):
         tail, lead = sizes[name]
@@ -215,6 +226,140 @@ def test_worst_tail_and_lead_over_unequal_channels(order):
     print(f"worst tail {result['tail']:.3e}, worst lead {result['lead']:.3e}")
     assert result["tail"] == pytest.approx(6e-5, rel=0.01)
     assert result["lead"] == pytest.approx(3e-3, rel=0.01)
+
+
+# flat level ahead of the arrival
+
+FAR = "channel_42db"
+FAR_DELAY = LINE_DELAYS[FAR]
+AHEAD = int(np.ceil(FAR_DELAY / STEP - 1e-9))
+PER_UI = round(UI / STEP)
+
+
+def far_pulse():
+    return grid_pulse(ARRIVAL[FAR], 0.3e-9, 0.3)
+
+
+def with_level(pulse, level):
+    """The pulse with a flat level, in units of its peak, on every sample ahead of the delay."""
+    pulse = pulse.copy()
+    pulse[:AHEAD] += level * pulse.max()
+    return pulse
+
+
+def raw_lead(pulse):
+    """Step ahead of the delay with no level taken out, as the check read it before."""
+    return np.max(np.abs(model.step_of(pulse[:AHEAD], PER_UI))) / pulse.max()
+
+
+def wrapped_tail(level, time_constant=300e-9):
+    """A slow tail from the arrival on, folded back into the window as the inverse FFT does.
+
+    It reads about level (of the peak) at the window's ends.
+    """
+    pulse = far_pulse()
+    points = pulse.size
+    time = np.arange(4 * points) * STEP - ARRIVAL[FAR]
+    tail = np.where(time > 0, np.exp(-np.maximum(time, 0) / time_constant), 0.0)
+    folded = tail.reshape(4, points).sum(axis=0)
+    return pulse + level * pulse.max() * folded / folded[0]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_flat_level_under_the_tail_limit_passes(sign):
+    pulse = with_level(far_pulse(), sign * 8.4e-5)
+    settling = model.pulse_settling(pulse, FAR_DELAY)
+    print(f"level {settling['level']:+.2e}, lead {settling['lead']:.2e}, "
+          f"summed as before {raw_lead(pulse):.2e}")
+    assert settling["level"] == pytest.approx(sign * 8.4e-5, rel=0.02)
+    assert settling["lead"] < model.PULSE_LEAD_LIMIT / 10
+    assert raw_lead(pulse) > model.PULSE_LEAD_LIMIT
+    model.check_settling(pulse_set(change=lambda name, code, p: with_level(p, sign * 8.4e-5)
+                                   if name == FAR else p), LINE_DELAYS)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_flat_level_over_the_tail_limit_fails(sign):
+    change = lambda name, code, p: with_level(p, sign * 3e-4) if name == FAR else p  # noqa: E731
+    with pytest.raises(ModelBenchError) as caught:
+        model.check_settling(pulse_set(change=change), LINE_DELAYS)
+    text = str(caught.value)
+    print(text[:300])
+    assert f"{FAR} code 0 steps by a flat {'+' if sign > 0 else '-'}0.0300%" in text
+    assert text.count("steps by a flat") == 8
+    assert "has not died out" not in text
+
+
+def ramp(level, start_ui):
+    """Precursor that rises linearly from zero start_ui before the delay to level at it."""
+    def change(name, code, pulse):
+        if name != FAR:
+            return pulse
+        pulse = pulse.copy()
+        first = AHEAD - start_ui * PER_UI
+        pulse[first:AHEAD] += level * pulse.max() * np.linspace(0, 1, AHEAD - first)
+        return pulse
+    return change
+
+
+def hump(level, before_ui, width_ui=1.0):
+    """Gaussian precursor of the given height centred before_ui ahead of the delay."""
+    def change(name, code, pulse):
+        if name != FAR:
+            return pulse
+        index = np.arange(pulse.size)
+        centre = AHEAD - before_ui * PER_UI
+        return pulse + level * pulse.max() * np.exp(-0.5 * ((index - centre) /
+                                                            (width_ui * PER_UI)) ** 2)
+    return change
+
+
+@pytest.mark.parametrize("precursor", [ramp(1e-3, 20), ramp(-1e-3, 20), hump(4e-3, 10),
+                                       hump(-4e-3, 10)])
+@pytest.mark.parametrize("level", [0.0, 8.4e-5, -8.4e-5])
+def test_real_precursor_still_fails(precursor, level):
+    def change(name, code, pulse):
+        pulse = precursor(name, code, pulse)
+        return with_level(pulse, level) if name == FAR else pulse
+    with pytest.raises(ModelBenchError) as caught:
+        model.check_settling(pulse_set(change=change), LINE_DELAYS)
+    text = str(caught.value)
+    print(text[:300])
+    assert f"{FAR} code 0 steps by " in text
+    assert "steps by a flat" not in text
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_wrapped_tail_passes(sign):
+    pulse = wrapped_tail(sign * 1.2e-4)
+    settling = model.pulse_settling(pulse, FAR_DELAY)
+    print(f"wrapped tail: level {settling['level']:+.2e}, tail {settling['tail']:.2e}, "
+          f"lead {settling['lead']:.2e}, summed as before {raw_lead(pulse):.2e}")
+    assert np.sign(settling["level"]) == sign
+    assert 0.8e-4 < abs(settling["level"]) < 1.3e-4
+    assert settling["tail"] < model.PULSE_TAIL_LIMIT
+    assert settling["lead"] < model.PULSE_LEAD_LIMIT / 10
+    assert raw_lead(pulse) > model.PULSE_LEAD_LIMIT
+    result = model.check_settling(pulse_set(change=lambda name, code, p: wrapped_tail(
+        sign * 1.2e-4) * p.max() / far_pulse().max() if name == FAR else p), LINE_DELAYS)
+    assert result["level"] == pytest.approx(abs(settling["level"]), rel=0.05)
+
+
+@pytest.mark.parametrize("order", ["listed", "reversed"])
+def test_worst_level_over_unequal_channels(order):
+    levels = {"channel_14db": 2e-5, "channel_18db": -9e-5, "channel_28db": 6e-5,
+              "channel_42db": -4e-5}
+
+    def change(name, code, pulse):
+        pulse = pulse.copy()
+        ahead = int(np.ceil(LINE_DELAYS[name] / STEP - 1e-9))
+        pulse[:ahead] += levels[name] * pulse.max()
+        return pulse
+
+    delays = dict(LINE_DELAYS) if order == "listed" else dict(reversed(LINE_DELAYS.items()))
+    result = model.check_settling(pulse_set(change=change), delays)
+    print(f"worst level {result['level']:.3e}")
+    assert result["level"] == pytest.approx(9e-5, rel=0.01)
 
 
 def test_missing_channel_or_code_fails():
