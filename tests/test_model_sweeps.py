@@ -173,7 +173,8 @@ def test_plan_holds_every_group_at_a_corner(tmp_path):
     write_corner(tmp_path)
     step, cases = sweeps.plan("ss", sweeps.corner_files(tmp_path, "ss"))
     counts = {group: sum(case[0] == group for case in cases) for group in sweeps.GROUPS}
-    assert counts == {"held": 2, "ramp": 4, "phase": 32, "shift": 66, "reach": 36}
+    assert counts == {"held": 2, "restart": 0, "ramp": 4, "edge": 26, "phase": 32, "shift": 66,
+                      "reach": 36}
     reach = [case for group, case, job in cases if group == "reach"]
     assert {case["params"] for case in reach} == {"ss", "ss_m40"}
     assert {case["channel"] for case in reach} == {"28db"}
@@ -261,3 +262,143 @@ def test_reach_refuses_a_result_without_its_flags():
         with pytest.raises(sweeps.SweepError):
             sweeps.judge_reach(broken)
     assert sweeps.judge_reach({"model_error": "model error: x"}) == ["model error: x"]
+
+
+# band positions under the ramps
+
+def test_edge_scales_cover_one_band_step_from_no_shift():
+    scales = sweeps.edge_scales(0.06, positions=6)
+    print("edge scales", [f"{scale:.5f}" for scale in scales])
+    assert len(scales) == 6
+    assert scales[0] == 1.0
+    assert scales[3] == pytest.approx(1.06 ** 0.5)
+    assert scales[-1] == pytest.approx(1.06 ** (5 / 6))
+    assert np.all(np.diff(np.log(scales)) == pytest.approx(np.log(1.06) / 6))
+
+
+def test_band_step_is_read_at_the_search_code(tmp_path):
+    # bands 5% apart at fine 128 but 8% apart at fine 0
+    rows = [[0.9 * 300e6 * 1.08 ** band, 300e6 * 1.05 ** band, 1.1 * 300e6 * 1.05 ** band]
+            for band in range(16)]
+    table = np.array(rows)
+    assert sweeps.band_step(table, target=400e6) == pytest.approx(0.05, rel=1e-9)
+    assert sweeps.band_step(table, target=400e6, fine=0) == pytest.approx(0.08, rel=1e-9)
+
+
+def edge_cases(corner, files):
+    _, cases = sweeps.plan(corner, files)
+    return [(case, job) for group, case, job in cases if group == "edge"]
+
+
+@pytest.mark.parametrize("corner, cold, hot, temps", [
+    ("tt", "tt_m40", "tt_105", (-40, 105)),
+    ("ss", "ss_m40", "ss", (-40, 105)),
+    ("ff", "ff", "ff_105", (-40, 105)),
+])
+def test_edge_plan_ramps_each_way_from_every_position(tmp_path, corner, cold, hot, temps):
+    print(f"planning the {corner} band positions")
+    if corner == "tt":
+        parameter_file(tmp_path, "tt", "tt", 27)
+    write_corner(tmp_path, corner, cold, hot, temps)
+    files = sweeps.corner_files(tmp_path, corner)
+    cases = edge_cases(corner, files)
+    pairs = {(case["from"], case["to"]) for case, _ in cases}
+    assert pairs == {(cold, hot), (hot, cold)}
+    extra = 2 if corner == "ss" else 0
+    assert len(cases) == 2 * 2 * sweeps.EDGE_POSITIONS + extra
+    for case, (start, end, arguments) in cases:
+        assert start.stem == case["from"] and end.stem == case["to"]
+        assert arguments["ppm"] == case["ppm"] and float(arguments["ring_scale"]) > 0.999
+    step = sweeps.band_step(sweeps.read_table(files["cold"]))
+    scales = sorted({case["ring_scale"] for case, _ in cases if case["from"] == cold})
+    expected = sorted(round(scale, 6) for scale in sweeps.edge_scales(step))
+    if corner == "ss":
+        assert 1.0317 in {case["ring_scale"] for case, _ in cases if case["from"] == hot}
+    assert scales == pytest.approx(expected)
+
+
+def test_edge_plan_holds_the_ss_case_once_each_offset(tmp_path):
+    write_corner(tmp_path)
+    cases = edge_cases("ss", sweeps.corner_files(tmp_path, "ss"))
+    found = [(case["ppm"], case["from"], case["to"]) for case, _ in cases
+             if case["ring_scale"] == 1.0317]
+    print("ss case", found)
+    assert sorted(found) == [(-300, "ss", "ss_m40"), (300, "ss", "ss_m40")]
+
+
+def test_edge_run_scales_both_runs_and_ramps_by_the_locked_band(tmp_path, monkeypatch):
+    print("ramping a scaled ring from band 11 by that band's own ratios")
+    start = parameter_file(tmp_path, "ss", "ss", 105)
+    rows = np.array(geometric_rows())
+    rows[11] = rows[11] * [1.12, 1.10, 1.08]
+    end = parameter_file(tmp_path, "ss_m40", "ss", -40, rows.tolist())
+    calls = []
+
+    def fake_run(vvp, params, case):
+        calls.append((params, case))
+        result = dict(GOOD, band=11, fine=158)
+        if "ramp_mid" in case:
+            result["ramp_fraction_end"] = 1.0
+        return result
+
+    monkeypatch.setattr(sweeps, "run_case", fake_run)
+    result = sweeps.run_ramp("model", start, end, {"ppm": 300, "ring_scale": "1.031700"})
+    assert [case["ring_scale"] for _, case in calls] == ["1.031700", "1.031700"]
+    assert all(params == start for params, _ in calls)
+    assert [float(calls[1][1][name]) for name in ("ramp_low", "ramp_mid", "ramp_high")] == \
+        pytest.approx([1.12, 1.10, 1.08], rel=1e-5)
+    assert result["start_band"] == 11 and result["start_fine"] == 158
+    assert sweeps.judge("edge", {}, result) == []
+
+
+@pytest.mark.parametrize("change, reason", [
+    ({"fine": 224}, "fine code 224 outside 32 to 223"),
+    ({"fine": 31}, "fine code 31 outside 32 to 223"),
+    ({"lock_drops": 1, "prbs_errors": 53956},
+     "53956 errors after lock, 1 lock drops"),
+    ({"locked": 0}, "no lock"),
+])
+def test_edge_run_judged_for_lock_errors_and_window(change, reason):
+    assert ", ".join(sweeps.judge("edge", {}, dict(GOOD, **change))) == reason
+
+
+# restart at the edge of reach
+
+def test_restart_case_is_planned_at_tt_alone(tmp_path):
+    parameter_file(tmp_path, "tt", "tt", 27)
+    write_corner(tmp_path, "tt", "tt_m40", "tt_105", (-40, 105))
+    _, cases = sweeps.plan("tt", sweeps.corner_files(tmp_path, "tt"))
+    restart = [(case, job) for group, case, job in cases if group == "restart"]
+    print("restart", restart)
+    assert len(restart) == 1
+    case, (params, arguments) = restart[0]
+    assert params.name == "tt.txt"
+    assert arguments == {"ppm": 300, "boost_start": 0, "channel": "28db", "seed": 1,
+                         "stop_us": 400.0, "after_lock_us": 400.0}
+
+
+RESTARTED = {"locked": 1, "timeout_raised": 1, "prbs_errors": 0, "false_lock": 0}
+
+
+@pytest.mark.parametrize("result", [
+    RESTARTED,
+    dict(RESTARTED, locked=0, prbs_errors=0),
+    dict(RESTARTED, timeout_raised=0),
+])
+def test_restart_passes_a_clean_lock_or_time_outs(result):
+    assert sweeps.judge("restart", {}, result) == []
+
+
+@pytest.mark.parametrize("errors", [1, 52810])
+def test_restart_fails_errors_after_lock(errors):
+    assert sweeps.judge("restart", {}, dict(RESTARTED, prbs_errors=errors)) == \
+        [f"{errors} errors after lock"]
+
+
+def test_restart_refuses_a_result_without_its_flags():
+    for name in ("locked", "timeout_raised", "prbs_errors"):
+        broken = dict(RESTARTED)
+        del broken[name]
+        with pytest.raises(sweeps.SweepError):
+            sweeps.judge("restart", {}, broken)
+    assert sweeps.judge("restart", {}, {"model_error": "model error: y"}) == ["model error: y"]
