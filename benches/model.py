@@ -36,6 +36,7 @@ CHANNELS = {"channel_14db": "channel", "channel_18db": "channel_18db",
             "channel_28db": "channel_28db", "channel_42db": "channel_42db"}
 BOOST_CODES = range(8)
 FINE_CODES = (0, 128, 255)
+FINE_BITS = 8
 BANDS = range(16)
 
 # pulse response grid: 160 ns at UI/32, which holds the 28 dB channel's delay and tail
@@ -633,11 +634,11 @@ def clock_part(vdd, codes, pd_enable, votes=None, with_pd=False, samplers=True, 
              f"x{t}ctle1diode {t}i_ctle1 {t}i_ctle1 0 0 sg13_lv_nmos w=16u l=4u ng=4",
              f"x{t}ctle2diode {t}i_ctle2 {t}i_ctle2 0 0 sg13_lv_nmos w=16u l=4u ng=4"]
     lines += code_sources(f"{t}band", 4, codes["band"], vdd)
-    lines += code_sources(f"{t}fine", 8, codes["fine"], vdd)
+    lines += code_sources(f"{t}fine", FINE_BITS, codes["fine"], vdd)
     lines += [f"v{t}pd_en {t}pd_en_drv 0 {vdd * pd_enable:g}",
               f"r{t}pd_en {t}pd_en_drv {t}pd_en 100"]
     band = " ".join(f"{t}band{k}" for k in range(4))
-    fine = " ".join(f"{t}fine{k}" for k in range(8))
+    fine = " ".join(f"{t}fine{k}" for k in range(FINE_BITS))
     phases = " ".join(f"{t}r{k}" for k in PHASES)
     lines.append(f"x{t}ring {phases} {band} {fine} {t}ctl {t}i_ring vdd 0 ring")
     for k in range(4):
@@ -719,7 +720,7 @@ def ring_points_deck(env, name, points, pd_enable=0, votes=None, with_pd=False):
     for band, fine in points:
         data = env["folder"] / f"{name}_b{band}_f{fine}.dat"
         files.append(data)
-        lines += alter_code("band", 4, band, vdd) + alter_code("fine", 8, fine, vdd)
+        lines += alter_code("band", 4, band, vdd) + alter_code("fine", FINE_BITS, fine, vdd)
         lines += [f"tran {RING_STEP:g} {RING_STOP:g}",
                   f"wrdata {data} v(ck0)",
                   f"echo ring point band {band} fine {fine} done", "destroy all"]
@@ -752,7 +753,7 @@ RING_DECKS = 8
 # The fine curve's shape, each fine code's frequency over that of code 128, is
 # the same in every band to within 0.08 % (all 48 points at tt, model-bench.md),
 # so the ends of the fine range are measured at four bands only.
-MID_FINE = 128
+MID_FINE = FINE_CODES[1]
 SHAPE_BANDS = (0, 5, 10, 15)
 
 
