@@ -79,7 +79,7 @@ Each line holds a name, the number of values and the values, and may end with `#
 | ck200_delay_s | 1 | ph0 to the ck200 edge | s | demux run |
 | launch_delay_s | 1 | ck200 fall to dw and ew | s | demux run |
 
-CH is one of 14db, 18db and 28db, N is the boost code 0 to 7 and B the band 0 to 15. The logic bench and `make sweeps` run on parameter files kept as test inputs in `tests/cases/model_params/`. Each was written by `model/params.py` in the run folder of one model bench and stamped by `model/case_params.py` with that run's command and a digest of the cells, lane netlists, channel, bench scripts, solver options and corner definitions it was measured from. `tests/test_case_params.py` fails when any of those files changes, and `make case-params` runs the seven model benches again and writes the files anew.
+CH is one of 14db, 18db, 28db and 42db, N is the boost code 0 to 7 and B the band 0 to 15. The logic bench and `make sweeps` run on parameter files kept as test inputs in `tests/cases/model_params/`. Each was written by `model/params.py` in the run folder of one model bench and stamped by `model/case_params.py` with that run's command and a digest of the cells, lane netlists, channel, bench scripts, solver options and corner definitions it was measured from. The digest also takes in the model bench's cell list and each `[[cell]]` table's name and `extracted` key in `signoff/rx.toml`, read with `tomllib` in a canonical form, so a drawn cell that falls back to its schematic changes the digest while a comment or a row edit does not. `tests/test_case_params.py` fails when any of those files changes, and `make case-params` runs the seven model benches again and writes the files anew.
 
 ## Measurement JSON
 
@@ -89,8 +89,9 @@ The model bench writes one JSON object a corner. `params.py` rejects a file with
 |---|---|
 | corner, vdd, temp | corner name, supply (V) and temperature (°C) |
 | unit_interval_s | 625e-12 |
+| channels | optional list of the channels measured, 14db first among them. Without it every channel must be there. The lines of a channel not listed repeat the 14 dB tables, with a comment line that says so, and the model bench runs no case on it |
 | pulse.channel_CH.step_s | time step of the pulse samples, at most UI/4 |
-| pulse.channel_CH.codes | eight pulse responses, sample 0 at t = 0. Each is the slicer-input differential response to one UI of +0.8 V differential EMF (the level a_k = +1) with the transmitter's edges, from 0 V, through board coupling, channel, pads, termination and the CTLE with its eight sampler loads, from the linear (.ac) response. The window must hold the whole response, quiet ahead of the channel delay and died out at its end, and the model bench stops when it does not (`doc/notes/model-bench.md`, Pulse window). `params.py` stops when the near and far tables would not fit the line model's 512 bits of history |
+| pulse.channel_CH.codes | eight pulse responses, sample 0 at t = 0. Each is the slicer-input differential response to one UI of +0.8 V differential EMF (the level a_k = +1) with the transmitter's edges, from 0 V, through board coupling, channel, pads, termination and the CTLE with its eight sampler loads, from the linear (.ac) response. The window must hold the whole response, quiet ahead of the channel delay and died out at its end, and the model bench stops when it does not (`doc/notes/model-bench.md`, Pulse window). A tail that outlasts the window wraps to t = 0 as a flat level, which is judged a sample at a time against the same limit as the window's end (2e-4 of the peak), and only the rest is summed into the step ahead of the delay (at most 0.5% of the peak). `params.py` stops when the near and far tables would not fit the line model's 512 bits of history |
 | dc_transfer.codes | eight objects with linear_v (small-signal prediction, G0 times the input) and output_v (CTLE output), both rising, spanning both signs |
 | sampler.noise_v_rms, noise_source | input-referred noise and the run it comes from |
 | sampler.decision_time_s | clock to output for 20 mV |
@@ -153,7 +154,7 @@ You can also run a case by hand:
 | mode | lock | lock or wave |
 | ppm | 0 | data rate offset against the reference |
 | boost_start | 3 | BOOST_START register |
-| channel | 14db | 14db, 18db or 28db |
+| channel | 14db | 14db, 18db, 28db or 42db |
 | ref_phase | 0 | reference start phase, in reference periods |
 | stop_us | 110 | end of the run |
 | after_lock_us | 10 | run time after lock |
@@ -192,7 +193,7 @@ A testbench can also set these variables hierarchically at time 0, before the mo
 
 | Variable | Meaning |
 |---|---|
-| line.ppm, line.channel (0, 1, 2), line.sj_amplitude_ui, line.sj_frequency_hz | transmitter and channel, fixed for the run |
+| line.ppm, line.channel (0, 1, 2, 3), line.sj_amplitude_ui, line.sj_frequency_hz | transmitter and channel, fixed for the run |
 | line.amplitude | transmitter amplitude, may change at any time |
 | line.random_jitter_rms_s | overrides tx_random_jitter_rms_s when not negative |
 | ring.scale | ring frequency scale, may change at any time |

@@ -94,6 +94,23 @@ The whole CI run with the drawn CTLE, whose extraction the lane simulates with i
 
 The critical path is the lane bench at ff: its blocks, the quiet run and a transient of 848 CPU s, which ended 21.2 minutes into the sign-off, before the faults phase of 3.2 minutes. The rx sign-off's rows took 1331 s in all. Against the earlier tree (25 min 21 s, with shared block measurements), every model bench now measures its own blocks (about 12 CPU minutes a corner more), and the time was won back by the pd fault on one model bench at tt instead of three, 100 settling bits instead of 150 and one lane transient a corner.
 
+The lane bench measures only what the lane and its model comparison read: the ring table, the vote step, the DC transfer, the noise, the decision time and the pulses of the 14 dB channel. It leaves out the 18, 28 and 42 dB pulses and the pulse check, which only the model bench reads (`LANE_CHANNELS` in `benches/lane.py`). The table below gives what each block part costs at ff and what each addition or removal changes. The pulse deck's cost grows faster than its channel count, because every channel adds its ladder and front end to one matrix.
+
+| Change or part | Run | CPU s |
+|---|---|---|
+| pulse deck, 14, 18, 28 and 42 dB | model bench at ff (`cpu_s_pulse`) | 140 |
+| pulse deck, the same four channels | pulse deck alone at ff, four variants side by side under `taskset -c 5-7` | 141 |
+| pulse deck, 14, 18 and 28 dB | the same | 78 |
+| pulse deck, 14 and 42 dB | the same | 42 |
+| pulse deck, 14 dB alone (the lane's) | the same | 13 |
+| 42 dB channel added to the model bench | four channels against three, pulse decks alone | +63 |
+| 18, 28 and 42 dB pulses removed from the lane bench | 14 dB alone against four channels, pulse decks alone | −128 |
+| pulse check removed from the lane bench | model bench at ff (`cpu_s_pulse_check`) | −42 |
+| DC transfer, noise, decision time | model bench at ff | 19, 1, 5 |
+| ring table, 24 points | model bench at ff (`cpu_s_ring_table`) | 545 |
+| vote step and demux timing | model bench at ff (`cpu_s_vote_step`) | 148 |
+| block measurement of the model bench | model bench at ff (`cpu_s_blocks`) | 899 |
+
 How the lane bench's time in the sign-off run came down, from whole CI runs on a clean clone (each time the wall time of the bench at tt, ss and ff, from its start to its figures):
 
 | CI run | Blocks | Quiet run | Lane transient | Lane bench | Whole CI |

@@ -1,6 +1,6 @@
 # Model bench
 
-The model bench measures every analog figure that the real-number model needs at one corner, writes them as a measurement JSON, turns that into the model's parameter file and then trains the logic on the model. Every figure comes from an ngspice run of the slice's own subcircuits through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the model at ss is the model of the ss netlist. The lane bench takes the same block measurements and training functions before it simulates the transistor lane.
+The model bench measures every analog figure that the real-number model needs at one corner, writes them as a measurement JSON, turns that into the model's parameter file and then trains the logic on the model. It also runs the model over the channel beyond reach (42 dB) and the channel at the edge of reach (28 dB). Every figure comes from an ngspice run of the slice's own subcircuits through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the model at ss is the model of the ss netlist. The lane bench takes the same block measurement and training functions before it simulates the transistor lane, but measures the pulses of the 14 dB channel alone and leaves out the pulse check (`doc/notes/lane.md`).
 
 You run it one corner at a time with
 
@@ -12,13 +12,13 @@ which calls `benches/slice.py model` and so `main_model` in `benches/model.py`. 
 
 | Part | Circuit | Run | Result in the JSON |
 |---|---|---|---|
-| Pulse responses | bench transmitter (50 Ω a side, 200 fF pad, 100 nF coupling), each channel, rx_pad, rx_term, bias, ctle, eight samplers (four in evaluate, four in reset) and the lane's wire loads on inp, inn, slp and sln | one deck with all three channels, `.ac` per boost code from 6.25 MHz to 12.8 GHz in 6.25 MHz steps, and one point at 1 MHz | `pulse`: slicer-input response to one UI of 0.8 V differential EMF with 80 ps (20 to 80%) edges, 8192 samples at UI/32 (160 ns) |
+| Pulse responses | bench transmitter (50 Ω a side, 200 fF pad, 100 nF coupling), each channel, rx_pad, rx_term, bias, ctle, eight samplers (four in evaluate, four in reset) and the lane's wire loads on inp, inn, slp and sln | one deck with all four channels (14, 18, 28 and 42 dB), `.ac` per boost code from 6.25 MHz to 12.8 GHz in 6.25 MHz steps, and one point at 1 MHz | `pulse`: slicer-input response to one UI of 0.8 V differential EMF with 80 ps (20 to 80%) edges, 8192 samples at UI/32 (160 ns) |
 | DC transfer | the same receiver, driven from 50 Ω a side at the termination's own common mode | `.dc` of each side's EMF over ±1.2 V (±2.4 V differential) in 10 mV steps, per code | `dc_transfer`: output against G0 times the CTLE input, G0 fitted within ±12 mV |
-| Pulse check | 14 dB front end at code 3, twice: full swing and 1/8 swing | 40 bits of PRBS7, transient | printed only |
+| Pulse check | 14 dB front end at code 3, twice: full swing and 1/8 swing | 40 bits of PRBS7, transient | printed only, by the model bench alone |
 | Noise | 14 dB front end at code 3 | `.noise` at slp−sln, 1 MHz to 25 GHz | `sampler.noise_v_rms` |
 | Decision time | one sampler, 250 Ω source at the CTLE output common mode, clock through two inverters | ±20 mV that alternates every 2.5 ns clock cycle | `sampler.decision_time_s`, clock at vdd/2 to q at 90% (rise) or 10% (fall), the longer |
 | Offsets | none | drawn | `sampler.offsets_v`: eight draws of sigma 5.7 mV with numpy seed 7 |
-| Ring table | clock part of the lane: ring, four clock buffers, bias from the 50 µA bench current, codes through 100 Ω, the lane's wire loads, and the clock gates of the samplers, pd flops and demux flops on their phases | 24 points, each from its own operating point to 31.25 ns: every band at fine code 64, and fine codes 0 and 127 at bands 0, 5, 10 and 15 | `ring.frequency_hz` at fine codes 0, 64 and 127 in every band, from ck0 between 20 ns and 31 ns |
+| Ring table | clock part of the lane: ring, four clock buffers, bias from the 50 µA bench current, codes through 100 Ω, the lane's wire loads, and the clock gates of the samplers, pd flops and demux flops on their phases | 24 points, each from its own operating point to 31.25 ns: every band at fine code 128, and fine codes 0 and 255 at bands 0, 5, 10 and 15 | `ring.frequency_hz` at fine codes 0, 128 and 255 in every band, from ck0 between 20 ns and 31 ns |
 | Vote step | clock part with the real pd (pd_en high) and the real demux on real samplers | two runs to 16 ns with the first-rank inputs of the pd held through 100 Ω so that every leg votes late, or every leg votes early | `ring.vote_step_hz` = (f_late − f_early)/8, between 8 ns and 16 ns |
 | Demux timing | the same two runs, with the slicer data toggled every 6.3 ns | from the first run | `demux.ck200_delay_s` (ph0 to either ck200 edge, mean) and `demux.launch_delay_s` (ck200 fall to any dw or ew edge, longest) |
 | Latencies | `lane/lane.spice` and the corner's netlist | read from the flops' clock pins | `ring.vote_latency_phases`, `demux.latency_phases` |
@@ -40,14 +40,22 @@ After the measurements, the bench writes `model_params.txt` with `model/params.p
 | Case | Runs | Figure |
 |---|---|---|
 | 14 dB channel at +300 and −300 ppm from every boost start code 0 to 7 | 16 | `lock_time_us`, the worst. A run that never locks counts with its stop time (60 µs), and a line says so |
-| 28 dB channel at 0 ppm from boost 0, 3 and 7 | 3 | `false_locks`, the runs in which lock rose, and `timeout_raised`, 1 only if every run raised the time-out flag |
-| 28 dB channel at +300 and −300 ppm from boost 0, 3 and 7 | 6 | `edge_false_locks`, the runs in which lock rose and a PRBS error followed in the 10 µs after it. A lock with no error and a time-out both pass this figure |
+| 42 dB channel (beyond reach) at 0 ppm from boost 0, 3 and 7 | 3 | `false_locks`, the runs in which lock rose, and `timeout_raised`, 1 only if every run raised the time-out flag |
+| 28 dB channel (edge of reach) at +300 and −300 ppm from boost 0, 3 and 7 | 6 | `edge_false_locks`, the runs in which lock rose and a PRBS error followed in the 10 µs after it. A lock with no error and a time-out both pass this figure |
 | 18 dB channel at 0 ppm from boost 3 | 1 | `errors_18db` and `bits_18db` after lock, printed only when the run locks |
 | 14 dB channel at 0 ppm from boost 3 | 1 | the codes found, printed as a line |
 
-A model assertion, a crash, a line the wrapper can't parse or a missing result stops the bench with a non-zero exit.
+The channels take their roles from `BEYOND_REACH_CHANNEL` and `EDGE_OF_REACH_CHANNEL` in `benches/model.py`, and the start codes from `REACH_STARTS`. A model assertion, a crash, a line the wrapper can't parse or a missing result stops the bench with a non-zero exit. The bench also refuses a case on a channel whose pulses its parameter file does not hold as measured (see Parameter file of the lane bench).
 
 `train(env, measurements, ppm, boost_start)` runs the 0 ppm case on the measurements it is given and returns the band, the boost, the time-averaged fine code and that code rounded. `model_eye(env, measurements, codes, bits, first, count)` writes the model's slicer waveform for exactly those bits at the trained boost code and folds it with `rxmeas.measure.eye`. The lane bench uses both.
+
+## Parameter file of the lane bench
+
+`measure_blocks(env, channels, check)` measures the pulses of the given channels only, and runs the pulse check only with check. The JSON then lists the channels in `channels`. Because the model reads the tables of all four channels, `params.py` writes the lines of every channel that was not measured as a copy of the 14 dB tables, and says so in a comment line of the file:
+
+    # channels measured 14db; the lines of 18db, 28db, 42db repeat the 14db tables so that the model loads, and no run may select them
+
+`run_cases` reads that line and stops with an error before any run on a channel that is not listed, so the copied tables can never stand in for a measured channel. The model bench measures every channel and writes no such line.
 
 ## Figures
 
@@ -58,7 +66,8 @@ Every figure is printed as `name = value` and reaches signoff as `model.NAME`.
 | lock_time_us, false_locks, timeout_raised, errors_18db | the rows above |
 | ctle_gain_cN, ctle_compression_db_cN | G0 of code N from the CTLE inputs, and the DC transfer's compression at the full swing's low-frequency level behind the 14 dB channel (N = 0, 3, 7) |
 | pulse_peak_mv_c3 | peak of the 14 dB pulse response at code 3 |
-| pulse_tail_max_pct, pulse_lead_max_pct, pulse_edge_ns_CH | settling of the pulse window, worst over every channel and code, and each channel's earliest leading edge (see Pulse window) |
+| pulse_tail_max_pct, pulse_level_max_pct, pulse_lead_max_pct, pulse_edge_ns_CH | settling of the pulse window, worst over every channel and code, and each channel's earliest leading edge (see Pulse window) |
+| linear_eye_mv_CH_c7, linear_eye_best_mv_CH, linear_eye_best_code_CH | linear worst-case eye height of the 42 and 28 dB channels at the top boost code, and the best over all codes with its code, from the measured pulses (see Reach channels) |
 | linear_swing_mv, transfer_reach_mv | largest linear slicer voltage of any pattern, and the range the DC transfer covers at every code |
 | pulse_check_linear_max_pct | largest difference of the 1/8-swing transient from the pulse superposition, in % of its peak |
 | pulse_check_full_max_pct, pulse_check_full_rms_pct, pulse_check_centre_mv | full-swing transient against the superposition followed by the DC transfer: largest and rms difference, and the largest difference at the pulse's peak phase |
@@ -70,44 +79,53 @@ Every figure is printed as `name = value` and reaches signoff as `model.NAME`.
 
 ## Results
 
-All figures are schematic figures (transistor netlists with estimated wire loads) from `signoff sim signoff/rx.toml model --corner CORNER`, and the lock figures are model figures on those measurements.
+The figures below come from `taskset -c 5-7 signoff sim signoff/rx.toml model --corner CORNER` on the tree of this note, one corner at a time on three cores. The block figures are schematic figures with the CTLE's extraction, and the lock figures are model figures on those measurements.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| lock_time_us (limit 50) | 33.83 | 31.12 | 32.94 |
-| false_locks (limit 0) | 0 | 0 | 0 |
-| timeout_raised (at least 1) | 1 | 1 | 1 |
-| errors_18db, in bits_18db | 0 in 16057 | 0 in 16041 | 0 in 16057 |
-| codes at 0 ppm (band, fine, boost) | 9, 72, 1 | 12, 63, 0 | 6, 71, 2 |
-| ctle_gain_c3 | 1.213 | 1.200 | 1.217 |
-| ctle_compression_db_c0, c3 | −1.52, −0.38 | −1.40, −0.39 | −1.57, −0.37 |
-| pulse_peak_mv_c3 | 369.4 | 402.0 | 333.7 |
-| linear_swing_mv, transfer_reach_mv | 622.8, 914.4 | 610.6, 972.0 | 622.4, 862.6 |
-| pulse_check_linear_max_pct | 2.06 | 1.83 | 2.23 |
-| pulse_check_full_max_pct, rms | 9.53, 2.56 | 9.12, 2.63 | 9.76, 2.31 |
-| pulse_check_centre_mv | 18.3 | 19.6 | 15.7 |
-| noise_mv_rms | 0.674 | 0.741 | 0.604 |
-| decision_time_ps | 378.5 | 540.8 | 275.1 |
-| ring_low_mhz, ring_high_mhz | 259.94, 567.61 | 225.85, 510.39 | 296.75, 619.47 |
-| vote code (band, fine), vote_table_mhz | 9, 72, 400.22 | 12, 63, 400.11 | 6, 71, 399.76 |
-| vote_step_mhz | 1.519 | 1.505 | 1.603 |
-| ck200_delay_ps, launch_delay_ps | 305.1, 323.9 | 436.4, 460.6 | 218.1, 225.8 |
+| Figure | tt | ff |
+|---|---|---|
+| lock_time_us (limit 50) | 37.48 | 36.55 |
+| false_locks on 42 dB (limit 0) | 0 | 0 |
+| timeout_raised on 42 dB (at least 1) | 1, every run of boost 0, 3 and 7 | 1, every run of boost 0, 3 and 7 |
+| edge_false_locks on 28 dB (limit 0) | 0 of 4 locks | 0 of 0 locks |
+| 28 dB runs at ±300 ppm | boost 3 and 7 lock at code 7 and 6 with 0 errors in 16041 to 16057 bits, boost 0 times out | all six time out |
+| linear_eye_mv_42db_c7, best over codes | −159.8 mV, best −159.8 mV at code 7 | −167.6 mV, best −167.6 mV at code 7 |
+| linear_eye_mv_28db_c7, best over codes | +85.4 mV, best at code 7 | +47.5 mV, best at code 7 |
+| errors_18db, in bits_18db | 0 in 16041 | 0 in 16057 |
+| codes at 0 ppm (band, fine, boost) | 10, 115, 0 | 6, 134, 1 |
+| pulse_tail_max_pct, pulse_level_max_pct, pulse_lead_max_pct | 0.0072, 0.0044, 0.021 | 0.0046, 0.0085, 0.055 |
+| pulse_edge_ns_42db | 41.11 | 41.09 |
+| ctle_gain_c3, pulse_peak_mv_c3 | 1.278, 399.5 | 1.273, 360.5 |
+| linear_swing_mv, transfer_reach_mv | 655.2, 963.7 | 651.3, 901.2 |
+| pulse_check_linear_max_pct, full_max_pct, full_rms_pct, centre_mv | 1.85, 8.44, 2.81, 20.0 | 2.05, 9.29, 2.60, 18.5 |
+| noise_mv_rms, decision_time_ps | 0.569, 378.3 | 0.513, 275.0 |
+| vote code (band, fine), vote_step_mhz | 10, 115, 1.626 | 6, 134, 1.566 |
+| cpu_s_blocks, of it cpu_s_pulse | 806, 126 | 899, 140 |
+| cpu_s_model (27 runs) | 7.6 | 9.1 |
 
-The full-swing check shows the limit of a linear response followed by a static transfer. Near the bit centres the model lies within 18 mV of the transistor front end (about 4% of the swing), but at the transitions it differs by up to 9.5% of the peak, because the CTLE's compression at the data edges is not the compression of a DC level.
+The full-swing check shows the limit of a linear response followed by a static transfer. Near the bit centres the model lies within 20 mV of the transistor front end (about 4% of the swing), but at the transitions it differs by up to 9.3% of the peak, because the CTLE's compression at the data edges is not the compression of a DC level.
+
+## Reach channels
+
+The 42 dB channel (`channel_42db`, 6 m of line) is the case beyond reach. Its worst-case eye is shut at every boost code and every corner, so no run on it may lock, and the rows `no_false_lock` and `timeout_raised` are judged on it from boost 0, 3 and 7 at 0 ppm. The 28 dB channel is the edge of reach. Its eye opens at the top codes at tt and ff, so a lock on it with no error is correct, and the row `edge_false_locks` counts only a lock that errors follow, at +300 and −300 ppm from boost 0, 3 and 7.
+
+The bench prints the linear worst-case eye of both channels from the pulses it measured: at every sampling phase of the UI, twice the main cursor less the magnitudes of all other cursors, and the best phase of each code. `linear_eye_mv_42db_c7` is the top code, and `linear_eye_best_mv_42db` the best over the eight codes with its code, so you can see that the 42 dB eye stays shut at every code. The 28 dB figures are printed for information only, and no row reads them. Note that the eye is linear and leaves out the CTLE's compression, noise and offsets.
 
 ## Pulse window
 
-The pulses are computed on 8192 samples at UI/32, a window of 160 ns that holds the 28 dB channel's delay and its tail. The `.ac` sweep takes 2048 points a code in 6.25 MHz steps up to 12.8 GHz, and one point at 1 MHz for the DC bin. The bins above 12.8 GHz are set to zero, because the front end passes less than 1e-18 of its 800 MHz gain there, and dropping them changed no pulse by as much as 1 µV at tt. The sweep therefore has as many points as the earlier 80 ns window had up to 25.6 GHz.
+The pulses are computed on 8192 samples at UI/32, a window of 160 ns that holds the 28 dB channel's delay and its tail, and the 42 dB channel's delay with all of its tail but a flat level below 1e-4 of its peak. The `.ac` sweep takes 2048 points a code in 6.25 MHz steps up to 12.8 GHz, and one point at 1 MHz for the DC bin. The bins above 12.8 GHz are set to zero, because the front end passes less than 1e-18 of its 800 MHz gain there, and dropping them changed no pulse by as much as 1 µV at tt. The sweep therefore has as many points as the earlier 80 ns window had up to 25.6 GHz.
 
 Before the bench writes the measurements, it judges the window of every channel and boost code against that pulse's own peak, and it stops with an error that lists every pulse that fails:
 
 | Criterion | Limit | Constants in `benches/model.py` |
 |---|---|---|
 | Largest pulse magnitude over the window's last 10 ns | 0.02% of the peak | PULSE_TAIL_SPAN, PULSE_TAIL_LIMIT |
-| Largest step response ahead of the channel's line delay | 0.5% of the peak | PULSE_LEAD_LIMIT |
+| Flat level ahead of the channel's line delay (the median of those samples), a sample at a time | 0.02% of the peak | PULSE_TAIL_LIMIT |
+| Largest step response ahead of the line delay, with that flat level taken out | 0.5% of the peak | PULSE_LEAD_LIMIT |
 | Leading edge, the last rise through 10% of the peak | not ahead of the line delay | PULSE_EDGE_LEVEL |
 
-The line delay is the delay of the lossless line in each channel subcircuit of `channel/channel.spice` (12.68, 16.31 and 25.36 ns). The fitted ladder, the connectors and the front end only add to it, so no part of a true response comes earlier. The bench prints the worst tail and lead as `pulse_tail_max_pct` and `pulse_lead_max_pct`, and the earliest edge of each channel as `pulse_edge_ns_14db`, `pulse_edge_ns_18db` and `pulse_edge_ns_28db`.
+A tail longer than the window comes back at t = 0 through the inverse FFT as a nearly flat level, of either sign. The check therefore judges that level a sample at a time against the tail limit, as it judges the window's end, and sums only what departs from it into the step. A real precursor (a ramp or a bump ahead of the arrival) covers less than half of the samples ahead of the delay, so the median leaves it out of the level and the step still catches it (`tests/test_pulse_grid.py`).
+
+The line delay is the delay of the lossless line in each channel subcircuit of `channel/channel.spice` (12.68, 16.31, 25.36 and 38.04 ns). The fitted ladder, the connectors and the front end only add to it, so no part of a true response comes earlier. The bench prints the worst tail, flat level and lead as `pulse_tail_max_pct`, `pulse_level_max_pct` and `pulse_lead_max_pct`, and the earliest edge of each channel as `pulse_edge_ns_CH`. At ff the worst level over every channel and code is 0.0085% of the peak, and the worst lead after it 0.055% (Results).
 
 The figures below are schematic figures from one run of the pulse deck a corner, outside CI. A scratch script called `measure_pulses` with the corner's model header (the lines that signoff puts ahead of the cells) and the cells of the working tree. The last column comes from one `.ac` run at tt at 3.125 MHz steps, whose every fourth bin gives the former 80 ns window.
 
@@ -120,7 +138,7 @@ The figures below are schematic figures from one run of the pulse deck a corner,
 | 28 dB near and far table points | 380, 203 | 379, 203 | 382, 203 | 353, 118 |
 | CPU s of the pulse deck | 43 | 34 | 36 | |
 
-A 42 dB channel (6 m) was tried as the case beyond reach and not kept. With it in the 160 ns window, the same scratch script at tt (schematic, 111 CPU s for the deck beside three other ngspice runs) read pulse_tail_max_pct 0.0073, pulse_lead_max_pct 0.250 and pulse_edge_ns_42db 41.07, inside both limits. The model bench at ff in `make case-params` then stopped on the window: the 42 dB pulses at codes 0 and 1 stepped by 0.526% and 0.501% of their peak ahead of the line delay, over the 0.5% limit. In a 320 ns window (16384 samples, 1024 bits of history) the same bench at ff read 0.608%, 0.578% and 0.546% at codes 0 to 2. The samples ahead of the arrival and over the window's last 10 ns both held a flat level of 8e-5 to 9e-5 of the peak, the slow tail of the 6 m line that has not died out even in 320 ns, and the step sums it over the 61 UI ahead of the delay. The 42 dB pulse is the smallest of all, so the same tail weighs most against its peak. A window long enough would cost several times the pulse deck at every corner, so the 28 dB channel stays the case beyond reach (DR-46).
+The 42 dB channel (6 m) was first refused by this check. With the step summed from the raw samples, the model bench at ff stopped on the window: the 42 dB pulses at codes 0 and 1 stepped by 0.526% and 0.501% of their peak ahead of the line delay, over the 0.5% limit. The samples ahead of the arrival and over the window's last 10 ns held the same flat level of 8e-5 to 9e-5 of the peak, the slow tail of the 6 m line wrapped back by the FFT, and the step summed it over the 61 UI ahead of the delay. A 320 ns window read 0.608%, 0.578% and 0.546% at codes 0 to 2, so a longer window does not settle it. At ss the same level changes sign (−7.5e-6 of the peak), which no real signal ahead of the arrival does. The check now takes that level out and judges it a sample at a time (see Design failures).
 
 In the 80 ns window all eight 28 dB pulses failed both the tail and the lead criterion, and the 14 and 18 dB pulses passed. The longer window gives the 14 and 18 dB channels far tables of 225 and 219 points. `params.py` stops when the near bits and the far table would not fit the line model's 512 bits of history, which a 320 ns window (514 bits) would not.
 
@@ -158,24 +176,21 @@ The decks run side by side, at most eight ngspice runs at a time for one bench (
 
 Every model bench and every lane bench measures all of its blocks in its own run folder, from the netlists that signoff hands it, and reads nothing that another bench or an earlier run wrote. An earlier version kept the front end, the ring table and the vote step in `build/blocks/` under a digest, so that the model and lane benches at a corner measured each part once. The pd fault's model bench then read the clean run's front end and ring table, and the digest took the kit's model files by size and time only, so the store was removed. The cost of measuring twice is won back in the sign-off run by judging the pd fault on a lock-time row at tt alone, by one lane transient a corner after a short quiet run, and by 100 settling bits instead of 150 (`lane.md`).
 
-CPU seconds a corner from `signoff sim signoff/rx.toml model` at tt, and at ss and ff run side by side (schematic):
+CPU seconds a corner from `taskset -c 5-7 signoff sim signoff/rx.toml model` at tt and at ff, one bench at a time on three cores (schematic with the CTLE's extraction, four channels in the pulse deck):
 
-| Part | tt | ss | ff |
-|---|---|---|---|
-| pulse responses | 82 | 56 | 64 |
-| DC transfer | 12 | 11 | 10 |
-| pulse check | 31 | 26 | 26 |
-| noise | 1 | 1 | 1 |
-| decision time | 3 | 3 | 3 |
-| ring table, 24 points | 362 | 322 | 343 |
-| vote step and demux timing | 110 | 108 | 112 |
-| block measurements | 571 | 501 | 532 |
-| model: 21 runs (lock, time-out, 18 dB and 0 ppm), Icarus | 277 | 278 | 275 |
-| wall time | 4 min 44 s | 4 min 49 s | 5 min 5 s |
+| Part | tt | ff |
+|---|---|---|
+| pulse responses, four channels | 126 | 140 |
+| DC transfer | 19 | 19 |
+| pulse check | 39 | 42 |
+| noise | 2 | 1 |
+| decision time | 4 | 5 |
+| ring table, 24 points | 497 | 545 |
+| vote step and demux timing | 119 | 148 |
+| block measurements | 806 | 899 |
+| model: 27 runs in Verilator | 7.6 | 9.1 |
 
-The 21 model runs now run in Verilator: 6.0, 6.2 and 5.9 CPU s at tt, ss and ff (`cpu_s_model`) in the whole CI run of the earlier tree, in which the model bench still read its block parts from the store.
-
-The pulse deck of the 160 ns window had as many `.ac` points as that of the 80 ns window and took 43, 34 and 36 CPU s at tt, ss and ff, in runs of the pulse deck alone (see Pulse window). 
+The 42 dB channel adds about a third to the pulse deck. The deck's cost by channel set, and what the lane bench saves by measuring the 14 dB channel alone, are in the cost table of `doc/notes/lane.md`.
 
 The 48-point table of the earlier bench cost 328 to 447 CPU s a corner with its decks under a heavier load, and all 48 points as single decks at tt cost 811 CPU s, against 402 s for the 24 points of the present table.
 
@@ -217,5 +232,9 @@ The training case at 0 ppm first raised an error when it did not lock, so a faul
 
 ### The 28 dB channel within reach
 
-Once the pulse grid covered the whole 28 dB channel, the model's eye on it opened at boost codes 6 and 7 (61 to 132 mV over the seven parameter files), where the aliased tail had shut it. The model bench at ss then locked on 28 dB from boost 3 and 7 with no error, so `no_false_lock` and `timeout_raised` fail there, and at tt and −40 °C a loop that slipped through track locked from boost 0 and was followed by errors. The cause is the channel and the check, not the measurement: the case beyond reach must use a channel that is shut at every code at every corner, and check must refuse an adaptation decision made while the loop slips. Neither is built yet, so both rows stand in `signoff/pending` (DR-46).
+Once the pulse grid covered the whole 28 dB channel, the model's eye on it opened at boost codes 6 and 7 (61 to 132 mV over the seven parameter files), where the aliased tail had shut it. The model bench at ss then locked on 28 dB from boost 3 and 7 with no error, so `no_false_lock` and `timeout_raised` fail there, and at tt and −40 °C a loop that slipped through track locked from boost 0 and was followed by errors. The cause was the channel, not the measurement. The case beyond reach now runs on the 42 dB channel, whose linear eye is shut at every code (−160 mV at tt and −168 mV at ff at code 7), and the 28 dB channel is judged by `edge_false_locks` alone. In the runs of the Results section, no 42 dB run locked and each raised the time-out at tt and ff (DR-46).
+
+### The 42 dB pulses refused by the window check
+
+The first model bench with the 42 dB channel stopped at ff on the pulse window, with 0.526% against the 0.5% lead limit, although the pulse had settled. The step summed a flat level of 8.4e-5 of the peak over the 61 UI ahead of the line delay. That level is the tail past the 160 ns window, wrapped to t = 0 by the inverse FFT, and it changed sign at ss, which a real precursor would not. The check now judges the median of the samples ahead of the delay a sample at a time against the tail limit of 2e-4, and sums only the rest into the step. At ff the worst pulse then read a level of 8.5e-5 and a lead of 0.055%, and a ramp or a bump ahead of the arrival still fails (`tests/test_pulse_grid.py`).
 
