@@ -78,3 +78,27 @@ def test_quiet_frequency_refuses_a_run_without_its_window():
     time, values = clock(400e6, stop=15e-9)
     with pytest.raises(MeasurementError, match="outside the waveform"):
         lane.quiet_frequency({"vdd": 1.2}, time, values)
+
+
+# what the lane bench measures
+
+class Stop(Exception):
+    pass
+
+
+def test_lane_measures_the_14db_pulses_alone_and_no_pulse_check(monkeypatch, tmp_path):
+    import model
+    asked = {}
+
+    def fake_blocks(env, channels=tuple(model.CHANNELS), check=True):
+        asked.update(channels=channels, check=check)
+        raise Stop
+
+    monkeypatch.setattr(model, "measure_blocks", fake_blocks)
+    monkeypatch.setattr(lane, "ask_priority", lambda: None)
+    env = {"corner": "tt", "vdd": 1.2, "temp": 27.0, "folder": tmp_path}
+    with pytest.raises(Stop):
+        lane.main_lane(env)
+    print(f"lane asked for {asked}")
+    assert asked == {"channels": ("channel_14db",), "check": False}
+    assert set(lane.LANE_CHANNELS) <= set(model.CHANNELS)
