@@ -81,32 +81,34 @@ Every figure is printed as `name = value` and reaches signoff as `model.NAME`.
 
 The figures below come from `taskset -c 5-7 signoff sim signoff/rx.toml model --corner CORNER` on the tree of this note, one corner at a time on three cores. The block figures are schematic figures with the CTLE's extraction, and the lock figures are model figures on those measurements.
 
-| Figure | tt | ff |
-|---|---|---|
-| lock_time_us (limit 50) | 37.48 | 36.55 |
-| false_locks on 42 dB (limit 0) | 0 | 0 |
-| timeout_raised on 42 dB (at least 1) | 1, every run of boost 0, 3 and 7 | 1, every run of boost 0, 3 and 7 |
-| edge_false_locks on 28 dB (limit 0) | 0 of 4 locks | 0 of 0 locks |
-| 28 dB runs at ±300 ppm | boost 3 and 7 lock at code 7 and 6 with 0 errors in 16041 to 16057 bits, boost 0 times out | all six time out |
-| linear_eye_mv_42db_c7, best over codes | −159.8 mV, best −159.8 mV at code 7 | −167.6 mV, best −167.6 mV at code 7 |
-| linear_eye_mv_28db_c7, best over codes | +85.4 mV, best at code 7 | +47.5 mV, best at code 7 |
-| errors_18db, in bits_18db | 0 in 16041 | 0 in 16057 |
-| codes at 0 ppm (band, fine, boost) | 10, 115, 0 | 6, 134, 1 |
-| pulse_tail_max_pct, pulse_level_max_pct, pulse_lead_max_pct | 0.0072, 0.0044, 0.021 | 0.0046, 0.0085, 0.055 |
-| pulse_edge_ns_42db | 41.11 | 41.09 |
-| ctle_gain_c3, pulse_peak_mv_c3 | 1.278, 399.5 | 1.273, 360.5 |
-| linear_swing_mv, transfer_reach_mv | 655.2, 963.7 | 651.3, 901.2 |
-| pulse_check_linear_max_pct, full_max_pct, full_rms_pct, centre_mv | 1.85, 8.44, 2.81, 20.0 | 2.05, 9.29, 2.60, 18.5 |
-| noise_mv_rms, decision_time_ps | 0.569, 378.3 | 0.513, 275.0 |
-| vote code (band, fine), vote_step_mhz | 10, 115, 1.626 | 6, 134, 1.566 |
-| cpu_s_blocks, of it cpu_s_pulse | 806, 126 | 899, 140 |
-| cpu_s_model (27 runs) | 7.6 | 9.1 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_time_us (limit 50) | 37.48 | 37.51 | 36.55 |
+| false_locks on 42 dB (limit 0) | 0 | 0 | 0 |
+| timeout_raised on 42 dB (at least 1) | 1, every run of boost 0, 3 and 7 | 1, every run | 1, every run |
+| edge_false_locks on 28 dB (limit 0) | 0 of 4 locks | 0 of 6 locks | 0 of 0 locks |
+| 28 dB runs at ±300 ppm | boost 3 and 7 lock at code 7 and 6 with 0 errors in 16041 to 16057 bits, boost 0 times out | all six lock at code 6 with 0 errors | all six time out |
+| linear_eye_mv_42db_c7, best over codes | −159.8 mV, best at code 7 | −159.2 mV, best at code 7 | −167.6 mV, best at code 7 |
+| linear_eye_mv_28db_c7, best over codes | +85.4 mV, best at code 7 | +93.9 mV, best at code 7 | +47.5 mV, best at code 7 |
+| errors_18db, in bits_18db | 0 in 16041 | 0 in 16041 | 0 in 16057 |
+| codes at 0 ppm (band, fine, boost) | 10, 115, 0 | 12, 133, 0 | 6, 134, 1 |
+| pulse_tail_max_pct, pulse_level_max_pct, pulse_lead_max_pct | 0.0072, 0.0044, 0.021 | 0.0142, 0.0031, 0.043 | 0.0046, 0.0085, 0.055 |
+| pulse_edge_ns_42db | 41.11 | 41.13 | 41.09 |
+| ctle_gain_c3, pulse_peak_mv_c3 | 1.278, 399.5 | 1.281, 439.6 | 1.273, 360.5 |
+| linear_swing_mv, transfer_reach_mv | 655.2, 963.7 | 651.6, 1036.0 | 651.3, 901.2 |
+| pulse_check_linear_max_pct, full_max_pct, full_rms_pct, centre_mv | 1.85, 8.44, 2.81, 20.0 | 1.65, 8.02, 2.93, 24.0 | 2.05, 9.29, 2.60, 18.5 |
+| noise_mv_rms, decision_time_ps | 0.569, 378.3 | 0.628, 540.5 | 0.513, 275.0 |
+| vote code (band, fine), vote_step_mhz | 10, 115, 1.626 | 12, 133, 1.522 | 6, 134, 1.566 |
+| cpu_s_blocks, of it cpu_s_pulse | 806, 126 | 818, 121 | 899, 140 |
+| cpu_s_model (27 runs) | 7.6 | 9.1 | 9.1 |
 
-The full-swing check shows the limit of a linear response followed by a static transfer. Near the bit centres the model lies within 20 mV of the transistor front end (about 4% of the swing), but at the transitions it differs by up to 9.3% of the peak, because the CTLE's compression at the data edges is not the compression of a DC level.
+At the other temperature ends of tt the same bench gave the same rows: no lock and a time-out in every 42 dB run, no 28 dB lock followed by errors, and lock_time_us 37.58 at −40 °C and 37.48 at 105 °C, with linear 42 dB eyes of −162.6 and −155.3 mV and 28 dB eyes of +100.7 and +67.2 mV at code 7.
+
+The full-swing check shows the limit of a linear response followed by a static transfer. Near the bit centres the model lies within 24 mV of the transistor front end (about 4% of the swing), but at the transitions it differs by up to 9.3% of the peak, because the CTLE's compression at the data edges is not the compression of a DC level.
 
 ## Reach channels
 
-The 42 dB channel (`channel_42db`, 6 m of line) is the case beyond reach. Its worst-case eye is shut at every boost code and every corner, so no run on it may lock, and the rows `no_false_lock` and `timeout_raised` are judged on it from boost 0, 3 and 7 at 0 ppm. The 28 dB channel is the edge of reach. Its eye opens at the top codes at tt and ff, so a lock on it with no error is correct, and the row `edge_false_locks` counts only a lock that errors follow, at +300 and −300 ppm from boost 0, 3 and 7.
+The 42 dB channel (`channel_42db`, 6 m of line) is the case beyond reach. Its worst-case eye is shut at every boost code and every corner, so no run on it may lock, and the rows `no_false_lock` and `timeout_raised` are judged on it from boost 0, 3 and 7 at 0 ppm. The 28 dB channel is the edge of reach. Its eye opens at the top codes at every corner, so a lock on it with no error is correct, and the row `edge_false_locks` counts only a lock that errors follow, at +300 and −300 ppm from boost 0, 3 and 7.
 
 The bench prints the linear worst-case eye of both channels from the pulses it measured: at every sampling phase of the UI, twice the main cursor less the magnitudes of all other cursors, and the best phase of each code. `linear_eye_mv_42db_c7` is the top code, and `linear_eye_best_mv_42db` the best over the eight codes with its code, so you can see that the 42 dB eye stays shut at every code. The 28 dB figures are printed for information only, and no row reads them. Note that the eye is linear and leaves out the CTLE's compression, noise and offsets.
 
@@ -232,7 +234,7 @@ The training case at 0 ppm first raised an error when it did not lock, so a faul
 
 ### The 28 dB channel within reach
 
-Once the pulse grid covered the whole 28 dB channel, the model's eye on it opened at boost codes 6 and 7 (61 to 132 mV over the seven parameter files), where the aliased tail had shut it. The model bench at ss then locked on 28 dB from boost 3 and 7 with no error, so `no_false_lock` and `timeout_raised` fail there, and at tt and −40 °C a loop that slipped through track locked from boost 0 and was followed by errors. The cause was the channel, not the measurement. The case beyond reach now runs on the 42 dB channel, whose linear eye is shut at every code (−160 mV at tt and −168 mV at ff at code 7), and the 28 dB channel is judged by `edge_false_locks` alone. In the runs of the Results section, no 42 dB run locked and each raised the time-out at tt and ff (DR-46).
+Once the pulse grid covered the whole 28 dB channel, the model's eye on it opened at boost codes 6 and 7 (61 to 132 mV over the seven parameter files), where the aliased tail had shut it. The model bench at ss then locked on 28 dB from boost 3 and 7 with no error, so `no_false_lock` and `timeout_raised` fail there, and at tt and −40 °C a loop that slipped through track locked from boost 0 and was followed by errors. The cause was the channel, not the measurement. The case beyond reach now runs on the 42 dB channel, whose linear eye is shut at every code (−160 mV at tt and −168 mV at ff at code 7), and the 28 dB channel is judged by `edge_false_locks` alone. In the runs of the Results section, no 42 dB run locked and each raised the time-out at tt, ss and ff (DR-46).
 
 ### The 42 dB pulses refused by the window check
 
