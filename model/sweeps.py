@@ -240,7 +240,7 @@ def corner_files(folder, corner):
 
 
 def describe(case):
-    return " ".join(f"{name}={value:.4g}" if isinstance(value, float) else f"{name}={value}"
+    return " ".join(f"{name}={value:.6g}" if isinstance(value, float) else f"{name}={value}"
                     for name, value in case.items())
 
 
