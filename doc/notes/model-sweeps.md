@@ -107,7 +107,7 @@ The committed parameter files hold three channels, and the model refuses them un
 
 At tt every run held lock with no error. The misses end outside the window at the lowest position of each direction (fine 29 to 30 from tt_m40, 230 from tt_105), at the next position from tt_105 (224 at +300 ppm), and at the top position from tt_105, where the search lands at band 7, fine 153 to 154 and the ramp ends at 251.
 
-At ss the ramp from ss_m40 to ss ends at fine 16 to 31 from the four middle positions (band 14, fine 104 to 122 at lock), and from ss to ss_m40 the lowest two positions end at 227 to 236. Where the search lands high in band 11 the ramp to ss_m40 drives the fine code to the rail, lock drops, and the slice acquires again at band 13 with errors:
+At ss the ramp from ss_m40 to ss ends at fine 16 to 31 from the second to the fourth position (band 14, fine 104 to 122 at lock), where only the second position at +300 ppm stays in the window at 32. From ss to ss_m40 the lowest two positions end at 227 to 236. Where the search lands high in band 11 the ramp to ss_m40 drives the fine code to the rail, lock drops, and the slice acquires again at band 13 with errors:
 
 | ppm | Ring scale | Band, fine at lock | End | Errors in bits |
 |---|---|---|---|---|
