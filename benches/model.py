@@ -39,7 +39,8 @@ FINE_CODES = (0, 128, 255)
 FINE_BITS = 8
 BANDS = range(16)
 
-# pulse response grid: 160 ns at UI/32, which holds the 28 dB channel's delay and tail
+# pulse response grid: 160 ns at UI/32, which holds the 42 dB channel's delay and its tail
+# but for a flat level that wraps to the start
 PULSE_STEP = UNIT_INTERVAL / 32
 PULSE_POINTS = 8192
 # The .ac sweep stops at 12.8 GHz, half the grid's Nyquist frequency, because
