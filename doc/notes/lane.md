@@ -96,8 +96,6 @@ The critical path is the lane bench at ff: its blocks, the quiet run and a trans
 
 The lane bench measures only what the lane and its model comparison read: the ring table, the vote step, the DC transfer, the noise, the decision time and the pulses of the 14 dB channel. It leaves out the 18, 28 and 42 dB pulses and the pulse check, which only the model bench reads (`LANE_CHANNELS` in `benches/lane.py`). The table below gives what each block part costs at ff and what each addition or removal changes. The pulse deck's cost grows faster than its channel count, because every channel adds its ladder and front end to one matrix.
 
-The lane bench's ring table read 636 CPU s against the model bench's 545 s, because its decks shared the three cores with a sweep, so its block figure is not lower than the model bench's by the 170 CPU s that its pulse deck and pulse check save.
-
 | Change or part | Run | CPU s |
 |---|---|---|
 | pulse deck, 14, 18, 28 and 42 dB | model bench at ff (`cpu_s_pulse`) | 140 |
@@ -113,6 +111,8 @@ The lane bench's ring table read 636 CPU s against the model bench's 545 s, beca
 | vote step and demux timing | model bench at ff (`cpu_s_vote_step`) | 148 |
 | block measurement of the model bench | model bench at ff (`cpu_s_blocks`) | 899 |
 | block measurement of the lane bench, 14 dB pulses and no pulse check | lane bench at ff (`cpu_s_blocks`), beside model sweeps on the same cores | 838, of it pulse deck 15, ring table 636 |
+
+The lane bench's ring table read 636 CPU s against the model bench's 545 s, because its decks shared the three cores with a sweep, so its block figure is not lower than the model bench's by the 170 CPU s that its pulse deck and pulse check save.
 
 How the lane bench's time in the sign-off run came down, from whole CI runs on a clean clone (each time the wall time of the bench at tt, ss and ff, from its start to its figures):
 
