@@ -102,7 +102,7 @@ The figures below come from `taskset -c 5-7 signoff sim signoff/rx.toml model --
 | cpu_s_blocks, of it cpu_s_pulse | 806, 126 | 818, 121 | 899, 140 |
 | cpu_s_model (27 runs) | 7.6 | 9.1 | 9.1 |
 
-At the other temperature ends of tt the same bench gave the same rows: no lock and a time-out in every 42 dB run, no 28 dB lock followed by errors, and lock_time_us 37.58 at −40 °C and 37.48 at 105 °C, with linear 42 dB eyes of −162.6 and −155.3 mV and 28 dB eyes of +100.7 and +67.2 mV at code 7.
+At the other temperature ends of tt the same bench gave the same rows: no lock and a time-out in every 42 dB run, no 28 dB lock followed by errors, and lock_time_us 37.58 at −40 °C and 37.48 at 105 °C, with linear 42 dB eyes of −162.6 and −155.3 mV and 28 dB eyes of +100.7 and +67.2 mV at code 7. At ss and −40 °C it gave lock_time_us 37.55, no 42 dB lock, six 28 dB locks with no error, and eyes of −158.8 mV (42 dB) and +137.0 mV (28 dB) at code 7.
 
 The full-swing check shows the limit of a linear response followed by a static transfer. Near the bit centres the model lies within 24 mV of the transistor front end (about 4% of the swing), but at the transitions it differs by up to 9.3% of the peak, because the CTLE's compression at the data edges is not the compression of a DC level.
 
