@@ -6,11 +6,11 @@ module ring_osc;
   real scale = 1.0;
   int seed = 37;
 
-  real table_hz [0:15][0:255];
+  real table_hz [0:15][0:511];
   real frequency;
   bit stalled = 0;
 
-  // share of a move toward another table, as its ratios to this one at fine 0, 128 and 255
+  // share of a move toward another table, as its ratios to this one at fine 0, 256 and 511
   real ramp_fraction = 0.0;
   real ramp_ratio [0:2] = '{1.0, 1.0, 1.0};
 
@@ -22,11 +22,11 @@ module ring_osc;
       f0 = params.ring_table_hz[band][0];
       f1 = params.ring_table_hz[band][1];
       f2 = params.ring_table_hz[band][2];
-      for (fine = 0; fine < 256; fine++) begin
+      for (fine = 0; fine < 512; fine++) begin
         x = fine;
-        table_hz[band][fine] = f0 * (x - 128) * (x - 255) / (128.0 * 255.0) +
-                               f1 * x * (x - 255) / (128.0 * -127.0) +
-                               f2 * x * (x - 128) / (255.0 * 127.0);
+        table_hz[band][fine] = f0 * (x - 256) * (x - 511) / (256.0 * 511.0) +
+                               f1 * x * (x - 511) / (256.0 * -255.0) +
+                               f2 * x * (x - 256) / (511.0 * 255.0);
       end
     end
   endtask
@@ -34,9 +34,9 @@ module ring_osc;
   function real ramp_factor(int fine);
     real x, ratio;
     x = fine;
-    ratio = ramp_ratio[0] * (x - 128) * (x - 255) / (128.0 * 255.0) +
-            ramp_ratio[1] * x * (x - 255) / (128.0 * -127.0) +
-            ramp_ratio[2] * x * (x - 128) / (255.0 * 127.0);
+    ratio = ramp_ratio[0] * (x - 256) * (x - 511) / (256.0 * 511.0) +
+            ramp_ratio[1] * x * (x - 511) / (256.0 * -255.0) +
+            ramp_ratio[2] * x * (x - 256) / (511.0 * 255.0);
     return 1.0 + ramp_fraction * (ratio - 1.0);
   endfunction
 

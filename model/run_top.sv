@@ -17,7 +17,7 @@ module run_top;
   logic ref_clk, ck200, word_clk, lock, timeout, pd_en;
   logic [15:0] word;
   logic [3:0] band;
-  logic [7:0] fine;
+  logic [8:0] fine;
   logic [2:0] boost;
 
   slice_model dut (.*);

@@ -7,7 +7,7 @@ module slice_checks (
   input logic ref_clk,
   input logic word_clk,
   input logic [3:0] band,
-  input logic [7:0] fine,
+  input logic [8:0] fine,
   input logic [2:0] boost,
   input logic pd_en,
   input logic [15:0] word,
@@ -55,7 +55,7 @@ module slice_checks (
   // Check the codes against their ranges
   always @(band or fine or boost)
     if (rst_n && released >= SETTLE_CYCLES && !$isunknown(band) && !$isunknown(fine) && !$isunknown(boost) &&
-        (band > 15 || fine > 255 || boost > 7))
+        (band > 15 || fine > 511 || boost > 7))
       fail($sformatf("code out of range: band %0d fine %0d boost %0d", band, fine, boost));
 
   // Follow the sequencer state in STATUS while the bus idles on it

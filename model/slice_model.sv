@@ -13,7 +13,7 @@ module slice_model (
   output logic word_clk,
   output logic [15:0] word,
   output logic [3:0] band,
-  output logic [7:0] fine,
+  output logic [8:0] fine,
   output logic [2:0] boost,
   output logic pd_en,
   output logic lock,
@@ -85,7 +85,7 @@ module slice_model (
       now = $realtime * 1.0e-12;
       code_boost = $isunknown(boost) ? 3 : boost;
       code_band = $isunknown(band) ? 8 : band;
-      code_fine = $isunknown(fine) ? 128 : fine;
+      code_fine = $isunknown(fine) ? 224 : fine;
 
       // sample, retime and vote
       samplers.sample(events % 8, now, code_boost);

@@ -6,6 +6,7 @@ module ctle_adapt (
     input  logic       rst_n,
     input  logic [1:0] mode,
     input  logic       clear,
+    input  logic       reload,
     input  logic [2:0] start_code,
     input  logic       override,
     input  logic [2:0] override_code,
@@ -32,6 +33,7 @@ module ctle_adapt (
     localparam logic [1:0] UP = 2'd1;
     localparam logic [1:0] DOWN = 2'd2;
 
+    logic        restart;
     logic [11:0] quota;
     logic [11:0] run_end_total;
     logic [11:0] run_end_late_total;
@@ -100,7 +102,8 @@ module ctle_adapt (
     logic [2:0]  back_code;
 
     assign quota = mode == LOCKED ? LOCKED_QUOTA : TRACK_QUOTA;
-    assign flush = clear || mode == HOLD || override;
+    assign restart = clear || reload;
+    assign flush   = restart || mode == HOLD || override;
 
     assign slipping   = invalid_total != '0 && {invalid_total, 8'd0} >= {8'd0, non_transition_total};
     assign transitions_sparse = {transition_total, 1'b0} < {1'b0, non_transition_total};
@@ -118,11 +121,11 @@ module ctle_adapt (
             slip_held            <= 1'b0;
             slip_previous        <= 1'b0;
             sparse_held          <= 1'b0;
-        end else if (clear || block_done || (!flush && ((full && !waiting) || settle != '0))) begin
+        end else if (restart || block_done || (!flush && ((full && !waiting) || settle != '0))) begin
             invalid_total        <= '0;
             non_transition_total <= '0;
             transition_total     <= '0;
-            if (clear) begin
+            if (restart) begin
                 slip_held     <= 1'b0;
                 slip_previous <= 1'b0;
                 sparse_held   <= 1'b0;
@@ -280,8 +283,11 @@ module ctle_adapt (
             streak     <= NONE;
             back_valid <= 1'b0;
             back_code  <= '0;
-        end else if (clear) begin
-            boost      <= start_code;
+
+        // Load the start code on a reload alone, a clear keeps the code reached
+        end else if (restart) begin
+            if (reload)
+                boost <= start_code;
             converged  <= 1'b0;
             beyond     <= 1'b0;
             decisions  <= '0;

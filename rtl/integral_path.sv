@@ -2,23 +2,24 @@
 `timescale 1ns / 1ps
 
 module integral_path #(
-    // Use 9 fraction bits, so the default gain of 8 gives about 1.24 times the Hz per net vote
-    // that 10 bits gave on the 7-bit fine DAC, whose LSB was about 1.6 times larger.
+    // Use 9 fraction bits. The default gain of 8 then moves the ring by 1/64 of a fine LSB
+    // per net vote, 14 to 19 ppm on the 9-bit DAC (0.09 to 0.12% a code at the search code),
+    // against 16 to 19 ppm on the 8-bit DAC.
     parameter int FRACTION = 9
 ) (
     input  logic       word_clk,
     input  logic       rst_n,
     input  logic       run,
-    input  logic [7:0] start_code,
+    input  logic [8:0] start_code,
     input  logic       override,
-    input  logic [7:0] override_code,
+    input  logic [8:0] override_code,
     input  logic [7:0] gain,
     input  logic [4:0] late_votes,
     input  logic [4:0] early_votes,
-    output logic [7:0] fine
+    output logic [8:0] fine
 );
 
-    localparam int WIDTH = 8 + FRACTION;
+    localparam int WIDTH = 9 + FRACTION;
     localparam logic [FRACTION-1:0] HALF = 1 << (FRACTION - 1);
 
     logic signed [5:0]       net;
@@ -51,7 +52,7 @@ module integral_path #(
     // and run can arrive in the same control word.
     always_ff @(posedge word_clk or negedge rst_n)
         if (!rst_n)
-            accumulator <= {8'd128, HALF};
+            accumulator <= {9'd224, HALF};
         else if (override)
             accumulator <= {override_code, HALF};
         else if (!run || !running)

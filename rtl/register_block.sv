@@ -18,7 +18,7 @@ module register_block (
     input  logic        prbs_sync,
     input  logic [3:0]  decisions,
     input  logic [3:0]  band_code,
-    input  logic [7:0]  fine_code,
+    input  logic [8:0]  fine_code,
     input  logic [2:0]  boost_code,
     input  logic [15:0] lock_time,
     input  logic [15:0] prbs_errors,
@@ -36,7 +36,7 @@ module register_block (
     output logic        override_band_enable,
     output logic [3:0]  override_band,
     output logic        override_fine_enable,
-    output logic [7:0]  override_fine,
+    output logic [8:0]  override_fine,
     output logic        override_boost_enable,
     output logic [2:0]  override_boost
 );
@@ -95,7 +95,7 @@ module register_block (
                     end
                     OVERRIDE_FINE: begin
                         override_fine_enable <= reg_wdata[15];
-                        override_fine        <= reg_wdata[7:0];
+                        override_fine        <= reg_wdata[8:0];
                     end
                     OVERRIDE_BOOST: begin
                         override_boost_enable <= reg_wdata[15];
@@ -115,10 +115,10 @@ module register_block (
             INTEGRAL_GAIN:   reg_rdata = {8'd0, gain};
             MIN_TRANSITIONS: reg_rdata = min_transitions;
             OVERRIDE_BAND:   reg_rdata = {override_band_enable, 11'd0, override_band};
-            OVERRIDE_FINE:   reg_rdata = {override_fine_enable, 7'd0, override_fine};
+            OVERRIDE_FINE:   reg_rdata = {override_fine_enable, 6'd0, override_fine};
             OVERRIDE_BOOST:  reg_rdata = {override_boost_enable, 12'd0, override_boost};
             BAND:            reg_rdata = {12'd0, band_code};
-            FINE:            reg_rdata = {8'd0, fine_code};
+            FINE:            reg_rdata = {7'd0, fine_code};
             BOOST:           reg_rdata = {13'd0, boost_code};
             LOCK_TIME:       reg_rdata = lock_time;
             PRBS_ERRORS:     reg_rdata = prbs_errors;

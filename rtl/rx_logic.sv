@@ -8,7 +8,7 @@ module rx_logic (
     input  logic [7:0]  dw,
     input  logic [7:0]  ew,
     output logic [3:0]  band,
-    output logic [7:0]  fine,
+    output logic [8:0]  fine,
     output logic [2:0]  boost,
     output logic        pd_en,
     output logic        word_clk,
@@ -21,10 +21,10 @@ module rx_logic (
     output logic [15:0] reg_rdata
 );
 
-    localparam int CONTROL_WIDTH = 48;
-    localparam int STATUS_WIDTH = 103;
+    localparam int CONTROL_WIDTH = 51;
+    localparam int STATUS_WIDTH = 104;
     localparam logic [CONTROL_WIDTH-1:0] CONTROL_RESET =
-        {4'd8, 8'd128, 1'b0, 2'd0, 1'b0, 3'd3, 8'd8, 1'b0, 4'd0, 1'b0, 8'd0, 1'b0, 3'd0,
+        {4'd8, 9'd224, 1'b0, 2'd0, 1'b0, 1'b0, 3'd3, 8'd8, 1'b0, 4'd0, 1'b0, 9'd0, 1'b0, 3'd0,
          1'b1, 1'b0, 1'b0};
 
     // Domain resets
@@ -63,16 +63,18 @@ module rx_logic (
     logic        override_band_enable;
     logic [3:0]  override_band;
     logic        override_fine_enable;
-    logic [7:0]  override_fine;
+    logic [8:0]  override_fine;
     logic        override_boost_enable;
     logic [2:0]  override_boost;
 
     logic [3:0]  search_band;
-    logic [7:0]  search_fine;
+    logic [8:0]  search_fine;
     logic        search_pd_en;
     logic [1:0]  adapt_mode;
     logic        clear_toggle;
     logic        clear_send;
+    logic        reload_toggle;
+    logic        reload_send;
     logic        prbs_clear_send;
     logic [2:0]  state;
     logic [15:0] lock_time;
@@ -89,7 +91,7 @@ module rx_logic (
     logic [15:0] status_errors;
     logic [15:0] status_words;
     logic [3:0]  status_band;
-    logic [7:0]  status_fine;
+    logic [8:0]  status_fine;
     logic [2:0]  status_boost;
     logic        status_pd_en;
     logic        status_converged;
@@ -102,16 +104,17 @@ module rx_logic (
     logic [STATUS_WIDTH-1:0]  status_send;
 
     logic [3:0]  word_band;
-    logic [7:0]  word_fine;
+    logic [8:0]  word_fine;
     logic        word_pd_en;
     logic [1:0]  word_adapt_mode;
     logic        word_clear_toggle;
+    logic        word_reload_toggle;
     logic [2:0]  word_boost_start;
     logic [7:0]  word_gain;
     logic        word_override_band_enable;
     logic [3:0]  word_override_band;
     logic        word_override_fine_enable;
-    logic [7:0]  word_override_fine;
+    logic [8:0]  word_override_fine;
     logic        word_override_boost_enable;
     logic [2:0]  word_override_boost;
     logic        word_prbs_enable;
@@ -119,6 +122,7 @@ module rx_logic (
     logic        word_pattern;
 
     logic        clear;
+    logic        reload;
     logic        prbs_clear;
     logic [15:0] received;
     logic [4:0]  late_votes;
@@ -132,7 +136,7 @@ module rx_logic (
     logic [15:0] transitions;
     logic [15:0] non_transitions;
     logic [15:0] invalid_edges;
-    logic [7:0]  integral_fine;
+    logic [8:0]  integral_fine;
     logic [2:0]  adapt_boost;
     logic        converged;
     logic        beyond;
@@ -142,10 +146,15 @@ module rx_logic (
     logic [15:0] prbs_errors;
     logic [15:0] prbs_words;
 
-    // Reference to word clock, codes and controls; each clear crosses in a word of its own
+    // Reference to word clock, codes and controls, each clear crossing in a word of its own
     toggle_event clear_event (
         .clk(ref_clk), .rst_n(ref_rst_n), .event_toggle(clear_toggle),
         .bus_settled(control_settled), .send_toggle(clear_send)
+    );
+
+    toggle_event reload_event (
+        .clk(ref_clk), .rst_n(ref_rst_n), .event_toggle(reload_toggle),
+        .bus_settled(control_settled), .send_toggle(reload_send)
     );
 
     toggle_event prbs_clear_event (
@@ -154,7 +163,7 @@ module rx_logic (
     );
 
     assign control_send = {search_band, search_fine, search_pd_en, adapt_mode, clear_send,
-                           boost_start, gain, override_band_enable, override_band,
+                           reload_send, boost_start, gain, override_band_enable, override_band,
                            override_fine_enable, override_fine, override_boost_enable,
                            override_boost, prbs_enable, prbs_clear_send, pattern};
 
@@ -167,7 +176,7 @@ module rx_logic (
     );
 
     assign {word_band, word_fine, word_pd_en, word_adapt_mode, word_clear_toggle,
-            word_boost_start, word_gain, word_override_band_enable, word_override_band,
+            word_reload_toggle, word_boost_start, word_gain, word_override_band_enable, word_override_band,
             word_override_fine_enable, word_override_fine, word_override_boost_enable,
             word_override_boost, word_prbs_enable, word_prbs_clear_toggle,
             word_pattern} = control_receive;
@@ -207,7 +216,7 @@ module rx_logic (
 
     ctle_adapt adaptation (
         .word_clk(word_clk), .rst_n(word_rst_n), .mode(word_adapt_mode), .clear(clear),
-        .start_code(word_boost_start), .override(word_override_boost_enable),
+        .reload(reload), .start_code(word_boost_start), .override(word_override_boost_enable),
         .override_code(word_override_boost), .run_end(run_end), .run_end_late(run_end_late),
         .isolated(isolated), .isolated_late(isolated_late), .invalid_count(invalid_count),
         .non_transition_count(non_transition_count), .boost(adapt_boost),
@@ -216,12 +225,14 @@ module rx_logic (
 
     word_control codes (
         .word_clk(word_clk), .rst_n(word_rst_n), .clear_toggle(word_clear_toggle),
+        .reload_toggle(word_reload_toggle),
         .prbs_clear_toggle(word_prbs_clear_toggle), .band_search(word_band),
         .override_band_enable(word_override_band_enable), .override_band(word_override_band),
         .pd_en_search(word_pd_en), .fine_code(integral_fine),
         .override_fine_enable(word_override_fine_enable), .override_fine(word_override_fine),
         .boost_code(adapt_boost), .override_boost_enable(word_override_boost_enable),
-        .override_boost(word_override_boost), .clear(clear), .prbs_clear(prbs_clear),
+        .override_boost(word_override_boost), .clear(clear), .reload(reload),
+        .prbs_clear(prbs_clear),
         .band(band), .fine(fine), .boost(boost), .pd_en(pd_en)
     );
 
@@ -251,7 +262,7 @@ module rx_logic (
         .invalid_edges(status_invalid), .fine_code(status_fine),
         .converged(status_converged), .beyond(status_beyond), .decisions(status_decisions),
         .band(search_band), .fine(search_fine), .pd_en(search_pd_en), .adapt_mode(adapt_mode),
-        .clear_toggle(clear_toggle), .state(state), .lock(lock), .timeout(timeout),
+        .clear_toggle(clear_toggle), .reload_toggle(reload_toggle), .state(state), .lock(lock), .timeout(timeout),
         .lock_time(lock_time), .ring_sum(ring_sum)
     );
 

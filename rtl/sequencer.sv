@@ -18,15 +18,16 @@ module sequencer #(
     input  logic [15:0] transitions,
     input  logic [15:0] non_transitions,
     input  logic [15:0] invalid_edges,
-    input  logic [7:0]  fine_code,
+    input  logic [8:0]  fine_code,
     input  logic        converged,
     input  logic        beyond,
     input  logic [3:0]  decisions,
     output logic [3:0]  band,
-    output logic [7:0]  fine,
+    output logic [8:0]  fine,
     output logic        pd_en,
     output logic [1:0]  adapt_mode,
     output logic        clear_toggle,
+    output logic        reload_toggle,
     output logic [2:0]  state,
     output logic        lock,
     output logic        timeout,
@@ -50,11 +51,13 @@ module sequencer #(
     localparam logic [13:0] LOCK_LOW = 14'd1021;
     localparam logic [13:0] LOCK_HIGH = 14'd1027;
 
-    localparam logic [7:0] FINE_MID = 8'd128;
-    localparam logic [7:0] FINE_TOP = 8'd255;
-    localparam logic [7:0] CHECK_FINE_LOW = 8'd16;
-    localparam logic [7:0] CHECK_FINE_HIGH = 8'd239;
-    localparam logic [2:0] FINE_LAST_STEP = 3'd5;
+    // Run the band search near the logarithmic centre of the fine DAC, not at mid-scale
+    localparam logic [8:0] FINE_START = 9'd224;
+    localparam logic [8:0] FINE_TRIAL = 9'd256;
+    localparam logic [8:0] FINE_TOP = 9'd511;
+    localparam logic [8:0] CHECK_FINE_LOW = 9'd32;
+    localparam logic [8:0] CHECK_FINE_HIGH = 9'd479;
+    localparam logic [2:0] FINE_LAST_STEP = 3'd6;
 
     logic [2:0]  step;
     logic        settling;
@@ -94,6 +97,8 @@ module sequencer #(
     logic        check_pass;
     logic        window_bad;
     logic        fine_at_rail;
+    logic        requested;
+    logic        lock_lost;
     logic        acquire;
     logic        timed_out;
 
@@ -101,8 +106,8 @@ module sequencer #(
     logic [3:0]  band_kept;
     logic [13:0] tested_distance;
     logic [13:0] neighbour_distance;
-    logic [7:0]  fine_mask;
-    logic [7:0]  fine_kept;
+    logic [8:0]  fine_mask;
+    logic [8:0]  fine_kept;
 
     // Window arithmetic
     assign window_length = state == FINE ? 9'd255 : 9'd127;
@@ -119,7 +124,7 @@ module sequencer #(
 
     // Lock tests
     assign frequency_good = ring_four >= LOCK_LOW && ring_four <= LOCK_HIGH;
-    assign fine_at_rail   = fine_code == 8'd0 || fine_code == FINE_TOP;
+    assign fine_at_rail   = fine_code == 9'd0 || fine_code == FINE_TOP;
 
     assign check_pass = frequency_good
         && {2'b00, check_transitions} >= {min_transitions, 2'b00}
@@ -134,7 +139,7 @@ module sequencer #(
     // Binary search steps
     assign band_mask = 4'b1000 >> step;
     assign band_kept = window_ring > BAND_TARGET ? band & ~band_mask : band;
-    assign fine_mask = 8'b10000000 >> step;
+    assign fine_mask = 9'b100000000 >> step;
     assign fine_kept = window_ring > FINE_TARGET ? fine & ~fine_mask : fine;
 
     assign tested_distance    = tested_count > BAND_TARGET ? tested_count - BAND_TARGET
@@ -143,19 +148,20 @@ module sequencer #(
                                                           : BAND_TARGET - window_ring;
 
     // Acquisition starts and time-out
-    assign acquire   = restart
-        || (state == IDLE && enable)
-        || (state == LOCKED && (fine_at_rail || (window_done && window_bad && bad_previous)));
+    assign requested = restart || (state == IDLE && enable);
+    assign lock_lost = state == LOCKED && (fine_at_rail || (window_done && window_bad && bad_previous));
+    assign acquire   = requested || lock_lost;
     assign timed_out = state != IDLE && state != LOCKED && timeout_count == TIMEOUT_CYCLES - 1;
 
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
             state                    <= IDLE;
             band                     <= 4'd8;
-            fine                     <= FINE_MID;
+            fine                     <= FINE_START;
             pd_en                    <= 1'b0;
             adapt_mode               <= ADAPT_HOLD;
             clear_toggle             <= 1'b0;
+            reload_toggle            <= 1'b0;
             lock                     <= 1'b0;
             timeout                  <= 1'b0;
             lock_time                <= '0;
@@ -259,7 +265,7 @@ module sequencer #(
                         if (step == 3'd4 || (step == 3'd3 && band_kept == band && band == 4'd15)) begin
                             state <= FINE;
                             step  <= '0;
-                            fine  <= FINE_MID;
+                            fine  <= FINE_TRIAL;
                         end
                     end
 
@@ -276,7 +282,7 @@ module sequencer #(
                         if (step != FINE_LAST_STEP)
                             fine <= fine_kept | (fine_mask >> 1);
                         else begin
-                            fine       <= fine_kept | 8'd2;
+                            fine       <= fine_kept | 9'd2;
                             state      <= TRACK;
                             pd_en      <= 1'b1;
                             adapt_mode <= ADAPT_HOLD;
@@ -337,14 +343,20 @@ module sequencer #(
             endcase
 
             // Restart the search on a second failed check, a time-out or a new acquisition
+            // Only a restart asked for through the registers reloads the boost start code. The
+            // sequencer's own restarts keep the code reached, so that a second try goes on from
+            // where the first one ended instead of repeating it.
             if ((state == CHECK && window_done && sub_window == 2'd3 && !check_pass && check_repeat)
                     || timed_out || acquire) begin
                 state        <= BAND;
                 band         <= 4'd8;
-                fine         <= FINE_MID;
+                fine         <= FINE_START;
                 pd_en        <= 1'b0;
                 adapt_mode   <= ADAPT_HOLD;
-                clear_toggle <= ~clear_toggle;
+                if (requested)
+                    reload_toggle <= ~reload_toggle;
+                else
+                    clear_toggle <= ~clear_toggle;
                 lock         <= 1'b0;
                 step         <= '0;
                 settling     <= 1'b1;

@@ -38,6 +38,14 @@ module logic_tb;
   localparam int WRITE_LIMIT = 96;
   localparam int LOCKED_DECISIONS = 5;
   localparam real DEAD_LINE_OFFSET_V = 0.02;
+  localparam int FINE_START = 224;
+  localparam int FINE_TOP = 511;
+  localparam real BAND_EDGE_STEPS = 0.45;
+  localparam real RAMP_US = 200.0;
+  localparam real RAMP_HOLD_US = 20.0;
+  // Use the largest hot-over-cold ring ratio at a fixed code of the committed tt parameter
+  // files, tests/cases/model_params/tt_105.txt over tt_m40.txt (1.1295 at its worst band).
+  localparam real TEMPERATURE_RATIO = 1.130;
 
   logic rst_n = 0;
   logic [7:0] reg_addr;
@@ -46,7 +54,7 @@ module logic_tb;
   logic ref_clk, ck200, word_clk, lock, timeout, pd_en;
   logic [15:0] word;
   logic [3:0] band;
-  logic [7:0] fine;
+  logic [8:0] fine;
   logic [2:0] boost;
 
   slice_model dut (.*);
@@ -172,7 +180,7 @@ module logic_tb;
   // Watch the code ports on every change
   bit watch_codes = 0;
   logic [3:0] band_allowed [0:1];
-  logic [7:0] fine_allowed [0:1];
+  logic [8:0] fine_allowed [0:1];
   logic [2:0] boost_allowed [0:1];
   int code_changes = 0;
 
@@ -247,7 +255,7 @@ module logic_tb;
   bit follow_rail = 0;
 
   always @(fine)
-    if (follow_rail && rail_time < 0 && (fine === 8'd0 || fine === 8'd255)) begin
+    if (follow_rail && rail_time < 0 && (fine === 9'd0 || fine === 9'd511)) begin
       rail_time = $realtime;
       rail_code = fine;
     end
@@ -263,7 +271,7 @@ module logic_tb;
       @(posedge word_clk);
       @(negedge word_clk);
       track_starts++;
-      if (fine !== result[7:0])
+      if (fine !== result[8:0])
         fail($sformatf("track start %0d: fine %0d at the first word, search result %0d",
                        track_starts, fine, result));
       else
@@ -522,7 +530,7 @@ module logic_tb;
     bit [PHASE_BINS-1:0] covered [0:1];
     int writes, value, direction, bin, wait_cycles;
     real predicted;
-    logic [7:0] shown;
+    logic [8:0] shown;
     covered[0] = 0;
     covered[1] = 0;
     writes = 0;
@@ -580,29 +588,29 @@ module logic_tb;
     bus.write(CONTROL, IDLE);
 
     // run the ring near 373 MHz so the word clock walks across the reference
-    dut.ring.scale = 372.7e6 / (dut.ring.table_hz[7][127] * dut.params.ring_correction);
+    dut.ring.scale = 372.7e6 / (dut.ring.table_hz[7][255] * dut.params.ring_correction);
     bus.write(OVERRIDE_BAND, OVERRIDE | 7);
-    bus.write(OVERRIDE_FINE, OVERRIDE | 127);
+    bus.write(OVERRIDE_FINE, OVERRIDE | 255);
     bus.write(OVERRIDE_BOOST, OVERRIDE | 3);
     wait_cycles = 0;
-    while (!(band === 7 && fine === 127 && boost === 3) && wait_cycles < 64) begin
+    while (!(band === 7 && fine === 255 && boost === 3) && wait_cycles < 64) begin
       @(posedge ref_clk);
       wait_cycles++;
     end
-    if (!(band === 7 && fine === 127 && boost === 3)) begin
+    if (!(band === 7 && fine === 255 && boost === 3)) begin
       fail($sformatf("overrides not shown: band %0d fine %0d boost %0d", band, fine, boost));
       return;
     end
     band_allowed[0] = 7;
     band_allowed[1] = 7;
-    fine_allowed[0] = 127;
-    fine_allowed[1] = 127;
+    fine_allowed[0] = 255;
+    fine_allowed[1] = 255;
     boost_allowed[0] = 3;
     boost_allowed[1] = 3;
     code_changes = 0;
     watch_codes = 1;
     sweep_override(OVERRIDE_BAND, 0, 7, 8);
-    sweep_override(OVERRIDE_FINE, 1, 127, 128);
+    sweep_override(OVERRIDE_FINE, 1, 255, 256);
     sweep_override(OVERRIDE_BOOST, 2, 3, 4);
     watch_codes = 0;
     $display("%s: %0d code changes watched", case_name, code_changes);
@@ -639,16 +647,16 @@ module logic_tb;
     if (!locked) return;
     count_bits(SHORT_BITS, clean);
     forbid_timeout = 0;
-    upward = fine >= 128;
+    upward = fine > FINE_TOP / 2;
     follow_rail = 1;
     mark();
-    stop = $realtime + 80.0 * US;
+    stop = $realtime + 120.0 * US;
 
     // Move the ring table 0.1% every 0.25 us, then 0.01% every 0.5 us for the last four
     // codes, so the rail is reached with the loop still in lock and only the rail test
     // can drop it.
     while (rail_time < 0 && lock === 1'b1 && $realtime < stop) begin
-      distance = upward ? 255 - fine : fine;
+      distance = upward ? FINE_TOP - fine : fine;
       step = distance > 4 ? 0.001 : 0.0001;
       dut.ring.scale = dut.ring.scale * (upward ? 1.0 - step : 1.0 + step);
       repeat (distance > 4 ? 25 : 50) @(posedge ref_clk);
@@ -714,6 +722,73 @@ module logic_tb;
     if (turns > 1) fail($sformatf("boost turned %0d times", turns));
   endtask
 
+  // Move the ring table along its ramp while the flag is set
+  bit ramping = 0;
+  real ramp_begin = -1.0;
+  int fine_lowest = FINE_TOP;
+  int fine_highest = 0;
+
+  always @(posedge ref_clk)
+    if (ramping) begin
+      dut.ring.ramp_fraction = ($realtime - ramp_begin) / (RAMP_US * US);
+      if (dut.ring.ramp_fraction >= 1.0) begin
+        dut.ring.ramp_fraction = 1.0;
+        ramping = 0;
+      end
+    end
+
+  always @(fine)
+    if (ramp_begin >= 0 && !$isunknown(fine)) begin
+      if (fine < fine_lowest) fine_lowest = fine;
+      if (fine > fine_highest) fine_highest = fine;
+    end
+
+  // Land the search half a band step off the search code, then run the whole temperature move
+  task automatic case_ramp_band_edge();
+    bit locked, clean;
+    int chosen, bits;
+    real error, best, step_ratio, landed_steps;
+    release_reset();
+
+    // find the band nearest 400 MHz at the search code, then put 400 MHz 0.45 steps below it
+    chosen = 0;
+    best = 1.0e9;
+    for (int b = 0; b < 15; b++) begin
+      error = $ln(dut.ring.table_hz[b][FINE_START] * dut.params.ring_correction / 400.0e6);
+      if (error < 0) error = -error;
+      if (error < best) begin
+        best = error;
+        chosen = b;
+      end
+    end
+    step_ratio = dut.ring.table_hz[chosen + 1][FINE_START] / dut.ring.table_hz[chosen][FINE_START];
+    dut.ring.scale = 400.0e6 * $exp(BAND_EDGE_STEPS * $ln(step_ratio)) /
+                     (dut.ring.table_hz[chosen][FINE_START] * dut.params.ring_correction);
+    $display("%s: ring scale %.4f, band %0d at fine %0d is %.3f band steps fast", case_name,
+             dut.ring.scale, chosen, FINE_START, BAND_EDGE_STEPS);
+
+    acquire(3, locked);
+    if (!locked) return;
+    landed_steps = $ln(dut.ring.table_hz[band][FINE_START] / dut.ring.table_hz[band][fine]) /
+                   $ln(step_ratio);
+    $display("%s: search landed %.3f band steps from fine %0d", case_name, landed_steps, FINE_START);
+    if (landed_steps < 0.3 || landed_steps > 0.7)
+      fail($sformatf("search landed %.3f band steps from the search code, not about half", landed_steps));
+
+    // speed the ring up by the whole move, which drives the code toward rail 0
+    dut.ring.ramp_ratio = '{TEMPERATURE_RATIO, TEMPERATURE_RATIO, TEMPERATURE_RATIO};
+    ramp_begin = $realtime;
+    fine_lowest = fine;
+    fine_highest = fine;
+    ramping = 1;
+    bits = $rtoi((RAMP_US + RAMP_HOLD_US) * 1.0e-6 * 1.6e9);
+    count_bits(bits, clean);
+    $display("%s: ramp by %.3f over %.0f us and %.0f us held, fine %0d to %0d, %0d at the end", case_name,
+             TEMPERATURE_RATIO, RAMP_US, RAMP_HOLD_US, fine_highest, fine_lowest, fine);
+    if (ramping || dut.ring.ramp_fraction != 1.0)
+      fail($sformatf("ramp stopped at %.4f of its way", dut.ring.ramp_fraction));
+  endtask
+
   // Set the knobs before the model starts
   int ppm;
   int phase;
@@ -730,7 +805,7 @@ module logic_tb;
       if (phase < 0 || phase >= PHASE_BINS) $fatal(1, "no reference phase in %s", case_name);
     end
     dut.line.ppm = ppm;
-    dut.line.channel = case_name == "channel_28db" ? 2 : 0;
+    dut.line.channel = case_name == "channel_42db" ? 3 : 0;
     dut.reference.phase = phase * 1.0 / PHASE_BINS;
   endtask
 
@@ -739,7 +814,7 @@ module logic_tb;
     real top;
     top = 0.0;
     for (int b = 0; b < 16; b++)
-      for (int f = 0; f < 256; f++)
+      for (int f = 0; f <= FINE_TOP; f++)
         if (dut.ring.table_hz[b][f] > top) top = dut.ring.table_hz[b][f];
     dut.ring.scale = 0.9 * 400.0e6 / (top * dut.params.ring_correction);
     $display("%s: ring scale %.4f, top of table %.1f MHz", case_name, dut.ring.scale,
@@ -759,7 +834,7 @@ module logic_tb;
 
     if (case_name == "lock_plus300" || case_name == "lock_minus300") case_lock();
     else if (case_name == "reacquire") case_reacquire();
-    else if (case_name == "channel_28db") case_unreachable(0);
+    else if (case_name == "channel_42db") case_unreachable(0);
     else if (case_name == "ring_slow") begin
       slow_ring();
       case_unreachable(3);
@@ -774,6 +849,7 @@ module logic_tb;
     else if (case_name == "fine_rail") case_fine_rail();
     else if (case_name == "adapt_zero") case_adapt(0);
     else if (case_name == "adapt_seven") case_adapt(7);
+    else if (case_name == "ramp_band_edge") case_ramp_band_edge();
     else $fatal(1, "unknown case %s", case_name);
 
     // fold in the model's own assertions, which print their own lines

@@ -13,7 +13,7 @@ module reset_tb;
     logic        reg_write = 1'b0;
 
     logic [3:0]  band;
-    logic [7:0]  fine;
+    logic [8:0]  fine;
     logic [2:0]  boost;
     logic        pd_en;
     logic        word_clk;
@@ -44,7 +44,7 @@ module reset_tb;
         end
     end
 
-    localparam int OUTPUT_BITS = 35;
+    localparam int OUTPUT_BITS = 36;
     localparam int REGISTERS = 16;
 
     logic [OUTPUT_BITS-1:0] port_unknown = '0;

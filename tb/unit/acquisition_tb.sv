@@ -13,7 +13,7 @@ module acquisition_tb;
     logic        reg_write = 1'b0;
 
     logic [3:0]  band;
-    logic [7:0]  fine;
+    logic [8:0]  fine;
     logic [2:0]  boost;
     logic        pd_en;
     logic        word_clk;
@@ -62,9 +62,9 @@ module acquisition_tb;
         return dead ? 1'b0 : prbs[index % 127];
     endfunction
 
-    // Ring table: 6.4% a band, 0.11% a fine code
-    function automatic real ring_mhz(input logic [3:0] band_code, input logic [7:0] fine_code);
-        return 250.0 * (1.064 ** band_code) * (1.0 + 0.0011 * (real'(fine_code) - 128.0)) * ring_scale;
+    // Ring table: 6.4% a band, 0.1% a fine code about the band search's code 224
+    function automatic real ring_mhz(input logic [3:0] band_code, input logic [8:0] fine_code);
+        return 250.0 * (1.064 ** band_code) * (1.0 + 0.001 * (real'(fine_code) - 224.0)) * ring_scale;
     endfunction
 
     // Ring, samplers, proportional path and demux, one ring period a step
@@ -83,7 +83,7 @@ module acquisition_tb;
         real start;
         int  net;
         forever begin
-            frequency = ring_mhz($isunknown(band) ? 4'd8 : band, $isunknown(fine) ? 8'd128 : fine)
+            frequency = ring_mhz($isunknown(band) ? 4'd8 : band, $isunknown(fine) ? 9'd224 : fine)
                         * (1.0 + 0.0035 * net_votes[2]);
             period = 1.0e6 / frequency;
             start  = $realtime;
@@ -221,7 +221,7 @@ module acquisition_tb;
         best = 0;
         best_error = 1e9;
         for (int b = 0; b < 16; b++) begin
-            error = ring_mhz(b[3:0], 8'd128) / 400.0 - 1.0;
+            error = ring_mhz(b[3:0], 9'd224) / 400.0 - 1.0;
             error = error < 0 ? -error : error;
             if (error < best_error) begin
                 best = b;
@@ -278,7 +278,7 @@ module acquisition_tb;
 
     // Watch the code ports while overrides are written; at 2000 ppm the word clock slips
     // about 0.9 ns against the reference between writes, so 16 writes see 16 phases
-    logic [7:0] fine_allowed [2];
+    logic [8:0] fine_allowed [2];
     logic [3:0] band_allowed [2];
     bit         watching = 1'b0;
     int         port_misses = 0;
@@ -298,20 +298,20 @@ module acquisition_tb;
         end
 
     task automatic case_overrides();
-        logic [7:0]  fine_value;
+        logic [8:0]  fine_value;
         logic [3:0]  band_value;
         logic [15:0] value;
         int          steps;
         bit         locked, timed_out;
         cases++;
-        write_register(8'h06, 16'h8000 | 16'd127);
+        write_register(8'h06, 16'h8000 | 16'd255);
         write_register(8'h05, 16'h8000 | 16'd7);
         repeat (50) @(posedge ref_clk);
-        fine_allowed = '{8'd127, 8'd127};
+        fine_allowed = '{9'd255, 9'd255};
         band_allowed = '{4'd7, 4'd7};
         watching = 1'b1;
         for (int phase = 0; phase < 16; phase++) begin
-            fine_value = phase[0] ? 8'd127 : 8'd128;
+            fine_value = phase[0] ? 9'd255 : 9'd256;
             band_value = phase[0] ? 4'd7 : 4'd8;
             fine_allowed[0] = fine_allowed[1];
             fine_allowed[1] = fine_value;
@@ -334,14 +334,14 @@ module acquisition_tb;
                          band, fine, band_value, fine_value);
             end
 
-            // Read the fine override and the fine code back over all 8 bits
+            // Read the fine override and the fine code back over all 9 bits
             read_register(8'h06, value);
             if (value !== (16'h8000 | fine_value)) begin
                 port_misses++;
                 $display("acquisition_tb: miss, OVERRIDE_FINE reads %h after writing %0d", value, fine_value);
             end
             read_register(8'h09, value);
-            if (value !== {8'd0, fine_value}) begin
+            if (value !== {7'd0, fine_value}) begin
                 port_misses++;
                 $display("acquisition_tb: miss, FINE reads %0d with the port at %0d", value, fine_value);
             end
@@ -352,7 +352,7 @@ module acquisition_tb;
         write_register(8'h05, 16'h0000);
         write_register(8'h06, 16'h0000);
         acquire(5000, steps, locked, timed_out);
-        fine_value = fine + 8'd1;
+        fine_value = fine + 9'd1;
         write_register(8'h06, 16'h8000 | fine_value);
         repeat (50) @(posedge ref_clk);
         write_register(8'h06, 16'h0000);

@@ -9,6 +9,7 @@ module adapt_tb;
     logic [15:0] edge_word = '0;
     logic [1:0]  mode = 2'd0;
     logic        clear = 1'b0;
+    logic        reload = 1'b0;
     logic [2:0]  start_code = 3'd0;
 
     logic [15:0] received;
@@ -32,7 +33,7 @@ module adapt_tb;
 
     ctle_adapt dut (
         .word_clk(word_clk), .rst_n(rst_n), .mode(mode), .clear(clear),
-        .start_code(start_code), .override(1'b0), .override_code(3'd0),
+        .reload(reload), .start_code(start_code), .override(1'b0), .override_code(3'd0),
         .run_end(run_end), .run_end_late(run_end_late), .isolated(isolated),
         .isolated_late(isolated_late), .invalid_count(invalid_count),
         .non_transition_count(non_transition_count), .boost(boost), .converged(converged),
@@ -129,10 +130,10 @@ module adapt_tb;
         optimum_milli = optimum;
         start_code    = start[2:0];
         mode          = 2'd1;
-        clear         = 1'b1;
+        reload        = 1'b1;
         @(posedge word_clk);
         #1;
-        clear = 1'b0;
+        reload = 1'b0;
         history.delete();
         history.push_back(boost);
         late_changes = 0;
@@ -180,10 +181,10 @@ module adapt_tb;
         optimum_milli = optimum;
         start_code    = start[2:0];
         mode          = start_mode;
-        clear         = 1'b1;
+        reload        = 1'b1;
         @(posedge word_clk);
         #1;
-        clear = 1'b0;
+        reload = 1'b0;
     endtask
 
     // Words until the decision count reaches a value, or the limit
@@ -213,6 +214,19 @@ module adapt_tb;
 
         // Channel beyond reach: the top code still asks for more
         run_case("optimum 9 from code 0", 9000, 0, 10, 7, 1'b0, 1'b1, 1);
+
+        // Clear the state but keep the code reached, as a restart of the sequencer's own does
+        mode = 2'd0;
+        clear = 1'b1;
+        @(posedge word_clk);
+        #1;
+        clear = 1'b0;
+        $display("adapt_tb: clear at code 7, code %0d, beyond %0d, converged %0d, decisions %0d",
+                 boost, beyond, converged, decisions);
+        if (boost != 3'd7 || beyond || converged || decisions != 4'd0) begin
+            failures++;
+            $display("adapt_tb: miss, a clear did not keep code 7 with its state cleared");
+        end
 
         // A shut eye reads inside the margin on its late fractions, but has lost most
         // single bits, so it asks for more boost up to the top code and never converges
@@ -318,10 +332,10 @@ module adapt_tb;
         // A dead line makes no decision
         mode = 2'd1;
         dead = 1'b1;
-        clear = 1'b1;
+        reload = 1'b1;
         @(posedge word_clk);
         #1;
-        clear = 1'b0;
+        reload = 1'b0;
         repeat (500) @(posedge word_clk);
         #1;
         if (decisions != 4'd0 || converged) begin
