@@ -25,7 +25,7 @@ BASE_CASES = [
     "lock_plus300",
     "lock_minus300",
     "reacquire",
-    "channel_28db",
+    "channel_42db",
     "ring_slow",
     "boost_zero",
     "boost_converged",
@@ -36,6 +36,7 @@ BASE_CASES = [
     "fine_rail",
     "adapt_zero",
     "adapt_seven",
+    "ramp_band_edge",
 ]
 
 # Each offset runs from four of the sixteen reference phases, so that the four
