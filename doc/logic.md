@@ -19,7 +19,7 @@ Before lock the ring can run in any band, so the ck200 logic must close timing a
 | ck200 | in | 1 | | ring clock divided by 2 from the demux |
 | dw, ew | in | 8 each | ck200 | data and edge bits, launched by the demux on the falling edge of ck200 |
 | band | out | 4 | word clock | ring band code |
-| fine | out | 8 | word clock | ring fine code |
+| fine | out | 9 | word clock | ring fine code |
 | boost | out | 3 | word clock | CTLE boost code |
 | pd_en | out | 1 | word clock | enables the analog proportional path |
 | word_clk | out | 1 | | ck200 divided by 2, 100 MHz when locked |
@@ -40,19 +40,19 @@ Addresses and data are in hexadecimal where marked 0x. A write to a read-only re
 | Address | Name | Access | Bits | Reset | Meaning |
 |---|---|---|---|---|---|
 | 0x00 | CONTROL | read, write | 0 enable | 1 | runs the sequencer; when cleared, the sequencer idles with pd_en and lock low |
-| | | write | 1 restart | | writing 1 restarts acquisition from the band search, clears the time-out flag and starts the time-out and lock time counters; reads 0 |
+| | | write | 1 restart | | writing 1 restarts acquisition from the band search, loads BOOST_START into the boost code, clears the time-out flag and starts the time-out and lock time counters; reads 0 |
 | | | read, write | 2 prbs_enable | 1 | the PRBS7 checker counts errors while set |
 | | | write | 3 prbs_clear | | writing 1 clears PRBS_ERRORS and PRBS_WORDS; reads 0 |
 | | | read, write | 4 pattern | 0 | the word port carries the PRBS7 generator instead of the received bits |
 | 0x01 | STATUS | read | 0 lock, 1 timeout, 2 pd_en, 6:4 state, 8 converged, 9 beyond, 10 prbs_sync, 15:12 decisions | | state codes are in the sequencer table; converged, beyond and decisions describe the adaptation of the current track (see CTLE adaptation) |
-| 0x02 | BOOST_START | read, write | 2:0 | 3 | boost code loaded on every entry to the band search |
+| 0x02 | BOOST_START | read, write | 2:0 | 3 | boost code loaded at reset and on every acquisition that you start through CONTROL (restart, or enable from idle) |
 | 0x03 | INTEGRAL_GAIN | read, write | 7:0 | 8 | accumulator step per net vote, in units of 2^-9 of a fine LSB |
 | 0x04 | MIN_TRANSITIONS | read, write | 15:0 | 256 | least number of transitions in a 128-cycle window; check needs four times this over its 512 cycles |
 | 0x05 | OVERRIDE_BAND | read, write | 3:0 value, 15 enable | 0 | band port shows the value while enabled |
-| 0x06 | OVERRIDE_FINE | read, write | 7:0 value, 15 enable | 0 | fine port shows the value while enabled; on release the integral path continues from it |
+| 0x06 | OVERRIDE_FINE | read, write | 8:0 value, 15 enable | 0 | fine port shows the value while enabled; on release the integral path continues from it |
 | 0x07 | OVERRIDE_BOOST | read, write | 2:0 value, 15 enable | 0 | boost port shows the value while enabled; adaptation steps are ignored, and on release adaptation continues from it |
 | 0x08 | BAND | read | 3:0 | | band port |
-| 0x09 | FINE | read | 7:0 | | fine port |
+| 0x09 | FINE | read | 8:0 | | fine port |
 | 0x0A | BOOST | read | 2:0 | | boost port |
 | 0x0B | LOCK_TIME | read | 15:0 | 0 | ref_clk cycles (10 ns) from the start of the last acquisition to the rise of lock, saturating at 0xFFFF |
 | 0x0C | PRBS_ERRORS | read | 15:0 | 0 | bit errors counted by the checker, saturating |
@@ -74,13 +74,13 @@ The sequencer runs on the reference clock and measures the ring by counting ck20
 | State | Code | pd_en | Action | Window | Budget |
 |---|---|---|---|---|---|
 | idle | 0 | 0 | enable is low | | |
-| band | 1 | 0 | binary search over the 16 bands with fine code 128, then a fifth window on the neighbour band, keeping whichever of the two counts is nearer 256 | 128 cycles against 256 counts (0.4% a count) | 5 windows, 7.7 µs |
-| fine | 2 | 0 | binary search over fine bits 7 to 2 from code 128, one window a bit, then bits 1 and 0 set to 10, because their steps lie inside one count | 256 cycles against 512 counts (0.2% a count) | 6 windows, 16.6 µs |
+| band | 1 | 0 | binary search over the 16 bands with fine code 224, then a fifth window on the neighbour band, keeping whichever of the two counts is nearer 256 | 128 cycles against 256 counts (0.4% a count) | 5 windows, 7.7 µs |
+| fine | 2 | 0 | binary search over fine bits 8 to 2 from code 256, one window a bit, then bits 1 and 0 set to 10, because their steps lie inside one count | 256 cycles against 512 counts (0.2% a count) | 7 windows, 19.4 µs |
 | track | 3 | 1 | the integral path starts from the fine code, and after 0.64 µs of pull-in the CTLE adaptation starts, in steps of 512 counted transitions | ends on convergence but not before 1.28 µs, after 8 decisions, or at 8.32 µs | 1.7 to 8.3 µs |
 | check | 4 | 1 | one window that must pass every lock test below; a failed check is repeated once, a second failure returns to band | 512 cycles against 1024 counts | 5.3 µs, 10.4 µs with the repeat |
 | locked | 5 | 1 | lock high, CTLE adaptation in steps of 4096 counted transitions, the lock tests on every 128-cycle window | running sum of the last four windows | |
 
-Every window starts 16 reference cycles after the new codes have reached the word clock bank. Each adaptation decision takes about 0.9 µs of PRBS7. Lock is therefore reached in about 31.3 µs when the boost code starts converged, about 35 µs after four adaptation steps and about 38 µs after eight decisions. A repeated check adds 5.3 µs, so the slowest lock is about 43 µs against the 50 µs allowed.
+Every window starts 16 reference cycles after the new codes have reached the word clock bank. Each adaptation decision takes about 0.9 µs of PRBS7. Lock is therefore reached in about 34.1 µs when the boost code starts converged, about 37.8 µs after four adaptation steps and about 40.8 µs after eight decisions. A repeated check adds 5.3 µs, so the slowest lock is about 46 µs against the 50 µs allowed.
 
 Check passes only if all of these hold over its 512 cycles:
 
@@ -89,22 +89,31 @@ Check passes only if all of these hold over its 512 cycles:
 | ring count N | \|N − 1024\| ≤ 3 (±0.29%) |
 | transitions | at least 4 × MIN_TRANSITIONS |
 | invalid edges (an edge sample that differs from two equal neighbours) | 16 × invalid < non-transitions |
-| fine code | 16 to 239 |
+| fine code | 32 to 479 |
 | adaptation | converged in the current track and the top code not asking for more boost |
 
-In locked, every 128-cycle window is judged on the running sum of the last four ring counts (the same ±3 counts about 1024), on its own transition count against MIN_TRANSITIONS and on its own invalid-edge ratio. Two bad windows in a row return the sequencer to band, and so does a fine code at either rail (0 or 255). The first window of locked already has a full sum, because check counts in four 128-cycle windows too.
+In locked, every 128-cycle window is judged on the running sum of the last four ring counts (the same ±3 counts about 1024), on its own transition count against MIN_TRANSITIONS and on its own invalid-edge ratio. Two bad windows in a row return the sequencer to band, and so does a fine code at either rail (0 or 511). The first window of locked already has a full sum, because check counts in four 128-cycle windows too.
 
 The lock flag rises only on a passed check. The time-out counter starts on reset, on a restart, on enable, on a loss of lock and on a time-out. If lock is not reached within 10000 reference cycles (100 µs), the timeout flag is set and the search restarts at band. The flag stays set until lock rises or you restart. A channel that still asks for more boost at the top code never passes check, so it gives a time-out and never a lock.
 
-Every entry to band loads BOOST_START into the boost code and clears the adaptation state, so check only accepts a decision made in the track that preceded it. A line that goes dead after the boost reversal therefore fails check twice over: it has no transitions, and after the return to band it never makes a decision.
+Every entry to band clears the adaptation state, so check only accepts a decision made in the track that preceded it. A line that goes dead after the boost reversal therefore fails check twice over: it has no transitions, and after the return to band it never makes a decision.
+
+What happens to the boost code depends on what started the acquisition:
+
+| Start of the acquisition | Boost code |
+|---|---|
+| reset, a restart written to CONTROL, enable written while idle | loads BOOST_START |
+| time-out, second failed check, fine code at a rail, two bad locked windows | keeps the code reached |
+
+The sequencer's own restarts keep the code because a try that climbed to a code and then failed would otherwise climb again from the same start, and fail in the same way on every try. The second try goes on from the code the first one reached. The two kinds cross to the word clock as two toggles, a clear that keeps the code and a reload that loads BOOST_START, each through its own `rtl/toggle_event.sv`.
 
 ## Integral path
 
 The word clock logic takes an Alexander vote at each of the 16 bit boundaries of a word, using the last bits of the previous word for the first boundary. A transition between bits k and k+1 votes late (the clock is late, fine code up) when the edge sample equals bit k+1, and early (fine code down) when it equals bit k. This is the sense of the analog phase detector, where a late vote raises the ring frequency.
 
-The accumulator has 8 integer bits, which drive the fine code, and 9 fractional bits. Each word clock cycle it adds INTEGRAL_GAIN × (late − early) in units of its least bit, and it saturates at both rails. A vote reaches the fine port six word clock cycles after the word register. Up to a gain of 31 the fine code moves by at most one code a word. While pd_en is low, and on the word in which it rises, the accumulator loads the fine code of the search with the fraction at one half. The sequencer sends its fine result and pd_en in the same control word, and the load on that word makes track start from the result rather than from the last trial code. The fine port shows the start code one word after the pd_en port rises. While a fine override is enabled it holds the override value, so it continues from that value on release.
+The accumulator has 9 integer bits, which drive the fine code, and 9 fractional bits. Each word clock cycle it adds INTEGRAL_GAIN × (late − early) in units of its least bit, and it saturates at both rails. A vote reaches the fine port six word clock cycles after the word register. Up to a gain of 31 the fine code moves by at most one code a word. While pd_en is low, and on the word in which it rises, the accumulator loads the fine code of the search with the fraction at one half. The sequencer sends its fine result and pd_en in the same control word, and the load on that word makes track start from the result rather than from the last trial code. The fine port shows the start code one word after the pd_en port rises. While a fine override is enabled it holds the override value, so it continues from that value on release.
 
-The analog proportional step is about 0.35% of frequency for one ring period per active vote, and the fine LSB of the 8-bit DAC is about 0.10 to 0.11%. The default gain of 8 moves the frequency by about 16 ppm per net vote.
+The analog proportional step is about 0.35% of frequency for one ring period per active vote, and the fine LSB of the 9-bit DAC at the search code is about 0.09 to 0.12%. The default gain of 8 moves the frequency by 1/64 of an LSB, 14 to 19 ppm, per net vote. Because the 9-bit LSB is close to the 8-bit one, the gain and the 9 fraction bits are kept.
 
 ## CTLE adaptation
 
@@ -173,19 +182,19 @@ While out of sync the checker tests each received word against the bits before i
 |---|---|---|---|
 | ck200 | word clock | 16-bit data and edge words | derived clock, the word register is loaded on the edge opposite the word clock's rising edge |
 | ck200 | ref_clk | ring cycle count, 14 bits | Gray-coded counter, two-flop synchroniser, Gray to binary in ref_clk |
-| ref_clk | word clock | codes of the sequencer, overrides, gain, pd_en, adaptation mode, clear and PRBS controls | toggle handshake, all bits captured together |
+| ref_clk | word clock | codes of the sequencer, overrides, gain, pd_en, adaptation mode, adaptation clear and reload, PRBS controls | toggle handshake, all bits captured together |
 | word clock | ref_clk | fine and boost codes, adaptation status, edge statistics, PRBS counters | toggle handshake, free-running snapshot |
 | rst_n | every domain | reset | asynchronous assertion, two-flop synchronised release |
 
 The ring counter is prescaled. A 3-bit counter increments every ck200 cycle, the upper 11 bits increment on a carry that is registered one cycle ahead, and the Gray code is a register of the binary count, so exactly one bit of it changes every ck200 cycle. The reference domain samples it at most one count away from the truth at each end of a window.
 
-The adaptation clear and the PRBS clear cross as toggles inside the handshake word, so the word clock logic acts once on every change, however often the word is resent. The handshake sends a word only when its data differs from the last word sent, so two flips of a toggle before a word leaves would cancel. Each toggle therefore passes through `rtl/toggle_event.sv`, which flips the toggle that is sent only while the bus is settled: every clear crosses in a word of its own, and events that come while the bus is busy wait and cross as one clear (DR-26). The sequencer starts a window only after a handshake launched with its latest codes has been acknowledged.
+The adaptation clear, the adaptation reload and the PRBS clear cross as toggles inside the handshake word, so the word clock logic acts once on every change, however often the word is resent. The handshake sends a word only when its data differs from the last word sent, so two flips of a toggle before a word leaves would cancel. Each toggle therefore passes through `rtl/toggle_event.sv`, which flips the toggle that is sent only while the bus is settled: every clear crosses in a word of its own, and events that come while the bus is busy wait and cross as one clear (DR-26). The sequencer starts a window only after a handshake launched with its latest codes has been acknowledged.
 
 ## Reset
 
 rst_n clears every flop asynchronously. Each domain releases its own reset two of its own clock cycles after rst_n rises. The word clock domain takes its reset from the ck200 domain, because the word clock stands still while the divider is held in reset. In simulation, hold rst_n low for at least four cycles of ref_clk and of ck200 with both clocks running, so that every domain sees its reset asserted.
 
-After reset band is 8, fine is 128, boost is 3, pd_en, lock and timeout are low, and word is 0. The sequencer starts the band search as soon as its reset is released, because enable resets to 1.
+After reset band is 8, fine is 224, boost is 3, pd_en, lock and timeout are low, and word is 0. The sequencer starts the band search as soon as its reset is released, because enable resets to 1.
 
 ## Timing
 
@@ -200,21 +209,24 @@ The flow must know these clocks and exceptions:
 | data of both handshakes | maximum delay of one destination period, data path only | the data is held for at least two destination cycles before it is taken |
 | two-flop synchronisers | false path into the first flop | |
 
+The 9-bit fine code widens the integral path's adder and the sequencer's code compares by one bit. Yosys's `ltp` on the generic netlist gives the same longest path as on the 8-bit RTL (35 cells in integral_path, 48 in rx_logic). That is a depth count only, and no static timing analysis with the kit's cells has been run on either.
+
 ## Verification
 
-`tb/reset_tb.sv` runs rx_logic alone in Icarus with every input at a known value. It asserts rst_n with a falling edge 1 ns in, before the first clock edge, holds it for 40 reference cycles and runs both clocks for about 630 reference cycles after release. From the first clock edge in reset on, it checks every output port on every edge of ref_clk and ck200, and it reads every register in turn, one address a reference cycle. A bit that is x or z at any of these instants counts once, whether it was seen in reset or after release. It prints `reset_unknown_bits = N`. The directed benches in `tb/unit/` cover the sequencer windows, the integral path, the handshake, the clear events over it, the PRBS7 checker and the adaptation sign. You run them all, with the reset test and the synthesis check, with `tb/unit/run`. It prints each bench's result and exits non-zero if any bench misses or cannot run.
+`tb/reset_tb.sv` runs rx_logic alone in Icarus with every input at a known value. It asserts rst_n with a falling edge 1 ns in, before the first clock edge, holds it for 40 reference cycles and runs both clocks for about 630 reference cycles after release. From the first clock edge in reset on, it checks every output port on every edge of ref_clk and ck200, and it reads every register in turn, one address a reference cycle. A bit that is x or z at any of these instants counts once, whether it was seen in reset or after release. It prints `reset_unknown_bits = N`. The directed benches in `tb/unit/` cover the sequencer windows, the integral path, the handshake, the clear events over it, the PRBS7 checker, the adaptation sign and the boost code across restarts. You run them all, with the reset test and the synthesis check, with `tb/unit/run`. It prints each bench's result and exits non-zero if any bench misses or cannot run.
 
-The results below come from `tb/unit/run` on the RTL alone. acquisition_tb closes the loop around a behavioural ring (6.4% a band, 0.11% a fine code, 0.35% for one ring period per vote, 12 ps rms sampling jitter, no intersymbol interference), so its lock times check the sequencer's windows and not the slice.
+The results below come from `tb/unit/run` on the RTL alone. acquisition_tb and restart_tb close the loop around a behavioural ring (6.4% a band, 0.1% a fine code, 0.35% for one ring period per vote, 12 ps rms sampling jitter, no intersymbol interference in acquisition_tb), so their lock times check the sequencer's windows and not the slice.
 
 | Bench | Cases | Result |
 |---|---|---|
 | handshake_tb | codes whose bits all move, written at 16 clock phases | 128 transfers, the destination never shows a third value |
 | event_tb | a code change, then two clear events 1 to 12 cycles apart while it crosses, at 8 clock phases | a clear on the word side for each of the 96 pairs (161 clears); with the toggle sent as it is, 31 pairs are lost |
-| integral_tb | follow, step size, both rails, override and release, search result and run in one word | first code step after 32 words at gain 8 and one net vote, rails 0 and 255 held with no wrap at gain 31, release continues from the override, the result (146) loaded on the word run rises instead of the last trial (147) |
+| integral_tb | follow, step size, both rails, override and release, search result and run in one word | first code step after 32 words at gain 8 and one net vote, rails 0 and 511 held with no wrap at gain 31, release continues from the override, the result (346) loaded on the word run rises instead of the last trial (347) |
 | prbs_tb | generator against the transmitter's sequence, sync, clean words, single errors, dead line, 1 error in 16 bits, disabled | sync in 2 words, 0 errors in 1000 clean words, 3 of 3 single errors, 89 errors in 100 words at 1 in 16 |
-| adapt_tb | optimum 3.5 from codes 0 and 7, beyond reach, a shut eye with few single bits and a sparse shut eye (one boundary in five) from code 0, start at the optimum, locked steps, a slipping loop at code 0 and its end, locked windows with one invalid edge in 362 and in 181 non-transitions, a slip while adaptation holds, dead line | codes 0 1 2 3 4 then held over 11 decisions, 7 6 5 4 3 then held, 0 to 7 with beyond set and no convergence, each shut eye 0 to 7 with beyond set and no convergence, converged at code 3, no decision in 712 words of slip, the first decision 178 words (two windows) after it and convergence at code 4, 2 decisions at 1 in 362 and none at 1 in 181, convergence withdrawn by the slip in hold |
-| acquisition_tb | lock at 0, ±300 and ±2000 ppm, band and fine overrides written at 16 phases (127 and 128, 7 and 8) with OVERRIDE_FINE and FINE read back, and a release, no lock at ±6000 ppm and with the ring 50% slow, signal loss while locked and in track after convergence | lock in 31.3 µs (band 7.7, fine 16.6, track 1.8, check 5.3 µs), band nearest 400 MHz, 0 PRBS errors over 100 µs locked, every search window within 1 count of the bench's own count, code ports only at the old or the new override, all 8 fine bits read back, no jump after release, time-outs and no lock where required |
+| adapt_tb | optimum 3.5 from codes 0 and 7, beyond reach and a clear after it, a shut eye with few single bits and a sparse shut eye (one boundary in five) from code 0, start at the optimum, locked steps, a slipping loop at code 0 and its end, locked windows with one invalid edge in 362 and in 181 non-transitions, a slip while adaptation holds, dead line | codes 0 1 2 3 4 then held over 11 decisions, 7 6 5 4 3 then held, 0 to 7 with beyond set and no convergence, the clear keeps code 7 and clears beyond, convergence and decisions, each shut eye 0 to 7 with beyond set and no convergence, converged at code 3, no decision in 712 words of slip, the first decision 178 words (two windows) after it and convergence at code 4, 2 decisions at 1 in 362 and none at 1 in 181, convergence withdrawn by the slip in hold |
+| acquisition_tb | lock at 0, ±300 and ±2000 ppm, band and fine overrides written at 16 phases (255 and 256, 7 and 8) with OVERRIDE_FINE and FINE read back, and a release, no lock at ±6000 ppm and with the ring 50% slow, signal loss while locked and in track after convergence | lock in 34.1 µs (band 7.7, fine 19.4, track 1.8, check 5.3 µs), band nearest 400 MHz, 0 PRBS errors over 100 µs locked, every search window within 1 count of the bench's own count, code ports only at the old or the new override, all 9 fine bits read back, no jump after release, time-outs and no lock where required |
+| restart_tb | a channel whose run-end crossings move 0.05 UI a code below an optimum, lock from boost 0 with the optimum at 4.5, a dead line until the sequencer restarts on its own, the line back, then a restart written from start code 1 with the optimum at 9.5, two failed checks, and a restart written from start code 2 | first lock at boost 5 after 5 steps, boost 5 held through the own restart and 3 µs of dead line, second lock after 1 step (to 4), start code 1 loaded, boost 7 held for 30 µs after the own restart that follows two failed checks, start code 2 loaded |
 | reset_tb | every output on every edge of both clocks and every register read in turn, from the first clock edge in reset to about 630 reference cycles after release | reset_unknown_bits = 0 |
 | yosys | synth -top rx_logic, check -assert, no latch cell | pass |
 
-A copy of the RTL with the word register left out of reset (`tests/faults/logic_word_reset.patch`) reads `reset_unknown_bits = 16`. These are the bits of the word port, which stay unknown from reset until the word clock runs after release. A copy with the adaptation counting the wrong edge sample fails adapt_tb on 15 checks. A copy without the sparse-transition rule fails it on 3, and so does a copy without the scarce-isolated rule. A copy of the adaptation without the slip rule, with only its two invalid-edge inputs added, fails it on 5, and copies with the slip threshold at 1 in 128 or 1 in 512, without the refusal of the window after a slip or without the withdrawal in hold each fail it on 1. A copy whose check ignores the transition count lets lock rise 5.3 µs after the line is lost in track, which acquisition_tb reports as a miss. A copy whose FINE register drops bit 7 of the code fails acquisition_tb on the 8 read-backs at code 128.
+restart_tb, run against the RTL before the restart change, fails on 3 checks (`doc/notes/logic.md`). A copy of the RTL with the word register left out of reset (`tests/faults/logic_word_reset.patch`) reads `reset_unknown_bits = 16`. These are the bits of the word port, which stay unknown from reset until the word clock runs after release. A copy with the adaptation counting the wrong edge sample fails adapt_tb on 15 checks. A copy without the sparse-transition rule fails it on 3, and so does a copy without the scarce-isolated rule. A copy of the adaptation without the slip rule, with only its two invalid-edge inputs added, fails it on 5, and copies with the slip threshold at 1 in 128 or 1 in 512, without the refusal of the window after a slip or without the withdrawal in hold each fail it on 1. A copy whose check ignores the transition count lets lock rise 5.3 µs after the line is lost in track, which acquisition_tb reports as a miss. A copy whose FINE register drops bit 8 of the code fails acquisition_tb on the 8 read-backs at code 256.

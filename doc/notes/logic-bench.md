@@ -52,26 +52,29 @@ A dead line is made by setting the transmitter amplitude to 0 and moving every s
 |---|---|---|---|
 | lock_plus300, lock_minus300 | DR-3 | +300 or −300 ppm, boost start 3 | lock, lock time register, 16384 bits error-free |
 | reacquire | | lock, 4096 bits, then a restart by register | lock falls within 1 µs of the restart and the band search starts within 1 µs, lock again within 50 µs, 4096 bits error-free |
-| channel_28db | DR-1 | 28 dB channel, boost start 0 | the time-out rises within 105 µs, lock never rises |
+| channel_42db | DR-1, DR-46 | 42 dB channel, boost start 0 | the time-out rises within 105 µs, lock never rises |
 | ring_slow | | ring scale set so that the top of the table is 360 MHz (0.9 × 400 MHz) | the time-out rises within 105 µs, lock never rises |
 | boost_zero | DR-1 | boost start 0 | lock, 4096 bits error-free |
 | boost_converged | DR-11 | lock from boost 3, then a restart from the code held at lock | lock again, 4096 bits error-free |
 | loss_locked | DR-10 | lock, 4096 bits, then a dead line | lock falls within 5 µs, then refusal |
 | loss_track | DR-10 | boost start 0; the line dies as soon as `STATUS` shows a converged adaptation in track or check | refusal |
 | dead_reacquire | DR-10 | lock, a dead line, then a restart by register | lock falls within 1 µs, then refusal |
-| overrides | DR-7 | sequencer idle (`CONTROL` = 0x0004), ring scaled to about 373 MHz at band 7 fine 127, so the word clock walks across the reference; band 7 and 8, fine 127 and 128, boost 3 and 4 written in turn | each field is written at each of 16 word clock phases in both directions; on every change of a code port every port shows the old or the new value; the port shows the new value within 64 reference cycles |
+| overrides | DR-7 | sequencer idle (`CONTROL` = 0x0004), ring scaled to about 373 MHz at band 7 fine 255, so the word clock walks across the reference; band 7 and 8, fine 255 and 256, boost 3 and 4 written in turn | each field is written at each of 16 word clock phases in both directions; on every change of a code port every port shows the old or the new value; the port shows the new value within 64 reference cycles |
 | offset_plus2000_phaseK, offset_minus2000_phaseK | DR-3 | ±2000 ppm, reference start phase K/16 | lock, 8192 bits error-free |
 | offset_plus6000_phaseK, offset_minus6000_phaseK | DR-3 | ±6000 ppm, reference start phase K/16 | refusal |
-| fine_rail | DR-4 | lock, 4096 bits, then the ring table is moved toward the nearer rail by 0.1% every 0.25 µs, and by 0.01% every 0.5 µs for the last four codes | the fine code reaches 0 or 255 with lock held, lock falls within 2 µs of that and the band search starts within 1 µs more |
+| fine_rail | DR-4 | lock, 4096 bits, then the ring table is moved toward the nearer rail by 0.1% every 0.25 µs, and by 0.01% every 0.5 µs for the last four codes | the fine code reaches 0 or 511 with lock held, lock falls within 2 µs of that and the band search starts within 1 µs more |
 | adapt_zero, adapt_seven | DR-9 | boost start 0 or 7 | lock, five locked decisions within 40 µs, the boost code turns back at most once, and it holds over the last two decisions |
+| ramp_band_edge | DR-4 | ring scaled so that the band nearest 400 MHz at fine 224 runs 0.45 band steps fast, boost start 3; after lock the ring table is sped up by 1.130 over 200 µs and held for 20 µs | the search lands 0.3 to 0.7 band steps from fine 224, lock holds through the ramp and 352000 bits are error-free |
 
 The write phase of the overrides case is measured, not assumed. The testbench times the reference edge that takes each write against the last rising edge of the word clock and picks the next write for a phase not yet covered. Note that in a zero-delay simulation a bit-by-bit crossing would show only the old or the new value as well, so the case checks the values and the latency of the handshake at every phase, not the structure of the synchroniser.
+
+The ratio 1.130 of ramp_band_edge is the largest ratio of the ring table at a fixed code between `tests/cases/model_params/tt_105.txt` and `tt_m40.txt` (1.1295), that is the whole move from −40 to 105 °C. The ring runs faster when hot, so the move drives the fine code down, and the case puts the search result below fine 224 to make rail 0 the near one. The ramp is applied at every fine code alike.
 
 The four offsets start from four reference phases each (K = 0, 4, 8, 12 for +2000 ppm, 1, 5, 9, 13 for −2000 ppm, 2, 6, 10, 14 for +6000 ppm and 3, 7, 11, 15 for −6000 ppm), so that together they start from every one of the 16 phases once. At 2000 ppm the phase between ck200 and the reference turns once every 2.5 µs, so every window of check already meets many relative phases, and a run at each phase of each offset would take four times as long for little more.
 
 ## Run time
 
-The 30 runs simulate about 1.4 ms in all. The unreachable cases run to their time-out (101 µs each), and the others stop as soon as their rule is decided. In Icarus they took about 200 s of CPU on one core; in Verilator the 30 cases take about 5 CPU s and the one Icarus case about 25 s, besides a Verilator build of about 40 CPU s that `make build` has usually made already. The reset test takes less than a second.
+The unreachable cases run to their time-out (101 µs each), ramp_band_edge runs for 257 µs, and the others stop as soon as their rule is decided. With the Verilator binary already built, the 31 Verilator cases, the Icarus case and the reset test took 34 s of CPU in all (29 s on two cores, `--jobs 2`). A fresh Verilator build adds about 60 CPU s, and `make build` has usually made it already.
 
 ## Results
 
@@ -119,6 +122,30 @@ The table and the run above used the 7-bit fine code. With the 8-bit fine code, 
 
 In the fault run of the whole CI run on the 8-bit RTL, `tests/faults/logic_check_transitions.patch` made loss_track fail with `lock rose on a dead line (at 32.310 µs)`, and the bench reported `miss = loss_track`.
 
+### 9-bit fine code
+
+The 9-bit logic has been run on a scratch parameter file only, and not yet on the regenerated `tests/cases/model_params/tt.txt`. The scratch file was made from the committed tt file outside the repository. Its 16 ring rows were re-expressed at fine codes 0, 256 and 511 with the old code 128 moved to 224 and the range in ln made 1.6 times as wide (ln f(511)/f(224) and ln f(224)/f(0) of 0.22 to 0.23, an LSB of 0.087 to 0.091% at code 224). Its 42 dB pulses are the 28 dB pulses halved and averaged over 4 UI, whose linear worst-case eye is −364 mV at code 0 and −139 mV at code 7. `python3 benches/logic.py --params` on that file (model with the RTL) printed `failures = 0`, `cases = 32` and `reset_unknown_bits = 0`.
+
+| Case | Result on the 9-bit logic, scratch parameters |
+|---|---|
+| lock_plus300, lock_minus300 | lock at 36.77 µs (band 10, fine 209 and 207, boost 0), 16393 bits error-free |
+| icarus_lock_plus300 | lock at 36.77 µs, 16393 bits error-free, no unknown value on any port |
+| reacquire | lock again 36.74 µs after the restart |
+| adapt_zero, boost_zero | lock at 34.98 µs at boost 1 |
+| adapt_seven | boost 7 down to 0 by 34.03 µs, lock at 40.33 µs |
+| boost_converged | lock at 36.77 µs at boost 0, then again at 34.99 µs |
+| channel_42db | time-out at 100.02 µs from boost 0, no lock, boost still 0 and beyond clear |
+| ring_slow | ring scale 0.561, time-out at 100.02 µs, no lock |
+| loss_locked | lock falls 3.44 µs after the cut, back to band by 89.06 µs |
+| loss_track | check refused, back to band by 40.10 µs |
+| dead_reacquire | check refused, back to band by 45.91 µs |
+| fine_rail | fine code 0 at 103.65 µs with the ring scaled by 1.233, band search 0.43 µs later |
+| ramp_band_edge | ring scale 1.0046, search at band 10 fine 203 (0.45 band steps from 224), lock at 36.74 µs, fine 204 down to 76 over the ramp and 77 at the end, 352009 bits error-free |
+| offset_plus2000, offset_minus2000 (4 phases each) | lock at 36.67 to 36.73 µs, 8201 bits error-free, ring count 1026 and 1022 |
+| offset_plus6000, offset_minus6000 (4 phases each) | check refused by 41.80 to 41.90 µs, ring count 1030 to 1031 and 1017 to 1018 |
+
+Lock comes about 2.8 µs later than on the 8-bit logic because of the seventh fine window. On the scratch 42 dB pulses the adaptation took no decision that moved the code within the 100 µs, so channel_42db timed out at its start code and never set beyond. The same held from boost starts 3 and 7 in `run_top` on that file. The scratch pulses are not the measured ones, so that behaviour says nothing about the 42 dB channel of the regenerated file.
+
 ## Failures found
 
 The overrides case fails on an assertion of the model, not of the logic. `model/slice_checks.sv` tests `$isunknown` of a concatenation of its input ports (band, fine, boost, pd_en, lock and timeout), and in Icarus 13 that expression can read 1 while every part is known. The assertion prints known values (`band 0111 fine 0111111 boost 011 pd_en 0 lock 0 timeout 0`). The testbench's own test of every port, one port at a time, finds no unknown value in the same run, and with the model's test split into one `$isunknown` a port the case passes. The model now tests each port on its own, and the case passes.
@@ -134,6 +161,8 @@ With the start codes loaded, the model bench at ss then locked on the 28 dB chan
 `tests/faults/logic_check_transitions.patch` removes the minimum transition count from the check of `rtl/sequencer.sv`, a slip that leaves check with the other lock tests only. In the fault run of the whole CI run (`make check`, the tree of the README), it made loss_track fail: the line is cut at 24.20 µs, and lock rises on the dead line at 29.53 µs, which is the failing case of the review. The bench then reported `failures = 1` with `miss = loss_track`, against `failures = 0` on the clean tree. loss_locked and dead_reacquire still pass with the fault, because after a return to band a dead line never makes an adaptation decision, so check refuses it on the adaptation test as well.
 
 `tests/faults/logic_word_reset.patch` takes the word register of `rtl/rx_logic.sv` out of reset. On a copy of the tree with the patch, `signoff sim signoff/rx.toml logic --corner tt` printed `reset_unknown_bits = 16` and missed the row `logic_reset`, against 0 on the clean tree. Every case of the bench still passed with it, so the reset test is the only check that sees this slip.
+
+Both patches were made again on the 9-bit RTL, and each applies with `patch -p1 --dry-run` from the top of the tree. On copies of the tree with the scratch parameter file, `logic_check_transitions` made loss_track fail with `lock rose on a dead line (at 35.090 µs)` after the cut at 29.77 µs, and the bench printed `failures = 1` and `miss = loss_track`. `logic_word_reset` made the bench print `reset_unknown_bits = 16` (run with `--case lock_plus300`). Neither has been run through `signoff` on the 9-bit RTL.
 
 Other slips were tried on copies in the same way, with the committed parameters, and each was caught:
 

@@ -62,3 +62,11 @@ The integral path now keeps run from the previous word and also loads the start 
 ## Reset test that forgave unknowns seen in reset
 
 The reset test sampled the outputs once in reset, printed the count and then cleared its record, so only the samples after release counted. A copy of the logic with the word register out of reset printed `during reset, 16 unknown bits` and still ended with `reset_unknown_bits = 0`, because the word port is known once the word clock has run. The test now asserts rst_n with a falling edge before the first clock edge and, from the first clock edge in reset on, checks every output port on every edge of ref_clk and ck200 and reads the registers in turn. A bit that is ever x or z counts once. The clean logic reads 0. The same slip, planted as `tests/faults/logic_word_reset.patch`, reads 16 in the logic bench (`signoff sim signoff/rx.toml logic --corner tt` on a patched copy) and misses the row `logic_reset`.
+
+## Restart that repeated the failed try
+
+Every entry to band loaded BOOST_START, including the restarts that the sequencer makes on its own. On the 28 dB channel at tt from boost 0 at +300 ppm, boost climbed from 0 to 7 in 7 decisions, track ended on its limit before the adaptation converged, check failed twice, and the restart put boost back to 0. The next try did the same, so the run never locked in 400 µs and timed out four times, while the same case from codes 1 and 2 locked at code 7 with no error. These model runs were made on the 8-bit logic and have not been repeated on the 9-bit logic.
+
+The sequencer now sends two toggles. A restart written through CONTROL (or enable written while idle, or reset) sends a reload, which loads BOOST_START and clears the adaptation state. A restart of its own (time-out, second failed check, fine code at a rail, two bad locked windows) sends a clear, which clears the state and keeps the code reached. Each crosses through its own `rtl/toggle_event.sv`.
+
+The unit bench `tb/unit/restart_tb.sv` judges the mechanism around a behavioural ring and a channel whose run-end crossings move 0.05 UI a code below an optimum. It prints `restart_tb: failures = 0` on the new RTL. Run against the RTL before the change (a copy in `/tmp` with the bench's fine port narrowed to 8 bits to match it), it printed `restart_tb: failures = 3`: boost fell to 0 after the own restart that followed a lock at 5, the second try took 5 steps again, and after the own restart that followed two failed checks at code 7, boost went back to the start code 1 and read 6 at the end of the 30 µs hold.
