@@ -12,10 +12,10 @@ Xbias_diode bias_in bias_in 0 0 sg13_lv_nmos w=4u l=1u ng=2
 Xbias_out i_ring bias_in 0 0 sg13_lv_nmos w=4u l=1u ng=2
 
 * Drive the code pins through 100 ohm
-Vband0 band0_src 0 0
-Vband1 band1_src 0 0
-Vband2 band2_src 0 0
-Vband3 band3_src 0 0
+Vband0 band0_src 0 pulse(0 0 0 50p 50p 1 2)
+Vband1 band1_src 0 pulse(0 0 0 50p 50p 1 2)
+Vband2 band2_src 0 pulse(0 0 0 50p 50p 1 2)
+Vband3 band3_src 0 pulse(0 0 0 50p 50p 1 2)
 Rband0 band0_src band0 100
 Rband1 band1_src band1 100
 Rband2 band2_src band2 100
@@ -28,6 +28,7 @@ Vfine4 fine4_src 0 0
 Vfine5 fine5_src 0 0
 Vfine6 fine6_src 0 0
 Vfine7 fine7_src 0 0
+Vfine8 fine8_src 0 0
 Rfine0 fine0_src fine0 100
 Rfine1 fine1_src fine1 100
 Rfine2 fine2_src fine2 100
@@ -36,6 +37,7 @@ Rfine4 fine4_src fine4 100
 Rfine5 fine5_src fine5 100
 Rfine6 fine6_src fine6 100
 Rfine7 fine7_src fine7 100
+Rfine8 fine8_src fine8 100
 
 * Step a current into ctl for the gain readout
 Ictl 0 ctl_src 0
@@ -43,7 +45,7 @@ Rctl ctl_src ctl 10k
 
 * Build the clock subcircuit
 Xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band0 band1 band2 band3
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 ctl i_ring vdd_ring 0 ring
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 ctl i_ring vdd_ring 0 ring
 Xbuf0 ph0 ph4 ck0 ck4 vdd_buf 0 clkbuf
 Xbuf1 ph1 ph5 ck1 ck5 vdd_buf 0 clkbuf
 Xbuf2 ph2 ph6 ck2 ck6 vdd_buf 0 clkbuf
@@ -96,6 +98,10 @@ Xflop_n7 flop7 ck7 0 0 sg13_lv_nmos w=2u l=0.13u
 Xflop_p7 flop7 ck7 vdd_load vdd_load sg13_lv_pmos w=4u l=0.13u
 Xwire7 ck7 0 cparasitic c=25f
 
+* Read the temperature in the control section
+Btemperature temperature 0 V=temper
+Rtemperature temperature 0 1meg
+
 * Kick the ring off its metastable point
 * A pulse is used instead of an initial condition, because a forced level would be stored on the buffer coupling capacitors.
 Ikick 0 ph0 pulse(0 100u 0 20p 20p 100p 1)
@@ -106,11 +112,25 @@ let vmid = vhi/2
 * Skip the start-up, whose first periods run up to 1.2% fast
 let settle = 6n
 let guess = 180e6
-let passes = 45
 let failures = 0
+
+* Schedule the passes
+* Passes 0 to 31 are both fine ends of every band, 32 to 34 band 8 at the search code 224 with 0,
+* +10 and -10 uA into ctl, 35 to 44 both codes of five one-code steps of band 8, 45 to 47 bands 0,
+* 8 and 15 at code 224, 48 to 50 the same at the other temperature end, and 51 to 56 band changes
+* at code 224 while the ring runs.
+compose step_low values 0 127 255 383 510
+compose cover_band values 0 8 15
+compose change_from values 0 15 8 12 7 8
+compose change_to values 15 0 12 10 8 7
+let passes = 57
+let change_first = 51
+let t_change = 8n
+let change_window = 30n
 let f_fine0 = vector(16)
-let f_fine255 = vector(16)
-compose step_low values 0 63 127 191 254
+let f_fine511 = vector(16)
+let f_cover = 0*vector(3)
+let f_moved = 0*vector(3)
 let f_step_low = 0*vector(5)
 let f_step_high = 0*vector(5)
 let step_runs = 0*vector(5)
@@ -120,33 +140,57 @@ let plates_measured = 0
 let plate_worst = 1e3
 let plate_margin_mv = -1e3
 
-* Run both fine ends of every band, band 8 at code 128 with 0, +10 and -10 uA into ctl,
-* then both codes of each one-code step of band 8
+* Read the deck temperature and pick the other end
+op
+setplot const
+let temp_here = op1.v(temperature)
+destroy op1
+if temp_here lt 32.5
+  let temp_other = 105
+else
+  let temp_other = -40
+end
+echo "temperature $&temp_here C, other end $&temp_other C"
+
 let band = 0
+let band_after = 0
 let fine = 0
 let pair = 0
 let pass = 0
 while pass lt passes
+  let band_after = -1
   if pass lt 32
     let band = floor(pass/2)
-    let fine = 255*(pass - 2*floor(pass/2))
-  else
-    let band = 8
-    let fine = 128
+    let fine = 511*(pass - 2*floor(pass/2))
   end
-  if pass ge 35
+  if (pass ge 32) & (pass lt 35)
+    let band = 8
+    let fine = 224
+  end
+  if (pass ge 35) & (pass lt 45)
+    let band = 8
     let pair = floor((pass - 35)/2)
     let fine = step_low[pair] + pass - 35 - 2*pair
   end
-  * Set the codes
-  let bits = band
-  alter vband0 dc = vhi*(bits - 2*floor(bits/2))
-  let bits = floor(bits/2)
-  alter vband1 dc = vhi*(bits - 2*floor(bits/2))
-  let bits = floor(bits/2)
-  alter vband2 dc = vhi*(bits - 2*floor(bits/2))
-  let bits = floor(bits/2)
-  alter vband3 dc = vhi*(bits - 2*floor(bits/2))
+  if (pass ge 45) & (pass lt 51)
+    let band = cover_band[pass - 45 - 3*floor((pass - 45)/3)]
+    let fine = 224
+  end
+  if pass ge change_first
+    let band = change_from[pass - change_first]
+    let band_after = change_to[pass - change_first]
+    let fine = 224
+  end
+
+  * Size the window for the coming pass from code 0 of its band
+  if (pass ge 32) & (f_fine0[band] gt 0)
+    let guess = 0.95e6*f_fine0[band]
+    if (pass ge 45) & (pass lt 51)
+      let guess = 0.85e6*f_fine0[band]
+    end
+  end
+
+  * Set the fine code
   let bits = fine
   alter vfine0 dc = vhi*(bits - 2*floor(bits/2))
   let bits = floor(bits/2)
@@ -163,6 +207,36 @@ while pass lt passes
   alter vfine6 dc = vhi*(bits - 2*floor(bits/2))
   let bits = floor(bits/2)
   alter vfine7 dc = vhi*(bits - 2*floor(bits/2))
+  let bits = floor(bits/2)
+  alter vfine8 dc = vhi*(bits - 2*floor(bits/2))
+
+  * Set the band code, stepping it at t_change with 50 ps edges in a change pass
+  let before = band
+  let after = band
+  let t_step = 0
+  if band_after ge 0
+    let after = band_after
+    let t_step = t_change
+  end
+  let level_before = vhi*(before - 2*floor(before/2))
+  let level_after = vhi*(after - 2*floor(after/2))
+  alter @vband0[pulse] = [ $&level_before $&level_after $&t_step 50p 50p 1 2 ]
+  let before = floor(before/2)
+  let after = floor(after/2)
+  let level_before = vhi*(before - 2*floor(before/2))
+  let level_after = vhi*(after - 2*floor(after/2))
+  alter @vband1[pulse] = [ $&level_before $&level_after $&t_step 50p 50p 1 2 ]
+  let before = floor(before/2)
+  let after = floor(after/2)
+  let level_before = vhi*(before - 2*floor(before/2))
+  let level_after = vhi*(after - 2*floor(after/2))
+  alter @vband2[pulse] = [ $&level_before $&level_after $&t_step 50p 50p 1 2 ]
+  let before = floor(before/2)
+  let after = floor(after/2)
+  let level_before = vhi*(before - 2*floor(before/2))
+  let level_after = vhi*(after - 2*floor(after/2))
+  alter @vband3[pulse] = [ $&level_before $&level_after $&t_step 50p 50p 1 2 ]
+
   if pass = 33
     alter ictl dc = 10u
   end
@@ -172,35 +246,55 @@ while pass lt passes
   if pass = 35
     alter ictl dc = 0
   end
+
+  * Move to the other temperature end for passes 48 to 50
+  * option temp reaches the kit's devices and the temperature probe alike until it is set back.
+  if (pass ge 48) & (pass lt 51)
+    option temp=$&temp_other
+  end
+
   * Simulate two to three periods after settling, six for a one-code step
   * The band points step at 40 ps, because gear at 50 ps stopped with a time step too small
   * at ff, 105 C and slow passives. A one-code step is a thousandth of the frequency. Read over
   * five periods at 20 ps it differed from the settled ring's by up to 0.009%, at 10 ps by 0.0015%.
   let stop = settle + 2.6/guess
-  if pass lt 32
+  if (pass lt 32) | ((pass ge 45) & (pass lt 51))
     tran 40p $&stop
   end
   if (pass ge 32) & (pass lt 35)
     tran 20p $&stop
   end
-  if pass ge 35
+  if (pass ge 35) & (pass lt 45)
     let stop = settle + 6.5/guess
     tran 10p $&stop
   end
-  * Time the buffered clock
+  if pass ge change_first
+    let stop = t_change + change_window
+    tran 40p $&stop
+  end
+  if (pass ge 48) & (pass lt 51)
+    option temp=$&temp_here
+  end
+
+  * Time the buffered clock, after the change in a change pass
+  let t_start = settle
+  if pass ge change_first
+    let t_start = t_change + change_window - 10n
+  end
   let t_first = -1
   let t_second = -1
   let t_last = -1
-  meas tran t_first when v(ck0)=$&vmid rise=1 td=$&settle
-  meas tran t_second when v(ck0)=$&vmid rise=2 td=$&settle
+  meas tran t_first when v(ck0)=$&vmid rise=1 td=$&t_start
+  meas tran t_second when v(ck0)=$&vmid rise=2 td=$&t_start
   meas tran t_last when v(ck0)=$&vmid rise=last
   let ok = (t_first gt 0) & (t_second gt t_first) & (t_last ge t_second)
   let cycles = floor((t_last - t_first)/(t_second - t_first) + 0.5)
   let freq = cycles/(t_last - t_first)/1e6
+
   * Read a one-code step over exactly five periods
   * The frequency still falls by a few tenths of a percent across the window, and a period
   * count that differed by one between the two codes of a pair moved their step by 0.03%.
-  if pass ge 35
+  if (pass ge 35) & (pass lt 45)
     let t_sixth = -1
     meas tran t_sixth when v(ck0)=$&vmid rise=6 td=$&settle
     if (t_sixth le t_second) | (t_second le t_first)
@@ -212,7 +306,8 @@ while pass lt passes
     let freq = 0
     echo "measure failed at band $&band fine $&fine"
   end
-  * Read duty cycle, phase spacing, currents and ctl at the middle code
+
+  * Read duty cycle, phase spacing, currents and ctl at the search code
   if pass = 32
     let period = t_second - t_first
     let t_early = t_first - period/4
@@ -283,14 +378,21 @@ while pass lt passes
   end
   * Read every band plate against both rails
   * A plate is counted only in a timed window and when both measures replaced their failing starts.
+  * A change pass reads the plates over the whole run after the change.
+  let plate_from = t_first
+  let plate_to = t_last
+  if pass ge change_first
+    let plate_from = t_change
+    let plate_to = stop
+  end
   let pass_plates = 0
   let pass_plate_worst = 1e3
   if ok = 1
     foreach plate xring.bottom0_0 xring.bottom0_1 xring.bottom0_2 xring.bottom0_3 xring.bottom1_0 xring.bottom1_1 xring.bottom1_2 xring.bottom1_3 xring.bottom2_0 xring.bottom2_1 xring.bottom2_2 xring.bottom2_3 xring.bottom3_0 xring.bottom3_1 xring.bottom3_2 xring.bottom3_3 xring.bottom4_0 xring.bottom4_1 xring.bottom4_2 xring.bottom4_3 xring.bottom5_0 xring.bottom5_1 xring.bottom5_2 xring.bottom5_3 xring.bottom6_0 xring.bottom6_1 xring.bottom6_2 xring.bottom6_3 xring.bottom7_0 xring.bottom7_1 xring.bottom7_2 xring.bottom7_3
       let plate_min = 1e3
       let plate_max = -1e3
-      meas tran plate_min min v($plate) from=$&t_first to=$&t_last
-      meas tran plate_max max v($plate) from=$&t_first to=$&t_last
+      meas tran plate_min min v($plate) from=$&plate_from to=$&plate_to
+      meas tran plate_max max v($plate) from=$&plate_from to=$&plate_to
       if (plate_min lt 1e2) & (plate_max gt -1e2)
         let pass_plates = pass_plates + 1
         let distance = plate_min
@@ -303,6 +405,7 @@ while pass lt passes
       end
     end
   end
+
   * Keep the results
   setplot const
   if tran1.ok = 0
@@ -315,14 +418,11 @@ while pass lt passes
         let guess = 1.1e6*tran1.freq
       end
     else
-      let f_fine255[band] = tran1.freq
+      let f_fine511[band] = tran1.freq
       if f_fine0[band] gt 0
         let guess = 0.95e6*f_fine0[band]
       end
     end
-  end
-  if pass = 31
-    let guess = 0.95e6*f_fine0[8]
   end
   let plates_measured = plates_measured + tran1.pass_plates
   if tran1.pass_plate_worst lt plate_worst
@@ -344,7 +444,7 @@ while pass lt passes
   if pass = 34
     let f_down = tran1.freq
   end
-  if pass ge 35
+  if (pass ge 35) & (pass lt 45)
     if fine = step_low[pair]
       let f_step_low[pair] = tran1.freq
     else
@@ -352,16 +452,27 @@ while pass lt passes
     end
     let step_runs[pair] = step_runs[pair] + 1
   end
-  echo "pass $&pass band $&band fine $&fine freq $&tran1.freq MHz"
+  if (pass ge 45) & (pass lt 48)
+    let f_cover[pass - 45] = tran1.freq
+  end
+  if (pass ge 48) & (pass lt 51)
+    let f_moved[pass - 48] = tran1.freq
+  end
+  let pass_worst_mv = 1e3*tran1.pass_plate_worst
+  if pass ge change_first
+    echo "pass $&pass band $&band to $&band_after fine $&fine freq after $&tran1.freq MHz, plates $&tran1.pass_plates, nearest rail $&pass_worst_mv mV"
+  else
+    echo "pass $&pass band $&band fine $&fine freq $&tran1.freq MHz, nearest rail $&pass_worst_mv mV"
+  end
   destroy tran1
   let pass = pass + 1
 end
 
 * Find the least overlap of adjacent bands
-let overlap = f_fine255[0] - f_fine0[1]
+let overlap = f_fine511[0] - f_fine0[1]
 let band = 1
 while band lt 15
-  let gap = f_fine255[band] - f_fine0[band + 1]
+  let gap = f_fine511[band] - f_fine0[band + 1]
   if gap lt overlap
     let overlap = gap
   end
@@ -381,7 +492,7 @@ if failures = 0
     else
       let step = f_fine0[15]/f_fine0[14]
     end
-    let fine_ratio = f_fine255[band]/f_fine0[band]
+    let fine_ratio = f_fine511[band]/f_fine0[band]
     if (step gt 1) & (fine_ratio gt 1)
       let steps = ln(fine_ratio)/ln(step)
     else
@@ -392,19 +503,72 @@ if failures = 0
     end
     let band = band + 1
   end
-  let fine_lsb_pct = 100*(exp(ln(f_fine255[8]/f_fine0[8])/255) - 1)
+  let fine_lsb_pct = 100*(exp(ln(f_fine511[8]/f_fine0[8])/511) - 1)
+end
+
+* Weigh the fine range around code 224 against the temperature move
+* Each side is 100*ln of its frequency ratio. A ring that runs faster at the other end must be
+* pulled down by the code, so the move is taken from the lower side, and a slower one from the
+* upper side. Half the larger of the band's steps at codes 0 and 511 stands for the distance of a
+* locked code from 224. Any failed point leaves -100, which fails the row.
+let fine_cover_min_pct = -100
+let covers_judged = 0
+let cover_least = 1e3
+let index = 0
+while index lt 3
+  let band = cover_band[index]
+  if band lt 15
+    let neighbour = band + 1
+    let lower = band
+  else
+    let neighbour = 15
+    let lower = 14
+  end
+  let judged = (f_cover[index] gt 0) & (f_moved[index] gt 0)
+  let judged = judged & (f_fine0[lower] gt 0) & (f_fine0[neighbour] gt 0)
+  let judged = judged & (f_fine511[lower] gt 0) & (f_fine511[neighbour] gt 0)
+  if judged
+    let up = 100*ln(f_fine511[band]/f_cover[index])
+    let down = 100*ln(f_cover[index]/f_fine0[band])
+    let half_step = 50*ln(f_fine0[neighbour]/f_fine0[lower])
+    let step_top = 50*ln(f_fine511[neighbour]/f_fine511[lower])
+    if step_top gt half_step
+      let half_step = step_top
+    end
+    let move = 100*ln(f_moved[index]/f_cover[index])
+    let cover_down = down - half_step
+    let cover_up = up - half_step
+    if move gt 0
+      let cover_down = cover_down - move
+    else
+      let cover_up = cover_up + move
+    end
+    let cover = cover_down
+    if cover_up lt cover
+      let cover = cover_up
+    end
+    if cover lt cover_least
+      let cover_least = cover
+    end
+    let covers_judged = covers_judged + 1
+    echo "band $&band at code 224: up $&up %, down $&down %, half step $&half_step %, move to $&temp_other C $&move %"
+  end
+  let index = index + 1
+end
+if (covers_judged = 3) & (failures = 0)
+  let fine_cover_min_pct = cover_least
 end
 
 * Report
 let band = 0
 while band lt 16
   let low = f_fine0[band]
-  let high = f_fine255[band]
-  echo "band $&band fine 0 to 255: $&low to $&high MHz"
+  let high = f_fine511[band]
+  echo "band $&band fine 0 to 511: $&low to $&high MHz"
   let band = band + 1
 end
 let f_low_mhz = f_fine0[0]
-let f_high_mhz = f_fine255[15]
+let f_high_mhz = f_fine511[15]
 let overlap_min_mhz = overlap
 if failures gt 0
   let f_low_mhz = 1e4
@@ -428,6 +592,7 @@ echo "clkb_skew_ps = $&skew_mid"
 echo "phase_error_ps = $&phase_error_mid"
 echo "fine_range_min_band_steps = $&fine_steps"
 echo "fine_lsb_pct = $&fine_lsb_pct"
+echo "fine_cover_min_pct = $&fine_cover_min_pct"
 echo "ring_swing = $&swing_mid"
 
 * Judge the one-code steps of band 8

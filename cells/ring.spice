@@ -1,12 +1,12 @@
 * Ring oscillator
 .subckt ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band0 band1 band2 band3
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 ctl i_ring vdd vss
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 ctl i_ring vdd vss
 
 * Mirror the bias current onto ctl
 * The reference, the base and every DAC bit are made of one finger, 0.52 um by 0.26 um, so their ratios hold
 * at every corner and temperature. A narrower finger would carry less than its share (narrow-width effect).
-Xref i_ring i_ring vdd vdd sg13_lv_pmos w=18.2u l=0.26u ng=35 $ 35 fingers share the 50 uA, 1.43 uA a finger and an LSB
-Xbase ctl i_ring vdd vdd sg13_lv_pmos w=321.88u l=0.26u ng=619 $ 619 fingers at fine code 0, so the 255 DAC fingers add 41%
+Xref i_ring i_ring vdd vdd sg13_lv_pmos w=22.36u l=0.26u ng=43 $ 43 fingers share the 50 uA, 1.16 uA a finger and an LSB, so code 224 draws the old mid-scale current
+Xbase ctl i_ring vdd vdd sg13_lv_pmos w=364u l=0.26u ng=700 $ 700 fingers at fine code 0, so each side of code 224 spans 0.27 in ln current
 
 * Add the fine DAC
 Xdac0 dac0 i_ring vdd vdd sg13_lv_pmos w=0.52u l=0.26u ng=1 $ 1 finger, one finger an LSB
@@ -25,6 +25,8 @@ Xdac6 dac6 i_ring vdd vdd sg13_lv_pmos w=33.28u l=0.26u ng=64 $ 64 fingers, one 
 Xswitch6 ctl fine_n6 dac6 vdd sg13_lv_pmos w=32u l=0.13u ng=64 $ one 0.5 um finger for each DAC finger, so its drop stays small
 Xdac7 dac7 i_ring vdd vdd sg13_lv_pmos w=66.56u l=0.26u ng=128 $ 128 fingers, one finger an LSB
 Xswitch7 ctl fine_n7 dac7 vdd sg13_lv_pmos w=64u l=0.13u ng=128 $ one 0.5 um finger for each DAC finger, so its drop stays small
+Xdac8 dac8 i_ring vdd vdd sg13_lv_pmos w=133.12u l=0.26u ng=256 $ 256 fingers, one finger an LSB
+Xswitch8 ctl fine_n8 dac8 vdd sg13_lv_pmos w=128u l=0.13u ng=256 $ one 0.5 um finger for each DAC finger, so its drop stays small
 Xfine_n0 fine_n0 fine0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
 Xfine_p0 fine_n0 fine0 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
 Xfine_n1 fine_n1 fine1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
@@ -41,6 +43,8 @@ Xfine_n6 fine_n6 fine6 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverte
 Xfine_p6 fine_n6 fine6 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
 Xfine_n7 fine_n7 fine7 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
 Xfine_p7 fine_n7 fine7 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
+Xfine_n8 fine_n8 fine8 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
+Xfine_p8 fine_n8 fine8 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
 
 * Invert the band code
 Xband_n0 band_n0 band0 vss vss sg13_lv_nmos w=4u l=0.13u $ wide, so the ripple of the joined plates barely moves the switch gates
@@ -101,7 +105,7 @@ Xlatch_n7 ph7 ph3 vss vss sg13_lv_nmos w=5.6u l=0.13u $ 0.35 of the delay invert
 Xlatch_p7 ph7 ph3 ctl ctl sg13_lv_pmos w=11.2u l=0.13u $ twice the latch nmos, like the delay pair
 
 * Set the level of the joined band plates
-Xmid_source mid i_ring vdd vdd sg13_lv_pmos w=6.76u l=0.26u ng=13 $ 13 fingers (18.6 uA), so the joined plates settle within tens of ns
+Xmid_source mid i_ring vdd vdd sg13_lv_pmos w=8.32u l=0.26u ng=16 $ 16 fingers (18.6 uA), so the joined plates settle within tens of ns
 Xmid_diode mid mid vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 0.27 to 0.43 V over the corners, low enough for the switch drive
 
 * Fixed load

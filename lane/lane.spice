@@ -3,7 +3,7 @@
 * themselves come from cells/, which the lane bench includes first.
 
 .subckt lane rxp rxn ibias boost0 boost1 boost2 band0 band1 band2 band3
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 pd_en
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 pd_en
 + dw0 dw1 dw2 dw3 dw4 dw5 dw6 dw7 ew0 ew1 ew2 ew3 ew4 ew5 ew6 ew7 ck200 vdd vss
 
 * pads and termination
@@ -32,7 +32,7 @@ xse3 slp sln ck7 e3 e3b vdd vss sampler
 
 * ring and clock buffers
 xring r0 r1 r2 r3 r4 r5 r6 r7 band0 band1 band2 band3
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 ctl i_ring vdd vss ring
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 ctl i_ring vdd vss ring
 xbuf0 r0 r4 ck0 ck4 vdd vss clkbuf
 xbuf1 r1 r5 ck1 ck5 vdd vss clkbuf
 xbuf2 r2 r6 ck2 ck6 vdd vss clkbuf
