@@ -4,48 +4,61 @@
 
 The ring is four pseudo-differential stages of CMOS inverters whose PMOS sources sit on a common rail, `ctl`. Output ph(k) is the inverse of ph(k+3), so ph(k) and ph(k+4) are the two outputs of stage k and each phase lags the one before it by an eighth of a period. A weak cross-coupled inverter pair (0.35 of the delay inverter) holds every pair complementary.
 
-The rail is fed by current only. A PMOS diode of 35 fingers at `i_ring` carries the 50 µA that the bias block sinks, 1.43 µA a finger, and mirror fingers of the same size copy it onto `ctl`: 619 as the fixed base and an 8-bit binary DAC of 1 to 128 fingers behind PMOS switches, with one 0.5 µm switch finger for each DAC finger. Every finger is 0.52 µm wide and 0.26 µm long, so one code is one finger and the DAC keeps its ratio to the base at every corner and temperature. The ring settles at the rail voltage that passes this current, so the frequency rises with the fine code and with any current that the phase detector pushes into `ctl`.
+The rail is fed by current only. A PMOS diode of 43 fingers at `i_ring` carries the 50 µA that the bias block sinks, 1.16 µA a finger, and mirror fingers of the same size copy it onto `ctl`: 700 as the fixed base and a 9-bit binary DAC of 1 to 256 fingers behind PMOS switches, with one 0.5 µm switch finger for each DAC finger. Every finger is 0.52 µm wide and 0.26 µm long, so one code is one finger and the DAC keeps its ratio to the base at every corner and temperature. The ring settles at the rail voltage that passes this current, so the frequency rises with the fine code and with any current that the phase detector pushes into `ctl`.
 
-Over the corners and both temperature ends, the mean LSB at band 8 is 0.104% to 0.116% of the frequency, the fine range of every band is at least 28.9% of its frequency at code 0 (ln(f(b, 255)/f(b, 0)) at least 0.254), and the largest one-code step of band 8 is 0.144%, at codes 0 to 1 at ss and −40 °C. The step is largest at code 0 because one finger is then the largest share of the current. At the top code every mirror device is in saturation. The least V_SD − V_DSsat is 99 mV at ss and −40 °C, on the DAC fingers, whose switches drop about 10 mV, and 206 mV at ff and 105 °C, on the reference (PSP's own figure, over 20 to 30 ns at bands 0, 8 and 15, in a scratch deck of the bench circuit, ngspice, schematic).
+The finger counts follow from the band search and from the temperature move. The search runs at fine code 224, where the rail carries 924 fingers, 1.07 mA at 50 µA into the reference as the 8-bit DAC did at mid-scale, so the band table keeps its place. A code locked after the search lies up to half a band step (about 0.031 in ln f) from 224 and must then follow the ring's move of up to 0.14 in ln f between −40 and 105 °C at a fixed code (ss), so each side of code 224 needs about 0.19 in ln f. With 700 base fingers the current spans ln(1211/924) = 0.27 above code 224 and ln(924/700) = 0.28 below it, and the ring turns 0.73 to 0.84 of a ratio of currents into frequency. The base also sets the largest one-code step, one finger in 700 at code 0, against one in 619 before. A smaller base widens the range and the step together.
 
-The fingers load `i_ring` with 1.36 pF, against 0.50 pF with the 7-bit DAC, and the reference's 0.68 mS gives it a time constant of 2.0 ns, against 1.2 ns (small-signal admittance at the bench's operating point, tt, 27 °C, band 8, code 128). A step from code 127 to 128 while the ring runs, driven through 100 Ω with a 50 ps edge, moves the frequency by up to 1% for one period, and the frequency is within 300 ppm of its final value from 8 ns and within 100 ppm from 12 ns after the step at tt and 27 °C, ss and −40 °C, and ff and 105 °C (scratch deck of the bench circuit, ngspice, schematic). The 7-bit ring settled a step from 63 to 64 to within 50 ppm in 4 ns.
+Over the corners and both temperature ends, ln(f(b, 511)/f(b, 224)) is at least 0.196 and ln(f(b, 224)/f(b, 0)) at least 0.207 at bands 0, 8 and 15, the mean LSB at band 8 is 0.082% to 0.093% of the frequency, and the largest one-code step of band 8 is 0.129%, at codes 0 to 1 at ss and −40 °C. The step is largest at code 0 because one finger is then the largest share of the current. At code 511 every mirror and DAC device is in saturation. The least V_SD − V_DSsat is 89.6 mV at ss and −40 °C, on the DAC fingers at band 15, whose switches drop about 10 mV, 196 mV at ff and 105 °C, on the reference, and 300 mV at ff and −40 °C (PSP's vsat over 20 to 30 ns at bands 0, 8 and 15, in a scratch deck of the bench circuit, ngspice, schematic). The 8-bit DAC gave 99 mV and 206 mV at its top code. The source of `mid` (16 fingers, 18.6 µA) keeps at least 0.58 V.
 
-The band code switches MIM loads on every output, and a set bit removes its load. The loads are binary, 1, 2, 4 and 8 units of 3.152 µm square. Each bit has one NMOS switch per stage, which joins the bottom plates of the loads on ph(k) and ph(k+4). Because the two outputs move in opposite directions, the joined plates carry only a common-mode ripple, and each output sees its whole load. A weak NMOS (0.15 µm by 1 µm) ties each joined pair to `mid`, a diode level of 0.27 to 0.43 V over the corners that a 13-finger mirror from `i_ring` (18.6 µA) feeds, and the joined plates swing by about ±0.2 V around it. A set bit turns its switch off and turns on a weak PMOS (0.15 µm by 1 µm) from each open plate to its own output, so the open plate follows that output from a few tens of mV above vss to the top of the swing. The hold gates are driven by inverters on `ctl`, and the hold wells sit on `ctl`, so an off hold sees little more than ctl across any pair. Over the corners, the fine range of every band is between 4.6 and 10.5 of its own band steps.
+The reference, base, DAC and `mid` source now present 1270 fingers to `i_ring`, against 922 with the 8-bit DAC, and the node settles more slowly after the start. Band 8 at code 224, read over two periods from 6 ns, runs 1.32% above its frequency from 60 ns to 95 ns at tt and 27 °C and 0.90% at ss and −40 °C, where the 8-bit ring at code 128 read 0.67% and 0.69%. From 20 ns both read within 0.06% (scratch decks of the bench circuit, ngspice, schematic). The bench still reads from 6 ns. The fine range, the cover and the steps are ratios of passes read at the same time after the start, and f_low_mhz and f_high_mhz lie far inside their rows, but the absolute frequencies of the table below read up to about 1.3% high.
 
-Every band plate stays between the rails at every code that the bench runs, at both temperature ends of every corner (plate_margin_mv in the results below). The least margin is 17.0 mV, at tt and 105 °C. With the 7-bit DAC the least margins were read in passes where open plates were still settling from the operating point. At tt, 105 °C, band 11 and fine code 127 the open plates of bit 3 read 15.2 mV above vss from 8 ns to 18 ns and 38.3 mV from 35 ns to 60 ns (a 60 ns run of the bench circuit in ngspice, schematic). Note that the outputs themselves dip 16 to 22 mV below vss at the start of each rising edge, through the gate-drain capacitance of the delay inverters, and that the ripple of the joined plates moves the switch gates by up to 12 mV beyond the rails. No junction conducts at these levels. A check of every terminal pair of every device of the ring with the 7-bit DAC (ngspice on the bench circuit, schematic, from 10 ns to 30 ns) at ff and −40 °C (bands 0, 8 and 15), ff and 105 °C (band 12), ss and −40 °C (band 0) and ss and 105 °C (band 11) read at most 1.269 V at ff with its 1.26 V supply and 1.152 V at ss with 1.14 V, both on a band inverter output, well under the 1.6 V of the lv model card. The devices of the 8-bit DAC were not checked again. The bench starts every code from its operating point, so the path of the plates through a band change while the ring runs was not simulated.
+With the 8-bit DAC the fingers loaded `i_ring` with 1.36 pF, against 0.50 pF with the 7-bit DAC, and the reference's 0.68 mS gave it a time constant of 2.0 ns, against 1.2 ns (small-signal admittance at the bench's operating point, tt, 27 °C, band 8, code 128). A step from code 127 to 128 while that ring ran, driven through 100 Ω with a 50 ps edge, moved the frequency by up to 1% for one period, and the frequency was within 300 ppm of its final value from 8 ns and within 100 ppm from 12 ns after the step at tt and 27 °C, ss and −40 °C, and ff and 105 °C (scratch deck of the bench circuit, ngspice, schematic). The 9-bit ring was not stepped again.
+
+The band code switches MIM loads on every output, and a set bit removes its load. The loads are binary, 1, 2, 4 and 8 units of 3.152 µm square. Each bit has one NMOS switch per stage, which joins the bottom plates of the loads on ph(k) and ph(k+4). Because the two outputs move in opposite directions, the joined plates carry only a common-mode ripple, and each output sees its whole load. A weak NMOS (0.15 µm by 1 µm) ties each joined pair to `mid`, a diode level of 0.27 to 0.43 V over the corners that a 16-finger mirror from `i_ring` (18.6 µA) feeds, and the joined plates swing by about ±0.2 V around it. A set bit turns its switch off and turns on a weak PMOS (0.15 µm by 1 µm) from each open plate to its own output, so the open plate follows that output from a few tens of mV above vss to the top of the swing. The hold gates are driven by inverters on `ctl`, and the hold wells sit on `ctl`, so an off hold sees little more than ctl across any pair. Over the corners, the fine range of every band is at least 7.08 of its own band steps.
+
+Every band plate stays between the rails at every static code that the bench runs, at both temperature ends of every corner, with a least margin of 15.9 mV (tt, 105 °C). A band change while the ring runs takes an open plate far below vss (plate_margin_mv in the results below), and the ring does not meet the row `ring_plate_margin` for that reason (see Design failures and fixes). Note that the outputs themselves dip 16 to 22 mV below vss at the start of each rising edge, through the gate-drain capacitance of the delay inverters, and that the ripple of the joined plates moves the switch gates by up to 12 mV beyond the rails. A check of every terminal pair of every device of the ring with the 7-bit DAC (ngspice on the bench circuit, schematic, from 10 ns to 30 ns) at ff and −40 °C (bands 0, 8 and 15), ff and 105 °C (band 12), ss and −40 °C (band 0) and ss and 105 °C (band 11) read at most 1.269 V at ff with its 1.26 V supply and 1.152 V at ss with 1.14 V, both on a band inverter output, well under the 1.6 V of the lv model card. The terminal pairs were not simulated again for the 8-bit and 9-bit DACs. The devices that the 9-bit DAC added or resized (reference, base, bit 8 with its switch and inverter, and the `mid` source) connect only vdd, vss, `i_ring`, `ctl`, their own DAC node and code pins, which all stay between the rails, so none of their pairs can exceed the supply. Through a band change an open plate reaches about −0.44 V, and the terminal pairs of the switches, ties and holds were not checked over those passes.
 
 Each clock buffer couples ph(k) and ph(k+4) through MIM capacitors onto two inverter chains. A diode-connected replica of the first inverter holds both coupled nodes at the trip point through long, weakly conducting transistors, so the crossings sit at the middle of the ring swing whatever the corner. A weak cross-coupled pair after the first stage pulls the two chains together, and the last stage drives the clock loads rail to rail.
 
 ## Testbench
 
-`benches/ring.sp` runs the ring, the four buffers, the clock devices of one sampler per clock (its tail switch and four precharge devices, see Bench cost below) and stand-ins for the flop and wire loads. It measures every band at fine codes 0 and 255, each in a transient of 6 ns settling and two to three periods of buffered clock, then band 8 at fine code 128 with 0 and ±10 µA into `ctl`, and then both codes of five one-code steps of band 8 (0 and 1, 63 and 64, 127 and 128, 191 and 192, 254 and 255), each code in its own pass from its own operating point. The step passes step at 10 ps and read exactly five periods from the first rising edge after 6 ns, because the frequency still falls by a few tenths of a percent across the window and a step is only a thousandth of it. In the measuring window of every pass it also reads the lowest and highest level of all 32 band plates. You run it with
+`benches/ring.sp` runs the ring, the four buffers, the clock devices of one sampler per clock (its tail switch and four precharge devices, see Bench cost below) and stand-ins for the flop and wire loads. Every code pin is driven through 100 Ω. The bench measures every band at fine codes 0 and 511, each in a transient of 6 ns settling and two to three periods of buffered clock, then band 8 at the search code 224 with 0 and ±10 µA into `ctl`, and then both codes of five one-code steps of band 8 (0 and 1, 127 and 128, 255 and 256, 383 and 384, 510 and 511), each code in its own pass from its own operating point. The step passes step at 10 ps and read exactly five periods from the first rising edge after 6 ns, because the frequency still falls by a few tenths of a percent across the window and a step is only a thousandth of it. Bands 0, 8 and 15 are then measured at code 224, once at the deck's temperature and once at the corner's other temperature end. In the measuring window of every pass the bench also reads the lowest and highest level of all 32 band plates. You run it with
 
     signoff sim signoff/rx.toml ring --corner tt
 
 which covers −40 and 105 °C at that corner. The deck carries no solver options. Method and tolerances come from `benches/solver.toml` through the corner header, as for every deck.
 
+The passes at the other temperature end set `option temp` before their transient and set the deck's temperature back after it. The deck reads its own temperature from a B-source on `temper`. At tt the passes at 105 °C in the −40 °C run gave 309.105 MHz for band 0 and 564.501 MHz for band 15, exactly what the 105 °C run read in its own passes, and band 8 gave 412.53 against 413.23 MHz, because its window was sized from that run's own code-0 frequency. The other way round, bands 8 and 15 matched exactly and band 0 read 276.18 against 275.74 MHz.
+
+Six further passes change the band code at 8 ns while the ring runs at fine code 224, with 50 ps edges at the sources of the same 100 Ω drivers: 0 to 15, 15 to 0, 8 to 12, 12 to 10, 7 to 8 and 8 to 7. Each runs for 30 ns after the change and reads all 32 plates over that whole window. Its clock is timed over the last 10 ns, and a pass whose clock does not run there counts as a failed measure.
+
 | Figure | Meaning |
 |---|---|
 | f_low_mhz | band 0, fine code 0 |
-| f_high_mhz | band 15, fine code 255 |
-| overlap_min_mhz | least of f(b, 255) − f(b+1, 0) over the 15 band pairs |
-| fine_range_min_band_steps | least fine range of a band, ln(f(b, 255)/f(b, 0)) over ln(f(b+1, 0)/f(b, 0)), with the step from band 14 for band 15 |
-| fine_lsb_pct | mean LSB of band 8, exp(ln(f(8, 255)/f(8, 0))/255) − 1, in percent |
+| f_high_mhz | band 15, fine code 511 |
+| overlap_min_mhz | least of f(b, 511) − f(b+1, 0) over the 15 band pairs |
+| fine_range_min_band_steps | least fine range of a band, ln(f(b, 511)/f(b, 0)) over ln(f(b+1, 0)/f(b, 0)), with the step from band 14 for band 15 |
+| fine_lsb_pct | mean LSB of band 8, exp(ln(f(8, 511)/f(8, 0))/511) − 1, in percent |
 | fine_step_max_pct, fine_step_min_pct | largest and smallest of the five one-code steps of band 8, f(8, c+1)/f(8, c) − 1, in percent |
-| f_mid_mhz, v_ctl, i_ring_ma, i_clkbuf_ma | band 8, fine code 128 |
-| ctl_gain_mhz_per_ua | frequency change per µA pushed into ctl, from ±10 µA |
+| fine_cover_min_pct | least cover of bands 0, 8 and 15, defined below |
+| f_mid_mhz, v_ctl, i_ring_ma, i_clkbuf_ma | band 8, fine code 224 |
+| ctl_gain_mhz_per_ua | frequency change per µA pushed into ctl at band 8 and code 224, from ±10 µA |
 | duty_pct, clkb_skew_ps, phase_error_ps | ck0 duty cycle, ck4 falling edge against ck0 rising edge, worst phase spacing error of ck1 to ck7 |
-| plate_margin_mv | least distance of any band plate from the nearer rail, min(V, vdd − V), over the windows of all 45 passes |
+| plate_margin_mv | least distance of any band plate from the nearer rail, min(V, vdd − V), over the windows of all 57 passes |
 
-A measure that fails sets f_low_mhz to 10000, f_high_mhz to 0, overlap_min_mhz to −1000 and fine_range_min_band_steps to −1, so that all four rows fail together. A band step that does not rise also sets the fine range to −1. A one-code step that does not rise, or a pair that lost a measure, sets fine_step_max_pct to 100, so the row `ring_fine_step` fails, and a lost measure enters fine_step_min_pct as −100. Both step figures are printed only when both passes of all five pairs were run, and otherwise the bench prints step_failures in their place.
+The cover of a band b is read in 100 ln units (percent of log range). Its upper side is 100 ln(f(b, 511)/f(b, 224)), its lower side 100 ln(f(b, 224)/f(b, 0)), its half step is half the larger of its band steps at codes 0 and 511 (from band 14 for band 15), and its move m is 100 ln of its frequency at code 224 at the other temperature end over that at the deck's temperature. A ring that runs faster at the other end (m > 0) must be pulled down by the code, so the cover is the lesser of (lower side − half step − m) and (upper side − half step), and a slower ring takes |m| from the upper side instead. The row `ring_fine_cover` asks for at least 2 at both temperature ends, which leaves a margin over the locked code's half step and the whole move. Bands 0, 8 and 15 stand for the table, because 13 more passes at code 224 would cost about 4 CPU minutes a corner (see Bench cost).
 
-A plate is counted only in a pass whose clock was timed and only when both of its measures succeeded. Unless all 32 plates of all 45 passes were counted, the bench prints plate_failures, the number that were not, in place of plate_margin_mv, so the row `ring_plate_margin` fails for want of its figure. `tests/test_ring_bench.py` runs the bench on a stand-in ring whose plates have known levels: 45 mV from vss on one plate at band 15 and fine code 255 and 80 mV from vdd on another at band 0, the same distances on the opposite rails and plates, a plate 30 mV below vss at band 8 and fine code 128, a missing plate, and a clock that never toggles. The stand-in's frequency rises by 0.1% of 400 MHz a code, and the step tests add known jumps to it: a large step at codes 0 to 1 with a small one at 254 to 255, the same in the opposite order, a step that falls at 127 to 128, and a ring that stops at code 64. Each must give its largest and smallest step within 0.002%, or the failing values.
+A measure that fails sets f_low_mhz to 10000, f_high_mhz to 0, overlap_min_mhz to −1000, fine_range_min_band_steps to −1 and fine_cover_min_pct to −100, so that all five rows fail together. A band step that does not rise also sets the fine range to −1. A one-code step that does not rise, or a pair that lost a measure, sets fine_step_max_pct to 100, so the row `ring_fine_step` fails, and a lost measure enters fine_step_min_pct as −100. Both step figures are printed only when both passes of all five pairs were run, and otherwise the bench prints step_failures in their place.
 
-Each temperature point takes about 10 to 11 minutes of ngspice on a busy machine. `signoff sim signoff/rx.toml ring --corner tt`, `--corner ss` and `--corner ff` took 635 s, 670 s and 591 s for their two points side by side, run one corner after the other.
+A plate is counted only in a pass whose clock was timed and only when both of its measures succeeded. Unless all 32 plates of all 57 passes were counted, the bench prints plate_failures, the number that were not, in place of plate_margin_mv, so the row `ring_plate_margin` fails for want of its figure.
+
+`tests/test_ring_bench.py` runs the bench on a stand-in ring whose plates have known levels: 45 mV from vss on one plate at band 15 and fine code 511 and 80 mV from vdd on another at band 0, the same distances on the opposite rails and plates, a plate 30 mV below vss at band 8 and fine code 224, a plate 30 mV below vss only in the last 2 ns of the change from band 0 to 15, a missing plate, and a clock that never toggles. The stand-in's frequency rises by 0.1% of 400 MHz a code and by 4% (in ln) a band, and the step tests add known jumps to it: a large step at codes 0 to 1 with a small one at 510 to 511, the same in the opposite order, a step that falls at 127 to 128, and a ring that stops at code 384. Each must give its largest and smallest step within 0.002%, or the failing values. For the cover, the stand-in's frequency grows with the temperature by a set slope for each band. A ring with no move, one that speeds up and one that slows down between 27 and 105 °C, and one in which band 0 moves twice as far as bands 8 and 15, then band 15, must each give the cover of the closed form within 0.05, and a ring that stops at band 15 and code 224 at the other end only must give −100 and one failed measure.
 
 ## Bench cost
 
-The figures of this section were taken on the ring as it was before its band loads were rebuilt and before the 8-bit DAC (see Design failures and fixes), and they were not run again.
+The 57 passes of the bench on the 9-bit ring took 1438, 1442 and 1675 CPU s at tt, ss and ff for the two temperature points of each corner, run side by side (752 s, 783 s and 963 s of wall time on a busy machine, where each point runs in its own process). The 45 passes of the previous bench on the 8-bit ring took 624 and 625 CPU s at tt and −40 and 105 °C, 1250 CPU s for the corner, run alone one after the other while the new bench ran beside it (plain ngspice on the same headers). The new bench thus costs about 15% more at tt. A pass at code 224 and 40 ps simulates 16 to 20 ns and costs about 10 CPU s (0.46 to 0.62 CPU s per ns in scratch runs of the same circuit), so the 13 bands left out of the cover would add about 4 CPU minutes a corner. Note that the slowest point, ff, took 963 s of wall time against a limit of 20 minutes for the bench.
+
+The figures below were taken on the ring as it was before its band loads were rebuilt and before the 8-bit DAC (see Design failures and fixes), and they were not run again.
 
 The bench first loaded every clock with a whole sampler on held inputs. It cost 419 CPU s at tt and −40 °C (`signoff sim signoff/rx.toml ring --corner tt --at temp=-40` on an idle machine), about 42 CPU minutes for the six temperature points of a sign-off run, where they ran beside the lane's block measurement. The samplers' clock devices (the 3 µm tail switch and the four 0.6 µm precharge devices that the clock pin drives) now stand in for them, as in the model bench's ring table. The same deck with the stand-ins, run in ngspice at tt and −40 °C, took 222 CPU s and read:
 
@@ -76,33 +89,44 @@ The largest move, 0.13% at the top of band 15, is the kickback of a deciding sam
 
 ## Results
 
-Every point below is on the schematic, with the samplers' clock devices as loads, from `signoff sim signoff/rx.toml ring --corner tt`, then `--corner ss` and `--corner ff`, each of which runs both temperature ends. Band 8 at fine code 128 gives the middle figures.
+Every point below is on the schematic, with the samplers' clock devices as loads, from `signoff sim signoff/rx.toml ring --corner tt`, then `--corner ss` and `--corner ff`, each of which runs both temperature ends. Band 8 at fine code 224 gives the middle figures.
 
-| Corner | Temperature | f_low_mhz | f_high_mhz | overlap_min_mhz | Fine range in band steps | plate_margin_mv | f_mid_mhz | v_ctl | ctl_gain_mhz_per_ua | i_ring_ma | i_clkbuf_ma | duty_pct |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | −40 °C | 231.6 | 579.3 | 73.0 | 5.07 | 43.4 | 367.5 | 0.817 V | 0.290 | 1.15 | 0.39 | 50.1 |
-| tt | 105 °C | 262.5 | 625.6 | 75.5 | 4.84 | 17.0 | 407.3 | 0.772 V | 0.286 | 1.20 | 0.46 | 50.0 |
-| ss | −40 °C | 180.9 | 493.2 | 59.4 | 4.72 | 39.6 | 296.5 | 0.866 V | 0.263 | 1.04 | 0.29 | 50.2 |
-| ss | 105 °C | 209.9 | 541.6 | 61.6 | 4.64 | 33.4 | 335.2 | 0.833 V | 0.263 | 1.11 | 0.34 | 50.0 |
-| ff | −40 °C | 287.8 | 674.7 | 91.0 | 5.78 | 44.7 | 442.6 | 0.765 V | 0.313 | 1.25 | 0.54 | 50.0 |
-| ff | 105 °C | 322.4 | 714.5 | 92.0 | 5.59 | 36.8 | 484.3 | 0.712 V | 0.309 | 1.27 | 0.64 | 50.0 |
+| Corner | Temperature | f_low_mhz | f_high_mhz | overlap_min_mhz | Fine range in band steps | fine_cover_min_pct | plate_margin_mv | f_mid_mhz | v_ctl | ctl_gain_mhz_per_ua | i_ring_ma | i_clkbuf_ma | duty_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 °C | 217.1 | 646.4 | 125.3 | 8.03 | 10.93 | −421.4 | 372.6 | 0.819 V | 0.293 | 1.17 | 0.40 | 49.9 |
+| tt | 105 °C | 246.9 | 692.5 | 129.7 | 7.50 | 8.98 | −362.8 | 412.8 | 0.775 V | 0.288 | 1.21 | 0.47 | 49.9 |
+| ss | −40 °C | 169.1 | 550.6 | 99.9 | 7.50 | 9.10 | −439.1 | 300.6 | 0.868 V | 0.267 | 1.06 | 0.30 | 50.1 |
+| ss | 105 °C | 197.1 | 598.0 | 106.5 | 7.08 | 6.28 | −400.8 | 340.7 | 0.836 V | 0.265 | 1.13 | 0.34 | 49.9 |
+| ff | −40 °C | 269.8 | 744.5 | 153.0 | 8.80 | 12.64 | −399.2 | 449.3 | 0.768 V | 0.316 | 1.27 | 0.55 | 49.9 |
+| ff | 105 °C | 303.7 | 784.1 | 154.2 | 8.97 | 9.50 | −339.2 | 491.1 | 0.715 V | 0.312 | 1.29 | 0.65 | 49.9 |
 
-The fine DAC figures of the same runs follow. The least fine range is ln(f(b, 255)/f(b, 0)) of the band that gives the least, taken from the band table that the bench prints.
+The fine DAC figures of the same runs follow. The least fine range is ln(f(b, 511)/f(b, 0)) of the band that gives the least, from the band table that the bench prints. The two sides are the least over bands 0, 8 and 15 of ln(f(b, 511)/f(b, 224)) and ln(f(b, 224)/f(b, 0)), and the moves are 100 ln of the frequency at code 224 at the other temperature end over that at the deck's own.
 
-| Corner | Temperature | fine_lsb_pct | Least fine range | Band | fine_step_max_pct | fine_step_min_pct |
-|---|---|---|---|---|---|---|
-| tt | −40 °C | 0.1149 | 0.2775 | 15 | 0.1392 | 0.0943 |
-| tt | 105 °C | 0.1064 | 0.2543 | 13 | 0.1306 | 0.0893 |
-| ss | −40 °C | 0.1161 | 0.2882 | 15 | 0.1439 | 0.0962 |
-| ss | 105 °C | 0.1103 | 0.2683 | 15 | 0.1321 | 0.0922 |
-| ff | −40 °C | 0.1140 | 0.2758 | 15 | 0.1379 | 0.0976 |
-| ff | 105 °C | 0.1035 | 0.2538 | 14 | 0.1268 | 0.0850 |
+| Corner | Temperature | fine_lsb_pct | Least fine range | Band | Least side above 224 | Least side below 224 | Move of bands 0, 8, 15 | fine_step_max_pct | fine_step_min_pct |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 °C | 0.0915 | 0.4429 | 15 | 0.218 | 0.225 | +11.4, +9.7, +8.3 | 0.1244 | 0.0685 |
+| tt | 105 °C | 0.0847 | 0.4191 | 15 | 0.204 | 0.215 | −11.3, −9.9, −8.3 | 0.1159 | 0.0637 |
+| ss | −40 °C | 0.0929 | 0.4626 | 15 | 0.227 | 0.235 | +13.6, +12.3, +10.1 | 0.1293 | 0.0697 |
+| ss | 105 °C | 0.0868 | 0.4254 | 15 | 0.208 | 0.217 | −13.8, −12.1, −10.1 | 0.1209 | 0.0660 |
+| ff | −40 °C | 0.0903 | 0.4359 | 15 | 0.209 | 0.227 | +9.9, +8.6, +6.3 | 0.1211 | 0.0665 |
+| ff | 105 °C | 0.0824 | 0.4036 | 15 | 0.196 | 0.207 | −9.9, −8.4, −6.4 | 0.1152 | 0.0613 |
 
-The rows `ring_low`, `ring_high`, `ring_overlap`, `ring_fine_range`, `ring_fine_step` and `ring_plate_margin` hold at both temperature ends of every corner. The table reaches 5.2% below 340 MHz (322.4 MHz) and 7.2% above 460 MHz (493.2 MHz) at every point, and the bands are monotonic with overlap. At every point the largest step is the one from code 0 to 1, and the steps shrink towards code 255 as the current grows.
+The rows `ring_low`, `ring_high`, `ring_overlap`, `ring_fine_range`, `ring_fine_step` and `ring_fine_cover` hold at both temperature ends of every corner. The row `ring_plate_margin` is missed at every point, because of the band changes (table below). The table reaches 10.7% below 340 MHz (303.7 MHz) and 19.7% above 460 MHz (550.6 MHz) at every point, and the bands are monotonic with overlap. Each side of code 224 spans at least 0.196 in ln f (ff, 105 °C, above the code), and the least cover is 6.28 (ss, 105 °C, band 0, whose move of 13.8 is the largest). At every point the largest step is the one from code 0 to 1, and the steps shrink towards code 511 as the current grows.
 
-The middle frequency spreads further over the corners than with the 7-bit DAC, 296.5 to 484.3 MHz against 304.1 to 462.9 MHz. A mirror finger at the ring's V_SD carries 0.90 (ss, −40 °C) to 1.03 (ff, 105 °C) times a reference finger (DC operating points in ngspice), and the 2.61 µm base fingers of the 7-bit ring, which carried relatively less at ff and more at ss, hid part of that spread.
+Against the 8-bit ring at its mid-scale code 128, the middle frequency at code 224 moved by +1.4% at tt and −40 °C (367.5 to 372.6 MHz), +1.4% at ss and −40 °C and +1.5% at ff and −40 °C, and i_ring_ma by 1% to 2%, of which 0.7% is the ratio of 924 fingers over 43 to 747 over 35. Band 0 at code 0 fell by 5.8% to 6.5% and band 15 at code 511 rose by 9.7% to 11.6%, as the wider fine range reaches further at both ends. The middle frequency spreads over the corners from 300.6 to 491.1 MHz. A mirror finger at the ring's V_SD carries 0.90 (ss, −40 °C) to 1.03 (ff, 105 °C) times a reference finger (DC operating points in ngspice, 8-bit ring).
 
-The bench reads each point from 6 ns after the start, while `i_ring` still recovers from the fall of `ctl` at the start. In runs of the bench circuit at ss and −40 °C (ngspice, schematic), band 8 read 1.36% above its frequency from 60 ns to 100 ns at code 0 and 0.69% at code 128, where the 7-bit ring read 0.43% at code 0 and 0.34% at code 64. From 20 ns to 31 ns, the window in which the lane bench reads the free-running error, both rings read 670 to 830 ppm above their settled frequency. The one-code steps are read as differences within one window, and at 10 ps over five periods they agreed within 0.0015% with readings from 30 ns to 58 ns (ngspice, schematic, at tt and 105 °C, ss and −40 °C, and ff and 105 °C).
+The least plate margin of the static passes and of each band change follows, in mV. Every change that sets a bit takes an open plate 0.32 to 0.44 V below vss.
+
+| Corner | Temperature | Least static margin | 0 to 15 | 15 to 0 | 8 to 12 | 12 to 10 | 7 to 8 | 8 to 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | −40 °C | 36.4 | −421.4 | 37.1 | −413.2 | −389.6 | −420.7 | −407.5 |
+| tt | 105 °C | 15.9 | −362.8 | 51.0 | −356.6 | −355.6 | −358.5 | −350.2 |
+| ss | −40 °C | 34.7 | −439.1 | 57.9 | −418.8 | −393.9 | −429.6 | −414.8 |
+| ss | 105 °C | 26.2 | −400.0 | 44.5 | −400.8 | −386.6 | −392.0 | −392.3 |
+| ff | −40 °C | 38.5 | −399.2 | 46.9 | −387.1 | −380.2 | −384.1 | −382.9 |
+| ff | 105 °C | 36.4 | −332.1 | 42.5 | −339.2 | −330.0 | −318.8 | −330.6 |
+
+The one-code steps are read as differences within one window. With the 8-bit ring, at 10 ps over five periods, they agreed within 0.0015% with readings from 30 ns to 58 ns (ngspice, schematic, at tt and 105 °C, ss and −40 °C, and ff and 105 °C), and this was not repeated on the 9-bit ring.
 
 ## Crossed corners
 
@@ -185,13 +209,25 @@ The ripple of the joined plates couples into the switch gates. With the band inv
 
 With binary loads, bits 1 to 3 weigh 2.04, 4.23 and 8.64 times bit 0 at ss, so the top band, whose step is bit 0, sets the least fine range there. Adding 0.08 units to every load gave binary steps at ss but a fine range of 3.13 band steps at ss and 105 °C, against 3.36 with binary loads, so the binary loads were kept.
 
-The 7-bit DAC built bit 0 from one 0.26 µm finger, while the reference fingers were 0.52 µm and the base fingers 2.61 µm, so its weights were not ratios of identical fingers (narrow-width effect). The lane at tt trained to band 10, where fine code 55 read +1290 ppm and code 54 read −1131 ppm from 400 MHz on the whole lane (lane bench, schematic). That step of bit 0 is 0.24%, against the bench's mean LSB of 0.165%, and neither code met the ±1100 ppm of the row `ring_error`. Its 128 codes were also too few to keep the temperature ramps of `make sweeps` inside the fine window at tt and ss (model). The DAC now has 8 bits, and the reference, the base and every bit are made of one 0.52 µm by 0.26 µm finger, so a code is one finger at every corner. The largest step at band 8 is now 0.144% (ss, −40 °C), and the row `ring_fine_step` holds it under 0.16%.
+The 7-bit DAC built bit 0 from one 0.26 µm finger, while the reference fingers were 0.52 µm and the base fingers 2.61 µm, so its weights were not ratios of identical fingers (narrow-width effect). The lane at tt trained to band 10, where fine code 55 read +1290 ppm and code 54 read −1131 ppm from 400 MHz on the whole lane (lane bench, schematic). That step of bit 0 is 0.24%, against the bench's mean LSB of 0.165%, and neither code met the ±1100 ppm of the row `ring_error`. Its 128 codes were also too few to keep the temperature ramps of `make sweeps` inside the fine window at tt and ss (model). The DAC then got 8 bits, and the reference, the base and every bit were made of one 0.52 µm by 0.26 µm finger, so a code is one finger at every corner. The largest step at band 8 became 0.144% (ss, −40 °C), and the row `ring_fine_step` holds it under 0.16%.
 
-A DAC unit below one reference finger was first built as a stack of three fingers of the reference's length. Three 0.52 µm fingers in series carried 0.296 to 0.319 of a reference finger over the corners and both temperature ends, where a single 0.52 µm by 0.8 µm device carried 0.49 to 0.51 at −40 °C and 0.42 at 105 °C (DC operating points in ngspice). The stacks of the trial ring, three 0.57 µm fingers each, however loaded `i_ring` with 1.76 pF, its time constant grew to 4.1 ns, and at tt band 8 read 1.3% above its settled frequency at 6 ns. The reference now has 35 fingers instead of 11, so that one finger carries one LSB.
+A DAC unit below one reference finger was first built as a stack of three fingers of the reference's length. Three 0.52 µm fingers in series carried 0.296 to 0.319 of a reference finger over the corners and both temperature ends, where a single 0.52 µm by 0.8 µm device carried 0.49 to 0.51 at −40 °C and 0.42 at 105 °C (DC operating points in ngspice). The stacks of the trial ring, three 0.57 µm fingers each, however loaded `i_ring` with 1.76 pF, its time constant grew to 4.1 ns, and at tt band 8 read 1.3% above its settled frequency at 6 ns. The reference then got 35 fingers instead of 11, so that one finger carries one LSB.
 
-The first ring with one-finger units kept the base at 2.61 µm fingers. Over the corners a base finger carried 4.41 to 5.10 times a 0.52 µm finger (DC operating points in ngspice), which alone moves the LSB by ±7%, more than lies between the 0.247 fine range and the 0.16% step. The base is now 619 fingers of the same size.
+The first ring with one-finger units kept the base at 2.61 µm fingers. Over the corners a base finger carried 4.41 to 5.10 times a 0.52 µm finger (DC operating points in ngspice), which alone moves the LSB by ±7%, more than lies between the 0.247 fine range and the 0.16% step. The base then became 619 fingers of the same size.
 
 The step passes first ran at 20 ps over 2.6 periods, as the middle passes do, and counted as many whole periods as the window held. At ff and 105 °C the step from 63 to 64 read −0.002%, against 0.107% from 30 ns to 60 ns. The frequency was still falling, and the two codes of a pair were read over different numbers of periods, which moved a step by 0.03% at tt and 105 °C. Gear at 20 ps also scattered single periods by about 0.02%. The step passes now step at 10 ps and read exactly five periods.
 
 
-With the base, the reference and every DAC bit made of the same finger, the ring's frequency moves more over temperature at a fixed bias current. The parameter files of `make case-params` give hot over cold ratios of 1.079 to 1.130 at tt, 1.094 to 1.150 at ss and 1.067 to 1.119 at ff over every band and code, against 1.058 to 1.083 on the ring with 2.61 µm base fingers. That base's ratio to the reference fingers moved between 4.41 and 5.10 (above), and it may have taken part of the move out, but its temperature dependence was not measured apart. The model's temperature ramps then end outside the fine window (DR-4, `model-sweeps.md`). This is not fixed yet. A mirror ratio that falls with temperature by design, or a band step taken while tracking, are the fixes to try.
+With the base, the reference and every DAC bit made of the same finger, the ring's frequency moves more over temperature at a fixed bias current. The parameter files of `make case-params` give hot over cold ratios of 1.079 to 1.130 at tt, 1.094 to 1.150 at ss and 1.067 to 1.119 at ff over every band and code, against 1.058 to 1.083 on the ring with 2.61 µm base fingers. The 8-bit DAC left ln(f(255)/f(128)) = 0.12 above mid-scale and 0.15 below it, less than the move and half a band step, so the model's temperature ramps ended outside the fine window (DR-4, `model-sweeps.md`). The DAC now has 9 bits around a base of 700 fingers, and the bench's cover figure checks that both sides of code 224 hold half a band step and the move at every corner.
+
+The 9-bit DAC adds 348 fingers on `i_ring` while the reference still carries 50 µA, so the node recovers more slowly from the fall of `ctl` after the start. Band 8 at code 224 reads 1.32% above its settled frequency from 6 ns at tt and 27 °C, where the 8-bit ring read 0.67% (Design). This is not fixed. The bench still reads from 6 ns, because its ratios are read at the same time after the start, and every extra ns of settling costs about 0.5 CPU s in each band pass and more in the 10 ps step passes.
+
+The bench's band changes take an open plate far outside the rails, because an open plate floats. While its bit is clear, a joined pair sits at `mid` with a ripple of about ±0.2 V. When the switch opens, each plate keeps the charge of that instant and follows its own output by capacitive coupling, and the weak hold takes 60 ns or more to bring it to the top of the swing. A plate that opens while its output is high is then taken down by the whole output swing on the next falling edge. At ff, −40 °C and fine code 224, the change from band 0 to 15 took the plates of bit 3 from 0.32 V to 0.09 V when the switch gates fell (charge of the 24 µm switches) and to −0.39 V on the first falling edge of ph0, 0.4 ns later (scratch deck of the bench circuit, ngspice, schematic). The bench reads −0.42 V at tt, −0.44 V at ss and −0.40 V at ff, all at −40 °C, in the change from band 0 to 15, and the changes from 8 to 12, 12 to 10, 7 to 8 and 8 to 7 read within 50 mV of it. Clearing bits (15 to 0) stays inside the rails. Because an open plate can start at any phase of its output, its range after the change spans twice the swing of `ctl` (1.4 to 1.7 V) around its level at the change, more than the supply, so no level of `mid` alone can keep it inside the rails. The attempts below were run in copies of the bench circuit at ff and −40 °C with the change from band 0 to 15 at 8 ns (ngspice, schematic), and none went into the ring. The fixes left to try are opening each stage's switch at the crossing of its two outputs, where the charge of both plates is near zero, or a hold that ties each open plate to its own output through a device whose junction load the top band can afford.
+
+An NMOS hold of 4 µm by 0.13 µm from each plate to its own output, gated by the band pin beside the PMOS hold, kept the plates to −28 mV, the undershoot of the outputs themselves. With each open plate tied to its output, however, the plate's junctions load the output directly rather than in series with the MIM, and band 15 at code 224 fell from 599.2 to 508.9 MHz. The change from 15 to 0 also fell to −144 mV.
+
+A PMOS hold of 1 µm by 0.13 µm in place of the 0.15 µm by 1 µm one still let the plates reach −0.36 V. The PMOS conducts only while its higher terminal is above its threshold, so it cannot lift a plate in the 0.4 ns before the first falling edge.
+
+Slowing the band inverters' pull-down (0.3 µm by 1 µm instead of 4 µm by 0.13 µm, a fall of about 10 ns at bit 3) left −0.33 V. With `mid` raised from about 0.3 V to 0.65 to 0.74 V (diode of 0.5 µm by 4 µm) the low side held, but the plates of bit 3 reached 1.347 V against a supply of 1.26 V (−87 mV). With the pull-down scaled for a fall of about 10 ns at every bit and `mid` at 0.59 V (ff) and 0.66 V (ss) from a diode of 1 µm by 2 µm, the worst plates read −51 mV at ff (low side, bit 3), −51 mV at ss and −40 °C (1.191 V against 1.14 V) and −59 mV at ff with the change 0.6 ns later. `mid` from a divider of two equal rhigh resistors (0.57 V at ff, 0.48 V at ss) gave −57 mV at ff, −66 mV at ff with the later change and −135 mV at ss, where the plates spanned −0.135 V to 1.037 V during the opening, already more than the 1.14 V supply. At ff band 15 at code 224 stayed within 0.15% of the ring's 599.2 MHz in these runs.
+
+A pulse that turned on an NMOS of 2 µm by 0.13 µm from each plate to its own output for about 1 ns after a bit was set (a NOR of band_n and the band pin delayed by a slow inverter loaded with a MIM) kept the plates to −76 mV, read at 8.24 ns while the switch was still turning off. The pulse devices and their gates also loaded the outputs, and band 15 at code 224 fell from 599.2 to 573.5 MHz.
