@@ -114,6 +114,8 @@ The lane bench measures only what the lane and its model comparison read: the ri
 
 The lane bench's ring table read 636 CPU s against the model bench's 545 s, because its decks shared the three cores with a sweep, so its block figure is not lower than the model bench's by the 170 CPU s that its pulse deck and pulse check save.
 
+The same lane bench at ff (`taskset -c 5-7 signoff sim signoff/rx.toml lane --corner ff`, schematic with the CTLE's extraction) met every lane row on these blocks: 0 errors in 144 bits, an eye of 540.3 mV and 0.844 UI, a model eye within 2.84% of the lane's and a free-running error of +359.4 ppm at band 6, fine 134, boost 1. It took 2242 CPU s in all (blocks 838, quiet run 297, transient 1107) beside the test suite on the same cores.
+
 How the lane bench's time in the sign-off run came down, from whole CI runs on a clean clone (each time the wall time of the bench at tt, ss and ff, from its start to its figures):
 
 | CI run | Blocks | Quiet run | Lane transient | Lane bench | Whole CI |
