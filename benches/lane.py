@@ -38,7 +38,7 @@ BOOST_START = 3
 
 # fine step at pd_en, about 0.3 %
 FINE_STEP = 3
-FINE_TOP = 255
+FINE_TOP = 511
 
 # The lane and its model comparison read the 14 dB channel alone, and the
 # pulse check is a figure of the model bench.

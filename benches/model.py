@@ -35,8 +35,10 @@ VOTE_WINDOW = (8e-9, 16e-9)
 CHANNELS = {"channel_14db": "channel", "channel_18db": "channel_18db",
             "channel_28db": "channel_28db", "channel_42db": "channel_42db"}
 BOOST_CODES = range(8)
-FINE_CODES = (0, 128, 255)
-FINE_BITS = 8
+FINE_CODES = (0, 256, 511)
+FINE_BITS = 9
+# band search code of the logic, near the logarithmic centre of the fine DAC
+SEARCH_FINE = 224
 BANDS = range(16)
 
 # pulse response grid: 160 ns at UI/32, which holds the 42 dB channel's delay and its tail
@@ -751,9 +753,9 @@ def check_log(name, text, returncode):
 
 
 RING_DECKS = 8
-# The fine curve's shape, each fine code's frequency over that of code 128, is
-# the same in every band to within 0.08 % (all 48 points at tt, model-bench.md),
-# so the ends of the fine range are measured at four bands only.
+# The fine curve's shape, each fine code's frequency over that of the middle code, was
+# the same in every band to within 0.08 % on the 8-bit DAC (all 48 points at tt,
+# model-bench.md), so the ends of the fine range are measured at four bands only.
 MID_FINE = FINE_CODES[1]
 SHAPE_BANDS = (0, 5, 10, 15)
 
@@ -779,7 +781,7 @@ def ring_table_decks(env):
 
 
 def table_from_points(measured):
-    """Frequency at every band and fine codes 0, 128 and 255 from the measured points.
+    """Frequency at every band and the fine codes FINE_CODES from the measured points.
 
     A band's mid-scale point is its own; its fine ends are that point times
     the shape (end over mid-scale) interpolated in the band between the
@@ -807,7 +809,7 @@ def table_from_points(measured):
 
 
 def ring_table_from(env, files):
-    """Ring table at every band and fine codes 0, 128 and 255 from the points' data files."""
+    """Ring table at every band and the fine codes FINE_CODES from the points' data files."""
     return table_from_points({point: ring_point_frequency(env, data) for point, data in files})
 
 
@@ -825,7 +827,7 @@ def table_frequency(table, band, fine, fine_codes=FINE_CODES):
 
 def locking_code(table, target=RING_TARGET):
     """Band and fine code the logic would settle on: the band whose interpolated code for the
-    target lies nearest mid-scale."""
+    target lies nearest the search code."""
     best = None
     for band, row in enumerate(table):
         fine_grid = np.arange(FINE_CODES[0], FINE_CODES[-1] + 1)
@@ -833,7 +835,7 @@ def locking_code(table, target=RING_TARGET):
         fine = int(fine_grid[np.argmin(np.abs(frequency - target))])
         if abs(frequency[fine - FINE_CODES[0]] - target) > 0.005 * target:
             continue
-        if best is None or abs(fine - MID_FINE) < abs(best[1] - MID_FINE):
+        if best is None or abs(fine - SEARCH_FINE) < abs(best[1] - SEARCH_FINE):
             best = (band, fine)
     if best is None:
         raise ModelBenchError(f"no band of the ring table reaches {target / 1e6:.1f} MHz")

@@ -17,7 +17,7 @@ FAR_MAX = 512
 # bits of transmit history that model/line_model.sv keeps
 HISTORY = 512
 TRANSFER_POINTS = 129
-RING_FINE_CODES = [0, 128, 255]
+RING_FINE_CODES = [0, 256, 511]
 BANDS = 16
 
 

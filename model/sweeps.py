@@ -15,9 +15,9 @@ import simulate  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LOCK_LIMIT_US = 50.0
-FINE_CODES = (0, 128, 255)
-SEARCH_FINE = 128
-FINE_WINDOW = (32, 223)
+FINE_CODES = (0, 256, 511)
+SEARCH_FINE = 224
+FINE_WINDOW = (32, 479)
 HOLD_US = 1000.0
 PHASES = 16
 SHIFT_STEPS = 16
@@ -34,7 +34,8 @@ REACH_CHANNEL = "28db"
 REACH_STOP_US = 110.0
 EDGE_POSITIONS = 6
 # A search that lands just below a band boundary leaves the least fine range
-# for a ramp. At ss this scale puts the search at band 11, fine 158.
+# for a ramp. At ss the ring 3.17% fast put the search of the 8-bit DAC at
+# band 11, fine 158, where a ramp to -40 C took the code to its rail.
 EDGE_EXTRA = {"ss": ((1.0317, "hot", "cold"),)}
 RESTART_CORNER = "tt"
 RESTART_CASE = {"ppm": 300, "boost_start": 0, "channel": "28db", "seed": 1,

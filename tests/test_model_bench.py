@@ -130,13 +130,14 @@ FALLING = [[300e6, 280e6, 250e6], [330e6, 310e6, 270e6]]
 @pytest.mark.parametrize("table", [RISING, FALLING])
 def test_table_interpolates_each_segment(table):
     row = table[0]
-    assert model.table_frequency(table, 0, 64) == pytest.approx((row[0] + row[1]) / 2)
-    assert model.table_frequency(table, 0, 128 + 127 / 2) == pytest.approx((row[1] + row[2]) / 2)
-    assert model.table_frequency(table, 1, 255) == table[1][2]
+    low, middle, top = model.FINE_CODES
+    assert model.table_frequency(table, 0, (low + middle) / 2) == pytest.approx((row[0] + row[1]) / 2)
+    assert model.table_frequency(table, 0, (middle + top) / 2) == pytest.approx((row[1] + row[2]) / 2)
+    assert model.table_frequency(table, 1, top) == table[1][2]
 
 
 @pytest.mark.parametrize("table, band, fine", [
-    (RISING, 2, 0), (RISING, 0, 256), (RISING, 0, -1),
+    (RISING, 2, 0), (RISING, 0, model.FINE_CODES[-1] + 1), (RISING, 0, -1),
     ([[250e6, np.nan, 300e6]], 0, 10), ([[250e6, 300e6]], 0, 10), ([[0.0, 1e6, 2e6]], 0, 0),
 ])
 def test_table_rejects_bad_lookup(table, band, fine):
@@ -251,12 +252,12 @@ def test_wire_loads_ground_unused_ports():
 
 
 @pytest.mark.parametrize("table, expected", [
-    ([[380e6, 395e6, 410e6], [390e6, 401e6, 420e6]], (1, 116)),
-    ([[390e6, 401e6, 420e6], [380e6, 395e6, 410e6]], (0, 116)),
-    ([[300e6, 350e6, 398.5e6], [399e6, 420e6, 500e6]], (1, 6)),
-    ([[399e6, 420e6, 500e6], [300e6, 350e6, 398.5e6]], (0, 6)),
+    ([[380e6, 395e6, 410e6], [390e6, 401e6, 420e6]], (1, 233)),
+    ([[390e6, 401e6, 420e6], [380e6, 395e6, 410e6]], (0, 233)),
+    ([[300e6, 350e6, 398.5e6], [399e6, 420e6, 500e6]], (1, 12)),
+    ([[399e6, 420e6, 500e6], [300e6, 350e6, 398.5e6]], (0, 12)),
 ])
-def test_locking_code_prefers_mid_scale(table, expected):
+def test_locking_code_prefers_the_search_code(table, expected):
     band, fine = model.locking_code(table)
     print(f"locking code: band {band}, fine {fine}")
     assert band == expected[0] and abs(fine - expected[1]) <= 1
@@ -305,7 +306,8 @@ def test_ngspice_runs_count_their_own_cpu(tmp_path):
 def synthetic_point(band, fine, tilt=0.0):
     """A band's frequency times a fine shape whose end ratios move linearly with the band."""
     middle = 290e6 * 1.027 ** band
-    shape = {0: 0.895 + tilt * band, 128: 1.0, 255: 1.099 - tilt * band}[fine]
+    low, middle, top = model.FINE_CODES
+    shape = {low: 0.895 + tilt * band, middle: 1.0, top: 1.099 - tilt * band}[fine]
     return middle * shape
 
 
@@ -321,11 +323,12 @@ def test_table_from_points_rebuilds_a_table_whose_shape_moves_linearly(tilt):
 
 
 def test_table_from_points_keeps_fine_ends_in_order():
-    # fine 0 below mid-scale and 255 above it in every band, so a swapped end shows
+    # the lowest code below the middle one and the top code above it in every band, so a swapped end shows
     points = model.ring_points()
     table = model.table_from_points({p: synthetic_point(*p) for p in points})
     assert all(row[0] < row[1] < row[2] for row in table)
-    swapped = {p: synthetic_point(p[0], {0: 255, 255: 0}.get(p[1], p[1])) for p in points}
+    low, top = model.FINE_CODES[0], model.FINE_CODES[-1]
+    swapped = {p: synthetic_point(p[0], {low: top, top: low}.get(p[1], p[1])) for p in points}
     assert all(row[0] > row[1] > row[2] for row in model.table_from_points(swapped))
 
 
@@ -333,9 +336,9 @@ def test_table_from_points_keeps_fine_ends_in_order():
 def test_table_from_points_fails_on_damaged_points(damage):
     measured = {p: synthetic_point(*p) for p in model.ring_points()}
     if damage == "missing":
-        del measured[5, 255]
+        del measured[5, model.FINE_CODES[-1]]
     else:
-        measured[7, 128] = 0.0 if damage == "zero" else float("nan")
+        measured[7, model.MID_FINE] = 0.0 if damage == "zero" else float("nan")
     with pytest.raises(ModelBenchError):
         model.table_from_points(measured)
 

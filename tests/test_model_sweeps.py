@@ -65,8 +65,8 @@ GOOD = {"locked": 1, "lock_time_us": 33.0, "prbs_errors": 0, "lock_drops": 0, "f
     ({"lock_time_us": 50.5}, "lock at 50.50 us"),
     ({"prbs_errors": 3}, "3 errors after lock"),
     ({"lock_drops": 1}, "1 lock drops"),
-    ({"fine": 31}, "fine code 31 outside 32 to 223"),
-    ({"fine": 224}, "fine code 224 outside 32 to 223"),
+    ({"fine": 31}, "fine code 31 outside 32 to 479"),
+    ({"fine": 480}, "fine code 480 outside 32 to 479"),
 ])
 def test_judge_lock_names_each_failure(change, reason):
     assert sweeps.judge_lock(dict(GOOD, **change)) == [reason]
@@ -75,7 +75,7 @@ def test_judge_lock_names_each_failure(change, reason):
 def test_judge_lock_passes_a_good_run_at_the_window_edges():
     assert sweeps.judge_lock(GOOD) == []
     assert sweeps.judge_lock(dict(GOOD, fine=32, lock_time_us=50.0)) == []
-    assert sweeps.judge_lock(dict(GOOD, fine=223)) == []
+    assert sweeps.judge_lock(dict(GOOD, fine=479)) == []
 
 
 def parameter_file(tmp_path, name, corner, temp, rows=None):
@@ -89,14 +89,14 @@ def parameter_file(tmp_path, name, corner, temp, rows=None):
 
 
 def test_table_frequency_passes_through_the_measured_codes():
-    print("interpolating a band through codes 0, 128 and 255")
+    print(f"interpolating a band through codes {sweeps.FINE_CODES}")
     table = np.array(geometric_rows())
-    for column, fine in enumerate((0, 128, 255)):
+    for column, fine in enumerate(sweeps.FINE_CODES):
         assert sweeps.table_frequency(table, 9, fine) == pytest.approx(table[9, column], rel=1e-12)
-    middle = sweeps.table_frequency(table, 9, 64)
+    middle = sweeps.table_frequency(table, 9, sweeps.FINE_CODES[1] // 2)
     assert table[9, 0] < middle < table[9, 1]
     with pytest.raises(sweeps.SweepError):
-        sweeps.table_frequency(table, 9, 256)
+        sweeps.table_frequency(table, 9, sweeps.FINE_CODES[-1] + 1)
 
 
 def test_end_scale_is_end_over_start():
@@ -113,8 +113,8 @@ def test_end_scale_uses_the_locked_band_and_code():
     hot = cold.copy()
     hot[4] = cold[4] * [0.90, 0.92, 0.94]
     assert sweeps.end_scale(cold, hot, 4, 0) == pytest.approx(0.90, rel=1e-12)
-    assert sweeps.end_scale(cold, hot, 4, 255) == pytest.approx(0.94, rel=1e-12)
-    assert sweeps.end_scale(cold, hot, 5, 128) == pytest.approx(1.0, rel=1e-12)
+    assert sweeps.end_scale(cold, hot, 4, sweeps.FINE_CODES[-1]) == pytest.approx(0.94, rel=1e-12)
+    assert sweeps.end_scale(cold, hot, 5, sweeps.FINE_CODES[1]) == pytest.approx(1.0, rel=1e-12)
     assert sweeps.ratio_range(cold, hot) == pytest.approx((0.90, 1.0))
 
 
@@ -277,12 +277,15 @@ def test_edge_scales_cover_one_band_step_from_no_shift():
 
 
 def test_band_step_is_read_at_the_search_code(tmp_path):
-    # bands 5% apart at fine 128 but 8% apart at fine 0
+    # bands 5% apart at the middle code but 8% apart at fine 0
     rows = [[0.9 * 300e6 * 1.08 ** band, 300e6 * 1.05 ** band, 1.1 * 300e6 * 1.05 ** band]
             for band in range(16)]
     table = np.array(rows)
-    assert sweeps.band_step(table, target=400e6) == pytest.approx(0.05, rel=1e-9)
+    middle = sweeps.FINE_CODES[1]
+    assert sweeps.band_step(table, target=400e6, fine=middle) == pytest.approx(0.05, rel=1e-9)
     assert sweeps.band_step(table, target=400e6, fine=0) == pytest.approx(0.08, rel=1e-9)
+    assert sweeps.band_step(table, target=400e6) == \
+        sweeps.band_step(table, target=400e6, fine=sweeps.SEARCH_FINE)
 
 
 def edge_cases(corner, files):
@@ -352,8 +355,8 @@ def test_edge_run_scales_both_runs_and_ramps_by_the_locked_band(tmp_path, monkey
 
 
 @pytest.mark.parametrize("change, reason", [
-    ({"fine": 224}, "fine code 224 outside 32 to 223"),
-    ({"fine": 31}, "fine code 31 outside 32 to 223"),
+    ({"fine": 480}, "fine code 480 outside 32 to 479"),
+    ({"fine": 31}, "fine code 31 outside 32 to 479"),
     ({"lock_drops": 1, "prbs_errors": 53956},
      "53956 errors after lock, 1 lock drops"),
     ({"locked": 0}, "no lock"),
