@@ -1,4 +1,4 @@
-"""Ring bench plate margin and fine steps on a stand-in ring"""
+"""Ring bench plate margin, fine steps and fine cover on a stand-in ring"""
 
 import math
 import pathlib
@@ -11,37 +11,61 @@ import plain_ngspice
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "ring.sp"
 VDD = plain_ngspice.VDD
-PASSES = 45
+PASSES = 57
 PLATES = [(stage, bit) for stage in range(8) for bit in range(4)]
 
 # Code selectors, 1 at exactly one code and 0 elsewhere
 BAND_PINS = [f"v(band{bit})/v(vdd)" for bit in range(4)]
-FINE_PINS = [f"v(fine{bit})/v(vdd)" for bit in range(8)]
-TOP_CODE = "*".join(BAND_PINS + FINE_PINS)
-BOTTOM_CODE = "*".join(f"(1-{pin})" for pin in BAND_PINS + FINE_PINS)
-MIDDLE_CODE = "*".join([BAND_PINS[3], *(f"(1-{pin})" for pin in BAND_PINS[:3]), FINE_PINS[7],
-                        *(f"(1-{pin})" for pin in FINE_PINS[:7])])
+FINE_PINS = [f"v(fine{bit})/v(vdd)" for bit in range(9)]
 
-# Fine code as a number, and the lower code of each step pair that the bench reads at band 8
+
+def selector(pins, code):
+    """Product of the pins that is 1 at exactly this code."""
+    return "*".join(pin if (code >> bit) & 1 else f"(1-{pin})" for bit, pin in enumerate(pins))
+
+
+TOP_CODE = selector(BAND_PINS, 15) + "*" + selector(FINE_PINS, 511)
+BOTTOM_CODE = selector(BAND_PINS, 0) + "*" + selector(FINE_PINS, 0)
+MIDDLE_CODE = selector(BAND_PINS, 8) + "*" + selector(FINE_PINS, 224)
+
+# Band and fine codes as numbers, and the lower code of each step pair that the bench reads at band 8
+BAND_CODE = "(" + "+".join(f"{2**bit}*{pin}" for bit, pin in enumerate(BAND_PINS)) + ")"
 FINE_CODE = "(" + "+".join(f"{2**bit}*{pin}" for bit, pin in enumerate(FINE_PINS)) + ")"
-STEP_PAIRS = [0, 63, 127, 191, 254]
+STEP_PAIRS = [0, 127, 255, 383, 510]
+
+# Stand-in band step, and the temperatures of the plain run and of its other end
+BAND_STEP = 0.04
+TEMP_HERE = 27
+TEMP_OTHER = 105
+COVER_BANDS = [0, 8, 15]
 
 
 def frequency(code, jumps=()):
-    """Stand-in frequency in Hz at a fine code, 0.1% of 400 MHz a code plus a jump from each given code on."""
+    """Stand-in frequency of band 8 in Hz at a fine code, 0.1% of 400 MHz a code plus a jump from each given code on."""
     return 400e6 * (1 + 0.001 * code + sum(size for at, size in jumps if code >= at))
 
 
-def stand_in(plates, clocked=True, jumps=(), stop=None):
-    """A ring of ideal phases at the fine code's frequency whose plates follow the given expressions."""
+def stand_in(plates, clocked=True, jumps=(), stop=None, slopes=None, lost=None):
+    """A ring of ideal phases at the codes' frequency whose plates follow the given expressions.
+
+    The frequency grows by BAND_STEP in ln a band and by exp(slope*(T - 27)) with the temperature,
+    with the slope of each band given in slopes. A lost (band, fine) stops the ring at the other
+    temperature end only.
+    """
     lines = [".subckt ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band0 band1 band2 band3",
-             "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 ctl i_ring vdd vss"]
+             "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 ctl i_ring vdd vss"]
 
     # Frequency in Hz, zero at the stopped code
     jump_terms = "".join(f"+({size})*u({FINE_CODE}-{at - 0.5})" for at, size in jumps)
-    hertz = f"400e6*(1+0.001*{FINE_CODE}{jump_terms})"
+    hertz = f"400e6*(1+0.001*{FINE_CODE}{jump_terms})*exp({BAND_STEP}*({BAND_CODE}-8))"
+    if slopes:
+        slope = "+".join(f"({value})*{selector(BAND_PINS, band)}" for band, value in slopes.items())
+        hertz += f"*exp(({slope})*(temper-{TEMP_HERE}))"
     if stop is not None:
         hertz += f"*(1-u({FINE_CODE}-{stop - 0.5})*u({stop + 0.5}-{FINE_CODE}))"
+    if lost is not None:
+        band, fine = lost
+        hertz += f"*(1-{selector(BAND_PINS, band)}*{selector(FINE_PINS, fine)}*u(temper-{TEMP_HERE + 1}))"
 
     # Clipped sines cross mid-rail where the sine crosses zero, and a stopped ring holds ph0 at vss
     for stage in range(8):
@@ -81,25 +105,50 @@ VARIANTS = {
     # The same distances on the other rail and the other plate
     "high_early": stand_in(plates_with(((2, 3), f"{VDD - 0.045 - 0.7}*{BOTTOM_CODE}"),
                                        ((5, 2), f"-0.22*{TOP_CODE}"))),
-    # 30 mV below vss, at band 8 and fine code 128 only
+    # 30 mV below vss, at band 8 and fine code 224 only
     "below_rail": stand_in(plates_with(((7, 0), f"-0.33*{MIDDLE_CODE}"))),
+    # 30 mV below vss late in the change from band 0 to band 15 only, the last 2 ns of its window
+    "change_dip": stand_in(plates_with(((3, 1), f"-0.33*{selector(BAND_PINS, 15)}*u(time-36n)"))),
     "missing": stand_in({plate: level for plate, level in plates_with().items() if plate != (7, 3)}),
     "untimed": stand_in(plates_with(), clocked=False),
 }
 
 # Fine steps with one step larger than the rest, first and then last, a falling step and a stopped code
 STEPS = {
-    "first_largest": {"jumps": ((1, 0.0008), (255, -0.0004))},
-    "last_largest": {"jumps": ((1, -0.0004), (255, 0.0008))},
+    "first_largest": {"jumps": ((1, 0.0008), (511, -0.0004))},
+    "last_largest": {"jumps": ((1, -0.0004), (511, 0.0008))},
     "falling": {"jumps": ((128, -0.0015),)},
-    "stopped": {"stop": 64},
+    "stopped": {"stop": 384},
 }
 VARIANTS.update({name: stand_in(plates_with(), **shape) for name, shape in STEPS.items()})
+
+# Temperature slopes by band: none, a rise and a fall, and one band moving twice as far, first and then last
+COVERS = {
+    "cover_flat": {},
+    "cover_rising": {0: 0.0012, 8: 0.0012, 15: 0.0012},
+    "cover_falling": {0: -0.0012, 8: -0.0012, 15: -0.0012},
+    "cover_first_worst": {0: 0.0012, 8: 0.0006, 15: 0.0006},
+    "cover_last_worst": {0: 0.0006, 8: 0.0006, 15: 0.0012},
+}
+VARIANTS.update({name: stand_in(plates_with(), slopes=slopes) for name, slopes in COVERS.items()})
+VARIANTS["cover_lost"] = stand_in(plates_with(), slopes=COVERS["cover_rising"], lost=(15, 224))
 
 
 def expected_steps(jumps):
     """Each step of the bench's pairs in percent of the lower code's frequency."""
     return [100 * (frequency(low + 1, jumps) / frequency(low, jumps) - 1) for low in STEP_PAIRS]
+
+
+def expected_cover(slopes):
+    """Least cover in percent over bands 0, 8 and 15, with the code moving against the ring's move."""
+    up = 100 * math.log(frequency(511) / frequency(224))
+    down = 100 * math.log(frequency(224) / frequency(0))
+    half_step = 50 * BAND_STEP
+    covers = []
+    for band in COVER_BANDS:
+        move = 100 * slopes.get(band, 0) * (TEMP_OTHER - TEMP_HERE)
+        covers.append(min(down - half_step - max(move, 0), up - half_step - max(-move, 0)))
+    return min(covers)
 
 
 @pytest.fixture(scope="module")
@@ -161,7 +210,7 @@ def test_mean_lsb_spans_the_whole_code(runs):
     _, output = runs["first_largest"]
     values = plain_ngspice.figures(output)
     jumps = STEPS["first_largest"]["jumps"]
-    lsb = 100 * ((frequency(255, jumps) / frequency(0, jumps)) ** (1 / 255) - 1)
+    lsb = 100 * ((frequency(511, jumps) / frequency(0, jumps)) ** (1 / 511) - 1)
     print(f"first_largest: expected fine_lsb_pct {lsb:.5f}, read {values.get('fine_lsb_pct')}")
     assert values["fine_lsb_pct"] == pytest.approx(lsb, abs=0.0005)
 
@@ -186,3 +235,31 @@ def test_stopped_code_fails_its_pair(runs):
     assert values["measure_failures"] == 1
     assert values["fine_step_max_pct"] == 100
     assert values["fine_step_min_pct"] == -100
+
+
+def test_change_pass_reads_to_the_end_of_its_window(runs):
+    code, output = runs["change_dip"]
+    values = plain_ngspice.figures(output)
+    print(f"change_dip: plate_margin_mv = {values.get('plate_margin_mv')}")
+    assert code == 0, output[-2000:]
+    assert values["plate_margin_mv"] == pytest.approx(-30.0, abs=0.5)
+
+
+@pytest.mark.parametrize("name", list(COVERS))
+def test_cover_takes_the_move_against_the_side_it_needs(runs, name):
+    code, output = runs[name]
+    values = plain_ngspice.figures(output)
+    cover = expected_cover(COVERS[name])
+    print(f"{name}: expected fine_cover_min_pct {cover:.3f}, read {values.get('fine_cover_min_pct')}")
+    assert code == 0, output[-2000:]
+    assert values["measure_failures"] == 0
+    assert values["fine_cover_min_pct"] == pytest.approx(cover, abs=0.05)
+
+
+def test_lost_cover_measure_fails_the_cover(runs):
+    _, output = runs["cover_lost"]
+    values = plain_ngspice.figures(output)
+    print(f"cover_lost: measure_failures {values.get('measure_failures')}, "
+          f"fine_cover_min_pct {values.get('fine_cover_min_pct')}")
+    assert values["measure_failures"] == 1
+    assert values["fine_cover_min_pct"] == -100

@@ -16,7 +16,7 @@ With the 8-bit DAC the fingers loaded `i_ring` with 1.36 pF, against 0.50 pF wit
 
 The band code switches MIM loads on every output, and a set bit removes its load. The loads are binary, 1, 2, 4 and 8 units of 3.152 µm square. Each bit has one NMOS switch per stage, which joins the bottom plates of the loads on ph(k) and ph(k+4). Because the two outputs move in opposite directions, the joined plates carry only a common-mode ripple, and each output sees its whole load. A weak NMOS (0.15 µm by 1 µm) ties each joined pair to `mid`, a diode level of 0.27 to 0.43 V over the corners that a 16-finger mirror from `i_ring` (18.6 µA) feeds, and the joined plates swing by about ±0.2 V around it. A set bit turns its switch off and turns on a weak PMOS (0.15 µm by 1 µm) from each open plate to its own output, so the open plate follows that output from a few tens of mV above vss to the top of the swing. The hold gates are driven by inverters on `ctl`, and the hold wells sit on `ctl`, so an off hold sees little more than ctl across any pair. Over the corners, the fine range of every band is at least 7.08 of its own band steps.
 
-Every band plate stays between the rails at every static code that the bench runs, at both temperature ends of every corner, with a least margin of 15.9 mV (tt, 105 °C). A band change while the ring runs takes an open plate far below vss (plate_margin_mv in the results below), and the ring does not meet the row `ring_plate_margin` for that reason (see Design failures and fixes). Note that the outputs themselves dip 16 to 22 mV below vss at the start of each rising edge, through the gate-drain capacitance of the delay inverters, and that the ripple of the joined plates moves the switch gates by up to 12 mV beyond the rails. A check of every terminal pair of every device of the ring with the 7-bit DAC (ngspice on the bench circuit, schematic, from 10 ns to 30 ns) at ff and −40 °C (bands 0, 8 and 15), ff and 105 °C (band 12), ss and −40 °C (band 0) and ss and 105 °C (band 11) read at most 1.269 V at ff with its 1.26 V supply and 1.152 V at ss with 1.14 V, both on a band inverter output, well under the 1.6 V of the lv model card. The terminal pairs were not simulated again for the 8-bit and 9-bit DACs. The devices that the 9-bit DAC added or resized (reference, base, bit 8 with its switch and inverter, and the `mid` source) connect only vdd, vss, `i_ring`, `ctl`, their own DAC node and code pins, which all stay between the rails, so none of their pairs can exceed the supply. Through a band change an open plate reaches about −0.44 V, and the terminal pairs of the switches, ties and holds were not checked over those passes.
+Every band plate stays between the rails at every static code that the bench runs, at both temperature ends of every corner, with a least margin of 15.9 mV (tt, 105 °C). A band change while the ring runs takes an open plate far below vss (plate_margin_mv in the results below), and the ring does not meet the row `ring_plate_margin` for that reason (see Design failures and fixes). Note that the outputs themselves dip 16 to 22 mV below vss at the start of each rising edge, through the gate-drain capacitance of the delay inverters, and that the ripple of the joined plates moves the switch gates by up to 12 mV beyond the rails. A check of every terminal pair of every device of the ring with the 7-bit DAC (ngspice on the bench circuit, schematic, from 10 ns to 30 ns) at ff and −40 °C (bands 0, 8 and 15), ff and 105 °C (band 12), ss and −40 °C (band 0) and ss and 105 °C (band 11) read at most 1.269 V at ff with its 1.26 V supply and 1.152 V at ss with 1.14 V, both on a band inverter output, well under the 1.6 V of the lv model card. The terminal pairs were not simulated again for the 8-bit and 9-bit DACs. The devices that the 9-bit DAC added or resized (reference, base, bit 8 with its switch and inverter, and the `mid` source) connect only vdd, vss, `i_ring`, `ctl`, their own DAC node and code pins, which all stay between the rails, so none of their pairs can exceed the supply. Through a band change an open plate reaches about −0.44 V, and the terminal pairs of the switches, ties and holds were read only in one scratch run (Design failures and fixes).
 
 Each clock buffer couples ph(k) and ph(k+4) through MIM capacitors onto two inverter chains. A diode-connected replica of the first inverter holds both coupled nodes at the trip point through long, weakly conducting transistors, so the crossings sit at the middle of the ring swing whatever the corner. A weak cross-coupled pair after the first stage pulls the two chains together, and the last stage drives the clock loads rail to rail.
 
@@ -222,7 +222,7 @@ With the base, the reference and every DAC bit made of the same finger, the ring
 
 The 9-bit DAC adds 348 fingers on `i_ring` while the reference still carries 50 µA, so the node recovers more slowly from the fall of `ctl` after the start. Band 8 at code 224 reads 1.32% above its settled frequency from 6 ns at tt and 27 °C, where the 8-bit ring read 0.67% (Design). This is not fixed. The bench still reads from 6 ns, because its ratios are read at the same time after the start, and every extra ns of settling costs about 0.5 CPU s in each band pass and more in the 10 ps step passes.
 
-The bench's band changes take an open plate far outside the rails, because an open plate floats. While its bit is clear, a joined pair sits at `mid` with a ripple of about ±0.2 V. When the switch opens, each plate keeps the charge of that instant and follows its own output by capacitive coupling, and the weak hold takes 60 ns or more to bring it to the top of the swing. A plate that opens while its output is high is then taken down by the whole output swing on the next falling edge. At ff, −40 °C and fine code 224, the change from band 0 to 15 took the plates of bit 3 from 0.32 V to 0.09 V when the switch gates fell (charge of the 24 µm switches) and to −0.39 V on the first falling edge of ph0, 0.4 ns later (scratch deck of the bench circuit, ngspice, schematic). The bench reads −0.42 V at tt, −0.44 V at ss and −0.40 V at ff, all at −40 °C, in the change from band 0 to 15, and the changes from 8 to 12, 12 to 10, 7 to 8 and 8 to 7 read within 50 mV of it. Clearing bits (15 to 0) stays inside the rails. Because an open plate can start at any phase of its output, its range after the change spans twice the swing of `ctl` (1.4 to 1.7 V) around its level at the change, more than the supply, so no level of `mid` alone can keep it inside the rails. The attempts below were run in copies of the bench circuit at ff and −40 °C with the change from band 0 to 15 at 8 ns (ngspice, schematic), and none went into the ring. The fixes left to try are opening each stage's switch at the crossing of its two outputs, where the charge of both plates is near zero, or a hold that ties each open plate to its own output through a device whose junction load the top band can afford.
+The bench's band changes take an open plate far outside the rails, because an open plate floats. While its bit is clear, a joined pair sits at `mid` with a ripple of about ±0.2 V. When the switch opens, each plate keeps the charge of that instant and follows its own output by capacitive coupling, and the weak hold takes 60 ns or more to bring it to the top of the swing. A plate that opens while its output is high is then taken down by the whole output swing on the next falling edge. At ff, −40 °C and fine code 224, the change from band 0 to 15 took the plates of bit 3 from 0.32 V to 0.09 V when the switch gates fell (charge of the 24 µm switches) and to −0.39 V on the first falling edge of ph0, 0.4 ns later (scratch deck of the bench circuit, ngspice, schematic). The bench reads −0.42 V at tt, −0.44 V at ss and −0.40 V at ff, all at −40 °C, in the change from band 0 to 15, and the changes from 8 to 12, 12 to 10, 7 to 8 and 8 to 7 read within 50 mV of it. Clearing bits (15 to 0) stays inside the rails. In the scratch run at ff and −40 °C, the switch of bit 3 in stage 0 saw at most 0.98 V between its plates and its holds at most 0.59 V between plate and output, and the other terminal pairs were not read. Because an open plate can start at any phase of its output, its range after the change spans twice the swing of `ctl` (1.4 to 1.7 V) around its level at the change, more than the supply, so no level of `mid` alone can keep it inside the rails. The attempts below were run in copies of the bench circuit at ff and −40 °C with the change from band 0 to 15 at 8 ns (ngspice, schematic), and none went into the ring. The fixes left to try are opening each stage's switch at the crossing of its two outputs, where the charge of both plates is near zero, or a hold that ties each open plate to its own output through a device whose junction load the top band can afford.
 
 An NMOS hold of 4 µm by 0.13 µm from each plate to its own output, gated by the band pin beside the PMOS hold, kept the plates to −28 mV, the undershoot of the outputs themselves. With each open plate tied to its output, however, the plate's junctions load the output directly rather than in series with the MIM, and band 15 at code 224 fell from 599.2 to 508.9 MHz. The change from 15 to 0 also fell to −144 mV.
 
