@@ -56,6 +56,8 @@ DIGITAL_OUTPUTS = [f"dw{k}" for k in range(8)] + [f"ew{k}" for k in range(8)]
 
 def fixture(env, codes, bits, pd_enable_at, fine_step=None):
     """Bench around the lane: transmitter, channel, supply, bias, codes and logic loads."""
+    import model
+
     vdd = env["vdd"]
     lines = [
         "lane bench",
@@ -77,13 +79,13 @@ def fixture(env, codes, bits, pd_enable_at, fine_step=None):
     step = None if fine_step is None else (pd_enable_at, fine_step)
     lines += code_sources("boost", 3, codes["boost"], vdd)
     lines += code_sources("band", 4, codes["band"], vdd)
-    lines += code_sources("fine", 8, codes["fine"], vdd, step=step)
+    lines += code_sources("fine", model.FINE_BITS, codes["fine"], vdd, step=step)
     lines.append(f"vpd_en pd_en_drv 0 pwl(0 0 {pd_enable_at:g} 0 {pd_enable_at + 100e-12:g} {vdd:g})")
     lines.append("rpd_en pd_en_drv pd_en 100")
 
     lines += [
         "xlane rxp rxn ibias boost0 boost1 boost2 band0 band1 band2 band3",
-        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 pd_en",
+        "+ " + " ".join(f"fine{k}" for k in range(model.FINE_BITS)) + " pd_en",
         "+ " + " ".join(DIGITAL_OUTPUTS) + " ck200 vdd 0 lane",
     ]
 
