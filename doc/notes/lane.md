@@ -111,6 +111,7 @@ The lane bench measures only what the lane and its model comparison read: the ri
 | vote step and demux timing | model bench at ff (`cpu_s_vote_step`) | 148 |
 | block measurement of the model bench | model bench at ff (`cpu_s_blocks`) | 899 |
 | block measurement of the lane bench, 14 dB pulses and no pulse check | lane bench at ff (`cpu_s_blocks`), beside model sweeps on the same cores | 838, of it pulse deck 15, ring table 636 |
+| ring bench of the 9-bit DAC, 57 passes with the cover and band-change passes, both temperature ends | `signoff sim signoff/rx.toml ring` at tt, ss and ff, side by side | 1438, 1442, 1675 a corner, against 1250 at tt for the 45 passes of the 8-bit bench (+15%) |
 
 The lane bench's ring table read 636 CPU s against the model bench's 545 s, because its decks shared the three cores with a sweep, so its block figure is not lower than the model bench's by the 170 CPU s that its pulse deck and pulse check save.
 

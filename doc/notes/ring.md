@@ -20,6 +20,14 @@ Every band plate stays between the rails at every static code that the bench run
 
 Each clock buffer couples ph(k) and ph(k+4) through MIM capacitors onto two inverter chains. A diode-connected replica of the first inverter holds both coupled nodes at the trip point through long, weakly conducting transistors, so the crossings sit at the middle of the ring swing whatever the corner. A weak cross-coupled pair after the first stage pulls the two chains together, and the last stage drives the clock loads rail to rail.
 
+## Lock over temperature
+
+At a fixed code the ring moves by up to 15% between −40 and 105 °C (hot over cold ratios of 1.079 to 1.130 at tt, 1.094 to 1.150 at ss and 1.067 to 1.119 at ff over every band and code, on the parameter files of the 8-bit DAC). A code locked at one temperature end must follow that whole move, and the search can leave it up to half a band step (about 3.1%) from the search code. With the 8-bit DAC, ln(f(255)/f(128)) was 0.12 and ln(f(128)/f(0)) 0.15, so a lock half a band step above mid-scale at ss ran its fine code into the rail on a ramp to −40 °C (DR-4). Two fixes were weighed.
+
+A band hop in lock steps the band by one when the fine code passes a threshold near a rail and shifts the integral path by that band step in fine codes. Band steps are ratios of frequency, while the DAC adds nearly the same current a code, so the shift must be converted from counts of both bands taken at the threshold's side of the DAC. One count of error in a 256-count window is already 0.39% of frequency, and a shift taken at mid-scale leaves 0.40 to 0.51%, against the 0.73 to 0.86% that the proportional path holds. Every hop would then spend about half of the loop's pull-in in one step, and band-pair windows long enough to halve the count error add about 4 µs of lock time.
+
+A fine range that covers the move needs no mode change in lock and gives no phase hit, and its cost is a ninth DAC bit, 256 more mirror fingers and about 0.16 mA more at the top code (1.41 against 1.25 mA at 50 µA into the reference). Each side of the search code needs about 0.14 + 0.031 plus margin, 0.19 in ln f. The ring turns 0.73 to 0.84 of a ratio of rail currents into frequency, so 700 base fingers with a 9-bit DAC of 511 fingers give 0.27 in ln current on each side of code 224, and the largest one-code step, one finger in 700 at code 0, stays at 0.129% against the 0.16% of the row `ring_fine_step`. The wider range was chosen for these reasons. The search runs at code 224, the logarithmic centre of the DAC, rather than at 256. The row `ring_fine_cover` holds the result at both temperature ends of every corner, and the `edge` group of `make sweeps` ramps a lock made at every position across one band step through the whole move (`model-sweeps.md`).
+
 ## Testbench
 
 `benches/ring.sp` runs the ring, the four buffers, the clock devices of one sampler per clock (its tail switch and four precharge devices, see Bench cost below) and stand-ins for the flop and wire loads. Every code pin is driven through 100 Ω. The bench measures every band at fine codes 0 and 511, each in a transient of 6 ns settling and two to three periods of buffered clock, then band 8 at the search code 224 with 0 and ±10 µA into `ctl`, and then both codes of five one-code steps of band 8 (0 and 1, 127 and 128, 255 and 256, 383 and 384, 510 and 511), each code in its own pass from its own operating point. The step passes step at 10 ps and read exactly five periods from the first rising edge after 6 ns, because the frequency still falls by a few tenths of a percent across the window and a step is only a thousandth of it. Bands 0, 8 and 15 are then measured at code 224, once at the deck's temperature and once at the corner's other temperature end. In the measuring window of every pass the bench also reads the lowest and highest level of all 32 band plates. You run it with
