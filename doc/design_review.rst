@@ -16,7 +16,7 @@ The plan of the slice was reviewed against the specification before design work,
      - On the 28 dB channel at ss the loop settles with many wrong decisions, yet invalid edges stay below 1/16 of non-transitions, so lock rises and no time-out follows.
      - blocker
      - CTLE adaptation runs in track with short steps. Check also needs the adaptation statistic to have reversed at a code below the top. A channel that still asks for more boost at the top code gets a time-out, never a lock.
-     - Model bench rows ``no_false_lock`` and ``timeout_raised`` at tt, ss and ff (28 dB channel from boost codes 0, 3 and 7) and ``edge_false_locks`` (the same codes at +300 and −300 ppm), the ``reach`` group of ``make sweeps`` on all seven parameter files, and the logic bench cases ``channel_28db`` and ``boost_zero``. The length sweep from 14 to 42 dB is not built yet.
+     - Model bench rows ``no_false_lock`` and ``timeout_raised`` at tt, ss and ff (42 dB channel from boost codes 0, 3 and 7) and ``edge_false_locks`` (28 dB channel from the same codes at +300 and −300 ppm), the ``reach`` group of ``make sweeps`` on all seven parameter files, and the logic bench cases ``channel_42db`` and ``boost_zero``. The length sweep from 14 to 42 dB is not built yet.
    * - DR-2
      - Eight sampler outputs launched 312.5 ps apart cannot all be retimed on one phase at ss, so one lane is captured late or metastable.
      - blocker
@@ -30,8 +30,8 @@ The plan of the slice was reviewed against the specification before design work,
    * - DR-4
      - The fine code can end the search on a rail, and temperature drift then drops lock.
      - blocker
-     - The fine range spans at least three band steps, a fifth band window keeps the nearer band, and check needs the fine code within 16 to 239 of the 8-bit code.
-     - Ring bench rows ``ring_overlap`` and ``ring_fine_range`` at both temperature ends, and the logic bench case ``fine_rail``. The model's lock-time sweep with the table moved across two band steps, and a 200 µs ramp of the table between its -40 °C and 105 °C points after lock in both directions, run on the tt, ss and ff models outside CI (``make sweeps``, ``doc/notes/model-sweeps.md``). On the ring before its plates were held inside the rails every run passed, and the hot-to-cold ramps ended at fine code 107 to 110. On the ring with its plates held inside the rails and the 7-bit DAC, four hot-to-cold ramps at tt and ss ended at fine code 116 to 120. The 8-bit DAC (DR-47) raised the range to 4.6 to 5.8 band steps, but with base and reference mirrors of the same finger the ring's temperature move grew from about 7% to 9 to 10%, and in the `make sweeps` run on its parameter files 8 of 438 runs miss: ramps at tt (both ways), ss and ff (hot to cold) end at fine code 29 to 30 or 230 to 236, outside 32 to 223, with lock held and no error. The run on the files remade with the drawn CTLE gave the same 8 misses (``doc/notes/model-sweeps.md``). ``DR-4`` stands in ``signoff/pending``. A ring whose frequency moves less over temperature (a mirror ratio that moves against it) or a band step taken while tracking are the next fixes to try.
+     - The fine range covers the ring's whole temperature move on both sides of the search code at every band (DR-60): a 9-bit DAC, the band search at code 224, a fifth band window that keeps the nearer band, and check needs the fine code within 32 to 479 of the 9-bit code.
+     - Ring bench rows ``ring_overlap``, ``ring_fine_range`` and ``ring_fine_cover`` at both temperature ends, and the logic bench cases ``fine_rail`` and ``ramp_band_edge``. The model's lock-time sweep with the table moved across two band steps, a 200 µs ramp of the table between its −40 °C and 105 °C points after lock in both directions, and locks at six band positions across a band step ramped each way (``edge``), run on the tt, ss and ff models outside CI (``make sweeps``, ``doc/notes/model-sweeps.md``). On the 8-bit DAC 8 of 438 runs missed, ending at fine code 29 to 30 or 230 to 236 outside 32 to 223, and the edge group lost lock at ss. On the 9-bit DAC all 513 runs pass, every ramp ending inside 85 to 385 of the window 32 to 479 with no error.
    * - DR-5
      - A ring table measured without the lane's clock loads is 1 to 4% off, beyond the proportional path's pull-in, so the phase slips through the counted bits.
      - blocker
@@ -240,8 +240,8 @@ The plan of the slice was reviewed against the specification before design work,
    * - DR-46
      - With the pulse grid long enough for the 28 dB channel (DR-37), the model bench at ss locks on the 28 dB channel from boost codes 3 and 7 (at codes 7 and 6) with no PRBS error, because the model's eye on it is open at codes 6 and 7 (131 mV at ss, 61 to 132 mV at every parameter file). At tt and −40 °C the same bench locks from boost 0 and 7, and on the parameter file of the ring's last trim but one its lock from boost 0 was followed by 1865 errors in 16057 bits: the ring ran 0.27% fast at track start, the loop slipped through track on the shut eye, both transition classes averaged towards one half, and the single adaptation decision at code 0 read 51% against 56% late, inside the 1/16 margin. Check then passed with a ring count of 1025. On the aliased 80 ns pulse both cases timed out.
      - blocker
-     - Partly fixed, after two attempts. The adaptation counts invalid edges against non-transitions in every window. One in 256 or more marks a slip, and the decision of that window and of the next is refused and withdraws convergence in track. While the adaptation holds through check, blocks of 1024 non-transitions are judged the same way. On the model, windows that slipped by more than 1.5 UI read at least 1 in 80 and windows on an open eye read none, and on the parameter files of the ring before its 8-bit DAC the false locks on the 28 dB channel (lock followed by errors) fell from 40 to 0 in 840 runs over seven files and seeds 1 to 20. Project row ``edge_false_locks`` holds that figure on the model bench. A first candidate (1024 transitions a class in check, a call for more boost by over 1/4 refused) timed out the tt case at −40 °C but still locked falsely in 2 of 60 runs, so it was not adopted. A 42 dB channel was tried as the case beyond reach. Its pulse does not settle in the model's window at ff (0.53% ahead of the line delay in 160 ns, 0.61% in 320 ns, against 0.5%, ``model-bench.md``), and on the tt parameter file it locked from boost 0 at code 0 after a single adaptation decision on its shut eye, with 4239 to 8476 errors in 16,000 bits in 6 of 9 seeded runs, so it was not kept. The 28 dB channel stays the case beyond reach, and the model locks on it with no error where its eye opens at ss.
-     - Model bench rows ``no_false_lock`` and ``timeout_raised`` at tt, ss and ff, missed at ss and, since the drawn CTLE's 96 µm input pairs (DR-51), at tt as well, both standing in ``signoff/pending``, ``edge_false_locks`` at tt, ss and ff, the ``reach`` group of ``make sweeps``, and the slip cases of ``tb/unit/adapt_tb.sv``.
+     - Fixed. The adaptation counts invalid edges against non-transitions in every window. One in 256 or more marks a slip, and the decision of that window and of the next is refused and withdraws convergence in track. While the adaptation holds through check, blocks of 1024 non-transitions are judged the same way. On the model, windows that slipped by more than 1.5 UI read at least 1 in 80 and windows on an open eye read none, and on the parameter files of the ring before its 8-bit DAC the false locks on the 28 dB channel (lock followed by errors) fell from 40 to 0 in 840 runs over seven files and seeds 1 to 20. Project row ``edge_false_locks`` holds that figure on the model bench. A first candidate (1024 transitions a class in check, a call for more boost by over 1/4 refused) timed out the tt case at −40 °C but still locked falsely in 2 of 60 runs, so it was not adopted. The 28 dB channel's eye is open at codes 6 and 7 at tt and ss, so its locks are correct and it is the edge of reach, not the case beyond reach. The 42 dB channel, shut at every code, is the case beyond reach, and its pulse passes the check once the FFT's wrapped tail is judged per sample (DR-59). No out-of-reach entry is asked for.
+     - Model bench rows ``no_false_lock`` and ``timeout_raised`` at tt, ss and ff on the 42 dB channel (boost starts 0, 3 and 7: no lock and a time-out at every corner in the model benches of the parameter files, linear eye at code 7 of −160, −159 and −168 mV), ``edge_false_locks`` on the 28 dB channel at tt, ss and ff, the ``reach`` group of ``make sweeps`` (126 runs on the 28 dB channel, no lock followed by an error), the logic bench case ``channel_42db``, and the slip cases of ``tb/unit/adapt_tb.sv``.
    * - DR-47
      - On the ring with its band plates held inside the rails, the lane at tt trains to band 10. Its quiet run at fine 55 read +1290.3 ppm, and the lane at fine 54, the code that the corrected table gives, read −1130.6 ppm. One fine code there moves the whole lane's ring by 0.24%, so no code of the band lies within the ±1100 ppm of the ``ring_error`` row. The ring bench's mean fine LSB is 0.16 to 0.17%, and the step at this code is half as large again.
      - major
@@ -256,7 +256,7 @@ The plan of the slice was reviewed against the specification before design work,
      - Behind an eye shut by a long channel the slicer follows the slow average of the line. On the 42 dB channel from boost code 0, the model (tt parameter file of the 8-bit ring, seeds 1 to 3) locked at code 0 or 1 in 6 of 9 runs after a single decision inside the margin, with 4239 to 8476 errors in about 16,000 bits. Its window read no invalid edge and an isolated share of 0.50, so neither the slip rule nor the scarce-isolated rule fired, but only 0.20 of its bit boundaries carried a transition.
      - major
      - The adaptation counts the transitions of each window. Random data, PRBS7 and scrambled traffic change value at half of their bit boundaries, so a window with fewer transitions than half its non-transitions (under one boundary in three) asks for more boost. Every 14 dB window at codes 0 to 2 and every 28 dB window at codes 5 to 7 read 0.497 to 0.508. On six parameter files, 42 dB runs from codes 0, 3 and 7 at 0 and ±300 ppm with seeds 1 to 5 went from 51 false locks in 270 to none, each now reaching code 7 and timing out, and the 14 and 28 dB runs ended at the same codes and lock times as before (``doc/notes/logic.md``).
-     - ``tb/unit/adapt_tb.sv`` case "sparse shut eye from code 0", which ends converged at code 0 on the RTL without the rule. The 42 dB runs are not in CI, because the 42 dB channel is not in the model bench (DR-46).
+     - ``tb/unit/adapt_tb.sv`` case "sparse shut eye from code 0", which ends converged at code 0 on the RTL without the rule. The 42 dB channel is the model bench's case beyond reach at tt, ss and ff (DR-59).
    * - DR-50
      - Magic extracts one device a finger, and the lane ran its CTLE 18 times slower in a 40 ns transient (168 s against 9 s). Merging the fingers of a device into one instance with ``ng`` fingers lost a third of the input pair's gate capacitance (51.2 fF against 75.1 fF for 16 fingers at tt), because the kit's model divides the gate fringe capacitance by ``ng`` on an extracted device (``pre_layout=0``). On the merged netlist the CTLE's input capacitance at ss read 99 fF in place of 143 fF and its boost 14.70 dB in place of 14.41 dB.
      - major
@@ -302,3 +302,68 @@ The plan of the slice was reviewed against the specification before design work,
      - minor
      - The fault is built with ``make gds``, which only draws, and lvs judges the patched GDS.
      - ``ctle_layout_open_segment`` in the faults check of ``signoff/ctle.toml``, caught by ``lvs:ctle``.
+   * - DR-59
+     - On the 28 dB channel at tt, 18 of 27 model runs (boost starts 0, 3 and 7, 0 and ±300 ppm, seeds 1 to 3) locked at code 6 or 7 with no error in about 16,050 bits, and at ss all 27 did. The linear worst-case eye at code 7 is +85, +94 and +47 mV at tt, ss and ff, so these are correct locks and the rows ``no_false_lock`` and ``timeout_raised`` were judged on the wrong case. The 42 dB channel is shut at every code (−160, −159 and −168 mV at code 7), but the pulse check refused it at ff: a flat level of 8.4e-5 of the peak ahead of the arrival, summed over 61 UI, read 0.51% against 0.5%, and at ss that level changed sign, which is the FFT's wrapped tail.
+     - blocker
+     - The 42 dB channel is the model bench's case beyond reach (boost starts 0, 3 and 7 at 0 ppm), and the 28 dB channel stays the edge of reach behind ``edge_false_locks``. The pulse check judges a flat level ahead of the arrival per sample against the tail limit (2e-4 of the peak) and the lead on what remains. The bench prints the linear worst-case eye of both channels at the top code and the best over all codes.
+     - Model bench rows ``no_false_lock`` and ``timeout_raised`` at tt, ss and ff on the 42 dB channel, ``edge_false_locks`` on the 28 dB channel, and the figures ``linear_eye_mv_42db_c7`` and ``linear_eye_best_mv_42db``. ``tests/test_pulse_grid.py`` has known-answer cases of a flat level, a real precursor and a wrapped tail, each of both signs.
+   * - DR-60
+     - The ss parameter file with the ring 3.17% fast made the search pick band 11 and fine code 158. A ramp of the ring table to ss at −40 °C over 200 µs drove the fine code to its rail, lock dropped and the slice re-acquired at band 13, with 53,956 errors in 399,465 bits at +300 ppm. At tt the worst band position ended at code 250 of 255. The ring moves by up to 15% between −40 and 105 °C at a fixed code, more than the 8-bit DAC leaves on one side of a code locked half a band step from mid-scale.
+     - major
+     - A fine range that covers the move, chosen over a band hop in lock by the analysis in ``doc/notes/ring.md`` (Lock over temperature). The DAC has a ninth bit, 700 base and 43 reference fingers of the same finger, and the search runs at code 224, the logarithmic centre of the DAC. Each side of code 224 spans 0.196 to 0.235 in ln f, and the largest one-code step is 0.129%. The check window is 32 to 479 of the 9-bit code.
+     - Project row ``ring_fine_cover`` (at least 2, in 100 ln, at both temperature ends of every corner, with the move measured in the same deck), ``ring_fine_step``, the ``edge`` group of ``make sweeps`` (74 runs at tt, ss and ff, each a lock at one of six positions across a band step ramped each way through the whole move, the review's ss case included, with no miss: fine 85 to 385 at the end, window 32 to 479, no error in 29.6 million bits), and the logic bench case ``ramp_band_edge``.
+   * - DR-61
+     - On the 28 dB channel at tt from boost 0 at +300 ppm, boost climbed to 7 by 34 µs, track ended on its limit before the adaptation converged, check failed twice and the restart set boost back to the start code. The same sequence repeated, with four time-outs in 400 µs and no lock.
+     - major
+     - A restart that the sequencer makes itself (time-out, second failed check, fine code at a rail, two bad locked windows) sends a clear toggle, which keeps the boost code reached. The start code loads at reset and on a restart written through the register block, which sends a reload toggle over its own crossing.
+     - ``tb/unit/restart_tb.sv``, which fails 3 checks on the RTL before the fix (boost back to 0 after an own restart, the second try repeating five steps, the start code after two failed checks), and the ``restart`` case of ``make sweeps`` (a time-out, then a lock at 80.86 µs at boost 6 with no error in 510,569 bits, where the old logic timed out four times in 400 µs).
+   * - DR-62
+     - On the per-finger extraction at tt the CTLE offset row's seeds 1 to 30 give a worst of 9.78 mV (σ 3.42 mV at code 7) and seeds 101 to 130 give 8.65 mV. Pooled σ is 3.25 mV, so a fresh set of 30 draws exceeds the 10 mV row about 6 to 8% of the time, and a redraw that renumbers the fingers can fail a row once met.
+     - major
+     - Design margin of σ at most 2.5 mV at code 7, pooled over the row's seeds and 30 others, from more first-stage gain at the top codes or more area in the second stage's pair. It comes with the CTLE's rework.
+     - Not built. ``DR-62`` stands in ``signoff/pending``.
+   * - DR-63
+     - Stepping the band from 0 to 15 and back while the ring runs, an open plate of bit 3 fell to −0.374 V at ff and −40 °C for about 60 ns, and to −0.24 to −0.40 V at ss for about 115 ns. The row ``ring_plate_margin`` saw static codes only.
+     - minor
+     - The ring bench runs six band changes while the ring runs (0 to 15, 15 to 0, 8 to 12, 12 to 10, 7 to 8 and 8 to 7) and folds their plate levels into ``plate_margin_mv``, which now reads −339 to −439 mV. Setting a bit floats a plate with the charge it had plus about 0.23 V of switch charge injection, so no level of ``mid`` alone holds it. Seven fixes were tried and recorded in ``doc/notes/ring.md`` (a 4 µm NMOS hold, a stronger PMOS hold, a slow switch opening, slow opening with ``mid`` raised, per-bit slow opening with a ``mid`` diode, slow opening with a divider ``mid``, and a 1 ns pulsed hold); the best left −28 mV but lowered the top band by 15%.
+     - Project row ``ring_plate_margin`` at both temperature ends, missed and standing in ``signoff/pending``.
+   * - DR-64
+     - The CTLE tail margin is judged at zero input. On the lane's DC transfer at ss and 105 °C the second stage's margin at code 0 falls from 87 to 22 mV at 0.35 V differential input, and at code 7 to +1 mV at 0.35 V and −38 mV at 0.6 V, while the lane's pins swing about ±0.33 V.
+     - minor
+     - A tail margin judged under the lane's input swing, and the linear input range stated in the datasheet. It comes with the CTLE's rework.
+     - Not built. ``DR-64`` stands in ``signoff/pending``.
+   * - DR-65
+     - Deleting ``extracted =`` from ``signoff/rx.toml`` puts the schematic CTLE back into the model bench, and every digest test of the parameter files still passed.
+     - minor
+     - The digest of ``model/case_params.py`` takes in the model bench's cell list and the ``extracted`` keys of ``signoff/rx.toml`` in a canonical form, so a comment or a row edit leaves it alone.
+     - ``tests/test_case_params.py``, whose cases remove ``extracted =`` from a copy and change the cell list, and must see the digest change.
+   * - DR-66
+     - The model has no CTLE offset, and its vote and demux latencies and ring jitter are stated, not simulated.
+     - minor
+     - The model's parameters come from simulations at the corner, the CTLE offset from the per-finger extraction by an operating point and a low-frequency AC run a code, because the kit draws the mismatch once an instance. It comes with the model sources.
+     - Not built. ``model-sources`` stands in ``signoff/pending``.
+   * - DR-67
+     - The plan said that an override's release loads the override value into the integral path. That holds only while run is high. A release during the search is overwritten by the search result at track start, which is correct.
+     - minor
+     - ``doc/logic.md`` states both cases.
+     - ``acquisition_tb`` (release one code away while locked) and the logic bench's override cases at 16 clock phases.
+   * - DR-68
+     - A clean-clone CI run took 34 min 17 s and 224 CPU minutes. The 42 dB pulses in every block measurement, hop or range transients, the flow and sampler offsets in every block measurement would come to about 270 CPU minutes, beyond 8 cores in 30 minutes.
+     - major
+     - Each bench measures only what it reads. The lane bench measures the 14 dB pulses alone and no pulse check (−170 CPU s a corner), and only the model bench measures the 42 dB channel (+63 CPU s a corner). Every addition states its cost in ``doc/notes/lane.md``.
+     - The cost table of ``doc/notes/lane.md`` and the time of the whole CI run in ``README.md``.
+   * - DR-69
+     - A band-hop shift taken in fine codes at mid-scale is 15 to 19% short at a threshold of 240, because the fine DAC adds nearly constant hertz a code while band steps are ratios. The residual is 0.40 to 0.51%, and each count of error in a 256-count window adds 0.39%, against the 0.73 to 0.86% that the proportional path holds.
+     - major
+     - No band hop is built. The fine range covers the move instead (DR-60), for the reasons in ``doc/notes/ring.md``.
+     - ``ring_fine_cover`` and the ``edge`` group of ``make sweeps``.
+   * - DR-70
+     - The logic bench's unreachable case ran the 28 dB channel from boost 0 and passed only through the restart trap of DR-61, so it would fail once the repair landed, and a must-lock case at 28 dB sits at the edge of reach, where any change of the front end moves it.
+     - major
+     - The logic bench's unreachable case runs the 42 dB channel, the restart is judged by its mechanism in a unit case, and the 28 dB lock from boost 0 is a sweep result.
+     - Logic bench case ``channel_42db`` (time-out and no lock), ``tb/unit/restart_tb.sv`` and the ``restart`` case of ``make sweeps``.
+   * - DR-71
+     - A hop judged on the port code would hop under a fine override and shift the accumulator under a band override, and the logic bench's rail case could then rail only at band 0 or 15.
+     - minor
+     - No band hop is built, so neither case arises. Under a fine override far from the locked code the lock check's frequency windows fail within two windows, as before.
+     - The logic bench's override and ``fine_rail`` cases.

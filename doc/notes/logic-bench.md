@@ -124,7 +124,9 @@ In the fault run of the whole CI run on the 8-bit RTL, `tests/faults/logic_check
 
 ### 9-bit fine code
 
-The 9-bit logic has been run on a scratch parameter file only, and not yet on the regenerated `tests/cases/model_params/tt.txt`. The scratch file was made from the committed tt file outside the repository. Its 16 ring rows were re-expressed at fine codes 0, 256 and 511 with the old code 128 moved to 224 and the range in ln made 1.6 times as wide (ln f(511)/f(224) and ln f(224)/f(0) of 0.22 to 0.23, an LSB of 0.087 to 0.091% at code 224). Its 42 dB pulses are the 28 dB pulses halved and averaged over 4 UI, whose linear worst-case eye is −364 mV at code 0 and −139 mV at code 7. `python3 benches/logic.py --params` on that file (model with the RTL) printed `failures = 0`, `cases = 32` and `reset_unknown_bits = 0`.
+On the parameter file that `make case-params` made on the 9-bit ring with the 42 dB channel (`tests/cases/model_params/tt.txt`), `python3 benches/logic.py` (model with the RTL) printed `failures = 0`, `cases = 32` and `reset_unknown_bits = 0`. channel_42db timed out at 100.02 µs at band 9, fine 256, with the adaptation at boost 6 from its start at 0 and no lock. ramp_band_edge scaled the ring by 1.0377, so the search landed 0.445 band steps from code 224 (band 9, fine 203), locked at 36.77 µs, and held lock with no error in 352,009 bits while the ramp by 1.130 took the fine code from 203 to 78. The table below and the next paragraph come from the scratch parameter file that stood in before the regeneration.
+
+The scratch file was made from the committed tt file outside the repository. Its 16 ring rows were re-expressed at fine codes 0, 256 and 511 with the old code 128 moved to 224 and the range in ln made 1.6 times as wide (ln f(511)/f(224) and ln f(224)/f(0) of 0.22 to 0.23, an LSB of 0.087 to 0.091% at code 224). Its 42 dB pulses are the 28 dB pulses halved and averaged over 4 UI, whose linear worst-case eye is −364 mV at code 0 and −139 mV at code 7. `python3 benches/logic.py --params` on that file (model with the RTL) printed `failures = 0`, `cases = 32` and `reset_unknown_bits = 0`.
 
 | Case | Result on the 9-bit logic, scratch parameters |
 |---|---|

@@ -60,7 +60,35 @@ On the 28 dB channel at tt from boost 0 at +300 ppm, boost climbs to 7 before tr
 
 ## Results
 
-Model with the real logic, on the seven parameter files above, made by `make case-params` on the ring with the 8-bit fine DAC, the 160 ns pulse grid and the drawn CTLE's extraction (96 µm input pairs). Every figure is a model estimate with the noise and jitter of the parameter files: 1 ps rms ring period jitter (stated, not measured), ideal transmitter edges and the sampler noise of the model bench's `.noise` run (`doc/model.md`). All groups come from one `make sweeps` run in Verilator, 438 runs in 42 s wall time with four jobs. It ended with 8 misses.
+Model with the real logic, on the seven parameter files made by `make case-params` on the ring with the 9-bit fine DAC (search code 224), the 160 ns pulse grid with the 42 dB channel and the drawn CTLE's extraction. Every figure is a model estimate with the noise and jitter of the parameter files: 1 ps rms ring period jitter (stated, not measured), ideal transmitter edges and the sampler noise of the model bench's `.noise` run (`doc/model.md`). All groups come from one `make sweeps` run in Verilator, 513 runs in 131 s wall time with four jobs on two cores. It ended with no miss, and the fine window is 32 to 479.
+
+| Group | Corner | Runs | Misses | Lock (µs) | Fine code at the end | Errors in bits |
+|---|---|---|---|---|---|---|
+| held | tt | 2 | 0 | 36.76 to 36.77 | 244 to 245 | 0 in 3,200,098 |
+| held | ss | 2 | 0 | 36.74 | 218 to 219 | 0 in 3,200,098 |
+| held | ff | 2 | 0 | 35.88 | 219 to 220 | 0 in 3,200,098 |
+| ramp | tt | 4 | 0 | 36.76 to 36.77 | 134 to 338 | 0 in 1,600,196 |
+| ramp | ss | 4 | 0 | 36.72 to 36.74 | 105 to 346 | 0 in 1,600,196 |
+| ramp | ff | 4 | 0 | 35.84 to 35.88 | 116 to 339 | 0 in 1,600,196 |
+| edge | tt | 24 | 0 | 36.76 to 36.77 | 104 to 372 | 0 in 9,601,176 |
+| edge | ss | 26 | 0 | 36.69 to 36.77 | 85 to 385 | 0 in 10,401,274 |
+| edge | ff | 24 | 0 | 35.78 to 35.88 | 104 to 353 | 0 in 9,601,176 |
+| phase | tt | 32 | 0 | 36.70 to 36.78 | 244 to 245 | 0 in 257,696 |
+| phase | ss | 32 | 0 | 36.67 to 36.74 | 217 to 219 | 0 in 258,064 |
+| phase | ff | 32 | 0 | 35.83 to 35.88 | 219 to 220 | 0 in 257,936 |
+| shift | tt | 66 | 0 | 36.72 to 36.78 | 202 to 248 | 0 in 531,282 |
+| shift | ss | 66 | 0 | 36.69 to 36.80 | 194 to 256 | 0 in 531,234 |
+| shift | ff | 66 | 0 | 35.80 to 35.88 | 206 to 243 | 0 in 531,186 |
+| reach | tt | 54 | 0 | 34.94 to 81.77 | 240 to 246 | 0 in 577,828 |
+| reach | ss | 36 | 0 | 34.98 to 40.03 | 216 to 219 | 0 in 578,020 |
+| reach | ff | 36 | 0 | none | none | none |
+| restart | tt | 1 | 0 | 80.86 | 245 | 0 in 510,569 |
+
+Every ramp and edge run locked, held lock through the whole temperature move with no lock drop and no PRBS error, and stayed in the band it locked in. The widest ends are fine 85 (ss_m40 to ss) and 385 (ss to ss_m40), 53 and 94 codes inside the window. The fourth review's case, the ss table 3.17% fast ramped to ss_m40, now locks at band 11, fine 248 to 249 and ends at fine 380 to 381 with no error in about 400,000 bits, where the 8-bit DAC ran into its rail and lost 53,956 bits. The restart case, the 28 dB channel at tt from boost 0 at +300 ppm, timed out once and locked at 80.86 µs on the second try at boost 6, with no error in 510,569 bits, where the start boost reloaded on every restart gave four time-outs in 400 µs.
+
+### On the 8-bit fine DAC
+
+The tables below come from the earlier tree with the 8-bit fine DAC, judged against its window of 32 to 223. Model with the real logic, on the seven parameter files made by `make case-params` on the ring with the 8-bit fine DAC, the 160 ns pulse grid and the drawn CTLE's extraction (96 µm input pairs). All groups come from one `make sweeps` run in Verilator, 438 runs in 42 s wall time with four jobs. It ended with 8 misses.
 
 | Group | Corner | Runs | Misses | Lock (µs) | Fine code at the end | Errors in bits |
 |---|---|---|---|---|---|---|
@@ -95,7 +123,7 @@ The 8-bit DAC keeps the step under 0.16% and spans 4.6 to 5.8 band steps, but th
 
 In the reach group, 61 of the 126 runs on the 28 dB channel time out and 65 lock with no error: 12 on tt, 17 on tt_m40, 18 on ss and 18 on ss_m40. No run locks with an error. With the drawn CTLE's wider input pair the 28 dB eye opens at boost codes 6 and 7 at tt as well, where the earlier files locked only on tt_m40.
 
-### Band positions and restart on this tree's parameter files
+### Band positions and restart on the 8-bit fine DAC
 
 The committed parameter files hold three channels, and the model refuses them until `make case-params` writes them with the 42 dB tables. The edge and restart groups were therefore run on scratch parameter files in `/tmp/params`, each the `model_params.txt` of one `taskset -c 5-7 signoff sim signoff/rx.toml model --corner CORNER [--at temp=T]` run on the tree of this note (tt, tt_m40, tt_105, ss and ss_m40; schematic with the CTLE's extraction, model figures), with `python3 model/sweeps.py --params /tmp/params --corners tt --groups edge,restart` and `--corners ss --groups edge`. The ff group was not run. A case takes about 2 CPU s (its lock run and its ramp run), and the restart run 2.5 CPU s.
 
@@ -117,7 +145,7 @@ At ss the ramp from ss_m40 to ss ends at fine 16 to 31 from the second to the fo
 | −300 | 1.0339 | 11, 156 | band 13, fine 156, one lock drop | 49,890 in 399,257 |
 | ±300 | 1.0423 | 11, 147 to 148 | band 11, fine 253, lock held | 0 |
 
-These misses are the failure of DR-4: a fine range that leaves no room for the temperature move once the search lands near either end of its band. The groups judge them against the 8-bit window of 32 to 223, and they are to be run again on the 9-bit fine DAC.
+These misses are the failure of DR-4: a fine range that leaves no room for the temperature move once the search lands near either end of its band. The 9-bit fine DAC removed them (Results above).
 
 The restart case did not lock in 400 µs. It raised the time-out and ended with boost 0, the start code, because the logic of this tree reloads the start code at every restart. It has no lock, so it has no errors to judge.
 
