@@ -24,22 +24,23 @@ Every figure below comes from the whole CI run of `make check` (`signoff run sig
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
 | PRBS7 errors, counted bits | 0 errors, at least 127 bits | 0 in 144 bits | 0 in 144 bits | 0 in 144 bits | schematic with the extracted CTLE, lane bench |
-| Codes found by the logic on the corrected model (band, fine, boost) | | 10, 115, 0 | 12, 133, 0 | 6, 134, 1 | model, lane bench's training at 0 ppm |
-| Fine code after pd_en (three-code step) | | 112 | 130 | 137 | schematic with the extracted CTLE, lane bench |
-| Recovered phase drift over the counted bits | within ±0.1 UI (project row) | +0.021 UI | +0.025 UI | +0.015 UI | schematic with the extracted CTLE, lane bench |
-| Free-running ring error at the lane's codes | within ±1100 ppm (project row) | −5.2 ppm | −216.5 ppm | +359.4 ppm | schematic with the extracted CTLE, lane bench |
-| Edge words against the slicer | 0 mismatches | 0 of 71 | 0 of 71 | 0 of 70 | schematic with the extracted CTLE, lane bench |
-| Eye height at the slicer inputs | at least 70 mV at ss, on the extracted CTLE | 559 mV | 661 mV | 540 mV | schematic with the extracted CTLE, lane bench |
-| Eye width at the slicer inputs | at least 0.5 UI at ss, on the extracted CTLE | 0.813 UI | 0.875 UI | 0.844 UI | schematic with the extracted CTLE, lane bench |
-| Model eye height against the lane's | within 20% | 5.6% | 4.8% | 2.8% | model and schematic with the extracted CTLE, lane bench |
-| Data margin at the data samplers' own instants | | 263 mV | 296 mV | 218 mV | schematic with the extracted CTLE, lane bench |
-| Lane energy | at most 20 pJ/bit at tt | 4.95 pJ/bit | 4.39 pJ/bit | 5.68 pJ/bit | schematic with the extracted CTLE, lane bench |
+| Codes found by the logic on the corrected model (band, fine, boost) | | 9, 245, 0 | 12, 218, 0 | 6, 219, 1 | model, lane bench's training at 0 ppm |
+| Fine code after pd_en (three-code step) | | 248 | 215 | 216 | schematic with the extracted CTLE, lane bench |
+| Recovered phase drift over the counted bits | within ±0.1 UI (project row) | +0.024 UI | −0.010 UI | −0.010 UI | schematic with the extracted CTLE, lane bench |
+| Free-running ring error at the lane's codes | within ±1100 ppm (project row) | +266.4 ppm | −225.2 ppm | −208.4 ppm | schematic with the extracted CTLE, lane bench |
+| Edge words against the slicer | 0 mismatches | 0 of 69 | 0 of 71 | 0 of 71 | schematic with the extracted CTLE, lane bench |
+| Eye height at the slicer inputs | at least 70 mV at ss, on the extracted CTLE | 545 mV | 655 mV | 530 mV | schematic with the extracted CTLE, lane bench |
+| Eye width at the slicer inputs | at least 0.5 UI at ss, on the extracted CTLE | 0.813 UI | 0.875 UI | 0.828 UI | schematic with the extracted CTLE, lane bench |
+| Model eye height against the lane's | within 20% | 8.2% | 5.9% | 4.9% | model and schematic with the extracted CTLE, lane bench |
+| Data margin at the data samplers' own instants | | 268 mV | 311 mV | 265 mV | schematic with the extracted CTLE, lane bench |
+| Lane energy | at most 20 pJ/bit at tt | 4.99 pJ/bit | 4.40 pJ/bit | 5.68 pJ/bit | schematic with the extracted CTLE, lane bench |
 | Mean differential pin voltage | within ±10 mV | 2.7 mV | 2.9 mV | 2.6 mV | schematic with the extracted CTLE, lane bench |
-| Lock time, every boost start code at ±300 ppm | at most 50 µs | 37.5 µs | 37.5 µs | 36.5 µs | model from the extracted CTLE, model bench |
-| Locks and time-out on the 28 dB channel at 0 ppm | 0 locks, time-out raised | 2, not raised, missed | 3, not raised, missed | 0, raised | model from the extracted CTLE, model bench (boost start 0, 3 and 7) |
-| Locks followed by errors on the 28 dB channel at ±300 ppm | 0 (project row) | 0 of 4 locks | 0 of 6 locks | 0 of 0 locks | model from the extracted CTLE, model bench (boost start 0, 3 and 7) |
-| Errors over the 18 dB channel (stretch) | 0 | 0 in 16041 bits | 0 in 16041 bits | 0 in 16057 bits | model estimate from the extracted CTLE, model bench |
-| Vote step of the proportional path | | 1.63 MHz | 1.52 MHz | 1.57 MHz | schematic (pd and clock part), model bench |
+| Lock time, every boost start code at ±300 ppm | at most 50 µs | 40.3 µs | 40.4 µs | 39.4 µs | model from the extracted CTLE, model bench |
+| Locks and time-out on the 42 dB channel, the case beyond reach, at 0 ppm | 0 locks, time-out raised | 0, raised | 0, raised | 0, raised | model from the extracted CTLE, model bench (boost start 0, 3 and 7) |
+| Linear worst-case eye of the 42 dB channel at code 7, its best code | | −160 mV | −159 mV | −168 mV | model's pulses from the extracted CTLE, model bench |
+| Locks followed by errors on the 28 dB channel, the edge of reach, at ±300 ppm | 0 (project row) | 0 of 6 locks | 0 of 6 locks | 0 of 0 locks | model from the extracted CTLE, model bench (boost start 0, 3 and 7) |
+| Errors over the 18 dB channel (stretch) | 0 | 0 in 16041 bits | 0 in 16041 bits | 0 in 16041 bits | model estimate from the extracted CTLE, model bench |
+| Vote step of the proportional path | | 1.44 MHz | 1.55 MHz | 1.57 MHz | schematic (pd and clock part), model bench |
 | CTLE boost, top code | at least 11 dB at ss, on the extracted CTLE | 14.58 dB | 14.45 dB | 14.44 dB | extracted CTLE, ctle bench (ss also in `signoff/ctle.toml`) |
 | Smallest boost step between codes | at least 0.1 dB at ss | 0.92 dB | 0.84 dB | 0.97 dB | extracted CTLE, ctle bench |
 | Least CTLE tail margin above V_DSsat | at least 50 mV (project row) | 190 mV | 91 mV | 267 mV | extracted CTLE, ctle bench (no IR drop, `doc/notes/ctle_layout.md`) |
@@ -48,18 +49,19 @@ Every figure below comes from the whole CI run of `make check` (`signoff run sig
 | CTLE DRC, LVS and extraction | 0 errors, match | 0 errors, match, 1219 fF of wiring | | | `signoff run signoff/ctle.toml` |
 | Sampler offset, worst of 30 mismatch samples | at most 20 mV | 12.7 mV | | | schematic, sampler bench, 30 fixed seeds at tt |
 | Sampler decision time for 20 mV, both temperature ends | at most 0.6 ns (project row) | 0.394 ns | 0.543 ns | 0.333 ns | schematic, sampler bench at −40 and 105 °C |
-| Lowest ring frequency, both temperature ends | at most 340 MHz | 262.5 MHz | 209.9 MHz | 322.4 MHz | schematic, ring bench at −40 and 105 °C (samplers' clock devices as loads) |
-| Highest ring frequency, both temperature ends | at least 460 MHz | 579.3 MHz | 493.2 MHz | 674.7 MHz | schematic, ring bench at −40 and 105 °C |
-| Least overlap of adjacent bands | at least 0 MHz | 73.0 MHz | 59.4 MHz | 91.0 MHz | schematic, ring bench at −40 and 105 °C |
-| Least fine range of a band | at least 3 band steps (project row) | 4.84 | 4.64 | 5.59 | schematic, ring bench at −40 and 105 °C |
-| Largest one-code fine step of band 8 | at most 0.16% (project row) | 0.139% | 0.144% | 0.138% | schematic, ring bench at −40 and 105 °C |
-| Least distance of a band plate from the rails | at least 0 mV (project row) | 17.0 mV | 33.4 mV | 36.8 mV | schematic, ring bench at −40 and 105 °C |
+| Lowest ring frequency, both temperature ends | at most 340 MHz | 217.1 MHz | 169.1 MHz | 269.8 MHz | schematic, ring bench at −40 and 105 °C (samplers' clock devices as loads) |
+| Highest ring frequency, both temperature ends | at least 460 MHz | 646.4 MHz | 550.6 MHz | 744.5 MHz | schematic, ring bench at −40 and 105 °C |
+| Least overlap of adjacent bands | at least 0 MHz | 125.3 MHz | 99.9 MHz | 153.0 MHz | schematic, ring bench at −40 and 105 °C |
+| Least fine range of a band | at least 3 band steps (project row) | 7.50 | 7.08 | 8.80 | schematic, ring bench at −40 and 105 °C |
+| Largest one-code fine step of band 8 | at most 0.16% (project row) | 0.124% | 0.129% | 0.121% | schematic, ring bench at −40 and 105 °C |
+| Least fine range left on either side of code 224 after half a band step and the move to the other temperature end (bands 0, 8 and 15) | at least 2, in 100 ln (project row) | 8.98 | 6.28 | 9.50 | schematic, ring bench at −40 and 105 °C |
+| Least distance of a band plate from the rails, static codes and six band changes | at least 0 mV (project row) | −421.4 mV, missed | −439.1 mV, missed | −399.2 mV, missed | schematic, ring bench at −40 and 105 °C |
 | Demux bits against their samplers, both temperature ends | 0 mismatches | | 0 of 128 and 144 | 0 of 144 and 144 | schematic, demux bench |
 | dw and ew delay after the falling edge of ck200 | for the logic's input delays | | 0.41 ns | 0.22 ns | schematic, demux bench |
-| Logic bench failed checks, cases | 0 failures, at least 4 cases | 0 in 31 cases | | | model with the RTL, logic bench (parameters of tt; 30 cases in Verilator, one in Icarus) |
+| Logic bench failed checks, cases | 0 failures, at least 4 cases | 0 in 32 cases | | | model with the RTL, logic bench (parameters of tt; 31 cases in Verilator, one in Icarus) |
 | Output bits unknown from the first clock edge in reset | 0 | 0 | | | RTL in Icarus, logic bench's reset test |
 
-At the other temperature end the extracted CTLE gives 15.67 dB of boost, a smallest step of 0.96 dB and a tail margin of 111 mV at ss and −40 °C, tail margins of 186 and 180 mV at tt and −40 and 105 °C, and 273 mV at ff and 105 °C (ctle bench in the same run). `signoff run signoff/ctle.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, `ctle_boost_extracted` at 14.45 dB at ss and `ctle_offset` at 9.78 mV. The four planted faults were caught: `pd_legs_crossed` by `lock_time_tt` (60.035 µs), `logic_check_transitions` by `logic_bench` (1 failed check) and `logic_word_reset` by `logic_reset` (16 bits) in 239 s, and `ctle_layout_open_segment` by LVS in 21 s.
+At the other temperature end the extracted CTLE gives 15.67 dB of boost, a smallest step of 0.96 dB and a tail margin of 111 mV at ss and −40 °C, tail margins of 186 and 180 mV at tt and −40 and 105 °C, and 273 mV at ff and 105 °C (ctle bench in the same run). `signoff run signoff/ctle.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, `ctle_boost_extracted` at 14.45 dB at ss and `ctle_offset` at 9.78 mV. The four planted faults were caught: `pd_legs_crossed` by `lock_time_tt` (60.035 µs), `logic_check_transitions` by `logic_bench` (1 failed check) and `logic_word_reset` by `logic_reset` (16 bits) in 278 s, and `ctle_layout_open_segment` by LVS in 21 s.
 
 The lane at each corner runs 294 bits: 50 quiet bits with pd_en low, in which the free-running ring error is measured from 20 to 31 ns, 100 settling bits and 144 counted bits. The eye is folded over one PRBS7 period inside the counted bits. The eye height and width rows are stated on the extracted CTLE, and their figures above come from the lane with the CTLE's extraction in place of its schematic. The lane bench prints the netlist it simulated (`ctle: extracted netlist in ..., 24 transistors, 252 parasitic capacitors, 1219 fF`).
 
@@ -117,7 +119,7 @@ The test command is
 
     make check
 
-which compiles and synthesises the logic, compiles the model, and runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes, or when a model parameter file of `tests/cases/model_params/` was measured from other sources) beside `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone, with ../shared beside it and an empty HOME, took 40 minutes 7 seconds on 8 cores (exit 0, rx SIGNOFF OPEN and ctle SIGNOFF PASS), which misses the aim of 30 minutes. The rx sign-off took 34.9 minutes for its rows and 4.3 minutes for the three planted faults, with the tests (20.1 minutes beside the sign-off) and the build before it. The ctle configuration ran beside it: DRC 305 s, LVS 64 s, the extraction 49 s, its two rows 811 s (the offset over 30 mismatch samples on the extraction's own fingers, and the boost at ss) and the layout fault 20 s, all under the load of the rx benches. The run before it, on the same sources but for a test helper, took 38 minutes 40 seconds and gave the same figures, and the last run before the CTLE was drawn took 36 minutes 22 seconds. The lane benches simulate the CTLE with its fingers merged, without which the CTLE alone ran 18 times slower (DR-50). The ring bench reads five one-code steps at a 10 ps time step and takes about 10 minutes a corner for its two temperature points, and the model benches start only after the lane benches have finished (`doc/notes/lane.md` has each bench's cost).
+which compiles and synthesises the logic, compiles the model, and runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes, or when a model parameter file of `tests/cases/model_params/` was measured from other sources) beside `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone, with ../shared beside it and an empty HOME, took 49 minutes 36 seconds on 8 cores (exit 0, rx SIGNOFF OPEN with 39 of 43 items passed and only open items failing, ctle SIGNOFF PASS), which misses the aim of 30 minutes. The rx sign-off took 40.7 minutes for its rows and 4.6 minutes for the three planted faults, and the ctle configuration ran beside it. The test suite (542 tests) ran beside the sign-off for 48.6 minutes and was the critical path: `tests/test_ring_bench.py` runs the ring bench's 57 passes on a stand-in ring for each of its cases, about 27 minutes on a loaded machine. The run before the 9-bit fine DAC and the 42 dB channel took 40 minutes 7 seconds. The lane benches simulate the CTLE with its fingers merged, without which the CTLE alone ran 18 times slower (DR-50). The ring bench reads five one-code steps at a 10 ps time step and takes about 10 minutes a corner for its two temperature points, and the model benches start only after the lane benches have finished (`doc/notes/lane.md` has each bench's cost).
 
 While designing, you run one bench at one corner, or a block bench at one of the crossed corners of `benches/crossings.toml` (`doc/notes/corners.md`). `make sweeps` runs the long model checks at tt, ss and ff outside CI: 1 ms in lock at ±300 ppm, 16 reference phases, the ring table moved across two band steps, a ramp of the table between its −40 °C and 105 °C points after lock, locks at band positions across one band step ramped each way through the whole temperature move (each band by its own end-temperature table), the 28 dB channel from boost codes 0, 3 and 7 at ±300 ppm with three seeds on all seven parameter files, and the 28 dB channel at tt from boost 0 at +300 ppm over 400 µs (`doc/notes/model-sweeps.md`). `make case-params` runs the model bench at the seven corner and temperature points of the logic bench and the sweeps and writes their parameter files into `tests/cases/model_params/`, which you must do after any change to the cells, the lane netlists or the model bench.
 

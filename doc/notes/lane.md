@@ -79,6 +79,8 @@ The lane transient of 184 ns costs 3.6 to 4.3 CPU seconds a simulated nanosecond
 
 ## Cost of the sign-off run
 
+The whole CI run of the tree with the 9-bit fine DAC and the 42 dB channel in the model bench took 2976 s (49 min 36 s) on a clean clone. Its lane benches measured their blocks in 716, 709 and 763 CPU s at tt, ss and ff (pulses 12 to 13 s, the 14 dB channel alone), against 770, 777 and 798 CPU s in the run before, and its model benches in 839, 858 and 946 CPU s. The rx rows took 2442 s and the faults 278 s. The test suite beside the sign-off took 48.6 minutes and set the end of the run, most of it in the ring bench's stand-in cases (`ring.md`). The paragraphs and tables below come from earlier runs.
+
 The whole CI run with the drawn CTLE, whose extraction the lane simulates with its fingers merged, took 2320 s, with lane CPU figures of 1680, 1833 and 1976 s at tt, ss and ff (blocks 770, 777 and 798, quiet run 146, 194 and 267, transient 763, 862 and 910). The extraction's 1219 fF of wiring did not move the lane's cost beyond the spread of the load. The figures of this section come from a whole CI run before the 8-bit fine DAC. That run, on a clean clone (`.ci/run`, 8 cores, exit 0), took 1554 s. The run of the present tree took 2262 s, with lane CPU figures of 1863, 1824 and 2166 s at tt, ss and ff (blocks 927, 897 and 943, quiet run 136, 149 and 262, transient 801, 777 and 961), ring benches of about 10 minutes a corner, and the three model benches started only after the lanes. `make check` runs pytest beside the sign-off (396 tests in 7.3 minutes under that load). The table gives each bench's own CPU figures where it prints them, and otherwise the time from the first file of a run to its last, which is wall time under the load of the run.
 
 | Bench | Runs | CPU s, or wall time | Start to end in the rx sign-off |

@@ -119,7 +119,7 @@ Every ramp run locked, held lock through the ramp with no lock drop and no PRBS 
 | ff | ±300 | ff, ff_105 | 6, 134 | 1.095 | 50 | pass |
 | ff | ±300 | ff_105, ff | 3, 139 | 0.909 | 231 | miss, outside 32 to 223 |
 
-The 8-bit DAC keeps the step under 0.16% and spans 4.6 to 5.8 band steps, but the ring's temperature move grew from about 7% to 9 to 10%, because the base and the reference are now made of the same finger and no longer part of the move cancels in their ratio. A code locked within a few codes of mid-scale then reaches 29 to 30 or 230 to 236 at the other temperature end, past the window of 32 to 223, though lock holds. These eight misses stand as `DR-4` in `signoff/pending`.
+The 8-bit DAC keeps the step under 0.16% and spans 4.6 to 5.8 band steps, but the ring's temperature move grew from about 7% to 9 to 10%, because the base and the reference are now made of the same finger and no longer part of the move cancels in their ratio. A code locked within a few codes of mid-scale then reaches 29 to 30 or 230 to 236 at the other temperature end, past the window of 32 to 223, though lock holds. These eight misses stood as `DR-4` in `signoff/pending` until the 9-bit DAC.
 
 In the reach group, 61 of the 126 runs on the 28 dB channel time out and 65 lock with no error: 12 on tt, 17 on tt_m40, 18 on ss and 18 on ss_m40. No run locks with an error. With the drawn CTLE's wider input pair the 28 dB eye opens at boost codes 6 and 7 at tt as well, where the earlier files locked only on tt_m40.
 
