@@ -103,7 +103,7 @@ One script, `benches/slice.py`, serves two command benches with every block in t
 
 As `model` (`benches/model.py`), it measures the blocks: the pulse response from the transmitter to the slicer inputs for every boost code over the 14, 18, 28 and 42 dB channels, the CTLE's DC transfer, the noise at the slicer inputs, the sampler's decision time, the ring table on the clock part of the lane (every band at fine code 256, and fine codes 0 and 511 at four bands, whose shape the other bands take), and the frequency step of one vote on the pd and the ring. The decks run up to eight at a time. It writes the model's parameter file with `model/params.py` and runs the model with the real logic in Verilator (`model/simulate.py`, `doc/model.md`). It locks from every boost start code at +300 and −300 ppm (`lock_time_us` is the worst), runs the 42 dB channel, the case beyond reach, from boost codes 0, 3 and 7 at 0 ppm (`false_locks`, `timeout_raised`), and runs the 28 dB channel, the edge of reach, from the same codes at +300 and −300 ppm (`edge_false_locks`, the runs in which lock rose and an error followed). It prints the linear worst-case eye of both channels at the top code and the best over all codes, so you can see that the 42 dB eye is shut at every code.
 
-As `lane` (`benches/lane.py`), it takes the same block measurements in its own run folder, trains the model at 0 ppm, runs the whole lane quietly for 50 bits at the trained codes to correct the clock-part ring table, trains again on the corrected table and runs the transistor lane once, from the band, the boost and the integral path's time-averaged fine code. At pd_en the fine code steps two codes further from the corrected table's 400 MHz code, so the counted bits depend on the proportional path. No bench reads a result that another bench or an earlier run wrote. The bench compares the received words with the sent PRBS7, checks the edge words against decisions read off the slicer waveform, and folds the eye at the slicer inputs about 0 V. It prints the recovered phase drift over the counted bits, the free-running ring error, the energy per bit, the mean differential pin voltage and the model's eye on the same bits (`eye_height_error_pct`).
+As `lane` (`benches/lane.py`), it takes in its own run folder the block measurements that the lane and its comparison read, with the pulses of the 14 dB channel alone, trains the model at 0 ppm, runs the whole lane quietly for 50 bits at the trained codes to correct the clock-part ring table, trains again on the corrected table and runs the transistor lane once, from the band, the boost and the integral path's time-averaged fine code. At pd_en the fine code steps three codes further from the corrected table's 400 MHz code, so the counted bits depend on the proportional path. No bench reads a result that another bench or an earlier run wrote. The bench compares the received words with the sent PRBS7, checks the edge words against decisions read off the slicer waveform, and folds the eye at the slicer inputs about 0 V. It prints the recovered phase drift over the counted bits, the free-running ring error, the energy per bit, the mean differential pin voltage and the model's eye on the same bits (`eye_height_error_pct`).
 
 The bench transmitter gives 800 mVppd across 100 Ω from 50 Ω per side with 80 ps edges, a 200 fF pad per pin and 100 nF board coupling. It holds 0 V differential through the operating point and starts the pattern at t = 0, because the couplings would otherwise store the first bit's level for the whole run. The channel is an RLGC ladder per line with skin and dielectric branches, fitted with the delay taken out, then a lossless line for the delay and two connectors (`channel/fit.py`, which writes `channel/channel.spice`).
 
