@@ -202,3 +202,7 @@ The eye height was the opening between the lowest one and the highest zero, wher
 
 To keep the lane to one transient, the bench once ran the lane at the codes of a training on the uncorrected clock-part table and only printed the codes of the corrected table. At tt the whole lane ran 545 ppm faster than the table at band 10, fine 55, and the lane read +1290.3 ppm against the ±1100 ppm of `ring_error`, while the corrected table trained to fine 54. A quiet run of the whole lane over the 50 quiet bits now corrects the table before the single transient, for about 120 to 160 CPU s a corner. At fine 54 the lane read −1130.6 ppm, because one fine code moved the ring by 0.24% there (DR-47). With the 8-bit fine DAC of identical fingers the whole CI run read −18.5, −207.9 and −27.3 ppm at tt, ss and ff (fine 115, 133 and 134).
 
+
+### Fine pins of the 9-bit ring
+
+The first lane run after the ring gained its ninth fine bit stopped in its quiet run with `Error: incomplete or empty netlist`, because `benches/lane.py` still drove eight fine pins into a lane top with nine. The bench now takes the width and the pin names from `FINE_BITS` of `benches/model.py`, as the clock part of the model bench does, and the tt lane then met every lane row.
