@@ -5,7 +5,7 @@ CONFIGS := signoff/rx.toml signoff/ctle.toml
 CORNER ?= tt
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all build gds layout layout-plot sim channel plots test signoff check lane model logic bench crossing sweeps case-params clean
+.PHONY: all build gds layout layout-plot sim channel plots test signoff check lane model logic bench crossing sweeps case-params flow flow-plot clean
 
 all: build
 
@@ -35,6 +35,18 @@ layout: gds
 # the committed picture of the drawn CTLE
 layout-plot: gds
 	$(KLAYOUT) layout/plot.py
+
+# the logic through the kit's stock OpenROAD flow into build/flow, then its
+# re-timing at the slow and fast corners, one session each
+FLOW_THREADS ?= 2
+
+flow:
+	flow/run build/flow $(FLOW_THREADS)
+	$(PYTHON) benches/flow.py --work build/flow
+
+# the committed picture of the routed logic
+flow-plot:
+	$(KLAYOUT) flow/plot.py
 
 # the Verilator binaries of the model and the logic bench, kept under a digest of their sources
 sim:

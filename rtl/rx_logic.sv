@@ -28,6 +28,8 @@ module rx_logic (
          1'b1, 1'b0, 1'b0};
 
     // Domain resets
+    logic divider;
+    logic word_clock;
     logic ck200_rst_n;
     logic word_rst_n;
     logic ref_rst_n;
@@ -36,7 +38,7 @@ module rx_logic (
 
     // Take the word clock reset from the ck200 reset, because the word clock stands still
     // while the divider is held
-    reset_sync word_reset (.clk(word_clk), .rst_n(ck200_rst_n), .rst_n_sync(word_rst_n));
+    reset_sync word_reset (.clk(word_clock), .rst_n(ck200_rst_n), .rst_n_sync(word_rst_n));
     reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_n_sync(ref_rst_n));
 
     // ck200 domain
@@ -46,8 +48,12 @@ module rx_logic (
 
     word_capture capture (
         .ck200(ck200), .rst_n(ck200_rst_n), .dw(dw), .ew(ew),
-        .word_clk(word_clk), .data_word(data_word), .edge_word(edge_word)
+        .divider(divider), .data_word(data_word), .edge_word(edge_word)
     );
+
+    // Buffer the word clock for its own tree and, apart, for the port
+    clock_buffer word_clock_root (.a(divider), .x(word_clock));
+    clock_buffer word_clock_port (.a(divider), .x(word_clk));
 
     ring_counter counter (.ck200(ck200), .rst_n(ck200_rst_n), .gray(ring_gray));
 
@@ -172,7 +178,7 @@ module rx_logic (
     ) control_bus (
         .src_clk(ref_clk), .src_rst_n(ref_rst_n), .src_data(control_send),
         .src_ready(), .src_settled(control_settled),
-        .dst_clk(word_clk), .dst_rst_n(word_rst_n), .dst_valid(), .dst_data(control_receive)
+        .dst_clk(word_clock), .dst_rst_n(word_rst_n), .dst_valid(), .dst_data(control_receive)
     );
 
     assign {word_band, word_fine, word_pd_en, word_adapt_mode, word_clear_toggle,
@@ -188,7 +194,7 @@ module rx_logic (
     toggle_handshake #(
         .WIDTH(STATUS_WIDTH), .ON_CHANGE(1'b0)
     ) status_bus (
-        .src_clk(word_clk), .src_rst_n(word_rst_n), .src_data(status_send),
+        .src_clk(word_clock), .src_rst_n(word_rst_n), .src_data(status_send),
         .src_ready(), .src_settled(),
         .dst_clk(ref_clk), .dst_rst_n(ref_rst_n), .dst_valid(), .dst_data(status_receive)
     );
@@ -199,7 +205,7 @@ module rx_logic (
 
     // Word clock domain
     edge_stats statistics (
-        .word_clk(word_clk), .rst_n(word_rst_n), .data_word(data_word), .edge_word(edge_word),
+        .word_clk(word_clock), .rst_n(word_rst_n), .data_word(data_word), .edge_word(edge_word),
         .received(received), .late_votes(late_votes), .early_votes(early_votes),
         .run_end(run_end), .run_end_late(run_end_late), .isolated(isolated),
         .isolated_late(isolated_late), .invalid_count(invalid_count),
@@ -208,14 +214,14 @@ module rx_logic (
     );
 
     integral_path integral (
-        .word_clk(word_clk), .rst_n(word_rst_n), .run(word_pd_en), .start_code(word_fine),
+        .word_clk(word_clock), .rst_n(word_rst_n), .run(word_pd_en), .start_code(word_fine),
         .override(word_override_fine_enable), .override_code(word_override_fine),
         .gain(word_gain), .late_votes(late_votes), .early_votes(early_votes),
         .fine(integral_fine)
     );
 
     ctle_adapt adaptation (
-        .word_clk(word_clk), .rst_n(word_rst_n), .mode(word_adapt_mode), .clear(clear),
+        .word_clk(word_clock), .rst_n(word_rst_n), .mode(word_adapt_mode), .clear(clear),
         .reload(reload), .start_code(word_boost_start), .override(word_override_boost_enable),
         .override_code(word_override_boost), .run_end(run_end), .run_end_late(run_end_late),
         .isolated(isolated), .isolated_late(isolated_late), .invalid_count(invalid_count),
@@ -224,7 +230,7 @@ module rx_logic (
     );
 
     word_control codes (
-        .word_clk(word_clk), .rst_n(word_rst_n), .clear_toggle(word_clear_toggle),
+        .word_clk(word_clock), .rst_n(word_rst_n), .clear_toggle(word_clear_toggle),
         .reload_toggle(word_reload_toggle),
         .prbs_clear_toggle(word_prbs_clear_toggle), .band_search(word_band),
         .override_band_enable(word_override_band_enable), .override_band(word_override_band),
@@ -236,15 +242,15 @@ module rx_logic (
         .band(band), .fine(fine), .boost(boost), .pd_en(pd_en)
     );
 
-    prbs7_generator pattern_generator (.word_clk(word_clk), .rst_n(word_rst_n), .pattern(generated));
+    prbs7_generator pattern_generator (.word_clk(word_clock), .rst_n(word_rst_n), .pattern(generated));
 
     prbs7_checker error_checker (
-        .word_clk(word_clk), .rst_n(word_rst_n), .enable(word_prbs_enable), .clear(prbs_clear),
+        .word_clk(word_clock), .rst_n(word_rst_n), .enable(word_prbs_enable), .clear(prbs_clear),
         .received(received), .in_sync(prbs_sync), .errors(prbs_errors), .words(prbs_words)
     );
 
     // Hand the word to the core
-    always_ff @(posedge word_clk or negedge word_rst_n)
+    always_ff @(posedge word_clock or negedge word_rst_n)
         if (!word_rst_n)
             word <= '0;
         else

@@ -5,7 +5,7 @@ The logic of the slice closes the digital half of the CDR and hands the received
 | Clock | Source | Runs |
 |---|---|---|
 | ck200 | demux, ring divided by 2 | capture of dw and ew, the word clock divider, the ring cycle counter |
-| word clock | ck200 divided by 2, a register output | votes, integral path, CTLE adaptation, edge statistics, PRBS7, the code flop bank |
+| word clock | ck200 divided by 2, a divider flop and a kit buffer | votes, integral path, CTLE adaptation, edge statistics, PRBS7, the code flop bank |
 | ref_clk | 100 MHz reference | sequencer, time-out, register block |
 
 Before lock the ring can run in any band, so the ck200 logic must close timing at 2.5 ns and the word clock logic at 5.0 ns. Only the capture flops, the divider and a prescaled counter sit on ck200.
@@ -65,7 +65,9 @@ The codes read back through 0x08 to 0x0A and the PRBS counters reach the registe
 
 The demux launches dw and ew on the falling edge of ck200, and the capture flops take them on the rising edge, half a period later. In time order one capture is dw0, ew0, dw1, ew1 up to dw7, ew7, where ew7 lies between dw7 and dw0 of the next capture. Two captures in a row form a word, the earlier in word[7:0], and the edge bits form a matching 16-bit edge word.
 
-The word clock is a flop on ck200 that toggles every cycle. The 16-bit word register on ck200 is loaded on the edge where the word clock falls, and the word clock logic samples it on the next rising edge. That leaves a whole ck200 period of setup and of hold across the derived clock. Which two ring periods form a word depends on the start state of the demux and of the divider, and nothing downstream depends on it.
+The word clock comes from a divider flop on ck200 that toggles every cycle. The divider drives only its own inverter and two kit buffers (sg13g2_buf_8, `rtl/clock_buffer.sv`). The first buffer is the root of the word clock's tree and carries its generated clock, and the second drives the word_clk port. The flow keeps both buffers as they are. A second toggle flop runs in step with the divider and gives the word register its load enable, so the divider's net never fans out into logic. The 16-bit word register on ck200 is loaded on the edge where the word clock falls, and the word clock logic samples it on the next rising edge. That leaves a whole ck200 period of setup and of hold across the derived clock. Which two ring periods form a word depends on the start state of the demux and of the divider, and nothing downstream depends on it.
+
+In simulation the two buffers are plain assignments. The flow defines `SG13G2_CELLS`, which puts the kit's cell in their place.
 
 ## Sequencer
 
