@@ -220,8 +220,8 @@ The plan of the slice was reviewed against the specification before design work,
    * - DR-42
      - A CTLE circuit fault cannot be caught once the CTLE is drawn, because its rows then simulate the extraction of a layout that the patch does not touch.
      - major
-     - The second circuit fault will be aimed at a row of a block that stays schematic.
-     - Not built: ``fault-circuit`` stands in ``signoff/pending``.
+     - The second circuit fault is aimed at ``sampler_decision_time``, a row of the sampler, which stays schematic (``sampler_tail_width``, the tail switch at 0.3u in place of 3u).
+     - ``signoff sim`` of the sampler on a scratch copy with the patch: t_q_ns of 0.729 to 1.098 ns at tt and ss against at most 0.6 ns (``doc/notes/sampler.md``). Not yet run in a whole CI run.
    * - DR-43
      - Jitter runs under the pd fault never lock, and a bench that stops on a missed lock would crash, and a crash is no catch.
      - major

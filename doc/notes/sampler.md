@@ -51,3 +51,22 @@ A run with the mismatch samples, `signoff sim signoff/rx.toml sampler --corner t
 ## Decision time that passed on one direction
 
 Both times used to start at −1 before their measures, and the check only looked at the larger one. A measure that finds no crossing keeps its old value, so a rise that never reached 90% left t_q_ns equal to the fall time, and the figure passed. This was shown on a copy of the tt deck at −40 °C whose rise target was set to 2 V: it printed t_q_ns = 0.373. Both times now start at 1 s, and each direction must decide within half a clock period before any figure is printed. The same broken copy of the new deck prints its error and no t_q_ns.
+
+## Planted fault: tail switch a tenth as wide
+
+The circuit fault of the sampler is `tests/faults/sampler_tail_width.patch`, entry `sampler_tail_width` in `signoff/rx.toml`. It enters the tail switch XMT as 0.3u wide in place of 3u, a slip of one decimal place. signoff applies it to a copy of the project and reruns sampler_decision_time alone, which must then fail. That row has no samples, so the rerun is the six nominal runs at −40 and 105 °C of tt, ss and ff.
+
+The table gives t_q_ns from `signoff sim signoff/rx.toml sampler --corner C --samples 0`, run in this tree and in a scratch copy with the patch applied by `patch -p1`. Both are schematic figures.
+
+| Corner | Temperature | t_q_ns, as built | t_q_ns, with the patch | Supply current with the patch (µA) |
+|---|---|---|---|---|
+| tt | −40 °C | 0.373 | 0.729 | 43 |
+| tt | 105 °C | 0.394 | 0.792 | 45 |
+| ss | −40 °C | 0.526 | 1.055 | 35 |
+| ss | 105 °C | 0.543 | 1.098 | 36 |
+| ff | −40 °C | 0.276 | 0.538 | 49 |
+| ff | 105 °C | 0.333 | 0.614 | 54 |
+
+Five of the six points miss the 0.6 ns limit, ss by about 0.5 ns. Every patched run still decides both directions within the testbench's half period of 1.25 ns, so each prints its figure and the row fails on a value. The offset stays at the nominal 0.06 mV. The rerun took 61 to 65 CPU s, 20 to 22 CPU s a corner for its two runs, on one core with `-j 1` outside CI. The same command on the unpatched tree took 50 CPU s.
+
+Note that sampler_offset can't be the target of a sampler fault. A sample whose threshold lies more than 20 mV from zero can't decide the 20 mV timing input in both directions, so the testbench prints no figure for it, and the row fails for want of a value rather than on one. With XM2 at l=0.13u in place of 0.2u, every one of the 30 samples at tt ended that way, with thresholds 29.7 to 55.8 mV from zero in the bisection steps of the run logs, and the bench run with those samples and its two nominal runs took 242 CPU s. A demux first rank clocked one phase early (rd on ph(2k+3), re on ph(2k+4)) was also simulated for demux_mismatches. It gave 1 mismatch at ss and 105 °C, an edge bit whose sampler saw −2 mV, and none at ff and −40 °C, for 213 and 207 CPU s.
