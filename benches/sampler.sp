@@ -38,6 +38,7 @@ let lo = -0.064
 let hi = 0.064
 let steps = 10
 let bad = 0
+let search_bad = 0
 let undecided = 0
 
 * Read the supply
@@ -81,6 +82,7 @@ echo sampler: q = $&qlo V at -64 mV
 if qhi < 0.9*vsup or qbhi > 0.1*vsup or qlo > 0.1*vsup or qblo < 0.9*vsup
   echo sampler: error: no decision at the ends of the search range
   let bad = 1
+  let search_bad = 1
 end
 
 * Bisect the threshold
@@ -163,18 +165,21 @@ setplot const
 destroy all
 let cin = $cis
 
-* Report
-if bad = 0
+* Report the offset apart from the timing
+* An offset beyond the 20 mV timing input leaves no decision in one direction, and it must still print.
+if search_bad = 0
   let offset_mv = abs(offset)*1000
   let offset_signed_mv = offset*1000
+  echo offset_mv = $&offset_mv
+  echo offset_signed_mv = $&offset_signed_mv
+end
+if bad = 0
   let t_q_ns = tq*1e9
   let t_q_rise_ns = trise*1e9
   let t_q_fall_ns = tfall*1e9
   let i_avg_ua = iavg*1e6
   let c_clk_ff = cclk*1e15
   let c_in_ff = cin*1e15
-  echo offset_mv = $&offset_mv
-  echo offset_signed_mv = $&offset_signed_mv
   echo t_q_ns = $&t_q_ns
   echo t_q_rise_ns = $&t_q_rise_ns
   echo t_q_fall_ns = $&t_q_fall_ns

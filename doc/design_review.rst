@@ -51,7 +51,7 @@ The plan of the slice was reviewed against the specification before design work,
      - The demux outputs and the logic's capture both follow the same ck200 edge, so the capture slips by a cycle at random.
      - major
      - The demux launches dw and ew on the falling edge of ck200.
-     - Demux bench at ss and ff prints the dw and ew delay after the falling edge and the setup margin; the flow's input delays are not built yet.
+     - Demux bench at ss and ff prints the dw and ew delay after the falling edge and the setup margin. The flow's input delays on dw and ew are those delays (``flow/rx_logic.sdc``), and the flow bench's ``flow_setup`` and ``flow_hold`` rows hold their paths at the slow and fast corners with the 5% derate.
    * - DR-9
      - The adaptation statistic is outside the dead band on both sides of the best code at ss, so the code toggles.
      - minor
@@ -166,12 +166,12 @@ The plan of the slice was reviewed against the specification before design work,
      - In the stock flow the word-clock divider flop drives the word-clock flops, the word_clk port, 32 enable muxes and its own input. A port buffer on that net makes CTS skip the clock (CTS-0105), and about 728 flops stay on one unbuffered net (WNS −22.5 ns after CTS).
      - blocker for the flow
      - A kit buffer after the divider carries the generated clock, a second one drives the port, the word enable comes from a second toggle flop, and both buffers are kept through the flow.
-     - Not built: comes with the flow. ``DR-31`` stands in ``signoff/pending``.
+     - The flow bench (``benches/flow.py``) runs the stock flow on the RTL: the clock tree builder finds ck200, ref_clk and the word clock, and the rows ``flow_setup``, ``flow_hold`` and ``flow_violations`` pass. The logic bench, the unit benches and the reset test pass on the changed RTL.
    * - DR-32
      - The planned timing exceptions put a false path into every synchroniser's first stage, which removes the bound a crossing must keep (the Gray bus needs its bit skew under one ck200 period), a multicycle of 8 on the counter's upper bits, whose carry and Gray paths are single-cycle, and none on the ck200 to word-clock capture, which STA then holds to a zero-cycle hold.
      - major
      - Bounded ``set_max_delay -ignore_clock_latency`` with ``set_false_path -hold`` on every crossing, no multicycle on the counter, and a proven multicycle hold on the data and edge words.
-     - Not built: comes with the flow. ``DR-32`` stands in ``signoff/pending``.
+     - ``flow/rx_logic.sdc``, listed crossing by crossing in ``doc/logic.md``, re-timed by the flow bench at the slow and fast corners (``flow_setup``, ``flow_hold``). A start or end of a crossing that matches no cell stops the constraints, and the bench fails when ``check_setup`` finds an unconstrained endpoint other than the forwarded clock port.
    * - DR-33
      - The model bench kept its block measurements in ``build/blocks`` under a digest, and the model and lane benches read each other's. In a CI run the model bench read every part that the lane bench stored, and the pd fault's run read the clean run's front end and ring table. The digest took the kit's model files by size and time only.
      - major
@@ -230,8 +230,8 @@ The plan of the slice was reviewed against the specification before design work,
    * - DR-44
      - Flow slack from one session with both corners loaded mixes a forwarded clock's latency between the corners.
      - major
-     - The flow bench will time the routed database one corner a session.
-     - Not built: comes with the flow (``flow`` in ``signoff/pending``).
+     - The flow bench times the routed database in one OpenROAD session a corner, with that corner's Liberty and extracted wires.
+     - The rows ``flow_setup`` and ``flow_hold`` (the worse of the two sessions), and the reader's tests in ``tests/test_flow_report.py`` with unequal slacks in both orders.
    * - DR-45
      - No piece of work built a CTLE mismatch run, nor a source label for every lane figure once the CTLE is extracted.
      - minor

@@ -200,18 +200,40 @@ After reset band is 8, fine is 224, boost is 3, pd_en, lock and timeout are low,
 
 ## Timing
 
-The flow must know these clocks and exceptions:
+The logic goes through the kit's stock OpenROAD flow with one set of constraints, `flow/rx_logic.sdc`. You run it with `make flow`, which writes its work folder to `build/flow` and then re-times the routed block at each library corner in a session of its own. The flow bench of `signoff/rx.toml` runs the same flow in its own run folder.
 
 | Item | Constraint | Reason |
 |---|---|---|
-| ck200 | 2.5 ns | the ring may run up to 800 MHz before lock |
-| word_clk | generated clock, ck200 divided by 2 (5.0 ns) | the word register on ck200 is loaded on the opposite edge, so a whole ck200 period covers setup |
-| dw, ew | input delays from the demux bench at ss and ff, against the falling edge of ck200 | the demux launches on that edge |
-| upper 11 bits of the ring counter | multicycle path of 8 ck200 cycles | the registered carry enables them once every eight cycles |
-| data of both handshakes | maximum delay of one destination period, data path only | the data is held for at least two destination cycles before it is taken |
-| two-flop synchronisers | false path into the first flop | |
+| ck200 | clock of 2.5 ns on the port | the ring may run up to 800 MHz before lock |
+| ref_clk | clock of 10 ns on the port | the 100 MHz reference |
+| word_clock | generated clock, ck200 divided by 2, on the output of `word_clock_root.buffer` | a generated clock on the divider flop's own output stops the clock tree builder |
+| word_clk | generated clock, ck200 divided by 2, on the port | the forwarded word clock, against which the core takes the word |
+| uncertainty | 0.10 ns for setup and 0.05 ns for hold on every clock | |
+| derate | 5% on cell and net delays, early and late | |
+| dw, ew | input delay against the falling edge of ck200, 0.411 ns max and 0.213 ns min | the demux bench's latest output change after that edge, at ss and −40 °C and at ff and 105 °C |
+| reg_addr, reg_wdata, reg_write | input delay against ref_clk, 2.0 ns max and 0.5 ns min | |
+| reg_rdata, lock, timeout | output delay against ref_clk, 2.0 ns max and 0.0 ns min | |
+| word, band, fine, boost, pd_en | output delay against word_clk, 1.0 ns max and −0.2 ns min | the core takes the word on the rising edge of word_clk with 0.2 ns of hold |
+| rst_n | input delay of 0 against ref_clk, `set_max_delay 2.5 -ignore_clock_latency` and no hold check | asserted asynchronously, released by each domain's own synchroniser |
+| data_word, edge_word to word_clock | `set_multicycle_path -hold 1 -start` | loaded only on the ck200 edge where the word clock falls, so they hold for one ck200 period after each rising word clock edge |
+| every crossing below | `set_max_delay -ignore_clock_latency` with `set_false_path -hold` | keeps a bound on delay and skew without a meaningless hold check |
+| ring counter | no exception | its carry and Gray paths are single-cycle on ck200 |
 
-The 9-bit fine code widens the integral path's adder and the sequencer's code compares by one bit. Yosys's `ltp` on the generic netlist gives the same longest path as on the 8-bit RTL (35 cells in integral_path, 48 in rx_logic). That is a depth count only, and no static timing analysis with the kit's cells has been run on either.
+The crossings as built are listed below. A listed start or end that matches no cell stops the constraints with an error.
+
+| From | To | Bound |
+|---|---|---|
+| `counter.gray` (ck200) | `ring_sync.gray_synchroniser.meta` (ref_clk) | 2.5 ns, one ck200 period, so the reference samples at most one changing bit |
+| `control_bus.hold` (ref_clk) | `control_bus.dst_data` (word clock) | 5.0 ns |
+| `control_bus.request` (ref_clk) | `control_bus.request_synchroniser.meta` (word clock) | 5.0 ns |
+| `control_bus.acknowledge` (word clock) | `control_bus.acknowledge_synchroniser.meta` (ref_clk) | 5.0 ns |
+| `status_bus.hold` (word clock) | `status_bus.dst_data` (ref_clk) | 5.0 ns |
+| `status_bus.request` (word clock) | `status_bus.request_synchroniser.meta` (ref_clk) | 5.0 ns |
+| `status_bus.acknowledge` (ref_clk) | `status_bus.acknowledge_synchroniser.meta` (word clock) | 5.0 ns |
+
+A handshake's held word stays still for at least two destination cycles before it is taken, so one word clock period bounds it with margin. The paths from ck200 to the word clock (the word register and the word domain's reset synchroniser) are timed as ordinary paths between related clocks. A report of every path between two clocks of the routed block, from each clock to each other, ends only at the cells of the table above, at those ck200 to word clock paths, at the ports and at the reset synchronisers of ck200 and ref_clk, which the bound on rst_n covers.
+
+The flow (`flow/config.mk`) repairs with the slow and fast libraries both loaded (`CORNERS = slow fast`) and 0.05 ns of setup and hold margin. With both corners in one session a generated clock's latency mixes the corners, so the flow bench (`benches/flow.py`) re-times the routed database once at each corner with only that corner's Liberty. Each session extracts the routed wires with OpenRCX and the flow's rules, scaled by 1.1 at the slow corner and 0.9 at the fast one, and reads the constraints and their derate. The bench fails when a log it reads is missing or cut short, when a line it expects cannot be read, and when `check_setup` finds anything unconstrained other than the forwarded clock port.
 
 ## Verification
 

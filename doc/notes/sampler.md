@@ -69,4 +69,4 @@ The table gives t_q_ns from `signoff sim signoff/rx.toml sampler --corner C --sa
 
 Five of the six points miss the 0.6 ns limit, ss by about 0.5 ns. Every patched run still decides both directions within the testbench's half period of 1.25 ns, so each prints its figure and the row fails on a value. The offset stays at the nominal 0.06 mV. The rerun took 61 to 65 CPU s, 20 to 22 CPU s a corner for its two runs, on one core with `-j 1` outside CI. The same command on the unpatched tree took 50 CPU s.
 
-Note that sampler_offset can't be the target of a sampler fault. A sample whose threshold lies more than 20 mV from zero can't decide the 20 mV timing input in both directions, so the testbench prints no figure for it, and the row fails for want of a value rather than on one. With XM2 at l=0.13u in place of 0.2u, every one of the 30 samples at tt ended that way, with thresholds 29.7 to 55.8 mV from zero in the bisection steps of the run logs, and the bench run with those samples and its two nominal runs took 242 CPU s. A demux first rank clocked one phase early (rd on ph(2k+3), re on ph(2k+4)) was also simulated for demux_mismatches. It gave 1 mismatch at ss and 105 °C, an edge bit whose sampler saw −2 mV, and none at ff and −40 °C, for 213 and 207 CPU s.
+A sample whose threshold lies more than 20 mV from zero can't decide the 20 mV timing input in both directions. The testbench used to print no figure at all for such a sample, so sampler_offset could fail only for want of a value, never on one. The offset is now printed on its own as soon as the bisection has decided both ends of its range, and `t_rise` and `t_fall` are listed under `may_fail`, so such a sample reads its offset and gives no decision time. With XM2 at l=0.13u in place of 0.2u in a scratch copy, `signoff sim signoff/rx.toml sampler --corner tt --samples 30` reads sampler_offset missed at 55.8 mV, with all 30 samples between 29.7 and 55.8 mV, and sampler_decision_time without a value at both temperatures. That slip costs 242 CPU s to rerun, against about 65 for the tail switch, so the planted fault stays on the tail. A demux first rank clocked one phase early (rd on ph(2k+3), re on ph(2k+4)) was also simulated for demux_mismatches. It gave 1 mismatch at ss and 105 °C, an edge bit whose sampler saw −2 mV, and none at ff and −40 °C, for 213 and 207 CPU s.
