@@ -12,6 +12,8 @@ export SDC_FILE = $(PROJECT_DIR)/flow/rx_logic.sdc
 
 # Repair at both library corners
 export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100
@@ -20,8 +22,8 @@ export TNS_END_PERCENT = 100
 export PRE_FLOORPLAN_TCL = $(PROJECT_DIR)/flow/dont_touch.tcl
 
 # Floorplan
-export CORE_UTILIZATION = 65
-export PLACE_DENSITY = 0.72
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY = 0.60
 
 # Clock tree within the kit's fanout limit of 8
 export CTS_CLUSTER_SIZE = 8

@@ -8,7 +8,7 @@ import pya
 
 GDS = "build/flow/results/ihp-sg13g2/rx_logic/base/6_final.gds"
 PNG = "doc/logic_layout.png"
-SIZE = 800
+SIZE = 560
 
 # Render with the flow's layer colours
 view = pya.LayoutView()

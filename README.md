@@ -113,7 +113,7 @@ The logic bench (`benches/logic.py`) closes the logic's loops around the model w
 
 ## Running
 
-You need the tools of the machine image: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Verilator 5 with a C++ compiler, Yosys with its built-in slang front end, KLayout 0.30 with the kit's PCells, Magic and Netgen, Python 3 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. While anything stands in `signoff/pending`, a clean run ends SIGNOFF OPEN.
+You need the tools of the machine image: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Verilator 5 with a C++ compiler, Yosys with its built-in slang front end, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (its ihp-sg13g2 platform), KLayout 0.30 with the kit's PCells, Magic and Netgen, Python 3 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. While anything stands in `signoff/pending`, a clean run ends SIGNOFF OPEN.
 
 The test command is
 
@@ -128,6 +128,7 @@ While designing, you run one bench at one corner, or a block bench at one of the
     make model CORNER=tt
     make lane CORNER=tt
     make logic
+    make flow
     make crossing BENCH=ring CORNER=ff_hot_low
     make sweeps
     make case-params

@@ -70,3 +70,15 @@ Every entry to band loaded BOOST_START, including the restarts that the sequence
 The sequencer now sends two toggles. A restart written through CONTROL (or enable written while idle, or reset) sends a reload, which loads BOOST_START and clears the adaptation state. A restart of its own (time-out, second failed check, fine code at a rail, two bad locked windows) sends a clear, which clears the state and keeps the code reached. Each crosses through its own `rtl/toggle_event.sv`.
 
 The unit bench `tb/unit/restart_tb.sv` judges the mechanism around a behavioural ring and a channel whose run-end crossings move 0.05 UI a code below an optimum. It prints `restart_tb: failures = 0` on the new RTL. Run against the RTL before the change (a copy in `/tmp` with the bench's fine port narrowed to 8 bits to match it), it printed `restart_tb: failures = 3`: boost fell to 0 after the own restart that followed a lock at 5, the second try took 5 steps again, and after the own restart that followed two failed checks at code 7, boost went back to the start code 1 and read 6 at the end of the 30 µs hold.
+
+## Word clock without a tree in the stock flow
+
+Cause: the word clock was the output of the divider flop, which also drove the word_clk port, the 32 load enables of the word register and its own input. The flow put a port buffer on that net, the clock tree builder skipped the clock (CTS-0105), and about 728 word clock flops stayed on one unbuffered net, at −22.5 ns of setup slack after the tree (DR-31).
+
+Fix: the divider drives only its inverter and two kit buffers, kept with set_dont_touch before floorplan (`flow/dont_touch.tcl`). The generated clock is defined on the first buffer's output and the port hangs on the second. The word register's enable comes from a second toggle flop that runs in step with the divider. It resets to the opposite value, so synthesis can't merge the two flops. The clock tree builder now finds ck200 (96 sinks), ref_clk (552) and the word clock (790), and skips only the port's net, which has no sink.
+
+## Timing exceptions that would fail sign-off
+
+Cause: the first list of exceptions put a false path into every synchroniser's first flop, which drops the bound that a crossing must keep (the ring count's Gray bus needs its bit skew under one ck200 period), a multicycle of 8 on the ring counter's upper bits, whose carry and Gray paths are single-cycle, and nothing on the ck200 to word clock capture, which STA then held to a zero-cycle hold check (DR-32).
+
+Fix: every crossing has `set_max_delay -ignore_clock_latency` with `set_false_path -hold`, named cell by cell, the counter has no exception, and the word register has a multicycle hold of one ck200 period, because it loads only on the ck200 edge where the word clock falls. `doc/logic.md` lists them as built.
