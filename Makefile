@@ -23,7 +23,8 @@ build/rtl/synth.log: $(RTL)
 
 # draw the CTLE with the kit's PCells into build/gds/ctle.gds, extract it and
 # merge its parallel transistors into the netlist that the rx benches simulate
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+KLAYOUT_BATCH := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+KLAYOUT := $(KLAYOUT_BATCH) -r
 
 gds:
 	$(KLAYOUT) layout/ctle.py
@@ -34,7 +35,7 @@ layout: gds
 
 # the committed picture of the drawn CTLE
 layout-plot: gds
-	$(KLAYOUT) layout/plot.py
+	$(KLAYOUT_BATCH) -rd plot=ctle -r layout/plot.py
 
 # the logic through the kit's stock OpenROAD flow into build/flow, then its
 # re-timing at the slow and fast corners, one session each
@@ -46,7 +47,7 @@ flow:
 
 # the committed picture of the routed logic
 flow-plot:
-	$(KLAYOUT) flow/plot.py
+	$(KLAYOUT_BATCH) -rd plot=logic -r layout/plot.py
 
 # the Verilator binaries of the model and the logic bench, kept under a digest of their sources
 sim:
