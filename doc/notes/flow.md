@@ -38,3 +38,9 @@ The worst setup path at the slow corner runs through the integral path's accumul
 ## Trial at a higher density
 
 With CORE_UTILIZATION at 65% and PLACE_DENSITY at 0.72 the flow also closed, with a die of about 488 µm by 488 µm (0.24 mm² against 0.35 mm²): setup slack 0.1425 ns at the slow corner, hold slack 0.0534 ns at the fast one, and 0 violations after detailed routing. Detailed routing started from 3158 violations instead of 3045 and took 32.2 minutes instead of 19.7, and the whole flow 44.0 minutes instead of 27.7, on the same two threads. The flow runs in every CI run, so the lower density stays. The die area is the retimer core's to trade against that time.
+
+## Flow stopped by the caller's job server
+
+Cause: in the first whole CI run the flow bench's flow stopped within seconds with `No rule to make target .../2_1_floorplan.sdc`. `make check` runs the tests and the sign-off with `make -j2`, and the flow's own make, started under it through signoff and the bench, inherited that job server through MAKEFLAGS. The flow's stages then ran side by side, and one asked for a file that its stage before had not written yet. `make flow` from a shell never showed it.
+
+Fix: `flow/run` drops MAKEFLAGS, MFLAGS and MAKELEVEL and runs the flow's make with `-j1`, so its stages run in order whatever calls it, and each stage keeps its own threads. The flow, started with `MAKEFLAGS=-j2` set, then passes through synthesis and the floorplan as it does from a shell.
