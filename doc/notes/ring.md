@@ -239,3 +239,9 @@ A PMOS hold of 1 µm by 0.13 µm in place of the 0.15 µm by 1 µm one still let
 Slowing the band inverters' pull-down (0.3 µm by 1 µm instead of 4 µm by 0.13 µm, a fall of about 10 ns at bit 3) left −0.33 V. With `mid` raised from about 0.3 V to 0.65 to 0.74 V (diode of 0.5 µm by 4 µm) the low side held, but the plates of bit 3 reached 1.347 V against a supply of 1.26 V (−87 mV). With the pull-down scaled for a fall of about 10 ns at every bit and `mid` at 0.59 V (ff) and 0.66 V (ss) from a diode of 1 µm by 2 µm, the worst plates read −51 mV at ff (low side, bit 3), −51 mV at ss and −40 °C (1.191 V against 1.14 V) and −59 mV at ff with the change 0.6 ns later. `mid` from a divider of two equal rhigh resistors (0.57 V at ff, 0.48 V at ss) gave −57 mV at ff, −66 mV at ff with the later change and −135 mV at ss, where the plates spanned −0.135 V to 1.037 V during the opening, already more than the 1.14 V supply. At ff band 15 at code 224 stayed within 0.15% of the ring's 599.2 MHz in these runs.
 
 A pulse that turned on an NMOS of 2 µm by 0.13 µm from each plate to its own output for about 1 ns after a bit was set (a NOR of band_n and the band pin delayed by a slow inverter loaded with a MIM) kept the plates to −76 mV, read at 8.24 ns while the switch was still turning off. The pulse devices and their gates also loaded the outputs, and band 15 at code 224 fell from 599.2 to 573.5 MHz.
+
+## Ring runs stopped by the time-out
+
+Cause: in a whole CI run four of the ring bench's six runs were stopped at the bench's time-out of 30 minutes, with 15 CPU minutes each done after 30 minutes of wall time. The ring runs start beside the three lane benches, the sampler's mismatch samples, the model benches' eight decks each and the tests' own ring runs, so on 8 cores each got about half a core. The two runs that finished took 23 and 30 minutes.
+
+Fix: the ring bench's time-out is 60 minutes. It guards against a run that hangs and bounds no figure.
