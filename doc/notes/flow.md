@@ -21,7 +21,7 @@ Synthesis with the slang front end maps the RTL to 10,158 cells and 156,194 ÂµmÂ
 
 ## Results
 
-`make flow` on this tree, two threads on otherwise idle cores, outside CI:
+`make flow` on this tree, two threads on otherwise idle cores, outside CI, and once more on four threads (`flow/run build/flow4 4`):
 
 | Figure | Value |
 |---|---|
@@ -32,6 +32,7 @@ Synthesis with the slang front end maps the RTL to 10,158 cells and 156,194 ÂµmÂ
 | Hold slack, slow and fast | 0.1715 ns and 0.0589 ns |
 | Violations after detailed routing | 0 (3045, 988, 902, 22 and 0 over its five passes) |
 | Time | 27.7 min wall and 48.5 CPU min, of which detailed routing 19.7 min; re-timing of both corners 21 CPU s |
+| Time on four threads | 20.6 min wall and 61 CPU min, of which detailed routing 11.9 min, with the same slacks and cell area |
 
 The worst setup path at the slow corner runs through the integral path's accumulator on the word clock, and the worst hold path at the fast corner is a synchroniser's first to second flop on ref_clk. Of the 80 hold delay cells, 60 sit on the word and code outputs, where the flow, with both corners loaded in one session, mixes the forwarded clock's latency between the corners. Re-timed one corner at a time those paths keep 1.98 ns of hold slack at the slow corner and 0.72 ns at the fast one.
 

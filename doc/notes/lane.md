@@ -93,8 +93,8 @@ The whole CI run with the drawn CTLE, whose extraction the lane simulates with i
 | ctle | 7 runs | 0.6 to 4.8 min wall a run, 9.4 min summed | 0 to 20.2 min |
 | logic | tt | 1.3 min wall | 10.8 to 12.0 min |
 | faults | pd fault (one model bench at tt, 728 CPU s of blocks) and two logic faults | 193 s wall | after the rest |
-| flow | the stock OpenROAD flow of the logic at 2 threads, then one re-timing session at each of the slow and fast corners | flow 27.7 min wall and 48.5 CPU min (detailed routing 19.7 min), re-timing 21 CPU s, measured with `make flow` on two otherwise idle cores outside CI | beside the lane |
-| sampler fault | sampler_decision_time alone, nominal at −40 and 105 °C of tt, ss and ff | 61 to 65 CPU s, measured with `signoff sim` on one core outside CI | after the rest, with the other faults |
+| flow | the stock OpenROAD flow of the logic at 4 threads, then one re-timing session at each of the slow and fast corners | flow 20.6 min wall and 61 CPU min (detailed routing 11.9 min), re-timing 13 to 24 CPU s, measured on four otherwise idle cores outside CI; 27.7 min wall and 48.5 CPU min at 2 threads | started by signoff after the corner benches |
+| sampler fault | sampler_decision_time alone, nominal at −40 and 105 °C of tt, ss and ff | 61 to 65 CPU s, measured with `signoff sim` on one core outside CI | after the rest, with the other faults (all four in 290 s in a whole CI run) |
 
 The critical path is the lane bench at ff: its blocks, the quiet run and a transient of 848 CPU s, which ended 21.2 minutes into the sign-off, before the faults phase of 3.2 minutes. The rx sign-off's rows took 1331 s in all. Against the earlier tree (25 min 21 s, with shared block measurements), every model bench now measures its own blocks (about 12 CPU minutes a corner more), and the time was won back by the pd fault on one model bench at tt instead of three, 100 settling bits instead of 150 and one lane transient a corner.
 
