@@ -221,7 +221,7 @@ The plan of the slice was reviewed against the specification before design work,
      - A CTLE circuit fault cannot be caught once the CTLE is drawn, because its rows then simulate the extraction of a layout that the patch does not touch.
      - major
      - The second circuit fault is aimed at ``sampler_decision_time``, a row of the sampler, which stays schematic (``sampler_tail_width``, the tail switch at 0.3u in place of 3u).
-     - ``signoff sim`` of the sampler on a scratch copy with the patch: t_q_ns of 0.729 to 1.098 ns at tt and ss against at most 0.6 ns (``doc/notes/sampler.md``). Not yet run in a whole CI run.
+     - The whole CI run of the README: ``sampler_tail_width`` caught by ``sampler_decision_time`` at 1.098 ns (ss, 105 °C) against at most 0.6 ns, with five of its six runs outside (``doc/notes/sampler.md``).
    * - DR-43
      - Jitter runs under the pd fault never lock, and a bench that stops on a missed lock would crash, and a crash is no catch.
      - major

@@ -13,7 +13,7 @@ The edge samplers do every timing job of the slice. Each Alexander vote of the p
 
 ## Status
 
-The analog lane is complete as transistor netlists, and the logic trains it on a real-number model whose parameters come from block simulations at the same corner. At tt, ss and ff the transistor lane starts from the band, fine and boost codes that the logic found on that corner's model, steps the fine code three codes away once the proportional path is enabled, and carries PRBS7 through the channel with no error. The CTLE is drawn with the kit's PCells, is DRC and LVS clean, and every bench simulates its extraction. The ring's 9-bit fine DAC covers the ring's whole move between −40 and 105 °C on both sides of the search code, so a lock made anywhere in a band holds through a full temperature ramp (`ring_fine_cover`, and every run of `make sweeps`). On the model the 42 dB channel, the case beyond reach, times out with no lock at every corner, and no lock on the 28 dB channel, the edge of reach, is followed by an error (`edge_false_locks`). A restart that the sequencer makes itself keeps the boost code it reached. The OpenROAD flow of the logic, the datasheet and two stretch rows are not built yet. The ring's band plates leave the rails for tens of nanoseconds when the band changes while the ring runs (`ring_plate_margin`, DR-63). Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
+The analog lane is complete as transistor netlists, and the logic trains it on a real-number model whose parameters come from block simulations at the same corner. At tt, ss and ff the transistor lane starts from the band, fine and boost codes that the logic found on that corner's model, steps the fine code three codes away once the proportional path is enabled, and carries PRBS7 through the channel with no error. The CTLE is drawn with the kit's PCells, is DRC and LVS clean, and every bench simulates its extraction. The ring's 9-bit fine DAC covers the ring's whole move between −40 and 105 °C on both sides of the search code, so a lock made anywhere in a band holds through a full temperature ramp (`ring_fine_cover`, and every run of `make sweeps`). On the model the 42 dB channel, the case beyond reach, times out with no lock at every corner, and no lock on the 28 dB channel, the edge of reach, is followed by an error (`edge_false_locks`). A restart that the sequencer makes itself keeps the boost code it reached. The logic goes through the kit's stock OpenROAD flow and is routed with no violation and positive setup and hold slack at the slow and fast library corners under a 5% derate. The datasheet and two stretch rows are not built yet. The ring's band plates leave the rails for tens of nanoseconds when the band changes while the ring runs (`ring_plate_margin`, DR-63). Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
@@ -60,8 +60,12 @@ Every figure below comes from the whole CI run of `make check` (`signoff run sig
 | dw and ew delay after the falling edge of ck200 | for the logic's input delays | | 0.41 ns | 0.22 ns | schematic, demux bench |
 | Logic bench failed checks, cases | 0 failures, at least 4 cases | 0 in 32 cases | | | model with the RTL, logic bench (parameters of tt; 31 cases in Verilator, one in Icarus) |
 | Output bits unknown from the first clock edge in reset | 0 | 0 | | | RTL in Icarus, logic bench's reset test |
+| Worst setup slack of the routed logic, slow and fast library corners, 5% derate | at least 0 ns | 0.2318 ns (slow), 0.8068 ns (fast) | | | routed logic with OpenRCX wires, flow bench, one OpenSTA session a corner |
+| Worst hold slack of the routed logic, slow and fast library corners, 5% derate | at least 0 ns | 0.1715 ns (slow), 0.0589 ns (fast) | | | routed logic with OpenRCX wires, flow bench, one OpenSTA session a corner |
+| Violations after detailed routing | 0 | 0 | | | flow bench |
+| Logic cells and area after routing | | 10,263 cells, 1,438 of them flops, 171,513 µm² at 55% utilisation in a die of 593.9 µm by 593.9 µm (0.353 mm²) | | | flow bench |
 
-At the other temperature end the extracted CTLE gives 15.67 dB of boost, a smallest step of 0.96 dB and a tail margin of 111 mV at ss and −40 °C, tail margins of 186 and 180 mV at tt and −40 and 105 °C, and 273 mV at ff and 105 °C (ctle bench in the same run). `signoff run signoff/ctle.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, `ctle_boost_extracted` at 14.45 dB at ss and `ctle_offset` at 9.78 mV. The four planted faults were caught: `pd_legs_crossed` by `lock_time_tt` (60.035 µs), `logic_check_transitions` by `logic_bench` (1 failed check) and `logic_word_reset` by `logic_reset` (16 bits) in 278 s, and `ctle_layout_open_segment` by LVS in 21 s.
+At the other temperature end the extracted CTLE gives 15.67 dB of boost, a smallest step of 0.96 dB and a tail margin of 111 mV at ss and −40 °C, tail margins of 186 and 180 mV at tt and −40 and 105 °C, and 273 mV at ff and 105 °C (ctle bench in the same run). `signoff run signoff/ctle.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, `ctle_boost_extracted` at 14.45 dB at ss and `ctle_offset` at 9.78 mV. The five planted faults were caught: `pd_legs_crossed` by `lock_time_tt` (60.035 µs), `sampler_tail_width` by `sampler_decision_time` (1.098 ns at ss and 105 °C), `logic_check_transitions` by `logic_bench` (1 failed check) and `logic_word_reset` by `logic_reset` (16 bits) in 187 s, and `ctle_layout_open_segment` by LVS in 24 s.
 
 The lane at each corner runs 294 bits: 50 quiet bits with pd_en low, in which the free-running ring error is measured from 20 to 31 ns, 100 settling bits and 144 counted bits. The eye is folded over one PRBS7 period inside the counted bits. The eye height and width rows are stated on the extracted CTLE, and their figures above come from the lane with the CTLE's extraction in place of its schematic. The lane bench prints the netlist it simulated (`ctle: extracted netlist in ..., 24 transistors, 252 parasitic capacitors, 1219 fF`).
 
@@ -111,6 +115,12 @@ The bench transmitter gives 800 mVppd across 100 Ω from 50 Ω per side with 80 
 
 The logic bench (`benches/logic.py`) closes the logic's loops around the model with the parameter file `tests/cases/model_params/tt.txt`, a test input that a model bench at tt made. Its header names that run and a digest of the cells, decks and bench scripts it was measured from, and `tests/test_case_params.py` fails when any of them changes (`make case-params` makes it and the six files of `make sweeps` anew). It runs 31 cases (lock at ±300 ppm, re-acquisition, the 42 dB channel beyond reach and a ring that can't reach 400 MHz, boost starting at 0 and at the converged code, signal loss, overrides at 16 clock phases, ±2000 and ±6000 ppm from 16 reference phases, the fine code at a rail, adaptation from codes 0 and 7, and a lock half a band step from the search code ramped through the whole temperature move) in Verilator, the lock case at +300 ppm once more in Icarus, whose four states its tests for unknown values need, and the Icarus reset test (`doc/notes/logic-bench.md`).
 
+## Logic flow
+
+`flow/run` takes the RTL through OpenROAD-flow-scripts on its ihp-sg13g2 platform with the settings of `flow/config.mk` and the constraints of `flow/rx_logic.sdc`, repairing with the slow and fast libraries both loaded. The flow bench (`benches/flow.py`) runs it in its own run folder on four threads and then re-times the routed database in one OpenSTA session a corner, slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C), each with its own Liberty, the routed wires extracted by OpenRCX and scaled by 1.1 and 0.9, and the constraints with their 5% derate. It prints `setup_slack_ns` and `hold_slack_ns`, the worse of the two sessions, and `route_violations`, and fails when a log it reads is missing, cut short or unreadable, or when anything but the forwarded clock port is unconstrained. `make flow` does the same into `build/flow`. The clocks, ports, crossings and exceptions are listed in `doc/logic.md`, and the settings, the size and the run times in `doc/notes/flow.md`.
+
+![Routed logic](doc/logic_layout.png)
+
 ## Running
 
 You need the tools of the machine image: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Verilator 5 with a C++ compiler, Yosys with its built-in slang front end, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (its ihp-sg13g2 platform), KLayout 0.30 with the kit's PCells, Magic and Netgen, Python 3 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. While anything stands in `signoff/pending`, a clean run ends SIGNOFF OPEN.
@@ -119,7 +129,7 @@ The test command is
 
     make check
 
-which compiles and synthesises the logic, compiles the model, and runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes, or when a model parameter file of `tests/cases/model_params/` was measured from other sources) beside `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone, with ../shared beside it and an empty HOME, took 49 minutes 36 seconds on 8 cores (exit 0, rx SIGNOFF OPEN with 39 of 43 items passed and only open items failing, ctle SIGNOFF PASS), which misses the aim of 30 minutes. The rx sign-off took 40.7 minutes for its rows and 4.6 minutes for the three planted faults, and the ctle configuration ran beside it. The test suite (542 tests) ran beside the sign-off for 48.6 minutes and was the critical path: `tests/test_ring_bench.py` runs the ring bench's 57 passes on a stand-in ring for each of its cases, about 27 minutes on a loaded machine. The run before the 9-bit fine DAC and the 42 dB channel took 40 minutes 7 seconds. The lane benches simulate the CTLE with its fingers merged, without which the CTLE alone ran 18 times slower (DR-50). The ring bench reads five one-code steps at a 10 ps time step and takes about 10 minutes a corner for its two temperature points, and the model benches start only after the lane benches have finished (`doc/notes/lane.md` has each bench's cost).
+which compiles and synthesises the logic, compiles the model, and runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes, or when a model parameter file of `tests/cases/model_params/` was measured from other sources) beside `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone of 9b076a0, with ../shared beside it and an empty HOME, took 52 minutes 43 seconds on 8 cores (exit 0, rx SIGNOFF OPEN with 42 of 43 items passed and only the open `ring_plate_margin` failing, ctle SIGNOFF PASS), which misses the aim of 30 minutes. The rx sign-off took 48.9 minutes for its rows and 3.1 minutes for the four planted faults, and was the critical path. signoff started the flow bench 28 minutes into the run, and its flow took 20.1 minutes on four threads (53 CPU minutes with the re-timing), ending with the last rows. The test suite (558 tests) ran beside the sign-off for 45.4 minutes, most of it in `tests/test_ring_bench.py`, which runs the ring bench's 57 passes on a stand-in ring for each of its cases. The run before the flow took 49 minutes 36 seconds, with the test suite as its critical path at 48.6 minutes, so against that run the flow added about 3 minutes of wall time and 53 CPU minutes. A first run with the flow took 65 minutes and failed: the flow's make inherited the tests' job server and stopped, and four ring runs reached their time-out of 30 minutes on the loaded machine (`doc/notes/flow.md`, `doc/notes/ring.md`). The lane benches simulate the CTLE with its fingers merged, without which the CTLE alone ran 18 times slower (DR-50). The ring bench reads five one-code steps at a 10 ps time step, and its six runs took 18 to 24 minutes each on the loaded machine of that run. The model benches start only after the lane benches have finished (`doc/notes/lane.md` has each bench's cost).
 
 While designing, you run one bench at one corner, or a block bench at one of the crossed corners of `benches/crossings.toml` (`doc/notes/corners.md`). `make sweeps` runs the long model checks at tt, ss and ff outside CI: 1 ms in lock at ±300 ppm, 16 reference phases, the ring table moved across two band steps, a ramp of the table between its −40 °C and 105 °C points after lock, locks at band positions across one band step ramped each way through the whole temperature move (each band by its own end-temperature table), the 28 dB channel from boost codes 0, 3 and 7 at ±300 ppm with three seeds on all seven parameter files, and the 28 dB channel at tt from boost 0 at +300 ppm over 400 µs (`doc/notes/model-sweeps.md`). `make case-params` runs the model bench at the seven corner and temperature points of the logic bench and the sweeps and writes their parameter files into `tests/cases/model_params/`, which you must do after any change to the cells, the lane netlists or the model bench.
 

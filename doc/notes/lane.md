@@ -79,7 +79,7 @@ The lane transient of 184 ns costs 3.6 to 4.3 CPU seconds a simulated nanosecond
 
 ## Cost of the sign-off run
 
-The whole CI run of the tree with the 9-bit fine DAC and the 42 dB channel in the model bench took 2976 s (49 min 36 s) on a clean clone. Its lane benches measured their blocks in 716, 709 and 763 CPU s at tt, ss and ff (pulses 12 to 13 s, the 14 dB channel alone), against 770, 777 and 798 CPU s in the run before, and its model benches in 839, 858 and 946 CPU s. The rx rows took 2442 s and the faults 278 s. The test suite beside the sign-off took 48.6 minutes and set the end of the run, most of it in the ring bench's stand-in cases (`ring.md`). The paragraphs and tables below come from earlier runs.
+The whole CI run with the logic's flow (clean clone of 9b076a0) took 3163 s (52 min 43 s). Its lane benches ran 18 to 20 minutes, the ring bench's six runs 18 to 24 minutes each, the model benches 6 to 7 minutes, and the flow bench from 27.4 to 48.8 minutes into the run (20.1 minutes of flow on four threads and 53 CPU minutes with its re-timing). The rx rows took 2935 s, the four faults 187 s, and the test suite beside them 45.4 minutes. The sign-off set the end of the run. The whole CI run of the tree with the 9-bit fine DAC and the 42 dB channel in the model bench took 2976 s (49 min 36 s) on a clean clone. Its lane benches measured their blocks in 716, 709 and 763 CPU s at tt, ss and ff (pulses 12 to 13 s, the 14 dB channel alone), against 770, 777 and 798 CPU s in the run before, and its model benches in 839, 858 and 946 CPU s. The rx rows took 2442 s and the faults 278 s. The test suite beside the sign-off took 48.6 minutes and set the end of the run, most of it in the ring bench's stand-in cases (`ring.md`). The paragraphs and tables below come from earlier runs.
 
 The whole CI run with the drawn CTLE, whose extraction the lane simulates with its fingers merged, took 2320 s, with lane CPU figures of 1680, 1833 and 1976 s at tt, ss and ff (blocks 770, 777 and 798, quiet run 146, 194 and 267, transient 763, 862 and 910). The extraction's 1219 fF of wiring did not move the lane's cost beyond the spread of the load. The figures of this section come from a whole CI run before the 8-bit fine DAC. That run, on a clean clone (`.ci/run`, 8 cores, exit 0), took 1554 s. The run of the present tree took 2262 s, with lane CPU figures of 1863, 1824 and 2166 s at tt, ss and ff (blocks 927, 897 and 943, quiet run 136, 149 and 262, transient 801, 777 and 961), ring benches of about 10 minutes a corner, and the three model benches started only after the lanes. `make check` runs pytest beside the sign-off (396 tests in 7.3 minutes under that load). The table gives each bench's own CPU figures where it prints them, and otherwise the time from the first file of a run to its last, which is wall time under the load of the run.
 
@@ -93,7 +93,7 @@ The whole CI run with the drawn CTLE, whose extraction the lane simulates with i
 | ctle | 7 runs | 0.6 to 4.8 min wall a run, 9.4 min summed | 0 to 20.2 min |
 | logic | tt | 1.3 min wall | 10.8 to 12.0 min |
 | faults | pd fault (one model bench at tt, 728 CPU s of blocks) and two logic faults | 193 s wall | after the rest |
-| flow | the stock OpenROAD flow of the logic at 4 threads, then one re-timing session at each of the slow and fast corners | flow 20.6 min wall and 61 CPU min (detailed routing 11.9 min), re-timing 13 to 24 CPU s, measured on four otherwise idle cores outside CI; 27.7 min wall and 48.5 CPU min at 2 threads | started by signoff after the corner benches |
+| flow | the stock OpenROAD flow of the logic at 4 threads, then one re-timing session at each of the slow and fast corners | flow 20.6 min wall and 61 CPU min (detailed routing 11.9 min), re-timing 13 to 24 CPU s, measured on four otherwise idle cores outside CI; 27.7 min wall and 48.5 CPU min at 2 threads | 27.4 to 48.8 min |
 | sampler fault | sampler_decision_time alone, nominal at −40 and 105 °C of tt, ss and ff | 61 to 65 CPU s, measured with `signoff sim` on one core outside CI | after the rest, with the other faults (all four in 290 s in a whole CI run) |
 
 The critical path is the lane bench at ff: its blocks, the quiet run and a transient of 848 CPU s, which ended 21.2 minutes into the sign-off, before the faults phase of 3.2 minutes. The rx sign-off's rows took 1331 s in all. Against the earlier tree (25 min 21 s, with shared block measurements), every model bench now measures its own blocks (about 12 CPU minutes a corner more), and the time was won back by the pd fault on one model bench at tt instead of three, 100 settling bits instead of 150 and one lane transient a corner.
