@@ -18,15 +18,11 @@ import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-FLOW_HOME = pathlib.Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-PLATFORM = FLOW_HOME / "platforms" / "ihp-sg13g2"
+CONFIG = ROOT / "flow" / "config.mk"
 DESIGN = "rx_logic"
 
 # Library corners of the flow, with the scale on the extracted wires
-CORNERS = {
-    "slow": ("sg13g2_stdcell_slow_1p08V_125C.lib", 1.1),
-    "fast": ("sg13g2_stdcell_fast_1p32V_m40C.lib", 0.9),
-}
+CORNERS = {"slow": 1.1, "fast": 0.9}
 
 # The forwarded word clock is the only port without a delay of its own
 CLOCK_PORTS = {"word_clk"}
@@ -107,6 +103,25 @@ def worst(slacks, kind):
     return min(slacks[corner][kind] for corner in CORNERS)
 
 
+def flow_setting(name):
+    """One variable of the flow as its own make sees it, so the re-timing reads the flow's files."""
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise BenchError("FLOW_HOME is not set")
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    result = subprocess.run(["make", "-s", "-C", home, f"DESIGN_CONFIG={CONFIG}", f"print-{name}"],
+                            capture_output=True, text=True, env=environment)
+    prefix = f"{name}: "
+    lines = [line for line in result.stdout.splitlines() if line.startswith(prefix)]
+    if result.returncode != 0 or len(lines) != 1:
+        raise BenchError(f"flow setting {name} unreadable: {result.stderr.strip()[-300:]}")
+    value = lines[0][len(prefix):].split()
+    if len(value) != 1 or not pathlib.Path(value[0]).is_file():
+        raise BenchError(f"flow setting {name} is not one file: {lines[0]}")
+    return value[0]
+
+
 def run(command, folder, log, environment=None):
     with open(folder / log, "w") as output:
         result = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT,
@@ -151,16 +166,17 @@ def main(argv):
     violations = parse_route(route_log.read_text(errors="replace"))
     print(f"flow: {violations} violations after detailed routing", flush=True)
 
-    # re-time each corner alone
+    # re-time each corner alone, on the flow's own Liberty and extraction rules
+    rules = flow_setting("RCX_RULES")
     slacks = {}
-    for corner, (library, scale) in CORNERS.items():
+    for corner, scale in CORNERS.items():
         environment = dict(os.environ)
         environment.update({
             "RETIME_CORNER": corner,
-            "RETIME_LIB": str(PLATFORM / "lib" / library),
+            "RETIME_LIB": flow_setting(f"{corner.upper()}_LIB_FILES"),
             "RETIME_ODB": str(database),
             "RETIME_SDC": str(ROOT / "flow" / "rx_logic.sdc"),
-            "RETIME_RULES": str(PLATFORM / "rcx_patterns.rules"),
+            "RETIME_RULES": rules,
             "RETIME_RC_SCALE": str(scale),
             "RETIME_SPEF": str(folder / f"{corner}.spef"),
         })

@@ -27,9 +27,11 @@ module rx_logic (
         {4'd8, 9'd224, 1'b0, 2'd0, 1'b0, 1'b0, 3'd3, 8'd8, 1'b0, 4'd0, 1'b0, 9'd0, 1'b0, 3'd0,
          1'b1, 1'b0, 1'b0};
 
-    // Domain resets
+    // Word clock, from the divider through its own buffer
     logic divider;
     logic word_clock;
+
+    // Domain resets
     logic ck200_rst_n;
     logic word_rst_n;
     logic ref_rst_n;

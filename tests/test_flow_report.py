@@ -122,3 +122,15 @@ def test_missing_constraint_section_fails():
     text = retime_log("0.1", "0.1").replace("retime: constraints\n", "")
     with pytest.raises(flow.BenchError, match="constraint check"):
         flow.parse_constraints(text)
+
+
+# settings read from the flow's own make
+
+def test_corner_library_comes_from_the_flow():
+    assert flow.flow_setting("SLOW_LIB_FILES").endswith("sg13g2_stdcell_slow_1p08V_125C.lib")
+    assert flow.flow_setting("FAST_LIB_FILES").endswith("sg13g2_stdcell_fast_1p32V_m40C.lib")
+
+
+def test_unknown_setting_fails():
+    with pytest.raises(flow.BenchError, match="NO_SUCH_SETTING"):
+        flow.flow_setting("NO_SUCH_SETTING")
