@@ -54,12 +54,6 @@ PULSE_EMF = 2 * SWING_PER_SIDE
 EDGE_DURATION = EDGE_20_80 / 0.6
 LOW_FREQUENCY = 1e6
 
-# sampler offsets from the sampler bench's 30 locked mismatch samples at tt
-OFFSET_SIGMA = 5.7e-3
-OFFSET_SEED = 7
-OFFSET_SOURCE = ("drawn from a normal distribution of sigma 5.7 mV (sampler bench, "
-                 "30 mismatch samples at tt, worst 12.6 mV) with numpy seed 7")
-
 MEASUREMENT_FILE = "measurements.json"
 
 
@@ -87,10 +81,10 @@ def run_control(env, name, lines):
     return output
 
 
-def deck_head(env, title):
+def deck_head(env, title, header=None):
     return [
         title,
-        f".include {env['header']}",
+        f".include {header or env['header']}",
         f".include {env['netlist']}",
         f".include {ROOT / 'lane' / 'wires.spice'}",
         "vdd vdd 0 {vdd}",
@@ -142,7 +136,7 @@ def front_end(tag, channel, emf, boost_prefix):
     return lines
 
 
-def receiver(t, pinp, pinn, boost_prefix):
+def receiver(t, pinp, pinn, boost_prefix, ctle="ctle"):
     """Pads, termination, bias, CTLE, sampler loads and wire loads behind the pins."""
     lines = [
         f"xpadp_{t} {pinp} inp_{t} vdd 0 rx_pad",
@@ -158,7 +152,7 @@ def receiver(t, pinp, pinn, boost_prefix):
         lines.append(f"rboost{bit}_{t} {boost_prefix}{bit} boost{bit}_{t} 100")
     lines.append(f"xctle_{t} inp_{t} inn_{t} slp_{t} sln_{t} boost0_{t} boost1_{t} boost2_{t} "
                  f"i_ctle1_{t} i_ctle2_{t} midp_{t} midn_{t} tail1p_{t} tail1n_{t} tail2p_{t} tail2n_{t} "
-                 f"vdd 0 ctle")
+                 f"vdd 0 {ctle}")
     lines.append(wire_loads(f"xwire_{t}", {name: f"{name}_{t}" for name in
                                              ("inp", "inn", "slp", "sln")}))
     for k in range(8):
@@ -606,6 +600,8 @@ def integrated_noise(frequency, density):
 
 PHASES = range(8)
 SAMPLER_PHASE = {"d0": 0, "e0": 1, "d1": 2, "e1": 3, "d2": 4, "e2": 5, "d3": 6, "e3": 7}
+# sampler outputs in the order of the demux's ports
+DEMUX_INPUTS = " ".join(f"{kind}{k}" for kind in "de" for k in range(4))
 # demux flops clocked by each phase: first rank, gathering ranks and the divider
 DEMUX_FLOPS = {0: 2, 1: 1, 2: 5, 3: 1, 4: 1, 5: 1, 6: 5, 7: 1}
 
@@ -863,7 +859,7 @@ def vote_deck(env, codes, votes):
     outputs = [f"dw{k}" for k in range(8)] + [f"ew{k}" for k in range(8)]
     first = " ".join(f"dmx_{name}" for name in first_rank_levels(None))
     clocks = " ".join(f"ck{k}" for k in PHASES)
-    samplers = " ".join(SAMPLER_PHASE)
+    samplers = DEMUX_INPUTS
     lines.append(f"xdmx {samplers} {clocks} {first} {' '.join(outputs)} ck200 vdd 0 demux")
     for name in first_rank_levels(None):
         lines.append(f"xcdmx_{name} dmx_{name} 0 cparasitic c=9f")
@@ -1082,6 +1078,474 @@ def check_pulse(env, pulses, dc, channel="channel_14db", name="pulse_check"):
     }
 
 
+# mismatch runs
+
+# Fixed seeds of the kit's mismatch draws, the same at every corner
+SAMPLER_SEED = 7
+CTLE_SEED = 11
+# corner libraries whose sections have a _mismatch twin; the diode library has none
+MISMATCH_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib",
+                      "cornerHBT.lib")
+
+
+def mismatch_header(text, seed):
+    """The corner header with every library swapped to its mismatch section and the seed set.
+
+    A library that is missing, already a mismatch section or lacks the
+    twin section in the kit fails, so no run goes on without mismatch.
+    """
+    lines, swapped = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib":
+            library, section = pathlib.Path(words[1]).name, words[2]
+            if library in MISMATCH_LIBRARIES:
+                if section.lower().endswith(("_mismatch", "_stat")):
+                    raise ModelBenchError(f"mismatch header: {library} already loads {section}")
+                twin = f"{section}_mismatch"
+                path = pathlib.Path(words[1])
+                try:
+                    sections = re.findall(r"^\.lib\s+(\S+)", path.read_text(), re.M | re.I)
+                except OSError:
+                    raise ModelBenchError(f"mismatch header: cannot read {path}") from None
+                if twin.lower() not in (name.lower() for name in sections):
+                    raise ModelBenchError(f"mismatch header: {library} has no section {twin}")
+                line = f"{words[0]} {words[1]} {twin}"
+                swapped.append(library)
+        elif words and words[0].lower() in (".option", ".options"):
+            kept = [word for word in words[1:] if not word.lower().startswith("seed=")]
+            line = " ".join([words[0]] + kept) if kept else ""
+        lines.append(line)
+    missing = [name for name in MISMATCH_LIBRARIES if swapped.count(name) != 1]
+    if missing:
+        raise ModelBenchError(f"mismatch header: {' '.join(missing)} not loaded exactly once "
+                              "in the corner header")
+    lines.append(f".option seed={seed}")
+    return "\n".join(lines) + "\n"
+
+
+def write_mismatch_header(env, seed):
+    path = env["folder"] / f"header_mismatch_seed{seed}.spice"
+    path.write_text(mismatch_header(pathlib.Path(env["header"]).read_text(), seed))
+    return path
+
+
+# sampler offsets
+
+OFFSET_SPAN = 0.04  # bisection range of each offset, +-40 mV
+OFFSET_STEPS = 9  # 156 uV resolution
+OFFSET_PERIOD = 1 / RING_TARGET
+OFFSET_STOP = 2.4 * OFFSET_PERIOD  # every sampler's second rising clock lies inside the run
+OFFSET_SPREAD_MIN = 0.3e-3  # eight equal offsets mean the mismatch never reached the samplers
+
+
+def sampler_offset_deck(env, common_mode, seed, samplers=8, span=OFFSET_SPAN,
+                        steps=OFFSET_STEPS):
+    """Bisection of each sampler's input-referred offset, all samplers in one deck.
+
+    The samplers sit behind 250 ohm at the CTLE's output common mode, each
+    on its own input, clocked by the lane's clock buffers from two
+    sinusoidal ring phases, with the lane's wire, flop and clock loads.
+    Only sources are altered between the runs, so every run keeps the draw.
+    """
+    vdd = env["vdd"]
+    header = write_mismatch_header(env, seed)
+    lines = deck_head(env, f"sampler offsets, mismatch seed {seed}", header)
+    swing = 0.7 * vdd
+    for k in range(4):
+        lines += [f"vring{k} r{k} 0 sin({swing / 2:g} {swing / 2:g} {RING_TARGET:g} 0 0 0)",
+                  f"vring{k + 4} r{k + 4} 0 sin({swing / 2:g} {swing / 2:g} {RING_TARGET:g} "
+                  "0 0 180)",
+                  f"xbuf{k} r{k} r{k + 4} ck{k} ck{k + 4} vdd 0 clkbuf"]
+    for phase, count in DEMUX_FLOPS.items():
+        lines += flop_gates(f"dmx{phase}", f"ck{phase}", count)
+    for phase in (0, 2, 4, 6):
+        lines += flop_gates(f"pd{phase}", f"ck{phase}", 2)
+    names = list(SAMPLER_PHASE)[:samplers]
+    for name in names:
+        phase = SAMPLER_PHASE[name]
+        lines += [f"vp_{name} inp_{name}_src 0 {common_mode:g}",
+                  f"vn_{name} inn_{name}_src 0 {common_mode:g}",
+                  f"rp_{name} inp_{name}_src inp_{name} 250",
+                  f"rn_{name} inn_{name}_src inn_{name} 250",
+                  f"xs_{name} inp_{name} inn_{name} ck{phase} {name} {name}b vdd 0 sampler",
+                  # first-rank flop input of the demux
+                  f"xld_{name}n ld_{name} {name} 0 0 sg13_lv_nmos w=0.3u l=0.13u",
+                  f"xld_{name}p ld_{name} {name} vdd vdd sg13_lv_pmos w=0.6u l=0.13u"]
+    nets = [f"r{k}" for k in PHASES] + [f"ck{k}" for k in PHASES] + names
+    lines.append(wire_loads("xwire", {name: name for name in nets}))
+
+    lines += [".save " + " ".join(f"v({name}) v(ck{SAMPLER_PHASE[name]})" for name in names),
+              ".control", "setplot const"]
+    for name in names:
+        lines += [f"let lo_{name} = {-span:g}", f"let hi_{name} = {span:g}"]
+    lines += ["let step = 0", f"while step < {steps}"]
+    for name in names:
+        lines += [f"  let mid_{name} = (lo_{name} + hi_{name})/2",
+                  f"  alter vp_{name} dc = {common_mode:g} + mid_{name}/2",
+                  f"  alter vn_{name} dc = {common_mode:g} - mid_{name}/2"]
+    lines.append(f"  tran 10p {OFFSET_STOP:g}")
+    for name in names:
+        phase = SAMPLER_PHASE[name]
+        # the output at the second rising clock holds the first decision of the run
+        lines += [f"  let q_{name} = -1",
+                  f"  meas tran q_{name} find v({name}) when v(ck{phase})={vdd / 2:g} rise=2",
+                  f"  if q_{name} > {0.9 * vdd:g}",
+                  f"    let const.hi_{name} = const.mid_{name}",
+                  "  else",
+                  f"    if q_{name} < {0.1 * vdd:g} & q_{name} > -0.5",
+                  f"      let const.lo_{name} = const.mid_{name}",
+                  "    else",
+                  f"      echo sampler offset: undecided {name} at $&const.mid_{name}",
+                  "    end",
+                  "  end"]
+    lines += ["  setplot const", "  destroy all", "  let step = step + 1", "end"]
+    for name in names:
+        lines += [f"let offset_{name} = (lo_{name} + hi_{name})/2",
+                  f"echo sampler offset {name} $&offset_{name} $&lo_{name} $&hi_{name}"]
+    lines += [".endc", ".end"]
+    return lines
+
+
+def sampler_offsets_from(log, samplers=8, span=OFFSET_SPAN):
+    """Offsets in phase order from the deck's log; an undecided step, a missing sampler or an
+    offset at the edge of the range fails."""
+    if "sampler offset: undecided" in log:
+        raise ModelBenchError("sampler offsets: a sampler gave no clear decision in a step")
+    found = {}
+    for name, offset, low, high in re.findall(
+            r"^sampler offset (\w+) (\S+) (\S+) (\S+)\s*$", log, re.M):
+        try:
+            found[name] = (float(offset), float(low), float(high))
+        except ValueError:
+            raise ModelBenchError(f"sampler offsets: unparsed line for {name}") from None
+    names = list(SAMPLER_PHASE)[:samplers]
+    missing = [name for name in names if name not in found]
+    if missing or len(found) != len(names):
+        raise ModelBenchError(f"sampler offsets: {len(found)} samplers read, "
+                              f"missing {' '.join(missing) or 'none'}")
+    offsets = []
+    for name in names:
+        offset, low, high = found[name]
+        if not low <= offset <= high or high - low > 2 * span / 2 ** 5:
+            raise ModelBenchError(f"sampler offsets: {name} did not converge")
+        if min(high, -low) > 0 and (abs(high - span) < 1e-9 or abs(low + span) < 1e-9):
+            raise ModelBenchError(f"sampler offsets: {name} lies at the edge of +-{span * 1e3:g} mV")
+        offsets.append(offset)
+    return offsets
+
+
+def offsets_differ(offsets, minimum=OFFSET_SPREAD_MIN):
+    """Fail when the samplers' offsets barely differ, which means no mismatch was drawn."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < 2 or np.ptp(offsets) < minimum:
+        raise ModelBenchError(f"sampler offsets span {np.ptp(offsets) * 1e3:.3f} mV, so the "
+                              "samplers drew no mismatch")
+    return float(np.ptp(offsets))
+
+
+def measure_sampler_offsets(env, common_mode, seed=SAMPLER_SEED, name="sampler_offsets"):
+    """Input-referred offsets of the eight samplers, phase 0 first, at one mismatch seed."""
+    log = run_control(env, name, sampler_offset_deck(env, common_mode, seed))
+    offsets = sampler_offsets_from(log)
+    offsets_differ(offsets)
+    return offsets
+
+
+# ctle offset on the per-finger extraction
+
+CTLE_FINGERS = "ctle_fingers"
+
+
+def ctle_offset_deck(env, seed=CTLE_SEED):
+    """Operating point and 1 MHz gain at every code of the per-finger CTLE, with the kit's
+    mismatch at one seed.
+
+    The pins are coupled through 100 nF, so the output at the operating
+    point is the CTLE's own offset at the slicer inputs.
+    """
+    vdd = env["vdd"]
+    header = write_mismatch_header(env, seed)
+    lines = deck_head(env, f"ctle offset on the per-finger extraction, mismatch seed {seed}",
+                      header)
+    lines += ["vtxp txp 0 dc 0 ac 0.5", "vtxn txn 0 dc 0 ac -0.5",
+              f"rtxp txp boardp {SOURCE_RESISTANCE:g}", f"rtxn txn boardn {SOURCE_RESISTANCE:g}",
+              f"cboardp boardp pinp {COUPLING_CAPACITANCE:g}",
+              f"cboardn boardn pinn {COUPLING_CAPACITANCE:g}"]
+    lines += held_clocks() + boost_sources(vdd)
+    lines += receiver("os", "pinp", "pinn", "boostsrc", ctle=CTLE_FINGERS)
+    lines += [".save v(inp_os) v(inn_os) v(slp_os) v(sln_os)", ".control"]
+    for code in BOOST_CODES:
+        lines += alter_code("boost", 3, code, vdd)
+        lines += ["op", "let output = v(slp_os) - v(sln_os)", 'set output = "$&output"',
+                  "destroy all",
+                  f"ac lin 1 {LOW_FREQUENCY:g} {LOW_FREQUENCY:g}",
+                  "let gain = real((v(slp_os) - v(sln_os))/(v(inp_os) - v(inn_os)))",
+                  f"echo ctle offset code {code} output $output gain $&gain", "destroy all"]
+    lines += [".endc", ".end"]
+    return lines
+
+
+def ctle_offsets_from(log, codes=BOOST_CODES):
+    """Output offset, gain and pin-referred offset of every code from the deck's log."""
+    found = {}
+    for code, output, gain in re.findall(
+            r"^ctle offset code (\d+) output (\S+) gain (\S+)\s*$", log, re.M):
+        try:
+            found[int(code)] = (float(output), float(gain))
+        except ValueError:
+            raise ModelBenchError(f"ctle offset: unparsed line of code {code}") from None
+    if sorted(found) != list(codes):
+        raise ModelBenchError(f"ctle offset: codes {sorted(found)} read, {list(codes)} expected")
+    result = {"output_v": [], "gain": [], "input_v": []}
+    for code in codes:
+        output, gain = found[code]
+        if not np.isfinite(output) or abs(output) > 0.5:
+            raise ModelBenchError(f"ctle offset: code {code} rests at {output:g} V")
+        if not np.isfinite(gain) or gain < 0.1:
+            raise ModelBenchError(f"ctle offset: code {code} has a gain of {gain:g} at "
+                                  f"{LOW_FREQUENCY:g} Hz")
+        result["output_v"].append(output)
+        result["gain"].append(gain)
+        result["input_v"].append(output / gain)
+    return result
+
+
+def measure_ctle_offset(env, seed=CTLE_SEED):
+    text = pathlib.Path(env["netlist"]).read_text()
+    if not re.search(rf"^\.subckt\s+{CTLE_FINGERS}\s", text, re.M | re.I):
+        raise ModelBenchError(f"ctle offset: the netlist holds no {CTLE_FINGERS} subcircuit "
+                              "(layout/merge_fingers.py writes it)")
+    return ctle_offsets_from(run_control(env, "ctle_offset", ctle_offset_deck(env, seed)))
+
+
+# latencies from a transient
+
+# The ring starts within 3 ns, so the slicer data falls at 4.2 ns and the
+# phases are judged from 3 ns. The run ends 24 phases and a launch later.
+LATENCY_STEP = 4.2e-9
+LATENCY_START = 3e-9
+LATENCY_STOP = 14e-9
+LATENCY_EDGE = 80e-12
+
+
+def latency_deck(env, codes):
+    """Clock part with the samplers, the demux and the pd wired as in the lane, and one fall
+    of the slicer data."""
+    vdd = env["vdd"]
+    lines = deck_head(env, "latencies of the vote and the demux")
+    part = clock_part(vdd, codes, 1, None, with_pd=True)
+    # the demux's first rank drives the pd, as in the lane
+    levels = first_rank_levels(None)
+    drivers = tuple(f"{prefix}{name}" for name in levels for prefix in ("v", "r"))
+    part = [line for line in part
+            if not line.startswith(("xdmx", "vdata_p", "vdata_n")) and line.split()[0] not in drivers]
+    lines += part
+    fall = LATENCY_STEP + LATENCY_EDGE
+    lines += [f"vdata_p data_p_src 0 pwl(0 0.9 {LATENCY_STEP:g} 0.9 {fall:g} 0.85)",
+              f"vdata_n data_n_src 0 pwl(0 0.85 {LATENCY_STEP:g} 0.85 {fall:g} 0.9)"]
+    outputs = [f"dw{k}" for k in range(8)] + [f"ew{k}" for k in range(8)]
+    first = " ".join(levels)
+    clocks = " ".join(f"ck{k}" for k in PHASES)
+    samplers = DEMUX_INPUTS
+    lines.append(f"xdmx {samplers} {clocks} {first} {' '.join(outputs)} ck200 vdd 0 demux")
+    for name in outputs + ["ck200"]:
+        lines += [f"xln{name} {name}_q {name} 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+                  f"xlp{name} {name}_q {name} vdd vdd sg13_lv_pmos w=1u l=0.13u",
+                  f"xlw{name} {name} 0 cparasitic c=20f"]
+    signals = ([f"v(ck{k})" for k in PHASES] + [f"v({name})" for name in SAMPLER_PHASE]
+               + ["v(ck200)"] + [f"v(dw{k})" for k in range(8)]
+               + [f"v(xpd.{kind}{k})" for kind in ("up", "dn") for k in range(4)])
+    data = env["folder"] / "latency.dat"
+    lines += [".options rshunt=1e12", ".save " + " ".join(signals), ".control",
+              "set wr_vecnames=0", f"tran {RING_STEP:g} {LATENCY_STOP:g}",
+              f"wrdata {data} " + " ".join(signals), ".endc", ".end"]
+    names = [signal[2:-1].replace("xpd.", "") for signal in signals]
+    return lines, data, names
+
+
+def phase_events(time, values, vdd, start):
+    """Rising edges of ck0 to ck7 after start, numbered so that an event's number is its
+    phase modulo 8, as the model counts them; fails unless the phases follow in ring order."""
+    edges = []
+    for phase in PHASES:
+        for edge in measure.crossings(time, values[f"ck{phase}"], vdd / 2, 1):
+            if edge > start:
+                edges.append((float(edge), phase))
+    edges.sort()
+    if len(edges) < 16:
+        raise ModelBenchError(f"latency: {len(edges)} clock phase edges after "
+                              f"{start * 1e9:.2f} ns")
+    phases = [phase for _, phase in edges]
+    if any((b - a) % 8 != 1 for a, b in zip(phases, phases[1:])):
+        raise ModelBenchError("latency: the clock phases do not follow in ring order")
+    times = np.array([edge for edge, _ in edges])
+    numbers = phases[0] + np.arange(len(edges))
+    return times, numbers
+
+
+def level_at(time, wave, at, vdd):
+    """Logic level of a wave at a time, failing on a level between the rails' 10% bands."""
+    value = float(np.interp(at, time, wave))
+    if value > 0.9 * vdd:
+        return 1
+    if value < 0.1 * vdd:
+        return 0
+    raise ModelBenchError(f"latency: a level of {value:.3f} V at {at * 1e9:.3f} ns")
+
+
+def latencies_from(time, values, vdd, step=LATENCY_STEP, start=LATENCY_START):
+    """Vote and demux latencies in ring phases, as the model counts them, from one fall of the
+    slicer data.
+
+    Each sampler's decision is read four phases after its clock, where the
+    first rank takes it. The first sampler that decides the new level makes
+    one vote: late on its own leg when it is an edge sampler, early on the
+    leg before when it is a data sampler. The vote latency runs from that
+    leg's edge sample to the last phase edge before the vote flop's output
+    crosses half the supply. The dw word launched by a ck200 fall holds
+    sixteen phases of data samples, dw0 the oldest, so the first word that
+    changes and its first changed bit give the phases from the dw0 sample to
+    the ck200 fall, taken at the ph0 edge before that fall.
+    """
+    for name, wave in values.items():
+        if np.shape(wave) != np.shape(time) or not np.all(np.isfinite(wave)):
+            raise ModelBenchError(f"latency: {name} is not a finite waveform on the time axis")
+    times, numbers = phase_events(time, values, vdd, start)
+    spacing = float(np.median(np.diff(times)))
+    by_phase = {name: phase for name, phase in SAMPLER_PHASE.items()}
+    names = {phase: name for name, phase in by_phase.items()}
+
+    # decisions of every sampler event, before and after the fall
+    decisions = []
+    for edge, number in zip(times, numbers):
+        read = edge + 4 * spacing
+        if read >= time[-1]:
+            break
+        decisions.append((int(number), level_at(time, values[names[number % 8]], read, vdd)))
+    old = [level for number, level in decisions if times[numbers == number][0] < step]
+    if not old or any(level != 1 for level in old):
+        raise ModelBenchError("latency: the samplers did not all decide 1 before the fall")
+    changed = [number for number, level in decisions if level == 0]
+    if not changed:
+        raise ModelBenchError("latency: no sampler decided the new level")
+    first = changed[0]
+    if any(level != 0 for number, level in decisions if number > first):
+        raise ModelBenchError("latency: a sampler went back to the old level after the fall")
+
+    # vote: late on the edge sampler's own leg, or early on the leg before a data sampler
+    if first % 2:
+        edge_event, leg, kind = first, (first % 8) // 2, "up"
+    else:
+        edge_event, leg, kind = first - 1, ((first % 8) // 2 - 1) % 4, "dn"
+    edge_time = times[numbers == edge_event]
+    if edge_time.size != 1:
+        raise ModelBenchError("latency: the voting edge sample lies before the analysed edges")
+    votes = {f"{k}{n}": measure.crossings(time, values[f"{k}{n}"], vdd / 2, 1)
+             for k in ("up", "dn") for n in range(4)}
+    seen = {name: rises[rises > edge_time[0]] for name, rises in votes.items()}
+    fired = [name for name, rises in seen.items() if rises.size]
+    if fired != [f"{kind}{leg}"]:
+        raise ModelBenchError(f"latency: votes {fired or 'none'} after the fall, "
+                              f"{kind}{leg} alone expected")
+    vote_time = seen[f"{kind}{leg}"][0]
+    vote_event = int(numbers[times <= vote_time][-1])
+
+    # demux: first word that changes, and its first changed bit
+    falls = measure.crossings(time, values["ck200"], vdd / 2, -1)
+    sample = first if first % 2 == 0 else first + 1
+    words = []
+    for fall in falls[falls > times[numbers == sample][0]]:
+        after = fall + 0.5 * spacing * 8
+        if after >= time[-1]:
+            break
+        launched = [k for k in range(8)
+                    if level_at(time, values[f"dw{k}"], after, vdd) == 0]
+        words.append((fall, launched))
+        if launched:
+            break
+    if not words or not words[-1][1]:
+        raise ModelBenchError("latency: no dw bit took the new level before the run's end")
+    fall, launched = words[-1]
+    bit = launched[0]
+    if launched != list(range(bit, 8)):
+        raise ModelBenchError(f"latency: dw bits {launched} changed in the first word, a run "
+                              "from the first changed bit to dw7 expected")
+    launch_event = int(numbers[(times <= fall) & (numbers % 8 == 0)][-1])
+    return {"vote": vote_event - edge_event, "demux": launch_event + 2 * bit - sample,
+            "vote_delay_s": float(vote_time - times[numbers == vote_event][0]),
+            "first_sample": int(first), "leg": f"{kind}{leg}", "bit": bit}
+
+
+def measure_latencies(env, codes):
+    lines, data, names = latency_deck(env, codes)
+    run_control(env, "latency", lines)
+    time, values = read_wrdata(data, names, minimum_rows=100)
+    return latencies_from(time, values, env["vdd"])
+
+
+# sampler noise bound from its devices
+
+BOLTZMANN = 1.380649e-23
+NOISE_GAMMA = 1.0  # channel noise factor, above the long-channel 2/3 to bound a short device
+
+
+def noise_bound_deck(env, common_mode):
+    """Integration state of one sampler: clock high, inputs at the common mode, and its
+    integrating nodes held at the supply, where evaluation starts."""
+    lines = deck_head(env, "sampler integration noise bound")
+    lines += [f"vinp inp 0 {common_mode:g}", f"vinn inn 0 {common_mode:g}",
+              "vclk clk 0 {vdd}",
+              "xdut inp inn clk q qb vdd 0 sampler",
+              "vdm xdut.dm 0 dc {vdd} ac 1", "vdp xdut.dp 0 {vdd}",
+              ".control", "op",
+              "let current = -i(vdm) - i(vdp)",
+              "let gm = @n.xdut.xm1.nsg13_lv_nmos[gm]",
+              "let threshold = @n.xdut.xm3.nsg13_lv_nmos[vth]",
+              "echo noise bound current $&current gm $&gm threshold $&threshold",
+              f"ac lin 1 {LOW_FREQUENCY:g} {LOW_FREQUENCY:g}",
+              f"let capacitance = -imag(i(vdm))/(2*pi*{LOW_FREQUENCY:g})",
+              "echo noise bound capacitance $&capacitance",
+              ".endc", ".end"]
+    return lines
+
+
+def noise_bound(current, gm, threshold, capacitance, temp):
+    """Input-referred rms noise of a StrongARM's integration, and its integration time.
+
+    The pair integrates its current difference on the dm and dp nodes until
+    they have fallen by the latch devices' threshold, T = C Vth / (I/2). Its
+    channel noise then gives 4 k T gamma / (gm T) at the input and the two
+    nodes' reset noise 2 k T C / (gm T)^2.
+    """
+    for name, value in (("current", current), ("gm", gm), ("threshold", threshold),
+                        ("capacitance", capacitance)):
+        if not np.isfinite(value) or value <= 0:
+            raise ModelBenchError(f"noise bound: the {name} is {value!r}")
+    kelvin = temp + 273.15
+    integration = capacitance * threshold / (current / 2)
+    variance = (4 * BOLTZMANN * kelvin * NOISE_GAMMA / (gm * integration)
+                + 2 * BOLTZMANN * kelvin * capacitance / (gm * integration) ** 2)
+    return float(np.sqrt(variance)), float(integration)
+
+
+def measure_noise_bound(env, common_mode):
+    log = run_control(env, "noise_bound", noise_bound_deck(env, common_mode))
+    found = re.search(r"^noise bound current (\S+) gm (\S+) threshold (\S+)\s*$", log, re.M)
+    capacitance = re.search(r"^noise bound capacitance (\S+)\s*$", log, re.M)
+    if not found or not capacitance:
+        raise ModelBenchError("noise bound: the operating point or the capacitance is missing "
+                              "from the log")
+    try:
+        current, gm, threshold = (float(value) for value in found.groups())
+        capacitance = float(capacitance.group(1))
+    except ValueError:
+        raise ModelBenchError("noise bound: unparsed figures in the log") from None
+    bound, integration = noise_bound(current, gm, threshold, capacitance, env["temp"])
+    return {"bound_v_rms": bound, "integration_s": integration, "current_a": current,
+            "gm_s": gm, "threshold_v": threshold, "capacitance_f": capacitance}
+
+
 # latencies from the netlists' clocking
 
 def next_event(after, phase):
@@ -1138,8 +1602,60 @@ def latencies(netlist_text, lane_text):
 # measurement file
 
 RING_JITTER = 1e-12
-JITTER_SOURCE = ("stated, not measured: ngspice transients carry no device noise, so the ring "
-                 "period jitter is taken as 1 ps rms, and the bench transmitter's edges are ideal")
+JITTER_SOURCE = ("stated, not simulated: ngspice transients carry no device noise, so no run "
+                 "gives the ring's period jitter, which is taken as 1 ps rms; the bench "
+                 "transmitter's edges are ideal, so its random jitter is 0")
+
+
+def block_sources(env, front, vote, band, fine, sources):
+    """Where each figure of the measurement file comes from, as the parameter file states it."""
+    corner = f"{env['corner']}, {env['vdd']:g} V, {env['temp']:g} C"
+    bench = "model bench" if sources else "lane bench"
+    origins = {
+        "pulse": (f"{bench} .ac run of the front end per code (transmitter, channel, pads, "
+                  f"termination, extracted CTLE with fingers merged, eight sampler loads) at "
+                  f"{corner}, pulse by FFT"),
+        "dc_transfer": f"{bench} DC sweep of the front end per code at {corner}",
+        "decision": f"{bench} transient of one sampler at {corner}, +-20 mV input",
+        "vote_step": (f"{bench} transients of the clock part with the pd, every leg late "
+                      f"against every leg early, band {band} fine {fine}, at {corner}"),
+        "demux": (f"{bench} transients of the clock part with the demux, band {band} fine "
+                  f"{fine}, at {corner}"),
+    }
+    noise = (f"{bench} .noise run: differential noise at the slicer inputs, 14 dB channel, "
+             f"boost code {NOISE_CODE}, integrated from 1 MHz to 25 GHz")
+    if not sources:
+        origins.update({
+            "noise": noise + "; the sampler's own noise is not included",
+            "offsets": "zero: the lane bench leaves the sampler mismatch runs to the model bench",
+            "ctle_offset": "zero: the lane bench leaves the CTLE mismatch run to the model bench",
+            "latency": ("read from the clocking in the netlists' text: the lane bench leaves "
+                        "the latency transient to the model bench"),
+        })
+        return origins
+    bound = front["noise_bound"]
+    latency = vote["latencies"]
+    origins.update({
+        "noise": (noise + f"; the sampler's own noise is not included, and its integration "
+                  f"adds at most {bound['bound_v_rms'] * 1e3:.2f} mV rms (4kT gamma/(gm T) "
+                  f"and the reset noise 2kTC/(gm T)^2 with gamma {NOISE_GAMMA:g}, gm "
+                  f"{bound['gm_s'] * 1e3:.2f} mS of the input pair and T = C Vth/(I/2) = "
+                  f"{bound['integration_s'] * 1e12:.1f} ps from C {bound['capacitance_f'] * 1e15:.1f} "
+                  f"fF at dm, the latch threshold {bound['threshold_v']:.3f} V and the tail "
+                  f"current {bound['current_a'] * 1e6:.0f} uA at the start of evaluation)"),
+        "offsets": (f"model bench bisection of each sampler's input-referred offset at "
+                    f"{corner}, kit mismatch sections with seed {SAMPLER_SEED}, lane clock "
+                    f"buffers and loads, 250 ohm source at the CTLE's output common mode"),
+        "ctle_offset": (f"model bench operating point of the per-finger CTLE extraction "
+                        f"({CTLE_FINGERS}) at {corner}, kit mismatch sections with seed "
+                        f"{CTLE_SEED}: differential output at zero input per code, at the "
+                        f"slicer inputs"),
+        "latency": (f"model bench transient of the clock part with the samplers, demux and pd "
+                    f"wired as in the lane, band {band} fine {fine}, at {corner}: one fall of "
+                    f"the slicer data, its first new sample (phase {latency['first_sample'] % 8}) "
+                    f"to the {latency['leg']} vote flop and to dw{latency['bit']}"),
+    })
+    return origins
 
 
 def rounded(values):
@@ -1152,21 +1668,25 @@ def report(name, value):
 
 
 
-def measure_front(env, channels=tuple(CHANNELS), check=True):
+def measure_front(env, channels=tuple(CHANNELS), check=True, sources=False):
     """Pulse responses, DC transfer, slicer noise, decision time and, with check, the pulse
-    check."""
+    check; with sources also the sampler offsets, the sampler noise bound and the CTLE
+    offset."""
     unknown = [name for name in channels if name not in CHANNELS]
     if "channel_14db" not in channels or unknown:
         raise ModelBenchError(f"the front end needs the 14 dB channel and known channels, "
                               f"not {' '.join(channels)}")
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=7) as pool:
         pulse_run = pool.submit(measure_pulses, env, tuple(channels))
         dc_run = pool.submit(measure_dc_transfer, env)
         noise_run = pool.submit(measure_noise, env)
+        ctle_run = pool.submit(measure_ctle_offset, env) if sources else None
 
-        # sampler decision time at the CTLE's output common mode
+        # sampler decision time, offsets and noise bound at the CTLE's output common mode
         dc, common_mode = dc_run.result()
         decision_run = pool.submit(measure_decision_time, env, common_mode)
+        offset_run = pool.submit(measure_sampler_offsets, env, common_mode) if sources else None
+        bound_run = pool.submit(measure_noise_bound, env, common_mode) if sources else None
 
         # pulse responses against a transient of the front end
         pulses, responses = pulse_run.result()
@@ -1175,7 +1695,10 @@ def measure_front(env, channels=tuple(CHANNELS), check=True):
                 "low_level_14db": [float(abs(response[0]))
                                    for response in responses["channel_14db"]],
                 "noise": noise_run.result(), "decision": decision_run.result(),
-                "check": check_run.result() if check else None}
+                "check": check_run.result() if check else None,
+                "offsets": offset_run.result() if sources else None,
+                "noise_bound": bound_run.result() if sources else None,
+                "ctle_offset": ctle_run.result() if sources else None}
 
 
 def measure_ring(env):
@@ -1185,21 +1708,29 @@ def measure_ring(env):
     return {"table": ring_table_from(env, files)}
 
 
-def measure_vote(env, band, fine):
-    """Vote step and demux timing at one code."""
-    decks, outputs = vote_decks(env, {"band": band, "fine": fine})
-    run_parallel(env, decks)
-    step, voted, demux = vote_step_from(env, outputs)
-    return {"step": step, "voted": voted, "demux": demux}
+def measure_vote(env, band, fine, latency=False):
+    """Vote step and demux timing at one code, and with latency the vote and demux latencies
+    from a transient beside them."""
+    codes = {"band": band, "fine": fine}
+    decks, outputs = vote_decks(env, codes)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        latency_run = pool.submit(measure_latencies, env, codes) if latency else None
+        run_parallel(env, decks)
+        step, voted, demux = vote_step_from(env, outputs)
+        latencies = latency_run.result() if latency else None
+    return {"step": step, "voted": voted, "demux": demux, "latencies": latencies}
 
 
-def measure_blocks(env, channels=tuple(CHANNELS), check=True):
+def measure_blocks(env, channels=tuple(CHANNELS), check=True, sources=False):
     """Measure every block figure the model needs at the bench's corner, in the bench's own
     run folder, print the figures and write the JSON.
 
     The front end and the ring table run side by side, and the vote step follows at
     the code nearest 400 MHz. Only the given channels' pulses are measured, and
-    the pulse check runs only with check.
+    the pulse check runs only with check. With sources the sampler and CTLE
+    offsets come from mismatch runs, the latencies from a transient and the
+    sampler noise with a bound; without them the offsets are zero and the
+    latencies are read from the netlists' text, and the file says so.
     """
     vdd, folder = env["vdd"], env["folder"]
     folder.mkdir(parents=True, exist_ok=True)
@@ -1208,10 +1739,10 @@ def measure_blocks(env, channels=tuple(CHANNELS), check=True):
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         ring_run = pool.submit(measure_ring, env)
-        front_run = pool.submit(measure_front, env, channels, check)
+        front_run = pool.submit(measure_front, env, channels, check, sources)
         table = ring_run.result()["table"]
         band, fine = locking_code(table)
-        vote = measure_vote(env, band, fine)
+        vote = measure_vote(env, band, fine, latency=sources)
         front = front_run.result()
     pulses, dc, check = front["pulses"], front["dc"], front["check"]
     noise, decision = front["noise"], front["decision"]
@@ -1221,9 +1752,15 @@ def measure_blocks(env, channels=tuple(CHANNELS), check=True):
     if reach < swing:
         raise ModelBenchError(f"the DC transfer reaches {reach:.3f} V of linear prediction at "
                               f"every code, but the pulses sum to {swing:.3f} V")
-    offsets = np.random.default_rng(OFFSET_SEED).normal(0.0, OFFSET_SIGMA, 8)
-    vote_latency, demux_latency = latencies(pathlib.Path(env["netlist"]).read_text(),
-                                            (ROOT / "lane" / "lane.spice").read_text())
+    origins = block_sources(env, front, vote, band, fine, sources)
+    if sources:
+        offsets, ctle = front["offsets"], front["ctle_offset"]
+        vote_latency, demux_latency = vote["latencies"]["vote"], vote["latencies"]["demux"]
+    else:
+        offsets = [0.0] * 8
+        ctle = {"output_v": [0.0] * 8, "input_v": [0.0] * 8, "gain": [0.0] * 8}
+        vote_latency, demux_latency = latencies(pathlib.Path(env["netlist"]).read_text(),
+                                                (ROOT / "lane" / "lane.spice").read_text())
 
     measurements = {
         "corner": env["corner"], "vdd": vdd, "temp": env["temp"],
@@ -1231,23 +1768,29 @@ def measure_blocks(env, channels=tuple(CHANNELS), check=True):
         "channels": [name.removeprefix("channel_") for name in channels],
         "pulse": {name: {"step_s": entry["step_s"], "codes": [rounded(c) for c in entry["codes"]]}
                   for name, entry in pulses.items()},
+        "pulse_source": origins["pulse"],
         "dc_transfer": {"codes": [{"linear_v": rounded(c["linear_v"]),
-                                   "output_v": rounded(c["output_v"])} for c in dc["codes"]]},
+                                   "output_v": rounded(c["output_v"])} for c in dc["codes"]],
+                        "source": origins["dc_transfer"]},
+        "ctle": {"offset_v": [float(v) for v in ctle["output_v"]],
+                 "input_offset_v": [float(v) for v in ctle["input_v"]],
+                 "offset_source": origins["ctle_offset"]},
         "sampler": {
             "noise_v_rms": noise,
-            "noise_source": (f"model bench .noise run: differential noise at the slicer inputs, "
-                             f"14 dB channel, boost code {NOISE_CODE}, integrated from 1 MHz to "
-                             "25 GHz; the sampler's own latch noise is not included"),
+            "noise_source": origins["noise"],
             "decision_time_s": decision,
-            "offset_sigma_v": OFFSET_SIGMA,
+            "decision_source": origins["decision"],
             "offsets_v": [float(v) for v in offsets],
-            "offset_source": OFFSET_SOURCE,
+            "offset_source": origins["offsets"],
         },
         "ring": {
             "fine_codes": list(FINE_CODES),
             "frequency_hz": [[float(f) for f in row] for row in table],
             "correction": 1.0,
+            "correction_source": ("1 in the model and lane benches' block measurements: the "
+                                  "clock-part table stands for the whole lane"),
             "vote_step_hz": float(step),
+            "vote_step_source": origins["vote_step"],
             "vote_latency_phases": vote_latency,
             "window_s": [RING_WINDOW_START, RING_WINDOW_STOP],
             "source": (f"model bench clock part (ring, clock buffers, bias, the clock gates of "
@@ -1261,7 +1804,8 @@ def measure_blocks(env, channels=tuple(CHANNELS), check=True):
         "jitter": {"ring_period_rms_s": RING_JITTER, "transmitter_rms_s": 0.0,
                    "source": JITTER_SOURCE},
         "demux": {"latency_phases": demux_latency, "ck200_delay_s": demux["ck200_delay_s"],
-                  "launch_delay_s": demux["launch_delay_s"]},
+                  "launch_delay_s": demux["launch_delay_s"], "timing_source": origins["demux"]},
+        "latency_source": origins["latency"],
     }
     (folder / MEASUREMENT_FILE).write_text(json.dumps(measurements))
 
@@ -1288,6 +1832,7 @@ def measure_blocks(env, channels=tuple(CHANNELS), check=True):
         ("noise_mv_rms", 1e3 * noise),
         ("decision_time_ps", 1e12 * decision),
         ("offset_worst_mv", 1e3 * np.max(np.abs(offsets))),
+        ("ctle_offset_max_mv", 1e3 * np.max(np.abs(ctle["input_v"]))),
         ("ring_table_points", len(ring_points())),
         ("ring_low_mhz", table[0][0] / 1e6),
         ("ring_high_mhz", table[-1][-1] / 1e6),
@@ -1305,9 +1850,23 @@ def measure_blocks(env, channels=tuple(CHANNELS), check=True):
     for name in (BEYOND_REACH_CHANNEL, EDGE_OF_REACH_CHANNEL):
         if f"channel_{name}" in pulses:
             figures += reach_eyes(name, pulses[f"channel_{name}"])
+    if sources:
+        for name, value in enumerate(offsets):
+            figures.append((f"offset_mv_{list(SAMPLER_PHASE)[name]}", 1e3 * value))
+        figures.append(("offset_spread_mv", 1e3 * np.ptp(offsets)))
+        for code in BOOST_CODES:
+            figures.append((f"ctle_offset_mv_c{code}", 1e3 * ctle["input_v"][code]))
+            figures.append((f"ctle_offset_out_mv_c{code}", 1e3 * ctle["output_v"][code]))
+        bound = front["noise_bound"]
+        figures += [("sampler_noise_bound_mv", 1e3 * bound["bound_v_rms"]),
+                    ("sampler_integration_ps", 1e12 * bound["integration_s"]),
+                    ("vote_flop_delay_ps", 1e12 * vote["latencies"]["vote_delay_s"])]
     parts = [("pulse", "pulse"), ("dc_transfer", "dc_transfer"), ("noise", "noise"),
              ("decision", "decision"), ("ring_table", r"ring_table\d+"),
              ("vote_step", "vote_(late|early)")]
+    if sources:
+        parts += [("sampler_offsets", "sampler_offsets"), ("ctle_offset", "ctle_offset"),
+                  ("latency", "latency"), ("noise_bound", "noise_bound")]
     if check is not None:
         parts.insert(2, ("pulse_check", "pulse_check"))
     for part, decks in parts:
@@ -1442,7 +2001,7 @@ def read_wave(path):
 
 
 def main_model(env):
-    measurements = measure_blocks(env)
+    measurements = measure_blocks(env, sources=True)
     parameters = parameter_file(env, measurements, "model_params")
     before = cpu_seconds()
 

@@ -247,8 +247,12 @@ module line_model;
     return linear;
   endfunction
 
-  // Slicer input at time t, v = F(amplitude * sum of steps)
+  // Slicer input at time t, v = F(amplitude * sum of steps) + the CTLE's own offset
   function real voltage(real t, int code);
+    return transferred(t, code) + params.ctle_offset_v[code];
+  endfunction
+
+  function real transferred(real t, int code);
     int n, i, index;
     real linear, position, fraction;
     n = $rtoi($floor(t * inverse_interval));

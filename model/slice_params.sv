@@ -25,6 +25,7 @@ module slice_params;
   real transfer_grid_v;
   int transfer_count;
   real transfer [0:CODES-1][0:TRANSFER_MAX-1];
+  real ctle_offset_v [0:CODES-1];
 
   // samplers
   real sampler_offset_v [0:7];
@@ -44,14 +45,14 @@ module slice_params;
   real launch_delay_s;
 
   // names and how many lines of each a file holds
-  localparam int NAMES = 21;
+  localparam int NAMES = 22;
   string names [0:NAMES-1] = '{
     "unit_interval_s", "step_grid_s", "step_start_s", "near_bits", "step_near", "step_far",
     "tx_random_jitter_rms_s", "transfer_first_v", "transfer_grid_v", "transfer_v",
     "sampler_offset_v", "sampler_noise_v_rms", "sampler_decision_time_s", "ring_band",
     "ring_correction", "ring_period_jitter_rms_s", "vote_step_hz", "vote_latency_phases",
-    "demux_latency_phases", "ck200_delay_s", "launch_delay_s"};
-  int expected [0:NAMES-1] = '{1, 1, 4, 4, 32, 32, 1, 1, 1, 8, 1, 1, 1, 16, 1, 1, 1, 1, 1, 1, 1};
+    "demux_latency_phases", "ck200_delay_s", "launch_delay_s", "ctle_offset_v"};
+  int expected [0:NAMES-1] = '{1, 1, 4, 4, 32, 32, 1, 1, 1, 8, 1, 1, 1, 16, 1, 1, 1, 1, 1, 1, 1, 1};
   int seen [0:NAMES-1];
 
   real values [0:NEAR_MAX-1];
@@ -155,6 +156,8 @@ module slice_params;
         for (i = 0; i < count; i++) transfer[code][i] = values[i];
       end
     end
+    else if (stem == "ctle_offset_v" && count == CODES)
+      for (i = 0; i < CODES; i++) ctle_offset_v[i] = values[i];
     else if (stem == "sampler_offset_v" && count == 8)
       for (i = 0; i < 8; i++) sampler_offset_v[i] = values[i];
     else if (stem == "sampler_noise_v_rms") sampler_noise_v_rms = values[0];
