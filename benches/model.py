@@ -1215,6 +1215,8 @@ def sampler_offsets_from(log, samplers=8, span=OFFSET_SPAN):
     found = {}
     for name, offset, low, high in re.findall(
             r"^sampler offset (\w+) (\S+) (\S+) (\S+)\s*$", log, re.M):
+        if name in found:
+            raise ModelBenchError(f"sampler offsets: {name} reported twice")
         try:
             found[name] = (float(offset), float(low), float(high))
         except ValueError:
@@ -1229,7 +1231,7 @@ def sampler_offsets_from(log, samplers=8, span=OFFSET_SPAN):
         offset, low, high = found[name]
         if not low <= offset <= high or high - low > 2 * span / 2 ** 5:
             raise ModelBenchError(f"sampler offsets: {name} did not converge")
-        if min(high, -low) > 0 and (abs(high - span) < 1e-9 or abs(low + span) < 1e-9):
+        if abs(high - span) < 1e-7 or abs(low + span) < 1e-7:
             raise ModelBenchError(f"sampler offsets: {name} lies at the edge of +-{span * 1e3:g} mV")
         offsets.append(offset)
     return offsets

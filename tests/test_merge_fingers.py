@@ -132,3 +132,48 @@ def test_merged_pair_keeps_its_gate_capacitance(tmp_path):
     assert result.returncode == 0, result.stdout[-2000:]
     assert 60 < values["cflat"] < 90
     assert values["cjoined"] == pytest.approx(values["cflat"], rel=0.002)
+
+
+# per-finger copy for mismatch runs
+
+def test_per_finger_copy_keeps_every_finger_under_its_own_name():
+    text = HEAD + (
+        "X0 a g b vss sg13_lv_nmos w=1u l=0.13u\n"
+        "X1 b g a vss sg13_lv_nmos w=1u l=0.13u\n"
+        "C0 a vss 1f\n") + TAIL
+    copy = merge_fingers.per_finger(text)
+    print(copy)
+    lines = copy.splitlines()
+    assert lines[0] == ".subckt pair_fingers a b g vss"
+    assert lines[-1] == ".ends pair_fingers"
+    assert lines[1:-1] == ["X0 a g b vss sg13_lv_nmos w=1u l=0.13u",
+                           "X1 b g a vss sg13_lv_nmos w=1u l=0.13u", "C0 a vss 1f"]
+
+
+@pytest.mark.parametrize("text", [
+    HEAD + "X0 a g b vss sg13_lv_nmos w=1u l=0.13u\n",
+    HEAD + "M0 a g b vss nch w=1u l=0.13u\n" + TAIL,
+    HEAD + "X0 a g b vss sg13_lv_nmos w=1u l=0.13u\n.ends other\n",
+    HEAD + TAIL + HEAD.replace("pair", "twin") + TAIL.replace("pair", "twin"),
+])
+def test_per_finger_copy_fails_on_garbled_netlists(text):
+    with pytest.raises(NetlistError):
+        merge_fingers.per_finger(text)
+
+
+def test_merged_file_holds_both_subcircuits(tmp_path):
+    fingers = "".join(f"X{n} {'a g b' if n % 2 else 'b g a'} vss sg13_lv_nmos w=1u l=0.13u\n"
+                      for n in range(6))
+    source = tmp_path / "pair.spice"
+    source.write_text("* pair, extracted\n" + HEAD + fingers + "C0 a vss 2f\n" + TAIL)
+    target = tmp_path / "pair_merged.spice"
+    result = subprocess.run([sys.executable, merge_fingers.__file__, str(source), str(target)],
+                            capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    text = target.read_text()
+    subcircuits = [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")]
+    assert subcircuits == ["pair", "pair_fingers"]
+    merged, copy = text.split(".subckt pair_fingers")
+    assert merged.count("sg13_lv_nmos") == 1 and " m=6 " in merged
+    assert copy.count("sg13_lv_nmos") == 6 and " m=" not in copy

@@ -1,6 +1,7 @@
 """Model bench measurement tests"""
 
 import pathlib
+import subprocess
 import sys
 
 import numpy as np
@@ -426,3 +427,309 @@ def test_measured_channels_default_to_every_channel(tmp_path):
 def test_front_end_refuses_a_channel_set_without_the_14db_channel(channels):
     with pytest.raises(ModelBenchError, match="14 dB channel"):
         model.measure_front({}, channels)
+
+
+# mismatch header
+
+CORNER_HEADER = """* ss
+.lib {kit}/cornerMOSlv.lib mos_ss
+.lib {kit}/cornerMOShv.lib mos_ss
+.lib {kit}/cornerRES.lib res_wcs
+.lib {kit}/cornerCAP.lib cap_wcs
+.lib {kit}/cornerHBT.lib hbt_wcs
+.lib {kit}/cornerDIO.lib dio_ss
+.option seed=1 method=gear maxord=2
+.temp 105
+"""
+
+
+def fake_kit(folder, twins=True):
+    """Corner libraries holding the ss and wcs sections, with or without their mismatch twins."""
+    for library, section in (("cornerMOSlv.lib", "mos_ss"), ("cornerMOShv.lib", "mos_ss"),
+                             ("cornerRES.lib", "res_wcs"), ("cornerCAP.lib", "cap_wcs"),
+                             ("cornerHBT.lib", "hbt_wcs"), ("cornerDIO.lib", "dio_ss")):
+        text = f".LIB {section}\n.ENDL {section}\n"
+        if twins and library != "cornerDIO.lib":
+            text += f".LIB {section}_mismatch\n.ENDL {section}_mismatch\n"
+        (folder / library).write_text(text)
+    return CORNER_HEADER.format(kit=folder)
+
+
+def test_mismatch_header_swaps_every_library_and_sets_the_seed(tmp_path):
+    header = model.mismatch_header(fake_kit(tmp_path), 23)
+    print(header)
+    libraries = [line.split()[2] for line in header.splitlines() if line.startswith(".lib")]
+    assert libraries == ["mos_ss_mismatch", "mos_ss_mismatch", "res_wcs_mismatch",
+                         "cap_wcs_mismatch", "hbt_wcs_mismatch", "dio_ss"]
+    assert ".option method=gear maxord=2" in header
+    assert [line for line in header.splitlines() if "seed" in line] == [".option seed=23"]
+    assert ".temp 105" in header
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace("mos_ss\n", "mos_ss_mismatch\n", 1),
+    lambda text: "\n".join(line for line in text.splitlines() if "cornerRES" not in line),
+    lambda text: text + text.splitlines()[1] + "\n",
+])
+def test_mismatch_header_fails_without_a_clean_swap(tmp_path, damage):
+    with pytest.raises(ModelBenchError):
+        model.mismatch_header(damage(fake_kit(tmp_path)), 23)
+
+
+def test_mismatch_header_fails_without_the_kit_section(tmp_path):
+    with pytest.raises(ModelBenchError, match="no section"):
+        model.mismatch_header(fake_kit(tmp_path, twins=False), 23)
+
+
+def mismatch_pair(folder, seed):
+    """Gate voltages of two equal diode-connected devices at equal currents."""
+    import plain_ngspice
+    kit = plain_ngspice.kit_folder()
+    header = "\n".join(plain_ngspice.header(kit)) + "\n"
+    if seed is not None:
+        header = model.mismatch_header(header, seed)
+    osdi = "\n".join(f"osdi {kit / 'osdi' / name}" for name in plain_ngspice.OSDI_MODELS)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + osdi + "\n")
+    deck = ["mismatch pair", header, "i1 0 a 20u", "i2 0 b 20u",
+            "xa a a 0 0 sg13_lv_nmos w=1u l=0.13u", "xb b b 0 0 sg13_lv_nmos w=1u l=0.13u",
+            ".control", "op", "let difference = (v(a) - v(b))*1000",
+            'echo "difference_mv = $&difference"', ".endc", ".end"]
+    (folder / "pair.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "pair.sp"], cwd=folder, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    return plain_ngspice.figures(result.stdout)["difference_mv"]
+
+
+def test_mismatch_header_draws_per_device_and_per_seed(tmp_path):
+    # one draw of a 0.13 um2 pair has a sigma near 15 mV, so two seeds differ plainly
+    differences = {}
+    for seed in (None, 7, 8):
+        folder = tmp_path / f"seed{seed}"
+        folder.mkdir()
+        differences[seed] = mismatch_pair(folder, seed)
+    print(f"pair difference in mV by seed: {differences}")
+    assert differences[None] == pytest.approx(0.0, abs=1e-6)
+    assert abs(differences[7]) > 0.5 and abs(differences[8]) > 0.5
+    assert abs(differences[7] - differences[8]) > 0.5
+    folder = tmp_path / "again"
+    folder.mkdir()
+    assert mismatch_pair(folder, 7) == pytest.approx(differences[7], abs=1e-6)
+
+
+# sampler offsets
+
+def offset_log(values, span=model.OFFSET_SPAN, width=2 * model.OFFSET_SPAN / 2 ** 9):
+    return "\n".join(f"sampler offset {name} {value:g} {value - width / 2:g} {value + width / 2:g}"
+                     for name, value in values.items()) + "\n"
+
+
+def test_sampler_offsets_in_phase_order():
+    values = {name: 0.001 * (k + 1) * (-1) ** k for k, name in enumerate(model.SAMPLER_PHASE)}
+    shuffled = dict(reversed(list(values.items())))
+    offsets = model.sampler_offsets_from(offset_log(shuffled))
+    assert offsets == pytest.approx([0.001, -0.002, 0.003, -0.004, 0.005, -0.006, 0.007, -0.008])
+
+
+@pytest.mark.parametrize("damage", [
+    lambda log: log.replace("sampler offset e2", "sampler offset x2"),
+    lambda log: "\n".join(log.splitlines()[:-1]),
+    lambda log: log + "sampler offset: undecided d1 at 0.001\n",
+    lambda log: log.replace("sampler offset d0 0.001", "sampler offset d0 one"),
+    lambda log: log + offset_log({"d3": 0.002}),
+])
+def test_sampler_offsets_fail_on_garbled_logs(damage):
+    values = {name: 0.001 * k for k, name in enumerate(model.SAMPLER_PHASE, start=1)}
+    with pytest.raises(ModelBenchError):
+        model.sampler_offsets_from(damage(offset_log(values)))
+
+
+def test_sampler_offset_at_the_range_edge_fails():
+    # a sampler beyond the range never moves its upper end, in either direction
+    values = {name: 0.001 * k for k, name in enumerate(model.SAMPLER_PHASE)}
+    width = 2 * model.OFFSET_SPAN / 2 ** 9
+    for low, high in ((model.OFFSET_SPAN - width, model.OFFSET_SPAN),
+                      (-model.OFFSET_SPAN, -model.OFFSET_SPAN + width)):
+        log = offset_log(values).replace(
+            "sampler offset e1 0.003 ", f"sampler offset e1 {(low + high) / 2:g} {low:g} {high:g} #")
+        log = "\n".join(line.split(" #")[0] for line in log.splitlines()) + "\n"
+        with pytest.raises(ModelBenchError, match="edge"):
+            model.sampler_offsets_from(log)
+
+
+def test_equal_offsets_mean_no_mismatch():
+    assert model.offsets_differ([0.001, -0.002, 0.0]) == pytest.approx(0.003)
+    with pytest.raises(ModelBenchError, match="no mismatch"):
+        model.offsets_differ([0.0012] * 8)
+
+
+# ctle offset
+
+def ctle_log(outputs, gains):
+    return "".join(f"ctle offset code {code} output {output:g} gain {gain:g}\n"
+                   for code, (output, gain) in enumerate(zip(outputs, gains)))
+
+
+def test_ctle_offset_refers_the_output_to_the_pins():
+    outputs = [0.004, -0.003, 0.002, 0.0, 0.001, -0.0005, 0.0008, -0.002]
+    gains = [2.0, 1.6, 1.4, 1.25, 1.1, 1.0, 0.9, 0.8]
+    result = model.ctle_offsets_from(ctle_log(outputs, gains))
+    assert result["output_v"] == pytest.approx(outputs)
+    assert result["input_v"] == pytest.approx([0.002, -0.001875, 0.00142857, 0.0, 0.000909091,
+                                               -0.0005, 0.000888889, -0.0025], rel=1e-5)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda log: "\n".join(log.splitlines()[:-1]) + "\n",
+    lambda log: log.replace("gain 1.1", "gain 0.01"),
+    lambda log: log.replace("gain 1.1", "gain -1.1"),
+    lambda log: log.replace("output 0.001 ", "output 0.9 "),
+    lambda log: log.replace("output 0.001 ", "output nan "),
+    lambda log: log.replace("code 3", "code 2"),
+])
+def test_ctle_offset_fails_on_garbled_logs(damage):
+    log = ctle_log([0.004, -0.003, 0.002, 0.0, 0.001, -0.0005, 0.0008, -0.002],
+                   [2.0, 1.6, 1.4, 1.25, 1.1, 1.0, 0.9, 0.8])
+    with pytest.raises(ModelBenchError):
+        model.ctle_offsets_from(damage(log))
+
+
+# latencies from a transient
+
+SPACING = 1 / (8 * model.RING_TARGET)
+FIRST_EVENT_S = 2.0e-9
+
+
+def synthetic_latency_run(vote_latency, demux_latency, step, vote_leg=None, stop=14e-9):
+    """Waveforms of a slice that follows the model's counting, with one fall of the data at step.
+
+    The ring's events fall every SPACING from FIRST_EVENT_S, ck200 falls
+    0.3 ns after every other ph0, and outputs move 0.1 to 0.3 ns after their
+    clock. vote_leg forces the vote onto another flop.
+    """
+    vdd = 1.2
+    time = np.arange(0, stop, 2e-12)
+    count = int((stop - FIRST_EVENT_S) / SPACING) + 2
+    events = FIRST_EVENT_S + SPACING * np.arange(count)
+    values = {}
+    for phase in model.PHASES:
+        wave = np.zeros_like(time)
+        for number in range(phase, count, 8):
+            wave[(time >= events[number]) & (time < events[number] + 4 * SPACING)] = vdd
+        values[f"ck{phase}"] = wave
+
+    def new(number):
+        return events[number] >= step
+
+    for name, phase in model.SAMPLER_PHASE.items():
+        wave = np.full_like(time, vdd)
+        for number in range(phase, count, 8):
+            if new(number):
+                wave[time >= events[number] + 0.1e-9] = 0.0
+        values[name] = wave
+
+    first = next(number for number in range(count) if new(number))
+    if first % 2:
+        edge, name = first, f"up{(first % 8) // 2}"
+    else:
+        edge, name = first - 1, f"dn{((first % 8) // 2 - 1) % 4}"
+    for flop in (f"{kind}{k}" for kind in ("up", "dn") for k in range(4)):
+        values[flop] = np.zeros_like(time)
+    name = vote_leg or name
+    fire = events[edge + vote_latency] + 0.15e-9
+    values[name][(time >= fire) & (time < fire + 8 * SPACING)] = vdd
+
+    ck200 = np.zeros_like(time)
+    words = {k: np.full_like(time, vdd) for k in range(8)}
+    for number in range(0, count, 16):
+        ck200[(time >= events[number] - 8 * SPACING + 0.3e-9)
+              & (time < events[number] + 0.3e-9)] = vdd
+        for bit in range(8):
+            sample = number - demux_latency + 2 * bit
+            if sample >= 0 and new(sample):
+                words[bit][time >= events[number] + 0.6e-9] = 0.0
+    values["ck200"] = ck200
+    values.update({f"dw{bit}": wave for bit, wave in words.items()})
+    return time, values
+
+
+@pytest.mark.parametrize("vote_latency, demux_latency", [(9, 24), (11, 24), (9, 32), (10, 16)])
+@pytest.mark.parametrize("offset", [0.5, 1.5, 2.5, 3.5])
+def test_latencies_of_a_synthetic_run(vote_latency, demux_latency, offset):
+    # the data falls half a phase before event 8 + offset - 0.5, on edge and data samplers
+    step = FIRST_EVENT_S + (8 + offset) * SPACING
+    time, values = synthetic_latency_run(vote_latency, demux_latency, step)
+    found = model.latencies_from(time, values, 1.2, step=step, start=FIRST_EVENT_S - 1e-12)
+    print(f"vote {vote_latency}, demux {demux_latency}, data falls at {step * 1e9:.3f} ns: "
+          f"{found}")
+    assert (found["vote"], found["demux"]) == (vote_latency, demux_latency)
+    assert found["vote_delay_s"] == pytest.approx(0.15e-9, abs=3e-12)
+
+
+def test_latency_vote_on_the_wrong_leg_fails():
+    step = FIRST_EVENT_S + 9.5 * SPACING
+    time, values = synthetic_latency_run(9, 24, step, vote_leg="dn1")
+    with pytest.raises(ModelBenchError, match="votes"):
+        model.latencies_from(time, values, 1.2, step=step, start=FIRST_EVENT_S - 1e-12)
+
+
+def test_latency_run_that_ends_before_the_word_fails():
+    step = FIRST_EVENT_S + 9.5 * SPACING
+    time, values = synthetic_latency_run(9, 24, step, stop=step + 5e-9)
+    with pytest.raises(ModelBenchError, match="no dw bit"):
+        model.latencies_from(time, values, 1.2, step=step, start=FIRST_EVENT_S - 1e-12)
+
+
+def test_latency_fails_on_phases_out_of_order():
+    step = FIRST_EVENT_S + 9.5 * SPACING
+    time, values = synthetic_latency_run(9, 24, step)
+    values["ck3"], values["ck4"] = values["ck4"], values["ck3"]
+    with pytest.raises(ModelBenchError, match="ring order"):
+        model.latencies_from(time, values, 1.2, step=step, start=FIRST_EVENT_S - 1e-12)
+
+
+# sampler noise bound
+
+def test_noise_bound_of_known_devices():
+    # 10 fF falling 0.4 V on 0.4 mA takes 10 ps; 4kT/(gm T) and 2kTC/(gm T)^2 at 300 K
+    bound, integration = model.noise_bound(0.8e-3, 3e-3, 0.4, 10e-15, 26.85)
+    print(f"bound {bound * 1e3:.4f} mV rms over {integration * 1e12:.2f} ps")
+    assert integration == pytest.approx(10e-12, rel=1e-9)
+    assert bound == pytest.approx(0.8027e-3, rel=1e-3)
+    doubled, _ = model.noise_bound(0.8e-3, 6e-3, 0.4, 10e-15, 26.85)
+    assert doubled == pytest.approx(np.sqrt(5.5226e-7 / 2 + 9.204e-8 / 4), rel=1e-3)
+
+
+@pytest.mark.parametrize("current, gm, threshold, capacitance", [
+    (0.0, 3e-3, 0.4, 1e-14), (8e-4, -3e-3, 0.4, 1e-14), (8e-4, 3e-3, np.nan, 1e-14),
+    (8e-4, 3e-3, 0.4, 0.0)])
+def test_noise_bound_refuses_impossible_devices(current, gm, threshold, capacitance):
+    with pytest.raises(ModelBenchError):
+        model.noise_bound(current, gm, threshold, capacitance, 27.0)
+
+
+# what the lane leaves out
+
+@pytest.mark.parametrize("sources", [False, True])
+def test_front_end_runs_the_mismatch_decks_only_with_sources(monkeypatch, sources):
+    called = []
+
+    def stand_in(name, value):
+        def run(*args, **kwargs):
+            called.append(name)
+            return value
+        return run
+
+    response = [np.ones(3, dtype=complex)]
+    monkeypatch.setattr(model, "measure_pulses", stand_in("pulse", ({}, {"channel_14db": response})))
+    monkeypatch.setattr(model, "measure_dc_transfer", stand_in("dc", ({"codes": []}, 0.85)))
+    monkeypatch.setattr(model, "measure_noise", stand_in("noise", 5e-4))
+    monkeypatch.setattr(model, "measure_decision_time", stand_in("decision", 4e-10))
+    monkeypatch.setattr(model, "measure_sampler_offsets", stand_in("offsets", [0.001] * 8))
+    monkeypatch.setattr(model, "measure_noise_bound", stand_in("bound", {"bound_v_rms": 7e-4}))
+    monkeypatch.setattr(model, "measure_ctle_offset", stand_in("ctle", {"input_v": [0.0] * 8}))
+    front = model.measure_front({}, ("channel_14db",), False, sources)
+    print(f"sources {sources}: ran {sorted(called)}")
+    extra = {"offsets", "bound", "ctle"}
+    assert (extra <= set(called)) == sources and (extra & set(called) == set()) != sources
+    assert (front["offsets"] is not None) == sources

@@ -542,6 +542,8 @@ def long_measurements(arrival=ARRIVAL, points=model.PULSE_POINTS):
         data["pulse"][name] = {"step_s": STEP, "codes": [
             [float(v) for v in grid_pulse(arrival[name], 0.3e-9, 0.3 + 0.05 * code, points)]
             for code in range(8)]}
+    # no CTLE offset, so the slicer input rests at 0 V before the arrival
+    data["ctle"]["offset_v"] = [0.0] * 8
     return data
 
 

@@ -18,9 +18,9 @@ where J_sj is the sinusoidal jitter in UIpp, σ_tx the random jitter and n_k a s
 
 The path from the transmitter EMF to the slicer inputs is the measured linear pulse response p_c(t) of boost code c, followed by the measured DC transfer F_c of the CTLE:
 
-v(t) = F_c( A · Σ_k (a_k − a_(k−1)) · s_c(t − t_k) ),  with s_c(t) = Σ_(m≥0) p_c(t − m · UI)
+v(t) = F_c( A · Σ_k (a_k − a_(k−1)) · s_c(t − t_k) ) + V_ctle,c,  with s_c(t) = Σ_(m≥0) p_c(t − m · UI)
 
-s_c is the step response, built from the pulse by `params.py`, and A is the amplitude knob (0 is a lost signal). The amplitude acts on the whole sum at once, not through the channel. F_c is interpolated linearly on its grid and held at its end values beyond it. The step response is taken as settled after the end of the pulse window, so the board coupling's droop (τ about 11 µs) is not modelled.
+s_c is the step response, built from the pulse by `params.py`, and A is the amplitude knob (0 is a lost signal). V_ctle,c is the CTLE's own offset at the slicer inputs at code c, which every sampler sees alike and the waveform runs include. The amplitude acts on the whole sum at once, not through the channel. F_c is interpolated linearly on its grid and held at its end values beyond it. The step response is taken as settled after the end of the pulse window, so the board coupling's droop (τ about 11 µs) is not modelled.
 
 Transitions within the last ten UI after the channel delay are summed at their own (jittered) times, from a table on the pulse grid. Older transitions are summed once per bit at the bit's start and end and interpolated linearly in between. With no jitter the sum repeats every 127 bits once the first transitions are out of reach, so it is kept on a grid of 64 points a UI per code and bit of the pattern and looked up from then on. The model waveform agrees with a direct convolution of the same pulse within 1 mV.
 
@@ -30,11 +30,11 @@ Sampler p (data on even phases, edges on odd ones) decides at its phase instant 
 
 d_p = [ v(t_p) + σ_n · n > V_os,p ]
 
-with its own offset V_os,p and a seeded unit Gaussian n for the input-referred noise σ_n. A decision is ready t_dec after the clock. A flop that samples it earlier takes the sampler's previous decision.
+with its own input-referred offset V_os,p and a seeded unit Gaussian n for the input-referred noise σ_n. A decision is ready t_dec after the clock. A flop that samples it earlier takes the sampler's previous decision.
 
 ### Phase detector
 
-The first rank takes each sampler four phase steps after its own clock. The vote of the edge sampled at phase event e compares it with the first-rank data on either side. It is late (+1) when the edge equals the later bit, early (−1) when it equals the earlier bit, and 0 without a transition or while pd_en is low. The vote flop of that edge is clocked at event e + L_vote (9 in `cells/pd.spice`, so votes 0 to 3 are clocked on ph2, ph4, ph6 and ph0), and its leg holds the vote for exactly one ring period until the same flop clocks again.
+The first rank takes each sampler four phase steps after its own clock. The vote of the edge sampled at phase event e compares it with the first-rank data on either side. It is late (+1) when the edge equals the later bit, early (−1) when it equals the earlier bit, and 0 without a transition or while pd_en is low. The vote flop of that edge is clocked at event e + L_vote (9 in the model bench's latency run, so votes 0 to 3 are clocked on ph2, ph4, ph6 and ph0), and its leg holds the vote for exactly one ring period until the same flop clocks again.
 
 ### Ring
 
@@ -46,7 +46,7 @@ f_table is the measured table at fine codes 0, 128 and 255 of every band, with a
 
 ### Demux and reference
 
-ck200 toggles at every ph0, ck200_delay after it, so it rises on every other ring period. At each falling edge (ring period P) the demux launches dw0 to dw3 and ew0 to ew3 of period P − L_demux/8 and dw4 to dw7 and ew4 to ew7 of the next period, launch_delay after the edge. With L_demux = 24 this is the hold rank (P − 3) and the second rank (P − 2) of `cells/demux.spice`. The 100 MHz reference starts at its phase knob times 10 ns.
+ck200 toggles at every ph0, ck200_delay after it, so it rises on every other ring period. At each falling edge (ring period P) the demux launches dw0 to dw3 and ew0 to ew3 of period P − L_demux/8 and dw4 to dw7 and ew4 to ew7 of the next period, launch_delay after the edge. So a word holds sixteen phases of data samples, dw0 the oldest. With L_demux = 24 this is the hold rank (P − 3) and the second rank (P − 2) of `cells/demux.spice`. The 100 MHz reference starts at its phase knob times 10 ns.
 
 ## Parameter file
 
@@ -58,26 +58,29 @@ Each line holds a name, the number of values and the values, and may end with `#
 
 | Name | Lines | Meaning | Unit | Source |
 |---|---|---|---|---|
-| unit_interval_s | 1 | nominal UI | s | measurement JSON |
-| step_grid_s | 1 | grid of the near step tables, a whole fraction of the UI | s | params.py |
-| step_start_s_CH | 3 | time of the first near table point after a transition (channel delay less one UI) | s | params.py |
-| near_bits_CH | 3 | bits covered by the near table (older transitions use the far table) | | params.py |
-| step_near_CH_cN | 24 | step response of code N from step_start on the grid | V | front-end .ac run per code, on the CTLE's extraction |
-| step_far_CH_cN | 24 | step response at whole UI from near_bits UI to the end of the pulse window | V | front-end .ac run per code, on the CTLE's extraction |
-| transfer_first_v, transfer_grid_v | 1 each | uniform grid of the linear prediction | V | params.py |
-| transfer_v_cN | 8 | CTLE output against the linear prediction | V | CTLE DC transfer run per code, on the CTLE's extraction |
-| sampler_offset_v | 1 | offset of each of the eight samplers, phase 0 first | V | stated: eight draws with seed 7 from a sigma of 5.7 mV, the same in every parameter file, not simulated at the corner |
-| sampler_noise_v_rms | 1 | input-referred noise | V rms | the front end's .noise run at the slicer inputs (code 3), on the CTLE's extraction, without the latch's own noise |
+| unit_interval_s | 1 | nominal UI | s | the specification's 1.6 Gb/s |
+| step_grid_s | 1 | grid of the near step tables, a whole fraction of the UI | s | params.py, from the pulse step |
+| step_start_s_CH | 4 | time of the first near table point after a transition (channel delay less one UI) | s | params.py, from the pulses |
+| near_bits_CH | 4 | bits covered by the near table (older transitions use the far table) | | params.py, from the pulses |
+| step_near_CH_cN | 32 | step response of code N from step_start on the grid | V | front-end .ac run per code at the corner, on the CTLE's extraction with its fingers merged |
+| step_far_CH_cN | 32 | step response at whole UI from near_bits UI to the end of the pulse window | V | front-end .ac run per code at the corner, on the CTLE's extraction with its fingers merged |
+| transfer_first_v, transfer_grid_v | 1 each | uniform grid of the linear prediction | V | params.py, from the DC transfer |
+| transfer_v_cN | 8 | CTLE output against the linear prediction | V | CTLE DC transfer run per code at the corner, on the CTLE's extraction |
+| ctle_offset_v | 1 | CTLE offset at the slicer inputs, code 0 first, common to the eight samplers | V | operating point of the per-finger CTLE extraction (`ctle_fingers`) at the corner with the kit's mismatch sections, seed 11; zero in the lane bench |
+| sampler_offset_v | 1 | input-referred offset of each of the eight samplers, phase 0 first | V | bisection of each sampler's decision at the corner with the kit's mismatch sections, seed 7, the lane's clock buffers and loads; zero in the lane bench |
+| sampler_noise_v_rms | 1 | input-referred noise | V rms | the front end's .noise run at the slicer inputs (code 3) at the corner, on the CTLE's extraction. The sampler's own noise is left out, and its source text gives a bound (see below) |
 | sampler_decision_time_s | 1 | clock to settled output for 20 mV | s | sampler transient at the corner |
-| ring_band_B | 16 | frequency at fine 0, 128 and 255 | Hz | clock-part table |
-| ring_correction | 1 | whole lane over clock part | | quiet lane run, 1 in the model bench |
+| ring_band_B | 16 | frequency at fine 0, 256 and 511 | Hz | clock-part table at the corner |
+| ring_correction | 1 | whole lane over clock part | | 1, the clock-part table stands for the lane |
 | ring_period_jitter_rms_s | 1 | random jitter of one ring period | s rms | stated, see below |
 | tx_random_jitter_rms_s | 1 | random jitter of each transmitted edge | s rms | stated, see below |
-| vote_step_hz | 1 | ring frequency change of one active vote | Hz | pd and ring run |
-| vote_latency_phases | 1 | phase steps from an edge sample to its vote flop | | read from the text of cells/pd.spice and lane/lane.spice, not simulated |
-| demux_latency_phases | 1 | phase steps from the dw0 sample to the ck200 fall that launches it | | read from the text of cells/demux.spice, not simulated |
-| ck200_delay_s | 1 | ph0 to the ck200 edge | s | demux run |
-| launch_delay_s | 1 | ck200 fall to dw and ew | s | demux run |
+| vote_step_hz | 1 | ring frequency change of one active vote | Hz | pd and ring transients at the corner |
+| vote_latency_phases | 1 | phase steps from an edge sample to its vote flop | | latency transient at the corner; read from the netlists' text in the lane bench |
+| demux_latency_phases | 1 | phase steps from the dw0 sample to the ck200 fall that launches it | | latency transient at the corner; read from the netlists' text in the lane bench |
+| ck200_delay_s | 1 | ph0 to the ck200 edge | s | demux transients at the corner |
+| launch_delay_s | 1 | ck200 fall to dw and ew | s | demux transients at the corner |
+
+Every line ends with `#` and its source, written from the measurement file, so a parameter file says by itself which run and which corner each number comes from.
 
 CH is one of 14db, 18db, 28db and 42db, N is the boost code 0 to 7 and B the band 0 to 15. The logic bench and `make sweeps` run on parameter files kept as test inputs in `tests/cases/model_params/`. Each was written by `model/params.py` in the run folder of one model bench and stamped by `model/case_params.py` with that run's command and a digest of the cells, lane netlists, channel, bench scripts, solver options and corner definitions it was measured from. The digest also takes in the model bench's cell list and each `[[cell]]` table's name and `extracted` key in `signoff/rx.toml`, read with `tomllib` in a canonical form, so a drawn cell that falls back to its schematic changes the digest while a comment or a row edit does not. `tests/test_case_params.py` fails when any of those files changes, and `make case-params` runs the seven model benches again and writes the files anew.
 
@@ -93,18 +96,21 @@ The model bench writes one JSON object a corner. `params.py` rejects a file with
 | pulse.channel_CH.step_s | time step of the pulse samples, at most UI/4 |
 | pulse.channel_CH.codes | eight pulse responses, sample 0 at t = 0. Each is the slicer-input differential response to one UI of +0.8 V differential EMF (the level a_k = +1) with the transmitter's edges, from 0 V, through board coupling, channel, pads, termination and the CTLE with its eight sampler loads, from the linear (.ac) response. The window must hold the whole response, quiet ahead of the channel delay and died out at its end, and the model bench stops when it does not (`doc/notes/model-bench.md`, Pulse window). A tail that outlasts the window wraps to t = 0 as a flat level, which is judged a sample at a time against the same limit as the window's end (2e-4 of the peak), and only the rest is summed into the step ahead of the delay (at most 0.5% of the peak). `params.py` stops when the near and far tables would not fit the line model's 512 bits of history |
 | dc_transfer.codes | eight objects with linear_v (small-signal prediction, G0 times the input) and output_v (CTLE output), both rising, spanning both signs |
-| sampler.noise_v_rms, noise_source | input-referred noise and the run it comes from |
-| sampler.decision_time_s | clock to output for 20 mV |
-| sampler.offsets_v, offset_sigma_v, offset_source | eight offsets (phase 0 first), their sigma and the run they come from |
-| ring.fine_codes | [0, 128, 255] |
+| pulse_source, dc_transfer.source | the runs of the pulses and of the DC transfer |
+| ctle.offset_v, input_offset_v, offset_source | the CTLE offset at the slicer inputs per code, the same referred to the pins through the gain at 1 MHz, and the run they come from |
+| sampler.noise_v_rms, noise_source | input-referred noise and the run it comes from, with the bound of the sampler's own noise |
+| sampler.decision_time_s, decision_source | clock to output for 20 mV, and its run |
+| sampler.offsets_v, offset_source | eight offsets (phase 0 first) and the run they come from |
+| ring.fine_codes | [0, 256, 511] |
 | ring.frequency_hz | 16 rows of three frequencies, rising with the fine code |
-| ring.correction | whole lane over clock part |
-| ring.vote_step_hz | frequency step of one vote, negative if the pd steers the wrong way |
-| ring.vote_latency_phases | 9 |
+| ring.correction, correction_source | whole lane over clock part, and why it is 1 |
+| ring.vote_step_hz, vote_step_source | frequency step of one vote, negative if the pd steers the wrong way, and its runs |
+| ring.vote_latency_phases | phases from an edge sample to its vote flop |
 | ring.source | the run of the table |
 | jitter.ring_period_rms_s, jitter.transmitter_rms_s, jitter.source | stated random jitter of the ring period and of the transmitter, and why |
-| demux.latency_phases | 24 |
-| demux.ck200_delay_s, demux.launch_delay_s | ph0 to ck200, and ck200 fall to dw and ew |
+| demux.latency_phases | phases from the dw0 sample to the ck200 fall that launches it |
+| demux.ck200_delay_s, demux.launch_delay_s, timing_source | ph0 to ck200, ck200 fall to dw and ew, and their runs |
+| latency_source | the run of both latencies |
 
 ## Noise and jitter
 
@@ -112,14 +118,23 @@ A rate from the model is an estimate with exactly the noise and jitter below, an
 
 | Source | Value in the model | Origin |
 |---|---|---|
-| sampler input noise | sampler_noise_v_rms, one Gaussian draw a decision | the front end's noise at the slicer inputs from a .noise run at code 3, 1 MHz to 25 GHz. The sampler's own noise is not included, because a .noise run cannot represent the latch while it integrates |
-| sampler offset | sampler_offset_v, fixed per sampler | stated, not simulated at the corner: eight draws with seed 7 from the 5.7 mV sigma of the sampler bench's 30 mismatch samples at tt, the same in every parameter file |
-| ring period jitter | ring_period_jitter_rms_s, one draw a phase step, so it accumulates as a random walk | stated in the JSON. ngspice transients have no device noise, so nothing in the project measures it |
+| sampler input noise | sampler_noise_v_rms, one Gaussian draw a decision | the front end's noise at the slicer inputs from a .noise run at code 3, 1 MHz to 25 GHz. The sampler's own noise is not included, because a .noise run cannot represent the latch while it integrates. Its bound is given in the line's source text |
+| sampler offset | sampler_offset_v, fixed per sampler | the kit's mismatch at the corner with seed 7, the same seed at every corner |
+| CTLE offset | ctle_offset_v, fixed per code, common to the samplers | the kit's mismatch at the corner on the per-finger extraction with seed 11 |
+| ring period jitter | ring_period_jitter_rms_s, one draw a phase step, so it accumulates as a random walk | stated in the JSON as 1 ps rms. ngspice transients have no device noise, so no run gives it |
 | transmitter random jitter | tx_random_jitter_rms_s, one draw an edge | stated in the JSON. The bench transmitter's edges are ideal |
 | sinusoidal jitter | knob only, 0 unless the testbench sets it | |
 | supply and substrate noise, crosstalk, coupling droop | not modelled | |
 
-Three kinds of parameter are not simulated at the corner. The sampler offsets are drawn from a stated sigma, the vote and demux latencies are read from the netlists' text, and the ring jitter is stated. The offsets and latencies are to be measured at each corner, the offsets from fixed mismatch seeds and the latencies from a transient, together with the jitter-tolerance runs. Until then they stand in `signoff/pending` under `model-sources`.
+### Mismatch, latency and noise-bound runs
+
+The model bench (`measure_blocks(..., sources=True)`) runs four decks that the lane bench leaves out. The lane's measurement file carries zero offsets and the latencies read from the netlists' text, and its source texts say so.
+
+- Mismatch runs load the corner header with each of the kit's MOS, resistor, capacitor and HBT libraries swapped to its `_mismatch` section and `.option seed=N`. The bench fails when a library is missing, already swapped or has no such section in the kit. The kit draws once a device instance, and sources are only altered between runs, so every run of a deck keeps its draw.
+- The sampler offsets come from a bisection of all eight samplers at once (9 steps over ±40 mV, 0.16 mV), each behind 250 Ω at the CTLE's output common mode, clocked by the lane's clock buffers with the lane's clock and output loads. Eight offsets within 0.3 mV of each other fail the bench, because they would mean that no mismatch was drawn.
+- The CTLE offset is the differential output at the operating point of the per-finger extraction (`ctle_fingers`, which `layout/merge_fingers.py` writes into the merged file), and the same divided by the gain at 1 MHz from the pins. A merged device carries one finger's draw over all its fingers, which would overstate the offset.
+- The latencies come from a transient of the clock part with the samplers, the demux and the pd wired as in the lane. The slicer data falls once at 4.2 ns. The first sampler that decides the new level gives one vote, and the vote latency runs from that leg's edge sample to the last phase edge before the vote flop's output crosses half the supply. The first dw word that changes and its first changed bit give the phases from the dw0 sample to the ck200 fall that launches it.
+- The sampler noise bound takes the tail current, the input pair's gm and the latch devices' threshold from an operating point of one sampler with its clock high and its integrating nodes held at the supply, and the capacitance of the dm node from a 1 MHz AC run. The pair integrates until dm and dp have fallen by the threshold, T = C·V_th/(I/2), which gives 4kTγ/(gm·T) at the input with γ = 1, and the reset noise of both nodes adds 2kT·C/(gm·T)².
 
 Every random draw comes from `$dist_normal` with its own seed, set from the `+seed` plusarg, so a run repeats exactly.
 
