@@ -341,7 +341,7 @@ The plan of the slice was reviewed against the specification before design work,
      - The model has no CTLE offset, and its vote and demux latencies and ring jitter are stated, not simulated.
      - minor
      - The model's parameters come from simulations at the corner, the CTLE offset from the per-finger extraction by an operating point and a low-frequency AC run a code, because the kit draws the mismatch once an instance. It comes with the model sources.
-     - Not built. ``model-sources`` stands in ``signoff/pending``.
+     - The model bench's run at tt (``signoff sim signoff/rx.toml model --corner tt``, folder ``build/signoff/rx.sim.model/spec/model/tt``, schematic blocks around the extracted CTLE): eight sampler offsets from -7.6 to 12.9 mV at seed 7, CTLE offsets from -0.63 mV (code 0) to -0.02 mV (code 7) at the pins on ``ctle_fingers`` at seed 11, vote and demux latencies of 9 and 24 phases from the latency transient, and a sampler noise bound of 0.71 mV rms in the noise line's source. The ring jitter stays stated, because ngspice transients carry no device noise. ``tests/test_model_bench.py`` and ``tests/test_merge_fingers.py`` cover the measurements.
    * - DR-67
      - The plan said that an override's release loads the override value into the integral path. That holds only while run is high. A release during the search is overwritten by the search result at track start, which is correct.
      - minor

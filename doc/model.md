@@ -136,6 +136,8 @@ The model bench (`measure_blocks(..., sources=True)`) runs four decks that the l
 - The latencies come from a transient of the clock part with the samplers, the demux and the pd wired as in the lane. The slicer data falls once at 4.2 ns. The first sampler that decides the new level gives one vote, and the vote latency runs from that leg's edge sample to the last phase edge before the vote flop's output crosses half the supply. The first dw word that changes and its first changed bit give the phases from the dw0 sample to the ck200 fall that launches it.
 - The sampler noise bound takes the tail current, the input pair's gm and the latch devices' threshold from an operating point of one sampler with its clock high and its integrating nodes held at the supply, and the capacitance of the dm node from a 1 MHz AC run. The pair integrates until dm and dp have fallen by the threshold, T = C·V_th/(I/2), which gives 4kTγ/(gm·T) at the input with γ = 1, and the reset noise of both nodes adds 2kT·C/(gm·T)².
 
+At tt the model bench's run (`signoff sim signoff/rx.toml model --corner tt`, schematic blocks around the extracted CTLE) gave sampler offsets from −7.6 to 12.9 mV, CTLE offsets at the pins from −0.63 mV at code 0 to −0.02 mV at code 7, latencies of 9 and 24 phases, and a sampler noise bound of 0.71 mV rms beside the front end's 0.57 mV rms. The four decks took 61, 42, 43 and 0.3 CPU s of the bench's 782 CPU s of block measurements.
+
 Every random draw comes from `$dist_normal` with its own seed, set from the `+seed` plusarg, so a run repeats exactly.
 
 ## Running
