@@ -1550,57 +1550,6 @@ def measure_noise_bound(env, common_mode):
 
 # latencies from the netlists' clocking
 
-def next_event(after, phase):
-    """First ring phase event later than after that falls on the given phase."""
-    event = after + 1
-    while event % 8 != phase:
-        event += 1
-    return event
-
-
-def latencies(netlist_text, lane_text):
-    """Vote latency (edge sample to its vote flop) and demux latency (dw0 sample to its launch).
-
-    Read from the sampler clocks of the lane top, the first-rank and
-    gathering flops of the demux and the vote flops of the pd.
-    """
-    sampler = {name: int(phase) for phase, name in
-               re.findall(r"^x\w+\s+slp\s+sln\s+ck(\d)\s+([de]\d)\b", lane_text, re.M | re.I)}
-    first = {name: int(phase) for name, phase in
-             re.findall(r"^X\w+\s+([de]\d)\s+ph(\d)\s+r[de]\d\b", netlist_text, re.M | re.I)}
-    gather = {name: int(phase) for name, phase in
-              re.findall(r"^X\w+\s+(r[de]\d)\s+ph(\d)\s+\w+\s+\w+\s+vdd\s+vss\s+demux_dff",
-                         netlist_text, re.M | re.I)}
-    vote = {int(k): int(phase) for k, phase in
-            re.findall(r"^X\w+\s+late(\d)\s+ph(\d)\s+\w+\s+\w+\s+vdd\s+vss\s+pd_dff",
-                       netlist_text, re.M | re.I)}
-    following = {int(k): int(data) for k, data in
-                 re.findall(r"^Xy(\d)\s+re\d\s+re\dn\s+rd(\d)\s", netlist_text, re.M | re.I)}
-    needed = [f"{kind}{k}" for kind in "de" for k in range(4)]
-    if (any(name not in sampler or name not in first for name in needed)
-            or sorted(vote) != [0, 1, 2, 3] or sorted(following) != [0, 1, 2, 3]
-            or "rd0" not in gather):
-        raise ModelBenchError("latency: the netlists' clocking could not be read")
-
-    vote_latencies = set()
-    for k in range(4):
-        edge = sampler[f"e{k}"]
-        before = sampler[f"d{k}"] - (8 if sampler[f"d{k}"] > edge else 0)
-        after = next_event(edge, sampler[f"d{following[k]}"])
-        ready = max(next_event(before, first[f"d{k}"]), next_event(edge, first[f"e{k}"]),
-                    next_event(after, first[f"d{following[k]}"]))
-        vote_latencies.add(next_event(ready, vote[k]) - edge)
-    if len(vote_latencies) != 1:
-        raise ModelBenchError(f"latency: the votes differ ({sorted(vote_latencies)} phases)")
-
-    # dw0 goes through the first rank, the gathering rank and the hold rank on
-    # the rise of ck200 (a ph0), and leaves on the next fall
-    sample = sampler["d0"]
-    ready = next_event(next_event(sample, first["d0"]), gather["rd0"])
-    demux = next_event(ready, 0) + 8 - sample
-    return vote_latencies.pop(), demux
-
-
 # measurement file
 
 RING_JITTER = 1e-12
@@ -1626,17 +1575,20 @@ def block_sources(env, front, vote, band, fine, sources):
     }
     noise = (f"{bench} .noise run: differential noise at the slicer inputs, 14 dB channel, "
              f"boost code {NOISE_CODE}, integrated from 1 MHz to 25 GHz")
+    latency = vote["latencies"]
+    origins["latency"] = (
+        f"{bench} transient of the clock part with the samplers, demux and pd wired as in the "
+        f"lane, band {band} fine {fine}, at {corner}: one fall of the slicer data, its first new "
+        f"sample (phase {latency['first_sample'] % 8}) to the {latency['leg']} vote flop and to "
+        f"dw{latency['bit']}")
     if not sources:
         origins.update({
             "noise": noise + "; the sampler's own noise is not included",
             "offsets": "zero: the lane bench leaves the sampler mismatch runs to the model bench",
             "ctle_offset": "zero: the lane bench leaves the CTLE mismatch run to the model bench",
-            "latency": ("read from the clocking in the netlists' text: the lane bench leaves "
-                        "the latency transient to the model bench"),
         })
         return origins
     bound = front["noise_bound"]
-    latency = vote["latencies"]
     origins.update({
         "noise": (noise + f"; the sampler's own noise is not included, and its integration "
                   f"adds at most {bound['bound_v_rms'] * 1e3:.2f} mV rms (4kT gamma/(gm T) "
@@ -1652,10 +1604,6 @@ def block_sources(env, front, vote, band, fine, sources):
                         f"({CTLE_FINGERS}) at {corner}, kit mismatch sections with seed "
                         f"{CTLE_SEED}: differential output at zero input per code, at the "
                         f"slicer inputs"),
-        "latency": (f"model bench transient of the clock part with the samplers, demux and pd "
-                    f"wired as in the lane, band {band} fine {fine}, at {corner}: one fall of "
-                    f"the slicer data, its first new sample (phase {latency['first_sample'] % 8}) "
-                    f"to the {latency['leg']} vote flop and to dw{latency['bit']}"),
     })
     return origins
 
@@ -1710,16 +1658,16 @@ def measure_ring(env):
     return {"table": ring_table_from(env, files)}
 
 
-def measure_vote(env, band, fine, latency=False):
-    """Vote step and demux timing at one code, and with latency the vote and demux latencies
-    from a transient beside them."""
+def measure_vote(env, band, fine):
+    """Vote step and demux timing at one code, and the vote and demux latencies from a
+    transient beside them."""
     codes = {"band": band, "fine": fine}
     decks, outputs = vote_decks(env, codes)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        latency_run = pool.submit(measure_latencies, env, codes) if latency else None
+        latency_run = pool.submit(measure_latencies, env, codes)
         run_parallel(env, decks)
         step, voted, demux = vote_step_from(env, outputs)
-        latencies = latency_run.result() if latency else None
+        latencies = latency_run.result()
     return {"step": step, "voted": voted, "demux": demux, "latencies": latencies}
 
 
@@ -1744,7 +1692,7 @@ def measure_blocks(env, channels=tuple(CHANNELS), check=True, sources=False):
         front_run = pool.submit(measure_front, env, channels, check, sources)
         table = ring_run.result()["table"]
         band, fine = locking_code(table)
-        vote = measure_vote(env, band, fine, latency=sources)
+        vote = measure_vote(env, band, fine)
         front = front_run.result()
     pulses, dc, check = front["pulses"], front["dc"], front["check"]
     noise, decision = front["noise"], front["decision"]
@@ -1755,14 +1703,12 @@ def measure_blocks(env, channels=tuple(CHANNELS), check=True, sources=False):
         raise ModelBenchError(f"the DC transfer reaches {reach:.3f} V of linear prediction at "
                               f"every code, but the pulses sum to {swing:.3f} V")
     origins = block_sources(env, front, vote, band, fine, sources)
+    vote_latency, demux_latency = vote["latencies"]["vote"], vote["latencies"]["demux"]
     if sources:
         offsets, ctle = front["offsets"], front["ctle_offset"]
-        vote_latency, demux_latency = vote["latencies"]["vote"], vote["latencies"]["demux"]
     else:
         offsets = [0.0] * 8
         ctle = {"output_v": [0.0] * 8, "input_v": [0.0] * 8, "gain": [0.0] * 8}
-        vote_latency, demux_latency = latencies(pathlib.Path(env["netlist"]).read_text(),
-                                                (ROOT / "lane" / "lane.spice").read_text())
 
     measurements = {
         "corner": env["corner"], "vdd": vdd, "temp": env["temp"],
@@ -1861,14 +1807,15 @@ def measure_blocks(env, channels=tuple(CHANNELS), check=True, sources=False):
             figures.append((f"ctle_offset_out_mv_c{code}", 1e3 * ctle["output_v"][code]))
         bound = front["noise_bound"]
         figures += [("sampler_noise_bound_mv", 1e3 * bound["bound_v_rms"]),
-                    ("sampler_integration_ps", 1e12 * bound["integration_s"]),
-                    ("vote_flop_delay_ps", 1e12 * vote["latencies"]["vote_delay_s"])]
+                    ("sampler_integration_ps", 1e12 * bound["integration_s"])]
+    figures.append(("vote_flop_delay_ps", 1e12 * vote["latencies"]["vote_delay_s"]))
     parts = [("pulse", "pulse"), ("dc_transfer", "dc_transfer"), ("noise", "noise"),
              ("decision", "decision"), ("ring_table", r"ring_table\d+"),
              ("vote_step", "vote_(late|early)")]
+    parts.append(("latency", "latency"))
     if sources:
         parts += [("sampler_offsets", "sampler_offsets"), ("ctle_offset", "ctle_offset"),
-                  ("latency", "latency"), ("noise_bound", "noise_bound")]
+                  ("noise_bound", "noise_bound")]
     if check is not None:
         parts.insert(2, ("pulse_check", "pulse_check"))
     for part, decks in parts:

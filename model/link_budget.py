@@ -79,14 +79,15 @@ def budget(data, dither_uipp=DITHER_UIPP):
     try:
         unit_interval = float(data["unit_interval_s"])
         offsets = [float(v) for v in data["sampler"]["offsets_v"]]
+        ctle_offsets = [float(v) for v in data["ctle"]["offset_v"]]
         noise = float(data["sampler"]["noise_v_rms"])
         transfers = data["dc_transfer"]["codes"]
         pulses = data["pulse"]
     except (KeyError, TypeError, ValueError) as error:
         raise BudgetError(f"measurement data lacks a field: {error}") from None
-    if len(offsets) != 8 or len(transfers) != 8:
-        raise BudgetError("eight sampler offsets and eight DC transfers are needed")
-    worst_offset = max(abs(v) for v in offsets)
+    if len(offsets) != 8 or len(transfers) != 8 or len(ctle_offsets) != 8:
+        raise BudgetError("eight sampler offsets, eight CTLE offsets and eight DC transfers "
+                          "are needed")
     rows = []
     for channel in CHANNELS:
         try:
@@ -98,6 +99,8 @@ def budget(data, dither_uipp=DITHER_UIPP):
         if len(codes) != 8:
             raise BudgetError(f"channel_{channel} needs eight codes")
         for code, pulse in enumerate(codes):
+            # the CTLE's offset adds to the slicer input, so a sampler's threshold moves by it
+            worst_offset = max(abs(v - ctle_offsets[code]) for v in offsets)
             result = eye(pulse, step, unit_interval, transfers[code])
             result.update(margins(result, worst_offset, noise, dither_uipp))
             rows.append({"channel": channel, "code": code, **result})

@@ -78,9 +78,23 @@ def test_margin_takes_the_worst_offset(order):
     data = json.loads(SMALL.read_text())
     offsets = [0.001, -0.009, 0.002, 0.0, 0.0, 0.0, 0.0, 0.003]
     data["sampler"]["offsets_v"] = offsets[::order]
+    data["ctle"]["offset_v"] = [0.0] * 8
     rows = link_budget.budget(data)
     first = rows[0]
     assert first["voltage_margin_v"] == pytest.approx(first["height_v"] / 2 - 0.009 - 7.034 * 0.001)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ctle_offset_moves_every_threshold(order):
+    data = json.loads(SMALL.read_text())
+    data["sampler"]["offsets_v"] = [0.004, -0.006, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0][::order]
+    data["ctle"]["offset_v"] = [0.003] + [0.0] * 7
+    rows = link_budget.budget(data)
+    # code 0: thresholds 0.004 and -0.006 seen through +3 mV become 0.001 and -0.009
+    assert rows[0]["voltage_margin_v"] == pytest.approx(rows[0]["height_v"] / 2 - 0.009
+                                                        - 7.034 * 0.001)
+    assert rows[1]["voltage_margin_v"] == pytest.approx(rows[1]["height_v"] / 2 - 0.006
+                                                        - 7.034 * 0.001)
 
 
 def test_small_case_known_answer():
@@ -91,10 +105,12 @@ def test_small_case_known_answer():
     # code k is a clean tap of 0.1 (k + 1) V through a gain of 0.8
     for row in rows[:8]:
         assert row["height_v"] == pytest.approx(2 * 0.8 * 0.1 * (row["code"] + 1), rel=1e-6)
-    assert rows[0]["voltage_margin_v"] == pytest.approx(0.08 - 0.008 - 7.034 * 0.001, rel=1e-6)
+    # the -8 mV sampler seen through the CTLE's +4 mV at code 0
+    assert rows[0]["voltage_margin_v"] == pytest.approx(0.08 - 0.012 - 7.034 * 0.001, rel=1e-6)
 
 
-@pytest.mark.parametrize("remove", [("sampler", "offsets_v"), ("pulse", "channel_28db"),
+@pytest.mark.parametrize("remove", [("sampler", "offsets_v"), ("ctle", "offset_v"),
+                                    ("pulse", "channel_28db"),
                                     ("dc_transfer", "codes"), ("unit_interval_s",)])
 def test_missing_field_fails(remove):
     data = copy.deepcopy(json.loads(SMALL.read_text()))

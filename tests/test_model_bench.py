@@ -169,36 +169,6 @@ def test_vote_patterns():
         model.first_rank_levels("both")
 
 
-# latencies
-
-def netlists():
-    cells = ROOT / "cells"
-    return ((cells / "pd.spice").read_text() + (cells / "demux.spice").read_text(),
-            (ROOT / "lane" / "lane.spice").read_text())
-
-
-def test_latencies_of_the_netlists():
-    netlist, lane = netlists()
-    assert model.latencies(netlist, lane) == (9, 24)
-
-
-def test_later_vote_clock_adds_phases():
-    netlist, lane = netlists()
-    moved = netlist
-    clocks = [("ph2", "ph4"), ("ph4", "ph6"), ("ph6", "ph0"), ("ph0", "ph2")]
-    for k, (old, new) in enumerate(clocks):
-        moved = moved.replace(f"Xup{k} late{k} {old} ", f"Xup{k} late{k} {new} ")
-    assert model.latencies(moved, lane)[0] == 11
-
-
-def test_latencies_fail_on_missing_flops():
-    netlist, lane = netlists()
-    with pytest.raises(ModelBenchError):
-        model.latencies(netlist.replace("Xup0 late0", "Xup0 lateX"), lane)
-    with pytest.raises(ModelBenchError):
-        model.latencies(netlist, "")
-
-
 # timing waveforms
 
 def square(time, period, delay, vdd=1.2, edge=20e-12):

@@ -75,8 +75,8 @@ Each line holds a name, the number of values and the values, and may end with `#
 | ring_period_jitter_rms_s | 1 | random jitter of one ring period | s rms | stated, see below |
 | tx_random_jitter_rms_s | 1 | random jitter of each transmitted edge | s rms | stated, see below |
 | vote_step_hz | 1 | ring frequency change of one active vote | Hz | pd and ring transients at the corner |
-| vote_latency_phases | 1 | phase steps from an edge sample to its vote flop | | latency transient at the corner; read from the netlists' text in the lane bench |
-| demux_latency_phases | 1 | phase steps from the dw0 sample to the ck200 fall that launches it | | latency transient at the corner; read from the netlists' text in the lane bench |
+| vote_latency_phases | 1 | phase steps from an edge sample to its vote flop | | latency transient at the corner, in the model and lane benches |
+| demux_latency_phases | 1 | phase steps from the dw0 sample to the ck200 fall that launches it | | latency transient at the corner, in the model and lane benches |
 | ck200_delay_s | 1 | ph0 to the ck200 edge | s | demux transients at the corner |
 | launch_delay_s | 1 | ck200 fall to dw and ew | s | demux transients at the corner |
 
@@ -128,7 +128,7 @@ A rate from the model is an estimate with exactly the noise and jitter below, an
 
 ### Mismatch, latency and noise-bound runs
 
-The model bench (`measure_blocks(..., sources=True)`) runs four decks that the lane bench leaves out. The lane's measurement file carries zero offsets and the latencies read from the netlists' text, and its source texts say so.
+The model bench (`measure_blocks(..., sources=True)`) runs three decks that the lane bench leaves out: the sampler offsets, the CTLE offset and the noise bound. The lane's measurement file carries zero offsets, and its source texts say so. Both benches run the latency transient, because the lane's training depends on the latencies.
 
 - Mismatch runs load the corner header with each of the kit's MOS, resistor, capacitor and HBT libraries swapped to its `_mismatch` section and `.option seed=N`. The bench fails when a library is missing, already swapped or has no such section in the kit. The kit draws once a device instance, and sources are only altered between runs, so every run of a deck keeps its draw.
 - The sampler offsets come from a bisection of all eight samplers at once (9 steps over ±40 mV, 0.16 mV), each behind 250 Ω at the CTLE's output common mode, clocked by the lane's clock buffers with the lane's clock and output loads. Eight offsets within 0.3 mV of each other fail the bench, because they would mean that no mismatch was drawn.
@@ -235,4 +235,4 @@ The parameter reader and the line model also report a missing or damaged paramet
 
     python3 model/link_budget.py measurements.json
 
-At each of 64 phases of the UI around the pulse peak, the lowest one is the main cursor less the sum of the other cursors' magnitudes, and the eye height is F_c of it less F_c of its negative. The eye width is the longest run of open phases. The voltage margin is half the height less the worst sampler offset and 7.03 times the noise (10^-12 per side), and the timing margin is the width less 0.22 UIpp of bang-bang dither. A pulse that peaks negative is an error, because its sign is swapped.
+At each of 64 phases of the UI around the pulse peak, the lowest one is the main cursor less the sum of the other cursors' magnitudes, and the eye height is F_c of it less F_c of its negative. The eye width is the longest run of open phases. The voltage margin is half the height less the worst sampler threshold seen through the code's CTLE offset (the largest |offset of a sampler − CTLE offset|) and 7.03 times the noise (10^-12 per side), and the timing margin is the width less 0.22 UIpp of bang-bang dither. A pulse that peaks negative is an error, because its sign is swapped.
