@@ -40,6 +40,8 @@ The worst setup path at the slow corner runs through the integral path's accumul
 
 With CORE_UTILIZATION at 65% and PLACE_DENSITY at 0.72 the flow also closed, with a die of about 488 µm by 488 µm (0.24 mm² against 0.35 mm²): setup slack 0.1425 ns at the slow corner, hold slack 0.0534 ns at the fast one, and 0 violations after detailed routing. Detailed routing started from 3158 violations instead of 3045 and took 32.2 minutes instead of 19.7, and the whole flow 44.0 minutes instead of 27.7, on the same two threads. The flow runs in every CI run, so the lower density stays. The die area is the retimer core's to trade against that time.
 
+A lower CORE_UTILIZATION does not buy the time back. At 40% on one thread (scratch run outside CI, PLACE_DENSITY unchanged), detailed routing started from 2957 violations, fell to 21 after four iterations and then held one violation for five more, and took 34.4 CPU minutes against 35.4 at 50% on four threads. On one thread global placement took 56 CPU s and global routing 335 CPU s, against 224 and 545 on four threads, so most of the flow's CPU is in detailed routing whatever the density, and its threads cost CPU in the shorter steps.
+
 ## Flow stopped by the caller's job server
 
 Cause: in the first whole CI run the flow bench's flow stopped within seconds with `No rule to make target .../2_1_floorplan.sdc`. `make check` runs the tests and the sign-off with `make -j2`, and the flow's own make, started under it through signoff and the bench, inherited that job server through MAKEFLAGS. The flow's stages then ran side by side, and one asked for a file that its stage before had not written yet. `make flow` from a shell never showed it.
