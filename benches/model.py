@@ -1331,7 +1331,7 @@ LATENCY_STOP = 14e-9
 LATENCY_EDGE = 80e-12
 
 
-def latency_deck(env, codes):
+def latency_deck(env, codes, shunt="1e12"):
     """Clock part with the samplers, the demux and the pd wired as in the lane, and one fall
     of the slicer data."""
     vdd = env["vdd"]
@@ -1359,7 +1359,7 @@ def latency_deck(env, codes):
                + ["v(ck200)"] + [f"v(dw{k})" for k in range(8)]
                + [f"v(xpd.{kind}{k})" for kind in ("up", "dn") for k in range(4)])
     data = env["folder"] / "latency.dat"
-    lines += [".options rshunt=1e12", ".save " + " ".join(signals), ".control",
+    lines += [f".options rshunt={shunt}", ".save " + " ".join(signals), ".control",
               "set wr_vecnames=0", f"tran {RING_STEP:g} {LATENCY_STOP:g}",
               f"wrdata {data} " + " ".join(signals), ".endc", ".end"]
     names = [signal[2:-1].replace("xpd.", "") for signal in signals]
@@ -1480,8 +1480,18 @@ def latencies_from(time, values, vdd, step=LATENCY_STEP, start=LATENCY_START):
 
 
 def measure_latencies(env, codes):
-    lines, data, names = latency_deck(env, codes)
-    run_control(env, "latency", lines)
+    # The flops' loop through the pd can stall the operating point (ff), so a failed
+    # one is repeated once with a lower shunt on every node, as in the lane's runs.
+    for shunt in ("1e12", "1e10"):
+        lines, data, names = latency_deck(env, codes, shunt)
+        try:
+            run_control(env, "latency", lines)
+            break
+        except ModelBenchError as error:
+            log = (env["folder"] / "latency.log").read_text()
+            if shunt != "1e12" or "operating point could not be simulated" not in log:
+                raise
+            print(f"latency: operating point failed with rshunt={shunt}: {error}", flush=True)
     time, values = read_wrdata(data, names, minimum_rows=100)
     return latencies_from(time, values, env["vdd"])
 

@@ -703,3 +703,40 @@ def test_front_end_runs_the_mismatch_decks_only_with_sources(monkeypatch, source
     extra = {"offsets", "bound", "ctle"}
     assert (extra <= set(called)) == sources and (extra & set(called) == set()) != sources
     assert (front["offsets"] is not None) == sources
+
+
+def stub_latency_runs(monkeypatch, tmp_path, logs):
+    """Latency runs whose logs are given in turn; a log with an error line fails its run."""
+    shunts = []
+    monkeypatch.setattr(model, "latency_deck",
+                        lambda env, codes, shunt="1e12": (shunts.append(shunt) or [], None, []))
+
+    def run(env, name, lines):
+        text = logs[len(shunts) - 1]
+        (tmp_path / "latency.log").write_text(text)
+        if "Error" in text:
+            raise ModelBenchError(f"{name}: ngspice failed")
+        return text
+
+    monkeypatch.setattr(model, "run_control", run)
+    monkeypatch.setattr(model, "read_wrdata", lambda data, names, minimum_rows: (None, None))
+    monkeypatch.setattr(model, "latencies_from", lambda time, values, vdd: {"vote": 9})
+    return shunts
+
+
+OP_FAILURE = "Error: The operating point could not be simulated successfully.\n"
+
+
+def test_latency_repeats_a_failed_operating_point_with_a_lower_shunt(monkeypatch, tmp_path):
+    shunts = stub_latency_runs(monkeypatch, tmp_path, [OP_FAILURE, "done\n"])
+    found = model.measure_latencies({"folder": tmp_path, "vdd": 1.2}, {"band": 8, "fine": 224})
+    assert shunts == ["1e12", "1e10"]
+    assert found == {"vote": 9}
+
+
+@pytest.mark.parametrize("logs", [["Error: no such vector v(ck0)\n"], [OP_FAILURE, OP_FAILURE]])
+def test_latency_fails_on_other_errors_and_on_a_second_failure(monkeypatch, tmp_path, logs):
+    shunts = stub_latency_runs(monkeypatch, tmp_path, logs)
+    with pytest.raises(ModelBenchError):
+        model.measure_latencies({"folder": tmp_path, "vdd": 1.2}, {"band": 8, "fine": 224})
+    assert len(shunts) == len(logs)
