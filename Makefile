@@ -5,7 +5,7 @@ CONFIGS := signoff/rx.toml signoff/ctle.toml
 CORNER ?= tt
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all build gds layout layout-plot sim channel plots test signoff check lane model logic bench crossing sweeps case-params flow flow-plot clean
+.PHONY: all build gds layout layout-plot sim channel plots test signoff check lane model logic bench crossing ctle-offset sweeps case-params flow flow-plot clean
 
 all: build
 
@@ -100,6 +100,11 @@ logic:
 # one block bench at a crossed corner, outside CI
 crossing:
 	signoff sim benches/crossings.toml $(BENCH) --corner $(CORNER)
+
+# the CTLE offset at tt on the per-finger extraction of make layout, over the
+# ctle_offset row's seeds 1 to 30 and seeds 101 to 130, three runs at a time, outside CI
+ctle-offset:
+	$(PYTHON) benches/ctle_offset_spread.py --jobs 3
 
 # long model runs at tt, ss and ff, outside CI
 sweeps:

@@ -94,17 +94,17 @@ Xwiren outn 0 cparasitic c=30f
 * Replicate one finger of each tail
 * Device names inside the CTLE change once it is extracted, so the saturation voltage is read from these
 * copies, biased at the gate voltages and the tail-drain pins. Their length and finger width must follow
-* the tails in cells/ctle.spice. Each tail has 160 fingers, so the four replicas carry 1/160 of the CTLE supply.
+* the tails in cells/ctle.spice. Each tail has 120 fingers, so the four replicas carry 1/120 of the CTLE supply.
 Vrepg1 repg1 0 0
 Vrepg2 repg2 0 0
 Vrepd1p repd1p 0 0
 Vrepd1n repd1n 0 0
 Vrepd2p repd2p 0 0
 Vrepd2n repd2n 0 0
-Xrep1p repd1p repg1 0 0 sg13_lv_nmos w=1.6u l=0.5u ng=1
-Xrep1n repd1n repg1 0 0 sg13_lv_nmos w=1.6u l=0.5u ng=1
-Xrep2p repd2p repg2 0 0 sg13_lv_nmos w=1.6u l=0.5u ng=1
-Xrep2n repd2n repg2 0 0 sg13_lv_nmos w=1.6u l=0.5u ng=1
+Xrep1p repd1p repg1 0 0 sg13_lv_nmos w=3.84u l=0.9u ng=1
+Xrep1n repd1n repg1 0 0 sg13_lv_nmos w=3.84u l=0.9u ng=1
+Xrep2p repd2p repg2 0 0 sg13_lv_nmos w=3.84u l=0.9u ng=1
+Xrep2n repd2n repg2 0 0 sg13_lv_nmos w=3.84u l=0.9u ng=1
 
 .control
 * Check the operating point at the top code
@@ -127,10 +127,20 @@ echo "in_cm_v = $&in_cm_v"
 setplot const
 let boost_judged = 0
 let margin_judged = 0
+let input_judged = 0
 let step_min = -1e3
 let boost_last = -1e3
 let margin_min = -1e3
+let input_margin_min = -1e3
+let input_margin = 1e3
+let input_signs = 0
+let probes_failed = 0
 let compression_c3 = -1
+
+* Settled level of the pins
+* The 14 dB channel settles the pins at the 700 mVppd low-frequency level on a long run, so the tails are
+* also judged with 0.35 V of DC differential input, of either sign, applied by the sense sources.
+let input_dc = 0.35
 foreach code 0 1 2 3 4 5 6 7
   echo "Running boost code $code"
   let b0 = $code - 2*floor($code/2)
@@ -141,107 +151,152 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam bit2=$&b2
   reset
 
-  * Read the tails' bias at the CTLE pins
-  * Each value is set to a failing one first, because a probe that does not exist leaves a vector as it was.
-  destroy all
-  op
-  let vgate1 = -1
-  let vgate2 = -1
-  let vtail1p = -1
-  let vtail1n = -1
-  let vtail2p = -1
-  let vtail2n = -1
-  let supply = -1
-  let vgate1 = v(i_ctle1)
-  let vgate2 = v(i_ctle2)
-  let vtail1p = v(tail1p)
-  let vtail1n = v(tail1n)
-  let vtail2p = v(tail2p)
-  let vtail2n = v(tail2n)
-  let supply = -i(vctle)
-  set op_vgate1 = "$&vgate1"
-  set op_vgate2 = "$&vgate2"
-  set op_vtail1p = "$&vtail1p"
-  set op_vtail1n = "$&vtail1n"
-  set op_vtail2p = "$&vtail2p"
-  set op_vtail2n = "$&vtail2n"
-  set op_supply = "$&supply"
+  * Judge the tails at zero input, then at the settled level of either sign
+  let const.input_signs = 0
+  let const.input_margin = 1e3
+  let const.probes_failed = 0
+  foreach sign 0 1 -1
+    let polarity = $sign
+    let sensep = -polarity*const.input_dc/2
+    let sensen = polarity*const.input_dc/2
+    set input_sensep = "$&sensep"
+    set input_sensen = "$&sensen"
+    alter vsensep dc = $input_sensep
+    alter vsensen dc = $input_sensen
 
-  * Bias the replicas there
-  alter vrepg1 dc = $op_vgate1
-  alter vrepg2 dc = $op_vgate2
-  alter vrepd1p dc = $op_vtail1p
-  alter vrepd1n dc = $op_vtail1n
-  alter vrepd2p dc = $op_vtail2p
-  alter vrepd2n dc = $op_vtail2n
-  destroy all
-  op
-  let copy_error = 1e3
-  let replica_current = -1
-  let vdsat1p = -1
-  let vdsat1n = -1
-  let vdsat2p = -1
-  let vdsat2n = -1
-  let vgate1 = $op_vgate1
-  let vgate2 = $op_vgate2
-  let vtail1p = $op_vtail1p
-  let vtail1n = $op_vtail1n
-  let vtail2p = $op_vtail2p
-  let vtail2n = $op_vtail2n
-  let supply = $op_supply
-  let copy_error = abs(v(repd1p)-vtail1p) + abs(v(repd1n)-vtail1n) + abs(v(repd2p)-vtail2p) + abs(v(repd2n)-vtail2n) + abs(v(repg1)-vgate1) + abs(v(repg2)-vgate2)
-  let replica_current = -(i(vrepd1p) + i(vrepd1n) + i(vrepd2p) + i(vrepd2n))*160
-  let vdsat1p = @n.xrep1p.nsg13_lv_nmos[vdss]
-  let vdsat1n = @n.xrep1n.nsg13_lv_nmos[vdss]
-  let vdsat2p = @n.xrep2p.nsg13_lv_nmos[vdss]
-  let vdsat2n = @n.xrep2n.nsg13_lv_nmos[vdss]
+    * Read the tails' bias at the CTLE pins
+    * Each value is set to a failing one first, because a probe that does not exist leaves a vector as it was.
+    destroy all
+    op
+    let vgate1 = -1
+    let vgate2 = -1
+    let vtail1p = -1
+    let vtail1n = -1
+    let vtail2p = -1
+    let vtail2n = -1
+    let supply = -1
+    let vin = 1e3
+    let vgate1 = v(i_ctle1)
+    let vgate2 = v(i_ctle2)
+    let vtail1p = v(tail1p)
+    let vtail1n = v(tail1n)
+    let vtail2p = v(tail2p)
+    let vtail2n = v(tail2n)
+    let supply = -i(vctle)
+    let vin = v(ctle_inp) - v(ctle_inn)
+    set op_vgate1 = "$&vgate1"
+    set op_vgate2 = "$&vgate2"
+    set op_vtail1p = "$&vtail1p"
+    set op_vtail1n = "$&vtail1n"
+    set op_vtail2p = "$&vtail2p"
+    set op_vtail2n = "$&vtail2n"
+    set op_supply = "$&supply"
+    set op_vin = "$&vin"
 
-  * Take each tail's headroom above its saturation voltage
-  let margin1p = (vtail1p - vdsat1p)*1000
-  let margin1n = (vtail1n - vdsat1n)*1000
-  let margin2p = (vtail2p - vdsat2p)*1000
-  let margin2n = (vtail2n - vdsat2n)*1000
-  let margin = margin1p
-  if margin1n lt margin
-    let margin = margin1n
-  end
-  if margin2p lt margin
-    let margin = margin2p
-  end
-  if margin2n lt margin
-    let margin = margin2n
-  end
+    * Bias the replicas there
+    alter vrepg1 dc = $op_vgate1
+    alter vrepg2 dc = $op_vgate2
+    alter vrepd1p dc = $op_vtail1p
+    alter vrepd1n dc = $op_vtail1n
+    alter vrepd2p dc = $op_vtail2p
+    alter vrepd2n dc = $op_vtail2n
+    destroy all
+    op
+    let copy_error = 1e3
+    let replica_current = -1
+    let vdsat1p = -1
+    let vdsat1n = -1
+    let vdsat2p = -1
+    let vdsat2n = -1
+    let vgate1 = $op_vgate1
+    let vgate2 = $op_vgate2
+    let vtail1p = $op_vtail1p
+    let vtail1n = $op_vtail1n
+    let vtail2p = $op_vtail2p
+    let vtail2n = $op_vtail2n
+    let supply = $op_supply
+    let vin = $op_vin
+    let copy_error = abs(v(repd1p)-vtail1p) + abs(v(repd1n)-vtail1n) + abs(v(repd2p)-vtail2p) + abs(v(repd2n)-vtail2n) + abs(v(repg1)-vgate1) + abs(v(repg2)-vgate2)
+    let replica_current = -(i(vrepd1p) + i(vrepd1n) + i(vrepd2p) + i(vrepd2n))*120
+    let vdsat1p = @n.xrep1p.nsg13_lv_nmos[vdss]
+    let vdsat1n = @n.xrep1n.nsg13_lv_nmos[vdss]
+    let vdsat2p = @n.xrep2p.nsg13_lv_nmos[vdss]
+    let vdsat2n = @n.xrep2n.nsg13_lv_nmos[vdss]
 
-  * Judge the probes before the margin
-  * A pin that is not its tail's drain puts a replica at another bias, so the replicas no longer carry
-  * the supply current. They agree within 1e-5 at every corner, and tails 0.1 um longer than the
-  * replicas already differ by 2%.
-  let current_error = abs(replica_current/supply - 1)
-  echo "replica_current_error_c$code = $&current_error"
-  let vdsat_ok = (vdsat1p gt 0) & (vdsat1n gt 0) & (vdsat2p gt 0) & (vdsat2n gt 0)
-  let bias_ok = (vgate1 gt 0) & (vgate2 gt 0) & (supply gt 0) & (replica_current gt 0)
-  let judged = 0
-  if (copy_error gt 1e-6) | (vdsat_ok eq 0) | (bias_ok eq 0)
-    echo "boost code $code: the tail replicas did not take the bias of the tail pins"
-  else
-    if current_error gt 1e-3
-      echo "boost code $code: the replicas carry $&replica_current A for a supply of $&supply A, so a tail pin is not its drain"
+    * Take each tail's headroom above its saturation voltage
+    let margin1p = (vtail1p - vdsat1p)*1000
+    let margin1n = (vtail1n - vdsat1n)*1000
+    let margin2p = (vtail2p - vdsat2p)*1000
+    let margin2n = (vtail2n - vdsat2n)*1000
+    let margin = margin1p
+    if margin1n lt margin
+      let margin = margin1n
+    end
+    if margin2p lt margin
+      let margin = margin2p
+    end
+    if margin2n lt margin
+      let margin = margin2n
+    end
+
+    * Judge the probes before the margin
+    * A pin that is not its tail's drain puts a replica at another bias, so the replicas no longer carry
+    * the supply current. They agree within 1e-5 at every corner, and tails 0.1 um longer than the
+    * replicas already differ by 5%.
+    let current_error = abs(replica_current/supply - 1)
+    if $sign eq 0
+      echo "replica_current_error_c$code = $&current_error"
+    end
+    let vdsat_ok = (vdsat1p gt 0) & (vdsat1n gt 0) & (vdsat2p gt 0) & (vdsat2n gt 0)
+    let bias_ok = (vgate1 gt 0) & (vgate2 gt 0) & (supply gt 0) & (replica_current gt 0)
+    let polarity = $sign
+    let input_ok = abs(vin - polarity*const.input_dc) lt 1e-3
+    let judged = 0
+    if (copy_error gt 1e-6) | (vdsat_ok eq 0) | (bias_ok eq 0) | (input_ok eq 0)
+      echo "boost code $code, input sign $sign: the tail replicas did not take the bias of the tail pins"
     else
-      let judged = 1
+      if current_error gt 1e-3
+        echo "boost code $code, input sign $sign: the replicas carry $&replica_current A for a supply of $&supply A, so a tail pin is not its drain"
+      else
+        let judged = 1
+      end
+    end
+    if judged eq 0
+      let const.probes_failed = 1
+      break
+    end
+
+    * Keep the zero-input margin and the lesser margin under input
+    if $sign eq 0
+      echo "tail_margin_mv_c$code = $&margin"
+      if (const.margin_judged eq 0) | (margin lt const.margin_min)
+        let const.margin_min = margin
+      end
+      let const.margin_judged = const.margin_judged + 1
+    else
+      if margin lt const.input_margin
+        let const.input_margin = margin
+      end
+      let const.input_signs = const.input_signs + 1
     end
   end
+  alter vsensep dc = 0
+  alter vsensen dc = 0
 
   * Stop the sweep on a failed probe
   * The netlist is then not the CTLE that the bench was written for, so no figure is printed.
-  if judged eq 0
+  if const.probes_failed eq 1
     echo "boost code $code: tail probes failed, the sweep stops"
     break
   end
-  echo "tail_margin_mv_c$code = $&margin"
-  if (const.margin_judged eq 0) | (margin lt const.margin_min)
-    let const.margin_min = margin
+  let input_margin = const.input_margin
+  if const.input_signs eq 2
+    echo "tail_margin_input_mv_c$code = $&input_margin"
+    if (const.input_judged eq 0) | (input_margin lt const.input_margin_min)
+      let const.input_margin_min = input_margin
+    end
+    let const.input_judged = const.input_judged + 1
   end
-  let const.margin_judged = const.margin_judged + 1
 
   * Measure gain from the CTLE pins, with sentinels that a failed measure leaves behind
   ac dec 50 1e6 2e10
@@ -348,6 +403,8 @@ let margin_min = const.margin_min
 let compression_c3 = const.compression_c3
 let boost_judged = const.boost_judged
 let margin_judged = const.margin_judged
+let input_margin_min = const.input_margin_min
+let input_judged = const.input_judged
 if boost_judged eq 8
   echo "boost_db = $&boost_top"
   echo "boost_step_min_db = $&step_min"
@@ -358,6 +415,11 @@ if margin_judged eq 8
   echo "tail_margin_min_mv = $&margin_min"
 else
   echo "tail_margin_min_mv withheld, $&margin_judged of 8 codes judged"
+end
+if input_judged eq 8
+  echo "tail_margin_input_min_mv = $&input_margin_min"
+else
+  echo "tail_margin_input_min_mv withheld, $&input_judged of 8 codes judged"
 end
 if compression_c3 gt 0
   echo "compression_1db_mvpp = $&compression_c3"

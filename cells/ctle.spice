@@ -4,23 +4,24 @@
 
 * Load the outputs
 * 297 ohm holds the output common mode near 0.84 V at ss, where the second stage's tails need it.
-* The 8 um width quarters the loads' mismatch, which the low-gain codes refer to the input.
-Xloadp vdd outp vss rppd w=8u l=8.86u $ 297 ohm, output common mode for the next tail
-Xloadn vdd outn vss rppd w=8u l=8.86u $ 297 ohm, output common mode for the next tail
+Xloadp vdd outp vss rppd w=11.3u l=12.62u $ 297 ohm, twice the area of 8 by 8.86 um for the offset at the top code
+Xloadn vdd outn vss rppd w=11.3u l=12.62u $ 297 ohm, twice the area of 8 by 8.86 um for the offset at the top code
 
 * Steer with the input pair
-* The sources sit one pair vgs below the input common mode, about 0.25 V at ss and 0.36 V at ff
-Xinp outn inp srcp vss sg13_lv_nmos w=96u l=0.13u ng=24 $ wide for low vgs, and 96 um for the offset row
-Xinn outp inn srcn vss sg13_lv_nmos w=96u l=0.13u ng=24 $ wide for low vgs, and 96 um for the offset row
+* The sources sit one pair vgs below the input common mode
+Xinp outn inp srcp vss sg13_lv_nmos w=192u l=0.13u ng=24 $ 8 um fingers, twice the area of 96 um for the offset at the top code
+Xinn outp inn srcn vss sg13_lv_nmos w=192u l=0.13u ng=24 $ 8 um fingers, twice the area of 96 um for the offset at the top code
 
 * Mirror the split tails
-* The tails are wide for a low saturation voltage (0.18 V at ss), which leaves them about 90 mV of headroom there.
-* They carry 0.91 mA a side at ss and 1.08 mA at ff, because the reference and the drain voltage move with the corner.
-* The 1.6 um finger, 0.5 um length and 160 fingers are copied by the replicas in benches/ctle.sp,
+* The tails are wide for a low saturation voltage (0.18 V at ss).
+* The degeneration refers a tail's current mismatch to the input, about R/2 times the difference at the top code.
+* Widening alone barely helps, because a wider tail runs at a larger gm/I. The tails are therefore 0.9 um long
+* at the W/L of the earlier 256 um by 0.5 um, which keeps the saturation voltage and gives 3.2 times the area.
+* The 3.84 um finger, 0.9 um length and 120 fingers are copied by the replicas in benches/ctle.sp,
 * which stops when the replicas' current differs from the CTLE supply.
-Xdiode iref iref vss vss sg13_lv_nmos w=12.8u l=0.5u ng=8 $ one twentieth of a tail
-Xtailp srcp iref vss vss sg13_lv_nmos w=256u l=0.5u ng=160 $ 20 times the diode, 1 mA a side at low overdrive
-Xtailn srcn iref vss vss sg13_lv_nmos w=256u l=0.5u ng=160 $ 20 times the diode, 1 mA a side at low overdrive
+Xdiode iref iref vss vss sg13_lv_nmos w=23.04u l=0.9u ng=6 $ one twentieth of a tail
+Xtailp srcp iref vss vss sg13_lv_nmos w=460.8u l=0.9u ng=120 $ 20 times the diode, 1 mA a side at low overdrive
+Xtailn srcn iref vss vss sg13_lv_nmos w=460.8u l=0.9u ng=120 $ 20 times the diode, 1 mA a side at low overdrive
 
 * Bridge the sources with the zero capacitor
 * 1.8 pF puts the zero near 200 MHz at the top code, so the response peaks at 1.1 to 1.5 GHz.

@@ -23,14 +23,32 @@ CUTS = {
     ("Metal4", "Metal5"): ("Via4", 0.19, 0.29, 0.05),
     ("Metal5", "TopMetal1"): ("TopVia1", 0.42, 0.42, 0.42),
 }
+# Device sizes that set the heights
+# The tail fingers, the pair fingers and the loads were 1.6 um, 4 um and 8 um by 8.86 um, and every
+# height above them rises by what they grew.
+TAIL_FINGER = 3.84
+TAIL_LENGTH = 0.9
+PAIR_FINGER = 8.0
+LOAD = (11.3, 12.62)
+TAIL_PITCH = TAIL_FINGER + 3.0
+PAIR_RISE = 9 * (TAIL_FINGER - 1.6)
+OUTPUT_RISE = PAIR_RISE + PAIR_FINGER - 4.0
+SUPPLY_RISE = OUTPUT_RISE + LOAD[1] - 8.86
+
+
+def raised(low, high, rise):
+    return (round(low + rise, 3), round(high + rise, 3))
+
+
 # Heights of the input section and the supply straps
-BUS = {"srcn": (91.2, 92.2), "srcp": (92.6, 93.6), "inn": (94.8, 95.5), "inp": (96.7, 97.4),
-       "outn": (102.5, 103.5), "outp": (104.7, 105.7)}
-INPUT_Y = 98.3
-VDD = (113.6, 119.6)
+BUS = {"srcn": raised(91.2, 92.2, PAIR_RISE), "srcp": raised(92.6, 93.6, PAIR_RISE),
+       "inn": raised(94.8, 95.5, PAIR_RISE), "inp": raised(96.7, 97.4, PAIR_RISE),
+       "outn": raised(102.5, 103.5, OUTPUT_RISE), "outp": raised(104.7, 105.7, OUTPUT_RISE)}
+INPUT_Y = 98.3 + PAIR_RISE
+VDD = raised(113.6, 119.6, SUPPLY_RISE)
 VSS = (73.5, 79.5)
 # Heights of the output tap lines
-TAP = {"outp": (108.5, 109.3), "outn": (110.9, 111.7)}
+TAP = {"outp": raised(108.5, 109.3, OUTPUT_RISE), "outn": raised(110.9, 111.7, OUTPUT_RISE)}
 # Least spacing between two nets
 SPACING = {"Metal1": 0.22, "Metal2": 0.24, "Metal3": 0.24, "Metal4": 0.24, "Metal5": 0.6, "TopMetal1": 1.64}
 
@@ -214,34 +232,34 @@ def stage(cx, nets):
     tail_y = 51.5
     pattern = ["AB", "BA", "AB", "BA", "D", "AB", "BA", "AB", "BA"]
     for row, kinds in enumerate(pattern):
-        y = tail_y + 4.6 * row
+        y = tail_y + TAIL_PITCH * row
         ptap(cx - 22, cx + 22, y - 2.3)
         if kinds == "D":
-            mos(cx - 3.67, y, 8, 1.6, 0.5, iref, "vss", iref)
-            mos(cx - 18.9, y, 15, 1.6, 0.5, "vss", "vss", "vss")
-            mos(cx + 5.4, y, 15, 1.6, 0.5, "vss", "vss", "vss")
-            for side in (-1, 1):
-                wire("Metal2", "vss", cx + side * 22, y - 0.58, cx + side * 18.9, y - 0.2)
-                wire("Metal2", "vss", cx + side * 22, y + 0.95, cx + side * 18.9, y + 1.55)
+            _, bands = mos(cx - 3.99, y, 6, TAIL_FINGER, TAIL_LENGTH, iref, "vss", iref)
+            mos(cx - 20.5, y, 11, TAIL_FINGER, TAIL_LENGTH, "vss", "vss", "vss")
+            right, _ = mos(cx + 6.1, y, 11, TAIL_FINGER, TAIL_LENGTH, "vss", "vss", "vss")
+            for edge, end in ((cx - 20.5, cx - 22), (right, cx + 22)):
+                wire("Metal2", "vss", end, bands["G"][0], edge, bands["G"][1])
+                wire("Metal2", "vss", end, bands["D"][0], edge, bands["D"][1])
         else:
             for column, kind in enumerate(kinds):
-                mos(cx - 18.9 if column == 0 else cx + 1.0, y, 20, 1.6, 0.5, iref, "vss", srcp if kind == "A" else srcn)
+                mos(cx - 20.5 if column == 0 else cx + 1.0, y, 15, TAIL_FINGER, TAIL_LENGTH, iref, "vss", srcp if kind == "A" else srcn)
             wire("Metal2", iref, cx - 1.1, y - 0.58, cx + 1.1, y - 0.2)
-        wire("Metal2", "vss", cx - 22, y + 0.1, cx + 22, y + 0.65)
-    ptap(cx - 22, cx + 22, tail_y + 4.6 * 8 + 2.3)
-    top_row = tail_y + 4.6 * 8
+        wire("Metal2", "vss", cx - 22, y + 0.1, cx + 22, y + TAIL_FINGER / 2 - 0.15)
+    top_row = tail_y + TAIL_PITCH * 8
+    ptap(cx - 22, cx + 22, top_row + TAIL_FINGER + 0.7)
     for side in (-1, 1):
-        wire("Metal3", "vss", cx + side * 19.6, 39.1, cx + side * 22, INPUT_Y + 8.8)
-        wire("Metal3", srcp, cx + side * (15 if side < 0 else 6) - 1.5, tail_y, cx + side * (15 if side < 0 else 6) + 1.5, top_row + 1.6)
-        wire("Metal3", srcn, cx + side * (6 if side < 0 else 15) - 1.5, tail_y, cx + side * (6 if side < 0 else 15) + 1.5, top_row + 1.6)
+        wire("Metal3", "vss", cx + side * 19.6, 39.1, cx + side * 22, INPUT_Y + PAIR_FINGER + 4.8)
+        wire("Metal3", srcp, cx + side * (15 if side < 0 else 6) - 1.5, tail_y, cx + side * (15 if side < 0 else 6) + 1.5, top_row + TAIL_FINGER)
+        wire("Metal3", srcn, cx + side * (6 if side < 0 else 15) - 1.5, tail_y, cx + side * (6 if side < 0 else 15) + 1.5, top_row + TAIL_FINGER)
     wire("Metal3", iref, cx - 0.6, tail_y - 0.58, cx + 0.6, top_row - 0.2)
 
     # Join the source trunks
     # Jog each trunk outwards below the input pair, because the pair's source jumpers fill the trunk columns from the source buses up.
-    wire("Metal3", srcp, cx - 16.5, 25.75, cx - 13.5, 90.7)
-    wire("Metal3", srcn, cx + 13.5, 27.65, cx + 16.5, 90.7)
-    wire("Metal3", srcp, cx - 19.3, 89.0, cx - 16.3, BUS["srcp"][1])
-    wire("Metal3", srcn, cx + 16.3, 89.0, cx + 19.3, BUS["srcn"][1])
+    wire("Metal3", srcp, cx - 16.5, 25.75, cx - 13.5, 90.7 + PAIR_RISE)
+    wire("Metal3", srcn, cx + 13.5, 27.65, cx + 16.5, 90.7 + PAIR_RISE)
+    wire("Metal3", srcp, cx - 19.3, 89.0 + PAIR_RISE, cx - 16.3, BUS["srcp"][1])
+    wire("Metal3", srcn, cx + 16.3, 89.0 + PAIR_RISE, cx + 19.3, BUS["srcn"][1])
     wire("Metal4", srcp, cx - 22, 60.0, cx + 22, 62.0)
     wire("Metal4", srcn, cx - 22, 65.0, cx + 22, 67.0)
     wire("Metal4", iref, cx - half, 82.0, cx + 0.6, 83.0)
@@ -259,23 +277,23 @@ def stage(cx, nets):
 
         # Tie the end dummies to the vss trunks under them
         if kind == "D":
-            mos(x, INPUT_Y, 4, 4.0, 0.13, "vss", "vss", "vss")
+            mos(x, INPUT_Y, 4, PAIR_FINGER, 0.13, "vss", "vss", "vss")
             continue
         roles = ("inp", "srcp", "outn") if kind == "A" else ("inn", "srcn", "outp")
         gate, source, drain = (net(role) for role in roles)
-        right, bands = mos(x, INPUT_Y, 4, 4.0, 0.13, gate, source, drain)
+        right, bands = mos(x, INPUT_Y, 4, PAIR_FINGER, 0.13, gate, source, drain)
         wire("Metal3", source, x + 0.15, BUS[roles[1]][0], x + 0.95, bands["S"][1])
         wire("Metal3", drain, x + 0.15, bands["D"][0], x + 0.95, BUS[roles[2]][1])
         wire("Metal3", gate, x + 1.35, BUS["inn"][0], x + 2.15, bands["G"][1])
-    ptap(cx - 22, cx + 22, INPUT_Y + 7.8)
+    ptap(cx - 22, cx + 22, INPUT_Y + PAIR_FINGER + 3.8)
 
     # Place the load resistors
     # Each output jumper overlaps the nearest drain jumper of its own net, because the two would otherwise stand closer than Metal3 spacing.
     # Each terminal pad covers the whole contact and runs 0.57 um past it, so that it takes two rows of cuts on every layer.
     for side, role in ((-1, "outp"), (1, "outn")):
-        x = cx - 18 if side < 0 else cx + 10
+        x = cx - 7 - LOAD[0] if side < 0 else cx + 7
         jumper = sorted((cx + side * 14.0, cx + side * 16.5))
-        bottom, upper = rppd(x, INPUT_Y + 10.0, 8, 8.86)
+        bottom, upper = rppd(x, INPUT_Y + PAIR_FINGER + 6.0, *LOAD)
         low = (bottom.left, bottom.bottom - 0.57, bottom.right, bottom.top)
         high = (upper.left, upper.bottom, upper.right, upper.top + 0.57)
         for metal in ("Metal1", "Metal2", "Metal3"):
@@ -357,8 +375,8 @@ label("Metal2", "inp", -26.0, sum(BUS["inp"]) / 2)
 label("Metal2", "inn", -26.0, sum(BUS["inn"]) / 2)
 label("Metal4", "outp", 84.9, sum(TAP["outp"]) / 2)
 label("Metal4", "outn", 84.9, sum(TAP["outn"]) / 2)
-label("Metal3", "midp", 27.5, 100.0)
-label("Metal3", "midn", 31.4, 99.0)
+label("Metal3", "midp", 27.5, 100.0 + PAIR_RISE)
+label("Metal3", "midn", 31.4, 99.0 + PAIR_RISE)
 label("Metal4", "i_ctle1", -26.0, 82.5)
 label("Metal4", "i_ctle2", 32.9, 82.5)
 label("Metal3", "tail1p", -15.0, 80.0)

@@ -35,8 +35,8 @@ def cut_tail_pins(text):
 
 def lengthen_tails(text):
     """Lengthen the tails and their diode without changing the bench's replicas."""
-    text, count = re.subn(r"^(X(?:tailp|tailn|diode)\s.*\sl=)0\.5u\b", r"\g<1>0.6u", text, flags=re.M)
-    assert count == 3, f"cells/ctle.spice has {count} tail and diode lines at 0.5 um"
+    text, count = re.subn(r"^(X(?:tailp|tailn|diode)\s.*\sl=)0\.9u\b", r"\g<1>1.0u", text, flags=re.M)
+    assert count == 3, f"cells/ctle.spice has {count} tail and diode lines at 0.9 um"
     return text
 
 
@@ -63,10 +63,15 @@ def test_original_judges_every_code(runs):
     assert code == 0, output[-2000:]
     for step in CODES:
         assert f"tail_margin_mv_c{step}" in values, f"code {step} was not judged"
+        assert f"tail_margin_input_mv_c{step}" in values, f"code {step} was not judged under input"
     worst = min(values[f"tail_margin_mv_c{step}"] for step in CODES)
-    print(f"original: tail_margin_min_mv = {values.get('tail_margin_min_mv')}")
+    worst_input = min(values[f"tail_margin_input_mv_c{step}"] for step in CODES)
+    print(f"original: tail_margin_min_mv = {values.get('tail_margin_min_mv')}, "
+          f"tail_margin_input_min_mv = {values.get('tail_margin_input_min_mv')}")
     assert values["tail_margin_min_mv"] == pytest.approx(worst, abs=1e-6)
+    assert values["tail_margin_input_min_mv"] == pytest.approx(worst_input, abs=1e-6)
     assert 0 < values["tail_margin_min_mv"] < 1000
+    assert values["tail_margin_input_min_mv"] < values["tail_margin_min_mv"]
     assert "boost_db" in values and "boost_step_min_db" in values
 
 
@@ -88,6 +93,7 @@ def test_open_tail_pins_withhold_the_margin(runs):
     judged = [step for step in CODES if f"tail_margin_mv_c{step}" in values]
     print(f"unlabelled: ngspice ended with {code}, codes judged {judged}")
     assert "tail_margin_min_mv" not in values
+    assert "tail_margin_input_min_mv" not in values
     assert not judged
 
 
@@ -99,4 +105,5 @@ def test_replicas_that_differ_from_the_tails_withhold_the_margin(runs):
           f"replica current error {values.get('replica_current_error_c0')}")
     assert values["replica_current_error_c0"] > 0.01
     assert "tail_margin_min_mv" not in values
+    assert "tail_margin_input_min_mv" not in values
     assert not judged
