@@ -17,13 +17,31 @@ The ring rows force both temperature ends at every corner, so at ss_cold the rin
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, from `signoff sim benches/crossings.toml BENCH --corner C` with the cells as committed.
+The crossings simulate the CTLE as drawn, with the merged extraction that `signoff/rx.toml` uses, and the ctle bench's drawn-block check fails a run on the schematic CTLE. The other blocks are schematics with estimated wire loads.
+
+### CTLE on the extraction
+
+These figures come from `make crossing BENCH=ctle CORNER=C`, run once for each crossing on the extraction of the resized CTLE (192 µm pairs, 0.9 µm tails). Each run took 45 to 63 CPU seconds.
+
+| Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+| Boost, top code (dB) | 15.33 | 13.02 | 13.11 | 15.49 |
+| Smallest step (dB) | 0.968 | 0.787 | 0.752 | 1.047 |
+| DC gain at code 3 (dB) | 4.41 | 0.67 | 0.79 | 4.69 |
+| Least tail margin (mV) | 151.4 | 234.8 | 167.8 | 274.2 |
+| Least tail margin with 0.35 V of input (mV) | 38.7 | 145.1 | 67.5 | 155.9 |
+| 1 dB compression, code 3 (mVpp) | 692 | 818 | 860 | 741 |
+| Input capacitance, code 3 (fF) | 405 | 370 | 359 | 424 |
+| Supply current (mA) | 3.65 | 4.52 | 4.03 | 4.52 |
+
+The rows `ctle_boost` and `ctle_monotonic` hold at every crossing. The lowest boost is 13.02 dB at ff_hot_low, 2.02 dB above the 11 dB row, and the least tail margin with input is 38.7 mV at ss_cold. ss_cold is the ss corner at its −40 °C end and reads the same figures as `signoff sim signoff/rx.toml ctle --corner ss` there.
+
+### Other blocks
+
+Every figure of this table is from the schematic with estimated wire loads, from `signoff sim benches/crossings.toml BENCH --corner C` with the cells as committed at the time.
 
 | Bench | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
-| ctle: boost at the top code | at least 12.62 dB at every crossing | | | |
-| ctle: least tail margin | at least 84 mV at every crossing | | | |
-| ctle: 1 dB compression at code 3 | 660 mVpp | | | |
 | sampler: clock to q, 20 mV | 0.28 to 0.53 ns over the crossings, no undecided step | | | |
 | ring: f_low at −40 / 105 °C (MHz) | as ss | 286.9 / 312.2 | 235.0 / 255.0 | 268.3 / 287.9 |
 | ring: f_high at −40 / 105 °C (MHz) | as ss | 602.8 / 644.9 | 501.7 / 536.2 | 616.5 / 646.9 |

@@ -1,6 +1,6 @@
 # CTLE layout
 
-The CTLE is the one drawn block of the slice. `layout/ctle.py` places the kit's PCells (library SG13_dev) and draws every wire as a plain box. `make gds` runs it to write `build/gds/ctle.gds`, and `make layout` goes on to extract and merge the result. The GDS is built, never committed, and `make build` draws it before the sign-off. The cell is 125.35 µm by 120.2 µm (15067 µm²).
+The CTLE is the one drawn block of the slice. `layout/ctle.py` places the kit's PCells (library SG13_dev) and draws every wire as a plain box. `make gds` runs it to write `build/gds/ctle.gds`, and `make layout` goes on to extract and merge the result. The GDS is built, never committed, and `make build` draws it before the sign-off. The cell is 125.35 µm by 148.1 µm (18567 µm²).
 
 ![CTLE layout](../ctle_layout.png)
 
@@ -10,13 +10,13 @@ The two stages stand side by side, stage 1 on the left with its axis at x = 0 an
 
 | Device | Drawn as | Placement |
 |---|---|---|
-| Tails (Xtailp, Xtailn) | 8 units each of 20 fingers, 1.6 µm by 0.5 µm | eight rows alternating AB and BA, so both tails share the array's centroid |
-| Tail diode | one unit of 8 fingers | centre row of the tail array, between two 15-finger dummies tied to vss |
-| Input pair | 6 units each of 4 fingers, 4 µm by 0.13 µm, and 2 dummy units | one row D A B B A A B B A A B B A D on the axis |
+| Tails (Xtailp, Xtailn) | 8 units each of 15 fingers, 3.84 µm by 0.9 µm | eight rows alternating AB and BA, so both tails share the array's centroid |
+| Tail diode | one unit of 6 fingers | centre row of the tail array, between two 11-finger dummies tied to vss |
+| Input pair | 6 units each of 4 fingers, 8 µm by 0.13 µm, and 2 dummy units | one row D A B B A A B B A A B B A D on the axis |
 | Degeneration string | 8 rppd units of 4 µm by 0.6 µm | fixed unit, seg0, seg1a and seg1b left of the axis, seg2a to seg2d mirrored on the right, seg2 closing the string at the bottom |
 | Bypass switches | one unit each, 5 µm fingers (8, 4 and 2) | one row under the string, sw0 and sw1 under the left column, sw2 right of the axis |
 | Zero capacitor | two cmim of 24.45 µm by 24.45 µm | mirrored below the stage, opposite plates on each source |
-| Loads | rppd 8 µm by 8.86 µm | above the input pair either side of the axis, under the vdd strap |
+| Loads | rppd 11.3 µm by 12.62 µm | above the input pair either side of the axis, 7 µm from it, under the vdd strap |
 | Boost inverters | nmos 0.5 µm, pmos 1 µm | left of stage 1, the PMOS in one well with its own ntap |
 
 A ptap row runs under and over every tail row, over the switches and over the input pair, and another under the inverters. Every dummy has all its terminals on vss, so LVS drops it. The two dummies of the input pair stand at the ends of the row on the same 3 µm pitch, over the vss trunks, and their rails tie to those trunks.
@@ -31,13 +31,13 @@ The schematic's two estimated 10 fF loads on midp and midn are removed from `cel
 
 ### Outputs
 
-Each output is taken at its own load. The lower terminal of each load is a pad on Metal1, Metal2 and Metal3 that covers the whole contact and takes 32 Via1 and 32 Via2 cuts. A 2.5 µm Metal3 jumper carries the load current from the pad down to the output bus, where the drain jumpers of the pair join it. A 0.8 µm Metal3 riser stands on the inner end of the pad and climbs to a Metal4 tap line. The riser and the line carry no current, so the drop along the jumper and the bus stays out of the output. The p and n taps are mirror images about the stage axis.
+Each output is taken at its own load. The lower terminal of each load is a pad on Metal1, Metal2 and Metal3 that covers the whole contact and takes two rows of Via1 and Via2 cuts along its width. A 2.5 µm Metal3 jumper carries the load current from the pad down to the output bus, where the drain jumpers of the pair join it. A 0.8 µm Metal3 riser stands on the inner end of the pad and climbs to a Metal4 tap line. The riser and the line carry no current, so the drop along the jumper and the bus stays out of the output. The p and n taps are mirror images about the stage axis.
 
 The tap lines of stage 1 run to the gap between the stages and drop on Metal3 to the input buses of stage 2. Those of stage 2 run to the right edge, where the outp and outn labels are placed. The lines are 0.8 µm wide and 1.6 µm apart. The p line is the lower one in both stages, so the n line runs next to the vdd strap while the p bus runs next to the tie row over the pair, and the two extra loads roughly cancel. The output buses are 1.0 µm wide and end with the row at 17.7 µm either side of the axis.
 
 ### Supply feed
 
-Each stage has its own vdd strap on Metal4, 6 µm wide, and the two straps are 0.6 µm apart in the gap between the stages. A TopMetal1 bar of the same width runs over both straps and reaches each of them only through a 4 µm Metal5 pad on the stage axis, with 24 TopVia1 and 96 Via4 cuts. The loads of a stage therefore draw their current from their own axis, symmetrically, and no current of the other stage flows between them. The upper terminal of each load takes a full-width pad with 32 Via1, 32 Via2 and 80 Via3 cuts to its strap.
+Each stage has its own vdd strap on Metal4, 6 µm wide, and the two straps are 0.6 µm apart in the gap between the stages. A TopMetal1 bar of the same width runs over both straps and reaches each of them only through a 4 µm Metal5 pad on the stage axis, with 24 TopVia1 and 96 Via4 cuts. The loads of a stage therefore draw their current from their own axis, symmetrically, and no current of the other stage flows between them. The upper terminal of each load takes a full-width pad with two rows of Via1 and Via2 cuts and an array of Via3 cuts to its strap.
 
 The vss strap stays on Metal4 and Metal5 along the whole cell. The current of stage 2 does pass between the two vss trunks of stage 1 and raises the right trunk by about 1 mV, but every tail row ties to both trunks and each tail has four units on each side, so the gradient acts on both tails alike.
 
@@ -68,7 +68,7 @@ which writes `build/extracted/ctle.spice` and `build/extracted/ctle_merged.spice
 
     signoff run -j 2 signoff/ctle.toml --only drc,lvs,pex,faults
 
-On the current script that run shows zero DRC errors, an LVS match, a passing pex and the layout fault caught. DRC runs the kit's KLayout deck without density and antenna rules. The extraction is capacitance only and gives 1219 fF of wiring capacitance (ctle.wiring_fF) and an area of 15067 µm² (ctle.area_um2). `make layout-plot` renders the picture above with KLayout.
+On the current script that run shows zero DRC errors, an LVS match, a passing pex and the layout fault caught. DRC runs the kit's KLayout deck without density and antenna rules. The extraction is capacitance only and gives 1658 fF of wiring capacitance (ctle.wiring_fF) and an area of 18567 µm² (ctle.area_um2). `make layout-plot` renders the picture above with KLayout.
 
 The layout fault `tests/faults/ctle_layout_open_segment.patch` leaves out the Metal2 strap of seg1 in both stages. Its build is `make gds`, which only draws the patched GDS, so the lvs check judges it and fails on the unmatched seg1 and seg2 nets of both stages.
 
@@ -104,15 +104,15 @@ The tt and ff corners of the ctle bench and the schematic were not run on this d
 
 | Pair | p net (fF) | n net (fF) | Difference |
 |---|---|---|---|
-| inp, inn | 20.27 | 21.40 | 5.5% |
-| midp, midn | 57.33 | 58.32 | 1.7% |
-| outp, outn | 35.48 | 35.06 | 1.2% |
-| tail1p, tail1n | 160.20 | 165.13 | 3.0% |
-| tail2p, tail2n | 160.33 | 164.99 | 2.9% |
+| inp, inn | 22.85 | 23.96 | 4.7% |
+| midp, midn | 77.47 | 78.49 | 1.3% |
+| outp, outn | 52.79 | 52.50 | 0.5% |
+| tail1p, tail1n | 217.17 | 221.83 | 2.1% |
+| tail2p, tail2n | 217.29 | 221.70 | 2.0% |
 
-The largest single part of each output is 16.5 fF to the source of the device that drives it (midp to tail1n, midn to tail1p, outp to tail2n, outn to tail2p). It is the drain-to-source coupling of one device, between the drain strips and jumpers and the source strips and jumpers inside its six units. midp and midn are coupled to each other by 14.1 fF, outp and outn by 8.6 fF and inp and inn by 5.0 fF.
+The largest single part of each output is 30.4 fF to the source of the device that drives it (midp to tail1n, midn to tail1p, outp to tail2n, outn to tail2p). It is the drain-to-source coupling of one device, between the drain strips and jumpers and the source strips and jumpers inside its six units, and it doubled with the 8 µm fingers. midp and midn are coupled to each other by 15.6 fF, outp and outn by 10.1 fF and inp and inn by 5.0 fF.
 
-The extraction also holds 20 nets named after coordinates (such as net_40_9_108_3), each tied to ground through a 1e15 Ω resistor named Rfloat. They are the bodies of the 20 rppd resistors (the 4 loads and the 16 string units), named after each resistor's origin. Each load body carries about 9 fF of wiring capacitance and each string body less. No testbench measures the conversion from common mode to differential at high frequency.
+The extraction also holds 20 nets named after coordinates (such as net_40_9_108_3), each tied to ground through a 1e15 Ω resistor named Rfloat. They are the bodies of the 20 rppd resistors (the 4 loads and the 16 string units), named after each resistor's origin. Each load body carries about 17 fF of wiring capacitance and each string body 0.5 fF. No testbench measures the conversion from common mode to differential at high frequency.
 
 ## Wiring widths and IR drop
 
@@ -124,18 +124,18 @@ The extraction has no resistance, so the drop in the wiring is estimated by hand
 | vdd straps, one a stage | Metal4 | 6.0 | 69.4 and 55.35 |
 | vdd feed pads, one a stage | Metal5 | 4.0 | 6.0 |
 | vss strap | Metal4 and Metal5 | 6.0 | 125.35 |
-| vss trunks, two a stage | Metal3 | 2.4 | 68 |
-| Tail source rails, one a row | Metal2 | 0.55 | 44 |
+| vss trunks, two a stage | Metal3 | 2.4 | 92.2 |
+| Tail source rails, one a row | Metal2 | 1.67 | 44 |
 | Substrate tie rows | Metal1 | 0.94 | 44 |
-| Tail drain rails, one a unit | Metal2 | 0.6 | 17.9 |
-| Source trunks in the tail array, four a stage | Metal3 | 3.0 | 38.4 |
-| Outer source trunks (tail pins) | Metal3 | 3.0 | 65.75 (srcp), 63.85 (srcn) |
+| Tail drain rails, one a unit | Metal2 | 1.72 | 19.5 |
+| Source trunks in the tail array, four a stage | Metal3 | 3.0 | 58.6 |
+| Outer source trunks (tail pins) | Metal3 | 3.0 | 86.0 (srcp), 84.1 (srcn) |
 | Trunk jogs to the source buses | Metal3 | 3.0 | 5.4 (srcp), 4.0 (srcn) |
 | Source straps over the tail array | Metal4 | 2.0 | 44 |
 | Source buses under the input pair | Metal2 | 1.0 | 37 |
 | Output buses over the input pair | Metal2 | 1.0 | 35.4 |
 | Load jumpers to the output buses | Metal3 | 2.5 | 2.6 (p), 4.8 (n) |
-| Load terminal pads | Metal1 to Metal3 | 0.87 | 8.0 |
+| Load terminal pads | Metal1 to Metal3 | 0.87 | 11.3 |
 | Output tap risers | Metal3 | 0.8 | 2.0 (p), 4.4 (n) |
 | Output tap lines | Metal4 | 0.8 | 38.85 (midp), 42.75 (midn), 37.3 (outp, outn) |
 
@@ -150,20 +150,33 @@ The IR drop takes headroom from a tail in three ways. The vss at its source rise
 | Part | Loss at ff (mV) |
 |---|---|
 | vss strap from the port to stage 2's right trunk | 2.2 |
-| vss trunk, its cuts and the row rail to the unit | 0.8 |
+| vss trunk, its cuts and the row rail to the unit | 0.9 |
 | Pair source jumpers and their cuts | 0.8 |
 | Source bus, mean over the six units (1.6 to the far unit) | 1.05 |
 | Bus to jog cuts and the jog | 1.1 |
-| Trunk down to the Metal4 source strap | 0.8 |
+| Trunk down to the Metal4 source strap | 1.4 |
 | Metal4 source strap and its cuts | 0.9 |
-| Far trunk and the drain cuts of the unit | 0.5 |
+| Far trunk and the drain cuts of the unit | 0.7 |
 | TopMetal1 bar, feed pad and strap to stage 1's loads | 1.2 |
 | Cuts of stage 1's load terminals, in series with the loads | 1.2 |
-| Total | 10.6 |
+| Total | 11.5 |
 
-At ss the currents are 0.91 mA a side and the total is about 9.0 mV, against the 91.3 mV of margin at ss. Stage 1 loses about 7.6 mV at ff, because its input common mode comes from outside the cell. The estimate takes the source bus at the current-weighted mean of the pair's six source jumpers and splits each stage's vss current evenly between its two trunks.
+The taller tail array of the resized drawing lengthened the trunks by about 20 µm, which added about 0.9 mV to the parts that run through it. At ss the currents are 0.91 mA a side and the total is about 9.7 mV, against the 126.7 mV of margin at ss and the 25.6 mV of margin with 0.35 V of input. Stage 1 loses about 7.6 mV at ff, because its input common mode comes from outside the cell. The estimate takes the source bus at the current-weighted mean of the pair's six source jumpers and splits each stage's vss current evenly between its two trunks.
 
 ## Design failures and fixes
+
+### Tail rows into the source buses
+
+The first resized script raised the input section by eight times the growth of a tail finger, for the eight row pitches of the array. The top row's own fingers grew as well, so its drain rails reached 0.25 µm into the srcn bus, and the script's spacing check stopped on tail1n against tail1p. The rise is now nine times the growth.
+
+### Load pads against the tie row
+
+The wider loads first kept their inner edges 10 µm from the axis and grew outwards over the vss trunks. The lower terminal pad of each load then came within 0.01 µm of the Metal2 stub of the tie row over the pair, and the script's spacing check stopped. The loads now stand 7 µm from the axis and end 1.3 µm inside the trunks.
+
+### Cuts at the ends of the tail units
+
+With 15 fingers at 0.9 µm, each tail unit runs 0.9 µm into the vss trunk column, so its narrow source rail and the row's 0.55 µm rail overlapped the trunk in an L shape. The cut arrays of that overlap broke the Metal2 end-cap enclosure of Via2 216 times (V2.c1), and the short vss stubs of the centre row's dummies left a 0.02 µm notch to the dummy rails (M2.b). The row's source rail now covers the whole source band of the fingers from trunk to trunk, and each stub starts at the dummy's own edge.
+
 
 ### pSD and EXTBlock gaps in the string
 
