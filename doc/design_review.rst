@@ -320,8 +320,8 @@ The plan of the slice was reviewed against the specification before design work,
    * - DR-62
      - On the per-finger extraction at tt the CTLE offset row's seeds 1 to 30 give a worst of 9.78 mV (σ 3.42 mV at code 7) and seeds 101 to 130 give 8.65 mV. Pooled σ is 3.25 mV, so a fresh set of 30 draws exceeds the 10 mV row about 6 to 8% of the time, and a redraw that renumbers the fingers can fail a row once met.
      - major
-     - Design margin of σ at most 2.5 mV at code 7, pooled over the row's seeds and 30 others, from more first-stage gain at the top codes or more area in the second stage's pair. It comes with the CTLE's rework.
-     - Not built. ``DR-62`` stands in ``signoff/pending``.
+     - Fixed. Mismatch on one device group at a time showed the tails as the largest part (σ 2.22 mV at code 7 on seeds 1 to 30), because the degeneration refers a tail current difference δ to the input as δ·R/2, and twice the tail width at 0.5 µm gave no gain (2.26 mV) through its larger gm/I. The tails are now 0.9 µm long in 120 fingers of 3.84 µm at the earlier W/L (3.2 times the area), both input pairs 192 µm in 8 µm fingers and the loads 11.3 µm by 12.62 µm. On the per-finger extraction at tt, ``make ctle-offset`` gives σ 2.22 mV at code 7 pooled over seeds 1 to 30 and 101 to 130 (2.19 and 2.22 mV apart), worst 5.34 mV. The input capacitance at code 3 rose from 216 to 381 fF at ss and the CTLE current by 5.5% at tt; the rows of the ctle bench hold at tt, ss, ff, both temperature ends and the four crossings.
+     - ``make ctle-offset`` outside CI (``benches/ctle_offset_spread.py``, 60 fixed seeds, statistics tested in ``tests/test_ctle_offset_spread.py`` with a planted half-sigma patch), and row ``ctle_offset`` of ``signoff/ctle.toml`` on seeds 1 to 30.
    * - DR-63
      - Stepping the band from 0 to 15 and back while the ring runs, an open plate of bit 3 fell to −0.374 V at ff and −40 °C for about 60 ns, and to −0.24 to −0.40 V at ss for about 115 ns. The row ``ring_plate_margin`` saw static codes only.
      - minor
@@ -330,8 +330,8 @@ The plan of the slice was reviewed against the specification before design work,
    * - DR-64
      - The CTLE tail margin is judged at zero input. On the lane's DC transfer at ss and 105 °C the second stage's margin at code 0 falls from 87 to 22 mV at 0.35 V differential input, and at code 7 to +1 mV at 0.35 V and −38 mV at 0.6 V, while the lane's pins swing about ±0.33 V.
      - minor
-     - A tail margin judged under the lane's input swing, and the linear input range stated in the datasheet. It comes with the CTLE's rework.
-     - Not built. ``DR-64`` stands in ``signoff/pending``.
+     - Fixed. The ctle bench also judges every tail with 0.35 V of DC differential input of either sign, the 14 dB channel's settled pin level (``tail_margin_input_mv_cN``, worst ``tail_margin_input_min_mv``). On the resized extraction the least is 25.6 mV at ss and 105 °C, 38.7 mV at ss and −40 °C and 128 mV or more at tt and ff, and 38.7 mV at the worst crossing. The linear input range (1 dB compression, per code and corner) is tabled in ``doc/notes/ctle.md`` for the datasheet, 692 mVppd at code 3 at ss and −40 °C and 783 to 856 mVppd at the other corners and temperature ends.
+     - Project rows ``ctle_tail_margin_input`` (tt, ss and ff) and ``ctle_tail_margin_input_ends`` (every corner at −40 and 105 °C) in ``signoff/rx.toml``, min 0 mV, from ``signoff sim signoff/rx.toml ctle --corner C``.
    * - DR-65
      - Deleting ``extracted =`` from ``signoff/rx.toml`` puts the schematic CTLE back into the model bench, and every digest test of the parameter files still passed.
      - minor

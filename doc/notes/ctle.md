@@ -56,7 +56,7 @@ On the resized extraction, `make ctle-offset` printed:
 | 3 | 1.88 | 4.85 | 1.94 | 1.78 |
 | 7 | 2.22 | 5.34 | 2.19 | 2.22 |
 
-The sigma at code 7 fell from 3.25 to 2.22 mV, 0.28 mV under the 2.5 mV margin, and the worst of the row's seeds fell from 9.78 to 5.34 mV. Each run took about 18 CPU seconds.
+The sigma at code 7 fell from 3.25 to 2.22 mV, 0.28 mV under the 2.5 mV margin, and the worst of the row's seeds fell from 9.78 to 5.34 mV. Each run took about 24 CPU seconds.
 
 ### Compression and limiting
 

@@ -80,23 +80,24 @@ which fails when the wiring capacitance of any p/n pair differs by more than 10%
 
 ## Results
 
-You run the CTLE testbench on the extracted netlist with `signoff sim signoff/ctle.toml ctle --corner ss` (or tt, ff), and on the schematic by adding `--schematic`. Two runs of one bench at once need their own folders, which you give with `--out`. The figures below come from one run of `signoff sim signoff/ctle.toml ctle --corner ss` on the extracted layout at 105 °C.
+You run the CTLE testbench on the extracted netlist with `signoff sim signoff/ctle.toml ctle --corner ss` (or tt, ff), and on the schematic by adding `--schematic`. Two runs of one bench at once need their own folders, which you give with `--out`. The figures below come from `signoff run -j 2 signoff/ctle.toml` on the resized drawing, which simulated the per-finger extraction at ss and 105 °C and passed every check, the layout fault included.
 
 | Figure | ss extracted |
 |---|---|
-| ctle.boost_db, top code (dB) | 14.45 |
-| Boost at codes 0 to 7 (dB) | 6.89, 8.26, 9.52, 10.67, 11.72, 12.70, 13.61, 14.45 |
-| Smallest boost step (dB) | 0.844 |
-| DC gain at codes 0, 3 and 7 (dB) | 5.52, 2.09, −1.39 |
-| 1 dB compression at code 3 (mVpp) | 839 |
-| tail_margin_min_mv (mV) | 91.3 |
-| Input capacitance at code 3 (fF) | 215.7 |
-| Gain peak at code 7 (GHz) | 0.91 |
-| cm_gain_c3 at 1 MHz | 0.0312 |
+| ctle.boost_db, top code (dB) | 14.24 |
+| Boost at codes 0 to 7 (dB) | 6.80, 8.13, 9.35, 10.48, 11.52, 12.49, 13.39, 14.24 |
+| Smallest boost step (dB) | 0.846 |
+| DC gain at codes 0, 3 and 7 (dB) | 6.19, 2.80, −0.70 |
+| 1 dB compression at code 3 (mVpp) | 824 |
+| tail_margin_min_mv (mV) | 126.7 |
+| tail_margin_input_min_mv (mV) | 25.6 |
+| Input capacitance at code 3 (fF) | 380.8 |
+| Gain peak at code 7 (GHz) | 0.76 |
+| cm_gain_c3 at 1 MHz | 0.0223 |
 
-The offset row comes from one run of `signoff sim signoff/ctle.toml ctle_offset --corner tt` on the extracted layout at 27 °C with 30 mismatch samples. It printed `row ctle_offset, met: 9.77965 mV (at most 10) at tt sample 16; 30 values from 0.16411 to 9.7797`. The worst sample is at code 7, and the sigma of the offset is 2.01, 2.55 and 3.42 mV at codes 0, 3 and 7. The bench draws mismatch on a capacitance-only extraction, so it contains no offset from IR drop.
+The merged extraction of `signoff/rx.toml` gives the same figures to the printed digits. The same run judged the offset row at tt and 27 °C with 30 mismatch samples: `ctle_offset` read 5.337 mV (at most 10) at sample 28, with 30 values from 0.41 to 5.34 mV. On the first drawing it read 9.78 mV. The spread over 60 seeds is in `doc/notes/ctle.md` (Offset). The bench draws mismatch on a capacitance-only extraction, so it contains no offset from IR drop.
 
-The tt and ff corners of the ctle bench and the schematic were not run on this drawing.
+The tt and ff corners and both temperature ends were run on the merged extraction and are tabled in `doc/notes/ctle.md` (Resized drawing).
 
 ## Wiring capacitance
 
@@ -224,4 +225,4 @@ With the merged netlist set as the CTLE's `extracted` netlist in `signoff/ctle.t
 
 ## Not done
 
-The layout has no density fill and no antenna check, and it was extracted for capacitance only. The IR drop is estimated by hand and was not simulated. The extraction of this drawing was simulated with the ctle bench at ss and 105 °C and with the ctle_offset bench at tt and 27 °C only.
+The layout has no density fill and no antenna check, and it was extracted for capacitance only. The IR drop is estimated by hand and was not simulated. The schematic of the resized CTLE was simulated only through `tests/test_ctle_bench.py` at tt.
