@@ -122,8 +122,8 @@ def quiet(line, group):
     wanted_kind, wanted_nets = GROUPS.get(group, (None, set()))
     if kind == wanted_kind and nets & wanted_nets:
         return line
-    code, _, comment = line.partition(" $ ") if " $ " in line else line.partition(" ; ")
-    return code + " mm_ok=0" + (" $ " + comment if comment else "")
+    code, mark, comment = line.partition(" $ ") if " $ " in line else line.partition(" ; ")
+    return code + " mm_ok=0" + mark + comment
 
 
 def cells(netlist, group):
@@ -133,6 +133,7 @@ def cells(netlist, group):
         match = re.match(r"^\.include\s+\.\./(cells/\S+)", line)
         if match:
             text += (ROOT / match.group(1)).read_text().splitlines()
+    # Quiet every context device once a group is named
     context = [line if group is None else quiet(line, "context") for line in text]
     ctle = [quiet(line, group) for line in pathlib.Path(netlist).read_text().splitlines()]
     return "\n".join(context + ctle) + "\n"
