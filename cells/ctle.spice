@@ -13,15 +13,14 @@ Xinp outn inp srcp vss sg13_lv_nmos w=192u l=0.13u ng=24 $ 8 um fingers, twice t
 Xinn outp inn srcn vss sg13_lv_nmos w=192u l=0.13u ng=24 $ 8 um fingers, twice the area of 96 um for the offset at the top code
 
 * Mirror the split tails
-* The tails are wide for a low saturation voltage (0.18 V at ss).
-* The degeneration refers a tail's current mismatch to the input, about R/2 times the difference at the top code.
-* Widening alone barely helps, because a wider tail runs at a larger gm/I. The tails are therefore 0.9 um long
-* at the W/L of the earlier 256 um by 0.5 um, which keeps the saturation voltage and gives 3.2 times the area.
+* The tails are wide for a low saturation voltage.
+* The degeneration refers a tail's current mismatch to the input, R/2 times the difference, which is largest at the top code.
+* Widening alone barely helps, because a wider tail runs at a larger gm/I.
 * The 3.84 um finger, 0.9 um length and 120 fingers are copied by the replicas in benches/ctle.sp,
 * which stops when the replicas' current differs from the CTLE supply.
 Xdiode iref iref vss vss sg13_lv_nmos w=23.04u l=0.9u ng=6 $ one twentieth of a tail
-Xtailp srcp iref vss vss sg13_lv_nmos w=460.8u l=0.9u ng=120 $ 20 times the diode, 1 mA a side at low overdrive
-Xtailn srcn iref vss vss sg13_lv_nmos w=460.8u l=0.9u ng=120 $ 20 times the diode, 1 mA a side at low overdrive
+Xtailp srcp iref vss vss sg13_lv_nmos w=460.8u l=0.9u ng=120 $ W/L of 256 by 0.5 um at 0.9 um, 3.2 times the area for the offset
+Xtailn srcn iref vss vss sg13_lv_nmos w=460.8u l=0.9u ng=120 $ W/L of 256 by 0.5 um at 0.9 um, 3.2 times the area for the offset
 
 * Bridge the sources with the zero capacitor
 * 1.8 pF puts the zero near 200 MHz at the top code, so the response peaks at 1.1 to 1.5 GHz.

@@ -14,13 +14,13 @@ The termination arm is a 1.27 µm long, 8 µm wide rppd. The kit's rppd model ad
 
 Every tail must keep its drain-source voltage at least 50 mV above its saturation voltage (PSP `vdss`) at the operating point of every corner and code, at −40 °C and 105 °C as well as at the corner's own temperature. The first stage's sources sit one input-pair vgs below `vcm`, and the second stage's sources one vgs below the first stage's output common mode. Three choices hold the headroom:
 
-- The tails have the W/L of a 256 µm by 0.5 µm device, four times the first width, with the diode scaled with them, so the mirror ratio stays 20:1. They are now drawn 0.9 µm long in 120 fingers of 3.84 µm for the offset (see Offset below), which moves their saturation voltage by about 10 mV. At 0.5 µm length their saturation voltage was 0.18 V at ss, 0.15 V at tt and 0.12 V at ff.
+- The tails have the W/L of a 256 µm by 0.5 µm device, four times the first width, with the diode scaled with them, so the mirror ratio stays 20:1. They are now drawn 0.9 µm long in 120 fingers of 3.84 µm for the offset (see Offset below), which raises their saturation voltage by about 10 mV at tt. At 0.5 µm length their saturation voltage was 0.18 V at ss, 0.15 V at tt and 0.12 V at ff.
 - `vcm` is 0.75·vdd in place of 0.7·vdd, which lifts the first stage's sources by about 57 mV at ss.
 - The loads are 297 Ω in place of 335 Ω, which lifts the first stage's output common mode, and so the second stage's sources, by about 35 mV at ss.
 
 Widening the tails alone is not enough, because at 105 °C the tails are near moderate inversion and `vdss` stops falling with width (0.26, 0.21 and 0.19 V for one, two and three times the earlier width). The change cost 1.5 to 2.3 dB of DC gain, mostly through the loads. The boost of every code rose by 1.1 to 1.4 dB at ss, because the tails now carry nearly their full current.
 
-The 192 µm pairs run at a lower vgs than the 96 µm pairs, which raises every source by about 50 mV at tt. On the extraction the least margin at ss is now 127 mV, against 91 mV before the resize.
+The 192 µm pairs run at a lower vgs than the 96 µm pairs, which raises the sources by 38 mV (second stage) to 53 mV (first stage) at tt. On the extraction the least margin at ss is now 127 mV, against 91 mV before the resize.
 
 ### Tail margin under input
 
@@ -36,7 +36,7 @@ The top codes have a DC gain below one in each stage, so the second stage's offs
 
 | Change | Reason |
 |---|---|
-| Tails 460.8 µm by 0.9 µm in 120 fingers, diode 23.04 µm by 0.9 µm in 6 | 3.2 times the area at the same W/L, so the same gm/I and saturation voltage with 1.8 times less current mismatch. The tails' own sigma at code 7 fell from 2.22 to 1.35 mV |
+| Tails 460.8 µm by 0.9 µm in 120 fingers, diode 23.04 µm by 0.9 µm in 6 | 3.2 times the area at the same W/L, so the same gm/I and saturation voltage with 1.8 times less current mismatch. The tails' own sigma at code 7 fell from 2.22 to 1.35 mV, read on a trial drawing whose first pair was still 96 µm |
 | Input pairs 192 µm in 24 fingers of 8 µm, both stages | Twice the area of the 96 µm pairs. The first pair's offset reaches the input directly and the second's enlarged at the top codes |
 | Loads 11.3 µm by 12.62 µm | Twice the area of 8 µm by 8.86 µm at the same 297 Ω |
 
