@@ -131,7 +131,7 @@ The test command is
 
 which compiles and synthesises the logic, compiles the model, and runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes, or when a model parameter file of `tests/cases/model_params/` was measured from other sources) beside `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone of 65f01bd, with ../shared beside it and an empty HOME, took 47 minutes 17 seconds on 8 cores (exit 0, rx SIGNOFF OPEN with 42 of 43 items passed and only `ring_plate_margin` failing, the four rx faults caught in 158 s, ctle SIGNOFF PASS, 560 tests in 40.2 minutes beside the sign-off, the same flow figures as below). The run before it, on a clean clone of 9b076a0, with ../shared beside it and an empty HOME, took 52 minutes 43 seconds on 8 cores (exit 0, rx SIGNOFF OPEN with 42 of 43 items passed and only the open `ring_plate_margin` failing, ctle SIGNOFF PASS), which misses the aim of 30 minutes. The rx sign-off took 48.9 minutes for its rows and 3.1 minutes for the four planted faults, and was the critical path. signoff started the flow bench 28 minutes into the run, and its flow took 20.1 minutes on four threads (53 CPU minutes with the re-timing), ending with the last rows. The test suite (558 tests) ran beside the sign-off for 45.4 minutes, most of it in `tests/test_ring_bench.py`, which runs the ring bench's 57 passes on a stand-in ring for each of its cases. The run before the flow took 49 minutes 36 seconds, with the test suite as its critical path at 48.6 minutes, so against that run the flow added about 3 minutes of wall time and 53 CPU minutes. A first run with the flow took 65 minutes and failed: the flow's make inherited the tests' job server and stopped, and four ring runs reached their time-out of 30 minutes on the loaded machine (`doc/notes/flow.md`, `doc/notes/ring.md`). The lane benches simulate the CTLE with its fingers merged, without which the CTLE alone ran 18 times slower (DR-50). The ring bench reads five one-code steps at a 10 ps time step, and its six runs took 18 to 24 minutes each on the loaded machine of that run. The model benches start only after the lane benches have finished (`doc/notes/lane.md` has each bench's cost).
 
-While designing, you run one bench at one corner, or a block bench at one of the crossed corners of `benches/crossings.toml` (`doc/notes/corners.md`). `make sweeps` runs the long model checks at tt, ss and ff outside CI: 1 ms in lock at ±300 ppm, 16 reference phases, the ring table moved across two band steps, a ramp of the table between its −40 °C and 105 °C points after lock, locks at band positions across one band step ramped each way through the whole temperature move (each band by its own end-temperature table), the 28 dB channel from boost codes 0, 3 and 7 at ±300 ppm with three seeds on all seven parameter files, and the 28 dB channel at tt from boost 0 at +300 ppm over 400 µs (`doc/notes/model-sweeps.md`). `make case-params` runs the model bench at the seven corner and temperature points of the logic bench and the sweeps and writes their parameter files into `tests/cases/model_params/`, which you must do after any change to the cells, the lane netlists or the model bench.
+While designing, you run one bench at one corner, or a block bench at one of the crossed corners of `benches/crossings.toml` (`doc/notes/corners.md`). `make ctle-offset` runs the CTLE offset deck on the per-finger extraction at tt over the offset row's 30 seeds and 30 others and prints the spread at codes 0, 3 and 7 (`doc/notes/ctle.md`). `make sweeps` runs the long model checks at tt, ss and ff outside CI: 1 ms in lock at ±300 ppm, 16 reference phases, the ring table moved across two band steps, a ramp of the table between its −40 °C and 105 °C points after lock, locks at band positions across one band step ramped each way through the whole temperature move (each band by its own end-temperature table), the 28 dB channel from boost codes 0, 3 and 7 at ±300 ppm with three seeds on all seven parameter files, and the 28 dB channel at tt from boost 0 at +300 ppm over 400 µs (`doc/notes/model-sweeps.md`). `make case-params` runs the model bench at the seven corner and temperature points of the logic bench and the sweeps and writes their parameter files into `tests/cases/model_params/`, which you must do after any change to the cells, the lane netlists or the model bench.
 
     make layout
     make bench BENCH=ctle CORNER=ss
@@ -140,6 +140,7 @@ While designing, you run one bench at one corner, or a block bench at one of the
     make logic
     make flow
     make crossing BENCH=ring CORNER=ff_hot_low
+    make ctle-offset
     make sweeps
     make case-params
     sh tb/unit/run

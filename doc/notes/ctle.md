@@ -301,6 +301,6 @@ The testbench read the tail drains inside the stage instances (`v(xdut.xstage1.s
 
 A pin that an extraction leaves open is dropped by ngspice, so its node does not exist, and a `let` that reads it fails and keeps the vector's earlier value. Every probed value is now set to a failing one before it is read, and the replicas must carry the CTLE supply current, which a pin at any other node upsets. The same check stops the testbench when the tails are resized without their replicas.
 
-The offset row was first met with 9.78 mV against 10 mV on its own seeds, and the pooled sigma at code 7 of 3.25 mV left a fresh set of 30 draws about a 6 to 8% chance of failing it. One group of devices at a time showed the tails as the largest part (2.22 mV at code 7), then the pairs. Tails of twice the width at 0.5 µm gave 2.26 mV, no better, because they run at a larger gm/I. The tails are now 0.9 µm long at the same W/L, the pairs 192 µm and the loads twice their area, which gives 2.22 mV pooled over 60 seeds (Offset).
+The offset row was first met with 9.78 mV against 10 mV on its own seeds, and the pooled sigma at code 7 of 3.25 mV left a fresh set of 30 draws about a 6 to 8% chance of failing it. One group of devices at a time showed the tails as the largest part (2.22 mV at code 7), then the pairs. Tails of twice the width at 0.5 µm gave 2.26 mV, no better, because they run at a larger gm/I. A trial with the longer tails and the second pair alone widened read 2.58 mV on seeds 1 to 30, and its pairs alone 2.74 mV, so the first pair was widened as well. The tails are now 0.9 µm long at the same W/L, the pairs 192 µm and the loads twice their area, which gives 2.22 mV pooled over 60 seeds (Offset). The layout failures met on the way (tail rows into the source buses, load pads against the tie row, cuts at the ends of the tail units) are noted in `doc/notes/ctle_layout.md`.
 
 The tail margin under input first printed errors (`RHS "const.input_signs + 1" invalid`) and no figure. A vector can only be set in the `const` plot from the loop if it was created there while `const` was the current plot, so the running values are now created with the other sentinels at the top of the control block.
