@@ -30,7 +30,7 @@ A fine range that covers the move needs no mode change in lock and gives no phas
 
 ## Testbench
 
-`benches/ring.sp` runs the ring, the four buffers, the clock devices of one sampler per clock (its tail switch and four precharge devices, see Bench cost below) and stand-ins for the flop and wire loads. Every code pin is driven through 100 Ω. The bench measures every band at fine codes 0 and 511, each in a transient of 6 ns settling and two to three periods of buffered clock, then band 8 at the search code 224 with 0 and ±10 µA into `ctl`, and then both codes of five one-code steps of band 8 (0 and 1, 127 and 128, 255 and 256, 383 and 384, 510 and 511), each code in its own pass from its own operating point. The step passes step at 10 ps and read exactly five periods from the first rising edge after 6 ns, because the frequency still falls by a few tenths of a percent across the window and a step is only a thousandth of it. Bands 0, 8 and 15 are then measured at code 224, once at the deck's temperature and once at the corner's other temperature end. In the measuring window of every pass the bench also reads the lowest and highest level of all 32 band plates. You run it with
+`benches/ring.sp` runs the ring, the four buffers, the clock devices of one sampler per clock (its tail switch and four precharge devices, see Bench cost below) and stand-ins for the flop and wire loads. Every code pin is driven through 100 Ω. The bench measures every band at fine codes 0 and 511, each in a transient of 6 ns settling and two to three periods of buffered clock, then band 8 at the search code 224 with 0 and ±10 µA into `ctl`, and then both codes of five one-code steps of band 8 (0 and 1, 127 and 128, 255 and 256, 383 and 384, 510 and 511), each code in its own pass from its own operating point. The step passes step at 10 ps and read exactly five periods from the first rising edge after 6 ns, because the frequency still falls by a few tenths of a percent across the window and a step is only a thousandth of it. Each step pass ends 6.3 periods after settling, at the frequency that its code would have if every code multiplied the frequency by the same ratio between codes 0 and 511 of band 8. That estimate lies below the ring's frequency, because ln f bends down towards code 511, and the run is cut only after the last edge that the pass reads. Bands 0, 8 and 15 are then measured at code 224, once at the deck's temperature and once at the corner's other temperature end. In the measuring window of every pass the bench also reads the lowest and highest level of all 32 band plates. You run it with
 
     signoff sim signoff/rx.toml ring --corner tt
 
@@ -39,6 +39,8 @@ which covers −40 and 105 °C at that corner. The deck carries no solver option
 The passes at the other temperature end set `option temp` before their transient and set the deck's temperature back after it. The deck reads its own temperature from a B-source on `temper`. At tt the passes at 105 °C in the −40 °C run gave 309.105 MHz for band 0 and 564.501 MHz for band 15, exactly what the 105 °C run read in its own passes, and band 8 gave 412.53 against 413.23 MHz, because its window was sized from that run's own code-0 frequency. The other way round, bands 8 and 15 matched exactly and band 0 read 276.18 against 275.74 MHz.
 
 Six further passes change the band code at 8 ns while the ring runs at fine code 224, with 50 ps edges at the sources of the same 100 Ω drivers: 0 to 15, 15 to 0, 8 to 12, 12 to 10, 7 to 8 and 8 to 7. Each runs for 30 ns after the change and reads all 32 plates over that whole window. Its clock is timed over the last 10 ns, and a pass whose clock does not run there counts as a failed measure.
+
+The last two passes run band 8 at code 224 with the ring's own supply (`Vring`, which feeds the mirror, the DAC, the code inverters and the band switches' gates) 3% above and below the corner's vdd. They step at 20 ps and read their windows as the pass with 0 µA into `ctl` does. The buffers, the loads, the bias current and the code pins stay at the corner's supply, so the figure is the ring's own frequency pushing for the supply noise of the jitter budget. The plate figure does not read these two passes, because its rails are those of the corner.
 
 | Figure | Meaning |
 |---|---|
@@ -51,18 +53,73 @@ Six further passes change the band code at 8 ns while the ring runs at fine code
 | fine_cover_min_pct | least cover of bands 0, 8 and 15, defined below |
 | f_mid_mhz, v_ctl, i_ring_ma, i_clkbuf_ma | band 8, fine code 224 |
 | ctl_gain_mhz_per_ua | frequency change per µA pushed into ctl at band 8 and code 224, from ±10 µA |
+| vdd_sensitivity_pct_per_v | frequency change of band 8 at code 224 per volt on the ring's own supply, in percent of f_mid_mhz, from the two supply passes at ±3% of the corner's vdd: 100 (f₊ − f₋)/(f_mid · 0.06 vdd) |
 | duty_pct, clkb_skew_ps, phase_error_ps | ck0 duty cycle, ck4 falling edge against ck0 rising edge, worst phase spacing error of ck1 to ck7 |
-| plate_margin_mv | least distance of any band plate from the nearer rail, min(V, vdd − V), over the windows of all 57 passes |
+| plate_margin_mv | least distance of any band plate from the nearer rail, min(V, vdd − V), over the windows of the 57 passes ahead of the supply passes |
 
 The cover of a band b is read in 100 ln units (percent of log range). Its upper side is 100 ln(f(b, 511)/f(b, 224)), its lower side 100 ln(f(b, 224)/f(b, 0)), its half step is half the larger of its band steps at codes 0 and 511 (from band 14 for band 15), and its move m is 100 ln of its frequency at code 224 at the other temperature end over that at the deck's temperature. A ring that runs faster at the other end (m > 0) must be pulled down by the code, so the cover is the lesser of (lower side − half step − m) and (upper side − half step), and a slower ring takes |m| from the upper side instead. The row `ring_fine_cover` asks for at least 2 at both temperature ends, which leaves a margin over the locked code's half step and the whole move. Bands 0, 8 and 15 stand for the table, because 13 more passes at code 224 would cost about 4 CPU minutes a corner (see Bench cost).
 
-A measure that fails sets f_low_mhz to 10000, f_high_mhz to 0, overlap_min_mhz to −1000, fine_range_min_band_steps to −1 and fine_cover_min_pct to −100, so that all five rows fail together. A band step that does not rise also sets the fine range to −1. A one-code step that does not rise, or a pair that lost a measure, sets fine_step_max_pct to 100, so the row `ring_fine_step` fails, and a lost measure enters fine_step_min_pct as −100. Both step figures are printed only when both passes of all five pairs were run, and otherwise the bench prints step_failures in their place.
+A measure that fails sets f_low_mhz to 10000, f_high_mhz to 0, overlap_min_mhz to −1000, fine_range_min_band_steps to −1 and fine_cover_min_pct to −100, so that all five rows fail together. A band step that does not rise also sets the fine range to −1. A one-code step that does not rise, or a pair that lost a measure, sets fine_step_max_pct to 100, so the row `ring_fine_step` fails, and a lost measure enters fine_step_min_pct as −100. Both step figures are printed only when both passes of all five pairs were run, and otherwise the bench prints step_failures in their place. A supply pass whose clock does not run counts as a failed measure, as any other pass does, and the bench then prints supply_failures, the number of supply passes lost, in place of vdd_sensitivity_pct_per_v.
 
 A plate is counted only in a pass whose clock was timed and only when both of its measures succeeded. Unless all 32 plates of all 57 passes were counted, the bench prints plate_failures, the number that were not, in place of plate_margin_mv, so the row `ring_plate_margin` fails for want of its figure.
 
-`tests/test_ring_bench.py` runs the bench on a stand-in ring whose plates have known levels: 45 mV from vss on one plate at band 15 and fine code 511 and 80 mV from vdd on another at band 0, the same distances on the opposite rails and plates, a plate 30 mV below vss at band 8 and fine code 224, a plate 30 mV below vss only in the last 2 ns of the change from band 0 to 15, a missing plate, and a clock that never toggles. The stand-in's frequency rises by 0.1% of 400 MHz a code and by 4% (in ln) a band, and the step tests add known jumps to it: a large step at codes 0 to 1 with a small one at 510 to 511, the same in the opposite order, a step that falls at 127 to 128, and a ring that stops at code 384. Each must give its largest and smallest step within 0.002%, or the failing values. For the cover, the stand-in's frequency grows with the temperature by a set slope for each band. A ring with no move, one that speeds up and one that slows down between 27 and 105 °C, and one in which band 0 moves twice as far as bands 8 and 15, then band 15, must each give the cover of the closed form within 0.05, and a ring that stops at band 15 and code 224 at the other end only must give −100 and one failed measure.
+`tests/test_ring_bench.py` runs the bench on a stand-in ring whose plates have known levels: 45 mV from vss on one plate at band 15 and fine code 511 and 80 mV from vdd on another at band 0, the same distances on the opposite rails and plates, a plate 30 mV below vss at band 8 and fine code 224, a plate 30 mV below vss only in the last 2 ns of the change from band 0 to 15, a missing plate, and a clock that never toggles. The stand-in's frequency rises by 0.1% of 400 MHz a code, by 4% (in ln) a band and by 8% a volt of its own supply, and the step tests add known jumps to it: a large step at codes 0 to 1 with a small one at 510 to 511, the same in the opposite order, a step that falls at 127 to 128, and a ring that stops at code 384. Each must give its largest and smallest step within 0.002%, or the failing values. For the cover, the stand-in's frequency grows with the temperature by a set slope for each band. A ring with no move, one that speeds up and one that slows down between 27 and 105 °C, and one in which band 0 moves twice as far as bands 8 and 15, then band 15, must each give the cover of the closed form within 0.05, and a ring that stops at band 15 and code 224 at the other end only must give −100 and one failed measure. The supply figure must read 8 %/V within 0.05, and a ring that stops above its nominal supply must withhold it and give one supply failure.
+
+The plates are read apart from the frequencies, the steps only at the deck's own temperature and the cover from both ends, so one deck run carries a plate shape, a step shape and a cover shape together. The test makes eight runs of the deck instead of one for each shape (17). A lost measure fails every frequency figure, so the clock that never toggles and the ring lost at the other temperature end each have a run of their own, and the ring stopped at code 384 shares its run with the ring stopped above its supply, which then counts two failed measures. The stand-in works out its frequency once, on a node of its own, for the eight phases to share.
+
+On two cores, `python3 -m pytest -q tests/test_ring_bench.py` took 19 min 54 s and 2215 CPU s with 17 runs, and takes 4 min 27 s and 498 CPU s with eight (19 tests). One run of the present deck costs 111 CPU s on the stand-in that repeated the frequency in every phase and 67 CPU s on the one that shares it, and the deck's shorter step passes cut the rest, from about 130 CPU s a run before.
 
 ## Bench cost
+
+Almost all of a run's CPU time is device evaluation. In a one-pass copy of the deck at tt and −40 °C, loading the matrix (1097 equations, about 290 PSP devices) took 10.1 of the 10.9 s of analysis, and factoring and solving took 0.5 s. Most passes also start from an operating point that needs dynamic gmin stepping, about 170 Newton iterations or 0.4 s. The cost of a pass therefore follows its simulated time at its step. The passes of the bench as it stood before the supply figure are listed below, from `signoff sim signoff/rx.toml ring --corner tt` with ngspice's transient counts printed after every pass (schematic, each temperature point on its own core). The seconds are ngspice's transient analysis time, which is elapsed time, so they hold only for a process that has its core to itself.
+
+| Passes | Step | Count | Simulated ns | Time points | Newton iterations | Seconds | Share |
+|---|---|---|---|---|---|---|---|
+| Both fine ends of every band | 40 ps | 32 | 485.6 | 15,323 | 71,427 | 152.3 | 30% |
+| Band 8 at code 224, 0 and ±10 µA into `ctl` | 20 ps | 3 | 46.0 | 2,352 | 9,188 | 20.4 | 4% |
+| One-code steps of band 8 | 10 ps | 10 | 293.3 | 29,530 | 100,502 | 243.6 | 47% |
+| Bands 0, 8 and 15 at code 224, both ends | 40 ps | 6 | 99.8 | 3,028 | 14,138 | 29.7 | 6% |
+| Band changes | 40 ps | 6 | 228.0 | 6,947 | 33,121 | 67.1 | 13% |
+| All | | 57 | 1152.6 | 57,180 | 228,376 | 513.1 | |
+
+These are the passes at tt and −40 °C. At 105 °C the steps took 42% of 466 s, and at ss 51% and 52% of 560 s and 549 s.
+
+The one-code step passes now end 6.3 periods of their own code after settling, instead of 6.5 periods of 0.95 times the frequency at code 0. Their reads end at the sixth rising edge, so the points that they read are those of the longer run, and every figure of both temperature ends at tt and ss came out the same to the last printed digit. The step passes of tt and −40 °C simulate 232.4 ns instead of 293.3 ns. The two supply passes add 30.7 ns at 20 ps.
+
+| Run | Bench | Passes | Simulated ns | Newton iterations | CPU s |
+|---|---|---|---|---|---|
+| tt, −40 °C, plain ngspice on the deck that `signoff sim` wrote, both benches side by side on their own cores | before | 57 | 1152.6 | 228,376 | 530.6 |
+| the same | after | 59 | 1122.4 | 213,400 | 502.8 |
+
+The shorter step passes saved 46 of the 531 CPU s at tt and −40 °C (9%), and the supply passes cost 16 s, so the bench costs 5% less than before with one figure more. Through `signoff sim signoff/rx.toml ring` on two cores, with both temperature ends side by side, tt took 1005 CPU s (8 min 48 s) and ss 964 CPU s (8 min 35 s), against 1056 CPU s (9 min 55 s) for ss before, when scratch runs shared the two cores for part of the time. ff was not run. The bench keeps its time-out of 60 minutes, which is about three times a run at half a core.
+
+Every figure that the bench printed before is printed again with the same value at both temperature ends of tt and ss (`signoff sim signoff/rx.toml ring --corner tt` and `--corner ss` before and after, schematic).
+
+| Figure | tt, −40 °C | tt, 105 °C | ss, −40 °C | ss, 105 °C |
+|---|---|---|---|---|
+| measure_failures | 0 | 0 | 0 | 0 |
+| f_low_mhz | 217.06 | 246.88 | 169.083 | 197.056 |
+| f_high_mhz | 646.381 | 692.47 | 550.629 | 597.95 |
+| overlap_min_mhz | 125.319 | 129.698 | 99.8662 | 106.488 |
+| f_mid_mhz | 372.602 | 412.797 | 300.605 | 340.665 |
+| i_ring_ma | 1.16874 | 1.21414 | 1.05852 | 1.12802 |
+| i_clkbuf_ma | 0.401022 | 0.467427 | 0.296329 | 0.341217 |
+| v_ctl | 0.819334 | 0.77513 | 0.868168 | 0.836035 |
+| ctl_gain_mhz_per_ua | 0.292836 | 0.288004 | 0.266804 | 0.26547 |
+| duty_pct | 49.9463 | 49.9126 | 50.1238 | 49.9148 |
+| clkb_skew_ps | −2.615 | −7.349 | −2.147 | −9.872 |
+| phase_error_ps | 6.36037 | 7.28925 | 5.98075 | 10.5722 |
+| fine_range_min_band_steps | 8.02693 | 7.50088 | 7.49633 | 7.08258 |
+| fine_lsb_pct | 0.091468 | 0.0847226 | 0.0928761 | 0.0867683 |
+| fine_cover_min_pct | 10.9291 | 8.98113 | 9.1046 | 6.28435 |
+| ring_swing | 0.86526 | 0.811704 | 0.915232 | 0.878561 |
+| fine_step_max_pct | 0.124388 | 0.115945 | 0.129267 | 0.120868 |
+| fine_step_min_pct | 0.0684755 | 0.0637055 | 0.069665 | 0.0659824 |
+| plate_margin_mv | −421.426 | −362.763 | −439.145 | −400.789 |
+
+The bench cannot be halved without changing what its figures read. The ten step passes at 20 ps moved the steps of tt and −40 °C by −0.011% to +0.004% (the step from 510 to 511 from 0.0685% to 0.0578%), and a five-period average over all eight clocks instead of ck0 left them up to 0.0056% away, against the 0.0015% that 10 ps gave on the 8-bit ring (scratch copies of the deck at tt, ngspice, schematic). A shorter settling moves every frequency with the start-up drift, which is still 1.32% at 6 ns. Two codes or two bands in one transient would read the second one at another time after its start, where the drift differs, while the fine range, the cover and the steps are ratios of passes read at the same time after the start. The six band changes are kept as they are for the row `ring_plate_margin`, which reads them.
+
+The cost figures that follow are those of the bench before the step passes were shortened.
 
 The 57 passes of the bench on the 9-bit ring took 1438, 1442 and 1675 CPU s at tt, ss and ff for the two temperature points of each corner, run side by side (752 s, 783 s and 963 s of wall time on a busy machine, where each point runs in its own process). The 45 passes of the previous bench on the 8-bit ring took 624 and 625 CPU s at tt and −40 and 105 °C, 1250 CPU s for the corner, run alone one after the other while the new bench ran beside it (plain ngspice on the same headers). The new bench thus costs about 15% more at tt. A pass at code 224 and 40 ps simulates 16 to 20 ns and costs about 10 CPU s (0.46 to 0.62 CPU s per ns in scratch runs of the same circuit), so the 13 bands left out of the cover would add about 4 CPU minutes a corner. Note that the slowest point, ff, took 963 s of wall time against a limit of 20 minutes for the bench.
 
@@ -122,6 +179,8 @@ The fine DAC figures of the same runs follow. The least fine range is ln(f(b, 51
 The rows `ring_low`, `ring_high`, `ring_overlap`, `ring_fine_range`, `ring_fine_step` and `ring_fine_cover` hold at both temperature ends of every corner. The row `ring_plate_margin` is missed at every point, because of the band changes (table below). The table reaches 10.7% below 340 MHz (303.7 MHz) and 19.7% above 460 MHz (550.6 MHz) at every point, and the bands are monotonic with overlap. Each side of code 224 spans at least 0.196 in ln f (ff, 105 °C, above the code), and the least cover is 6.28 (ss, 105 °C, band 0, whose move of 13.8 is the largest). At every point the largest step is the one from code 0 to 1, and the steps shrink towards code 511 as the current grows.
 
 Against the 8-bit ring at its mid-scale code 128, the middle frequency at code 224 moved by +1.4% at tt and −40 °C (367.5 to 372.6 MHz), +1.4% at ss and −40 °C and +1.5% at ff and −40 °C, and i_ring_ma by 1% to 2%, of which 0.7% is the ratio of 924 fingers over 43 to 747 over 35. Band 0 at code 0 fell by 5.8% to 6.5% and band 15 at code 511 rose by 9.7% to 11.6%, as the wider fine range reaches further at both ends. The middle frequency spreads over the corners from 300.6 to 491.1 MHz. A mirror finger at the ring's V_SD carries 0.90 (ss, −40 °C) to 1.03 (ff, 105 °C) times a reference finger (DC operating points in ngspice, 8-bit ring).
+
+The ring's supply pushing at band 8 and code 224, vdd_sensitivity_pct_per_v, reads 48.9 %/V at tt and −40 °C, 30.9 %/V at tt and 105 °C, 67.9 %/V at ss and −40 °C and 43.1 %/V at ss and 105 °C (`signoff sim signoff/rx.toml ring --corner tt` and `--corner ss` with the supply passes, schematic). ff was not run. At ss and −40 °C the ring ran at 293.4 MHz with 1.106 V and 307.3 MHz with 1.174 V, against 300.6 MHz at 1.14 V. A 10 mV move of the ring's supply thus moves the ring by 0.3% to 0.7%, four to seven fine codes. The cold end, where `ctl` sits higher and leaves the mirrors less headroom, pushes most. The figure is read at DC.
 
 The least plate margin of the static passes and of each band change follows, in mV. Every change that sets a bit takes an open plate 0.32 to 0.44 V below vss.
 
@@ -245,3 +304,15 @@ A pulse that turned on an NMOS of 2 µm by 0.13 µm from each plate to its own o
 Cause: in a whole CI run four of the ring bench's six runs were stopped at the bench's time-out of 30 minutes, with 15 CPU minutes each done after 30 minutes of wall time. The ring runs start beside the three lane benches, the sampler's mismatch samples, the model benches' eight decks each and the tests' own ring runs, so on 8 cores each got about half a core. The two runs that finished took 23 and 30 minutes.
 
 Fix: the ring bench's time-out is 60 minutes. It guards against a run that hangs and bounds no figure.
+
+## Bench cost measured as elapsed time
+
+Cause: ngspice's `rusage trantime` reports elapsed time, not CPU time. A four-pass copy of the deck that ran beside three other runs on two cores read 39.4 s of transient time against 22.6 CPU s.
+
+Fix: the CPU seconds of this note come from `/usr/bin/time` around the whole run, and the passes of two decks are compared by their Newton iterations and time points, which do not depend on the load of the machine.
+
+## Stand-in codes read against the moving supply
+
+Cause: the stand-in ring of `tests/test_ring_bench.py` decoded its band and fine pins as fractions of its own vdd pin. The supply passes move that pin by 3% while the code drivers stay at the corner's supply, so every code would have been read as a fraction and the stand-in's frequency would have left its closed form.
+
+Fix: the stand-in decodes its pins against the nominal 1.2 V, and its plates follow the phases against the same fixed level.
