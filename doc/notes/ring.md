@@ -65,7 +65,7 @@ A plate is counted only in a pass whose clock was timed and only when both of it
 
 `tests/test_ring_bench.py` runs the bench on a stand-in ring whose plates have known levels: 45 mV from vss on one plate at band 15 and fine code 511 and 80 mV from vdd on another at band 0, the same distances on the opposite rails and plates, a plate 30 mV below vss at band 8 and fine code 224, a plate 30 mV below vss only in the last 2 ns of the change from band 0 to 15, a missing plate, and a clock that never toggles. The stand-in's frequency rises by 0.1% of 400 MHz a code, by 4% (in ln) a band and by 8% a volt of its own supply, and the step tests add known jumps to it: a large step at codes 0 to 1 with a small one at 510 to 511, the same in the opposite order, a step that falls at 127 to 128, and a ring that stops at code 384. Each must give its largest and smallest step within 0.002%, or the failing values. For the cover, the stand-in's frequency grows with the temperature by a set slope for each band. A ring with no move, one that speeds up and one that slows down between 27 and 105 °C, and one in which band 0 moves twice as far as bands 8 and 15, then band 15, must each give the cover of the closed form within 0.05, and a ring that stops at band 15 and code 224 at the other end only must give −100 and one failed measure. The supply figure must read 8 %/V within 0.05, and a ring that stops above its nominal supply must withhold it and give one supply failure.
 
-The plates are read apart from the frequencies, the steps only at the deck's own temperature and the cover from both ends, so one deck run carries a plate shape, a step shape and a cover shape together. The test makes eight runs of the deck instead of one for each shape (17). A lost measure fails every frequency figure, so the clock that never toggles and the ring lost at the other temperature end each have a run of their own, and the ring stopped at code 384 shares its run with the ring stopped above its supply, which then counts two failed measures. The stand-in works out its frequency once, on a node of its own, for the eight phases to share.
+The plates are read apart from the frequencies, the steps only at the deck's own temperature and the cover from both ends, so one deck run carries a plate shape, a step shape and a cover shape together. The test makes eight runs of the deck, where it made one for each of 17 shapes before. A lost measure fails every frequency figure, so the clock that never toggles and the ring lost at the other temperature end each have a run of their own, and the ring stopped at code 384 shares its run with the ring stopped above its supply, which then counts two failed measures. The stand-in works out its frequency once, on a node of its own, for the eight phases to share.
 
 On two cores, `python3 -m pytest -q tests/test_ring_bench.py` took 19 min 54 s and 2215 CPU s with 17 runs, and takes 4 min 27 s and 498 CPU s with eight (19 tests). One run of the present deck costs 111 CPU s on the stand-in that repeated the frequency in every phase and 67 CPU s on the one that shares it, and the deck's shorter step passes cut the rest, from about 130 CPU s a run before.
 
@@ -91,7 +91,7 @@ The one-code step passes now end 6.3 periods of their own code after settling, i
 | tt, −40 °C, plain ngspice on the deck that `signoff sim` wrote, both benches side by side on their own cores | before | 57 | 1152.6 | 228,376 | 530.6 |
 | the same | after | 59 | 1122.4 | 213,400 | 502.8 |
 
-The shorter step passes saved 46 of the 531 CPU s at tt and −40 °C (9%), and the supply passes cost 16 s, so the bench costs 5% less than before with one figure more. Through `signoff sim signoff/rx.toml ring` on two cores, with both temperature ends side by side, tt took 1005 CPU s (8 min 48 s) and ss 964 CPU s (8 min 35 s), against 1056 CPU s (9 min 55 s) for ss before, when scratch runs shared the two cores for part of the time. ff was not run. The bench keeps its time-out of 60 minutes, which is about three times a run at half a core.
+The shorter step passes saved 46 of the 531 CPU s at tt and −40 °C (9%), and the supply passes cost 16 s, so the bench costs 5% less than before with one figure more. Through `signoff sim signoff/rx.toml ring` on two cores, with both temperature ends side by side, tt took 1005 CPU s (8 min 48 s) and ss 964 CPU s (8 min 35 s), against 1056 CPU s (9 min 55 s) for ss before, when scratch runs shared the two cores for part of the time. ff took 1082 CPU s (9 min 48 s) on a machine loaded by other runs, and gave the figures of the Results tables to their last printed digit. The bench keeps its time-out of 60 minutes, which is about three times a run at half a core.
 
 Every figure that the bench printed before is printed again with the same value at both temperature ends of tt and ss (`signoff sim signoff/rx.toml ring --corner tt` and `--corner ss` before and after, schematic).
 
@@ -180,7 +180,7 @@ The rows `ring_low`, `ring_high`, `ring_overlap`, `ring_fine_range`, `ring_fine_
 
 Against the 8-bit ring at its mid-scale code 128, the middle frequency at code 224 moved by +1.4% at tt and −40 °C (367.5 to 372.6 MHz), +1.4% at ss and −40 °C and +1.5% at ff and −40 °C, and i_ring_ma by 1% to 2%, of which 0.7% is the ratio of 924 fingers over 43 to 747 over 35. Band 0 at code 0 fell by 5.8% to 6.5% and band 15 at code 511 rose by 9.7% to 11.6%, as the wider fine range reaches further at both ends. The middle frequency spreads over the corners from 300.6 to 491.1 MHz. A mirror finger at the ring's V_SD carries 0.90 (ss, −40 °C) to 1.03 (ff, 105 °C) times a reference finger (DC operating points in ngspice, 8-bit ring).
 
-The ring's supply pushing at band 8 and code 224, vdd_sensitivity_pct_per_v, reads 48.9 %/V at tt and −40 °C, 30.9 %/V at tt and 105 °C, 67.9 %/V at ss and −40 °C and 43.1 %/V at ss and 105 °C (`signoff sim signoff/rx.toml ring --corner tt` and `--corner ss` with the supply passes, schematic). ff was not run. At ss and −40 °C the ring ran at 293.4 MHz with 1.106 V and 307.3 MHz with 1.174 V, against 300.6 MHz at 1.14 V. A 10 mV move of the ring's supply thus moves the ring by 0.3% to 0.7%, four to seven fine codes. The cold end, where `ctl` sits higher and leaves the mirrors less headroom, pushes most. The figure is read at DC.
+The ring's supply pushing at band 8 and code 224, vdd_sensitivity_pct_per_v, reads 48.9 %/V at tt and −40 °C, 30.9 %/V at tt and 105 °C, 67.9 %/V at ss and −40 °C, 43.1 %/V at ss and 105 °C, 39.3 %/V at ff and −40 °C and 25.4 %/V at ff and 105 °C (`signoff sim signoff/rx.toml ring` at each corner with the supply passes, schematic). At ss and −40 °C the ring ran at 293.4 MHz with 1.106 V and 307.3 MHz with 1.174 V, against 300.6 MHz at 1.14 V. A 10 mV move of the ring's supply thus moves the ring by 0.25% to 0.7%, three to seven fine codes. The cold end, where `ctl` sits higher and leaves the mirrors less headroom, pushes most. The figure is read at DC.
 
 The least plate margin of the static passes and of each band change follows, in mV. Every change that sets a bit takes an open plate 0.32 to 0.44 V below vss.
 
