@@ -119,7 +119,7 @@ Every figure that the bench printed before is printed again with the same value 
 
 The bench cannot be halved without changing what its figures read. The ten step passes at 20 ps moved the steps of tt and −40 °C by −0.011% to +0.004% (the step from 510 to 511 from 0.0685% to 0.0578%), and a five-period average over all eight clocks instead of ck0 left them up to 0.0056% away, against the 0.0015% that 10 ps gave on the 8-bit ring (scratch copies of the deck at tt, ngspice, schematic). A shorter settling moves every frequency with the start-up drift, which is still 1.32% at 6 ns. Two codes or two bands in one transient would read the second one at another time after its start, where the drift differs, while the fine range, the cover and the steps are ratios of passes read at the same time after the start. The six band changes are kept as they are for the row `ring_plate_margin`, which reads them.
 
-The clock loads are the one lever left that the measurements above do not rule out. In a four-pass copy of the deck at tt and −40 °C (bands 0 and 1 at both fine ends), run side by side with the same copy without the 32 load devices and eight wire capacitors, the loads took 24% of the CPU time (33.3 against 25.4 s) and 8% of the Newton iterations. Without them the four frequencies moved by −0.12% to −0.002% (360.206 to 359.786 MHz at band 1, code 511), so the loads cannot simply go. One inverter of the same total width in place of each clock's two load inverters saved nothing (39.3 against 39.2 CPU s, side by side on a busier machine), so the cost lies in what the loads do to the clock edges rather than in the number of devices. A cheaper load that keeps each clock's gate charge would have to be checked at every corner against the figures above before it replaces them.
+The clock loads are the one lever left that the measurements above do not rule out. In a four-pass copy of the deck at tt and −40 °C (bands 0 and 1 at both fine ends), run side by side with the same copy without the 32 load devices and eight wire capacitors, the loads took 24% of the CPU time (33.3 against 25.4 s) and 8% of the Newton iterations. Without them the four frequencies moved by −0.12% to −0.002% (360.206 to 359.786 MHz at band 1, code 511), so the loads cannot simply go. One inverter of the same total width in place of each clock's two load inverters saved nothing (39.3 against 39.2 CPU s, side by side on a busier machine), so the number of load devices is not what costs the time. A cheaper load that keeps each clock's gate charge would have to be checked at every corner against the figures above before it replaces them.
 
 The cost figures that follow are those of the bench before the step passes were shortened.
 
