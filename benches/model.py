@@ -1323,11 +1323,13 @@ def measure_ctle_offset(env, seed=CTLE_SEED):
 
 # latencies from a transient
 
-# The ring starts within 3 ns, so the slicer data falls at 4.2 ns and the
-# phases are judged from 3 ns. The run ends 24 phases and a launch later.
-LATENCY_STEP = 4.2e-9
-LATENCY_START = 3e-9
-LATENCY_STOP = 14e-9
+# The samplers and the demux settle from the operating point within about 4 ns, and a
+# dw word holds samples from 24 phases before its launch, so the slicer data falls
+# at 10 ns, after one whole word of settled samples. The run ends a word and a
+# launch after the word that takes the fall.
+LATENCY_STEP = 10e-9
+LATENCY_START = 5e-9
+LATENCY_STOP = 20e-9
 LATENCY_EDGE = 80e-12
 
 
@@ -1469,6 +1471,15 @@ def latencies_from(time, values, vdd, step=LATENCY_STEP, start=LATENCY_START):
     if not words or not words[-1][1]:
         raise ModelBenchError("latency: no dw bit took the new level before the run's end")
     fall, launched = words[-1]
+
+    # the word before must hold the old level throughout, or its bits were taken
+    # before the samplers settled and the first change can't be placed
+    earlier = falls[falls < fall - 0.5 * spacing]
+    if not earlier.size or earlier[-1] + 4 * spacing <= start:
+        raise ModelBenchError("latency: no whole word of the old level before the fall")
+    held = [level_at(time, values[f"dw{k}"], earlier[-1] + 4 * spacing, vdd) for k in range(8)]
+    if held != [1] * 8:
+        raise ModelBenchError(f"latency: the word before the fall reads {held}, all 1 expected")
     bit = launched[0]
     if launched != list(range(bit, 8)):
         raise ModelBenchError(f"latency: dw bits {launched} changed in the first word, a run "

@@ -740,3 +740,14 @@ def test_latency_fails_on_other_errors_and_on_a_second_failure(monkeypatch, tmp_
     with pytest.raises(ModelBenchError):
         model.measure_latencies({"folder": tmp_path, "vdd": 1.2}, {"band": 8, "fine": 224})
     assert len(shunts) == len(logs)
+
+
+def test_latency_word_before_the_fall_must_hold_the_old_level():
+    # dw1 reads the operating point's 0 until the word that takes the fall, as when
+    # the data falls before the samplers and the demux have settled
+    step = FIRST_EVENT_S + 9.5 * SPACING
+    time, values = synthetic_latency_run(9, 24, step)
+    values["dw1"] = values["dw1"].copy()
+    values["dw1"][time < 10e-9] = 0.0
+    with pytest.raises(ModelBenchError, match="word before the fall"):
+        model.latencies_from(time, values, 1.2, step=step, start=FIRST_EVENT_S - 1e-12)

@@ -133,7 +133,7 @@ The model bench (`measure_blocks(..., sources=True)`) runs three decks that the 
 - Mismatch runs load the corner header with each of the kit's MOS, resistor, capacitor and HBT libraries swapped to its `_mismatch` section and `.option seed=N`. The bench fails when a library is missing, already swapped or has no such section in the kit. The kit draws once a device instance, and sources are only altered between runs, so every run of a deck keeps its draw.
 - The sampler offsets come from a bisection of all eight samplers at once (9 steps over ±40 mV, 0.16 mV), each behind 250 Ω at the CTLE's output common mode, clocked by the lane's clock buffers with the lane's clock and output loads. Eight offsets within 0.3 mV of each other fail the bench, because they would mean that no mismatch was drawn.
 - The CTLE offset is the differential output at the operating point of the per-finger extraction (`ctle_fingers`, which `layout/merge_fingers.py` writes into the merged file), and the same divided by the gain at 1 MHz from the pins. A merged device carries one finger's draw over all its fingers, which would overstate the offset.
-- The latencies come from a transient of the clock part with the samplers, the demux and the pd wired as in the lane. The slicer data falls once at 4.2 ns. The first sampler that decides the new level gives one vote, and the vote latency runs from that leg's edge sample to the last phase edge before the vote flop's output crosses half the supply. The first dw word that changes and its first changed bit give the phases from the dw0 sample to the ck200 fall that launches it.
+- The latencies come from a transient of the clock part with the samplers, the demux and the pd wired as in the lane. The slicer data falls once at 10 ns, after the samplers and the demux have settled from the operating point and one whole dw word of the old level has been launched. The word before the first changed one must read the old level in every bit, or the run fails. The run is 20 ns long. The first sampler that decides the new level gives one vote, and the vote latency runs from that leg's edge sample to the last phase edge before the vote flop's output crosses half the supply. The first dw word that changes and its first changed bit give the phases from the dw0 sample to the ck200 fall that launches it.
 - The sampler noise bound takes the tail current, the input pair's gm and the latch devices' threshold from an operating point of one sampler with its clock high and its integrating nodes held at the supply, and the capacitance of the dm node from a 1 MHz AC run. The pair integrates until dm and dp have fallen by the threshold, T = C·V_th/(I/2), which gives 4kTγ/(gm·T) at the input with γ = 1, and the reset noise of both nodes adds 2kT·C/(gm·T)².
 
 At tt the model bench's run (`signoff sim signoff/rx.toml model --corner tt`, schematic blocks around the extracted CTLE) gave sampler offsets from −7.6 to 12.9 mV, CTLE offsets at the pins from −0.63 mV at code 0 to −0.02 mV at code 7, latencies of 9 and 24 phases, and a sampler noise bound of 0.71 mV rms beside the front end's 0.57 mV rms. The four decks took 61, 42, 43 and 0.3 CPU s of the bench's 782 CPU s of block measurements.

@@ -240,3 +240,15 @@ Once the pulse grid covered the whole 28 dB channel, the model's eye on it opene
 
 The first model bench with the 42 dB channel stopped at ff on the pulse window, with 0.526% against the 0.5% lead limit, although the pulse had settled. The step summed a flat level of 8.4e-5 of the peak over the 61 UI ahead of the line delay. That level is the tail past the 160 ns window, wrapped to t = 0 by the inverse FFT, and it changed sign at ss, which a real precursor would not. The check now judges the median of the samples ahead of the delay a sample at a time against the tail limit of 2e-4, and sums only the rest into the step. At ff the worst pulse then read a level of 8.5e-5 and a lead of 0.055%, and a ramp or a bump ahead of the arrival still fails (`tests/test_pulse_grid.py`).
 
+
+### Latency run that stalled at ff
+
+Cause: the latency deck wires the demux's first rank to the pd, as the lane does, and its operating point at ff (`signoff sim signoff/rx.toml model --corner ff`) stopped with a time step too small at the start, at node `ibias`. The vote decks hold the pd's inputs from sources and never met it.
+
+Fix: a latency run whose operating point fails is repeated once with a shunt of 10 GΩ on every node in place of 1 TΩ, as the lane's runs are. The repeat at ff gave the latencies in 42 CPU s. Any other error, or a second failure, still stops the bench (`tests/test_model_bench.py`).
+
+### Latency read from a word taken before the samplers settled
+
+Cause: at tt and −40 °C (`make case-params`, `tt_m40`) the slicer data fell at 4.2 ns, and the first dw word that changed read 0 in dw1 and dw2 and 1 in dw3 to dw7. Its samples reached back to 2.5 ns, before the samplers had decided their first 1 (d2 only at 3.9 ns), so dw1 and dw2 still held the operating point's level.
+
+Fix: the data falls at 10 ns and the run lasts 20 ns, so a whole word of settled samples is launched before the fall, and the word before the first changed one must read 1 in every bit. The same deck at tt and −40 °C then gave 9 and 24 phases. The longer run costs about 49 CPU s in place of 40.
