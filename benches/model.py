@@ -1498,11 +1498,12 @@ def measure_latencies(env, codes):
         try:
             run_control(env, "latency", lines)
             break
-        except ModelBenchError as error:
+        except ModelBenchError:
             log = (env["folder"] / "latency.log").read_text()
             if shunt != "1e12" or "operating point could not be simulated" not in log:
                 raise
-            print(f"latency: operating point failed with rshunt={shunt}: {error}", flush=True)
+            # the log keeps ngspice's own lines, which the bench must not print as its own
+            print(f"latency: operating point failed with rshunt={shunt}, repeated", flush=True)
     time, values = read_wrdata(data, names, minimum_rows=100)
     return latencies_from(time, values, env["vdd"])
 

@@ -727,11 +727,14 @@ def stub_latency_runs(monkeypatch, tmp_path, logs):
 OP_FAILURE = "Error: The operating point could not be simulated successfully.\n"
 
 
-def test_latency_repeats_a_failed_operating_point_with_a_lower_shunt(monkeypatch, tmp_path):
+def test_latency_repeats_a_failed_operating_point_with_a_lower_shunt(monkeypatch, tmp_path,
+                                                                     capsys):
     shunts = stub_latency_runs(monkeypatch, tmp_path, [OP_FAILURE, "done\n"])
     found = model.measure_latencies({"folder": tmp_path, "vdd": 1.2}, {"band": 8, "fine": 224})
     assert shunts == ["1e12", "1e10"]
     assert found == {"vote": 9}
+    # signoff voids a run whose output holds an error line, so the notice carries none
+    assert "error" not in capsys.readouterr().out.lower()
 
 
 @pytest.mark.parametrize("logs", [["Error: no such vector v(ck0)\n"], [OP_FAILURE, OP_FAILURE]])
