@@ -1333,7 +1333,12 @@ LATENCY_STOP = 20e-9
 LATENCY_EDGE = 80e-12
 
 
-def latency_deck(env, codes, shunt="1e12"):
+# The flops' loop through the pd stalls the operating point behind a shunt of 1 Tohm:
+# at ff it fails, and at ss and -40 C its transient start runs on without end.
+LATENCY_SHUNT = "1e10"
+
+
+def latency_deck(env, codes, shunt=LATENCY_SHUNT):
     """Clock part with the samplers, the demux and the pd wired as in the lane, and one fall
     of the slicer data."""
     vdd = env["vdd"]
@@ -1491,19 +1496,8 @@ def latencies_from(time, values, vdd, step=LATENCY_STEP, start=LATENCY_START):
 
 
 def measure_latencies(env, codes):
-    # The flops' loop through the pd can stall the operating point (ff), so a failed
-    # one is repeated once with a lower shunt on every node, as in the lane's runs.
-    for shunt in ("1e12", "1e10"):
-        lines, data, names = latency_deck(env, codes, shunt)
-        try:
-            run_control(env, "latency", lines)
-            break
-        except ModelBenchError:
-            log = (env["folder"] / "latency.log").read_text()
-            if shunt != "1e12" or "operating point could not be simulated" not in log:
-                raise
-            # the log keeps ngspice's own lines, which the bench must not print as its own
-            print(f"latency: operating point failed with rshunt={shunt}, repeated", flush=True)
+    lines, data, names = latency_deck(env, codes)
+    run_control(env, "latency", lines)
     time, values = read_wrdata(data, names, minimum_rows=100)
     return latencies_from(time, values, env["vdd"])
 

@@ -705,45 +705,6 @@ def test_front_end_runs_the_mismatch_decks_only_with_sources(monkeypatch, source
     assert (front["offsets"] is not None) == sources
 
 
-def stub_latency_runs(monkeypatch, tmp_path, logs):
-    """Latency runs whose logs are given in turn; a log with an error line fails its run."""
-    shunts = []
-    monkeypatch.setattr(model, "latency_deck",
-                        lambda env, codes, shunt="1e12": (shunts.append(shunt) or [], None, []))
-
-    def run(env, name, lines):
-        text = logs[len(shunts) - 1]
-        (tmp_path / "latency.log").write_text(text)
-        if "Error" in text:
-            raise ModelBenchError(f"{name}: ngspice failed")
-        return text
-
-    monkeypatch.setattr(model, "run_control", run)
-    monkeypatch.setattr(model, "read_wrdata", lambda data, names, minimum_rows: (None, None))
-    monkeypatch.setattr(model, "latencies_from", lambda time, values, vdd: {"vote": 9})
-    return shunts
-
-
-OP_FAILURE = "Error: The operating point could not be simulated successfully.\n"
-
-
-def test_latency_repeats_a_failed_operating_point_with_a_lower_shunt(monkeypatch, tmp_path,
-                                                                     capsys):
-    shunts = stub_latency_runs(monkeypatch, tmp_path, [OP_FAILURE, "done\n"])
-    found = model.measure_latencies({"folder": tmp_path, "vdd": 1.2}, {"band": 8, "fine": 224})
-    assert shunts == ["1e12", "1e10"]
-    assert found == {"vote": 9}
-    # signoff voids a run whose output holds an error line, so the notice carries none
-    assert "error" not in capsys.readouterr().out.lower()
-
-
-@pytest.mark.parametrize("logs", [["Error: no such vector v(ck0)\n"], [OP_FAILURE, OP_FAILURE]])
-def test_latency_fails_on_other_errors_and_on_a_second_failure(monkeypatch, tmp_path, logs):
-    shunts = stub_latency_runs(monkeypatch, tmp_path, logs)
-    with pytest.raises(ModelBenchError):
-        model.measure_latencies({"folder": tmp_path, "vdd": 1.2}, {"band": 8, "fine": 224})
-    assert len(shunts) == len(logs)
-
 
 def test_latency_word_before_the_fall_must_hold_the_old_level():
     # dw1 reads the operating point's 0 until the word that takes the fall, as when
@@ -754,3 +715,10 @@ def test_latency_word_before_the_fall_must_hold_the_old_level():
     values["dw1"][time < 10e-9] = 0.0
     with pytest.raises(ModelBenchError, match="word before the fall"):
         model.latencies_from(time, values, 1.2, step=step, start=FIRST_EVENT_S - 1e-12)
+
+
+def test_latency_deck_shunts_every_node_for_its_operating_point(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "deck_head", lambda env, title, header=None: [title])
+    monkeypatch.setattr(model, "clock_part", lambda *args, **kwargs: [])
+    lines, _, _ = model.latency_deck({"folder": tmp_path, "vdd": 1.2}, {"band": 8, "fine": 224})
+    assert ".options rshunt=1e10" in lines

@@ -245,7 +245,9 @@ The first model bench with the 42 dB channel stopped at ff on the pulse window, 
 
 Cause: the latency deck wires the demux's first rank to the pd, as the lane does, and its operating point at ff (`signoff sim signoff/rx.toml model --corner ff`) stopped with a time step too small at the start, at node `ibias`. The vote decks hold the pd's inputs from sources and never met it.
 
-Fix: a latency run whose operating point fails is repeated once with a shunt of 10 GΩ on every node in place of 1 TΩ, as the lane's runs are. The repeat at ff gave the latencies in 42 CPU s. Any other error, or a second failure, still stops the bench (`tests/test_model_bench.py`).
+A first fix repeated a failed latency run once with a shunt of 10 GΩ on every node in place of 1 TΩ, as the lane's runs are repeated. At ss and −40 °C (`make case-params`, `ss_m40`) the operating point did not fail but ran on. Gmin and source stepping failed, and ngspice's transient start then ran for 17 minutes until the bench's time-out.
+
+Fix: the latency deck always shunts every node with 10 GΩ. At ss and −40 °C its run then took about 100 CPU s, and at ff 42 CPU s. The shunt draws under 0.1 nA from a node at the supply, which moves no edge of the run.
 
 ### Latency read from a word taken before the samplers settled
 
