@@ -1625,7 +1625,9 @@ def block_sources(env, front, vote, band, fine, sources):
 
 
 def rounded(values):
-    return [float(f"{value:.7g}") for value in values]
+    # Nine digits keep a limiting DC transfer rising, whose output moves by 0.1 uV a step
+    # near 0.62 V (ss at -40 C, code 0); seven flattened it.
+    return [float(f"{value:.9g}") for value in values]
 
 
 def report(name, value):

@@ -722,3 +722,10 @@ def test_latency_deck_shunts_every_node_for_its_operating_point(monkeypatch, tmp
     monkeypatch.setattr(model, "clock_part", lambda *args, **kwargs: [])
     lines, _, _ = model.latency_deck({"folder": tmp_path, "vdd": 1.2}, {"band": 8, "fine": 224})
     assert ".options rshunt=1e10" in lines
+
+
+def test_rounding_keeps_a_limiting_transfer_rising():
+    # a limiter's output climbs 0.1 uV a step near 0.62 V, as at ss and -40 C
+    output = 0.6224295 + 1e-7 * np.arange(20)
+    assert np.all(np.diff(model.rounded(output)) > 0)
+    assert model.rounded([1.23456789012]) == [1.23456789]

@@ -254,3 +254,9 @@ Fix: the latency deck always shunts every node with 10 GΩ. At ss and −40 °C 
 Cause: at tt and −40 °C (`make case-params`, `tt_m40`) the slicer data fell at 4.2 ns, and the first dw word that changed read 0 in dw1 and dw2 and 1 in dw3 to dw7. Its samples reached back to 2.5 ns, before the samplers had decided their first 1 (d2 only at 3.9 ns), so dw1 and dw2 still held the operating point's level.
 
 Fix: the data falls at 10 ns and the run lasts 20 ns, so a whole word of settled samples is launched before the fall, and the word before the first changed one must read 1 in every bit. The same deck at tt and −40 °C then gave 9 and 24 phases. The longer run costs about 49 CPU s in place of 40.
+
+### DC transfer flattened by rounding
+
+Cause: the resized CTLE has 8.6 dB of DC gain at code 0 at ss and −40 °C, and its output limits at about 0.62 V, where it still rises by 49 nV to 0.1 µV a 10 mV input step. The measurement file kept seven significant digits, which made neighbouring outputs equal, and `model/params.py` refused the curve as not rising (`make case-params`, `ss_m40`).
+
+Fix: the measurement file keeps nine digits of the pulses and the DC transfer. The same run's DC data then rise at every code, by at least 49 nV a step.
