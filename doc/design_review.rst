@@ -340,8 +340,8 @@ The plan of the slice was reviewed against the specification before design work,
    * - DR-66
      - The model has no CTLE offset, and its vote and demux latencies and ring jitter are stated, not simulated.
      - minor
-     - The model's parameters come from simulations at the corner, the CTLE offset from the per-finger extraction by an operating point and a low-frequency AC run a code, because the kit draws the mismatch once an instance. It comes with the model sources.
-     - The model bench's run at tt (``signoff sim signoff/rx.toml model --corner tt``, folder ``build/signoff/rx.sim.model/spec/model/tt``, schematic blocks around the extracted CTLE): eight sampler offsets from -7.6 to 12.9 mV at seed 7, CTLE offsets from -0.63 mV (code 0) to -0.02 mV (code 7) at the pins on ``ctle_fingers`` at seed 11, vote and demux latencies of 9 and 24 phases from the latency transient, and a sampler noise bound of 0.71 mV rms in the noise line's source. The ring jitter stays stated, because ngspice transients carry no device noise. ``tests/test_model_bench.py`` and ``tests/test_merge_fingers.py`` cover the measurements.
+     - The model's parameters come from simulations at the corner, the CTLE offset from the per-finger extraction by an operating point and a low-frequency AC run a code, because the kit draws the mismatch once an instance. Fixed. The model bench measures the eight sampler offsets by bisection with the kit's mismatch at a fixed seed, the same at every corner, the CTLE offset of every code on the per-finger extraction at its own seed, and the vote and demux latencies from a transient with one fall of the slicer data. The model adds the CTLE offset at the slicer input, and the link budget sees each sampler's threshold through it.
+     - The seven model benches of ``make case-params`` on the resized CTLE (tt, ss and ff at their own temperatures, tt at −40 and 105 °C, ss at −40 °C and ff at 105 °C; schematic blocks around the extracted CTLE), whose parameter files are committed in ``tests/cases/model_params/``: the worst of the eight sampler offsets at seed 7 lies between 11.2 and 13.7 mV, the largest CTLE offset at the pins on ``ctle_fingers`` at seed 11 between 2.17 and 2.38 mV, the vote and demux latencies from the latency transient are 9 and 24 phases at every point, and the bound on the sampler's own noise, written into the noise line's source, lies between 0.50 and 1.02 mV rms beside 0.45 to 0.56 mV rms from the front end's .noise. The ring jitter stays stated, because ngspice transients carry no device noise. ``tests/test_model_bench.py``, ``tests/test_merge_fingers.py`` and ``tests/test_link_budget.py`` cover the measurements.
    * - DR-67
      - The plan said that an override's release loads the override value into the integral path. That holds only while run is high. A release during the search is overwritten by the search result at track start, which is correct.
      - minor
