@@ -13,7 +13,7 @@ The edge samplers do every timing job of the slice. Each Alexander vote of the p
 
 ## Status
 
-The analog lane is complete as transistor netlists, and the logic trains it on a real-number model whose parameters come from block simulations at the same corner. At tt, ss and ff the transistor lane starts from the band, fine and boost codes that the logic found on that corner's model, steps the fine code three codes away once the proportional path is enabled, and carries PRBS7 through the channel with no error. The CTLE is drawn with the kit's PCells, is DRC and LVS clean, and every bench simulates its extraction. The ring's 9-bit fine DAC covers the ring's whole move between −40 and 105 °C on both sides of the search code, so a lock made anywhere in a band holds through a full temperature ramp (`ring_fine_cover`, and every run of `make sweeps`). On the model the 42 dB channel, the case beyond reach, times out with no lock at every corner, and no lock on the 28 dB channel, the edge of reach, is followed by an error (`edge_false_locks`). A restart that the sequencer makes itself keeps the boost code it reached. The logic goes through the kit's stock OpenROAD flow and is routed with no violation and positive setup and hold slack at the slow and fast library corners under a 5% derate. The datasheet and two stretch rows are not built yet. The ring's band plates leave the rails for tens of nanoseconds when the band changes while the ring runs (`ring_plate_margin`, DR-63). Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
+The analog lane is complete as transistor netlists, and the logic trains it on a real-number model whose parameters come from block simulations at the same corner, with the eight sampler offsets and the CTLE offset of every code drawn from the kit's mismatch at fixed seeds and the vote and demux latencies taken from a transient. The CTLE's offset has margin, with σ of 2.22 mV at its top code over 60 mismatch seeds against the 2.5 mV that its 10 mV row needs, and its tails keep their headroom under the 14 dB channel's settled input. At tt, ss and ff the transistor lane starts from the band, fine and boost codes that the logic found on that corner's model, steps the fine code three codes away once the proportional path is enabled, and carries PRBS7 through the channel with no error. The CTLE is drawn with the kit's PCells, is DRC and LVS clean, and every bench simulates its extraction. The ring's 9-bit fine DAC covers the ring's whole move between −40 and 105 °C on both sides of the search code, so a lock made anywhere in a band holds through a full temperature ramp (`ring_fine_cover`, and every run of `make sweeps`). On the model the 42 dB channel, the case beyond reach, times out with no lock at every corner, and no lock on the 28 dB channel, the edge of reach, is followed by an error (`edge_false_locks`). A restart that the sequencer makes itself keeps the boost code it reached. The logic goes through the kit's stock OpenROAD flow and is routed with no violation and positive setup and hold slack at the slow and fast library corners under a 5% derate. The datasheet and two stretch rows are not built yet. The ring's band plates leave the rails for tens of nanoseconds when the band changes while the ring runs (`ring_plate_margin`, DR-63). Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
@@ -24,29 +24,30 @@ Every figure below comes from the whole CI run of `make check` (`signoff run sig
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
 | PRBS7 errors, counted bits | 0 errors, at least 127 bits | 0 in 144 bits | 0 in 144 bits | 0 in 144 bits | schematic with the extracted CTLE, lane bench |
-| Codes found by the logic on the corrected model (band, fine, boost) | | 9, 245, 0 | 12, 218, 0 | 6, 219, 1 | model, lane bench's training at 0 ppm |
-| Fine code after pd_en (three-code step) | | 248 | 215 | 216 | schematic with the extracted CTLE, lane bench |
-| Recovered phase drift over the counted bits | within ±0.1 UI (project row) | +0.024 UI | −0.010 UI | −0.010 UI | schematic with the extracted CTLE, lane bench |
-| Free-running ring error at the lane's codes | within ±1100 ppm (project row) | +266.4 ppm | −225.2 ppm | −208.4 ppm | schematic with the extracted CTLE, lane bench |
-| Edge words against the slicer | 0 mismatches | 0 of 69 | 0 of 71 | 0 of 71 | schematic with the extracted CTLE, lane bench |
-| Eye height at the slicer inputs | at least 70 mV at ss, on the extracted CTLE | 545 mV | 655 mV | 530 mV | schematic with the extracted CTLE, lane bench |
-| Eye width at the slicer inputs | at least 0.5 UI at ss, on the extracted CTLE | 0.813 UI | 0.875 UI | 0.828 UI | schematic with the extracted CTLE, lane bench |
-| Model eye height against the lane's | within 20% | 8.2% | 5.9% | 4.9% | model and schematic with the extracted CTLE, lane bench |
-| Data margin at the data samplers' own instants | | 268 mV | 311 mV | 265 mV | schematic with the extracted CTLE, lane bench |
-| Lane energy | at most 20 pJ/bit at tt | 4.99 pJ/bit | 4.40 pJ/bit | 5.68 pJ/bit | schematic with the extracted CTLE, lane bench |
+| Codes found by the logic on the corrected model (band, fine, boost) | | 9, 245, 0 | 9, 245, 0 | 12, 218, 0 | 6, 219, 0
+| Fine code after pd_en (three-code step) | | 248 | 248 | 222 | 222
+| Recovered phase drift over the counted bits | within ±0.1 UI (project row) | −0.013 UI | −0.013 UI | −0.023 UI | schematic with the extracted CTLE, lane bench |
+| Free-running ring error at the lane's codes | within ±1100 ppm (project row) | +270.4 ppm | +751.5 ppm | +41.7 ppm | schematic with the extracted CTLE, lane bench |
+| Edge words against the slicer | 0 mismatches | 0 of 71 | 0 of 71 | 0 of 70 | schematic with the extracted CTLE, lane bench |
+| Eye height at the slicer inputs | at least 70 mV at ss, on the extracted CTLE | 640 mV | 739 mV | 536 mV | schematic with the extracted CTLE, lane bench |
+| Eye width at the slicer inputs | at least 0.5 UI at ss, on the extracted CTLE | 0.859 UI | 0.891 UI | 0.797 UI | schematic with the extracted CTLE, lane bench |
+| Model eye height against the lane's | within 20% | 5.4% | 8.0% | 6.4% | model and schematic with the extracted CTLE, lane bench |
+| Data margin at the data samplers' own instants | | 268 mV | 265 mV | 341 mV | 266 mV
+| Lane energy | at most 20 pJ/bit at tt | 5.16 pJ/bit | 4.57 pJ/bit | 5.85 pJ/bit | schematic with the extracted CTLE, lane bench |
 | Mean differential pin voltage | within ±10 mV | 2.7 mV | 2.9 mV | 2.6 mV | schematic with the extracted CTLE, lane bench |
-| Lock time, every boost start code at ±300 ppm | at most 50 µs | 40.3 µs | 40.4 µs | 39.4 µs | model from the extracted CTLE, model bench |
+| Lock time, every boost start code at ±300 ppm | at most 50 µs | 40.3 µs | 40.3 µs | 40.3 µs | model from the extracted CTLE, model bench |
 | Locks and time-out on the 42 dB channel, the case beyond reach, at 0 ppm | 0 locks, time-out raised | 0, raised | 0, raised | 0, raised | model from the extracted CTLE, model bench (boost start 0, 3 and 7) |
 | Linear worst-case eye of the 42 dB channel at code 7, its best code | | −160 mV | −159 mV | −168 mV | model's pulses from the extracted CTLE, model bench |
 | Locks followed by errors on the 28 dB channel, the edge of reach, at ±300 ppm | 0 (project row) | 0 of 6 locks | 0 of 6 locks | 0 of 0 locks | model from the extracted CTLE, model bench (boost start 0, 3 and 7) |
 | Errors over the 18 dB channel (stretch) | 0 | 0 in 16041 bits | 0 in 16041 bits | 0 in 16041 bits | model estimate from the extracted CTLE, model bench |
-| Vote step of the proportional path | | 1.44 MHz | 1.55 MHz | 1.57 MHz | schematic (pd and clock part), model bench |
-| CTLE boost, top code | at least 11 dB at ss, on the extracted CTLE | 14.58 dB | 14.45 dB | 14.44 dB | extracted CTLE, ctle bench (ss also in `signoff/ctle.toml`) |
-| Smallest boost step between codes | at least 0.1 dB at ss | 0.92 dB | 0.84 dB | 0.97 dB | extracted CTLE, ctle bench |
-| Least CTLE tail margin above V_DSsat | at least 50 mV (project row) | 190 mV | 91 mV | 267 mV | extracted CTLE, ctle bench (no IR drop, `doc/notes/ctle_layout.md`) |
-| CTLE 1 dB compression at code 3 | | 822 mVpp | 839 mVpp | 786 mVpp | extracted CTLE, ctle bench |
-| CTLE input-referred offset, worst of 30 mismatch samples at codes 0, 3 and 7 | at most 10 mV (project row) | 9.78 mV | | | extracted CTLE (one device a finger), ctle_offset bench in `signoff/ctle.toml`, 30 fixed seeds at tt |
-| CTLE DRC, LVS and extraction | 0 errors, match | 0 errors, match, 1219 fF of wiring | | | `signoff run signoff/ctle.toml` |
+| Vote step of the proportional path | | 1.44 MHz | 1.58 MHz | 1.53 MHz | 1.56 MHz
+| CTLE boost, top code | at least 11 dB at ss, on the extracted CTLE | 14.37 dB | 14.24 dB | 14.31 dB | extracted CTLE, ctle bench (ss also in `signoff/ctle.toml`) |
+| Smallest boost step between codes | at least 0.1 dB at ss | 0.92 dB | 0.85 dB | 0.96 dB | extracted CTLE, ctle bench |
+| Least CTLE tail margin above V_DSsat | at least 50 mV (project row) | 233 mV | 127 mV | 323 mV | extracted CTLE, ctle bench (no IR drop, `doc/notes/ctle_layout.md`) |
+| Least CTLE tail margin with 0.35 V of DC differential input, every corner and temperature end | at least 0 mV (project row) | 128 mV | 26 mV | 214 mV | extracted CTLE, ctle bench (worst temperature end: 38.7 mV at ss and −40 °C) |
+| CTLE 1 dB compression at code 3 | | 822 mVpp | 831 mVpp | 824 mVpp | 821 mVpp
+| CTLE input-referred offset, worst of 30 mismatch samples at codes 0, 3 and 7 | at most 10 mV (project row) | 5.34 mV | | | extracted CTLE (one device a finger), ctle_offset bench in `signoff/ctle.toml`, 30 fixed seeds at tt; σ at code 7 is 2.22 mV over those seeds and 30 others (`make ctle-offset`) |
+| CTLE DRC, LVS and extraction | 0 errors, match | 0 errors, match, 1658 fF of wiring | | | `signoff run signoff/ctle.toml` |
 | Sampler offset, worst of 30 mismatch samples | at most 20 mV | 12.7 mV | | | schematic, sampler bench, 30 fixed seeds at tt |
 | Sampler decision time for 20 mV, both temperature ends | at most 0.6 ns (project row) | 0.394 ns | 0.543 ns | 0.333 ns | schematic, sampler bench at −40 and 105 °C |
 | Lowest ring frequency, both temperature ends | at most 340 MHz | 217.1 MHz | 169.1 MHz | 269.8 MHz | schematic, ring bench at −40 and 105 °C (samplers' clock devices as loads) |
@@ -65,7 +66,7 @@ Every figure below comes from the whole CI run of `make check` (`signoff run sig
 | Violations after detailed routing | 0 | 0 | | | flow bench |
 | Logic cells and area after routing | | 10,263 cells, 1,438 of them flops, 171,513 µm² at 55% utilisation in a die of 593.9 µm by 593.9 µm (0.353 mm²) | | | flow bench |
 
-At the other temperature end the extracted CTLE gives 15.67 dB of boost, a smallest step of 0.96 dB and a tail margin of 111 mV at ss and −40 °C, tail margins of 186 and 180 mV at tt and −40 and 105 °C, and 273 mV at ff and 105 °C (ctle bench in the same run). `signoff run signoff/ctle.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, `ctle_boost_extracted` at 14.45 dB at ss and `ctle_offset` at 9.78 mV. The five planted faults were caught: `pd_legs_crossed` by `lock_time_tt` (60.035 µs), `sampler_tail_width` by `sampler_decision_time` (1.098 ns at ss and 105 °C), `logic_check_transitions` by `logic_bench` (1 failed check) and `logic_word_reset` by `logic_reset` (16 bits) in 187 s, and `ctle_layout_open_segment` by LVS in 24 s.
+At the other temperature end the extracted CTLE gives 15.33 dB of boost, a smallest step of 0.97 dB, a tail margin of 151 mV and 38.7 mV under 0.35 V of input at ss and −40 °C, tail margins of 238 and 225 mV at tt and −40 and 105 °C, and 327 mV at ff and 105 °C (ctle bench in the same run). `signoff run signoff/ctle.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, `ctle_boost_extracted` at 14.24 dB at ss and `ctle_offset` at 5.34 mV. The five planted faults were caught, the four of rx in 199 s and `ctle_layout_open_segment` by LVS in 20 s.
 
 The lane at each corner runs 294 bits: 50 quiet bits with pd_en low, in which the free-running ring error is measured from 20 to 31 ns, 100 settling bits and 144 counted bits. The eye is folded over one PRBS7 period inside the counted bits. The eye height and width rows are stated on the extracted CTLE, and their figures above come from the lane with the CTLE's extraction in place of its schematic. The lane bench prints the netlist it simulated (`ctle: extracted netlist in ..., 24 transistors, 252 parasitic capacitors, 1219 fF`).
 
@@ -77,7 +78,7 @@ The eye below is the slicer input of the tt lane run, folded on the transmitted 
 
 ## Drawn CTLE
 
-The CTLE is the one drawn block. `layout/ctle.py` places the kit's PCells and draws the wiring, and `make layout` writes `build/gds/ctle.gds`, extracts it with `signoff extract` and merges its parallel transistors into `build/extracted/ctle_merged.spice` (`layout/merge_fingers.py`). `signoff/ctle.toml` judges DRC, LVS and the extraction and simulates Magic's extraction, one device a finger, for the boost row and the CTLE offset over 30 mismatch seeds. `signoff/rx.toml` simulates the merged netlist, which gives the same figures and runs three times faster, in the ctle, model and lane benches, and each of them fails on a schematic CTLE. The cell is 125.35 µm by 120.2 µm with 1219 fF of wiring capacitance. The layout and its hand estimates of IR drop are in `doc/notes/ctle_layout.md`, and the extraction against the schematic in `doc/notes/ctle.md`.
+The CTLE is the one drawn block. `layout/ctle.py` places the kit's PCells and draws the wiring, and `make layout` writes `build/gds/ctle.gds`, extracts it with `signoff extract` and merges its parallel transistors into `build/extracted/ctle_merged.spice` (`layout/merge_fingers.py`). `signoff/ctle.toml` judges DRC, LVS and the extraction and simulates Magic's extraction, one device a finger, for the boost row and the CTLE offset over 30 mismatch seeds. `signoff/rx.toml` simulates the merged netlist, which gives the same figures and runs three times faster, in the ctle, model and lane benches, and each of them fails on a schematic CTLE. The cell covers 18567 µm² with 1658 fF of wiring capacitance. The layout and its hand estimates of IR drop are in `doc/notes/ctle_layout.md`, and the extraction against the schematic in `doc/notes/ctle.md`.
 
 ![CTLE layout](doc/ctle_layout.png)
 
@@ -129,7 +130,7 @@ The test command is
 
     make check
 
-which compiles and synthesises the logic, compiles the model, and runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes, or when a model parameter file of `tests/cases/model_params/` was measured from other sources) beside `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone of 65f01bd, with ../shared beside it and an empty HOME, took 47 minutes 17 seconds on 8 cores (exit 0, rx SIGNOFF OPEN with 42 of 43 items passed and only `ring_plate_margin` failing, the four rx faults caught in 158 s, ctle SIGNOFF PASS, 560 tests in 40.2 minutes beside the sign-off, the same flow figures as below). The run before it, on a clean clone of 9b076a0, with ../shared beside it and an empty HOME, took 52 minutes 43 seconds on 8 cores (exit 0, rx SIGNOFF OPEN with 42 of 43 items passed and only the open `ring_plate_margin` failing, ctle SIGNOFF PASS), which misses the aim of 30 minutes. The rx sign-off took 48.9 minutes for its rows and 3.1 minutes for the four planted faults, and was the critical path. signoff started the flow bench 28 minutes into the run, and its flow took 20.1 minutes on four threads (53 CPU minutes with the re-timing), ending with the last rows. The test suite (558 tests) ran beside the sign-off for 45.4 minutes, most of it in `tests/test_ring_bench.py`, which runs the ring bench's 57 passes on a stand-in ring for each of its cases. The run before the flow took 49 minutes 36 seconds, with the test suite as its critical path at 48.6 minutes, so against that run the flow added about 3 minutes of wall time and 53 CPU minutes. A first run with the flow took 65 minutes and failed: the flow's make inherited the tests' job server and stopped, and four ring runs reached their time-out of 30 minutes on the loaded machine (`doc/notes/flow.md`, `doc/notes/ring.md`). The lane benches simulate the CTLE with its fingers merged, without which the CTLE alone ran 18 times slower (DR-50). The ring bench reads five one-code steps at a 10 ps time step, and its six runs took 18 to 24 minutes each on the loaded machine of that run. The model benches start only after the lane benches have finished (`doc/notes/lane.md` has each bench's cost).
+which compiles and synthesises the logic, compiles the model, and runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes, or when a model parameter file of `tests/cases/model_params/` was measured from other sources) beside `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone of af62745, with ../shared beside it and an empty HOME, took 50 minutes 54 seconds and 331 CPU minutes on 8 cores (exit 0, rx SIGNOFF OPEN with 44 of 45 items passed and only `ring_plate_margin` failing, the four rx faults caught in 199 s, ctle SIGNOFF PASS, 644 tests in 17.5 minutes beside the sign-off), which misses the aim of 30 minutes. signoff starts the rows in the order of the limits file, so the flow bench started only 25.9 minutes into the run, after the six ring runs (17 to 21 minutes each on the loaded machine), and its flow took 20.9 minutes on four threads and set the end. `doc/notes/lane.md` gives each bench's CPU, the critical path and what was tried, and `signoff/pending` holds the missed aim as `ci-time`. The earlier run on a clean clone of 65f01bd took 47 minutes 17 seconds, with the test suite at 40.2 minutes, most of it in the ring bench's stand-in runs, which now take 4.5 minutes alone. The lane benches simulate the CTLE with its fingers merged, without which the CTLE alone ran 18 times slower (DR-50). The ring bench reads five one-code steps at a 10 ps time step. The model benches start only after the lane benches have finished (`doc/notes/lane.md` has each bench's cost).
 
 While designing, you run one bench at one corner, or a block bench at one of the crossed corners of `benches/crossings.toml` (`doc/notes/corners.md`). `make ctle-offset` runs the CTLE offset deck on the per-finger extraction at tt over the offset row's 30 seeds and 30 others and prints the spread at codes 0, 3 and 7 (`doc/notes/ctle.md`). `make sweeps` runs the long model checks at tt, ss and ff outside CI: 1 ms in lock at ±300 ppm, 16 reference phases, the ring table moved across two band steps, a ramp of the table between its −40 °C and 105 °C points after lock, locks at band positions across one band step ramped each way through the whole temperature move (each band by its own end-temperature table), the 28 dB channel from boost codes 0, 3 and 7 at ±300 ppm with three seeds on all seven parameter files, and the 28 dB channel at tt from boost 0 at +300 ppm over 400 µs (`doc/notes/model-sweeps.md`). `make case-params` runs the model bench at the seven corner and temperature points of the logic bench and the sweeps and writes their parameter files into `tests/cases/model_params/`, which you must do after any change to the cells, the lane netlists or the model bench.
 

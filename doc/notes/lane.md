@@ -79,6 +79,48 @@ The lane transient of 184 ns costs 3.6 to 4.3 CPU seconds a simulated nanosecond
 
 ## Cost of the sign-off run
 
+The whole CI run of af62745 (clean clone, ../shared beside it, empty HOME, 8 cores) took 3054 s (50 min 54 s) with 331 CPU minutes of user and system time and exited 0. The table gives each bench's CPU and where it ran in that run. CPU figures marked (CI) are printed by the bench itself in that run. The others were measured with `signoff sim` outside CI on this tree, on cores shared with at most one other job, and CPU under the load of a sign-off run is 10 to 30% higher.
+
+| Bench or job | Runs | CPU s | Start to end in the rx sign-off, minutes |
+|---|---|---|---|
+| lane | tt, ss, ff | 1442, 1531, 1635 (CI): blocks 667 to 697 (ring table 441 to 466, latency 66 to 74), quiet run 114 to 204, transient 659 to 733 | 0.1 to 17.9, 19.5 and 20.6 |
+| model | tt, ss, ff | 1001, 988 and 1024 (CI): blocks 979 to 1016 (ring table 467 to 498), model runs 8.5 | 19.5 to 30.3 |
+| ring | both temperature ends of tt, ss and ff | 1005, 964 and 1082 a corner, 3051 in all | 6.8 to 29.7, 17 to 21 minutes a run |
+| demux | ss, ff and their other ends | 769 in all | 26.8 to 28.9 |
+| sampler | 30 mismatch samples at tt, six temperature ends | 296 in all | 0 to 7.2, 27.9 to 29.3 |
+| ctle | seven runs | 474 in all | 0.1 to 6.8 (ss), 29.3 to 33.8 |
+| logic | tt | about 60 | 25.0 to 25.9 |
+| flow | one, four threads | about 3200 (flow and both re-timing sessions, earlier CI run) | 25.9 to 46.8 (20.9 minutes) |
+| faults | pd fault (model bench at tt), sampler fault, two logic faults | about 1200 | after the rows, 199 s |
+| ctle configuration | DRC, LVS, extraction, ctle bench, 30 offset samples, layout fault | 935 | beside the rx sign-off |
+| test suite | 644 tests | about 700 (ring stand-ins 498, the rest 161 s alone on one core) | 17.5 minutes beside the sign-off |
+| build | synthesis, Icarus, two Verilator models, CTLE drawing and extraction | about 250 | before the rest |
+
+The whole CPU total was 331 CPU minutes, against 240 in 30 minutes on 8 cores. The critical path runs through the order in which signoff starts the rows: the 30 mismatch samples and the three lanes take the first 7 minutes, the six ring runs start next and hold six slots until 24 to 30 minutes into the run, the model benches and the logic follow, and the flow starts only at 25.9 minutes and sets the end. A machine with 2 cores would need at least 166 minutes for the same CPU, beyond CI's limit of 120, so the CPU total still has to fall by about a third. Every bench's `minutes` in `signoff/rx.toml` has room over its time in this run (lane 90, model 45, ring 60, demux 30, flow 90).
+
+What this tree changed in the cost, with the run of each figure:
+
+| Change | CPU it adds or removes |
+|---|---|
+| sampler offsets by bisection with the kit's mismatch (model bench only) | +76 to +87 CPU s a model bench (`make case-params`) |
+| CTLE offset on the per-finger extraction (model bench only) | +30 to +54 CPU s a model bench (`make case-params`) |
+| vote and demux latencies from a transient (model and lane benches) | +66 to +110 CPU s a bench (CI and `make case-params`), in place of reading the netlists' text |
+| bound on the sampler's own noise (model bench only) | under 1 CPU s |
+| ctle bench judged again with 0.35 V of input | two more operating points a code, within the 474 CPU s of the seven runs |
+| ring bench: step passes stopped after their own code's periods, and two supply passes | −9% and +3% of the bench, 964 against 1056 CPU s at ss (`doc/notes/ring.md`) |
+| ring stand-in tests: eight deck runs in place of 17 on a cheaper stand-in | 498 against 2215 CPU s, 4.5 against 19.9 minutes alone |
+| resized CTLE | no measurable change in the lane's cost |
+| `make ctle-offset` (60 seeds, outside CI) | 24 CPU s a seed, not in CI |
+
+Tried and left out, each recorded in its note:
+
+- Detailed routing at 40% utilisation took 34.4 CPU minutes against 35.4 at 50%, so a larger die does not buy the flow's time back (`flow.md`).
+- The ring bench's step passes at 20 ps moved the fine steps by up to 0.011%, shorter settling moves every frequency, and the clock loads cost 24% of the bench but move its frequencies by 0.12% when removed (`ring.md`).
+- The lane bench still measures the model's whole ring table (441 to 466 CPU s a corner). The training reads only the bands of the binary search at the search code and the fine ends of the trained band, about 8 of the 24 points, but the model would then have to train at a forced band. That saves about 300 CPU s a lane and is not built.
+- The pd fault reruns a whole model bench at tt (about 1000 CPU s). A row on the demux bench's phase detector, with the votes enabled on known data, would catch it for a fraction of that. It is not built.
+
+The paragraphs and tables below come from earlier runs.
+
 The whole CI run with the logic's flow (clean clone of 9b076a0) took 3163 s (52 min 43 s). Its lane benches ran 18 to 20 minutes, the ring bench's six runs 18 to 24 minutes each, the model benches 6 to 7 minutes, and the flow bench from 27.4 to 48.8 minutes into the run (20.1 minutes of flow on four threads and 53 CPU minutes with its re-timing). The rx rows took 2935 s, the four faults 187 s, and the test suite beside them 45.4 minutes. The sign-off set the end of the run. The whole CI run of the tree with the 9-bit fine DAC and the 42 dB channel in the model bench took 2976 s (49 min 36 s) on a clean clone. Its lane benches measured their blocks in 716, 709 and 763 CPU s at tt, ss and ff (pulses 12 to 13 s, the 14 dB channel alone), against 770, 777 and 798 CPU s in the run before, and its model benches in 839, 858 and 946 CPU s. The rx rows took 2442 s and the faults 278 s. The test suite beside the sign-off took 48.6 minutes and set the end of the run, most of it in the ring bench's stand-in cases (`ring.md`). The paragraphs and tables below come from earlier runs.
 
 The whole CI run with the drawn CTLE, whose extraction the lane simulates with its fingers merged, took 2320 s, with lane CPU figures of 1680, 1833 and 1976 s at tt, ss and ff (blocks 770, 777 and 798, quiet run 146, 194 and 267, transient 763, 862 and 910). The extraction's 1219 fF of wiring did not move the lane's cost beyond the spread of the load. The figures of this section come from a whole CI run before the 8-bit fine DAC. That run, on a clean clone (`.ci/run`, 8 cores, exit 0), took 1554 s. The run of the present tree took 2262 s, with lane CPU figures of 1863, 1824 and 2166 s at tt, ss and ff (blocks 927, 897 and 943, quiet run 136, 149 and 262, transient 801, 777 and 961), ring benches of about 10 minutes a corner, and the three model benches started only after the lanes. `make check` runs pytest beside the sign-off (396 tests in 7.3 minutes under that load). The table gives each bench's own CPU figures where it prints them, and otherwise the time from the first file of a run to its last, which is wall time under the load of the run.
