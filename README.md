@@ -19,7 +19,7 @@ The analog lane is complete as transistor netlists, and the logic trains it on a
 
 A figure from the schematic comes from transistor netlists with estimated wire loads and no extraction. Every CTLE figure and every lane and model figure comes through the CTLE's extraction (capacitance only, from `layout/ctle.py`) with the other blocks as schematics, and the table says so. A model figure is an estimate of the real-number model with the noise and jitter of its parameter file (`doc/model.md`). A lane figure comes from one transient of the whole lane, so a zero error count states the bits compared and proves no error rate.
 
-Every figure below comes from the whole CI run of `make check` (`signoff run signoff/rx.toml` and `signoff run signoff/ctle.toml`) on a clean clone of this tree (exit 0, rx SIGNOFF OPEN, ctle SIGNOFF PASS), in which the rows marked as missed fail and stand in `signoff/pending`. The ring and demux figures give the worse of the two temperature ends, or the worst point, at each corner, and the CTLE rows at the other temperature end are given below the table.
+Every figure below comes from the whole CI run of `make check` (`signoff run signoff/rx.toml` and `signoff run signoff/ctle.toml`) on a clean clone of af62745 (exit 0, rx SIGNOFF OPEN, ctle SIGNOFF PASS), in which the rows marked as missed fail and stand in `signoff/pending`. The ring and demux figures give the worse of the two temperature ends, or the worst point, at each corner, and the CTLE rows at the other temperature end are given below the table.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -37,8 +37,8 @@ Every figure below comes from the whole CI run of `make check` (`signoff run sig
 | Mean differential pin voltage | within ±10 mV | 2.7 mV | 2.9 mV | 2.6 mV | schematic with the extracted CTLE, lane bench |
 | Lock time, every boost start code at ±300 ppm | at most 50 µs | 40.3 µs | 40.3 µs | 40.3 µs | model from the extracted CTLE, model bench |
 | Locks and time-out on the 42 dB channel, the case beyond reach, at 0 ppm | 0 locks, time-out raised | 0, raised | 0, raised | 0, raised | model from the extracted CTLE, model bench (boost start 0, 3 and 7) |
-| Linear worst-case eye of the 42 dB channel at code 7, its best code | | −160 mV | −159 mV | −168 mV | model's pulses from the extracted CTLE, model bench |
-| Locks followed by errors on the 28 dB channel, the edge of reach, at ±300 ppm | 0 (project row) | 0 of 6 locks | 0 of 6 locks | 0 of 0 locks | model from the extracted CTLE, model bench (boost start 0, 3 and 7) |
+| Linear worst-case eye of the 42 dB channel at code 7, its best code | | −160 mV | −159 mV | −155 mV | −170 mV
+| Locks followed by errors on the 28 dB channel, the edge of reach, at ±300 ppm | 0 (project row) | 0 of 6 locks | 0 of 6 locks | 0 of 4 locks | model from the extracted CTLE, model bench (boost start 0, 3 and 7) |
 | Errors over the 18 dB channel (stretch) | 0 | 0 in 16041 bits | 0 in 16041 bits | 0 in 16041 bits | model estimate from the extracted CTLE, model bench |
 | Vote step of the proportional path | | 1.44 MHz | 1.58 MHz | 1.53 MHz | 1.56 MHz
 | CTLE boost, top code | at least 11 dB at ss, on the extracted CTLE | 14.37 dB | 14.24 dB | 14.31 dB | extracted CTLE, ctle bench (ss also in `signoff/ctle.toml`) |

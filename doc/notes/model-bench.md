@@ -260,3 +260,9 @@ Fix: the data falls at 10 ns and the run lasts 20 ns, so a whole word of settled
 Cause: the resized CTLE has 8.6 dB of DC gain at code 0 at ss and −40 °C, and its output limits at about 0.62 V, where it still rises by 49 nV to 0.1 µV a 10 mV input step. The measurement file kept seven significant digits, which made neighbouring outputs equal, and `model/params.py` refused the curve as not rising (`make case-params`, `ss_m40`).
 
 Fix: the measurement file keeps nine digits of the pulses and the DC transfer. The same run's DC data then rise at every code, by at least 49 nV a step.
+
+### Vote decks wired to the demux in phase order
+
+Cause: the vote decks connected the eight samplers to the demux in their phase order (d0, e0, d1 and so on), while the demux's ports take d0 to d3 and then e0 to e3, so the demux's first rank, which drives the pd, saw edge and data samples exchanged.
+
+Fix: both vote decks and the latency deck connect the samplers in the demux's port order (`DEMUX_INPUTS`). The vote step at tt moved from 1.437 to 1.577 MHz (late 410.33 MHz, early 397.71 MHz, `signoff sim signoff/rx.toml model --corner tt`), and the lock time stayed at 40.295 µs. The lane and model benches of the CI run of af62745 read 1.53 to 1.58 MHz.
