@@ -18,19 +18,30 @@ module word_capture (
     logic       load_phase;
 
     // Divide ck200 by 2
-    // The divider drives only its own inverter and the two clock buffers, so the
-    // word register takes its enable from a second toggle flop in step with it.
+    logic divider_next;
+
+    assign divider_next = ~divider;
+
     always_ff @(posedge ck200 or negedge rst_n)
         if (!rst_n)
             divider <= 1'b0;
         else
-            divider <= ~divider;
+            divider <= divider_next;
 
+    // Take the load enable from the divider's inverter
+    // The enable follows the divider on every ck200 edge, so an edge that reaches
+    // one of the two flops and not the other is undone on the next edge. The flow
+    // gets the kit's flop itself, because synthesis would merge two flops of the
+    // same input and reset, and the divider would then drive the word register.
+`ifdef SG13G2_CELLS
+    sg13g2_dfrbpq_1 load_flop (.CLK(ck200), .RESET_B(rst_n), .D(divider_next), .Q(load_phase));
+`else
     always_ff @(posedge ck200 or negedge rst_n)
         if (!rst_n)
-            load_phase <= 1'b1;
+            load_phase <= 1'b0;
         else
-            load_phase <= ~load_phase;
+            load_phase <= divider_next;
+`endif
 
     // Capture the demux outputs
     always_ff @(posedge ck200 or negedge rst_n)
@@ -51,7 +62,7 @@ module word_capture (
         if (!rst_n) begin
             data_word <= '0;
             edge_word <= '0;
-        end else if (!load_phase) begin
+        end else if (load_phase) begin
             data_word <= {data_capture, data_first};
             edge_word <= {edge_capture, edge_first};
         end
