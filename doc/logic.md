@@ -65,7 +65,13 @@ The codes read back through 0x08 to 0x0A and the PRBS counters reach the registe
 
 The demux launches dw and ew on the falling edge of ck200, and the capture flops take them on the rising edge, half a period later. In time order one capture is dw0, ew0, dw1, ew1 up to dw7, ew7, where ew7 lies between dw7 and dw0 of the next capture. Two captures in a row form a word, the earlier in word[7:0], and the edge bits form a matching 16-bit edge word.
 
-The word clock comes from a divider flop on ck200 that toggles every cycle. The divider drives only its own inverter and two kit buffers (sg13g2_buf_8, `rtl/clock_buffer.sv`). The first buffer is the root of the word clock's tree and carries its generated clock, and the second drives the word_clk port. The flow keeps both buffers as they are. A second toggle flop runs in step with the divider and gives the word register its load enable, so the divider's net never fans out into logic. The 16-bit word register on ck200 is loaded on the edge where the word clock falls, and the word clock logic samples it on the next rising edge. That leaves a whole ck200 period of setup and of hold across the derived clock. Which two ring periods form a word depends on the start state of the demux and of the divider, and nothing downstream depends on it.
+The word clock comes from a divider flop on ck200 that toggles every cycle. The divider drives only its own inverter and two kit buffers (sg13g2_buf_8, `rtl/clock_buffer.sv`). The first buffer is the root of the word clock's tree and carries its generated clock, and the second drives the word_clk port. The flow keeps both buffers as they are. The 16-bit word register on ck200 is loaded on the edge where the word clock falls, and the word clock logic samples it on the next rising edge. That leaves a whole ck200 period of setup and of hold across the derived clock. Which two ring periods form a word depends on the start state of the demux and of the divider, and nothing downstream depends on it.
+
+The word register's load enable (load_phase) comes from a flop of its own, so the divider's net never fans out into logic. That flop is loaded from the divider's inverter, the same net as the divider's own input, and resets to the divider's reset value. After every ck200 edge load_phase equals the divider, so it is high in the cycle that ends with the word clock's falling edge. A disturbed ck200 edge, such as a runt while the demux changes band, can reach one of the two flops and not the other. load_phase is then wrong for at most one cycle, the next edge loads it again from the inverter, and at most one word is lost or misframed. The multicycle hold on the word register (see Timing) relies on the register loading only as the word clock falls, and that holds again from the second ck200 edge after the disturbance, without a reset.
+
+Synthesis would merge two flops with the same input, clock and reset into one, which would put the register's 32 load enables on the divider's net. Under `SG13G2_CELLS` the enable flop is therefore the kit's sg13g2_dfrbpq_1, instantiated as `capture.load_flop`, and in simulation it is the equivalent RTL flop.
+
+`tb/unit/word_realign_tb.sv` checks the realignment on rx_logic. It drives a 16-bit pattern whose high byte is the complement of its low byte and whose low byte counts up one a word, framed on word_clk, and checks every word at the word port. From a fresh reset it holds load_phase through one ck200 edge (a dropped edge), or flips it between two edges (an added edge), each once with word_clk low and once with it high. The words that a load at the disturbed edge or at the next one produces are excused, at most one of them may be wrong, and every word after them must be the next of the pattern. In `tb/unit/run` on this RTL all four cases pass, with 235 words checked and 4 of the 6 excused words wrong. Compiled with `rtl/word_capture.sv` of commit 0e7a2c9, where load_phase toggled on its own, the same bench fails every case, 150 failures in all, because the framing stays shifted by one byte until the next reset.
 
 In simulation the two buffers are plain assignments. The flow defines `SG13G2_CELLS`, which puts the kit's cell in their place.
 
@@ -215,7 +221,7 @@ The logic goes through the kit's stock OpenROAD flow with one set of constraints
 | reg_rdata, lock, timeout | output delay against ref_clk, 2.0 ns max and 0.0 ns min | |
 | word, band, fine, boost, pd_en | output delay against word_clk, 1.0 ns max and −0.2 ns min | the core takes the word on the rising edge of word_clk with 0.2 ns of hold |
 | rst_n | input delay of 0 against ref_clk, `set_max_delay 2.5 -ignore_clock_latency` and no hold check | asserted asynchronously, released by each domain's own synchroniser |
-| data_word, edge_word to word_clock | `set_multicycle_path -hold 1 -start` | loaded only on the ck200 edge where the word clock falls, so they hold for one ck200 period after each rising word clock edge |
+| data_word, edge_word to word_clock | `set_multicycle_path -hold 1 -start` | loaded only on the ck200 edge where the word clock falls, so they hold for one ck200 period after each rising word clock edge. load_phase is loaded from the divider's inverter on every edge, which restores this one ck200 cycle after a disturbed edge |
 | every crossing below | `set_max_delay -ignore_clock_latency` with `set_false_path -hold` | keeps a bound on delay and skew without a meaningless hold check |
 | ring counter | no exception | its carry and Gray paths are single-cycle on ck200 |
 

@@ -4,7 +4,9 @@ The logic goes through OpenROAD-flow-scripts on its ihp-sg13g2 platform with the
 
 ## Size of the logic
 
-Synthesis with the slang front end maps the RTL to 10,158 cells and 156,194 µm² on the typical library, 1,438 of them flops (70,446 µm², 45% of the area). The flops sit mostly in the CTLE adaptation (its four 24-bit products and their operands), the sequencer's window counts, and the two handshake buses, whose status word alone holds 104 bits on each side. The routed block adds the clock trees and the repair buffers.
+Synthesis with the slang front end maps the RTL to 10,345 cells and 157,272 µm² on the typical library, 1,438 of them flops (70,446 µm², 45% of the area). The flops sit mostly in the CTLE adaptation (its four 24-bit products and their operands), the sequencer's window counts, and the two handshake buses, whose status word alone holds 104 bits on each side. The routed block adds the clock trees and the repair buffers.
+
+The RTL before the enable flop was loaded from the divider's inverter (commit 0e7a2c9) mapped to 10,158 cells and 156,194 µm² in a synthesis-only run of the same flow. The flops and their area are the same in both, and the difference is spread over the combinational cells of the whole block, so it comes from ABC mapping a netlist that differs in one flop, not from added logic.
 
 ## Settings
 
@@ -21,20 +23,23 @@ Synthesis with the slang front end maps the RTL to 10,158 cells and 156,194 µm�
 
 ## Results
 
-`make flow` on this tree, two threads on otherwise idle cores, outside CI, and once more on four threads (`flow/run build/flow4 4`):
+`make flow` on this tree with FLOW_THREADS=2, outside CI, while other sessions ran on the machine's other cores:
 
 | Figure | Value |
 |---|---|
-| Cells after routing, without fill | 10,263: 1,438 flops, 6,895 logic cells, 461 clock buffers and inverters, 1,071 repair buffers (80 of them hold delay cells), 396 inverters, 2 word clock buffers |
-| Cell area, utilisation | 171,513 µm², 55% of a core in a die of 593.9 µm by 593.9 µm |
+| Cells after routing, without fill | 10,515: 1,438 flops, 7,051 logic cells, 522 clock buffers and inverters, 1,081 repair buffers (82 of them hold delay cells), 421 inverters, 2 word clock buffers |
+| Cell area, utilisation | 174,596 µm², 56% of a core in a die of 595.9 µm by 595.9 µm (0.355 mm²) |
 | Clock trees | ck200 96 sinks, ref_clk 552, word clock 790 |
-| Setup slack, slow and fast | 0.2318 ns and 0.8068 ns |
-| Hold slack, slow and fast | 0.1715 ns and 0.0589 ns |
-| Violations after detailed routing | 0 (3045, 988, 902, 22 and 0 over its five passes) |
-| Time | 27.7 min wall and 48.5 CPU min, of which detailed routing 19.7 min; re-timing of both corners 21 CPU s |
-| Time on four threads | 20.6 min wall and 61 CPU min, of which detailed routing 11.9 min, with the same slacks and cell area |
+| Setup slack, slow and fast | 0.2646 ns and 0.8011 ns |
+| Hold slack, slow and fast | 0.1575 ns and 0.0577 ns |
+| Violations after detailed routing | 0 (2838, 998, 913, 26 and 0 over its five passes) |
+| Time | 15.8 min wall and 27.4 CPU min, of which global routing 1.8 min and detailed routing 11.3 min wall (20.6 CPU min); re-timing of both corners 11 CPU s |
 
-The worst setup path at the slow corner runs through the integral path's accumulator on the word clock, and the worst hold path at the fast corner is a synchroniser's first to second flop on ref_clk. Of the 80 hold delay cells, 60 sit on the word and code outputs, where the flow, with both corners loaded in one session, mixes the forwarded clock's latency between the corners. Re-timed one corner at a time those paths keep 1.98 ns of hold slack at the slow corner and 0.72 ns at the fast one.
+The worst setup path at the slow corner runs from the word register's copy in the edge statistics (`statistics.received`) into the PRBS7 checker on the word clock, and the worst hold path at the fast corner is a synchroniser's first to second flop on the word clock (`control_bus.request_synchroniser`). In the routed netlist the divider drives its inverter and the two word clock buffers and nothing else, and the inverter drives the D pins of the divider and of `capture.load_flop`, both on the same ck200 leaf buffer.
+
+The flow's own final report, with both corners loaded in one session, lists 35 hold violations, because a generated clock's latency there mixes the corners. Its worst, on the word domain's reset synchroniser, reads −0.73 ns with the divider's clock-to-output delay at 0.67 ns in the fast corner's hold check, against 0.25 ns in the slow corner's setup report. Re-timed one corner at a time, as the flow bench judges it, that path keeps 0.40 ns of hold slack at the slow corner and 0.15 ns at the fast one, and the word and code outputs keep 1.69 ns and 0.56 ns.
+
+An earlier run of the RTL before this change (10,263 cells, 171,513 µm², setup slack 0.2318 and 0.8068 ns, hold slack 0.1715 and 0.0589 ns, 0 violations) took 27.7 min wall and 48.5 CPU min on two threads, and 20.6 min wall and 61 CPU min on four threads (`flow/run build/flow4 4`), with detailed routing at 19.7 and 11.9 min.
 
 ## Trial at a higher density
 
@@ -47,3 +52,10 @@ A lower CORE_UTILIZATION does not buy the time back. At 40% on one thread (scrat
 Cause: in the first whole CI run the flow bench's flow stopped within seconds with `No rule to make target .../2_1_floorplan.sdc`. `make check` runs the tests and the sign-off with `make -j2`, and the flow's own make, started under it through signoff and the bench, inherited that job server through MAKEFLAGS. The flow's stages then ran side by side, and one asked for a file that its stage before had not written yet. `make flow` from a shell never showed it.
 
 Fix: `flow/run` drops MAKEFLAGS, MFLAGS and MAKELEVEL and runs the flow's make with `-j1`, so its stages run in order whatever calls it, and each stage keeps its own threads. The flow, started with `MAKEFLAGS=-j2` set, then passes through synthesis and the floorplan as it does from a shell.
+
+## Enable flop merged into the divider
+
+Cause: with load_phase loaded from the divider's inverter, the enable flop and the divider have the same input, clock and reset, and Yosys merges two such flops into one (shown on a small module in a plain `synth -flatten`). Resetting load_phase high to keep them apart did not help. A synthesis-only run of the flow (`make synth` into a scratch folder) mapped the set flop as a reset flop with its input and output inverted, ABC cancelled the input's inversion against the divider's inverter, and the enable flop's D pin hung on the divider's net itself.
+
+Fix: under `SG13G2_CELLS` the enable flop is the kit's sg13g2_dfrbpq_1, instantiated in `rtl/word_capture.sv` as `capture.load_flop`, which synthesis keeps as a cell of its own. In the synthesis-only run the divider's net then drives one sg13g2_inv_1 and the two sg13g2_buf_8, and the inverter's output drives the D pins of the divider and of `capture.load_flop`. The simulated RTL keeps the plain flop.
+
