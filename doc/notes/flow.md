@@ -39,7 +39,7 @@ The worst setup path at the slow corner runs from the word register's copy in th
 
 The flow's own final report, with both corners loaded in one session, lists 35 hold violations, because a generated clock's latency there mixes the corners. Its worst, on the word domain's reset synchroniser, reads −0.73 ns with the divider's clock-to-output delay at 0.67 ns in the fast corner's hold check, against 0.25 ns in the slow corner's setup report. Re-timed one corner at a time, as the flow bench judges it, that path keeps 0.40 ns of hold slack at the slow corner and 0.15 ns at the fast one, and the word and code outputs keep 1.69 ns and 0.56 ns.
 
-An earlier run of the RTL before this change (10,263 cells, 171,513 µm², setup slack 0.2318 and 0.8068 ns, hold slack 0.1715 and 0.0589 ns, 0 violations) took 27.7 min wall and 48.5 CPU min on two threads, and 20.6 min wall and 61 CPU min on four threads (`flow/run build/flow4 4`), with detailed routing at 19.7 and 11.9 min.
+The RTL of commit 0e7a2c9, before the enable flop was loaded from the divider's inverter, went through the same flow on the same machine right after, in a scratch folder with two threads. It gave the figures of the earlier run of that RTL exactly: 10,263 cells and 171,513 µm², setup slack 0.2318 and 0.8068 ns, hold slack 0.1715 and 0.0589 ns at the slow and fast corners, 0 violations (3045, 988, 902, 22 and 0), and also 35 hold violations in the flow's own final report. It took 16.5 min wall and 28.7 CPU min. The earlier run of that RTL took 27.7 min wall and 48.5 CPU min on two threads, and 20.6 min wall and 61 CPU min on four threads (`flow/run build/flow4 4`), with detailed routing at 19.7 and 11.9 min, so the flow's time depends on the machine's load far more than on this change.
 
 ## Trial at a higher density
 
