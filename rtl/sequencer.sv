@@ -6,7 +6,8 @@ module sequencer #(
     parameter int SETTLE_CYCLES  = 16,
     parameter int TRACK_SETTLE   = 64,
     parameter int TRACK_MINIMUM  = 64,
-    parameter int TRACK_LIMIT    = 832
+    parameter int TRACK_LIMIT    = 1060,
+    parameter int DECISION_CAP   = 10
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -69,7 +70,7 @@ module sequencer #(
     logic [1:0]  sub_window;
     logic        check_repeat;
     logic        bad_previous;
-    logic [9:0]  track_elapsed;
+    logic [10:0] track_elapsed;
     logic [13:0] timeout_count;
     logic [15:0] acquisition_count;
 
@@ -293,14 +294,14 @@ module sequencer #(
                 TRACK:
                     if (measuring) begin
                         window_count  <= window_length;
-                        track_elapsed <= track_elapsed + 10'd1;
+                        track_elapsed <= track_elapsed + 11'd1;
 
                         // Let the loop pull in before the adaptation counts
                         if (track_elapsed == TRACK_SETTLE - 1)
                             adapt_mode <= ADAPT_TRACK;
 
                         if ((track_elapsed >= TRACK_SETTLE + TRACK_MINIMUM && converged && !beyond)
-                                || decisions >= 4'd8 || track_elapsed >= TRACK_LIMIT) begin
+                                || decisions >= DECISION_CAP || track_elapsed >= TRACK_LIMIT) begin
                             state        <= CHECK;
                             adapt_mode   <= ADAPT_HOLD;
                             check_repeat <= 1'b0;
