@@ -28,6 +28,7 @@ module ctle_adapt (
     localparam logic [11:0] LOCKED_QUOTA = 12'd2048;
     localparam logic [3:0]  SETTLE_WORDS = 4'd8;
     localparam logic [15:0] HOLD_BLOCK = 16'd1024;
+    localparam logic [1:0]  RETURN_WAIT = 2'd3;
 
     localparam logic [1:0] NONE = 2'd0;
     localparam logic [1:0] UP = 2'd1;
@@ -100,6 +101,16 @@ module ctle_adapt (
     logic [1:0]  streak;
     logic        back_valid;
     logic [2:0]  back_code;
+
+    // Locked operation may go back to back_code after four windows in a row that ask for
+    // it, so a single marginal track window does not fix the code for good. A return up is
+    // allowed only as the first code change of locked operation, and a return down at any
+    // time, so two codes that each ask for the other settle on the lower one instead of
+    // dithering.
+    logic        toward_back;
+    logic        return_allowed;
+    logic [1:0]  return_count;
+    logic        moved_locked;
 
     assign quota = mode == LOCKED ? LOCKED_QUOTA : TRACK_QUOTA;
     assign restart = clear || reload;
@@ -272,6 +283,9 @@ module ctle_adapt (
     assign at_rail    = (up && boost == 3'd7) || (down && boost == 3'd0);
     assign target     = up ? boost + 3'd1 : boost - 3'd1;
 
+    assign toward_back    = direction != NONE && !at_rail && back_valid && target == back_code;
+    assign return_allowed = mode == LOCKED && (!moved_locked || direction == DOWN);
+
     // Step the code
     always_ff @(posedge word_clk or negedge rst_n)
         if (!rst_n) begin
@@ -283,6 +297,8 @@ module ctle_adapt (
             streak     <= NONE;
             back_valid <= 1'b0;
             back_code  <= '0;
+            return_count <= '0;
+            moved_locked <= 1'b0;
 
         // Load the start code on a reload alone, a clear keeps the code reached
         end else if (restart) begin
@@ -294,6 +310,8 @@ module ctle_adapt (
             last_step  <= NONE;
             streak     <= NONE;
             back_valid <= 1'b0;
+            return_count <= '0;
+            moved_locked <= 1'b0;
         end else if (override) begin
             boost <= override_code;
 
@@ -306,6 +324,7 @@ module ctle_adapt (
         // does the proportional path holds the phase off the crossing, which biases both
         // late fractions to one side.
         end else if (decide && mode != HOLD && (slip_held || slip_previous)) begin
+            return_count <= '0;
             if (mode != LOCKED)
                 converged <= 1'b0;
 
@@ -334,17 +353,38 @@ module ctle_adapt (
                     boost     <= target;
                     last_step <= direction;
                 end
+            end else if (toward_back) begin
+                streak <= direction;
+                // Return on the fourth window in a row
+                if (!return_allowed)
+                    return_count <= '0;
+                else if (return_count != RETURN_WAIT)
+                    return_count <= return_count + 2'd1;
+                else begin
+                    boost        <= target;
+                    last_step    <= direction;
+                    back_code    <= boost;
+                    streak       <= NONE;
+                    return_count <= '0;
+                    moved_locked <= 1'b1;
+                end
             end else if (streak == direction) begin
-                if (!at_rail && !(back_valid && target == back_code)) begin
+                if (!at_rail) begin
                     boost      <= target;
                     last_step  <= direction;
                     back_valid <= 1'b1;
                     back_code  <= boost;
                     streak     <= NONE;
+                    if (mode == LOCKED)
+                        moved_locked <= 1'b1;
                 end
             end else begin
                 streak <= direction;
             end
+
+            // Count only an unbroken run of windows toward back_code
+            if (!(converged && toward_back))
+                return_count <= '0;
         end
 
 endmodule

@@ -197,6 +197,37 @@ module adapt_tb;
         end
     endtask
 
+    // Boost code after each applied decision
+    logic [2:0] trail [0:15];
+
+    task automatic follow_decisions(input int count);
+        for (int i = 0; i < count; i++) begin
+            do @(negedge word_clk); while (!dut.decide);
+            @(posedge word_clk);
+            #1;
+            trail[i] = boost;
+        end
+    endtask
+
+    // Run locked windows and compare the code after each with the expected trail
+    task automatic check_locked(input string name, input string expected);
+        int misses;
+        mode = 2'd2;
+        follow_decisions(expected.len());
+        misses = 0;
+        $write("adapt_tb: %s, locked codes", name);
+        for (int i = 0; i < expected.len(); i++) begin
+            $write(" %0d", trail[i]);
+            if (trail[i] != expected[i] - "0") misses++;
+        end
+        $display("");
+        if (misses != 0) begin
+            failures++;
+            $display("adapt_tb: miss, %s locked codes differ from the expected trail in %0d windows",
+                     name, misses);
+        end
+    endtask
+
     int window_words;
     int after_slip_words;
     int spent;
@@ -243,16 +274,46 @@ module adapt_tb;
         // Start at the right code: a decision inside the margin converges
         run_case("optimum 3.0 from code 3", 3000, 3, 3, -1, 1'b1, 1'b0, 0);
 
-        // Locked steps of 4096 transitions keep the code
+        // An optimum between two codes: track ends on code 4 from below, and locked operation
+        // returns to code 3 on the fourth window that asks for it, then holds it, because a
+        // second return may only go down
         run_case("optimum 3.5 from code 0, then locked", 3500, 0, 6, 4, 1'b1, 1'b0, 1);
+        check_locked("optimum 3.5 from code 0", "444333333333");
+
+        // From above, track ends on code 3, and locked operation goes up once and back down
+        run_case("optimum 3.5 from code 7, then locked", 3500, 7, 5, 3, 1'b1, 1'b0, -1);
+        check_locked("optimum 3.5 from code 7", "33344443333333");
+
+        // A locked step on two windows in a row blocks a later return up: converged inside
+        // the margin at code 3, then the optimum moves to 2.5, so code 3 reads down and
+        // code 2 reads up
+        run_case("optimum 3.0 from code 3, then moved", 3000, 3, 3, 3, 1'b1, 1'b0, 0);
+        optimum_milli = 2500;
+        check_locked("optimum moved to 2.5 at code 3", "322222222");
+        optimum_milli = 3500;
+
+        // Three windows toward back_code and one inside the margin start the count again
+        run_case("optimum 3.5 from code 0, then interrupted", 3500, 0, 6, 4, 1'b1, 1'b0, 1);
         mode = 2'd2;
-        repeat (2000) @(posedge word_clk);
-        #1;
+        follow_decisions(3);
+        optimum_milli = 4000;
+        follow_decisions(1);
+        optimum_milli = 3500;
+        follow_decisions(3);
+        $display("adapt_tb: three windows toward code 3, one inside the margin, three more, code %0d",
+                 boost);
         if (boost != 3'd4) begin
             failures++;
-            $display("adapt_tb: miss, locked adaptation moved the code to %0d", boost);
-        end else
-            $display("adapt_tb: locked adaptation holds code 4 over %0d decisions", decisions - 6);
+            $display("adapt_tb: miss, an interrupted run of windows returned to code %0d", boost);
+        end
+        follow_decisions(1);
+        if (boost != 3'd3) begin
+            failures++;
+            $display("adapt_tb: miss, four windows in a row left the code at %0d", boost);
+        end
+
+        // Track windows never return to back_code
+        run_case("optimum 3.5 from code 0, more track windows", 3500, 0, 12, 4, 1'b1, 1'b0, 1);
 
         // Length of one clean track window, for the slip cases
         start_case(3500, 0, 2'd1);
