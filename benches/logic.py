@@ -36,6 +36,7 @@ BASE_CASES = [
     "fine_rail",
     "adapt_zero",
     "adapt_seven",
+    "adapt_seven_slip",
     "ramp_band_edge",
 ]
 
@@ -189,7 +190,8 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Self-checking logic bench around the model")
     parser.add_argument("--params", default=str(PARAMS), help="model parameter file")
     parser.add_argument("--case", action="append", choices=CASES, help="run only these cases")
-    parser.add_argument("--jobs", type=int, default=4, help="cases run side by side")
+    parser.add_argument("--jobs", type=int, default=min(4, len(os.sched_getaffinity(0))),
+                        help="cases run side by side, at most the cores this process may use")
     options = parser.parse_args(argv)
 
     # find the run folder and the parameters

@@ -36,7 +36,9 @@ module logic_tb;
   localparam int SHORT_BITS = 4096;
   localparam int PHASE_BINS = 16;
   localparam int WRITE_LIMIT = 96;
-  localparam int LOCKED_DECISIONS = 5;
+  localparam int LOCKED_DECISIONS = 12;
+  localparam int LOCKED_HOLD = 4;
+  localparam real LOCKED_LIMIT_US = 75.0;
   localparam real DEAD_LINE_OFFSET_V = 0.02;
   localparam int FINE_START = 224;
   localparam int FINE_TOP = 511;
@@ -46,6 +48,8 @@ module logic_tb;
   // Use the largest hot-over-cold ring ratio at a fixed code of the committed tt parameter
   // files, tests/cases/model_params/tt_105.txt over tt_m40.txt (1.1295 at its worst band).
   localparam real TEMPERATURE_RATIO = 1.130;
+  localparam real SLIP_SCALE = 0.95;
+  localparam real SLIP_NS = 300.0;
 
   logic rst_n = 0;
   logic [7:0] reg_addr;
@@ -680,46 +684,108 @@ module logic_tb;
                   ($realtime - rail_time) / US);
   endtask
 
-  // Adapt from a start code: one turn at most, and a code held at the end
+  // Follow the adaptation's windows, applied and refused
+  int track_applied = 0;
+  int track_refused = 0;
+  int locked_applied = 0;
+
+  always @(posedge dut.logic_top.adaptation.word_clk)
+    if (dut.logic_top.adaptation.decide && dut.logic_top.adaptation.mode != 2'd0) begin
+      if (dut.logic_top.adaptation.slip_held || dut.logic_top.adaptation.slip_previous) begin
+        if (dut.logic_top.adaptation.mode == 2'd1) track_refused++;
+      end else if (dut.logic_top.adaptation.mode == 2'd1) track_applied++;
+      else locked_applied++;
+    end
+
+  // Adapt from a start code: one turn at most before lock, the two returns of locked
+  // operation at most after it, and a code held at the end
   task automatic case_adapt(int boost_code);
     bit locked;
-    int first_decisions, direction, turns, change, i;
+    int first_decisions, direction, turns_track, turns_locked, change, i, counted;
     real stop, settled_time;
     release_reset();
     follow_boost = 1;
     boost_steps = 0;
     acquire(boost_code, locked);
     if (!locked) return;
-    first_decisions = decisions;
 
-    // run five locked decisions, the last two to show the final code
-    stop = $realtime + 40.0 * US;
+    // run the locked decisions, the last four to show the final code
+    first_decisions = locked_applied;
+    counted = 0;
+    stop = $realtime + LOCKED_LIMIT_US * US;
     settled_time = -1.0;
-    while (decisions < first_decisions + LOCKED_DECISIONS && decisions < 15 && lock === 1'b1 &&
-           $realtime < stop) begin
+    while (counted < LOCKED_DECISIONS && lock === 1'b1 && $realtime < stop) begin
       @(posedge ref_clk);
-      if (settled_time < 0 && decisions >= first_decisions + LOCKED_DECISIONS - 2)
+      counted = locked_applied - first_decisions;
+      if (settled_time < 0 && counted > LOCKED_DECISIONS - LOCKED_HOLD)
         settled_time = $realtime;
     end
-    $display("%s: %0d decisions after lock by %.2f us", case_name, decisions - first_decisions,
-             since_start_us());
+
+    // let the last decision reach the boost port
+    repeat (100) @(posedge ref_clk);
+    $display("%s: %0d decisions after lock by %.2f us", case_name, counted, since_start_us());
     if (lock !== 1'b1) fail("lock dropped during adaptation");
-    else if (decisions < first_decisions + LOCKED_DECISIONS && decisions < 15)
-      fail($sformatf("%0d locked decisions within 40 us", decisions - first_decisions));
+    else if (counted < LOCKED_DECISIONS)
+      fail($sformatf("%0d locked decisions within %.0f us", counted, LOCKED_LIMIT_US));
 
     // walk the trail of codes
     direction = 0;
-    turns = 0;
+    turns_track = 0;
+    turns_locked = 0;
     for (i = 0; i < boost_steps; i++) begin
       change = boost_trail[i] - (i == 0 ? boost_code : boost_trail[i - 1]);
       $display("%s: boost %0d at %.2f us", case_name, boost_trail[i],
                (boost_trail_time[i] - start_time) / US);
-      if (change * direction < 0) turns++;
+      if (change * direction < 0) begin
+        if (boost_trail_time[i] < lock_rise_time) turns_track++;
+        else turns_locked++;
+      end
       if (change != 0) direction = change;
       if (settled_time >= 0 && boost_trail_time[i] > settled_time)
-        fail($sformatf("boost moved to %0d in the last two locked decisions", boost_trail[i]));
+        fail($sformatf("boost moved to %0d in the last %0d locked decisions", boost_trail[i],
+                       LOCKED_HOLD));
     end
-    if (turns > 1) fail($sformatf("boost turned %0d times", turns));
+    if (turns_track > 1) fail($sformatf("boost turned %0d times before lock", turns_track));
+    if (turns_locked > 2) fail($sformatf("boost turned %0d times in lock", turns_locked));
+  endtask
+
+
+  // Slow the ring by 5% for 300 ns after the first track decision from code 7, so that the
+  // loop slips and two windows are refused on top of the eight decisions down to code 0
+  task automatic case_adapt_slip();
+    bit locked, clean;
+    real kept, stop;
+    release_reset();
+    follow_boost = 1;
+    boost_steps = 0;
+    restart(7);
+    forbid_timeout = 1;
+    stop = $realtime + LOCK_LIMIT_US * US;
+    while (track_applied == 0 && $realtime < stop) @(posedge ref_clk);
+    if (track_applied == 0) begin
+      fail("no track decision");
+      return;
+    end
+    kept = dut.ring.scale;
+    dut.ring.scale = kept * SLIP_SCALE;
+    #(SLIP_NS * 1000.0);
+    dut.ring.scale = kept;
+    $display("%s: ring %.0f%% slow for %.0f ns after the first track decision, %.2f us", case_name,
+             100.0 * (1.0 - SLIP_SCALE), SLIP_NS, since_start_us());
+    wait_lock(LOCK_LIMIT_US - since_start_us(), locked);
+    $display("%s: %0d track decisions applied, %0d refused", case_name, track_applied, track_refused);
+    if (!locked) begin
+      fail($sformatf("no lock within %.0f us (state %0d, boost %0d)", LOCK_LIMIT_US, state, boost));
+      return;
+    end
+    $display("%s: lock at %.2f us, band %0d fine %0d boost %0d", case_name, since_start_us(),
+             band, fine, boost);
+    if (track_refused == 0) fail("no track window refused, so the case shows no extra window");
+    if (track_applied + track_refused <= 8)
+      fail($sformatf("%0d track windows, not more than the eight decisions from code 7",
+                     track_applied + track_refused));
+    if (check_rejects != 0) fail("check refused before lock");
+    count_bits(SHORT_BITS, clean);
   endtask
 
   // Move the ring table along its ramp while the flag is set
@@ -849,6 +915,7 @@ module logic_tb;
     else if (case_name == "fine_rail") case_fine_rail();
     else if (case_name == "adapt_zero") case_adapt(0);
     else if (case_name == "adapt_seven") case_adapt(7);
+    else if (case_name == "adapt_seven_slip") case_adapt_slip();
     else if (case_name == "ramp_band_edge") case_ramp_band_edge();
     else $fatal(1, "unknown case %s", case_name);
 
