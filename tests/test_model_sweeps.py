@@ -174,7 +174,7 @@ def test_plan_holds_every_group_at_a_corner(tmp_path):
     step, cases = sweeps.plan("ss", sweeps.corner_files(tmp_path, "ss"))
     counts = {group: sum(case[0] == group for case in cases) for group in sweeps.GROUPS}
     assert counts == {"held": 2, "restart": 0, "ramp": 4, "edge": 26, "phase": 32, "shift": 66,
-                      "reach": 36}
+                      "reach": 36, "start": 68}
     reach = [case for group, case, job in cases if group == "reach"]
     assert {case["params"] for case in reach} == {"ss", "ss_m40"}
     assert {case["channel"] for case in reach} == {"28db"}
@@ -405,3 +405,120 @@ def test_restart_refuses_a_result_without_its_flags():
         with pytest.raises(sweeps.SweepError):
             sweeps.judge("restart", {}, broken)
     assert sweeps.judge("restart", {}, {"model_error": "model error: y"}) == ["model error: y"]
+
+
+# every start code
+
+def start_cases(tmp_path, corner="ss"):
+    write_corner(tmp_path)
+    _, cases = sweeps.plan(corner, sweeps.corner_files(tmp_path, corner))
+    return [(case, job) for group, case, job in cases if group == "start"]
+
+
+def test_start_plan_covers_every_code_on_the_corner_file(tmp_path):
+    print("planning the start group at ss")
+    cases = start_cases(tmp_path)
+    assert {job[0].stem for _, job in cases} == {"ss"}
+    plain = [case for case, _ in cases if "slip_decision" not in case and "sj_uipp" not in case]
+    for channel in ("14db", "18db", "28db"):
+        for ppm in (300, -300):
+            codes = sorted(case["boost_start"] for case in plain
+                           if case["channel"] == channel and case["ppm"] == ppm)
+            assert codes == list(range(8)), (channel, ppm)
+    beyond = [case for case in plain if case["channel"] == "42db"]
+    assert sorted(case["boost_start"] for case in beyond) == list(range(8))
+    assert {case["ppm"] for case in beyond} == {0}
+    slips = [case for case, _ in cases if "slip_decision" in case]
+    assert len(slips) == 8
+    assert {case["boost_start"] for case in slips} == {7}
+    assert {case["slip_decision"] for case in slips} == {1, 6}
+    for case, (params, arguments) in cases:
+        assert arguments == case
+
+
+LOCKED_START = {"locked": 1, "lock_time_us": 42.1, "prbs_errors": 0, "lock_drops": 0, "fine": 245,
+                "timeout_raised": 0, "false_lock": 0, "boost": 0, "track_windows": 8,
+                "track_refused": 2, "locked_windows": 11, "locked_changes": 0, "boost_at_lock": 0,
+                "kicks": 1, "last_code_windows": 11}
+BEYOND_START = dict(LOCKED_START, locked=0, timeout_raised=1, boost=7, locked_windows=0,
+                    boost_at_lock=-1)
+
+
+def test_start_passes_a_lock_and_a_time_out_beyond_reach():
+    print("judging a slip case that locks and a 42 dB run that times out")
+    slip = {"channel": "14db", "ppm": 300, "boost_start": 7, "slip_decision": 1}
+    assert sweeps.judge("start", slip, LOCKED_START) == []
+    assert sweeps.judge("start", {"channel": "42db", "ppm": 0, "boost_start": 0},
+                        BEYOND_START) == []
+
+
+@pytest.mark.parametrize("case,result,reason", [
+    ({"channel": "14db"}, dict(LOCKED_START, lock_time_us=50.01), "lock at 50.01 us"),
+    ({"channel": "18db"}, dict(LOCKED_START, locked=0), "no lock"),
+    ({"channel": "42db"}, dict(BEYOND_START, locked=1), "lock on the channel beyond reach"),
+    ({"channel": "42db"}, dict(BEYOND_START, timeout_raised=0), "no time-out"),
+    ({"channel": "28db"}, dict(LOCKED_START, false_lock=1, prbs_errors=12), "lock followed by 12 errors"),
+    ({"channel": "14db", "slip_decision": 1}, dict(LOCKED_START, kicks=0), "the ring was not kicked"),
+])
+def test_start_names_each_failure(case, result, reason):
+    assert sweeps.judge_start(case, result) == [reason]
+
+
+def test_start_refuses_a_run_without_its_readings():
+    print("refusing a start run with no adaptation readings")
+    for name in sweeps.START_RESULTS:
+        broken = dict(LOCKED_START)
+        del broken[name]
+        assert sweeps.judge_start({"channel": "14db"}, broken) == [f"no {name} in the model output"]
+    assert sweeps.judge_start({"channel": "14db"}, {"model_error": "model error: z"}) == \
+        ["model error: z"]
+
+
+def test_jitter_case_is_recorded_only():
+    case = {"channel": "14db", "boost_start": 7, "sj_uipp": 0.8, "sj_mhz": 15.0}
+    assert sweeps.judge_start(case, BEYOND_START) == []
+    assert sweeps.judge_start(case, {"model_error": "model error: w"}) == ["model error: w"]
+
+
+def start_results(codes, corner="tt", channel="18db", ppm=300):
+    runs = []
+    for start, code in enumerate(codes):
+        result = dict(LOCKED_START, boost=code) if code is not None else dict(BEYOND_START)
+        runs.append(({"channel": channel, "ppm": ppm, "boost_start": start}, result))
+    return {("start", corner): runs}
+
+
+def test_spread_passes_one_code_from_every_start():
+    assert sweeps.start_spread(start_results([1] * 8)) == []
+    assert sweeps.start_spread(start_results([1, None, 1, 1, None, 1, 1, 1])) == []
+
+
+@pytest.mark.parametrize("codes", [[2, 1, 1, 1, 1, 1, 1, 1], [1, 1, 1, 1, 1, 1, 1, 2]])
+def test_spread_fails_a_code_that_depends_on_the_start(codes):
+    print("codes by start", codes)
+    misses = sweeps.start_spread(start_results(codes))
+    assert len(misses) == 1
+    assert misses[0].startswith("tt 18db +300 ppm ends on codes 0: ")
+
+
+def test_spread_leaves_out_slips_jitter_and_the_far_channel():
+    results = start_results([1] * 8)
+    runs = results[("start", "tt")]
+    runs.append(({"channel": "14db", "ppm": 300, "boost_start": 7, "slip_decision": 1,
+                  "slip_scale": 0.95}, dict(LOCKED_START, boost=3)))
+    runs.append(({"channel": "18db", "ppm": 300, "boost_start": 7, "sj_uipp": 0.8},
+                 dict(LOCKED_START, boost=3)))
+    runs.append(({"channel": "42db", "ppm": 300, "boost_start": 7}, dict(LOCKED_START, boost=3)))
+    assert sweeps.start_spread(results) == []
+
+
+def test_start_table_lists_codes_by_start_and_the_readings(capsys):
+    results = start_results([2, 1, None, 1, 1, 1, 1, 1])
+    for case, result in results[("start", "tt")]:
+        result.update(last_code_reading_min=-0.5 - case["boost_start"],
+                      last_code_reading_max=0.25, last_code_windows=3 + case["boost_start"])
+    sweeps.print_start_table(results)
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert "| tt | 18db | +300 | 2 | 1 | none (7) | 1 | 1 | 1 | 1 | 1 |" in lines
+    assert "| tt | 18db | +300 | 1, 2 | 3 to 10 | -7.50 to 0.25 | 0 to 0 |" in lines
