@@ -78,11 +78,27 @@ The sequencer runs on the reference clock and measures the ring by counting ck20
 | idle | 0 | 0 | enable is low | | |
 | band | 1 | 0 | binary search over the 16 bands with fine code 224, then a fifth window on the neighbour band, keeping whichever of the two counts is nearer 256 | 128 cycles against 256 counts (0.4% a count) | 5 windows, 7.7 µs |
 | fine | 2 | 0 | binary search over fine bits 8 to 2 from code 256, one window a bit, then bits 1 and 0 set to 10, because their steps lie inside one count | 256 cycles against 512 counts (0.2% a count) | 7 windows, 19.4 µs |
-| track | 3 | 1 | the integral path starts from the fine code, and after 0.64 µs of pull-in the CTLE adaptation starts, in steps of 512 counted transitions | ends on convergence but not before 1.28 µs, after 8 decisions, or at 8.32 µs | 1.7 to 8.3 µs |
+| track | 3 | 1 | the integral path starts from the fine code, and after 0.64 µs of pull-in the CTLE adaptation starts, in steps of 512 counted transitions | ends on convergence but not before 1.28 µs, after 10 decisions, or at 10.6 µs | 1.7 to 10.8 µs |
 | check | 4 | 1 | one window that must pass every lock test below; a failed check is repeated once, a second failure returns to band | 512 cycles against 1024 counts | 5.3 µs, 10.4 µs with the repeat |
 | locked | 5 | 1 | lock high, CTLE adaptation in steps of 4096 counted transitions, the lock tests on every 128-cycle window | running sum of the last four windows | |
 
-Every window starts 16 reference cycles after the new codes have reached the word clock bank. Each adaptation decision takes about 0.9 µs of PRBS7. Lock is therefore reached in about 34.1 µs when the boost code starts converged, about 37.8 µs after four adaptation steps and about 40.8 µs after eight decisions. A repeated check adds 5.3 µs, so the slowest lock is about 46 µs against the 50 µs allowed.
+Every window starts 16 reference cycles after the new codes have reached the word clock bank. Each adaptation decision takes about 0.9 µs of PRBS7. Lock is therefore reached in about 34.1 µs when the boost code starts converged and about 40.3 µs after the eight decisions that a start at code 7 needs on the 14 dB channel.
+
+The track state allows 10 decisions and 1060 reference cycles (11-bit count), so that the eight decisions from code 7 keep room for two more windows. That room is needed, because a decision refused after a slip is not counted and the window after it is refused too, and check holds the adaptation, so a track that ends unconverged fails both checks and starts a second search. With the eight decisions and a cap at 8.32 µs, a slip in track from code 7 gave lock at 80.9 µs on the model. Returning from check to track would not help, because decisions clear only on an entry to band, so a track that ended on the decision cap would end again at once and check and track would alternate until the time-out.
+
+The longest acquisition that still locks is the sum of the longest stay in each state. The table gives the window lengths of the RTL and the handshake wait before each window as measured on the model at tt (42 dB channel, where track runs to its limit). The wait is about three word clock and three reference cycles, so a slow trial band of the search lengthens it by a few cycles.
+
+| State | Reference cycles | Time |
+|---|---|---|
+| band | 5 × (128 + 16 + about 6) | 7.51 µs |
+| fine | 7 × (256 + 16 + about 5) | 19.40 µs |
+| track, to its limit | 16 + about 5 + 1061 | 10.82 µs |
+| check | 16 + about 5 + 512 | 5.33 µs |
+| lock bound | 4306 | 43.1 µs |
+| repeated check | 512 | 5.12 µs |
+| lock bound with a repeated check | 4818 | 48.2 µs |
+
+A trial band far below 400 MHz lengthens the wait, and ten more cycles in each band window would add 0.5 µs, so the bound with a repeated check stays under the 50 µs limit at 48.7 µs. The slowest model lock from every start code at ±300 ppm on the 14 dB channel is 40.3 µs at tt, ss and ff, and a start at code 7 with a slip after its first or sixth decision locks in 41.2 to 42.2 µs (`doc/notes/model-sweeps.md`).
 
 Check passes only if all of these hold over its 512 cycles:
 
@@ -96,7 +112,9 @@ Check passes only if all of these hold over its 512 cycles:
 
 In locked, every 128-cycle window is judged on the running sum of the last four ring counts (the same ±3 counts about 1024), on its own transition count against MIN_TRANSITIONS and on its own invalid-edge ratio. Two bad windows in a row return the sequencer to band, and so does a fine code at either rail (0 or 511). The first window of locked already has a full sum, because check counts in four 128-cycle windows too.
 
-The lock flag rises only on a passed check. The time-out counter starts on reset, on a restart, on enable, on a loss of lock and on a time-out. If lock is not reached within 10000 reference cycles (100 µs), the timeout flag is set and the search restarts at band. The flag stays set until lock rises or you restart. A channel that still asks for more boost at the top code never passes check, so it gives a time-out and never a lock.
+The lock flag rises only on a passed check. The time-out counter starts on reset, on a restart, on enable, on a loss of lock and on a time-out. If lock is not reached within 10000 reference cycles (100 µs), the timeout flag is set and the search restarts at band. The flag stays set until lock rises or you restart.
+
+The sequencer's restart after a second failed check does not start the counter again, so the 100 µs are counted from the start of the acquisition, however many searches run inside it. You therefore see lock or the timeout flag within 100 µs of a restart, an enable or a loss of lock. After a time-out the search goes on with the code reached and a new count of 100 µs, and a later lock clears the flag. A channel that still asks for more boost at the top code never passes check, so it gives a time-out and never a lock.
 
 Every entry to band clears the adaptation state, so check only accepts a decision made in the track that preceded it. A line that goes dead after the boost reversal therefore fails check twice over: it has no transitions, and after the return to band it never makes a decision.
 
@@ -137,8 +155,11 @@ A decision is applied as follows:
 - A decision against the direction of the last step is a reversal. The code holds where it is, and the adaptation counts as converged.
 - A decision inside the margin also counts as converged, at any code below the top. At code 7 it does not, because a channel beyond reach can read inside the margin there while its eye is shut (a 28 dB run at +300 ppm from code 7 read 0.059 against the 1/16 margin and locked with 235 errors in 16000 bits). A channel that needs exactly code 7 therefore locks only after a reversal there.
 - A down decision at code 0 counts as converged.
-- After convergence, a step needs two decisions of the same sign in a row, and it never goes back to the code on the other side of the last reversal or step. The code therefore cannot dither between the two codes around the optimum.
+- After convergence, a step needs two decisions of the same sign in a row, and it never goes back to the code on the other side of the last reversal or step (back_code) in track. The code therefore cannot dither between the two codes around the optimum.
+- In locked, four windows in a row that ask for back_code return the code to it, and the code left becomes back_code. A return up is allowed only as the first code change of locked operation, and a return down at any time, so two codes that each ask for the other settle on the lower one after at most two changes instead of dithering. A window inside the margin, a window that asks the other way and a refused window start the count again.
 - An up decision at code 7 sets beyond, which holds until the next entry to band.
+
+The return in locked keeps the trained code from depending on the start code. A track window holds 256 transitions of each class, and PRBS7 gives each class 32 a period, each with a fixed bit history, so its fractions move in steps of 1/32, half the margin. One track window just over the margin can then step the code past the code that locked windows, with eight times the count, would choose. Without the return that step held for good: on the model at tt over the 18 dB channel, starts at codes 0 and 1 ended on code 2 while its locked windows read about −3.8 margins on average, and most other starts ended on code 1. With it, every start ends on the same code at tt, ss and ff over the 14, 18 and 28 dB channels (`doc/notes/model-sweeps.md`). The return up is kept because the opposite case occurs too: at ff over the 28 dB channel, code 6 reads about +3 margins and code 7 inside the margin, and runs that locked at code 6 stayed there before the change.
 
 Random data and PRBS7 end as many runs on a single bit as on two or more, so the two classes fill at about the same rate on an open eye. An eye shut by too little boost loses its single bits first. When the run-end class fills its quota before the isolated class has reached half of its own, the window asks for more boost whatever its late fractions read (DR-27). A channel beyond reach then climbs to the top code and sets beyond, instead of converging on a late fraction that a shut eye reads inside the margin. The rule assumes data with single bits about as often as random data; a line code with few of them would need another threshold.
 
@@ -247,7 +268,7 @@ The results below come from `tb/unit/run` on the RTL alone. acquisition_tb and r
 | event_tb | a code change, then two clear events 1 to 12 cycles apart while it crosses, at 8 clock phases | a clear on the word side for each of the 96 pairs (161 clears); with the toggle sent as it is, 31 pairs are lost |
 | integral_tb | follow, step size, both rails, override and release, search result and run in one word | first code step after 32 words at gain 8 and one net vote, rails 0 and 511 held with no wrap at gain 31, release continues from the override, the result (346) loaded on the word run rises instead of the last trial (347) |
 | prbs_tb | generator against the transmitter's sequence, sync, clean words, single errors, dead line, 1 error in 16 bits, disabled | sync in 2 words, 0 errors in 1000 clean words, 3 of 3 single errors, 89 errors in 100 words at 1 in 16 |
-| adapt_tb | optimum 3.5 from codes 0 and 7, beyond reach and a clear after it, a shut eye with few single bits and a sparse shut eye (one boundary in five) from code 0, start at the optimum, locked steps, a slipping loop at code 0 and its end, locked windows with one invalid edge in 362 and in 181 non-transitions, a slip while adaptation holds, dead line | codes 0 1 2 3 4 then held over 11 decisions, 7 6 5 4 3 then held, 0 to 7 with beyond set and no convergence, the clear keeps code 7 and clears beyond, convergence and decisions, each shut eye 0 to 7 with beyond set and no convergence, converged at code 3, no decision in 712 words of slip, the first decision 178 words (two windows) after it and convergence at code 4, 2 decisions at 1 in 362 and none at 1 in 181, convergence withdrawn by the slip in hold |
+| adapt_tb | optimum 3.5 from codes 0 and 7, beyond reach and a clear after it, a shut eye with few single bits and a sparse shut eye (one boundary in five) from code 0, start at the optimum, locked windows from below and from above the optimum 3.5, a locked step followed by windows toward back_code, three locked windows toward back_code broken by one inside the margin, track windows after convergence, a slipping loop at code 0 and its end, locked windows with one invalid edge in 362 and in 181 non-transitions, a slip while adaptation holds, dead line | codes 0 1 2 3 4 then held over 11 decisions, 7 6 5 4 3 then held, 0 to 7 with beyond set and no convergence, the clear keeps code 7 and clears beyond, convergence and decisions, each shut eye 0 to 7 with beyond set and no convergence, converged at code 3, locked codes 4 4 4 then 3 held over 9 windows from below and 3 3 3, 4 4 4 4, then 3 held over 7 windows from above, 3 then 2 held over 8 windows after the locked step, no return after the broken run and a return on the next window, code 4 held over 7 track windows after convergence, no decision in 712 words of slip, the first decision 178 words (two windows) after it and convergence at code 4, 2 decisions at 1 in 362 and none at 1 in 181, convergence withdrawn by the slip in hold |
 | acquisition_tb | lock at 0, ±300 and ±2000 ppm, band and fine overrides written at 16 phases (255 and 256, 7 and 8) with OVERRIDE_FINE and FINE read back, and a release, no lock at ±6000 ppm and with the ring 50% slow, signal loss while locked and in track after convergence | lock in 34.1 µs (band 7.7, fine 19.4, track 1.8, check 5.3 µs), band nearest 400 MHz, 0 PRBS errors over 100 µs locked, every search window within 1 count of the bench's own count, code ports only at the old or the new override, all 9 fine bits read back, no jump after release, time-outs and no lock where required |
 | restart_tb | a channel whose run-end crossings move 0.05 UI a code below an optimum, lock from boost 0 with the optimum at 4.5, a dead line until the sequencer restarts on its own, the line back, then a restart written from start code 1 with the optimum at 9.5, two failed checks, and a restart written from start code 2 | first lock at boost 5 after 5 steps, boost 5 held through the own restart and 3 µs of dead line, second lock after 1 step (to 4), start code 1 loaded, boost 7 held for 30 µs after the own restart that follows two failed checks, start code 2 loaded |
 | reset_tb | every output on every edge of both clocks and every register read in turn, from the first clock edge in reset to about 630 reference cycles after release | reset_unknown_bits = 0 |

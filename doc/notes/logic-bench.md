@@ -63,7 +63,8 @@ A dead line is made by setting the transmitter amplitude to 0 and moving every s
 | offset_plus2000_phaseK, offset_minus2000_phaseK | DR-3 | ±2000 ppm, reference start phase K/16 | lock, 8192 bits error-free |
 | offset_plus6000_phaseK, offset_minus6000_phaseK | DR-3 | ±6000 ppm, reference start phase K/16 | refusal |
 | fine_rail | DR-4 | lock, 4096 bits, then the ring table is moved toward the nearer rail by 0.1% every 0.25 µs, and by 0.01% every 0.5 µs for the last four codes | the fine code reaches 0 or 511 with lock held, lock falls within 2 µs of that and the band search starts within 1 µs more |
-| adapt_zero, adapt_seven | DR-9 | boost start 0 or 7 | lock, five locked decisions within 40 µs, the boost code turns back at most once, and it holds over the last two decisions |
+| adapt_zero, adapt_seven | DR-9 | boost start 0 or 7 | lock, twelve locked decisions within 75 µs, the boost code turns back at most once before lock and at most twice after it, and it holds over the last four decisions |
+| adapt_seven_slip | | boost start 7; after the first track decision the ring runs 5% slow for 300 ns | lock within 50 µs with no refused check, more than eight track windows with at least one refused, 4096 bits error-free |
 | ramp_band_edge | DR-4 | ring scaled so that the band nearest 400 MHz at fine 224 runs 0.45 band steps fast, boost start 3; after lock the ring table is sped up by 1.130 over 200 µs and held for 20 µs | the search lands 0.3 to 0.7 band steps from fine 224, lock holds through the ramp and 352000 bits are error-free |
 
 The write phase of the overrides case is measured, not assumed. The testbench times the reference edge that takes each write against the last rising edge of the word clock and picks the next write for a phase not yet covered. Note that in a zero-delay simulation a bit-by-bit crossing would show only the old or the new value as well, so the case checks the values and the latency of the handshake at every phase, not the structure of the synchroniser.
@@ -72,9 +73,11 @@ The ratio 1.130 of ramp_band_edge is the largest ratio of the ring table at a fi
 
 The four offsets start from four reference phases each (K = 0, 4, 8, 12 for +2000 ppm, 1, 5, 9, 13 for −2000 ppm, 2, 6, 10, 14 for +6000 ppm and 3, 7, 11, 15 for −6000 ppm), so that together they start from every one of the 16 phases once. At 2000 ppm the phase between ck200 and the reference turns once every 2.5 µs, so every window of check already meets many relative phases, and a run at each phase of each offset would take four times as long for little more.
 
+The slip of adapt_seven_slip costs two track windows, because the adaptation refuses the window that reads the slip and the one after it, so the case needs ten windows of track where a start at code 7 otherwise needs eight. The adaptation's windows are counted from its own decide strobe inside the model (`dut.logic_top.adaptation`), because STATUS counts only applied decisions and saturates at 15. Twelve locked decisions leave room for the two code changes that locked operation may make (`doc/logic.md`, CTLE adaptation), four windows each, and four decisions more to show the final code.
+
 ## Run time
 
-The unreachable cases run to their time-out (101 µs each), ramp_band_edge runs for 257 µs, and the others stop as soon as their rule is decided. With the Verilator binary already built, the 31 Verilator cases, the Icarus case and the reset test took 34 s of CPU in all (29 s on two cores, `--jobs 2`). A fresh Verilator build adds about 60 CPU s, and `make build` has usually made it already.
+The unreachable cases run to their time-out (101 µs each), ramp_band_edge runs for 257 µs, adapt_zero and adapt_seven for about 99 and 104 µs, and the others stop as soon as their rule is decided. With the Verilator binary already built, the 32 Verilator cases, the Icarus case and the reset test took 23 s of CPU in all (16 s on two cores). By default the bench runs as many cases side by side as the cores it may use, at most four. A fresh Verilator build adds about 60 CPU s, and `make build` has usually made it already.
 
 ## Results
 
@@ -174,3 +177,19 @@ Other slips were tried on copies in the same way, with the committed parameters,
 | Alexander vote sense swapped in the integral path | lock_plus300 and boost_zero have no lock within 50 µs |
 | fine code rail removed from the locked tests | fine_rail holds lock at the rail for 2 µs |
 | two-decision rule of the adaptation removed | adapt_seven steps from boost 1 to 2 on one decision, in the last two locked decisions |
+
+### Track of 10 decisions and the return to back_code
+
+With the track state of 10 decisions and 1060 reference cycles and the return to back_code in locked operation, `signoff sim signoff/rx.toml logic --corner tt` (model with the RTL, parameters of `tests/cases/model_params/tt.txt`) printed `failures = 0`, `cases = 33` and `reset_unknown_bits = 0` in 23 CPU s (16 s on two cores, Verilator binary built beforehand by `make sim`). `python3 benches/logic.py --params` on `ss.txt` and on `ff.txt` printed the same three lines, in 23 CPU s each. The figures below come from those three runs.
+
+| Case | tt | ss | ff |
+|---|---|---|---|
+| adapt_seven_slip | 8 track decisions and 2 refused windows, lock at 42.10 µs at boost 0 | the same, 42.10 µs | the same, 42.10 µs |
+| adapt_seven | lock at 40.30 µs at boost 0, held over 12 locked decisions | 40.34 µs, held | 40.30 µs at boost 0, up to 1 at 61.65 µs and back to 0 at 82.97 µs, then held |
+| adapt_zero | lock at 34.09 µs at boost 0, held | 34.09 µs, held | 34.95 µs at boost 1, held over the 12 decisions |
+| channel_42db | time-out at 100.02 µs, no lock, boost 0 | time-out at 100.02 µs, boost 2 | time-out at 100.02 µs, boost 1 |
+| slowest lock of the bench | 42.10 µs (adapt_seven_slip) | 42.10 µs | 42.10 µs |
+
+Before the change, on the same three parameter files, the 32 cases of the earlier bench passed at each corner and the slowest lock was adapt_seven at 40.30, 40.34 and 40.30 µs. The new case adapt_seven_slip, run on the earlier RTL at tt, found no lock within 50 µs (`no lock within 50 us (state 1, boost 1)`): the two refused windows ran the track state into its limit of 832 cycles, check failed twice and a second search began. At ff the first version of the locked return made adapt_zero fail with `boost turned 3 times in lock` (`doc/notes/logic.md`).
+
+In the fault run of `tests/faults/logic_check_transitions.patch`, applied to a copy of the new RTL, loss_track failed with `lock rose on a dead line (at 34.210 us)` and the bench reported `miss = loss_track` (`python3 benches/logic.py --case loss_track` on the copy).

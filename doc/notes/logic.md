@@ -71,6 +71,18 @@ The sequencer now sends two toggles. A restart written through CONTROL (or enabl
 
 The unit bench `tb/unit/restart_tb.sv` judges the mechanism around a behavioural ring and a channel whose run-end crossings move 0.05 UI a code below an optimum. It prints `restart_tb: failures = 0` on the new RTL. Run against the RTL before the change (a copy in `/tmp` with the bench's fine port narrowed to 8 bits to match it), it printed `restart_tb: failures = 3`: boost fell to 0 after the own restart that followed a lock at 5, the second try took 5 steps again, and after the own restart that followed two failed checks at code 7, boost went back to the start code 1 and read 6 at the end of the 30 µs hold.
 
+## Track state with no room for a refused decision
+
+Cause: the track state ended after 8 decisions or 832 reference cycles, and a start at code 7 on the 14 dB channel needs exactly 8 decisions, which left about 0.6 µs of the 8.32 µs. A decision refused after a slip is not counted and the window after it is refused too, so a slip in track ran the state into its limit unconverged. Check holds the adaptation, so both checks failed and a second search followed. On the committed parameter files, with the ring 5% slow for 300 ns after the first or sixth decision from code 7, lock came at 79.9 to 80.9 µs at tt, ss and ff (model with the RTL, `model/sweeps.py --groups start` on a copy of the earlier RTL).
+
+Fix: the track state allows 10 decisions and 1060 reference cycles with an 11-bit count. The same cases lock at 41.2 to 42.2 µs, and the bound with a repeated check is 48.2 µs (`doc/logic.md`, Sequencer). A return from check to track was not taken, because decisions clear only on an entry to band, so a track that ended on its decision cap would end again at once.
+
+## Trained code that depended on the start code
+
+Cause: the first reversal of the adaptation records the code it came from (back_code), and locked operation never stepped back to it. A track window of 256 transitions a class moves in steps of 1/32 on PRBS7, half the margin, so one window just over the margin could step the code past the code that locked windows asked for, and keep it there. On the committed parameter files at ±300 ppm the 18 dB channel ended on code 2 from starts 0 and 1 and on code 1 from most other starts at tt, while the locked windows at code 2 read −2.8 to −3.9 margins on average by run. It ended on code 1 from start 0 and code 0 from the others at ss, and the 14 dB channel on code 1 from start 0 and code 0 from the others at ff.
+
+Fix: in locked, four windows in a row that ask for back_code return the code to it. A return up is allowed only as the first code change of locked operation, so two codes that each read across the margin toward the other (the 18 dB channel at ss reads +4.8 margins at code 0 and −2.6 at code 1) settle on the lower one after at most two changes instead of dithering. A first version allowed only the first return to go up but counted no locked step, and at ff over the 14 dB channel (code 0 at +5 margins, code 1 at −1.5) a start at code 0 converged on code 1 in track, stepped down on two locked windows, returned up and came back down, three changes in about 55 µs, which the logic bench's adapt_zero case refused at ff. Every start code then ends on the same code at each corner over the 14, 18 and 28 dB channels (`doc/notes/model-sweeps.md`).
+
 ## Word clock without a tree in the stock flow
 
 Cause: the word clock was the output of the divider flop, which also drove the word_clk port, the 32 load enables of the word register and its own input. The flow put a port buffer on that net, the clock tree builder skipped the clock (CTS-0105), and about 728 word clock flops stayed on one unbuffered net, at −22.5 ns of setup slack after the tree (DR-31).

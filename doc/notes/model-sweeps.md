@@ -17,6 +17,7 @@ A run passes when lock rises within 50 µs of the restart, no PRBS error and no 
 | phase | 32 | +300 and −300 ppm, reference start phase k/16 for k = 0 to 15 |
 | shift | 66 | +300 and −300 ppm, ring table scaled in steps of 1/16 of the band step near 400 MHz, from one band step down to one band step up |
 | reach | 36 or 54 | 28 dB channel from boost codes 0, 3 and 7 at +300 and −300 ppm with seeds 1, 2 and 3, on each parameter file of the corner (three at tt, two at ss and ff) |
+| start | 68 | every boost start code over the 14, 18 and 28 dB channels at +300 and −300 ppm and over the 42 dB channel at 0 ppm, a start at code 7 with a slip in track at ±300 ppm and seeds 1 and 2, and a start at code 7 with 0.8 UIpp of jitter at 15 MHz, all on the corner's own file (`tt.txt`, `ss.txt` or `ff.txt`) |
 
 ## Parameter files
 
@@ -57,6 +58,67 @@ The ss file scaled by 1.0317 puts the search at band 11, fine 158 on 8 bits, at 
 ## Restart at the edge of reach
 
 On the 28 dB channel at tt from boost 0 at +300 ppm, boost climbs to 7 before track ends, check fails twice and a restart follows. While a restart reloads the start code, the same sequence repeats and the run never locks. The restart group runs this case for 400 µs (`RESTART_CASE`) and records whether it locks and with what boost code, whether the time-out was raised, and the errors after a lock. It fails only on errors after a lock, because the 28 dB channel is at the edge of reach and a lock on it is allowed but not required.
+
+## Start codes
+
+The start group runs the model through `tb/start_top.sv`, a top that holds `run_top` unchanged and reads the adaptation inside the logic. On every decision of track or locked operation it takes the reading, 16 × (run-end late fraction − isolated late fraction), so that +1 and −1 are the margins. It prints the track windows applied, refused and forced up (by the scarce or sparse rule, which carry no reading), the same counts for locked operation with the lowest, highest and mean reading, the code at the first rise of lock, the code changes in lock, and the readings of the code held since the last change. `sweeps.py` compiles this top as its own binary (`simulate.compile("start_top", ...)`) and prints two tables after the runs: the code at the end of each run by start code, with `none (code)` for a run that did not lock, and the readings of the codes held last.
+
+| Runs a corner | Set-up | Pass rule |
+|---|---|---|
+| 48 | 14, 18 and 28 dB channels, start codes 0 to 7, ±300 ppm, seed 1, 60 µs held after lock (11 locked windows) and at most 110 µs | 14 and 18 dB: the lock rule of the other groups. 28 dB: the reach rule |
+| 8 | 42 dB channel, start codes 0 to 7, 0 ppm, 110 µs | no lock and the time-out raised |
+| 8 | 14 dB channel from code 7, ±300 ppm, seeds 1 and 2, the ring 5% slow for 300 ns after the first or the sixth track decision | the lock rule, and the ring must have been slowed |
+| 4 | 14 dB channel from code 7, ±300 ppm, seeds 1 and 2, 0.8 UIpp of sinusoidal jitter at 15 MHz | recorded only |
+
+Each corner and each channel and offset must also end on one boost code over every start that locked, and a second code is a miss of its own. The slowed ring stands for a phase hit in track. It makes the loop slip, the adaptation refuses the window that sees the slip and the next one, and the start at code 7 then needs ten track windows instead of eight. The jitter case is recorded and not judged, because at 0.6 UIpp and 15 MHz a start at code 7 already locks with 3 to 15 errors at tt, ss and ff, so 0.8 UIpp is beyond the loop's tolerance on these files and says nothing about the track state.
+
+### Results of the start group
+
+Model with the real logic, on `tests/cases/model_params/tt.txt`, `ss.txt` and `ff.txt` (generated at af62745, sources digest 7c9e336c), seed 1 unless stated. `python3 model/sweeps.py --groups start` ran 204 runs in Verilator, once on a copy of the earlier RTL (track of 8 decisions and 832 cycles, no return to back_code) with one job, and once on the new RTL with two jobs (67 s wall time, 107 CPU s). The earlier RTL ended with 36 misses, the new one with none. The 14 and 18 dB runs checked 96,009 to 96,073 bits each after lock, and the group 4,674,504 bits at tt, 4,674,680 at ss and 4,002,829 at ff, all without error.
+
+Code at the end of each run, by start code 0 to 7, the same at +300 and −300 ppm unless two rows are given:
+
+| Corner | Channel | Earlier RTL | New RTL |
+|---|---|---|---|
+| tt | 14 dB | 0 from every start | 0 from every start |
+| tt | 18 dB | 2 2 1 2 1 1 1 1 (+300), 2 2 1 1 1 1 1 1 (−300) | 1 from every start |
+| tt | 28 dB | 6 from every start | 6 from every start |
+| ss | 14 dB | 0 from every start | 0 from every start |
+| ss | 18 dB | 1 0 0 0 0 0 0 0 | 0 from every start |
+| ss | 28 dB | 6 6 6 6 6 6 5 5 | 5 from every start |
+| ff | 14 dB | 1 0 0 0 0 0 0 0 | 0 from every start |
+| ff | 18 dB | 2 2 3 2 2 2 2 2 | 2 from every start |
+| ff | 28 dB | 6 6 6 7 6 none 6 6 (+300), 6 none none 6 7 7 7 6 (−300) | none 7 none 7 7 7 none 7 (+300), 7 from every start (−300) |
+
+Readings of the locked windows at the code held last, over every start that locked, on the new RTL:
+
+| Corner | Channel | Code | Readings (margins) | Code changes in lock |
+|---|---|---|---|---|
+| tt | 14 dB | 0 | −0.39 to 0.59 | 0 |
+| tt | 18 dB | 1 | 1.58 to 2.52 | 1 to 2 |
+| tt | 28 dB | 6 | −0.79 to −0.02 | 0 |
+| ss | 14 dB | 0 | −5.87 to −4.65 | 0 |
+| ss | 18 dB | 0 | 4.34 to 5.41 | 1 to 2 |
+| ss | 28 dB | 5 | 1.53 to 2.22 | 1 to 2 |
+| ff | 14 dB | 0 | 4.41 to 5.79 | 1 to 2 |
+| ff | 18 dB | 2 | −0.83 to 0.37 | 0 to 1 |
+| ff | 28 dB | 7 | −0.94 to −0.49 | 0 to 1 |
+
+Every case that moved on the earlier RTL is a pair of codes that read across the margin toward each other, except ff over 28 dB. On the earlier RTL the other code of each pair read mostly −3.4 to −4.1 margins at code 2 (tt, 18 dB), −2.4 to −3.1 at code 1 (ss, 18 dB), −1.0 to −1.8 at code 1 (ff, 14 dB) and +2.8 to +3.4 at code 6 (ff, 28 dB, where code 7 reads inside the margin). The new RTL settles each pair on its lower code, and lifts the ff 28 dB runs from code 6 to code 7 with its one return up.
+
+On the 28 dB channel at ff, three runs at +300 ppm did not lock in 110 µs and raised the time-out, and the other 13 locked at 35.84 to 87.56 µs, seven of them only after a second search. The earlier RTL gave the same picture (three runs without a lock, 13 locks at 35.84 to 84.89 µs, eight after a second search). This is the limited reach of the 28 dB channel at ff, for which the logic has no fix now. No lock on it was followed by an error.
+
+The 42 dB channel raised the time-out with no lock from every start code at tt, ss and ff, on both RTLs.
+
+| Case | Corner | Earlier RTL | New RTL |
+|---|---|---|---|
+| start at code 7, ring 5% slow for 300 ns after the first or sixth track decision, ±300 ppm, seeds 1 and 2 | tt | lock at 80.83 to 80.89 µs, after a second search | lock at 42.09 to 42.10 µs, 8 decisions and 2 refused windows |
+| | ss | 80.88 to 80.91 µs | 42.12 to 42.16 µs |
+| | ff | 79.94 to 80.83 µs | 41.20 to 42.10 µs |
+| start at code 7, 0.8 UIpp at 15 MHz, ±300 ppm, seeds 1 and 2 | tt, ss, ff | no lock in 110 µs, time-out raised | no lock in 110 µs, time-out raised |
+| slowest lock over every start code at ±300 ppm, 14 dB | tt, ss, ff | 40.30, 40.33, 40.30 µs | 40.30, 40.33, 40.30 µs |
+
+The lock times of the 14 and 18 dB runs did not change, because a start that converges within eight decisions leaves track as before.
 
 ## Results
 
