@@ -42,8 +42,11 @@ RESTART_CASE = {"ppm": 300, "boost_start": 0, "channel": "28db", "seed": 1,
                 "stop_us": 400.0, "after_lock_us": 400.0}
 START_CHANNELS = ("14db", "18db", "28db")
 START_PPM = (300, -300)
-START_AFTER_LOCK_US = 60.0
-START_STOP_US = 110.0
+# A code that reads at the margin can take a locked step late and return four windows
+# later, so the runs hold lock for 22 locked windows and leave room for a second search
+START_AFTER_LOCK_US = 120.0
+START_STOP_US = 230.0
+BEYOND_STOP_US = 110.0
 BEYOND_CHANNEL = "42db"
 # Cases that need more track windows than the eight decisions from code 7. The ring
 # runs 5% slow for 300 ns after the first or the sixth decision, the loop slips, and
@@ -230,8 +233,8 @@ def judge_start(case, result):
 
 
 def start_spread(results):
-    """Misses of the start group's codes: every run of one corner, channel and offset that
-    locked must end on the same boost code, whatever its start code."""
+    """Misses of the start group's codes: every run of one parameter file, channel and offset
+    that locked must end on the same boost code, whatever its start code."""
     codes = {}
     for (group, corner), runs in results.items():
         if group != "start":
@@ -241,13 +244,13 @@ def start_spread(results):
                 continue
             if result.get("locked") != 1 or "model_error" in result:
                 continue
-            key = (corner, case["channel"], case["ppm"])
+            key = (case.get("params", corner), case["channel"], case["ppm"])
             codes.setdefault(key, {})[case["boost_start"]] = result["boost"]
     misses = []
-    for (corner, channel, ppm), reached in sorted(codes.items()):
+    for (name, channel, ppm), reached in sorted(codes.items()):
         if len(set(reached.values())) > 1:
             listed = ", ".join(f"{start}: {code}" for start, code in sorted(reached.items()))
-            misses.append(f"{corner} {channel} {ppm:+d} ppm ends on codes {listed}")
+            misses.append(f"{name} {channel} {ppm:+d} ppm ends on codes {listed}")
     return misses
 
 
@@ -361,7 +364,7 @@ def summary(group, corner, results):
 
 def print_start_table(results):
     """Boost code at the end of each start group run, by start code, in a table."""
-    print("| Corner | Channel | ppm | " + " | ".join(f"from {code}" for code in range(8)) + " |")
+    print("| Parameters | Channel | ppm | " + " | ".join(f"from {code}" for code in range(8)) + " |")
     print("|---|---|---|" + "---|" * 8)
     rows = {}
     for (group, corner), runs in results.items():
@@ -370,7 +373,8 @@ def print_start_table(results):
         for case, result in runs:
             if "slip_decision" in case or "sj_uipp" in case:
                 continue
-            key = (CORNERS.index(corner), corner, case["channel"], -case["ppm"], case["ppm"])
+            key = (CORNERS.index(corner), case.get("params", corner), case["channel"],
+                   -case["ppm"], case["ppm"])
             if "model_error" in result:
                 shown = "error"
             elif result.get("locked") == 1:
@@ -379,12 +383,12 @@ def print_start_table(results):
                 shown = f"none ({result.get('boost')})"
             rows.setdefault(key, {})[case["boost_start"]] = shown
     for key in sorted(rows):
-        _, corner, channel, _, ppm = key
-        print(f"| {corner} | {channel} | {ppm:+d} | "
+        _, name, channel, _, ppm = key
+        print(f"| {name} | {channel} | {ppm:+d} | "
               + " | ".join(rows[key].get(code, "") for code in range(8)) + " |")
 
     # readings of the code held last, over every start that locked
-    print("| Corner | Channel | ppm | Codes held last | Windows at them | Readings (margins) | "
+    print("| Parameters | Channel | ppm | Codes held last | Windows at them | Readings (margins) | "
           "Code changes in lock |")
     print("|---|---|---|---|---|---|---|")
     held = {}
@@ -396,17 +400,18 @@ def print_start_table(results):
                 continue
             if result.get("last_code_windows", 0) == 0:
                 continue
-            key = (CORNERS.index(corner), corner, case["channel"], -case["ppm"], case["ppm"])
+            key = (CORNERS.index(corner), case.get("params", corner), case["channel"],
+                   -case["ppm"], case["ppm"])
             held.setdefault(key, []).append(result)
     for key in sorted(held):
-        _, corner, channel, _, ppm = key
+        _, name, channel, _, ppm = key
         runs = held[key]
         codes = sorted({run["boost"] for run in runs})
         windows = [run["last_code_windows"] for run in runs]
         low = min(run["last_code_reading_min"] for run in runs)
         high = max(run["last_code_reading_max"] for run in runs)
         changes = [run["locked_changes"] for run in runs]
-        print(f"| {corner} | {channel} | {ppm:+d} | {', '.join(map(str, codes))} | "
+        print(f"| {name} | {channel} | {ppm:+d} | {', '.join(map(str, codes))} | "
               f"{min(windows)} to {max(windows)} | {low:.2f} to {high:.2f} | "
               f"{min(changes)} to {max(changes)} |")
 
@@ -457,23 +462,24 @@ def plan(corner, files):
                             "seed": seed, "stop_us": REACH_STOP_US}
                     cases.append(("reach", {"params": params.stem, **case}, (params, case)))
 
-    # every start code over three channels, the channel beyond reach, and the cases that
-    # need one track window more
-    for channel in START_CHANNELS:
-        for ppm in START_PPM:
-            for code in range(8):
-                case = {"channel": channel, "ppm": ppm, "boost_start": code, "seed": 1,
-                        "after_lock_us": START_AFTER_LOCK_US, "stop_us": START_STOP_US}
-                cases.append(("start", case, (files["corner"], case)))
+    # every start code over three channels on every file of the corner, the channel beyond
+    # reach, and the cases that need more track windows
+    for params in dict.fromkeys(files.values()):
+        for channel in START_CHANNELS:
+            for ppm in START_PPM:
+                for code in range(8):
+                    case = {"channel": channel, "ppm": ppm, "boost_start": code, "seed": 1,
+                            "after_lock_us": START_AFTER_LOCK_US, "stop_us": START_STOP_US}
+                    cases.append(("start", {"params": params.stem, **case}, (params, case)))
     for code in range(8):
         case = {"channel": BEYOND_CHANNEL, "ppm": 0, "boost_start": code, "seed": 1,
-                "stop_us": START_STOP_US}
+                "stop_us": BEYOND_STOP_US}
         cases.append(("start", case, (files["corner"], case)))
     for extra in MORE_DECISIONS + (JITTER_CASE,):
         for ppm in START_PPM:
             for seed in MORE_SEEDS:
                 case = {"channel": "14db", "ppm": ppm, **extra, "seed": seed,
-                        "after_lock_us": 5, "stop_us": START_STOP_US}
+                        "after_lock_us": 5, "stop_us": BEYOND_STOP_US}
                 cases.append(("start", case, (files["corner"], case)))
     return step, cases
 

@@ -174,7 +174,7 @@ def test_plan_holds_every_group_at_a_corner(tmp_path):
     step, cases = sweeps.plan("ss", sweeps.corner_files(tmp_path, "ss"))
     counts = {group: sum(case[0] == group for case in cases) for group in sweeps.GROUPS}
     assert counts == {"held": 2, "restart": 0, "ramp": 4, "edge": 26, "phase": 32, "shift": 66,
-                      "reach": 36, "start": 68}
+                      "reach": 36, "start": 116}
     reach = [case for group, case, job in cases if group == "reach"]
     assert {case["params"] for case in reach} == {"ss", "ss_m40"}
     assert {case["channel"] for case in reach} == {"28db"}
@@ -418,14 +418,17 @@ def start_cases(tmp_path, corner="ss"):
 def test_start_plan_covers_every_code_on_the_corner_file(tmp_path):
     print("planning the start group at ss")
     cases = start_cases(tmp_path)
-    assert {job[0].stem for _, job in cases} == {"ss"}
-    plain = [case for case, _ in cases if "slip_decision" not in case and "sj_uipp" not in case]
-    for channel in ("14db", "18db", "28db"):
-        for ppm in (300, -300):
-            codes = sorted(case["boost_start"] for case in plain
-                           if case["channel"] == channel and case["ppm"] == ppm)
-            assert codes == list(range(8)), (channel, ppm)
-    beyond = [case for case in plain if case["channel"] == "42db"]
+    plain = [(case, job) for case, job in cases if "slip_decision" not in case and "sj_uipp" not in case]
+    for name in ("ss", "ss_m40"):
+        for channel in ("14db", "18db", "28db"):
+            for ppm in (300, -300):
+                codes = sorted(case["boost_start"] for case, job in plain
+                               if case.get("params") == name and job[0].stem == name
+                               and case["channel"] == channel and case["ppm"] == ppm)
+                assert codes == list(range(8)), (name, channel, ppm)
+    others = [(case, job) for case, job in cases if "params" not in case]
+    assert {job[0].stem for _, job in others} == {"ss"}
+    beyond = [case for case, _ in plain if case["channel"] == "42db"]
     assert sorted(case["boost_start"] for case in beyond) == list(range(8))
     assert {case["ppm"] for case in beyond} == {0}
     slips = [case for case, _ in cases if "slip_decision" in case]
@@ -433,7 +436,7 @@ def test_start_plan_covers_every_code_on_the_corner_file(tmp_path):
     assert {case["boost_start"] for case in slips} == {7}
     assert {case["slip_decision"] for case in slips} == {1, 6}
     for case, (params, arguments) in cases:
-        assert arguments == case
+        assert {"params": params.stem, **arguments} == case if "params" in case else arguments == case
 
 
 LOCKED_START = {"locked": 1, "lock_time_us": 42.1, "prbs_errors": 0, "lock_drops": 0, "fine": 245,
@@ -499,6 +502,18 @@ def test_spread_fails_a_code_that_depends_on_the_start(codes):
     misses = sweeps.start_spread(start_results(codes))
     assert len(misses) == 1
     assert misses[0].startswith("tt 18db +300 ppm ends on codes 0: ")
+
+
+def test_spread_keeps_each_parameter_file_apart():
+    results = start_results([1] * 8)
+    for case, _ in results[("start", "tt")]:
+        case["params"] = "tt"
+    results[("start", "tt")] += [(dict(case, params="tt_105"), dict(LOCKED_START, boost=2))
+                                 for case, _ in start_results([2] * 8)[("start", "tt")]]
+    assert sweeps.start_spread(results) == []
+    results[("start", "tt")][-1][1]["boost"] = 3
+    misses = sweeps.start_spread(results)
+    assert len(misses) == 1 and misses[0].startswith("tt_105 18db +300 ppm")
 
 
 def test_spread_leaves_out_slips_jitter_and_the_far_channel():
