@@ -159,7 +159,7 @@ A decision is applied as follows:
 - In locked, four windows in a row that ask for back_code return the code to it, and the code left becomes back_code. A return up is allowed only as the first code change of locked operation, and a return down at any time, so two codes that each ask for the other settle on the lower one after at most two changes instead of dithering. A window inside the margin, a window that asks the other way and a refused window start the count again.
 - An up decision at code 7 sets beyond, which holds until the next entry to band.
 
-The return in locked keeps the trained code from depending on the start code. A track window holds 256 transitions of each class, and PRBS7 gives each class 32 a period, each with a fixed bit history, so its fractions move in steps of 1/32, half the margin. One track window just over the margin can then step the code past the code that locked windows, with eight times the count, would choose. Without the return that step held for good: on the model at tt over the 18 dB channel, starts at codes 0 and 1 ended on code 2 while its locked windows read about −3.8 margins on average, and most other starts ended on code 1. With it, every start ends on the same code at tt, ss and ff over the 14, 18 and 28 dB channels (`doc/notes/model-sweeps.md`). The return up is kept because the opposite case occurs too: at ff over the 28 dB channel, code 6 reads about +3 margins and code 7 inside the margin, and runs that locked at code 6 stayed there before the change.
+The return in locked keeps the trained code from depending on the start code. A track window holds 256 transitions of each class, and PRBS7 gives each class 32 a period, each with a fixed bit history, so its fractions move in steps of 1/32, half the margin. One track window just over the margin can then step the code past the code that locked windows, with eight times the count, would choose. Without the return that step held for good: on the model at tt over the 18 dB channel, starts at codes 0 and 1 ended on code 2 while its locked windows read about −3.8 margins on average, and most other starts ended on code 1. With it, every start that locks ends on the same code on each of the seven parameter files (tt, ss and ff and their temperature ends) over the 14, 18 and 28 dB channels (`doc/notes/model-sweeps.md`). The return up is kept because the opposite case occurs too: at ff over the 28 dB channel, code 6 reads about +3 margins and code 7 inside the margin, and runs that locked at code 6 stayed there before the change.
 
 Random data and PRBS7 end as many runs on a single bit as on two or more, so the two classes fill at about the same rate on an open eye. An eye shut by too little boost loses its single bits first. When the run-end class fills its quota before the isolated class has reached half of its own, the window asks for more boost whatever its late fractions read (DR-27). A channel beyond reach then climbs to the top code and sets beyond, instead of converging on a late fraction that a shut eye reads inside the margin. The rule assumes data with single bits about as often as random data; a line code with few of them would need another threshold.
 

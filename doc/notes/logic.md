@@ -81,7 +81,7 @@ Fix: the track state allows 10 decisions and 1060 reference cycles with an 11-bi
 
 Cause: the first reversal of the adaptation records the code it came from (back_code), and locked operation never stepped back to it. A track window of 256 transitions a class moves in steps of 1/32 on PRBS7, half the margin, so one window just over the margin could step the code past the code that locked windows asked for, and keep it there. On the committed parameter files at ±300 ppm the 18 dB channel ended on code 2 from starts 0 and 1 and on code 1 from most other starts at tt, while the locked windows at code 2 read −2.8 to −3.9 margins on average by run. It ended on code 1 from start 0 and code 0 from the others at ss, and the 14 dB channel on code 1 from start 0 and code 0 from the others at ff.
 
-Fix: in locked, four windows in a row that ask for back_code return the code to it. A return up is allowed only as the first code change of locked operation, so two codes that each read across the margin toward the other (the 18 dB channel at ss reads +4.8 margins at code 0 and −2.6 at code 1) settle on the lower one after at most two changes instead of dithering. A first version allowed only the first return to go up but counted no locked step, and at ff over the 14 dB channel (code 0 at +5 margins, code 1 at −1.5) a start at code 0 converged on code 1 in track, stepped down on two locked windows, returned up and came back down, three changes in about 55 µs, which the logic bench's adapt_zero case refused at ff. Every start code then ends on the same code at each corner over the 14, 18 and 28 dB channels (`doc/notes/model-sweeps.md`).
+Fix: in locked, four windows in a row that ask for back_code return the code to it. A return up is allowed only as the first code change of locked operation, so two codes that each read across the margin toward the other (the 18 dB channel at ss reads +4.8 margins at code 0 and −2.6 at code 1) settle on the lower one after at most two changes instead of dithering. A first version allowed only the first return to go up but counted no locked step, and at ff over the 14 dB channel (code 0 at +5 margins, code 1 at −1.5) a start at code 0 converged on code 1 in track, stepped down on two locked windows, returned up and came back down, three changes in about 55 µs, which the logic bench's adapt_zero case refused at ff. Every start that locks then ends on the same code on each of the seven parameter files over the 14, 18 and 28 dB channels (`doc/notes/model-sweeps.md`).
 
 ## Word clock without a tree in the stock flow
 

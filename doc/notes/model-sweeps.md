@@ -17,7 +17,7 @@ A run passes when lock rises within 50 µs of the restart, no PRBS error and no 
 | phase | 32 | +300 and −300 ppm, reference start phase k/16 for k = 0 to 15 |
 | shift | 66 | +300 and −300 ppm, ring table scaled in steps of 1/16 of the band step near 400 MHz, from one band step down to one band step up |
 | reach | 36 or 54 | 28 dB channel from boost codes 0, 3 and 7 at +300 and −300 ppm with seeds 1, 2 and 3, on each parameter file of the corner (three at tt, two at ss and ff) |
-| start | 68 | every boost start code over the 14, 18 and 28 dB channels at +300 and −300 ppm and over the 42 dB channel at 0 ppm, a start at code 7 with a slip in track at ±300 ppm and seeds 1 and 2, and a start at code 7 with 0.8 UIpp of jitter at 15 MHz, all on the corner's own file (`tt.txt`, `ss.txt` or `ff.txt`) |
+| start | 164 or 116 | every boost start code over the 14, 18 and 28 dB channels at +300 and −300 ppm on each parameter file of the corner, and on the corner's own file (`tt.txt`, `ss.txt` or `ff.txt`) the 42 dB channel from every code at 0 ppm, a start at code 7 with a slip in track at ±300 ppm and seeds 1 and 2, and a start at code 7 with 0.8 UIpp of jitter at 15 MHz |
 
 ## Parameter files
 
@@ -65,48 +65,56 @@ The start group runs the model through `tb/start_top.sv`, a top that holds `run_
 
 | Runs a corner | Set-up | Pass rule |
 |---|---|---|
-| 48 | 14, 18 and 28 dB channels, start codes 0 to 7, ±300 ppm, seed 1, 60 µs held after lock (11 locked windows) and at most 110 µs | 14 and 18 dB: the lock rule of the other groups. 28 dB: the reach rule |
+| 48 a parameter file | 14, 18 and 28 dB channels, start codes 0 to 7, ±300 ppm, seed 1, 120 µs held after lock (22 locked windows) and at most 230 µs | 14 and 18 dB: the lock rule of the other groups. 28 dB: the reach rule |
 | 8 | 42 dB channel, start codes 0 to 7, 0 ppm, 110 µs | no lock and the time-out raised |
 | 8 | 14 dB channel from code 7, ±300 ppm, seeds 1 and 2, the ring 5% slow for 300 ns after the first or the sixth track decision | the lock rule, and the ring must have been slowed |
 | 4 | 14 dB channel from code 7, ±300 ppm, seeds 1 and 2, 0.8 UIpp of sinusoidal jitter at 15 MHz | recorded only |
 
-Each corner and each channel and offset must also end on one boost code over every start that locked, and a second code is a miss of its own. The slowed ring stands for a phase hit in track. It makes the loop slip, the adaptation refuses the window that sees the slip and the next one, and the start at code 7 then needs ten track windows instead of eight. The jitter case is recorded and not judged, because at 0.6 UIpp and 15 MHz a start at code 7 already locks with 3 to 15 errors at tt, ss and ff, so 0.8 UIpp is beyond the loop's tolerance on these files and says nothing about the track state.
+Each parameter file, channel and offset must also end on one boost code over every start that locked, and a second code is a miss of its own. A code that reads at the margin can take a locked step late in a run and return four windows later, so the runs hold lock for 22 windows, and the 230 µs leave room for a second search on the 28 dB channel. The slowed ring stands for a phase hit in track. It makes the loop slip, the adaptation refuses the window that sees the slip and the next one, and the start at code 7 then needs ten track windows instead of eight. The jitter case is recorded and not judged, because at 0.6 UIpp and 15 MHz a start at code 7 already locks with 3 to 15 errors at tt, ss and ff, so 0.8 UIpp is beyond the loop's tolerance on these files and says nothing about the track state.
 
 ### Results of the start group
 
-Model with the real logic, on `tests/cases/model_params/tt.txt`, `ss.txt` and `ff.txt` (generated at af62745, sources digest 7c9e336c), seed 1 unless stated. `python3 model/sweeps.py --groups start` ran 204 runs in Verilator, once on a copy of the earlier RTL (track of 8 decisions and 832 cycles, no return to back_code) with one job, and once on the new RTL with two jobs (67 s wall time, 107 CPU s). The earlier RTL ended with 36 misses, the new one with none. The 14 and 18 dB runs checked 96,009 to 96,073 bits each after lock, and the group 4,674,504 bits at tt, 4,674,680 at ss and 4,002,829 at ff, all without error.
+Model with the real logic, on the seven files in `tests/cases/model_params/` (generated at af62745 from sources with digest 7c9e336c), seed 1 unless stated. `python3 model/sweeps.py --groups start --jobs 2` ran 396 runs in Verilator, once on a copy of the earlier RTL (track of 8 decisions and 832 cycles, no return to back_code) in 104 s wall time and 172 CPU s, and once on the new RTL in 96 s and 159 CPU s. The earlier RTL ended with 52 misses (28 of start code and 24 slip cases locked after 50 µs), the new one with none. The 14 and 18 dB runs checked about 192,000 bits each after lock, and the group 27,719,160 bits at tt, 18,501,032 at ss and 14,999,446 at ff on the new RTL, all without error.
 
-Code at the end of each run, by start code 0 to 7, the same at +300 and −300 ppm unless two rows are given:
+Code at the end of each run, by start code 0 to 7, the same at +300 and −300 ppm unless two rows are given. A run that did not lock is shown as none.
 
-| Corner | Channel | Earlier RTL | New RTL |
+| Parameter file | Channel | Earlier RTL | New RTL |
 |---|---|---|---|
 | tt | 14 dB | 0 from every start | 0 from every start |
 | tt | 18 dB | 2 2 1 2 1 1 1 1 (+300), 2 2 1 1 1 1 1 1 (−300) | 1 from every start |
 | tt | 28 dB | 6 from every start | 6 from every start |
+| tt_m40 | 14 dB | 0 from every start | 0 from every start |
+| tt_m40 | 18 dB | 2 2 1 1 1 1 1 2 (+300), 2 2 1 2 1 1 1 1 (−300) | 1 from every start |
+| tt_m40 | 28 dB | 6 6 6 6 6 6 5 5 | 5 from every start |
+| tt_105 | 14 dB | 0 from every start | 0 from every start |
+| tt_105 | 18 dB | 2 2 1 2 1 1 1 1 (+300), 2 2 1 1 1 1 1 1 (−300) | 1 from every start |
+| tt_105 | 28 dB | 6 7 7 7 7 7 7 6 | 6 from every start |
 | ss | 14 dB | 0 from every start | 0 from every start |
 | ss | 18 dB | 1 0 0 0 0 0 0 0 | 0 from every start |
 | ss | 28 dB | 6 6 6 6 6 6 5 5 | 5 from every start |
+| ss_m40 | 14 dB | 0 from every start | 0 from every start |
+| ss_m40 | 18 dB | 1 0 0 0 0 0 0 0 | 0 from every start |
+| ss_m40 | 28 dB | 5 5 5 5 5 4 4 4 | 4 from every start |
 | ff | 14 dB | 1 0 0 0 0 0 0 0 | 0 from every start |
 | ff | 18 dB | 2 2 3 2 2 2 2 2 | 2 from every start |
-| ff | 28 dB | 6 6 6 7 6 none 6 6 (+300), 6 none none 6 7 7 7 6 (−300) | none 7 none 7 7 7 none 7 (+300), 7 from every start (−300) |
+| ff | 28 dB | 6 6 6 7 6 6 6 6 (+300), 6 6 6 6 7 7 7 6 (−300) | none 7 none 7 7 7 7 7 (+300), 7 from every start (−300) |
+| ff_105 | 14 dB | 1 0 0 0 0 0 0 0 | 0 from every start |
+| ff_105 | 18 dB | 3 3 3 3 2 2 2 3 (+300), 3 3 3 3 3 3 2 3 (−300) | 2 from every start |
+| ff_105 | 28 dB | none from every start | none from every start |
 
 Readings of the locked windows at the code held last, over every start that locked, on the new RTL:
 
-| Corner | Channel | Code | Readings (margins) | Code changes in lock |
+| Parameter file | 14 dB code, readings (margins) | 18 dB code, readings | 28 dB code, readings | Code changes in lock |
 |---|---|---|---|---|
-| tt | 14 dB | 0 | −0.39 to 0.59 | 0 |
-| tt | 18 dB | 1 | 1.58 to 2.52 | 1 to 2 |
-| tt | 28 dB | 6 | −0.79 to −0.02 | 0 |
-| ss | 14 dB | 0 | −5.87 to −4.65 | 0 |
-| ss | 18 dB | 0 | 4.34 to 5.41 | 1 to 2 |
-| ss | 28 dB | 5 | 1.53 to 2.22 | 1 to 2 |
-| ff | 14 dB | 0 | 4.41 to 5.79 | 1 to 2 |
-| ff | 18 dB | 2 | −0.83 to 0.37 | 0 to 1 |
-| ff | 28 dB | 7 | −0.94 to −0.49 | 0 to 1 |
+| tt | 0, −0.52 to 0.59 | 1, 1.48 to 2.67 | 6, −0.79 to −0.02 | 0 to 2 |
+| tt_m40 | 0, −0.27 to 1.17 | 1, 1.02 to 2.84 | 5, 1.95 to 2.98 | 0 to 2 |
+| tt_105 | 0, −1.83 to −0.78 | 1, 1.00 to 2.24 | 6, 1.41 to 2.12 | 0 to 2 |
+| ss | 0, −5.87 to −4.65 | 0, 4.34 to 5.41 | 5, 1.47 to 2.22 | 0 to 2 |
+| ss_m40 | 0, −2.88 to −1.75 | 0, 6.33 to 7.28 | 4, 2.19 to 3.02 | 0 to 2 |
+| ff | 0, 4.35 to 5.86 | 2, −0.83 to 0.42 | 7, −1.02 to −0.44 | 0 to 2 |
+| ff_105 | 0, 1.90 to 3.07 | 2, 0.41 to 1.60 | none | 1 to 2 |
 
-Every case that moved on the earlier RTL is a pair of codes that read across the margin toward each other, except ff over 28 dB. On the earlier RTL the other code of each pair read mostly −3.4 to −4.1 margins at code 2 (tt, 18 dB), −2.4 to −3.1 at code 1 (ss, 18 dB), −1.0 to −1.8 at code 1 (ff, 14 dB) and +2.8 to +3.4 at code 6 (ff, 28 dB, where code 7 reads inside the margin). The new RTL settles each pair on its lower code, and lifts the ff 28 dB runs from code 6 to code 7 with its one return up.
-
-On the 28 dB channel at ff, three runs at +300 ppm did not lock in 110 µs and raised the time-out, and the other 13 locked at 35.84 to 87.56 µs, seven of them only after a second search. The earlier RTL gave the same picture (three runs without a lock, 13 locks at 35.84 to 84.89 µs, eight after a second search). This is the limited reach of the 28 dB channel at ff, for which the logic has no fix now. No lock on it was followed by an error.
+Every case that moved on the earlier RTL is a pair of codes that read across the margin toward each other, except ff over 28 dB. On the earlier RTL the other code of each pair read mostly −3.4 to −4.1 margins at code 2 (tt, 18 dB), −2.4 to −3.1 at code 1 (ss, 18 dB), −1.0 to −1.8 at code 1 (ff, 14 dB) and +2.8 to +3.4 at code 6 (ff, 28 dB, where code 7 reads inside the margin). The new RTL settles each pair on its lower code, and lifts the ff 28 dB runs from code 6 to code 7 with its one return up. A held code that reads over the margin toward the other code of its pair (for example +4.3 to +5.4 at code 0 on ss over 18 dB) is held because a second return up is not allowed.
 
 The 42 dB channel raised the time-out with no lock from every start code at tt, ss and ff, on both RTLs.
 
@@ -120,7 +128,9 @@ The 42 dB channel raised the time-out with no lock from every start code at tt, 
 
 The lock times of the 14 and 18 dB runs did not change, because a start that converges within eight decisions leaves track as before.
 
-The lock runs of the design review were repeated beside the group with the model binary of each RTL and a short script outside the repository: the 14 dB channel from every start code at ±300 ppm with seeds 1 to 3 on all seven parameter files, 336 runs each, stopped 2 µs after lock. Every run locked with no error, and the slowest lock was 40.355 µs (ss and ss_m40, code 7, +300 ppm, seed 3) on both RTLs, with the same lock time in every run. They took 36 CPU s on each RTL.
+The lock runs of the design review were repeated beside the group with the plain model binary of each RTL and a short script outside the repository: the 14 dB channel from every start code at ±300 ppm with seeds 1 to 3 on all seven parameter files, 336 runs each, stopped 2 µs after lock. Every run locked with no error, and the slowest lock was 40.355 µs (ss and ss_m40, code 7, +300 ppm, seed 3) on both RTLs, and the slowest lock of each of the seven files was the same on both. They took 36 CPU s on each RTL.
+
+On the 28 dB channel the outcome at ff is not settled by the logic alone. No run on ff_105 locked in 230 µs, on either RTL. On ff, two runs at +300 ppm did not lock on the new RTL, and the 14 others locked at 35.84 to 137.62 µs, eight of them after a second or third search, while every run locked on the earlier RTL (35.84 to 182.18 µs). The same case from code 0 at +300 ppm locked at 41.37 µs on the new RTL when it ran under `run_top` as its own top, because Verilator's random start values of the model's variables follow the compiled top, and a case at the edge of reach turns on them. Over seeds 1 to 5 from every start code at ±300 ppm, stopped at 110 µs with the plain model binary, ff locked in 63 of 80 runs on the earlier RTL and 64 of 80 on the new one, ss and tt_m40 in all 80 on both, and no lock was followed by an error. This is the limited reach of the 28 dB channel at ff, for which the logic has no fix now.
 
 ## Results
 
