@@ -186,7 +186,7 @@ With the track state of 10 decisions and 1060 reference cycles and the return to
 |---|---|---|---|
 | adapt_seven_slip | 8 track decisions and 2 refused windows, lock at 42.10 µs at boost 0 | the same, 42.10 µs | the same, 42.10 µs |
 | adapt_seven | lock at 40.30 µs at boost 0, held over 12 locked decisions | 40.34 µs, held | 40.30 µs at boost 0, up to 1 at 61.65 µs and back to 0 at 82.97 µs, then held |
-| adapt_zero | lock at 34.09 µs at boost 0, held | 34.09 µs, held | 34.95 µs at boost 1, held over the 12 decisions |
+| adapt_zero | lock at 34.09 µs at boost 0, held | 34.09 µs, held | 34.95 µs at boost 1, down to 0 at 45.64 µs on two locked windows, then held |
 | channel_42db | time-out at 100.02 µs, no lock, boost 0 | time-out at 100.02 µs, boost 2 | time-out at 100.02 µs, boost 1 |
 | slowest lock of the bench | 42.10 µs (adapt_seven_slip) | 42.10 µs | 42.10 µs |
 
