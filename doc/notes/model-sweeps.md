@@ -160,6 +160,10 @@ Model with the real logic, on the seven parameter files made by `make case-param
 
 Every ramp and edge run locked, held lock through the whole temperature move with no lock drop and no PRBS error, and stayed in the band it locked in. The widest ends are fine 85 (ss_m40 to ss) and 385 (ss to ss_m40), 53 and 94 codes inside the window. The fourth review's case, the ss table 3.17% fast ramped to ss_m40, now locks at band 11, fine 248 to 249 and ends at fine 380 to 381 with no error in about 400,000 bits, where the 8-bit DAC ran into its rail and lost 53,956 bits. The restart case, the 28 dB channel at tt from boost 0 at +300 ppm, timed out once and locked at 80.86 µs on the second try at boost 6, with no error in 510,569 bits, where the start boost reloaded on every restart gave four time-outs in 400 µs.
 
+### After the longer track and the locked return
+
+With the track state of 10 decisions and the return to back_code, `python3 model/sweeps.py --groups held,restart,ramp,edge,phase,shift,reach --jobs 2` ran the other 513 runs on the same seven files in 87 s wall time and 172 CPU s, and ended with no miss. Every held, ramp, edge, phase and shift run locked at 35.80 to 36.80 µs and held lock with no error, with its fine code at the end inside 85 to 385. The restart case (28 dB at tt from code 0 at +300 ppm) now locks on its first try at 40.09 µs at code 6, with no error in 575,817 bits, where the table above shows one time-out and a lock at 80.86 µs. The reach group locked in all 54 runs at tt (34.94 to 40.97 µs), all 36 at ss (35.80 to 39.88 µs) and 11 of 36 at ff (35.83 to 87.55 µs), where the table above shows none at ff, and no lock was followed by an error.
+
 ### On the 8-bit fine DAC
 
 The tables below come from the earlier tree with the 8-bit fine DAC, judged against its window of 32 to 223. Model with the real logic, on the seven parameter files made by `make case-params` on the ring with the 8-bit fine DAC, the 160 ns pulse grid and the drawn CTLE's extraction (96 µm input pairs). All groups come from one `make sweeps` run in Verilator, 438 runs in 42 s wall time with four jobs. It ended with 8 misses.
