@@ -17,6 +17,7 @@ A run passes when lock rises within 50 µs of the restart, no PRBS error and no 
 | phase | 32 | +300 and −300 ppm, reference start phase k/16 for k = 0 to 15 |
 | shift | 66 | +300 and −300 ppm, ring table scaled in steps of 1/16 of the band step near 400 MHz, from one band step down to one band step up |
 | reach | 36 or 54 | 28 dB channel from boost codes 0, 3 and 7 at +300 and −300 ppm with seeds 1, 2 and 3, on each parameter file of the corner (three at tt, two at ss and ff) |
+| start | 164 or 116 | every boost start code over the 14, 18 and 28 dB channels at +300 and −300 ppm on each parameter file of the corner, and on the corner's own file (`tt.txt`, `ss.txt` or `ff.txt`) the 42 dB channel from every code at 0 ppm, a start at code 7 with a slip in track at ±300 ppm and seeds 1 and 2, and a start at code 7 with 0.8 UIpp of jitter at 15 MHz |
 
 ## Parameter files
 
@@ -58,6 +59,79 @@ The ss file scaled by 1.0317 puts the search at band 11, fine 158 on 8 bits, at 
 
 On the 28 dB channel at tt from boost 0 at +300 ppm, boost climbs to 7 before track ends, check fails twice and a restart follows. While a restart reloads the start code, the same sequence repeats and the run never locks. The restart group runs this case for 400 µs (`RESTART_CASE`) and records whether it locks and with what boost code, whether the time-out was raised, and the errors after a lock. It fails only on errors after a lock, because the 28 dB channel is at the edge of reach and a lock on it is allowed but not required.
 
+## Start codes
+
+The start group runs the model through `tb/start_top.sv`, a top that holds `run_top` unchanged and reads the adaptation inside the logic. On every decision of track or locked operation it takes the reading, 16 × (run-end late fraction − isolated late fraction), so that +1 and −1 are the margins. It prints the track windows applied, refused and forced up (by the scarce or sparse rule, which carry no reading), the same counts for locked operation with the lowest, highest and mean reading, the code at the first rise of lock, the code changes in lock, and the readings of the code held since the last change. `sweeps.py` compiles this top as its own binary (`simulate.compile("start_top", ...)`) and prints two tables after the runs: the code at the end of each run by start code, with `none (code)` for a run that did not lock, and the readings of the codes held last.
+
+| Runs a corner | Set-up | Pass rule |
+|---|---|---|
+| 48 a parameter file | 14, 18 and 28 dB channels, start codes 0 to 7, ±300 ppm, seed 1, 120 µs held after lock (22 locked windows) and at most 230 µs | 14 and 18 dB: the lock rule of the other groups. 28 dB: the reach rule |
+| 8 | 42 dB channel, start codes 0 to 7, 0 ppm, 110 µs | no lock and the time-out raised |
+| 8 | 14 dB channel from code 7, ±300 ppm, seeds 1 and 2, the ring 5% slow for 300 ns after the first or the sixth track decision | the lock rule, and the ring must have been slowed |
+| 4 | 14 dB channel from code 7, ±300 ppm, seeds 1 and 2, 0.8 UIpp of sinusoidal jitter at 15 MHz | recorded only |
+
+Each parameter file, channel and offset must also end on one boost code over every start that locked, and a second code is a miss of its own. A code that reads at the margin can take a locked step late in a run and return four windows later, so the runs hold lock for 22 windows, and the 230 µs leave room for a second search on the 28 dB channel. The slowed ring stands for a phase hit in track. It makes the loop slip, the adaptation refuses the window that sees the slip and the next one, and the start at code 7 then needs ten track windows instead of eight. The jitter case is recorded and not judged, because at 0.6 UIpp and 15 MHz a start at code 7 already locks with 3 to 15 errors at tt, ss and ff, so 0.8 UIpp is beyond the loop's tolerance on these files and says nothing about the track state.
+
+### Results of the start group
+
+Model with the real logic, on the seven files in `tests/cases/model_params/` (generated at af62745 from sources with digest 7c9e336c), seed 1 unless stated. `python3 model/sweeps.py --groups start --jobs 2` ran 396 runs in Verilator, once on a copy of the earlier RTL (track of 8 decisions and 832 cycles, no return to back_code) in 104 s wall time and 172 CPU s, and once on the new RTL in 96 s and 159 CPU s. The earlier RTL ended with 52 misses (28 of start code and 24 slip cases locked after 50 µs), the new one with none. The 14 and 18 dB runs checked about 192,000 bits each after lock, and the group 27,719,160 bits at tt, 18,501,032 at ss and 14,999,446 at ff on the new RTL, all without error.
+
+Code at the end of each run, by start code 0 to 7, the same at +300 and −300 ppm unless two rows are given. A run that did not lock is shown as none.
+
+| Parameter file | Channel | Earlier RTL | New RTL |
+|---|---|---|---|
+| tt | 14 dB | 0 from every start | 0 from every start |
+| tt | 18 dB | 2 2 1 2 1 1 1 1 (+300), 2 2 1 1 1 1 1 1 (−300) | 1 from every start |
+| tt | 28 dB | 6 from every start | 6 from every start |
+| tt_m40 | 14 dB | 0 from every start | 0 from every start |
+| tt_m40 | 18 dB | 2 2 1 1 1 1 1 2 (+300), 2 2 1 2 1 1 1 1 (−300) | 1 from every start |
+| tt_m40 | 28 dB | 6 6 6 6 6 6 5 5 | 5 from every start |
+| tt_105 | 14 dB | 0 from every start | 0 from every start |
+| tt_105 | 18 dB | 2 2 1 2 1 1 1 1 (+300), 2 2 1 1 1 1 1 1 (−300) | 1 from every start |
+| tt_105 | 28 dB | 6 7 7 7 7 7 7 6 | 6 from every start |
+| ss | 14 dB | 0 from every start | 0 from every start |
+| ss | 18 dB | 1 0 0 0 0 0 0 0 | 0 from every start |
+| ss | 28 dB | 6 6 6 6 6 6 5 5 | 5 from every start |
+| ss_m40 | 14 dB | 0 from every start | 0 from every start |
+| ss_m40 | 18 dB | 1 0 0 0 0 0 0 0 | 0 from every start |
+| ss_m40 | 28 dB | 5 5 5 5 5 4 4 4 | 4 from every start |
+| ff | 14 dB | 1 0 0 0 0 0 0 0 | 0 from every start |
+| ff | 18 dB | 2 2 3 2 2 2 2 2 | 2 from every start |
+| ff | 28 dB | 6 6 6 7 6 6 6 6 (+300), 6 6 6 6 7 7 7 6 (−300) | none 7 none 7 7 7 7 7 (+300), 7 from every start (−300) |
+| ff_105 | 14 dB | 1 0 0 0 0 0 0 0 | 0 from every start |
+| ff_105 | 18 dB | 3 3 3 3 2 2 2 3 (+300), 3 3 3 3 3 3 2 3 (−300) | 2 from every start |
+| ff_105 | 28 dB | none from every start | none from every start |
+
+Readings of the locked windows at the code held last, over every start that locked, on the new RTL:
+
+| Parameter file | 14 dB code, readings (margins) | 18 dB code, readings | 28 dB code, readings | Code changes in lock |
+|---|---|---|---|---|
+| tt | 0, −0.52 to 0.59 | 1, 1.48 to 2.67 | 6, −0.79 to −0.02 | 0 to 2 |
+| tt_m40 | 0, −0.27 to 1.17 | 1, 1.02 to 2.84 | 5, 1.95 to 2.98 | 0 to 2 |
+| tt_105 | 0, −1.83 to −0.78 | 1, 1.00 to 2.24 | 6, 1.41 to 2.12 | 0 to 2 |
+| ss | 0, −5.87 to −4.65 | 0, 4.34 to 5.41 | 5, 1.47 to 2.22 | 0 to 2 |
+| ss_m40 | 0, −2.88 to −1.75 | 0, 6.33 to 7.28 | 4, 2.19 to 3.02 | 0 to 2 |
+| ff | 0, 4.35 to 5.86 | 2, −0.83 to 0.42 | 7, −1.02 to −0.44 | 0 to 2 |
+| ff_105 | 0, 1.90 to 3.07 | 2, 0.41 to 1.60 | none | 1 to 2 |
+
+Every case that moved on the earlier RTL is a pair of codes that read across the margin toward each other, except ff over 28 dB. On the earlier RTL the other code of each pair read mostly −3.4 to −4.1 margins at code 2 (tt, 18 dB), −2.4 to −3.1 at code 1 (ss, 18 dB), −1.0 to −1.8 at code 1 (ff, 14 dB) and +2.8 to +3.4 at code 6 (ff, 28 dB, where code 7 reads inside the margin). The new RTL settles each pair on its lower code, and lifts the ff 28 dB runs from code 6 to code 7 with its one return up. A held code that reads over the margin toward the other code of its pair (for example +4.3 to +5.4 at code 0 on ss over 18 dB) is held because a second return up is not allowed.
+
+The 42 dB channel raised the time-out with no lock from every start code at tt, ss and ff, on both RTLs.
+
+| Case | Corner | Earlier RTL | New RTL |
+|---|---|---|---|
+| start at code 7, ring 5% slow for 300 ns after the first or sixth track decision, ±300 ppm, seeds 1 and 2 | tt | lock at 80.83 to 80.89 µs, after a second search | lock at 42.09 to 42.10 µs, 8 decisions and 2 refused windows |
+| | ss | 80.88 to 80.91 µs | 42.12 to 42.16 µs |
+| | ff | 79.94 to 80.83 µs | 41.20 to 42.10 µs |
+| start at code 7, 0.8 UIpp at 15 MHz, ±300 ppm, seeds 1 and 2 | tt, ss, ff | no lock in 110 µs, time-out raised | no lock in 110 µs, time-out raised |
+| slowest lock over every start code at ±300 ppm, 14 dB | tt, ss, ff | 40.30, 40.33, 40.30 µs | 40.30, 40.33, 40.30 µs |
+
+The lock times of the 14 and 18 dB runs did not change, because a start that converges within eight decisions leaves track as before.
+
+The lock runs of the design review were repeated beside the group with the plain model binary of each RTL and a short script outside the repository: the 14 dB channel from every start code at ±300 ppm with seeds 1 to 3 on all seven parameter files, 336 runs each, stopped 2 µs after lock. Every run locked with no error, and the slowest lock was 40.355 µs (ss and ss_m40, code 7, +300 ppm, seed 3) on both RTLs, and the slowest lock of each of the seven files was the same on both. They took 36 CPU s on each RTL.
+
+On the 28 dB channel the outcome at ff is not settled by the logic alone. No run on ff_105 locked in 230 µs, on either RTL. On ff, two runs at +300 ppm did not lock on the new RTL, and the 14 others locked at 35.84 to 137.62 µs, eight of them after a second or third search, while every run locked on the earlier RTL (35.84 to 182.18 µs). The same case from code 0 at +300 ppm locked at 41.37 µs on the new RTL when it ran under `run_top` as its own top, because Verilator's random start values of the model's variables follow the compiled top, and a case at the edge of reach turns on them. Over seeds 1 to 5 from every start code at ±300 ppm, stopped at 110 µs with the plain model binary, ff locked in 63 of 80 runs on the earlier RTL and 64 of 80 on the new one, ss and tt_m40 in all 80 on both, and no lock was followed by an error. This is the limited reach of the 28 dB channel at ff, for which the logic has no fix now.
+
 ## Results
 
 Model with the real logic, on the seven parameter files made by `make case-params` on the ring with the 9-bit fine DAC (search code 224), the 160 ns pulse grid with the 42 dB channel and the drawn CTLE's extraction. Every figure is a model estimate with the noise and jitter of the parameter files: 1 ps rms ring period jitter (stated, not measured), ideal transmitter edges and the sampler noise of the model bench's `.noise` run (`doc/model.md`). All groups come from one `make sweeps` run in Verilator, 513 runs in 131 s wall time with four jobs on two cores. It ended with no miss, and the fine window is 32 to 479.
@@ -85,6 +159,10 @@ Model with the real logic, on the seven parameter files made by `make case-param
 | restart | tt | 1 | 0 | 80.86 | 245 | 0 in 510,569 |
 
 Every ramp and edge run locked, held lock through the whole temperature move with no lock drop and no PRBS error, and stayed in the band it locked in. The widest ends are fine 85 (ss_m40 to ss) and 385 (ss to ss_m40), 53 and 94 codes inside the window. The fourth review's case, the ss table 3.17% fast ramped to ss_m40, now locks at band 11, fine 248 to 249 and ends at fine 380 to 381 with no error in about 400,000 bits, where the 8-bit DAC ran into its rail and lost 53,956 bits. The restart case, the 28 dB channel at tt from boost 0 at +300 ppm, timed out once and locked at 80.86 µs on the second try at boost 6, with no error in 510,569 bits, where the start boost reloaded on every restart gave four time-outs in 400 µs.
+
+### After the longer track and the locked return
+
+With the track state of 10 decisions and the return to back_code, `python3 model/sweeps.py --groups held,restart,ramp,edge,phase,shift,reach --jobs 2` ran the other 513 runs on the same seven files in 87 s wall time and 172 CPU s, and ended with no miss. Every held, ramp, edge, phase and shift run locked at 35.80 to 36.80 µs and held lock with no error, with its fine code at the end inside 85 to 385. The restart case (28 dB at tt from code 0 at +300 ppm) now locks on its first try at 40.09 µs at code 6, with no error in 575,817 bits, where the table above shows one time-out and a lock at 80.86 µs. The reach group locked in all 54 runs at tt (34.94 to 40.97 µs), all 36 at ss (35.80 to 39.88 µs) and 11 of 36 at ff (35.83 to 87.55 µs), where the table above shows none at ff, and no lock was followed by an error.
 
 ### On the 8-bit fine DAC
 
