@@ -97,21 +97,6 @@ def fixture(env, codes, bits, pd_enable_at, fine_step=None):
     return lines
 
 
-# The lane bench heads the longest chain of a sign-off run: its block
-# measurement at three corners, beside the block benches, oversubscribes the
-# machine, and its transient waits for it. It asks for this niceness, which
-# its ngspice runs inherit; without the permission it runs at its own.
-NICENESS = -10
-
-
-def ask_priority():
-    try:
-        niceness = os.nice(NICENESS - os.nice(0))
-        print(f"lane bench at niceness {niceness}", flush=True)
-    except PermissionError as error:
-        print(f"lane bench at niceness {os.nice(0)}, {NICENESS} refused: {error}", flush=True)
-
-
 def cpu_seconds():
     times = os.times()
     return times.children_user + times.children_system
@@ -320,7 +305,6 @@ def main_lane(env):
     import model
 
     print(f"lane bench at {env['corner']}, {env['vdd']} V, {env['temp']} C", flush=True)
-    ask_priority()
     start = cpu_seconds()
 
     # check the table's window against the lane's

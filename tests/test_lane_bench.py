@@ -86,6 +86,26 @@ class Stop(Exception):
     pass
 
 
+def test_lane_runs_at_the_niceness_it_was_started_with(monkeypatch, tmp_path):
+    import model
+    asked = []
+
+    def fake_nice(increment):
+        asked.append(increment)
+        return 0
+
+    def fake_blocks(env, channels=tuple(model.CHANNELS), check=True):
+        raise Stop
+
+    monkeypatch.setattr(lane.os, "nice", fake_nice)
+    monkeypatch.setattr(model, "measure_blocks", fake_blocks)
+    env = {"corner": "tt", "vdd": 1.2, "temp": 27.0, "folder": tmp_path}
+    with pytest.raises(Stop):
+        lane.main_lane(env)
+    print(f"lane asked os.nice for {asked}")
+    assert all(increment == 0 for increment in asked)
+
+
 def test_lane_measures_the_14db_pulses_alone_and_no_pulse_check(monkeypatch, tmp_path):
     import model
     asked = {}
@@ -95,7 +115,6 @@ def test_lane_measures_the_14db_pulses_alone_and_no_pulse_check(monkeypatch, tmp
         raise Stop
 
     monkeypatch.setattr(model, "measure_blocks", fake_blocks)
-    monkeypatch.setattr(lane, "ask_priority", lambda: None)
     env = {"corner": "tt", "vdd": 1.2, "temp": 27.0, "folder": tmp_path}
     with pytest.raises(Stop):
         lane.main_lane(env)

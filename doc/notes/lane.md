@@ -170,10 +170,10 @@ How the lane bench's time in the sign-off run came down, from whole CI runs on a
 | Shared blocks, decks four at a time, Icarus model and logic | 7.5 min | 2.5 min | 18 to 19 min | 29.5 to 33 min | 44 min 5 s |
 | Verilator model and logic, lane beside the quiet run | about 9 min | beside the lane | about 13.5 to 15 min | about 23.5 to 25 min | 27 min 50 s |
 | and ring bench on the samplers' clock devices, decks eight at a time | 7.7 min | beside the lane | 15 to 17 min | 23 to 25.5 min | 28 min 1 s |
-| and the lane's own quiet bits, priority for the lane bench | 4.2 min | none | 17 to 19 min | 21 to 23 min | 25 min 38 s |
+| and the lane's own quiet bits, priority for the lane bench (since removed) | 4.2 min | none | 17 to 19 min | 21 to 23 min | 25 min 38 s |
 | the same bench, with the logic's two fixes of DR-26 and DR-27 (the tree of the README) | 5.3 min | none | 14 to 16.6 min | 19.3 to 22.5 min | 25 min 21 s |
 
-The block measurement of the three corners runs while the machine is oversubscribed (24 decks of the lane benches beside the sampler, ring and CTLE benches), so it shortened from 7.7 to 4.2 minutes (5.3 in the run of the README) once the lane bench asked for a niceness of −10 (`NICENESS` in `benches/lane.py`), which its ngspice runs inherit. The transient does not gain from it: the runs beside it slow it on the shared cores whatever its priority, and the work that priority holds back during the block measurement runs beside the transient instead. An earlier run that asked for −5 during the transient alone did not shorten it either. The bench prints the niceness it runs at, and runs on at its own when it may not raise it. Removing the separate quiet run took 133 to 204 CPU s a corner off the machine; its figures were the lane run's own to four decimals in every run (`quiet_lane_mhz` equal to `ring_mhz`: 400.2524, 400.0909 and 399.9074 MHz at tt, ss and ff).
+The block measurement of the three corners runs while the machine is oversubscribed (24 decks of the lane benches beside the sampler, ring and CTLE benches). It shortened from 7.7 to 4.2 minutes (5.3 in the run of the README) while the lane bench asked for a niceness of −10, which its ngspice runs inherited. That request has been removed, and the bench now runs at the niceness it was started with. Run as root, the request was granted, so the lane's decks pre-empted every other job on the machine, including work that had nothing to do with the sign-off run. The transient did not gain from it, because the runs beside it slow it on the shared cores whatever its priority, and the work held back during the block measurement runs beside the transient instead. An earlier run that asked for −5 during the transient alone did not shorten it either. The whole CI run of af62745 still ran with the request, so its lane block times are the last ones taken with it. Removing the separate quiet run took 133 to 204 CPU s a corner off the machine; its figures were the lane run's own to four decimals in every run (`quiet_lane_mhz` equal to `ring_mhz`: 400.2524, 400.0909 and 399.9074 MHz at tt, ss and ff).
 
 ![Slicer eye at tt](../eye_tt.png)
 
