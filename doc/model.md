@@ -42,7 +42,7 @@ The ring is a phase accumulator. The time from one phase to the next is
 
 Δt = 1 / (8 · f) + (σ_T / √8) · n,  f = f_table(band, fine) · K_corr · K_scale + Δf_vote · Σ_legs vote
 
-f_table is the measured table at fine codes 0, 128 and 255 of every band, with a quadratic in the fine code through the three points. K_corr is the whole-lane correction of the clock-part table, K_scale the testbench's ring scale knob, Δf_vote the measured frequency step of one vote and σ_T the period jitter. Codes are read from the logic's ports at every phase, and a port that is unknown reads band 8, fine 128 and boost 3 while the assertions report it.
+f_table is the measured table at fine codes 0, 256 and 511 of every band, with a quadratic in the 9-bit fine code (0 to 511) through the three points. K_corr is the whole-lane correction of the clock-part table, K_scale the testbench's ring scale knob, Δf_vote the measured frequency step of one vote and σ_T the period jitter. Codes are read from the logic's ports at every phase, and a port that is unknown reads band 8, fine 224 (the search code) and boost 3 while the assertions report it.
 
 ### Demux and reference
 
@@ -177,7 +177,7 @@ You can also run a case by hand:
 | after_lock_us | 10 | run time after lock |
 | amplitude | 1 | transmitter amplitude scale, 0 for a lost signal |
 | ring_scale | 1 | ring frequency scale |
-| ramp_low, ramp_mid, ramp_high, ramp_us | none | from the first rise of lock, move the table over ramp_us toward its product with these ratios, given at fine codes 0, 128 and 255 and quadratic in between. All four or none |
+| ramp_low, ramp_mid, ramp_high, ramp_us | none | from the first rise of lock, move the table over ramp_us toward its product with these ratios, given at fine codes 0, 256 and 511 and quadratic in between. All four or none |
 | sj_uipp, sj_mhz | 0, 1 | sinusoidal jitter |
 | seed | 1 | seed of every random draw |
 | integral_gain | register default | INTEGRAL_GAIN register, written before the restart |
@@ -224,7 +224,7 @@ A testbench can also set these variables hierarchically at time 0, before the mo
 `model/slice_checks.sv` prints a line beginning `ASSERTION` and counts it when any of these fail, from four reference cycles after reset release:
 
 - band, fine, boost, pd_en, lock, timeout, word_clk and reg_rdata are known at every reference clock, and word at every word clock
-- the codes stay within band 0 to 15, fine 0 to 255 and boost 0 to 7
+- the codes stay within band 0 to 15, fine 0 to 511 and boost 0 to 7
 - the sequencer state read from STATUS (bits 6:4) is defined and moves only idle or any state to band, band to fine, fine to track, track to check and check to locked, or to idle. The state is followed while the register bus rests on STATUS, which `model/register_bus.sv` does between accesses.
 
 The parameter reader and the line model also report a missing or damaged parameter file and impossible knobs as assertions.
