@@ -13,44 +13,44 @@ The edge samplers do every timing job of the slice. Each Alexander vote of the p
 
 ## Status
 
-The analog lane is complete as transistor netlists, and the logic trains it on a real-number model whose parameters come from block simulations at the same corner, with the eight sampler offsets and the CTLE offset of every code drawn from the kit's mismatch at fixed seeds and the vote and demux latencies taken from a transient. The CTLE's offset has margin, with σ of 2.22 mV at its top code over 60 mismatch seeds against the 2.5 mV that its 10 mV row needs, and its tails keep their headroom under the 14 dB channel's settled input. At tt, ss and ff the transistor lane starts from the band, fine and boost codes that the logic found on that corner's model, steps the fine code three codes away once the proportional path is enabled, and carries PRBS7 through the channel with no error. The CTLE is drawn with the kit's PCells, is DRC and LVS clean, and every bench simulates its extraction. The ring's 9-bit fine DAC covers the ring's whole move between −40 and 105 °C on both sides of the search code, so a lock made anywhere in a band holds through a full temperature ramp (`ring_fine_cover`, and every run of `make sweeps`). On the model the 42 dB channel, the case beyond reach, times out with no lock at every corner, and no lock on the 28 dB channel, the edge of reach, is followed by an error (`edge_false_locks`). A restart that the sequencer makes itself keeps the boost code it reached. The logic goes through the kit's stock OpenROAD flow and is routed with no violation and positive setup and hold slack at the slow and fast library corners under a 5% derate. The datasheet and two stretch rows are not built yet. The ring's band plates leave the rails for tens of nanoseconds when the band changes while the ring runs (`ring_plate_margin`, DR-63). Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
+The analog lane is complete as transistor netlists, and the logic trains it on a real-number model whose parameters come from block simulations at the same corner, with the eight sampler offsets and the CTLE offset of every code drawn from the kit's mismatch at fixed seeds and the vote and demux latencies taken from a transient. The CTLE's offset has margin, with σ of 2.22 mV at its top code over 60 mismatch seeds (`make ctle-offset` on the tree of af62745) against the 2.5 mV that its 10 mV row needs, and its tails keep their headroom under the 14 dB channel's settled input. At tt, ss and ff the transistor lane starts from the band, fine and boost codes that the logic found on that corner's model, steps the fine code three codes away once the proportional path is enabled, and carries PRBS7 through the channel with no error. The CTLE is drawn with the kit's PCells, is DRC and LVS clean, and every bench simulates its extraction. The ring's 9-bit fine DAC covers the ring's whole move between −40 and 105 °C on both sides of the search code, so a lock made anywhere in a band holds through a full temperature ramp (`ring_fine_cover`, and every run of `make sweeps`). On the model the 42 dB channel, the case beyond reach, times out with no lock at every corner, and no lock on the 28 dB channel, the edge of reach, is followed by an error (`edge_false_locks`). A restart that the sequencer makes itself keeps the boost code it reached. The logic goes through the kit's stock OpenROAD flow and is routed with no violation and positive setup and hold slack at the slow and fast library corners under a 5% derate. The datasheet and two stretch rows are not built yet. The ring's band plates leave the rails for tens of nanoseconds when the band changes while the ring runs (`ring_plate_margin`, DR-63). Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
 A figure from the schematic comes from transistor netlists with estimated wire loads and no extraction. Every CTLE figure and every lane and model figure comes through the CTLE's extraction (capacitance only, from `layout/ctle.py`) with the other blocks as schematics, and the table says so. A model figure is an estimate of the real-number model with the noise and jitter of its parameter file (`doc/model.md`). A lane figure comes from one transient of the whole lane, so a zero error count states the bits compared and proves no error rate.
 
-Every figure below comes from the whole CI run of `make check` (`signoff run signoff/rx.toml` and `signoff run signoff/ctle.toml`) on a clean clone of af62745 (exit 0, rx SIGNOFF OPEN, ctle SIGNOFF PASS), in which the rows marked as missed fail and stand in `signoff/pending`. The ring and demux figures give the worse of the two temperature ends, or the worst point, at each corner, and the CTLE rows at the other temperature end are given below the table.
+The figures below come from the whole CI run of `make check` (`signoff run signoff/rx.toml` and `signoff run signoff/ctle.toml`) on a clean clone of af62745 (exit 0, rx SIGNOFF OPEN, ctle SIGNOFF PASS), in which the rows marked as missed fail and stand in `signoff/pending`. Two figures come from runs outside CI, and their rows say so. The routed logic's cell count and area are printed only by `make flow` (`doc/notes/flow.md`), whose slacks equal those of the flow bench in the CI run, and the CTLE offset's σ over 60 seeds comes from `make ctle-offset` on the tree of af62745. The ring and demux figures give the worse of the two temperature ends, or the worst point, at each corner, and the CTLE rows at the other temperature end are given below the table.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
 | PRBS7 errors, counted bits | 0 errors, at least 127 bits | 0 in 144 bits | 0 in 144 bits | 0 in 144 bits | schematic with the extracted CTLE, lane bench |
-| Codes found by the logic on the corrected model (band, fine, boost) | | 9, 245, 0 | 9, 245, 0 | 12, 218, 0 | 6, 219, 0
-| Fine code after pd_en (three-code step) | | 248 | 248 | 222 | 222
+| Codes found by the logic on the corrected model (band, fine, boost) | | 9, 245, 0 | 12, 218, 0 | 6, 219, 0 | model, lane bench's training at 0 ppm |
+| Fine code after pd_en (three-code step) | | 248 | 222 | 222 | schematic with the extracted CTLE, lane bench |
 | Recovered phase drift over the counted bits | within ±0.1 UI (project row) | −0.013 UI | −0.013 UI | −0.023 UI | schematic with the extracted CTLE, lane bench |
 | Free-running ring error at the lane's codes | within ±1100 ppm (project row) | +270.4 ppm | +751.5 ppm | +41.7 ppm | schematic with the extracted CTLE, lane bench |
 | Edge words against the slicer | 0 mismatches | 0 of 71 | 0 of 71 | 0 of 70 | schematic with the extracted CTLE, lane bench |
 | Eye height at the slicer inputs | at least 70 mV at ss, on the extracted CTLE | 640 mV | 739 mV | 536 mV | schematic with the extracted CTLE, lane bench |
 | Eye width at the slicer inputs | at least 0.5 UI at ss, on the extracted CTLE | 0.859 UI | 0.891 UI | 0.797 UI | schematic with the extracted CTLE, lane bench |
 | Model eye height against the lane's | within 20% | 5.4% | 8.0% | 6.4% | model and schematic with the extracted CTLE, lane bench |
-| Data margin at the data samplers' own instants | | 268 mV | 265 mV | 341 mV | 266 mV
+| Data margin at the data samplers' own instants | | 265 mV | 341 mV | 266 mV | schematic with the extracted CTLE, lane bench |
 | Lane energy | at most 20 pJ/bit at tt | 5.16 pJ/bit | 4.57 pJ/bit | 5.85 pJ/bit | schematic with the extracted CTLE, lane bench |
 | Mean differential pin voltage | within ±10 mV | 2.7 mV | 2.9 mV | 2.6 mV | schematic with the extracted CTLE, lane bench |
 | Lock time, every boost start code at ±300 ppm | at most 50 µs | 40.3 µs | 40.3 µs | 40.3 µs | model from the extracted CTLE, model bench |
 | Locks and time-out on the 42 dB channel, the case beyond reach, at 0 ppm | 0 locks, time-out raised | 0, raised | 0, raised | 0, raised | model from the extracted CTLE, model bench (boost start 0, 3 and 7) |
-| Linear worst-case eye of the 42 dB channel at code 7, its best code | | −160 mV | −159 mV | −155 mV | −170 mV
+| Linear worst-case eye of the 42 dB channel at code 7, its best code | | −159 mV | −155 mV | −170 mV | model's pulses from the extracted CTLE, model bench |
 | Locks followed by errors on the 28 dB channel, the edge of reach, at ±300 ppm | 0 (project row) | 0 of 6 locks | 0 of 6 locks | 0 of 4 locks | model from the extracted CTLE, model bench (boost start 0, 3 and 7) |
 | Errors over the 18 dB channel (stretch) | 0 | 0 in 16041 bits | 0 in 16041 bits | 0 in 16041 bits | model estimate from the extracted CTLE, model bench |
-| Vote step of the proportional path | | 1.44 MHz | 1.58 MHz | 1.53 MHz | 1.56 MHz
+| Vote step of the proportional path | | 1.58 MHz | 1.53 MHz | 1.56 MHz | schematic (pd and clock part), model bench |
 | CTLE boost, top code | at least 11 dB at ss, on the extracted CTLE | 14.37 dB | 14.24 dB | 14.31 dB | extracted CTLE, ctle bench (ss also in `signoff/ctle.toml`) |
 | Smallest boost step between codes | at least 0.1 dB at ss | 0.92 dB | 0.85 dB | 0.96 dB | extracted CTLE, ctle bench |
 | Least CTLE tail margin above V_DSsat | at least 50 mV (project row) | 233 mV | 127 mV | 323 mV | extracted CTLE, ctle bench (no IR drop, `doc/notes/ctle_layout.md`) |
-| Least CTLE tail margin with 0.35 V of DC differential input, every corner and temperature end | at least 0 mV (project row) | 128 mV | 26 mV | 214 mV | extracted CTLE, ctle bench (worst temperature end: 38.7 mV at ss and −40 °C) |
-| CTLE 1 dB compression at code 3 | | 822 mVpp | 831 mVpp | 824 mVpp | 821 mVpp
-| CTLE input-referred offset, worst of 30 mismatch samples at codes 0, 3 and 7 | at most 10 mV (project row) | 5.34 mV | | | extracted CTLE (one device a finger), ctle_offset bench in `signoff/ctle.toml`, 30 fixed seeds at tt; σ at code 7 is 2.22 mV over those seeds and 30 others (`make ctle-offset`) |
+| Least CTLE tail margin with 0.35 V of DC differential input, every corner and temperature end | at least 0 mV (project row) | 128 mV | 26 mV | 214 mV | extracted CTLE, ctle bench (worst: 25.6 mV at ss and 105 °C, code 4) |
+| CTLE 1 dB compression at code 3 | | 831 mVpp | 824 mVpp | 821 mVpp | extracted CTLE, ctle bench |
+| CTLE input-referred offset, worst of 30 mismatch samples at codes 0, 3 and 7 | at most 10 mV (project row) | 5.34 mV | | | extracted CTLE (one device a finger), ctle_offset bench in `signoff/ctle.toml`, 30 fixed seeds at tt; σ at code 7 is 2.22 mV over those seeds and 30 others (`make ctle-offset` on the tree of af62745, outside CI) |
 | CTLE DRC, LVS and extraction | 0 errors, match | 0 errors, match, 1658 fF of wiring | | | `signoff run signoff/ctle.toml` |
 | Sampler offset, worst of 30 mismatch samples | at most 20 mV | 12.7 mV | | | schematic, sampler bench, 30 fixed seeds at tt |
 | Sampler decision time for 20 mV, both temperature ends | at most 0.6 ns (project row) | 0.394 ns | 0.543 ns | 0.333 ns | schematic, sampler bench at −40 and 105 °C |
-| Lowest ring frequency, both temperature ends | at most 340 MHz | 217.1 MHz | 169.1 MHz | 269.8 MHz | schematic, ring bench at −40 and 105 °C (samplers' clock devices as loads) |
+| Lowest ring frequency, worse of the two temperature ends | at most 340 MHz | 246.9 MHz | 197.1 MHz | 303.7 MHz | schematic, ring bench at −40 and 105 °C (samplers' clock devices as loads) |
 | Highest ring frequency, both temperature ends | at least 460 MHz | 646.4 MHz | 550.6 MHz | 744.5 MHz | schematic, ring bench at −40 and 105 °C |
 | Least overlap of adjacent bands | at least 0 MHz | 125.3 MHz | 99.9 MHz | 153.0 MHz | schematic, ring bench at −40 and 105 °C |
 | Least fine range of a band | at least 3 band steps (project row) | 7.50 | 7.08 | 8.80 | schematic, ring bench at −40 and 105 °C |
@@ -64,11 +64,11 @@ Every figure below comes from the whole CI run of `make check` (`signoff run sig
 | Worst setup slack of the routed logic, slow and fast library corners, 5% derate | at least 0 ns | 0.2318 ns (slow), 0.8068 ns (fast) | | | routed logic with OpenRCX wires, flow bench, one OpenSTA session a corner |
 | Worst hold slack of the routed logic, slow and fast library corners, 5% derate | at least 0 ns | 0.1715 ns (slow), 0.0589 ns (fast) | | | routed logic with OpenRCX wires, flow bench, one OpenSTA session a corner |
 | Violations after detailed routing | 0 | 0 | | | flow bench |
-| Logic cells and area after routing | | 10,263 cells, 1,438 of them flops, 171,513 µm² at 55% utilisation in a die of 593.9 µm by 593.9 µm (0.353 mm²) | | | flow bench |
+| Logic cells and area after routing | | 10,263 cells, 1,438 of them flops, 171,513 µm² at 55% utilisation in a die of 593.9 µm by 593.9 µm (0.353 mm²) | | | routed logic, `make flow` outside CI (`doc/notes/flow.md`); the flow bench does not print it |
 
 At the other temperature end the extracted CTLE gives 15.33 dB of boost, a smallest step of 0.97 dB, a tail margin of 151 mV and 38.7 mV under 0.35 V of input at ss and −40 °C, tail margins of 238 and 225 mV at tt and −40 and 105 °C, and 327 mV at ff and 105 °C (ctle bench in the same run). `signoff run signoff/ctle.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, `ctle_boost_extracted` at 14.24 dB at ss and `ctle_offset` at 5.34 mV. The five planted faults were caught, the four of rx in 199 s and `ctle_layout_open_segment` by LVS in 20 s.
 
-The lane at each corner runs 294 bits: 50 quiet bits with pd_en low, in which the free-running ring error is measured from 20 to 31 ns, 100 settling bits and 144 counted bits. The eye is folded over one PRBS7 period inside the counted bits. The eye height and width rows are stated on the extracted CTLE, and their figures above come from the lane with the CTLE's extraction in place of its schematic. The lane bench prints the netlist it simulated (`ctle: extracted netlist in ..., 24 transistors, 252 parasitic capacitors, 1219 fF`).
+The lane at each corner runs 294 bits: 50 quiet bits with pd_en low, in which the free-running ring error is measured from 20 to 31 ns, 100 settling bits and 144 counted bits. The eye is folded over one PRBS7 period inside the counted bits. The eye height and width rows are stated on the extracted CTLE, and their figures above come from the lane with the CTLE's extraction in place of its schematic. The lane bench prints the netlist it simulated (`ctle: extracted netlist in ..., 24 transistors, 250 parasitic capacitors, 1658 fF` in the run of af62745).
 
 The eye below is the slicer input of the tt lane run, folded on the transmitted bit clock over the counted bits, with the slicer threshold at 0 V (`benches/plot_lane.py`). The pull-in plot shows the same run from pd_en: ring frequency, net votes and recovered phase.
 
@@ -108,7 +108,7 @@ One script, `benches/slice.py`, serves two command benches with every block in t
 
 As `model` (`benches/model.py`), it measures the blocks: the pulse response from the transmitter to the slicer inputs for every boost code over the 14, 18, 28 and 42 dB channels, the CTLE's DC transfer, the noise at the slicer inputs, the sampler's decision time, the ring table on the clock part of the lane (every band at fine code 256, and fine codes 0 and 511 at four bands, whose shape the other bands take), and the frequency step of one vote on the pd and the ring. The decks run up to eight at a time. It writes the model's parameter file with `model/params.py` and runs the model with the real logic in Verilator (`model/simulate.py`, `doc/model.md`). It locks from every boost start code at +300 and −300 ppm (`lock_time_us` is the worst), runs the 42 dB channel, the case beyond reach, from boost codes 0, 3 and 7 at 0 ppm (`false_locks`, `timeout_raised`), and runs the 28 dB channel, the edge of reach, from the same codes at +300 and −300 ppm (`edge_false_locks`, the runs in which lock rose and an error followed). It prints the linear worst-case eye of both channels at the top code and the best over all codes, so you can see that the 42 dB eye is shut at every code.
 
-As `lane` (`benches/lane.py`), it takes in its own run folder the block measurements that the lane and its comparison read, with the pulses of the 14 dB channel alone, trains the model at 0 ppm, runs the whole lane quietly for 50 bits at the trained codes to correct the clock-part ring table, trains again on the corrected table and runs the transistor lane once, from the band, the boost and the integral path's time-averaged fine code. At pd_en the fine code steps three codes further from the corrected table's 400 MHz code, so the counted bits depend on the proportional path. No bench reads a result that another bench or an earlier run wrote. The bench compares the received words with the sent PRBS7, checks the edge words against decisions read off the slicer waveform, and folds the eye at the slicer inputs about 0 V. It prints the recovered phase drift over the counted bits, the free-running ring error, the energy per bit, the mean differential pin voltage and the model's eye on the same bits (`eye_height_error_pct`).
+As `lane` (`benches/lane.py`), it takes in its own run folder the block measurements that the lane and its comparison read, with the pulses of the 14 dB channel alone, trains the model at 0 ppm, runs the whole lane quietly for 50 bits at the trained codes to correct the clock-part ring table, trains again on the corrected table and runs the transistor lane once, from the band, the boost and the integral path's time-averaged fine code. At pd_en the fine code steps three codes further from the corrected table's 400 MHz code, so the counted bits depend on the proportional path. No bench reads a result that another bench or an earlier run wrote. The bench compares the received words with the sent PRBS7, checks the edge words against decisions read off the slicer waveform, and folds the eye at the slicer inputs about 0 V. It prints the recovered phase drift over the counted bits, the free-running ring error, the energy per bit, the mean differential pin voltage and the model's eye on the same bits (`eye_height_error_pct`). The bench runs at the niceness it was started with. It used to ask for −10, which as root pre-empted every other job on the machine, and that request was removed (DR-81).
 
 The bench transmitter gives 800 mVppd across 100 Ω from 50 Ω per side with 80 ps edges, a 200 fF pad per pin and 100 nF board coupling. It holds 0 V differential through the operating point and starts the pattern at t = 0, because the couplings would otherwise store the first bit's level for the whole run. The channel is an RLGC ladder per line with skin and dielectric branches, fitted with the delay taken out, then a lossless line for the delay and two connectors (`channel/fit.py`, which writes `channel/channel.spice`).
 
