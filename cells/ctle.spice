@@ -23,7 +23,9 @@ Xtailp srcp iref vss vss sg13_lv_nmos w=460.8u l=0.9u ng=120 $ W/L of 256 by 0.5
 Xtailn srcn iref vss vss sg13_lv_nmos w=460.8u l=0.9u ng=120 $ W/L of 256 by 0.5 um at 0.9 um, 3.2 times the area for the offset
 
 * Bridge the sources with the zero capacitor
-* 1.8 pF puts the zero near 200 MHz at the top code, so the response peaks at 1.1 to 1.5 GHz.
+* 1.8 pF puts the top code's zero at 170 to 230 MHz, which sets the boost at 800 MHz. The top code
+* peaks at 0.75 to 0.97 GHz once drawn, where the second pair's gates and the wiring load the
+* interstage nets.
 * It is split into two halves with opposite plates on each source, so that both sources carry
 * the same bottom-plate capacitance once drawn.
 Xcdegp srcp srcn cap_cmim w=24.45u l=24.45u $ 0.9 pF with its fringe, half the zero capacitor

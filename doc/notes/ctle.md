@@ -247,6 +247,18 @@ Against the first drawing, the top-code boost at ss fell from 14.45 to 14.24 dB 
 
 The supply current at tt is 4.23 mA against 4.01 mA on the first drawing (an operating point of each merged extraction with plain ngspice at tt), 5.5% more. The longer tails depend less on their drain voltage, and their drains sit about 50 mV higher, so each tail now carries 1.03 times 20 times its reference, against 0.97 before. At 1.6 Gb/s the difference is about 0.17 pJ a bit.
 
+#### Zero and peak of the top code
+
+The zero of the top code belongs to the degeneration network alone, the string of code 7 in parallel with the 1.8 pF across the sources, and it sits where the network's impedance has turned by 45°. It was read from a scratch AC deck that drives a differential current into that network, copied from `cells/ctle.spice` with every bypass switch off, on the corner header that `signoff sim signoff/rx.toml ctle --corner C` leaves in its run folder (schematic network, so the 160 fF of drawn wiring on each source is not in it). The peak was read from the code 7 gain file that the same ctle bench writes on the merged extraction, with a parabola in log frequency through the three highest points of its grid of 50 points a decade.
+
+| Corner | String at code 7 (Ω) | Zero (MHz) | Whole CTLE 3 dB above its DC gain (MHz) | Peak, top code (GHz) |
+|---|---|---|---|---|
+| tt, 27 °C | 451 | 195 | 135 | 0.854 |
+| ss, 105 °C | 477 | 168 | 117 | 0.749 |
+| ff, −40 °C | 426 | 229 | 156 | 0.974 |
+
+At the other temperature ends the peak is 0.852 and 0.846 GHz at tt and −40 and 105 °C, 0.755 GHz at ss and −40 °C and 0.964 GHz at ff and 105 °C. Both stages carry the same zero, so the whole CTLE is 3 dB above its DC gain at about 0.7 times the zero. The three ctle benches took 88, 90 and 98 CPU s at tt, ss and ff, and the network decks under a second each.
+
 ### Crossed corners
 
 The crossed corners of `benches/crossings.toml` run outside CI with `signoff sim benches/crossings.toml ctle --corner C`.
@@ -281,7 +293,7 @@ Transient runs of 200 PRBS7 bits from the bench transmitter over the channel giv
 | ff | 2 | 543 | 0.875 |
 | ff | 3 | 534 | 0.906 |
 
-Codes 1 to 3 give the widest eyes at ss and code 3 the widest at ff, so code 3 stays the lane's fixed code until the logic adapts it. The eye favours a code below the flat one because the response keeps rising to its peak at 1.1 to 1.5 GHz, where the channel carries little data energy. The eye heights include the limiting of the low codes, so the eye width is the figure to compare. On the same run the earlier sizing gave 757 mV and 0.891 UI at ss and code 3. The height fell with the DC gain, and the width did not change.
+Codes 1 to 3 give the widest eyes at ss and code 3 the widest at ff, so code 3 stays the lane's fixed code until the logic adapts it. The eye favours a code below the flat one because the response of that schematic kept rising to its peak at 1.1 to 1.5 GHz, where the channel carries little data energy. The drawn and resized CTLE peaks lower, at 0.75 to 0.97 GHz (Zero and peak of the top code), and the lane's eye rows are judged on that extraction. The eye heights include the limiting of the low codes, so the eye width is the figure to compare. On the same run the earlier sizing gave 757 mV and 0.891 UI at ss and code 3. The height fell with the DC gain, and the width did not change.
 
 ## Design failures and fixes
 
@@ -304,3 +316,5 @@ A pin that an extraction leaves open is dropped by ngspice, so its node does not
 The offset row was first met with 9.78 mV against 10 mV on its own seeds, and the pooled sigma at code 7 of 3.25 mV left a fresh set of 30 draws about a 6 to 8% chance of failing it. One group of devices at a time showed the tails as the largest part (2.22 mV at code 7), then the pairs. Tails of twice the width at 0.5 µm gave 2.26 mV, no better, because they run at a larger gm/I. A trial with the longer tails and the second pair alone widened read 2.58 mV on seeds 1 to 30, and its pairs alone 2.74 mV, so the first pair was widened as well. The tails are now 0.9 µm long at the same W/L, the pairs 192 µm and the loads twice their area, which gives 2.22 mV pooled over 60 seeds (Offset). The layout failures met on the way (tail rows into the source buses, load pads against the tie row, cuts at the ends of the tail units) are noted in `doc/notes/ctle_layout.md`.
 
 The tail margin under input first printed errors (`RHS "const.input_signs + 1" invalid`) and no figure. A vector can only be set in the `const` plot from the loop if it was created there while `const` was the current plot, so the running values are now created with the other sentinels at the top of the control block.
+
+The cell's reason for the 1.8 pF zero capacitor still said that the top code peaks at 1.1 to 1.5 GHz, a figure of an earlier schematic. The extraction's wiring and then the wider second pair moved the peak to 0.75 to 0.97 GHz, while the boost and the eye rows still held. The comment now gives the zero (170 to 230 MHz) and the drawn peak from the runs under Zero and peak of the top code, and no device changed.
