@@ -10,8 +10,8 @@ which calls `benches/slice.py lane` and so `main_lane` in `benches/lane.py`. The
 
 1. `model.measure_blocks` measures the blocks at the corner in the bench's own run folder, the ring table among them, on the clock part of the lane (ring, clock buffers, bias and the lane's wire loads).
 2. `model.train` runs the logic on the model at 0 ppm from boost code 3 on the clock-part table.
-3. A quiet run of the whole lane at that training's codes (the 50 quiet bits alone, pd_en low) corrects the table. The ratio of its ring frequency to the table's at the same codes is `ring_correction_ppm`. Both frequencies are taken from 20 ns to 31 ns, after the ring has settled from its start. The table is read at a code as the model reads it, quadratic in the fine code through the measured codes 0, 64 and 127. `model.train` then runs again on the corrected table.
-4. The lane runs once, from the corrected training's band and boost codes and its rounded time-averaged fine code. pd_en rises at 31.25 ns, and at the same instant the fine code steps by two codes (about 0.3%) through the same 100 Ω code drivers with a 100 ps edge. The step goes in the direction of the rounding of the averaged code, which is away from the code that the table puts at 400 MHz. The lane's own first 50 bits give the free-running ring error at its codes.
+3. A quiet run of the whole lane at that training's codes (the 50 quiet bits alone, pd_en low) corrects the table. The ratio of its ring frequency to the table's at the same codes is `ring_correction_ppm`. Both frequencies are taken from 20 ns to 31 ns, after the ring has settled from its start. The table is read at a code as the model reads it, quadratic in the fine code through the measured codes 0, 256 and 511. `model.train` then runs again on the corrected table.
+4. The lane runs once, from the corrected training's band and boost codes and its rounded time-averaged fine code. pd_en rises at 31.25 ns, and at the same instant the fine code steps by three codes (about 0.3%) through the same 100 Ω code drivers with a 100 ps edge. The step goes in the direction of the rounding of the averaged code, which is away from the code that the table puts at 400 MHz. The lane's own first 50 bits give the free-running ring error at its codes.
 5. The model's eye is taken on exactly the bits of the lane's eye fold, and both are compared.
 
 The ring table window must be the same in `benches/model.py` and `benches/lane.py`, and the bench stops with an error when they differ.
@@ -76,6 +76,34 @@ Each column comes from the lane bench of one whole CI run on a clean clone of th
 At tt the quiet run at fine 55 read +1290 ppm and the lane at fine 54, the code of the corrected table, read −1131 ppm, so one fine code there moves the whole lane's ring by 0.24% and the ring_error row is missed by 31 ppm (DR-47 in `doc/design_review.rst`, `signoff/pending`). The proportional path still pulls the lane in, with the phase inside 0.1 UI of its mean from pd_en on. In the CI run before the quiet run was restored, the lane ran at the first training's codes and read +1290.3 ppm at tt, with `corrected_codes_differ = 1`.
 
 The lane transient of 184 ns costs 3.6 to 4.3 CPU seconds a simulated nanosecond in a sign-off run (3.9 to 4.6 for the 215 ns transient of the earlier tree), against 3.4 at tt with only two model benches beside it: each ngspice run has a vCPU to itself when it asks, but runs slower while the ring, demux and other block benches share the cores.
+
+## Free-running ring error
+
+The row `ring_error` holds the lane's free-running ring within ±1100 ppm of 400 MHz at the lane's own codes, read from the quiet bits of the lane run. The error has three parts:
+
+| Part | Size | Source |
+|---|---|---|
+| Rounding of the fine code | up to half a code step, about 650 ppm at the largest one-code step of band 8 (0.129% at ss) | ring bench of the whole CI run of af62745 |
+| Solver error of the quiet run, which the correction carries into the trained code | −50 to +310 ppm at the project's options, depending on what else the deck holds | scratch quiet runs at ss below |
+| Data reaching the ring with pd_en low | under 10 ppm | scratch quiet runs at ss below |
+
+Their sum, about 970 ppm, stays inside the row. The solver's part does not show in `ring_error_ppm`, because the quiet run and the lane run carry the same stimulus in the ring window and agree to four decimals, but a converged run of the same codes differs from the bench's figure by that much. It also moves whenever the deck changes, so you must not compare a ring frequency from one deck with one from another at better than a few hundred ppm.
+
+The quiet run of the whole lane at ss (band 12, fine 218, boost 0, 1.14 V, 105 °C) read 399.7694 MHz on the 14 dB channel, and a scratch quiet run with a reflecting fixture at the pins of the same channel read 399.9105 MHz, 353 ppm apart. Scratch copies of the quiet run were made with `lane.fixture` on the ss corner header, the schematic cells of `cells/` and the merged CTLE extraction, each 50 bits with pd_en low, and the frequency of ck0 taken from 20 to 31 ns as the bench takes it. The first of them reproduces the 399.7694 MHz.
+
+| Deck | gear, reltol 3e-3, 20 ps (the project's options) | reltol 1e-4, 5 ps | reltol 1e-5, 2 ps |
+|---|---|---|---|
+| PRBS7 through the 14 dB channel | 399.7694 MHz | 399.7892 MHz | 399.7893 MHz |
+| all ones through the 14 dB channel | 399.8771 MHz | 399.7820 MHz | 399.7915 MHz |
+| PRBS7, with an isolated clock part in the same deck | 399.9083 MHz | 399.7946 MHz | |
+| all ones, with an isolated clock part in the same deck | 399.9156 MHz | 399.7910 MHz | |
+| PRBS7, i_prop of the pd and the bias block on vdd | 399.9047 MHz | 399.8152 MHz | 399.7882 MHz |
+
+The isolated clock part (`model.clock_part` with its own bias, codes and held samplers, joined to the lane only through the ideal supply and ground) has no electrical path to the lane. With the project's options it still moved the lane's ring by +347 ppm on PRBS7 and +96 ppm on all ones, and its own ring read 399.9490 and 399.9341 MHz in the two decks, 37 ppm apart. The data against all ones moved the lane's ring by −269 ppm with the project's options, +18 ppm at reltol 1e-4 and −5.5 ppm at reltol 1e-5. Tying i_prop to vdd, the cut of The proportional path, moved it by +338, +65 and −2.8 ppm.
+
+The 353 ppm is therefore the solver's error and not a coupling path. The time steps that every event of the deck forces on the ring (the transmitter's edges among them) set the ring's truncation error, and even reltol 1e-4 with 5 ps steps leaves up to 65 ppm of it. At reltol 1e-5 with 2 ps steps the three decks agree within 9 ppm, so the data's own paths together (the samplers' kickback onto the clock buffers, the demux's dividers, the pd's gated decode and the shared bias) move the ring by less than 10 ppm. They were not cut one at a time, because no single one could stand out from that. The converged quiet ring at these codes is 399.79 MHz, and the project's options read it 50 ppm slow to 310 ppm fast.
+
+Each run took 71 to 98 CPU s at the project's options, 221 to 358 CPU s at reltol 1e-4 and 469 to 510 CPU s at reltol 1e-5.
 
 ## Cost of the sign-off run
 
@@ -179,7 +207,7 @@ The block measurement of the three corners runs while the machine is oversubscri
 
 ## The proportional path
 
-Without the fine step, the codes leave the ring so close to 400 MHz that a lane with a dead proportional path would still pass its counted bits. The step of two fine codes at pd_en and the phase drift row (at most 0.1 UI) make the counted bits depend on the proportional path. A closed loop reads a drift of about 0 ± 0.05 UI.
+Without the fine step, the codes leave the ring so close to 400 MHz that a lane with a dead proportional path would still pass its counted bits. The step of three fine codes at pd_en and the phase drift row (at most 0.1 UI) make the counted bits depend on the proportional path. A closed loop reads a drift of about 0 ± 0.05 UI.
 
 The lane was run at tt with i_prop cut, outside CI, from a scratch copy of `lane/lane.spice` in which the pd's i_prop port and the bias block's i_prop output are tied to vdd, so no vote reaches ctl. The first run used band 9, fine 76 stepped to 78 and boost 3 on the cells of that time, and the second the codes that the lane bench trained at tt while its quiet run still used the table code nearest 400 MHz (band 9, fine 71 stepped to 69, boost 1).
 
@@ -190,7 +218,7 @@ The lane was run at tt with i_prop cut, outside CI, from a scratch copy of `lane
 | band 9, fine 71 to 69, as built | −0.006 | 0 | 268 | −1030 |
 | band 9, fine 71 to 69, i_prop cut | +0.455 | 0 | 107 | −748 |
 
-Both open loops fail the phase drift row, as they must, and bits_to_lock reports no lock. Note that the second open loop still counts no error in 144 bits, so the error count alone would not have caught it. The cut also moves the free-running ring by 280 to 400 ppm at the same codes, so the i_prop bias reaches the ring even while pd_en is low. The clock-part table has no pd, and the correction from the quiet run of the whole lane covers this.
+Both open loops fail the phase drift row, as they must, and bits_to_lock reports no lock. Note that the second open loop still counts no error in 144 bits, so the error count alone would not have caught it. The cut also moved the free-running ring by 280 to 400 ppm at the same codes, which was read as the i_prop bias reaching the ring while pd_en is low. The same cut in a quiet run at ss moved it by +338 ppm with the project's options but by −2.8 ppm at reltol 1e-5 with 2 ps steps (Free-running ring error), so the move was the solver's and i_prop does not reach the ring. The quiet run of the whole lane still corrects the clock-part table for everything else that the table does not carry.
 
 `doc/pull_in_tt.png` shows the pull-in of the tt lane run: the ring frequency from the periods of ck0, the net votes (up legs minus down legs) and the recovered phase, shifted by whole UI so that the locked phase reads near 0. The closed loop settles into a limit cycle of about ±0.05 UI with a period of about 25 ns, which is why the lock criterion is taken against the mean over the counted bits and not over a shorter span.
 
@@ -250,3 +278,7 @@ To keep the lane to one transient, the bench once ran the lane at the codes of a
 ### Fine pins of the 9-bit ring
 
 The first lane run after the ring gained its ninth fine bit stopped in its quiet run with `Error: incomplete or empty netlist`, because `benches/lane.py` still drove eight fine pins into a lane top with nine. The bench now takes the width and the pin names from `FINE_BITS` of `benches/model.py`, as the clock part of the model bench does, and the tt lane then met every lane row.
+
+### Solver error read as a coupling path
+
+Two quiet runs of the whole lane at the same codes at ss, one with a reflecting fixture at the pins, read 353 ppm apart, which looked like data reaching the ring while pd_en is low. An electrically isolated clock part added to the same deck moved the lane's ring by as much, and at reltol 1e-5 with 2 ps steps the data, the held pattern and the cut of i_prop agree within 9 ppm (Free-running ring error). The cause is the solver's truncation error on the ring, which depends on every event in the deck. The bench keeps the project's options, and the budget of `ring_error` carries the error. Compare ring frequencies from different decks only at reltol 1e-5 with 2 ps steps.
