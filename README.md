@@ -64,7 +64,7 @@ The figures below come from the whole CI run of `make check` (`signoff run signo
 | Worst setup slack of the routed logic, slow and fast library corners, 5% derate | at least 0 ns | 0.2318 ns (slow), 0.8068 ns (fast) | | | routed logic with OpenRCX wires, flow bench, one OpenSTA session a corner |
 | Worst hold slack of the routed logic, slow and fast library corners, 5% derate | at least 0 ns | 0.1715 ns (slow), 0.0589 ns (fast) | | | routed logic with OpenRCX wires, flow bench, one OpenSTA session a corner |
 | Violations after detailed routing | 0 | 0 | | | flow bench |
-| Logic cells and area after routing | | 10,263 cells, 1,438 of them flops, 171,513 µm² at 55% utilisation in a die of 593.9 µm by 593.9 µm (0.353 mm²) | | | routed logic, `make flow` outside CI (`doc/notes/flow.md`); the flow bench does not print it |
+| Logic cells and area after routing | | 10,263 cells, 1,438 of them flops, 171,513 µm² at 55% utilisation in a die of 593.9 µm by 593.9 µm (0.353 mm²) | | | routed logic, `make flow` outside CI (`doc/notes/flow.md`), which the flow bench does not print |
 
 At the other temperature end the extracted CTLE gives 15.33 dB of boost, a smallest step of 0.97 dB, a tail margin of 151 mV and 38.7 mV under 0.35 V of input at ss and −40 °C, tail margins of 238 and 225 mV at tt and −40 and 105 °C, and 327 mV at ff and 105 °C (ctle bench in the same run). `signoff run signoff/ctle.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, `ctle_boost_extracted` at 14.24 dB at ss and `ctle_offset` at 5.34 mV. The five planted faults were caught, the four of rx in 199 s and `ctle_layout_open_segment` by LVS in 20 s.
 
