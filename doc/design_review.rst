@@ -367,3 +367,98 @@ The plan of the slice was reviewed against the specification before design work,
      - minor
      - No band hop is built, so neither case arises. Under a fine override far from the locked code the lock check's frequency windows fail within two windows, as before.
      - The logic bench's override and ``fine_rail`` cases.
+   * - DR-72
+     - The ring bench prints a supply pushing of 25 %/V at ff and 105 °C and 67.9 %/V at ss and −40 °C. At ss one vote of the proportional path equals about 5.5 mV of supply and the path's whole range 11 to 13 mV. With that pushing added to the model's ring at ss and −40 °C (14 dB channel, +300 ppm, 48k bits a run), a 30 mVpp supply tone at 1 to 2 MHz made the loop slip with no sinusoidal jitter (18,511 to 23,929 errors), and 20 mVpp at 2 MHz failed at 0.6 UIpp of 4 MHz jitter, against no error up to 1.0 UIpp on a clean supply, while lock stayed high. The supply's 0.27 V of headroom over ``ctl`` at ss and −40 °C leaves no room for a cascode or a series regulator.
+     - major
+     - The mirror is regulated instead of the rail. An amplifier drives the shared finger gate so that the reference finger's drain sits at V(ctl), so every finger of the reference, the base and the DAC sees the same drain-source voltage at any supply, and a gate capacitor to vdd acts above the amplifier's loop. The amplifier's loop must be stable with the ``i_ring`` pole at every corner and start from zero. The model carries the pushing with a supply-tone input, so the jitter tolerance states the ripple it assumes.
+     - Row ``ring_supply_pushing`` of the ``ring_supply`` bench (``benches/ring_supply.sp``, at most 10 %/V at every corner and both temperature ends), with its regulator phase-margin row and its failure-count row, and the model's supply term with the ``ripple`` group of ``make sweeps``. They will run in ``signoff run signoff/rx.toml`` and ``make sweeps`` and have no result on this tree yet.
+   * - DR-73
+     - Over 336 model runs (seven parameter files, start codes 0 to 7, ±300 ppm, seeds 1 to 3) the worst lock is 40.36 µs at every corner. Every run from code 7 locks with exactly 8 decisions, the track state's cap, with about 0.6 µs of its 8.32 µs left, and a track that ends unconverged fails both checks, so one decision more means a second search. From code 7 with 0.8 UIpp of jitter at 15 MHz lock came at 77.1 µs, and the logic document's slowest lock of about 46 µs is not a bound.
+     - major
+     - The track state holds 10 decisions with an 11-bit count (a limit near 1,060 cycles), so the longest walk of the adaptation from any start code has room for two more, and ``doc/logic.md`` gives the lock bound with its arithmetic (about 43.1 µs, 48.2 µs with a repeated check).
+     - The ``start`` group of ``make sweeps`` over every start code on the seven parameter files, and the model bench's ``lock_time`` row (at most 50 µs at ±300 ppm). The group will run in ``make sweeps`` and has no result on this tree yet.
+   * - DR-74
+     - By reading: the multicycle hold on the word register holds only while ``load_phase`` is the inverse of the word clock divider. Both toggle on every ck200 edge and only reset aligns them, so one disturbed ck200 edge (a runt from the demux's divider while the band changes) can toggle one flop and not the other. The register then loads on the word clock's rising edge, a same-edge race that static timing does not see, until the next reset.
+     - major
+     - ``load_phase`` is taken from the divider each cycle, so it realigns within one ck200 cycle (see DR-88 for the tap).
+     - A unit case in ``tb/unit/`` that forces ``load_phase`` alone for one edge and checks that the words are whole again within a few cycles (DR-88). It will run in ``sh tb/unit/run`` and has no result on this tree yet.
+   * - DR-75
+     - On the model with the committed parameter files (PRBS7, ±300 ppm, seeds 1 and 2) the trained boost code depends on the start code: over the 18 dB channel start 0 ends at code 2 at tt and its two temperature ends while starts 3 and 7 end at 1, at ss and ss at −40 °C start 0 ends at 1 and starts 3 and 7 at 0, and over the 14 dB channel at ff and ff at 105 °C start 0 ends at 1 and starts 3 and 7 at 0. The first reversal records ``back_code`` and locked operation never returns to it, so one track window just over the margin moves the code for good. On PRBS7 each class sees only 32 transitions a period, so the fractions move in steps of half the margin.
+     - major
+     - Locked operation may return to ``back_code`` after several windows in a row that ask for it (for example four at the locked quota), which keeps away the dither that ``back_code`` was made to stop.
+     - The ``start`` group of ``make sweeps`` (every start code at each corner over the 14, 18 and 28 dB channels, with the code reached and the locked windows' readings), and logic bench or unit cases for the return to ``back_code``. They will run in ``make sweeps``, the logic bench and ``sh tb/unit/run`` and have no result on this tree yet.
+   * - DR-76
+     - On the 28 dB channel at ff and 105 °C none of 12 model runs locked in 400 µs (boost 0, 1, 2, 3, 5 and 7 at ±300 ppm). The boost sits at 7, where every decision reads up, which sets beyond and blocks check, while the model's noise-free eye at code 7 is 89 mV and 0.77 UI. Letting code 7 converge on a plain late fraction made the 42 dB channel lock falsely at tt and at ss and −40 °C (6 and 10 of 18 runs, 919 to 7,946 errors), so the edge statistics cannot tell a barely open eye from a shut one.
+     - minor
+     - None in the logic. The datasheet states the reach at each corner and temperature end with the time-out it raises. A vertical eye measurement (a data sampler with a threshold step) is the way to extend the reach.
+     - The ``reach`` group of ``make sweeps`` on all seven parameter files (the 28 dB channel, ff and 105 °C among them) and the model bench rows ``no_false_lock`` and ``timeout_raised``. The datasheet is not built yet and stands in ``signoff/pending`` as ``datasheet``.
+   * - DR-77
+     - As a bound on DR-63: a deck of the ring bench at ss, 1.14 V and −40 °C with the band changed from 0 to 15 while the ring runs reproduces the −439 mV of the row. The switches' bulk current peaks at −533 µA for about 50 ps while the switch gates fall and adds up to −33 fC over 52 ns for all 32 plates, far from a latch-up trigger. No plate goes above 1.012 V, the highest terminal pair is 1.39 V across the bit-3 switch, under 1.6 V and across no oxide, and the plate is back above −0.1 V within 52 ns, before the search counts (160 ns after a change).
+     - minor
+     - The row stays pending as missed with its best figure, and the band-change passes also print the figures that bound the hazard: the switches' bulk charge, the highest terminal pair and the recovery time against the search's settle.
+     - Ring bench row ``ring_terminal_pair`` (``terminal_pair_max_v``, at most 1.6 V) and the figures ``plate_bulk_charge_fc``, ``plate_pair_max_v`` and ``plate_recovery_ns``, which will run in the ring bench of ``signoff run signoff/rx.toml`` and have no result on this tree yet. ``ring_plate_margin`` stays in ``signoff/pending``.
+   * - DR-78
+     - The ring's 9-bit DAC carry from 255 to 256 was never stepped with the ring running. On the 8-bit ring the step from 127 to 128 moved the frequency by up to 1% for one period, and a lock can drift across the carry with temperature.
+     - minor
+     - The ring bench steps the carry while the ring runs and prints the frequency and phase hit of the step.
+     - Ring bench figures ``carry_freq_hit_pct`` and ``carry_phase_hit_ui``, which will run in the ring bench of ``signoff run signoff/rx.toml`` and have no result on this tree yet.
+   * - DR-79
+     - At the same codes (band 12, fine 218, ss) the whole lane's quiet run read 399.7694 MHz on the 14 dB channel and 399.9105 MHz on the same channel with a reflecting fixture at the pins, 353 ppm apart, so something data-dependent seemed to reach the ring while pd_en is low.
+     - minor
+     - No cell changes, because no coupling path was found. Scratch quiet runs at ss show the solver's truncation error on the ring: an electrically isolated clock part added to the same deck moved the lane's ring by +347 ppm with the project's options, and at reltol 1e-5 with 2 ps steps the data, a held pattern and a cut of i_prop agree within 9 ppm, so the data's paths together are under 10 ppm. The budget of ``ring_error`` in ``doc/notes/lane.md`` carries the solver's −50 to +310 ppm beside the fine code's rounding, and the earlier reading of an i_prop path (280 to 400 ppm) is withdrawn there.
+     - The scratch quiet runs recorded in ``doc/notes/lane.md`` (Free-running ring error), which are outside the project's benches, and the lane bench's ``ring_error`` row at tt, ss and ff.
+   * - DR-80
+     - The CTLE's reason for its 1.8 pF zero capacitor said that the top code peaks at 1.1 to 1.5 GHz. The wider second pair and the drawn wiring put the peak at 0.76 GHz at ss, while the boost and the eye rows still hold.
+     - minor
+     - The comment in ``cells/ctle.spice`` now gives the top code's zero (195, 168 and 229 MHz at tt, ss and ff, on the degeneration network alone) and its peak on the merged extraction (0.854, 0.749 and 0.974 GHz). No device changed, and ``doc/notes/ctle.md`` gives the runs.
+     - ``signoff sim signoff/rx.toml ctle --corner C`` at tt, ss and ff (``peak_ghz_c7`` and the code 7 gain file), and a scratch AC deck of the degeneration network on the same corner headers, recorded in ``doc/notes/ctle.md`` (Zero and peak of the top code).
+   * - DR-81
+     - The lane bench reniced itself to −10, which as root pre-empts every other job on the machine.
+     - minor
+     - Fixed. The bench runs at the niceness it was started with.
+     - ``tests/test_lane_bench.py`` (``test_lane_runs_at_the_niceness_it_was_started_with``, which fails on the bench that asked for −10).
+   * - DR-82
+     - The model's recovered phase has no time series, so it cannot give the jitter transfer. Its sampler noise bound (0.50 to 1.02 mV rms) is written into the parameter files but not added, and its 1 ps ring jitter is stated, while a hand estimate from the current noise of the 21.5 times mirror through the measured ``ctl`` gain gives about 2 ps a period (−96 dBc/Hz at 1 MHz).
+     - major
+     - The ring's noise is simulated at its running point (DR-89), and the model carries white and flicker terms and a phase record from which the jitter transfer is taken.
+     - Not built yet. ``stretch-rows`` in ``signoff/pending`` holds the jitter tolerance, the jitter transfer and the noise terms they rest on.
+   * - DR-83
+     - The README's results table had six rows shifted by one column, each with a stale figure (codes, fine step, data margin, 42 dB eye, vote step, compression). It gave the better temperature end for the lowest ring frequency (217.1, 169.1 and 269.8 MHz against the worse 246.9, 197.1 and 303.7 MHz), the wrong worst end for the tail margin under input (25.6 mV at ss and 105 °C, not 38.7 mV), the extraction as 252 capacitors and 1219 fF where the run printed 250 and 1658 fF, the flow bench as the source of the routed size, which only ``make flow`` prints, and σ of 2.22 mV with no run.
+     - minor
+     - Fixed. Every row gives its figures under their corners and its source and run in the last column, and the text above the table names the runs outside CI.
+     - The whole CI run of af62745 and ``doc/notes/flow.md``, against which the table was read again. No test reads the README, and the table is taken again from each whole CI run.
+   * - DR-84
+     - ``doc/model.md`` still gave the 8-bit fine codes (table at 0, 128 and 255, an unknown port read as fine 128, codes within 0 to 255).
+     - minor
+     - Fixed. The document gives the 9-bit codes: 0 to 511, the table at 0, 256 and 511, and fine 224, the search code, for an unknown port.
+     - Read against ``model/ring_osc.sv``, ``model/slice_model.sv``, ``model/slice_checks.sv`` and ``FINE_CODES`` of ``benches/model.py``. No test reads the document.
+   * - DR-85
+     - A clean-clone CI run took 49 min 18 s and 290 CPU minutes, so a machine with two cores would need at least 145 minutes, beyond CI's 120. The measured levers with no loss of coverage: ``make check`` builds twice (about 60 CPU s), the ff quiet and lane runs repeat their operating point (about 120 CPU s), ``ctle_tail_margin_input_ends`` reruns the nominal conditions of ss and ff (about 90 CPU s), and the tests' ring stand-ins keep 40 PSP load devices (up to about 300 CPU s). The large items are the lane bench's block measurement, which repeats the model bench's (1,799 CPU s over three corners), the ring bench's five one-code steps at 10 ps (about 40% of its 3,146 CPU s), the flow's detailed routing (2,163 of its 2,929 CPU s) and the pd fault's whole model bench (1,006 CPU s).
+     - major
+     - Open. The cost is to come down by structural cuts with coverage kept (DR-90).
+     - ``ci-time`` in ``signoff/pending``.
+   * - DR-86
+     - By hand: a regulated mirror fixes the fingers' drain-source voltage only inside its loop, and above it the gate capacitor alone acts. 10 %/V at 4 MHz needs a loop gain of about 6 there (a crossover near 23 MHz), while the ``i_ring`` pole may sit at 30 to 110 MHz and the gate also reaches ``ctl``, the amplifier's other input, through the 21.5 to 28 times mirror with the opposite sign. A row read from the ±3% DC passes would pass a mirror regulated only below 1 MHz, and the bench's own 1 MΩ beside its 50 µA adds 1.4 to 1.7 %/V when every supply is stepped.
+     - major
+     - The row is judged on the largest pushing from 0.1 to 10 MHz (an AC run of the current into ``ctl`` at the running V(ctl), times the ring's frequency gain), with every bench supply driven and the bias source on a quiet rail. A 10 mV step while the ring runs shows the excursion in time, the model's pushing rises with frequency where the step says so, and the loop is broken at the gate with the ring running on ``ctl``.
+     - Row ``ring_supply_pushing`` of the ``ring_supply`` bench (``benches/ring_supply.sp``) with its regulator phase-margin row and failure-count row, and the ``ripple`` group of ``make sweeps``. They have no result on this tree yet.
+   * - DR-87
+     - By hand: the adaptation's decision count clears only on restart, and track exits on the cap before the adaptation turns on, so a check that returns to track makes no decision, and track and check alternate until the time-out. The 42 dB runs that read no change at code 7 fail on convergence alone and would get about twice the decisions.
+     - major
+     - The track state is lengthened to a cap of 10 decisions, with a limit near 1,060 cycles on an 11-bit count, which bounds lock at about 43.1 µs, 48.2 µs with a repeated check (``doc/logic.md``).
+     - The ``start`` group of ``make sweeps``, the model bench's ``lock_time``, ``no_false_lock`` and ``timeout_raised`` rows, and the logic bench or unit cases for the return to ``back_code``. The group and the cases have no result on this tree yet.
+   * - DR-88
+     - By reading: in the RTL a dropped or added ck200 edge moves the divider and ``load_phase`` alike, so the realignment case of DR-74 cannot fail.
+     - major
+     - The unit case forces ``load_phase`` alone for one edge, and ``load_phase`` is taken from the divider's inverter, so the divider still drives only its inverter and the two buffers.
+     - The unit case in ``tb/unit/`` that forces ``load_phase`` for one edge. It will run in ``sh tb/unit/run`` and has no result on this tree yet.
+   * - DR-89
+     - By hand: a .noise run linearises the ring where it does not oscillate, with ``ctl`` about 0.2 V above its running level, and at ss and −40 °C the fingers would leave saturation there. Fingers of 0.13 µm² at 1.16 µA also carry flicker noise at 1 MHz.
+     - major
+     - A source at the running V(ctl) stands in for the ring in the noise run, and the model carries white and flicker terms. The jitter tolerance states its pattern, offset, ripple, bits per point and the error-rate bound they support, and the jitter transfer its input amplitude against the limit cycle and the loop's noise.
+     - Not built yet. ``stretch-rows`` in ``signoff/pending`` holds the jitter tolerance, the jitter transfer and their noise terms.
+   * - DR-90
+     - By hand: the levers of DR-85 save about 80 CPU minutes at realistic values, the repairs and stretch rows add passes not yet costed, and the 8-core run kept 81% of its cores busy, so 200 CPU minutes on two cores would take about 123 minutes. The benches' own pools are fixed (eight ngspice workers, pools of 7 and 4, the flow's 4 threads).
+     - major
+     - Structural cuts, every pool sized from the cores it may use, the pinned run on two cores that nothing else uses, and the budget counted with the repairs and stretch rows in.
+     - Open, ``ci-time`` in ``signoff/pending``.
