@@ -161,6 +161,17 @@ def ring_table(data):
     return rows
 
 
+def pushing_table(data):
+    """Frequencies and pushing of the ring's supply table, frequencies rising."""
+    frequency = numbers(field(data, "ring.pushing_frequency_hz", list), "ring.pushing_frequency_hz")
+    pushing = numbers(field(data, "ring.pushing_pct_per_v", list), "ring.pushing_pct_per_v",
+                      frequency.size)
+    if frequency.size < 2 or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise ParameterError("ring.pushing_frequency_hz must hold two or more positive, rising "
+                             "frequencies")
+    return frequency, pushing
+
+
 def measured_channels(data):
     """Channels whose pulses the measurements hold, in the model's order; every one without a
     channel list."""
@@ -272,6 +283,10 @@ def parameter_text(data, origin):
     lines.append(line("ring_period_jitter_rms_s", ring_jitter, field(data, "jitter.source", str)))
     lines.append(line("tx_random_jitter_rms_s", tx_jitter, field(data, "jitter.source", str)))
     lines.append(line("vote_step_hz", vote_step, field(data, "ring.vote_step_source", str)))
+    pushing_frequency, pushing = pushing_table(data)
+    pushing_source = field(data, "ring.pushing_source", str)
+    lines.append(line("pushing_frequency_hz", pushing_frequency, pushing_source))
+    lines.append(line("pushing_pct_per_v", pushing, pushing_source))
     latency_source = field(data, "latency_source", str)
     lines.append(line("vote_latency_phases", latency, latency_source))
     lines.append(line("demux_latency_phases", demux_latency, latency_source))

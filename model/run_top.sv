@@ -43,6 +43,9 @@ module run_top;
   bit ramp = 0;
   real sj_uipp = 0.0;
   real sj_mhz = 1.0;
+  real supply_mvpp = 0.0;
+  real supply_mhz = 1.0;
+  bit supply_from_lock = 0;
   int seed = 1;
   int integral_gain = -1;
 
@@ -93,6 +96,9 @@ module run_top;
       $display("ASSERTION run_top: ramp_us must be positive");
     void'($value$plusargs("sj_uipp=%f", sj_uipp));
     void'($value$plusargs("sj_mhz=%f", sj_mhz));
+    void'($value$plusargs("supply_mvpp=%f", supply_mvpp));
+    void'($value$plusargs("supply_mhz=%f", supply_mhz));
+    void'($value$plusargs("supply_from_lock=%d", supply_from_lock));
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("integral_gain=%d", integral_gain));
     dut.line.channel = channel_number(channel_name);
@@ -104,6 +110,10 @@ module run_top;
     dut.samplers.seed = 23 + seed;
     dut.ring.seed = 37 + seed;
     dut.ring.scale = ring_scale;
+    dut.ring.supply_tone_vpp = supply_mvpp * 1.0e-3;
+    dut.ring.supply_tone_hz = supply_mhz * 1.0e6;
+    // hold the tone off until lock, which sets its start
+    if (supply_from_lock) dut.ring.supply_tone_start_s = 1.0;
     dut.reference.phase = reference_phase;
     if (mode == "wave") begin
       dut.run_ring = 0;
@@ -158,6 +168,7 @@ module run_top;
   always @(posedge lock)
     if (start_time >= 0 && lock_time < 0) begin
       lock_time = $realtime;
+      if (supply_from_lock) dut.ring.supply_tone_start_s = lock_time * 1.0e-12;
       #1000000 dut.measure_phase = 1;
     end
 
@@ -253,6 +264,10 @@ module run_top;
     $display("early_votes = %0d", dut.pd.early_count);
     $display("simulated_us = %.3f", $realtime * 1.0e-6);
     if (ramp) $display("ramp_fraction_end = %.6f", dut.ring.ramp_fraction);
+    if (supply_mvpp != 0.0) begin
+      $display("supply_pushing_pct_per_v = %.6g", dut.ring.supply_pushing_pct_per_v);
+      $display("supply_tone_start_us = %.3f", dut.ring.supply_tone_start_s * 1.0e6);
+    end
     report_checks();
     $finish;
   end

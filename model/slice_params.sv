@@ -8,6 +8,7 @@ module slice_params;
   localparam int NEAR_MAX = 4096;
   localparam int FAR_MAX = 512;
   localparam int TRANSFER_MAX = 256;
+  localparam int PUSHING_MAX = 64;
 
   // transmitter and channel
   real unit_interval_s;
@@ -39,20 +40,28 @@ module slice_params;
   real vote_step_hz;
   int vote_latency_phases;
 
+  // ring frequency per volt of its supply against the supply's frequency
+  real pushing_frequency_hz [0:PUSHING_MAX-1];
+  real pushing_pct_per_v [0:PUSHING_MAX-1];
+  int pushing_frequency_count = 0;
+  int pushing_count = 0;
+
   // demux
   int demux_latency_phases;
   real ck200_delay_s;
   real launch_delay_s;
 
   // names and how many lines of each a file holds
-  localparam int NAMES = 22;
+  localparam int NAMES = 24;
   string names [0:NAMES-1] = '{
     "unit_interval_s", "step_grid_s", "step_start_s", "near_bits", "step_near", "step_far",
     "tx_random_jitter_rms_s", "transfer_first_v", "transfer_grid_v", "transfer_v",
     "sampler_offset_v", "sampler_noise_v_rms", "sampler_decision_time_s", "ring_band",
     "ring_correction", "ring_period_jitter_rms_s", "vote_step_hz", "vote_latency_phases",
-    "demux_latency_phases", "ck200_delay_s", "launch_delay_s", "ctle_offset_v"};
-  int expected [0:NAMES-1] = '{1, 1, 4, 4, 32, 32, 1, 1, 1, 8, 1, 1, 1, 16, 1, 1, 1, 1, 1, 1, 1, 1};
+    "demux_latency_phases", "ck200_delay_s", "launch_delay_s", "ctle_offset_v",
+    "pushing_frequency_hz", "pushing_pct_per_v"};
+  int expected [0:NAMES-1] = '{1, 1, 4, 4, 32, 32, 1, 1, 1, 8, 1, 1, 1, 16, 1, 1, 1, 1, 1, 1, 1, 1,
+                               1, 1};
   int seen [0:NAMES-1];
 
   real values [0:NEAR_MAX-1];
@@ -171,6 +180,14 @@ module slice_params;
     else if (stem == "demux_latency_phases") demux_latency_phases = $rtoi(values[0]);
     else if (stem == "ck200_delay_s") ck200_delay_s = values[0];
     else if (stem == "launch_delay_s") launch_delay_s = values[0];
+    else if (stem == "pushing_frequency_hz" && count <= PUSHING_MAX) begin
+      pushing_frequency_count = count;
+      for (i = 0; i < count; i++) pushing_frequency_hz[i] = values[i];
+    end
+    else if (stem == "pushing_pct_per_v" && count <= PUSHING_MAX) begin
+      pushing_count = count;
+      for (i = 0; i < count; i++) pushing_pct_per_v[i] = values[i];
+    end
     else fail({"unknown or malformed line ", name});
   endtask
 
@@ -214,5 +231,36 @@ module slice_params;
         vote_latency_phases > 40 || demux_latency_phases < 16 || demux_latency_phases > 40 ||
         demux_latency_phases % 8 != 0)
       fail("missing or impossible scalar");
+    check_pushing();
   endtask
+
+  // Check the pushing table: two points at least, one value a frequency, frequencies rising
+  task automatic check_pushing();
+    int i;
+    if (pushing_count != pushing_frequency_count || pushing_count < 2) begin
+      fail($sformatf("pushing table of %0d frequencies and %0d values, at least two of each expected",
+                     pushing_frequency_count, pushing_count));
+      return;
+    end
+    if (pushing_frequency_hz[0] <= 0) fail("pushing table starts at a frequency that is not positive");
+    for (i = 1; i < pushing_count; i++)
+      if (pushing_frequency_hz[i] <= pushing_frequency_hz[i - 1])
+        fail($sformatf("pushing table frequencies do not rise at point %0d", i));
+  endtask
+
+  // Pushing at a supply frequency, linear in the log of the frequency between table points.
+  // Outside the table there is no figure to hold, so the caller must check covers_pushing first.
+  function automatic bit covers_pushing(real hz);
+    return pushing_count >= 2 && hz >= pushing_frequency_hz[0] &&
+           hz <= pushing_frequency_hz[pushing_count - 1];
+  endfunction
+
+  function automatic real pushing_at(real hz);
+    int i;
+    real share;
+    for (i = 1; i < pushing_count - 1; i++)
+      if (hz < pushing_frequency_hz[i]) break;
+    share = $ln(hz / pushing_frequency_hz[i - 1]) / $ln(pushing_frequency_hz[i] / pushing_frequency_hz[i - 1]);
+    return pushing_pct_per_v[i - 1] + share * (pushing_pct_per_v[i] - pushing_pct_per_v[i - 1]);
+  endfunction
 endmodule

@@ -82,6 +82,9 @@ def test_small_case_gives_expected_lines(tmp_path):
     assert bare(lines, "ring_band_15") == "ring_band_15 3 4.5e+08 4.8e+08 5.1e+08"
     assert bare(lines, "vote_latency_phases") == "vote_latency_phases 1 9"
     assert bare(lines, "demux_latency_phases") == "demux_latency_phases 1 24"
+    assert bare(lines, "pushing_frequency_hz") == "pushing_frequency_hz 3 100000 1000000 1e+07"
+    assert bare(lines, "pushing_pct_per_v") == "pushing_pct_per_v 3 20 40 10"
+    assert named(lines, "pushing_pct_per_v").endswith("# test pushing")
 
 
 def test_every_noise_and_jitter_states_its_source(tmp_path):
@@ -149,7 +152,9 @@ def remove(data, path):
                                   "jitter.ring_period_rms_s", "ring.vote_step_hz",
                                   "demux.latency_phases", "pulse.channel_28db", "dc_transfer",
                                   "ctle.offset_v", "ctle.offset_source", "latency_source",
-                                  "demux.timing_source", "sampler.decision_source"])
+                                  "demux.timing_source", "sampler.decision_source",
+                                  "ring.pushing_frequency_hz", "ring.pushing_pct_per_v",
+                                  "ring.pushing_source"])
 def test_missing_field_fails(tmp_path, path):
     with pytest.raises(ParameterError, match=path.split(".")[-1]):
         generate(tmp_path, remove(small(), path))
@@ -171,6 +176,12 @@ def test_missing_field_fails(tmp_path, path):
     lambda d: d["ctle"]["offset_v"].__setitem__(3, 0.5),
     lambda d: d["sampler"]["offsets_v"].__setitem__(0, -0.2),
     lambda d: d.__setitem__("latency_source", ""),
+    lambda d: d["ring"]["pushing_pct_per_v"].pop(),
+    lambda d: d["ring"]["pushing_frequency_hz"].reverse(),
+    lambda d: d["ring"]["pushing_frequency_hz"].__setitem__(0, 0.0),
+    lambda d: d["ring"]["pushing_pct_per_v"].__setitem__(1, "high"),
+    lambda d: d["ring"].__setitem__("pushing_frequency_hz", [1e6]),
+    lambda d: d["ring"].__setitem__("pushing_pct_per_v", 40.0),
 ])
 def test_garbled_field_fails(tmp_path, change):
     data = small()
@@ -243,6 +254,13 @@ def test_model_reads_the_generated_file(tmp_path, reader):
     lambda text: text.replace("vote_latency_phases 1 9", "vote_latency_phases 1 9 4"),
     lambda text: text + "vote_step_hz 1 1400000\n",
     lambda text: "\n".join(text.splitlines()[:40]),
+    lambda text: "".join(line for line in text.splitlines(True) if not line.startswith("pushing_")),
+    lambda text: "".join(line for line in text.splitlines(True)
+                         if not line.startswith("pushing_pct_per_v")),
+    lambda text: text.replace("pushing_pct_per_v 3 20 40", "pushing_pct_per_v 2 20"),
+    lambda text: text.replace("pushing_frequency_hz 3 100000 1000000",
+                              "pushing_frequency_hz 3 1000000 100000"),
+    lambda text: text.replace("pushing_frequency_hz 3 100000", "pushing_frequency_hz 3 0"),
 ])
 def test_model_rejects_a_damaged_file(tmp_path, reader, damage):
     generate(tmp_path, small())
@@ -445,3 +463,171 @@ def test_model_reads_a_file_of_one_channel(tmp_path, reader):
     output = read_back(reader, tmp_path / "params.txt")
     print(output)
     assert "ASSERTION" not in output and "errors = 0" in output
+
+
+# supply pushing and the ring's supply term
+
+PUSHING_TOP = """`timescale 1ps/1fs
+module pushing_top;
+  slice_params params();
+  string path;
+  real hz [0:9] = '{1.0e5, 3.16227766e5, 1.0e6, 1.1e6, 9.0e5, 3.16227766e6, 1.0e7,
+                    9.99e4, 1.001e7, 1.0e9};
+  initial begin
+    void'($value$plusargs("params=%s", path));
+    params.load(path);
+    $display("errors = %0d", params.errors);
+    for (int i = 0; i < 10; i++)
+      if (params.covers_pushing(hz[i])) $display("pushing %.6e %.9f", hz[i], params.pushing_at(hz[i]));
+      else $display("outside %.6e", hz[i]);
+  end
+endmodule
+"""
+
+# 20, 40 and 10 %/V at 0.1, 1 and 10 MHz, linear in the log of the frequency
+PUSHING_EXPECTED = {1.0e5: 20.0, 3.16227766e5: 30.0, 1.0e6: 40.0, 1.1e6: 40.0 - 30.0 * np.log10(1.1),
+                    9.0e5: 40.0 + 20.0 * np.log10(0.9), 3.16227766e6: 25.0, 1.0e7: 10.0}
+
+
+def compile_top(folder, name, text, sources):
+    (folder / f"{name}.sv").write_text(text)
+    print(f"compiling {name}")
+    subprocess.run(["iverilog", "-g2012", "-s", name, "-o", str(folder / f"{name}.vvp"),
+                    str(folder / f"{name}.sv"), *map(str, sources)], check=True)
+    return folder / f"{name}.vvp"
+
+
+@pytest.fixture(scope="module")
+def pushing_reader(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    return compile_top(tmp_path_factory.mktemp("pushing"), "pushing_top", PUSHING_TOP,
+                       [ROOT / "model" / "slice_params.sv"])
+
+
+def test_pushing_is_interpolated_in_log_frequency(tmp_path, pushing_reader):
+    generate(tmp_path, small())
+    output = read_back(pushing_reader, tmp_path / "params.txt")
+    print(output)
+    assert "errors = 0" in output and "ASSERTION" not in output
+    read = {float(line.split()[1]): float(line.split()[2]) for line in output.splitlines()
+            if line.startswith("pushing ")}
+    assert len(read) == len(PUSHING_EXPECTED)
+    for hz, expected in PUSHING_EXPECTED.items():
+        value = next(v for f, v in read.items() if abs(f - hz) <= 1e-6 * hz)
+        assert value == pytest.approx(expected, abs=1e-6), f"pushing at {hz:g} Hz"
+    outside = [float(line.split()[1]) for line in output.splitlines() if line.startswith("outside")]
+    assert outside == pytest.approx([9.99e4, 1.001e7, 1.0e9])
+
+
+RING_TOP = """`timescale 1ps/1fs
+module ring_top;
+  slice_params params();
+  ring_osc ring();
+  string path;
+  real vpp = 0.0, mhz = 1.0, start_us = 0.0, middle, interval;
+  initial begin
+    void'($value$plusargs("params=%s", path));
+    void'($value$plusargs("vpp=%f", vpp));
+    void'($value$plusargs("mhz=%f", mhz));
+    void'($value$plusargs("start_us=%f", start_us));
+    ring.supply_tone_vpp = vpp;
+    ring.supply_tone_hz = mhz * 1.0e6;
+    ring.supply_tone_start_s = start_us * 1.0e-6;
+    params.load(path);
+    ring.setup();
+    middle = ring.table_hz[8][256];
+    $display("errors = %0d", params.errors);
+    $display("table = %.12e", middle);
+    $display("pushing = %.9f", ring.supply_pushing_pct_per_v);
+    // quarter and three quarters of the tone's period after its start
+    #((start_us + 0.25 / mhz) * 1.0e6);
+    interval = ring.next_interval(8, 256, 0);
+    $display("peak = %.12e", ring.frequency);
+    #(0.5 / mhz * 1.0e6);
+    interval = ring.next_interval(8, 256, 0);
+    $display("trough = %.12e", ring.frequency);
+  end
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def ring_top(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    return compile_top(tmp_path_factory.mktemp("ring"), "ring_top", RING_TOP,
+                       [ROOT / "model" / "slice_params.sv", ROOT / "model" / "ring_osc.sv"])
+
+
+def ring_figures(ring_top, path, **knobs):
+    result = subprocess.run(["vvp", "-n", str(ring_top), f"+params={path}",
+                             *(f"+{name}={value}" for name, value in knobs.items())],
+                            capture_output=True, text=True, check=True)
+    print(result.stdout)
+    figures = {}
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    figures["assertions"] = result.stdout.count("ASSERTION")
+    return figures
+
+
+@pytest.mark.parametrize("vpp, mhz, pushing", [(0.02, 1.0, 40.0), (0.01, 0.1, 20.0),
+                                               (0.03, 10.0, 10.0)])
+def test_supply_tone_moves_the_ring_by_pushing_times_voltage(tmp_path, ring_top, vpp, mhz, pushing):
+    generate(tmp_path, small())
+    figures = ring_figures(ring_top, tmp_path / "params.txt", vpp=vpp, mhz=mhz)
+    assert figures["errors"] == 0 and figures["assertions"] == 0
+    assert figures["table"] == pytest.approx(410e6, rel=1e-9)
+    assert figures["pushing"] == pytest.approx(pushing, abs=1e-9)
+    # the relative change is pushing / 100 times half the peak-to-peak voltage, rising with it
+    deviation = pushing / 100 * vpp / 2
+    assert figures["peak"] / figures["table"] - 1 == pytest.approx(deviation, rel=1e-4)
+    assert figures["trough"] / figures["table"] - 1 == pytest.approx(-deviation, rel=1e-4)
+
+
+def test_no_tone_leaves_the_table_exact(tmp_path, ring_top):
+    generate(tmp_path, small())
+    figures = ring_figures(ring_top, tmp_path / "params.txt", vpp=0.0, mhz=1.0)
+    assert figures["assertions"] == 0
+    assert figures["peak"] == figures["table"] and figures["trough"] == figures["table"]
+
+
+def test_tone_starts_at_its_start_time(tmp_path, ring_top):
+    generate(tmp_path, small())
+    # A tone running from t = 0 would be at its trough 0.75 us in, so the sign shows the start.
+    figures = ring_figures(ring_top, tmp_path / "params.txt", vpp=0.02, mhz=1.0, start_us=0.5)
+    assert figures["peak"] / figures["table"] - 1 == pytest.approx(0.004, rel=1e-4)
+    assert figures["trough"] / figures["table"] - 1 == pytest.approx(-0.004, rel=1e-4)
+
+
+@pytest.mark.parametrize("vpp, mhz", [(0.02, 20.0), (0.02, 0.05), (-0.01, 1.0)])
+def test_tone_outside_the_table_or_negative_is_an_assertion(tmp_path, ring_top, vpp, mhz):
+    generate(tmp_path, small())
+    figures = ring_figures(ring_top, tmp_path / "params.txt", vpp=vpp, mhz=mhz)
+    assert figures["assertions"] >= 1
+
+
+def test_model_run_with_no_tone_matches_a_run_without_the_plusargs(tmp_path, model):
+    generate(tmp_path, small())
+    case = {"ppm": 300, "stop_us": 15, "after_lock_us": 2}
+    plain = simulate.run(model, tmp_path / "params.txt", case)
+    silent = simulate.run(model, tmp_path / "params.txt",
+                          {**case, "supply_mvpp": 0, "supply_mhz": 3})
+    assert silent == plain
+
+
+def test_model_run_reports_the_tone_and_fails_outside_the_table(tmp_path, model):
+    generate(tmp_path, small())
+    case = {"ppm": 300, "stop_us": 15, "after_lock_us": 2}
+    toned = simulate.run(model, tmp_path / "params.txt",
+                         {**case, "supply_mvpp": 20, "supply_mhz": 1})
+    assert toned["supply_pushing_pct_per_v"] == pytest.approx(40.0)
+    assert toned["supply_tone_start_us"] == 0.0
+    late = simulate.run(model, tmp_path / "params.txt",
+                        {**case, "supply_mvpp": 20, "supply_mhz": 1, "supply_from_lock": 1})
+    assert late["supply_tone_start_us"] > 0.0
+    with pytest.raises(ModelError, match="outside the pushing table"):
+        simulate.run(model, tmp_path / "params.txt", {**case, "supply_mvpp": 20, "supply_mhz": 20})
