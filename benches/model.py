@@ -1568,6 +1568,74 @@ def measure_noise_bound(env, common_mode):
 
 # measurement file
 
+# supply pushing of the ring, from the plain deck that the ring_supply bench runs
+SUPPLY_DECK = ROOT / "benches" / "ring_supply.sp"
+PUSHING_MHZ = (0.1, 0.2, 0.3, 0.5, 1, 2, 3, 5, 10, 20, 40)
+PUSHING_FIGURE = "supply_pushing_pct_per_v"
+
+
+def supply_deck_lines(env, deck=None):
+    """The pushing deck with the corner's header and the bench's netlists under its title."""
+    deck = pathlib.Path(deck or SUPPLY_DECK)
+    if not deck.is_file():
+        raise ModelBenchError(f"{deck.relative_to(ROOT) if deck.is_relative_to(ROOT) else deck} "
+                              "is missing, so the model's supply pushing can't be measured")
+    title, _, body = deck.read_text().partition("\n")
+    if not title.strip() or not body.strip():
+        raise ModelBenchError(f"{deck} holds no title line and body")
+    return [title, f".include {env['header']}", f".include {env['netlist']}", body]
+
+
+def pushing_from(text, frequencies_mhz=PUSHING_MHZ):
+    """Pushing table (Hz, %/V) and the deck's figure from its log.
+
+    Every line that begins with the word pushing must read `pushing F_MHZ PCT`
+    at one of the deck's frequencies, once each, and the figure line must be there.
+    """
+    found, figure = {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == PUSHING_FIGURE:
+            if len(fields) != 3 or fields[1] != "=":
+                raise ModelBenchError(f"ring_supply: garbled figure line {line.strip()!r}")
+            figure = fields[2]
+            continue
+        if not fields or fields[0] != "pushing":
+            continue
+        if len(fields) != 3:
+            raise ModelBenchError(f"ring_supply: garbled pushing line {line.strip()!r}")
+        try:
+            frequency, pushing = float(fields[1]), float(fields[2])
+        except ValueError:
+            raise ModelBenchError(f"ring_supply: garbled pushing line {line.strip()!r}") from None
+        if not (np.isfinite(frequency) and np.isfinite(pushing)):
+            raise ModelBenchError(f"ring_supply: pushing line {line.strip()!r} is not finite")
+        matches = [f for f in frequencies_mhz if abs(frequency - f) <= 1e-6 * f]
+        if not matches:
+            raise ModelBenchError(f"ring_supply: pushing at {fields[1]} MHz is not a point of "
+                                  "the deck")
+        if matches[0] in found:
+            raise ModelBenchError(f"ring_supply: pushing at {fields[1]} MHz printed twice")
+        found[matches[0]] = pushing
+    missing = [f for f in frequencies_mhz if f not in found]
+    if missing:
+        raise ModelBenchError(f"ring_supply: {len(missing)} of {len(frequencies_mhz)} pushing "
+                              f"points missing, first at {missing[0]:g} MHz")
+    if figure is None:
+        raise ModelBenchError(f"ring_supply: no {PUSHING_FIGURE} line")
+    try:
+        figure = float(figure)
+    except ValueError:
+        raise ModelBenchError(f"ring_supply: {PUSHING_FIGURE} = {figure!r} is not a number") from None
+    return {"frequency_hz": [1e6 * f for f in frequencies_mhz],
+            "pct_per_v": [found[f] for f in frequencies_mhz], "figure": figure}
+
+
+def measure_pushing(env, lines):
+    """Supply pushing of the ring against frequency, from its deck in the bench's folder."""
+    return pushing_from(run_control(env, "ring_supply", lines))
+
+
 RING_JITTER = 1e-12
 JITTER_SOURCE = ("stated, not simulated: ngspice transients carry no device noise, so no run "
                  "gives the ring's period jitter, which is taken as 1 ps rms; the bench "
@@ -1588,6 +1656,8 @@ def block_sources(env, front, vote, band, fine, sources):
                       f"against every leg early, band {band} fine {fine}, at {corner}"),
         "demux": (f"{bench} transients of the clock part with the demux, band {band} fine "
                   f"{fine}, at {corner}"),
+        "pushing": (f"{bench} AC run of benches/ring_supply.sp at {corner}: the ring's "
+                    f"frequency per volt of its supply against the supply's frequency"),
     }
     noise = (f"{bench} .noise run: differential noise at the slicer inputs, 14 dB channel, "
              f"boost code {NOISE_CODE}, integrated from 1 MHz to 25 GHz")
@@ -1705,13 +1775,18 @@ def measure_blocks(env, channels=tuple(CHANNELS), check=True, sources=False):
     print(f"model bench at {env['corner']}, {vdd:g} V, {env['temp']:g} C", flush=True)
     before = spent()
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # stop at once when the pushing deck is missing, before the long runs
+    supply_lines = supply_deck_lines(env)
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
         ring_run = pool.submit(measure_ring, env)
         front_run = pool.submit(measure_front, env, channels, check, sources)
+        pushing_run = pool.submit(measure_pushing, env, supply_lines)
         table = ring_run.result()["table"]
         band, fine = locking_code(table)
         vote = measure_vote(env, band, fine)
         front = front_run.result()
+        pushing = pushing_run.result()
     pulses, dc, check = front["pulses"], front["dc"], front["check"]
     noise, decision = front["noise"], front["decision"]
     step, voted, demux = vote["step"], vote["voted"], vote["demux"]
@@ -1758,6 +1833,10 @@ def measure_blocks(env, channels=tuple(CHANNELS), check=True, sources=False):
             "vote_step_hz": float(step),
             "vote_step_source": origins["vote_step"],
             "vote_latency_phases": vote_latency,
+            "pushing_frequency_hz": pushing["frequency_hz"],
+            "pushing_pct_per_v": pushing["pct_per_v"],
+            "pushing_source": (origins["pushing"] + f", {PUSHING_FIGURE} "
+                               f"{pushing['figure']:.4g} %/V"),
             "window_s": [RING_WINDOW_START, RING_WINDOW_STOP],
             "source": (f"model bench clock part (ring, clock buffers, bias, the clock gates of "
                        f"the samplers and flops, lane wire loads), each point from its operating "
@@ -1809,6 +1888,7 @@ def measure_blocks(env, channels=tuple(CHANNELS), check=True, sources=False):
         ("vote_late_mhz", voted["late"] / 1e6),
         ("vote_early_mhz", voted["early"] / 1e6),
         ("vote_latency_phases", vote_latency),
+        ("pushing_max_pct_per_v", max(abs(value) for value in pushing["pct_per_v"])),
         ("demux_latency_phases", demux_latency),
         ("ck200_delay_ps", 1e12 * demux["ck200_delay_s"]),
         ("launch_delay_ps", 1e12 * demux["launch_delay_s"]),
@@ -1829,7 +1909,7 @@ def measure_blocks(env, channels=tuple(CHANNELS), check=True, sources=False):
     figures.append(("vote_flop_delay_ps", 1e12 * vote["latencies"]["vote_delay_s"]))
     parts = [("pulse", "pulse"), ("dc_transfer", "dc_transfer"), ("noise", "noise"),
              ("decision", "decision"), ("ring_table", r"ring_table\d+"),
-             ("vote_step", "vote_(late|early)")]
+             ("vote_step", "vote_(late|early)"), ("ring_supply", "ring_supply")]
     parts.append(("latency", "latency"))
     if sources:
         parts += [("sampler_offsets", "sampler_offsets"), ("ctle_offset", "ctle_offset"),

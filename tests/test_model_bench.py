@@ -729,3 +729,69 @@ def test_rounding_keeps_a_limiting_transfer_rising():
     output = 0.6224295 + 1e-7 * np.arange(20)
     assert np.all(np.diff(model.rounded(output)) > 0)
     assert model.rounded([1.23456789012]) == [1.23456789]
+
+
+# supply pushing of the ring
+
+SUPPLY_LOG = ROOT / "tests" / "cases" / "ring_supply_log.txt"
+
+
+def test_pushing_table_of_a_known_log():
+    table = model.pushing_from(SUPPLY_LOG.read_text())
+    assert table["frequency_hz"] == pytest.approx([1e5, 2e5, 3e5, 5e5, 1e6, 2e6, 3e6, 5e6, 1e7,
+                                                   2e7, 4e7])
+    assert table["pct_per_v"] == pytest.approx([48.9, 48.9, 48.8, 48.6, 48.0, 46.0, 43.0, 38.0,
+                                                29.0, 18.0, 9.5])
+    assert table["figure"] == pytest.approx(48.9)
+
+
+def test_pushing_lines_may_come_in_any_order():
+    lines = SUPPLY_LOG.read_text().splitlines()
+    table = model.pushing_from("\n".join(reversed(lines)))
+    assert table["pct_per_v"][0] == pytest.approx(48.9)
+    assert table["pct_per_v"][-1] == pytest.approx(9.5)
+
+
+@pytest.mark.parametrize("damage, reason", [
+    (lambda text: text.replace("pushing 3 4.300000e+01\n", ""), "missing"),
+    (lambda text: text.replace("pushing 40 9.500000e+00\n", ""), "missing"),
+    (lambda text: "".join(line for line in text.splitlines(True) if not line.startswith("pushing")),
+     "missing"),
+    (lambda text: text.replace("pushing 2 4.600000e+01", "pushing 2 4.6e+01 %/V"), "garbled"),
+    (lambda text: text.replace("pushing 5 3.800000e+01", "pushing 5 nan"), "not finite"),
+    (lambda text: text.replace("pushing 5 3.800000e+01", "pushing 5 -"), "garbled"),
+    (lambda text: text.replace("pushing 10 2.900000e+01", "pushing 15 2.900000e+01"), "not a point"),
+    (lambda text: text.replace("pushing 1 4.800000e+01", "pushing 1 4.8e+01\npushing 1 4.8e+01"),
+     "twice"),
+    (lambda text: text.replace("supply_pushing_pct_per_v = 4.890000e+01\n", ""), "no supply"),
+    (lambda text: text.replace("supply_pushing_pct_per_v = 4.890000e+01", "supply_pushing_pct_per_v = x"),
+     "not a number"),
+    (lambda text: "", "missing"),
+])
+def test_pushing_table_fails_when_short_or_garbled(damage, reason):
+    with pytest.raises(ModelBenchError, match=reason):
+        model.pushing_from(damage(SUPPLY_LOG.read_text()))
+
+
+def test_supply_deck_takes_the_header_and_netlist_under_its_title(tmp_path):
+    deck = tmp_path / "ring_supply.sp"
+    deck.write_text("Ring supply pushing\nvx a 0 1\n.end\n")
+    env = {"header": "/kit/header.spice", "netlist": "/run/netlist.spice"}
+    lines = model.supply_deck_lines(env, deck)
+    assert lines[:3] == ["Ring supply pushing", ".include /kit/header.spice",
+                         ".include /run/netlist.spice"]
+    assert lines[3].startswith("vx a 0 1")
+
+
+def test_missing_supply_deck_stops_the_bench_before_any_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "SUPPLY_DECK", tmp_path / "ring_supply.sp")
+
+    def never(*args, **kwargs):
+        raise AssertionError("a block run started without the supply deck")
+
+    for name in ("measure_ring", "measure_front", "measure_vote", "run_control"):
+        monkeypatch.setattr(model, name, never)
+    env = {"vdd": 1.2, "folder": tmp_path / "run", "corner": "tt", "temp": 27.0,
+           "header": "header.spice", "netlist": "netlist.spice"}
+    with pytest.raises(ModelBenchError, match="ring_supply.sp is missing"):
+        model.measure_blocks(env)
