@@ -110,6 +110,12 @@ ctle-offset:
 sweeps:
 	$(PYTHON) model/sweeps.py --jobs 4
 
+# the ripple group alone, on the parameter files of RIPPLE_PARAMS, outside CI
+RIPPLE_PARAMS ?= tests/cases/model_params
+.PHONY: ripple
+ripple:
+	$(PYTHON) model/sweeps.py --groups ripple --params $(RIPPLE_PARAMS) --jobs 2
+
 # the model parameter files of the logic bench and the sweeps, from seven model
 # benches on the cells of the tree, outside CI
 case-params:

@@ -174,7 +174,7 @@ def test_plan_holds_every_group_at_a_corner(tmp_path):
     step, cases = sweeps.plan("ss", sweeps.corner_files(tmp_path, "ss"))
     counts = {group: sum(case[0] == group for case in cases) for group in sweeps.GROUPS}
     assert counts == {"held": 2, "restart": 0, "ramp": 4, "edge": 26, "phase": 32, "shift": 66,
-                      "reach": 36}
+                      "reach": 36, "ripple": 12}
     reach = [case for group, case, job in cases if group == "reach"]
     assert {case["params"] for case in reach} == {"ss", "ss_m40"}
     assert {case["channel"] for case in reach} == {"28db"}
@@ -405,3 +405,152 @@ def test_restart_refuses_a_result_without_its_flags():
         with pytest.raises(sweeps.SweepError):
             sweeps.judge("restart", {}, broken)
     assert sweeps.judge("restart", {}, {"model_error": "model error: y"}) == ["model error: y"]
+
+
+# supply tones
+
+CLEAN = {"locked": 1, "lock_time_us": 36.7, "prbs_errors": 0, "prbs_bits": 320_073,
+         "lock_drops": 0, "fine": 217}
+
+
+@pytest.mark.parametrize("change,reason", [
+    ({"locked": 0}, "no lock"),
+    ({"prbs_errors": 23902}, "23902 errors after lock"),
+    ({"lock_drops": 2}, "2 lock drops"),
+    ({"prbs_bits": 48_105}, "48105 bits counted, 316000 needed"),
+    ({"model_error": "model error: ASSERTION ring"}, "model error: ASSERTION ring"),
+])
+def test_ripple_run_names_each_failure(change, reason):
+    assert sweeps.judge_ripple_run(dict(CLEAN, **change)) == [reason]
+
+
+def test_ripple_run_passes_a_clean_count_and_refuses_a_result_without_its_fields():
+    assert sweeps.judge_ripple_run(CLEAN) == []
+    assert sweeps.judge_ripple_run(dict(CLEAN, prbs_bits=316_000)) == []
+    for name in ("locked", "prbs_errors", "prbs_bits", "lock_drops"):
+        with pytest.raises(sweeps.SweepError, match=name):
+            sweeps.judge_ripple_run({key: value for key, value in CLEAN.items() if key != name})
+
+
+def tone_runner(limit_mvpp, calls):
+    """A loop that slips once the tone reaches the limit."""
+    def run(mvpp):
+        calls.append(mvpp)
+        return dict(CLEAN, prbs_errors=0 if mvpp < limit_mvpp else 1000 + int(mvpp))
+    return run
+
+
+@pytest.mark.parametrize("limit, tolerated, failing", [
+    (10, 8, 10), (11, 10, 12), (12.5, 12, 14), (2, 0, 2), (2.5, 2, 2.5), (160, 136, 160),
+    (161, 160, None), (1000, 160, None),
+])
+def test_bisection_finds_the_largest_clean_rung(limit, tolerated, failing):
+    calls = []
+    point = sweeps.bisect_ripple(tone_runner(limit, calls))
+    print(f"limit {limit} mVpp: ran {calls}")
+    assert point["tolerated_mvpp"] == tolerated
+    assert point["failing_mvpp"] == failing
+    assert point["prbs_errors"] == 0 and sweeps.judge_ripple(point) == []
+    assert point["runs"] == len(calls) == len(set(calls)) <= 7
+    assert calls[0] == 0
+
+
+def test_bisection_fails_a_point_with_errors_on_a_clean_supply():
+    calls = []
+    point = sweeps.bisect_ripple(tone_runner(0, calls))
+    assert calls == [0]
+    assert point["tolerated_mvpp"] is None and point["failing_mvpp"] == 0
+    assert sweeps.judge_ripple(point) == ["1000 errors after lock with a clean supply"]
+    assert sweeps.ripple_cell(point) == "fails with no tone"
+
+
+def test_bisection_stops_on_a_model_error():
+    def run(mvpp):
+        if mvpp > 20:
+            return {"model_error": "model error: ASSERTION ring: supply tone outside"}
+        return dict(CLEAN)
+    point = sweeps.bisect_ripple(run)
+    assert point["tolerated_mvpp"] is None
+    assert sweeps.judge_ripple(point) == ["model error: ASSERTION ring: supply tone outside"]
+    assert sweeps.ripple_cell(point) == "model error"
+
+
+@pytest.mark.parametrize("ladder", [(2, 4, 8), (0, 4, 2), (0, 2, 2, 4)])
+def test_bisection_refuses_a_ladder_that_does_not_rise_from_zero(ladder):
+    with pytest.raises(sweeps.SweepError, match="ladder"):
+        sweeps.bisect_ripple(tone_runner(10, []), ladder)
+
+
+def point(tolerated, failing):
+    return {"ladder": True, "tolerated_mvpp": tolerated, "failing_mvpp": failing,
+            "prbs_errors": 0}
+
+
+def test_least_tolerated_takes_the_smallest_in_either_order():
+    assert sweeps.least_tolerated([point(16, 22), point(4, 6)]) == 4
+    assert sweeps.least_tolerated([point(4, 6), point(16, 22)]) == 4
+    assert sweeps.least_tolerated([point(160, None), point(12, 14)]) == 12
+
+
+def test_least_tolerated_is_withheld_unless_every_point_was_judged():
+    assert sweeps.least_tolerated([point(16, 22), point(None, 0)]) is None
+    assert sweeps.least_tolerated([point(16, 22), {**point(None, None), "model_error": "x"}]) is None
+
+
+def test_ripple_table_rows(tmp_path):
+    results = []
+    for mhz, (tolerated, failing) in zip(sweeps.RIPPLE_MHZ, [(64, 90), (16, 22), (6, 8), (8, 11),
+                                                              (128, None)]):
+        results.append(({"params": "ss_m40", "supply_mhz": mhz}, point(tolerated, failing)))
+    results.append(({"params": "ss_m40", "supply_mhz": 1, "supply_mvpp": 30, "sj_uipp": 0.0},
+                    dict(CLEAN, prbs_errors=23902, prbs_bits=320_000)))
+    rows = sweeps.ripple_table(results)
+    print("\n".join(rows))
+    assert rows[2] == ("| ss_m40 | 64 (fails at 90) | 16 (fails at 22) | 6 (fails at 8) | "
+                       "8 (fails at 11) | at least 128 | 6 |")
+    assert rows[3] == "6 model runs, each counting the bits of 200 us after lock"
+    assert rows[4].startswith("fixed tone 30 mVpp at 1 MHz, 0 UIpp on ss_m40: 23902 errors")
+    assert rows[4].endswith("FAIL (23902 errors after lock)")
+
+
+def test_ripple_plan_at_each_corner(tmp_path):
+    for corner, cold, hot, temps in (("tt", "tt_m40", "tt_105", (-40, 105)),
+                                     ("ss", "ss_m40", "ss", (-40, 105)),
+                                     ("ff", "ff", "ff_105", (-40, 105))):
+        write_corner(tmp_path, corner, cold, hot, temps)
+        _, cases = sweeps.plan(corner, sweeps.corner_files(tmp_path, corner))
+        ripple = [(case, job) for group, case, job in cases if group == "ripple"]
+        bisected = [case for case, job in ripple if "supply_mvpp" not in case]
+        fixed = [case for case, job in ripple if "supply_mvpp" in case]
+        expected = {"tt": {"tt"}, "ss": {"ss", "ss_m40"}, "ff": {"ff"}}[corner]
+        assert {case["params"] for case in bisected} == expected
+        assert sorted(case["supply_mhz"] for case in bisected) == \
+            sorted(list(sweeps.RIPPLE_MHZ) * len(expected))
+        for case in bisected:
+            assert (case["sj_uipp"], case["sj_mhz"], case["ppm"], case["supply_from_lock"]) == \
+                (0.3, 4, 300, 1)
+        if corner == "ss":
+            assert [(case["params"], case["supply_mvpp"], case["supply_mhz"], case["sj_uipp"])
+                    for case in fixed] == [("ss_m40", 30, 1, 0.0), ("ss_m40", 30, 2, 0.0)]
+        else:
+            assert not fixed
+        for case, job in ripple:
+            assert job[0].stem == case["params"]
+
+
+def test_ripple_run_sets_the_tone_on_every_rung(monkeypatch):
+    seen = []
+
+    def fake(binary, params, case):
+        seen.append(case)
+        return dict(CLEAN, prbs_errors=0 if case["supply_mvpp"] < 20 else 5)
+
+    monkeypatch.setattr(sweeps, "run_case", fake)
+    case = {**sweeps.RIPPLE_CASE, "supply_mhz": 3}
+    result = sweeps.run_ripple("binary", "params.txt", case)
+    assert result["tolerated_mvpp"] == 17 and result["failing_mvpp"] == 20
+    assert all(item["supply_mhz"] == 3 and item["sj_uipp"] == 0.3 for item in seen)
+    seen.clear()
+    single = sweeps.run_ripple("binary", "params.txt", {**case, "supply_mvpp": 30, "sj_uipp": 0.0})
+    assert [item["supply_mvpp"] for item in seen] == [30]
+    assert sweeps.judge("ripple", {}, single) == ["5 errors after lock"]
