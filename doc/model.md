@@ -40,9 +40,11 @@ The first rank takes each sampler four phase steps after its own clock. The vote
 
 The ring is a phase accumulator. The time from one phase to the next is
 
-Δt = 1 / (8 · f) + (σ_T / √8) · n,  f = f_table(band, fine) · K_corr · K_scale + Δf_vote · Σ_legs vote
+Δt = 1 / (8 · f) + (σ_T / √8) · n,  f = (f_table(band, fine) · K_corr · K_scale + Δf_vote · Σ_legs vote) · (1 + P(f_s) / 100 · v_s(t))
 
 f_table is the measured table at fine codes 0, 128 and 255 of every band, with a quadratic in the fine code through the three points. K_corr is the whole-lane correction of the clock-part table, K_scale the testbench's ring scale knob, Δf_vote the measured frequency step of one vote and σ_T the period jitter. Codes are read from the logic's ports at every phase, and a port that is unknown reads band 8, fine 128 and boost 3 while the assertions report it.
+
+The last factor is the ring's supply pushing. A supply tone of A volts peak-to-peak at f_s gives v_s(t) = (A / 2) · sin(2π f_s (t − t_s)) from its start t_s and zero before it, and P(f_s) is the pushing in %/V at that frequency, interpolated linearly in log f_s between the points of the parameter file's table. A tone outside the table's frequencies is an assertion, because the table gives no figure there, and so is a negative amplitude. Without a tone the factor is not applied, and every result is the same as on a model without the term: a lock run with 0.3 UIpp of 4 MHz jitter on the ss file at −40 °C and on the tt file printed the same results before and after the term was added. The pushing is taken in phase with the supply, so the table's magnitude is all that a single tone needs.
 
 ### Demux and reference
 
@@ -75,12 +77,31 @@ Each line holds a name, the number of values and the values, and may end with `#
 | ring_period_jitter_rms_s | 1 | random jitter of one ring period | s rms | stated, see below |
 | tx_random_jitter_rms_s | 1 | random jitter of each transmitted edge | s rms | stated, see below |
 | vote_step_hz | 1 | ring frequency change of one active vote | Hz | pd and ring transients at the corner |
+| pushing_frequency_hz | 1 | frequencies of the pushing table, rising | Hz | AC run of `benches/ring_supply.sp` at the corner |
+| pushing_pct_per_v | 1 | ring frequency change per volt of its supply at each of those frequencies | %/V | AC run of `benches/ring_supply.sp` at the corner |
 | vote_latency_phases | 1 | phase steps from an edge sample to its vote flop | | latency transient at the corner, in the model and lane benches |
 | demux_latency_phases | 1 | phase steps from the dw0 sample to the ck200 fall that launches it | | latency transient at the corner, in the model and lane benches |
 | ck200_delay_s | 1 | ph0 to the ck200 edge | s | demux transients at the corner |
 | launch_delay_s | 1 | ck200 fall to dw and ew | s | demux transients at the corner |
 
 Every line ends with `#` and its source, written from the measurement file, so a parameter file says by itself which run and which corner each number comes from.
+
+### Supply pushing
+
+The model bench runs `benches/ring_supply.sp`, the plain deck of the ring_supply bench, in its own run folder with the corner's header and the bench's netlists placed under the deck's title line, as signoff places them. The deck prints one line `pushing F_MHZ PCT` for each of 0.1, 0.2, 0.3, 0.5, 1, 2, 3, 5, 10, 20 and 40 MHz, and the line `supply_pushing_pct_per_v = X`. The bench stops before any other run when the deck is missing, and after it when a point is missing, printed twice, not one of those frequencies or not a finite number, or when the figure line is missing or garbled. The figure goes into the source text of both pushing lines, and the bench prints the largest magnitude of the table as pushing_max_pct_per_v. The lane bench runs the same deck, because its training writes a parameter file as well.
+
+A parameter file without both pushing lines, with a count that differs between them, with fewer than two points or with frequencies that do not rise fails to load, so a file made before the pushing table can't run as a ring with no pushing.
+
+### Unregulated ring
+
+`tests/cases/model_params_unregulated_ring/` holds the seven parameter files of the ring with the unregulated mirror, for comparison with the regulated one. Each is the file of the same name in `tests/cases/model_params/` at commit 0e7a2c9, with a comment line and the two pushing lines added at the deck's eleven frequencies. The pushing is the ring bench's static figure, vdd_sensitivity_pct_per_v (band 8 at code 224, the ring's own supply moved by ±3%), at the file's corner and temperature, held flat against frequency. The unregulated mirror has no loop, so its pushing is assumed flat well past 10 MHz. No AC run of the unregulated ring checks this.
+
+| File | Pushing (%/V) | Run (schematic) |
+|---|---|---|
+| tt | 39.3 | `signoff sim signoff/rx.toml ring --corner tt --at temp=27` (f_mid 388.93 MHz, 383.24 and 394.24 MHz at ±3%) |
+| tt_m40, tt_105 | 48.9, 30.9 | `signoff sim signoff/rx.toml ring --corner tt` (`doc/notes/ring.md`) |
+| ss_m40, ss | 67.9, 43.1 | `signoff sim signoff/rx.toml ring --corner ss` (`doc/notes/ring.md`) |
+| ff, ff_105 | 39.3, 25.4 | `signoff sim signoff/rx.toml ring --corner ff` (`doc/notes/ring.md`) |
 
 CH is one of 14db, 18db, 28db and 42db, N is the boost code 0 to 7 and B the band 0 to 15. The logic bench and `make sweeps` run on parameter files kept as test inputs in `tests/cases/model_params/`. Each was written by `model/params.py` in the run folder of one model bench and stamped by `model/case_params.py` with that run's command and a digest of the cells, lane netlists, channel, bench scripts, solver options and corner definitions it was measured from. The digest also takes in the model bench's cell list and each `[[cell]]` table's name and `extracted` key in `signoff/rx.toml`, read with `tomllib` in a canonical form, so a drawn cell that falls back to its schematic changes the digest while a comment or a row edit does not. `tests/test_case_params.py` fails when any of those files changes, and `make case-params` runs the seven model benches again and writes the files anew.
 
@@ -107,6 +128,7 @@ The model bench writes one JSON object a corner. `params.py` rejects a file with
 | ring.vote_step_hz, vote_step_source | frequency step of one vote, negative if the pd steers the wrong way, and its runs |
 | ring.vote_latency_phases | phases from an edge sample to its vote flop |
 | ring.source | the run of the table |
+| ring.pushing_frequency_hz, pushing_pct_per_v, pushing_source | the pushing table, two points at least with rising frequencies and one value each, and its run |
 | jitter.ring_period_rms_s, jitter.transmitter_rms_s, jitter.source | stated random jitter of the ring period and of the transmitter, and why |
 | demux.latency_phases | phases from the dw0 sample to the ck200 fall that launches it |
 | demux.ck200_delay_s, demux.launch_delay_s, timing_source | ph0 to ck200, ck200 fall to dw and ew, and their runs |
@@ -124,7 +146,8 @@ A rate from the model is an estimate with exactly the noise and jitter below, an
 | ring period jitter | ring_period_jitter_rms_s, one draw a phase step, so it accumulates as a random walk | stated in the JSON as 1 ps rms. ngspice transients have no device noise, so no run gives it |
 | transmitter random jitter | tx_random_jitter_rms_s, one draw an edge | stated in the JSON. The bench transmitter's edges are ideal |
 | sinusoidal jitter | knob only, 0 unless the testbench sets it | |
-| supply and substrate noise, crosstalk, coupling droop | not modelled | |
+| supply tone | knob only, 0 unless the testbench sets it, moving the ring by the pushing table | the table of the parameter file |
+| supply noise other than one tone, substrate noise, crosstalk, coupling droop | not modelled | |
 
 ### Mismatch, latency and noise-bound runs
 
@@ -179,6 +202,8 @@ You can also run a case by hand:
 | ring_scale | 1 | ring frequency scale |
 | ramp_low, ramp_mid, ramp_high, ramp_us | none | from the first rise of lock, move the table over ramp_us toward its product with these ratios, given at fine codes 0, 128 and 255 and quadratic in between. All four or none |
 | sj_uipp, sj_mhz | 0, 1 | sinusoidal jitter |
+| supply_mvpp, supply_mhz | 0, 1 | supply tone of the ring, in mV peak-to-peak and MHz |
+| supply_from_lock | 0 | 1 starts the supply tone at the first rise of lock, at zero phase |
 | seed | 1 | seed of every random draw |
 | integral_gain | register default | INTEGRAL_GAIN register, written before the restart |
 
@@ -198,6 +223,7 @@ You can also run a case by hand:
 | late_votes, early_votes | analog votes over the run |
 | simulated_us | end time |
 | ramp_fraction_end | share of the ramp reached at the end, printed only with a ramp |
+| supply_pushing_pct_per_v, supply_tone_start_us | pushing at the tone's frequency and the tone's start, printed only with a tone |
 | assertion_failures | assertions that fired |
 
 ### Waveform runs
@@ -214,6 +240,7 @@ A testbench can also set these variables hierarchically at time 0, before the mo
 | line.amplitude | transmitter amplitude, may change at any time |
 | line.random_jitter_rms_s | overrides tx_random_jitter_rms_s when not negative |
 | ring.scale | ring frequency scale, may change at any time |
+| ring.supply_tone_vpp, ring.supply_tone_hz, ring.supply_tone_start_s | supply tone in V peak-to-peak, its frequency and its start, fixed for the run |
 | reference.phase | reference start phase |
 | line.seed, samplers.seed, ring.seed | seeds |
 | demux.divider_start | start state of the ck200 divider |
