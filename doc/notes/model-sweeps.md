@@ -17,6 +17,7 @@ A run passes when lock rises within 50 µs of the restart, no PRBS error and no 
 | phase | 32 | +300 and −300 ppm, reference start phase k/16 for k = 0 to 15 |
 | shift | 66 | +300 and −300 ppm, ring table scaled in steps of 1/16 of the band step near 400 MHz, from one band step down to one band step up |
 | reach | 36 or 54 | 28 dB channel from boost codes 0, 3 and 7 at +300 and −300 ppm with seeds 1, 2 and 3, on each parameter file of the corner (three at tt, two at ss and ff) |
+| ripple | 5, and 12 at ss | supply tones at 0.1, 0.3, 1, 3 and 10 MHz with 0.3 UIpp of 4 MHz jitter, each bisected for the largest tone with no error, on the corner's own file and at ss also on ss_m40. At ss also two fixed runs on ss_m40: 30 mVpp at 1 and 2 MHz with no jitter |
 
 ## Parameter files
 
@@ -57,6 +58,40 @@ The ss file scaled by 1.0317 puts the search at band 11, fine 158 on 8 bits, at 
 ## Restart at the edge of reach
 
 On the 28 dB channel at tt from boost 0 at +300 ppm, boost climbs to 7 before track ends, check fails twice and a restart follows. While a restart reloads the start code, the same sequence repeats and the run never locks. The restart group runs this case for 400 µs (`RESTART_CASE`) and records whether it locks and with what boost code, whether the time-out was raised, and the errors after a lock. It fails only on errors after a lock, because the 28 dB channel is at the edge of reach and a lock on it is allowed but not required.
+
+## Supply ripple
+
+The ripple group records the largest supply tone of the ring that the model tolerates with no error while 0.3 UIpp of 4 MHz sinusoidal jitter is applied. Each run sends PRBS7 over the 14 dB channel at +300 ppm with seed 1, and the jitter runs from the start. The tone (`+supply_mvpp`, `+supply_mhz`, `doc/model.md`) starts at zero phase at the first rise of lock (`+supply_from_lock=1`), so acquisition is not part of the figure. A run passes when lock rises within 60 µs, and in the 200 µs after it no PRBS error and no lock drop follow and at least 316,000 bits are counted (each run counts 320,137 bits at tt and ss and 320,153 at ff). A model error fails the point.
+
+For every tone frequency the amplitude is bisected over a fixed ladder of 0, 2, 2.5, 3, 3.5, 4, 5, 6, 7, 8, 10, 12, 14, 17, 20, 24, 28, 34, 40, 48, 56, 68, 80, 96, 112, 136 and 160 mVpp. The clean supply (0 mVpp) runs first, then the top rung, then the rung halfway between the last pass and the last failure, which takes six or seven runs a point. The bisection takes the errors to grow with the tone. This held on two points run at every rung (below). A point fails when its clean run fails, because the jitter alone then breaks the loop. The figure is the largest passing rung, and the first failing rung is given beside it. The two fixed runs are judged as single runs.
+
+Run it alone with
+
+    make ripple RIPPLE_PARAMS=FOLDER
+
+which calls `model/sweeps.py --groups ripple --params FOLDER --jobs 2`. `make sweeps` runs the group on `tests/cases/model_params/`, the files of the ring that the tree holds.
+
+### Unregulated ring
+
+Model with the real logic on `tests/cases/model_params_unregulated_ring/` (the seven files of commit 0e7a2c9 with the ring bench's static pushing held flat against frequency, `doc/model.md`): tt.txt (39.3 %/V), ss.txt (43.1 %/V, 105 °C), ss_m40.txt (67.9 %/V) and ff.txt (39.3 %/V, −40 °C). One `make ripple RIPPLE_PARAMS=tests/cases/model_params_unregulated_ring` run in Verilator, 22 points and 140 model runs in 56 s wall time and 89 CPU s with two jobs (the same figures came from an earlier run of the same code, 113 CPU s on a busier machine). It ended with the two fixed runs as failures. Every figure is a model estimate with the noise and jitter of the parameter files: 1 ps rms ring period jitter (stated, not measured), ideal transmitter edges apart from the 0.3 UIpp of 4 MHz, the sampler noise of the model bench's `.noise` run without the sampler's own noise, and one supply tone with no other supply noise. A point that passes proves only its 320,000 bits, so the figures bound no error rate.
+
+| Parameter file | 0.1 MHz | 0.3 MHz | 1 MHz | 3 MHz | 10 MHz | Least |
+|---|---|---|---|---|---|---|
+| tt | 80 (fails at 96) | 40 (fails at 48) | 34 (fails at 40) | 40 (fails at 48) | 56 (fails at 68) | 34 |
+| ss | 80 (fails at 96) | 40 (fails at 48) | 28 (fails at 34) | 34 (fails at 40) | 48 (fails at 56) | 28 |
+| ss_m40 | 56 (fails at 68) | 24 (fails at 28) | 20 (fails at 24) | 24 (fails at 28) | 34 (fails at 40) | 20 |
+| ff | 80 (fails at 96) | 40 (fails at 48) | 34 (fails at 40) | 34 (fails at 40) | 56 (fails at 68) | 34 |
+
+Every figure is in mVpp of the ring's supply. Every clean run locked at 36.72 to 36.76 µs with no error. The tone is worst near 1 MHz, where at every file the largest tolerated tone moves the ring by 0.60 to 0.68% at its peak (pushing times half the tone). A failing rung loses about half the bits, because the recovered phase slips and the checker then reads a shifted pattern, and lock mostly stays high.
+
+| Fixed run on ss_m40, no jitter | Errors in bits | Result |
+|---|---|---|
+| 30 mVpp at 1 MHz | 159,844 in 319,945 | fail |
+| 30 mVpp at 2 MHz | 158,486 in 319,993 | fail |
+
+The bisection's assumption was checked on two points run at every rung of the ladder (ss_m40 at 1 MHz and tt at 3 MHz, 54 runs, 37 CPU s): every rung passed up to 20 and 40 mVpp and every rung above failed, as the bisection found.
+
+The regulated ring's files come from `make case-params` once the tree holds `benches/ring_supply.sp`, and the group has not been run on them.
 
 ## Results
 
@@ -150,5 +185,7 @@ These misses are the failure of DR-4: a fine range that leaves no room for the t
 The restart case did not lock in 400 µs. It raised the time-out and ended with boost 0, the start code, because the logic of this tree reloads the start code at every restart. It has no lock, so it has no errors to judge.
 
 ## Failures
+
+The unregulated ring slips under a 30 mVpp supply tone at 1 and 2 MHz at ss and −40 °C with no jitter at all, and under 24 mVpp at 1 MHz with 0.3 UIpp of 4 MHz jitter (ripple group above). Its mirror fingers see vdd − V(ctl) with no loop around them, so the ring moves by 67.9 %/V of its supply, and a tone of ±10 to ±12 mV then moves it by as much as the proportional path can pull back. The fix is the regulated mirror in `cells/ring.spice`, whose pushing the model takes from `benches/ring_supply.sp`.
 
 The first ramp moved the whole table by one factor, set to the end table's frequency at the locked code over the start table's. Because the hot tables are compressed across the fine range, the loop then needed a fine code 2 to 5 codes further out than on the end table itself, and in the `make sweeps` run four hot-to-cold ramps at ss and ff ended at fine code 112 and 113, outside 16 to 111, with lock held and no error. The ramp now moves each fine code by the ratio of the two tables at that code, and the same cases end at 109 and 110 and pass.
