@@ -73,7 +73,7 @@ which calls `model/sweeps.py --groups ripple --params FOLDER --jobs 2`. `make sw
 
 ### Unregulated ring
 
-Model with the real logic on `tests/cases/model_params_unregulated_ring/` (the seven files of commit 0e7a2c9 with the ring bench's static pushing held flat against frequency, `doc/model.md`): tt.txt (39.3 %/V), ss.txt (43.1 %/V, 105 °C), ss_m40.txt (67.9 %/V) and ff.txt (39.3 %/V, −40 °C). One `make ripple RIPPLE_PARAMS=tests/cases/model_params_unregulated_ring` run in Verilator, 22 points and 140 model runs in 56 s wall time and 89 CPU s with two jobs (the same figures came from an earlier run of the same code, 113 CPU s on a busier machine). It ended with the two fixed runs as failures. Every figure is a model estimate with the noise and jitter of the parameter files: 1 ps rms ring period jitter (stated, not measured), ideal transmitter edges apart from the 0.3 UIpp of 4 MHz, the sampler noise of the model bench's `.noise` run without the sampler's own noise, and one supply tone with no other supply noise. A point that passes proves only its 320,000 bits, so the figures bound no error rate.
+Model with the real logic on `tests/cases/model_params_unregulated_ring/` (the seven files of commit 0e7a2c9 with the ring bench's static pushing held flat against frequency, `doc/model.md`): tt.txt (39.3 %/V), ss.txt (43.1 %/V, 105 °C), ss_m40.txt (67.9 %/V) and ff.txt (39.3 %/V, −40 °C). One `make ripple RIPPLE_PARAMS=tests/cases/model_params_unregulated_ring` run in Verilator, 22 points and 140 model runs in 56 s wall time and 89 CPU s with two jobs. It ended with the two fixed runs as failures. Every figure is a model estimate with the noise and jitter of the parameter files: 1 ps rms ring period jitter (stated, not measured), ideal transmitter edges apart from the 0.3 UIpp of 4 MHz, the sampler noise of the model bench's `.noise` run without the sampler's own noise, and one supply tone with no other supply noise. A point that passes proves only its 320,000 bits, so the figures bound no error rate.
 
 | Parameter file | 0.1 MHz | 0.3 MHz | 1 MHz | 3 MHz | 10 MHz | Least |
 |---|---|---|---|---|---|---|
