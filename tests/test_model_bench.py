@@ -795,3 +795,25 @@ def test_missing_supply_deck_stops_the_bench_before_any_run(tmp_path, monkeypatc
            "header": "header.spice", "netlist": "netlist.spice"}
     with pytest.raises(ModelBenchError, match="ring_supply.sp is missing"):
         model.measure_blocks(env)
+
+
+def test_supply_deck_runs_in_ngspice_and_its_table_is_read(tmp_path, monkeypatch):
+    if subprocess.run(["which", "ngspice"], capture_output=True).returncode != 0:
+        pytest.fail("ngspice is not on PATH")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "header.spice").write_text("* header\n.param vdd=1.2\n")
+    (tmp_path / "netlist.spice").write_text("* cells\n")
+    echoes = [f'echo "pushing {mhz:g} {100 - mhz:g}"' for mhz in model.PUSHING_MHZ]
+    deck = tmp_path / "ring_supply.sp"
+    deck.write_text("Ring supply pushing stand-in\nvx a 0 {vdd}\nrx a 0 1k\n.control\nop\n"
+                    + "\n".join(echoes) + '\necho "supply_pushing_pct_per_v = 99.9"\n.endc\n.end\n')
+    monkeypatch.setattr(model, "SUPPLY_DECK", deck)
+    env = {"folder": folder, "header": tmp_path / "header.spice",
+           "netlist": tmp_path / "netlist.spice"}
+    print("running the stand-in pushing deck")
+    table = model.measure_pushing(env, model.supply_deck_lines(env))
+    assert table["pct_per_v"] == pytest.approx([100 - mhz for mhz in model.PUSHING_MHZ])
+    assert table["figure"] == pytest.approx(99.9)
+    assert (folder / "ring_supply.log").is_file()

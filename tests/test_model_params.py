@@ -631,3 +631,12 @@ def test_model_run_reports_the_tone_and_fails_outside_the_table(tmp_path, model)
     assert late["supply_tone_start_us"] > 0.0
     with pytest.raises(ModelError, match="outside the pushing table"):
         simulate.run(model, tmp_path / "params.txt", {**case, "supply_mvpp": 20, "supply_mhz": 20})
+
+
+def test_model_refuses_a_file_without_the_pushing_table(tmp_path, model):
+    generate(tmp_path, small())
+    text = (tmp_path / "params.txt").read_text()
+    (tmp_path / "old.txt").write_text("".join(line for line in text.splitlines(True)
+                                              if not line.startswith("pushing_")))
+    with pytest.raises(ModelError, match="pushing"):
+        simulate.run(model, tmp_path / "old.txt", {"stop_us": 5})
