@@ -407,7 +407,9 @@ def report_line(title, group, case, result):
         extra = (f", time-out {result.get('timeout_raised')}, boost {result.get('boost')}, "
                  f"simulated {result.get('simulated_us')} us")
     if group == "ripple" and result.get("ladder"):
-        extra = f", tolerated tone {ripple_cell(result)} mVpp in {result.get('runs')} runs"
+        rungs = ", ".join(f"{mvpp:g} mVpp {errors}" for mvpp, errors in result.get("rungs", {}).items())
+        extra = (f", tolerated tone {ripple_cell(result)} mVpp in {result.get('runs')} runs "
+                 f"(errors at {rungs})")
     if "scale" in result:
         extra = (f", start band {result['start_band']} fine {result['start_fine']}, "
                  f"end scale {result['scale']:.5f}, band {result.get('band')}")

@@ -554,3 +554,12 @@ def test_ripple_run_sets_the_tone_on_every_rung(monkeypatch):
     single = sweeps.run_ripple("binary", "params.txt", {**case, "supply_mvpp": 30, "sj_uipp": 0.0})
     assert [item["supply_mvpp"] for item in seen] == [30]
     assert sweeps.judge("ripple", {}, single) == ["5 errors after lock"]
+
+
+def test_ripple_report_names_the_tone_and_each_rung(capsys):
+    point = sweeps.bisect_ripple(tone_runner(20, []))
+    sweeps.report_line("ripple ss", "ripple", {"params": "ss_m40", "supply_mhz": 1}, point)
+    line = capsys.readouterr().out
+    assert "tolerated tone 17 (fails at 20) mVpp in 6 runs" in line
+    assert "0 mVpp 0, " in line and "20 mVpp 1020" in line and "160 mVpp 1160" in line
+    assert line.rstrip().endswith(": pass")
