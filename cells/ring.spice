@@ -1,31 +1,70 @@
 * Ring oscillator
-.subckt ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band0 band1 band2 band3
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 ctl i_ring vdd vss
+
+* Regulator of the mirror gate
+* The amplifier drives the shared finger gate so that the reference finger's drain, i_ring, sits at
+* ctl. Every finger then sees the same drain-source voltage and carries an exact multiple of the
+* bias current at any supply.
+.subckt ring_regulator i_ring ctl drive vdd vss
+
+* Set the tail current with a resistor
+* The tail flows from the first volts of the supply, so the amplifier needs no start-up of its own.
+Xtail_source vdd tail_ref vss rppd w=0.5u l=15.5u $ about 8 kohm for about 80 uA, twice 34 fingers' share
+Xtail_diode tail_ref tail_ref vss vss sg13_lv_nmos w=16u l=1u $ long, so the tail copies it closely
+Xtail tail tail_ref vss vss sg13_lv_nmos w=16u l=1u $ same as the diode
+
+* Compare i_ring with ctl
+* The load is made of mirror fingers carrying about a finger's share each. When a high common mode
+* takes the pair's gain, as at the operating point of a ring that does not run yet, the output then
+* rests near the gate's running level instead of pulling every finger on.
+Xin_ref load i_ring tail vss sg13_lv_nmos w=4u l=0.5u $ i_ring on the diode side, so a rising i_ring lifts the gate, small on i_ring
+Xin_ctl drive ctl tail vss sg13_lv_nmos w=4u l=0.5u $ same as its pair
+Xload_diode load load vdd vdd sg13_lv_pmos w=17.68u l=0.26u ng=34 $ mirror fingers at about their density, so load and drive sit at the gate's level
+Xload_out drive load vdd vdd sg13_lv_pmos w=17.68u l=0.26u ng=34 $ same as the diode
+
+* Tie i_ring to ctl
+* The tie carries no current when the loop has settled. It lowers the impedance of i_ring, which
+* moves the pole of i_ring above the crossover and weakens the opposite-sign path through ctl.
+Xtie i_ring ctl vss rppd w=0.5u l=66u $ about 34 kohm, beside about 40 kohm of the reference fingers
+
+* Start the gate from zero
+* At power-up the gate follows vdd through its capacitance and every finger is off, so i_ring
+* sits at vss and the amplifier has no input. The pull-down lets go once the reference lifts i_ring.
+Xstart_pull drive start vss vss sg13_lv_nmos w=1u l=0.5u $ pulls the gate down in tens of ns
+Xstart_bias start vss vdd vdd sg13_lv_pmos w=0.15u l=5u $ weak, so the sense device overrides it
+Xstart_sense start i_ring vss vss sg13_lv_nmos w=0.5u l=0.5u $ small on i_ring
+.ends ring_regulator
+
+* Mirror, fine DAC and plate level
+.subckt ring_mirror ctl i_ring gate mid fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 vdd vss
 
 * Mirror the bias current onto ctl
 * The reference, the base and every DAC bit are made of one finger, 0.52 um by 0.26 um, so their ratios hold
 * at every corner and temperature. A narrower finger would carry less than its share (narrow-width effect).
-Xref i_ring i_ring vdd vdd sg13_lv_pmos w=22.36u l=0.26u ng=43 $ 43 fingers share the 50 uA, 1.16 uA a finger and an LSB, so code 224 draws the old mid-scale current
-Xbase ctl i_ring vdd vdd sg13_lv_pmos w=364u l=0.26u ng=700 $ 700 fingers at fine code 0, so each side of code 224 spans 0.27 in ln current
+Xref i_ring gate vdd vdd sg13_lv_pmos w=22.36u l=0.26u ng=43 $ 43 fingers share the 50 uA, 1.16 uA a finger and an LSB, so code 224 draws the old mid-scale current
+Xbase ctl gate vdd vdd sg13_lv_pmos w=364u l=0.26u ng=700 $ 700 fingers at fine code 0, so each side of code 224 spans 0.27 in ln current
+* Hold the gate to vdd above the regulator's loop
+* A finger's current follows its gate-source voltage about 20 times more steeply than its drain
+* voltage, so the gate must track vdd closely beside the fingers' 0.16 pF of gate-drain overlap.
+Xgate_cap gate vdd cap_cmim w=64u l=64u $ about 6 pF beside the fingers' 1.7 pF
 
 * Add the fine DAC
-Xdac0 dac0 i_ring vdd vdd sg13_lv_pmos w=0.52u l=0.26u ng=1 $ 1 finger, one finger an LSB
+Xdac0 dac0 gate vdd vdd sg13_lv_pmos w=0.52u l=0.26u ng=1 $ 1 finger, one finger an LSB
 Xswitch0 ctl fine_n0 dac0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ one 0.5 um finger for each DAC finger, so its drop stays small
-Xdac1 dac1 i_ring vdd vdd sg13_lv_pmos w=1.04u l=0.26u ng=2 $ 2 fingers, one finger an LSB
+Xdac1 dac1 gate vdd vdd sg13_lv_pmos w=1.04u l=0.26u ng=2 $ 2 fingers, one finger an LSB
 Xswitch1 ctl fine_n1 dac1 vdd sg13_lv_pmos w=1u l=0.13u ng=2 $ one 0.5 um finger for each DAC finger, so its drop stays small
-Xdac2 dac2 i_ring vdd vdd sg13_lv_pmos w=2.08u l=0.26u ng=4 $ 4 fingers, one finger an LSB
+Xdac2 dac2 gate vdd vdd sg13_lv_pmos w=2.08u l=0.26u ng=4 $ 4 fingers, one finger an LSB
 Xswitch2 ctl fine_n2 dac2 vdd sg13_lv_pmos w=2u l=0.13u ng=4 $ one 0.5 um finger for each DAC finger, so its drop stays small
-Xdac3 dac3 i_ring vdd vdd sg13_lv_pmos w=4.16u l=0.26u ng=8 $ 8 fingers, one finger an LSB
+Xdac3 dac3 gate vdd vdd sg13_lv_pmos w=4.16u l=0.26u ng=8 $ 8 fingers, one finger an LSB
 Xswitch3 ctl fine_n3 dac3 vdd sg13_lv_pmos w=4u l=0.13u ng=8 $ one 0.5 um finger for each DAC finger, so its drop stays small
-Xdac4 dac4 i_ring vdd vdd sg13_lv_pmos w=8.32u l=0.26u ng=16 $ 16 fingers, one finger an LSB
+Xdac4 dac4 gate vdd vdd sg13_lv_pmos w=8.32u l=0.26u ng=16 $ 16 fingers, one finger an LSB
 Xswitch4 ctl fine_n4 dac4 vdd sg13_lv_pmos w=8u l=0.13u ng=16 $ one 0.5 um finger for each DAC finger, so its drop stays small
-Xdac5 dac5 i_ring vdd vdd sg13_lv_pmos w=16.64u l=0.26u ng=32 $ 32 fingers, one finger an LSB
+Xdac5 dac5 gate vdd vdd sg13_lv_pmos w=16.64u l=0.26u ng=32 $ 32 fingers, one finger an LSB
 Xswitch5 ctl fine_n5 dac5 vdd sg13_lv_pmos w=16u l=0.13u ng=32 $ one 0.5 um finger for each DAC finger, so its drop stays small
-Xdac6 dac6 i_ring vdd vdd sg13_lv_pmos w=33.28u l=0.26u ng=64 $ 64 fingers, one finger an LSB
+Xdac6 dac6 gate vdd vdd sg13_lv_pmos w=33.28u l=0.26u ng=64 $ 64 fingers, one finger an LSB
 Xswitch6 ctl fine_n6 dac6 vdd sg13_lv_pmos w=32u l=0.13u ng=64 $ one 0.5 um finger for each DAC finger, so its drop stays small
-Xdac7 dac7 i_ring vdd vdd sg13_lv_pmos w=66.56u l=0.26u ng=128 $ 128 fingers, one finger an LSB
+Xdac7 dac7 gate vdd vdd sg13_lv_pmos w=66.56u l=0.26u ng=128 $ 128 fingers, one finger an LSB
 Xswitch7 ctl fine_n7 dac7 vdd sg13_lv_pmos w=64u l=0.13u ng=128 $ one 0.5 um finger for each DAC finger, so its drop stays small
-Xdac8 dac8 i_ring vdd vdd sg13_lv_pmos w=133.12u l=0.26u ng=256 $ 256 fingers, one finger an LSB
+Xdac8 dac8 gate vdd vdd sg13_lv_pmos w=133.12u l=0.26u ng=256 $ 256 fingers, one finger an LSB
 Xswitch8 ctl fine_n8 dac8 vdd sg13_lv_pmos w=128u l=0.13u ng=256 $ one 0.5 um finger for each DAC finger, so its drop stays small
 Xfine_n0 fine_n0 fine0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
 Xfine_p0 fine_n0 fine0 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
@@ -45,6 +84,21 @@ Xfine_n7 fine_n7 fine7 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverte
 Xfine_p7 fine_n7 fine7 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
 Xfine_n8 fine_n8 fine8 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
 Xfine_p8 fine_n8 fine8 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
+
+* Set the level of the joined band plates
+Xmid_source mid gate vdd vdd sg13_lv_pmos w=8.32u l=0.26u ng=16 $ 16 fingers (18.6 uA), so the joined plates settle within tens of ns
+Xmid_diode mid mid vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 0.27 to 0.43 V over the corners, low enough for the switch drive
+
+.ends ring_mirror
+
+* Ring with its regulated mirror
+* The stages stay in the top cell, so their nodes keep the names that the ring bench probes.
+.subckt ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band0 band1 band2 band3
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 ctl i_ring vdd vss
+
+* Regulate the mirror
+Xregulator i_ring ctl gate vdd vss ring_regulator
+Xmirror ctl i_ring gate mid fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 vdd vss ring_mirror
 
 * Invert the band code
 Xband_n0 band_n0 band0 vss vss sg13_lv_nmos w=4u l=0.13u $ wide, so the ripple of the joined plates barely moves the switch gates
@@ -103,10 +157,6 @@ Xlatch_n6 ph6 ph2 vss vss sg13_lv_nmos w=5.6u l=0.13u $ 0.35 of the delay invert
 Xlatch_p6 ph6 ph2 ctl ctl sg13_lv_pmos w=11.2u l=0.13u $ twice the latch nmos, like the delay pair
 Xlatch_n7 ph7 ph3 vss vss sg13_lv_nmos w=5.6u l=0.13u $ 0.35 of the delay inverter
 Xlatch_p7 ph7 ph3 ctl ctl sg13_lv_pmos w=11.2u l=0.13u $ twice the latch nmos, like the delay pair
-
-* Set the level of the joined band plates
-Xmid_source mid i_ring vdd vdd sg13_lv_pmos w=8.32u l=0.26u ng=16 $ 16 fingers (18.6 uA), so the joined plates settle within tens of ns
-Xmid_diode mid mid vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 0.27 to 0.43 V over the corners, low enough for the switch drive
 
 * Fixed load
 Xfixed0 ph0 vss cap_cmim w=5u l=5u $ sets the top band with the devices
