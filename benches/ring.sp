@@ -117,18 +117,15 @@ let failures = 0
 * Schedule the passes
 * Passes 0 to 31 are both fine ends of every band, 32 to 34 band 8 at the search code 224 with 0,
 * +10 and -10 uA into ctl, 35 to 44 both codes of five one-code steps of band 8, 45 to 47 bands 0,
-* 8 and 15 at code 224, 48 to 50 the same at the other temperature end, 51 to 56 band changes
-* at code 224 while the ring runs, and 57 and 58 band 8 at code 224 with the ring's supply 3%
-* above and below the corner's.
+* 8 and 15 at code 224, 48 to 50 the same at the other temperature end, and 51 to 56 band changes
+* at code 224 while the ring runs.
 compose step_low values 0 127 255 383 510
 compose cover_band values 0 8 15
 compose change_from values 0 15 8 12 7 8
 compose change_to values 15 0 12 10 8 7
-let passes = 59
+let passes = 57
 let change_first = 51
-let supply_first = 57
 let plate_passes = 57
-let supply_step = 0.03
 let t_change = 8n
 let change_window = 30n
 let f_fine0 = vector(16)
@@ -143,8 +140,6 @@ let fine_step_min_pct = -100
 let plates_measured = 0
 let plate_worst = 1e3
 let plate_margin_mv = -1e3
-let f_supply_up = 0
-let f_supply_down = 0
 
 * Read the deck temperature and pick the other end
 op
@@ -182,13 +177,9 @@ while pass lt passes
     let band = cover_band[pass - 45 - 3*floor((pass - 45)/3)]
     let fine = 224
   end
-  if (pass ge change_first) & (pass lt supply_first)
+  if pass ge change_first
     let band = change_from[pass - change_first]
     let band_after = change_to[pass - change_first]
-    let fine = 224
-  end
-  if pass ge supply_first
-    let band = 8
     let fine = 224
   end
 
@@ -264,16 +255,6 @@ while pass lt passes
     alter ictl dc = 0
   end
 
-  * Move the ring's own supply in the supply passes
-  if pass = supply_first
-    let supply = vhi*(1 + supply_step)
-    alter vring dc = $&supply
-  end
-  if pass = supply_first + 1
-    let supply = vhi*(1 - supply_step)
-    alter vring dc = $&supply
-  end
-
   * Move to the other temperature end for passes 48 to 50
   * option temp reaches the kit's devices and the temperature probe alike until it is set back.
   if (pass ge 48) & (pass lt 51)
@@ -290,27 +271,24 @@ while pass lt passes
   if (pass lt 32) | ((pass ge 45) & (pass lt 51))
     tran 40p $&stop
   end
-  if ((pass ge 32) & (pass lt 35)) | (pass ge supply_first)
+  if (pass ge 32) & (pass lt 35)
     tran 20p $&stop
   end
   if (pass ge 35) & (pass lt 45)
     let stop = settle + 6.3/guess
     tran 10p $&stop
   end
-  if (pass ge change_first) & (pass lt supply_first)
+  if pass ge change_first
     let stop = t_change + change_window
     tran 40p $&stop
   end
   if (pass ge 48) & (pass lt 51)
     option temp=$&temp_here
   end
-  if pass ge supply_first
-    alter vring dc = $&vhi
-  end
 
   * Time the buffered clock, after the change in a change pass
   let t_start = settle
-  if (pass ge change_first) & (pass lt supply_first)
+  if pass ge change_first
     let t_start = t_change + change_window - 10n
   end
   let t_first = -1
@@ -413,7 +391,7 @@ while pass lt passes
   * A change pass reads the plates over the whole run after the change.
   let plate_from = t_first
   let plate_to = t_last
-  if (pass ge change_first) & (pass lt supply_first)
+  if pass ge change_first
     let plate_from = t_change
     let plate_to = stop
   end
@@ -490,19 +468,10 @@ while pass lt passes
   if (pass ge 48) & (pass lt 51)
     let f_moved[pass - 48] = tran1.freq
   end
-  if pass = supply_first
-    let f_supply_up = tran1.freq
-  end
-  if pass = supply_first + 1
-    let f_supply_down = tran1.freq
-  end
   let pass_worst_mv = 1e3*tran1.pass_plate_worst
   let stop_ns = 1e9*stop
-  if (pass ge change_first) & (pass lt supply_first)
+  if pass ge change_first
     echo "pass $&pass band $&band to $&band_after fine $&fine freq after $&tran1.freq MHz, plates $&tran1.pass_plates, nearest rail $&pass_worst_mv mV, $&stop_ns ns"
-  end
-  if pass ge supply_first
-    echo "pass $&pass band $&band fine $&fine vdd $&supply V freq $&tran1.freq MHz, $&stop_ns ns"
   end
   if pass lt change_first
     echo "pass $&pass band $&band fine $&fine freq $&tran1.freq MHz, nearest rail $&pass_worst_mv mV, $&stop_ns ns"
@@ -638,16 +607,6 @@ echo "fine_lsb_pct = $&fine_lsb_pct"
 echo "fine_cover_min_pct = $&fine_cover_min_pct"
 echo "ring_swing = $&swing_mid"
 
-* Weigh the ring's supply against its frequency at the search code
-if (f_supply_up gt 0) & (f_supply_down gt 0) & (f_mid gt 0)
-  let vdd_sensitivity_pct_per_v = 100*(f_supply_up - f_supply_down)/(f_mid*2*supply_step*vhi)
-  echo "ring supply moved by $&supply_step of $&vhi V: $&f_supply_down to $&f_supply_up MHz"
-  echo "vdd_sensitivity_pct_per_v = $&vdd_sensitivity_pct_per_v"
-else
-  let supply_failures = (f_supply_up le 0) + (f_supply_down le 0)
-  echo "supply_failures = $&supply_failures"
-end
-
 * Judge the one-code steps of band 8
 * A step whose frequency does not rise, or that lost a measure, makes the largest step 100%.
 let steps_judged = 0
@@ -693,7 +652,7 @@ else
   echo "step_failures = $&step_failures"
 end
 
-* Print the plate margin only when all 32 plates of all passes before the supply passes were read
+* Print the plate margin only when all 32 plates of all passes were read
 let plate_failures = plate_passes*32 - plates_measured
 if plate_failures = 0
   let plate_margin_mv = 1e3*plate_worst

@@ -1,4 +1,4 @@
-"""Ring bench plate margin, fine steps, fine cover and supply figure on a stand-in ring"""
+"""Ring bench plate margin, fine steps and fine cover on a stand-in ring"""
 
 import math
 import pathlib
@@ -15,7 +15,6 @@ PLATE_PASSES = 57
 PLATES = [(stage, bit) for stage in range(8) for bit in range(4)]
 
 # Code selectors, 1 at exactly one code and 0 elsewhere
-# The pins are scaled by the nominal supply, because the supply passes move the ring's own vdd.
 BAND_PINS = [f"v(band{bit})/{VDD}" for bit in range(4)]
 FINE_PINS = [f"v(fine{bit})/{VDD}" for bit in range(9)]
 
@@ -34,9 +33,8 @@ BAND_CODE = "(" + "+".join(f"{2**bit}*{pin}" for bit, pin in enumerate(BAND_PINS
 FINE_CODE = "(" + "+".join(f"{2**bit}*{pin}" for bit, pin in enumerate(FINE_PINS)) + ")"
 STEP_PAIRS = [0, 127, 255, 383, 510]
 
-# Stand-in band step, supply slope in 1/V, and the temperatures of the plain run and of its other end
+# Stand-in band step, and the temperatures of the plain run and of its other end
 BAND_STEP = 0.04
-SUPPLY_SLOPE = 0.08
 TEMP_HERE = 27
 TEMP_OTHER = 105
 COVER_BANDS = [0, 8, 15]
@@ -47,13 +45,12 @@ def frequency(code, jumps=()):
     return 400e6 * (1 + 0.001 * code + sum(size for at, size in jumps if code >= at))
 
 
-def stand_in(plates, clocked=True, jumps=(), stop=None, slopes=None, lost=None, supply_lost=False):
+def stand_in(plates, clocked=True, jumps=(), stop=None, slopes=None, lost=None):
     """A ring of ideal phases at the codes' frequency whose plates follow the given expressions.
 
-    The frequency grows by BAND_STEP in ln a band, by SUPPLY_SLOPE a volt of its own supply and by
-    exp(slope*(T - 27)) with the temperature, with the slope of each band given in slopes. A lost
-    (band, fine) stops the ring at the other temperature end only, and supply_lost stops it above
-    the nominal supply.
+    The frequency grows by BAND_STEP in ln a band and by exp(slope*(T - 27)) with the temperature,
+    with the slope of each band given in slopes. A lost (band, fine) stops the ring at the other
+    temperature end only.
     """
     lines = [".subckt ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band0 band1 band2 band3",
              "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 ctl i_ring vdd vss"]
@@ -61,7 +58,6 @@ def stand_in(plates, clocked=True, jumps=(), stop=None, slopes=None, lost=None, 
     # Frequency in Hz, zero at the stopped code
     jump_terms = "".join(f"+({size})*u({FINE_CODE}-{at - 0.5})" for at, size in jumps)
     hertz = f"400e6*(1+0.001*{FINE_CODE}{jump_terms})*exp({BAND_STEP}*({BAND_CODE}-8))"
-    hertz += f"*(1+{SUPPLY_SLOPE}*(v(vdd)-{VDD}))"
     if slopes:
         slope = "+".join(f"({value})*{selector(BAND_PINS, band)}" for band, value in slopes.items())
         hertz += f"*exp(({slope})*(temper-{TEMP_HERE}))"
@@ -70,8 +66,6 @@ def stand_in(plates, clocked=True, jumps=(), stop=None, slopes=None, lost=None, 
     if lost is not None:
         band, fine = lost
         hertz += f"*(1-{selector(BAND_PINS, band)}*{selector(FINE_PINS, fine)}*u(temper-{TEMP_HERE + 1}))"
-    if supply_lost:
-        hertz += f"*(1-u(v(vdd)-{VDD + 0.01}))"
 
     # Clipped sines cross mid-rail where the sine crosses zero, and a stopped ring holds ph0 at vss
     # The frequency is worked out once, in GHz on its own node, for the eight phases to share.
@@ -148,7 +142,7 @@ RUNS = {
     "change_dip": {"plates": "change_dip", "cover": "cover_last_worst"},
     "missing": {"plates": "missing", "cover": "cover_flat"},
     "untimed": {"clocked": False},
-    "stopped": {"steps": "stopped", "supply_lost": True},
+    "stopped": {"steps": "stopped"},
     "cover_lost": {"slopes": "cover_rising", "lost": (15, 224)},
 }
 
@@ -167,7 +161,6 @@ def variant(shapes):
                     clocked=shapes.get("clocked", True),
                     slopes=COVERS.get(shapes.get("cover", shapes.get("slopes")), {}) or None,
                     lost=shapes.get("lost"),
-                    supply_lost=shapes.get("supply_lost", False),
                     **STEPS.get(shapes.get("steps"), {}))
 
 
@@ -230,12 +223,9 @@ def test_missing_plate_withholds_the_margin(runs):
 def test_untimed_runs_withhold_the_margin(runs):
     _, output = runs["untimed"]
     values = plain_ngspice.figures(output)
-    print(f"untimed: plate_failures = {values.get('plate_failures')}, "
-          f"supply_failures = {values.get('supply_failures')}")
+    print(f"untimed: plate_failures = {values.get('plate_failures')}")
     assert "plate_margin_mv" not in values
     assert values["plate_failures"] == PLATE_PASSES * len(PLATES)
-    assert "vdd_sensitivity_pct_per_v" not in values
-    assert values["supply_failures"] == 2
 
 
 @pytest.mark.parametrize("name", ["first_largest", "last_largest"])
@@ -277,10 +267,8 @@ def test_stopped_code_fails_its_pair(runs):
     values = plain_ngspice.figures(output)
     print(f"stopped: measure_failures {values.get('measure_failures')}, "
           f"max {values.get('fine_step_max_pct')} min {values.get('fine_step_min_pct')}")
-
-    # Count the stopped code and the lost supply pass that shares its run
     assert "measure failed at band 8 fine 384" in output
-    assert values["measure_failures"] == 2
+    assert values["measure_failures"] == 1
     assert values["fine_step_max_pct"] == 100
     assert values["fine_step_min_pct"] == -100
 
@@ -313,20 +301,3 @@ def test_lost_cover_measure_fails_the_cover(runs):
     assert values["measure_failures"] == 1
     assert values["fine_cover_min_pct"] == -100
 
-
-def test_supply_figure_is_the_frequency_slope(runs):
-    code, output = runs["low_late"]
-    values = plain_ngspice.figures(output)
-    slope = 100 * SUPPLY_SLOPE
-    print(f"low_late: expected vdd_sensitivity_pct_per_v {slope:.3f}, read {values.get('vdd_sensitivity_pct_per_v')}")
-    assert code == 0, output[-2000:]
-    assert values["measure_failures"] == 0
-    assert values["vdd_sensitivity_pct_per_v"] == pytest.approx(slope, abs=0.05)
-
-
-def test_lost_supply_pass_withholds_the_figure(runs):
-    _, output = runs["stopped"]
-    values = plain_ngspice.figures(output)
-    print(f"stopped: supply_failures {values.get('supply_failures')}")
-    assert "vdd_sensitivity_pct_per_v" not in values
-    assert values["supply_failures"] == 1
