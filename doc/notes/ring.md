@@ -4,7 +4,7 @@
 
 The ring is four pseudo-differential stages of CMOS inverters whose PMOS sources sit on a common rail, `ctl`. Output ph(k) is the inverse of ph(k+3), so ph(k) and ph(k+4) are the two outputs of stage k and each phase lags the one before it by an eighth of a period. A weak cross-coupled inverter pair (0.35 of the delay inverter) holds every pair complementary.
 
-The rail is fed by current only. A PMOS diode of 43 fingers at `i_ring` carries the 50 µA that the bias block sinks, 1.16 µA a finger, and mirror fingers of the same size copy it onto `ctl`: 700 as the fixed base and a 9-bit binary DAC of 1 to 256 fingers behind PMOS switches, with one 0.5 µm switch finger for each DAC finger. Every finger is 0.52 µm wide and 0.26 µm long, so one code is one finger and the DAC keeps its ratio to the base at every corner and temperature. The ring settles at the rail voltage that passes this current, so the frequency rises with the fine code and with any current that the phase detector pushes into `ctl`.
+The rail is fed by current only. A reference of 43 PMOS fingers at `i_ring` carries the 50 µA that the bias block sinks, 1.16 µA a finger, and mirror fingers of the same size on the same gate copy it onto `ctl`: 700 as the fixed base and a 9-bit binary DAC of 1 to 256 fingers behind PMOS switches, with one 0.5 µm switch finger for each DAC finger. Every finger is 0.52 µm wide and 0.26 µm long, so one code is one finger and the DAC keeps its ratio to the base at every corner and temperature. The ring settles at the rail voltage that passes this current, so the frequency rises with the fine code and with any current that the phase detector pushes into `ctl`. A regulator drives the shared gate so that `i_ring` sits at `ctl`, and every finger then carries its share at any supply (Regulated mirror, below).
 
 The finger counts follow from the band search and from the temperature move. The search runs at fine code 224, where the rail carries 924 fingers, 1.07 mA at 50 µA into the reference as the 8-bit DAC did at mid-scale, so the band table keeps its place. A code locked after the search lies up to half a band step (about 0.031 in ln f) from 224 and must then follow the ring's move of up to 0.14 in ln f between −40 and 105 °C at a fixed code (ss), so each side of code 224 needs about 0.19 in ln f. With 700 base fingers the current spans ln(1211/924) = 0.27 above code 224 and ln(924/700) = 0.28 below it, and the ring turns 0.73 to 0.84 of a ratio of currents into frequency. The base also sets the largest one-code step, one finger in 700 at code 0, against one in 619 before. A smaller base widens the range and the step together.
 
@@ -28,6 +28,53 @@ A band hop in lock steps the band by one when the fine code passes a threshold n
 
 A fine range that covers the move needs no mode change in lock and gives no phase hit, and its cost is a ninth DAC bit, 256 more mirror fingers and about 0.16 mA more at the top code (1.41 against 1.25 mA at 50 µA into the reference). Each side of the search code needs about 0.14 + 0.031 plus margin, 0.19 in ln f. The ring turns 0.73 to 0.84 of a ratio of rail currents into frequency, so 700 base fingers with a 9-bit DAC of 511 fingers give 0.27 in ln current on each side of code 224, and the largest one-code step, one finger in 700 at code 0, stays at 0.129% against the 0.16% of the row `ring_fine_step`. The wider range was chosen for these reasons. The search runs at code 224, the logarithmic centre of the DAC, rather than at 256. The row `ring_fine_cover` holds the result at both temperature ends of every corner, and the `edge` group of `make sweeps` ramps a lock made at every position across one band step through the whole move (`model-sweeps.md`).
 
+## Regulated mirror
+
+An amplifier in `ring_regulator` drives the shared gate of the reference, the base, the DAC and the `mid` source so that `i_ring`, the reference's drain, sits at `ctl`. Every finger then sees the same drain-source voltage, so the rail carries exactly 924/43 times the bias current at code 224 whatever the supply, and the finger ratio no longer spreads with the corner (0.90 to 1.03 of a reference finger before). A cascode or a series regulator does not fit, because the supply stands only 0.23 V above `ctl` at ss and −40 °C. Above the loop's bandwidth a 6 pF MIM capacitor from the gate to vdd holds the fingers' gate-source voltage. A finger's current follows that voltage about 20 times more steeply than its drain voltage, so the gate must track vdd closely against the fingers' gate-drain overlap to `ctl`.
+
+| Device | Size | Reason |
+|---|---|---|
+| Input pair | NMOS 4 µm by 0.5 µm | `i_ring` on the diode side, so a rising `i_ring` lifts the gate, small on `i_ring` |
+| Load | 34 mirror fingers a side | carries about a finger's share, so the output rests near the gate's running level when a high common mode takes the gain |
+| Tail | rppd of about 8 kΩ into an NMOS diode of 16 µm by 1 µm, about 80 µA | flows from the first volts of the supply, bounded at every gate level |
+| Tie | rppd of about 34 kΩ from `i_ring` to `ctl` | carries no current once settled, lowers the impedance of `i_ring` |
+| Gate capacitor | MIM 64 µm by 64 µm, about 6 pF | holds the gate to vdd above the loop |
+| Start-up | NMOS pull-down on the gate, released by a sense device on `i_ring` | at power-up the gate follows vdd and every finger is off |
+
+The loop runs from the gate through the reference into `i_ring`, and with the opposite sign through the base and the ring's load into `ctl`, the amplifier's other input. At DC the path through `i_ring` is about five times stronger, because the ring loads `ctl` with 6.6 to 8.0 mS (measured, table below) against about 60 µS at `i_ring` with the tie (by hand). The gate node, at about 7.8 pF with the fingers' own 1.7 pF, sets the dominant pole. The ring's ports are unchanged. `ring` instantiates `ring_regulator` and `ring_mirror`, the source part, and keeps its stages in the top cell, so their nodes keep the names that `benches/ring.sp` probes.
+
+`benches/ring_supply.sp` runs the ring at band 8 and code 224 with its four clock buffers and the samplers' clock devices, as `benches/ring.sp` does, from one supply for the ring, the buffers and the loads, while the 50 µA of the bias current sits on a quiet rail of its own. Seven transients read the running ring 40 ns after the start: with 0 and ±10 µA into `ctl` through 10 kΩ (the frequency gain per ampere into the stages and their load at `ctl`, with the mirror's own move read from the ring's supply current), with every supply 3% above and below (`vdd_sensitivity_pct_per_v`), with a 10 mV step of every supply at 40 ns (each period weighed against the same period of the 0 µA pass, which holds the same start-up drift, and the period that holds the step counted in the peak and the settling), and with every supply and the bias current ramped from 0 V in 20 ns (`startup_ns`, from the first period after which every period stays within 1% of the running frequency). The source part alone then sits at the running `ctl`, loaded by the measured conductance, with every one of its supplies driven by the AC source. Its current into the load times the frequency gain over the running frequency gives the pushing, printed as `pushing F_MHZ PCT` from 0.1 to 40 MHz, and `supply_pushing_pct_per_v` is the largest value from 0.1 to 10 MHz. The loop is opened at the gate with a voltage and a current probe (Tian's method), with the measured load on `ctl`, so the path through `ctl` stays in the loop. A figure that cannot be read prints a failing value and adds to `measure_failures`, which a row holds at 0. Through `signoff sim` on two cores with both temperature ends side by side, the bench took 634 CPU s at tt (5 min 24 s), 585 CPU s at ss (4 min 56 s) and 720 CPU s at ff (6 min 10 s) on a machine shared with other runs, and its time-out of 40 minutes leaves room for three corners on two loaded cores.
+
+`tests/test_ring_supply.py` runs the bench on a stand-in ring whose frequency integrates to its phase, with a known gain and load at `ctl`, a known static pushing and a high-passed supply term of 15 ns, and on a stand-in source part with a known supply transfer and a known two-pole loop. The gain and load must read within 1%, the static pushing within 0.05 %/V, the step peak with its sign, the settled excursion and the settle time of 15 ln 10 ns within 3 ns, and the start-up within 3 ns of the closed form. A pushing that rises to 10 MHz and one that falls from 0.1 MHz must each give every grid line within 1% and their own largest value, and loops with a second pole at 10 MHz and 2 MHz must give their crossover within 2% and their margin within 1°. A clock that never toggles must fail every figure, and a ring that never starts with a source part held 50 mV off `ctl` must give three failed measures.
+
+The table gives the figures of `signoff sim signoff/rx.toml ring_supply` at each corner (schematic). The pushing at 4 MHz is interpolated on the printed grid between 3 and 5 MHz. The step figures are per 10 mV, so 0.1% is 10 %/V.
+
+| Corner | Temperature | f_run_mhz | Gain (Hz/A) | Load (mS) | Pushing, largest to 10 MHz (%/V) | At 4 MHz (%/V) | Static (%/V) | Crossover | Phase margin | Step peak | Settled | Settle | Start-up |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 °C | 389.3 | 2.92e11 | 7.93 | 4.99 | 2.12 | −0.45 | 110.7 MHz | 55.8° | 0.517% | −0.006% | 2.3 ns | 38.3 ns |
+| tt | 105 °C | 409.1 | 2.94e11 | 6.72 | 5.13 | 2.14 | −0.56 | 75.7 MHz | 61.4° | 0.322% | −0.002% | 3.3 ns | 43.4 ns |
+| ss | −40 °C | 343.4 | 2.66e11 | 7.85 | 8.46 | 3.85 | 3.67 | 82.9 MHz | 64.6° | 0.508% | 0.035% | 4.3 ns | 49.3 ns |
+| ss | 105 °C | 358.5 | 2.63e11 | 6.59 | 8.28 | 3.65 | 1.32 | 57.6 MHz | 68.2° | 0.582% | 0.013% | 5.4 ns | 57.3 ns |
+| ff | −40 °C | 437.1 | 3.28e11 | 8.04 | 3.79 | 1.58 | −1.22 | 134.4 MHz | 50.5° | 0.265% | −0.013% | 5.0 ns | 29.4 ns |
+| ff | 105 °C | 463.8 | 3.21e11 | 6.98 | 3.97 | 1.65 | −0.39 | 90.1 MHz | 57.9° | 0.240% | −0.007% | 86.7 ns | 36.7 ns |
+
+Every pushing grid rises with frequency, so the largest value is the one at 10 MHz, where the loop gain has fallen to about 6 (ss, 105 °C) to 17 (ff, −40 °C) in scratch runs of the source part with a load of 8 mS (ngspice, schematic). At ss the figure is 8.3 to 8.5 %/V against the 10 %/V of the row `ring_supply_pushing`. The DC pushing is 0.5 to 1.9 %/V on the AC run, and the static passes read −1.2 to 3.7 %/V. The step's peak falls in the period that holds its 50 ps edge, 0.24% to 0.58% for 10 mV, far above the loop's bandwidth, and the excursion is back within 10% of its peak from the settled value 2 to 6 ns later. At ff and 105 °C the settled excursion (−0.007%) lies inside the reading noise of a single period (about ±0.03% at 2.2 ns with 10 ps steps), so the settle figure of 86.7 ns reads the last noise excursion, and the trace is inside that noise 2 ns after the step. Every ring started from 0 V within 60 ns, and at every operating point of the source part `i_ring` sat within −1.1 to +2.6 mV of `ctl`.
+
+The amplifier's gain is lost when both inputs stand near vdd, which is where the operating point of a ring that does not run yet puts them (`ctl` about 1.12 V at ss and −40 °C). The gate then starts 34 mV below its running level, and the ring draws 11% more than its running current 6 ns after the start, 3% at 8 ns, and its running current from about 10 ns (scratch deck of the bench circuit at ss and −40 °C, ngspice, schematic). `benches/ring.sp` reads its passes from 6 ns, so its absolute frequencies now read higher than the settled ring, while its ratios of passes read at the same time still cancel the start.
+
+The ring rows before and after the regulated mirror follow (`signoff sim signoff/rx.toml ring --corner tt`, `--corner ss` and `--corner ff`, schematic, before from the Results below).
+
+| Corner | Temperature | f_low_mhz | f_high_mhz | overlap_min_mhz | Fine range in band steps | fine_step_max_pct | fine_cover_min_pct | ctl_gain_mhz_per_ua | i_ring_ma | f_mid_mhz | plate_margin_mv |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 °C | 217.1 → 226.1 | 646.4 → 687.8 | 125.3 → 141.1 | 8.03 → 8.50 | 0.1244 → 0.1322 | 10.93 → 18.11 | 0.293 → 0.295 | 1.17 → 1.44 | 372.6 → 393.2 | −421.4 → −415.6 |
+| tt | 105 °C | 246.9 → 243.6 | 692.5 → 698.5 | 129.7 → 137.6 | 7.50 → 8.62 | 0.1159 → 0.1217 | 8.98 → 15.73 | 0.288 → 0.304 | 1.21 → 1.41 | 412.8 → 411.9 | −362.8 → −367.2 |
+| ss | −40 °C | 169.1 → 193.1 | 550.6 → 711.2 | 99.9 → 144.9 | 7.50 → 8.90 | 0.1293 → 0.1360 | 9.10 → 18.67 | 0.267 → 0.339 | 1.06 → 1.43 | 300.6 → 356.9 | −439.1 → −433.6 |
+| ss | 105 °C | 197.1 → 207.3 | 598.0 → 733.2 | 106.5 → 156.6 | 7.08 → 9.58 | 0.1209 → 0.1279 | 6.28 → 23.44 | 0.265 → 0.360 | 1.13 → 1.41 | 340.7 → 373.6 | −400.8 → −394.9 |
+| ff | −40 °C | 269.8 → 261.8 | 744.5 → 744.1 | 153.0 → 160.5 | 8.80 → 9.47 | 0.1211 → 0.1305 | 12.64 → 17.47 | 0.316 → 0.311 | 1.27 → 1.49 | 449.3 → 442.3 | −399.2 → −392.9 |
+| ff | 105 °C | 303.7 → 285.3 | 784.1 → 755.7 | 154.2 → 156.0 | 8.97 → 9.35 | 0.1152 → 0.1189 | 9.50 → 14.33 | 0.312 → 0.329 | 1.29 → 1.46 | 491.1 → 466.9 | −339.2 → −335.6 |
+
+Every row that the ring met before is met again, and `ring_plate_margin` is missed as before. The temperature move at a fixed code shrinks, because the finger ratio no longer falls at the cold end, so the fine cover roughly doubles. The figures of `benches/ring.sp` are read 6 ns after the start, where the regulated ring still runs fast (above), and the middle frequency read there is 3.9% (ss, −40 °C) and 1.2% (ff, −40 °C) above the settled one that `benches/ring_supply.sp` reads at 40 ns. The ctl gain rises at ss, because the regulated mirror passes no part of a current pushed into `ctl`, and i_ring_ma now holds the regulator's tail of about 80 µA.
+
 ## Testbench
 
 `benches/ring.sp` runs the ring, the four buffers, the clock devices of one sampler per clock (its tail switch and four precharge devices, see Bench cost below) and stand-ins for the flop and wire loads. Every code pin is driven through 100 Ω. The bench measures every band at fine codes 0 and 511, each in a transient of 6 ns settling and two to three periods of buffered clock, then band 8 at the search code 224 with 0 and ±10 µA into `ctl`, and then both codes of five one-code steps of band 8 (0 and 1, 127 and 128, 255 and 256, 383 and 384, 510 and 511), each code in its own pass from its own operating point. The step passes step at 10 ps and read exactly five periods from the first rising edge after 6 ns, because the frequency still falls by a few tenths of a percent across the window and a step is only a thousandth of it. Each step pass ends 6.3 periods after settling, at the frequency that its code would have if every code multiplied the frequency by the same ratio between codes 0 and 511 of band 8. That estimate lies below the ring's frequency, because ln f bends down towards code 511, and the run is cut only after the last edge that the pass reads. Bands 0, 8 and 15 are then measured at code 224, once at the deck's temperature and once at the corner's other temperature end. In the measuring window of every pass the bench also reads the lowest and highest level of all 32 band plates. You run it with
@@ -40,7 +87,7 @@ The passes at the other temperature end set `option temp` before their transient
 
 Six further passes change the band code at 8 ns while the ring runs at fine code 224, with 50 ps edges at the sources of the same 100 Ω drivers: 0 to 15, 15 to 0, 8 to 12, 12 to 10, 7 to 8 and 8 to 7. Each runs for 30 ns after the change and reads all 32 plates over that whole window. Its clock is timed over the last 10 ns, and a pass whose clock does not run there counts as a failed measure.
 
-The last two passes run band 8 at code 224 with the ring's own supply (`Vring`, which feeds the mirror, the DAC, the code inverters and the band switches' gates) 3% above and below the corner's vdd. They step at 20 ps and read their windows as the pass with 0 µA into `ctl` does. The buffers, the loads, the bias current and the code pins stay at the corner's supply, so the figure is the ring's own frequency pushing for the supply noise of the jitter budget. The plate figure does not read these two passes, because its rails are those of the corner.
+The ring's supply pushing is measured by `benches/ring_supply.sp` (see Regulated mirror below), which moves every supply of the ring and its loads at once.
 
 | Figure | Meaning |
 |---|---|
@@ -53,19 +100,18 @@ The last two passes run band 8 at code 224 with the ring's own supply (`Vring`, 
 | fine_cover_min_pct | least cover of bands 0, 8 and 15, defined below |
 | f_mid_mhz, v_ctl, i_ring_ma, i_clkbuf_ma | band 8, fine code 224 |
 | ctl_gain_mhz_per_ua | frequency change per µA pushed into ctl at band 8 and code 224, from ±10 µA |
-| vdd_sensitivity_pct_per_v | frequency change of band 8 at code 224 per volt on the ring's own supply, in percent of f_mid_mhz, from the two supply passes at ±3% of the corner's vdd: 100 (f₊ − f₋)/(f_mid · 0.06 vdd) |
 | duty_pct, clkb_skew_ps, phase_error_ps | ck0 duty cycle, ck4 falling edge against ck0 rising edge, worst phase spacing error of ck1 to ck7 |
-| plate_margin_mv | least distance of any band plate from the nearer rail, min(V, vdd − V), over the windows of the 57 passes ahead of the supply passes |
+| plate_margin_mv | least distance of any band plate from the nearer rail, min(V, vdd − V), over the windows of the 57 passes |
 
 The cover of a band b is read in 100 ln units (percent of log range). Its upper side is 100 ln(f(b, 511)/f(b, 224)), its lower side 100 ln(f(b, 224)/f(b, 0)), its half step is half the larger of its band steps at codes 0 and 511 (from band 14 for band 15), and its move m is 100 ln of its frequency at code 224 at the other temperature end over that at the deck's temperature. A ring that runs faster at the other end (m > 0) must be pulled down by the code, so the cover is the lesser of (lower side − half step − m) and (upper side − half step), and a slower ring takes |m| from the upper side instead. The row `ring_fine_cover` asks for at least 2 at both temperature ends, which leaves a margin over the locked code's half step and the whole move. Bands 0, 8 and 15 stand for the table, because 13 more passes at code 224 would cost about 4 CPU minutes a corner (see Bench cost).
 
-A measure that fails sets f_low_mhz to 10000, f_high_mhz to 0, overlap_min_mhz to −1000, fine_range_min_band_steps to −1 and fine_cover_min_pct to −100, so that all five rows fail together. A band step that does not rise also sets the fine range to −1. A one-code step that does not rise, or a pair that lost a measure, sets fine_step_max_pct to 100, so the row `ring_fine_step` fails, and a lost measure enters fine_step_min_pct as −100. Both step figures are printed only when both passes of all five pairs were run, and otherwise the bench prints step_failures in their place. A supply pass whose clock does not run counts as a failed measure, as any other pass does, and the bench then prints supply_failures, the number of supply passes lost, in place of vdd_sensitivity_pct_per_v.
+A measure that fails sets f_low_mhz to 10000, f_high_mhz to 0, overlap_min_mhz to −1000, fine_range_min_band_steps to −1 and fine_cover_min_pct to −100, so that all five rows fail together. A band step that does not rise also sets the fine range to −1. A one-code step that does not rise, or a pair that lost a measure, sets fine_step_max_pct to 100, so the row `ring_fine_step` fails, and a lost measure enters fine_step_min_pct as −100. Both step figures are printed only when both passes of all five pairs were run, and otherwise the bench prints step_failures in their place.
 
 A plate is counted only in a pass whose clock was timed and only when both of its measures succeeded. Unless all 32 plates of all 57 passes were counted, the bench prints plate_failures, the number that were not, in place of plate_margin_mv, so the row `ring_plate_margin` fails for want of its figure.
 
-`tests/test_ring_bench.py` runs the bench on a stand-in ring whose plates have known levels: 45 mV from vss on one plate at band 15 and fine code 511 and 80 mV from vdd on another at band 0, the same distances on the opposite rails and plates, a plate 30 mV below vss at band 8 and fine code 224, a plate 30 mV below vss only in the last 2 ns of the change from band 0 to 15, a missing plate, and a clock that never toggles. The stand-in's frequency rises by 0.1% of 400 MHz a code, by 4% (in ln) a band and by 8% a volt of its own supply, and the step tests add known jumps to it: a large step at codes 0 to 1 with a small one at 510 to 511, the same in the opposite order, a step that falls at 127 to 128, and a ring that stops at code 384. Each must give its largest and smallest step within 0.002%, or the failing values. For the cover, the stand-in's frequency grows with the temperature by a set slope for each band. A ring with no move, one that speeds up and one that slows down between 27 and 105 °C, and one in which band 0 moves twice as far as bands 8 and 15, then band 15, must each give the cover of the closed form within 0.05, and a ring that stops at band 15 and code 224 at the other end only must give −100 and one failed measure. The supply figure must read 8 %/V within 0.05, and a ring that stops above its nominal supply must withhold it and give one supply failure.
+`tests/test_ring_bench.py` runs the bench on a stand-in ring whose plates have known levels: 45 mV from vss on one plate at band 15 and fine code 511 and 80 mV from vdd on another at band 0, the same distances on the opposite rails and plates, a plate 30 mV below vss at band 8 and fine code 224, a plate 30 mV below vss only in the last 2 ns of the change from band 0 to 15, a missing plate, and a clock that never toggles. The stand-in's frequency rises by 0.1% of 400 MHz a code, and by 4% (in ln) a band, and the step tests add known jumps to it: a large step at codes 0 to 1 with a small one at 510 to 511, the same in the opposite order, a step that falls at 127 to 128, and a ring that stops at code 384. Each must give its largest and smallest step within 0.002%, or the failing values. For the cover, the stand-in's frequency grows with the temperature by a set slope for each band. A ring with no move, one that speeds up and one that slows down between 27 and 105 °C, and one in which band 0 moves twice as far as bands 8 and 15, then band 15, must each give the cover of the closed form within 0.05, and a ring that stops at band 15 and code 224 at the other end only must give −100 and one failed measure.
 
-The plates are read apart from the frequencies, the steps only at the deck's own temperature and the cover from both ends, so one deck run carries a plate shape, a step shape and a cover shape together. The test makes eight runs of the deck, where it made one for each of 17 shapes before. A lost measure fails every frequency figure, so the clock that never toggles and the ring lost at the other temperature end each have a run of their own, and the ring stopped at code 384 shares its run with the ring stopped above its supply, which then counts two failed measures. The stand-in works out its frequency once, on a node of its own, for the eight phases to share.
+The plates are read apart from the frequencies, the steps only at the deck's own temperature and the cover from both ends, so one deck run carries a plate shape, a step shape and a cover shape together. The test makes eight runs of the deck, where it made one for each of 17 shapes before. A lost measure fails every frequency figure, so the clock that never toggles and the ring lost at the other temperature end each have a run of their own. The stand-in works out its frequency once, on a node of its own, for the eight phases to share.
 
 On two cores, `python3 -m pytest -q tests/test_ring_bench.py` took 19 min 54 s and 2215 CPU s with 17 runs, and takes 4 min 27 s and 498 CPU s with eight (19 tests). One run of the present deck costs 111 CPU s on the stand-in that repeated the frequency in every phase and 67 CPU s on the one that shares it, and the deck's shorter step passes cut the rest, from about 130 CPU s a run before.
 
@@ -182,7 +228,7 @@ The rows `ring_low`, `ring_high`, `ring_overlap`, `ring_fine_range`, `ring_fine_
 
 Against the 8-bit ring at its mid-scale code 128, the middle frequency at code 224 moved by +1.4% at tt and −40 °C (367.5 to 372.6 MHz), +1.4% at ss and −40 °C and +1.5% at ff and −40 °C, and i_ring_ma by 1% to 2%, of which 0.7% is the ratio of 924 fingers over 43 to 747 over 35. Band 0 at code 0 fell by 5.8% to 6.5% and band 15 at code 511 rose by 9.7% to 11.6%, as the wider fine range reaches further at both ends. The middle frequency spreads over the corners from 300.6 to 491.1 MHz. A mirror finger at the ring's V_SD carries 0.90 (ss, −40 °C) to 1.03 (ff, 105 °C) times a reference finger (DC operating points in ngspice, 8-bit ring).
 
-The ring's supply pushing at band 8 and code 224, vdd_sensitivity_pct_per_v, reads 48.9 %/V at tt and −40 °C, 30.9 %/V at tt and 105 °C, 67.9 %/V at ss and −40 °C, 43.1 %/V at ss and 105 °C, 39.3 %/V at ff and −40 °C and 25.4 %/V at ff and 105 °C (`signoff sim signoff/rx.toml ring` at each corner with the supply passes, schematic). At ss and −40 °C the ring ran at 293.4 MHz with 1.106 V and 307.3 MHz with 1.174 V, against 300.6 MHz at 1.14 V. A 10 mV move of the ring's supply thus moves the ring by 0.25% to 0.7%, three to seven fine codes. The cold end, where `ctl` sits higher and leaves the mirrors less headroom, pushes most. The figure is read at DC.
+The ring's supply pushing at band 8 and code 224, vdd_sensitivity_pct_per_v, reads 48.9 %/V at tt and −40 °C, 30.9 %/V at tt and 105 °C, 67.9 %/V at ss and −40 °C, 43.1 %/V at ss and 105 °C, 39.3 %/V at ff and −40 °C and 25.4 %/V at ff and 105 °C (`signoff sim signoff/rx.toml ring` at each corner with the supply passes, schematic). At ss and −40 °C the ring ran at 293.4 MHz with 1.106 V and 307.3 MHz with 1.174 V, against 300.6 MHz at 1.14 V. A 10 mV move of the ring's supply thus moves the ring by 0.25% to 0.7%, three to seven fine codes. The cold end, where `ctl` sits higher and leaves the mirrors less headroom, pushes most. The figure is read at DC, on the ring before its mirror was regulated.
 
 The least plate margin of the static passes and of each band change follows, in mV. Every change that sets a bit takes an open plate 0.32 to 0.44 V below vss.
 
@@ -318,3 +364,21 @@ Fix: the CPU seconds of this note come from `/usr/bin/time` around the whole run
 Cause: the stand-in ring of `tests/test_ring_bench.py` decoded its band and fine pins as fractions of its own vdd pin. The supply passes move that pin by 3% while the code drivers stay at the corner's supply, so every code would have been read as a fraction and the stand-in's frequency would have left its closed form.
 
 Fix: the stand-in decodes its pins against the nominal 1.2 V, and its plates follow the phases against the same fixed level.
+
+## Regulator tail taken from the gate
+
+Cause: the first regulator took its tail current from eight mirror fingers on the gate that it drives. At the operating point of the source part with the ring's load, ngspice also found a state with the gate at 0.23 V, `ctl` at 1.12 V and `i_ring` at 1.13 V (ss, −40 °C, 1.14 V). The low gate gave the tail far more current than its share, the PMOS load pulled its own drain down to the tail node, and both input devices sat in triode with no gain left to raise the gate.
+
+Fix: the tail is set by an rppd resistor from vdd into an NMOS diode, so it is bounded at every gate level and flows from the first volts of the supply.
+
+## Low-pass filter on the ctl input
+
+Cause: a 100 kΩ and 1 pF low-pass ahead of the amplifier's `ctl` input removed the opposite-sign path through `ctl` above 1.6 MHz and raised the loop gain at 10 MHz by about a third. The operating point of a ring that does not run yet puts `ctl` 0.2 V above its running level, and the filtered input took hundreds of ns to follow it, so at 40 ns the reference still saw 0.13 V of drain-source voltage against 0.23 V on the base and the ring ran 10% fast (ss, −40 °C).
+
+Fix: the filter was dropped. A 34 kΩ rppd from `i_ring` to `ctl`, which carries no current once the loop has settled, lowers the impedance of `i_ring` instead, which weakens the path through `ctl` and moves the pole of `i_ring` up.
+
+## Regulator output at a high common mode
+
+Cause: with a plain PMOS mirror load (16 µm by 0.5 µm, then 32 µm), both inputs near vdd take the pair's gain and the output rests at the load's diode level, which lay 0.05 to 0.12 V below the gate's running level. At the operating point of a ring that does not run yet the gate therefore sat low, every finger carried too much current and `ctl` stayed high. With the 32 µm load the ring still drew 2.9 mA instead of 1.4 mA 50 ns after the start (ss, −40 °C).
+
+Fix: the load is made of 34 mirror fingers on each side, which carry about a finger's share of the tail current, so the output rests near the gate's running level when the common mode takes the gain. The ring then draws its running current within about 10 ns of the start.
