@@ -20,15 +20,15 @@ Rband0 band0_src band0 100
 Rband1 band1_src band1 100
 Rband2 band2_src band2 100
 Rband3 band3_src band3 100
-Vfine0 fine0_src 0 0
-Vfine1 fine1_src 0 0
-Vfine2 fine2_src 0 0
-Vfine3 fine3_src 0 0
-Vfine4 fine4_src 0 0
-Vfine5 fine5_src 0 0
-Vfine6 fine6_src 0 0
-Vfine7 fine7_src 0 0
-Vfine8 fine8_src 0 0
+Vfine0 fine0_src 0 pulse(0 0 0 50p 50p 1 2)
+Vfine1 fine1_src 0 pulse(0 0 0 50p 50p 1 2)
+Vfine2 fine2_src 0 pulse(0 0 0 50p 50p 1 2)
+Vfine3 fine3_src 0 pulse(0 0 0 50p 50p 1 2)
+Vfine4 fine4_src 0 pulse(0 0 0 50p 50p 1 2)
+Vfine5 fine5_src 0 pulse(0 0 0 50p 50p 1 2)
+Vfine6 fine6_src 0 pulse(0 0 0 50p 50p 1 2)
+Vfine7 fine7_src 0 pulse(0 0 0 50p 50p 1 2)
+Vfine8 fine8_src 0 pulse(0 0 0 50p 50p 1 2)
 Rfine0 fine0_src fine0 100
 Rfine1 fine1_src fine1 100
 Rfine2 fine2_src fine2 100
@@ -144,6 +144,16 @@ let plates_measured = 0
 let plate_worst = 1e3
 let plate_margin_mv = -1e3
 let f_supply_up = 0
+let passes_written = 0
+let rails_read = 0
+let phase_below = -1e3
+let phase_above = -1e3
+let band_worst = -1e3
+let static_phase_below = -1e3
+let static_phase_above = -1e3
+let static_band_worst = -1e3
+let change_worst = 1e3
+let change_worst_pass = -1
 let f_supply_down = 0
 
 * Read the deck temperature and pick the other end
@@ -209,23 +219,32 @@ while pass lt passes
 
   * Set the fine code
   let bits = fine
-  alter vfine0 dc = vhi*(bits - 2*floor(bits/2))
+  let level = vhi*(bits - 2*floor(bits/2))
+  alter @vfine0[pulse] = [ $&level $&level 0 50p 50p 1 2 ]
   let bits = floor(bits/2)
-  alter vfine1 dc = vhi*(bits - 2*floor(bits/2))
+  let level = vhi*(bits - 2*floor(bits/2))
+  alter @vfine1[pulse] = [ $&level $&level 0 50p 50p 1 2 ]
   let bits = floor(bits/2)
-  alter vfine2 dc = vhi*(bits - 2*floor(bits/2))
+  let level = vhi*(bits - 2*floor(bits/2))
+  alter @vfine2[pulse] = [ $&level $&level 0 50p 50p 1 2 ]
   let bits = floor(bits/2)
-  alter vfine3 dc = vhi*(bits - 2*floor(bits/2))
+  let level = vhi*(bits - 2*floor(bits/2))
+  alter @vfine3[pulse] = [ $&level $&level 0 50p 50p 1 2 ]
   let bits = floor(bits/2)
-  alter vfine4 dc = vhi*(bits - 2*floor(bits/2))
+  let level = vhi*(bits - 2*floor(bits/2))
+  alter @vfine4[pulse] = [ $&level $&level 0 50p 50p 1 2 ]
   let bits = floor(bits/2)
-  alter vfine5 dc = vhi*(bits - 2*floor(bits/2))
+  let level = vhi*(bits - 2*floor(bits/2))
+  alter @vfine5[pulse] = [ $&level $&level 0 50p 50p 1 2 ]
   let bits = floor(bits/2)
-  alter vfine6 dc = vhi*(bits - 2*floor(bits/2))
+  let level = vhi*(bits - 2*floor(bits/2))
+  alter @vfine6[pulse] = [ $&level $&level 0 50p 50p 1 2 ]
   let bits = floor(bits/2)
-  alter vfine7 dc = vhi*(bits - 2*floor(bits/2))
+  let level = vhi*(bits - 2*floor(bits/2))
+  alter @vfine7[pulse] = [ $&level $&level 0 50p 50p 1 2 ]
   let bits = floor(bits/2)
-  alter vfine8 dc = vhi*(bits - 2*floor(bits/2))
+  let level = vhi*(bits - 2*floor(bits/2))
+  alter @vfine8[pulse] = [ $&level $&level 0 50p 50p 1 2 ]
 
   * Set the band code, stepping it at t_change with 50 ps edges in a change pass
   let before = band
@@ -306,6 +325,13 @@ while pass lt passes
   end
   if pass ge supply_first
     alter vring dc = $&vhi
+  end
+
+  * Hand every running pass to the device check of benches/ring_stress.py
+  * The file holds every vector of the pass, so it is written before any measure adds its own.
+  if pass lt plate_passes
+    write ring_pass_{$&pass}.raw
+    echo "device pass $&pass from $&settle s in ring_pass_{$&pass}.raw"
   end
 
   * Time the buffered clock, after the change in a change pass
@@ -438,6 +464,69 @@ while pass lt passes
     end
   end
 
+  * Read how far the outputs and the band inverters leave their rails
+  * The outputs and the hold gate inverters sit between vss and ctl, the band inverters between vss
+  * and vdd. A node that is missing leaves its sentinel, so the pass counts as unread.
+  let pass_rails = 0
+  let pass_phase_below = -1e3
+  let pass_phase_above = -1e3
+  let pass_band_worst = -1e3
+  if pass lt plate_passes
+    let inside = time ge settle
+    let outside = 1 - inside
+    foreach node ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+      let below = -1e3
+      let above = -1e3
+      let below = -vecmin(v($node)*inside + 1e3*outside)
+      let above = vecmax((v($node) - v(ctl))*inside - 1e3*outside)
+      if (below gt -1e2) & (above gt -1e2)
+        let pass_rails = pass_rails + 1
+      end
+      if below gt pass_phase_below
+        let pass_phase_below = below
+        set pass_phase_below_node = $node
+      end
+      if above gt pass_phase_above
+        let pass_phase_above = above
+        set pass_phase_above_node = $node
+      end
+    end
+    foreach node xring.band_n0 xring.band_n1 xring.band_n2 xring.band_n3
+      let below = -1e3
+      let above = -1e3
+      let below = -vecmin(v($node)*inside + 1e3*outside)
+      let above = vecmax((v($node) - v(vdd_ring))*inside - 1e3*outside)
+      if (below gt -1e2) & (above gt -1e2)
+        let pass_rails = pass_rails + 1
+      end
+      if below gt pass_band_worst
+        let pass_band_worst = below
+        set pass_band_node = "$node below vss"
+      end
+      if above gt pass_band_worst
+        let pass_band_worst = above
+        set pass_band_node = "$node above vdd"
+      end
+    end
+    foreach node xring.gate_n0 xring.gate_n1 xring.gate_n2 xring.gate_n3
+      let below = -1e3
+      let above = -1e3
+      let below = -vecmin(v($node)*inside + 1e3*outside)
+      let above = vecmax((v($node) - v(ctl))*inside - 1e3*outside)
+      if (below gt -1e2) & (above gt -1e2)
+        let pass_rails = pass_rails + 1
+      end
+      if below gt pass_band_worst
+        let pass_band_worst = below
+        set pass_band_node = "$node below vss"
+      end
+      if above gt pass_band_worst
+        let pass_band_worst = above
+        set pass_band_node = "$node above ctl"
+      end
+    end
+  end
+
   * Keep the results
   setplot const
   if tran1.ok = 0
@@ -459,6 +548,39 @@ while pass lt passes
   let plates_measured = plates_measured + tran1.pass_plates
   if tran1.pass_plate_worst lt plate_worst
     let plate_worst = tran1.pass_plate_worst
+  end
+  if pass lt plate_passes
+    let passes_written = passes_written + 1
+  end
+  let rails_read = rails_read + tran1.pass_rails
+  if tran1.pass_phase_below gt phase_below
+    let phase_below = tran1.pass_phase_below
+    set phase_below_where = "$pass_phase_below_node in pass $&pass"
+  end
+  if tran1.pass_phase_above gt phase_above
+    let phase_above = tran1.pass_phase_above
+    set phase_above_where = "$pass_phase_above_node in pass $&pass"
+  end
+  if tran1.pass_band_worst gt band_worst
+    let band_worst = tran1.pass_band_worst
+    set band_where = "$pass_band_node in pass $&pass"
+  end
+  if pass lt change_first
+    if tran1.pass_phase_below gt static_phase_below
+      let static_phase_below = tran1.pass_phase_below
+    end
+    if tran1.pass_phase_above gt static_phase_above
+      let static_phase_above = tran1.pass_phase_above
+    end
+    if tran1.pass_band_worst gt static_band_worst
+      let static_band_worst = tran1.pass_band_worst
+    end
+  end
+  if (pass ge change_first) & (pass lt supply_first) & (tran1.pass_plate_worst lt change_worst)
+    let change_worst = tran1.pass_plate_worst
+    let change_worst_pass = pass
+    let change_worst_from = band
+    let change_worst_to = band_after
   end
   if pass = 32
     let f_mid = tran1.freq
@@ -509,6 +631,160 @@ while pass lt passes
   end
   destroy tran1
   let pass = pass + 1
+end
+
+* Step the fine code across the carry of its top bit while the ring runs
+* The code goes from 255 to 256 at band 8. A second run holds 255 throughout and gives the edges that
+* the stepped run is compared with, because the ring still drifts by about 0.2% after 20 ns from its
+* start at ss and -40 C, more than the step itself. The edges are those of ck0 from two periods ahead
+* of the step. The runs step at 20 ps, as the middle passes do.
+let carry_low = 255
+let t_carry = 20n
+let carry_edges = 12
+let carry_failures = 2
+let edges_held = vector(carry_edges)
+let edges_stepped = vector(carry_edges)
+let carry_stop = 0
+if f_step_low[2] gt 0
+  let carry_failures = 0
+  let carry_period = 1/(1e6*f_step_low[2])
+  let t_read = t_carry - 2.5*carry_period
+  let carry_stop = t_read + (carry_edges + 0.5)*carry_period
+end
+let carry_run = 0
+while (carry_run lt 2) & (carry_stop gt 0)
+  let before = carry_low
+  let after = carry_low + carry_run
+  let level_before = vhi*(before - 2*floor(before/2))
+  let level_after = vhi*(after - 2*floor(after/2))
+  alter @vfine0[pulse] = [ $&level_before $&level_after $&t_carry 50p 50p 1 2 ]
+  let before = floor(before/2)
+  let after = floor(after/2)
+  let level_before = vhi*(before - 2*floor(before/2))
+  let level_after = vhi*(after - 2*floor(after/2))
+  alter @vfine1[pulse] = [ $&level_before $&level_after $&t_carry 50p 50p 1 2 ]
+  let before = floor(before/2)
+  let after = floor(after/2)
+  let level_before = vhi*(before - 2*floor(before/2))
+  let level_after = vhi*(after - 2*floor(after/2))
+  alter @vfine2[pulse] = [ $&level_before $&level_after $&t_carry 50p 50p 1 2 ]
+  let before = floor(before/2)
+  let after = floor(after/2)
+  let level_before = vhi*(before - 2*floor(before/2))
+  let level_after = vhi*(after - 2*floor(after/2))
+  alter @vfine3[pulse] = [ $&level_before $&level_after $&t_carry 50p 50p 1 2 ]
+  let before = floor(before/2)
+  let after = floor(after/2)
+  let level_before = vhi*(before - 2*floor(before/2))
+  let level_after = vhi*(after - 2*floor(after/2))
+  alter @vfine4[pulse] = [ $&level_before $&level_after $&t_carry 50p 50p 1 2 ]
+  let before = floor(before/2)
+  let after = floor(after/2)
+  let level_before = vhi*(before - 2*floor(before/2))
+  let level_after = vhi*(after - 2*floor(after/2))
+  alter @vfine5[pulse] = [ $&level_before $&level_after $&t_carry 50p 50p 1 2 ]
+  let before = floor(before/2)
+  let after = floor(after/2)
+  let level_before = vhi*(before - 2*floor(before/2))
+  let level_after = vhi*(after - 2*floor(after/2))
+  alter @vfine6[pulse] = [ $&level_before $&level_after $&t_carry 50p 50p 1 2 ]
+  let before = floor(before/2)
+  let after = floor(after/2)
+  let level_before = vhi*(before - 2*floor(before/2))
+  let level_after = vhi*(after - 2*floor(after/2))
+  alter @vfine7[pulse] = [ $&level_before $&level_after $&t_carry 50p 50p 1 2 ]
+  let before = floor(before/2)
+  let after = floor(after/2)
+  let level_before = vhi*(before - 2*floor(before/2))
+  let level_after = vhi*(after - 2*floor(after/2))
+  alter @vfine8[pulse] = [ $&level_before $&level_after $&t_carry 50p 50p 1 2 ]
+  let bits = 8
+  let level = vhi*(bits - 2*floor(bits/2))
+  alter @vband0[pulse] = [ $&level $&level 0 50p 50p 1 2 ]
+  let bits = floor(bits/2)
+  let level = vhi*(bits - 2*floor(bits/2))
+  alter @vband1[pulse] = [ $&level $&level 0 50p 50p 1 2 ]
+  let bits = floor(bits/2)
+  let level = vhi*(bits - 2*floor(bits/2))
+  alter @vband2[pulse] = [ $&level $&level 0 50p 50p 1 2 ]
+  let bits = floor(bits/2)
+  let level = vhi*(bits - 2*floor(bits/2))
+  alter @vband3[pulse] = [ $&level $&level 0 50p 50p 1 2 ]
+
+  tran 20p $&carry_stop
+  let edges = vector(carry_edges)
+  let found = 0
+  let edge_index = 0
+  while edge_index lt carry_edges
+    let edge_time = -1
+    let rise_count = edge_index + 1
+    meas tran edge_time when v(ck0)=$&vmid rise=$&rise_count td=$&t_read
+    if edge_time gt t_read
+      let edges[edge_index] = edge_time
+      let found = found + 1
+    end
+    let edge_index = edge_index + 1
+  end
+
+  setplot const
+  if tran1.found lt carry_edges
+    let carry_failures = carry_failures + 1
+    echo "carry run $&carry_run found $&tran1.found of $&carry_edges edges"
+  end
+  if carry_run = 0
+    let edges_held = tran1.edges
+  else
+    let edges_stepped = tran1.edges
+  end
+  destroy tran1
+  let carry_run = carry_run + 1
+end
+
+* Weigh the stepped run against the held one and an ideal step
+* The settled step is read over the last two periods. The ideal step keeps the held run's edges up
+* to the step and then runs faster by that ratio, so its lead over the held run grows with the time
+* since the step. A period is judged once it ends after the step.
+if carry_failures = 0
+  let last_edge = carry_edges - 1
+  let held_last = edges_held[last_edge] - edges_held[last_edge - 2]
+  let stepped_last = edges_stepped[last_edge] - edges_stepped[last_edge - 2]
+  let carry_step = held_last/stepped_last - 1
+  let carry_freq_hit_pct = 0
+  let carry_phase_peak_ps = 0
+  let lag = 0
+  let judged = 0
+  let edge_index = 1
+  while edge_index lt carry_edges
+    if edges_held[edge_index] gt t_carry
+      let held_period = edges_held[edge_index] - edges_held[edge_index - 1]
+      let stepped_period = edges_stepped[edge_index] - edges_stepped[edge_index - 1]
+      let deviation = 100*(held_period/stepped_period/(1 + carry_step) - 1)
+      if abs(deviation) gt abs(carry_freq_hit_pct)
+        let carry_freq_hit_pct = deviation
+      end
+      let lag = edges_stepped[edge_index] - edges_held[edge_index] + carry_step*(edges_held[edge_index] - t_carry)
+      let lag_ps = 1e12*lag
+      if abs(lag_ps) gt abs(carry_phase_peak_ps)
+        let carry_phase_peak_ps = lag_ps
+      end
+      let judged = judged + 1
+    end
+    let edge_index = edge_index + 1
+  end
+  if judged lt 6
+    let carry_failures = 1
+    echo "carry: only $&judged periods after the step"
+  end
+end
+if carry_failures = 0
+  let carry_phase_hit_ui = lag/625p
+  let carry_step_pct = 100*carry_step
+  let lag_ps = 1e12*lag
+  echo "fine carry 255 to 256 of band 8: settled step $&carry_step_pct %, largest lag $&carry_phase_peak_ps ps, last lag $&lag_ps ps"
+  echo "carry_freq_hit_pct = $&carry_freq_hit_pct"
+  echo "carry_phase_hit_ui = $&carry_phase_hit_ui"
+else
+  echo "carry_failures = $&carry_failures"
 end
 
 * Find the least overlap of adjacent bands
@@ -700,6 +976,35 @@ if plate_failures = 0
   echo "plate_margin_mv = $&plate_margin_mv"
 else
   echo "plate_failures = $&plate_failures"
+end
+
+* Print the rails only when every watched node of every pass was read
+let rail_failures = plate_passes*16 - rails_read
+if rail_failures = 0
+  let phase_below_mv = 1e3*phase_below
+  let phase_above_mv = 1e3*phase_above
+  let phase_overshoot_mv = phase_below_mv
+  if phase_above_mv gt phase_overshoot_mv
+    let phase_overshoot_mv = phase_above_mv
+  end
+  let band_overshoot_mv = 1e3*band_worst
+  echo "phase outputs: $&phase_below_mv mV below vss, $phase_below_where, and $&phase_above_mv mV above ctl, $phase_above_where"
+  echo "phase_overshoot_mv = $&phase_overshoot_mv"
+  echo "band and hold gate inverters: $&band_overshoot_mv mV past a rail, $band_where"
+  echo "band_overshoot_mv = $&band_overshoot_mv"
+  let static_below_mv = 1e3*static_phase_below
+  let static_above_mv = 1e3*static_phase_above
+  let static_band_mv = 1e3*static_band_worst
+  echo "static codes alone: outputs $&static_below_mv mV below vss and $&static_above_mv mV above ctl, inverters $&static_band_mv mV past a rail"
+else
+  echo "rail_failures = $&rail_failures"
+end
+
+* Name the passes of the device check and the change that sets the worst plate
+echo "device passes written: $&passes_written"
+if change_worst_pass ge 0
+  let change_worst_mv = 1e3*change_worst
+  echo "worst plate change: pass $&change_worst_pass, band $&change_worst_from to $&change_worst_to, fine 224, change at $&t_change s, window $&change_window s, nearest rail $&change_worst_mv mV"
 end
 .endc
 .end

@@ -1,7 +1,10 @@
-"""Ring bench plate margin, fine steps, fine cover and supply figure on a stand-in ring"""
+"""Ring bench plate margin, fine steps, fine cover, supply, rails, carry and device figures on a stand-in ring"""
 
 import math
+import os
 import pathlib
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -10,6 +13,7 @@ import plain_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "ring.sp"
+STRESS = ROOT / "benches" / "ring_stress.py"
 VDD = plain_ngspice.VDD
 PLATE_PASSES = 57
 PLATES = [(stage, bit) for stage in range(8) for bit in range(4)]
@@ -37,9 +41,18 @@ STEP_PAIRS = [0, 127, 255, 383, 510]
 # Stand-in band step, supply slope in 1/V, and the temperatures of the plain run and of its other end
 BAND_STEP = 0.04
 SUPPLY_SLOPE = 0.08
+CTL = 1.25
 TEMP_HERE = 27
 TEMP_OTHER = 105
 COVER_BANDS = [0, 8, 15]
+
+# Fine carry of the bench, the UI that its phase hit is counted in, and the change at which its band
+# change passes switch
+CARRY_LOW = 255
+CARRY_AT = 20e-9
+CARRY_EDGES = 12
+UI = 625e-12
+CHANGE_AT = 8e-9
 
 
 def frequency(code, jumps=()):
@@ -47,7 +60,8 @@ def frequency(code, jumps=()):
     return 400e6 * (1 + 0.001 * code + sum(size for at, size in jumps if code >= at))
 
 
-def stand_in(plates, clocked=True, jumps=(), stop=None, slopes=None, lost=None, supply_lost=False):
+def stand_in(plates, clocked=True, jumps=(), stop=None, slopes=None, lost=None, supply_lost=False,
+             inverters=None, phase_terms=None, devices=(), carry_lost=False):
     """A ring of ideal phases at the codes' frequency whose plates follow the given expressions.
 
     The frequency grows by BAND_STEP in ln a band, by SUPPLY_SLOPE a volt of its own supply and by
@@ -72,16 +86,22 @@ def stand_in(plates, clocked=True, jumps=(), stop=None, slopes=None, lost=None, 
         hertz += f"*(1-{selector(BAND_PINS, band)}*{selector(FINE_PINS, fine)}*u(temper-{TEMP_HERE + 1}))"
     if supply_lost:
         hertz += f"*(1-u(v(vdd)-{VDD + 0.01}))"
+    if carry_lost:
+        hertz += f"*(1-{selector(FINE_PINS, CARRY_LOW + 1)}*u(time-{CARRY_AT + 5e-9}))"
 
     # Clipped sines cross mid-rail where the sine crosses zero, and a stopped ring holds ph0 at vss
     # The frequency is worked out once, in GHz on its own node, for the eight phases to share.
     lines.append(f"Bhertz gigahertz vss V = 1e-9*{hertz}")
     for stage in range(8):
         phase = f"2*{math.pi}*(1e9*v(gigahertz)*time-{stage}/8)-{math.pi / 2}"
-        lines.append(f"Bph{stage} ph{stage} vss V = {VDD}*max(0, min(1, 0.5+2*sin({phase})))")
+        term = (phase_terms or {}).get(stage, "0")
+        lines.append(f"Bph{stage} ph{stage} vss V = {VDD}*max(0, min(1, 0.5+2*sin({phase})))+({term})")
     for (stage, bit), level in plates.items():
         lines.append(f"Bplate{stage}_{bit} bottom{stage}_{bit} vss V = {level}")
-    lines += ["Rctl ctl vss 1k", "Rbias i_ring vdd 10k", ".ends ring", "",
+    for name, level in (inverters or inverters_with()).items():
+        lines.append(f"B{name} {name} vss V = {level}")
+    lines += list(devices)
+    lines += [f"Vctl ctl vss {CTL}", "Rbias i_ring vdd 10k", ".ends ring", "",
               ".subckt clkbuf inp inn clk clkb vdd vss"]
     if clocked:
         lines += ["Rclk inp clk 10", "Rclkb inn clkb 10"]
@@ -99,11 +119,27 @@ def plates_with(*changes):
     return plates
 
 
+def inverters_with(*changes, missing=()):
+    """Band inverters at vss or vdd and hold gate inverters at vss or ctl, each against its band pin, with terms added."""
+    levels = {f"band_n{bit}": f"{VDD}-v(band{bit})" for bit in range(4)}
+    levels |= {f"gate_n{bit}": f"{CTL}*(1-v(band{bit})/{VDD})" for bit in range(4)}
+    for name, term in changes:
+        levels[name] += f"+({term})"
+    return {name: level for name, level in levels.items() if name not in missing}
+
+
 def run_bench(folder, cells_text):
-    """Run benches/ring.sp at tt on the stand-in cells, return ngspice's exit code and output."""
+    """Run benches/ring.sp at tt on the stand-in cells and its device check after it.
+
+    Returns ngspice's exit code and the output of both, as signoff reads a deck and its post script.
+    """
     folder.mkdir(parents=True)
     (folder / "cells.spice").write_text(cells_text)
-    return plain_ngspice.run_bench(BENCH, folder, folder / "cells.spice")
+    code, output = plain_ngspice.run_bench(BENCH, folder, folder / "cells.spice")
+    post = subprocess.run([sys.executable, str(STRESS), BENCH.name], cwd=ROOT, capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(folder)})
+    print(f"device check ended with {post.returncode} in {folder}", flush=True)
+    return code, output + post.stdout + post.stderr
 
 
 # Plate levels: the worst plate near each rail in turn, below the rail at a static code and late
@@ -118,13 +154,16 @@ PLATE_SHAPES = {
     # 30 mV below vss late in the change from band 0 to band 15 only, the last 2 ns of its window
     "change_dip": plates_with(((3, 1), f"-0.33*{selector(BAND_PINS, 15)}*u(time-36n)")),
     "missing": {plate: level for plate, level in plates_with().items() if plate != (7, 3)},
+    # At -0.2 V from 9 to 20 ns of the change from band 0 to band 15, back at 12 ns after the change
+    "recovering": plates_with(((0, 3), f"-(0.5+0.4*v(ph0)/{VDD})*{selector(BAND_PINS, 15)}*u(time-9n)*u(20n-time)")),
 }
+RECOVERY_NS = 12.0
 
 # Fine steps with one step larger than the rest, first and then last, a falling step and a stopped code
 STEPS = {
     "first_largest": {"jumps": ((1, 0.0008), (511, -0.0004))},
     "last_largest": {"jumps": ((1, -0.0004), (511, 0.0008))},
-    "falling": {"jumps": ((128, -0.0015),)},
+    "falling": {"jumps": ((128, -0.0015), (CARRY_LOW + 1, -0.003))},
     "stopped": {"stop": 384},
 }
 
@@ -137,19 +176,64 @@ COVERS = {
     "cover_last_worst": {0: 0.0006, 8: 0.0006, 15: 0.0012},
 }
 
+# Rail excursions, on outputs whose plates no plate shape moves: the worst output below vss first and
+# above ctl last, the worst band inverter above vdd first and the worst hold gate inverter below vss
+# last, and a missing inverter
+RAILS = {
+    "phase_below_first": {"phase_terms": {1: f"-0.025*{BOTTOM_CODE}", 7: f"{CTL - VDD + 0.010}*{TOP_CODE}"}},
+    "phase_above_last": {"phase_terms": {1: f"-0.010*{BOTTOM_CODE}", 7: f"{CTL - VDD + 0.025}*{TOP_CODE}"}},
+    "band_above_first": {"inverters": inverters_with(("band_n1", f"0.012*{MIDDLE_CODE}"), ("gate_n2", f"-0.008*{TOP_CODE}"))},
+    "gate_below_last": {"inverters": inverters_with(("band_n1", f"0.008*{MIDDLE_CODE}"), ("gate_n2", f"-0.012*{TOP_CODE}"))},
+    "inverter_missing": {"inverters": inverters_with(missing=("gate_n3",))},
+}
+RAIL_ANSWERS = {
+    "phase_below_first": ("phase_overshoot_mv", 25.0, "ph1 in pass 0"),
+    "phase_above_last": ("phase_overshoot_mv", 25.0, "ph7 in pass 31"),
+    "band_above_first": ("band_overshoot_mv", 12.0, "xring.band_n1 above vdd"),
+    "gate_below_last": ("band_overshoot_mv", 12.0, "xring.gate_n2 below vss in pass 31"),
+}
+
+# Devices of the ring: the higher pair on a node at 1.45 V at the top code, first and then last, and
+# a band switch whose gate goes 1.5 V high 22 ns after the change from band 0 to band 15
+STRESS_HIGH = 1.45
+STRESS_LOW = 1.30
+
+
+def stress_devices(first, second):
+    """Two NMOS devices whose drain and gate sit on nodes rising to the given levels at the top and bottom codes."""
+    return {"devices": ("Xstress_a stress_a vss vss vss sg13_lv_nmos w=0.15u l=0.13u",
+                        f"Bstress_a stress_a vss V = 0.3+{first - 0.3}*{TOP_CODE}",
+                        "Xstress_b vss stress_b vss vss sg13_lv_nmos w=0.15u l=0.13u",
+                        f"Bstress_b stress_b vss V = 0.3+{second - 0.3}*{BOTTOM_CODE}")}
+
+
+DEVICES = {
+    "stress_first": stress_devices(STRESS_HIGH, STRESS_LOW),
+    "stress_last": stress_devices(STRESS_LOW, STRESS_HIGH),
+    "switch": {"devices": ("Xswitch_probe bottom0_3 band_n3 bottom4_3 vss sg13_lv_nmos w=1u l=0.13u",),
+               "inverters": inverters_with(("band_n3", f"1.5*{selector(BAND_PINS, 15)}*u(time-30n)"))},
+}
+DEVICE_ANSWERS = {
+    "stress_first": (STRESS_HIGH, "xring.xstress_a", "in pass 31"),
+    "stress_last": (STRESS_HIGH, "xring.xstress_b", "in pass 0"),
+    "switch": (1.2, "xring.xswitch_probe", "in pass 51"),
+}
+
 # Deck runs, each checking the shapes that leave the others' figures alone
 # Plates are read apart from the frequencies, the steps at the deck's own temperature and the
 # cover at both ends, so one run can carry a plate shape, a step shape and a cover shape. A lost
 # measure fails every frequency figure, so a run that loses one carries no cover shape.
 RUNS = {
-    "low_late": {"plates": "low_late", "steps": "first_largest", "cover": "cover_rising"},
-    "high_early": {"plates": "high_early", "steps": "last_largest", "cover": "cover_falling"},
-    "below_rail": {"plates": "below_rail", "steps": "falling", "cover": "cover_first_worst"},
-    "change_dip": {"plates": "change_dip", "cover": "cover_last_worst"},
-    "missing": {"plates": "missing", "cover": "cover_flat"},
+    "low_late": {"plates": "low_late", "steps": "first_largest", "cover": "cover_rising",
+                 "rails": "phase_below_first", "devices": "stress_first"},
+    "high_early": {"plates": "high_early", "steps": "last_largest", "cover": "cover_falling",
+                   "rails": "phase_above_last", "devices": "stress_last"},
+    "below_rail": {"plates": "below_rail", "steps": "falling", "cover": "cover_first_worst", "rails": "band_above_first"},
+    "change_dip": {"plates": "change_dip", "cover": "cover_last_worst", "rails": "gate_below_last"},
+    "missing": {"plates": "missing", "cover": "cover_flat", "rails": "inverter_missing"},
     "untimed": {"clocked": False},
-    "stopped": {"steps": "stopped", "supply_lost": True},
-    "cover_lost": {"slopes": "cover_rising", "lost": (15, 224)},
+    "stopped": {"plates": "recovering", "steps": "stopped", "supply_lost": True, "devices": "switch"},
+    "cover_lost": {"slopes": "cover_rising", "lost": (15, 224), "carry_lost": True},
 }
 
 
@@ -163,11 +247,14 @@ def run_of(name, key):
 def variant(shapes):
     """The stand-in cells of one run."""
     plates = PLATE_SHAPES[shapes["plates"]] if "plates" in shapes else plates_with()
+    extras = RAILS.get(shapes.get("rails"), {}) | DEVICES.get(shapes.get("devices"), {})
     return stand_in(plates,
                     clocked=shapes.get("clocked", True),
                     slopes=COVERS.get(shapes.get("cover", shapes.get("slopes")), {}) or None,
                     lost=shapes.get("lost"),
                     supply_lost=shapes.get("supply_lost", False),
+                    carry_lost=shapes.get("carry_lost", False),
+                    **extras,
                     **STEPS.get(shapes.get("steps"), {}))
 
 
@@ -330,3 +417,253 @@ def test_lost_supply_pass_withholds_the_figure(runs):
     print(f"stopped: supply_failures {values.get('supply_failures')}")
     assert "vdd_sensitivity_pct_per_v" not in values
     assert values["supply_failures"] == 1
+
+
+def expected_carry(jumps):
+    """Frequency hit in percent and phase hit in UI of the stand-in's carry, read as the bench reads them.
+
+    The stand-in's phase is its frequency times the time, so it jumps at the step by the frequency
+    change times the time of the step, and its edges lie where that phase passes a whole period.
+    """
+    before, after = frequency(CARRY_LOW, jumps), frequency(CARRY_LOW + 1, jumps)
+    start = CARRY_AT - 2.5 / before
+
+    def edges(stepped):
+        found = []
+        cycle = 0
+        while len(found) < CARRY_EDGES:
+            time = (cycle + 0.25) / before
+            if stepped and time > CARRY_AT:
+                time = (cycle + 0.25) / after
+            if time > start:
+                found.append(time)
+            cycle += 1
+        return found
+
+    held, moved = edges(False), edges(True)
+    step = (held[-1] - held[-3]) / (moved[-1] - moved[-3]) - 1
+    hit = 0.0
+    lag = 0.0
+    for index in range(1, CARRY_EDGES):
+        if held[index] > CARRY_AT:
+            deviation = 100 * ((held[index] - held[index - 1]) / (moved[index] - moved[index - 1]) / (1 + step) - 1)
+            if abs(deviation) > abs(hit):
+                hit = deviation
+            lag = moved[index] - held[index] + step * (held[index] - CARRY_AT)
+    return hit, lag / UI
+
+
+@pytest.mark.parametrize("name", list(RAIL_ANSWERS))
+def test_rails_take_the_worst_node_against_its_own_rail(runs, name):
+    code, output = runs[run_of(name, "rails")]
+    values = plain_ngspice.figures(output)
+    figure, answer, where = RAIL_ANSWERS[name]
+    print(f"{name}: {figure} = {values.get(figure)}, expected {answer} at {where}")
+    assert code == 0, output[-2000:]
+    assert "rail_failures" not in values
+    assert values[figure] == pytest.approx(answer, abs=0.2)
+    assert where in output
+
+
+def test_missing_inverter_withholds_the_rails(runs):
+    _, output = runs[run_of("inverter_missing", "rails")]
+    values = plain_ngspice.figures(output)
+    print(f"inverter_missing: rail_failures = {values.get('rail_failures')}")
+    assert "phase_overshoot_mv" not in values
+    assert "band_overshoot_mv" not in values
+    assert values["rail_failures"] == PLATE_PASSES
+
+
+@pytest.mark.parametrize("run", ["low_late", "below_rail"])
+def test_carry_hits_follow_the_stand_in_phase_jump(runs, run):
+    code, output = runs[run]
+    values = plain_ngspice.figures(output)
+    hit, phase = expected_carry(run_jumps(run))
+    print(f"{run}: expected carry_freq_hit_pct {hit:.4f} carry_phase_hit_ui {phase:.5f}, read "
+          f"{values.get('carry_freq_hit_pct')} {values.get('carry_phase_hit_ui')}")
+    assert code == 0, output[-2000:]
+    assert "carry_failures" not in values
+    assert values["carry_freq_hit_pct"] == pytest.approx(hit, abs=0.01)
+    assert values["carry_phase_hit_ui"] == pytest.approx(phase, abs=0.0005)
+
+
+def test_carry_signs_follow_the_step(runs):
+    _, rising = runs["low_late"]
+    _, falling = runs["below_rail"]
+    rising, falling = plain_ngspice.figures(rising), plain_ngspice.figures(falling)
+
+    # A faster code makes the phase lead the held run, so the lag against the ideal step is negative
+    assert rising["carry_phase_hit_ui"] < 0 < rising["carry_freq_hit_pct"]
+    assert falling["carry_phase_hit_ui"] > 0 > falling["carry_freq_hit_pct"]
+
+
+def test_lost_carry_withholds_its_figures(runs):
+    _, output = runs["cover_lost"]
+    values = plain_ngspice.figures(output)
+    print(f"cover_lost: carry_failures = {values.get('carry_failures')}")
+    assert "carry_freq_hit_pct" not in values
+    assert "carry_phase_hit_ui" not in values
+    assert values["carry_failures"] == 1
+
+
+@pytest.mark.parametrize("name", list(DEVICE_ANSWERS))
+def test_terminal_pair_finds_the_highest_device(runs, name):
+    _, output = runs[run_of(name, "devices")]
+    values = plain_ngspice.figures(output)
+    answer, device, where = DEVICE_ANSWERS[name]
+    line = next((line for line in output.splitlines() if line.startswith("highest terminal pair")), "")
+    print(f"{name}: terminal_pair_max_v = {values.get('terminal_pair_max_v')}, expected {answer} on {device}; {line}")
+    assert "terminal_pair_failures" not in values
+    assert values["terminal_pair_max_v"] == pytest.approx(answer, abs=0.002)
+    assert f" of {device} (" in line and where in line
+
+
+def test_plate_probe_reads_recovery_pair_and_charge(runs):
+    _, output = runs[run_of("recovering", "plates")]
+    values = plain_ngspice.figures(output)
+    print(f"recovering: plate_recovery_ns = {values.get('plate_recovery_ns')}, plate_pair_max_v = "
+          f"{values.get('plate_pair_max_v')}, plate_bulk_charge_fc = {values.get('plate_bulk_charge_fc')}")
+    assert "plate_probe_failures" not in values
+    assert values["plate_recovery_ns"] == pytest.approx(RECOVERY_NS, abs=0.05)
+    assert values["plate_pair_max_v"] == pytest.approx(1.2, abs=0.002)
+    assert "of xring.xswitch_probe (" in output
+
+    # Only the junctions of one small switch carry bulk charge, a few fC at most
+    assert math.isfinite(values["plate_bulk_charge_fc"])
+    assert abs(values["plate_bulk_charge_fc"]) < 10
+
+
+def test_ring_without_devices_withholds_device_figures(runs):
+    _, output = runs[run_of("change_dip", "plates")]
+    values = plain_ngspice.figures(output)
+    print(f"change_dip: terminal_pair_failures = {values.get('terminal_pair_failures')}, "
+          f"plate_probe_failures = {values.get('plate_probe_failures')}")
+    assert "terminal_pair_max_v" not in values
+    assert "plate_bulk_charge_fc" not in values
+    assert values["terminal_pair_failures"] == 1
+    assert values["plate_probe_failures"] == 1
+
+
+# Device check pieces on synthetic data, no simulation
+sys.path.insert(0, str(ROOT / "benches"))
+import ring_stress  # noqa: E402
+
+import numpy as np  # noqa: E402
+
+
+def write_raw(path, names, columns):
+    """A binary raw file as ngspice writes it, for real data."""
+    data = np.column_stack(columns).astype("<f8")
+    header = ["Title: synthetic", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(data)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data.tobytes())
+
+
+CELLS = """* synthetic ring
+.subckt ring a b vdd vss
+Xone a b mid vss sg13_lv_nmos w=1u l=0.13u $ a comment
++ ng=1
+Xpair mid a vdd pair
+.ends ring
+.subckt pair x y vdd
+Xtwo x y vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends pair
+"""
+DECK = "title\nXring na nb vdd_ring 0 ring\n.end\n"
+
+
+def test_devices_are_found_through_nested_cells():
+    devices = ring_stress.ring_devices(CELLS, DECK)
+    nets = {device.name: device.nets for device in devices}
+    print(f"devices: {nets}")
+    assert nets == {"xring.xone": {"d": "na", "g": "nb", "s": "xring.mid", "b": "0"},
+                    "xring.xpair.xtwo": {"d": "xring.mid", "g": "na", "s": "vdd_ring", "b": "vdd_ring"}}
+
+
+def test_missing_ring_fails():
+    with pytest.raises(ring_stress.StressError):
+        ring_stress.ring_devices(CELLS, "title\nXother na nb vdd 0 pair\n.end\n")
+
+
+@pytest.mark.parametrize("order", [(1.3, 0.9), (0.9, 1.3)])
+def test_worst_pair_takes_the_higher_device_in_both_orders(order):
+    time = np.linspace(0, 1e-9, 11)
+    devices = [ring_stress.Device("xring.xfirst", "sg13_lv_nmos", ["n1", "0", "0", "0"]),
+               ring_stress.Device("xring.xsecond", "sg13_lv_nmos", ["0", "n2", "0", "0"])]
+    waves = {"0": np.zeros(11), "n1": order[0] * np.sin(np.pi * time / 1e-9), "n2": -order[1] * np.ones(11)}
+    volts, device, pair, _ = ring_stress.worst_pair(devices, time, waves)
+    print(f"order {order}: {volts} {pair} of {device.name}")
+    assert volts == pytest.approx(max(order))
+    assert device.name == ("xring.xfirst" if order[0] > order[1] else "xring.xsecond")
+    assert pair == ("vgd" if order[0] > order[1] else "vgs")
+
+
+@pytest.mark.parametrize("order", [(14e-9, 20e-9), (20e-9, 14e-9)])
+def test_recovery_waits_for_the_last_plate(order):
+    time = np.linspace(0, 50e-9, 5001)
+    plates = [np.where(time < back, -0.3, 0.2) for back in order]
+    recovered = ring_stress.recovery(time, plates, 8e-9)
+    print(f"order {order}: recovery {recovered}")
+    assert recovered == pytest.approx(12e-9, abs=0.02e-9)
+
+
+def test_plate_still_low_at_the_end_gives_no_recovery():
+    time = np.linspace(0, 50e-9, 501)
+    assert ring_stress.recovery(time, [np.zeros(501), np.where(time < 49.99e-9, 0.2, -0.3)], 8e-9) is None
+
+
+def test_charge_integrates_from_the_change():
+    time = np.linspace(0, 40e-9, 4001)
+    current = np.where(time < 8e-9, 1e-3, 2e-6)
+    print(f"charge {ring_stress.charge(time, current, 8e-9)}")
+    assert ring_stress.charge(time, current, 8e-9) == pytest.approx(64e-15, rel=1e-3)
+
+
+def test_probe_leads_only_the_switch_bulks_through_a_source():
+    cells = ".subckt ring p q band vss\nXswitch p band q vss sg13_lv_nmos w=3u l=0.13u\n" \
+            "Xhold p band q vss sg13_lv_pmos w=1u l=1u\n.ends ring\n"
+    switch = ring_stress.Device("xring.xswitch", "sg13_lv_nmos", ["p", "band", "q", "0"])
+    text, probes = ring_stress.probe_cells(cells, [switch])
+    print(text)
+    assert "xswitch p band q probe_bulk0 sg13_lv_nmos w=3u l=0.13u" in text
+    assert "xhold p band q vss sg13_lv_pmos w=1u l=1u" in text
+    assert "vprobe_bulk0 probe_bulk0 vss 0" in text
+    assert probes == ["i(v.xring.vprobe_bulk0)"]
+
+
+def test_missing_and_garbled_passes_withhold_the_pair(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    (tmp_path / "run.sp").write_text(DECK)
+    time = np.linspace(0, 2e-9, 21)
+    names = ["time", "v(na)", "v(nb)", "v(xring.mid)", "v(vdd_ring)"]
+    write_raw(tmp_path / "ring_pass_0.raw", names, [time, 0.5 * np.ones(21), np.ones(21), np.zeros(21), 1.2 * np.ones(21)])
+    (tmp_path / "ring_pass_1.raw").write_bytes(b"Title: cut\nBinary:\n")
+    log = "\n".join([f"device pass {number} from 1e-09 s in ring_pass_{number}.raw" for number in range(3)])
+    (tmp_path / "run.log").write_text(log + "\ndevice passes written: 3\n")
+    result = subprocess.run([sys.executable, str(STRESS)], cwd=ROOT, capture_output=True, text=True,
+                            env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    print(result.stdout + result.stderr)
+    values = plain_ngspice.figures(result.stdout)
+    assert "terminal_pair_max_v" not in values
+    assert values["terminal_pair_failures"] == 2
+    assert values["plate_probe_failures"] == 1
+    assert not list(tmp_path.glob("ring_pass_*.raw"))
+
+
+def test_one_pass_gives_its_highest_pair(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    (tmp_path / "run.sp").write_text(DECK)
+    time = np.linspace(0, 2e-9, 21)
+    names = ["time", "v(na)", "v(nb)", "v(xring.mid)", "v(vdd_ring)"]
+    mid = np.where(time > 1.5e-9, -0.25, 0.0)
+    write_raw(tmp_path / "ring_pass_4.raw", names, [time, 0.5 * np.ones(21), np.ones(21), mid, 1.2 * np.ones(21)])
+    (tmp_path / "run.log").write_text("device pass 4 from 1e-09 s in ring_pass_4.raw\ndevice passes written: 1\n")
+    result = subprocess.run([sys.executable, str(STRESS)], cwd=ROOT, capture_output=True, text=True,
+                            env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    print(result.stdout + result.stderr)
+    values = plain_ngspice.figures(result.stdout)
+
+    # The pmos sees vdd_ring against a drain 0.25 V below vss, 1.45 V from drain to source
+    assert values["terminal_pair_max_v"] == pytest.approx(1.45)
+    assert "|vds| of xring.xpair.xtwo" in result.stdout
