@@ -741,13 +741,14 @@ while (carry_run lt 2) & (carry_stop gt 0)
 end
 
 * Weigh the stepped run against the held one and an ideal step
-* The settled step is read over the last two periods. The ideal step keeps the held run's edges up
-* to the step and then runs faster by that ratio, so its lead over the held run grows with the time
-* since the step. A period is judged once it ends after the step.
+* The settled step is read over the last six periods, which start two periods or more after the step,
+* because over two periods the scatter of single edges moved it by up to 0.04%. The ideal step keeps
+* the held run's edges up to the step and then runs faster by that ratio, so its lead over the held
+* run grows with the time since the step. A period is judged once it ends after the step.
 if carry_failures = 0
   let last_edge = carry_edges - 1
-  let held_last = edges_held[last_edge] - edges_held[last_edge - 2]
-  let stepped_last = edges_stepped[last_edge] - edges_stepped[last_edge - 2]
+  let held_last = edges_held[last_edge] - edges_held[last_edge - 6]
+  let stepped_last = edges_stepped[last_edge] - edges_stepped[last_edge - 6]
   let carry_step = held_last/stepped_last - 1
   let carry_freq_hit_pct = 0
   let carry_phase_peak_ps = 0

@@ -16,8 +16,8 @@ MOSFET = re.compile(r"sg13_\w*[np]mos")
 PLATE = re.compile(r"xring\.bottom\d+_\d+")
 CELL = "ring"
 
-# A plate counts as recovered once it stays above this level, and the probe run lasts this long
-# after the change, past the 52 ns that a scratch run at ss and -40 C took.
+# A plate counts as recovered once it stays above this level. The probe run lasts this long after
+# the change, past the 64 ns that the change from band 0 to 15 took at ss and -40 C.
 RECOVERY_LEVEL = -0.1
 RECOVERY_WINDOW = 100e-9
 PROBE_STEP = "40p"
@@ -355,7 +355,8 @@ def plate_probe(folder, deck_text, cells_text, devices, log_text):
     nets = sorted({device.nets[terminal] for device in plate_devices for terminal in TERMINALS})
     cells, probes = probe_cells(cells_text, switches)
     (folder / "plate_probe_cells.spice").write_text(cells)
-    deck = probe_deck(deck_text, "plate_probe_cells.spice", change, [f"v({net})" for net in nets if net != "0"] + probes)
+    saved = [f"v({net})" for net in nets if net != "0"] + probes
+    deck = probe_deck(deck_text, "plate_probe_cells.spice", change, saved)
     (folder / "plate_probe.sp").write_text(deck)
     print(f"plate probe: pass {change['pass']}, band {change['from']} to {change['to']}, "
           f"{len(switches)} band switches, {len(plate_devices)} plate devices, {len(plates)} plates", flush=True)

@@ -120,7 +120,7 @@ def plates_with(*changes):
 
 
 def inverters_with(*changes, missing=()):
-    """Band inverters at vss or vdd and hold gate inverters at vss or ctl, each against its band pin, with terms added."""
+    """Band inverters at vss or vdd and hold gate inverters at vss or ctl against their band pins, plus terms."""
     levels = {f"band_n{bit}": f"{VDD}-v(band{bit})" for bit in range(4)}
     levels |= {f"gate_n{bit}": f"{CTL}*(1-v(band{bit})/{VDD})" for bit in range(4)}
     for name, term in changes:
@@ -182,8 +182,10 @@ COVERS = {
 RAILS = {
     "phase_below_first": {"phase_terms": {1: f"-0.025*{BOTTOM_CODE}", 7: f"{CTL - VDD + 0.010}*{TOP_CODE}"}},
     "phase_above_last": {"phase_terms": {1: f"-0.010*{BOTTOM_CODE}", 7: f"{CTL - VDD + 0.025}*{TOP_CODE}"}},
-    "band_above_first": {"inverters": inverters_with(("band_n1", f"0.012*{MIDDLE_CODE}"), ("gate_n2", f"-0.008*{TOP_CODE}"))},
-    "gate_below_last": {"inverters": inverters_with(("band_n1", f"0.008*{MIDDLE_CODE}"), ("gate_n2", f"-0.012*{TOP_CODE}"))},
+    "band_above_first": {"inverters": inverters_with(("band_n1", f"0.012*{MIDDLE_CODE}"),
+                                                     ("gate_n2", f"-0.008*{TOP_CODE}"))},
+    "gate_below_last": {"inverters": inverters_with(("band_n1", f"0.008*{MIDDLE_CODE}"),
+                                                    ("gate_n2", f"-0.012*{TOP_CODE}"))},
     "inverter_missing": {"inverters": inverters_with(missing=("gate_n3",))},
 }
 RAIL_ANSWERS = {
@@ -228,7 +230,8 @@ RUNS = {
                  "rails": "phase_below_first", "devices": "stress_first"},
     "high_early": {"plates": "high_early", "steps": "last_largest", "cover": "cover_falling",
                    "rails": "phase_above_last", "devices": "stress_last"},
-    "below_rail": {"plates": "below_rail", "steps": "falling", "cover": "cover_first_worst", "rails": "band_above_first"},
+    "below_rail": {"plates": "below_rail", "steps": "falling", "cover": "cover_first_worst",
+                   "rails": "band_above_first"},
     "change_dip": {"plates": "change_dip", "cover": "cover_last_worst", "rails": "gate_below_last"},
     "missing": {"plates": "missing", "cover": "cover_flat", "rails": "inverter_missing"},
     "untimed": {"clocked": False},
@@ -441,7 +444,7 @@ def expected_carry(jumps):
         return found
 
     held, moved = edges(False), edges(True)
-    step = (held[-1] - held[-3]) / (moved[-1] - moved[-3]) - 1
+    step = (held[-1] - held[-7]) / (moved[-1] - moved[-7]) - 1
     hit = 0.0
     lag = 0.0
     for index in range(1, CARRY_EDGES):
@@ -637,7 +640,8 @@ def test_missing_and_garbled_passes_withhold_the_pair(tmp_path):
     (tmp_path / "run.sp").write_text(DECK)
     time = np.linspace(0, 2e-9, 21)
     names = ["time", "v(na)", "v(nb)", "v(xring.mid)", "v(vdd_ring)"]
-    write_raw(tmp_path / "ring_pass_0.raw", names, [time, 0.5 * np.ones(21), np.ones(21), np.zeros(21), 1.2 * np.ones(21)])
+    levels = [time, 0.5 * np.ones(21), np.ones(21), np.zeros(21), 1.2 * np.ones(21)]
+    write_raw(tmp_path / "ring_pass_0.raw", names, levels)
     (tmp_path / "ring_pass_1.raw").write_bytes(b"Title: cut\nBinary:\n")
     log = "\n".join([f"device pass {number} from 1e-09 s in ring_pass_{number}.raw" for number in range(3)])
     (tmp_path / "run.log").write_text(log + "\ndevice passes written: 3\n")
