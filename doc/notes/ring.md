@@ -12,11 +12,11 @@ Over the corners and both temperature ends, ln(f(b, 511)/f(b, 224)) is at least 
 
 The reference, base, DAC and `mid` source now present 1270 fingers to `i_ring`, against 922 with the 8-bit DAC, and the node settles more slowly after the start. Band 8 at code 224, read over two periods from 6 ns, runs 1.32% above its frequency from 60 ns to 95 ns at tt and 27 °C and 0.90% at ss and −40 °C, where the 8-bit ring at code 128 read 0.67% and 0.69%. From 20 ns both read within 0.06% (scratch decks of the bench circuit, ngspice, schematic). The bench still reads from 6 ns. The fine range, the cover and the steps are ratios of passes read at the same time after the start, and f_low_mhz and f_high_mhz lie far inside their rows, but the absolute frequencies of the table below read up to about 1.3% high.
 
-With the 8-bit DAC the fingers loaded `i_ring` with 1.36 pF, against 0.50 pF with the 7-bit DAC, and the reference's 0.68 mS gave it a time constant of 2.0 ns, against 1.2 ns (small-signal admittance at the bench's operating point, tt, 27 °C, band 8, code 128). A step from code 127 to 128 while that ring ran, driven through 100 Ω with a 50 ps edge, moved the frequency by up to 1% for one period, and the frequency was within 300 ppm of its final value from 8 ns and within 100 ppm from 12 ns after the step at tt and 27 °C, ss and −40 °C, and ff and 105 °C (scratch deck of the bench circuit, ngspice, schematic). The 9-bit ring was not stepped again.
+With the 8-bit DAC the fingers loaded `i_ring` with 1.36 pF, against 0.50 pF with the 7-bit DAC, and the reference's 0.68 mS gave it a time constant of 2.0 ns, against 1.2 ns (small-signal admittance at the bench's operating point, tt, 27 °C, band 8, code 128). A step from code 127 to 128 while that ring ran, driven through 100 Ω with a 50 ps edge, moved the frequency by up to 1% for one period, and the frequency was within 300 ppm of its final value from 8 ns and within 100 ppm from 12 ns after the step at tt and 27 °C, ss and −40 °C, and ff and 105 °C (scratch deck of the bench circuit, ngspice, schematic). The bench now steps the 9-bit ring across the carry of its top bit, from 255 to 256 (Fine carry).
 
 The band code switches MIM loads on every output, and a set bit removes its load. The loads are binary, 1, 2, 4 and 8 units of 3.152 µm square. Each bit has one NMOS switch per stage, which joins the bottom plates of the loads on ph(k) and ph(k+4). Because the two outputs move in opposite directions, the joined plates carry only a common-mode ripple, and each output sees its whole load. A weak NMOS (0.15 µm by 1 µm) ties each joined pair to `mid`, a diode level of 0.27 to 0.43 V over the corners that a 16-finger mirror from `i_ring` (18.6 µA) feeds, and the joined plates swing by about ±0.2 V around it. A set bit turns its switch off and turns on a weak PMOS (0.15 µm by 1 µm) from each open plate to its own output, so the open plate follows that output from a few tens of mV above vss to the top of the swing. The hold gates are driven by inverters on `ctl`, and the hold wells sit on `ctl`, so an off hold sees little more than ctl across any pair. Over the corners, the fine range of every band is at least 7.08 of its own band steps.
 
-Every band plate stays between the rails at every static code that the bench runs, at both temperature ends of every corner, with a least margin of 15.9 mV (tt, 105 °C). A band change while the ring runs takes an open plate far below vss (plate_margin_mv in the results below), and the ring does not meet the row `ring_plate_margin` for that reason (see Design failures and fixes). Note that the outputs themselves dip 16 to 22 mV below vss at the start of each rising edge, through the gate-drain capacitance of the delay inverters, and that the ripple of the joined plates moves the switch gates by up to 12 mV beyond the rails. A check of every terminal pair of every device of the ring with the 7-bit DAC (ngspice on the bench circuit, schematic, from 10 ns to 30 ns) at ff and −40 °C (bands 0, 8 and 15), ff and 105 °C (band 12), ss and −40 °C (band 0) and ss and 105 °C (band 11) read at most 1.269 V at ff with its 1.26 V supply and 1.152 V at ss with 1.14 V, both on a band inverter output, well under the 1.6 V of the lv model card. The terminal pairs were not simulated again for the 8-bit and 9-bit DACs. The devices that the 9-bit DAC added or resized (reference, base, bit 8 with its switch and inverter, and the `mid` source) connect only vdd, vss, `i_ring`, `ctl`, their own DAC node and code pins, which all stay between the rails, so none of their pairs can exceed the supply. Through a band change an open plate reaches about −0.44 V, and the terminal pairs of the switches, ties and holds were read only in one scratch run (Design failures and fixes).
+Every band plate stays between the rails at every static code that the bench runs, at both temperature ends of every corner, with a least margin of 15.9 mV (tt, 105 °C). A band change while the ring runs takes an open plate far below vss (plate_margin_mv in the results below), and the ring does not meet the row `ring_plate_margin` for that reason (see Design failures and fixes). Note that the outputs themselves dip 16 to 22 mV below vss at the start of each rising edge, through the gate-drain capacitance of the delay inverters, and that the ripple of the joined plates moves the switch gates by up to 12 mV beyond the rails. A check of every terminal pair of every device of the ring with the 7-bit DAC (ngspice on the bench circuit, schematic, from 10 ns to 30 ns) at ff and −40 °C (bands 0, 8 and 15), ff and 105 °C (band 12), ss and −40 °C (band 0) and ss and 105 °C (band 11) read at most 1.269 V at ff with its 1.26 V supply and 1.152 V at ss with 1.14 V, both on a band inverter output, well under the 1.6 V of the lv model card. The bench now reads every terminal pair of every device of the 9-bit ring in each of its passes. The highest is 1.427 V at ss and −40 °C, across a band switch during a band change, and the outputs and inverters leave their rails much further during a band change than at a static code (Rails and terminal pairs).
 
 Each clock buffer couples ph(k) and ph(k+4) through MIM capacitors onto two inverter chains. A diode-connected replica of the first inverter holds both coupled nodes at the trip point through long, weakly conducting transistors, so the crossings sit at the middle of the ring swing whatever the corner. A weak cross-coupled pair after the first stage pulls the two chains together, and the last stage drives the clock loads rail to rail.
 
@@ -42,6 +42,12 @@ Six further passes change the band code at 8 ns while the ring runs at fine code
 
 The last two passes run band 8 at code 224 with the ring's own supply (`Vring`, which feeds the mirror, the DAC, the code inverters and the band switches' gates) 3% above and below the corner's vdd. They step at 20 ps and read their windows as the pass with 0 µA into `ctl` does. The buffers, the loads, the bias current and the code pins stay at the corner's supply, so the figure is the ring's own frequency pushing for the supply noise of the jitter budget. The plate figure does not read these two passes, because its rails are those of the corner.
 
+In each of the 57 passes ahead of the supply passes the bench also reads how far the eight outputs leave their own rails, vss and `ctl`, and how far the band inverters (`band_n0` to `band_n3`, on vdd) and the hold gate inverters (`gate_n0` to `gate_n3`, on `ctl`) leave theirs, from 6 ns to the end of the pass. Right after each of these transients it writes every vector of the pass to `ring_pass_N.raw`. The bench's post script, `benches/ring_stress.py`, reads the ring subcircuit from the netlist that signoff hands the bench, follows every MOSFET inside `Xring`, through any subcircuit below it, to the bench's nets, and takes |vgs|, |vgd|, |vds|, |vdb| and |vsb| of each device over the same time in every pass. It removes each pass file once read (about 9 MB a pass). A device that the ring gains is judged with no change to the bench, and a net that a pass file lacks fails the figure.
+
+The post script then reruns the band change that set the worst plate, as the deck names it, with the bulk of every NMOS on a plate (the band switches and the ties to `mid`) led through one 0 V source, for 100 ns after the change. From that run it prints the bulk charge into those devices from the change to the end of the run, the highest terminal pair of any device on a plate (switches, ties and holds) over the same time, and the time after the change from which every plate stays above −0.1 V.
+
+After its passes the bench steps the fine code from 255 to 256 at band 8 while the ring runs, at 20 ns with 50 ps edges, and runs the same circuit once more with 255 held, both at 20 ps. The held run is needed because the ring still drifts by about 0.2% after 20 ns from its start at ss and −40 °C, more than one code. Twelve rising edges of ck0 from 2.5 periods before the step are read in both runs. The settled step is the ratio of the two runs' last six periods, which start two periods or more after the step. Over the last two periods alone, the scatter of single edges moved it by up to 0.04% (0.047% against the 0.081% of the one-code step pass at tt and −40 °C). The ideal step follows the held run up to 20 ns and then gains on it by that ratio times the time since the step. The frequency hit is the largest deviation of a single period of the stepped run from the held run's period shortened by the settled step, and the phase hit is the lag of the stepped run's last edge behind the ideal step, in UI of 625 ps, positive when the ring falls behind.
+
 | Figure | Meaning |
 |---|---|
 | f_low_mhz | band 0, fine code 0 |
@@ -56,6 +62,14 @@ The last two passes run band 8 at code 224 with the ring's own supply (`Vring`, 
 | vdd_sensitivity_pct_per_v | frequency change of band 8 at code 224 per volt on the ring's own supply, in percent of f_mid_mhz, from the two supply passes at ±3% of the corner's vdd: 100 (f₊ − f₋)/(f_mid · 0.06 vdd) |
 | duty_pct, clkb_skew_ps, phase_error_ps | ck0 duty cycle, ck4 falling edge against ck0 rising edge, worst phase spacing error of ck1 to ck7 |
 | plate_margin_mv | least distance of any band plate from the nearer rail, min(V, vdd − V), over the windows of the 57 passes ahead of the supply passes |
+| phase_overshoot_mv | farthest excursion of ph0 to ph7 below vss or above `ctl` over the 57 passes, from 6 ns to the end of each |
+| band_overshoot_mv | farthest excursion of `band_n0` to `band_n3` past vss or vdd and of `gate_n0` to `gate_n3` past vss or `ctl`, over the same times |
+| carry_freq_hit_pct | largest deviation of one period from the settled frequency after the fine code steps from 255 to 256 at band 8, in percent |
+| carry_phase_hit_ui | lag of the ring behind an ideal step to the new frequency at the end of the carry run, in UI of 625 ps |
+| terminal_pair_max_v | highest magnitude of vgs, vgd, vds, vdb or vsb of any MOSFET inside the ring over the 57 passes (post script) |
+| plate_bulk_charge_fc | charge into the bulks of the NMOS devices on the plates from the worst band change to 100 ns after it, positive into the bulk terminals (post script) |
+| plate_pair_max_v | highest terminal pair of any device on a plate over that run (post script) |
+| plate_recovery_ns | time from that change until every plate stays above −0.1 V (post script) |
 
 The cover of a band b is read in 100 ln units (percent of log range). Its upper side is 100 ln(f(b, 511)/f(b, 224)), its lower side 100 ln(f(b, 224)/f(b, 0)), its half step is half the larger of its band steps at codes 0 and 511 (from band 14 for band 15), and its move m is 100 ln of its frequency at code 224 at the other temperature end over that at the deck's temperature. A ring that runs faster at the other end (m > 0) must be pulled down by the code, so the cover is the lesser of (lower side − half step − m) and (upper side − half step), and a slower ring takes |m| from the upper side instead. The row `ring_fine_cover` asks for at least 2 at both temperature ends, which leaves a margin over the locked code's half step and the whole move. Bands 0, 8 and 15 stand for the table, because 13 more passes at code 224 would cost about 4 CPU minutes a corner (see Bench cost).
 
@@ -63,11 +77,15 @@ A measure that fails sets f_low_mhz to 10000, f_high_mhz to 0, overlap_min_mhz t
 
 A plate is counted only in a pass whose clock was timed and only when both of its measures succeeded. Unless all 32 plates of all 57 passes were counted, the bench prints plate_failures, the number that were not, in place of plate_margin_mv, so the row `ring_plate_margin` fails for want of its figure.
 
+The rail figures are printed only when all 16 watched nodes of all 57 passes were read, and otherwise the bench prints rail_failures. A missing node is also an ngspice error, which voids the run in signoff. The carry figures need the frequency of code 255 from its step pass and all twelve edges of both runs, and otherwise the bench prints carry_failures. The post script prints terminal_pair_failures when the netlist holds no ring with a MOSFET, when the run log and the pass files disagree in number, or when a pass file is cut short or lacks a net, plate_probe_failures when the deck names no worst change, no NMOS touches a plate or the probe run fails, and plate_recovery_failures when a plate is still below −0.1 V 100 ns after the change.
+
 `tests/test_ring_bench.py` runs the bench on a stand-in ring whose plates have known levels: 45 mV from vss on one plate at band 15 and fine code 511 and 80 mV from vdd on another at band 0, the same distances on the opposite rails and plates, a plate 30 mV below vss at band 8 and fine code 224, a plate 30 mV below vss only in the last 2 ns of the change from band 0 to 15, a missing plate, and a clock that never toggles. The stand-in's frequency rises by 0.1% of 400 MHz a code, by 4% (in ln) a band and by 8% a volt of its own supply, and the step tests add known jumps to it: a large step at codes 0 to 1 with a small one at 510 to 511, the same in the opposite order, a step that falls at 127 to 128, and a ring that stops at code 384. Each must give its largest and smallest step within 0.002%, or the failing values. For the cover, the stand-in's frequency grows with the temperature by a set slope for each band. A ring with no move, one that speeds up and one that slows down between 27 and 105 °C, and one in which band 0 moves twice as far as bands 8 and 15, then band 15, must each give the cover of the closed form within 0.05, and a ring that stops at band 15 and code 224 at the other end only must give −100 and one failed measure. The supply figure must read 8 %/V within 0.05, and a ring that stops above its nominal supply must withhold it and give one supply failure.
+
+The stand-in also drives `ctl` at 1.25 V, 50 mV above its own vdd, and gives the band and hold gate inverters levels that follow their band pins, so a figure read against the wrong rail reads 50 mV or more. The rail tests put an output 25 mV below vss at the bottom code beside another 10 mV above `ctl` at the top code, the same the other way round, a band inverter 12 mV above vdd beside a hold gate inverter 8 mV below vss, the same the other way round, and a missing hold gate inverter, which must withhold both figures. For the carry the stand-in's phase is its frequency times the time, so the step moves its edges by a known amount, and a faster and a slower code 256 must each give the frequency and phase hit of the closed form within 0.01% and 0.0005 UI, with opposite signs. A ring that stops at code 256 after the step must withhold both. Two NMOS devices on nodes that rise to 1.45 V and 1.30 V, at the top and bottom codes and the other way round, must give 1.45 V on the right device, and a band switch between two plates whose gate rises 1.5 V high late in the change from band 0 to 15 must give 1.2 V in both the pass check and the probe. In that run one plate sits at −0.2 V from 9 to 20 ns, so the recovery must read 12 ns. A stand-in with no MOSFET must withhold every device figure. Further tests without a simulation cover the parts of the post script: devices found through a nested subcircuit, a deck with no ring, the worst pair and the recovery in both orders, a plate still low at the end, the bulk charge, the probe's netlist edit, and a missing and a cut-short pass file.
 
 The plates are read apart from the frequencies, the steps only at the deck's own temperature and the cover from both ends, so one deck run carries a plate shape, a step shape and a cover shape together. The test makes eight runs of the deck, where it made one for each of 17 shapes before. A lost measure fails every frequency figure, so the clock that never toggles and the ring lost at the other temperature end each have a run of their own, and the ring stopped at code 384 shares its run with the ring stopped above its supply, which then counts two failed measures. The stand-in works out its frequency once, on a node of its own, for the eight phases to share.
 
-On two cores, `python3 -m pytest -q tests/test_ring_bench.py` took 19 min 54 s and 2215 CPU s with 17 runs, and takes 4 min 27 s and 498 CPU s with eight (19 tests). One run of the present deck costs 111 CPU s on the stand-in that repeated the frequency in every phase and 67 CPU s on the one that shares it, and the deck's shorter step passes cut the rest, from about 130 CPU s a run before.
+On two cores, `python3 -m pytest -q tests/test_ring_bench.py` took 19 min 54 s and 2215 CPU s with 17 runs, and 4 min 27 s and 498 CPU s with eight (19 tests). With the rail, carry and device shapes it takes 3 min 33 s and 409 CPU s for 44 tests, on a quieter machine. One run of the present deck costs 111 CPU s on the stand-in that repeated the frequency in every phase and 67 CPU s on the one that shares it, and the deck's shorter step passes cut the rest, from about 130 CPU s a run before.
 
 ## Bench cost
 
@@ -116,6 +134,8 @@ Every figure that the bench printed before is printed again with the same value 
 | fine_step_max_pct | 0.124388 | 0.115945 | 0.129267 | 0.120868 |
 | fine_step_min_pct | 0.0684755 | 0.0637055 | 0.069665 | 0.0659824 |
 | plate_margin_mv | −421.426 | −362.763 | −439.145 | −400.789 |
+
+The rail reads, the pass files and the two carry runs add 36.0 CPU s to the deck at ss and −40 °C (349.2 against 313.2 CPU s), and the post script takes 18.5 CPU s after it, together 54.5 CPU s or 17% (plain ngspice on the deck that `signoff sim` wrote, the decks before and after side by side on their own cores). The carry runs simulate about 53 ns each at 20 ps, and the post script's probe run 108 ns at 40 ps. The pass files hold about 500 MB at each temperature point until the post script removes them. Through `signoff sim signoff/rx.toml ring` on two cores, both temperature ends with the post script took 653 CPU s at tt (5 min 41 s), 684 CPU s at ss (5 min 58 s) and 628 CPU s at ff (5 min 33 s), on a quieter machine than the runs above.
 
 The bench cannot be halved without changing what its figures read. The ten step passes at 20 ps moved the steps of tt and −40 °C by −0.011% to +0.004% (the step from 510 to 511 from 0.0685% to 0.0578%), and a five-period average over all eight clocks instead of ck0 left them up to 0.0056% away, against the 0.0015% that 10 ps gave on the 8-bit ring (scratch copies of the deck at tt, ngspice, schematic). A shorter settling moves every frequency with the start-up drift, which is still 1.32% at 6 ns. Two codes or two bands in one transient would read the second one at another time after its start, where the drift differs, while the fine range, the cover and the steps are ratios of passes read at the same time after the start. The six band changes are kept as they are for the row `ring_plate_margin`, which reads them.
 
@@ -196,6 +216,53 @@ The least plate margin of the static passes and of each band change follows, in 
 | ff | 105 °C | 36.4 | −332.1 | 42.5 | −339.2 | −330.0 | −318.8 | −330.6 |
 
 The one-code steps are read as differences within one window. With the 8-bit ring, at 10 ps over five periods, they agreed within 0.0015% with readings from 30 ns to 58 ns (ngspice, schematic, at tt and 105 °C, ss and −40 °C, and ff and 105 °C), and this was not repeated on the 9-bit ring.
+
+## Rails and terminal pairs
+
+The figures below come from `signoff sim signoff/rx.toml ring --corner tt`, `--corner ss` and `--corner ff`, each at both temperature ends, on the schematic, over the bench's 57 passes from 6 ns to their ends. The static columns leave out the six band changes (an echo line of the bench). The device column names the MOSFET and pair that set terminal_pair_max_v.
+
+| Corner | Temperature | phase_overshoot_mv | Outputs, static codes, below vss and above `ctl` | band_overshoot_mv | Inverters, static codes | terminal_pair_max_v | Device, pair and pass |
+|---|---|---|---|---|---|---|---|
+| tt | −40 °C | 81.7 (ph0 below vss, change 0 to 15) | 23.1 and 26.5 mV | 99.4 (`gate_n1` above `ctl`, change 12 to 10) | 13.8 mV | 1.268 V | `xband_n0`, vds from `band_n0` to vss, change 0 to 15 |
+| tt | 105 °C | 111.4 (ph1 below vss, change 0 to 15) | 22.3 and 24.1 mV | 81.6 (`gate_n1` above `ctl`, change 12 to 10) | 11.8 mV | 1.255 V | `xfine_p7`, vds from vdd to `fine_n7`, change 0 to 15 |
+| ss | −40 °C | 40.5 (ph1 below vss, change 8 to 7) | 23.5 and 29.2 mV | 103.7 (`gate_n1` above `ctl`, change 12 to 10) | 16.2 mV | 1.427 V | `xswitch2_2`, vds between its two plates, change 8 to 12 |
+| ss | 105 °C | 34.9 (ph1 above `ctl`, change 15 to 0) | 22.7 and 25.3 mV | 89.2 (`gate_n2` above `ctl`, change 8 to 12) | 14.0 mV | 1.243 V | `xhold0_2`, vdb from its plate to its well on `ctl`, change 8 to 12 |
+| ff | −40 °C | 123.7 (ph4 below vss, change 0 to 15) | 22.6 and 22.0 mV | 90.1 (`gate_n1` above `ctl`, change 12 to 10) | 11.2 mV | 1.325 V | `xfine_n7`, vgd from `fine7` to `fine_n7`, change 0 to 15 |
+| ff | 105 °C | 124.4 (ph5 below vss, change 0 to 15) | 21.2 and 20.7 mV | 79.0 (`gate_n3` above `ctl`, change 7 to 8) | 9.9 mV | 1.326 V | `xfine_p7`, vds from vdd to `fine_n7`, change 0 to 15 |
+
+At static codes the outputs dip 21 to 24 mV below vss and rise 21 to 29 mV above `ctl` at their edges, and the band and hold gate inverters leave their rails by 10 to 16 mV, close to what the scratch decks of the 7-bit ring read. Every worst figure, however, comes from a band change. When the switch gates fall, the plates and `ctl` are kicked, the outputs dip up to 124 mV below vss at ff, the hold gate inverters on `ctl` go up to 104 mV above it, and `fine_n7`, the gate of the 64 µm switch of DAC bit 7, is pulled about 65 mV below vss at ff. The highest pair is 1.427 V at ss and −40 °C, 0.29 V above that corner's supply, across a band switch whose plates are driven apart by the change, and it leaves 0.17 V to the 1.6 V of the lv model card. The row `ring_terminal_pair` holds it at both temperature ends of every corner. The band changes only during the search, never in lock.
+
+## Fine carry
+
+The bench's carry runs (`signoff sim signoff/rx.toml ring --corner tt`, `--corner ss` and `--corner ff`, schematic) gave:
+
+| Corner | Temperature | Settled step | One-code step pass, 255 to 256 | carry_freq_hit_pct | Largest lag | carry_phase_hit_ui |
+|---|---|---|---|---|---|---|
+| tt | −40 °C | 0.088% | 0.081% | −1.82 | 48.3 ps | 0.048 |
+| tt | 105 °C | 0.097% | 0.077% | −1.61 | 28.0 ps | 0.029 |
+| ss | −40 °C | 0.082% | 0.081% | −2.97 | 98.1 ps | 0.121 |
+| ss | 105 °C | 0.095% | 0.079% | −2.27 | 66.1 ps | 0.083 |
+| ff | −40 °C | 0.094% | 0.082% | −0.72 | 24.5 ps | 0.022 |
+| ff | 105 °C | 0.113% | 0.076% | −0.52 | 9.7 ps | 0.006 |
+
+The carry from 255 to 256 slows the ring by 2 to 3% for one period at ss and leaves it up to 0.121 UI behind an ideal one-code step, well beyond 0.05 UI, while tt stays just under it (0.048 UI at −40 °C). The settled step of the carry runs lies up to 0.037 points above the step of the one-code step passes, which start from their own operating points. Taking the latter for the ideal step would lower the phase hit by about 0.01 UI at most (ff, 105 °C) and by less than 0.001 UI at ss and −40 °C. The cause is the order in which the switches move. Every DAC switch gate is driven by the same static inverter (0.5 µm NMOS, 1 µm PMOS), while the switches grow from 0.5 µm to 128 µm. In a scratch deck of the bench circuit at ss and −40 °C (ngspice, schematic, the same carry with the waveforms saved), the gates of bits 0 to 7 rose within about 0.4 ns of the step, while the gate of the 128 µm switch of bit 8 took about 1.3 ns to fall, so 255 fingers left `ctl` well before 256 joined it. `ctl` fell 40 mV below the held run for about half a nanosecond, and the next period was 97 ps longer than the held run's.
+
+The DAC belongs to the ring cell and was not changed here. A repair to apply at integration is to scale each code inverter with its switch, so that every bit switches within the same 100 ps. In a copy of the cell with the NMOS of bit k at 0.5 µm · 2^k/4 from bit 2 up (32 µm at bit 8) and each PMOS twice its NMOS, the same scratch deck read a frequency hit of −0.34% and a phase hit of 0.014 UI (8.9 ps) at ss and −40 °C, against −2.97% and 0.121 UI with the cell as it is, the bench's own figures to the digits given (both read as the bench reads them). Only that point was run, and the larger inverters load the fine pins with about 0.1 pF at bit 8, which the logic's drivers must carry. Thermometer-coded top bits would shrink the number of fingers that move at once, but they leave a make-before-break order to be set by the drivers as well, and they were not simulated.
+
+## Band-change plates
+
+For the change that sets the worst plate at each point, the post script's probe run (same runs, schematic) reads:
+
+| Corner | Temperature | Change | plate_margin_mv | Bulk current peak | plate_bulk_charge_fc | plate_pair_max_v | plate_recovery_ns |
+|---|---|---|---|---|---|---|---|
+| tt | −40 °C | 0 to 15 | −421.2 | 812 µA at 8.056 ns | 44.7 | 1.244 V, vdb of `xhold4_3` | 44.4 |
+| tt | 105 °C | 0 to 15 | −365.7 | 776 µA at 8.058 ns | 13.9 | 1.141 V, vdb of `xhold5_3` | 28.6 |
+| ss | −40 °C | 0 to 15 | −439.2 | 534 µA at 8.058 ns | 8.4 | 1.406 V, vds of `xswitch3_2` | 64.1 |
+| ss | 105 °C | 8 to 12 | −401.3 | 84 µA at 8.053 ns | −5.4 | 1.243 V, vdb of `xhold0_2` | 28.7 |
+| ff | −40 °C | 0 to 15 | −398.8 | 1042 µA at 8.052 ns | 40.7 | 1.168 V, vdb of `xhold0_3` | 28.3 |
+| ff | 105 °C | 8 to 12 | −337.7 | 239 µA at 8.054 ns | 6.3 | 1.108 V, vgs of `xswitch3_1` | 11.5 |
+
+The bulk current of the 16 switches and 16 ties peaks about 50 ps after the band pins start to move, while the switch gates fall, so it is capacitive, and its integral over the 100 ns after the change is at most 45 fC for all 32 plates. Every pair of a device on a plate stays at or under 1.41 V, under the 1.6 V limit, and every plate is back above −0.1 V within 64 ns of the change, before the band search counts 160 ns after it. Because the band changes only during the search, these bound the hazard of the missed row `ring_plate_margin`. The change passes now see the fine pins' sources as pulse sources, which add time points at the start, and their plate margins moved by up to 2.9 mV (−362.8 to −365.7 mV at tt and 105 °C). At ss every other figure of the bench printed the same as in the table of Bench cost to its last digit.
 
 ## Crossed corners
 
@@ -318,3 +385,9 @@ Fix: the CPU seconds of this note come from `/usr/bin/time` around the whole run
 Cause: the stand-in ring of `tests/test_ring_bench.py` decoded its band and fine pins as fractions of its own vdd pin. The supply passes move that pin by 3% while the code drivers stay at the corner's supply, so every code would have been read as a fraction and the stand-in's frequency would have left its closed form.
 
 Fix: the stand-in decodes its pins against the nominal 1.2 V, and its plates follow the phases against the same fixed level.
+
+## Pass count raised twice
+
+Cause: the count of passes written for the device check was first raised right after each pass's transient, while the pass's own plot was current, and again with the other results after `setplot const`. A `let` on a name that exists only in the const plot writes that vector whichever plot is current, so every pass counted twice, and the post script refused the run log of a stand-in run (57 passes named against 114 written).
+
+Fix: the count is raised once, with the other results.
