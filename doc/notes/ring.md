@@ -180,12 +180,12 @@ Every point below is on the schematic, with the samplers' clock devices as loads
 
 | Corner | Temperature | f_low_mhz | f_high_mhz | overlap_min_mhz | Fine range in band steps | fine_cover_min_pct | plate_margin_mv | f_mid_mhz | v_ctl | ctl_gain_mhz_per_ua | i_ring_ma | i_clkbuf_ma | duty_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | −40 °C | 217.1 | 646.4 | 125.3 | 8.03 | 10.93 | −421.4 | 372.6 | 0.819 V | 0.293 | 1.17 | 0.40 | 49.9 |
-| tt | 105 °C | 246.9 | 692.5 | 129.7 | 7.50 | 8.98 | −362.8 | 412.8 | 0.775 V | 0.288 | 1.21 | 0.47 | 49.9 |
-| ss | −40 °C | 169.1 | 550.6 | 99.9 | 7.50 | 9.10 | −439.1 | 300.6 | 0.868 V | 0.267 | 1.06 | 0.30 | 50.1 |
-| ss | 105 °C | 197.1 | 598.0 | 106.5 | 7.08 | 6.28 | −400.8 | 340.7 | 0.836 V | 0.265 | 1.13 | 0.34 | 49.9 |
-| ff | −40 °C | 269.8 | 744.5 | 153.0 | 8.80 | 12.64 | −399.2 | 449.3 | 0.768 V | 0.316 | 1.27 | 0.55 | 49.9 |
-| ff | 105 °C | 303.7 | 784.1 | 154.2 | 8.97 | 9.50 | −339.2 | 491.1 | 0.715 V | 0.312 | 1.29 | 0.65 | 49.9 |
+| tt | −40 °C | 217.1 | 646.4 | 125.3 | 8.03 | 10.93 | −421.2 | 372.6 | 0.819 V | 0.293 | 1.17 | 0.40 | 49.9 |
+| tt | 105 °C | 246.9 | 692.5 | 129.7 | 7.50 | 8.98 | −365.7 | 412.8 | 0.775 V | 0.288 | 1.21 | 0.47 | 49.9 |
+| ss | −40 °C | 169.1 | 550.6 | 99.9 | 7.50 | 9.10 | −439.2 | 300.6 | 0.868 V | 0.267 | 1.06 | 0.30 | 50.1 |
+| ss | 105 °C | 197.1 | 598.0 | 106.5 | 7.08 | 6.28 | −401.3 | 340.7 | 0.836 V | 0.265 | 1.13 | 0.34 | 49.9 |
+| ff | −40 °C | 269.8 | 744.5 | 153.0 | 8.80 | 12.64 | −398.8 | 449.3 | 0.768 V | 0.316 | 1.27 | 0.55 | 49.9 |
+| ff | 105 °C | 303.7 | 784.1 | 154.2 | 8.97 | 9.50 | −337.7 | 491.1 | 0.715 V | 0.312 | 1.29 | 0.65 | 49.9 |
 
 The fine DAC figures of the same runs follow. The least fine range is ln(f(b, 511)/f(b, 0)) of the band that gives the least, from the band table that the bench prints. The two sides are the least over bands 0, 8 and 15 of ln(f(b, 511)/f(b, 224)) and ln(f(b, 224)/f(b, 0)), and the moves are 100 ln of the frequency at code 224 at the other temperature end over that at the deck's own.
 
@@ -204,16 +204,16 @@ Against the 8-bit ring at its mid-scale code 128, the middle frequency at code 2
 
 The ring's supply pushing at band 8 and code 224, vdd_sensitivity_pct_per_v, reads 48.9 %/V at tt and −40 °C, 30.9 %/V at tt and 105 °C, 67.9 %/V at ss and −40 °C, 43.1 %/V at ss and 105 °C, 39.3 %/V at ff and −40 °C and 25.4 %/V at ff and 105 °C (`signoff sim signoff/rx.toml ring` at each corner with the supply passes, schematic). At ss and −40 °C the ring ran at 293.4 MHz with 1.106 V and 307.3 MHz with 1.174 V, against 300.6 MHz at 1.14 V. A 10 mV move of the ring's supply thus moves the ring by 0.25% to 0.7%, three to seven fine codes. The cold end, where `ctl` sits higher and leaves the mirrors less headroom, pushes most. The figure is read at DC.
 
-The least plate margin of the static passes and of each band change follows, in mV. Every change that sets a bit takes an open plate 0.32 to 0.44 V below vss.
+The least plate margin of the static passes and of each band change follows, in mV, from the runs of Rails and terminal pairs, with the fine pins on pulse sources (plate_margin_mv above comes from the same runs). Every change that sets a bit takes an open plate 0.32 to 0.44 V below vss.
 
 | Corner | Temperature | Least static margin | 0 to 15 | 15 to 0 | 8 to 12 | 12 to 10 | 7 to 8 | 8 to 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | −40 °C | 36.4 | −421.4 | 37.1 | −413.2 | −389.6 | −420.7 | −407.5 |
-| tt | 105 °C | 15.9 | −362.8 | 51.0 | −356.6 | −355.6 | −358.5 | −350.2 |
-| ss | −40 °C | 34.7 | −439.1 | 57.9 | −418.8 | −393.9 | −429.6 | −414.8 |
-| ss | 105 °C | 26.2 | −400.0 | 44.5 | −400.8 | −386.6 | −392.0 | −392.3 |
-| ff | −40 °C | 38.5 | −399.2 | 46.9 | −387.1 | −380.2 | −384.1 | −382.9 |
-| ff | 105 °C | 36.4 | −332.1 | 42.5 | −339.2 | −330.0 | −318.8 | −330.6 |
+| tt | −40 °C | 36.4 | −421.2 | 36.4 | −413.4 | −390.2 | −420.7 | −406.2 |
+| tt | 105 °C | 15.9 | −365.7 | 51.2 | −356.5 | −354.7 | −358.4 | −349.2 |
+| ss | −40 °C | 34.7 | −439.2 | 58.8 | −418.7 | −393.9 | −429.6 | −414.8 |
+| ss | 105 °C | 26.2 | −400.1 | 44.9 | −401.3 | −386.8 | −392.4 | −392.4 |
+| ff | −40 °C | 38.5 | −398.8 | 47.1 | −388.9 | −380.6 | −384.7 | −382.7 |
+| ff | 105 °C | 36.4 | −333.6 | 42.3 | −337.7 | −330.8 | −318.7 | −332.4 |
 
 The one-code steps are read as differences within one window. With the 8-bit ring, at 10 ps over five periods, they agreed within 0.0015% with readings from 30 ns to 58 ns (ngspice, schematic, at tt and 105 °C, ss and −40 °C, and ff and 105 °C), and this was not repeated on the 9-bit ring.
 
