@@ -66,24 +66,28 @@ Xdac7 dac7 gate vdd vdd sg13_lv_pmos w=66.56u l=0.26u ng=128 $ 128 fingers, one 
 Xswitch7 ctl fine_n7 dac7 vdd sg13_lv_pmos w=64u l=0.13u ng=128 $ one 0.5 um finger for each DAC finger, so its drop stays small
 Xdac8 dac8 gate vdd vdd sg13_lv_pmos w=133.12u l=0.26u ng=256 $ 256 fingers, one finger an LSB
 Xswitch8 ctl fine_n8 dac8 vdd sg13_lv_pmos w=128u l=0.13u ng=256 $ one 0.5 um finger for each DAC finger, so its drop stays small
+
+* Drive the DAC switches
+* Each inverter grows with its switch from bit 3, so at the carry from 255 to 256 bit 8 turns on
+* as fast as bits 0 to 7 turn off, and ctl does not dip for a period.
 Xfine_n0 fine_n0 fine0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
 Xfine_p0 fine_n0 fine0 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
 Xfine_n1 fine_n1 fine1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
 Xfine_p1 fine_n1 fine1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
 Xfine_n2 fine_n2 fine2 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
 Xfine_p2 fine_n2 fine2 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
-Xfine_n3 fine_n3 fine3 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
-Xfine_p3 fine_n3 fine3 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
-Xfine_n4 fine_n4 fine4 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
-Xfine_p4 fine_n4 fine4 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
-Xfine_n5 fine_n5 fine5 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
-Xfine_p5 fine_n5 fine5 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
-Xfine_n6 fine_n6 fine6 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
-Xfine_p6 fine_n6 fine6 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
-Xfine_n7 fine_n7 fine7 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
-Xfine_p7 fine_n7 fine7 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
-Xfine_n8 fine_n8 fine8 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static code inverter
-Xfine_p8 fine_n8 fine8 vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos for an even trip point
+Xfine_n3 fine_n3 fine3 vss vss sg13_lv_nmos w=1u l=0.13u $ scaled with its 8-finger switch, so every switch turns in about the same time
+Xfine_p3 fine_n3 fine3 vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the nmos for an even trip point
+Xfine_n4 fine_n4 fine4 vss vss sg13_lv_nmos w=2u l=0.13u $ scaled with its 16-finger switch, so every switch turns in about the same time
+Xfine_p4 fine_n4 fine4 vdd vdd sg13_lv_pmos w=4u l=0.13u $ twice the nmos for an even trip point
+Xfine_n5 fine_n5 fine5 vss vss sg13_lv_nmos w=4u l=0.13u $ scaled with its 32-finger switch, so every switch turns in about the same time
+Xfine_p5 fine_n5 fine5 vdd vdd sg13_lv_pmos w=8u l=0.13u $ twice the nmos for an even trip point
+Xfine_n6 fine_n6 fine6 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ scaled with its 64-finger switch, so every switch turns in about the same time
+Xfine_p6 fine_n6 fine6 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 $ twice the nmos for an even trip point
+Xfine_n7 fine_n7 fine7 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 $ scaled with its 128-finger switch, so every switch turns in about the same time
+Xfine_p7 fine_n7 fine7 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4 $ twice the nmos for an even trip point
+Xfine_n8 fine_n8 fine8 vss vss sg13_lv_nmos w=32u l=0.13u ng=8 $ scaled with its 256-finger switch, so every switch turns in about the same time
+Xfine_p8 fine_n8 fine8 vdd vdd sg13_lv_pmos w=64u l=0.13u ng=8 $ twice the nmos for an even trip point
 
 * Set the level of the joined band plates
 Xmid_source mid gate vdd vdd sg13_lv_pmos w=8.32u l=0.26u ng=16 $ 16 fingers (18.6 uA), so the joined plates settle within tens of ns

@@ -28,7 +28,8 @@ FILES = {
 
 # what the model bench measures the parameters from
 SOURCES = ("cells/*.spice", "layout/ctle.py", "layout/merge_fingers.py", "lane/*.spice",
-           "channel/channel.spice", "benches/model.py", "benches/slice.py", "benches/solver.toml",
+           "channel/channel.spice", "benches/model.py", "benches/ring_supply.sp", "benches/slice.py",
+           "benches/solver.toml",
            "rxmeas/*.py", "model/params.py", "signoff/rx.limits.toml")
 ORIGIN = "schematic, with the CTLE extracted from its layout"
 
