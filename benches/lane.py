@@ -319,7 +319,7 @@ def main_lane(env):
     blocks = cpu_seconds()
     # A quiet run of the whole lane at the codes of a first training corrects the
     # clock-part table, because the whole lane's offset from the table differs
-    # from band to band and the pd's bias reaches the ring even with pd_en low.
+    # from band to band (its loads and wires are not the clock part's).
     # The model trains again on the corrected table, and the lane runs once at
     # those codes. Its own quiet bits give the free-running error at them.
     first = lane_codes(model.train(env, measurements, ppm=0.0, boost_start=BOOST_START))

@@ -6,13 +6,20 @@ Ring supply pushing, regulator loop, supply step and start-up with clock buffers
 * Supply the ring and its loads from one source, with an ammeter on each rail
 * The bias current has a quiet rail of its own, because the 1 Mohm beside it adds
 * 1.4 to 1.7 %/V when it sits on a driven rail.
+Vquiet vdd_quiet 0 pwl(0 {vdd} 1 {vdd})
+Vlevel level 0 {vdd}
+Rlevel level 0 1meg
+
+* The running ring is left out of the circuit for the small-signal runs of its source part
+* (small_only=1, set in the control part). In one circuit the operating point of the
+* source part failed at some return levels at ff and -40 C: the source part alone needed
+* source stepping there, which the ring does not pass at low supply.
+.param small_only=0
+.if (small_only == 0)
 Vsupply supply 0 pwl(0 {vdd} 1 {vdd})
 Vring supply vdd_ring 0
 Vbuf supply vdd_buf 0
 Vload supply vdd_load 0
-Vquiet vdd_quiet 0 pwl(0 {vdd} 1 {vdd})
-Vlevel level 0 {vdd}
-Rlevel level 0 1meg
 
 * Sink 50 uA from i_ring with the bias block's own devices
 Ibias vdd_quiet bias_in pwl(0 50u 1 50u)
@@ -104,6 +111,7 @@ Xwire7 ck7 0 cparasitic c=25f
 
 * Kick the ring off its metastable point
 Ikick 0 ph0 pulse(0 100u 0 20p 20p 100p 1)
+.endif
 
 * Source part alone for the small-signal runs
 * Every supply of this part is driven by the AC source, the bias current stays on the quiet rail,
@@ -197,11 +205,18 @@ while pass lt passes
     alter @ikick[pulse] = [ 0 100u $&ramp 20p 20p 100p 1 ]
   end
 
-  * Step finely in the passes that read the step response
+  * Step finely in the passes that read the step response. The start-up pass begins
+  * from every node at 0 V, where its supplies are at t = 0: at ff and -40 C an
+  * operating point with the supplies at 0 V fails every stepping method, and the
+  * transient operating point that follows ran for over 20 minutes.
   if (pass = 0) | (pass = 5)
     tran 10p $&stop
   else
-    tran 20p $&stop
+    if pass = 6
+      tran 20p $&stop uic
+    else
+      tran 20p $&stop
+    end
   end
   alter ictl dc = 0
 
@@ -437,7 +452,11 @@ else
 end
 echo "startup_ns = $&startup_ns"
 
-* Set the source part at the running ctl with the ring's measured load
+* Set the source part at the running ctl with the ring's measured load, in a circuit
+* without the running ring; every vector made so far stays in the const plot
+setplot const
+alterparam small_only=1
+reset
 let pushing_ok = 0
 let regulator_ok = 0
 if gain_ok

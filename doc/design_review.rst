@@ -381,7 +381,7 @@ The plan of the slice was reviewed against the specification before design work,
      - By reading: the multicycle hold on the word register holds only while ``load_phase`` is the inverse of the word clock divider. Both toggle on every ck200 edge and only reset aligns them, so one disturbed ck200 edge (a runt from the demux's divider while the band changes) can toggle one flop and not the other. The register then loads on the word clock's rising edge, a same-edge race that static timing does not see, until the next reset.
      - major
      - ``load_phase`` is taken from the divider each cycle, so it realigns within one ck200 cycle (see DR-88 for the tap).
-     - A unit case in ``tb/unit/`` that forces ``load_phase`` alone for one edge and checks that the words are whole again within a few cycles (DR-88). It will run in ``sh tb/unit/run`` and has no result on this tree yet.
+     - ``tb/unit/word_realign_tb.sv`` in ``sh tb/unit/run``: four disturbances (a dropped and an added edge, each with word_clk low and high), 235 words checked, at most one word lost each time, 0 failures on this RTL and 150 on ``rtl/word_capture.sv`` of 0e7a2c9. The flow on the changed RTL reads 0 violations and positive setup and hold slack (``doc/notes/flow.md``, and the flow bench of the whole CI run in the README).
    * - DR-75
      - On the model with the committed parameter files (PRBS7, ±300 ppm, seeds 1 and 2) the trained boost code depends on the start code: over the 18 dB channel start 0 ends at code 2 at tt and its two temperature ends while starts 3 and 7 end at 1, at ss and ss at −40 °C start 0 ends at 1 and starts 3 and 7 at 0, and over the 14 dB channel at ff and ff at 105 °C start 0 ends at 1 and starts 3 and 7 at 0. The first reversal records ``back_code`` and locked operation never returns to it, so one track window just over the margin moves the code for good. On PRBS7 each class sees only 32 transitions a period, so the fractions move in steps of half the margin.
      - major
@@ -451,7 +451,7 @@ The plan of the slice was reviewed against the specification before design work,
      - By reading: in the RTL a dropped or added ck200 edge moves the divider and ``load_phase`` alike, so the realignment case of DR-74 cannot fail.
      - major
      - The unit case forces ``load_phase`` alone for one edge, and ``load_phase`` is taken from the divider's inverter, so the divider still drives only its inverter and the two buffers.
-     - The unit case in ``tb/unit/`` that forces ``load_phase`` for one edge. It will run in ``sh tb/unit/run`` and has no result on this tree yet.
+     - ``tb/unit/word_realign_tb.sv`` in ``sh tb/unit/run``, which holds or flips ``load_phase`` alone: 0 failures on this RTL, 150 on the RTL where ``load_phase`` toggled on its own. ``capture.load_flop`` is the kit's sg13g2_dfrbpq_1 under ``SG13G2_CELLS``, so synthesis keeps it apart from the divider.
    * - DR-89
      - By hand: a .noise run linearises the ring where it does not oscillate, with ``ctl`` about 0.2 V above its running level, and at ss and −40 °C the fingers would leave saturation there. Fingers of 0.13 µm² at 1.16 µA also carry flicker noise at 1 MHz.
      - major

@@ -13,7 +13,7 @@ The edge samplers do every timing job of the slice. Each Alexander vote of the p
 
 ## Status
 
-The analog lane is complete as transistor netlists, and the logic trains it on a real-number model whose parameters come from block simulations at the same corner, with the eight sampler offsets and the CTLE offset of every code drawn from the kit's mismatch at fixed seeds and the vote and demux latencies taken from a transient. The CTLE's offset has margin, with σ of 2.22 mV at its top code over 60 mismatch seeds (`make ctle-offset` on the tree of af62745) against the 2.5 mV that its 10 mV row needs, and its tails keep their headroom under the 14 dB channel's settled input. At tt, ss and ff the transistor lane starts from the band, fine and boost codes that the logic found on that corner's model, steps the fine code three codes away once the proportional path is enabled, and carries PRBS7 through the channel with no error. The CTLE is drawn with the kit's PCells, is DRC and LVS clean, and every bench simulates its extraction. The ring's 9-bit fine DAC covers the ring's whole move between −40 and 105 °C on both sides of the search code, so a lock made anywhere in a band holds through a full temperature ramp (`ring_fine_cover`, and every run of `make sweeps`). On the model the 42 dB channel, the case beyond reach, times out with no lock at every corner, and no lock on the 28 dB channel, the edge of reach, is followed by an error (`edge_false_locks`). A restart that the sequencer makes itself keeps the boost code it reached. The logic goes through the kit's stock OpenROAD flow and is routed with no violation and positive setup and hold slack at the slow and fast library corners under a 5% derate. The datasheet and two stretch rows are not built yet. The ring's band plates leave the rails for tens of nanoseconds when the band changes while the ring runs (`ring_plate_margin`, DR-63). Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
+The analog lane is complete as transistor netlists, and the logic trains it on a real-number model whose parameters come from block simulations at the same corner, with the eight sampler offsets and the CTLE offset of every code drawn from the kit's mismatch at fixed seeds and the vote and demux latencies taken from a transient. The CTLE's offset has margin, with σ of 2.22 mV at its top code over 60 mismatch seeds (`make ctle-offset` on the tree of af62745) against the 2.5 mV that its 10 mV row needs, and its tails keep their headroom under the 14 dB channel's settled input. At tt, ss and ff the transistor lane starts from the band, fine and boost codes that the logic found on that corner's model, steps the fine code three codes away once the proportional path is enabled, and carries PRBS7 through the channel with no error. The CTLE is drawn with the kit's PCells, is DRC and LVS clean, and every bench simulates its extraction. The ring's 9-bit fine DAC covers the ring's whole move between −40 and 105 °C on both sides of the search code, so a lock made anywhere in a band holds through a full temperature ramp (`ring_fine_cover`, and every run of `make sweeps`). On the model the 42 dB channel, the case beyond reach, times out with no lock at every corner, and no lock on the 28 dB channel, the edge of reach, is followed by an error (`edge_false_locks`). A restart that the sequencer makes itself keeps the boost code it reached. The ring's current mirror is regulated against its supply, so the ring's frequency follows the supply by at most 10 %/V from 0.1 to 10 MHz at every corner and temperature end (`ring_supply_pushing`), and the model carries that pushing against frequency with a supply-tone input. The track state allows ten adaptation decisions, which bounds lock at 43.1 µs (48.2 µs with a repeated check, `doc/logic.md`), and locked operation returns to the code that the search's first reversal recorded, so on the model every start code that locks ends on the same boost code. The word register's load enable is loaded from the word clock divider every ck200 cycle, so a disturbed ck200 edge costs at most one word. The logic goes through the kit's stock OpenROAD flow and is routed with no violation and positive setup and hold slack at the slow and fast library corners under a 5% derate. The datasheet and two stretch rows are not built yet. The ring's band plates leave the rails for tens of nanoseconds when the band changes while the ring runs (`ring_plate_margin`, DR-63). Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
@@ -93,7 +93,7 @@ The CTLE is the one drawn block. `layout/ctle.py` places the kit's PCells and dr
 | bias | cells/bias.spice | mirrors of the 50 µA bench current for the CTLE tails, the ring DAC and the proportional current |
 | ctle | cells/ctle.spice, layout/ctle.py | two NMOS stages with rppd loads and switched rppd and MIM source degeneration, boost code 0 to 7, drawn (`doc/notes/ctle_layout.md`) |
 | sampler | cells/sampler.spice | StrongARM latch with an NMOS input pair and a NAND SR latch |
-| ring | cells/ring.spice | four current-fed pseudo-differential stages, 4-bit switched MIM loads with held bottom plates, 9-bit current DAC of identical fingers whose range covers the temperature move, proportional current at ctl |
+| ring | cells/ring.spice | four current-fed pseudo-differential stages, 4-bit switched MIM loads with held bottom plates, 9-bit current DAC of identical fingers whose range covers the temperature move, a mirror whose shared gate an amplifier regulates so that the fingers ignore the supply, proportional current at ctl |
 | clkbuf | cells/clkbuf.spice | AC-coupled, self-biased buffer from a ring output pair to rail-to-rail clocks |
 | pd | cells/pd.spice | Alexander votes on the demux's first rank, each retimed to one ring period, steering ±5 µA into ctl |
 | demux | cells/demux.spice | first rank on each sampler's own phase plus four, gathering ranks, divide-by-2 to ck200, dw and ew launched on the falling edge of ck200 |
@@ -106,7 +106,7 @@ Every transistor is simulated with its drain and source junctions, which the kit
 
 One script, `benches/slice.py`, serves two command benches with every block in their cell lists. Both read the corner's model header and the block netlists from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so every figure is simulated at the corner from the netlists signoff hands them.
 
-As `model` (`benches/model.py`), it measures the blocks: the pulse response from the transmitter to the slicer inputs for every boost code over the 14, 18, 28 and 42 dB channels, the CTLE's DC transfer, the noise at the slicer inputs, the sampler's decision time, the ring table on the clock part of the lane (every band at fine code 256, and fine codes 0 and 511 at four bands, whose shape the other bands take), and the frequency step of one vote on the pd and the ring. The decks run up to eight at a time. It writes the model's parameter file with `model/params.py` and runs the model with the real logic in Verilator (`model/simulate.py`, `doc/model.md`). It locks from every boost start code at +300 and −300 ppm (`lock_time_us` is the worst), runs the 42 dB channel, the case beyond reach, from boost codes 0, 3 and 7 at 0 ppm (`false_locks`, `timeout_raised`), and runs the 28 dB channel, the edge of reach, from the same codes at +300 and −300 ppm (`edge_false_locks`, the runs in which lock rose and an error followed). It prints the linear worst-case eye of both channels at the top code and the best over all codes, so you can see that the 42 dB eye is shut at every code.
+As `model` (`benches/model.py`), it measures the blocks: the pulse response from the transmitter to the slicer inputs for every boost code over the 14, 18, 28 and 42 dB channels, the CTLE's DC transfer, the noise at the slicer inputs, the sampler's decision time, the ring table on the clock part of the lane (every band at fine code 256, and fine codes 0 and 511 at four bands, whose shape the other bands take), and the frequency step of one vote on the pd and the ring, and it runs the ring's supply deck (`benches/ring_supply.sp`) for the pushing against frequency that the model's supply-tone input goes through. The decks run up to eight at a time. It writes the model's parameter file with `model/params.py` and runs the model with the real logic in Verilator (`model/simulate.py`, `doc/model.md`). It locks from every boost start code at +300 and −300 ppm (`lock_time_us` is the worst), runs the 42 dB channel, the case beyond reach, from boost codes 0, 3 and 7 at 0 ppm (`false_locks`, `timeout_raised`), and runs the 28 dB channel, the edge of reach, from the same codes at +300 and −300 ppm (`edge_false_locks`, the runs in which lock rose and an error followed). It prints the linear worst-case eye of both channels at the top code and the best over all codes, so you can see that the 42 dB eye is shut at every code.
 
 As `lane` (`benches/lane.py`), it takes in its own run folder the block measurements that the lane and its comparison read, with the pulses of the 14 dB channel alone, trains the model at 0 ppm, runs the whole lane quietly for 50 bits at the trained codes to correct the clock-part ring table, trains again on the corrected table and runs the transistor lane once, from the band, the boost and the integral path's time-averaged fine code. At pd_en the fine code steps three codes further from the corrected table's 400 MHz code, so the counted bits depend on the proportional path. No bench reads a result that another bench or an earlier run wrote. The bench compares the received words with the sent PRBS7, checks the edge words against decisions read off the slicer waveform, and folds the eye at the slicer inputs about 0 V. It prints the recovered phase drift over the counted bits, the free-running ring error, the energy per bit, the mean differential pin voltage and the model's eye on the same bits (`eye_height_error_pct`). The bench runs at the niceness it was started with. It used to ask for −10, which as root pre-empted every other job on the machine, and that request was removed (DR-81).
 
@@ -114,7 +114,7 @@ The bench transmitter gives 800 mVppd across 100 Ω from 50 Ω per side with 80 
 
 ![Channel loss](doc/channel_loss.png)
 
-The logic bench (`benches/logic.py`) closes the logic's loops around the model with the parameter file `tests/cases/model_params/tt.txt`, a test input that a model bench at tt made. Its header names that run and a digest of the cells, decks and bench scripts it was measured from, and `tests/test_case_params.py` fails when any of them changes (`make case-params` makes it and the six files of `make sweeps` anew). It runs 31 cases (lock at ±300 ppm, re-acquisition, the 42 dB channel beyond reach and a ring that can't reach 400 MHz, boost starting at 0 and at the converged code, signal loss, overrides at 16 clock phases, ±2000 and ±6000 ppm from 16 reference phases, the fine code at a rail, adaptation from codes 0 and 7, and a lock half a band step from the search code ramped through the whole temperature move) in Verilator, the lock case at +300 ppm once more in Icarus, whose four states its tests for unknown values need, and the Icarus reset test (`doc/notes/logic-bench.md`).
+The logic bench (`benches/logic.py`) closes the logic's loops around the model with the parameter file `tests/cases/model_params/tt.txt`, a test input that a model bench at tt made. Its header names that run and a digest of the cells, decks and bench scripts it was measured from, and `tests/test_case_params.py` fails when any of them changes (`make case-params` makes it and the six files of `make sweeps` anew). It runs 32 cases (lock at ±300 ppm, re-acquisition, the 42 dB channel beyond reach and a ring that can't reach 400 MHz, boost starting at 0 and at the converged code, signal loss, overrides at 16 clock phases, ±2000 and ±6000 ppm from 16 reference phases, the fine code at a rail, adaptation from codes 0 and 7, a start at code 7 whose track loses two windows to a slip of the ring, and a lock half a band step from the search code ramped through the whole temperature move) in Verilator, the lock case at +300 ppm once more in Icarus, whose four states its tests for unknown values need, and the Icarus reset test (`doc/notes/logic-bench.md`).
 
 ## Logic flow
 
@@ -132,7 +132,7 @@ The test command is
 
 which compiles and synthesises the logic, compiles the model, and runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes, or when a model parameter file of `tests/cases/model_params/` was measured from other sources) beside `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone of af62745, with ../shared beside it and an empty HOME, took 50 minutes 54 seconds and 331 CPU minutes on 8 cores (exit 0, rx SIGNOFF OPEN with 44 of 45 items passed and only `ring_plate_margin` failing, the four rx faults caught in 199 s, ctle SIGNOFF PASS, 644 tests in 17.5 minutes beside the sign-off), which misses the aim of 30 minutes. signoff starts the rows in the order of the limits file, so the flow bench started only 25.9 minutes into the run, after the six ring runs (17 to 21 minutes each on the loaded machine), and its flow took 20.9 minutes on four threads and set the end. `doc/notes/lane.md` gives each bench's CPU, the critical path and what was tried, and `signoff/pending` holds the missed aim as `ci-time`. The earlier run on a clean clone of 65f01bd took 47 minutes 17 seconds, with the test suite at 40.2 minutes, most of it in the ring bench's stand-in runs, which now take 4.5 minutes alone. The lane benches simulate the CTLE with its fingers merged, without which the CTLE alone ran 18 times slower (DR-50). The ring bench reads five one-code steps at a 10 ps time step. The model benches start only after the lane benches have finished (`doc/notes/lane.md` has each bench's cost).
 
-While designing, you run one bench at one corner, or a block bench at one of the crossed corners of `benches/crossings.toml` (`doc/notes/corners.md`). `make ctle-offset` runs the CTLE offset deck on the per-finger extraction at tt over the offset row's 30 seeds and 30 others and prints the spread at codes 0, 3 and 7 (`doc/notes/ctle.md`). `make sweeps` runs the long model checks at tt, ss and ff outside CI: 1 ms in lock at ±300 ppm, 16 reference phases, the ring table moved across two band steps, a ramp of the table between its −40 °C and 105 °C points after lock, locks at band positions across one band step ramped each way through the whole temperature move (each band by its own end-temperature table), the 28 dB channel from boost codes 0, 3 and 7 at ±300 ppm with three seeds on all seven parameter files, and the 28 dB channel at tt from boost 0 at +300 ppm over 400 µs (`doc/notes/model-sweeps.md`). `make case-params` runs the model bench at the seven corner and temperature points of the logic bench and the sweeps and writes their parameter files into `tests/cases/model_params/`, which you must do after any change to the cells, the lane netlists or the model bench.
+While designing, you run one bench at one corner, or a block bench at one of the crossed corners of `benches/crossings.toml` (`doc/notes/corners.md`). `make ctle-offset` runs the CTLE offset deck on the per-finger extraction at tt over the offset row's 30 seeds and 30 others and prints the spread at codes 0, 3 and 7 (`doc/notes/ctle.md`). `make sweeps` runs the long model checks at tt, ss and ff outside CI: 1 ms in lock at ±300 ppm, 16 reference phases, the ring table moved across two band steps, a ramp of the table between its −40 °C and 105 °C points after lock, locks at band positions across one band step ramped each way through the whole temperature move (each band by its own end-temperature table), the 28 dB channel from boost codes 0, 3 and 7 at ±300 ppm with three seeds on all seven parameter files, the 28 dB channel at tt from boost 0 at +300 ppm over 400 µs, every boost start code over the 14, 18 and 28 dB channels on all seven files with the code reached and the locked windows' readings, and the largest supply tone from 0.1 to 10 MHz that the model tolerates under 0.3 UIpp of 4 MHz jitter (`doc/notes/model-sweeps.md`; `make ripple RIPPLE_PARAMS=FOLDER` runs the last on other files). `make case-params` runs the model bench at the seven corner and temperature points of the logic bench and the sweeps and writes their parameter files into `tests/cases/model_params/`, which you must do after any change to the cells, the lane netlists or the model bench.
 
     make layout
     make bench BENCH=ctle CORNER=ss

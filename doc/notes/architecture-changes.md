@@ -21,4 +21,4 @@ These are the places where the first-cut blocks differ from the block table and 
 | ctle pins | inputs, outputs, codes, bias, supplies | also the tail drains and the interstage nets | The bench must probe nets that survive extraction (DR-28, `ctle.md`). |
 | case beyond reach | the 28 dB channel | the 42 dB channel, with the 28 dB channel as the edge of reach | The model's eye on the 28 dB channel opens at codes 6 and 7 with the drawn CTLE, so its locks are correct (DR-59, `model-bench.md`). |
 | restart | reloads the boost start code | keeps the code reached, unless written through the registers | One time-out on the 28 dB channel otherwise repeated itself for ever (DR-61, `doc/logic.md`). |
-| word clock | ck200 divided by 2 | a divider flop driving two kit buffers, one for the word clock's tree and one for the word_clk port, and a second toggle flop for the word register's load enable | With the divider's output as clock, port and enable at once, the stock flow built no tree for the word clock (DR-31, `logic.md`, `doc/logic.md`). |
+| word clock | ck200 divided by 2 | a divider flop driving two kit buffers, one for the word clock's tree and one for the word_clk port, and a kit flop loaded from the divider's inverter for the word register's load enable | With the divider's output as clock, port and enable at once, the stock flow built no tree for the word clock (DR-31, `logic.md`, `doc/logic.md`). |

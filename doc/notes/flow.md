@@ -23,17 +23,18 @@ The RTL before the enable flop was loaded from the divider's inverter (commit 0e
 
 ## Results
 
-`make flow` on this tree with FLOW_THREADS=2, outside CI, while other sessions ran on the machine's other cores:
+`make flow` on this tree with FLOW_THREADS=2, outside CI, while seven model benches ran on the machine's other cores (its figures from the flow's `6_report.json` and the flow bench's re-timing):
 
 | Figure | Value |
 |---|---|
-| Cells after routing, without fill | 10,515: 1,438 flops, 7,051 logic cells, 522 clock buffers and inverters, 1,081 repair buffers (82 of them hold delay cells), 421 inverters, 2 word clock buffers |
-| Cell area, utilisation | 174,596 µm², 56% of a core in a die of 595.9 µm by 595.9 µm (0.355 mm²) |
-| Clock trees | ck200 96 sinks, ref_clk 552, word clock 790 |
-| Setup slack, slow and fast | 0.2646 ns and 0.8011 ns |
-| Hold slack, slow and fast | 0.1575 ns and 0.0577 ns |
-| Violations after detailed routing | 0 (2838, 998, 913, 26 and 0 over its five passes) |
-| Time | 15.8 min wall and 27.4 CPU min, of which global routing 1.8 min and detailed routing 11.3 min wall (20.6 CPU min); re-timing of both corners 11 CPU s |
+| Cells after routing, without fill | 10,408: 1,442 flops, 7,038 logic cells, 383 clock buffers and 119 clock inverters, 1,006 repair buffers, 418 inverters, 2 word clock buffers |
+| Cell area, utilisation | 173,065 µm², 55% of the core in a die of 356,218 µm² (596.8 µm square) |
+| Setup slack, slow and fast | 0.2193 ns and 0.8043 ns |
+| Hold slack, slow and fast | 0.0909 ns and 0.0599 ns |
+| Violations after detailed routing | 0 (2870, 1054, 887 and 0 over its four passes) |
+| Time | 13.4 min wall and 23.7 CPU min, of which global routing 2.0 min wall and detailed routing 8.8 min wall (17.2 CPU min); re-timing of both corners 10 CPU s |
+
+The run before it, on the RTL with `load_phase` loaded from the divider's inverter but the track state of 8 decisions, gave 10,515 cells (1,438 flops), 174,596 µm² at 56% in a die of 595.9 µm square, setup slack 0.2646 and 0.8011 ns, hold slack 0.1575 and 0.0577 ns and 0 violations (2838, 998, 913, 26 and 0), with clock trees of 96 sinks on ck200, 552 on ref_clk and 790 on the word clock, in 15.8 min wall and 27.4 CPU min.
 
 The worst setup path at the slow corner runs from the word register's copy in the edge statistics (`statistics.received`) into the PRBS7 checker on the word clock, and the worst hold path at the fast corner is a synchroniser's first to second flop on the word clock (`control_bus.request_synchroniser`). In the routed netlist the divider drives its inverter and the two word clock buffers and nothing else, and the inverter drives the D pins of the divider and of `capture.load_flop`, both on the same ck200 leaf buffer.
 

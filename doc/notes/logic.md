@@ -87,7 +87,13 @@ Fix: in locked, four windows in a row that ask for back_code return the code to 
 
 Cause: the word clock was the output of the divider flop, which also drove the word_clk port, the 32 load enables of the word register and its own input. The flow put a port buffer on that net, the clock tree builder skipped the clock (CTS-0105), and about 728 word clock flops stayed on one unbuffered net, at −22.5 ns of setup slack after the tree (DR-31).
 
-Fix: the divider drives only its inverter and two kit buffers, kept with set_dont_touch before floorplan (`flow/dont_touch.tcl`). The generated clock is defined on the first buffer's output and the port hangs on the second. The word register's enable comes from a second toggle flop that runs in step with the divider. It resets to the opposite value, so synthesis can't merge the two flops. The clock tree builder now finds ck200 (96 sinks), ref_clk (552) and the word clock (790), and skips only the port's net, which has no sink.
+Fix: the divider drives only its inverter and two kit buffers, kept with set_dont_touch before floorplan (`flow/dont_touch.tcl`). The generated clock is defined on the first buffer's output and the port hangs on the second. The word register's enable first came from a second toggle flop that ran in step with the divider, reset to the opposite value so that synthesis could not merge the two. It is now a kit flop loaded from the divider's inverter every ck200 cycle, so it realigns itself after a disturbed edge (next note and `doc/logic.md`). The clock tree builder now finds ck200 (96 sinks), ref_clk (552) and the word clock (790), and skips only the port's net, which has no sink.
+
+## Word register alignment that only reset made
+
+Cause: the toggle flop that gave the word register its load enable ran beside the divider with nothing tying the two together after reset. A runt ck200 edge that reached one flop and not the other left the enable a half word out of step for good, so every word was framed one byte off and the multicycle hold of the word register rested on a relation that no longer held, until the next reset. `tb/unit/word_realign_tb.sv` on `rtl/word_capture.sv` of commit 0e7a2c9 reads 150 failures over its four cases.
+
+Fix: the enable flop is loaded from the divider's inverter, the net that also feeds the divider, so after any disturbed edge the next edge puts it back in step. The same bench reads 0 failures on the present RTL, and the divider still drives only its inverter and the two buffers.
 
 ## Timing exceptions that would fail sign-off
 

@@ -21,7 +21,7 @@ which calls `benches/slice.py model` and so `main_model` in `benches/model.py`. 
 | Ring table | clock part of the lane: ring, four clock buffers, bias from the 50 µA bench current, codes through 100 Ω, the lane's wire loads, and the clock gates of the samplers, pd flops and demux flops on their phases | 24 points, each from its own operating point to 31.25 ns: every band at fine code 128, and fine codes 0 and 255 at bands 0, 5, 10 and 15 | `ring.frequency_hz` at fine codes 0, 128 and 255 in every band, from ck0 between 20 ns and 31 ns |
 | Vote step | clock part with the real pd (pd_en high) and the real demux on real samplers | two runs to 16 ns with the first-rank inputs of the pd held through 100 Ω so that every leg votes late, or every leg votes early | `ring.vote_step_hz` = (f_late − f_early)/8, between 8 ns and 16 ns |
 | Demux timing | the same two runs, with the slicer data toggled every 6.3 ns | from the first run | `demux.ck200_delay_s` (ph0 to either ck200 edge, mean) and `demux.launch_delay_s` (ck200 fall to any dw or ew edge, longest) |
-| Latencies | `lane/lane.spice` and the corner's netlist | read from the flops' clock pins | `ring.vote_latency_phases`, `demux.latency_phases` |
+| Latencies | clock part with the samplers, the demux and the pd wired as in the lane | one transient to 25 ns with one fall of the slicer data at 15 ns | `ring.vote_latency_phases`, `demux.latency_phases` |
 
 The DC sweep must cover every linear slicer voltage the model can reach. The bench sums the magnitudes of each pulse's cursors at its worst phase (`linear_swing_mv`) and stops with an error when the linear prediction that the DC transfer covers at every code (`transfer_reach_mv`) is smaller, because the model holds the transfer at its end values and would clip the waveform without a warning.
 
@@ -29,7 +29,7 @@ The quiet window of 20 ns to 31 ns is exported as `RING_WINDOW_START` and `RING_
 
 Two of the JSON's figures are stated rather than measured. ngspice transients carry no device noise, so the ring period jitter is stated as 1 ps rms and the bench transmitter's random jitter as 0, and `jitter.source` says so. The sampler noise is the front end's noise at the slicer inputs only. A `.noise` run can't see the StrongARM while it integrates, because at clk high its latch rests resolved and its pair passes about 1% of the input to its drains.
 
-The vote latency follows an edge sample through its first-rank flop and the first-rank flops of the data bits on either side to the vote flop that is clocked next (9 phases for every leg). The demux latency follows dw0 through its first rank, the gathering rank and the hold rank on the next rising ck200 to the following fall (24 phases). Both are structural and need no simulation.
+The vote latency follows an edge sample through its first-rank flop and the first-rank flops of the data bits on either side to the vote flop that is clocked next (9 phases for every leg). The demux latency follows dw0 through its first rank, the gathering rank and the hold rank on the next rising ck200 to the following fall (24 phases). Both are read from one transient of the clock part with the samplers, the demux and the pd, from the first sample that decides the new level (`latencies_from` in `benches/model.py`).
 
 The vote step is measured at the code the logic would settle on, the band whose interpolated code for 400 MHz lies nearest mid-scale. At the measured point nearest 400 MHz (band 12, fine 0 at tt) the step read 1.84 MHz, against 1.50 MHz at band 9, fine 77, because the ring's gain from ctl current depends on the band.
 
@@ -254,6 +254,12 @@ Fix: the latency deck always shunts every node with 10 GΩ. At ss and −40 °C 
 Cause: at tt and −40 °C (`make case-params`, `tt_m40`) the slicer data fell at 4.2 ns, and the first dw word that changed read 0 in dw1 and dw2 and 1 in dw3 to dw7. Its samples reached back to 2.5 ns, before the samplers had decided their first 1 (d2 only at 3.9 ns), so dw1 and dw2 still held the operating point's level.
 
 Fix: the data falls at 10 ns and the run lasts 20 ns, so a whole word of settled samples is launched before the fall, and the word before the first changed one must read 1 in every bit. The same deck at tt and −40 °C then gave 9 and 24 phases. The longer run costs about 49 CPU s in place of 40.
+
+### Latency read from a word taken while the ring started
+
+Cause: once the regulated mirror and the larger DAC inverters were in the ring cell, the latency deck at tt and −40 °C (`make case-params`, `tt_m40`, which had passed on the cell before them) gave its first ck0 edge only at 3.6 ns and periods of 2.08 and 2.46 ns before the ring ran at 2.5 ns. The word launched at the ck200 fall of 8.47 ns still held a 0 in dw0 from a sample taken while the ring started, so the word before the fall at 10 ns read [0, 1, 1, 1, 1, 1, 1, 1] and the bench stopped.
+
+Fix: the data falls at 15 ns and the run lasts 25 ns. The same deck at tt and −40 °C then gave 9 and 24 phases, the figures of every other corner (scratch copy of the bench's deck, ngspice, read by `latencies_from`). The longer run costs about 41 CPU s in place of 36 at that point.
 
 ### DC transfer flattened by rounding
 

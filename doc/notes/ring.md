@@ -293,7 +293,14 @@ The bench's carry runs (`signoff sim signoff/rx.toml ring --corner tt`, `--corne
 
 The carry from 255 to 256 slows the ring by 2 to 3% for one period at ss and leaves it up to 0.121 UI behind an ideal one-code step, well beyond 0.05 UI, while tt stays just under it (0.048 UI at −40 °C). The settled step of the carry runs lies up to 0.037 points above the step of the one-code step passes, which start from their own operating points. Taking the latter for the ideal step would lower the phase hit by about 0.01 UI at most (ff, 105 °C) and by less than 0.001 UI at ss and −40 °C. The cause is the order in which the switches move. Every DAC switch gate is driven by the same static inverter (0.5 µm NMOS, 1 µm PMOS), while the switches grow from 0.5 µm to 128 µm. In a scratch deck of the bench circuit at ss and −40 °C (ngspice, schematic, the same carry with the waveforms saved), the gates of bits 0 to 7 rose within about 0.4 ns of the step, while the gate of the 128 µm switch of bit 8 took about 1.3 ns to fall, so 255 fingers left `ctl` well before 256 joined it. `ctl` fell 40 mV below the held run for about half a nanosecond, and the next period was 97 ps longer than the held run's.
 
-The DAC belongs to the ring cell and was not changed here. A repair to apply at integration is to scale each code inverter with its switch, so that every bit switches within the same 100 ps. In a copy of the cell with the NMOS of bit k at 0.5 µm · 2^k/4 from bit 2 up (32 µm at bit 8) and each PMOS twice its NMOS, the same scratch deck read a frequency hit of −0.34% and a phase hit of 0.014 UI (8.9 ps) at ss and −40 °C, against −2.97% and 0.121 UI with the cell as it is, the bench's own figures to the digits given (both read as the bench reads them). Only that point was run, and the larger inverters load the fine pins with about 0.1 pF at bit 8, which the logic's drivers must carry. Thermometer-coded top bits would shrink the number of fingers that move at once, but they leave a make-before-break order to be set by the drivers as well, and they were not simulated.
+Fix: each code inverter now grows with its switch, the NMOS of bit k at 0.5 µm · 2^k/4 from bit 3 up (1 µm at bit 3, 32 µm in 8 fingers at bit 8) and each PMOS twice its NMOS (`cells/ring.spice`), so every bit switches within about the same 100 ps. A scratch deck of the bench circuit at ss and −40 °C first read a frequency hit of −0.34% and a phase hit of 0.014 UI (8.9 ps) with that change. The ring bench on the changed cell (`signoff sim signoff/rx.toml ring --corner ss`, schematic) reads:
+
+| Corner | Temperature | carry_freq_hit_pct | carry_phase_hit_ui |
+|---|---|---|---|
+| ss | −40 °C | −0.53 (−2.97 before) | 0.023 (0.121 before) |
+| ss | 105 °C | −0.25 (−2.27 before) | 0.010 (0.083 before) |
+
+Every ring row of that run is met except `ring_plate_margin` (−433.3 mV at −40 °C, −394.6 mV at 105 °C), and `ring_terminal_pair` reads 1.488 V, the vds of a band switch during a band change at −40 °C. The tt and ff figures come from the whole CI run (README). The larger inverters load the fine pins with about 0.1 pF at bit 8, which a kit buffer of the logic carries. Thermometer-coded top bits would shrink the number of fingers that move at once, but they leave a make-before-break order to be set by the drivers as well, and they were not simulated.
 
 ## Band-change plates
 
@@ -449,8 +456,15 @@ Fix: the filter was dropped. A 34 kΩ rppd from `i_ring` to `ctl`, which carries
 Cause: with a plain PMOS mirror load (16 µm by 0.5 µm, then 32 µm), both inputs near vdd take the pair's gain and the output rests at the load's diode level, which lay 0.05 to 0.12 V below the gate's running level. At the operating point of a ring that does not run yet the gate therefore sat low, every finger carried too much current and `ctl` stayed high. With the 32 µm load the ring still drew 2.9 mA instead of 1.4 mA 50 ns after the start (ss, −40 °C).
 
 Fix: the load is made of 34 mirror fingers on each side, which carry about a finger's share of the tail current, so the output rests near the gate's running level when the common mode takes the gain. The ring then draws its running current within about 10 ns of the start.
+
 ## Pass count raised twice
 
 Cause: the count of passes written for the device check was first raised right after each pass's transient, while the pass's own plot was current, and again with the other results after `setplot const`. A `let` on a name that exists only in the const plot writes that vector whichever plot is current, so every pass counted twice, and the post script refused the run log of a stand-in run (57 passes named against 114 written).
 
 Fix: the count is raised once, with the other results.
+
+## Operating points of the supply bench at ff and −40 °C
+
+Cause: once the DAC code inverters had grown, the model bench at ff (−40 °C, in `make case-params`) stopped twice in `benches/ring_supply.sp`, which had run at ff on the cell before. First the start-up pass, which ramps every supply from 0 V, sought an operating point with the supplies at 0 V: dynamic and true gmin stepping and source stepping failed, and the transient operating point that followed was still running after 21 CPU minutes. With that pass started from every node at 0 V, the small-signal part stopped next, on an operating point of the source part at its return level that failed with a time step too small at `i_ring`. Single operating points of the whole deck at return levels from 0.50 to 0.67 V failed at 0.54, 0.57, 0.58, 0.61 and 0.65 V and converged at the others, whatever the earlier runs, `noopiter`, `gmin`, `itl1`, the step counts or ngspice's transient operating point. The source part alone converged at every one of those levels, at some of them only by source stepping, and the running ring fails source stepping at low supply, so the one circuit had no method that served both.
+
+Fix: the start-up pass starts from every node at 0 V (`uic`), which is the state of a circuit whose supplies are at 0 V at t = 0, and the running ring sits inside `.if (small_only == 0)`, so the control part leaves it out with `alterparam small_only=1` and `reset` before the small-signal runs. On a copy of the model bench's deck at tt and −40 °C the changed deck printed every figure of the earlier deck to its last digit (pushing 4.98 %/V, margin 55.8° at 110.65 MHz, start-up 38.3 ns), and at ff and −40 °C it ran in 5 min 15 s of CPU with no failed measure: pushing 3.60 %/V, margin 50.5° at 134.7 MHz, start-up 29.4 ns (ngspice, schematic, scratch copies of the deck with the bench's headers).
