@@ -371,12 +371,12 @@ The plan of the slice was reviewed against the specification before design work,
      - The ring bench prints a supply pushing of 25 %/V at ff and 105 °C and 67.9 %/V at ss and −40 °C. At ss one vote of the proportional path equals about 5.5 mV of supply and the path's whole range 11 to 13 mV. With that pushing added to the model's ring at ss and −40 °C (14 dB channel, +300 ppm, 48k bits a run), a 30 mVpp supply tone at 1 to 2 MHz made the loop slip with no sinusoidal jitter (18,511 to 23,929 errors), and 20 mVpp at 2 MHz failed at 0.6 UIpp of 4 MHz jitter, against no error up to 1.0 UIpp on a clean supply, while lock stayed high. The supply's 0.27 V of headroom over ``ctl`` at ss and −40 °C leaves no room for a cascode or a series regulator.
      - major
      - The mirror is regulated instead of the rail. An amplifier drives the shared finger gate so that the reference finger's drain sits at V(ctl), so every finger of the reference, the base and the DAC sees the same drain-source voltage at any supply, and a gate capacitor to vdd acts above the amplifier's loop. The amplifier's loop must be stable with the ``i_ring`` pole at every corner and start from zero. The model carries the pushing with a supply-tone input, so the jitter tolerance states the ripple it assumes.
-     - Row ``ring_supply_pushing`` of the ``ring_supply`` bench (``benches/ring_supply.sp``, at most 10 %/V at every corner and both temperature ends), with its regulator phase-margin row and its failure-count row, and the model's supply term with the ``ripple`` group of ``make sweeps``. They will run in ``signoff run signoff/rx.toml`` and ``make sweeps`` and have no result on this tree yet.
+     - Row ``ring_supply_pushing`` of the ``ring_supply`` bench (``benches/ring_supply.sp``), 3.60 to 8.45 %/V against at most 10 %/V at every corner and both temperature ends, with ``ring_regulator_margin`` (50.5 to 68.2°) and ``ring_supply_measures`` (0), in the whole CI run of 1159c02. The ``ripple`` group of ``make sweeps`` on the files of 1159c02: every tone up to the ladder's top of 160 mVpp at 0.1 to 10 MHz passed under 0.3 UIpp of 4 MHz jitter at tt, ss, ss at −40 °C and ff, against 20 to 34 mVpp least on the files of the unregulated ring, and the review's case (30 mVpp at 1 and 2 MHz on ss at −40 °C) reads 0 errors in 320,153 bits, against about 159,000 (``doc/notes/model-sweeps.md``).
    * - DR-73
      - Over 336 model runs (seven parameter files, start codes 0 to 7, ±300 ppm, seeds 1 to 3) the worst lock is 40.36 µs at every corner. Every run from code 7 locks with exactly 8 decisions, the track state's cap, with about 0.6 µs of its 8.32 µs left, and a track that ends unconverged fails both checks, so one decision more means a second search. From code 7 with 0.8 UIpp of jitter at 15 MHz lock came at 77.1 µs, and the logic document's slowest lock of about 46 µs is not a bound.
      - major
      - The track state holds 10 decisions with an 11-bit count (a limit near 1,060 cycles), so the longest walk of the adaptation from any start code has room for two more, and ``doc/logic.md`` gives the lock bound with its arithmetic (about 43.1 µs, 48.2 µs with a repeated check).
-     - The ``start`` group of ``make sweeps`` over every start code on the seven parameter files, and the model bench's ``lock_time`` row (at most 50 µs at ±300 ppm). The group will run in ``make sweeps`` and has no result on this tree yet.
+     - The ``start`` group of ``make sweeps`` on the seven files of 1159c02 (``doc/notes/model-sweeps.md``): the slowest 14 dB lock over every start code is 40.31 µs, and a start at code 7 whose track loses two windows to a slip locks at 40.28 to 42.13 µs at tt, ss and ff, against a second search at 80 µs on the earlier RTL. The logic bench's ``adapt_seven_slip`` case (42.10 µs at tt, no lock within 50 µs on the earlier RTL) and the model bench's ``lock_time`` rows at ±300 ppm.
    * - DR-74
      - By reading: the multicycle hold on the word register holds only while ``load_phase`` is the inverse of the word clock divider. Both toggle on every ck200 edge and only reset aligns them, so one disturbed ck200 edge (a runt from the demux's divider while the band changes) can toggle one flop and not the other. The register then loads on the word clock's rising edge, a same-edge race that static timing does not see, until the next reset.
      - major
@@ -386,7 +386,7 @@ The plan of the slice was reviewed against the specification before design work,
      - On the model with the committed parameter files (PRBS7, ±300 ppm, seeds 1 and 2) the trained boost code depends on the start code: over the 18 dB channel start 0 ends at code 2 at tt and its two temperature ends while starts 3 and 7 end at 1, at ss and ss at −40 °C start 0 ends at 1 and starts 3 and 7 at 0, and over the 14 dB channel at ff and ff at 105 °C start 0 ends at 1 and starts 3 and 7 at 0. The first reversal records ``back_code`` and locked operation never returns to it, so one track window just over the margin moves the code for good. On PRBS7 each class sees only 32 transitions a period, so the fractions move in steps of half the margin.
      - major
      - Locked operation may return to ``back_code`` after several windows in a row that ask for it (for example four at the locked quota), which keeps away the dither that ``back_code`` was made to stop.
-     - The ``start`` group of ``make sweeps`` (every start code at each corner over the 14, 18 and 28 dB channels, with the code reached and the locked windows' readings), and logic bench or unit cases for the return to ``back_code``. They will run in ``make sweeps``, the logic bench and ``sh tb/unit/run`` and have no result on this tree yet.
+     - The ``start`` group of ``make sweeps`` on the seven files of 1159c02: every start code that locks ends on one code for each file, channel and offset (``doc/notes/model-sweeps.md``), with the locked windows' readings recorded. ``tb/unit/adapt_tb.sv`` (locked windows toward ``back_code``, a broken run of them, 0 failures in ``sh tb/unit/run``) and the logic bench's ``adapt_zero`` and ``adapt_seven`` cases at tt (33 cases, 0 failures).
    * - DR-76
      - On the 28 dB channel at ff and 105 °C none of 12 model runs locked in 400 µs (boost 0, 1, 2, 3, 5 and 7 at ±300 ppm). The boost sits at 7, where every decision reads up, which sets beyond and blocks check, while the model's noise-free eye at code 7 is 89 mV and 0.77 UI. Letting code 7 converge on a plain late fraction made the 42 dB channel lock falsely at tt and at ss and −40 °C (6 and 10 of 18 runs, 919 to 7,946 errors), so the edge statistics cannot tell a barely open eye from a shut one.
      - minor
@@ -396,12 +396,12 @@ The plan of the slice was reviewed against the specification before design work,
      - As a bound on DR-63: a deck of the ring bench at ss, 1.14 V and −40 °C with the band changed from 0 to 15 while the ring runs reproduces the −439 mV of the row. The switches' bulk current peaks at −533 µA for about 50 ps while the switch gates fall and adds up to −33 fC over 52 ns for all 32 plates, far from a latch-up trigger. No plate goes above 1.012 V, the highest terminal pair is 1.39 V across the bit-3 switch, under 1.6 V and across no oxide, and the plate is back above −0.1 V within 52 ns, before the search counts (160 ns after a change).
      - minor
      - The row stays pending as missed with its best figure, and the band-change passes also print the figures that bound the hazard: the switches' bulk charge, the highest terminal pair and the recovery time against the search's settle.
-     - Ring bench row ``ring_terminal_pair`` (``terminal_pair_max_v``, at most 1.6 V) and the figures ``plate_bulk_charge_fc``, ``plate_pair_max_v`` and ``plate_recovery_ns``, which will run in the ring bench of ``signoff run signoff/rx.toml`` and have no result on this tree yet. ``ring_plate_margin`` stays in ``signoff/pending``.
+     - Ring bench row ``ring_terminal_pair`` (``terminal_pair_max_v``, at most 1.6 V; 1.25 to 1.49 V in the whole CI run of 1159c02) and the probe's figures in the same run: bulk current peaks of 0.17 to 0.94 mA, ``plate_bulk_charge_fc`` at most 37.8 fC, ``plate_pair_max_v`` at most 1.488 V and ``plate_recovery_ns`` at most 49.3 ns, against the search's 160 ns. ``ring_plate_margin`` stays in ``signoff/pending`` at −335 to −433 mV.
    * - DR-78
      - The ring's 9-bit DAC carry from 255 to 256 was never stepped with the ring running. On the 8-bit ring the step from 127 to 128 moved the frequency by up to 1% for one period, and a lock can drift across the carry with temperature.
      - minor
      - The ring bench steps the carry while the ring runs and prints the frequency and phase hit of the step.
-     - Ring bench figures ``carry_freq_hit_pct`` and ``carry_phase_hit_ui``, which will run in the ring bench of ``signoff run signoff/rx.toml`` and have no result on this tree yet.
+     - Ring bench figures ``carry_freq_hit_pct`` and ``carry_phase_hit_ui``. The first run read a phase hit of 0.121 UI at ss and −40 °C, because one static inverter drove every DAC switch and bit 8's 128 µm switch turned on 1.3 ns after bits 0 to 7 turned off. Each code inverter now grows with its switch, and the whole CI run of 1159c02 reads at most 0.023 UI and −0.53% at ss and −40 °C and at most 0.021 UI over the other points (``doc/notes/ring.md``, Fine carry).
    * - DR-79
      - At the same codes (band 12, fine 218, ss) the whole lane's quiet run read 399.7694 MHz on the 14 dB channel and 399.9105 MHz on the same channel with a reflecting fixture at the pins, 353 ppm apart, so something data-dependent seemed to reach the ring while pd_en is low.
      - minor
@@ -441,12 +441,12 @@ The plan of the slice was reviewed against the specification before design work,
      - By hand: a regulated mirror fixes the fingers' drain-source voltage only inside its loop, and above it the gate capacitor alone acts. 10 %/V at 4 MHz needs a loop gain of about 6 there (a crossover near 23 MHz), while the ``i_ring`` pole may sit at 30 to 110 MHz and the gate also reaches ``ctl``, the amplifier's other input, through the 21.5 to 28 times mirror with the opposite sign. A row read from the ±3% DC passes would pass a mirror regulated only below 1 MHz, and the bench's own 1 MΩ beside its 50 µA adds 1.4 to 1.7 %/V when every supply is stepped.
      - major
      - The row is judged on the largest pushing from 0.1 to 10 MHz (an AC run of the current into ``ctl`` at the running V(ctl), times the ring's frequency gain), with every bench supply driven and the bias source on a quiet rail. A 10 mV step while the ring runs shows the excursion in time, the model's pushing rises with frequency where the step says so, and the loop is broken at the gate with the ring running on ``ctl``.
-     - Row ``ring_supply_pushing`` of the ``ring_supply`` bench (``benches/ring_supply.sp``) with its regulator phase-margin row and failure-count row, and the ``ripple`` group of ``make sweeps``. They have no result on this tree yet.
+     - Row ``ring_supply_pushing`` of the ``ring_supply`` bench (``benches/ring_supply.sp``): every pushing grid rises with frequency, so the row is read at 10 MHz, 3.60 to 8.45 %/V, and the regulator's loop, opened at the gate with the ring's measured load on ``ctl``, crosses at 57.6 to 134.7 MHz with 50.5 to 68.2° of margin, and every ring starts from 0 V within 60 ns (whole CI run of 1159c02, and ``doc/notes/ring.md`` for the step and the start-up). The model's pushing follows the same AC grid, and the ``ripple`` group of ``make sweeps`` on it passed every point.
    * - DR-87
      - By hand: the adaptation's decision count clears only on restart, and track exits on the cap before the adaptation turns on, so a check that returns to track makes no decision, and track and check alternate until the time-out. The 42 dB runs that read no change at code 7 fail on convergence alone and would get about twice the decisions.
      - major
      - The track state is lengthened to a cap of 10 decisions, with a limit near 1,060 cycles on an 11-bit count, which bounds lock at about 43.1 µs, 48.2 µs with a repeated check (``doc/logic.md``).
-     - The ``start`` group of ``make sweeps``, the model bench's ``lock_time``, ``no_false_lock`` and ``timeout_raised`` rows, and the logic bench or unit cases for the return to ``back_code``. The group and the cases have no result on this tree yet.
+     - The ``start`` group of ``make sweeps`` on the files of 1159c02 (no miss in 396 runs; the 42 dB channel times out with no lock from every start at tt, ss and ff, and the slip cases lock by 42.13 µs), the logic bench's ``adapt_seven_slip`` case, and the model bench's ``lock_time``, ``no_false_lock`` and ``timeout_raised`` rows.
    * - DR-88
      - By reading: in the RTL a dropped or added ck200 edge moves the divider and ``load_phase`` alike, so the realignment case of DR-74 cannot fail.
      - major

@@ -19,58 +19,64 @@ The analog lane is complete as transistor netlists, and the logic trains it on a
 
 A figure from the schematic comes from transistor netlists with estimated wire loads and no extraction. Every CTLE figure and every lane and model figure comes through the CTLE's extraction (capacitance only, from `layout/ctle.py`) with the other blocks as schematics, and the table says so. A model figure is an estimate of the real-number model with the noise and jitter of its parameter file (`doc/model.md`). A lane figure comes from one transient of the whole lane, so a zero error count states the bits compared and proves no error rate.
 
-The figures below come from the whole CI run of `make check` (`signoff run signoff/rx.toml` and `signoff run signoff/ctle.toml`) on a clean clone of af62745 (exit 0, rx SIGNOFF OPEN, ctle SIGNOFF PASS), in which the rows marked as missed fail and stand in `signoff/pending`. Two figures come from runs outside CI, and their rows say so. The routed logic's cell count and area are printed only by `make flow` (`doc/notes/flow.md`), whose slacks equal those of the flow bench in the CI run, and the CTLE offset's σ over 60 seeds comes from `make ctle-offset` on the tree of af62745. The ring and demux figures give the worse of the two temperature ends, or the worst point, at each corner, and the CTLE rows at the other temperature end are given below the table.
+The figures below come from the whole CI run of `make check` (`signoff run signoff/rx.toml` and `signoff run signoff/ctle.toml`) on a clean clone of 1159c02 (exit 0, rx SIGNOFF OPEN with 48 of 49 rows passed, ctle SIGNOFF PASS), in which the row marked as missed fails and stands in `signoff/pending`. Three figures come from runs outside CI, and their rows say so. The routed logic's cell count and area are printed only by `make flow` on the same RTL (`doc/notes/flow.md`), whose slacks equal those of the flow bench in the CI run, the CTLE offset's σ over 60 seeds comes from `make ctle-offset` on the tree of af62745, whose CTLE is unchanged, and the tolerated supply tone comes from `make sweeps` on the parameter files of 1159c02. The ring, ring supply, sampler and demux figures give the worse of the two temperature ends, or the worst point, at each corner, and the CTLE rows at the other temperature end are given below the table.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
 | PRBS7 errors, counted bits | 0 errors, at least 127 bits | 0 in 144 bits | 0 in 144 bits | 0 in 144 bits | schematic with the extracted CTLE, lane bench |
-| Codes found by the logic on the corrected model (band, fine, boost) | | 9, 245, 0 | 12, 218, 0 | 6, 219, 0 | model, lane bench's training at 0 ppm |
-| Fine code after pd_en (three-code step) | | 248 | 222 | 222 | schematic with the extracted CTLE, lane bench |
-| Recovered phase drift over the counted bits | within ±0.1 UI (project row) | −0.013 UI | −0.013 UI | −0.023 UI | schematic with the extracted CTLE, lane bench |
-| Free-running ring error at the lane's codes | within ±1100 ppm (project row) | +270.4 ppm | +751.5 ppm | +41.7 ppm | schematic with the extracted CTLE, lane bench |
-| Edge words against the slicer | 0 mismatches | 0 of 71 | 0 of 71 | 0 of 70 | schematic with the extracted CTLE, lane bench |
-| Eye height at the slicer inputs | at least 70 mV at ss, on the extracted CTLE | 640 mV | 739 mV | 536 mV | schematic with the extracted CTLE, lane bench |
+| Codes found by the logic on the corrected model (band, fine, boost) | | 9, 212, 0 | 11, 217, 0 | 6, 231, 0 | model, lane bench's training at 0 ppm |
+| Fine code after pd_en (three-code step) | | 215 | 214 | 234 | schematic with the extracted CTLE, lane bench |
+| Recovered phase drift over the counted bits | within ±0.1 UI (project row) | +0.042 UI | −0.002 UI | +0.016 UI | schematic with the extracted CTLE, lane bench |
+| Free-running ring error at the lane's codes | within ±1100 ppm (project row) | +397.2 ppm | −409.1 ppm | +320.0 ppm | schematic with the extracted CTLE, lane bench |
+| Edge words against the slicer | 0 mismatches | 0 of 71 | 0 of 70 | 0 of 70 | schematic with the extracted CTLE, lane bench |
+| Eye height at the slicer inputs | at least 70 mV at ss, on the extracted CTLE | 640 mV | 760 mV | 539 mV | schematic with the extracted CTLE, lane bench |
 | Eye width at the slicer inputs | at least 0.5 UI at ss, on the extracted CTLE | 0.859 UI | 0.891 UI | 0.797 UI | schematic with the extracted CTLE, lane bench |
-| Model eye height against the lane's | within 20% | 5.4% | 8.0% | 6.4% | model and schematic with the extracted CTLE, lane bench |
-| Data margin at the data samplers' own instants | | 265 mV | 341 mV | 266 mV | schematic with the extracted CTLE, lane bench |
-| Lane energy | at most 20 pJ/bit at tt | 5.16 pJ/bit | 4.57 pJ/bit | 5.85 pJ/bit | schematic with the extracted CTLE, lane bench |
+| Model eye height against the lane's | within 20% | 5.4% | 5.1% | 5.7% | model and schematic with the extracted CTLE, lane bench |
+| Data margin at the data samplers' own instants | | 261 mV | 367 mV | 202 mV | schematic with the extracted CTLE, lane bench |
+| Lane energy | at most 20 pJ/bit at tt | 5.32 pJ/bit | 4.74 pJ/bit | 6.05 pJ/bit | schematic with the extracted CTLE, lane bench |
 | Mean differential pin voltage | within ±10 mV | 2.7 mV | 2.9 mV | 2.6 mV | schematic with the extracted CTLE, lane bench |
 | Lock time, every boost start code at ±300 ppm | at most 50 µs | 40.3 µs | 40.3 µs | 40.3 µs | model from the extracted CTLE, model bench |
 | Locks and time-out on the 42 dB channel, the case beyond reach, at 0 ppm | 0 locks, time-out raised | 0, raised | 0, raised | 0, raised | model from the extracted CTLE, model bench (boost start 0, 3 and 7) |
 | Linear worst-case eye of the 42 dB channel at code 7, its best code | | −159 mV | −155 mV | −170 mV | model's pulses from the extracted CTLE, model bench |
-| Locks followed by errors on the 28 dB channel, the edge of reach, at ±300 ppm | 0 (project row) | 0 of 6 locks | 0 of 6 locks | 0 of 4 locks | model from the extracted CTLE, model bench (boost start 0, 3 and 7) |
-| Errors over the 18 dB channel (stretch) | 0 | 0 in 16041 bits | 0 in 16041 bits | 0 in 16041 bits | model estimate from the extracted CTLE, model bench |
-| Vote step of the proportional path | | 1.58 MHz | 1.53 MHz | 1.56 MHz | schematic (pd and clock part), model bench |
+| Locks followed by errors on the 28 dB channel, the edge of reach, at ±300 ppm | 0 (project row) | 0 of 6 locks | 0 of 6 locks | 0 of 6 locks | model from the extracted CTLE, model bench (boost start 0, 3 and 7) |
+| Errors over the 18 dB channel (stretch) | 0 | 0 in 16057 bits | 0 in 16041 bits | 0 in 16041 bits | model estimate from the extracted CTLE, model bench |
+| Vote step of the proportional path | | 1.66 MHz | 1.37 MHz | 1.70 MHz | schematic (pd and clock part), model bench |
 | CTLE boost, top code | at least 11 dB at ss, on the extracted CTLE | 14.37 dB | 14.24 dB | 14.31 dB | extracted CTLE, ctle bench (ss also in `signoff/ctle.toml`) |
 | Smallest boost step between codes | at least 0.1 dB at ss | 0.92 dB | 0.85 dB | 0.96 dB | extracted CTLE, ctle bench |
 | Least CTLE tail margin above V_DSsat | at least 50 mV (project row) | 233 mV | 127 mV | 323 mV | extracted CTLE, ctle bench (no IR drop, `doc/notes/ctle_layout.md`) |
-| Least CTLE tail margin with 0.35 V of DC differential input, every corner and temperature end | at least 0 mV (project row) | 128 mV | 26 mV | 214 mV | extracted CTLE, ctle bench (worst: 25.6 mV at ss and 105 °C, code 4) |
+| Least CTLE tail margin with 0.35 V of DC differential input, every corner and temperature end | at least 0 mV (project row) | 128 mV | 26 mV | 214 mV | extracted CTLE, ctle bench (worst: 25.6 mV at ss and 105 °C) |
 | CTLE 1 dB compression at code 3 | | 831 mVpp | 824 mVpp | 821 mVpp | extracted CTLE, ctle bench |
 | CTLE input-referred offset, worst of 30 mismatch samples at codes 0, 3 and 7 | at most 10 mV (project row) | 5.34 mV | | | extracted CTLE (one device a finger), ctle_offset bench in `signoff/ctle.toml`, 30 fixed seeds at tt; σ at code 7 is 2.22 mV over those seeds and 30 others (`make ctle-offset` on the tree of af62745, outside CI) |
-| CTLE DRC, LVS and extraction | 0 errors, match | 0 errors, match, 1658 fF of wiring | | | `signoff run signoff/ctle.toml` |
+| CTLE DRC, LVS and extraction | 0 errors, match | 0 errors, match, 250 capacitors and 1658 fF of wiring | | | `signoff run signoff/ctle.toml` |
 | Sampler offset, worst of 30 mismatch samples | at most 20 mV | 12.7 mV | | | schematic, sampler bench, 30 fixed seeds at tt |
 | Sampler decision time for 20 mV, both temperature ends | at most 0.6 ns (project row) | 0.394 ns | 0.543 ns | 0.333 ns | schematic, sampler bench at −40 and 105 °C |
-| Lowest ring frequency, worse of the two temperature ends | at most 340 MHz | 246.9 MHz | 197.1 MHz | 303.7 MHz | schematic, ring bench at −40 and 105 °C (samplers' clock devices as loads) |
-| Highest ring frequency, both temperature ends | at least 460 MHz | 646.4 MHz | 550.6 MHz | 744.5 MHz | schematic, ring bench at −40 and 105 °C |
-| Least overlap of adjacent bands | at least 0 MHz | 125.3 MHz | 99.9 MHz | 153.0 MHz | schematic, ring bench at −40 and 105 °C |
-| Least fine range of a band | at least 3 band steps (project row) | 7.50 | 7.08 | 8.80 | schematic, ring bench at −40 and 105 °C |
-| Largest one-code fine step of band 8 | at most 0.16% (project row) | 0.124% | 0.129% | 0.121% | schematic, ring bench at −40 and 105 °C |
-| Least fine range left on either side of code 224 after half a band step and the move to the other temperature end (bands 0, 8 and 15) | at least 2, in 100 ln (project row) | 8.98 | 6.28 | 9.50 | schematic, ring bench at −40 and 105 °C |
-| Least distance of a band plate from the rails, static codes and six band changes | at least 0 mV (project row) | −421.4 mV, missed | −439.1 mV, missed | −399.2 mV, missed | schematic, ring bench at −40 and 105 °C |
+| Lowest ring frequency, worse of the two temperature ends | at most 340 MHz | 243.6 MHz (105 °C) | 207.3 MHz (105 °C) | 285.3 MHz (105 °C) | schematic, ring bench at −40 and 105 °C (samplers' clock devices as loads) |
+| Highest ring frequency, worse of the two temperature ends | at least 460 MHz | 688.0 MHz (−40 °C) | 711.3 MHz (−40 °C) | 744.3 MHz (−40 °C) | schematic, ring bench at −40 and 105 °C |
+| Least overlap of adjacent bands | at least 0 MHz | 137.7 MHz | 144.9 MHz | 155.8 MHz | schematic, ring bench at −40 and 105 °C |
+| Least fine range of a band | at least 3 band steps (project row) | 8.57 | 8.89 | 9.27 | schematic, ring bench at −40 and 105 °C |
+| Largest one-code fine step of band 8 | at most 0.16% (project row) | 0.133% | 0.136% | 0.130% | schematic, ring bench at −40 and 105 °C |
+| Least fine range left on either side of code 224 after half a band step and the move to the other temperature end (bands 0, 8 and 15) | at least 2, in 100 ln (project row) | 15.68 | 18.71 | 14.27 | schematic, ring bench at −40 and 105 °C |
+| Least distance of a band plate from the rails, static codes and six band changes | at least 0 mV (project row) | −415.6 mV, missed | −433.3 mV, missed | −392.5 mV, missed | schematic, ring bench at −40 and 105 °C |
+| Highest terminal pair of any ring device, every pass | at most 1.6 V (project row) | 1.269 V | 1.488 V | 1.342 V | schematic, ring bench's post script at −40 and 105 °C |
+| Phase hit of the fine carry from 255 to 256 while the ring runs | | 0.008 UI | 0.023 UI | 0.021 UI | schematic, ring bench at −40 and 105 °C (largest magnitude; the review's bound was 0.05 UI) |
+| Ring supply pushing, largest from 0.1 to 10 MHz, every supply at once | at most 10 %/V (project row) | 5.06 %/V | 8.45 %/V | 3.96 %/V | schematic, ring_supply bench at −40 and 105 °C |
+| Phase margin of the ring's regulator loop | at least 45° (project row) | 55.8° | 64.6° | 50.5° | schematic, ring_supply bench at −40 and 105 °C, loop opened at the gate with the ring's measured load |
+| Failed measures of the ring supply bench | 0 (project row) | 0 | 0 | 0 | schematic, ring_supply bench at −40 and 105 °C |
+| Largest supply tone with no error from 0.1 to 10 MHz, under 0.3 UIpp of 4 MHz jitter | | at least 160 mVpp | at least 160 mVpp (and ss at −40 °C) | at least 160 mVpp | model estimate, ripple group of `make sweeps` on the files of 1159c02, outside CI (320,000 bits a run, the top of its ladder) |
 | Demux bits against their samplers, both temperature ends | 0 mismatches | | 0 of 128 and 144 | 0 of 144 and 144 | schematic, demux bench |
 | dw and ew delay after the falling edge of ck200 | for the logic's input delays | | 0.41 ns | 0.22 ns | schematic, demux bench |
-| Logic bench failed checks, cases | 0 failures, at least 4 cases | 0 in 32 cases | | | model with the RTL, logic bench (parameters of tt; 31 cases in Verilator, one in Icarus) |
+| Logic bench failed checks, cases | 0 failures, at least 4 cases | 0 in 33 cases | | | model with the RTL, logic bench (parameters of tt; 32 cases in Verilator, one in Icarus) |
 | Output bits unknown from the first clock edge in reset | 0 | 0 | | | RTL in Icarus, logic bench's reset test |
-| Worst setup slack of the routed logic, slow and fast library corners, 5% derate | at least 0 ns | 0.2318 ns (slow), 0.8068 ns (fast) | | | routed logic with OpenRCX wires, flow bench, one OpenSTA session a corner |
-| Worst hold slack of the routed logic, slow and fast library corners, 5% derate | at least 0 ns | 0.1715 ns (slow), 0.0589 ns (fast) | | | routed logic with OpenRCX wires, flow bench, one OpenSTA session a corner |
+| Worst setup slack of the routed logic, slow and fast library corners, 5% derate | at least 0 ns | 0.2193 ns (slow), 0.8043 ns (fast) | | | routed logic with OpenRCX wires, flow bench, one OpenSTA session a corner |
+| Worst hold slack of the routed logic, slow and fast library corners, 5% derate | at least 0 ns | 0.0909 ns (slow), 0.0599 ns (fast) | | | routed logic with OpenRCX wires, flow bench, one OpenSTA session a corner |
 | Violations after detailed routing | 0 | 0 | | | flow bench |
-| Logic cells and area after routing | | 10,263 cells, 1,438 of them flops, 171,513 µm² at 55% utilisation in a die of 593.9 µm by 593.9 µm (0.353 mm²) | | | routed logic, `make flow` outside CI (`doc/notes/flow.md`), which the flow bench does not print |
+| Logic cells and area after routing | | 10,408 cells, 1,442 of them flops, 173,065 µm² at 55% utilisation in a die of 356,218 µm² (596.8 µm square) | | | routed logic, `make flow` outside CI on the RTL of 1159c02 (`doc/notes/flow.md`), which the flow bench does not print |
 
-At the other temperature end the extracted CTLE gives 15.33 dB of boost, a smallest step of 0.97 dB, a tail margin of 151 mV and 38.7 mV under 0.35 V of input at ss and −40 °C, tail margins of 238 and 225 mV at tt and −40 and 105 °C, and 327 mV at ff and 105 °C (ctle bench in the same run). `signoff run signoff/ctle.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, `ctle_boost_extracted` at 14.24 dB at ss and `ctle_offset` at 5.34 mV. The five planted faults were caught, the four of rx in 199 s and `ctle_layout_open_segment` by LVS in 20 s.
+At the other temperature end the extracted CTLE gives 15.33 dB of boost, a smallest step of 0.97 dB, a tail margin of 151 mV and 38.7 mV under 0.35 V of input at ss and −40 °C, tail margins of 238 and 225 mV at tt and −40 and 105 °C, and 327 mV at ff and 105 °C (ctle bench in the same run). `signoff run signoff/ctle.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, `ctle_boost_extracted` at 14.24 dB at ss and `ctle_offset` at 5.34 mV. The five planted faults were caught, the four of rx in 332 s and `ctle_layout_open_segment` by LVS in 11 s.
 
-The lane at each corner runs 294 bits: 50 quiet bits with pd_en low, in which the free-running ring error is measured from 20 to 31 ns, 100 settling bits and 144 counted bits. The eye is folded over one PRBS7 period inside the counted bits. The eye height and width rows are stated on the extracted CTLE, and their figures above come from the lane with the CTLE's extraction in place of its schematic. The lane bench prints the netlist it simulated (`ctle: extracted netlist in ..., 24 transistors, 250 parasitic capacitors, 1658 fF` in the run of af62745).
+The lane at each corner runs 294 bits: 50 quiet bits with pd_en low, in which the free-running ring error is measured from 20 to 31 ns, 100 settling bits and 144 counted bits. The eye is folded over one PRBS7 period inside the counted bits. The eye height and width rows are stated on the extracted CTLE, and their figures above come from the lane with the CTLE's extraction in place of its schematic. The lane bench prints the netlist it simulated (`ctle: extracted netlist in ..., 24 transistors, 250 parasitic capacitors, 1658 fF` in the run of 1159c02). In that run the recovered phase settled within 0.1 UI of its mean from the first counted bit at tt and ss, and at ff 119 bits after pd_en, 19 bits into the counted stretch, with no error.
 
-The eye below is the slicer input of the tt lane run, folded on the transmitted bit clock over the counted bits, with the slicer threshold at 0 V (`benches/plot_lane.py`). The pull-in plot shows the same run from pd_en: ring frequency, net votes and recovered phase.
+The eye below is the slicer input of the tt lane run of the CI run of 1159c02 (schematic with the extracted CTLE), folded on the transmitted bit clock over the counted bits, with the slicer threshold at 0 V (`benches/plot_lane.py`). The pull-in plot shows the same run from pd_en: ring frequency, net votes and recovered phase.
 
 ![Slicer eye at tt](doc/eye_tt.png)
 
@@ -106,7 +112,7 @@ Every transistor is simulated with its drain and source junctions, which the kit
 
 One script, `benches/slice.py`, serves two command benches with every block in their cell lists. Both read the corner's model header and the block netlists from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so every figure is simulated at the corner from the netlists signoff hands them.
 
-As `model` (`benches/model.py`), it measures the blocks: the pulse response from the transmitter to the slicer inputs for every boost code over the 14, 18, 28 and 42 dB channels, the CTLE's DC transfer, the noise at the slicer inputs, the sampler's decision time, the ring table on the clock part of the lane (every band at fine code 256, and fine codes 0 and 511 at four bands, whose shape the other bands take), and the frequency step of one vote on the pd and the ring, and it runs the ring's supply deck (`benches/ring_supply.sp`) for the pushing against frequency that the model's supply-tone input goes through. The decks run up to eight at a time. It writes the model's parameter file with `model/params.py` and runs the model with the real logic in Verilator (`model/simulate.py`, `doc/model.md`). It locks from every boost start code at +300 and −300 ppm (`lock_time_us` is the worst), runs the 42 dB channel, the case beyond reach, from boost codes 0, 3 and 7 at 0 ppm (`false_locks`, `timeout_raised`), and runs the 28 dB channel, the edge of reach, from the same codes at +300 and −300 ppm (`edge_false_locks`, the runs in which lock rose and an error followed). It prints the linear worst-case eye of both channels at the top code and the best over all codes, so you can see that the 42 dB eye is shut at every code.
+As `model` (`benches/model.py`), it measures the blocks: the pulse response from the transmitter to the slicer inputs for every boost code over the 14, 18, 28 and 42 dB channels, the CTLE's DC transfer, the noise at the slicer inputs, the sampler's decision time, the ring table on the clock part of the lane (every band at fine code 256, and fine codes 0 and 511 at four bands, whose shape the other bands take), and the frequency step of one vote on the pd and the ring, and it runs the ring's supply deck (`benches/ring_supply.sp`) for the pushing against frequency that the model's supply-tone input goes through. The same deck is the `ring_supply` bench, which runs it at both temperature ends of every corner for the pushing, the regulator's loop, a 10 mV supply step and the start-up from 0 V (`doc/notes/ring.md`, Regulated mirror). The decks run up to eight at a time. It writes the model's parameter file with `model/params.py` and runs the model with the real logic in Verilator (`model/simulate.py`, `doc/model.md`). It locks from every boost start code at +300 and −300 ppm (`lock_time_us` is the worst), runs the 42 dB channel, the case beyond reach, from boost codes 0, 3 and 7 at 0 ppm (`false_locks`, `timeout_raised`), and runs the 28 dB channel, the edge of reach, from the same codes at +300 and −300 ppm (`edge_false_locks`, the runs in which lock rose and an error followed). It prints the linear worst-case eye of both channels at the top code and the best over all codes, so you can see that the 42 dB eye is shut at every code.
 
 As `lane` (`benches/lane.py`), it takes in its own run folder the block measurements that the lane and its comparison read, with the pulses of the 14 dB channel alone, trains the model at 0 ppm, runs the whole lane quietly for 50 bits at the trained codes to correct the clock-part ring table, trains again on the corrected table and runs the transistor lane once, from the band, the boost and the integral path's time-averaged fine code. At pd_en the fine code steps three codes further from the corrected table's 400 MHz code, so the counted bits depend on the proportional path. No bench reads a result that another bench or an earlier run wrote. The bench compares the received words with the sent PRBS7, checks the edge words against decisions read off the slicer waveform, and folds the eye at the slicer inputs about 0 V. It prints the recovered phase drift over the counted bits, the free-running ring error, the energy per bit, the mean differential pin voltage and the model's eye on the same bits (`eye_height_error_pct`). The bench runs at the niceness it was started with. It used to ask for −10, which as root pre-empted every other job on the machine, and that request was removed (DR-81).
 
@@ -130,7 +136,7 @@ The test command is
 
     make check
 
-which compiles and synthesises the logic, compiles the model, and runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes, or when a model parameter file of `tests/cases/model_params/` was measured from other sources) beside `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone of af62745, with ../shared beside it and an empty HOME, took 50 minutes 54 seconds and 331 CPU minutes on 8 cores (exit 0, rx SIGNOFF OPEN with 44 of 45 items passed and only `ring_plate_margin` failing, the four rx faults caught in 199 s, ctle SIGNOFF PASS, 644 tests in 17.5 minutes beside the sign-off), which misses the aim of 30 minutes. signoff starts the rows in the order of the limits file, so the flow bench started only 25.9 minutes into the run, after the six ring runs (17 to 21 minutes each on the loaded machine), and its flow took 20.9 minutes on four threads and set the end. `doc/notes/lane.md` gives each bench's CPU, the critical path and what was tried, and `signoff/pending` holds the missed aim as `ci-time`. The earlier run on a clean clone of 65f01bd took 47 minutes 17 seconds, with the test suite at 40.2 minutes, most of it in the ring bench's stand-in runs, which now take 4.5 minutes alone. The lane benches simulate the CTLE with its fingers merged, without which the CTLE alone ran 18 times slower (DR-50). The ring bench reads five one-code steps at a 10 ps time step. The model benches start only after the lane benches have finished (`doc/notes/lane.md` has each bench's cost).
+which compiles and synthesises the logic, compiles the model, and runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes, or when a model parameter file of `tests/cases/model_params/` was measured from other sources) beside `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone of 1159c02, with ../shared beside it and an empty HOME, took 38 minutes 43 seconds and 265 CPU minutes on 8 cores (exit 0, rx SIGNOFF OPEN with 48 of 49 items passed and only `ring_plate_margin` failing, the four rx faults caught in 332 s, ctle SIGNOFF PASS, 762 tests in 11.1 minutes beside the sign-off), which misses the aim of 30 minutes; a `make sweeps` run with two jobs shared its first eight minutes. The six ring_supply runs started 26.3 minutes into the rx sign-off, after the lanes, and the pd fault's model bench after them set the end. On two cores the same CPU would need at least 133 minutes, beyond CI's 120. `doc/notes/lane.md` gives each bench's CPU, the critical path and what was tried, and `signoff/pending` holds the missed aim as `ci-time`. The run of af62745 before it took 50 minutes 54 seconds and 331 CPU minutes, and the ring with its regulated mirror since cut the model bench's ring table and the lane's transient by about 40%. The lane benches simulate the CTLE with its fingers merged, without which the CTLE alone ran 18 times slower (DR-50). The ring bench reads five one-code steps at a 10 ps time step. `doc/notes/lane.md` has each bench's cost.
 
 While designing, you run one bench at one corner, or a block bench at one of the crossed corners of `benches/crossings.toml` (`doc/notes/corners.md`). `make ctle-offset` runs the CTLE offset deck on the per-finger extraction at tt over the offset row's 30 seeds and 30 others and prints the spread at codes 0, 3 and 7 (`doc/notes/ctle.md`). `make sweeps` runs the long model checks at tt, ss and ff outside CI: 1 ms in lock at ±300 ppm, 16 reference phases, the ring table moved across two band steps, a ramp of the table between its −40 °C and 105 °C points after lock, locks at band positions across one band step ramped each way through the whole temperature move (each band by its own end-temperature table), the 28 dB channel from boost codes 0, 3 and 7 at ±300 ppm with three seeds on all seven parameter files, the 28 dB channel at tt from boost 0 at +300 ppm over 400 µs, every boost start code over the 14, 18 and 28 dB channels on all seven files with the code reached and the locked windows' readings, and the largest supply tone from 0.1 to 10 MHz that the model tolerates under 0.3 UIpp of 4 MHz jitter (`doc/notes/model-sweeps.md`; `make ripple RIPPLE_PARAMS=FOLDER` runs the last on other files). `make case-params` runs the model bench at the seven corner and temperature points of the logic bench and the sweeps and writes their parameter files into `tests/cases/model_params/`, which you must do after any change to the cells, the lane netlists or the model bench.
 

@@ -264,7 +264,7 @@ The flow (`flow/config.mk`) repairs with the slow and fast libraries both loaded
 
 ## Verification
 
-`tb/reset_tb.sv` runs rx_logic alone in Icarus with every input at a known value. It asserts rst_n with a falling edge 1 ns in, before the first clock edge, holds it for 40 reference cycles and runs both clocks for about 630 reference cycles after release. From the first clock edge in reset on, it checks every output port on every edge of ref_clk and ck200, and it reads every register in turn, one address a reference cycle. A bit that is x or z at any of these instants counts once, whether it was seen in reset or after release. It prints `reset_unknown_bits = N`. The directed benches in `tb/unit/` cover the sequencer windows, the integral path, the handshake, the clear events over it, the PRBS7 checker, the adaptation sign and the boost code across restarts. You run them all, with the reset test and the synthesis check, with `tb/unit/run`. It prints each bench's result and exits non-zero if any bench misses or cannot run.
+`tb/reset_tb.sv` runs rx_logic alone in Icarus with every input at a known value. It asserts rst_n with a falling edge 1 ns in, before the first clock edge, holds it for 40 reference cycles and runs both clocks for about 630 reference cycles after release. From the first clock edge in reset on, it checks every output port on every edge of ref_clk and ck200, and it reads every register in turn, one address a reference cycle. A bit that is x or z at any of these instants counts once, whether it was seen in reset or after release. It prints `reset_unknown_bits = N`. The directed benches in `tb/unit/` cover the sequencer windows, the integral path, the handshake, the clear events over it, the PRBS7 checker, the adaptation sign, the boost code across restarts and the word register's realignment after a disturbed ck200 edge. You run them all, with the reset test and the synthesis check, with `tb/unit/run`. It prints each bench's result and exits non-zero if any bench misses or cannot run.
 
 The results below come from `tb/unit/run` on the RTL alone. acquisition_tb and restart_tb close the loop around a behavioural ring (6.4% a band, 0.1% a fine code, 0.35% for one ring period per vote, 12 ps rms sampling jitter, no intersymbol interference in acquisition_tb), so their lock times check the sequencer's windows and not the slice.
 
@@ -277,6 +277,7 @@ The results below come from `tb/unit/run` on the RTL alone. acquisition_tb and r
 | adapt_tb | optimum 3.5 from codes 0 and 7, beyond reach and a clear after it, a shut eye with few single bits and a sparse shut eye (one boundary in five) from code 0, start at the optimum, locked windows from below and from above the optimum 3.5, a locked step followed by windows toward back_code, three locked windows toward back_code broken by one inside the margin, track windows after convergence, a slipping loop at code 0 and its end, locked windows with one invalid edge in 362 and in 181 non-transitions, a slip while adaptation holds, dead line | codes 0 1 2 3 4 then held over 11 decisions, 7 6 5 4 3 then held, 0 to 7 with beyond set and no convergence, the clear keeps code 7 and clears beyond, convergence and decisions, each shut eye 0 to 7 with beyond set and no convergence, converged at code 3, locked codes 4 4 4 then 3 held over 9 windows from below and 3 3 3, 4 4 4 4, then 3 held over 7 windows from above, 3 then 2 held over 8 windows after the locked step, no return after the broken run and a return on the next window, code 4 held over 7 track windows after convergence, no decision in 712 words of slip, the first decision 178 words (two windows) after it and convergence at code 4, 2 decisions at 1 in 362 and none at 1 in 181, convergence withdrawn by the slip in hold |
 | acquisition_tb | lock at 0, ±300 and ±2000 ppm, band and fine overrides written at 16 phases (255 and 256, 7 and 8) with OVERRIDE_FINE and FINE read back, and a release, no lock at ±6000 ppm and with the ring 50% slow, signal loss while locked and in track after convergence | lock in 34.1 µs (band 7.7, fine 19.4, track 1.8, check 5.3 µs), band nearest 400 MHz, 0 PRBS errors over 100 µs locked, every search window within 1 count of the bench's own count, code ports only at the old or the new override, all 9 fine bits read back, no jump after release, time-outs and no lock where required |
 | restart_tb | a channel whose run-end crossings move 0.05 UI a code below an optimum, lock from boost 0 with the optimum at 4.5, a dead line until the sequencer restarts on its own, the line back, then a restart written from start code 1 with the optimum at 9.5, two failed checks, and a restart written from start code 2 | first lock at boost 5 after 5 steps, boost 5 held through the own restart and 3 µs of dead line, second lock after 1 step (to 4), start code 1 loaded, boost 7 held for 30 µs after the own restart that follows two failed checks, start code 2 loaded |
+| word_realign_tb | a 16-bit pattern framed on word_clk, with load_phase held through one ck200 edge or flipped between two, each with word_clk low and high, from a fresh reset | 235 words checked, 6 excused around the four disturbances (4 of them wrong), every later word the next of the pattern, failures = 0 (150 on the RTL where load_phase toggled on its own) |
 | reset_tb | every output on every edge of both clocks and every register read in turn, from the first clock edge in reset to about 630 reference cycles after release | reset_unknown_bits = 0 |
 | yosys | synth -top rx_logic, check -assert, no latch cell | pass |
 

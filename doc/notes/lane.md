@@ -107,24 +107,27 @@ Each run took 71 to 98 CPU s at the project's options, 221 to 358 CPU s at relto
 
 ## Cost of the sign-off run
 
-The whole CI run of af62745 (clean clone, ../shared beside it, empty HOME, 8 cores) took 3054 s (50 min 54 s) with 331 CPU minutes of user and system time and exited 0. The table gives each bench's CPU and where it ran in that run. CPU figures marked (CI) are printed by the bench itself in that run. The others were measured with `signoff sim` outside CI on this tree, on cores shared with at most one other job, and CPU under the load of a sign-off run is 10 to 30% higher.
+The whole CI run of 1159c02 (clean clone, ../shared beside it, empty HOME, 8 cores) took 2323 s (38 min 43 s) with 265 CPU minutes of user and system time (15,920 s) and exited 0, with rx SIGNOFF OPEN (48 of 49 rows, `ring_plate_margin` missed), its four faults caught and ctle SIGNOFF PASS. A `make sweeps` run with two jobs (326 CPU s) shared the machine with its first eight minutes. The table gives each bench's CPU and where it ran in that run. CPU figures marked (CI) are printed by the bench itself in that run. The plain-deck benches print none, and their figures come from `signoff sim` runs outside CI on this tree, marked with the run.
 
 | Bench or job | Runs | CPU s | Start to end in the rx sign-off, minutes |
 |---|---|---|---|
-| lane | tt, ss, ff | 1442, 1531, 1635 (CI): blocks 667 to 697 (ring table 441 to 466, latency 66 to 74), quiet run 114 to 204, transient 659 to 733 | 0.1 to 17.9, 19.5 and 20.6 |
-| model | tt, ss, ff | 1001, 988 and 1024 (CI): blocks 979 to 1016 (ring table 467 to 498), model runs 8.5 | 19.5 to 30.3 |
-| ring | both temperature ends of tt, ss and ff | 1005, 964 and 1082 a corner, 3051 in all | 6.8 to 29.7, 17 to 21 minutes a run |
-| demux | ss, ff and their other ends | 769 in all | 26.8 to 28.9 |
-| sampler | 30 mismatch samples at tt, six temperature ends | 296 in all | 0 to 7.2, 27.9 to 29.3 |
-| ctle | seven runs | 474 in all | 0.1 to 6.8 (ss), 29.3 to 33.8 |
-| logic | tt | about 60 | 25.0 to 25.9 |
-| flow | one, four threads | about 3200 (flow and both re-timing sessions, earlier CI run) | 25.9 to 46.8 (20.9 minutes) |
-| faults | pd fault (model bench at tt), sampler fault, two logic faults | about 1200 | after the rows, 199 s |
-| ctle configuration | DRC, LVS, extraction, ctle bench, 30 offset samples, layout fault | 935 | beside the rx sign-off |
-| test suite | 644 tests | about 700 (ring stand-ins 498, the rest 161 s alone on one core) | 17.5 minutes beside the sign-off |
+| lane | tt, ss, ff | 1251, 1222, 1419 (CI): blocks 748 to 805 (ring table 251 to 279, supply deck 348 to 377), quiet run 68 to 112, transient 397 to 502 | 0 to 24.2 to 24.6 |
+| model | tt, ss, ff | 888, 876 and 911 (CI, the decks' own CPU): ring table 244 to 272, supply deck 339 to 347 | 12.5 to 13.5 to 22.7 to 23.3 |
+| ring | both temperature ends of tt, ss and ff | 690 at ss for both ends (`signoff sim signoff/rx.toml ring --corner ss` on this tree, outside CI), about 2100 in all | 2.7 to 12.4 to 22.8, 10 to 20 minutes a run |
+| ring_supply | both temperature ends of tt, ss and ff | 339 to 377 a run in the model and lane benches (CI), about 2100 in all | 26.3 to 32.6, 5.6 to 6.3 minutes a run |
+| demux | ss, ff and their other ends | about 770 (earlier CI run) | within the rows |
+| sampler | 30 mismatch samples at tt, six temperature ends | about 300 (earlier CI run) | 0 to 3.0, and 24.4 to 25 |
+| ctle | seven runs | about 470 (earlier CI run) | within the rows |
+| logic | tt, 33 cases | 14 (`signoff sim signoff/rx.toml logic --corner tt` on this tree) | 15.4 |
+| flow | one, four threads | 1791 (CI, flow and both re-timing sessions) | 15.4 to 30.2 (14.8 minutes) |
+| faults | pd fault (model bench at tt, 855 CPU s of decks), sampler fault, two logic faults | about 1000 | 33.4 to 38.1 (332 s) |
+| ctle configuration | DRC, LVS, extraction, ctle bench, 30 offset samples, layout fault | about 900 | beside the rx sign-off (412 s of rows) |
+| test suite | 762 tests | about 700 | 11.1 minutes beside the sign-off |
 | build | synthesis, Icarus, two Verilator models, CTLE drawing and extraction | about 250 | before the rest |
 
-The whole CPU total was 331 CPU minutes, against 240 in 30 minutes on 8 cores. The critical path runs through the order in which signoff starts the rows: the 30 mismatch samples and the three lanes take the first 7 minutes, the six ring runs start next and hold six slots until 24 to 30 minutes into the run, the model benches and the logic follow, and the flow starts only at 25.9 minutes and sets the end. A machine with 2 cores would need at least 166 minutes for the same CPU, beyond CI's limit of 120, so the CPU total still has to fall by about a third. Every bench's `minutes` in `signoff/rx.toml` has room over its time in this run (lane 90, model 45, ring 60, demux 30, flow 90).
+The whole CPU total fell from 331 to 265 CPU minutes, although the supply deck now runs 13 times (six ring_supply runs, three model and three lane benches and the pd fault's model bench), because the ring with its regulated mirror costs less to simulate: the model bench's ring table took 244 to 272 CPU s against 467 to 498, and the lane's transient 397 to 502 against 659 to 733, at the same time step and tolerances; the cause in the solver was not measured. The critical path now ends with the ring_supply runs, which signoff starts only after the lanes, and the pd fault's model bench after them. A machine with 2 cores would need at least 133 minutes for the same CPU, beyond CI's limit of 120, so `ci-time` stays in `signoff/pending`. Every bench's `minutes` in `signoff/rx.toml` has room over its time in this run (lane 90, model 45, ring 60, ring_supply 40, demux 30, flow 90).
+
+The whole CI run of af62745 before it took 3054 s (50 min 54 s) and 331 CPU minutes: lanes 1442 to 1635 CPU s (ring table 441 to 466, transient 659 to 733), model benches 988 to 1024, ring 3051 in all, flow about 3200, faults about 1200, 644 tests in 17.5 minutes. Its flow started 25.9 minutes in and set the end. The run of 6ea7a3a, which held the regulated ring with parameter files of the earlier cells, failed its tests on the files' digest and took 4822 s; its supply deck at ff and −40 °C ran on in a transient operating point (`ring.md`, Operating points of the supply bench).
 
 What this tree changed in the cost, with the run of each figure:
 
@@ -139,6 +142,14 @@ What this tree changed in the cost, with the run of each figure:
 | ring stand-in tests: eight deck runs in place of 17 on a cheaper stand-in | 498 against 2215 CPU s, 4.5 against 19.9 minutes alone |
 | resized CTLE | no measurable change in the lane's cost |
 | `make ctle-offset` (60 seeds, outside CI) | 24 CPU s a seed, not in CI |
+| ring_supply bench: the regulated ring's supply deck at both temperature ends of tt, ss and ff | +339 to +377 CPU s a run, about +2100 CPU s (CI figures of the same deck in the model and lane benches) |
+| the same supply deck in every model and lane bench, for the pushing against frequency | +339 to +377 CPU s a bench, seven runs in CI (three model benches, the pd fault's, three lanes) |
+| regulated mirror in the ring | ring table −200 CPU s a model bench and lane transient −230 CPU s a lane against the CI run of af62745 |
+| ring bench: rail reads, pass files, the two carry runs and the post script's device and plate probe | +54.5 CPU s at ss and −40 °C (17% of that point, `ring.md`) |
+| latency run to 25 ns with the data falling at 15 ns (model and lane benches) | about +5 CPU s a bench (41 against 36 CPU s at tt and −40 °C) |
+| logic bench case adapt_seven_slip | under 1 CPU s |
+| ripple and start groups of `make sweeps` (outside CI) | the whole of `make sweeps`, 931 runs, took 326 CPU s with two jobs, the ripple group 26 of them |
+| `tb/unit/word_realign_tb.sv` in `sh tb/unit/run` (outside CI) | under 1 CPU s; the whole of `tb/unit/run` took 155 CPU s |
 
 Tried and left out, each recorded in its note:
 

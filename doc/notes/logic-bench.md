@@ -193,3 +193,5 @@ With the track state of 10 decisions and 1060 reference cycles and the return to
 Before the change, on the same three parameter files, the 32 cases of the earlier bench passed at each corner and the slowest lock was adapt_seven at 40.30, 40.34 and 40.30 µs. The new case adapt_seven_slip, run on the earlier RTL at tt, found no lock within 50 µs (`no lock within 50 us (state 1, boost 1)`): the two refused windows ran the track state into its limit of 832 cycles, check failed twice and a second search began. At ff the first version of the locked return made adapt_zero fail with `boost turned 3 times in lock` (`doc/notes/logic.md`).
 
 In the fault run of `tests/faults/logic_check_transitions.patch`, applied to a copy of the new RTL, loss_track failed with `lock rose on a dead line (at 34.210 us)` and the bench reported `miss = loss_track` (`python3 benches/logic.py --case loss_track` on the copy).
+
+On the parameter file that `make case-params` made on the regulated ring (`tests/cases/model_params/tt.txt` of 1159c02), the logic bench of the whole CI run of 1159c02 (model with the RTL) printed `failures = 0`, `cases = 33` and `reset_unknown_bits = 0`, and adapt_seven_slip locked at 42.13 µs at band 9, fine 212 and boost 0, with 0 errors in 4105 bits after lock. Both logic faults of that run were caught.

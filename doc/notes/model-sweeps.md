@@ -133,6 +133,21 @@ The lock runs of the design review were repeated beside the group with the plain
 
 On the 28 dB channel the outcome at ff is not settled by the logic alone. No run on ff_105 locked in 230 µs, on either RTL. On ff, two runs at +300 ppm did not lock on the new RTL, and the 14 others locked at 35.84 to 137.62 µs, eight of them after a second or third search, while every run locked on the earlier RTL (35.84 to 182.18 µs). The same case from code 0 at +300 ppm locked at 41.37 µs on the new RTL when it ran under `run_top` as its own top, because Verilator's random start values of the model's variables follow the compiled top, and a case at the edge of reach turns on them. Over seeds 1 to 5 from every start code at ±300 ppm, stopped at 110 µs with the plain model binary, ff locked in 63 of 80 runs on the earlier RTL and 64 of 80 on the new one, ss and tt_m40 in all 80 on both, and no lock was followed by an error. This is the limited reach of the 28 dB channel at ff, for which the logic has no fix now.
 
+### Start group on the regulated ring's files
+
+`python3 model/sweeps.py --jobs 2` (the whole of `make sweeps`, with two jobs in place of four) on the seven files of commit 1159c02, made by `make case-params` on the regulated ring, ran 931 model runs in Verilator in 449 s wall time and 326 CPU s, beside a clean-clone CI run, and ended with no miss in any group (held, restart, ramp, edge, phase, shift, reach, start and ripple). In the start group every start code that locked ended on one boost code for each file, channel and offset:
+
+| Parameter file | 14 dB | 18 dB | 28 dB |
+|---|---|---|---|
+| tt, tt_105 | 0 | 1 | 6 |
+| tt_m40 | 0 | 1 | 5 |
+| ss | 0 | 0 | 5 |
+| ss_m40 | 0 | 0 | 4 |
+| ff | 0 | 2 | 7 |
+| ff_105 | 0 | 2 | none locked in 230 µs (code 7 reached from every start) |
+
+The 42 dB channel raised the time-out with no lock from every start code at tt, ss and ff. The start at code 7 with the ring 5% slow for 300 ns after the first or sixth track decision locked at 42.09 to 42.12 µs at tt, 40.30 to 42.13 µs at ss and 40.28 to 42.10 µs at ff, with 8 applied and 2 refused track windows, against a second search at 80 µs on the RTL with a track state of 8 decisions. The case with 0.8 UIpp of 15 MHz jitter from code 7 still ends in the time-out with no lock. The slowest lock over every start code on the 14 dB channel is 40.31 µs. On ff the 28 dB channel now locks from every start, at up to 86.6 µs (reach rule, no error after lock), and ff_105 still refuses it, as DR-76 records.
+
 ## Supply ripple
 
 The ripple group records the largest supply tone of the ring that the model tolerates with no error while 0.3 UIpp of 4 MHz sinusoidal jitter is applied. Each run sends PRBS7 over the 14 dB channel at +300 ppm with seed 1, and the jitter runs from the start. The tone (`+supply_mvpp`, `+supply_mhz`, `doc/model.md`) starts at zero phase at the first rise of lock (`+supply_from_lock=1`), so acquisition is not part of the figure. A run passes when lock rises within 60 µs, and in the 200 µs after it no PRBS error and no lock drop follow and at least 316,000 bits are counted (each run counts 320,137 bits at tt and ss and 320,153 at ff). A model error fails the point.
@@ -165,7 +180,25 @@ Every figure is in mVpp of the ring's supply. Every clean run locked at 36.72 to
 
 The bisection's assumption was checked on two points run at every rung of the ladder (ss_m40 at 1 MHz and tt at 3 MHz, 54 runs, 37 CPU s): every rung passed up to 20 and 40 mVpp and every rung above failed, as the bisection found.
 
-The regulated ring's files come from `make case-params` once the tree holds `benches/ring_supply.sp`, and the group has not been run on them.
+### Regulated ring
+
+Model with the real logic on `tests/cases/model_params/` of commit 1159c02, made by `make case-params` on the regulated ring, whose pushing rises with the tone's frequency as the AC run of `benches/ring_supply.sp` gives it (at 1 MHz: tt 0.85 %/V, ss 1.80 %/V at 105 °C, ss_m40 2.08 %/V, ff 0.58 %/V at −40 °C; at 10 MHz 4.99, 8.33, 8.45 and 3.60 %/V). One `make ripple` run in Verilator, 22 points and 42 model runs in 13 s wall time and 26 CPU s with two jobs, ended with no miss. The figures carry the same assumptions as those of the unregulated ring above.
+
+| Parameter file | 0.1 MHz | 0.3 MHz | 1 MHz | 3 MHz | 10 MHz | Least |
+|---|---|---|---|---|---|---|
+| tt | at least 160 | at least 160 | at least 160 | at least 160 | at least 160 | at least 160 |
+| ss | at least 160 | at least 160 | at least 160 | at least 160 | at least 160 | at least 160 |
+| ss_m40 | at least 160 | at least 160 | at least 160 | at least 160 | at least 160 | at least 160 |
+| ff | at least 160 | at least 160 | at least 160 | at least 160 | at least 160 | at least 160 |
+
+Every point passed its clean run and the ladder's top rung, 160 mVpp, so the group gives only a lower bound: the regulated ring tolerates at least 4.7 to 8 times the tone of the unregulated one at every file and frequency (20 to 34 mVpp least before). Each clean run locked at 36.70 to 36.76 µs. At 10 MHz on ss_m40 the top rung moves the ring by 0.68% at its peak, about as much as the least tolerated tone moved the unregulated ring, and no error followed. The review's case passes on the regulated ring:
+
+| Fixed run on ss_m40, no jitter | Errors in bits | Result |
+|---|---|---|
+| 30 mVpp at 1 MHz | 0 in 320,153 | pass |
+| 30 mVpp at 2 MHz | 0 in 320,153 | pass |
+
+A ladder that reaches past 160 mVpp would find the regulated ring's limit. It was not extended here, so the group states no limit for the regulated ring.
 
 ## Results
 

@@ -58,6 +58,8 @@ The table gives the figures of `signoff sim signoff/rx.toml ring_supply` at each
 | ff | −40 °C | 437.1 | 3.28e11 | 8.04 | 3.79 | 1.58 | −1.22 | 134.4 MHz | 50.5° | 0.265% | −0.013% | 5.0 ns | 29.4 ns |
 | ff | 105 °C | 463.8 | 3.21e11 | 6.98 | 3.97 | 1.65 | −0.39 | 90.1 MHz | 57.9° | 0.240% | −0.007% | 86.7 ns | 36.7 ns |
 
+The table comes from the cell before its DAC code inverters grew (Fine carry) and from the deck before its operating-point changes (Operating points of the supply bench). The whole CI run of 1159c02 (schematic) reads, at tt, ss and ff and −40 and 105 °C in turn: pushing to 10 MHz 4.98, 5.06, 8.45, 8.33, 3.60 and 3.96 %/V, static pushing −0.40, −0.06, 3.72, 1.34, −1.38 and −0.61 %/V, phase margin 55.8, 61.4, 64.6, 68.2, 50.5 and 57.9° at 110.7, 75.7, 82.9, 57.6, 134.7 and 90.0 MHz, step peak 0.52, 0.32, 0.50, 0.57, 0.27 and 0.23%, and start-up 38.3, 43.4, 49.3, 57.3, 29.4 and 36.8 ns, with no failed measure.
+
 Every pushing grid rises with frequency, so the largest value is the one at 10 MHz, where the loop gain has fallen to about 6 (ss, 105 °C) to 17 (ff, −40 °C) in scratch runs of the source part with a load of 8 mS (ngspice, schematic). At ss the figure is 8.3 to 8.5 %/V against the 10 %/V of the row `ring_supply_pushing`. The DC pushing is 0.5 to 1.9 %/V on the AC run, and the static passes read −1.2 to 3.7 %/V. The step's peak falls in the period that holds its 50 ps edge, 0.24% to 0.58% for 10 mV, far above the loop's bandwidth, and the excursion is back within 10% of its peak from the settled value 2 to 6 ns later. At ff and 105 °C the settled excursion (−0.007%) lies inside the reading noise of a single period (about ±0.03% at 2.2 ns with 10 ps steps), so the settle figure of 86.7 ns reads the last noise excursion, and the trace is inside that noise 2 ns after the step. Every ring started from 0 V within 60 ns, and at every operating point of the source part `i_ring` sat within −1.1 to +2.6 mV of `ctl`.
 
 The amplifier's gain is lost when both inputs stand near vdd, which is where the operating point of a ring that does not run yet puts them (`ctl` about 1.12 V at ss and −40 °C). The gate then starts 34 mV below its running level, and the ring draws 11% more than its running current 6 ns after the start, 3% at 8 ns, and its running current from about 10 ns (scratch deck of the bench circuit at ss and −40 °C, ngspice, schematic). `benches/ring.sp` reads its passes from 6 ns, so its absolute frequencies now read higher than the settled ring, while its ratios of passes read at the same time still cancel the start.
