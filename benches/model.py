@@ -1324,11 +1324,11 @@ def measure_ctle_offset(env, seed=CTLE_SEED):
 # latencies from a transient
 
 # The ring starts from its operating point in about 4 ns (its first ck0 edge at 3.6 ns
-# at tt and -40 C), and the samplers and the demux follow
-# it. A dw word holds samples from 24 phases before its launch, so the slicer data
-# falls at 15 ns, after at least one whole word of samples taken on the running ring;
-# at 10 ns the word before the fall still held a bit from the start at tt and -40 C.
-# The run ends a word and a launch after the word that takes the fall.
+# at tt and -40 C), and the samplers and the demux follow it. A dw word holds samples
+# from 24 phases before its launch, so the slicer data falls at 15 ns, after at least
+# one whole word of samples taken on the running ring; at 10 ns the word before the
+# fall still held a bit from the start at tt and -40 C. The run ends a word and a
+# launch after the word that takes the fall.
 LATENCY_STEP = 15e-9
 LATENCY_START = 5e-9
 LATENCY_STOP = 25e-9

@@ -10,10 +10,11 @@ Vquiet vdd_quiet 0 pwl(0 {vdd} 1 {vdd})
 Vlevel level 0 {vdd}
 Rlevel level 0 1meg
 
-* The running ring is left out of the circuit for the small-signal runs of its source part
-* (small_only=1, set in the control part). In one circuit the operating point of the
-* source part failed at some return levels at ff and -40 C: the source part alone needed
-* source stepping there, which the ring does not pass at low supply.
+* The running ring and the source part alone are two circuits, never solved together:
+* the transient passes run the first, and the control part switches to the second
+* (small_only=1) for the small-signal runs. In one circuit the operating point failed at
+* some return levels at ff and -40 C: the source part alone needed source stepping there,
+* which the ring does not pass at low supply.
 .param small_only=0
 .if (small_only == 0)
 Vsupply supply 0 pwl(0 {vdd} 1 {vdd})
@@ -111,7 +112,7 @@ Xwire7 ck7 0 cparasitic c=25f
 
 * Kick the ring off its metastable point
 Ikick 0 ph0 pulse(0 100u 0 20p 20p 100p 1)
-.endif
+.else
 
 * Source part alone for the small-signal runs
 * Every supply of this part is driven by the AC source, the bias current stays on the quiet rail,
@@ -148,6 +149,7 @@ Xsmall_mirror small_ctl small_i_ring small_gate small_mid small_fine0 small_fine
 Rsmall_mid small_mid 0 20k
 Rsmall_load small_ctl small_return 1k
 Vsmall_return small_return 0 0.5
+.endif
 
 .control
 let vhi = @vlevel[dc]
@@ -315,9 +317,6 @@ while pass lt passes
   destroy tran1
   let pass = pass + 1
 end
-alter @vsupply[pwl] = [ 0 $&vhi 1 $&vhi ]
-alter @vquiet[pwl] = [ 0 $&vhi 1 $&vhi ]
-alter @ibias[pwl] = [ 0 50u 1 50u ]
 
 * Weigh the ring at ctl
 * The mirror's own move is read from the ring's supply current, so the gain and the load
@@ -452,8 +451,8 @@ else
 end
 echo "startup_ns = $&startup_ns"
 
-* Set the source part at the running ctl with the ring's measured load, in a circuit
-* without the running ring; every vector made so far stays in the const plot
+* Set the source part at the running ctl with the ring's measured load, in its own
+* circuit; every vector made so far stays in the const plot
 setplot const
 alterparam small_only=1
 reset

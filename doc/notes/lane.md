@@ -146,6 +146,7 @@ What this tree changed in the cost, with the run of each figure:
 | the same supply deck in every model and lane bench, for the pushing against frequency | +339 to +377 CPU s a bench, seven runs in CI (three model benches, the pd fault's, three lanes) |
 | regulated mirror in the ring | ring table −200 CPU s a model bench and lane transient −230 CPU s a lane against the CI run of af62745 |
 | ring bench: rail reads, pass files, the two carry runs and the post script's device and plate probe | +54.5 CPU s at ss and −40 °C (17% of that point, `ring.md`) |
+| supply deck with the source part left out of the transient passes (after the CI run of 1159c02) | about −50 CPU s a run, 275 to 302 against 327 to 347 CPU s in `make case-params` |
 | latency run to 25 ns with the data falling at 15 ns (model and lane benches) | about +5 CPU s a bench (41 against 36 CPU s at tt and −40 °C) |
 | logic bench case adapt_seven_slip | under 1 CPU s |
 | ripple and start groups of `make sweeps` (outside CI) | the whole of `make sweeps`, 931 runs, took 326 CPU s with two jobs, the ripple group 26 of them |

@@ -469,4 +469,4 @@ Fix: the count is raised once, with the other results.
 
 Cause: once the DAC code inverters had grown, the model bench at ff (−40 °C, in `make case-params`) stopped twice in `benches/ring_supply.sp`, which had run at ff on the cell before. First the start-up pass, which ramps every supply from 0 V, sought an operating point with the supplies at 0 V: dynamic and true gmin stepping and source stepping failed, and the transient operating point that followed was still running after 21 CPU minutes. With that pass started from every node at 0 V, the small-signal part stopped next, on an operating point of the source part at its return level that failed with a time step too small at `i_ring`. Single operating points of the whole deck at return levels from 0.50 to 0.67 V failed at 0.54, 0.57, 0.58, 0.61 and 0.65 V and converged at the others, whatever the earlier runs, `noopiter`, `gmin`, `itl1`, the step counts or ngspice's transient operating point. The source part alone converged at every one of those levels, at some of them only by source stepping, and the running ring fails source stepping at low supply, so the one circuit had no method that served both.
 
-Fix: the start-up pass starts from every node at 0 V (`uic`), which is the state of a circuit whose supplies are at 0 V at t = 0, and the running ring sits inside `.if (small_only == 0)`, so the control part leaves it out with `alterparam small_only=1` and `reset` before the small-signal runs. On a copy of the model bench's deck at tt and −40 °C the changed deck printed every figure of the earlier deck to its last digit (pushing 4.98 %/V, margin 55.8° at 110.65 MHz, start-up 38.3 ns), and at ff and −40 °C it ran in 5 min 15 s of CPU with no failed measure: pushing 3.60 %/V, margin 50.5° at 134.7 MHz, start-up 29.4 ns (ngspice, schematic, scratch copies of the deck with the bench's headers).
+Fix: the start-up pass starts from every node at 0 V (`uic`), which is the state of a circuit whose supplies are at 0 V at t = 0, and the running ring and the source part alone are two circuits of the deck, one on each side of `.if (small_only == 0)` / `.else`, so no operating point solves them together: the transient passes run the first, and the control part switches to the second with `alterparam small_only=1` and `reset` before the small-signal runs. With the ring alone left out of the small-signal circuit (the first form of the fix, which still carried the source part through the transient passes), a copy of the model bench's deck at tt and −40 °C printed every figure of the earlier deck to its last digit (pushing 4.98 %/V, margin 55.8° at 110.65 MHz, start-up 38.3 ns), and at ff and −40 °C it ran in 5 min 15 s of CPU with no failed measure: pushing 3.60 %/V, margin 50.5° at 134.7 MHz, start-up 29.4 ns (ngspice, schematic, scratch copies of the deck with the bench's headers). With both circuits apart, `make case-params` wrote the same seven parameter files apart from their digest line, with every pushing figure equal to 1e-6 of its value, and the deck took 275 to 302 CPU s a model bench against 327 to 347 CPU s with the source part in the transient passes.
