@@ -136,7 +136,7 @@ The test command is
 
     make check
 
-which compiles and synthesises the logic, compiles the model, and runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes, or when a model parameter file of `tests/cases/model_params/` was measured from other sources) beside `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone of 1159c02, with ../shared beside it and an empty HOME, took 38 minutes 43 seconds and 265 CPU minutes on 8 cores (exit 0, rx SIGNOFF OPEN with 48 of 49 items passed and only `ring_plate_margin` failing, the four rx faults caught in 332 s, ctle SIGNOFF PASS, 762 tests in 11.1 minutes beside the sign-off), which misses the aim of 30 minutes; a `make sweeps` run with two jobs shared its first eight minutes. The six ring_supply runs started 26.3 minutes into the rx sign-off, after the lanes, and the pd fault's model bench after them set the end. On two cores the same CPU would need at least 133 minutes, beyond CI's 120. `doc/notes/lane.md` gives each bench's CPU, the critical path and what was tried, and `signoff/pending` holds the missed aim as `ci-time`. The run of af62745 before it took 50 minutes 54 seconds and 331 CPU minutes, and the ring with its regulated mirror since cut the model bench's ring table and the lane's transient by about 40%. The lane benches simulate the CTLE with its fingers merged, without which the CTLE alone ran 18 times slower (DR-50). The ring bench reads five one-code steps at a 10 ps time step. `doc/notes/lane.md` has each bench's cost.
+which compiles and synthesises the logic, compiles the model, and runs the project's own tests (`pytest`, which also fails when `channel/channel.spice` differs from what `channel/fit.py` writes, or when a model parameter file of `tests/cases/model_params/` was measured from other sources) beside `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what is missing and calls it. Solver options for every deck are kept in `benches/solver.toml`. A whole CI run on a clean clone of 1159c02, with ../shared beside it and an empty HOME, took 38 minutes 43 seconds and 265 CPU minutes on 8 cores (exit 0, rx SIGNOFF OPEN with 48 of 49 items passed and only `ring_plate_margin` failing, the four rx faults caught in 332 s, ctle SIGNOFF PASS, 762 tests in 11.1 minutes beside the sign-off), which misses the aim of 30 minutes; a `make sweeps` run with two jobs shared its first eight minutes. The six ring_supply runs started 26.3 minutes into the rx sign-off, after the lanes, and the pd fault's model bench after them set the end. On two cores that CPU would need at least 133 minutes, beyond CI's 120. `doc/notes/lane.md` gives each bench's CPU, the critical path and what was tried, and `signoff/pending` holds the missed aim as `ci-time`. The clean-clone run of 29e4533, whose supply deck keeps the ring and its source part in two circuits and whose figures are those of the table to every printed digit, took 30 minutes 50 seconds and 218 CPU minutes on the same 8 cores with nothing beside it (exit 0, rx 48 of 49 rows, faults caught in 251 s, 762 tests in 8.8 minutes), 50 seconds over the aim; on two cores its CPU alone needs at least 109 minutes, and no two-core run was made. The run of af62745 before them took 50 minutes 54 seconds and 331 CPU minutes, and the ring with its regulated mirror since cut the model bench's ring table and the lane's transient by about 40%. The lane benches simulate the CTLE with its fingers merged, without which the CTLE alone ran 18 times slower (DR-50). The ring bench reads five one-code steps at a 10 ps time step. `doc/notes/lane.md` has each bench's cost.
 
 While designing, you run one bench at one corner, or a block bench at one of the crossed corners of `benches/crossings.toml` (`doc/notes/corners.md`). `make ctle-offset` runs the CTLE offset deck on the per-finger extraction at tt over the offset row's 30 seeds and 30 others and prints the spread at codes 0, 3 and 7 (`doc/notes/ctle.md`). `make sweeps` runs the long model checks at tt, ss and ff outside CI: 1 ms in lock at ±300 ppm, 16 reference phases, the ring table moved across two band steps, a ramp of the table between its −40 °C and 105 °C points after lock, locks at band positions across one band step ramped each way through the whole temperature move (each band by its own end-temperature table), the 28 dB channel from boost codes 0, 3 and 7 at ±300 ppm with three seeds on all seven parameter files, the 28 dB channel at tt from boost 0 at +300 ppm over 400 µs, every boost start code over the 14, 18 and 28 dB channels on all seven files with the code reached and the locked windows' readings, and the largest supply tone from 0.1 to 10 MHz that the model tolerates under 0.3 UIpp of 4 MHz jitter (`doc/notes/model-sweeps.md`; `make ripple RIPPLE_PARAMS=FOLDER` runs the last on other files). `make case-params` runs the model bench at the seven corner and temperature points of the logic bench and the sweeps and writes their parameter files into `tests/cases/model_params/`, which you must do after any change to the cells, the lane netlists or the model bench.
 

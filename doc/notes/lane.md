@@ -125,6 +125,8 @@ The whole CI run of 1159c02 (clean clone, ../shared beside it, empty HOME, 8 cor
 | test suite | 762 tests | about 700 | 11.1 minutes beside the sign-off |
 | build | synthesis, Icarus, two Verilator models, CTLE drawing and extraction | about 250 | before the rest |
 
+The next clean-clone run, of 29e4533, where the supply deck runs the ring and its source part as two circuits, took 1851 s (30 min 50 s) and 218 CPU minutes (13,086 s) with nothing else on the machine, exited 0 with the same verdicts and figures, and ran its rows in 1572 s, its faults in 251 s and 762 tests in 8.8 minutes beside them. How much of the 47 CPU minutes between the two runs came from the sweep beside the first and how much from the cheaper deck (about 50 CPU s a run, 13 runs) was not separated.
+
 The whole CPU total fell from 331 to 265 CPU minutes, although the supply deck now runs 13 times (six ring_supply runs, three model and three lane benches and the pd fault's model bench), because the ring with its regulated mirror costs less to simulate: the model bench's ring table took 244 to 272 CPU s against 467 to 498, and the lane's transient 397 to 502 against 659 to 733, at the same time step and tolerances; the cause in the solver was not measured. The critical path now ends with the ring_supply runs, which signoff starts only after the lanes, and the pd fault's model bench after them. A machine with 2 cores would need at least 133 minutes for the same CPU, beyond CI's limit of 120, so `ci-time` stays in `signoff/pending`. Every bench's `minutes` in `signoff/rx.toml` has room over its time in this run (lane 90, model 45, ring 60, ring_supply 40, demux 30, flow 90).
 
 The whole CI run of af62745 before it took 3054 s (50 min 54 s) and 331 CPU minutes: lanes 1442 to 1635 CPU s (ring table 441 to 466, transient 659 to 733), model benches 988 to 1024, ring 3051 in all, flow about 3200, faults about 1200, 644 tests in 17.5 minutes. Its flow started 25.9 minutes in and set the end. The run of 6ea7a3a, which held the regulated ring with parameter files of the earlier cells, failed its tests on the files' digest and took 4822 s; its supply deck at ff and −40 °C ran on in a transient operating point (`ring.md`, Operating points of the supply bench).
