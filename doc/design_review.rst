@@ -462,3 +462,8 @@ The plan of the slice was reviewed against the specification before design work,
      - major
      - Structural cuts, every pool sized from the cores it may use, the pinned run on two cores that nothing else uses, and the budget counted with the repairs and stretch rows in.
      - Open, ``ci-time`` in ``signoff/pending``.
+   * - DR-91
+     - The README gave an unsettled ss top frequency, mirror-path pushing as the whole ring's, and one trained boost code as the return's property.
+     - minor
+     - Fixed. Each statement says what its run measured.
+     - The cited runs. No test reads the README.

@@ -13,7 +13,7 @@ The edge samplers do every timing job of the slice. Each Alexander vote of the p
 
 ## Status
 
-The analog lane is complete as transistor netlists, and the logic trains it on a real-number model whose parameters come from block simulations at the same corner, with the eight sampler offsets and the CTLE offset of every code drawn from the kit's mismatch at fixed seeds and the vote and demux latencies taken from a transient. The CTLE's offset has margin, with σ of 2.22 mV at its top code over 60 mismatch seeds (`make ctle-offset` on the tree of af62745) against the 2.5 mV that its 10 mV row needs, and its tails keep their headroom under the 14 dB channel's settled input. At tt, ss and ff the transistor lane starts from the band, fine and boost codes that the logic found on that corner's model, steps the fine code three codes away once the proportional path is enabled, and carries PRBS7 through the channel with no error. The CTLE is drawn with the kit's PCells, is DRC and LVS clean, and every bench simulates its extraction. The ring's 9-bit fine DAC covers the ring's whole move between −40 and 105 °C on both sides of the search code, so a lock made anywhere in a band holds through a full temperature ramp (`ring_fine_cover`, and every run of `make sweeps`). On the model the 42 dB channel, the case beyond reach, times out with no lock at every corner, and no lock on the 28 dB channel, the edge of reach, is followed by an error (`edge_false_locks`). A restart that the sequencer makes itself keeps the boost code it reached. The ring's current mirror is regulated against its supply, so the ring's frequency follows the supply by at most 10 %/V from 0.1 to 10 MHz at every corner and temperature end (`ring_supply_pushing`), and the model carries that pushing against frequency with a supply-tone input. The track state allows ten adaptation decisions, which bounds lock at 43.1 µs (48.2 µs with a repeated check, `doc/logic.md`), and locked operation returns to the code that the search's first reversal recorded, so on the model every start code that locks ends on the same boost code. The word register's load enable is loaded from the word clock divider every ck200 cycle, so a disturbed ck200 edge costs at most one word. The logic goes through the kit's stock OpenROAD flow and is routed with no violation and positive setup and hold slack at the slow and fast library corners under a 5% derate. The datasheet and two stretch rows are not built yet. The ring's band plates leave the rails for tens of nanoseconds when the band changes while the ring runs (`ring_plate_margin`, DR-63). Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
+The analog lane is complete as transistor netlists, and the logic trains it on a real-number model whose parameters come from block simulations at the same corner, with the eight sampler offsets and the CTLE offset of every code drawn from the kit's mismatch at fixed seeds and the vote and demux latencies taken from a transient. The CTLE's offset has margin, with σ of 2.22 mV at its top code over 60 mismatch seeds (`make ctle-offset` on the tree of af62745) against the 2.5 mV that its 10 mV row needs, and its tails keep their headroom under the 14 dB channel's settled input. At tt, ss and ff the transistor lane starts from the band, fine and boost codes that the logic found on that corner's model, steps the fine code three codes away once the proportional path is enabled, and carries PRBS7 through the channel with no error. The CTLE is drawn with the kit's PCells, is DRC and LVS clean, and every bench simulates its extraction. The ring's 9-bit fine DAC covers the ring's whole move between −40 and 105 °C on both sides of the search code, so a lock made anywhere in a band holds through a full temperature ramp (`ring_fine_cover`, and every run of `make sweeps`). On the model the 42 dB channel, the case beyond reach, times out with no lock at every corner, and no lock on the 28 dB channel, the edge of reach, is followed by an error (`edge_false_locks`). A restart that the sequencer makes itself keeps the boost code it reached. The ring's current mirror is regulated against its supply, so the supply moves the ring through the mirror's current path by at most 10 %/V from 0.1 to 10 MHz at every corner and temperature end (`ring_supply_pushing`). The ring stages' and clock buffers' own supply paths are not in that figure. The model carries the same mirror-path pushing against frequency with a supply-tone input. The track state allows ten adaptation decisions, which bounds lock at 43.1 µs (48.2 µs with a repeated check, `doc/logic.md`), and locked operation returns to the code that the search's first reversal recorded. On each of the model's seven parameter files, every start code that locks ends on the same boost code over the 14, 18 and 28 dB channels (start group of `make sweeps` on the files of 1159c02, `doc/notes/model-sweeps.md`). The word register's load enable is loaded from the word clock divider every ck200 cycle, so a disturbed ck200 edge costs at most one word. The logic goes through the kit's stock OpenROAD flow and is routed with no violation and positive setup and hold slack at the slow and fast library corners under a 5% derate. The datasheet and two stretch rows are not built yet. The ring's band plates leave the rails for tens of nanoseconds when the band changes while the ring runs (`ring_plate_margin`, DR-63). Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
@@ -51,7 +51,7 @@ The figures below come from the whole CI run of `make check` (`signoff run signo
 | Sampler offset, worst of 30 mismatch samples | at most 20 mV | 12.7 mV | | | schematic, sampler bench, 30 fixed seeds at tt |
 | Sampler decision time for 20 mV, both temperature ends | at most 0.6 ns (project row) | 0.394 ns | 0.543 ns | 0.333 ns | schematic, sampler bench at −40 and 105 °C |
 | Lowest ring frequency, worse of the two temperature ends | at most 340 MHz | 243.6 MHz (105 °C) | 207.3 MHz (105 °C) | 285.3 MHz (105 °C) | schematic, ring bench at −40 and 105 °C (samplers' clock devices as loads) |
-| Highest ring frequency, worse of the two temperature ends | at least 460 MHz | 688.0 MHz (−40 °C) | 711.3 MHz (−40 °C) | 744.3 MHz (−40 °C) | schematic, ring bench at −40 and 105 °C |
+| Highest ring frequency, worse of the two temperature ends | at least 460 MHz | 688.0 MHz (−40 °C) | 711.3 MHz (−40 °C), read 6 ns after the start, before the regulated mirror settles, so above the settled ring | 744.3 MHz (−40 °C) | schematic, ring bench at −40 and 105 °C, every pass read from 6 ns after the start (`doc/notes/ring.md`, Regulated mirror) |
 | Least overlap of adjacent bands | at least 0 MHz | 137.7 MHz | 144.9 MHz | 155.8 MHz | schematic, ring bench at −40 and 105 °C |
 | Least fine range of a band | at least 3 band steps (project row) | 8.57 | 8.89 | 9.27 | schematic, ring bench at −40 and 105 °C |
 | Largest one-code fine step of band 8 | at most 0.16% (project row) | 0.133% | 0.136% | 0.130% | schematic, ring bench at −40 and 105 °C |
@@ -59,10 +59,10 @@ The figures below come from the whole CI run of `make check` (`signoff run signo
 | Least distance of a band plate from the rails, static codes and six band changes | at least 0 mV (project row) | −415.6 mV, missed | −433.3 mV, missed | −392.5 mV, missed | schematic, ring bench at −40 and 105 °C |
 | Highest terminal pair of any ring device, every pass | at most 1.6 V (project row) | 1.269 V | 1.488 V | 1.342 V | schematic, ring bench's post script at −40 and 105 °C |
 | Phase hit of the fine carry from 255 to 256 while the ring runs | | 0.008 UI | 0.023 UI | 0.021 UI | schematic, ring bench at −40 and 105 °C (largest magnitude; the review's bound was 0.05 UI) |
-| Ring supply pushing, largest from 0.1 to 10 MHz, every supply at once | at most 10 %/V (project row) | 5.06 %/V | 8.45 %/V | 3.96 %/V | schematic, ring_supply bench at −40 and 105 °C |
+| Ring supply pushing through the mirror's current path, largest from 0.1 to 10 MHz | at most 10 %/V (project row) | 5.06 %/V | 8.45 %/V | 3.96 %/V | schematic, ring_supply bench at −40 and 105 °C, from the regulator's and mirror's current into `ctl` with every one of their supplies driven, times the ring's frequency gain at `ctl` (the ring stages' and clock buffers' own supply paths are not in it) |
 | Phase margin of the ring's regulator loop | at least 45° (project row) | 55.8° | 64.6° | 50.5° | schematic, ring_supply bench at −40 and 105 °C, loop opened at the gate with the ring's measured load |
 | Failed measures of the ring supply bench | 0 (project row) | 0 | 0 | 0 | schematic, ring_supply bench at −40 and 105 °C |
-| Largest supply tone with no error from 0.1 to 10 MHz, under 0.3 UIpp of 4 MHz jitter | | at least 160 mVpp | at least 160 mVpp (and ss at −40 °C) | at least 160 mVpp | model estimate, ripple group of `make sweeps` on the files of 1159c02, outside CI (320,000 bits a run, the top of its ladder) |
+| Largest supply tone with no error from 0.1 to 10 MHz, under 0.3 UIpp of 4 MHz jitter | | at least 160 mVpp | at least 160 mVpp (and ss at −40 °C) | at least 160 mVpp | model estimate, ripple group of `make sweeps` on the files of 1159c02, outside CI (320,000 bits a run, the top of its ladder), with the tone moving the ring by the mirror path's pushing alone |
 | Demux bits against their samplers, both temperature ends | 0 mismatches | | 0 of 128 and 144 | 0 of 144 and 144 | schematic, demux bench |
 | dw and ew delay after the falling edge of ck200 | for the logic's input delays | | 0.41 ns | 0.22 ns | schematic, demux bench |
 | Logic bench failed checks, cases | 0 failures, at least 4 cases | 0 in 33 cases | | | model with the RTL, logic bench (parameters of tt; 32 cases in Verilator, one in Icarus) |
@@ -112,7 +112,7 @@ Every transistor is simulated with its drain and source junctions, which the kit
 
 One script, `benches/slice.py`, serves two command benches with every block in their cell lists. Both read the corner's model header and the block netlists from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so every figure is simulated at the corner from the netlists signoff hands them.
 
-As `model` (`benches/model.py`), it measures the blocks: the pulse response from the transmitter to the slicer inputs for every boost code over the 14, 18, 28 and 42 dB channels, the CTLE's DC transfer, the noise at the slicer inputs, the sampler's decision time, the ring table on the clock part of the lane (every band at fine code 256, and fine codes 0 and 511 at four bands, whose shape the other bands take), and the frequency step of one vote on the pd and the ring, and it runs the ring's supply deck (`benches/ring_supply.sp`) for the pushing against frequency that the model's supply-tone input goes through. The same deck is the `ring_supply` bench, which runs it at both temperature ends of every corner for the pushing, the regulator's loop, a 10 mV supply step and the start-up from 0 V (`doc/notes/ring.md`, Regulated mirror). The decks run up to eight at a time. It writes the model's parameter file with `model/params.py` and runs the model with the real logic in Verilator (`model/simulate.py`, `doc/model.md`). It locks from every boost start code at +300 and −300 ppm (`lock_time_us` is the worst), runs the 42 dB channel, the case beyond reach, from boost codes 0, 3 and 7 at 0 ppm (`false_locks`, `timeout_raised`), and runs the 28 dB channel, the edge of reach, from the same codes at +300 and −300 ppm (`edge_false_locks`, the runs in which lock rose and an error followed). It prints the linear worst-case eye of both channels at the top code and the best over all codes, so you can see that the 42 dB eye is shut at every code.
+As `model` (`benches/model.py`), it measures the blocks: the pulse response from the transmitter to the slicer inputs for every boost code over the 14, 18, 28 and 42 dB channels, the CTLE's DC transfer, the noise at the slicer inputs, the sampler's decision time, the ring table on the clock part of the lane (every band at fine code 256, and fine codes 0 and 511 at four bands, whose shape the other bands take), and the frequency step of one vote on the pd and the ring, and it runs the ring's supply deck (`benches/ring_supply.sp`) for the pushing through the mirror's current path against frequency, which the model's supply-tone input goes through (the ring stages' and clock buffers' own supply paths are not in it). The same deck is the `ring_supply` bench, which runs it at both temperature ends of every corner for the pushing, the regulator's loop, a 10 mV supply step and the start-up from 0 V (`doc/notes/ring.md`, Regulated mirror). The decks run up to eight at a time. It writes the model's parameter file with `model/params.py` and runs the model with the real logic in Verilator (`model/simulate.py`, `doc/model.md`). It locks from every boost start code at +300 and −300 ppm (`lock_time_us` is the worst), runs the 42 dB channel, the case beyond reach, from boost codes 0, 3 and 7 at 0 ppm (`false_locks`, `timeout_raised`), and runs the 28 dB channel, the edge of reach, from the same codes at +300 and −300 ppm (`edge_false_locks`, the runs in which lock rose and an error followed). It prints the linear worst-case eye of both channels at the top code and the best over all codes, so you can see that the 42 dB eye is shut at every code.
 
 As `lane` (`benches/lane.py`), it takes in its own run folder the block measurements that the lane and its comparison read, with the pulses of the 14 dB channel alone, trains the model at 0 ppm, runs the whole lane quietly for 50 bits at the trained codes to correct the clock-part ring table, trains again on the corrected table and runs the transistor lane once, from the band, the boost and the integral path's time-averaged fine code. At pd_en the fine code steps three codes further from the corrected table's 400 MHz code, so the counted bits depend on the proportional path. No bench reads a result that another bench or an earlier run wrote. The bench compares the received words with the sent PRBS7, checks the edge words against decisions read off the slicer waveform, and folds the eye at the slicer inputs about 0 V. It prints the recovered phase drift over the counted bits, the free-running ring error, the energy per bit, the mean differential pin voltage and the model's eye on the same bits (`eye_height_error_pct`). The bench runs at the niceness it was started with. It used to ask for −10, which as root pre-empted every other job on the machine, and that request was removed (DR-81).
 

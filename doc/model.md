@@ -44,7 +44,7 @@ The ring is a phase accumulator. The time from one phase to the next is
 
 f_table is the measured table at fine codes 0, 256 and 511 of every band, with a quadratic in the 9-bit fine code (0 to 511) through the three points. K_corr is the whole-lane correction of the clock-part table, K_scale the testbench's ring scale knob, Δf_vote the measured frequency step of one vote and σ_T the period jitter. Codes are read from the logic's ports at every phase, and a port that is unknown reads band 8, fine 224 (the search code) and boost 3 while the assertions report it.
 
-The last factor is the ring's supply pushing. A supply tone of A volts peak-to-peak at f_s gives v_s(t) = (A / 2) · sin(2π f_s (t − t_s)) from its start t_s and zero before it, and P(f_s) is the pushing in %/V at that frequency, interpolated linearly in log f_s between the points of the parameter file's table. A tone outside the table's frequencies is an assertion, because the table gives no figure there, and so is a negative amplitude. Without a tone the factor is not applied, and every result is the same as on a model without the term: a lock run with 0.3 UIpp of 4 MHz jitter on the ss file at −40 °C and on the tt file printed the same results before and after the term was added. The pushing is taken in phase with the supply, so the table's magnitude is all that a single tone needs.
+The last factor is the ring's supply pushing. A supply tone of A volts peak-to-peak at f_s gives v_s(t) = (A / 2) · sin(2π f_s (t − t_s)) from its start t_s and zero before it, and P(f_s) is the pushing in %/V at that frequency, interpolated linearly in log f_s between the points of the parameter file's table. The table holds the pushing through the ring's mirror alone, the current that the regulator and mirror put into `ctl` times the ring's frequency gain there (`benches/ring_supply.sp`), so the supply paths of the ring stages and the clock buffers are not in the term. A tone outside the table's frequencies is an assertion, because the table gives no figure there, and so is a negative amplitude. Without a tone the factor is not applied, and every result is the same as on a model without the term: a lock run with 0.3 UIpp of 4 MHz jitter on the ss file at −40 °C and on the tt file printed the same results before and after the term was added. The pushing is taken in phase with the supply, so the table's magnitude is all that a single tone needs.
 
 ### Demux and reference
 

@@ -43,7 +43,7 @@ An amplifier in `ring_regulator` drives the shared gate of the reference, the ba
 
 The loop runs from the gate through the reference into `i_ring`, and with the opposite sign through the base and the ring's load into `ctl`, the amplifier's other input. At DC the path through `i_ring` is about five times stronger, because the ring loads `ctl` with 6.6 to 8.0 mS (measured, table below) against about 60 µS at `i_ring` with the tie (by hand). The gate node, at about 7.8 pF with the fingers' own 1.7 pF, sets the dominant pole. The ring's ports are unchanged. `ring` instantiates `ring_regulator` and `ring_mirror`, the source part, and keeps its stages in the top cell, so their nodes keep the names that `benches/ring.sp` probes.
 
-`benches/ring_supply.sp` runs the ring at band 8 and code 224 with its four clock buffers and the samplers' clock devices, as `benches/ring.sp` does, from one supply for the ring, the buffers and the loads, while the 50 µA of the bias current sits on a quiet rail of its own. Seven transients read the running ring 40 ns after the start: with 0 and ±10 µA into `ctl` through 10 kΩ (the frequency gain per ampere into the stages and their load at `ctl`, with the mirror's own move read from the ring's supply current), with every supply 3% above and below (`vdd_sensitivity_pct_per_v`), with a 10 mV step of every supply at 40 ns (each period weighed against the same period of the 0 µA pass, which holds the same start-up drift, and the period that holds the step counted in the peak and the settling), and with every supply and the bias current ramped from 0 V in 20 ns (`startup_ns`, from the first period after which every period stays within 1% of the running frequency). The source part alone then sits at the running `ctl`, loaded by the measured conductance, with every one of its supplies driven by the AC source. Its current into the load times the frequency gain over the running frequency gives the pushing, printed as `pushing F_MHZ PCT` from 0.1 to 40 MHz, and `supply_pushing_pct_per_v` is the largest value from 0.1 to 10 MHz. The loop is opened at the gate with a voltage and a current probe (Tian's method), with the measured load on `ctl`, so the path through `ctl` stays in the loop. A figure that cannot be read prints a failing value and adds to `measure_failures`, which a row holds at 0. Through `signoff sim` on two cores with both temperature ends side by side, the bench took 634 CPU s at tt (5 min 24 s), 585 CPU s at ss (4 min 56 s) and 720 CPU s at ff (6 min 10 s) on a machine shared with other runs, and its time-out of 40 minutes leaves room for three corners on two loaded cores.
+`benches/ring_supply.sp` runs the ring at band 8 and code 224 with its four clock buffers and the samplers' clock devices, as `benches/ring.sp` does, from one supply for the ring, the buffers and the loads, while the 50 µA of the bias current sits on a quiet rail of its own. Seven transients read the running ring 40 ns after the start: with 0 and ±10 µA into `ctl` through 10 kΩ (the frequency gain per ampere into the stages and their load at `ctl`, with the mirror's own move read from the ring's supply current), with every supply 3% above and below (`vdd_sensitivity_pct_per_v`), with a 10 mV step of every supply at 40 ns (each period weighed against the same period of the 0 µA pass, which holds the same start-up drift, and the period that holds the step counted in the peak and the settling), and with every supply and the bias current ramped from 0 V in 20 ns (`startup_ns`, from the first period after which every period stays within 1% of the running frequency). The source part alone then sits at the running `ctl`, loaded by the measured conductance, with every one of its supplies driven by the AC source. Its current into the load times the frequency gain over the running frequency gives the pushing through the mirror's current path, printed as `pushing F_MHZ PCT` from 0.1 to 40 MHz, and `supply_pushing_pct_per_v` is the largest value from 0.1 to 10 MHz. The ring stages' and clock buffers' own supply paths (the band-switch gates driven from vdd, the plate holds and the buffers) are not in this figure. The loop is opened at the gate with a voltage and a current probe (Tian's method), with the measured load on `ctl`, so the path through `ctl` stays in the loop. A figure that cannot be read prints a failing value and adds to `measure_failures`, which a row holds at 0. Through `signoff sim` on two cores with both temperature ends side by side, the bench took 634 CPU s at tt (5 min 24 s), 585 CPU s at ss (4 min 56 s) and 720 CPU s at ff (6 min 10 s) on a machine shared with other runs, and its time-out of 40 minutes leaves room for three corners on two loaded cores.
 
 `tests/test_ring_supply.py` runs the bench on a stand-in ring whose frequency integrates to its phase, with a known gain and load at `ctl`, a known static pushing and a high-passed supply term of 15 ns, and on a stand-in source part with a known supply transfer and a known two-pole loop. The gain and load must read within 1%, the static pushing within 0.05 %/V, the step peak with its sign, the settled excursion and the settle time of 15 ln 10 ns within 3 ns, and the start-up within 3 ns of the closed form. A pushing that rises to 10 MHz and one that falls from 0.1 MHz must each give every grid line within 1% and their own largest value, and loops with a second pole at 10 MHz and 2 MHz must give their crossover within 2% and their margin within 1°. A clock that never toggles must fail every figure, and a ring that never starts with a source part held 50 mV off `ctl` must give three failed measures.
 
@@ -89,7 +89,7 @@ The passes at the other temperature end set `option temp` before their transient
 
 Six further passes change the band code at 8 ns while the ring runs at fine code 224, with 50 ps edges at the sources of the same 100 Ω drivers: 0 to 15, 15 to 0, 8 to 12, 12 to 10, 7 to 8 and 8 to 7. Each runs for 30 ns after the change and reads all 32 plates over that whole window. Its clock is timed over the last 10 ns, and a pass whose clock does not run there counts as a failed measure.
 
-The ring's supply pushing is measured by `benches/ring_supply.sp` (see Regulated mirror below), which moves every supply of the ring and its loads at once.
+The ring's supply pushing is measured by `benches/ring_supply.sp` (see Regulated mirror below). Its transient passes move every supply of the ring and its loads at once, and its pushing against frequency is taken through the mirror's current path alone.
 
 In each of the 57 passes ahead of the supply passes the bench also reads how far the eight outputs leave their own rails, vss and `ctl`, and how far the band inverters (`band_n0` to `band_n3`, on vdd) and the hold gate inverters (`gate_n0` to `gate_n3`, on `ctl`) leave theirs, from 6 ns to the end of the pass. Right after each of these transients it writes every vector of the pass to `ring_pass_N.raw`. The bench's post script, `benches/ring_stress.py`, reads the ring subcircuit from the netlist that signoff hands the bench, follows every MOSFET inside `Xring`, through any subcircuit below it, to the bench's nets, and takes |vgs|, |vgd|, |vds|, |vdb| and |vsb| of each device over the same time in every pass. It removes each pass file once read (about 9 MB a pass). A device that the ring gains is judged with no change to the bench, and a net that a pass file lacks fails the figure.
 
