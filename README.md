@@ -51,7 +51,7 @@ The figures below come from the whole CI run of `make check` (`signoff run signo
 | Sampler offset, worst of 30 mismatch samples | at most 20 mV | 12.7 mV | | | schematic, sampler bench, 30 fixed seeds at tt |
 | Sampler decision time for 20 mV, both temperature ends | at most 0.6 ns (project row) | 0.394 ns | 0.543 ns | 0.333 ns | schematic, sampler bench at −40 and 105 °C |
 | Lowest ring frequency, worse of the two temperature ends | at most 340 MHz | 243.6 MHz (105 °C) | 207.3 MHz (105 °C) | 285.3 MHz (105 °C) | schematic, ring bench at −40 and 105 °C (samplers' clock devices as loads) |
-| Highest ring frequency, worse of the two temperature ends | at least 460 MHz | 688.0 MHz (−40 °C) | 711.3 MHz (−40 °C), read 6 ns after the start, before the regulated mirror settles, so above the settled ring | 744.3 MHz (−40 °C) | schematic, ring bench at −40 and 105 °C, every pass read from 6 ns after the start (`doc/notes/ring.md`, Regulated mirror) |
+| Highest ring frequency, worse of the two temperature ends | at least 460 MHz | 688.0 MHz (−40 °C) | 711.3 MHz (−40 °C), read 6 ns after the start, before the regulated mirror settles, so above the settled ring | 744.3 MHz (−40 °C) | schematic, ring bench at −40 and 105 °C (`doc/notes/ring.md`, Regulated mirror) |
 | Least overlap of adjacent bands | at least 0 MHz | 137.7 MHz | 144.9 MHz | 155.8 MHz | schematic, ring bench at −40 and 105 °C |
 | Least fine range of a band | at least 3 band steps (project row) | 8.57 | 8.89 | 9.27 | schematic, ring bench at −40 and 105 °C |
 | Largest one-code fine step of band 8 | at most 0.16% (project row) | 0.133% | 0.136% | 0.130% | schematic, ring bench at −40 and 105 °C |
@@ -59,7 +59,7 @@ The figures below come from the whole CI run of `make check` (`signoff run signo
 | Least distance of a band plate from the rails, static codes and six band changes | at least 0 mV (project row) | −415.6 mV, missed | −433.3 mV, missed | −392.5 mV, missed | schematic, ring bench at −40 and 105 °C |
 | Highest terminal pair of any ring device, every pass | at most 1.6 V (project row) | 1.269 V | 1.488 V | 1.342 V | schematic, ring bench's post script at −40 and 105 °C |
 | Phase hit of the fine carry from 255 to 256 while the ring runs | | 0.008 UI | 0.023 UI | 0.021 UI | schematic, ring bench at −40 and 105 °C (largest magnitude; the review's bound was 0.05 UI) |
-| Ring supply pushing through the mirror's current path, largest from 0.1 to 10 MHz | at most 10 %/V (project row) | 5.06 %/V | 8.45 %/V | 3.96 %/V | schematic, ring_supply bench at −40 and 105 °C, from the regulator's and mirror's current into `ctl` with every one of their supplies driven, times the ring's frequency gain at `ctl` (the ring stages' and clock buffers' own supply paths are not in it) |
+| Ring supply pushing through the mirror's current path, largest from 0.1 to 10 MHz | at most 10 %/V (project row) | 5.06 %/V | 8.45 %/V | 3.96 %/V | schematic, ring_supply bench at −40 and 105 °C, without the ring stages' and clock buffers' own supply paths |
 | Phase margin of the ring's regulator loop | at least 45° (project row) | 55.8° | 64.6° | 50.5° | schematic, ring_supply bench at −40 and 105 °C, loop opened at the gate with the ring's measured load |
 | Failed measures of the ring supply bench | 0 (project row) | 0 | 0 | 0 | schematic, ring_supply bench at −40 and 105 °C |
 | Largest supply tone with no error from 0.1 to 10 MHz, under 0.3 UIpp of 4 MHz jitter | | at least 160 mVpp | at least 160 mVpp (and ss at −40 °C) | at least 160 mVpp | model estimate, ripple group of `make sweeps` on the files of 1159c02, outside CI (320,000 bits a run, the top of its ladder), with the tone moving the ring by the mirror path's pushing alone |
@@ -112,7 +112,7 @@ Every transistor is simulated with its drain and source junctions, which the kit
 
 One script, `benches/slice.py`, serves two command benches with every block in their cell lists. Both read the corner's model header and the block netlists from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so every figure is simulated at the corner from the netlists signoff hands them.
 
-As `model` (`benches/model.py`), it measures the blocks: the pulse response from the transmitter to the slicer inputs for every boost code over the 14, 18, 28 and 42 dB channels, the CTLE's DC transfer, the noise at the slicer inputs, the sampler's decision time, the ring table on the clock part of the lane (every band at fine code 256, and fine codes 0 and 511 at four bands, whose shape the other bands take), and the frequency step of one vote on the pd and the ring, and it runs the ring's supply deck (`benches/ring_supply.sp`) for the pushing through the mirror's current path against frequency, which the model's supply-tone input goes through (the ring stages' and clock buffers' own supply paths are not in it). The same deck is the `ring_supply` bench, which runs it at both temperature ends of every corner for the pushing, the regulator's loop, a 10 mV supply step and the start-up from 0 V (`doc/notes/ring.md`, Regulated mirror). The decks run up to eight at a time. It writes the model's parameter file with `model/params.py` and runs the model with the real logic in Verilator (`model/simulate.py`, `doc/model.md`). It locks from every boost start code at +300 and −300 ppm (`lock_time_us` is the worst), runs the 42 dB channel, the case beyond reach, from boost codes 0, 3 and 7 at 0 ppm (`false_locks`, `timeout_raised`), and runs the 28 dB channel, the edge of reach, from the same codes at +300 and −300 ppm (`edge_false_locks`, the runs in which lock rose and an error followed). It prints the linear worst-case eye of both channels at the top code and the best over all codes, so you can see that the 42 dB eye is shut at every code.
+As `model` (`benches/model.py`), it measures the blocks: the pulse response from the transmitter to the slicer inputs for every boost code over the 14, 18, 28 and 42 dB channels, the CTLE's DC transfer, the noise at the slicer inputs, the sampler's decision time, the ring table on the clock part of the lane (every band at fine code 256, and fine codes 0 and 511 at four bands, whose shape the other bands take), and the frequency step of one vote on the pd and the ring, and it runs the ring's supply deck (`benches/ring_supply.sp`) for the pushing through the mirror's current path against frequency, which the model's supply-tone input goes through. The same deck is the `ring_supply` bench, which runs it at both temperature ends of every corner for the pushing, the regulator's loop, a 10 mV supply step and the start-up from 0 V (`doc/notes/ring.md`, Regulated mirror). The decks run up to eight at a time. It writes the model's parameter file with `model/params.py` and runs the model with the real logic in Verilator (`model/simulate.py`, `doc/model.md`). It locks from every boost start code at +300 and −300 ppm (`lock_time_us` is the worst), runs the 42 dB channel, the case beyond reach, from boost codes 0, 3 and 7 at 0 ppm (`false_locks`, `timeout_raised`), and runs the 28 dB channel, the edge of reach, from the same codes at +300 and −300 ppm (`edge_false_locks`, the runs in which lock rose and an error followed). It prints the linear worst-case eye of both channels at the top code and the best over all codes, so you can see that the 42 dB eye is shut at every code.
 
 As `lane` (`benches/lane.py`), it takes in its own run folder the block measurements that the lane and its comparison read, with the pulses of the 14 dB channel alone, trains the model at 0 ppm, runs the whole lane quietly for 50 bits at the trained codes to correct the clock-part ring table, trains again on the corrected table and runs the transistor lane once, from the band, the boost and the integral path's time-averaged fine code. At pd_en the fine code steps three codes further from the corrected table's 400 MHz code, so the counted bits depend on the proportional path. No bench reads a result that another bench or an earlier run wrote. The bench compares the received words with the sent PRBS7, checks the edge words against decisions read off the slicer waveform, and folds the eye at the slicer inputs about 0 V. It prints the recovered phase drift over the counted bits, the free-running ring error, the energy per bit, the mean differential pin voltage and the model's eye on the same bits (`eye_height_error_pct`). The bench runs at the niceness it was started with. It used to ask for −10, which as root pre-empted every other job on the machine, and that request was removed (DR-81).
 

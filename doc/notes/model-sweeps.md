@@ -150,7 +150,7 @@ The 42 dB channel raised the time-out with no lock from every start code at tt, 
 
 ## Supply ripple
 
-The ripple group records the largest supply tone of the ring that the model tolerates with no error while 0.3 UIpp of 4 MHz sinusoidal jitter is applied. Each run sends PRBS7 over the 14 dB channel at +300 ppm with seed 1, and the jitter runs from the start. The tone (`+supply_mvpp`, `+supply_mhz`, `doc/model.md`) moves the ring by the pushing through its mirror alone, without the ring stages' and clock buffers' own supply paths, and starts at zero phase at the first rise of lock (`+supply_from_lock=1`), so acquisition is not part of the figure. A run passes when lock rises within 60 µs, and in the 200 µs after it no PRBS error and no lock drop follow and at least 316,000 bits are counted (each run counts 320,137 bits at tt and ss and 320,153 at ff). A model error fails the point.
+The ripple group records the largest supply tone of the ring that the model tolerates with no error while 0.3 UIpp of 4 MHz sinusoidal jitter is applied. Each run sends PRBS7 over the 14 dB channel at +300 ppm with seed 1, and the jitter runs from the start. The tone (`+supply_mvpp`, `+supply_mhz`, `doc/model.md`) moves the ring by the pushing through its mirror alone and starts at zero phase at the first rise of lock (`+supply_from_lock=1`), so acquisition is not part of the figure. A run passes when lock rises within 60 µs, and in the 200 µs after it no PRBS error and no lock drop follow and at least 316,000 bits are counted (each run counts 320,137 bits at tt and ss and 320,153 at ff). A model error fails the point.
 
 For every tone frequency the amplitude is bisected over a fixed ladder of 0, 2, 2.5, 3, 3.5, 4, 5, 6, 7, 8, 10, 12, 14, 17, 20, 24, 28, 34, 40, 48, 56, 68, 80, 96, 112, 136 and 160 mVpp. The clean supply (0 mVpp) runs first, then the top rung, then the rung halfway between the last pass and the last failure, which takes six or seven runs a point. The bisection takes the errors to grow with the tone. This held on two points run at every rung (below). A point fails when its clean run fails, because the jitter alone then breaks the loop. The figure is the largest passing rung, and the first failing rung is given beside it. The two fixed runs are judged as single runs.
 

@@ -89,7 +89,7 @@ The passes at the other temperature end set `option temp` before their transient
 
 Six further passes change the band code at 8 ns while the ring runs at fine code 224, with 50 ps edges at the sources of the same 100 Ω drivers: 0 to 15, 15 to 0, 8 to 12, 12 to 10, 7 to 8 and 8 to 7. Each runs for 30 ns after the change and reads all 32 plates over that whole window. Its clock is timed over the last 10 ns, and a pass whose clock does not run there counts as a failed measure.
 
-The ring's supply pushing is measured by `benches/ring_supply.sp` (see Regulated mirror below). Its transient passes move every supply of the ring and its loads at once, and its pushing against frequency is taken through the mirror's current path alone.
+The ring's supply pushing is measured by `benches/ring_supply.sp` (see Regulated mirror below).
 
 In each of the 57 passes ahead of the supply passes the bench also reads how far the eight outputs leave their own rails, vss and `ctl`, and how far the band inverters (`band_n0` to `band_n3`, on vdd) and the hold gate inverters (`gate_n0` to `gate_n3`, on `ctl`) leave theirs, from 6 ns to the end of the pass. Right after each of these transients it writes every vector of the pass to `ring_pass_N.raw`. The bench's post script, `benches/ring_stress.py`, reads the ring subcircuit from the netlist that signoff hands the bench, follows every MOSFET inside `Xring`, through any subcircuit below it, to the bench's nets, and takes |vgs|, |vgd|, |vds|, |vdb| and |vsb| of each device over the same time in every pass. It removes each pass file once read (about 9 MB a pass). A device that the ring gains is judged with no change to the bench, and a net that a pass file lacks fails the figure.
 
